@@ -1,0 +1,118 @@
+"""Waveform measurements shared by the benches."""
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def crossings(time, signal, level=0.0, edge="rise"):
+    """Times where signal crosses level, linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(signal, dtype=float) - level
+    if time.shape != value.shape or time.size < 2:
+        raise MeasureError("time and signal must be equal arrays of two points or more")
+    if not np.all(np.isfinite(value)):
+        raise MeasureError("signal holds a value that is not finite")
+    below = value[:-1] < 0
+    above = value[1:] >= 0
+    if edge == "rise":
+        index = np.nonzero(below & above)[0]
+    elif edge == "fall":
+        index = np.nonzero(~below & ~above)[0]
+        index = index[(value[index] >= 0) & (value[index + 1] < 0)]
+    else:
+        raise MeasureError(f"edge must be rise or fall, not {edge!r}")
+    start, stop = value[index], value[index + 1]
+    return time[index] + (time[index + 1] - time[index]) * (-start) / (stop - start)
+
+
+def frequency(time, signal, level=0.0, cycles=8, after=0.0):
+    """Mean frequency over the last `cycles` rising crossings after `after`."""
+    edges = crossings(time, signal, level)
+    edges = edges[edges >= after]
+    if edges.size < cycles + 1:
+        raise MeasureError(f"only {edges.size} rising edges, {cycles + 1} needed")
+    edges = edges[-(cycles + 1):]
+    return cycles / (edges[-1] - edges[0])
+
+
+def phase_errors(reference_edges, feedback_edges, period):
+    """Pair each reference edge with the nearest feedback edge.
+
+    Returns (reference times, error) where error is feedback minus reference,
+    so a positive error means the reference leads.
+    """
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    feedback_edges = np.asarray(feedback_edges, dtype=float)
+    if reference_edges.size == 0 or feedback_edges.size == 0:
+        raise MeasureError("no edges to pair")
+    index = np.searchsorted(feedback_edges, reference_edges)
+    before = np.clip(index - 1, 0, feedback_edges.size - 1)
+    after = np.clip(index, 0, feedback_edges.size - 1)
+    nearest = np.where(np.abs(feedback_edges[after] - reference_edges)
+                       < np.abs(feedback_edges[before] - reference_edges),
+                       feedback_edges[after], feedback_edges[before])
+    error = nearest - reference_edges
+    keep = np.abs(error) < period / 2
+    return reference_edges[keep], error[keep]
+
+
+def locked(reference_edges, feedback_edges, period, bound, cycles=32):
+    """Lock: the last `cycles` reference edges each have one feedback edge
+    within `bound`, and the edge counts over that span agree."""
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    feedback_edges = np.asarray(feedback_edges, dtype=float)
+    if reference_edges.size < cycles + 1:
+        return False
+    last = reference_edges[-cycles:]
+    start, stop = last[0] - period / 2, last[-1] + period / 2
+    window = feedback_edges[(feedback_edges >= start) & (feedback_edges < stop)]
+    if window.size != cycles:
+        return False
+    return bool(np.all(np.abs(window - last) < bound))
+
+
+def pushing(frequency_low, frequency_high, supply_low, supply_high):
+    """Static pushing in % of frequency per % of supply (signed)."""
+    if supply_high == supply_low:
+        raise MeasureError("the two supplies must differ")
+    middle_frequency = (frequency_low + frequency_high) / 2
+    middle_supply = (supply_low + supply_high) / 2
+    return ((frequency_high - frequency_low) / middle_frequency) / \
+        ((supply_high - supply_low) / middle_supply)
+
+
+def mean_power(time, current, supply, start, stop):
+    """Mean power drawn from a supply source over [start, stop].
+
+    ngspice reports the current of a voltage source flowing into its positive
+    node, so a supply that delivers power shows a negative current.
+    """
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    keep = (time >= start) & (time <= stop)
+    if keep.sum() < 2:
+        raise MeasureError("power window holds fewer than two points")
+    charge = np.trapezoid(current[keep], time[keep])
+    return -supply * charge / (time[keep][-1] - time[keep][0])
+
+
+def band_overlap(lower, upper):
+    """Least overlap of adjacent bands as a share of the narrower band.
+
+    lower[k] and upper[k] bound band k; bands are taken in order of their
+    centre frequency. A gap gives a negative overlap.
+    """
+    lower = np.asarray(lower, dtype=float)
+    upper = np.asarray(upper, dtype=float)
+    if lower.size < 2 or lower.size != upper.size:
+        raise MeasureError("need two bands or more, each with both ends")
+    if np.any(upper <= lower):
+        raise MeasureError("a band has no width")
+    order = np.argsort((lower + upper) / 2)
+    lower, upper = lower[order], upper[order]
+    shared = np.minimum(upper[:-1], upper[1:]) - np.maximum(lower[:-1], lower[1:])
+    narrower = np.minimum(upper[:-1] - lower[:-1], upper[1:] - lower[1:])
+    return float(np.min(shared / narrower))

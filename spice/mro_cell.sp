@@ -1,0 +1,48 @@
+.subckt mro_cell inbuf inlat out vb vctrl b0 b1 b2 b3 vdd vss
+
+* phase-shift network
+* cc passes the previous phase to the follower gate; large against cg so the
+* network attenuates little
+Cc inbuf x {160f*cscale}
+* rf in parallel with the triode pmos makes rv; rf bounds rv, so the ring
+* still starts at vl with the pmos fully on
+Rf x g {5k*rscale}
+* 8 fins at twice the minimum length: a tenth of the follower, so its
+* capacitance barely loads the previous stage
+Mp x pg g vdd pmos_lvt nfin=8 l=40n
+* rg isolates the pmos gate capacitance from vctrl at the oscillation frequency
+Rg vctrl pg {5k*rscale}
+* rb sets the follower gate to vb in dc; raising it lowers every band and
+* costs start-up in the slowest bands
+Rb g vb {2.5k*rscale}
+* bootstrap capacitor in place of the large gate-source capacitance that a
+* planar follower would have; without it the ring has too little phase lag to start
+Cg g out {80f*cscale}
+
+* follower and latch
+* m1 drain at vdd: the supply reaches the phase only through its output resistance
+M1 vdd g out vss nmos_lvt nfin=64 l=20n
+* latch half as strong as the follower (r = 0.5) for reliable start-up
+M2 out inlat vss vss nmos_lvt nfin=32 l=20n
+
+* band bank, binary, 4 fF unit, band 0 fastest
+* switches at 2 fins per 4 fF keep the switch resistance below the cap's reactance
+Cb0 out s0 {4f*cscale}
+Ms0 s0 b0 vss vss nmos_lvt nfin=2 l=20n
+Cb1 out s1 {8f*cscale}
+Ms1 s1 b1 vss vss nmos_lvt nfin=4 l=20n
+Cb2 out s2 {16f*cscale}
+Ms2 s2 b2 vss vss nmos_lvt nfin=8 l=20n
+Cb3 out s3 {32f*cscale}
+Ms3 s3 b3 vss vss nmos_lvt nfin=16 l=20n
+
+* wire load
+Cwx x vss {0.15f*wscale}
+Cwg g vss {0.15f*wscale}
+Cwp pg vss {0.15f*wscale}
+Cwo out vss {0.15f*wscale}
+Cw0 s0 vss {0.15f*wscale}
+Cw1 s1 vss {0.15f*wscale}
+Cw2 s2 vss {0.15f*wscale}
+Cw3 s3 vss {0.15f*wscale}
+.ends mro_cell
