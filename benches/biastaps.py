@@ -13,6 +13,10 @@ RAMP = 1e-6
 SETTLE = 1e-6
 VSD_VTP = 0.05
 IVTP = 800e-9
+RING_STOP = 20e-9
+RING_FROM = 3e-9
+RING_STEP = 2e-12
+LANE_LOAD = 20.5e-15
 
 
 def deck(header, netlist, body, control):
@@ -104,10 +108,35 @@ def startup(header, netlist, folder, final):
     return {"startup_ok": int(delay <= SETTLE), "startup_ns": delay * 1e9}
 
 
+def ring_shift(header, netlist, mro, folder):
+    # band 10, vctrl at vm; vb_final is the mean over the last 2 ns
+    body = f"""vdd vdd 0 {{vdd}}
+Nload pd pd vdd vdd pmos_lvt nfin=4 l=20n
+X1 pd vb vl vm vh vdd 0 bias
+vband0 b0 0 0
+vband1 b1 0 {{vdd}}
+vband2 b2 0 0
+vband3 b3 0 {{vdd}}
+Xring i q ib qb vb vm b0 b1 b2 b3 vdd 0 mro
+""" + "".join(f"Xbuf{phase} {phase} out{phase} vdd 0 clkbuf\nClane{phase} out{phase} 0 {LANE_LOAD:g}\n"
+              for phase in ("i", "q", "ib", "qb")) + f".include {mro}\n.ic v(i)=0.4 v(ib)=0.2 v(q)=0.3 v(qb)=0.3\n"
+    control = (f"tran {RING_STEP:g} {RING_STOP:g} 0 {RING_STEP:g}\n"
+               "write biasring.raw v(vb) v(i) v(ib)")
+    spicerun.run(deck(header, netlist, body, control), folder, "biasring", raw=False)
+    wave = rawfile.last(Path(folder) / "biasring.raw")
+    time = wave["time"]
+    vb = wave["v(vb)"]
+    if np.ptp(wave["v(i)"][time > RING_STOP / 2]) < 0.1:
+        raise spicerun.SimulationError("the ring did not start")
+    final = float(np.mean(vb[time >= RING_STOP - 2e-9]))
+    return {"vb_ring_shift_mv": 1e3 * float(np.max(np.abs(vb[time >= RING_FROM] - final)))}
+
+
 def main():
     corner = spicerun.current_corner()
     folder = os.environ.get("SIGNOFF_DIR") or f"/tmp/biastaps/{corner.name}"
-    header, netlist = spicerun.prepare(folder, cells=["bias"])
+    header, netlist = spicerun.prepare(folder, cells=["bias", "mro_cell", "clkbuf"])
+    mro = spicerun.upper_level(folder, "mro")
 
     figures = operating_point(header, netlist, folder)
     figures["vtp"] = threshold(header, netlist, folder, figures["vb"])
@@ -117,6 +146,7 @@ def main():
     figures.update(compliance(header, netlist, folder))
     figures.update(tap_resistance(header, netlist, folder))
     figures.update(startup(header, netlist, folder, figures["iref_ua"]))
+    figures.update(ring_shift(header, netlist, mro, folder))
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -59,9 +59,10 @@ def phase_errors(reference_edges, feedback_edges, period):
     return reference_edges[keep], error[keep]
 
 
-def locked(reference_edges, feedback_edges, period, bound, cycles=32):
+def locked(reference_edges, feedback_edges, period, bound, cycles=32, spread=None):
     """Lock: the last `cycles` reference edges each have one feedback edge
-    within `bound`, and the edge counts over that span agree."""
+    within `bound`, the edge counts over that span agree, and where `spread`
+    is given the errors lie within it peak to peak (the loop has settled)."""
     reference_edges = np.asarray(reference_edges, dtype=float)
     feedback_edges = np.asarray(feedback_edges, dtype=float)
     if reference_edges.size < cycles + 1:
@@ -71,7 +72,10 @@ def locked(reference_edges, feedback_edges, period, bound, cycles=32):
     window = feedback_edges[(feedback_edges >= start) & (feedback_edges < stop)]
     if window.size != cycles:
         return False
-    return bool(np.all(np.abs(window - last) < bound))
+    error = window - last
+    if spread is not None and np.ptp(error) > spread:
+        return False
+    return bool(np.all(np.abs(error) < bound))
 
 
 def pushing(frequency_low, frequency_high, supply_low, supply_high):

@@ -26,7 +26,7 @@ LANE_FF = 20.0
 NEXT_STAGE_FF = 0.5
 
 
-def ring_deck(header, netlist, mro, cases):
+def ring_deck(header, netlist, mro, cases, stop_ns=STOP_NS):
     """One ngspice session; each case is (name, band, vctrl, supply)."""
     lines = ["oscillator bench",
              f".include {header}", f".include {netlist}", f".include {mro}",
@@ -49,18 +49,18 @@ def ring_deck(header, netlist, mro, cases):
         lines.append(f"alter vdd dc={supply:.5f}")
         for bit in range(4):
             lines.append(f"alter vband{bit} dc={supply if band >> bit & 1 else 0:.5f}")
-        lines.append(f"tran {STEP_PS}p {STOP_NS}n 0 {STEP_PS}p")
+        lines.append(f"tran {STEP_PS}p {stop_ns}n 0 {STEP_PS}p")
         lines.append(f"write {name}.raw v(i) v(ib) v(q) v(qb) i(vdd)")
         lines.append("destroy all")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def ring_frequency(raw):
+def ring_frequency(raw, stop_ns=STOP_NS):
     plot = rawfile.last(raw)
     time = plot["time"]
     return measure.frequency(time, plot["v(i)"] - plot["v(ib)"], cycles=8,
-                             after=STOP_NS * 0.4e-9)
+                             after=stop_ns * 0.4e-9)
 
 
 def taps(folder):
@@ -110,6 +110,7 @@ def main():
             (bias["vh"] - bias["vl"])
         tag = f"{target:.1f}".replace(".", "p")
         points[tag] = (band, vctrl)
+        print(f"kvco_{tag}_ghz_v = {abs(kvco[band]) / 1e9:.3f}")
         for sign, label in ((-1, "low"), (1, "high")):
             supply = corner.vdd * (1 + sign * SUPPLY_STEP)
             cases.append((f"push_{tag}_{label}", band, vctrl, supply))

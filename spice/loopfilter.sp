@@ -10,8 +10,8 @@ Mrn rc calb c1 vss nmos_lvt nfin=32 l=20n ; about 300 ohm with the pmos at ss, s
 Mrp rc cal_en c1 vdd pmos_lvt nfin=32 l=20n ; pmos half of the series gate
 
 * c1 held at vm during calibration
-Mhn c1 cal_en vm vss nmos_lvt nfin=4 l=20n ; resistance negligible against the tap
-Mhp c1 calb vm vdd pmos_lvt nfin=4 l=20n ; pmos half of the hold gate
+Mhn c1 cal_en vm vss nmos_lvt nfin=16 l=20n ; a few hundred ohms, small against the ladder
+Mhp c1 calb vm vdd pmos_lvt nfin=16 l=20n ; pmos half of the hold gate
 
 * tap tree, sel0 picks vm, else sel1 picks vh over vl
 Mtn vctrl cal_en tap vss nmos_lvt nfin=8 l=20n ; the only switch on vctrl, kept small for c2

@@ -82,6 +82,17 @@ def test_lock_decision():
     assert not measure.locked(reference[:20], reference[:20], period, 10e-12)
 
 
+def test_lock_needs_a_settled_error():
+    period = 4e-9
+    reference = np.arange(40) * period
+    offset = reference - 12e-12
+    assert measure.locked(reference, offset, period, 25e-12, spread=2e-12)
+    # still moving by 0.2 ps a cycle: 6.2 ps over the window
+    drifting = reference + 5e-12 + 0.2e-12 * np.arange(40)
+    assert not measure.locked(reference, drifting, period, 25e-12, spread=2e-12)
+    assert measure.locked(reference, drifting, period, 25e-12)
+
+
 def test_pushing_sign_and_size():
     # 1 % more frequency for 2 % more supply is 0.5 %/%
     value = measure.pushing(3.98e9, 4.02e9, 0.693, 0.707)

@@ -1,0 +1,137 @@
+Design failures
+===============
+
+Each entry gives what failed, its cause and the fix. Figures are from
+schematic transistor runs at the corner named.
+
+Oscillator
+----------
+
+Ring without a bootstrap capacitor
+   The first cell (follower, latch, Cc and Rv, Rb to vb) decayed to its DC
+   level at tt for every Rv and gate capacitance tried. A FinFET follower has
+   almost no gate-source capacitance, so the gate does not follow the source
+   and each stage has too little phase lag with gain to oscillate. A
+   capacitor Cg from the follower gate to its source, standing in for the
+   large gate-source capacitance of a planar follower, made the ring start.
+
+Band capacitors on the follower gate
+   A bank from the gate to ground stopped the ring because it attenuates the
+   bootstrap path. A bank from gate to source moved the frequency little and
+   left floating switch nodes that stopped ngspice. The bank was put on the
+   cell output, to ground through NMOS switches.
+
+Bands with no overlap
+   With the taps 0.1 V apart (vb 0.60 V) the band table at tt showed -23 %
+   least overlap. The tuning between the taps was about 6 % a band against
+   steps of 5 to 13 %. Raising vb to 0.654 V moved |Vtp|'s limit up and gave
+   the taps 0.138 V, and the least overlap became +34 %.
+
+Start-up in the slowest bands
+   At ss the ring does not start in band 14 with vctrl near vl (the PMOS fully
+   on, Rv low), because the 60 fF of band capacitance pulls the output pole
+   below what start-up needs. This is open and listed.
+
+Bias and taps
+-------------
+
+Tap level from a plain PMOS diode
+   The tap headroom grew with temperature, because the diode drop and the
+   iref times R span both follow absolute temperature, so vh failed cold and
+   vl fell below 0.15 V hot. The ladder's top is now a PMOS Vsg multiplied by
+   1 + R2/R1, whose negative drift flattens the headroom.
+
+Beta multiplier in strong inversion
+   With short devices and few fins iref moved 14 to 21 % over the supply
+   range and dvb/dvdd reached 0.15 to 0.28. Long devices with many fins keep
+   the core in weak inversion.
+
+vb pulled by the ring
+   vb was vr through 50 kohm into 400 fF. When the ring started, the charge
+   coupled back through the four 2.5 kohm gate resistors moved vb by 35 mV
+   and the frequency drifted for more than 50 ns. The filter was cut to
+   5 kohm into 2 pF; the remaining shift of about 12 mV is open.
+
+Clock buffer
+------------
+
+One self-biased stage into an inverter chain
+   The trip-point mismatch between the self-biased stage and the next
+   inverter appeared directly on a slow node, for a rising-edge delay sigma
+   of 0.81 ps a buffer at tt, 4.5 GHz. A second AC-coupled self-biased stage
+   brought it to 0.53 ps.
+
+Feedback resistor of the first stage
+   3 to 10 Mohm raised the delay change between 0.2 and 0.35 V p-p inputs to
+   4 ps, and 80 to 300 kohm cancelled it at one corner only. 500 kohm keeps
+   the phase lead that compensates it at every corner.
+
+Logic blocks
+------------
+
+Latch gating in the prescaler
+   A transparent TSPC latch ORed into the clock cut a low phase to 21 ps at
+   8 GHz when gate fell just before clk. A rising-edge TSPC flop, whose output
+   is frozen while clk is low, fixed it.
+
+Charge pump and loop filter
+---------------------------
+
+Plain mirrors in the charge pump
+   Single mirror devices changed current by about 4 % a side over 0.15 V of
+   output, for 16 to 27 % up and dn mismatch. Self-cascodes brought it to
+   about 5 %. The ends of the 0.15 to 0.45 V range still miss, because no
+   stacked structure stays saturated with 0.15 V of headroom at 105 C.
+
+C1 hold through the vm tap
+   The hold switch on the 30 kohm vm tap cannot bring 22 pF to vm in the
+   870 ns of calibration, and its charging current pulls vm down: C1 ended
+   57 to 99 mV short. This is open and listed.
+
+Closed loop
+-----------
+
+No operating point
+   ngspice found no operating point for the whole loop, because the dynamic
+   nodes of the divider and the phase detector float at DC. Source stepping
+   succeeds with gmin = 1e-10 and a 1e10 ohm shunt on every node, which
+   move no figure of the loop.
+
+Start with uic
+   Starting the loop with uic and initial conditions on the bias nodes left
+   the ring's gate and coupling nodes at 0 V, and their charge pulled vb down
+   by 0.45 V for tens of nanoseconds. The loop now starts from the operating
+   point.
+
+Dummy loads of tied-off gates
+   A dummy clock load made of gates with source and drain tied to a rail left
+   the OSDI devices with a singular internal node. The dummy is an inverter.
+
+Band taken from the oscillator bench
+   The first whole loop at tt ran band 10 with icp 39, both read off the
+   oscillator bench. In the loop the ring ran at 3.75 GHz at vm, 6 % slow,
+   because the bench read its frequency while vb was still settling. vctrl
+   went to the rail and the loop slipped cycles for 400 ns. The loop bench
+   now runs the band search and bracket itself, at the same corner, and vb
+   settles within 3 ns.
+
+Release from the vm tap
+   Releasing vctrl from vm left the loop a frequency step of up to half a
+   band, whose settling is set by the zero at fc/10 and takes microseconds.
+   The loop now starts with vctrl and C1 at the lock estimate from the
+   bracket and the pump code at zero, and applies the code at release.
+
+Time step
+   With a 5 ps maximum step the loop deck stopped at 1.1 ns with "timestep
+   too small". 3 ps runs. In the settling run with the behavioural ring,
+   10 ps and more stopped at the first feedback edge, and 7 ps runs. A 20 ps
+   edge on the pump code into the wide DAC switches stopped the run too; the
+   code now ramps over 0.5 ns.
+
+Static phase offset
+   The settling run at tt settles to a static phase offset of -10.5 ps at
+   the phase detector (feedback ahead of the reference). Its cause, pump
+   mismatch at this vctrl or an asymmetry of the detector's inputs, is not
+   found yet. This is open and listed. The loop bench prints the offset on
+   its own and judges lock by settling (2 ps peak to peak over 32 cycles)
+   within half the detector's lock window.
