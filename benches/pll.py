@@ -269,7 +269,8 @@ def edges(plot, name, vdd):
 def phase_report(plot, vdd, release, label):
     reference = edges(plot, "v(ref)", vdd)
     feedback = edges(plot, "v(fb)", vdd)
-    reference = reference[reference > release]
+    # a reference edge at the very end may have its feedback edge past the run
+    reference = reference[(reference > release) & (reference < plot["time"][-1] - PERIOD / 2)]
     feedback = feedback[feedback > release - PERIOD / 2]
     at, error = measure.phase_errors(reference, feedback, PERIOD)
     for moment, value in zip(at, error):
