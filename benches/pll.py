@@ -50,10 +50,13 @@ ICP_RANGE = (16, 127)
 
 # the first run ends here; vb and the divider have settled long before
 PROBE_STOP = 24e-9
+PROBES = 3
+# a residual of 2e-4 leaves the loop about 3 ps of slow tail to settle
+PROBE_TOLERANCE = 2e-4
 # whole transistor runs are timed at about 3.5 s a nanosecond at tt and
 # 4.4 s at ss; only tt fits 30 minutes, the other corners use two runs
 WHOLE_RUN_CORNERS = ("tt",)
-WHOLE_SETTLE = 300e-9
+WHOLE_SETTLE = 200e-9
 SHORT_CYCLES = 10
 BEHAVIOURAL_SETTLE = 800e-9
 # no 4 GHz node in the settling run; 10 ps and more stop ngspice at the
@@ -240,22 +243,27 @@ def feedback_rate(probe, vdd):
 
 
 def run_loop(make_deck, folder, vdd, preset, stop_after):
-    """Two probes with the pump code at zero, then the loop.
+    """Probes with the pump code at zero, then the loop.
 
-    The first probe measures the ring at the preset vctrl in the whole deck,
-    whose loads differ a little from the calibration runs, and vctrl is
-    moved by the bracket's gain to put the ring on N times the reference.
-    The second finds the feedback edges at that vctrl."""
+    A probe measures the ring at the preset vctrl in the whole deck, whose
+    loads differ a little from the calibration runs, and vctrl is moved by
+    the local slope of the bracket's fit toward N times the reference; the
+    last probe also gives the feedback edges."""
     started = clock.time()
     vlock = preset["vlock"]
-    raw, _ = spicerun.run(make_deck(vlock, 1e-9, None, PROBE_STOP), folder, "loop")
-    rate = feedback_rate(rawfile.last(raw), vdd)
-    vlock += (DIVIDE * REFERENCE_HZ - DIVIDE * rate) / preset["kvco"]
-    print(f"probe: {DIVIDE * rate / 1e9:.5f} GHz at the preset vctrl, "
-          f"vctrl moved to {vlock:.5f} V", file=sys.stderr)
-    raw, _ = spicerun.run(make_deck(vlock, 1e-9, None, PROBE_STOP), folder, "loop")
-    probe = rawfile.last(raw)
-    print(f"probe: {DIVIDE * feedback_rate(probe, vdd) / 1e9:.5f} GHz", file=sys.stderr)
+    fit = preset["fit"]
+    vm = preset["taps"]["vm"]
+    target = DIVIDE * REFERENCE_HZ
+    for attempt in range(PROBES):
+        raw, _ = spicerun.run(make_deck(vlock, 1e-9, None, PROBE_STOP), folder, "loop")
+        probe = rawfile.last(raw)
+        rate = DIVIDE * feedback_rate(probe, vdd)
+        print(f"probe {attempt + 1}: {rate / 1e9:.5f} GHz at vctrl {vlock:.5f} V",
+              file=sys.stderr)
+        if abs(rate / target - 1) < PROBE_TOLERANCE or attempt == PROBES - 1:
+            break
+        slope = 2 * fit[0] * (vlock - vm) + fit[1]
+        vlock += (target - rate) / slope
     delay, release, first = place_reference(probe, vdd)
     raw.rename(Path(folder) / "probe.raw")
     raw, _ = spicerun.run(make_deck(vlock, delay, release, first + stop_after), folder, "loop")
