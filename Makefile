@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/sauqpll.toml
 CORNER ?= tt
 
-.PHONY: sim test unit signoff osc bias calhandover lock clean
+.PHONY: sim test unit signoff osc bias calhandover loop-two lock clean
 
 # closed loop on transistors at one corner
 sim:
@@ -31,3 +31,8 @@ lock:
 
 clean:
 	rm -rf build
+
+# settling run with a behavioural ring and divider, and ten cycles on transistors
+loop-two:
+	mkdir -p build/loop-two/$(CORNER)
+	SIGNOFF_DIR=$(CURDIR)/build/loop-two/$(CORNER) $(PYTHON) benches/pll.py loop --form two --corner $(CORNER)

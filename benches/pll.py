@@ -53,9 +53,10 @@ PROBE_STOP = 24e-9
 PROBES = 3
 # a residual of 2e-4 leaves the loop about 3 ps of slow tail to settle
 PROBE_TOLERANCE = 2e-4
+RETRY_SCALES = (1.0, 0.7, 0.5)
 # whole transistor runs are timed at about 3.5 s a nanosecond at tt and
-# 4.4 s at ss; only tt fits 30 minutes, the other corners use two runs
-WHOLE_RUN_CORNERS = ("tt",)
+# 4.4 s at ss, about 20 and 25 minutes with calibration and probes, so every
+# corner runs the whole loop; the two-run form stays for longer settling
 WHOLE_SETTLE = 200e-9
 SHORT_CYCLES = 10
 BEHAVIOURAL_SETTLE = 800e-9
@@ -171,7 +172,8 @@ def control(stop, names, step=STEP):
 OPTIONS = ".options rshunt=1e8 klu"
 
 
-def transistor_deck(header, netlist, levels, corner, preset, vlock, delay, release, stop):
+def transistor_deck(header, netlist, levels, corner, preset, vlock, delay, release, stop,
+                    scale=1.0):
     lines = ["sauqpll closed loop", f".include {header}", f".include {netlist}"]
     lines += [f".include {level}" for level in levels]
     lines += static_sources(corner.vdd, preset["band"], preset["icp"], release)
@@ -186,11 +188,12 @@ def transistor_deck(header, netlist, levels, corner, preset, vlock, delay, relea
               f".ic v(xpll.vctrl)={vlock:.5f} v(xpll.xlf.rc)={vlock:.5f} v(xpll.xlf.c1)={vlock:.5f}",
               ".ic v(xpll.i)=0.4 v(xpll.ib)=0.2 v(xpll.q)=0.3 v(xpll.qb)=0.3"]
     lines += control(stop, ["v(ref)", "v(fb)", "v(out_i)", "v(xpll.vctrl)", "v(xpll.up)",
-                            "v(xpll.dn)", "v(lock_sample)", "i(vdd)"])
+                            "v(xpll.dn)", "v(lock_sample)", "i(vdd)"], STEP * scale)
     return "\n".join(lines) + "\n"
 
 
-def behavioural_deck(header, netlist, corner, preset, vlock, delay, release, stop):
+def behavioural_deck(header, netlist, corner, preset, vlock, delay, release, stop,
+                     scale=1.0):
     """Bias, phase detector, pump and filter on transistors; ring, buffers
     and divider behavioural, fitted to the calibration runs of this corner."""
     fit = preset["fit"]
@@ -212,7 +215,7 @@ def behavioural_deck(header, netlist, corner, preset, vlock, delay, release, sto
     lines += [OPTIONS,
               f".ic v(vctrl)={vlock:.5f} v(xlf.rc)={vlock:.5f} v(xlf.c1)={vlock:.5f}"]
     lines += control(stop, ["v(ref)", "v(fb)", "v(vctrl)", "v(up)", "v(dn)",
-                            "v(lock_sample)"], BEHAVIOURAL_STEP)
+                            "v(lock_sample)"], BEHAVIOURAL_STEP * scale)
     return "\n".join(lines) + "\n"
 
 
@@ -232,6 +235,20 @@ def place_reference(probe, vdd):
     first = predicted - PHASE_ERROR
     delay = 1e-9 + (first - reference[0]) % PERIOD
     return delay, first - 2e-9, first
+
+
+def run_deck(build, folder, name):
+    """Run a deck, and again at a smaller maximum step where ngspice stops
+    with "timestep too small": ASAP7 runs stop there at some step sizes only."""
+    for attempt, scale in enumerate(RETRY_SCALES):
+        try:
+            raw, _ = spicerun.run(build(scale), folder, name)
+            return raw
+        except spicerun.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or scale == RETRY_SCALES[-1]:
+                raise
+            print(f"{name}: timestep too small, run again at "
+                  f"{RETRY_SCALES[attempt + 1]:.2f} of the step", file=sys.stderr)
 
 
 def feedback_rate(probe, vdd):
@@ -255,7 +272,8 @@ def run_loop(make_deck, folder, vdd, preset, stop_after):
     vm = preset["taps"]["vm"]
     target = DIVIDE * REFERENCE_HZ
     for attempt in range(PROBES):
-        raw, _ = spicerun.run(make_deck(vlock, 1e-9, None, PROBE_STOP), folder, "loop")
+        raw = run_deck(lambda scale: make_deck(vlock, 1e-9, None, PROBE_STOP, scale),
+                       folder, "loop")
         probe = rawfile.last(raw)
         rate = DIVIDE * feedback_rate(probe, vdd)
         print(f"probe {attempt + 1}: {rate / 1e9:.5f} GHz at vctrl {vlock:.5f} V",
@@ -266,7 +284,8 @@ def run_loop(make_deck, folder, vdd, preset, stop_after):
         vlock += (target - rate) / slope
     delay, release, first = place_reference(probe, vdd)
     raw.rename(Path(folder) / "probe.raw")
-    raw, _ = spicerun.run(make_deck(vlock, delay, release, first + stop_after), folder, "loop")
+    raw = run_deck(lambda scale: make_deck(vlock, delay, release, first + stop_after, scale),
+                   folder, "loop")
     return rawfile.last(raw), release, clock.time() - started
 
 
@@ -306,11 +325,13 @@ def count_check(plot, feedback, vdd, cycles):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=["loop"])
-    parser.add_argument("--form", choices=["auto", "whole", "two"], default="auto",
-                        help="whole transistor run, or the two-run form; auto picks by corner")
+    parser.add_argument("--form", choices=["whole", "two"], default="whole",
+                        help="the whole transistor run, or the settling run with a behavioural "
+                             "ring and divider and ten cycles on transistors")
+    parser.add_argument("--corner", help="a corner of the locked table, outside signoff")
     arguments = parser.parse_args()
 
-    corner = spicerun.current_corner()
+    corner = spicerun.current_corner(arguments.corner)
     folder = Path(os.environ.get("SIGNOFF_DIR") or f"/tmp/pll/{corner.name}")
     header, netlist = spicerun.prepare(folder, corner)
     levels = [spicerun.upper_level(folder, level) for level in spicerun.LEVELS]
@@ -325,12 +346,11 @@ def main():
     print(f"kvco_ghz_v = {abs(preset['kvco']) / 1e9:.3f}")
     print(f"vlock_v = {preset['vlock']:.4f}")
 
-    whole = arguments.form == "whole" or (arguments.form == "auto"
-                                          and corner.name in WHOLE_RUN_CORNERS)
+    whole = arguments.form == "whole"
     if whole:
         plot, release, seconds = run_loop(
-            lambda vlock, delay, release, stop: transistor_deck(
-                header, netlist, levels, corner, preset, vlock, delay, release, stop),
+            lambda vlock, delay, release, stop, scale: transistor_deck(
+                header, netlist, levels, corner, preset, vlock, delay, release, stop, scale),
             folder, vdd, preset, WHOLE_SETTLE)
         print(f"whole transistor run: {seconds:.0f} s", file=sys.stderr)
         reference, feedback, error = phase_report(plot, vdd, release, "loop")
@@ -343,8 +363,8 @@ def main():
         print(f"whole_run = 1")
     else:
         plot, release, seconds = run_loop(
-            lambda vlock, delay, release, stop: behavioural_deck(
-                header, netlist, corner, preset, vlock, delay, release, stop),
+            lambda vlock, delay, release, stop, scale: behavioural_deck(
+                header, netlist, corner, preset, vlock, delay, release, stop, scale),
             folder, vdd, preset, BEHAVIOURAL_SETTLE)
         print(f"settling run, behavioural ring and divider: {seconds:.0f} s", file=sys.stderr)
         reference, feedback, error = phase_report(plot, vdd, release, "settling")
@@ -354,8 +374,8 @@ def main():
         print(f"settling_final_error_ps = {error[-1] * 1e12:.2f}")
 
         plot, release, seconds = run_loop(
-            lambda vlock, delay, release, stop: transistor_deck(
-                header, netlist, levels, corner, preset, vlock, delay, release, stop),
+            lambda vlock, delay, release, stop, scale: transistor_deck(
+                header, netlist, levels, corner, preset, vlock, delay, release, stop, scale),
             folder, vdd, preset, SHORT_CYCLES * PERIOD + 1e-9)
         print(f"ten-cycle transistor run: {seconds:.0f} s", file=sys.stderr)
         reference, feedback, error = phase_report(plot, vdd, release, "short")

@@ -27,10 +27,30 @@ Bands with no overlap
    steps of 5 to 13 %. Raising vb to 0.654 V moved |Vtp|'s limit up and gave
    the taps 0.138 V, and the least overlap became +34 %.
 
-Start-up in the slowest bands
-   At ss the ring does not start in band 14 with vctrl near vl (the PMOS fully
-   on, Rv low), because the 60 fF of band capacitance pulls the output pole
-   below what start-up needs. This is open and listed.
+Band plan too fast and too tight at ff
+   With a 4 fF bank unit the whole plan ran about 1.37 times too fast (band
+   15 at vh was 4.54 GHz at ff), and at ff the band step was 0.8 to 0.95 of
+   the tuning between the taps, for 4.7 % least overlap. The tuning grows
+   3.2 times from ff to ss while the steps grow less, and Kvco at 4.5 GHz at
+   ss must stay under 6.2 GHz/V. A 9 fF unit with one switch fin per 4.5 fF
+   (the switch resistance shrinks the fast-band steps), a 4 fF fixed load,
+   Rb of 3.1 kohm and an 80-fin follower give 34 to 39 % least overlap at
+   every corner.
+
+Rejected band plans
+   A bank on the follower gate stopped the slow bands at ff. A stronger PMOS
+   made Rv too small for start-up at vl. Rb of 4 to 5 kohm raised Kvco at
+   4.5 GHz at ss to 7.1 to 7.8 GHz/V, because Rb shunts Rv in every band. One
+   switch fin per 6.5 fF stopped the slow bands at ss. A 10 fF unit crossed
+   the ends of band 12 at ss. Rb of 2.7 kohm passed every corner but left
+   gaps near 3.55 and 4.0 GHz at the slow and cold crossing.
+
+Oscillator bench window
+   The bench once measured from 2.4 to 6 ns, which holds only about six
+   cycles of the slowest bands at ss, so it stopped with too few edges. The
+   run of each band is now sized for its frequency, a short case is run
+   again longer, and a ring that does not start is counted and left out of
+   the table.
 
 Bias and taps
 -------------
@@ -50,7 +70,17 @@ vb pulled by the ring
    vb was vr through 50 kohm into 400 fF. When the ring started, the charge
    coupled back through the four 2.5 kohm gate resistors moved vb by 35 mV
    and the frequency drifted for more than 50 ns. The filter was cut to
-   5 kohm into 2 pF; the remaining shift of about 12 mV is open.
+   5 kohm into 2 pF, which left a 12 mV jump and a 2 % drift over 50 ns.
+   vb is now the shunt regulator's own output with 4 pF, the taps have their
+   own copy of the regulator, and vb moves less than 0.3 mV from 3 ns after
+   the ring starts.
+
+Regulator dropout
+   The first vb regulator was in dropout at 0.665 V, so dvb/dvdd was 0.19 at
+   tt and 0.59 at ss. A feed in weak inversion and a new reference fixed the
+   three corners. At the slow and cold crossing at 0.665 V vb still sits
+   7 mV below the supply, which drives pushing there to 2 to 3.6 %/%. This
+   is open and listed.
 
 Clock buffer
 ------------
@@ -84,9 +114,11 @@ Plain mirrors in the charge pump
    stacked structure stays saturated with 0.15 V of headroom at 105 C.
 
 C1 hold through the vm tap
-   The hold switch on the 30 kohm vm tap cannot bring 22 pF to vm in the
-   870 ns of calibration, and its charging current pulls vm down: C1 ended
-   57 to 99 mV short. This is open and listed.
+   The hold switch on the 30 kohm vm tap could not bring 22 pF to vm in the
+   870 ns of calibration, and its charging current pulled vm down: C1 ended
+   57 to 99 mV short. The ladder now runs at fifteen branch currents from
+   its own regulated supply, with 2 to 5.5 kohm of tap resistance, and the
+   hold switch has 16 fins.
 
 Closed loop
 -----------
