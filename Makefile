@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/sauqpll.toml
 CORNER ?= tt
 
-.PHONY: sim test unit signoff osc bias calhandover loop-two lock clean
+.PHONY: sim test unit signoff osc bias calhandover loop-two loop-whole lock clean
 
 # closed loop on transistors at one corner
 sim:
@@ -31,6 +31,11 @@ lock:
 
 clean:
 	rm -rf build
+
+# the whole transistor loop at any corner, for the record
+loop-whole:
+	mkdir -p build/loop-whole/$(CORNER)
+	SIGNOFF_DIR=$(CURDIR)/build/loop-whole/$(CORNER) $(PYTHON) benches/pll.py loop --form whole --corner $(CORNER) $(LOOP_FLAGS)
 
 # settling run with a behavioural ring and divider, and ten cycles on transistors
 loop-two:

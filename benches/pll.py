@@ -54,9 +54,11 @@ PROBES = 3
 # a residual of 2e-4 leaves the loop about 3 ps of slow tail to settle
 PROBE_TOLERANCE = 2e-4
 RETRY_SCALES = (1.0, 0.7, 0.5)
-# whole transistor runs are timed at about 3.5 s a nanosecond at tt and
-# 4.4 s at ss, about 20 and 25 minutes with calibration and probes, so every
-# corner runs the whole loop; the two-run form stays for longer settling
+# the whole transistor run takes about 3.5 s a nanosecond at tt, 20 minutes
+# with calibration and probes; at ss the loop's slow tail (its zero at
+# 0.63 MHz with R1 and C1 at +20 %) needs about 400 ns after release, which
+# at the ss slice's 4.4 s a nanosecond passes 30 minutes, so ss runs two runs
+TWO_RUN_CORNERS = ("ss",)
 WHOLE_SETTLE = 200e-9
 SHORT_CYCLES = 10
 BEHAVIOURAL_SETTLE = 800e-9
@@ -325,10 +327,13 @@ def count_check(plot, feedback, vdd, cycles):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=["loop"])
-    parser.add_argument("--form", choices=["whole", "two"], default="whole",
+    parser.add_argument("--form", choices=["auto", "whole", "two"], default="auto",
                         help="the whole transistor run, or the settling run with a behavioural "
-                             "ring and divider and ten cycles on transistors")
+                             "ring and divider and ten cycles on transistors; auto picks by "
+                             "corner")
     parser.add_argument("--corner", help="a corner of the locked table, outside signoff")
+    parser.add_argument("--settle", type=float, default=WHOLE_SETTLE,
+                        help="seconds the whole run goes on after release")
     arguments = parser.parse_args()
 
     corner = spicerun.current_corner(arguments.corner)
@@ -346,12 +351,18 @@ def main():
     print(f"kvco_ghz_v = {abs(preset['kvco']) / 1e9:.3f}")
     print(f"vlock_v = {preset['vlock']:.4f}")
 
-    whole = arguments.form == "whole"
+    def transistors(vlock, delay, release, stop, scale):
+        return transistor_deck(header, netlist, levels, corner, preset, vlock, delay, release,
+                               stop, scale)
+
+    def behavioural(vlock, delay, release, stop, scale):
+        return behavioural_deck(header, netlist, corner, preset, vlock, delay, release, stop,
+                                scale)
+
+    whole = arguments.form == "whole" or (arguments.form == "auto"
+                                          and corner.name not in TWO_RUN_CORNERS)
     if whole:
-        plot, release, seconds = run_loop(
-            lambda vlock, delay, release, stop, scale: transistor_deck(
-                header, netlist, levels, corner, preset, vlock, delay, release, stop, scale),
-            folder, vdd, preset, WHOLE_SETTLE)
+        plot, release, seconds = run_loop(transistors, folder, vdd, preset, arguments.settle)
         print(f"whole transistor run: {seconds:.0f} s", file=sys.stderr)
         reference, feedback, error = phase_report(plot, vdd, release, "loop")
         is_locked = measure.locked(reference, feedback, PERIOD, LOCK_BOUND, LOCK_CYCLES,
@@ -360,12 +371,10 @@ def main():
         count_ok, counts = count_check(plot, feedback, vdd, LOCK_CYCLES)
         sign_ok = first_correction(plot, "v(xpll.vctrl)", reference, error)
         start = reference[-LOCK_CYCLES]
-        print(f"whole_run = 1")
+        print("whole_run = 1")
     else:
-        plot, release, seconds = run_loop(
-            lambda vlock, delay, release, stop, scale: behavioural_deck(
-                header, netlist, corner, preset, vlock, delay, release, stop, scale),
-            folder, vdd, preset, BEHAVIOURAL_SETTLE)
+        plot, release, seconds = run_loop(behavioural, folder, vdd, preset,
+                                          BEHAVIOURAL_SETTLE)
         print(f"settling run, behavioural ring and divider: {seconds:.0f} s", file=sys.stderr)
         reference, feedback, error = phase_report(plot, vdd, release, "settling")
         is_locked = measure.locked(reference, feedback, PERIOD, LOCK_BOUND, LOCK_CYCLES,
@@ -373,16 +382,14 @@ def main():
         offset = float(np.mean(error[-LOCK_CYCLES:]))
         print(f"settling_final_error_ps = {error[-1] * 1e12:.2f}")
 
-        plot, release, seconds = run_loop(
-            lambda vlock, delay, release, stop, scale: transistor_deck(
-                header, netlist, levels, corner, preset, vlock, delay, release, stop, scale),
-            folder, vdd, preset, SHORT_CYCLES * PERIOD + 1e-9)
+        plot, release, seconds = run_loop(transistors, folder, vdd, preset,
+                                          SHORT_CYCLES * PERIOD + 1e-9)
         print(f"ten-cycle transistor run: {seconds:.0f} s", file=sys.stderr)
         reference, feedback, error = phase_report(plot, vdd, release, "short")
         count_ok, counts = count_check(plot, feedback, vdd, SHORT_CYCLES)
         sign_ok = first_correction(plot, "v(xpll.vctrl)", reference, error)
         start = reference[0]
-        print(f"whole_run = 0")
+        print("whole_run = 0")
 
     print(f"feedback counts {counts}", file=sys.stderr)
     power = measure.mean_power(plot["time"], plot["i(vdd)"], vdd, start, reference[-1])

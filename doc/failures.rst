@@ -158,7 +158,15 @@ Time step
    too small". 3 ps runs. In the settling run with the behavioural ring,
    10 ps and more stopped at the first feedback edge, and 7 ps runs. A 20 ps
    edge on the pump code into the wide DAC switches stopped the run too; the
-   code now ramps over 0.5 ns.
+   code now ramps over 0.5 ns. At ff the 7 ps settling run stopped at the
+   first feedback edge where 5 ps ran, so a run that stops with "timestep
+   too small" is run again at 0.7 and then 0.5 of its step.
+
+Preset phase error
+   The reference is placed 40 ps ahead of the predicted feedback edge, but
+   the pump code switching on 2 ns before release moves the ring, so the
+   first error lands between 40 and 60 ps (58 ps in the ten-cycle run at
+   ss). The bench prints the error it got as first_error_ps.
 
 Static phase offset
    The settling run at tt settles to a static phase offset of -10.5 ps at

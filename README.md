@@ -19,7 +19,7 @@ IB and QB carry dummy loads (`clkload`) equal to the divider's clock input.
 | Block | File | Content |
 |---|---|---|
 | bias | spice/bias.sp | weak-inversion beta multiplier with start-up; vb from a shunt regulator at two NMOS gate-source drops; taps vl, vm, vh from their own regulated supply, span iref x 3 kohm |
-| mro_cell, mro | spice/mro_cell.sp, spice/mro.sp | follower (64 fins), latch (32 fins), Cc 160 fF, Cg 80 fF bootstrap, Rv = 5 kohm parallel to an 8-fin triode PMOS, Rb 2.5 kohm, bank of 4 to 32 fF |
+| mro_cell, mro | spice/mro_cell.sp, spice/mro.sp | follower (80 fins), latch (40 fins), Cc 160 fF, Cg 80 fF bootstrap, Rv = 5 kohm parallel to an 8-fin triode PMOS, Rb 3.1 kohm, bank of 9 to 72 fF and 4 fF fixed |
 | clkbuf | spice/clkbuf.sp | two AC-coupled self-biased inverters and a tapered chain |
 | div23, divider | spice/div23.sp, spice/divider.sp | TSPC 2/3 cells, four in a chain with range extension, modulus 8 to 31, fb retimed by the first cell |
 | prescaler | spice/prescaler.sp | gated TSPC divide-by-8 that counts up after a clear |
