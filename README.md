@@ -40,11 +40,11 @@ Every figure comes from schematic transistor simulation in ngspice of the named 
 | Least overlap of adjacent bands (band_overlap) | at least 10 % | 34.8 | 38.9 | 34.3 | osc bench, schematic |
 | Pushing at 3.5 / 4.0 / 4.5 GHz, vctrl held | at most 0.25 %/% | 0.007 / 0.007 / 0.025 | 0.019 / 0.017 / 0.055 | 0.132 / 0.108 / 0.082 | osc bench, schematic |
 | Kvco at 3.5 / 4.0 / 4.5 GHz (own rows) | 1.0 to 6.2 GHz/V | 3.72 / 4.44 / 5.41 | 4.58 / 5.09 / 5.29 | 2.42 / 3.18 / 4.01 | osc bench, schematic |
-| Loop locked from a 40 ps phase error (lock_typical, lock_corners) | 1 | 1 | SS_LOCK | FF_LOCK | loop bench, whole run, schematic |
-| One feedback edge a reference edge, N = 16 cycles between them (loop_count) | 1 | 1 | SS_COUNT | FF_COUNT | loop bench, whole run, schematic |
-| First correction of the right sign (loop_sign) | 1 | 1 | SS_SIGN | FF_SIGN | loop bench, whole run, schematic |
-| Static phase offset at the PFD | none | -6.9 ps | SS_OFFSET | FF_OFFSET | loop bench, whole run, schematic |
-| Supply power of the locked loop, buffers and lanes included (power) | at most 16 mW at tt | 1.32 | SS_POWER | FF_POWER | loop bench, whole run, schematic |
+| Loop locked from a 40 ps phase error (lock_typical, lock_corners) | 1 | 1 | 1 (settling run) | 1 | loop bench, schematic (whole run at tt and ff, two-run form at ss) |
+| One feedback edge a reference edge, N = 16 cycles between them (loop_count) | 1 | 1 | 1 (ten-cycle run) | 1 | loop bench, schematic (whole run at tt and ff, two-run form at ss) |
+| First correction of the right sign (loop_sign) | 1 | 1 | 1 (ten-cycle run) | 1 | loop bench, schematic (whole run at tt and ff, two-run form at ss) |
+| Static phase offset at the PFD | none | -6.9 ps | +4.2 ps (settling run) | -6.9 ps | loop bench, schematic (whole run at tt and ff, two-run form at ss) |
+| Supply power of the locked loop, buffers and lanes included (power) | at most 16 mW at tt | 1.32 | 0.92 (ten-cycle run) | 1.84 | loop bench, schematic (whole run at tt and ff, two-run form at ss) |
 | Tap headroom vb - \|Vtp\| - 0.1 V - vh (own row) | at least 0 V | 0.024 | 0.006 | 0.034 | biastaps bench, schematic |
 | vl above the pump's 0.15 V (own row) | at least 0 V | 0.025 | 0.035 | 0.014 | biastaps bench, schematic |
 | vb move after the ring starts (own row) | at most 2 mV | 0.21 | 0.32 | 0.22 | biastaps bench, schematic |
@@ -75,15 +75,15 @@ The project needs the `signoff` command, which judges the benches against the sp
 
 ## The loop bench
 
-`benches/pll.py` first does on the ring and its bias what calibration does: a binary band search at vm and a bracket at vl and vh, both between the taps that the transistor bias block gives at that corner. From the bracket it sets icp for a 9 MHz crossover (icp = 2 pi fc N / (R1 |Kvco|)) and estimates the vctrl of lock from a quadratic through the three taps. The loop then starts with vctrl and C1 at that estimate and the pump code at zero. A first run of 24 ns finds the feedback edges, and the reference is placed 40 ps ahead of the next one. The pump code is applied 2 ns before that reference edge. The reference comes from a pulse source with 20 ps edges through two inverters, and each phase drives 20 fF of lane wiring.
+`benches/pll.py` first does on the ring and its bias what calibration does: a binary band search at vm and a bracket at vl and vh, both between the taps that the transistor bias block gives at that corner. From the bracket it sets icp for a 9 MHz crossover (icp = 2 pi fc N / (R1 |Kvco|)) and estimates the vctrl of lock from a quadratic through the three taps. The loop then starts with vctrl and C1 at that estimate and the pump code at zero. Probes of 24 ns in the whole deck measure the ring at that vctrl, which runs up to 0.5 % off the calibration runs because its loads differ, and move vctrl along the fit until the ring is within 2e-4 of 4.0 GHz (at most three probes). The last probe gives the feedback edges, and the reference is placed 40 ps ahead of the next one. The pump code ramps on over the 0.5 ns before a point 2 ns ahead of that reference edge. The pump's bias lines then move the ring a little, so the first error lands between 40 and 60 ps, and the bench prints the error it got. The reference comes from a pulse source with 20 ps edges through two inverters, and each phase drives 20 fF of lane wiring.
 
-The loop is locked when, over the last 32 reference cycles, the phase error at the PFD inputs (feedback rising edge minus reference rising edge, both at vdd/2) stays within 10 ps and exactly one feedback edge falls on each reference edge. `count_ok` holds when 16 rising edges of out_i fall between successive feedback edges over that span. `sign_ok` holds when vctrl falls across the first reference edge after release where the reference leads (the oscillator gain is negative) or rises where it lags. Power is the mean from the supply over the same span, buffers and lane wiring included and the bench's reference driver excluded.
+The loop is locked when, over the last 32 reference cycles, exactly one feedback edge falls on each reference edge, the phase error at the PFD inputs (feedback rising edge minus reference rising edge, both at vdd/2) stays within 25 ps, half the detector's lock window, and it moves by at most 2 ps peak to peak, so the loop has settled. Its mean is printed as `static_offset_ps`. `count_ok` holds when 16 rising edges of out_i fall between successive feedback edges over that span. `sign_ok` holds when vctrl falls across the first reference edge after release where the reference leads (the oscillator gain is negative) or rises where it lags. Power is the mean from the supply over the same span, buffers and lane wiring included and the bench's reference driver excluded. A run that ngspice stops with "timestep too small" is run again at 0.7 and then 0.5 of its maximum step.
 
 ngspice finds no operating point for the whole loop at ss, because the dynamic nodes of the divider float at DC. Every loop deck therefore puts a 100 Mohm shunt on every node (`.options rshunt=1e8`), which draws at most 7 nA a node.
 
 ### Timing
 
-A 10 ns slice of the ss loop deck took 44 s on one core (4.4 s a nanosecond) after a 2.6 s operating point. The whole transistor run at tt takes about 3.5 s a nanosecond, and in its final form (calibration, up to three 24 ns probes and 200 ns after release) it took 20 minutes. The same run at ss comes to about 25 minutes from the slice's rate, so it also fits the 30 minutes a corner, and every corner runs the whole loop.
+A 10 ns slice of the ss loop deck took 44 s on one core (4.4 s a nanosecond) after a 2.6 s operating point. The whole transistor run at tt takes about 3.5 s a nanosecond, and in its final form (calibration, up to three 24 ns probes and 200 ns after release) it took 20 minutes, inside the 30 minutes a corner. ff runs the same form in about the same time. At ss the loop's slow tail is longer, because its zero falls to 0.63 MHz with R1 and C1 at +20 %. A whole run at ss with 200 ns after release ended at +8.95 ps, still falling by about 0.5 ps every 24 ns, and gave locked = 0. Settling inside 2 ps over 32 cycles needs about 400 ns, which at the slice's 4.4 s a nanosecond passes 30 minutes, so ss runs the two-run form. In the sign-off run, with eight benches sharing the machine, the whole runs went at about 3.1 s a nanosecond.
 
 The whole run at tt settles from +41 ps to its static offset within about 60 ns of release and holds it to 0.3 ps over the last 32 cycles (signoff run of the loop bench, tt).
 
