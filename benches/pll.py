@@ -54,11 +54,11 @@ PROBES = 3
 # a residual of 2e-4 leaves the loop about 3 ps of slow tail to settle
 PROBE_TOLERANCE = 2e-4
 RETRY_SCALES = (1.0, 0.7, 0.5)
-# the whole transistor run takes about 3.5 s a nanosecond at tt, 20 minutes
-# with calibration and probes; at ss the loop's slow tail (its zero at
-# 0.63 MHz with R1 and C1 at +20 %) needs about 400 ns after release, which
-# at the ss slice's 4.4 s a nanosecond passes 30 minutes, so ss runs two runs
-TWO_RUN_CORNERS = ("ss",)
+# at ss the loop's slow tail (its zero at 0.63 MHz with R1 and C1 at +20 %)
+# needs about 400 ns after release to settle inside the lock spread; the
+# whole run then took 24 minutes, inside the 30 a corner, so every corner
+# runs the whole loop and the two-run form stays for longer runs
+SETTLE_AFTER = {"ss": 400e-9}
 WHOLE_SETTLE = 200e-9
 SHORT_CYCLES = 10
 BEHAVIOURAL_SETTLE = 800e-9
@@ -327,12 +327,11 @@ def count_check(plot, feedback, vdd, cycles):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=["loop"])
-    parser.add_argument("--form", choices=["auto", "whole", "two"], default="auto",
+    parser.add_argument("--form", choices=["whole", "two"], default="whole",
                         help="the whole transistor run, or the settling run with a behavioural "
-                             "ring and divider and ten cycles on transistors; auto picks by "
-                             "corner")
+                             "ring and divider and ten cycles on transistors")
     parser.add_argument("--corner", help="a corner of the locked table, outside signoff")
-    parser.add_argument("--settle", type=float, default=WHOLE_SETTLE,
+    parser.add_argument("--settle", type=float,
                         help="seconds the whole run goes on after release")
     arguments = parser.parse_args()
 
@@ -359,10 +358,9 @@ def main():
         return behavioural_deck(header, netlist, corner, preset, vlock, delay, release, stop,
                                 scale)
 
-    whole = arguments.form == "whole" or (arguments.form == "auto"
-                                          and corner.name not in TWO_RUN_CORNERS)
-    if whole:
-        plot, release, seconds = run_loop(transistors, folder, vdd, preset, arguments.settle)
+    if arguments.form == "whole":
+        settle = arguments.settle or SETTLE_AFTER.get(corner.name, WHOLE_SETTLE)
+        plot, release, seconds = run_loop(transistors, folder, vdd, preset, settle)
         print(f"whole transistor run: {seconds:.0f} s", file=sys.stderr)
         reference, feedback, error = phase_report(plot, vdd, release, "loop")
         is_locked = measure.locked(reference, feedback, PERIOD, LOCK_BOUND, LOCK_CYCLES,
