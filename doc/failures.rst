@@ -172,12 +172,12 @@ Whole run at ss too short
    With 200 ns after release the whole transistor run at ss ended at
    +8.95 ps and still falling by about 0.5 ps every 24 ns, so it did not
    count as locked. The loop's zero falls to 0.63 MHz at ss, where R1 and C1
-   are both 20 % high, and its slow tail needs about 400 ns. ss runs the
-   two-run form, whose 800 ns settling run locks.
+   are both 20 % high, and its slow tail needs about 400 ns. The ss run now
+   goes on 400 ns after release and locks, at +7.0 ps.
 
 Static phase offset
    The loop settles to a static phase offset at the phase detector of
-   -6.9 ps at tt and ff and +4.2 ps at ss. Its cause, pump mismatch at the
+   -6.9 ps at tt and ff and +7.0 ps at ss. Its cause, pump mismatch at the
    lock vctrl or an asymmetry of the detector's inputs, is not found yet. This is open and listed. The loop bench prints the offset on
    its own and judges lock by settling (2 ps peak to peak over 32 cycles)
    within half the detector's lock window.

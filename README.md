@@ -40,11 +40,11 @@ Every figure comes from schematic transistor simulation in ngspice of the named 
 | Least overlap of adjacent bands (band_overlap) | at least 10 % | 34.8 | 38.9 | 34.3 | osc bench, schematic |
 | Pushing at 3.5 / 4.0 / 4.5 GHz, vctrl held | at most 0.25 %/% | 0.007 / 0.007 / 0.025 | 0.019 / 0.017 / 0.055 | 0.132 / 0.108 / 0.082 | osc bench, schematic |
 | Kvco at 3.5 / 4.0 / 4.5 GHz (own rows) | 1.0 to 6.2 GHz/V | 3.72 / 4.44 / 5.41 | 4.58 / 5.09 / 5.29 | 2.42 / 3.18 / 4.01 | osc bench, schematic |
-| Loop locked from a 40 ps phase error (lock_typical, lock_corners) | 1 | 1 | 1 (settling run) | 1 | loop bench, schematic (whole run at tt and ff, two-run form at ss) |
-| One feedback edge a reference edge, N = 16 cycles between them (loop_count) | 1 | 1 | 1 (ten-cycle run) | 1 | loop bench, schematic (whole run at tt and ff, two-run form at ss) |
-| First correction of the right sign (loop_sign) | 1 | 1 | 1 (ten-cycle run) | 1 | loop bench, schematic (whole run at tt and ff, two-run form at ss) |
-| Static phase offset at the PFD | none | -6.9 ps | +4.2 ps (settling run) | -6.9 ps | loop bench, schematic (whole run at tt and ff, two-run form at ss) |
-| Supply power of the locked loop, buffers and lanes included (power) | at most 16 mW at tt | 1.32 | 0.92 (ten-cycle run) | 1.84 | loop bench, schematic (whole run at tt and ff, two-run form at ss) |
+| Loop locked from a 40 ps phase error (lock_typical, lock_corners) | 1 | 1 | 1 | 1 | loop bench, whole run, schematic |
+| One feedback edge a reference edge, N = 16 cycles between them (loop_count) | 1 | 1 | 1 | 1 | loop bench, whole run, schematic |
+| First correction of the right sign (loop_sign) | 1 | 1 | 1 | 1 | loop bench, whole run, schematic |
+| Static phase offset at the PFD | none | -6.9 ps | +7.0 ps | -6.9 ps | loop bench, whole run, schematic |
+| Supply power of the locked loop, buffers and lanes included (power) | at most 16 mW at tt | 1.32 | 0.92 | 1.84 | loop bench, whole run, schematic |
 | Tap headroom vb - \|Vtp\| - 0.1 V - vh (own row) | at least 0 V | 0.024 | 0.006 | 0.034 | biastaps bench, schematic |
 | vl above the pump's 0.15 V (own row) | at least 0 V | 0.025 | 0.035 | 0.014 | biastaps bench, schematic |
 | vb move after the ring starts (own row) | at most 2 mV | 0.21 | 0.32 | 0.22 | biastaps bench, schematic |
@@ -83,8 +83,8 @@ ngspice finds no operating point for the whole loop at ss, because the dynamic n
 
 ### Timing
 
-A 10 ns slice of the ss loop deck took 44 s on one core (4.4 s a nanosecond) after a 2.6 s operating point. The whole transistor run at tt takes about 3.5 s a nanosecond, and in its final form (calibration, up to three 24 ns probes and 200 ns after release) it took 20 minutes, inside the 30 minutes a corner. ff runs the same form in about the same time. At ss the loop's slow tail is longer, because its zero falls to 0.63 MHz with R1 and C1 at +20 %. A whole run at ss with 200 ns after release ended at +8.95 ps, still falling by about 0.5 ps every 24 ns, and gave locked = 0. Settling inside 2 ps over 32 cycles needs about 400 ns, which at the slice's 4.4 s a nanosecond passes 30 minutes, so ss runs the two-run form. In the sign-off run, with eight benches sharing the machine, the whole runs went at about 3.1 s a nanosecond.
+A 10 ns slice of the ss loop deck took 44 s on one core (4.4 s a nanosecond) after a 2.6 s operating point. The whole transistor run at tt takes about 3.5 s a nanosecond, and in its final form (calibration, up to three 24 ns probes and 200 ns after release) it took 20 minutes. ff runs the same form in about the same time. At ss the loop's slow tail is longer, because its zero falls to 0.63 MHz with R1 and C1 at +20 %. A whole run at ss with 200 ns after release ended at +8.95 ps, still falling by about 0.5 ps every 24 ns, and gave locked = 0. ss therefore runs 400 ns after release, and that run took 24 minutes (`make loop-whole CORNER=ss`, with other benches sharing the machine), inside the 30 minutes a corner. Every corner runs the whole transistor loop.
 
 The whole run at tt settles from +41 ps to its static offset within about 60 ns of release and holds it to 0.3 ps over the last 32 cycles (signoff run of the loop bench, tt).
 
-Where the whole run would pass 30 minutes a corner, two runs serve in its place (`make loop-two CORNER=ss`). The settling run keeps the bias, phase detector, pump and filter on transistors and replaces the ring, buffers and divider with `benches/models/vcodiv.sp`, whose frequency is the quadratic fitted to the calibration runs at the same corner. It gives `locked`. Ten reference cycles on transistors alone, from the same start, give `count_ok`, `sign_ok` and `power_mw`. The bench prints `whole_run = 1` or `0` to name the form it used. At ss the two-run form gave locked = 1, count_ok = 1, sign_ok = 1 and a static offset of +4.2 ps (signoff run of the loop bench in that form, ss).
+Where the whole run would pass 30 minutes a corner, two runs can serve in its place (`make loop-two CORNER=ss`). The settling run keeps the bias, phase detector, pump and filter on transistors and replaces the ring, buffers and divider with `benches/models/vcodiv.sp`, whose frequency is the quadratic fitted to the calibration runs at the same corner. It gives `locked`. Ten reference cycles on transistors alone, from the same start, give `count_ok`, `sign_ok` and `power_mw`. The bench prints `whole_run = 1` or `0` to name the form it used. Run at ss, the two-run form gave locked = 1, count_ok = 1, sign_ok = 1 and a static offset of +4.2 ps in its settling run (signoff run of the loop bench in that form, ss).
