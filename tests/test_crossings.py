@@ -1,0 +1,63 @@
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import crossings
+
+MET = """biastaps ss cscale=0.8 rscale=0.8 temp=0.0 vdd=0.665: vb=0.62052, vl_margin_v=0.025808
+row tap_low_compliance, met on the schematic: 0.025808 V (at least 0) at ss cscale=0.8 rscale=0.8 temp=0.0 vdd=0.665
+Not a sign-off. Schematic of bias, mro_cell, clkbuf; runs in build/crossings/biastaps/x/spec
+"""
+
+MISSED = MET + """row vb_ring_shift, missed on the schematic: 2.48375 mV (at most 2) at ss cscale=0.8 rscale=0.8 temp=0.0 vdd=0.665
+"""
+
+CRASHED = """biastaps ss cscale=0.8 rscale=0.8 temp=0.0 vdd=0.665: the command of bench biastaps exited with 1: the ring did not start; see command.log
+row vb_ring_shift, not measured: 1 of 1 runs gave no value
+"""
+
+
+def case():
+    return crossings.Case("biastaps", "ss", 0, 0.665, 0.8, 0.8)
+
+
+def test_sweep_holds_every_crossing_once():
+    cases = crossings.all_cases(["biastaps"])
+    names = [item.name for item in cases]
+    assert len(names) == len(set(names)) == 3 * 2 * 2 * 2 + 2 * 2 * 2
+    assert "tt_t105_v665_r0.8_c1.2" in names and "tt_t0_v735_r1.2_c0.8" in names
+    assert "ss_t0_v665_r0.8_c1.2" not in names
+
+
+def test_command_sets_every_crossing():
+    command = case().command(Path("out"))
+    assert command[:6] == ["signoff", "sim", crossings.CONFIG, "biastaps", "--corner", "ss"]
+    for setting in ("temp=0", "vdd=0.665", "rscale=0.8", "cscale=0.8"):
+        assert command[command.index(setting) - 1] == "--at"
+
+
+def test_met_rows_are_not_listed():
+    item = case()
+    crossings.parse(item, MET)
+    assert item.figures == {"vb": "0.62052", "vl_margin_v": "0.025808"}
+    assert crossings.missed(item) == [] and item.failure is None
+
+
+def test_missed_row_is_copied_as_signoff_printed_it():
+    item = case()
+    crossings.parse(item, MISSED)
+    assert crossings.missed(item) == [MISSED.splitlines()[-1][4:]]
+    text = crossings.document([item], ["biastaps"])
+    assert "vb_ring_shift, missed on the schematic: 2.48375 mV (at most 2)" in text
+    assert '"0.62052"' in text
+
+
+def test_crashed_bench_is_a_failure():
+    item = case()
+    crossings.parse(item, CRASHED)
+    assert item.figures == {}
+    assert "the ring did not start" in item.failure
+    assert "not measured" in crossings.missed(item)[0]
+    text = crossings.document([item], ["biastaps"])
+    assert "failed" in text and "the ring did not start" in text
