@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/sauqpll.toml
 CORNER ?= tt
 
-.PHONY: sim test unit signoff osc bias calhandover loop-two loop-whole lock clean
+.PHONY: sim test unit signoff osc bias calhandover loop-two loop-whole pump lock clean divider crossings
 
 # closed loop on transistors at one corner
 sim:
@@ -17,6 +17,9 @@ bias:
 
 calhandover:
 	$(SIGNOFF) sim $(CONFIG) calhandover --corner $(CORNER)
+
+divider:
+	$(SIGNOFF) sim $(CONFIG) divider --corner $(CORNER)
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -37,7 +40,17 @@ loop-whole:
 	mkdir -p build/loop-whole/$(CORNER)
 	SIGNOFF_DIR=$(CURDIR)/build/loop-whole/$(CORNER) $(PYTHON) benches/pll.py loop --form whole --corner $(CORNER) $(LOOP_FLAGS)
 
+# the pump's currents at the taps, its lsb and compliance, at any corner
+pump:
+	mkdir -p build/pump/$(CORNER)
+	SIGNOFF_DIR=$(CURDIR)/build/pump/$(CORNER) $(PYTHON) benches/pll.py pump --corner $(CORNER)
+
 # settling run with a behavioural ring and divider, and ten cycles on transistors
 loop-two:
 	mkdir -p build/loop-two/$(CORNER)
 	SIGNOFF_DIR=$(CURDIR)/build/loop-two/$(CORNER) $(PYTHON) benches/pll.py loop --form two --corner $(CORNER)
+
+# the short benches at the crossings of process, supply, temperature and
+# passives, into doc/crossings.rst; hours of CPU, so not part of make test
+crossings:
+	$(PYTHON) benches/crossings.py $(CROSSINGS_FLAGS)

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -10,6 +11,7 @@ import rawfile
 import spicerun
 
 RAMP = 1e-6
+SLOW_RAMP = 100e-6
 SETTLE = 1e-6
 VSD_VTP = 0.05
 IVTP = 800e-9
@@ -17,6 +19,11 @@ RING_STOP = 20e-9
 RING_FROM = 3e-9
 RING_STEP = 2e-12
 LANE_LOAD = 20.5e-15
+SUPPLY_STEP = 0.01
+SHUNT = "@n.x1.nmsh"
+TAP_SHUNT = "@n.x1.nmshs"
+FEED = "@n.x1.nmfeed"
+TAP_FEED = "@n.x1.nmfeeds"
 
 
 def deck(header, netlist, body, control):
@@ -32,19 +39,52 @@ X1 iref vb vl vm vh vdd 0 bias
 """
 
 
-def operating_point(header, netlist, folder):
+def supply_slope(vdd, vb):
+    """dvb/dvdd from three points at vdd (1 - STEP), vdd and vdd (1 + STEP)."""
+    vdd = np.asarray(vdd, dtype=float)
+    vb = np.asarray(vb, dtype=float)
+    if vdd.shape != (3,) or vb.shape != (3,) or not np.all(np.isfinite(vb)):
+        raise rawfile.RawFileError("supply sweep needs three finite points")
+    if not vdd[0] < vdd[1] < vdd[2]:
+        raise rawfile.RawFileError("supply sweep is not ascending")
+    return float((vb[2] - vb[0]) / (vdd[2] - vdd[0]))
+
+
+def operating_point(header, netlist, folder, vdd):
+    # shunt currents from the devices' own operating-point values
+    low, high = vdd * (1 - SUPPLY_STEP), vdd * (1 + SUPPLY_STEP)
+    step = vdd * SUPPLY_STEP
     control = ("op\n"
-               "write biasop.raw v(vb) v(vl) v(vm) v(vh) v(iref) i(vir)\n"
-               "dc vdd 0.665 0.735 0.07\n"
-               "write biassupply.raw v(vb) i(vir)")
-    raw, _ = spicerun.run(deck(header, netlist, LOADED, control), folder, "biasop", raw=False)
+               "write biasop.raw v(vb) v(vl) v(vm) v(vh) v(iref) i(vir) v(vdd)\n"
+               f"let shunt = {SHUNT}[ids]\nlet tapshunt = {TAP_SHUNT}[ids]\n"
+               f"let feed = {FEED}[ids]\nlet tapfeed = {TAP_FEED}[ids]\n"
+               "print shunt tapshunt feed tapfeed\n"
+               f"dc vdd {low:.6f} {high + step / 2:.6f} {step:.6f}\n"
+               "write biassupply.raw v(vdd) v(vb) i(vir)")
+    _, log = spicerun.run(deck(header, netlist, LOADED, control), folder, "biasop", raw=False)
     point = rawfile.last(Path(folder) / "biasop.raw")
     supply = rawfile.last(Path(folder) / "biassupply.raw")
     figures = {name: float(point[f"v({name})"][0]) for name in ("vb", "vl", "vm", "vh")}
     figures["iref_ua"] = float(point["i(vir)"][0]) * 1e6
-    vb = supply["v(vb)"]
-    figures["dvb_dvdd"] = float((vb[-1] - vb[0]) / 0.07)
+    figures["vb_headroom_mv"] = 1e3 * (float(point["v(vdd)"][0]) - figures["vb"])
+    figures["dvb_dvdd"] = supply_slope(supply["v(vdd)"], supply["v(vb)"])
+    current = printed(log, ("shunt", "tapshunt", "feed", "tapfeed"))
+    # pmos ids is negative; a shunt that turned round would show as negative
+    figures["shunt_ua"] = -1e6 * current["shunt"]
+    figures["tap_shunt_ua"] = -1e6 * current["tapshunt"]
+    figures["shunt_share"] = current["shunt"] / current["feed"]
+    figures["tap_shunt_share"] = current["tapshunt"] / current["tapfeed"]
     return figures
+
+
+def printed(log, names):
+    values = {}
+    for name in names:
+        found = re.findall(rf"^{name}\s*=\s*(\S+)", log, re.M)
+        if len(found) != 1:
+            raise rawfile.RawFileError(f"{name} printed {len(found)} times in the log")
+        values[name] = float(found[0])
+    return values
 
 
 def compliance(header, netlist, folder):
@@ -92,20 +132,27 @@ Nvtp d g s vdd pmos_lvt nfin=8 l=40n
     return float(np.interp(IVTP, current, vsg))
 
 
-def startup(header, netlist, folder, final):
-    body = LOADED.replace("vdd vdd 0 {vdd}", f"vdd vdd 0 pwl(0 0 {RAMP:g} {{vdd}})")
-    control = (f"tran 1n {RAMP + SETTLE + 1e-6:g} uic\n"
-               "write biasstart.raw v(vdd) v(vb) i(vir)")
-    spicerun.run(deck(header, netlist, body, control), folder, "biasstart", raw=False)
-    wave = rawfile.last(Path(folder) / "biasstart.raw")
+def startup(header, netlist, folder, final, ramp, name):
+    body = LOADED.replace("vdd vdd 0 {vdd}", f"vdd vdd 0 pwl(0 0 {ramp:g} {{vdd}})")
+    control = (f"tran 1n {ramp + SETTLE + 1e-6:g} uic\n"
+               f"write {name}.raw v(vdd) v(vb) i(vir)")
+    spicerun.run(deck(header, netlist, body, control), folder, name, raw=False)
+    wave = rawfile.last(Path(folder) / f"{name}.raw")
     time = wave["time"]
     current = wave["i(vir)"] * 1e6
     low = np.nonzero(current < 0.9 * final)[0]
     if len(low) and low[-1] == len(time) - 1:
-        return {"startup_ok": 0, "startup_ns": -1.0}
+        return 0, -1.0
     settled = time[low[-1] + 1] if len(low) else time[0]
-    delay = max(0.0, settled - RAMP)
-    return {"startup_ok": int(delay <= SETTLE), "startup_ns": delay * 1e9}
+    delay = max(0.0, settled - ramp)
+    return int(delay <= SETTLE), delay * 1e9
+
+
+def startups(header, netlist, folder, final):
+    # the fast ramp and a slow one, where a start-up that keys on dv/dt would stay off
+    fast_ok, fast_ns = startup(header, netlist, folder, final, RAMP, "biasstart")
+    slow_ok, slow_ns = startup(header, netlist, folder, final, SLOW_RAMP, "biasslow")
+    return {"startup_ok": fast_ok * slow_ok, "startup_ns": fast_ns, "startup_slow_ns": slow_ns}
 
 
 def ring_shift(header, netlist, mro, folder):
@@ -138,14 +185,14 @@ def main():
     header, netlist = spicerun.prepare(folder, cells=["bias", "mro_cell", "clkbuf"])
     mro = spicerun.upper_level(folder, "mro")
 
-    figures = operating_point(header, netlist, folder)
+    figures = operating_point(header, netlist, folder, corner.vdd)
     figures["vtp"] = threshold(header, netlist, folder, figures["vb"])
     figures["tap_headroom_v"] = (figures["vb"] - figures["vtp"] - 0.1) - figures["vh"]
     figures["vl_margin_v"] = figures["vl"] - 0.15
     figures["vh_margin_v"] = 0.45 - figures["vh"]
     figures.update(compliance(header, netlist, folder))
     figures.update(tap_resistance(header, netlist, folder))
-    figures.update(startup(header, netlist, folder, figures["iref_ua"]))
+    figures.update(startups(header, netlist, folder, figures["iref_ua"]))
     figures.update(ring_shift(header, netlist, mro, folder))
 
     for name, value in figures.items():

@@ -6,12 +6,21 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure
 import rawfile
 import spicerun
 
 EDGE = 20e-12
-STEP = 5e-12
 LANE_LOAD = 20.5e-15
+# a slow band allows a large step, and vctrl loads the taps the same in every band
+BANDS = (15, 13, 11, 10)
+POINTS = 50
+PROBE_STOP = 16e-9
+PROBE_STEP = 2e-12
+WINDOW_PERIOD = 4e-9
+SWING = 0.1
+# the filter loads the taps a little, so the run can be faster than the probe
+MARGIN = 1.1
 # vctrl carries ring ripple, so each reading is the mean over the last ring cycles
 READ_WINDOW = 1e-9
 
@@ -23,7 +32,7 @@ T_VL = BAND_SEARCH
 T_VH = T_VL + WINDOW
 T_VM = T_VH + WINDOW
 T_RELEASE = T_VM + SETTLE
-T_STOP = T_RELEASE + 20e-9
+T_STOP = T_RELEASE + 1e-9
 
 
 def steps(levels):
@@ -34,20 +43,42 @@ def steps(levels):
     for time, high in levels[1:]:
         if high == state:
             continue
-        points.append(f"{time:.4g} {{{'vdd' if state else 0}}}")
-        points.append(f"{time + EDGE:.4g} {{{'vdd' if high else 0}}}")
+        points.append(f"{time:.6e} {{{'vdd' if state else 0}}}")
+        points.append(f"{time + EDGE:.6e} {{{'vdd' if high else 0}}}")
         state = high
     return " ".join(points)
 
 
-def deck(header, netlist, mro):
+def ring_block(vctrl, band):
+    bands = "".join(f"vband{bit} b{bit} 0 {{{'vdd' if band >> bit & 1 else 0}}}\n" for bit in range(4))
+    buffers = "".join(f"Xbuf{phase} {phase} out{phase} vdd 0 clkbuf\n"
+                      f"Clane{phase} out{phase} 0 {LANE_LOAD:g}\n"
+                      for phase in ("i", "q", "ib", "qb"))
+    return f"{bands}Xring i q ib qb vb {vctrl} b0 b1 b2 b3 vdd 0 mro\n{buffers}"
+
+
+def probe_deck(header, netlist, mro, band, tap):
+    return f"""* cal hand-over step probe
+.include {header}
+.include {netlist}
+.include {mro}
+vdd vdd 0 {{vdd}}
+Ncpd iref iref vdd vdd pmos_lvt nfin=4 l=20n
+Xbias iref vb vl vm vh vdd 0 bias
+{ring_block(tap, band)}.ic v(i)=0.4 v(ib)=0.2 v(q)=0.3 v(qb)=0.3
+.control
+tran {PROBE_STEP:g} {PROBE_STOP:g} 0 {PROBE_STEP:g}
+write probe.raw v(i) v(ib)
+.endc
+.end
+"""
+
+
+def deck(header, netlist, mro, band, step):
     # each control input is driven by a test inverter, so its source is the inverse
     cal = steps([(0, False), (T_RELEASE, True)])
     sel0 = steps([(0, False), (T_VL, True), (T_VM, False)])
     sel1 = steps([(0, True), (T_VH, False)])
-    buffers = "".join(f"Xbuf{phase} {phase} out{phase} vdd 0 clkbuf\n"
-                      f"Clane{phase} out{phase} 0 {LANE_LOAD:g}\n"
-                      for phase in ("i", "q", "ib", "qb"))
     text = f"""* cal hand-over
 .include {header}
 .include {netlist}
@@ -71,21 +102,62 @@ Ncpd iref iref vdd vdd pmos_lvt nfin=4 l=20n
 Xbias iref vb vl vm vh vdd 0 bias
 Xfilter vctrl vl vm vh cal_en cal_sel0 cal_sel1 vdd 0 loopfilter
 
-* ring in band 10 with its buffers and lane loads
-vband0 b0 0 0
-vband1 b1 0 {{vdd}}
-vband2 b2 0 0
-vband3 b3 0 {{vdd}}
-Xring i q ib qb vb vctrl b0 b1 b2 b3 vdd 0 mro
-{buffers}
-.ic v(vctrl)=0 v(xfilter.c1)=0 v(i)=0.4 v(ib)=0.2 v(q)=0.3 v(qb)=0.3
+* ring with its buffers and lane loads
+{ring_block("vctrl", band)}.ic v(vctrl)=0 v(xfilter.c1)=0 v(i)=0.4 v(ib)=0.2 v(q)=0.3 v(qb)=0.3
+.options klu
 .control
-tran {STEP:g} {T_STOP:.4g} 0 {STEP:g}
-write calhandover.raw v(vctrl) v(xfilter.c1) v(vl) v(vm) v(vh)
+tran {step:g} {T_STOP:.6e} 0 {step:g}
+write calhandover.raw v(vctrl) v(xfilter.c1) v(vl) v(vm) v(vh) v(i) v(ib)
 .endc
 .end
 """
     return text.replace("\nMp ", "\nNMp ").replace("\nMn ", "\nNMn ")
+
+
+def shortest_period(time, plus, minus, window=WINDOW_PERIOD):
+    """Shortest mean ring period over the windows where the ring swings SWING or more."""
+    time = np.asarray(time, dtype=float)
+    differential = np.asarray(plus, dtype=float) - np.asarray(minus, dtype=float)
+    edges = measure.crossings(time, differential)
+    periods = []
+    for start in np.arange(time[0], time[-1], window):
+        inside = edges[(edges >= start) & (edges < start + window)]
+        swing = differential[(time >= start) & (time < start + window)]
+        if len(inside) >= 3 and np.ptp(swing) >= SWING:
+            periods.append((inside[-1] - inside[0]) / (len(inside) - 1))
+    if not periods:
+        raise measure.MeasureError("the ring does not run")
+    return float(min(periods))
+
+
+def running(time, plus, minus, stop):
+    late = time > stop - WINDOW_PERIOD
+    return np.ptp(np.asarray(plus)[late] - np.asarray(minus)[late]) >= SWING
+
+
+def probe(header, netlist, mro, folder):
+    """The first band of BANDS that runs with vctrl at 0 V, else at vl, else at vm, and its step.
+
+    vctrl starts at 0 V and vm sags while c1 charges, so a band that runs at 0 V
+    gives the fastest cycle of the whole run.
+    """
+    for tap in ("0", "vl", "vm"):
+        for band in BANDS:
+            raw, _ = spicerun.run(probe_deck(header, netlist, mro, band, tap), folder, "probe")
+            wave = rawfile.last(raw)
+            time = wave["time"]
+            if running(time, wave["v(i)"], wave["v(ib)"], PROBE_STOP):
+                late = time > PROBE_STOP / 2
+                period = shortest_period(time[late], wave["v(i)"][late], wave["v(ib)"][late])
+                return band, step_for(period)
+    raise measure.MeasureError(f"the ring runs at 0 V, vl or vm in none of the bands {BANDS}")
+
+
+def step_for(period):
+    """Largest step, in whole tenths of a picosecond, that gives POINTS a period with MARGIN."""
+    if not period > 0:
+        raise measure.MeasureError("the ring period must be positive")
+    return np.floor(period / (POINTS * MARGIN) * 1e13) / 1e13
 
 
 def reading(time, trace, when):
@@ -99,13 +171,22 @@ def main():
     header, netlist = spicerun.prepare(folder, cells=["bias", "mro_cell", "clkbuf", "loopfilter"])
     try:
         mro = spicerun.upper_level(folder, "mro")
-        raw, _ = spicerun.run(deck(header, netlist, mro), folder, "calhandover")
-        plot = rawfile.last(raw)
-    except (spicerun.SimulationError, rawfile.RawFileError) as error:
+        band, step = probe(header, netlist, mro, folder)
+        # vm sags below vl while c1 charges, so the ring can run faster than the probe;
+        # the run is then repeated once at the step its own shortest period gives
+        for _ in range(2):
+            raw, _ = spicerun.run(deck(header, netlist, mro, band, step), folder, "calhandover")
+            plot = rawfile.last(raw)
+            time = plot["time"]
+            shortest = shortest_period(time, plot["v(i)"], plot["v(ib)"])
+            if shortest >= POINTS * step:
+                break
+            step = step_for(shortest)
+        else:
+            raise measure.MeasureError(f"fewer than {POINTS} points a ring cycle at a {step:g} s step")
+    except (spicerun.SimulationError, rawfile.RawFileError, measure.MeasureError) as error:
         print(error, file=sys.stderr)
         return 1
-
-    time = plot["time"]
 
     # errors at the end of each settle window; c1 is read just before release
     def error(trace, tap, when):
@@ -119,6 +200,8 @@ def main():
     }
     for name, value in figures.items():
         print(f"{name} = {1e3 * value:.3f}")
+    print(f"band = {band}")
+    print(f"step_ps = {step * 1e12:.1f}")
     return 0
 
 

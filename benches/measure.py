@@ -120,3 +120,65 @@ def band_overlap(lower, upper):
     shared = np.minimum(upper[:-1], upper[1:]) - np.maximum(lower[:-1], lower[1:])
     narrower = np.minimum(upper[:-1] - lower[:-1], upper[1:] - lower[1:])
     return float(np.min(shared / narrower))
+
+
+def phases_deg(edges, cycles=20):
+    """Mean phase of each clock against the first, in degrees, over its last cycles.
+
+    edges holds the rising-edge times of the clocks in their nominal order.
+    Each clock is placed by its first edge at or after every reference edge,
+    and averaged on the circle so that a phase near 0 does not split.
+    """
+    reference = np.asarray(edges[0], dtype=float)
+    if reference.size < cycles + 1:
+        raise MeasureError(f"only {reference.size} reference edges, {cycles + 1} needed")
+    start = reference[-(cycles + 1):-1]
+    period = np.diff(reference[-(cycles + 1):])
+    result = [0.0]
+    for index, clock in enumerate(edges[1:], start=1):
+        clock = np.asarray(clock, dtype=float)
+        after = np.searchsorted(clock, start)
+        if after[-1] >= clock.size:
+            raise MeasureError(f"clock {index} has no edge after the last reference edge")
+        stop = start[-1] + period[-1]
+        if np.count_nonzero((clock >= start[0]) & (clock < stop)) != cycles:
+            raise MeasureError(f"clock {index} does not give one edge a reference cycle")
+        angle = 2 * np.pi * (clock[after] - start) / period
+        mean = np.angle(np.mean(np.exp(1j * angle)))
+        result.append(float(np.degrees(mean) % 360))
+    return np.array(result)
+
+
+def quadrature_spacings(edges, cycles=20):
+    """Spacings I to Q, Q to IB, IB to QB and QB to I in degrees.
+
+    A clock that lies more than 45 degrees from its place in the order
+    I, Q, IB, QB (swapped or missing phases) raises MeasureError.
+    """
+    if len(edges) != 4:
+        raise MeasureError("quadrature needs four clocks")
+    phase = phases_deg(edges, cycles)
+    for index, (found, wanted) in enumerate(zip(phase[1:], (90, 180, 270)), start=1):
+        if abs(found - wanted) > 45:
+            raise MeasureError(f"clock {index} sits at {found:.1f} deg from the first, "
+                               f"not near {wanted}: the phase order is not I, Q, IB, QB")
+    return np.diff(np.append(phase, 360.0))
+
+
+def quadrature_error(edges, cycles=20):
+    """Largest deviation of the four rising-edge spacings from 90 degrees."""
+    return float(np.max(np.abs(quadrature_spacings(edges, cycles) - 90)))
+
+
+def duty_cycle(time, signal, level, cycles=20):
+    """Mean high time over period across the last cycles, from rise to rise."""
+    rises = crossings(time, signal, level, "rise")
+    falls = crossings(time, signal, level, "fall")
+    if rises.size < cycles + 1:
+        raise MeasureError(f"only {rises.size} rising edges, {cycles + 1} needed")
+    rises = rises[-(cycles + 1):]
+    inside = np.searchsorted(falls, rises)
+    if np.any(np.diff(inside) != 1):
+        raise MeasureError("not exactly one falling edge between rising edges")
+    high = falls[inside[:-1]] - rises[:-1]
+    return float(np.mean(high / np.diff(rises)))

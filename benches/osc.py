@@ -1,10 +1,11 @@
-"""Oscillator bench: band table between the bias taps, gain at the taps, pushing.
+"""Oscillator bench.
 
 The ring runs with its bias block, its four buffers and their lane loads.
 vctrl is held by a source at the taps that the bias block gives at this
 corner, so the band table covers only what calibration can use.
 """
 
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -18,6 +19,8 @@ import spicerun  # noqa: E402
 
 BANDS = 16
 TARGETS_GHZ = (3.5, 4.0, 4.5)
+# pushing is the slope at the corner's own supply, so at 0.665 V the low case
+# runs 1 % under the supply range
 SUPPLY_STEP = 0.01
 STOP_NS = 6.0
 STEP_PS = 2.0
@@ -25,25 +28,59 @@ LANE_FF = 20.0
 # divider or prescaler clock input behind each buffer
 NEXT_STAGE_FF = 0.5
 
-# measurement window
-SETTLE_NS = 2.0
-CYCLES = 8
-# a ring that has started swings about 0.6 V differential at every corner
-MIN_SWING = 0.2
-DECAY = 0.8
-# the run of each band is sized for these ends, which lie below the slowest
-# corner; a case that oscillates but is still short of edges is run again longer
+# start from rest: the operating point with this much between i and ib
+IMBALANCE = 1e-3
+IMBALANCE_TOLERANCE = 0.2
+# full swing is this share of the settled envelope
+FULL_SWING = 0.9
+# the envelope has settled when its last cycles hold within this
+SETTLED = 0.02
+# settled differential swing, peak to peak, of a ring that has started
+MIN_SWING = 0.3
+# a band change is followed by 32 ns of settling before the count; a ring that
+# has not reached full swing by then does not start
+GROWTH_WINDOW_NS = 32.0
+
+# band table; a case is run again with more time to grow, the last time
+# over the whole window
+CYCLES = 6
+FIRST_GROWTH_NS = 4.0
+RETRY_GROWTH_NS = (FIRST_GROWTH_NS, 12.0, GROWTH_WINDOW_NS)
 SLOW_BAND_GHZ = 1.1
 FAST_BAND_GHZ = 4.5
-RETRY_FACTOR = 2.0
+# kicked runs: settling time, cycles, and the late swing and decay that tell
+# a running ring from a dying one
+SETTLE_NS = 2.0
+KICK_CYCLES = 8
+LATE_SWING = 0.2
+DECAY = 0.8
+
+# pushing
+TARGET_TOLERANCE = 0.005
+PUSH_CYCLES = 50
+PUSH_SETTLE_NS = 3.0
+# the envelope may move this much over the pushing window
+PUSH_DRIFT = 0.01
 
 
 class NotStarting(measure.MeasureError):
     pass
 
 
-def ring_deck(header, netlist, mro, cases, stop_ns=STOP_NS):
-    """One ngspice session; each case is (name, band, vctrl, supply[, stop_ns])."""
+class NotSettled(measure.MeasureError):
+    pass
+
+
+def ring_deck(header, netlist, mro, cases, stop_ns=STOP_NS, start="kick", step_ps=STEP_PS):
+    """One ngspice session; each case is (name, band, vctrl, supply[, stop_ns]).
+
+    start="rest" begins each case at its operating point with IMBALANCE
+    between i and ib, set by a current that is off from the first picosecond.
+    start="kick" forces 0.3 V between i and ib, for runs that need only the
+    settled ring.
+    """
+    if start not in ("rest", "kick"):
+        raise ValueError(f"start must be rest or kick, not {start!r}")
     lines = ["oscillator bench",
              f".include {header}", f".include {netlist}", f".include {mro}",
              "vdd vdd 0 {vdd}",
@@ -53,30 +90,40 @@ def ring_deck(header, netlist, mro, cases, stop_ns=STOP_NS):
     lines += ["Xbias iref vb vl vm vh vdd 0 bias",
               "* charge pump diode on the reference output",
               "Ncpd iref iref vdd vdd pmos_lvt nfin=4 l=20n",
-              "Xmro i q ib qb vb vctrl b0 b1 b2 b3 vdd 0 mro"]
+              "Xmro i q ib qb vb vctrl b0 b1 b2 b3 vdd 0 mro",
+              "iimb ib i pulse(0 0 0 1p 1p 1 2)"]
     for phase in ("i", "q", "ib", "qb"):
         lines += [f"Xbuf_{phase} {phase} out_{phase} vdd 0 clkbuf",
                   f"Clane_{phase} out_{phase} 0 {LANE_FF + NEXT_STAGE_FF}f"]
-    lines += [".ic v(i)=0.45 v(ib)=0.15 v(q)=0.3 v(qb)=0.3",
-              ".control", "set noaskquit",
+    if start == "kick":
+        lines.append(".ic v(i)=0.45 v(ib)=0.15 v(q)=0.3 v(qb)=0.3")
+    lines += [".control", "set noaskquit",
               "op", "write taps.raw v(vb) v(vl) v(vm) v(vh) i(vdd)"]
     for name, band, vctrl, supply, *stop in cases:
         lines.append(f"alter vctl dc={vctrl:.5f}")
         lines.append(f"alter vdd dc={supply:.5f}")
         for bit in range(4):
             lines.append(f"alter vband{bit} dc={supply if band >> bit & 1 else 0:.5f}")
-        lines.append(f"tran {STEP_PS}p {stop[0] if stop else stop_ns:.3f}n 0 {STEP_PS}p")
+        if start == "rest":
+            # the ring's differential resistance at rest scales the current
+            lines += ["alter @iimb[pulse] = [ 1u 0 0 1p 1p 1 2 ]", "op",
+                      f"let imbalance = 1e-6 * {IMBALANCE:g} / (v(i) - v(ib))",
+                      "alter @iimb[pulse] = [ $&imbalance 0 0 1p 1p 1 2 ]"]
+        lines.append(f"tran {step_ps:g}p {stop[0] if stop else stop_ns:.3f}n 0 {step_ps:g}p")
         lines.append(f"write {name}.raw v(i) v(ib) v(q) v(qb) i(vdd)")
         lines.append("destroy all")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
+def differential(raw):
+    plot = rawfile.last(raw)
+    return plot["time"], plot["v(i)"] - plot["v(ib)"]
+
+
 def ring_frequency(raw, stop_ns=STOP_NS):
     """Frequency over the last cycles; NotStarting when the ring does not swing."""
-    plot = rawfile.last(raw)
-    time = plot["time"]
-    signal = plot["v(i)"] - plot["v(ib)"]
+    time, signal = differential(raw)
 
     # a decaying ring still crosses zero, so judge start-up by the swing in
     # the two halves of the window
@@ -85,40 +132,123 @@ def ring_frequency(raw, stop_ns=STOP_NS):
     early = signal[(time >= start) & (time < middle)]
     late = signal[time >= middle]
     swing = late.max() - late.min()
-    if swing < MIN_SWING or swing < DECAY * (early.max() - early.min()):
+    if swing < LATE_SWING or swing < DECAY * (early.max() - early.min()):
         raise NotStarting(f"{Path(raw).stem}: the ring has not started "
                           f"({swing * 1e3:.0f} mV late swing)")
-    return measure.frequency(time, signal, cycles=CYCLES,
+    return measure.frequency(time, signal, cycles=KICK_CYCLES,
                              after=min(SETTLE_NS * 1e-9, stop_ns * 0.4e-9))
 
 
+# start-up from rest
+
+def envelope(time, signal):
+    """Peak of |signal| in each half cycle between sign changes: (times, peaks)."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.shape != signal.shape or time.size < 3:
+        raise measure.MeasureError("time and signal must be equal arrays of three points or more")
+    if not np.all(np.isfinite(signal)):
+        raise measure.MeasureError("signal holds a value that is not finite")
+    change = np.nonzero(np.signbit(signal[:-1]) != np.signbit(signal[1:]))[0] + 1
+    times, peaks = [], []
+    for first, last in zip(change[:-1], change[1:]):
+        index = first + np.argmax(np.abs(signal[first:last]))
+        times.append(time[index])
+        peaks.append(abs(signal[index]))
+    return np.array(times), np.array(peaks)
+
+
+def growth(time, signal, min_swing=MIN_SWING):
+    """Time from the start to full swing, and the settled swing peak to peak.
+
+    NotStarting when the ring settles below min_swing or does not oscillate,
+    NotSettled when its envelope still moves at the end of the run.
+    """
+    times, peaks = envelope(time, signal)
+    if peaks.size < 8:
+        tail = np.abs(np.asarray(signal)[np.asarray(time) >= 0.75 * time[-1]])
+        if 2 * tail.max() < min_swing / 2:
+            raise NotStarting(f"no oscillation, {2 * tail.max() * 1e3:.1f} mV at the end")
+        raise NotSettled(f"only {peaks.size} half cycles")
+    # whole cycles, because the two halves of a cycle may peak differently
+    last = peaks[-4:].mean()
+    before = peaks[-8:-4].mean()
+    swing = 2 * last
+    if swing < min_swing and last <= before * (1 + SETTLED):
+        raise NotStarting(f"settles at {swing * 1e3:.1f} mV")
+    if abs(last / before - 1) > SETTLED:
+        raise NotSettled(f"envelope moves by {100 * (last / before - 1):+.1f} % a cycle pair")
+    reached = np.nonzero(peaks >= FULL_SWING * last)[0]
+    return float(times[reached[0]]), float(swing)
+
+
+def settled_frequency(time, signal, cycles, after):
+    """Mean frequency over the last `cycles` cycles after `after`, whose
+    envelope must hold within PUSH_DRIFT."""
+    frequency = measure.frequency(time, signal, cycles=cycles, after=after)
+    times, peaks = envelope(time, signal)
+    window = peaks[times >= time[-1] - cycles / frequency]
+    if window.size < 8:
+        raise measure.MeasureError("too few half cycles in the window")
+    fifth = max(2, window.size // 5) // 2 * 2
+    drift = window[-fifth:].mean() / window[:fifth].mean() - 1
+    if abs(drift) > PUSH_DRIFT:
+        raise NotSettled(f"the envelope moves by {100 * drift:+.2f} % over the window")
+    return frequency
+
+
 def band_stop_ns(band):
-    """Run length for a band, from 1/f growing linearly with the bank code."""
+    """First run of a band: the growth allowance and its cycles, from 1/f
+    growing linearly with the bank code."""
     period_ns = 1 / FAST_BAND_GHZ + (1 / SLOW_BAND_GHZ - 1 / FAST_BAND_GHZ) * band / (BANDS - 1)
-    return SETTLE_NS + (CYCLES + 2) * period_ns
+    return FIRST_GROWTH_NS + (CYCLES + 2) * period_ns
+
+
+def start_cases(header, netlist, mro, folder, cases, name, step_ps=STEP_PS):
+    """Start each case from rest; returns ({name: (frequency, growth time,
+    swing)}, dead). A case still growing at the end of its run is run again
+    longer, the last time over the whole growth window."""
+    results, dead = {}, []
+    pending = list(cases)
+    for attempt in range(len(RETRY_GROWTH_NS)):
+        if not pending:
+            break
+        spicerun.run(ring_deck(header, netlist, mro, pending, start="rest", step_ps=step_ps),
+                     folder, name if attempt == 0 else f"{name}_retry{attempt}", raw=False)
+        retry = []
+        for case in pending:
+            time, signal = differential(folder / f"{case[0]}.raw")
+            if abs(signal[0] / IMBALANCE - 1) > IMBALANCE_TOLERANCE:
+                raise measure.MeasureError(f"{case[0]}: starts {signal[0] * 1e3:.2f} mV "
+                                           f"from balance, not {IMBALANCE * 1e3:g} mV")
+            try:
+                grown, swing = growth(time, signal)
+                if grown > GROWTH_WINDOW_NS * 1e-9:
+                    raise NotSettled(f"full swing only after {grown * 1e9:.1f} ns")
+                frequency = measure.frequency(time, signal, cycles=CYCLES, after=grown)
+                results[case[0]] = (frequency, grown, swing)
+            except NotStarting as error:
+                print(f"{case[0]}: the ring does not start: {error}", file=sys.stderr)
+                dead.append(case[0])
+            except measure.MeasureError as error:
+                if attempt == len(RETRY_GROWTH_NS) - 1:
+                    print(f"{case[0]}: no full swing within {GROWTH_WINDOW_NS:g} ns: {error}",
+                          file=sys.stderr)
+                    dead.append(case[0])
+                    continue
+                edges = measure.crossings(time, signal)
+                period_ns = np.median(np.diff(edges)) * 1e9 if edges.size > 4 \
+                    else 1 / SLOW_BAND_GHZ
+                longer = RETRY_GROWTH_NS[attempt + 1] + (CYCLES + 2) * period_ns
+                retry.append(case[:4] + (longer,))
+        pending = retry
+    return results, dead
 
 
 def measure_cases(header, netlist, mro, folder, cases, name):
-    """Frequencies of the cases that start; missing cases are left out."""
-    spicerun.run(ring_deck(header, netlist, mro, cases), folder, name, raw=False)
-    found, retry, dead = {}, [], []
-    for case in cases:
-        try:
-            found[case[0]] = ring_frequency(folder / f"{case[0]}.raw", case[4])
-        except NotStarting as error:
-            print(error, file=sys.stderr)
-            dead.append(case[0])
-        except measure.MeasureError:
-            retry.append(case[:4] + (case[4] * RETRY_FACTOR,))
-    if retry:
-        spicerun.run(ring_deck(header, netlist, mro, retry), folder, name + "_retry", raw=False)
-        for case in retry:
-            try:
-                found[case[0]] = ring_frequency(folder / f"{case[0]}.raw", case[4])
-            except NotStarting as error:
-                print(error, file=sys.stderr)
-                dead.append(case[0])
-    return found, dead
+    """Frequencies of the cases that start from rest; missing cases are left out."""
+    results, dead = start_cases(header, netlist, mro, folder, cases, name)
+    return {key: value[0] for key, value in results.items()}, dead
 
 
 def taps(folder):
@@ -126,89 +256,221 @@ def taps(folder):
     return {name: float(plot[f"v({name})"][0]) for name in ("vb", "vl", "vm", "vh")}
 
 
+def tap_voltages(header, netlist, mro, folder):
+    spicerun.run(ring_deck(header, netlist, mro, []), folder, "taps")
+    return taps(folder)
+
+
+# band table and operating points
+
+class BandTable:
+    def __init__(self, bias, results, dead):
+        self.bias = bias
+        self.results = results
+        self.dead = dead
+        self.complete = [band for band in range(BANDS)
+                         if f"b{band:02d}_vl" in results and f"b{band:02d}_vh" in results]
+        self.fast = {band: results[f"b{band:02d}_vl"][0] for band in self.complete}
+        self.slow = {band: results[f"b{band:02d}_vh"][0] for band in self.complete}
+        span = bias["vh"] - bias["vl"]
+        self.kvco = {band: (self.slow[band] - self.fast[band]) / span for band in self.complete}
+
+    def rising(self):
+        return [band for band in self.complete if self.slow[band] >= self.fast[band]]
+
+    def band_for(self, frequency):
+        """The band that holds the frequency nearest its centre, or None."""
+        inside = [band for band in self.complete
+                  if self.slow[band] <= frequency <= self.fast[band]]
+        if not inside:
+            return None
+        return min(inside, key=lambda band: abs(np.log(frequency / np.sqrt(
+            self.slow[band] * self.fast[band]))))
+
+
+def band_table(header, netlist, mro, folder, corner, bias, step_ps=STEP_PS):
+    cases = [(f"b{band:02d}_{tap}", band, bias[tap], corner.vdd, band_stop_ns(band))
+             for band in range(BANDS) for tap in ("vl", "vh")]
+    results, dead = start_cases(header, netlist, mro, folder, cases, "bands", step_ps)
+    return BandTable(bias, results, dead)
+
+
+def control_for(frequency, taps_v, frequencies):
+    """vctrl of a frequency from the quadratic through the three taps."""
+    taps_v = np.asarray(taps_v, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if not np.all(np.diff(frequencies) < 0):
+        raise measure.MeasureError("the band does not fall monotonically from vl to vh")
+    middle = taps_v[1]
+    fit = np.polyfit(taps_v - middle, frequencies, 2)
+    roots = np.roots(fit - np.array([0, 0, frequency]))
+    roots = roots[np.abs(roots.imag) < 1e-12].real + middle
+    margin = 0.1 * (taps_v[-1] - taps_v[0])
+    roots = roots[(roots >= taps_v[0] - margin) & (roots <= taps_v[-1] + margin)]
+    if roots.size != 1:
+        raise measure.MeasureError(f"no single vctrl for {frequency / 1e9:.3f} GHz in the band")
+    return float(roots[0])
+
+
+def tag_of(target):
+    return f"{target:.1f}".replace(".", "p")
+
+
+def pushing_stop_ns(frequency):
+    return PUSH_SETTLE_NS + (PUSH_CYCLES + 2) / frequency * 1e9
+
+
+def held_frequency(folder, name):
+    time, signal = differential(folder / f"{name}.raw")
+    return settled_frequency(time, signal, PUSH_CYCLES, PUSH_SETTLE_NS * 1e-9)
+
+
+def place(header, netlist, mro, folder, corner, table, targets_ghz=TARGETS_GHZ,
+          step_ps=STEP_PS):
+    """Band and vctrl for each reachable target, with the settled frequency
+    there at the corner's supply: {target_ghz: (band, vctrl, frequency)}."""
+    bias = table.bias
+    chosen = {}
+    for target in targets_ghz:
+        band = table.band_for(target * 1e9)
+        if band is None:
+            print(f"no band reaches {target} GHz between the taps", file=sys.stderr)
+        else:
+            chosen[target] = band
+    if not chosen:
+        return {}
+
+    # middle tap of each chosen band
+    bands = sorted(set(chosen.values()))
+    cases = [(f"mid_b{band:02d}", band, bias["vm"], corner.vdd,
+              SETTLE_NS + (KICK_CYCLES + 2) / table.slow[band] * 1e9) for band in bands]
+    spicerun.run(ring_deck(header, netlist, mro, cases, start="kick", step_ps=step_ps),
+                 folder, "middle", raw=False)
+    middle = {}
+    for case in cases:
+        time, signal = differential(folder / f"{case[0]}.raw")
+        middle[case[1]] = measure.frequency(time, signal, cycles=KICK_CYCLES, after=SETTLE_NS * 1e-9)
+
+    controls = {}
+    for target, band in chosen.items():
+        controls[target] = control_for(target * 1e9, [bias["vl"], bias["vm"], bias["vh"]],
+                                       [table.fast[band], middle[band], table.slow[band]])
+    # the fit can miss by a few per cent where a band bends, so a target that
+    # is missed by more than TARGET_TOLERANCE is moved once along the band's gain
+    points = {}
+    pending = list(chosen)
+    for attempt in range(2):
+        cases = [(f"held_{tag_of(target)}", chosen[target], controls[target], corner.vdd,
+                  pushing_stop_ns(target * 1e9)) for target in pending]
+        spicerun.run(ring_deck(header, netlist, mro, cases, start="kick", step_ps=step_ps),
+                     folder, "held" if attempt == 0 else "held_again", raw=False)
+        missed = []
+        for case, target in zip(cases, pending):
+            frequency = held_frequency(folder, case[0])
+            points[target] = (chosen[target], controls[target], frequency)
+            if abs(frequency / (target * 1e9) - 1) > TARGET_TOLERANCE:
+                controls[target] += (target * 1e9 - frequency) / table.kvco[chosen[target]]
+                missed.append(target)
+        pending = missed
+        if not pending:
+            break
+    return points
+
+
+def operating_points(header, netlist, mro, folder, corner, targets_ghz=TARGETS_GHZ):
+    """{target_ghz: (band, vctrl_volts, measured_frequency_hz)} as the pushing
+    cases of this bench choose them; fails when a target is out of reach."""
+    folder = Path(folder)
+    bias = tap_voltages(header, netlist, mro, folder)
+    table = band_table(header, netlist, mro, folder, corner, bias)
+    points = place(header, netlist, mro, folder, corner, table, targets_ghz)
+    missing = [target for target in targets_ghz if target not in points]
+    if missing:
+        raise measure.MeasureError(f"no band reaches {missing} GHz between the taps")
+    return points
+
+
+def slowest_start(results):
+    """The case that takes longest to full swing: (name, growth time)."""
+    if not results:
+        raise measure.MeasureError("no case started")
+    name = max(results, key=lambda key: results[key][1])
+    return name, results[name][1]
+
+
 def main():
-    corner = spicerun.current_corner()
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", help="a locked corner, outside signoff")
+    parser.add_argument("--step-scale", type=float, default=1.0,
+                        help="scales the largest time step, for the convergence check")
+    args = parser.parse_args()
+    corner = spicerun.current_corner(args.corner)
     folder = Path(os.environ.get("SIGNOFF_DIR") or f"/tmp/osc/{corner.name}")
     header, netlist = spicerun.prepare(folder, corner)
     mro = spicerun.upper_level(folder, "mro")
+    step_ps = STEP_PS * args.step_scale
 
-    # tap voltages at this corner
-    spicerun.run(ring_deck(header, netlist, mro, []), folder, "taps")
-    bias = taps(folder)
+    bias = tap_voltages(header, netlist, mro, folder)
     for name, value in bias.items():
         print(f"{name} = {value:.4f}")
 
-    # band table at vl (fast end) and vh (slow end)
-    cases = [(f"b{band:02d}_{tap}", band, bias[tap], corner.vdd, band_stop_ns(band))
-             for band in range(BANDS) for tap in ("vl", "vh")]
-    found, dead = measure_cases(header, netlist, mro, folder, cases, "bands")
-    print(f"bands_not_starting = {len(dead)}")
-    if not found:
+    # band table at vl (fast end) and vh (slow end), each started from rest
+    table = band_table(header, netlist, mro, folder, corner, bias, step_ps)
+    print(f"bands_not_starting = {len(table.dead)}")
+    if not table.results:
         raise measure.MeasureError("the ring starts in no band")
-
-    # a band enters the table only with both ends
-    complete = [band for band in range(BANDS)
-                if f"b{band:02d}_vl" in found and f"b{band:02d}_vh" in found]
-    fast = {band: found[f"b{band:02d}_vl"] for band in complete}
-    slow = {band: found[f"b{band:02d}_vh"] for band in complete}
-    kvco = {band: (slow[band] - fast[band]) / (bias["vh"] - bias["vl"]) for band in complete}
+    slowest, grown = slowest_start(table.results)
+    print(f"slowest start: {slowest}", file=sys.stderr)
+    print(f"startup_growth_ns = {grown * 1e9:.3f}")
+    print(f"swing_min_v = {min(value[2] for value in table.results.values()):.4f}")
     for band in range(BANDS):
-        if band in complete:
-            print(f"band{band:02d}: {slow[band] / 1e9:.3f} to {fast[band] / 1e9:.3f} GHz, "
-                  f"kvco {kvco[band] / 1e9:.2f} GHz/V", file=sys.stderr)
+        if band in table.complete:
+            growth_ns = max(table.results[f"b{band:02d}_{tap}"][1] for tap in ("vl", "vh")) * 1e9
+            print(f"band{band:02d}: {table.slow[band] / 1e9:.3f} to {table.fast[band] / 1e9:.3f} GHz, "
+                  f"kvco {table.kvco[band] / 1e9:+.2f} GHz/V, growth {growth_ns:.2f} ns",
+                  file=sys.stderr)
         else:
             print(f"band{band:02d}: not starting at every tap", file=sys.stderr)
-    measured = np.array(list(found.values()))
+    measured = np.array([value[0] for value in table.results.values()])
     print(f"fmin_ghz = {measured.min() / 1e9:.4f}")
     print(f"fmax_ghz = {measured.max() / 1e9:.4f}")
-    # a band whose ends cross still spans the range between them
-    lower = [min(slow[b], fast[b]) for b in complete]
-    upper = [max(slow[b], fast[b]) for b in complete]
-    for band in complete:
-        if slow[band] >= fast[band]:
-            print(f"band{band:02d}: frequency rises with vctrl", file=sys.stderr)
-    if len(complete) >= 2 and all(high > low for low, high in zip(lower, upper)):
-        overlap = measure.band_overlap(lower, upper)
+
+    # crossed band ends fail the overlap as well as the gain's sign
+    rising = table.rising()
+    for band in rising:
+        print(f"band{band:02d}: frequency rises with vctrl", file=sys.stderr)
+    print(f"kvco_rising_bands = {len(rising)}")
+    if len(table.complete) >= 2 and not rising:
+        overlap = measure.band_overlap([table.slow[b] for b in table.complete],
+                                       [table.fast[b] for b in table.complete])
     else:
         overlap = -1.0
     print(f"overlap_min_pct = {100 * overlap:.2f}")
-    if complete:
-        gains = np.abs(list(kvco.values()))
-        print(f"kvco_min_ghz_v = {gains.min() / 1e9:.3f}")
-        print(f"kvco_max_ghz_v = {gains.max() / 1e9:.3f}")
 
-    # pushing with vctrl held, in the band that holds each target nearest its centre
+    # operating points and pushing with vctrl held
+    points = place(header, netlist, mro, folder, corner, table, TARGETS_GHZ, step_ps)
+    for target, (band, vctrl, frequency) in points.items():
+        gain = table.kvco[band]
+        print(f"{target} GHz: band {band}, vctrl {vctrl:.4f} V, {frequency / 1e9:.4f} GHz, "
+              f"kvco {gain / 1e9:+.3f} GHz/V, T x |kvco| {(corner.temp + 273.15) * abs(gain) / 1e9:.0f}",
+              file=sys.stderr)
+        print(f"kvco_{tag_of(target)}_ghz_v = {gain / 1e9:.3f}")
     cases = []
-    points = {}
-    for target in TARGETS_GHZ:
-        frequency = target * 1e9
-        inside = [band for band in complete if slow[band] <= frequency <= fast[band]]
-        if not inside:
-            print(f"no band reaches {target} GHz between the taps", file=sys.stderr)
-            continue
-        band = min(inside, key=lambda b: abs(np.log(frequency / np.sqrt(slow[b] * fast[b]))))
-        vctrl = bias["vl"] + (fast[band] - frequency) / (fast[band] - slow[band]) * \
-            (bias["vh"] - bias["vl"])
-        tag = f"{target:.1f}".replace(".", "p")
-        points[tag] = (band, vctrl)
-        print(f"kvco_{tag}_ghz_v = {abs(kvco[band]) / 1e9:.3f}")
-        stop = SETTLE_NS + (CYCLES + 2) / target
+    for target, (band, vctrl, frequency) in points.items():
         for sign, label in ((-1, "low"), (1, "high")):
-            supply = corner.vdd * (1 + sign * SUPPLY_STEP)
-            cases.append((f"push_{tag}_{label}", band, vctrl, supply, stop))
+            cases.append((f"push_{tag_of(target)}_{label}", band, vctrl,
+                          corner.vdd * (1 + sign * SUPPLY_STEP), pushing_stop_ns(frequency)))
     if not cases:
         return
-    found, dead = measure_cases(header, netlist, mro, folder, cases, "pushing")
-    if dead:
-        raise measure.MeasureError(f"the ring stops in a pushing case: {', '.join(dead)}")
-    for tag, (band, vctrl) in points.items():
-        low = found[f"push_{tag}_low"]
-        high = found[f"push_{tag}_high"]
+    spicerun.run(ring_deck(header, netlist, mro, cases, start="kick", step_ps=step_ps),
+                 folder, "pushing", raw=False)
+    for target in points:
+        low = held_frequency(folder, f"push_{tag_of(target)}_low")
+        high = held_frequency(folder, f"push_{tag_of(target)}_high")
         value = measure.pushing(low, high, corner.vdd * (1 - SUPPLY_STEP),
                                 corner.vdd * (1 + SUPPLY_STEP))
-        print(f"pushing {tag}: band {band}, vctrl {vctrl:.3f} V, signed {value:+.4f} %/%",
-              file=sys.stderr)
-        print(f"pushing_{tag}_pct = {abs(value):.4f}")
+        print(f"pushing {tag_of(target)}: signed {value:+.4f} %/%", file=sys.stderr)
+        print(f"pushing_{tag_of(target)}_pct = {abs(value):.4f}")
 
 
 if __name__ == "__main__":

@@ -1,49 +1,31 @@
 .subckt mro_cell inbuf inlat out vb vctrl b0 b1 b2 b3 vdd vss
 
 * phase-shift network
-* cc passes the previous phase to the follower gate; large against cg so the
-* network attenuates little
-Cc inbuf x {160f*cscale}
-* rf in parallel with the triode pmos makes rv; rf bounds rv, so the ring
-* still starts at vl with the pmos fully on
-Rf x g {5k*rscale}
-* 8 fins at twice the minimum length: a tenth of the follower, so its
-* capacitance barely loads the previous stage
-Mp x pg g vdd pmos_lvt nfin=8 l=40n
-* rg isolates the pmos gate capacitance from vctrl at the oscillation frequency
-Rg vctrl pg {5k*rscale}
-* rb sets the follower gate to vb and shunts rv, so it sets the tuning of every
-* band. 3.1k holds kvco at 4.5 GHz at ss under 6.2 GHz/V and still gives the
-* tuning that the band steps need at ss and 0 C, where the taps are narrowest.
-Rb g vb {3.1k*rscale}
-* bootstrap capacitor in place of the large gate-source capacitance that a
-* planar follower would have; without it the ring has too little phase lag to start
-Cg g out {80f*cscale}
+Cc inbuf x {160f*cscale}                      ; large against the bank, so little of the phase is lost
+Rf x g {8k*rscale}                            ; high, so the pmos sets rv and every band tunes over the 80 mV tap window
+Mp x pg g vdd pmos_lvt nfin=12 l=40n          ; triode part of rv, dominant at ss and 0 c too
+Rg vctrl pg {5k*rscale}                       ; keeps the pmos gate capacitance off vctrl at the oscillation frequency
+Rb g vb {3.1k*rscale}                         ; sets the follower gate to vb and shunts rv
+Cg g out {60f*cscale}                         ; bootstrap for phase lag; more slows the fastest band at ss
 
 * follower and latch
-* m1 drain at vdd: the supply reaches the phase only through its output resistance
-* 80 fins keep gm over the 140 fF of bank so the slowest band still starts at vl at ss
-M1 vdd g out vss nmos_lvt nfin=80 l=20n
-* latch half as strong as the follower (r = 0.5) for reliable start-up
-M2 out inlat vss vss nmos_lvt nfin=40 l=20n
+M1 vdd g out vss nmos_lvt nfin=120 l=20n      ; drain at vdd, so the supply reaches the phase only through its output resistance
+M2 out inlat vss vss nmos_lvt nfin=84 l=20n   ; 0.7 of m1, so the slowest band starts from rest at ss with low r and c
 
-* band bank, binary, 9 fF unit, band 0 fastest
-* the codes span about 3.5 to 1 at vl, which covers the rc spread between ss
-* and ff. one switch fin per 4.5 fF on purpose: the switch resistance shrinks
-* the steps of the fast bands, where the ring runs highest, and evens out the
-* steps across the codes.
-Cb0 out s0 {9f*cscale}
-Ms0 s0 b0 vss vss nmos_lvt nfin=2 l=20n
-Cb1 out s1 {18f*cscale}
-Ms1 s1 b1 vss vss nmos_lvt nfin=4 l=20n
-Cb2 out s2 {36f*cscale}
-Ms2 s2 b2 vss vss nmos_lvt nfin=8 l=20n
-Cb3 out s3 {72f*cscale}
-Ms3 s3 b3 vss vss nmos_lvt nfin=16 l=20n
-* fixed load lowers the slowest band at ff, at the cost of the fastest at ss
-Cfix out vss {4f*cscale}
+* band bank on the follower gate, binary, band 0 fastest
+* the bank forms the phase-shift rc with rv, so every band keeps its share of
+* tuning. on the output it left the slow bands limited by gm, with little
+* tuning and no start-up at ss. the bits swing with the supply, so the
+* switches are wide enough that their resistance barely moves the frequency.
+Cb0 g s0 {5.5f*cscale}
+Ms0 s0 b0 vss vss nmos_lvt nfin=5 l=20n       ; one fin per 1.1 ff in every branch, the same time constant
+Cb1 g s1 {11f*cscale}
+Ms1 s1 b1 vss vss nmos_lvt nfin=10 l=20n
+Cb2 g s2 {22f*cscale}
+Ms2 s2 b2 vss vss nmos_lvt nfin=20 l=20n
+Cb3 g s3 {44f*cscale}
+Ms3 s3 b3 vss vss nmos_lvt nfin=40 l=20n
 
-* wire load
 Cwx x vss {0.15f*wscale}
 Cwg g vss {0.15f*wscale}
 Cwp pg vss {0.15f*wscale}

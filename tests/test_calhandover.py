@@ -1,0 +1,64 @@
+import numpy as np
+import pytest
+
+import calhandover
+import measure
+
+
+def ring(pieces, step=1e-12):
+    """Differential ring phases made of (frequency, amplitude, duration) pieces."""
+    time, plus = [], []
+    start = 0.0
+    for frequency, amplitude, duration in pieces:
+        local = np.arange(0, duration, step)
+        time.append(start + local)
+        plus.append(amplitude / 2 * np.sin(2 * np.pi * frequency * local))
+        start += duration
+    time = np.concatenate(time)
+    plus = np.concatenate(plus)
+    return time, 0.3 + plus, 0.3 - plus
+
+
+def test_shortest_period_finds_the_faster_piece():
+    time, plus, minus = ring([(1e9, 0.4, 20e-9), (2e9, 0.4, 20e-9)])
+    assert calhandover.shortest_period(time, plus, minus) == pytest.approx(0.5e-9, rel=1e-3)
+    time, plus, minus = ring([(2e9, 0.4, 20e-9), (1e9, 0.4, 20e-9)])
+    assert calhandover.shortest_period(time, plus, minus) == pytest.approx(0.5e-9, rel=1e-3)
+
+
+def test_shortest_period_skips_a_ring_that_does_not_swing():
+    time, plus, minus = ring([(4e9, 0.02, 20e-9), (1e9, 0.4, 20e-9)])
+    assert calhandover.shortest_period(time, plus, minus) == pytest.approx(1e-9, rel=1e-3)
+
+
+def test_shortest_period_fails_without_a_running_ring():
+    time, plus, minus = ring([(2e9, 0.02, 40e-9)])
+    with pytest.raises(measure.MeasureError):
+        calhandover.shortest_period(time, plus, minus)
+
+
+def test_shortest_period_fails_on_a_garbled_trace():
+    time, plus, minus = ring([(2e9, 0.4, 40e-9)])
+    plus[100] = np.nan
+    with pytest.raises(measure.MeasureError):
+        calhandover.shortest_period(time, plus, minus)
+
+
+def test_step_keeps_the_points_a_cycle():
+    step = calhandover.step_for(600e-12)
+    assert step == pytest.approx(10.9e-12, abs=1e-16)
+    assert 600e-12 / step >= calhandover.POINTS * calhandover.MARGIN
+    assert calhandover.step_for(300e-12) == pytest.approx(5.4e-12, abs=1e-16)
+
+
+@pytest.mark.parametrize("period", [0.0, -600e-12, float("nan")])
+def test_step_rejects_a_bad_period(period):
+    with pytest.raises(measure.MeasureError):
+        calhandover.step_for(period)
+
+
+def test_running_needs_the_swing_at_the_end():
+    time, plus, minus = ring([(2e9, 0.4, 10e-9), (2e9, 0.02, 10e-9)])
+    assert not calhandover.running(time, plus, minus, time[-1])
+    time, plus, minus = ring([(2e9, 0.02, 10e-9), (2e9, 0.4, 10e-9)])
+    assert calhandover.running(time, plus, minus, time[-1])

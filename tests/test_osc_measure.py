@@ -1,0 +1,134 @@
+import numpy as np
+import pytest
+
+import measure
+import osc
+
+
+def ring(frequency=4e9, start=1e-3, rate=2e9, swing=0.3, stop=12e-9, step=1e-12):
+    """Differential ring voltage that grows from `start` at `rate` (1/s) and
+    limits at `swing` peak."""
+    time = np.arange(0, stop, step)
+    amplitude = swing / np.sqrt(1 + (swing / start) ** 2 * np.exp(-2 * rate * time))
+    return time, amplitude * np.cos(2 * np.pi * frequency * time)
+
+
+def steady(frequency=4e9, swing=0.3, stop=12e-9, step=1e-12):
+    time = np.arange(0, stop, step)
+    return time, swing * np.cos(2 * np.pi * frequency * time)
+
+
+def reach_time(start, rate, swing, share):
+    # amplitude of the ring() model reaches share * swing here
+    return np.log((swing / start) ** 2 / (1 / share ** 2 - 1)) / (2 * rate)
+
+
+def test_envelope_of_a_steady_sine():
+    time, signal = steady()
+    times, peaks = osc.envelope(time, signal)
+    assert peaks == pytest.approx(np.full(peaks.size, 0.3), rel=1e-4)
+    assert np.diff(times) == pytest.approx(np.full(times.size - 1, 0.125e-9), abs=2e-12)
+
+
+def test_growth_time_of_a_known_start():
+    time, signal = ring(rate=2e9)
+    grown, swing = osc.growth(time, signal)
+    assert grown == pytest.approx(reach_time(1e-3, 2e9, 0.3, osc.FULL_SWING), abs=0.15e-9)
+    assert swing == pytest.approx(0.6, rel=1e-3)
+    # half the rate takes twice as long
+    slow, _ = osc.growth(*ring(rate=1e9, stop=20e-9))
+    assert slow == pytest.approx(2 * reach_time(1e-3, 2e9, 0.3, osc.FULL_SWING), abs=0.15e-9)
+
+
+def test_growth_fails_while_still_growing():
+    with pytest.raises(osc.NotSettled):
+        osc.growth(*ring(rate=0.5e9, stop=8e-9))
+
+
+def test_growth_fails_when_decaying_or_small():
+    with pytest.raises(osc.NotStarting):
+        osc.growth(*ring(rate=-1e9, stop=8e-9))
+    with pytest.raises(osc.NotStarting):
+        osc.growth(*ring(swing=0.1))
+    time = np.arange(0, 5e-9, 1e-12)
+    with pytest.raises(osc.NotStarting):
+        osc.growth(time, 1e-4 * np.exp(-time / 1e-9))
+
+
+def test_growth_rejects_a_garbled_signal():
+    time, signal = ring()
+    signal[100] = np.nan
+    with pytest.raises(measure.MeasureError):
+        osc.growth(time, signal)
+    with pytest.raises(measure.MeasureError):
+        osc.growth(time[:10], signal[:9])
+
+
+def test_settled_frequency_over_fifty_cycles():
+    time, signal = steady(frequency=4e9, stop=16e-9)
+    assert osc.settled_frequency(time, signal, 50, 2e-9) == pytest.approx(4e9, rel=1e-5)
+    time, signal = steady(frequency=2e9, stop=30e-9)
+    assert osc.settled_frequency(time, signal, 50, 2e-9) == pytest.approx(2e9, rel=1e-5)
+
+
+def test_settled_frequency_fails_on_a_moving_envelope():
+    time, signal = ring(frequency=4e9, rate=1e9, stop=16e-9)
+    with pytest.raises(osc.NotSettled):
+        osc.settled_frequency(time, signal, 50, 2e-9)
+    time, signal = steady(frequency=4e9, stop=10e-9)
+    with pytest.raises(measure.MeasureError):
+        osc.settled_frequency(time, signal, 50, 2e-9)
+
+
+def test_control_for_a_falling_band():
+    taps = [0.15, 0.23, 0.31]
+    # frequency falls by 3 GHz/V at vm, with curvature
+    def band(v):
+        return 4e9 - 3e9 * (v - 0.23) - 5e9 * (v - 0.23) ** 2
+    frequencies = [band(v) for v in taps]
+    for vctrl in (0.17, 0.23, 0.30):
+        assert osc.control_for(band(vctrl), taps, frequencies) == pytest.approx(vctrl, abs=1e-9)
+    # a band whose frequency rises with vctrl is refused
+    with pytest.raises(measure.MeasureError):
+        osc.control_for(4e9, taps, frequencies[::-1])
+    # a frequency outside the band
+    with pytest.raises(measure.MeasureError):
+        osc.control_for(6e9, taps, frequencies)
+
+
+def table(ends):
+    bias = {"vb": 0.62, "vl": 0.15, "vm": 0.23, "vh": 0.31}
+    results = {}
+    for band, (fast, slow) in enumerate(ends):
+        results[f"b{band:02d}_vl"] = (fast, 1e-9, 0.6)
+        results[f"b{band:02d}_vh"] = (slow, 2e-9, 0.6)
+    return osc.BandTable(bias, results, [])
+
+
+def test_band_table_gain_sign_and_rising_bands():
+    bands = table([(5.0e9, 4.5e9), (4.6e9, 4.1e9), (4.0e9, 4.3e9)])
+    assert bands.kvco[0] == pytest.approx(-0.5e9 / 0.16)
+    assert bands.kvco[2] == pytest.approx(0.3e9 / 0.16)
+    assert bands.rising() == [2]
+    assert table([(4.0e9, 4.3e9), (5.0e9, 4.5e9)]).rising() == [0]
+
+
+def test_band_choice_nearest_the_centre():
+    bands = table([(5.0e9, 4.4e9), (4.6e9, 4.0e9), (4.2e9, 3.6e9)])
+    assert bands.band_for(4.45e9) == 1
+    assert bands.band_for(4.55e9) == 0
+    assert bands.band_for(4.7e9) == 0
+    assert bands.band_for(3.7e9) == 2
+    assert bands.band_for(3.5e9) is None
+    # the same choice with the bands listed the other way round
+    flipped = table([(4.2e9, 3.6e9), (4.6e9, 4.0e9), (5.0e9, 4.4e9)])
+    assert flipped.band_for(4.7e9) == 2
+    assert flipped.band_for(3.7e9) == 0
+
+
+def test_slowest_start_is_the_worst_of_unequal_cases():
+    bands = table([(5.0e9, 4.5e9), (4.6e9, 4.1e9)])
+    bands.results["b01_vl"] = (4.6e9, 7e-9, 0.6)
+    assert osc.slowest_start(bands.results) == ("b01_vl", pytest.approx(7e-9))
+    bands.results["b00_vh"] = (4.5e9, 9e-9, 0.6)
+    assert osc.slowest_start(bands.results) == ("b00_vh", pytest.approx(9e-9))
