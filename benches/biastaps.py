@@ -18,7 +18,7 @@ IVTP = 800e-9
 RING_STOP = 20e-9
 RING_FROM = 3e-9
 RING_STEP = 2e-12
-LANE_LOAD = 20.5e-15
+LANE_LOAD = 20e-15
 SUPPLY_STEP = 0.01
 SHUNT = "@n.x1.nmsh"
 TAP_SHUNT = "@n.x1.nmshs"
@@ -155,6 +155,12 @@ def startups(header, netlist, folder, final):
     return {"startup_ok": fast_ok * slow_ok, "startup_ns": fast_ns, "startup_slow_ns": slow_ns}
 
 
+# buffer pairs, each phase with the divider's and the prescaler's clock gates and its lane
+BUFFERS = "Xbufi i ib outi outib vdd 0 clkbuf\nXbufq q qb outq outqb vdd 0 clkbuf\n" + "".join(
+    f"Xload{phase} out{phase} vdd 0 clkload\nXcnt{phase} out{phase} vdd 0 cntload\n"
+    f"Clane{phase} out{phase} 0 {LANE_LOAD:g}\n" for phase in ("i", "q", "ib", "qb"))
+
+
 def ring_shift(header, netlist, mro, folder):
     # band 10, vctrl at vm; vb_final is the mean over the last 2 ns
     body = f"""vdd vdd 0 {{vdd}}
@@ -165,8 +171,7 @@ vband1 b1 0 {{vdd}}
 vband2 b2 0 0
 vband3 b3 0 {{vdd}}
 Xring i q ib qb vb vm b0 b1 b2 b3 vdd 0 mro
-""" + "".join(f"Xbuf{phase} {phase} out{phase} vdd 0 clkbuf\nClane{phase} out{phase} 0 {LANE_LOAD:g}\n"
-              for phase in ("i", "q", "ib", "qb")) + f".include {mro}\n.ic v(i)=0.4 v(ib)=0.2 v(q)=0.3 v(qb)=0.3\n"
+""" + BUFFERS + f".include {mro}\n.ic v(i)=0.4 v(ib)=0.2 v(q)=0.3 v(qb)=0.3\n"
     control = (f"tran {RING_STEP:g} {RING_STOP:g} 0 {RING_STEP:g}\n"
                "write biasring.raw v(vb) v(i) v(ib)")
     spicerun.run(deck(header, netlist, body, control), folder, "biasring", raw=False)
@@ -182,7 +187,7 @@ Xring i q ib qb vb vm b0 b1 b2 b3 vdd 0 mro
 def main():
     corner = spicerun.current_corner()
     folder = os.environ.get("SIGNOFF_DIR") or f"/tmp/biastaps/{corner.name}"
-    header, netlist = spicerun.prepare(folder, cells=["bias", "mro_cell", "clkbuf"])
+    header, netlist = spicerun.prepare(folder, cells=["bias", "mro_cell", "clkbuf", "clkload", "cntload"])
     mro = spicerun.upper_level(folder, "mro")
 
     figures = operating_point(header, netlist, folder, corner.vdd)

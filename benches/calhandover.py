@@ -11,12 +11,12 @@ import rawfile
 import spicerun
 
 EDGE = 20e-12
-LANE_LOAD = 20.5e-15
+LANE_LOAD = 20e-15
 # a slow band allows a large step, and vctrl loads the taps the same in every band
 BANDS = (15, 13, 11, 10)
-POINTS = 50
+POINTS = 25
 PROBE_STOP = 16e-9
-PROBE_STEP = 2e-12
+PROBE_STEP = 4e-12
 WINDOW_PERIOD = 4e-9
 SWING = 0.1
 # the filter loads the taps a little, so the run can be faster than the probe
@@ -51,9 +51,10 @@ def steps(levels):
 
 def ring_block(vctrl, band):
     bands = "".join(f"vband{bit} b{bit} 0 {{{'vdd' if band >> bit & 1 else 0}}}\n" for bit in range(4))
-    buffers = "".join(f"Xbuf{phase} {phase} out{phase} vdd 0 clkbuf\n"
-                      f"Clane{phase} out{phase} 0 {LANE_LOAD:g}\n"
-                      for phase in ("i", "q", "ib", "qb"))
+    buffers = "Xbufi i ib outi outib vdd 0 clkbuf\nXbufq q qb outq outqb vdd 0 clkbuf\n"
+    buffers += "".join(f"Xload{phase} out{phase} vdd 0 clkload\nXcnt{phase} out{phase} vdd 0 cntload\n"
+                       f"Clane{phase} out{phase} 0 {LANE_LOAD:g}\n"
+                       for phase in ("i", "q", "ib", "qb"))
     return f"{bands}Xring i q ib qb vb {vctrl} b0 b1 b2 b3 vdd 0 mro\n{buffers}"
 
 
@@ -168,7 +169,7 @@ def reading(time, trace, when):
 def main():
     corner = spicerun.current_corner()
     folder = os.environ.get("SIGNOFF_DIR") or f"/tmp/calhandover/{corner.name}"
-    header, netlist = spicerun.prepare(folder, cells=["bias", "mro_cell", "clkbuf", "loopfilter"])
+    header, netlist = spicerun.prepare(folder, cells=["bias", "mro_cell", "clkbuf", "clkload", "cntload", "loopfilter"])
     try:
         mro = spicerun.upper_level(folder, "mro")
         band, step = probe(header, netlist, mro, folder)

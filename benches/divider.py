@@ -51,7 +51,7 @@ def deck(header, netlist, modulus, vdd, step=STEP):
               "Ncp c src vdd vdd pmos_lvt nfin=4 l=20n",
               "Ncn c src 0 0 nmos_lvt nfin=4 l=20n",
               "Cwc c 0 {0.15f*wscale}",
-              "Ndp d c vdd vdd pmos_lvt nfin=8 l=20n",
+              "Ndp d c vdd vdd pmos_lvt nfin=9 l=20n",
               "Ndn d c 0 0 nmos_lvt nfin=8 l=20n",
               "Cwd d 0 {0.15f*wscale}",
               "Nop clk d vdd vdd pmos_lvt nfin=28 l=20n",

@@ -25,8 +25,6 @@ SUPPLY_STEP = 0.01
 STOP_NS = 6.0
 STEP_PS = 2.0
 LANE_FF = 20.0
-# divider or prescaler clock input behind each buffer
-NEXT_STAGE_FF = 0.5
 
 # start from rest: the operating point with this much between i and ib
 IMBALANCE = 1e-3
@@ -92,9 +90,13 @@ def ring_deck(header, netlist, mro, cases, stop_ns=STOP_NS, start="kick", step_p
               "Ncpd iref iref vdd vdd pmos_lvt nfin=4 l=20n",
               "Xmro i q ib qb vb vctrl b0 b1 b2 b3 vdd 0 mro",
               "iimb ib i pulse(0 0 0 1p 1p 1 2)"]
+    lines += ["Xbuf_i i ib out_i out_ib vdd 0 clkbuf",
+              "Xbuf_q q qb out_q out_qb vdd 0 clkbuf"]
+    # every phase carries the divider's and the prescaler's clock gates
     for phase in ("i", "q", "ib", "qb"):
-        lines += [f"Xbuf_{phase} {phase} out_{phase} vdd 0 clkbuf",
-                  f"Clane_{phase} out_{phase} 0 {LANE_FF + NEXT_STAGE_FF}f"]
+        lines += [f"Xload_{phase} out_{phase} vdd 0 clkload",
+                  f"Xcnt_{phase} out_{phase} vdd 0 cntload",
+                  f"Clane_{phase} out_{phase} 0 {LANE_FF}f"]
     if start == "kick":
         lines.append(".ic v(i)=0.45 v(ib)=0.15 v(q)=0.3 v(qb)=0.3")
     lines += [".control", "set noaskquit",
@@ -295,6 +297,25 @@ def band_table(header, netlist, mro, folder, corner, bias, step_ps=STEP_PS):
     return BandTable(bias, results, dead)
 
 
+def kicked_table(header, netlist, mro, folder, corner, bias, step_ps=STEP_PS):
+    """Band table from kicked runs, for benches that need only the settled
+    ring and not its start-up."""
+    cases = [(f"kick_b{band:02d}_{tap}", band, bias[tap], corner.vdd,
+              SETTLE_NS + (KICK_CYCLES + 2) * (band_stop_ns(band) - FIRST_GROWTH_NS) / (CYCLES + 2))
+             for band in range(BANDS) for tap in ("vl", "vh")]
+    spicerun.run(ring_deck(header, netlist, mro, cases, start="kick", step_ps=step_ps),
+                 folder, "kicked", raw=False)
+    results, dead = {}, []
+    for name, band, _, _, stop_ns in cases:
+        key = name.removeprefix("kick_")
+        try:
+            results[key] = (ring_frequency(folder / f"{name}.raw", stop_ns), 0.0, 0.0)
+        except NotStarting as error:
+            print(error, file=sys.stderr)
+            dead.append(key)
+    return BandTable(bias, results, dead)
+
+
 def control_for(frequency, taps_v, frequencies):
     """vctrl of a frequency from the quadratic through the three taps."""
     taps_v = np.asarray(taps_v, dtype=float)
@@ -316,17 +337,17 @@ def tag_of(target):
     return f"{target:.1f}".replace(".", "p")
 
 
-def pushing_stop_ns(frequency):
-    return PUSH_SETTLE_NS + (PUSH_CYCLES + 2) / frequency * 1e9
+def pushing_stop_ns(frequency, cycles=PUSH_CYCLES):
+    return PUSH_SETTLE_NS + (cycles + 2) / frequency * 1e9
 
 
-def held_frequency(folder, name):
+def held_frequency(folder, name, cycles=PUSH_CYCLES):
     time, signal = differential(folder / f"{name}.raw")
-    return settled_frequency(time, signal, PUSH_CYCLES, PUSH_SETTLE_NS * 1e-9)
+    return settled_frequency(time, signal, cycles, PUSH_SETTLE_NS * 1e-9)
 
 
 def place(header, netlist, mro, folder, corner, table, targets_ghz=TARGETS_GHZ,
-          step_ps=STEP_PS):
+          step_ps=STEP_PS, cycles=PUSH_CYCLES):
     """Band and vctrl for each reachable target, with the settled frequency
     there at the corner's supply: {target_ghz: (band, vctrl, frequency)}."""
     bias = table.bias
@@ -361,12 +382,12 @@ def place(header, netlist, mro, folder, corner, table, targets_ghz=TARGETS_GHZ,
     pending = list(chosen)
     for attempt in range(2):
         cases = [(f"held_{tag_of(target)}", chosen[target], controls[target], corner.vdd,
-                  pushing_stop_ns(target * 1e9)) for target in pending]
+                  pushing_stop_ns(target * 1e9, cycles)) for target in pending]
         spicerun.run(ring_deck(header, netlist, mro, cases, start="kick", step_ps=step_ps),
                      folder, "held" if attempt == 0 else "held_again", raw=False)
         missed = []
         for case, target in zip(cases, pending):
-            frequency = held_frequency(folder, case[0])
+            frequency = held_frequency(folder, case[0], cycles)
             points[target] = (chosen[target], controls[target], frequency)
             if abs(frequency / (target * 1e9) - 1) > TARGET_TOLERANCE:
                 controls[target] += (target * 1e9 - frequency) / table.kvco[chosen[target]]
@@ -377,13 +398,20 @@ def place(header, netlist, mro, folder, corner, table, targets_ghz=TARGETS_GHZ,
     return points
 
 
-def operating_points(header, netlist, mro, folder, corner, targets_ghz=TARGETS_GHZ):
+def operating_points(header, netlist, mro, folder, corner, targets_ghz=TARGETS_GHZ,
+                     kicked=False, cycles=PUSH_CYCLES):
     """{target_ghz: (band, vctrl_volts, measured_frequency_hz)} as the pushing
-    cases of this bench choose them; fails when a target is out of reach."""
+    cases of this bench choose them; fails when a target is out of reach.
+
+    kicked=True takes the band table from kicked runs, which give the same
+    settled frequencies at a fraction of the cost of starting from rest."""
     folder = Path(folder)
     bias = tap_voltages(header, netlist, mro, folder)
-    table = band_table(header, netlist, mro, folder, corner, bias)
-    points = place(header, netlist, mro, folder, corner, table, targets_ghz)
+    if kicked:
+        table = kicked_table(header, netlist, mro, folder, corner, bias)
+    else:
+        table = band_table(header, netlist, mro, folder, corner, bias)
+    points = place(header, netlist, mro, folder, corner, table, targets_ghz, cycles=cycles)
     missing = [target for target in targets_ghz if target not in points]
     if missing:
         raise measure.MeasureError(f"no band reaches {missing} GHz between the taps")

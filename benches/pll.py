@@ -1,12 +1,15 @@
 """Closed-loop bench of sauqpll.
 
 The bench first does what calibration does, on the ring and its bias alone:
-a binary band search at vm and a bracket at vl and vh, from which it sets
-icp for the aimed crossover and estimates the vctrl of lock. The loop then
-starts with vctrl and C1 at that estimate, the pump's current code at zero,
-and the reference placed so that it leads the feedback edge by the preset
-phase error. The code is applied two nanoseconds before that reference edge.
-A short first run with the code at zero finds the feedback edges.
+a binary band search at vm and a bracket at vl and vh for every modulus from
+14 to 18, and a short DC run of the pump for its LSB at this corner. The trim
+code follows from those as the controller computes it. The loop then runs at
+N = 16, with vctrl and C1 preset where the ring runs a little slow of lock, by
+the offset that lets the phase step excite no slow closed-loop mode, and the
+pump's current code at zero. A warm-up run lets the ring, its buffers and vb
+settle, and every later run starts from its last state. The reference is
+placed so that it leads the feedback edge by the preset phase error, and the
+code is applied two nanoseconds before that reference edge.
 
 Where the whole transistor run takes too long a corner, two runs serve in its
 place: the settling run with a behavioural oscillator and divider fitted at
@@ -15,6 +18,7 @@ the same corner, and ten reference cycles on transistors alone.
 
 import argparse
 import os
+import re
 import sys
 import time as clock
 from pathlib import Path
@@ -32,34 +36,58 @@ MODELS = Path(__file__).resolve().parent / "models"
 REFERENCE_HZ = 250e6
 PERIOD = 1 / REFERENCE_HZ
 DIVIDE = 16
+MODULI = (14, 15, 16, 17, 18)
 PHASE_ERROR = 40e-12
 # half the phase detector's lock window, and settled to 2 ps peak to peak
 LOCK_BOUND = 25e-12
-LOCK_SPREAD = 2e-12
 LOCK_CYCLES = 32
+LOCK_SPREAD = 2e-12
 EDGE = 20e-12
 CODE_RAMP = 0.5e-9
 LANE_FF = 20.0
+# 83 points a 4 GHz cycle. With no shunt in the transient, 4 ps and more
+# stop ngspice with "timestep too small" on the nodes of the bias core
+# within 2 ns, at a cost per nanosecond no lower than 3 ps.
 STEP = 3e-12
 
 # loop filter and the aimed crossover
 R1 = 8e3
+C1 = 22e-12
+C2 = 0.37e-12
 CROSSOVER_HZ = 9e6
-ICP_LSB = 1e-6
 ICP_RANGE = (16, 127)
+ICP_BITS = 7
 
-# the first run ends here; vb and the divider have settled long before
-PROBE_STOP = 24e-9
-PROBES = 3
-# a residual of 2e-4 leaves the loop about 3 ps of slow tail to settle
-PROBE_TOLERANCE = 2e-4
-RETRY_SCALES = (1.0, 0.7, 0.5)
-# at ss the loop's slow tail (its zero at 0.63 MHz with R1 and C1 at +20 %)
-# needs about 400 ns after release to settle inside the lock spread; the
-# whole run then took 24 minutes, inside the 30 a corner, so every corner
-# runs the whole loop and the two-run form stays for longer runs
-SETTLE_AFTER = {"ss": 400e-9}
-WHOLE_SETTLE = 200e-9
+# pump dc run
+PUMP_CODE = 64
+COMPLIANCE = (0.15, 0.45)
+
+# Started from the operating point, the ring with its buffers and vb runs
+# 2 % slow within 55 ns at ss with vctrl held (vb falls 4 mV of it), with a
+# time constant near 17 ns, and C1 would have to follow that drift along
+# R1 C1. The probe and the loop therefore start from the state at the end of
+# a warm-up with the pump code at zero and the reference held low. The
+# drift still to come is taken from the warm-up's last two windows with a
+# fixed time constant, and vctrl and C1 are preset for the ring once the
+# drift is over. A time constant fitted to three windows gave 54 ns at ss
+# and a preset 3e-3 off, so the fit is printed only; 10 ns is the constant
+# that the ss runs with and without that preset point to.
+# The probe runs PROBE_STOP, two feedback periods and more after
+# PROBE_SETTLE. 100 ppm leaves C1 about 40 uV off lock, a tail of under 2 ps.
+WARM_STOP = 60e-9
+WARM_KEEP = 12e-9
+DRIFT_TIME = 10e-9
+PROBE_STOP = 9.5e-9
+PROBE_SETTLE = 1e-9
+PROBE_TOLERANCE = 1e-4
+# the target feedback edge lies this far into a run at least, so that one
+# reference edge resets the phase detector before the release
+FIRST_EDGE = 6e-9
+RETRY_SCALES = (1.0, 0.75)
+# the tail-free preset settles a 40 ps step to 1 ps in about 50 ns, but the
+# drift left after the warm-up moved the error by 4 ps until 110 ns at tt;
+# the lock window is 32 cycles after that
+WHOLE_SETTLE = 240e-9
 SHORT_CYCLES = 10
 BEHAVIOURAL_SETTLE = 800e-9
 # no 4 GHz node in the settling run; 10 ps and more stop ngspice at the
@@ -72,61 +100,202 @@ def bits(value, width):
     return [(value >> bit) & 1 for bit in range(width)]
 
 
+# trim arithmetic
+
+def icp_code(divide, kvco, r1, lsb, crossover=CROSSOVER_HZ):
+    """Pump code for the aimed crossover, as the controller computes it."""
+    if kvco == 0 or r1 <= 0 or lsb <= 0:
+        raise measure.MeasureError("kvco, r1 and the lsb must be non-zero and r1, lsb positive")
+    return 2 * np.pi * crossover * divide / (r1 * abs(kvco) * lsb)
+
+
+def tail_free_offset(phase_error, icp, kvco, r1, c1, c2, frequency, period=PERIOD):
+    """Frequency offset to preset the ring at, so that a phase step of
+    phase_error excites no slow closed-loop mode.
+
+    Linear model with the pump's mean current: phase error (feedback minus
+    reference, seconds), and the speed-up voltages on C2 and C1. A loop
+    released exactly at lock must move C1 during the fast response and bring
+    it back along the zero's slow time constant; starting the ring this far
+    off lets the fast response end with C1 at lock instead."""
+    gain = abs(kvco)
+    if gain == 0 or icp <= 0 or min(r1, c1, c2, frequency, period) <= 0:
+        raise measure.MeasureError("loop values must be positive")
+    system = np.array([[0.0, -gain / frequency, 0.0],
+                       [icp / (period * c2), -1 / (r1 * c2), 1 / (r1 * c2)],
+                       [0.0, 1 / (r1 * c1), -1 / (r1 * c1)]])
+    values, vectors = np.linalg.eig(system)
+    real = np.abs(values.imag) < 1e-9 * np.abs(values)
+    if not real.any():
+        raise measure.MeasureError("the loop has no real slow mode")
+    slow = np.flatnonzero(real)[np.argmin(np.abs(values[real]))]
+    left = np.linalg.inv(vectors)[slow]
+    speed = -left[0] * phase_error / (left[1] + left[2])
+    return float(np.real(speed)) * gain
+
+
 # calibration on the ring
 
-def calibrate(header, netlist, mro, folder, corner):
-    """Band search at vm, bracket at vl and vh; returns the loop's presets."""
-    bias = None
-    target = DIVIDE * REFERENCE_HZ
-    measured = {}
+class Ring:
+    """Ring frequencies at a band and tap, each case run once, in batches."""
 
-    def frequency(band, tap):
-        key = (band, tap)
-        if key not in measured:
-            name = f"cal_b{band:02d}_{tap}"
-            cases = [(name, band, bias[tap], corner.vdd)]
-            spicerun.run(osc.ring_deck(header, netlist, mro, cases, CALIBRATION_STOP_NS),
-                         folder, name)
-            measured[key] = osc.ring_frequency(Path(folder) / f"{name}.raw",
+    def __init__(self, header, netlist, mro, folder, corner, bias):
+        self.header, self.netlist, self.mro = header, netlist, mro
+        self.folder = Path(folder)
+        self.corner = corner
+        self.bias = bias
+        self.found = {}
+        self.batches = 0
+
+    def measure(self, keys):
+        missing = sorted({key for key in keys if key not in self.found})
+        if missing:
+            self.batches += 1
+            cases = [(f"cal_b{band:02d}_{tap}", band, self.bias[tap], self.corner.vdd)
+                     for band, tap in missing]
+            spicerun.run(osc.ring_deck(self.header, self.netlist, self.mro, cases,
+                                       CALIBRATION_STOP_NS),
+                         self.folder, f"cal{self.batches}", raw=False)
+            for (band, tap), case in zip(missing, cases):
+                try:
+                    value = osc.ring_frequency(self.folder / f"{case[0]}.raw",
                                                CALIBRATION_STOP_NS)
-        return measured[key]
+                except osc.NotStarting as error:
+                    # the controller counts nothing from a ring that does not run
+                    print(error, file=sys.stderr)
+                    value = 0.0
+                self.found[(band, tap)] = value
+        return [self.found[key] for key in keys]
 
+
+def band_search(ring, targets):
+    """Binary search at vm for each target; the slowest band still above it."""
+    bands = {target: 0 for target in targets}
+    for bit in (8, 4, 2, 1):
+        trial = {target: band | bit for target, band in bands.items()}
+        values = ring.measure([(band, "vm") for band in trial.values()])
+        for (target, band), value in zip(trial.items(), values):
+            if value >= target:
+                bands[target] = band
+    return bands
+
+
+def bracket(ring, target, band):
+    """Band whose vl and vh runs bracket the target; one move is allowed."""
+    low, high = ring.measure([(band, "vh"), (band, "vl")])
+    if not low <= target <= high:
+        moved = band + 1 if target < low else band - 1
+        if 0 <= moved <= 15:
+            band = moved
+            low, high = ring.measure([(band, "vh"), (band, "vl")])
+    if not (0 < low <= target <= high):
+        raise measure.MeasureError(f"{target / 1e9:.2f} GHz lies in no band between vl and vh")
+    return band
+
+
+def calibrate(header, netlist, mro, folder, corner):
+    """Band, bracket and gain for every modulus; presets for N = 16."""
     spicerun.run(osc.ring_deck(header, netlist, mro, []), folder, "taps")
     bias = osc.taps(folder)
-
-    # band 0 is the fastest; keep the slowest band still above the target at vm
-    band = 0
-    for bit in (8, 4, 2, 1):
-        if frequency(band | bit, "vm") >= target:
-            band |= bit
-    if frequency(band, "vm") < target:
-        raise measure.MeasureError(f"no band reaches {target / 1e9:.2f} GHz at vm")
-    for candidate in (band, band + 1):
-        if candidate > 15:
-            continue
-        if frequency(candidate, "vh") <= target <= frequency(candidate, "vl"):
-            band = candidate
-            break
-    else:
-        raise measure.MeasureError("the target lies in no band between vl and vh")
-
+    ring = Ring(header, netlist, mro, folder, corner, bias)
+    targets = {divide: divide * REFERENCE_HZ for divide in MODULI}
+    searched = band_search(ring, list(targets.values()))
     taps = np.array([bias["vl"], bias["vm"], bias["vh"]])
-    frequencies = np.array([frequency(band, tap) for tap in ("vl", "vm", "vh")])
-    kvco = (frequencies[2] - frequencies[0]) / (taps[2] - taps[0])
-    icp = int(round(2 * np.pi * CROSSOVER_HZ * DIVIDE / (R1 * abs(kvco)) / ICP_LSB))
-    if not ICP_RANGE[0] <= icp <= ICP_RANGE[1]:
-        raise measure.MeasureError(f"icp code {icp} lies outside {ICP_RANGE}")
+    result = {"taps": bias, "moduli": {}, "missing": []}
+    for divide, target in targets.items():
+        try:
+            band = bracket(ring, target, searched[target])
+        except measure.MeasureError as error:
+            if divide == DIVIDE:
+                raise
+            print(f"modulus {divide}: {error}", file=sys.stderr)
+            result["missing"].append(divide)
+            continue
+        frequencies = np.array(ring.measure([(band, tap) for tap in ("vl", "vm", "vh")]))
+        kvco = (frequencies[2] - frequencies[0]) / (taps[2] - taps[0])
+        result["moduli"][divide] = {"band": band, "kvco": kvco, "frequencies": frequencies}
+    chosen = result["moduli"][DIVIDE]
+    result.update(band=chosen["band"], kvco=chosen["kvco"], frequencies=chosen["frequencies"],
+                  fit=np.polyfit(taps - bias["vm"], chosen["frequencies"], 2))
+    return result
 
-    # vctrl of lock from the quadratic through the three taps
-    fit = np.polyfit(taps - bias["vm"], frequencies, 2)
-    roots = np.roots(fit - np.array([0, 0, target]))
-    roots = roots[np.isreal(roots)].real + bias["vm"]
-    roots = roots[(roots >= taps[0] - 0.05) & (roots <= taps[2] + 0.05)]
+
+def vctrl_for(preset, frequency):
+    """vctrl at which the quadratic through the three taps gives frequency."""
+    taps = preset["taps"]
+    fit = preset["fit"]
+    roots = np.roots(fit - np.array([0, 0, frequency]))
+    roots = roots[np.isreal(roots)].real + taps["vm"]
+    roots = roots[(roots >= taps["vl"] - 0.05) & (roots <= taps["vh"] + 0.05)]
     if roots.size == 0:
         raise measure.MeasureError("no vctrl of lock between the taps")
-    vlock = float(roots[0])
-    return {"band": band, "icp": icp, "kvco": kvco, "vlock": vlock, "fit": fit,
-            "taps": bias, "frequencies": frequencies}
+    return float(roots[np.argmin(np.abs(roots - taps["vm"]))])
+
+
+# pump dc run
+
+def pump_deck(header, netlist, vdd, code):
+    lines = ["charge pump dc", f".include {header}", f".include {netlist}",
+             "vdd vdd 0 {vdd}", "vout out 0 0.3", "vup up 0 0", "vdn dn 0 0", "vcal cal_en 0 0",
+             "Xbias iref vb vl vm vh vdd 0 bias",
+             "Xcp up dn cal_en icp0 icp1 icp2 icp3 icp4 icp5 icp6 iref out vdd 0 cp"]
+    for index, bit in enumerate(bits(code, ICP_BITS)):
+        lines.append(f"vicp{index} icp{index} 0 {vdd * bit:.4f}")
+    sweep = f"dc vout {COMPLIANCE[0]} {COMPLIANCE[1]} 0.005"
+    lines += [".control", "op", "write pumptaps.raw v(vl) v(vm) v(vh)",
+              sweep, "write pumpoff.raw v(out) i(vout)",
+              f"alter vup dc={vdd:.4f}", sweep, "write pumpup.raw v(out) i(vout)",
+              "alter vup dc=0", f"alter vdn dc={vdd:.4f}", sweep,
+              "write pumpdn.raw v(out) i(vout)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pump_figures(out, up, down, off, taps, code):
+    """LSB, mismatch at the taps and compliance from the pump's dc sweeps.
+
+    up and down are the currents of the source that holds out (ngspice's sign:
+    into its positive node), so the up current, which sinks from out, reads
+    negative and the down current positive."""
+    out = np.asarray(out, dtype=float)
+    sink = -np.asarray(up, dtype=float) + np.asarray(off, dtype=float)
+    source = np.asarray(down, dtype=float) - np.asarray(off, dtype=float)
+    if out.size < 3 or not (out.shape == sink.shape == source.shape):
+        raise measure.MeasureError("the pump sweeps must be equal arrays of three points or more")
+    if code <= 0:
+        raise measure.MeasureError("the pump code must be positive")
+    if np.any(sink <= 0) or np.any(source <= 0):
+        raise measure.MeasureError("the up current must sink and the down current source")
+    at = {name: (float(np.interp(value, out, sink)), float(np.interp(value, out, source)))
+          for name, value in taps.items()}
+    middle = at["vm"]
+    lsb = (middle[0] + middle[1]) / 2 / code
+    mismatch = max(abs(dn - up) / ((dn + up) / 2) for up, dn in at.values())
+    droop = max(max(abs(sink[index] / middle[0] - 1), abs(source[index] / middle[1] - 1))
+                for index in (0, -1))
+    return {"lsb": lsb, "mismatch": mismatch, "droop": droop, "at": at,
+            "leak": float(np.interp(taps["vm"], out, np.asarray(off, dtype=float)))}
+
+
+def pump_dc(header, netlist, folder, corner, code=PUMP_CODE):
+    spicerun.run(pump_deck(header, netlist, corner.vdd, code), folder, "pump", raw=False)
+    plots = {name: rawfile.last(Path(folder) / f"pump{name}.raw")
+             for name in ("taps", "off", "up", "dn")}
+    taps = {name: float(plots["taps"][f"v({name})"][0]) for name in ("vl", "vm", "vh")}
+    out = plots["up"]["v(out)"]
+    for name in ("off", "dn"):
+        if not np.allclose(plots[name]["v(out)"], out):
+            raise measure.MeasureError("the pump sweeps do not share their points")
+    return pump_figures(out, plots["up"]["i(vout)"], plots["dn"]["i(vout)"],
+                        plots["off"]["i(vout)"], taps, code)
+
+
+def print_pump(pump):
+    for name, (up, down) in pump["at"].items():
+        print(f"pump at {name}: up {up * 1e6:.3f} uA, dn {down * 1e6:.3f} uA", file=sys.stderr)
+    print(f"pump_lsb_ua = {pump['lsb'] * 1e6:.4f}")
+    print(f"pump_mismatch_pct = {100 * pump['mismatch']:.3f}")
+    print(f"pump_compliance_droop_pct = {100 * pump['droop']:.3f}")
+    print(f"pump_leak_na = {pump['leak'] * 1e9:.3f}")
 
 
 # stimulus
@@ -135,7 +304,7 @@ def static_sources(vdd, band, icp, release):
     lines = ["vdd vdd 0 {vdd}", "vtb vtb 0 {vdd}"]
     for index, bit in enumerate(bits(band, 4)):
         lines.append(f"vband{index} band{index} 0 {vdd * bit:.4f}")
-    for index, bit in enumerate(bits(icp, 7)):
+    for index, bit in enumerate(bits(icp, ICP_BITS)):
         if bit and release is not None:
             # a slow ramp: a 20 ps edge into the wide dac switches stops ngspice
             lines.append(f"vicp{index} icp{index} 0 PWL(0 0 {release - CODE_RAMP:.6e} 0 "
@@ -151,31 +320,95 @@ def static_sources(vdd, band, icp, release):
 
 
 def reference_driver(vdd, delay):
-    # pulse source through two bench inverters on their own supply
-    return [f"vrefsrc refsrc 0 PULSE(0 {vdd:.4f} {delay:.6e} {EDGE:.3e} {EDGE:.3e} "
-            f"{PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})",
+    # pulse source through two bench inverters on their own supply, held low
+    # where delay is None
+    source = "0" if delay is None else (f"PULSE(0 {vdd:.4f} {delay:.6e} {EDGE:.3e} {EDGE:.3e} "
+                                        f"{PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})")
+    return [f"vrefsrc refsrc 0 {source}",
             "Nrp1 refb refsrc vtb vtb pmos_lvt nfin=4 l=20n",
             "Nrn1 refb refsrc 0 0 nmos_lvt nfin=4 l=20n",
             "Nrp2 ref refb vtb vtb pmos_lvt nfin=8 l=20n",
             "Nrn2 ref refb 0 0 nmos_lvt nfin=8 l=20n"]
 
 
-def control(stop, names, step=STEP):
+# decks
+
+# ngspice finds no operating point for the loop without a shunt on every
+# node, the devices' internal nodes included, because the dynamic nodes of
+# the divider float at DC. The shunt serves that solution alone. The
+# transient holds every node at it through .ic and then runs with no shunt,
+# so nothing draws current from the filter. A -100 Mohm resistor on each
+# filter node would not do: it leaves the shunt on the internal nodes of the
+# devices on those nets, which drew 18 nA from vctrl at tt.
+SHUNT_OHM = 1e8
+OPTIONS = f".options rshunt={SHUNT_OHM:g} klu"
+TRANSIENT_OPTIONS = ".options klu"
+START_SHUNTS = (SHUNT_OHM, 1e7, 1e6)
+FILTER_NODES = ("vctrl", "xlf.rc", "xlf.c1")
+SHUNT_LADDER = (3e6, 1e7, 3e7, SHUNT_OHM)
+
+
+def solve(deck, folder, shunt, guess=None):
+    options = f".options rshunt={shunt:g} klu"
+    if guess:
+        options += "\n" + "\n".join(f".nodeset v({name})={value:.7g}"
+                                     for name, value in guess.items())
+    spicerun.run(deck.replace(OPTIONS, options), folder, "start")
+    plot = rawfile.last(Path(folder) / "start.raw")
+    values = {name[2:-1]: float(plot[name][0]) for name in plot.names
+              if name.startswith("v(") and "#" not in name}
+    if not values:
+        raise measure.MeasureError("the operating point holds no node")
+    return values
+
+
+def start_values(deck, folder):
+    """Every node at the operating point, solved with the shunt on every node.
+
+    Where ngspice finds none (it did at tt and at ss, depending on vctrl), a
+    stronger shunt gives a first solution, which moves vb by about 12 mV.
+    That solution is the node set for the next weaker shunt of the ladder,
+    and so on back to 100 Mohm; at ss_cold the direct step from 1 Mohm to
+    100 Mohm found no solution."""
+    for shunt in START_SHUNTS:
+        try:
+            values = solve(deck, folder, shunt)
+            break
+        except spicerun.SimulationError as error:
+            if shunt == START_SHUNTS[-1]:
+                raise
+            print(f"no operating point with a {shunt:g} ohm shunt: "
+                  f"{str(error).splitlines()[-1]}", file=sys.stderr)
+    for weaker in [value for value in SHUNT_LADDER if value > shunt]:
+        values = solve(deck, folder, weaker, values)
+    return values
+
+
+def finish(lines, names, stop, step, start, keep=None):
+    """The operating point alone where start is None; else the transient,
+    every node held at start, which replaces the deck's own .ic lines, and
+    no shunt. With keep, every node is written over the last keep seconds."""
+    if start is None:
+        lines += [OPTIONS, ".control", "tran 1e-13 1e-13", "write start.raw all",
+                  ".endc", ".end"]
+    else:
+        lines = [line for line in lines if not line.lower().startswith(".ic")]
+        lines += [TRANSIENT_OPTIONS]
+        lines += [f".ic v({name})={value:.7g}" for name, value in start.items()]
+        lines += control(stop, names, step, keep)
+    return "\n".join(lines) + "\n"
+
+
+def control(stop, names, step, keep=None):
+    first = 0.0 if keep is None else stop - keep
     return [".control",
-            f"tran {step:.3e} {stop:.6e} 0 {step:.3e}",
-            f"write loop.raw {' '.join(names)}",
+            f"tran {step:.3e} {stop:.6e} {first:.6e} {step:.3e}",
+            f"write loop.raw {'all' if keep else ' '.join(names)}",
             ".endc", ".end"]
 
 
-# decks
-
-# the dynamic divider nodes leave ngspice without an operating point at ss;
-# a 100 Mohm shunt on every node gives one, and draws at most 7 nA a node
-OPTIONS = ".options rshunt=1e8 klu"
-
-
 def transistor_deck(header, netlist, levels, corner, preset, vlock, delay, release, stop,
-                    scale=1.0):
+                    step, start=None, keep=None):
     lines = ["sauqpll closed loop", f".include {header}", f".include {netlist}"]
     lines += [f".include {level}" for level in levels]
     lines += static_sources(corner.vdd, preset["band"], preset["icp"], release)
@@ -186,16 +419,16 @@ def transistor_deck(header, netlist, levels, corner, preset, vlock, delay, relea
               "+ lock_sample vdd 0 sauqpll"]
     for phase in ("i", "q", "ib", "qb"):
         lines.append(f"Clane_{phase} out_{phase} 0 {LANE_FF}f")
-    lines += [OPTIONS,
-              f".ic v(xpll.vctrl)={vlock:.5f} v(xpll.xlf.rc)={vlock:.5f} v(xpll.xlf.c1)={vlock:.5f}",
+    lines += [f".ic v(xpll.vctrl)={vlock:.5f} v(xpll.xlf.rc)={vlock:.5f} "
+              f"v(xpll.xlf.c1)={vlock:.5f}",
               ".ic v(xpll.i)=0.4 v(xpll.ib)=0.2 v(xpll.q)=0.3 v(xpll.qb)=0.3"]
-    lines += control(stop, ["v(ref)", "v(fb)", "v(out_i)", "v(xpll.vctrl)", "v(xpll.up)",
-                            "v(xpll.dn)", "v(lock_sample)", "i(vdd)"], STEP * scale)
-    return "\n".join(lines) + "\n"
+    names = ["v(ref)", "v(fb)", "v(out_i)", "v(xpll.vctrl)", "v(xpll.up)", "v(xpll.dn)",
+             "v(lock_sample)", "i(vdd)"]
+    return finish(lines, names, stop, step, start, keep)
 
 
-def behavioural_deck(header, netlist, corner, preset, vlock, delay, release, stop,
-                     scale=1.0):
+def behavioural_deck(header, netlist, corner, preset, vlock, delay, release, stop, step,
+                     start=None, keep=None):
     """Bias, phase detector, pump and filter on transistors; ring, buffers
     and divider behavioural, fitted to the calibration runs of this corner."""
     fit = preset["fit"]
@@ -214,80 +447,149 @@ def behavioural_deck(header, netlist, corner, preset, vlock, delay, release, sto
     for index in range(4):
         lines += [f"Rrv{index} vctrl rv{index} {{5k*rscale}}",
                   f"Crv{index} rv{index} 0 {{0.5f*cscale}}"]
-    lines += [OPTIONS,
-              f".ic v(vctrl)={vlock:.5f} v(xlf.rc)={vlock:.5f} v(xlf.c1)={vlock:.5f}"]
-    lines += control(stop, ["v(ref)", "v(fb)", "v(vctrl)", "v(up)", "v(dn)",
-                            "v(lock_sample)"], BEHAVIOURAL_STEP * scale)
-    return "\n".join(lines) + "\n"
+    lines += [f".ic v(vctrl)={vlock:.5f} v(xlf.rc)={vlock:.5f} v(xlf.c1)={vlock:.5f}"]
+    return finish(lines, ["v(ref)", "v(fb)", "v(vctrl)", "v(up)", "v(dn)", "v(lock_sample)"],
+                  stop, step, start, keep)
 
 
 # runs
 
-def place_reference(probe, vdd):
-    """Reference delay and release time from the feedback edges of a probe.
+def place_reference(run, vdd, origin=0.0, stretch=1.0):
+    """Reference delay, release and first reference edge for a loop run
+    that starts from the state at time origin of run, a run with the pump
+    code at zero and the reference source delayed by 1 ns.
 
-    The pump code is zero in the probe, so the ring runs at the preset vctrl
-    and the next feedback edge follows the probe's last one by one period."""
-    reference = measure.crossings(probe["time"], probe["v(ref)"], vdd / 2)
-    feedback = measure.crossings(probe["time"], probe["v(fb)"], vdd / 2)
-    late = feedback[feedback > PROBE_STOP / 2]
+    The feedback edges go on at the rate of the last ones; where the loop
+    runs the ring at another rate, stretch is the measured rate over the
+    loop's, and the ring phase at origin is common to both."""
+    reference = measure.crossings(run["time"], run["v(ref)"], vdd / 2)
+    feedback = measure.crossings(run["time"], run["v(fb)"], vdd / 2)
+    late = feedback[feedback > run["time"][0] + PROBE_SETTLE]
     if late.size < 2 or reference.size == 0:
-        raise measure.MeasureError("too few edges in the probe run")
+        raise measure.MeasureError("too few edges in the run before the loop")
+    driver = (reference[0] - 1e-9) % PERIOD
     predicted = late[-1] + (late[-1] - late[-2])
-    first = predicted - PHASE_ERROR
-    delay = 1e-9 + (first - reference[0]) % PERIOD
+    while (predicted - origin) * stretch < FIRST_EDGE:
+        predicted += late[-1] - late[-2]
+    first = (predicted - origin) * stretch - PHASE_ERROR
+    delay = (first - driver) % PERIOD
+    if delay < 1e-9:
+        delay += PERIOD
     return delay, first - 2e-9, first
 
 
-def run_deck(build, folder, name):
+def run_deck(build, folder, name, step):
     """Run a deck, and again at a smaller maximum step where ngspice stops
     with "timestep too small": ASAP7 runs stop there at some step sizes only."""
     for attempt, scale in enumerate(RETRY_SCALES):
         try:
-            raw, _ = spicerun.run(build(scale), folder, name)
+            raw, _ = spicerun.run(build(step * scale), folder, name)
             return raw
         except spicerun.SimulationError as error:
             if "timestep too small" not in str(error).lower() or scale == RETRY_SCALES[-1]:
                 raise
-            print(f"{name}: timestep too small, run again at "
+            where = [line for line in str(error).splitlines() if "too small" in line.lower()]
+            print(f"{name}: {where[0].strip()}; run again at "
                   f"{RETRY_SCALES[attempt + 1]:.2f} of the step", file=sys.stderr)
 
 
-def feedback_rate(probe, vdd):
-    feedback = measure.crossings(probe["time"], probe["v(fb)"], vdd / 2)
-    late = feedback[feedback > PROBE_STOP / 2]
-    if late.size < 3:
-        raise measure.MeasureError("too few feedback edges in the probe run")
-    return (late.size - 1) / (late[-1] - late[0])
+def ring_rate(probe, vdd, after, before=np.inf):
+    """Mean ring rate between `after` and `before`, from out_i where the
+    deck has it, else from the feedback edges."""
+    name, scale = ("v(out_i)", 1) if "v(out_i)" in probe.names else ("v(fb)", DIVIDE)
+    found = measure.crossings(probe["time"], probe[name], vdd / 2)
+    late = found[(found > after) & (found < before)]
+    if late.size < 2:
+        raise measure.MeasureError("too few edges in the probe run")
+    return scale * (late.size - 1) / (late[-1] - late[0])
 
 
-def run_loop(make_deck, folder, vdd, preset, stop_after):
-    """Probes with the pump code at zero, then the loop.
+def snapshot(plot):
+    """Every node at the last point of a run, for the next run's .ic."""
+    return {name[2:-1]: float(plot[name][-1]) for name in plot.names
+            if name.startswith("v(") and "#" not in name}
 
-    A probe measures the ring at the preset vctrl in the whole deck, whose
-    loads differ a little from the calibration runs, and vctrl is moved by
-    the local slope of the bracket's fit toward N times the reference; the
-    last probe also gives the feedback edges."""
+
+def moved(state, shift):
+    """state with the filter nodes, and the gates tied to vctrl through a
+    resistor (pg in the ring cells, rv in the settling run), moved by shift."""
+    def on_filter(name):
+        return name.endswith(FILTER_NODES) or name.endswith(".pg") or re.fullmatch(r"rv\d", name)
+    return {name: value + shift if on_filter(name) else value for name, value in state.items()}
+
+
+def drift_left(plot, vdd, stop, keep, tau=DRIFT_TIME):
+    """Rate that the ring is still to lose after stop, for a rate that
+    settles as an exponential of time constant tau, from the last two of
+    three equal windows of the last keep seconds; also the time constant
+    fitted to all three, and the window rates."""
+    width = keep / 3
+    bounds = [stop - keep + index * width for index in range(4)]
+    rates = [ring_rate(plot, vdd, a, b) for a, b in zip(bounds[:-1], bounds[1:])]
+    first, second = rates[0] - rates[1], rates[1] - rates[2]
+    fitted = width / np.log(first / second) if first * second > 0 and first != second else 0.0
+    left = second * np.exp(-width / (2 * tau)) / (np.exp(width / tau) - 1)
+    return left, fitted, rates
+
+
+def run_loop(make_deck, folder, vdd, preset, stop_after, step, aim):
+    """Warm-up, probe and loop, each with the pump code at zero until release.
+
+    The warm-up starts from the operating point at the vctrl that the
+    bracket's fit gives for the aim; the probe and the loop start from its
+    last state. Every rate is taken less the drift still to come at its
+    time, so the steps aim at the settled ring. The probe measures the ring
+    in the whole deck, whose loads differ a little from the calibration
+    runs, after vctrl has moved by the local slope of the fit. Where the
+    probe is still off, the loop runs at the secant step, and the reference
+    is placed from the probe's edges stretched to the loop's rate."""
     started = clock.time()
-    vlock = preset["vlock"]
+    vlock = vctrl_for(preset, aim)
     fit = preset["fit"]
     vm = preset["taps"]["vm"]
-    target = DIVIDE * REFERENCE_HZ
-    for attempt in range(PROBES):
-        raw = run_deck(lambda scale: make_deck(vlock, 1e-9, None, PROBE_STOP, scale),
-                       folder, "loop")
-        probe = rawfile.last(raw)
-        rate = DIVIDE * feedback_rate(probe, vdd)
-        print(f"probe {attempt + 1}: {rate / 1e9:.5f} GHz at vctrl {vlock:.5f} V",
-              file=sys.stderr)
-        if abs(rate / target - 1) < PROBE_TOLERANCE or attempt == PROBES - 1:
-            break
-        slope = 2 * fit[0] * (vlock - vm) + fit[1]
-        vlock += (target - rate) / slope
-    delay, release, first = place_reference(probe, vdd)
-    raw.rename(Path(folder) / "probe.raw")
-    raw = run_deck(lambda scale: make_deck(vlock, delay, release, first + stop_after, scale),
-                   folder, "loop")
+
+    def run(vlock, delay, release, stop, start, name, keep=None):
+        # every deck writes loop.raw; the warm-up and probe keep theirs
+        raw = run_deck(lambda scale_step: make_deck(vlock, delay, release, stop, scale_step,
+                                                    start, keep),
+                       folder, "loop", step)
+        return raw if name == "loop" else raw.rename(Path(folder) / f"{name}.raw")
+
+    cold = start_values(make_deck(vlock, None, None, WARM_STOP, step, None), folder)
+    warm = rawfile.last(run(vlock, None, None, WARM_STOP, cold, "warm", keep=WARM_KEEP))
+    state = snapshot(warm)
+    left, fitted, rates = drift_left(warm, vdd, WARM_STOP, WARM_KEEP)
+    tau = DRIFT_TIME
+    settled = rates[-1] - left * np.exp(WARM_KEEP / (6 * tau))
+    print(f"warm-up: {rates[-1] / 1e9:.5f} GHz at vctrl {vlock:.5f} V, aim {aim / 1e9:.5f} GHz, "
+          f"{(rates[-1] / rates[0] - 1) * 1e6:+.0f} ppm over the last {WARM_KEEP * 2e9 / 3:.0f} "
+          f"ns, {-left / aim * 1e6:+.0f} ppm to come (fitted time constant "
+          f"{fitted * 1e9:.1f} ns)", file=sys.stderr)
+    warmed = vlock
+
+    slope = 2 * fit[0] * (vlock - vm) + fit[1]
+    tried = [(vlock, settled)]
+    vlock += (aim - settled) / slope
+    probe = rawfile.last(run(vlock, 1e-9, None, PROBE_STOP, moved(state, vlock - warmed),
+                             "probe"))
+    rate = ring_rate(probe, vdd, PROBE_SETTLE)
+    settled = rate - left * np.exp(-(PROBE_SETTLE + PROBE_STOP) / (2 * tau))
+    tried.append((vlock, settled))
+    print(f"probe: {rate / 1e9:.5f} GHz at vctrl {vlock:.5f} V, {settled / 1e9:.5f} GHz settled",
+          file=sys.stderr)
+    stretch = 1.0
+    if abs(settled / aim - 1) >= PROBE_TOLERANCE:
+        # two points a fraction of a millivolt apart give a secant of either
+        # sign (ss_cold moved 0.9 mV the wrong way); the fit's slope serves
+        (v0, f0), (v1, f1) = tried
+        secant = (f1 - f0) / (v1 - v0)
+        if not 0.5 < secant / slope < 2:
+            secant = slope
+        vlock += (aim - settled) / secant
+        stretch = rate / (rate - settled + aim)
+        print(f"loop at vctrl {vlock:.5f} V, not probed", file=sys.stderr)
+    delay, release, first = place_reference(probe, vdd, 0.0, stretch)
+    raw = run(vlock, delay, release, first + stop_after, moved(state, vlock - warmed), "loop")
     return rawfile.last(raw), release, clock.time() - started
 
 
@@ -324,43 +626,106 @@ def count_check(plot, feedback, vdd, cycles):
     return len(counts) == cycles - 1 and all(count == DIVIDE for count in counts), counts
 
 
+def ripple(time, signal, start, cycles, frequency=REFERENCE_HZ, points=64):
+    """Peak-to-peak and the amplitude at `frequency` over `cycles` periods
+    from `start`, on a uniform grid of `points` a period."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    stop = start + cycles / frequency
+    if time.size < 2 or time.shape != signal.shape:
+        raise measure.MeasureError("time and signal must be equal arrays of two points or more")
+    if start < time[0] or stop > time[-1] + 1e-15:
+        raise measure.MeasureError("the ripple window lies outside the run")
+    grid = start + np.arange(cycles * points) / (points * frequency)
+    values = np.interp(grid, time, signal)
+    phase = 2 * np.pi * frequency * (grid - start)
+    tone = 2 * abs(np.mean(values * np.exp(-1j * phase)))
+    inside = signal[(time >= start) & (time <= stop)]
+    return float(np.ptp(np.concatenate([values, inside]))), float(tone)
+
+
+def spur_dbc(amplitude, kvco, frequency=REFERENCE_HZ):
+    """Reference sidebands from a tone of `amplitude` volts on vctrl, by
+    narrow-band FM: each sideband is beta / 2 of the carrier."""
+    if amplitude <= 0 or kvco == 0:
+        raise measure.MeasureError("the tone and the oscillator gain must be non-zero")
+    beta = abs(kvco) * amplitude / frequency
+    return 20 * np.log10(beta / 2)
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["loop"])
+    parser.add_argument("bench", choices=["loop", "pump"])
     parser.add_argument("--form", choices=["whole", "two"], default="whole",
                         help="the whole transistor run, or the settling run with a behavioural "
                              "ring and divider and ten cycles on transistors")
     parser.add_argument("--corner", help="a corner of the locked table, outside signoff")
     parser.add_argument("--settle", type=float,
                         help="seconds the whole run goes on after release")
+    parser.add_argument("--step", type=float, default=STEP,
+                        help="largest time step of the loop runs, seconds")
+    parser.add_argument("--no-preset", action="store_true",
+                        help="release with the ring at N times the reference, without the "
+                             "offset that cancels the slow tail")
     arguments = parser.parse_args()
 
     corner = spicerun.current_corner(arguments.corner)
     folder = Path(os.environ.get("SIGNOFF_DIR") or f"/tmp/pll/{corner.name}")
     header, netlist = spicerun.prepare(folder, corner)
-    levels = [spicerun.upper_level(folder, level) for level in spicerun.LEVELS]
     vdd = corner.vdd
+    r1 = R1 * corner.params["rscale"]
 
+    # pump lsb at this corner
+    started = clock.time()
+    pump = pump_dc(header, netlist, folder, corner)
+    print_pump(pump)
+    if arguments.bench == "pump":
+        return
+    levels = [spicerun.upper_level(folder, level) for level in spicerun.LEVELS]
+
+    # calibration and trim for every modulus
     preset = calibrate(header, netlist, levels[0], folder, corner)
-    print(f"calibration: band {preset['band']}, icp {preset['icp']}, "
-          f"kvco {preset['kvco'] / 1e9:.3f} GHz/V, vlock {preset['vlock']:.4f} V, "
-          f"taps {preset['taps']}", file=sys.stderr)
+    codes = {}
+    for divide, found in preset["moduli"].items():
+        exact = icp_code(divide, found["kvco"], r1, pump["lsb"])
+        codes[divide] = int(round(exact))
+        print(f"modulus {divide}: band {found['band']}, kvco {found['kvco'] / 1e9:.3f} GHz/V, "
+              f"icp {exact:.2f}", file=sys.stderr)
+    # a modulus that no band brackets gives error code 1 in the controller;
+    # its code cannot be judged, so it is counted here
+    print(f"icp_moduli_missing = {len(preset['missing'])}")
+    print(f"icp_code_min = {min(codes.values())}")
+    print(f"icp_code_max = {max(codes.values())}")
+    preset["icp"] = codes[DIVIDE]
+    if not ICP_RANGE[0] <= preset["icp"] <= ICP_RANGE[1]:
+        raise measure.MeasureError(f"icp code {preset['icp']} lies outside {ICP_RANGE}")
+    icp = preset["icp"] * pump["lsb"]
+    c1 = C1 * corner.params["cscale"]
+    c2 = C2 * corner.params["cscale"]
+    target = DIVIDE * REFERENCE_HZ
+    offset = 0.0 if arguments.no_preset else tail_free_offset(
+        PHASE_ERROR, icp, preset["kvco"], r1, c1, c2, target)
+    aim = target + offset
+    print(f"calibration: {clock.time() - started:.0f} s, band {preset['band']}, "
+          f"icp {preset['icp']}, kvco {preset['kvco'] / 1e9:.3f} GHz/V, taps {preset['taps']}, "
+          f"preset {offset / target * 1e6:+.1f} ppm", file=sys.stderr)
     print(f"band = {preset['band']}")
     print(f"icp_code = {preset['icp']}")
-    print(f"kvco_ghz_v = {abs(preset['kvco']) / 1e9:.3f}")
-    print(f"vlock_v = {preset['vlock']:.4f}")
+    print(f"kvco_ghz_v = {preset['kvco'] / 1e9:.3f}")
+    print(f"vlock_v = {vctrl_for(preset, target):.4f}")
 
-    def transistors(vlock, delay, release, stop, scale):
+    def transistors(vlock, delay, release, stop, step, start, keep=None):
         return transistor_deck(header, netlist, levels, corner, preset, vlock, delay, release,
-                               stop, scale)
+                               stop, step, start, keep)
 
-    def behavioural(vlock, delay, release, stop, scale):
+    def behavioural(vlock, delay, release, stop, step, start, keep=None):
         return behavioural_deck(header, netlist, corner, preset, vlock, delay, release, stop,
-                                scale)
+                                step, start, keep)
 
     if arguments.form == "whole":
-        settle = arguments.settle or SETTLE_AFTER.get(corner.name, WHOLE_SETTLE)
-        plot, release, seconds = run_loop(transistors, folder, vdd, preset, settle)
+        settle = arguments.settle or WHOLE_SETTLE
+        plot, release, seconds = run_loop(transistors, folder, vdd, preset, settle,
+                                          arguments.step, aim)
         print(f"whole transistor run: {seconds:.0f} s", file=sys.stderr)
         reference, feedback, error = phase_report(plot, vdd, release, "loop")
         is_locked = measure.locked(reference, feedback, PERIOD, LOCK_BOUND, LOCK_CYCLES,
@@ -369,10 +734,16 @@ def main():
         count_ok, counts = count_check(plot, feedback, vdd, LOCK_CYCLES)
         sign_ok = first_correction(plot, "v(xpll.vctrl)", reference, error)
         start = reference[-LOCK_CYCLES]
+        spread, tone = ripple(plot["time"], plot["v(xpll.vctrl)"],
+                              reference[-1] - LOCK_CYCLES * PERIOD, LOCK_CYCLES)
         print("whole_run = 1")
+        print(f"ripple_mv = {spread * 1e3:.4f}")
+        print(f"ripple_tone_mv = {tone * 1e3:.4f}")
+        print(f"spur_dbc = {spur_dbc(tone, preset['kvco']):.2f}")
+        print(f"settle_spread_ps = {np.ptp(error[-LOCK_CYCLES:]) * 1e12:.3f}")
     else:
         plot, release, seconds = run_loop(behavioural, folder, vdd, preset,
-                                          BEHAVIOURAL_SETTLE)
+                                          BEHAVIOURAL_SETTLE, BEHAVIOURAL_STEP, aim)
         print(f"settling run, behavioural ring and divider: {seconds:.0f} s", file=sys.stderr)
         reference, feedback, error = phase_report(plot, vdd, release, "settling")
         is_locked = measure.locked(reference, feedback, PERIOD, LOCK_BOUND, LOCK_CYCLES,
@@ -381,7 +752,7 @@ def main():
         print(f"settling_final_error_ps = {error[-1] * 1e12:.2f}")
 
         plot, release, seconds = run_loop(transistors, folder, vdd, preset,
-                                          SHORT_CYCLES * PERIOD + 1e-9)
+                                          SHORT_CYCLES * PERIOD + 1e-9, arguments.step, aim)
         print(f"ten-cycle transistor run: {seconds:.0f} s", file=sys.stderr)
         reference, feedback, error = phase_report(plot, vdd, release, "short")
         count_ok, counts = count_check(plot, feedback, vdd, SHORT_CYCLES)
@@ -398,6 +769,7 @@ def main():
     print(f"count_ok = {int(count_ok)}")
     print(f"sign_ok = {int(sign_ok)}")
     print(f"power_mw = {power * 1e3:.3f}")
+    print(f"bench: {clock.time() - started:.0f} s", file=sys.stderr)
 
 
 if __name__ == "__main__":

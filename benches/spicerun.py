@@ -18,7 +18,7 @@ OSDI = "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi"
 MODEL = "$PDK_ROOT/asap7/models/ngspice/7nm_{process}.pm"
 
 # leaf blocks in netlist order; the levels above are included by the decks
-CELLS = ["bias", "mro_cell", "clkbuf", "clkload", "div23", "divider", "prescaler",
+CELLS = ["bias", "mro_cell", "clkbuf", "clkload", "cntload", "div23", "divider", "prescaler",
          "pfd", "cp", "loopfilter"]
 LEVELS = ["mro", "sauqpll"]
 

@@ -1,12 +1,16 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it
-and who worked concrete cases by hand calculation and closed-form loop models.
-Nothing was simulated in the review. The table keeps each failing case, its
-severity, the fix taken and the row, test or pending key that covers it. A
-key in the last column that starts with ``pending:`` is not built yet and
-stands in ``signoff/pending``.
+The plan was checked before design work by reading it against the
+requirements and working concrete cases by hand calculation and closed-form
+loop models. Nothing was simulated in that first pass. The second pass read
+the plan again after the first fixes. The third pass read the netlists,
+benches and waveforms of the first transistor loop, and the suspect cases
+were then simulated with short ngspice decks of the project's own netlists,
+one block or the ring with its bias and buffers at one corner each. The
+tables keep each failing case, its severity, the fix taken and the row, test
+or pending key that covers it. A key in the last column that starts with
+``pending:`` is not built yet and stands in ``signoff/pending``.
 
 First review
 ------------
@@ -114,3 +118,110 @@ Second review
      - the oscillator bench sweeps vctrl only between the vl and vh that the
        transistor bias block gives at the same corner
      - band_overlap
+
+Review of the first transistor loop
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Duty cycle of 51.9 to 52.6 % at the buffer outputs before any
+       mismatch (tt and ff), because each buffer slices one phase at its
+       own mean and the ring's waveform is not symmetric
+     - severe
+     - each buffer is one cell for a complementary pair, with weak
+       cross-coupled inverters after the AC-coupled input inverters and a
+       stronger pair after the second stage, so the pair is sliced at its
+       crossing; every output carries the same divider and prescaler loads
+     - duty_nominal, duty_low, duty_high, quadrature_3p5, quadrature_4p0,
+       quadrature_4p5 at every corner
+   * - D2
+     - At ss devices, 0 C, 0.665 V and R and C at -20 %, vb sat 8 mV under
+       the supply, vl fell to 0.134 V, seven bands did not start, the least
+       overlap was -825 % and pushing reached 3.8 %/%
+     - severe
+     - vb is a PTAT drop plus a multiplied PMOS Vsg, and its feed is set by
+       a copy held at the feed's own drain-source voltage; the bank moved to
+       the follower gate and the ring was re-centred
+     - corner ss_cold; vb_headroom, vb_shunt, tap_shunt, vb_supply_slope,
+       band_overlap, pushing rows; ``make crossings`` (doc/crossings.rst)
+   * - D3
+     - At ss devices, 105 C, 0.665 V and R and C at -20 %, bands 12 to 15
+       did not start at vl and pushing reached 2.4 to 4.2 %/%
+     - severe
+     - follower of 120 fins, latch at 0.7 of it, the bank on the follower
+       gate; start-up judged from rest with 1 mV of imbalance
+     - corner ss_lowrc; band_startup, startup_growth
+   * - D4
+     - The trim code sat at its floor at ss, and the loop bench computed it
+       with nominal R1 and LSB
+     - severe
+     - the pump's LSB is about iref/35, and the loop bench computes the code
+       from R1 times rscale, the LSB measured at the corner and the gain of
+       the band bracketed for each modulus; the kvco rows' bounds follow
+       from the measured R1 times LSB
+     - icp_code_low, icp_code_high, icp_moduli_bracketed, kvco_3p5,
+       kvco_4p0, kvco_4p5
+   * - D5
+     - The oscillator bench took the magnitude of Kvco and judged start-up
+       after a forced 0.3 V kick, so a rising band or a ring that runs only
+       after a kick could pass
+     - severe for verification
+     - the bench prints the signed Kvco, counts bands whose frequency rises
+       with vctrl, fails crossed band ends in the overlap and starts every
+       case from rest
+     - kvco_rising_bands, kvco_3p5, kvco_4p0, kvco_4p5, band_startup,
+       startup_growth, band_overlap; tests/test_osc_measure.py
+   * - L1
+     - A static offset of about 7 ps, from unequal up and down drive chains,
+       the reset NAND's order and a 100 Mohm shunt on the filter nodes
+     - degrades margin
+     - the shunt serves only the operating point, and the loop transient
+       runs from initial conditions on every node with no shunt; the up and
+       dn switches have equal drive chains and the reset NAND a mirrored
+       stack; the pump's output switches leak 5.6 nA at 105 C instead of
+       60 nA
+     - static_offset_ps, ripple_mv and spur_dbc printed by the loop bench
+       (recorded, not gated); pending: static_offset
+   * - L2
+     - Acquisition from the vm release is never simulated; at ss the slow
+       tail takes about 0.85 us
+     - degrades margin
+     - not built here: the model's lock time releases at vm
+     - pending: lock_time, model
+   * - L3
+     - lock_sample is checked by no bench; the detector's lock window is 60
+       to 80 ps at ss and its reset pulse 71 ps
+     - degrades margin
+     - not built here: the controller's lock counter and its bench read
+       lock_sample
+     - pending: controller, logic_bench
+   * - L4
+     - The pushing cases at ss step the supply to 0.658 V, under the 0.665 V
+       floor
+     - none
+     - kept on purpose: pushing is the slope at the corner's own supply, as
+       the oscillator bench states
+     - pushing_3p5, pushing_4p0, pushing_4p5
+   * - L5
+     - The buffer delay sigma nearly fills the quadrature budget at 4.5 GHz,
+       and moduli 14, 15 and 18 were run by no bench
+     - degrades margin
+     - the phases bench measures quadrature over mismatch; the divider bench
+       runs the moduli 8, 14 to 18 and 31 at 4.95 GHz
+     - quadrature_3p5, quadrature_4p0, quadrature_4p5, divider_counts;
+       fault divider_n4_polarity
+   * - L6
+     - Pushing was measured over 8 cycles, 2 ns after a kick, near the time
+       step's resolution, while the amplitude may still grow
+     - degrades margin
+     - pushing is taken after the envelope holds within 1 % over at least
+       50 cycles; halving the step moves it by less than 10 % (README)
+     - pushing_3p5, pushing_4p0, pushing_4p5

@@ -45,12 +45,59 @@ Rejected band plans
    the ends of band 12 at ss. Rb of 2.7 kohm passed every corner but left
    gaps near 3.55 and 4.0 GHz at the slow and cold crossing.
 
+Bands that do not start at slow devices and low passives
+   With the bank on the cell output, bands 12 to 15 did not start at vl at
+   ss devices, 105 C, R and C at -20 % (band 12 decayed from a 0.38 V kick in
+   12 ns). The output bank loaded the follower directly, so the slow bands
+   were limited by gm and had little tuning. The bank moved to the follower
+   gate, where it forms the phase-shift RC with Rv, the follower grew to 120
+   fins and the latch to 0.7 of it, and Rf rose to 8 kohm so that the triode
+   PMOS sets Rv. Every band now starts from rest within 1.1 ns at all five
+   corners, and the least overlap is 25.6 % (ss_cold).
+
+Quadrature set by the ring's own mismatch
+   With the first cut of the ring (follower 120 fins, latch 84, triode PMOS
+   12) the phases bench gave a worst quadrature error of 3.6 to 6.3 deg over
+   the five corners against 3 deg. With mismatch on subsets of the devices
+   at tt, 3.5 GHz, the follower and latch gave a mean of 2.0 deg, the triode
+   PMOS 1.2 deg, the buffers 0.7 deg and the bias 0.1 deg. The followers run
+   with little overdrive under vb, so a threshold offset moves a stage's
+   delay by a few per cent. Scaling every impedance of the cell by a quarter
+   gave 3.37 deg worst at tt, and by an eighth 2.70 deg. The eighth draws
+   about three times the ring's current, and vb needs 48 pF, so the feed
+   doubled to charge it within 1 us at start-up.
+
+Start-up judged after a kick
+   The bench forced 0.3 V between i and ib and judged start-up in a fixed
+   window, so a ring that ran only after a kick passed and a slow starter
+   was counted dead. Each case now starts from its operating point with
+   1 mV between i and ib, is run again longer while its envelope still
+   grows, and prints the longest growth time.
+
 Oscillator bench window
    The bench once measured from 2.4 to 6 ns, which holds only about six
    cycles of the slowest bands at ss, so it stopped with too few edges. The
    run of each band is now sized for its frequency, a short case is run
    again longer, and a ring that does not start is counted and left out of
    the table.
+
+Phases bench start-up
+   After the oscillator bench's kick the ring's quadrature rings down to
+   0.05 deg only after about 15 ns, and a 7 ns start-up left errors of up to
+   0.8 deg. Each seeded copy now starts from the settled nominal copy's last
+   state, with its own bias nodes left to its own operating point: a copy
+   started from another copy's bias settled over tens of nanoseconds and ran
+   10 % off. The mismatch then settles by e in about 1.2 ns, and 5 ns moves
+   single seeds by at most 0.22 deg against a longer run.
+
+Phases bench cost
+   Four seeded copies in one circuit cost 4.8 times one copy, and five seeds
+   in one session a quarter more than five sessions, so each seed runs alone.
+   A 4 to 5 ps step stopped about one session in five with "timestep too
+   small" and moved the frequency by 0.2 %, so the seeds run at 3 ps. The
+   band table, run from rest as in the oscillator bench, took half of the
+   bench's time, and the bench now takes it from kicked runs, which give the
+   same settled frequencies.
 
 Bias and taps
 -------------
@@ -78,9 +125,14 @@ vb pulled by the ring
 Regulator dropout
    The first vb regulator was in dropout at 0.665 V, so dvb/dvdd was 0.19 at
    tt and 0.59 at ss. A feed in weak inversion and a new reference fixed the
-   three corners. At the slow and cold crossing at 0.665 V vb still sits
-   7 mV below the supply, which drives pushing there to 2 to 3.6 %/%. This
-   is open and listed.
+   three first corners, but at ss devices, 0 C and R and C at -20 % vb still
+   sat 8 mV under the supply (0.657 V), vl fell to 0.134 V and pushing
+   reached 3.8 %/%. The feed was a diode mirror from the supply, so its
+   current followed the supply once it ran in triode, and vb was two NMOS
+   gate-source drops, which grow at slow and cold devices. vb is now a PTAT
+   drop plus a multiplied weak-inversion PMOS Vsg, and a copy of the feed held
+   at the feed's own drain-source voltage sets the feed current. vb sits
+   49 mV under the supply at ss_cold and the shunt keeps 44 % of the feed.
 
 Clock buffer
 ------------
@@ -95,6 +147,27 @@ Feedback resistor of the first stage
    3 to 10 Mohm raised the delay change between 0.2 and 0.35 V p-p inputs to
    4 ps, and 80 to 300 kohm cancelled it at one corner only. 500 kohm keeps
    the phase lead that compensates it at every corner.
+
+Duty cycle of a single-ended buffer
+   Each buffer sliced one phase at its own mean, and the ring's waveform is
+   not symmetric, so the four outputs ran at 51.9 to 52.6 % before any
+   mismatch at tt and ff (53.5 % at worst in the phases bench). The buffer is
+   now one cell for a complementary pair, with weak cross-coupled inverters
+   between the two first stages and a stronger pair after the second, so the
+   pair is sliced at its crossing. The nominal duty cycle is within 0.31 % of
+   50 % at every corner.
+
+Cross-coupled pair as strong as the input stage
+   With 2 and 4 fins across the first stage the pair's hysteresis nearly
+   doubled the buffers' own quadrature error (mean 1.2 to 2.2 deg at tt,
+   4.5 GHz, buffer mismatch alone). One fin pulls the difference without
+   latching it, for a mean of 0.68 deg.
+
+Unequal phase loads
+   Q carried the prescaler (3 and 3 clock-gate fins) while the other phases
+   carried the divider's first cell or its dummy (6 and 5 fins). Every
+   output now carries one divider-equivalent and one prescaler-equivalent
+   load (``clkload`` and ``cntload``).
 
 Logic blocks
 ------------
@@ -112,6 +185,18 @@ Plain mirrors in the charge pump
    output, for 16 to 27 % up and dn mismatch. Self-cascodes brought it to
    about 5 %. The ends of the 0.15 to 0.45 V range still miss, because no
    stacked structure stays saturated with 0.15 V of headroom at 105 C.
+
+Trim code under the floor after the ring redesign
+   The pump's LSB of iref/14 was sized for a gain of 2 to 5 GHz/V. The ring
+   re-centred for five corners has 5 to 15 GHz/V between the narrower taps,
+   so the trim code fell to about 13. The reference diode now has 38 fins and
+   the legs run at a third of their current at the same current a fin, which
+   puts the code at 32 to 65 over N = 14 to 18 and the five corners.
+
+Pump leakage at 105 C
+   The 48-fin output switches at 20 nm leaked a net 60 nA into vctrl at ss,
+   about 20 ps of static offset at the new pump current of about 10 uA.
+   Switches of 8 fins at 40 nm leak 5.6 nA.
 
 C1 hold through the vm tap
    The hold switch on the 30 kohm vm tap could not bring 22 pF to vm in the
@@ -172,12 +257,40 @@ Whole run at ss too short
    With 200 ns after release the whole transistor run at ss ended at
    +8.95 ps and still falling by about 0.5 ps every 24 ns, so it did not
    count as locked. The loop's zero falls to 0.63 MHz at ss, where R1 and C1
-   are both 20 % high, and its slow tail needs about 400 ns. The ss run now
-   goes on 400 ns after release and locks, at +7.0 ps.
+   are both 20 % high, and its slow tail needs about 400 ns. The ss run then
+   went on 400 ns after release and locked, at +7.0 ps. With the warm-up
+   and the drift preset below, every corner locks within 240 ns.
+
+Shunt on the filter nodes
+   The loop deck kept a 100 Mohm shunt on every node and cancelled it on the
+   filter nodes with -100 Mohm resistors. The devices' internal nodes on the
+   filter nets kept their shunt, which drew 18 nA from vctrl at tt and moved
+   vctrl in every probe. The shunt now serves only the operating point, and
+   the transient runs from initial conditions on every node with no shunt.
+   Without it, a maximum step of 4 ps or more stops on the bias core within
+   2 ns, so the loop runs at 3 ps.
+
+No operating point at ss_cold
+   The step from a 1 Mohm shunt solution straight to 100 Mohm failed at
+   ss_cold. The bench steps through 3, 10, 30 and 100 Mohm.
+
+Ring drift after a start from the operating point
+   At a held vctrl the ring, its buffers and vb slowed by 2 % within 55 ns at
+   ss, and the probes measured a ring still drifting, so no corner locked.
+   The bench now runs a 60 ns warm-up with the pump off and starts the probe
+   and the loop from its last state, with vctrl and C1 preset for the drift
+   still to come. The cause in the bias and ring is open and listed.
+
+Secant from two close probes
+   At ss_cold two probes 0.08 mV apart gave a slope of the wrong sign, and
+   vctrl moved the wrong way. The bench uses the fit's slope where the secant
+   is not within a factor of two of it.
 
 Static phase offset
-   The loop settles to a static phase offset at the phase detector of
-   -6.9 ps at tt and ff and +7.0 ps at ss. Its cause, pump mismatch at the
-   lock vctrl or an asymmetry of the detector's inputs, is not found yet. This is open and listed. The loop bench prints the offset on
-   its own and judges lock by settling (2 ps peak to peak over 32 cycles)
-   within half the detector's lock window.
+   The loop settles to a static phase offset at the phase detector of a few
+   picoseconds (up to +7 ps at tt). In lock at tt the up pulse is 6.95 ps
+   longer than dn, while the detector's fb path is 1.7 ps slower than its
+   ref path, so most of the offset comes from the pump delivering more
+   charge per pulse on dn than on up. An isolated 60 ps pulse test predicts
+   the opposite sign at tt, so the cause is not pinned down. This is open
+   and listed.

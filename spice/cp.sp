@@ -1,9 +1,9 @@
 .subckt cp up dn cal_en icp0 icp1 icp2 icp3 icp4 icp5 icp6 iref out vdd vss
 
 * reference diode
-Mref iref iref vdd vdd pmos_lvt nfin=10 l=40n ; 1 uA a fin from the 10 uA reference
+Mref iref iref vdd vdd pmos_lvt nfin=38 l=40n ; lsb near iref/35 centres the trim code in 20 to 101
 
-* current dac, 1 uA lsb, pmos bits with nmos drain switches
+* current dac, pmos bits with nmos drain switches
 Mb0 d0 iref vdd vdd pmos_lvt nfin=1 l=40n ; bit 0, one unit
 Ms0 bn icp0 d0 vss nmos_lvt nfin=2 l=20n ; bit switch, twice the fins to keep its drop small
 Mb1 d1 iref vdd vdd pmos_lvt nfin=2 l=40n ; bit 1
@@ -20,41 +20,50 @@ Mb6 d6 iref vdd vdd pmos_lvt nfin=64 l=40n ; bit 6
 Ms6 bn icp6 d6 vss nmos_lvt nfin=128 l=20n ; bit switch
 
 * nmos diode, replica of the up leg
-Mndc bn bn ndm vss nmos_lvt nfin=192 l=20n ; self cascode, replica of the up cascode
-Mndm ndm bn nds vss nmos_lvt nfin=48 l=20n ; replica of the up mirror
-Mnds nds vdd vss vss nmos_lvt nfin=48 l=20n ; always on, replica of the up switch
+Mndc bn bn ndm vss nmos_lvt nfin=64 l=20n ; self cascode, replica of the up cascode
+Mndm ndm bn nds vss nmos_lvt nfin=16 l=20n ; replica of the up mirror
+Mnds nds vdd vss vss nmos_lvt nfin=8 l=40n ; always on, replica of the up switch
 
 * pmos diode fed by a copy of the dac current
-Mncc bp bn ncm vss nmos_lvt nfin=184 l=20n ; cascode of the copy
-Mncm ncm bn ncs vss nmos_lvt nfin=46 l=20n ; two fins short of 1:1, centres the up and dn mismatch over out
-Mncs ncs vdd vss vss nmos_lvt nfin=46 l=20n ; same stack as the nmos diode
-Mpdc bp bp pdm vdd pmos_lvt nfin=128 l=20n ; self cascode, wider and shorter than the mirror
-Mpdm pdm bp pds vdd pmos_lvt nfin=64 l=40n ; replica of the dn mirror
-Mpds pds vss vdd vdd pmos_lvt nfin=64 l=20n ; always on, replica of the dn switch
+Mncc bp bn ncm vss nmos_lvt nfin=60 l=20n ; cascode of the copy, scaled with its mirror
+Mncm ncm bn ncs vss nmos_lvt nfin=15 l=20n ; a fin short of 1:1, centres the up and dn mismatch over the corners
+Mncs ncs vdd vss vss nmos_lvt nfin=8 l=40n ; switch replica, as in the nmos diode
+Mpdc bp bp pdm vdd pmos_lvt nfin=42 l=20n ; self cascode, wider and shorter than the mirror
+Mpdm pdm bp pds vdd pmos_lvt nfin=21 l=40n ; replica of the dn mirror
+Mpds pds vss vdd vdd pmos_lvt nfin=8 l=40n ; always on, replica of the dn switch
 
 * pump enable, off while calibration drives vctrl
 Meni1 en cal_en vdd vdd pmos_lvt nfin=2 l=20n ; static enable, minimum
 Meni2 en cal_en vss vss nmos_lvt nfin=2 l=20n ; static enable, minimum
 
 * switch drive
-Mdna1 dng dn vdd vdd pmos_lvt nfin=4 l=20n ; nand of dn and en drives the dn switch
-Mdna2 dng en vdd vdd pmos_lvt nfin=4 l=20n ; nand pull-up
-Mdna3 dng dn dnx vss nmos_lvt nfin=4 l=20n ; nand pull-down
-Mdna4 dnx en vss vss nmos_lvt nfin=4 l=20n ; nand pull-down
-Mupa1 upb up vdd vdd pmos_lvt nfin=2 l=20n ; nand of up and en
-Mupa2 upb en vdd vdd pmos_lvt nfin=2 l=20n ; nand pull-up
-Mupa3 upb up upx vss nmos_lvt nfin=2 l=20n ; nand pull-down
-Mupa4 upx en vss vss nmos_lvt nfin=2 l=20n ; nand pull-down
-Mupi1 upg upb vdd vdd pmos_lvt nfin=4 l=20n ; inverter drives the up switch
-Mupi2 upg upb vss vss nmos_lvt nfin=3 l=20n ; inverter pull-down
+* the up switch needs an active-high gate and the dn switch an active-low
+* one, so up has an always-on pass gate where dn has its middle inverter;
+* both chains have three stages of equal fins into equal switch gates
+Mupa1 upb up vdd vdd pmos_lvt nfin=4 l=20n ; nand of up and en
+Mupa2 upb en vdd vdd pmos_lvt nfin=4 l=20n ; nand pull-up
+Mupa3 upb up upx vss nmos_lvt nfin=4 l=20n ; signal on top, as in dn
+Mupa4 upx en vss vss nmos_lvt nfin=4 l=20n ; static enable at the bottom
+Mupt1 upt vdd upb vss nmos_lvt nfin=2 l=20n ; pass gate in place of the middle inverter
+Mupt2 upt vss upb vdd pmos_lvt nfin=2 l=20n ; pmos half of the pass gate
+Mupi1 upg upt vdd vdd pmos_lvt nfin=4 l=20n ; last stage, same as dn
+Mupi2 upg upt vss vss nmos_lvt nfin=4 l=20n ; last stage pull-down
+Mdna1 dnb dn vdd vdd pmos_lvt nfin=4 l=20n ; nand of dn and en
+Mdna2 dnb en vdd vdd pmos_lvt nfin=4 l=20n ; nand pull-up
+Mdna3 dnb dn dnx vss nmos_lvt nfin=4 l=20n ; signal on top
+Mdna4 dnx en vss vss nmos_lvt nfin=4 l=20n ; static enable at the bottom
+Mdni1 dnt dnb vdd vdd pmos_lvt nfin=2 l=20n ; middle inverter, in place of the up pass gate
+Mdni2 dnt dnb vss vss nmos_lvt nfin=2 l=20n ; same fins as the up pass gate
+Mdng1 dng dnt vdd vdd pmos_lvt nfin=4 l=20n ; last stage, same as up
+Mdng2 dng dnt vss vss nmos_lvt nfin=4 l=20n ; last stage pull-down
 
 * output legs
-Mdns dns dng vdd vdd pmos_lvt nfin=64 l=20n ; dn source switch, about 15 mV at 127 uA
-Mdnm dnm bp dns vdd pmos_lvt nfin=64 l=40n ; dn mirror
-Mdnc out bp dnm vdd pmos_lvt nfin=128 l=20n ; dn self cascode
-Mupc out bn upm vss nmos_lvt nfin=192 l=20n ; up self cascode
-Mupm upm bn ups vss nmos_lvt nfin=48 l=20n ; up mirror
-Mups ups upg vss vss nmos_lvt nfin=48 l=20n ; up source switch, about 15 mV at 127 uA
+Mdns dns dng vdd vdd pmos_lvt nfin=8 l=40n ; dn source switch, long and narrow for 6 nA off at 105 C
+Mdnm dnm bp dns vdd pmos_lvt nfin=21 l=40n ; dn mirror, legs small to keep their charge sharing small
+Mdnc out bp dnm vdd pmos_lvt nfin=42 l=20n ; dn self cascode
+Mupc out bn upm vss nmos_lvt nfin=64 l=20n ; up self cascode
+Mupm upm bn ups vss nmos_lvt nfin=16 l=20n ; up mirror, about 1 uA a fin at the lock code
+Mups ups upg vss vss nmos_lvt nfin=8 l=40n ; up source switch, same as dn
 
 * bias decoupling
 Cbp bp vdd {100f*cscale}
@@ -76,10 +85,13 @@ Cwncs ncs vss {0.15f*wscale}
 Cwbp bp vss {0.15f*wscale}
 Cwpdm pdm vss {0.15f*wscale}
 Cwpds pds vss {0.15f*wscale}
-Cwdng dng vss {0.15f*wscale}
+Cwdnb dnb vss {0.15f*wscale}
 Cwdnx dnx vss {0.15f*wscale}
+Cwdnt dnt vss {0.15f*wscale}
+Cwdng dng vss {0.15f*wscale}
 Cwupb upb vss {0.15f*wscale}
 Cwupx upx vss {0.15f*wscale}
+Cwupt upt vss {0.15f*wscale}
 Cwupg upg vss {0.15f*wscale}
 Cwdns dns vss {0.15f*wscale}
 Cwdnm dnm vss {0.15f*wscale}

@@ -23,8 +23,10 @@ Mdh dn dy vss vss nmos_lvt nfin=2 l=20n     ; dn driver
 * reset and, then delay
 Mna both up vdd vdd pmos_lvt nfin=1 l=20n   ; nand, min size
 Mnb both dn vdd vdd pmos_lvt nfin=1 l=20n   ; nand, min size
-Mnc both up nn vss nmos_lvt nfin=1 l=20n    ; nand stack
+Mnc both up nn vss nmos_lvt nfin=1 l=20n    ; nand stack, up on top
 Mnd nn dn vss vss nmos_lvt nfin=1 l=20n     ; nand stack
+Mnc2 both dn nn2 vss nmos_lvt nfin=1 l=20n  ; mirrored stack, reset alike for either edge last
+Mnd2 nn2 up vss vss nmos_lvt nfin=1 l=20n   ; mirrored stack
 Mne sync both vdd vdd pmos_lvt nfin=1 l=20n ; and, also clocks the lock flop
 Mnf sync both vss vss nmos_lvt nfin=1 l=20n ; and
 Mr1p r1 sync vdd vdd pmos_lvt nfin=1 l=20n ; reset delay
@@ -75,6 +77,7 @@ Cw09 df vss {0.15f*wscale}
 Cw10 dn vss {0.15f*wscale}
 Cw11 both vss {0.15f*wscale}
 Cw12 nn vss {0.15f*wscale}
+Cw12b nn2 vss {0.15f*wscale}
 Cw13 sync vss {0.15f*wscale}
 Cw14 r1 vss {0.15f*wscale}
 Cw15 r2 vss {0.15f*wscale}

@@ -7,16 +7,18 @@ Xbias iref vb vl vm vh vdd vss bias
 
 Xmro i q ib qb vb vctrl band0 band1 band2 band3 vdd vss mro
 
-Xbuf_i i out_i vdd vss clkbuf
-Xbuf_q q out_q vdd vss clkbuf
-Xbuf_ib ib out_ib vdd vss clkbuf
-Xbuf_qb qb out_qb vdd vss clkbuf
+Xbuf_i i ib out_i out_ib vdd vss clkbuf
+Xbuf_q q qb out_q out_qb vdd vss clkbuf
 
-* the divider on I and the prescaler on Q; IB and QB carry equal dummy loads
+* the divider on I and the prescaler on Q; dummies give every phase both loads
 Xdiv out_i div_n0 div_n1 div_n2 div_n3 div_n4 fb vdd vss divider
+Xcnt_i out_i vdd vss cntload
 Xpre out_q cnt_gate cnt_clr cnt_clk cnt_lsb0 cnt_lsb1 cnt_lsb2 vdd vss prescaler
+Xload_q out_q vdd vss clkload
 Xload_ib out_ib vdd vss clkload
+Xcnt_ib out_ib vdd vss cntload
 Xload_qb out_qb vdd vss clkload
+Xcnt_qb out_qb vdd vss cntload
 
 Xpfd ref fb up dn lock_sample vdd vss pfd
 Xcp up dn cal_en icp0 icp1 icp2 icp3 icp4 icp5 icp6 iref vctrl vdd vss cp

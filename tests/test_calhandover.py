@@ -46,9 +46,9 @@ def test_shortest_period_fails_on_a_garbled_trace():
 
 def test_step_keeps_the_points_a_cycle():
     step = calhandover.step_for(600e-12)
-    assert step == pytest.approx(10.9e-12, abs=1e-16)
+    assert step == pytest.approx(21.8e-12, abs=1e-16)
     assert 600e-12 / step >= calhandover.POINTS * calhandover.MARGIN
-    assert calhandover.step_for(300e-12) == pytest.approx(5.4e-12, abs=1e-16)
+    assert calhandover.step_for(300e-12) == pytest.approx(10.9e-12, abs=1e-16)
 
 
 @pytest.mark.parametrize("period", [0.0, -600e-12, float("nan")])

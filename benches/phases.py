@@ -1,0 +1,487 @@
+"""Phases bench: quadrature error and duty cycle at the buffer outputs, with mismatch.
+
+At 3.5, 4.0 and 4.5 GHz the ring runs with its bias, its two buffer pairs,
+and on every phase the lane and the clock gates of the divider and of the
+prescaler, at the band and vctrl that the oscillator bench finds. Each seeded copy gives every device a threshold offset (delvtrand) drawn
+from a Gaussian of 15 mV over the square root of its fin count. The deck is
+flattened so that each instance of a subcircuit gets its own draw.
+"""
+
+import itertools
+import os
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import osc  # noqa: E402
+import rawfile  # noqa: E402
+import spicerun  # noqa: E402
+
+TARGETS_GHZ = (3.5, 4.0, 4.5)
+SEEDS = tuple(range(1, 21))
+SIGMA_ONE_FIN = 15e-3
+PHASES = ("i", "q", "ib", "qb")
+LANE_FF = 20.0
+# the oscillator bench holds each point over 50 cycles for pushing; 16 place it
+# within its 0.5 % as well
+HELD_CYCLES = 16
+
+# run length. The nominal copy starts from the oscillator bench's kick, and
+# its quadrature rings down to 0.05 deg only after about 15 ns. Every seeded
+# copy starts from the nominal copy's last state instead, so it settles from
+# its own mismatch alone. That error decays by e in about 1.2 ns. Against
+# 8 ns and 12 cycles at tt, 2.5 ns moved single seeds by up to 0.5 deg and
+# 5 ns by up to 0.22 deg, mostly in seeds whose ring still slows down.
+NOMINAL_STEP_PS = 3.0
+NOMINAL_SETTLE_NS = 18.0
+NOMINAL_CYCLES = 12
+STEP_PS = 3.0
+SETTLE_NS = 5.0
+CYCLES = 6
+# copies that share a session share every time step, which cost a quarter
+# more than the same copies in sessions of their own
+SEEDS_PER_SESSION = 1
+SPARE_CYCLES = 1.5
+RETRY_MARGIN = 1.1
+# mismatch moves vb, and with it the ring at a held vctrl by up to a third,
+# so the seeded runs allow for a slower ring
+FIRST_RATIO = 0.8
+DRIFT_LIMIT_DEG = 0.2
+
+# nets that every copy shares with the bench's sources
+SHARED = {"0", "vdd", "vctrl", "b0", "b1", "b2", "b3"}
+# outputs of the bias block in each copy
+BIAS_NETS = {"iref", "vb", "vl", "vm", "vh"}
+
+
+def logical_lines(text):
+    """Netlist lines with continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = re.split(r";|\s\$\s", raw, maxsplit=1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise measure.MeasureError("netlist starts with a continuation line")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuits(*texts):
+    """Subcircuit definitions: name -> (ports, body lines)."""
+    library = {}
+    current = None
+    for text in texts:
+        for line in logical_lines(text):
+            words = line.split()
+            keyword = words[0].lower()
+            if keyword == ".subckt":
+                if current is not None:
+                    raise measure.MeasureError(f"nested subcircuit in {current[0]}")
+                ports = [word.lower() for word in words[2:]]
+                current = (words[1].lower(), ports, [])
+            elif keyword == ".ends":
+                if current is None:
+                    raise measure.MeasureError(".ends without .subckt")
+                library[current[0]] = (current[1], current[2])
+                current = None
+            elif current is not None:
+                current[2].append(line)
+    if current is not None:
+        raise measure.MeasureError(f"subcircuit {current[0]} has no .ends")
+    return library
+
+
+def port_count(library, name):
+    if name not in library:
+        raise measure.MeasureError(f"no subcircuit {name} in the netlist")
+    return len(library[name][0])
+
+
+def fins(words):
+    for word in words:
+        key, _, value = word.partition("=")
+        if key.lower() == "nfin":
+            try:
+                count = float(value)
+            except ValueError as error:
+                raise measure.MeasureError(f"nfin is not a number in {' '.join(words)}") from error
+            if count < 1:
+                raise measure.MeasureError(f"nfin below one in {' '.join(words)}")
+            return count
+    raise measure.MeasureError(f"device without nfin: {' '.join(words)}")
+
+
+def flatten(lines, library, path, nets, offsets=None):
+    """Expand instance lines into flat device lines.
+
+    nets maps the names seen at this level to flat names. offsets, when given,
+    is a generator of unit Gaussian draws, one for each device in netlist order.
+    """
+    flat = []
+    for line in lines:
+        words = line.split()
+        name = words[0]
+        kind = name[0].lower()
+        if kind == "x":
+            cell = words[-1].lower()
+            if cell not in library:
+                raise measure.MeasureError(f"no subcircuit {cell} for {name}")
+            ports, body = library[cell]
+            if any("=" in port or port == "params:" for port in ports):
+                raise measure.MeasureError(f"{cell} has parameters, which the flattener "
+                                           "does not handle")
+            outer = words[1:-1]
+            if len(outer) != len(ports):
+                raise measure.MeasureError(f"{name} has {len(outer)} nodes, {cell} {len(ports)} ports")
+            inner_path = f"{path}.{name.lower()}"
+            inner = {port: nets(node) for port, node in zip(ports, outer)}
+
+            def inner_nets(node, inner=inner, inner_path=inner_path):
+                node = node.lower()
+                if node in inner:
+                    return inner[node]
+                if node in ("0", "gnd"):
+                    return "0"
+                return f"{inner_path}.{node}"
+
+            flat += flatten(body, library, inner_path, inner_nets, offsets)
+        elif kind in "rc":
+            flat.append(" ".join([f"{name[0]}.{path}.{name}", nets(words[1]), nets(words[2])]
+                                 + words[3:]))
+        elif kind == "n":
+            nodes = [nets(node) for node in words[1:5]]
+            device = [f"N.{path}.{name}"] + nodes + words[5:]
+            if offsets is not None:
+                device.append(f"delvtrand={SIGMA_ONE_FIN * next(offsets) / np.sqrt(fins(words)):.6e}")
+            flat.append(" ".join(device))
+        else:
+            raise measure.MeasureError(f"the flattener does not handle {name}")
+    return flat
+
+
+def buffer_lines(library):
+    """The two buffer pairs, and on every output the divider's and the
+    prescaler's clock-gate loads (real or dummy) and the lane."""
+    for cell, ports in (("clkbuf", "in inb out outb vdd vss"), ("clkload", "in vdd vss"),
+                        ("cntload", "in vdd vss")):
+        count = port_count(library, cell)
+        if count != len(ports.split()):
+            raise measure.MeasureError(f"{cell} has {count} ports; expected "
+                                       f"{len(ports.split())} ({ports})")
+    lines = [f"Xbuf_{phase} {phase} {other} out_{phase} out_{other} vdd 0 clkbuf"
+             for phase, other in (("i", "ib"), ("q", "qb"))]
+    for phase in PHASES:
+        lines += [f"Xload_{phase} out_{phase} vdd 0 clkload",
+                  f"Xcnt_{phase} out_{phase} vdd 0 cntload",
+                  f"Clane_{phase} out_{phase} 0 {LANE_FF:g}f"]
+    return lines
+
+
+def copy_lines(library):
+    lines = ["Xbias iref vb vl vm vh vdd 0 bias",
+             "Ncpd iref iref vdd vdd pmos_lvt nfin=4 l=20n",
+             "Xmro i q ib qb vb vctrl b0 b1 b2 b3 vdd 0 mro"]
+    return lines + buffer_lines(library)
+
+
+def copy_deck(library, tag, seed):
+    """Flat lines of one copy; seed None is the copy with no mismatch."""
+    offsets = None
+    if seed is not None:
+        generator = np.random.default_rng(seed)
+        offsets = (generator.standard_normal() for _ in itertools.count())
+    return flatten(copy_lines(library), library, tag, copy_nets(tag), offsets)
+
+
+def copy_nets(tag):
+    def nets(node):
+        node = node.lower()
+        return node if node in SHARED else f"{tag}.{node}"
+    return nets
+
+
+def start_lines(tag):
+    """The kicked start of the oscillator bench's settled runs (its .ic lines),
+    moved onto this copy's nets."""
+    text = osc.ring_deck("header", "netlist", "mro", [], start="kick")
+    found = [line for line in text.splitlines() if line.lower().startswith(".ic")]
+    if not found:
+        raise measure.MeasureError("the oscillator bench starts its ring with no .ic line, "
+                                   "so this bench cannot start the ring the same way")
+    nets = copy_nets(tag)
+    return [re.sub(r"v\((\w+)\)", lambda match: f"v({nets(match.group(1))})", line)
+            for line in found]
+
+
+def sources(band, vctrl, supply):
+    lines = ["vdd vdd 0 {vdd}", f"vctl vctrl 0 {vctrl:.5f}"]
+    return lines + [f"vband{bit} b{bit} 0 {supply if band >> bit & 1 else 0:.5f}"
+                    for bit in range(4)]
+
+
+def state_lines(tag, state):
+    """.ic lines that put a copy in a saved state of the nominal copy."""
+    nets = [(f"v({tag}.{node})", value) for node, value in sorted(state.items())]
+    return [".ic " + " ".join(f"{net}={value:.6g}" for net, value in nets[first:first + 8])
+            for first in range(0, len(nets), 8)]
+
+
+def deck(header, library, copies, name, band, vctrl, supply, stop_ns, step_ps, state=None,
+         window_ns=None):
+    """One session of one or more copies at one operating point.
+
+    copies are (tag, seed) pairs. Without state the copies start from the
+    oscillator bench's kick, else from the saved state. Only the last
+    window_ns is kept, with every node voltage when state is None so that the
+    end of the run can start the seeded copies.
+    """
+    lines = ["phases bench", f".include {header}"] + sources(band, vctrl, supply)
+    for tag, seed in copies:
+        lines += copy_deck(library, tag, seed)
+        lines += start_lines(tag) if state is None else state_lines(tag, state)
+    start = 0.0 if window_ns is None else max(0.0, stop_ns - window_ns)
+    vectors = "all" if state is None else " ".join(
+        f"v({tag}.out_{phase})" for tag, _ in copies for phase in PHASES)
+    lines += [".options klu", ".control", "set noaskquit",
+              f"tran {step_ps:g}p {stop_ns:.3f}n {start:.3f}n {step_ps:g}p",
+              f"write {name}.raw {vectors}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def outputs(raw, tag):
+    """Time and the four buffer outputs of one copy."""
+    plot = rawfile.last(raw)
+    return plot["time"], [plot[f"v({tag}.out_{phase})"] for phase in PHASES]
+
+
+def last_state(raw, tag):
+    """Node voltages of a copy at the end of its run, without the tag.
+
+    The bias block and its outputs are left out, so that each seeded copy
+    starts with its own bias from the operating point; the bias settles over
+    tens of nanoseconds from another copy's state. The devices' internal
+    nodes are left to the operating point too.
+    """
+    plot = rawfile.last(raw)
+    state = {}
+    for index, name in enumerate(plot.names):
+        node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+        if not node.startswith(f"{tag}.") or "#" in node:
+            continue
+        node = node[len(tag) + 1:]
+        if node.startswith("xbias.") or node in BIAS_NETS:
+            continue
+        state[node] = float(plot.data[-1, index])
+    if not any(node.startswith("out_") for node in state):
+        raise rawfile.RawFileError(f"{raw} holds no node voltages of {tag}")
+    return state
+
+
+class ShortRun(measure.MeasureError):
+    pass
+
+
+def copy_figures(time, signals, supply, settle=0.0, cycles=CYCLES):
+    """Quadrature error (deg), duty cycles (%), frequency and settling drift (deg)
+    over the last cycles, which must all lie after settle."""
+    level = supply / 2
+    edges = [measure.crossings(time, signal, level) for signal in signals]
+    for phase, rising in zip(PHASES, edges):
+        if rising.size < cycles + 1 or rising[-(cycles + 1)] < settle:
+            raise ShortRun(f"out_{phase} has fewer than {cycles} cycles after "
+                           f"{settle * 1e9:.1f} ns")
+    error = measure.quadrature_error(edges, cycles)
+    duty = [100 * measure.duty_cycle(time, signal, level, cycles) for signal in signals]
+    frequency = cycles / (edges[0][-1] - edges[0][-(cycles + 1)])
+
+    # drift between the two halves of the window shows a start-up not yet settled
+    half = cycles // 2
+    middle = edges[0][-(half + 1)]
+    earlier = measure.quadrature_error([rising[rising <= middle] for rising in edges], half)
+    later = measure.quadrature_error(edges, half)
+    return {"error": error, "duty": duty, "frequency": frequency, "drift": later - earlier}
+
+
+def run_nominal(header, library, folder, target, point, supply):
+    """Figures of the copy without mismatch, and its state at the end of the run."""
+    band, vctrl, frequency = point
+    name = f"nom_{tag_of(target)}"
+    window_ns = (NOMINAL_CYCLES + SPARE_CYCLES) / (frequency * 1e-9)
+    stop_ns = NOMINAL_SETTLE_NS + window_ns
+    simulate(header, library, folder, name, [("nom", None)], band, vctrl, supply, stop_ns,
+             NOMINAL_STEP_PS, None, window_ns)
+    raw = folder / f"{name}.raw"
+    figures = copy_figures(*outputs(raw, "nom"), supply, NOMINAL_SETTLE_NS * 1e-9,
+                           NOMINAL_CYCLES)
+    return figures, last_state(raw, "nom")
+
+
+def run_seeds(header, library, folder, target, point, supply, state, seeds):
+    """Figures of each seeded copy at one target, {seed: copy_figures}.
+
+    Seeds run SEEDS_PER_SESSION to a session. A copy that mismatch slows below the allowance,
+    or whose window still drifts, is run again on its own, longer or with
+    twice the start-up.
+    """
+    band, vctrl, frequency = point
+    found, again = {}, []
+    settle_ns = SETTLE_NS
+    stop_ns = settle_ns + (CYCLES + SPARE_CYCLES) / (FIRST_RATIO * frequency * 1e-9)
+    for first in range(0, len(seeds), SEEDS_PER_SESSION):
+        group = seeds[first:first + SEEDS_PER_SESSION]
+        name = f"s{group[0]:02d}_{tag_of(target)}"
+        copies = [(f"s{seed:02d}", seed) for seed in group]
+        simulate(header, library, folder, name, copies, band, vctrl, supply, stop_ns,
+                 STEP_PS, state, stop_ns - settle_ns)
+        for tag, seed in copies:
+            time, signals = outputs(folder / f"{name}.raw", tag)
+            try:
+                figures = copy_figures(time, signals, supply, settle_ns * 1e-9)
+            except ShortRun:
+                again.append((seed, time, signals))
+                continue
+            if abs(figures["drift"]) > DRIFT_LIMIT_DEG:
+                again.append((seed, time, signals))
+                continue
+            found[seed] = figures
+
+    for seed, time, signals in again:
+        found[seed] = run_again(header, library, folder, target, point, supply, state, seed,
+                                time, signals)
+    return found
+
+
+def run_again(header, library, folder, target, point, supply, state, seed, time, signals):
+    """A seeded copy on its own with twice the start-up. Where mismatch leaves
+    the ring slowing down through the run, each further run is sized from the
+    last period seen."""
+    band, vctrl, _ = point
+    tag = f"s{seed:02d}"
+    settle_ns = 2 * SETTLE_NS
+    for attempt in range(3):
+        rising = measure.crossings(time, signals[0], supply / 2)
+        if rising.size < 3:
+            raise ShortRun(f"seed {seed} at {target} GHz: out_i has {rising.size} edges")
+        period_ns = (rising[-1] - rising[-2]) * 1e9
+        stop_ns = settle_ns + (CYCLES + SPARE_CYCLES) * RETRY_MARGIN ** (attempt + 1) * period_ns
+        name = f"{tag}_{tag_of(target)}_again{attempt or ''}"
+        print(f"{name}: runs at {1 / period_ns:.3f} GHz or drifts, run again for {stop_ns:.1f} ns",
+              file=sys.stderr)
+        simulate(header, library, folder, name, [(tag, seed)], band, vctrl, supply,
+                 stop_ns, STEP_PS, state, stop_ns - settle_ns)
+        time, signals = outputs(folder / f"{name}.raw", tag)
+        try:
+            return copy_figures(time, signals, supply, settle_ns * 1e-9)
+        except ShortRun:
+            if attempt == 2:
+                raise
+
+
+def simulate(header, library, folder, name, copies, band, vctrl, supply, stop_ns, step_ps,
+             state, window_ns):
+    """Run a session; a run that stops on the time step goes again at half the step."""
+    for step in (step_ps, step_ps / 2):
+        try:
+            spicerun.run(deck(header, library, copies, name, band, vctrl, supply, stop_ns, step,
+                              state, window_ns), folder, name)
+            return
+        except spicerun.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or step < step_ps:
+                raise
+            print(f"{name}: time step too small at {step:g} ps, run again at {step / 2:g} ps",
+                  file=sys.stderr)
+
+
+def tag_of(target):
+    return f"{target:.1f}".replace(".", "p")
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def main():
+    corner = spicerun.current_corner()
+    folder = Path(os.environ.get("SIGNOFF_DIR") or f"/tmp/phases/{corner.name}")
+    header, netlist = spicerun.prepare(folder, corner)
+    mro = spicerun.upper_level(folder, "mro")
+
+    # band and vctrl of each target, as the oscillator bench finds them
+    points = osc.operating_points(header, netlist, mro, folder, corner, targets_ghz=TARGETS_GHZ,
+                                  kicked=True, cycles=HELD_CYCLES)
+    missing = [target for target in TARGETS_GHZ if target not in points]
+    if missing:
+        raise measure.MeasureError(f"no operating point at {missing} GHz")
+    search_cpu = cpu_seconds()
+    for target, (band, vctrl, frequency) in points.items():
+        print(f"{target} GHz: band {band}, vctrl {vctrl:.4f} V, {frequency / 1e9:.4f} GHz "
+              "in the oscillator bench", file=sys.stderr)
+
+    # nominal copy, then the seeded copies
+    library = subcircuits(Path(netlist).read_text(), Path(mro).read_text())
+    nominal, seeded = {}, {seed: {} for seed in SEEDS}
+    for target in TARGETS_GHZ:
+        nominal[target], state = run_nominal(header, library, folder, target, points[target],
+                                             corner.vdd)
+        found = run_seeds(header, library, folder, target, points[target], corner.vdd, state,
+                          SEEDS)
+        for seed in SEEDS:
+            seeded[seed][target] = found[seed]
+
+    print("seed  GHz    freq   quad   duty i, q, ib, qb  drift", file=sys.stderr)
+    for label, found in [("nom", nominal)] + [(str(seed), seeded[seed]) for seed in SEEDS]:
+        for target in TARGETS_GHZ:
+            figures = found[target]
+            print(f"{label:>4}  {target:.1f}  {figures['frequency'] / 1e9:6.3f}  "
+                  f"{figures['error']:5.2f}  " + " ".join(f"{d:6.2f}" for d in figures["duty"])
+                  + f"  {figures['drift']:+.3f}", file=sys.stderr)
+
+    # quadrature
+    for target in TARGETS_GHZ:
+        errors = np.array([seeded[seed][target]["error"] for seed in SEEDS])
+        tag = tag_of(target)
+        print(f"quad_err_{tag}_deg = {errors.max():.3f}")
+        print(f"quad_mean_{tag}_deg = {errors.mean():.3f}")
+        print(f"quad_sigma_{tag}_deg = {errors.std(ddof=1):.3f}")
+    print(f"quad_nominal_deg = {max(nominal[t]['error'] for t in TARGETS_GHZ):.3f}")
+
+    # duty cycle over every output, seed and target
+    duty = np.array([seeded[seed][target]["duty"] for seed in SEEDS for target in TARGETS_GHZ])
+    print(f"duty_min_pct = {duty.min():.3f}")
+    print(f"duty_max_pct = {duty.max():.3f}")
+    print(f"duty_mean_pct = {duty.mean():.3f}")
+    print(f"duty_sigma_pct = {duty.std(ddof=1):.3f}")
+    nominal_duty = np.array([nominal[target]["duty"] for target in TARGETS_GHZ])
+    print(f"duty_nominal_err_pct = {np.abs(nominal_duty - 50).max():.3f}")
+
+    # the conditions of the run
+    runs = [nominal] + list(seeded.values())
+    deviation = max(abs(found[t]["frequency"] / nominal[t]["frequency"] - 1)
+                    for found in seeded.values() for t in TARGETS_GHZ)
+    for target in TARGETS_GHZ:
+        print(f"freq_{tag_of(target)}_ghz = {nominal[target]['frequency'] / 1e9:.4f}")
+    print(f"freq_dev_max_pct = {100 * deviation:.2f}")
+    print(f"settle_drift_deg = {max(abs(f[t]['drift']) for f in runs for t in TARGETS_GHZ):.3f}")
+    print(f"seeds = {len(SEEDS)}")
+    total = cpu_seconds()
+    print(f"cpu: {total:.0f} s, of which {search_cpu:.0f} s in the band search; "
+          f"{len(SEEDS)} seeds, {SIGMA_ONE_FIN * 1e3:g} mV for one fin", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spicerun.SimulationError, measure.MeasureError, rawfile.RawFileError) as error:
+        print(f"phases bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,287 @@
+import numpy as np
+import pytest
+
+import measure
+import phases
+import rawfile
+
+VDD = 0.7
+FREQUENCY = 4e9
+PERIOD = 1 / FREQUENCY
+STEP = 1e-12
+RAMP = 12e-12
+
+
+def clock(time, phase_deg, duty=0.5, delay=100e-12):
+    """Trapezoid clock whose edges cross vdd/2 at known times."""
+    start = delay + phase_deg / 360 * PERIOD
+    cycles = np.arange(-1, int(time[-1] / PERIOD) + 2)
+    rise = start + cycles * PERIOD
+    fall = rise + duty * PERIOD
+    points = np.column_stack([rise - RAMP / 2, rise + RAMP / 2,
+                              fall - RAMP / 2, fall + RAMP / 2]).ravel()
+    levels = np.tile([0.0, VDD, VDD, 0.0], cycles.size)
+    return np.interp(time, points, levels)
+
+
+def four_phases(places, duties=(0.5, 0.5, 0.5, 0.5), cycles=24):
+    time = np.arange(0, cycles * PERIOD, STEP)
+    return time, [clock(time, place, duty) for place, duty in zip(places, duties)]
+
+
+def edges_of(time, signals):
+    return [measure.crossings(time, signal, VDD / 2) for signal in signals]
+
+
+def write_raw(path, time, signals, tag="nom"):
+    names = ["time"] + [f"v({tag}.out_{phase})" for phase in phases.PHASES]
+    header = ["Title: phases test", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {time.size}", "Variables:"]
+    header += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}"
+               for index, name in enumerate(names)]
+    header.append("Binary:")
+    data = np.column_stack([time] + list(signals)).astype("<f8")
+    path.write_bytes(("\n".join(header) + "\n").encode() + data.tobytes())
+    return path
+
+
+# quadrature
+
+def test_ideal_quadrature_reads_zero():
+    time, signals = four_phases((0, 90, 180, 270))
+    assert measure.quadrature_error(edges_of(time, signals)) == pytest.approx(0, abs=0.01)
+
+
+@pytest.mark.parametrize("places", [(0, 92, 180, 270), (0, 90, 178, 270),
+                                    (0, 90, 180, 272), (-2, 90, 180, 270)])
+def test_two_degree_skew(places):
+    time, signals = four_phases(places)
+    edges = edges_of(time, signals)
+    assert measure.quadrature_error(edges) == pytest.approx(2.0, abs=0.05)
+
+
+def test_spacings_carry_the_skew_in_order():
+    time, signals = four_phases((0, 92, 180, 270))
+    spacings = measure.quadrature_spacings(edges_of(time, signals))
+    assert spacings == pytest.approx([92, 88, 90, 90], abs=0.05)
+    assert spacings.sum() == pytest.approx(360)
+
+
+@pytest.mark.parametrize("places", [(0, 91, 180, 268), (0, 88, 180, 271)])
+def test_worst_spacing_is_picked_in_either_order(places):
+    time, signals = four_phases(places)
+    assert measure.quadrature_error(edges_of(time, signals)) == pytest.approx(2.0, abs=0.05)
+
+
+@pytest.mark.parametrize("order", [(0, 2, 1, 3), (1, 0, 2, 3), (0, 3, 2, 1), (0, 1, 3, 2)])
+def test_swapped_phases_are_refused(order):
+    time, signals = four_phases((0, 92, 180, 270))
+    swapped = [signals[index] for index in order]
+    with pytest.raises(measure.MeasureError, match="order"):
+        measure.quadrature_error(edges_of(time, swapped))
+
+
+def test_a_clock_at_half_rate_is_refused():
+    time, signals = four_phases((0, 90, 180, 270))
+    slow = np.arange(0, time[-1], 2 * PERIOD)
+    edges = edges_of(time, signals)
+    edges[1] = slow + 0.25 * PERIOD
+    with pytest.raises(measure.MeasureError):
+        measure.quadrature_error(edges)
+
+
+def test_too_few_cycles_fail():
+    time, signals = four_phases((0, 90, 180, 270), cycles=12)
+    with pytest.raises(measure.MeasureError):
+        measure.quadrature_error(edges_of(time, signals), cycles=20)
+
+
+# duty cycle
+
+@pytest.mark.parametrize("duty", [0.40, 0.60, 0.503])
+def test_known_duty_reads_back(duty):
+    time, signals = four_phases((0, 90, 180, 270), duties=(duty,) * 4)
+    assert measure.duty_cycle(time, signals[0], VDD / 2) == pytest.approx(duty, abs=1e-4)
+
+
+def test_inverted_clock_reads_the_complement():
+    time, signals = four_phases((0, 90, 180, 270), duties=(0.4,) * 4)
+    assert measure.duty_cycle(time, VDD - signals[0], VDD / 2) == pytest.approx(0.6, abs=1e-4)
+
+
+def test_flat_signal_has_no_duty():
+    time = np.arange(0, 24 * PERIOD, STEP)
+    with pytest.raises(measure.MeasureError):
+        measure.duty_cycle(time, np.full(time.size, VDD), VDD / 2)
+
+
+# raw files through the bench
+
+def test_bench_figures_from_a_raw_file(tmp_path):
+    time, signals = four_phases((0, 92, 180, 270), duties=(0.48, 0.5, 0.5, 0.53))
+    path = write_raw(tmp_path / "set.raw", time, signals)
+    figures = phases.copy_figures(*phases.outputs(path, "nom"), VDD, settle=0.5e-9)
+    assert figures["error"] == pytest.approx(2.0, abs=0.05)
+    assert figures["duty"] == pytest.approx([48, 50, 50, 53], abs=0.01)
+    assert figures["frequency"] == pytest.approx(FREQUENCY, rel=1e-4)
+    assert figures["drift"] == pytest.approx(0, abs=0.01)
+
+
+def test_a_window_inside_the_start_up_is_refused(tmp_path):
+    time, signals = four_phases((0, 90, 180, 270))
+    path = write_raw(tmp_path / "set.raw", time, signals)
+    with pytest.raises(phases.ShortRun):
+        phases.copy_figures(*phases.outputs(path, "nom"), VDD, settle=2e-9, cycles=20)
+
+
+def test_drift_between_the_window_halves(tmp_path):
+    time, signals = four_phases((0, 90, 180, 270))
+    # q moves 1 degree later in the second half of the last 20 cycles
+    late = four_phases((0, 91, 180, 270))[1][1]
+    signals[1] = np.where(time > 13.1 * PERIOD, late, signals[1])
+    figures = phases.copy_figures(time, signals, VDD, cycles=20)
+    assert figures["drift"] == pytest.approx(1.0, abs=0.05)
+
+
+def test_missing_raw_file_fails(tmp_path):
+    with pytest.raises(rawfile.RawFileError):
+        phases.outputs(tmp_path / "absent.raw", "nom")
+
+
+def test_truncated_raw_file_fails(tmp_path):
+    time, signals = four_phases((0, 90, 180, 270))
+    path = write_raw(tmp_path / "set.raw", time, signals)
+    blob = path.read_bytes()
+    path.write_bytes(blob[: len(blob) // 2])
+    with pytest.raises(rawfile.RawFileError):
+        phases.outputs(path, "nom")
+
+
+def test_raw_file_without_an_output_fails(tmp_path):
+    time, signals = four_phases((0, 90, 180, 270))
+    path = write_raw(tmp_path / "set.raw", time, signals, tag="s01")
+    with pytest.raises(rawfile.RawFileError):
+        phases.outputs(path, "nom")
+
+
+# deck
+
+CELLS = """
+.subckt inv a y vdd vss
+NMp y a vdd vdd pmos_lvt nfin=4 l=20n ; comment
+NMn y a vss vss nmos_lvt nfin=1
++ l=20n
+Cw y vss {0.15f*wscale}
+.ends inv
+.subckt pair a y vdd vss
+X1 a m vdd vss inv
+X2 m y vdd vss inv
+.ends pair
+"""
+
+
+def offsets(lines):
+    return {line.split()[0]: float(line.split("delvtrand=")[1])
+            for line in lines if "delvtrand=" in line}
+
+
+def test_each_instance_gets_its_own_draw():
+    library = phases.subcircuits(CELLS)
+
+    def nets(node):
+        return node if node in ("0", "vdd") else f"s01.{node}"
+
+    lines = phases.flatten(["Xa in out vdd 0 pair"], library, "s01", nets,
+                           iter(np.arange(1.0, 5.0)))
+    drawn = offsets(lines)
+    assert len(drawn) == 4
+    assert drawn["N.s01.xa.x1.NMp"] == pytest.approx(15e-3 / 2)
+    assert drawn["N.s01.xa.x1.NMn"] == pytest.approx(2 * 15e-3)
+    assert drawn["N.s01.xa.x2.NMp"] == pytest.approx(3 * 15e-3 / 2)
+    assert "N.s01.xa.x2.NMn s01.out s01.xa.m 0 0 nmos_lvt nfin=1 l=20n" in lines[4]
+    assert "C.s01.xa.x1.Cw s01.xa.m 0 {0.15f*wscale}" in lines
+
+
+def test_seeds_are_reproducible_and_differ():
+    library = phases.subcircuits(CELLS)
+    library["clkbuf"] = (["in", "inb", "out", "outb", "vdd", "vss"],
+                         ["Xi in out vdd vss inv", "Xib inb outb vdd vss inv"])
+    library["clkload"] = (["in", "vdd", "vss"], ["Xi in x vdd vss inv"])
+    library["cntload"] = (["in", "vdd", "vss"], ["Xi in x vdd vss inv"])
+    library["bias"] = (["iref", "vb", "vl", "vm", "vh", "vdd", "vss"], ["Xi vb vl vdd vss inv"])
+    library["mro"] = (["i", "q", "ib", "qb", "vb", "vctrl", "b0", "b1", "b2", "b3", "vdd", "vss"],
+                      ["Xi i q vdd vss inv"])
+    first = offsets(phases.copy_deck(library, "s01", 1))
+    again = offsets(phases.copy_deck(library, "s01", 1))
+    other = offsets(phases.copy_deck(library, "s01", 2))
+    assert first == again
+    assert first.keys() == other.keys()
+    assert first != other
+    assert len(set(first.values())) == len(first)
+    assert not offsets(phases.copy_deck(library, "nom", None))
+
+
+PAIR = {"clkbuf": (["in", "inb", "out", "outb", "vdd", "vss"], []),
+        "clkload": (["in", "vdd", "vss"], []), "cntload": (["in", "vdd", "vss"], [])}
+
+
+def test_pair_buffers_and_equal_loads():
+    lines = phases.buffer_lines(PAIR)
+    assert "Xbuf_i i ib out_i out_ib vdd 0 clkbuf" in lines
+    assert "Xbuf_q q qb out_q out_qb vdd 0 clkbuf" in lines
+    assert sum(line.endswith("clkbuf") for line in lines) == 2
+    for phase in phases.PHASES:
+        assert f"Xload_{phase} out_{phase} vdd 0 clkload" in lines
+        assert f"Xcnt_{phase} out_{phase} vdd 0 cntload" in lines
+        assert f"Clane_{phase} out_{phase} 0 20f" in lines
+
+
+@pytest.mark.parametrize("cell, ports", [("clkbuf", ["in", "out", "vdd", "vss"]),
+                                         ("clkload", ["in", "inb", "vdd", "vss"]),
+                                         ("cntload", ["in", "en", "vdd", "vss"])])
+def test_unknown_ports_fail(cell, ports):
+    library = dict(PAIR)
+    library[cell] = (ports, [])
+    with pytest.raises(measure.MeasureError):
+        phases.buffer_lines(library)
+
+
+def test_missing_load_cell_fails():
+    library = dict(PAIR)
+    del library["cntload"]
+    with pytest.raises(measure.MeasureError, match="cntload"):
+        phases.buffer_lines(library)
+
+
+# saved state
+
+def write_state_raw(path, names, values):
+    header = ["Title: phases test", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", "No. Points: 2", "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    header.append("Binary:")
+    data = np.array([[0.0] * len(names), values], dtype="<f8")
+    path.write_bytes(("\n".join(header) + "\n").encode() + data.tobytes())
+    return path
+
+
+def test_state_is_the_last_point_without_the_bias(tmp_path):
+    names = ["time", "nom.i", "v(nom.xbuf_i.a)", "nom.xbias.x", "nom.vb", "nom.out_i",
+             "n.nom.xmro.xi.nm1#dp", "s01.i", "vdd"]
+    path = write_state_raw(tmp_path / "state.raw", names, [1e-9, 0.4, 0.35, 0.2, 0.62, 0.7,
+                                                           0.1, 0.3, 0.7])
+    state = phases.last_state(path, "nom")
+    assert state == {"i": 0.4, "xbuf_i.a": 0.35, "out_i": 0.7}
+
+
+def test_state_without_outputs_fails(tmp_path):
+    path = write_state_raw(tmp_path / "state.raw", ["time", "s01.out_i"], [1e-9, 0.7])
+    with pytest.raises(rawfile.RawFileError):
+        phases.last_state(path, "nom")
+
+
+def test_state_moves_onto_a_seeded_copy():
+    lines = phases.state_lines("s03", {f"n{index}": 0.1 * index for index in range(10)})
+    assert len(lines) == 2
+    assert lines[0].startswith(".ic v(s03.n0)=0 v(s03.n1)=0.1")
+    assert lines[1] == ".ic v(s03.n8)=0.8 v(s03.n9)=0.9"
