@@ -81,17 +81,25 @@ def missed(case):
             if not re.match(r"^[^,]+, met\b", row)]
 
 
-def run(case, out):
+def run(case, out, reuse=False):
     folder = out / case.bench / case.name
     folder.parent.mkdir(parents=True, exist_ok=True)
-    result = subprocess.run(case.command(folder), cwd=ROOT, capture_output=True, text=True)
-    text = result.stdout + result.stderr
-    (out / case.bench / f"{case.name}.log").write_text(text)
+    log = out / case.bench / f"{case.name}.log"
+    code = out / case.bench / f"{case.name}.exit"
+    if reuse and log.exists() and code.exists():
+        text = log.read_text()
+        returncode = int(code.read_text())
+    else:
+        result = subprocess.run(case.command(folder), cwd=ROOT, capture_output=True, text=True)
+        text = result.stdout + result.stderr
+        returncode = result.returncode
+        log.write_text(text)
+        code.write_text(f"{returncode}\n")
     parse(case, text)
     # signoff exits 1 when a row is missed, which is a result and not a failure
-    if case.failure is None and (not case.figures or (result.returncode and not missed(case))):
+    if case.failure is None and (not case.figures or (returncode and not missed(case))):
         tail = [line for line in text.splitlines() if line.strip()][-2:]
-        case.failure = f"signoff exited with {result.returncode}: " + " / ".join(tail)
+        case.failure = f"signoff exited with {returncode}: " + " / ".join(tail)
     print(f"{case.bench} {case.name}: {len(case.figures)} figures, "
           f"{len(missed(case))} rows not met{', failed' if case.failure else ''}",
           file=sys.stderr)
@@ -162,6 +170,9 @@ def main():
                         help="signoff runs at once, each one simulation at a time")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "crossings")
     parser.add_argument("--doc", type=Path, default=ROOT / "doc" / "crossings.rst")
+    parser.add_argument("--reuse", action="store_true",
+                        help="take a case whose log and exit code are already in --out from "
+                             "that earlier run of the same tree instead of running it again")
     arguments = parser.parse_args()
 
     benches = arguments.bench or list(BENCHES)
@@ -176,7 +187,7 @@ def main():
 
     out = arguments.out.resolve()
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        cases = list(pool.map(lambda case: run(case, out), cases))
+        cases = list(pool.map(lambda case: run(case, out, arguments.reuse), cases))
 
     arguments.doc.parent.mkdir(parents=True, exist_ok=True)
     arguments.doc.write_text(document(cases, benches))

@@ -321,12 +321,14 @@ def static_sources(vdd, band, icp, release):
 
 def reference_driver(vdd, delay):
     # pulse source through two bench inverters on their own supply, held low
-    # where delay is None
+    # where delay is None. The ff run stopped with "timestep too small" on
+    # refb at a reference edge, so refb carries the wire load of a local net.
     source = "0" if delay is None else (f"PULSE(0 {vdd:.4f} {delay:.6e} {EDGE:.3e} {EDGE:.3e} "
                                         f"{PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})")
     return [f"vrefsrc refsrc 0 {source}",
             "Nrp1 refb refsrc vtb vtb pmos_lvt nfin=4 l=20n",
             "Nrn1 refb refsrc 0 0 nmos_lvt nfin=4 l=20n",
+            "Crefb refb 0 0.15f",
             "Nrp2 ref refb vtb vtb pmos_lvt nfin=8 l=20n",
             "Nrn2 ref refb 0 0 nmos_lvt nfin=8 l=20n"]
 

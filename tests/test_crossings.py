@@ -61,3 +61,31 @@ def test_crashed_bench_is_a_failure():
     assert "not measured" in crossings.missed(item)[0]
     text = crossings.document([item], ["biastaps"])
     assert "failed" in text and "the ring did not start" in text
+
+
+def test_reuse_reads_the_earlier_log(tmp_path, monkeypatch):
+    def no_run(*args, **kwargs):
+        raise AssertionError("a reused case must not run again")
+
+    item = case()
+    (tmp_path / "biastaps").mkdir()
+    (tmp_path / "biastaps" / f"{item.name}.log").write_text(MISSED)
+    (tmp_path / "biastaps" / f"{item.name}.exit").write_text("1\n")
+    monkeypatch.setattr(crossings.subprocess, "run", no_run)
+    crossings.run(item, tmp_path, reuse=True)
+    assert item.failure is None
+    assert len(crossings.missed(item)) == 1
+
+
+def test_reuse_without_an_exit_code_runs_again(tmp_path, monkeypatch):
+    class Result:
+        stdout, stderr, returncode = MET, "", 0
+
+    calls = []
+    item = case()
+    (tmp_path / "biastaps").mkdir()
+    (tmp_path / "biastaps" / f"{item.name}.log").write_text(MISSED)
+    monkeypatch.setattr(crossings.subprocess, "run", lambda *a, **k: calls.append(a) or Result())
+    crossings.run(item, tmp_path, reuse=True)
+    assert len(calls) == 1
+    assert crossings.missed(item) == []
