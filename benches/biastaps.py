@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import atexit
 import os
 import re
 import sys
@@ -205,6 +206,7 @@ def main():
 
 
 if __name__ == "__main__":
+    atexit.register(spicerun.report_cpu)
     try:
         main()
     except (spicerun.SimulationError, rawfile.RawFileError) as error:

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import atexit
 import os
 import sys
 from pathlib import Path
@@ -14,9 +15,12 @@ EDGE = 20e-12
 LANE_LOAD = 20e-15
 # a slow band allows a large step, and vctrl loads the taps the same in every band
 BANDS = (15, 13, 11, 10)
-POINTS = 25
+POINTS = 50
+# with the ring at an eighth of its first impedance, a largest step of 4 ps and
+# more stops ngspice with "timestep too small" within the first nanosecond
+MAX_STEP = 3e-12
 PROBE_STOP = 16e-9
-PROBE_STEP = 4e-12
+PROBE_STEP = 2e-12
 WINDOW_PERIOD = 4e-9
 SWING = 0.1
 # the filter loads the taps a little, so the run can be faster than the probe
@@ -76,7 +80,7 @@ write probe.raw v(i) v(ib)
 
 
 def deck(header, netlist, mro, band, step):
-    # each control input is driven by a test inverter, so its source is the inverse
+    # each control line follows vdd minus its source, so the source is the inverse
     cal = steps([(0, False), (T_RELEASE, True)])
     sel0 = steps([(0, False), (T_VL, True), (T_VM, False)])
     sel1 = steps([(0, True), (T_VH, False)])
@@ -85,18 +89,16 @@ def deck(header, netlist, mro, band, step):
 .include {netlist}
 .include {mro}
 
-.subckt testinv in out vdd vss
-Mp out in vdd vdd pmos_lvt nfin=4 l=20n
-Mn out in vss vss nmos_lvt nfin=4 l=20n
-.ends testinv
-
 vdd vdd 0 {{vdd}}
 vcal dcal 0 pwl({cal})
 vsel0 dsel0 0 pwl({sel0})
 vsel1 dsel1 0 pwl({sel1})
-Xdcal dcal cal_en vdd 0 testinv
-Xdsel0 dsel0 cal_sel0 vdd 0 testinv
-Xdsel1 dsel1 cal_sel1 vdd 0 testinv
+
+* ideal drivers with 20 ps edges; behind 4-fin test inverters, ngspice stopped
+* with "timestep too small" on cal_en at every step of 3 ps and more at ff
+Ecal cal_en 0 vdd dcal 1
+Esel0 cal_sel0 0 vdd dsel0 1
+Esel1 cal_sel1 0 vdd dsel1 1
 
 * bias with the charge-pump diode on its reference output
 Ncpd iref iref vdd vdd pmos_lvt nfin=4 l=20n
@@ -112,7 +114,7 @@ write calhandover.raw v(vctrl) v(xfilter.c1) v(vl) v(vm) v(vh) v(i) v(ib)
 .endc
 .end
 """
-    return text.replace("\nMp ", "\nNMp ").replace("\nMn ", "\nNMn ")
+    return text
 
 
 def shortest_period(time, plus, minus, window=WINDOW_PERIOD):
@@ -158,7 +160,7 @@ def step_for(period):
     """Largest step, in whole tenths of a picosecond, that gives POINTS a period with MARGIN."""
     if not period > 0:
         raise measure.MeasureError("the ring period must be positive")
-    return np.floor(period / (POINTS * MARGIN) * 1e13) / 1e13
+    return min(np.floor(period / (POINTS * MARGIN) * 1e13) / 1e13, MAX_STEP)
 
 
 def reading(time, trace, when):
@@ -207,4 +209,5 @@ def main():
 
 
 if __name__ == "__main__":
+    atexit.register(spicerun.report_cpu)
     sys.exit(main())

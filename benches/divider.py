@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import atexit
 import os
 import sys
 import time as clock
@@ -144,6 +145,7 @@ def main():
 
 
 if __name__ == "__main__":
+    atexit.register(spicerun.report_cpu)
     try:
         main()
     except (spicerun.SimulationError, measure.MeasureError, rawfile.RawFileError) as error:

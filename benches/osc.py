@@ -6,6 +6,7 @@ corner, so the band table covers only what calibration can use.
 """
 
 import argparse
+import atexit
 import os
 import sys
 from pathlib import Path
@@ -502,6 +503,7 @@ def main():
 
 
 if __name__ == "__main__":
+    atexit.register(spicerun.report_cpu)
     try:
         main()
     except (spicerun.SimulationError, measure.MeasureError, rawfile.RawFileError) as error:

@@ -17,6 +17,7 @@ the same corner, and ten reference cycles on transistors alone.
 """
 
 import argparse
+import atexit
 import os
 import re
 import sys
@@ -322,7 +323,8 @@ def static_sources(vdd, band, icp, release):
 def reference_driver(vdd, delay):
     # pulse source through two bench inverters on their own supply, held low
     # where delay is None. The ff run stopped with "timestep too small" on
-    # refb at a reference edge, so refb carries the wire load of a local net.
+    # refb and on ref at reference edges, so both carry wire load, ref that of
+    # its route to the detector.
     source = "0" if delay is None else (f"PULSE(0 {vdd:.4f} {delay:.6e} {EDGE:.3e} {EDGE:.3e} "
                                         f"{PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})")
     return [f"vrefsrc refsrc 0 {source}",
@@ -330,7 +332,8 @@ def reference_driver(vdd, delay):
             "Nrn1 refb refsrc 0 0 nmos_lvt nfin=4 l=20n",
             "Crefb refb 0 0.15f",
             "Nrp2 ref refb vtb vtb pmos_lvt nfin=8 l=20n",
-            "Nrn2 ref refb 0 0 nmos_lvt nfin=8 l=20n"]
+            "Nrn2 ref refb 0 0 nmos_lvt nfin=8 l=20n",
+            "Cref ref 0 1f"]
 
 
 # decks
@@ -775,6 +778,7 @@ def main():
 
 
 if __name__ == "__main__":
+    atexit.register(spicerun.report_cpu)
     try:
         main()
     except (spicerun.SimulationError, measure.MeasureError, rawfile.RawFileError) as error:

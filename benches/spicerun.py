@@ -8,7 +8,9 @@ renamed to N as the OSDI models require.
 
 import os
 import re
+import resource
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -37,6 +39,15 @@ class Corner:
 
     def __repr__(self):
         return f"Corner({self.name}, {self.process}, {self.vdd} V, {self.temp} C)"
+
+
+def report_cpu():
+    """Print the CPU seconds of this bench and its simulations on stderr, for
+    the CPU budget of the sign-off run."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    print(f"bench cpu: {seconds:.0f} s", file=sys.stderr)
 
 
 def locked_corners():

@@ -31,7 +31,7 @@ Mout iref n1 vss vss nmos_lvt nfin=144 l=200n  ; 4.5 branch currents, about 9 uA
 * r and the drop on rp are ptat and the weak-inversion vsg of mq falls with
 * temperature, so vb stays within a few mV from 0 to 105 c. the pmos element
 * spreads least over process among the devices of the kit.
-Mfeed vb pf vdd vdd pmos_lvt nfin=640 l=200n   ; twenty branch currents, so cvb charges within 1 us at start-up
+Mfeed vb pf vdd vdd pmos_lvt nfin=960 l=200n   ; thirty branch currents, so cvb charges within 1 us at start-up at ss (twenty took 1.08 us)
 Mir r p1 vb vdd pmos_lvt nfin=16 l=200n        ; half a branch into rr
 Rr r vss {169k*rscale}
 Mis rs p1 vb vdd pmos_lvt nfin=64 l=200n       ; tail of the comparator, two branch currents
@@ -44,7 +44,7 @@ R1 u gq {400k*rscale}
 R2 gq t {410k*rscale}
 Mq t gq u vdd pmos_lvt nfin=16 l=40n           ; 70 nA a fin, weak inversion for the largest temperature slope
 Mc t n1 vss vss nmos_lvt nfin=16 l=200n        ; half a branch down the chain
-Msh vss d vb vdd pmos_lvt nfin=8 l=20n         ; shunt, its source on vb gives the loop a direct path; 4 fins left dvb/dvdd at 0.03
+Msh vss d vb vdd pmos_lvt nfin=12 l=20n        ; shunt, its source on vb gives the loop a direct path; at a fifth of the feed's fins dvb/dvdd reached 0.03
 
 * the ring returns about 320 fC into vb through its gate resistors when it
 * starts. vb is the regulator output itself, with no filter resistor, and cvb

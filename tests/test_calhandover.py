@@ -45,10 +45,13 @@ def test_shortest_period_fails_on_a_garbled_trace():
 
 
 def test_step_keeps_the_points_a_cycle():
-    step = calhandover.step_for(600e-12)
-    assert step == pytest.approx(21.8e-12, abs=1e-16)
-    assert 600e-12 / step >= calhandover.POINTS * calhandover.MARGIN
-    assert calhandover.step_for(300e-12) == pytest.approx(10.9e-12, abs=1e-16)
+    step = calhandover.step_for(120e-12)
+    assert step == pytest.approx(2.1e-12, abs=1e-16)
+    assert 120e-12 / step >= calhandover.POINTS * calhandover.MARGIN
+
+
+def test_step_is_capped():
+    assert calhandover.step_for(600e-12) == calhandover.MAX_STEP
 
 
 @pytest.mark.parametrize("period", [0.0, -600e-12, float("nan")])
