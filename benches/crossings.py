@@ -40,6 +40,10 @@ class Case:
                 "--at", f"rscale={self.rscale:g}", "--at", f"cscale={self.cscale:g}",
                 "-j", "1", "--out", str(out)]
 
+    def finished(self, out):
+        return ((out / self.bench / f"{self.name}.log").exists()
+                and (out / self.bench / f"{self.name}.exit").exists())
+
     def settings(self):
         return [self.devices, str(self.temperature), f"{self.supply:g}",
                 f"{self.rscale:g}", f"{self.cscale:g}"]
@@ -173,6 +177,9 @@ def main():
     parser.add_argument("--reuse", action="store_true",
                         help="take a case whose log and exit code are already in --out from "
                              "that earlier run of the same tree instead of running it again")
+    parser.add_argument("--done-only", action="store_true",
+                        help="with --reuse, leave out the cases that have no log yet; the "
+                             "document then says how many of the sweep it covers")
     arguments = parser.parse_args()
 
     benches = arguments.bench or list(BENCHES)
@@ -180,6 +187,10 @@ def main():
     if arguments.case:
         cases = [case for case in cases
                  if any(fnmatch.fnmatch(case.name, pattern) for pattern in arguments.case)]
+    if arguments.done_only:
+        if not arguments.reuse:
+            parser.error("--done-only needs --reuse")
+        cases = [case for case in cases if case.finished(arguments.out.resolve())]
     if not cases:
         parser.error("no case matches")
     if arguments.jobs < 1:

@@ -134,6 +134,13 @@ Regulator dropout
    at the feed's own drain-source voltage sets the feed current. vb sits
    49 mV under the supply at ss_cold and the shunt keeps 44 % of the feed.
 
+Start-up with a larger vb capacitor
+   With the ring at an eighth of its first impedance vb needs 48 pF to hold
+   within 2 mV when the ring starts, and the feed of twenty branch currents
+   then took 1.08 us to charge it at ss (R and C at +20 %, 105 C), over the
+   1 us of bias_startup. Thirty branch currents and a shunt of 12 fins bring
+   it to 0.74 us; a shunt of a fifth of the feed's fins left dvb/dvdd at 0.03.
+
 Clock buffer
 ------------
 
@@ -197,6 +204,16 @@ Pump leakage at 105 C
    The 48-fin output switches at 20 nm leaked a net 60 nA into vctrl at ss,
    about 20 ps of static offset at the new pump current of about 10 uA.
    Switches of 8 fins at 40 nm leak 5.6 nA.
+
+Calibration hand-over bench with the larger ring
+   With the ring at an eighth of its first impedance the hand-over deck
+   stopped with "timestep too small" within the first nanosecond at steps of
+   4 ps and more, and at ff at 3 ps on cal_en, the output of a 4-fin test
+   inverter. Gear integration, relaxed tolerances, a 16-fin inverter and
+   2 fF on the control lines did not help. The control lines are now driven
+   by ideal sources with 20 ps edges, and the step is held at 3 ps at most.
+   At ff the deck still stops, at 318 ns on a node of the bias core. This is
+   open and listed.
 
 C1 hold through the vm tap
    The hold switch on the 30 kohm vm tap could not bring 22 pF to vm in the
@@ -285,6 +302,13 @@ Secant from two close probes
    At ss_cold two probes 0.08 mV apart gave a slope of the wrong sign, and
    vctrl moved the wrong way. The bench uses the fit's slope where the secant
    is not within a factor of two of it.
+
+Reference driver at ff
+   The ff loop stopped with "timestep too small" on refb and then on ref,
+   the two nodes of the bench's reference driver, at reference edges, and
+   the run at 0.75 of the step that followed cost a third more. refb carries
+   0.15 fF and ref 1 fF of routing to the detector, and the ff run then
+   locked with no retry.
 
 Static phase offset
    The loop settles to a static phase offset at the phase detector of a few

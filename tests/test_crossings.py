@@ -89,3 +89,13 @@ def test_reuse_without_an_exit_code_runs_again(tmp_path, monkeypatch):
     crossings.run(item, tmp_path, reuse=True)
     assert len(calls) == 1
     assert crossings.missed(item) == []
+
+
+def test_finished_needs_log_and_exit_code(tmp_path):
+    item = case()
+    (tmp_path / "biastaps").mkdir()
+    assert not item.finished(tmp_path)
+    (tmp_path / "biastaps" / f"{item.name}.log").write_text(MET)
+    assert not item.finished(tmp_path)
+    (tmp_path / "biastaps" / f"{item.name}.exit").write_text("0\n")
+    assert item.finished(tmp_path)

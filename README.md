@@ -1,59 +1,105 @@
 # sauqpll
 
-sauqpll is a quadrature clock PLL for the forwarded clock of a die-to-die link. It takes a 250 MHz reference, multiplies it by N = 14 to 18 and delivers four phases (I, Q, IB, QB) at 3.5 to 4.5 GHz, 4.0 GHz nominal, each through an inverter buffer into 20 fF of lane wiring. It is built on the ASAP7 predictive PDK with low-threshold FinFETs at 0.7 V, as hand-written SPICE for ngspice.
+sauqpll is a quadrature clock PLL for the forwarded clock of a die-to-die link. It takes a 250 MHz reference, multiplies it by N = 14 to 18 and delivers four phases (I, Q, IB, QB) at 3.5 to 4.5 GHz, 4.0 GHz nominal, each into 20 fF of lane wiring. It is built on the ASAP7 predictive PDK with low-threshold FinFETs at 0.7 V, as hand-written SPICE for ngspice.
 
-The oscillator is the source-follower multiloop quadrature ring described in *Multi-Loop-Ring-Oscillator Design and Analysis for Sub-Micron CMOS* (Pankratz), Section 4 and Section 7. Each of its four cells is an NMOS follower whose drain is the supply, so the supply reaches the phase only through the follower's output resistance. A half-strength NMOS latch across each complementary pair gives the ring its gain, and an RC phase-shift network before each follower gate sets the frequency. Rv in that network is a fixed resistor in parallel with a triode PMOS whose gate is vctrl, and a 4-bit capacitor bank on each cell output sets the band.
+The oscillator is the source-follower multiloop quadrature ring described in *Multi-Loop-Ring-Oscillator Design and Analysis for Sub-Micron CMOS* (Pankratz), Section 4 and Section 7. Each of its four cells is an NMOS follower whose drain is the supply, so the supply reaches the phase only through the follower's output resistance. An NMOS latch at 0.7 of the follower across each complementary pair gives the ring its gain, and an RC phase-shift network before each follower gate sets the frequency. Rv in that network is a fixed resistor in parallel with a triode PMOS whose gate is vctrl, and a 4-bit capacitor bank on each follower gate sets the band.
 
 ## Block diagram
 
 ```
-ref --> pfd --up/dn--> cp --> loopfilter --vctrl--> mro (band[3:0]) --> 4 x clkbuf --> out_i out_q out_ib out_qb
-         ^  \-- lock_sample                ^  taps vl vm vh        vb  |        |
-         |                                 |                           |        +-- prescaler on Q (cnt_clk, cnt_lsb)
+ref --> pfd --up/dn--> cp --> loopfilter --vctrl--> mro (band[3:0]) --> 2 x clkbuf pair --> out_i out_ib out_q out_qb
+         ^  \-- lock_sample                ^  taps vl vm vh        vb  |           |
+         |                                 |                           |           +-- prescaler on Q (cnt_clk, cnt_lsb)
          +------------------ fb <-- divider on I (2/3 chain) ----------+
                                bias: iref for the cp, vb for the ring, taps for calibration
 ```
 
-IB and QB carry dummy loads (`clkload`) equal to the divider's clock input.
+Every output carries one divider-equivalent and one prescaler-equivalent clock load: out_i the divider and a `cntload`, out_q the prescaler and a `clkload`, out_ib and out_qb a `clkload` and a `cntload` each.
 
 | Block | File | Content |
 |---|---|---|
-| bias | spice/bias.sp | weak-inversion beta multiplier with start-up; vb from a shunt regulator at two NMOS gate-source drops; taps vl, vm, vh from their own regulated supply, span iref x 3 kohm |
-| mro_cell, mro | spice/mro_cell.sp, spice/mro.sp | follower (80 fins), latch (40 fins), Cc 160 fF, Cg 80 fF bootstrap, Rv = 5 kohm parallel to an 8-fin triode PMOS, Rb 3.1 kohm, bank of 9 to 72 fF and 4 fF fixed |
-| clkbuf | spice/clkbuf.sp | two AC-coupled self-biased inverters and a tapered chain |
+| bias | spice/bias.sp | weak-inversion beta multiplier supplied from vb, with start-up; vb from a shunt regulator at a PTAT drop plus a multiplied PMOS Vsg, its feed set by a copy held at the feed's own drain-source voltage, 48 pF on vb; taps vl, vm, vh from their own regulated supply |
+| mro_cell, mro | spice/mro_cell.sp, spice/mro.sp | follower 960 fins, latch 672 fins, Cc 1.28 pF, Cg 480 fF bootstrap, Rv = 1 kohm in parallel with a 96-fin triode PMOS, Rb 388 ohm, bank of 44 to 352 fF on the follower gate |
+| clkbuf | spice/clkbuf.sp | one cell for a complementary pair: AC-coupled self-biased input inverters with weak cross-coupled inverters, a second cross-coupled stage and a taper into the lane on each side |
 | div23, divider | spice/div23.sp, spice/divider.sp | TSPC 2/3 cells, four in a chain with range extension, modulus 8 to 31, fb retimed by the first cell |
 | prescaler | spice/prescaler.sp | gated TSPC divide-by-8 that counts up after a clear |
-| pfd | spice/pfd.sp | tri-state detector with reset delay and a lock-window sampler |
-| cp | spice/cp.sp | source-switched pump, 7-bit binary current of 1 uA LSB |
+| pfd | spice/pfd.sp | tri-state detector with a mirrored reset NAND, reset delay and a lock-window sampler |
+| cp | spice/cp.sp | source-switched pump, 7-bit binary current, LSB of about iref/35 (0.26 to 0.42 uA over the corners), equal drive chains on up and dn |
 | loopfilter | spice/loopfilter.sp | R1 8 kohm, C1 22 pF, C2 0.37 pF, with the calibration switches |
-| clkload | spice/clkload.sp | dummy phase load |
+| clkload, cntload | spice/clkload.sp, spice/cntload.sp | dummy clock loads with the gate fins of the divider's first cell and of the prescaler's clock input |
 | sauqpll | spice/sauqpll.sp | analog top |
 
 ## Results
 
-Every figure comes from schematic transistor simulation in ngspice of the named bench at the named corner, unless marked model. No block is drawn, so there is no extracted figure. The rows and their limits are the specification's, in `signoff/sauqpll.limits.toml`.
+Every figure below comes from schematic transistor simulation in ngspice, from one `signoff run signoff/sauqpll.toml` of this tree on a clean clone (commit 78d86d7, `bash .ci/run` with an empty HOME, 2026-12-22). No block is drawn, so there is no extracted figure, and no figure comes from a model. The rows and their limits are the specification's, in `signoff/sauqpll.limits.toml`, and the project's own rows are in `signoff/sauqpll.toml`. The table was printed by `python3 benches/results_table.py build/signoff/sauqpll/spec/values.csv` from that run.
 
-| Row | Limit | tt | ss | ff | Source |
-|---|---|---|---|---|---|
-| Lowest frequency between the taps (range_low) | at most 3.5 GHz | 2.03 | 1.23 | 3.33 | osc bench, schematic |
-| Highest frequency between the taps (range_high) | at least 4.5 GHz | 7.64 | 4.69 | 11.88 | osc bench, schematic |
-| Least overlap of adjacent bands (band_overlap) | at least 10 % | 34.8 | 38.9 | 34.3 | osc bench, schematic |
-| Pushing at 3.5 / 4.0 / 4.5 GHz, vctrl held | at most 0.25 %/% | 0.007 / 0.007 / 0.025 | 0.019 / 0.017 / 0.055 | 0.132 / 0.108 / 0.082 | osc bench, schematic |
-| Kvco at 3.5 / 4.0 / 4.5 GHz (own rows) | 1.0 to 6.2 GHz/V | 3.72 / 4.44 / 5.41 | 4.58 / 5.09 / 5.29 | 2.42 / 3.18 / 4.01 | osc bench, schematic |
-| Loop locked from a 40 ps phase error (lock_typical, lock_corners) | 1 | 1 | 1 | 1 | loop bench, whole run, schematic |
-| One feedback edge a reference edge, N = 16 cycles between them (loop_count) | 1 | 1 | 1 | 1 | loop bench, whole run, schematic |
-| First correction of the right sign (loop_sign) | 1 | 1 | 1 | 1 | loop bench, whole run, schematic |
-| Static phase offset at the PFD | none | -6.9 ps | +7.0 ps | -6.9 ps | loop bench, whole run, schematic |
-| Supply power of the locked loop, buffers and lanes included (power) | at most 16 mW at tt | 1.32 | 0.92 | 1.84 | loop bench, whole run, schematic |
-| Tap headroom vb - \|Vtp\| - 0.1 V - vh (own row) | at least 0 V | 0.024 | 0.006 | 0.034 | biastaps bench, schematic |
-| vl above the pump's 0.15 V (own row) | at least 0 V | 0.025 | 0.035 | 0.014 | biastaps bench, schematic |
-| vb move after the ring starts (own row) | at most 2 mV | 0.21 | 0.32 | 0.22 | biastaps bench, schematic |
-| vctrl against vl / vm / vh after 64 ns (own rows) | at most 5 mV | 0.003 / 0.002 / 0.008 | 0.007 / 0.004 / 0.019 | 0.001 / 0.001 / 0.003 | calhandover bench, schematic |
-| C1 against vm at release (own row) | at most 1 mV | 0.042 | 0.087 | 0.015 | calhandover bench, schematic |
+| Row | Limit | tt | ss | ff | ss_cold | ss_lowrc |
+|---|---|---|---|---|---|---|
+| range_low | at most 3.5 GHz | 2.0069 | 1.2673 | 3.2641 | 2.7192 | 2.5833 |
+| range_high | at least 4.5 GHz | 8.98 | 5.4936 | 13.6537 | 11.1002 | 8.8795 |
+| band_overlap | at least 10 % | 45.08 | 44.97 | 46.87 | 24.16 | 35.25 |
+| pushing_3p5 | at most 0.25 %/% | 0.0085 | 0.0479 | 0.0626 | 0.0234 | 0.0061 |
+| pushing_4p0 | at most 0.25 %/% | 0.0011 | 0.0129 | 0.0563 | 0.0169 | 0.0038 |
+| pushing_4p5 | at most 0.25 %/% | 0.0082 | 0.0342 | 0.0511 | 0.0062 | 0.0135 |
+| pushing_3p5_stretch | at most 0.1 %/% (stretch) | 0.0085 | 0.0479 | 0.0626 | 0.0234 | 0.0061 |
+| pushing_4p0_stretch | at most 0.1 %/% (stretch) | 0.0011 | 0.0129 | 0.0563 | 0.0169 | 0.0038 |
+| pushing_4p5_stretch | at most 0.1 %/% (stretch) | 0.0082 | 0.0342 | 0.0511 | 0.0062 | 0.0135 |
+| quadrature_3p5 | at most 3 deg | 2.456 | 1.999 | 2.982 | 3.557 | 2.467 |
+| quadrature_4p0 | at most 3 deg | 2.477 | 1.901 | 2.944 | 3.401 | 2.451 |
+| quadrature_4p5 | at most 3 deg | 2.426 | 1.731 | 2.81 | 3.155 | 2.453 |
+| duty_low | at least 47 % | 49.403 | 49.471 | 49.217 | 49.078 | 49.123 |
+| duty_high | at most 53 % | 50.862 | 50.506 | 51.123 | 50.927 | 50.628 |
+| lock_typical | at least 1 | 1.0 | not run | not run | not run | not run |
+| lock_corners | at least 1 | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 |
+| loop_count | at least 1 | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 |
+| loop_sign | at least 1 | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 |
+| power | at most 16 mW | 9.629 | not run | not run | not run | not run |
+| power_all_corners | at most 16 mW (stretch) | 9.629 | 6.192 | 12.453 | 7.27 | 8.841 |
+| kvco_3p5 | at least -14.8 GHz/V, at most -4.33 GHz/V | -10.637 | -8.762 | -11.657 | -7.024 | -5.432 |
+| kvco_4p0 | at least -16.92 GHz/V, at most -4.95 GHz/V | -11.694 | -9.986 | -12.787 | -7.954 | -6.161 |
+| kvco_4p5 | at least -19.03 GHz/V, at most -5.57 GHz/V | -14.644 | -9.986 | -14.247 | -9.301 | -7.179 |
+| icp_code_low | at least 20 | 34.0 | 32.0 | 35.0 | 61.0 | 49.0 |
+| icp_code_high | at most 101 | 37.0 | 36.0 | 37.0 | 64.0 | 55.0 |
+| icp_moduli_bracketed | at most 0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| pump_mismatch | at most 5 % | 2.013 | 3.158 | 1.252 | 3.322 | 3.875 |
+| pump_compliance | at most 5 % | 2.867 | 3.24 | 3.306 | 2.633 | 4.477 |
+| tap_headroom | at least 0 V | 0.0182545 | 0.0174205 | 0.0230599 | 0.0314534 | 0.0456974 |
+| tap_low_compliance | at least 0 V | 0.0171846 | 0.0173767 | 0.0162005 | 0.0217789 | 0.0258668 |
+| tap_high_compliance | at least 0 V | 0.20186 | 0.176546 | 0.209869 | 0.202632 | 0.165091 |
+| bias_startup | at least 1 | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 |
+| vb_ring_shift | at most 2 mV | 0.233837 | 0.498828 | 0.141478 | 0.888961 | 1.39757 |
+| vb_headroom | at least 30 mV | 119.551 | 103.538 | 147.779 | 49.5442 | 63.8058 |
+| vb_shunt | at least 0.25 | 0.816269 | 0.821882 | 0.816923 | 0.813833 | 0.822271 |
+| tap_shunt | at least 0.25 | 0.401172 | 0.414311 | 0.403914 | 0.404349 | 0.428055 |
+| vb_supply_slope | at least -0.01, at most 0.01 | 0.00100876 | 0.000760475 | 0.000977816 | -0.000241452 | 0.00235958 |
+| band_startup | at most 0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| startup_growth | at most 16 ns | 0.687 | 1.095 | 0.419 | 0.729 | 0.741 |
+| kvco_rising_bands | at most 0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| divider_counts | at most 0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| duty_nominal | at most 0.5 % | 0.248 | 0.039 | 0.253 | 0.122 | 0.061 |
 
-Every figure above comes from one `signoff run signoff/sauqpll.toml` of this tree on a clean clone. The calibration inside the loop bench chose band 6 and icp 25 at tt (Kvco 4.44 GHz/V between the taps), band 0 and icp 21 at ss (5.40 GHz/V) and band 12 and icp 36 at ff (3.17 GHz/V). The quadrature, duty-cycle, bandwidth, peaking, lock-time, jitter, model-agreement, logic and flow rows have no bench yet.
+The calibration hand-over rows have no line above because the ff run gave no value. At tt, ss, ss_cold and ss_lowrc the same run gave vctrl against vl 0.004, 0.002, 0.002 and 0.004 mV, against vm 0.004, 0.004, 0.002 and 0.001 mV, against vh 0.006, 0.011, 0.004 and 0.005 mV (limit 5 mV), and C1 against vm 0.030, 0.056, 0.024 and 0.037 mV (limit 1 mV).
 
-Rows not met and parts not built are listed in `signoff/pending`, which `make test` prints with the sign-off.
+In that run the loop locked at every corner from a 40 ps step as a whole transistor run, with a static offset at the detector of +8.2 ps (tt), +7.9 ps (ss), +3.1 ps (ff), +1.1 ps (ss_cold) and +1.4 ps (ss_lowrc), settled to 0.15 to 1.55 ps peak to peak over the last 32 cycles, and drew 9.6 mW at tt (6.2 to 12.5 mW over the corners). The trim code over N = 14 to 18 stayed within 32 to 65 at every corner. The calibration hand-over bench stopped at ff with "timestep too small" and has no figure there (listed in `signoff/pending`).
+
+The quadrature rows miss at ss_cold (3.56, 3.40 and 3.16 deg) and stand in `signoff/pending` with their attempts. The bandwidth, peaking, lock-time, jitter, model-agreement, logic and flow rows have no bench yet and stand there too.
+
+Halving the oscillator bench's largest time step (`python3 benches/osc.py --corner X --step-scale 0.5`, 1 ps against 2 ps) moved the pushing figures at 3.5, 4.0 and 4.5 GHz at tt from 0.0098, 0.0025 and 0.0064 %/% to 0.0099, 0.0024 and 0.0066 %/%, and at ss_lowrc from 0.0058, 0.0055 and 0.0138 %/% to 0.0058, 0.0057 and 0.0140 %/%, so by 0 to 4 % (schematic). Both pairs of runs were made on commit 457302b, whose ring is the present one and whose vb feed had two thirds of the present fins.
+
+### CPU time
+
+Each bench prints its own CPU time and that of its simulations on stderr (`bench cpu`, and `cpu` for the phases bench). In the run named above, with eight benches at a time on the eight cores of this machine, they were:
+
+| Bench | CPU minutes, five corners | Largest corner |
+|---|---|---|
+| osc | 40 | 8.8 (ff) |
+| biastaps | 4.8 | 1.1 (ff) |
+| calhandover | 49, ff stopped after 4.8 | 11.2 (tt) |
+| phases | 61 | 14.3 (ff) |
+| divider | 7.0, and 7 more for the planted fault's rerun | 1.5 (ss_cold) |
+| loop | 79 | 16.9 (ff) |
+
+The whole `.ci/run` took 248 CPU minutes and 43.5 minutes on eight cores. That is over the 150 CPU minutes aimed at and over the 200 that a 2-core machine allows, so the item stands in `signoff/pending` (cpu_budget). The loop (3 ps steps over a 60 ns warm-up and 240 ns after release) and the phases bench (60 seeded runs a corner) take most of it.
 
 ## Sign-off
 
@@ -64,27 +110,59 @@ The project needs the `signoff` command, which judges the benches against the sp
 | tt | tt | 0.70 V | 25 C | 1.0 |
 | ss | ss | 0.665 V | 105 C | 1.2 |
 | ff | ff | 0.735 V | 0 C | 0.8 |
+| ss_cold | ss | 0.665 V | 0 C | 0.8 |
+| ss_lowrc | ss | 0.665 V | 105 C | 0.8 |
+
+ss_cold and ss_lowrc pair slow devices with low passives, where the bias has the least headroom and the ring the least start-up margin. The other crossings of process, supply, temperature and passives are swept by `make crossings` (below) and recorded, not gated.
 
 ## Use
 
     make sim          # the closed loop on transistors at the typical corner
     make test         # unit tests, then the whole sign-off
     make osc CORNER=ss
+    make phases CORNER=ff
+    make crossings    # the short benches at 64 crossings, hours of CPU, not in CI
 
 `.ci/run` installs the Python packages of `requirements.txt` and calls `make test`. ngspice 45 with OSDI, the ASAP7 PDK in `$PDK_ROOT` and `signoff` come with the machine.
 
-## The loop bench
+## Benches
 
-`benches/pll.py` first does on the ring and its bias what calibration does: a binary band search at vm and a bracket at vl and vh, both between the taps that the transistor bias block gives at that corner. From the bracket it sets icp for a 9 MHz crossover (icp = 2 pi fc N / (R1 |Kvco|)) and estimates the vctrl of lock from a quadratic through the three taps. The loop then starts with vctrl and C1 at that estimate and the pump code at zero. Probes of 24 ns in the whole deck measure the ring at that vctrl, which runs up to 0.5 % off the calibration runs because its loads differ, and move vctrl along the fit until the ring is within 2e-4 of 4.0 GHz (at most three probes). The last probe gives the feedback edges, and the reference is placed 40 ps ahead of the next one. The pump code ramps on over the 0.5 ns before a point 2 ns ahead of that reference edge. The pump's bias lines then move the ring a little, so the first error lands between 40 and 60 ps, and the bench prints the error it got. The reference comes from a pulse source with 20 ps edges through two inverters, and each phase drives 20 fF of lane wiring.
+### Oscillator
 
-The loop is locked when, over the last 32 reference cycles, exactly one feedback edge falls on each reference edge, the phase error at the PFD inputs (feedback rising edge minus reference rising edge, both at vdd/2) stays within 25 ps, half the detector's lock window, and it moves by at most 2 ps peak to peak, so the loop has settled. Its mean is printed as `static_offset_ps`. `count_ok` holds when 16 rising edges of out_i fall between successive feedback edges over that span. `sign_ok` holds when vctrl falls across the first reference edge after release where the reference leads (the oscillator gain is negative) or rises where it lags. Power is the mean from the supply over the same span, buffers and lane wiring included and the bench's reference driver excluded. A run that ngspice stops with "timestep too small" is run again at 0.7 and then 0.5 of its maximum step.
+`benches/osc.py` runs the ring with its bias block, both buffer pairs, their lanes and next-stage loads, with vctrl held by a source. The band table covers every band at vl (fast end) and vh (slow end), the taps that the bias block gives at the same corner, so it covers only what calibration can use. Each case starts from its operating point with 1 mV between i and ib, set by a current that is off from the first picosecond, and no forced swing. A case whose envelope still grows at the end of its run is run again longer, the last time over the 32 ns that the controller waits after a band change. The bench prints the number of band and tap cases that do not reach full swing (`bands_not_starting`) and the longest time to 90 % of the settled swing (`startup_growth_ns`).
 
-ngspice finds no operating point for the whole loop at ss, because the dynamic nodes of the divider float at DC. Every loop deck therefore puts a 100 Mohm shunt on every node (`.options rshunt=1e8`), which draws at most 7 nA a node.
+The gain printed for 3.5, 4.0 and 4.5 GHz is signed, from vl to vh in the band that holds the frequency nearest its centre, and must be negative, because the pump's up output lowers vctrl. A band whose frequency at vh is not below that at vl is counted in `kvco_rising_bands` and makes the overlap fail. Pushing is taken at the band and vctrl of each frequency, with the supply 1 % under and over the corner's own, so at 0.665 V the low case runs 1 % under the supply range. It is measured over 50 cycles after 3 ns, and only where the envelope holds within 1 % over the window.
 
-### Timing
+### Bias
 
-A 10 ns slice of the ss loop deck took 44 s on one core (4.4 s a nanosecond) after a 2.6 s operating point. The whole transistor run at tt takes about 3.5 s a nanosecond, and in its final form (calibration, up to three 24 ns probes and 200 ns after release) it took 20 minutes. ff runs the same form in about the same time. At ss the loop's slow tail is longer, because its zero falls to 0.63 MHz with R1 and C1 at +20 %. A whole run at ss with 200 ns after release ended at +8.95 ps, still falling by about 0.5 ps every 24 ns, and gave locked = 0. ss therefore runs 400 ns after release, and that run took 24 minutes (`make loop-whole CORNER=ss`, with other benches sharing the machine), inside the 30 minutes a corner. Every corner runs the whole transistor loop.
+`benches/biastaps.py` prints vb, the taps, iref, the supply minus vb, the shunt current left in the vb and tap regulators as a share of their feeds, dvb/dvdd at the corner's supply plus and minus 1 %, the start-up after 1 us and 100 us supply ramps and the move of vb from 3 to 20 ns after the ring starts with its buffers connected.
 
-The whole run at tt settles from +41 ps to its static offset within about 60 ns of release and holds it to 0.3 ps over the last 32 cycles (signoff run of the loop bench, tt).
+### Calibration hand-over
 
-Where the whole run would pass 30 minutes a corner, two runs can serve in its place (`make loop-two CORNER=ss`). The settling run keeps the bias, phase detector, pump and filter on transistors and replaces the ring, buffers and divider with `benches/models/vcodiv.sp`, whose frequency is the quadratic fitted to the calibration runs at the same corner. It gives `locked`. Ten reference cycles on transistors alone, from the same start, give `count_ok`, `sign_ok` and `power_mw`. The bench prints `whole_run = 1` or `0` to name the form it used. Run at ss, the two-run form gave locked = 1, count_ok = 1, sign_ok = 1 and a static offset of +4.2 ps in its settling run (signoff run of the loop bench in that form, ss).
+`benches/calhandover.py` runs the calibration sequence from a cold start (vctrl and C1 at 0 V) with the ring, its buffers, the bias and the filter's switches on transistors, and prints vctrl against each tap at the end of its 64 ns settle window and C1 against vm at release. The ring runs in the slowest band that oscillates with vctrl at 0 V, at 25 points a cycle.
+
+### Phases
+
+`benches/phases.py` runs the ring, the bias and both buffer pairs with their 20 fF lanes and dummy loads at 3.5, 4.0 and 4.5 GHz, at the band and vctrl that the oscillator bench's method finds (band table from kicked runs). The deck is flattened so that every device of every instance gets its own threshold offset (the instance parameter delvtrand), drawn from a Gaussian of sigma 15 mV divided by the square root of its fin count with NumPy's default generator and a fixed seed. Seeds 1 to 20 run at each frequency, 60 samples, and one copy runs with no mismatch. The nominal copy settles 18 ns from a kick and is measured over 12 cycles; each seeded copy starts from the nominal copy's last state with its own bias at its operating point, settles 5 ns and is measured over 6 cycles at a 3 ps step. A seed whose quadrature still drifts is run again longer, up to three times.
+
+The quadrature error of a run is the largest deviation of the four rising-edge spacings (I to Q, Q to IB, IB to QB, QB to I, at vdd/2) from 90 degrees. The bench prints its worst, mean and sigma over the seeds at each frequency, the lowest and highest duty cycle over every output, seed and frequency, and the largest deviation of the nominal copy's duty cycle from 50 %.
+
+### Divider
+
+`benches/divider.py` drives the divider from a 4.95 GHz sine (10 % above the top of the range) through a copy of the buffer's taper into 20 fF, with fb loaded by the phase detector, and counts the input edges in four feedback frames at each of the moduli 8, 14 to 18 and 31. The supply ramps from 0 V, because the chain's dynamic nodes float at DC. `count_errors` is the number of frames whose count differs from the modulus.
+
+### Crossing sweep
+
+`make crossings` runs the oscillator and bias benches with `signoff sim ... --at` over devices tt, ss and ff, at 0 and 105 C, at 0.665 and 0.735 V, with R and C together at -20 and +20 %, and with R and C apart at tt devices, 32 cases a bench. Its generator, `benches/crossings.py`, writes `doc/crossings.rst` from signoff's own row lines, with every miss listed. Misses stand under `crossings` in `signoff/pending` with their figures.
+
+### Loop
+
+`benches/pll.py` first does on the ring and its bias what calibration does: a binary band search at vm and a bracket at vl and vh for every modulus from 14 to 18, both between the taps that the transistor bias block gives at that corner, and a DC run of the pump at code 64 for its LSB, its up and down mismatch at the taps and its droop at 0.15 and 0.45 V. The trim code follows as the controller will compute it, icp = 2 pi fc N / (R1 |Kvco| LSB) with fc = 9 MHz, R1 = 8 kohm times rscale, the LSB measured at that corner and the gain of the band bracketed for each modulus. The bench prints the smallest and largest code over N = 14 to 18 and the moduli that no band brackets.
+
+The loop then runs at N = 16. A 60 ns warm-up with the pump code at zero and the reference held low lets the ring, its buffers and vb settle from the operating point, and every later run starts from its last state. vctrl and C1 are preset for the drift still to come and for the offset that lets a 40 ps phase step excite no slow closed-loop mode, and one probe of 9.5 ns, with a secant step where needed, brings the ring within 1e-4 of its aim. The reference, a pulse source with 20 ps edges through two inverters, is placed 40 ps ahead of the next feedback edge, and the pump code ramps on over the 0.5 ns before a point 2 ns ahead of that edge. The run goes on 240 ns after release at a 3 ps maximum step.
+
+ngspice finds no operating point for the whole loop without a shunt on every node, because the dynamic nodes of the divider and the detector float at DC. The shunt serves only that operating point (stepped from 1 Mohm up to 100 Mohm where needed). The transient holds every node at its operating point by initial conditions and runs with no shunt, so no current is drawn from the filter nodes. Without the shunt a step of 4 ps or more stops on the bias core, so the loop runs at 3 ps, and a run that ngspice stops with "timestep too small" is run again at 0.75 of its step.
+
+The loop is locked when, over the last 32 reference cycles, exactly one feedback edge falls on each reference edge, the phase error at the PFD inputs (feedback rising edge minus reference rising edge, both at vdd/2) stays within 25 ps, half the detector's lock window, and it moves by at most 2 ps peak to peak. Its mean is printed as `static_offset_ps`. `count_ok` holds when 16 rising edges of out_i fall between successive feedback edges over that span. `sign_ok` holds when vctrl falls across the first reference edge after release where the reference leads (the oscillator gain is negative) or rises where it lags. Power is the mean from the supply over the same span, buffers, dummy loads and lane wiring included and the bench's reference driver excluded. Over the same span the bench prints the ripple on vctrl peak to peak (`ripple_mv`), its 250 MHz tone and a reference-spur estimate from that tone by narrow-band FM (`spur_dbc`, each sideband beta/2). These are recorded, not gated. The spur is an upper estimate, because it is read on vctrl and not on the triode gates behind their resistors.
+
+`make loop-two CORNER=X` keeps a second form for the record, the settling run with a behavioural ring and divider (`benches/models/vcodiv.sp`) and ten cycles on transistors. Every corner of the sign-off runs the whole transistor loop; the second form was not run with the warm-up flow.
