@@ -31,7 +31,7 @@ Every output carries one divider-equivalent and one prescaler-equivalent clock l
 
 ## Results
 
-Every figure below comes from schematic transistor simulation in ngspice, from one `signoff run signoff/sauqpll.toml` of this tree on a clean clone (commit 78d86d7, `bash .ci/run` with an empty HOME, 2026-12-22). No block is drawn, so there is no extracted figure, and no figure comes from a model. The rows and their limits are the specification's, in `signoff/sauqpll.limits.toml`, and the project's own rows are in `signoff/sauqpll.toml`. The table was printed by `python3 benches/results_table.py build/signoff/sauqpll/spec/values.csv` from that run.
+Every figure below comes from schematic transistor simulation in ngspice, from one `signoff run signoff/sauqpll.toml` on a clean clone of commit 78d86d7 (`bash .ci/run` with an empty HOME, 2026-12-22), whose circuits and benches are those of this tree. No block is drawn, so there is no extracted figure, and no figure comes from a model. The rows and their limits are the specification's, in `signoff/sauqpll.limits.toml`, and the project's own rows are in `signoff/sauqpll.toml`. The table was printed by `python3 benches/results_table.py build/signoff/sauqpll/spec/values.csv` from that run.
 
 | Row | Limit | tt | ss | ff | ss_cold | ss_lowrc |
 |---|---|---|---|---|---|---|
