@@ -405,7 +405,8 @@ def operating_points(header, netlist, mro, folder, corner, targets_ghz=TARGETS_G
     cases of this bench choose them; fails when a target is out of reach.
 
     kicked=True takes the band table from kicked runs, which give the same
-    settled frequencies at a fraction of the cost of starting from rest."""
+    settled frequencies without the growth time and retries of a start from
+    rest."""
     folder = Path(folder)
     bias = tap_voltages(header, netlist, mro, folder)
     if kicked:
