@@ -298,23 +298,82 @@ def band_table(header, netlist, mro, folder, corner, bias, step_ps=STEP_PS):
     return BandTable(bias, results, dead)
 
 
-def kicked_table(header, netlist, mro, folder, corner, bias, step_ps=STEP_PS):
-    """Band table from kicked runs, for benches that need only the settled
-    ring and not its start-up."""
+def run_kicked(header, netlist, mro, folder, corner, bias, bands, name, step_ps=STEP_PS):
+    """Kicked runs of the bands at vl and vh; returns (results, dead) keyed
+    as in the band table."""
     cases = [(f"kick_b{band:02d}_{tap}", band, bias[tap], corner.vdd,
               SETTLE_NS + (KICK_CYCLES + 2) * (band_stop_ns(band) - FIRST_GROWTH_NS) / (CYCLES + 2))
-             for band in range(BANDS) for tap in ("vl", "vh")]
+             for band in bands for tap in ("vl", "vh")]
     spicerun.run(ring_deck(header, netlist, mro, cases, start="kick", step_ps=step_ps),
-                 folder, "kicked", raw=False)
+                 folder, name, raw=False)
     results, dead = {}, []
-    for name, band, _, _, stop_ns in cases:
-        key = name.removeprefix("kick_")
+    for case, band, _, _, stop_ns in cases:
+        key = case.removeprefix("kick_")
         try:
-            results[key] = (ring_frequency(folder / f"{name}.raw", stop_ns), 0.0, 0.0)
+            results[key] = (ring_frequency(folder / f"{case}.raw", stop_ns), 0.0, 0.0)
         except NotStarting as error:
             print(error, file=sys.stderr)
             dead.append(key)
-    return BandTable(bias, results, dead)
+    return results, dead
+
+
+# first bands of the local search, spread over the bank
+LOCAL_FIRST = (2, 7, 12)
+LOCAL_ROUNDS = 8
+
+
+def bands_to_run(table, targets_hz, bands=BANDS):
+    """Bands still to run before band_for gives, for every target, the band
+    that the whole table gives.
+
+    Both ends of a band fall as the code rises, so the bands that hold a
+    target run contiguous. Each such run must be measured whole, with a
+    measured band on each side that does not hold the target (or the end of
+    the bank). A target that no measured band holds gets the middle band of
+    the unmeasured gap where it must lie. A band that does not start counts
+    as measured and as holding nothing.
+    """
+    measured = set(table.complete)
+    done = measured | {int(key[1:3]) for key in table.dead}
+    wanted = set()
+    for target in targets_hz:
+        inside = [b for b in sorted(measured) if table.slow[b] <= target <= table.fast[b]]
+        if inside:
+            low, high = min(inside), max(inside)
+            wanted.update(b for b in range(max(low - 1, 0), min(high + 1, bands - 1) + 1)
+                          if b not in done)
+            continue
+        # measured bands wholly above the target lie below its band, and those
+        # wholly below it lie above
+        above = [b for b in measured if table.slow[b] > target]
+        below = [b for b in measured if table.fast[b] < target]
+        low = max(above) + 1 if above else 0
+        high = min(below) - 1 if below else bands - 1
+        gap = [b for b in range(low, high + 1) if b not in done]
+        if gap:
+            wanted.add(gap[len(gap) // 2])
+    return sorted(wanted)
+
+
+def local_table(header, netlist, mro, folder, corner, bias, targets_hz, step_ps=STEP_PS):
+    """Band table from kicked runs of only the bands around the targets.
+
+    It holds every band that holds a target and its neighbours, so band_for
+    picks the same band as from the whole table, and it skips the slow or
+    fast bands that no target needs.
+    """
+    results, dead = run_kicked(header, netlist, mro, folder, corner, bias, LOCAL_FIRST,
+                               "kicked", step_ps)
+    for attempt in range(LOCAL_ROUNDS):
+        table = BandTable(bias, results, dead)
+        more = bands_to_run(table, targets_hz)
+        if not more:
+            return table
+        found, failed = run_kicked(header, netlist, mro, folder, corner, bias, more,
+                                   f"kicked{attempt + 2}", step_ps)
+        results.update(found)
+        dead += failed
+    raise measure.MeasureError(f"the local band search did not close in {LOCAL_ROUNDS} rounds")
 
 
 def control_for(frequency, taps_v, frequencies):
@@ -404,13 +463,14 @@ def operating_points(header, netlist, mro, folder, corner, targets_ghz=TARGETS_G
     """{target_ghz: (band, vctrl_volts, measured_frequency_hz)} as the pushing
     cases of this bench choose them; fails when a target is out of reach.
 
-    kicked=True takes the band table from kicked runs, which give the same
-    settled frequencies without the growth time and retries of a start from
-    rest."""
+    kicked=True takes the band table from kicked runs of the bands around the
+    targets, which give the same settled frequencies and the same choice of
+    band without the growth time and retries of a start from rest."""
     folder = Path(folder)
     bias = tap_voltages(header, netlist, mro, folder)
     if kicked:
-        table = kicked_table(header, netlist, mro, folder, corner, bias)
+        table = local_table(header, netlist, mro, folder, corner, bias,
+                            [target * 1e9 for target in targets_ghz])
     else:
         table = band_table(header, netlist, mro, folder, corner, bias)
     points = place(header, netlist, mro, folder, corner, table, targets_ghz, cycles=cycles)

@@ -46,7 +46,7 @@ def test_shortest_period_fails_on_a_garbled_trace():
 
 def test_step_keeps_the_points_a_cycle():
     step = calhandover.step_for(120e-12)
-    assert step == pytest.approx(2.1e-12, abs=1e-16)
+    assert step == pytest.approx(4.3e-12, abs=1e-16)
     assert 120e-12 / step >= calhandover.POINTS * calhandover.MARGIN
 
 

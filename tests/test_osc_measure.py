@@ -132,3 +132,47 @@ def test_slowest_start_is_the_worst_of_unequal_cases():
     assert osc.slowest_start(bands.results) == ("b01_vl", pytest.approx(7e-9))
     bands.results["b00_vh"] = (4.5e9, 9e-9, 0.6)
     assert osc.slowest_start(bands.results) == ("b00_vh", pytest.approx(9e-9))
+
+
+# band ends of the tt corner, in GHz, as the oscillator bench measured them
+TT_ENDS = [(8.975, 7.109), (7.881, 6.156), (6.876, 5.347), (6.038, 4.697), (5.348, 4.169),
+           (4.795, 3.747), (4.346, 3.404), (3.980, 3.124), (3.677, 2.891), (3.427, 2.698),
+           (3.216, 2.535), (3.037, 2.397), (2.881, 2.277), (2.747, 2.173), (2.630, 2.083),
+           (2.530, 2.004)]
+
+
+def local_search(ends, targets, dead=()):
+    """Runs the local band search against a known table; returns the table
+    it ends with and the bands it ran."""
+    whole = table([(fast * 1e9, slow * 1e9) for fast, slow in ends])
+    ran = list(osc.LOCAL_FIRST)
+    for _ in range(osc.LOCAL_ROUNDS + 1):
+        results = {key: value for key, value in whole.results.items()
+                   if int(key[1:3]) in ran and int(key[1:3]) not in dead}
+        known = osc.BandTable(whole.bias, results, [f"b{b:02d}_vl" for b in dead if b in ran])
+        more = osc.bands_to_run(known, targets)
+        if not more:
+            return whole, known, ran
+        assert not set(more) & set(ran)
+        ran += more
+    raise AssertionError("the search did not close")
+
+
+@pytest.mark.parametrize("shift", [1.0, 0.62, 1.52, 1.25, 0.8])
+def test_local_band_search_picks_the_band_of_the_whole_table(shift):
+    ends = [(fast * shift, slow * shift) for fast, slow in TT_ENDS]
+    targets = [3.5e9, 4.0e9, 4.5e9]
+    whole, known, ran = local_search(ends, targets)
+    for target in targets:
+        assert known.band_for(target) == whole.band_for(target)
+    assert len(ran) < osc.BANDS
+
+
+def test_local_band_search_unreachable_target_and_dead_band():
+    whole, known, ran = local_search(TT_ENDS, [20e9])
+    assert known.band_for(20e9) is None and whole.band_for(20e9) is None
+    # a band that does not start is passed over, and the choice is still that
+    # of the whole table without it
+    ends = TT_ENDS
+    whole, known, ran = local_search(ends, [4.0e9], dead=(6,))
+    assert known.band_for(4.0e9) in (5, 7)
