@@ -109,7 +109,7 @@ Xfilter vctrl vl vm vh cal_en cal_sel0 cal_sel1 vdd 0 loopfilter
 * the operating point holds the cold vctrl and c1 at 0 V with the switches
 * closed, the state just after reset release. Solving it with the switches
 * open and closing them 0.2 ns later stopped ngspice with 'timestep too small'
-* within 50 ns at tt, ss_cold and ff at every step from 3 ps.
+* within 50 ns at tt, ss_cold and ff at every step tried from 3 ps.
 {ring_block("vctrl", band)}.ic v(vctrl)=0 v(xfilter.c1)=0 v(i)=0.4 v(ib)=0.2 v(q)=0.3 v(qb)=0.3
 .options klu
 .control

@@ -421,16 +421,15 @@ def place(header, netlist, mro, folder, corner, table, targets_ghz=TARGETS_GHZ,
     if not chosen:
         return {}
 
-    # middle tap of each chosen band
+    # middle tap of each chosen band, started from rest: at ss, 0 C and R and
+    # C at +20 % the kick latched the ring in band 4 at vm for 4 ns
     bands = sorted(set(chosen.values()))
-    cases = [(f"mid_b{band:02d}", band, bias["vm"], corner.vdd,
-              SETTLE_NS + (KICK_CYCLES + 2) / table.slow[band] * 1e9) for band in bands]
-    spicerun.run(ring_deck(header, netlist, mro, cases, start="kick", step_ps=step_ps),
-                 folder, "middle", raw=False)
-    middle = {}
-    for case in cases:
-        time, signal = differential(folder / f"{case[0]}.raw")
-        middle[case[1]] = measure.frequency(time, signal, cycles=KICK_CYCLES, after=SETTLE_NS * 1e-9)
+    cases = [(f"mid_b{band:02d}", band, bias["vm"], corner.vdd, band_stop_ns(band))
+             for band in bands]
+    results, dead = start_cases(header, netlist, mro, folder, cases, "middle", step_ps)
+    if dead:
+        raise measure.MeasureError(f"the ring does not start at vm in {', '.join(dead)}")
+    middle = {case[1]: results[case[0]][0] for case in cases}
 
     controls = {}
     for target, band in chosen.items():

@@ -318,3 +318,40 @@ Static phase offset
    charge per pulse on dn than on up. An isolated 60 ps pulse test predicts
    the opposite sign at tt, so the cause is not pinned down. This is open
    and listed.
+
+Calibration hand-over at ff
+   The hand-over deck stopped with "timestep too small" at ff, at 318 ns with
+   a 3 ps step and within the first nanosecond at 4 ps and more, each time
+   on a different node (iref, p1, ns, rc). Reduced decks showed the trigger:
+   a dummy clock load's inverter output, loaded by its own 0.15 fF wire only,
+   and the buffer that drives it, fail at a 6 ps step even alone, and the
+   bias and ring without them run at 8 ps. The buffers take the ring's phases
+   through 3 fF each against the ring's own 1.28 pF, so the hand-over bench
+   now runs the ring, the bias and the filter without them, at 25 points a
+   ring cycle and up to 8 ps (7 ps at ff, 160 CPU seconds against 670 at tt
+   before). A start with the switches open at the operating point and closed
+   0.2 ns later failed within 50 ns at tt, ss_cold and ff at every step tried
+   from 3 ps, so the operating
+   point is still solved with the cold vctrl and C1 held at 0 V by initial
+   conditions, the state just after reset release.
+
+Kicked middle point latched at slow, cold and high passives
+   The crossing sweep at ss, 0 C, R and C at +20 % stopped in the oscillator
+   bench's middle-tap run: the kick (0.3 V between i and ib, q and qb equal)
+   held the ring in band 4 at vm in a latched state for 4 ns, and the run
+   ended with 3 crossings. The middle-tap runs now start from rest, as the
+   band table does.
+
+Cause of the ring drift
+   The bottom plate of an off bank branch floats between its capacitor and
+   the off switch. The swing pumps it up through the switch's reverse
+   conduction: at tt in band 6 it rose from 0.03 to 0.07 V over 36 ns and
+   the ring slowed by 0.18 % with it, at ss by 0.32 % (kicked runs at vm,
+   schematic). Two fixes were tried and not taken. 200 kohm from each plate
+   to vdd held the tt ring within 60 ppm from 16 ns on, but tied the plates
+   to the supply, and pushing at 4.5 GHz at ss rose from 0.034 to 0.118 %/%,
+   over the 0.1 %/% stretch. 400 kohm from each plate to the follower gate
+   kept the supply out, but left a +0.14 % drift at ss over 20 ns through
+   the 200 ns time constant of the largest plate, and the off switches'
+   leakage through it pulled vb down by 4 to 5 mV. The loop bench's warm-up
+   stays.
