@@ -57,7 +57,10 @@ DECAY = 0.8
 # pushing
 TARGET_TOLERANCE = 0.005
 PUSH_CYCLES = 50
-PUSH_SETTLE_NS = 3.0
+# the held and pushing runs start from rest, as the ring does: at tt, 0 C,
+# R +20 % and C -20 % a kick held it latched for 2.7 ns. 4 ns covers the
+# growth (1.1 ns at most) and the amplitude's settling
+PUSH_SETTLE_NS = 4.0
 # the envelope may move this much over the pushing window
 PUSH_DRIFT = 0.01
 
@@ -398,7 +401,9 @@ def tag_of(target):
 
 
 def pushing_stop_ns(frequency, cycles=PUSH_CYCLES):
-    return PUSH_SETTLE_NS + (cycles + 2) / frequency * 1e9
+    # a held run aims at its target from a fit that missed by 2 % at a crossing,
+    # so it runs a tenth more cycles than it measures
+    return PUSH_SETTLE_NS + (1.1 * cycles + 2) / frequency * 1e9
 
 
 def held_frequency(folder, name, cycles=PUSH_CYCLES):
@@ -442,7 +447,7 @@ def place(header, netlist, mro, folder, corner, table, targets_ghz=TARGETS_GHZ,
     for attempt in range(2):
         cases = [(f"held_{tag_of(target)}", chosen[target], controls[target], corner.vdd,
                   pushing_stop_ns(target * 1e9, cycles)) for target in pending]
-        spicerun.run(ring_deck(header, netlist, mro, cases, start="kick", step_ps=step_ps),
+        spicerun.run(ring_deck(header, netlist, mro, cases, start="rest", step_ps=step_ps),
                      folder, "held" if attempt == 0 else "held_again", raw=False)
         missed = []
         for case, target in zip(cases, pending):
@@ -551,7 +556,7 @@ def main():
                           corner.vdd * (1 + sign * SUPPLY_STEP), pushing_stop_ns(frequency)))
     if not cases:
         return
-    spicerun.run(ring_deck(header, netlist, mro, cases, start="kick", step_ps=step_ps),
+    spicerun.run(ring_deck(header, netlist, mro, cases, start="rest", step_ps=step_ps),
                  folder, "pushing", raw=False)
     for target in points:
         low = held_frequency(folder, f"push_{tag_of(target)}_low")

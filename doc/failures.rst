@@ -355,3 +355,12 @@ Cause of the ring drift
    the 200 ns time constant of the largest plate, and the off switches'
    leakage through it pulled vb down by 4 to 5 mV. The loop bench's warm-up
    stays.
+
+Held runs too short or unsettled at some crossings
+   In the crossing sweep at tt, 0 C, R at +20 % and C at -20 % the kick held
+   the ring latched for 2.6 to 2.8 ns before it ran, so at 0.665 V the
+   envelope still moved by 6.9 % over the window, and at 0.735 V and at ff,
+   0.665 V, 0 C, R and C at +20 % the held runs, whose fit missed its target
+   by 2 % (3.43 GHz for 3.5), ended one edge short of the 51 that 50 cycles
+   need. The held and pushing runs now start from rest, are measured after
+   4 ns, and run a tenth more cycles than they measure.
