@@ -30,6 +30,12 @@ LANE_FF = 20.0
 # start from rest: the operating point with this much between i and ib
 IMBALANCE = 1e-3
 IMBALANCE_TOLERANCE = 0.2
+# the current that measures the ring's differential resistance at rest. In
+# the crossing sweep ngspice found no operating point at one vctrl of a held
+# run with 1 uA (tt, 0 C, 0.665 V, R and C at +20 %; ss, 0 C, 0.735 V, R and
+# C at -20 %) and did with 0.1 and 3 uA, so a deck that stops there is run
+# again with the next probe
+PROBES = (1e-6, 0.3e-6, 3e-6)
 # full swing is this share of the settled envelope
 FULL_SWING = 0.9
 # the envelope has settled when its last cycles hold within this
@@ -73,7 +79,8 @@ class NotSettled(measure.MeasureError):
     pass
 
 
-def ring_deck(header, netlist, mro, cases, stop_ns=STOP_NS, start="kick", step_ps=STEP_PS):
+def ring_deck(header, netlist, mro, cases, stop_ns=STOP_NS, start="kick", step_ps=STEP_PS,
+              probe=PROBES[0]):
     """One ngspice session; each case is (name, band, vctrl, supply[, stop_ns]).
 
     start="rest" begins each case at its operating point with IMBALANCE
@@ -112,14 +119,29 @@ def ring_deck(header, netlist, mro, cases, stop_ns=STOP_NS, start="kick", step_p
             lines.append(f"alter vband{bit} dc={supply if band >> bit & 1 else 0:.5f}")
         if start == "rest":
             # the ring's differential resistance at rest scales the current
-            lines += ["alter @iimb[pulse] = [ 1u 0 0 1p 1p 1 2 ]", "op",
-                      f"let imbalance = 1e-6 * {IMBALANCE:g} / (v(i) - v(ib))",
+            lines += [f"alter @iimb[pulse] = [ {probe:g} 0 0 1p 1p 1 2 ]", "op",
+                      f"let imbalance = {probe:g} * {IMBALANCE:g} / (v(i) - v(ib))",
                       "alter @iimb[pulse] = [ $&imbalance 0 0 1p 1p 1 2 ]"]
         lines.append(f"tran {step_ps:g}p {stop[0] if stop else stop_ns:.3f}n 0 {step_ps:g}p")
         lines.append(f"write {name}.raw v(i) v(ib) v(q) v(qb) i(vdd)")
         lines.append("destroy all")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def run_rest(header, netlist, mro, cases, folder, name, step_ps=STEP_PS):
+    """Run cases that start from rest, with the next probe current where
+    ngspice finds no operating point."""
+    for probe in PROBES:
+        try:
+            return spicerun.run(ring_deck(header, netlist, mro, cases, start="rest",
+                                          step_ps=step_ps, probe=probe),
+                                folder, name, raw=False)
+        except spicerun.SimulationError as error:
+            if "could not be simulated" not in str(error) or probe == PROBES[-1]:
+                raise
+            print(f"{name}: no operating point with a {probe * 1e6:g} uA probe, "
+                  f"run again with the next", file=sys.stderr)
 
 
 def differential(raw):
@@ -219,8 +241,8 @@ def start_cases(header, netlist, mro, folder, cases, name, step_ps=STEP_PS):
     for attempt in range(len(RETRY_GROWTH_NS)):
         if not pending:
             break
-        spicerun.run(ring_deck(header, netlist, mro, pending, start="rest", step_ps=step_ps),
-                     folder, name if attempt == 0 else f"{name}_retry{attempt}", raw=False)
+        run_rest(header, netlist, mro, pending, folder,
+                 name if attempt == 0 else f"{name}_retry{attempt}", step_ps)
         retry = []
         for case in pending:
             time, signal = differential(folder / f"{case[0]}.raw")
@@ -447,8 +469,8 @@ def place(header, netlist, mro, folder, corner, table, targets_ghz=TARGETS_GHZ,
     for attempt in range(2):
         cases = [(f"held_{tag_of(target)}", chosen[target], controls[target], corner.vdd,
                   pushing_stop_ns(target * 1e9, cycles)) for target in pending]
-        spicerun.run(ring_deck(header, netlist, mro, cases, start="rest", step_ps=step_ps),
-                     folder, "held" if attempt == 0 else "held_again", raw=False)
+        run_rest(header, netlist, mro, cases, folder,
+                 "held" if attempt == 0 else "held_again", step_ps)
         missed = []
         for case, target in zip(cases, pending):
             frequency = held_frequency(folder, case[0], cycles)
@@ -556,8 +578,7 @@ def main():
                           corner.vdd * (1 + sign * SUPPLY_STEP), pushing_stop_ns(frequency)))
     if not cases:
         return
-    spicerun.run(ring_deck(header, netlist, mro, cases, start="rest", step_ps=step_ps),
-                 folder, "pushing", raw=False)
+    run_rest(header, netlist, mro, cases, folder, "pushing", step_ps)
     for target in points:
         low = held_frequency(folder, f"push_{tag_of(target)}_low")
         high = held_frequency(folder, f"push_{tag_of(target)}_high")

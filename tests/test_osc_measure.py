@@ -176,3 +176,30 @@ def test_local_band_search_unreachable_target_and_dead_band():
     ends = TT_ENDS
     whole, known, ran = local_search(ends, [4.0e9], dead=(6,))
     assert known.band_for(4.0e9) in (5, 7)
+
+
+def test_rest_run_takes_the_next_probe_where_no_operating_point(monkeypatch, tmp_path):
+    decks = []
+
+    def fake_run(text, folder, name, raw=True):
+        decks.append(text)
+        if len(decks) == 1:
+            raise osc.spicerun.SimulationError(
+                "held.sp failed (exit 0):\nError: The operating point could not be simulated "
+                "successfully.")
+        return tmp_path / f"{name}.raw", ""
+
+    monkeypatch.setattr(osc.spicerun, "run", fake_run)
+    osc.run_rest("h", "n", "m", [("held_4p0", 5, 0.2, 0.7, 10.0)], tmp_path, "held")
+    assert len(decks) == 2
+    assert f"[ {osc.PROBES[0]:g} 0 0" in decks[0]
+    assert f"[ {osc.PROBES[1]:g} 0 0" in decks[1]
+
+
+def test_rest_run_keeps_other_failures(monkeypatch, tmp_path):
+    def fake_run(text, folder, name, raw=True):
+        raise osc.spicerun.SimulationError("held.sp failed (exit 0):\ntimestep too small")
+
+    monkeypatch.setattr(osc.spicerun, "run", fake_run)
+    with pytest.raises(osc.spicerun.SimulationError):
+        osc.run_rest("h", "n", "m", [("held_4p0", 5, 0.2, 0.7, 10.0)], tmp_path, "held")
