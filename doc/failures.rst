@@ -364,3 +364,15 @@ Held runs too short or unsettled at some crossings
    by 2 % (3.43 GHz for 3.5), ended one edge short of the 51 that 50 cycles
    need. The held and pushing runs now start from rest, are measured after
    4 ns, and run a tenth more cycles than they measure.
+
+No operating point for one probe current
+   With the held runs started from rest, the crossing sweep stopped at tt,
+   0 C, 0.665 V, R and C at +20 % and at ss, 0 C, 0.735 V, R and C at -20 %:
+   the operating point with the 1 uA probe between i and ib, which measures
+   the ring's differential resistance, failed in Newton, gmin and source
+   stepping at one vctrl of the held runs. The same point solved with 0.1,
+   0.3 and 3 uA, and a sweep of 41 vctrl values from 0.16 to 0.26 V with
+   1 uA solved at every one, so it is a numerical failure and not a fold.
+   ``.options noopiter`` mended the first case and not the second. A rest
+   deck that stops there now runs again with a 0.3 uA and then a 3 uA probe;
+   the imbalance stays 1 mV.
