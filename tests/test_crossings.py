@@ -48,7 +48,7 @@ def test_missed_row_is_copied_as_signoff_printed_it():
     item = case()
     crossings.parse(item, MISSED)
     assert crossings.missed(item) == [MISSED.splitlines()[-1][4:]]
-    text = crossings.document([item], ["biastaps"])
+    text = crossings.document([item], ["biastaps"], "commit abc1234")
     assert "vb_ring_shift, missed on the schematic: 2.48375 mV (at most 2)" in text
     assert '"0.62052"' in text
 
@@ -59,7 +59,7 @@ def test_crashed_bench_is_a_failure():
     assert item.figures == {}
     assert "the ring did not start" in item.failure
     assert "not measured" in crossings.missed(item)[0]
-    text = crossings.document([item], ["biastaps"])
+    text = crossings.document([item], ["biastaps"], "commit abc1234")
     assert "failed" in text and "the ring did not start" in text
 
 
