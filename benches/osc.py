@@ -423,7 +423,7 @@ def tag_of(target):
 
 
 def pushing_stop_ns(frequency, cycles=PUSH_CYCLES):
-    # a held run aims at its target from a fit that missed by 2 % at a crossing,
+    # a run aims at its target from a fit that missed by 2 % at a crossing,
     # so it runs a tenth more cycles than it measures
     return PUSH_SETTLE_NS + (1.1 * cycles + 2) / frequency * 1e9
 
@@ -433,10 +433,12 @@ def held_frequency(folder, name, cycles=PUSH_CYCLES):
     return settled_frequency(time, signal, cycles, PUSH_SETTLE_NS * 1e-9)
 
 
-def place(header, netlist, mro, folder, corner, table, targets_ghz=TARGETS_GHZ,
-          step_ps=STEP_PS, cycles=PUSH_CYCLES):
-    """Band and vctrl for each reachable target, with the settled frequency
-    there at the corner's supply: {target_ghz: (band, vctrl, frequency)}."""
+def aim(header, netlist, mro, folder, corner, table, targets_ghz=TARGETS_GHZ,
+        step_ps=STEP_PS):
+    """Band and vctrl for each reachable target: {target_ghz: (band, vctrl,
+    kvco)}, vctrl from a quadratic through the band's frequencies at vl, vm
+    and vh. The run that measures the ring there checks the aim, and moves
+    vctrl once along kvco where it missed by more than TARGET_TOLERANCE."""
     bias = table.bias
     chosen = {}
     for target in targets_ghz:
@@ -457,37 +459,23 @@ def place(header, netlist, mro, folder, corner, table, targets_ghz=TARGETS_GHZ,
     if dead:
         raise measure.MeasureError(f"the ring does not start at vm in {', '.join(dead)}")
     middle = {case[1]: results[case[0]][0] for case in cases}
+    return {target: (band,
+                     control_for(target * 1e9, [bias["vl"], bias["vm"], bias["vh"]],
+                                 [table.fast[band], middle[band], table.slow[band]]),
+                     table.kvco[band])
+            for target, band in chosen.items()}
 
-    controls = {}
-    for target, band in chosen.items():
-        controls[target] = control_for(target * 1e9, [bias["vl"], bias["vm"], bias["vh"]],
-                                       [table.fast[band], middle[band], table.slow[band]])
-    # the fit can miss by a few per cent where a band bends, so a target that
-    # is missed by more than TARGET_TOLERANCE is moved once along the band's gain
-    points = {}
-    pending = list(chosen)
-    for attempt in range(2):
-        cases = [(f"held_{tag_of(target)}", chosen[target], controls[target], corner.vdd,
-                  pushing_stop_ns(target * 1e9, cycles)) for target in pending]
-        run_rest(header, netlist, mro, cases, folder,
-                 "held" if attempt == 0 else "held_again", step_ps)
-        missed = []
-        for case, target in zip(cases, pending):
-            frequency = held_frequency(folder, case[0], cycles)
-            points[target] = (chosen[target], controls[target], frequency)
-            if abs(frequency / (target * 1e9) - 1) > TARGET_TOLERANCE:
-                controls[target] += (target * 1e9 - frequency) / table.kvco[chosen[target]]
-                missed.append(target)
-        pending = missed
-        if not pending:
-            break
-    return points
+
+def missed_by(frequency, target_ghz):
+    """True where a run at the aimed vctrl misses its target by more than
+    TARGET_TOLERANCE."""
+    return abs(frequency / (target_ghz * 1e9) - 1) > TARGET_TOLERANCE
 
 
 def operating_points(header, netlist, mro, folder, corner, targets_ghz=TARGETS_GHZ,
-                     kicked=False, cycles=PUSH_CYCLES):
-    """{target_ghz: (band, vctrl_volts, measured_frequency_hz)} as the pushing
-    cases of this bench choose them; fails when a target is out of reach.
+                     kicked=False):
+    """{target_ghz: (band, vctrl_volts, kvco)} as the pushing cases of this
+    bench aim them; fails when a target is out of reach.
 
     kicked=True takes the band table from kicked runs of the bands around the
     targets, which give the same settled frequencies and the same choice of
@@ -499,11 +487,48 @@ def operating_points(header, netlist, mro, folder, corner, targets_ghz=TARGETS_G
                             [target * 1e9 for target in targets_ghz])
     else:
         table = band_table(header, netlist, mro, folder, corner, bias)
-    points = place(header, netlist, mro, folder, corner, table, targets_ghz, cycles=cycles)
+    points = aim(header, netlist, mro, folder, corner, table, targets_ghz)
     missing = [target for target in targets_ghz if target not in points]
     if missing:
         raise measure.MeasureError(f"no band reaches {missing} GHz between the taps")
     return points
+
+
+def pushing_runs(header, netlist, mro, folder, corner, points, step_ps=STEP_PS):
+    """Pushing at each aimed point, with the supply SUPPLY_STEP under and
+    over the corner's own: {target_ghz: (band, vctrl, frequency, pushing)}.
+    The mean of the two frequencies stands for the ring at the corner's
+    supply; a target missed by more than TARGET_TOLERANCE has its vctrl moved
+    once along the band's gain, and both its runs are made again."""
+    points = dict(points)
+    found = {}
+    pending = list(points)
+    for attempt in range(2):
+        cases = []
+        for target in pending:
+            band, vctrl, _ = points[target]
+            for sign, label in ((-1, "low"), (1, "high")):
+                cases.append((f"push_{tag_of(target)}_{label}", band, vctrl,
+                              corner.vdd * (1 + sign * SUPPLY_STEP),
+                              pushing_stop_ns(target * 1e9)))
+        run_rest(header, netlist, mro, cases, folder,
+                 "pushing" if attempt == 0 else "pushing_again", step_ps)
+        missed = []
+        for target in pending:
+            band, vctrl, kvco = points[target]
+            low = held_frequency(folder, f"push_{tag_of(target)}_low")
+            high = held_frequency(folder, f"push_{tag_of(target)}_high")
+            frequency = (low + high) / 2
+            value = measure.pushing(low, high, corner.vdd * (1 - SUPPLY_STEP),
+                                    corner.vdd * (1 + SUPPLY_STEP))
+            found[target] = (band, vctrl, frequency, value)
+            if attempt == 0 and missed_by(frequency, target):
+                points[target] = (band, vctrl + (target * 1e9 - frequency) / kvco, kvco)
+                missed.append(target)
+        pending = missed
+        if not pending:
+            break
+    return found
 
 
 def slowest_start(results):
@@ -564,26 +589,15 @@ def main():
     print(f"overlap_min_pct = {100 * overlap:.2f}")
 
     # operating points and pushing with vctrl held
-    points = place(header, netlist, mro, folder, corner, table, TARGETS_GHZ, step_ps)
-    for target, (band, vctrl, frequency) in points.items():
+    points = aim(header, netlist, mro, folder, corner, table, TARGETS_GHZ, step_ps)
+    for target, (band, vctrl, gain) in points.items():
+        print(f"kvco_{tag_of(target)}_ghz_v = {gain / 1e9:.3f}")
+    for target, (band, vctrl, frequency, value) in pushing_runs(
+            header, netlist, mro, folder, corner, points, step_ps).items():
         gain = table.kvco[band]
         print(f"{target} GHz: band {band}, vctrl {vctrl:.4f} V, {frequency / 1e9:.4f} GHz, "
               f"kvco {gain / 1e9:+.3f} GHz/V, T x |kvco| {(corner.temp + 273.15) * abs(gain) / 1e9:.0f}",
               file=sys.stderr)
-        print(f"kvco_{tag_of(target)}_ghz_v = {gain / 1e9:.3f}")
-    cases = []
-    for target, (band, vctrl, frequency) in points.items():
-        for sign, label in ((-1, "low"), (1, "high")):
-            cases.append((f"push_{tag_of(target)}_{label}", band, vctrl,
-                          corner.vdd * (1 + sign * SUPPLY_STEP), pushing_stop_ns(frequency)))
-    if not cases:
-        return
-    run_rest(header, netlist, mro, cases, folder, "pushing", step_ps)
-    for target in points:
-        low = held_frequency(folder, f"push_{tag_of(target)}_low")
-        high = held_frequency(folder, f"push_{tag_of(target)}_high")
-        value = measure.pushing(low, high, corner.vdd * (1 - SUPPLY_STEP),
-                                corner.vdd * (1 + SUPPLY_STEP))
         print(f"pushing {tag_of(target)}: signed {value:+.4f} %/%", file=sys.stderr)
         print(f"pushing_{tag_of(target)}_pct = {abs(value):.4f}")
 

@@ -27,10 +27,6 @@ SEEDS = tuple(range(1, 21))
 SIGMA_ONE_FIN = 15e-3
 PHASES = ("i", "q", "ib", "qb")
 LANE_FF = 20.0
-# the oscillator bench holds each point over 50 cycles for pushing; 16 place it
-# within its 0.5 % as well
-HELD_CYCLES = 16
-
 # run length. The nominal copy starts from the oscillator bench's kick, and
 # its quadrature rings down to 0.05 deg only after about 15 ns. Every seeded
 # copy starts from the nominal copy's last state instead, so it settles from
@@ -312,10 +308,24 @@ def copy_figures(time, signals, supply, settle=0.0, cycles=CYCLES):
 
 
 def run_nominal(header, library, folder, target, point, supply):
-    """Figures of the copy without mismatch, and its state at the end of the run."""
-    band, vctrl, frequency = point
+    """Figures of the copy without mismatch, and its state at the end of the
+    run. The copy checks the oscillator bench's aim: where it misses the
+    target by more than that bench's tolerance, vctrl moves once along the
+    band's gain and the copy runs again. Returns (figures, state, point)."""
+    figures, state = nominal_run(header, library, folder, target, point, supply)
+    band, vctrl, kvco = point
+    if osc.missed_by(figures["frequency"], target):
+        point = (band, vctrl + (target * 1e9 - figures["frequency"]) / kvco, kvco)
+        print(f"{target} GHz: the nominal copy ran at {figures['frequency'] / 1e9:.4f} GHz; "
+              f"again at vctrl {point[1]:.4f} V", file=sys.stderr)
+        figures, state = nominal_run(header, library, folder, target, point, supply)
+    return figures, state, point
+
+
+def nominal_run(header, library, folder, target, point, supply):
+    band, vctrl, _ = point
     name = f"nom_{tag_of(target)}"
-    window_ns = (NOMINAL_CYCLES + SPARE_CYCLES) / (frequency * 1e-9)
+    window_ns = (NOMINAL_CYCLES + SPARE_CYCLES) / target
     stop_ns = NOMINAL_SETTLE_NS + window_ns
     simulate(header, library, folder, name, [("nom", None)], band, vctrl, supply, stop_ns,
              NOMINAL_STEP_PS, None, window_ns)
@@ -325,14 +335,14 @@ def run_nominal(header, library, folder, target, point, supply):
     return figures, last_state(raw, "nom")
 
 
-def run_seeds(header, library, folder, target, point, supply, state, seeds):
+def run_seeds(header, library, folder, target, point, frequency, supply, state, seeds):
     """Figures of each seeded copy at one target, {seed: copy_figures}.
 
     Seeds run SEEDS_PER_SESSION to a session. A copy that mismatch slows below the allowance,
     or whose window still drifts, is run again on its own, longer or with
-    twice the start-up.
+    twice the start-up. frequency is the nominal copy's.
     """
-    band, vctrl, frequency = point
+    band, vctrl, _ = point
     found, again = {}, []
     settle_ns = SETTLE_NS
     stop_ns = settle_ns + (CYCLES + SPARE_CYCLES) / (FIRST_RATIO * frequency * 1e-9)
@@ -419,23 +429,23 @@ def main():
 
     # band and vctrl of each target, as the oscillator bench finds them
     points = osc.operating_points(header, netlist, mro, folder, corner, targets_ghz=TARGETS_GHZ,
-                                  kicked=True, cycles=HELD_CYCLES)
+                                  kicked=True)
     missing = [target for target in TARGETS_GHZ if target not in points]
     if missing:
         raise measure.MeasureError(f"no operating point at {missing} GHz")
     search_cpu = cpu_seconds()
-    for target, (band, vctrl, frequency) in points.items():
-        print(f"{target} GHz: band {band}, vctrl {vctrl:.4f} V, {frequency / 1e9:.4f} GHz "
-              "in the oscillator bench", file=sys.stderr)
+    for target, (band, vctrl, kvco) in points.items():
+        print(f"{target} GHz: band {band}, vctrl {vctrl:.4f} V aimed as in the oscillator "
+              f"bench, kvco {kvco / 1e9:+.3f} GHz/V", file=sys.stderr)
 
     # nominal copy, then the seeded copies
     library = subcircuits(Path(netlist).read_text(), Path(mro).read_text())
     nominal, seeded = {}, {seed: {} for seed in SEEDS}
     for target in TARGETS_GHZ:
-        nominal[target], state = run_nominal(header, library, folder, target, points[target],
-                                             corner.vdd)
-        found = run_seeds(header, library, folder, target, points[target], corner.vdd, state,
-                          SEEDS)
+        nominal[target], state, points[target] = run_nominal(header, library, folder, target,
+                                                             points[target], corner.vdd)
+        found = run_seeds(header, library, folder, target, points[target],
+                          nominal[target]["frequency"], corner.vdd, state, SEEDS)
         for seed in SEEDS:
             seeded[seed][target] = found[seed]
 

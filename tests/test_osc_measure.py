@@ -203,3 +203,35 @@ def test_rest_run_keeps_other_failures(monkeypatch, tmp_path):
     monkeypatch.setattr(osc.spicerun, "run", fake_run)
     with pytest.raises(osc.spicerun.SimulationError):
         osc.run_rest("h", "n", "m", [("held_4p0", 5, 0.2, 0.7, 10.0)], tmp_path, "held")
+
+
+class _Corner:
+    vdd = 0.7
+
+
+def test_pushing_runs_move_a_missed_aim_once(monkeypatch, tmp_path):
+    runs = []
+    answers = iter([3.90e9, 3.92e9, 3.999e9, 4.001e9])
+
+    def fake_rest(header, netlist, mro, cases, folder, name, step_ps=osc.STEP_PS):
+        runs.append((name, [case[2] for case in cases]))
+
+    monkeypatch.setattr(osc, "run_rest", fake_rest)
+    monkeypatch.setattr(osc, "held_frequency", lambda folder, name: next(answers))
+    found = osc.pushing_runs("h", "n", "m", tmp_path, _Corner(), {4.0: (5, 0.2, -10e9)})
+    assert [name for name, _ in runs] == ["pushing", "pushing_again"]
+    # 4.0 GHz missed by 2.25 %: vctrl moves by (4.0 - 3.91) GHz / -10 GHz/V
+    assert runs[1][1] == [pytest.approx(0.191)] * 2
+    band, vctrl, frequency, value = found[4.0]
+    assert (band, vctrl, frequency) == (5, pytest.approx(0.191), pytest.approx(4.0e9))
+    assert value == pytest.approx(measure.pushing(3.999e9, 4.001e9, 0.693, 0.707))
+
+
+def test_pushing_runs_keep_an_aim_within_tolerance(monkeypatch, tmp_path):
+    runs = []
+    answers = iter([3.995e9, 3.997e9])
+    monkeypatch.setattr(osc, "run_rest", lambda *args, **kwargs: runs.append(args[5]))
+    monkeypatch.setattr(osc, "held_frequency", lambda folder, name: next(answers))
+    found = osc.pushing_runs("h", "n", "m", tmp_path, _Corner(), {4.0: (5, 0.2, -10e9)})
+    assert runs == ["pushing"]
+    assert found[4.0][1] == 0.2

@@ -131,7 +131,7 @@ ss_cold and ss_lowrc pair slow devices with low passives, where the bias has the
 
 `benches/osc.py` runs the ring with its bias block, both buffer pairs, their lanes and next-stage loads, with vctrl held by a source. The band table covers every band at vl (fast end) and vh (slow end), the taps that the bias block gives at the same corner, so it covers only what calibration can use. Each case starts from its operating point with 1 mV between i and ib, set by a current that is off from the first picosecond, and no forced swing. The current is scaled from an operating point with a 1 uA probe; where ngspice finds no operating point with that probe (it happened at one vctrl in two crossings), the deck runs again with 0.3 uA and then 3 uA. A case whose envelope still grows at the end of its run is run again longer, the last time over the 32 ns that the controller waits after a band change. The bench prints the number of band and tap cases that do not reach full swing (`bands_not_starting`) and the longest time to 90 % of the settled swing (`startup_growth_ns`).
 
-The gain printed for 3.5, 4.0 and 4.5 GHz is signed, from vl to vh in the band that holds the frequency nearest its centre, and must be negative, because the pump's up output lowers vctrl. A band whose frequency at vh is not below that at vl is counted in `kvco_rising_bands` and makes the overlap fail. Pushing is taken at the band and vctrl of each frequency, with the supply 1 % under and over the corner's own, so at 0.665 V the low case runs 1 % under the supply range. Those runs start from rest too, and pushing is measured over 50 cycles after 4 ns, only where the envelope holds within 1 % over the window. vctrl for each frequency comes from a quadratic through the band's frequencies at vl, vm and vh, the vm run started from rest like the band table, and a held run that misses by more than 0.5 % moves it once along the band's gain.
+The gain printed for 3.5, 4.0 and 4.5 GHz is signed, from vl to vh in the band that holds the frequency nearest its centre, and must be negative, because the pump's up output lowers vctrl. A band whose frequency at vh is not below that at vl is counted in `kvco_rising_bands` and makes the overlap fail. Pushing is taken at the band and vctrl of each frequency, with the supply 1 % under and over the corner's own, so at 0.665 V the low case runs 1 % under the supply range. Those runs start from rest too, and pushing is measured over 50 cycles after 4 ns, only where the envelope holds within 1 % over the window. vctrl for each frequency comes from a quadratic through the band's frequencies at vl, vm and vh, the vm run started from rest like the band table. The mean of the two supply runs stands for the ring at the corner's supply: where it misses the frequency by more than 0.5 %, vctrl moves once along the band's gain and both runs are made again.
 
 ### Bias
 
@@ -143,7 +143,7 @@ The gain printed for 3.5, 4.0 and 4.5 GHz is signed, from vl to vh in the band t
 
 ### Phases
 
-`benches/phases.py` runs the ring, the bias and both buffer pairs with their 20 fF lanes and dummy loads at 3.5, 4.0 and 4.5 GHz, at the band and vctrl that the oscillator bench's method finds. Its band table comes from kicked runs of only the bands around the targets: it starts from bands 2, 7 and 12 and adds bands until every band that holds a target is measured with a measured neighbour on each side that does not, so the band nearest each target's centre is the one that the whole table gives (a unit test checks this against the tt table scaled to the spread of the corners). The deck is flattened so that every device of every instance gets its own threshold offset (the instance parameter delvtrand), drawn from a Gaussian of sigma 15 mV divided by the square root of its fin count with NumPy's default generator and a fixed seed. Seeds 1 to 20 run at each frequency, 60 samples, and one copy runs with no mismatch. The nominal copy settles 18 ns from a kick and is measured over 12 cycles; each seeded copy starts from the nominal copy's last state with its own bias at its operating point, settles 5 ns and is measured over 6 cycles at a 3 ps step. A seed whose quadrature still drifts is run again longer, up to three times.
+`benches/phases.py` runs the ring, the bias and both buffer pairs with their 20 fF lanes and dummy loads at 3.5, 4.0 and 4.5 GHz, at the band and vctrl that the oscillator bench's method aims at; the copy without mismatch checks the aim, and where it misses by more than 0.5 %, vctrl moves once along the band's gain and that copy runs again. Its band table comes from kicked runs of only the bands around the targets: it starts from bands 2, 7 and 12 and adds bands until every band that holds a target is measured with a measured neighbour on each side that does not, so the band nearest each target's centre is the one that the whole table gives (a unit test checks this against the tt table scaled to the spread of the corners). The deck is flattened so that every device of every instance gets its own threshold offset (the instance parameter delvtrand), drawn from a Gaussian of sigma 15 mV divided by the square root of its fin count with NumPy's default generator and a fixed seed. Seeds 1 to 20 run at each frequency, 60 samples, and one copy runs with no mismatch. The nominal copy settles 18 ns from a kick and is measured over 12 cycles; each seeded copy starts from the nominal copy's last state with its own bias at its operating point, settles 5 ns and is measured over 6 cycles at a 3 ps step. A seed whose quadrature still drifts is run again longer, up to three times.
 
 The quadrature error of a run is the largest deviation of the four rising-edge spacings (I to Q, Q to IB, IB to QB, QB to I, at vdd/2) from 90 degrees. The bench prints its worst, mean and sigma over the seeds at each frequency, the lowest and highest duty cycle over every output, seed and frequency, and the largest deviation of the nominal copy's duty cycle from 50 %.
 
