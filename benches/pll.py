@@ -94,9 +94,9 @@ BEHAVIOURAL_SETTLE = 800e-9
 # no 4 GHz node in the settling run; 10 ps and more stop ngspice at the
 # first feedback edge
 BEHAVIOURAL_STEP = 7e-12
-# a kicked calibration run: 2 ns to settle and 8 cycles, as in the phases
-# bench's band table; 8 ns cost a third more
-CALIBRATION_STOP_NS = 6.0
+# a kicked calibration run; 6 ns left the band search at ss with too few
+# edges in a slow band
+CALIBRATION_STOP_NS = 8.0
 
 
 def bits(value, width):

@@ -376,3 +376,9 @@ No operating point for one probe current
    ``.options noopiter`` mended the first case and not the second. A rest
    deck that stops there now runs again with a 0.3 uA and then a 3 uA probe;
    the imbalance stays 1 mV.
+
+Loop calibration runs cut to 6 ns
+   To save CPU time the loop bench's kicked calibration runs were cut from
+   8 to 6 ns. At ss the band search's first trial, band 8 at vm, then held
+   8 rising edges where 9 are needed, and the bench stopped before the loop
+   ran (sign-off run on commit 42b9c76). The runs are back at 8 ns.
