@@ -31,24 +31,24 @@ Every output carries one divider-equivalent and one prescaler-equivalent clock l
 
 ## Results
 
-Every figure below comes from schematic transistor simulation in ngspice, from one `signoff run signoff/sauqpll.toml` on a clean clone of commit 78d86d7 (`bash .ci/run` with an empty HOME, 2026-12-22), whose circuits and benches are those of this tree. No block is drawn, so there is no extracted figure, and no figure comes from a model. The rows and their limits are the specification's, in `signoff/sauqpll.limits.toml`, and the project's own rows are in `signoff/sauqpll.toml`. The table was printed by `python3 benches/results_table.py build/signoff/sauqpll/spec/values.csv` from that run.
+Every figure below comes from schematic transistor simulation in ngspice, from one `signoff run signoff/sauqpll.toml` on a clean clone of commit d0f13ca (`bash .ci/run` with an empty HOME, 2026-12-22), whose circuits and benches are those of this tree. No block is drawn, so there is no extracted figure, and no figure comes from a model. The rows and their limits are the specification's, in `signoff/sauqpll.limits.toml`, and the project's own rows are in `signoff/sauqpll.toml`. The table was printed by `python3 benches/results_table.py build/signoff/sauqpll/spec/values.csv` from that run.
 
 | Row | Limit | tt | ss | ff | ss_cold | ss_lowrc |
 |---|---|---|---|---|---|---|
 | range_low | at most 3.5 GHz | 2.0069 | 1.2673 | 3.2641 | 2.7192 | 2.5833 |
 | range_high | at least 4.5 GHz | 8.98 | 5.4936 | 13.6537 | 11.1002 | 8.8795 |
 | band_overlap | at least 10 % | 45.08 | 44.97 | 46.87 | 24.16 | 35.25 |
-| pushing_3p5 | at most 0.25 %/% | 0.0085 | 0.0479 | 0.0626 | 0.0234 | 0.0061 |
-| pushing_4p0 | at most 0.25 %/% | 0.0011 | 0.0129 | 0.0563 | 0.0169 | 0.0038 |
-| pushing_4p5 | at most 0.25 %/% | 0.0082 | 0.0342 | 0.0511 | 0.0062 | 0.0135 |
-| pushing_3p5_stretch | at most 0.1 %/% (stretch) | 0.0085 | 0.0479 | 0.0626 | 0.0234 | 0.0061 |
-| pushing_4p0_stretch | at most 0.1 %/% (stretch) | 0.0011 | 0.0129 | 0.0563 | 0.0169 | 0.0038 |
-| pushing_4p5_stretch | at most 0.1 %/% (stretch) | 0.0082 | 0.0342 | 0.0511 | 0.0062 | 0.0135 |
-| quadrature_3p5 | at most 3 deg | 2.456 | 1.999 | 2.982 | 3.557 | 2.467 |
-| quadrature_4p0 | at most 3 deg | 2.477 | 1.901 | 2.944 | 3.401 | 2.451 |
-| quadrature_4p5 | at most 3 deg | 2.426 | 1.731 | 2.81 | 3.155 | 2.453 |
-| duty_low | at least 47 % | 49.403 | 49.471 | 49.217 | 49.078 | 49.123 |
-| duty_high | at most 53 % | 50.862 | 50.506 | 51.123 | 50.927 | 50.628 |
+| pushing_3p5 | at most 0.25 %/% | 0.0064 | 0.0371 | 0.0602 | 0.0203 | 0.0005 |
+| pushing_4p0 | at most 0.25 %/% | 0.0012 | 0.0149 | 0.0544 | 0.0138 | 0.0092 |
+| pushing_4p5 | at most 0.25 %/% | 0.0097 | 0.0362 | 0.0481 | 0.0046 | 0.0189 |
+| pushing_3p5_stretch | at most 0.1 %/% (stretch) | 0.0064 | 0.0371 | 0.0602 | 0.0203 | 0.0005 |
+| pushing_4p0_stretch | at most 0.1 %/% (stretch) | 0.0012 | 0.0149 | 0.0544 | 0.0138 | 0.0092 |
+| pushing_4p5_stretch | at most 0.1 %/% (stretch) | 0.0097 | 0.0362 | 0.0481 | 0.0046 | 0.0189 |
+| quadrature_3p5 | at most 3 deg | 2.568 | 2.032 | 2.976 | 3.531 | 2.472 |
+| quadrature_4p0 | at most 3 deg | 2.574 | 1.916 | 2.956 | 3.393 | 2.426 |
+| quadrature_4p5 | at most 3 deg | 2.339 | 1.74 | 2.85 | 3.122 | 2.42 |
+| duty_low | at least 47 % | 49.398 | 49.481 | 49.225 | 49.069 | 49.112 |
+| duty_high | at most 53 % | 50.898 | 50.53 | 51.113 | 50.939 | 50.621 |
 | lock_typical | at least 1 | 1.0 | not run | not run | not run | not run |
 | lock_corners | at least 1 | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 |
 | loop_count | at least 1 | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 |
@@ -67,6 +67,10 @@ Every figure below comes from schematic transistor simulation in ngspice, from o
 | tap_low_compliance | at least 0 V | 0.0171846 | 0.0173767 | 0.0162005 | 0.0217789 | 0.0258668 |
 | tap_high_compliance | at least 0 V | 0.20186 | 0.176546 | 0.209869 | 0.202632 | 0.165091 |
 | bias_startup | at least 1 | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 |
+| cal_settle_vl | at most 5 mV | 0.002 | 0.006 | 0.0 | 0.002 | 0.003 |
+| cal_settle_vm | at most 5 mV | 0.002 | 0.003 | 0.007 | 0.002 | 0.001 |
+| cal_settle_vh | at most 5 mV | 0.007 | 0.013 | 0.008 | 0.006 | 0.006 |
+| cal_c1_hold | at most 1 mV | 0.03 | 0.056 | 0.013 | 0.024 | 0.037 |
 | vb_ring_shift | at most 2 mV | 0.233837 | 0.498828 | 0.141478 | 0.888961 | 1.39757 |
 | vb_headroom | at least 30 mV | 119.551 | 103.538 | 147.779 | 49.5442 | 63.8058 |
 | vb_shunt | at least 0.25 | 0.816269 | 0.821882 | 0.816923 | 0.813833 | 0.822271 |
@@ -76,15 +80,13 @@ Every figure below comes from schematic transistor simulation in ngspice, from o
 | startup_growth | at most 16 ns | 0.687 | 1.095 | 0.419 | 0.729 | 0.741 |
 | kvco_rising_bands | at most 0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 | divider_counts | at most 0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| duty_nominal | at most 0.5 % | 0.248 | 0.039 | 0.253 | 0.122 | 0.061 |
+| duty_nominal | at most 0.5 % | 0.237 | 0.039 | 0.27 | 0.117 | 0.063 |
 
-The calibration hand-over rows have no line above because the ff run gave no value. At tt, ss, ss_cold and ss_lowrc the same run gave vctrl against vl 0.004, 0.002, 0.002 and 0.004 mV, against vm 0.004, 0.004, 0.002 and 0.001 mV, against vh 0.006, 0.011, 0.004 and 0.005 mV (limit 5 mV), and C1 against vm 0.030, 0.056, 0.024 and 0.037 mV (limit 1 mV).
+In that run the loop locked at every corner from a 40 ps step as a whole transistor run, with a static offset at the detector of +8.2 ps (tt), +7.9 ps (ss), +3.1 ps (ff), +1.1 ps (ss_cold) and +1.4 ps (ss_lowrc), settled to 0.15 to 1.55 ps peak to peak over the last 32 cycles (1.55 ps at ss, against the 2 ps that lock allows), and drew 9.6 mW at tt (6.2 to 12.5 mW over the corners). The ripple on vctrl in lock was 0.56 to 1.53 mV peak to peak, and the reference-spur estimate from its 250 MHz tone -58.0 to -68.4 dBc (recorded, not gated). The trim code over N = 14 to 18 stayed within 32 to 64 at every corner.
 
-In that run the loop locked at every corner from a 40 ps step as a whole transistor run, with a static offset at the detector of +8.2 ps (tt), +7.9 ps (ss), +3.1 ps (ff), +1.1 ps (ss_cold) and +1.4 ps (ss_lowrc), settled to 0.15 to 1.55 ps peak to peak over the last 32 cycles, and drew 9.6 mW at tt (6.2 to 12.5 mW over the corners). The trim code over N = 14 to 18 stayed within 32 to 65 at every corner. The calibration hand-over bench stopped at ff with "timestep too small" and has no figure there (listed in `signoff/pending`).
+The quadrature rows miss at ss_cold (3.53, 3.39 and 3.12 deg) and stand in `signoff/pending` with their attempts; at ff the row at 3.5 GHz is met with 2.98 deg, 0.02 deg inside its limit, and it moved by 0.02 deg between two sign-off runs of the same circuit (commits 9ef0917 and d0f13ca) whose phases benches differed only in the lengths of the nominal and seeded runs. The bandwidth, peaking, lock-time, jitter, model-agreement, logic and flow rows have no bench yet and stand there too.
 
-The quadrature rows miss at ss_cold (3.56, 3.40 and 3.16 deg) and stand in `signoff/pending` with their attempts. The bandwidth, peaking, lock-time, jitter, model-agreement, logic and flow rows have no bench yet and stand there too.
-
-Halving the oscillator bench's largest time step (`python3 benches/osc.py --corner X --step-scale 0.5`, 1 ps against 2 ps) moved the pushing figures at 3.5, 4.0 and 4.5 GHz at tt from 0.0098, 0.0025 and 0.0064 %/% to 0.0099, 0.0024 and 0.0066 %/%, and at ss_lowrc from 0.0058, 0.0055 and 0.0138 %/% to 0.0058, 0.0057 and 0.0140 %/%, so by 0 to 4 % (schematic). Both pairs of runs were made on commit 457302b, whose ring is the present one and whose vb feed had two thirds of the present fins.
+Halving the oscillator bench's largest time step (`python3 benches/osc.py --corner tt --step-scale 0.5`, 1 ps against 2 ps, commit 0669967, whose ring, bias, buffers and pushing runs are those of this tree, with separate held runs) gave pushing at 3.5, 4.0 and 4.5 GHz of 0.0066, 0.0012 and 0.0097 %/% against 0.0064, 0.0012 and 0.0097 %/% at the full step in the run above, so the step moves the figures by 0 to 3 % (schematic). At ss_lowrc an earlier pair of runs (commit 457302b, the same ring, two thirds of the present vb feed) moved them by 0 to 4 %.
 
 ### CPU time
 
@@ -92,14 +94,14 @@ Each bench prints its own CPU time and that of its simulations on stderr (`bench
 
 | Bench | CPU minutes, five corners | Largest corner |
 |---|---|---|
-| osc | 40 | 8.8 (ff) |
-| biastaps | 4.8 | 1.1 (ff) |
-| calhandover | 49, ff stopped after 4.8 | 11.2 (tt) |
-| phases | 61 | 14.3 (ff) |
-| divider | 7.0, and 7 more for the planted fault's rerun | 1.5 (ss_cold) |
-| loop | 79 | 16.9 (ff) |
+| osc | 33.4 | 7.7 (ss) |
+| biastaps | 4.5 | 1.0 (ss) |
+| calhandover | 11.5 | 2.5 (ff) |
+| phases | 45.0 | 12.1 (ff) |
+| divider | 7.3, and 6.9 more for the planted fault's rerun | 1.6 (ss_cold) |
+| loop | 70.7 | 15.2 (ff) |
 
-The whole `.ci/run` took 248 CPU minutes and 43.5 minutes on eight cores. That is over the 150 CPU minutes aimed at and over the 200 that a 2-core machine allows, so the item stands in `signoff/pending` (cpu_budget). The loop (3 ps steps over a 60 ns warm-up and 240 ns after release) and the phases bench (60 seeded runs a corner) take most of it.
+The whole `.ci/run` took 179.6 CPU minutes and 24.4 minutes on eight cores. That is under the 200 CPU minutes that a 2-core machine allows in its 120 minutes, and over the 150 aimed at, so the item stands in `signoff/pending` (cpu_budget). The figures move between runs with eight benches at a time: the oscillator bench at tt took 377 s in the run above and 485 s in the sign-off run on commit 42b9c76, whose oscillator bench is the same (that run stopped in the loop's calibration at ss, see `doc/failures.rst`), and the loop at tt 831 s here against 860 s there, where its calibration runs were 2 ns shorter. Run two at a time on commit 42b9c76, as on a 2-core machine, the same two took 381 s and 786 s. The loop (3 ps steps over a 60 ns warm-up and 240 ns after release) and the phases bench (60 seeded runs a corner) take most of it.
 
 ## Sign-off
 
@@ -154,6 +156,8 @@ The quadrature error of a run is the largest deviation of the four rising-edge s
 ### Crossing sweep
 
 `make crossings` runs the oscillator and bias benches with `signoff sim ... --at` over devices tt, ss and ff, at 0 and 105 C, at 0.665 and 0.735 V, with R and C together at -20 and +20 %, and with R and C apart at tt devices, 32 cases a bench. Its generator, `benches/crossings.py`, writes `doc/crossings.rst` from signoff's own row lines, with every miss listed. Misses stand under `crossings` in `signoff/pending` with their figures.
+
+The sweep in `doc/crossings.rst` ran all 64 cases on commit 5fc4e2b (schematic). Every row of the bias bench and of 30 oscillator cases was met; at ff devices, 0 C, R and C at +20 %, at both supplies, the gain at 3.5, 4.0 and 4.5 GHz lies beyond the kvco rows (-16.2, -18.3 and -20.9 to -21.1 GHz/V), so the trim code there would fall under the 20 that those rows keep. After that sweep the oscillator bench's separate held runs were folded into its pushing runs; run alone on commit 42b9c76 at the five corners, the new form gave the same kvco figures at every corner, the same pushing at tt, ss_cold and ss_lowrc, and pushing within 0.0002 %/% at ff and 0.0004 %/% at ss, where a first aim missed by more than 0.5 % and was run again. The sweep was not run again on the new form.
 
 ### Loop
 
