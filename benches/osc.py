@@ -63,7 +63,7 @@ DECAY = 0.8
 # pushing
 TARGET_TOLERANCE = 0.005
 PUSH_CYCLES = 50
-# the held and pushing runs start from rest, as the ring does: at tt, 0 C,
+# the pushing runs start from rest, as the ring does: at tt, 0 C,
 # R +20 % and C -20 % a kick held it latched for 2.7 ns. 4 ns covers the
 # growth (1.1 ns at most) and the amplitude's settling
 PUSH_SETTLE_NS = 4.0
@@ -437,8 +437,7 @@ def aim(header, netlist, mro, folder, corner, table, targets_ghz=TARGETS_GHZ,
         step_ps=STEP_PS):
     """Band and vctrl for each reachable target: {target_ghz: (band, vctrl,
     kvco)}, vctrl from a quadratic through the band's frequencies at vl, vm
-    and vh. The run that measures the ring there checks the aim, and moves
-    vctrl once along kvco where it missed by more than TARGET_TOLERANCE."""
+    and vh. The runs made there check the aim (missed_by, moved_aim)."""
     bias = table.bias
     chosen = {}
     for target in targets_ghz:
@@ -472,6 +471,13 @@ def missed_by(frequency, target_ghz):
     return abs(frequency / (target_ghz * 1e9) - 1) > TARGET_TOLERANCE
 
 
+def moved_aim(point, frequency, target_ghz):
+    """The aimed (band, vctrl, kvco) with vctrl moved once along the band's
+    gain from where the ring ran at frequency towards the target."""
+    band, vctrl, kvco = point
+    return band, vctrl + (target_ghz * 1e9 - frequency) / kvco, kvco
+
+
 def operating_points(header, netlist, mro, folder, corner, targets_ghz=TARGETS_GHZ,
                      kicked=False):
     """{target_ghz: (band, vctrl_volts, kvco)} as the pushing cases of this
@@ -500,6 +506,8 @@ def pushing_runs(header, netlist, mro, folder, corner, points, step_ps=STEP_PS):
     The mean of the two frequencies stands for the ring at the corner's
     supply; a target missed by more than TARGET_TOLERANCE has its vctrl moved
     once along the band's gain, and both its runs are made again."""
+    if not points:
+        return {}
     points = dict(points)
     found = {}
     pending = list(points)
@@ -515,7 +523,7 @@ def pushing_runs(header, netlist, mro, folder, corner, points, step_ps=STEP_PS):
                  "pushing" if attempt == 0 else "pushing_again", step_ps)
         missed = []
         for target in pending:
-            band, vctrl, kvco = points[target]
+            band, vctrl, _ = points[target]
             low = held_frequency(folder, f"push_{tag_of(target)}_low")
             high = held_frequency(folder, f"push_{tag_of(target)}_high")
             frequency = (low + high) / 2
@@ -523,7 +531,7 @@ def pushing_runs(header, netlist, mro, folder, corner, points, step_ps=STEP_PS):
                                     corner.vdd * (1 + SUPPLY_STEP))
             found[target] = (band, vctrl, frequency, value)
             if attempt == 0 and missed_by(frequency, target):
-                points[target] = (band, vctrl + (target * 1e9 - frequency) / kvco, kvco)
+                points[target] = moved_aim(points[target], frequency, target)
                 missed.append(target)
         pending = missed
         if not pending:

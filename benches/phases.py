@@ -313,9 +313,8 @@ def run_nominal(header, library, folder, target, point, supply):
     target by more than that bench's tolerance, vctrl moves once along the
     band's gain and the copy runs again. Returns (figures, state, point)."""
     figures, state = nominal_run(header, library, folder, target, point, supply)
-    band, vctrl, kvco = point
     if osc.missed_by(figures["frequency"], target):
-        point = (band, vctrl + (target * 1e9 - figures["frequency"]) / kvco, kvco)
+        point = osc.moved_aim(point, figures["frequency"], target)
         print(f"{target} GHz: the nominal copy ran at {figures['frequency'] / 1e9:.4f} GHz; "
               f"again at vctrl {point[1]:.4f} V", file=sys.stderr)
         figures, state = nominal_run(header, library, folder, target, point, supply)
