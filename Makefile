@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/sauqpll.toml
 CORNER ?= tt
 
-.PHONY: sim test unit signoff osc bias calhandover loop-two loop-whole pump lock clean divider phases crossings
+.PHONY: sim test unit signoff osc bias calhandover loop-two loop-whole pump lock clean divider phases crossings lockwindow
 
 # closed loop on transistors at one corner
 sim:
@@ -57,3 +57,7 @@ loop-two:
 # passives, into doc/crossings.rst; hours of CPU, so not part of make test
 crossings:
 	$(PYTHON) benches/crossings.py $(CROSSINGS_FLAGS)
+
+# the phase detector's lock window at the five corners, for the controller
+lockwindow:
+	$(PYTHON) benches/lockwindow.py $(LOCKWINDOW_CORNERS)

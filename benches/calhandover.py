@@ -36,7 +36,10 @@ T_VL = BAND_SEARCH
 T_VH = T_VL + WINDOW
 T_VM = T_VH + WINDOW
 T_RELEASE = T_VM + SETTLE
-T_STOP = T_RELEASE + 1e-9
+# c1 is read over the second nanosecond after release, so that the charge of
+# the hold and series switches as they change over is in the figure
+AFTER_RELEASE = 1e-9
+T_STOP = T_RELEASE + AFTER_RELEASE + READ_WINDOW
 
 
 def steps(levels):
@@ -195,15 +198,17 @@ def main():
         print(error, file=sys.stderr)
         return 1
 
-    # errors at the end of each settle window; c1 is read just before release
-    def error(trace, tap, when):
-        return abs(reading(time, plot[trace], when) - reading(time, plot[f"v({tap})"], when))
+    # errors at the end of each settle window
+    def error(trace, tap, when, tap_when=None):
+        tap_when = when if tap_when is None else tap_when
+        return abs(reading(time, plot[trace], when) - reading(time, plot[f"v({tap})"], tap_when))
 
     figures = {
         "settle_vl_mv": error("v(vctrl)", "vl", T_VL + SETTLE),
         "settle_vh_mv": error("v(vctrl)", "vh", T_VH + SETTLE),
         "settle_vm_mv": error("v(vctrl)", "vm", T_VM + SETTLE),
-        "c1_hold_mv": error("v(xfilter.c1)", "vm", T_RELEASE),
+        # c1 after release against the vm that it was held at
+        "c1_hold_mv": error("v(xfilter.c1)", "vm", T_STOP, T_RELEASE),
     }
     for name, value in figures.items():
         print(f"{name} = {1e3 * value:.3f}")
