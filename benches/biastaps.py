@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import phases
 import rawfile
 import spicerun
 
@@ -21,6 +22,12 @@ RING_FROM = 3e-9
 RING_STEP = 2e-12
 LANE_LOAD = 20e-15
 SUPPLY_STEP = 0.01
+SEEDS = tuple(range(1, 21))
+VL_FLOOR = 0.15
+VH_CEILING = 0.45
+VH_OVERDRIVE = 0.1
+SEED_VCTRL = 0.3
+SEED_OUTPUTS = ("vb", "vl", "vm", "vh")
 SHUNT = "@n.x1.nmsh"
 TAP_SHUNT = "@n.x1.nmshs"
 FEED = "@n.x1.nmfeed"
@@ -28,8 +35,10 @@ TAP_FEED = "@n.x1.nmfeeds"
 
 
 def deck(header, netlist, body, control):
-    return "\n".join([".title biastaps", f".include {header}", f".include {netlist}",
-                      body, ".control", control, ".endc", ".end", ""])
+    # a flat deck brings its own devices and includes no cells
+    cells = [f".include {netlist}"] if netlist else []
+    return "\n".join([".title biastaps", f".include {header}"] + cells
+                      + [body, ".control", control, ".endc", ".end", ""])
 
 
 # charge-pump diode as the iref load, taps and vb unloaded apart from the filter side
@@ -115,13 +124,14 @@ itest {tap} 0 0
     return {"tap_rout_kohm": worst / 1e3}
 
 
-def threshold(header, netlist, folder, vb):
+def threshold(header, netlist, folder, vb, offset=0.0):
     # the oscillator's triode pmos, 8 fins at 40 nm, source at vb, vsd 50 mV, |vtp| at 100 nA a fin
+    mismatch = f" delvtrand={offset:.6e}" if offset else ""
     body = f"""vdd vdd 0 {{vdd}}
 vsource s 0 {vb:.6f}
 vdrain d 0 {vb - VSD_VTP:.6f}
 vgate g 0 0
-Nvtp d g s vdd pmos_lvt nfin=8 l=40n
+Nvtp d g s vdd pmos_lvt nfin=8 l=40n{mismatch}
 """
     control = f"dc vgate {vb:.6f} 0 -0.002\nwrite biasvtp.raw v(g) i(vdrain)"
     spicerun.run(deck(header, netlist, body, control), folder, "biasvtp", raw=False)
@@ -185,6 +195,128 @@ Xring i q ib qb vb vm b0 b1 b2 b3 vdd 0 mro
     return {"vb_ring_shift_mv": 1e3 * float(np.max(np.abs(vb[time >= RING_FROM] - final)))}
 
 
+def seed_lines(library, tag, seed):
+    """The phases bench's copy of one die, with the bias block and the pump's
+    diode on supplies of their own, so that the main supply carries the ring
+    and the buffers alone. The draws and their order are the phases bench's."""
+    own = {f"n.{tag}.xbias.": "vddbias", f"n.{tag}.ncpd": "vddcp"}
+    lines = []
+    for line in phases.copy_deck(library, tag, seed):
+        words = line.split()
+        for prefix, supply in own.items():
+            if words[0].lower().startswith(prefix):
+                words = [words[0]] + [supply if word == "vdd" else word for word in words[1:]]
+        lines.append(" ".join(words))
+    return lines
+
+
+def triode_offset(lines, tag):
+    """delvtrand of the oscillator's triode pmos that raises |vtp| most, and
+    the cell that carries it (0 V without mismatch)."""
+    found = {}
+    for line in lines:
+        words = line.split()
+        match = re.fullmatch(rf"n\.{re.escape(tag)}\.xmro\.(x\w+)\.nmp", words[0].lower())
+        if not match:
+            continue
+        values = [word.split("=", 1)[1] for word in words if word.lower().startswith("delvtrand=")]
+        found[match.group(1)] = float(values[0]) if values else 0.0
+    if len(found) != 4:
+        raise rawfile.RawFileError(f"{len(found)} triode pmos in copy {tag}, not 4")
+    # a positive delvtrand lowers |vtp| of a pmos, as it lowers vtn
+    cell = min(found, key=found.get)
+    return found[cell], cell
+
+
+def seed_deck(header, library, tag, seed, vdd):
+    body = ["vdd vdd 0 {vdd}", "vbias vddbias 0 {vdd}", "vcp vddcp 0 {vdd}",
+            f"vctl vctrl 0 {SEED_VCTRL:g}"] + [f"vband{bit} b{bit} 0 0" for bit in range(4)]
+    lines = seed_lines(library, tag, seed)
+    vectors = " ".join(f"v({tag}.{net})" for net in SEED_OUTPUTS)
+    control = f"op\nwrite {tag}.raw {vectors} i(vdd) i(vbias) i(vcp)"
+    return deck(header, None, "\n".join(body + lines), control), lines
+
+
+def seed_point(header, library, folder, seed, vdd):
+    """Operating point of one die; seed None is the copy without mismatch.
+    |vtp| is the threshold() sweep at the die's own vb, with the delvtrand
+    of the die's triode pmos that raises |vtp| most."""
+    tag = "nom" if seed is None else f"s{seed:02d}"
+    text, lines = seed_deck(header, library, tag, seed, vdd)
+    spicerun.run(text, folder, tag, raw=False)
+    point = rawfile.last(Path(folder) / f"{tag}.raw")
+    figures = {net: float(point[f"v({tag}.{net})"][0]) for net in SEED_OUTPUTS}
+    figures["iref"] = -float(point["i(vcp)"][0])
+    figures["iring"] = -float(point["i(vdd)"][0])
+    figures["ibias"] = -float(point["i(vbias)"][0])
+    offset, _ = triode_offset(lines, tag)
+    figures["vtp"] = threshold(header, None, folder, figures["vb"], offset)
+    return figures
+
+
+def seed_figures(nominal, seeded):
+    """Worst seed of each row, and the spread of vb and iref.
+
+    nominal and each value of seeded hold vb, vl, vm, vh, vtp (V), iref and
+    iring (A); seeded is keyed by seed."""
+    names = SEED_OUTPUTS + ("vtp", "iref", "iring")
+    if not seeded:
+        raise rawfile.RawFileError("no seeded operating point")
+    for label, point in [("nominal", nominal)] + list(seeded.items()):
+        missing = [name for name in names if name not in point]
+        if missing:
+            raise rawfile.RawFileError(f"seed {label} lacks {', '.join(missing)}")
+        values = np.array([point[name] for name in names], dtype=float)
+        if not np.all(np.isfinite(values)):
+            raise rawfile.RawFileError(f"seed {label} has a value that is not finite")
+    if nominal["iring"] <= 0 or nominal["iref"] <= 0:
+        raise rawfile.RawFileError("the nominal copy draws no current")
+
+    seeds = sorted(seeded)
+    column = {name: np.array([seeded[seed][name] for seed in seeds]) for name in names}
+    margins = {
+        "seed_vl_margin_v": column["vl"] - VL_FLOOR,
+        "seed_vh_margin_v": VH_CEILING - column["vh"],
+        "seed_tap_headroom_v": column["vb"] - column["vtp"] - VH_OVERDRIVE - column["vh"],
+    }
+    shifts = {
+        "seed_ring_current_pct": 100 * np.abs(column["iring"] / nominal["iring"] - 1),
+        "seed_vb_vm_shift_mv": 1e3 * np.abs(column["vb"] - column["vm"]
+                                            - (nominal["vb"] - nominal["vm"])),
+    }
+    figures, worst = {}, {}
+    for name, values in margins.items():
+        figures[name] = float(values.min())
+        worst[name] = seeds[int(np.argmin(values))]
+    for name, values in shifts.items():
+        figures[name] = float(values.max())
+        worst[name] = seeds[int(np.argmax(values))]
+    for name, scale, unit in (("vb", 1.0, "v"), ("iref", 1e6, "ua")):
+        values = scale * column[name]
+        figures[f"seed_{name}_min_{unit}"] = float(values.min())
+        figures[f"seed_{name}_max_{unit}"] = float(values.max())
+    figures["seed_vb_sigma_mv"] = 1e3 * float(column["vb"].std(ddof=1)) if len(seeds) > 1 else 0.0
+    figures["seed_iref_sigma_pct"] = (100 * float(column["iref"].std(ddof=1)) / nominal["iref"]
+                                      if len(seeds) > 1 else 0.0)
+    return figures, worst
+
+
+def seeded_points(header, netlist, mro, folder, vdd):
+    library = phases.subcircuits(Path(netlist).read_text(), Path(mro).read_text())
+    nominal = seed_point(header, library, folder, None, vdd)
+    seeded = {seed: seed_point(header, library, folder, seed, vdd) for seed in SEEDS}
+    print("seed      vb      vl      vm      vh     vtp   iref uA  ring mA  bias uA", file=sys.stderr)
+    for label, point in [("nom", nominal)] + list(seeded.items()):
+        print(f"{label:>4}  " + "  ".join(f"{point[net]:.4f}" for net in SEED_OUTPUTS + ("vtp",))
+              + f"  {point['iref'] * 1e6:7.3f}  {point['iring'] * 1e3:7.3f}"
+              f"  {point['ibias'] * 1e6:7.2f}", file=sys.stderr)
+    figures, worst = seed_figures(nominal, seeded)
+    print("worst seeds: " + ", ".join(f"{name} {seed}" for name, seed in worst.items()),
+          file=sys.stderr)
+    figures["seed_ring_ma"] = nominal["iring"] * 1e3
+    return figures
+
+
 def main():
     corner = spicerun.current_corner()
     folder = os.environ.get("SIGNOFF_DIR") or f"/tmp/biastaps/{corner.name}"
@@ -200,6 +332,7 @@ def main():
     figures.update(tap_resistance(header, netlist, folder))
     figures.update(startups(header, netlist, folder, figures["iref_ua"]))
     figures.update(ring_shift(header, netlist, mro, folder))
+    figures.update(seeded_points(header, netlist, mro, folder, corner.vdd))
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

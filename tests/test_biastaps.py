@@ -62,3 +62,96 @@ def test_printed_fails_on_a_repeated_value():
 def test_printed_fails_on_a_garbled_value():
     with pytest.raises(ValueError):
         biastaps.printed("shunt = nonsense\n", ("shunt",))
+
+
+def die(vb=0.58, vl=0.167, vm=0.206, vh=0.248, vtp=0.214, iref=9.2e-6, iring=7.86e-3):
+    return {"vb": vb, "vl": vl, "vm": vm, "vh": vh, "vtp": vtp, "iref": iref, "iring": iring}
+
+
+NOMINAL = die()
+
+
+def test_seed_figures_of_known_dice():
+    seeded = {1: die(vl=0.160, vh=0.250, iring=8.25e-3), 2: die(vb=0.585, vm=0.206, iring=7.0e-3)}
+    figures, worst = biastaps.seed_figures(NOMINAL, seeded)
+    assert figures["seed_vl_margin_v"] == pytest.approx(0.010)
+    assert figures["seed_vh_margin_v"] == pytest.approx(0.200)
+    assert figures["seed_tap_headroom_v"] == pytest.approx(0.58 - 0.214 - 0.1 - 0.250)
+    assert figures["seed_ring_current_pct"] == pytest.approx(100 * (1 - 7.0 / 7.86))
+    assert figures["seed_vb_vm_shift_mv"] == pytest.approx(5.0)
+    assert figures["seed_vb_min_v"] == pytest.approx(0.58)
+    assert figures["seed_vb_max_v"] == pytest.approx(0.585)
+    assert worst == {"seed_vl_margin_v": 1, "seed_vh_margin_v": 1, "seed_tap_headroom_v": 1,
+                     "seed_ring_current_pct": 2, "seed_vb_vm_shift_mv": 2}
+
+
+@pytest.mark.parametrize("order", [(3, 7), (7, 3)])
+def test_seed_figures_pick_the_worst_in_either_order(order):
+    low, high = order
+    seeded = {low: die(vl=0.140, vb=0.570, vm=0.203, iring=9.0e-3),
+              high: die(vl=0.170, vb=0.590, vm=0.206, iring=7.5e-3)}
+    figures, worst = biastaps.seed_figures(NOMINAL, seeded)
+    # a vl under the floor is a negative margin, not its size
+    assert figures["seed_vl_margin_v"] == pytest.approx(-0.010)
+    assert worst["seed_vl_margin_v"] == low
+    assert figures["seed_ring_current_pct"] == pytest.approx(100 * (9.0 / 7.86 - 1))
+    assert worst["seed_ring_current_pct"] == low
+    # vb - vm: 0.367 against 0.374 nominal, and 0.384
+    assert figures["seed_vb_vm_shift_mv"] == pytest.approx(10.0)
+    assert worst["seed_vb_vm_shift_mv"] == high
+    assert figures["seed_tap_headroom_v"] == pytest.approx(0.570 - 0.214 - 0.1 - 0.248)
+    assert worst["seed_tap_headroom_v"] == low
+
+
+def test_seed_figures_take_the_highest_vh_and_vtp():
+    seeded = {1: die(vh=0.300), 2: die(vtp=0.240), 3: die()}
+    figures, worst = biastaps.seed_figures(NOMINAL, seeded)
+    assert figures["seed_vh_margin_v"] == pytest.approx(0.150)
+    assert figures["seed_tap_headroom_v"] == pytest.approx(0.58 - 0.214 - 0.1 - 0.300)
+    assert worst["seed_tap_headroom_v"] == 1
+    seeded[2] = die(vtp=0.280)
+    assert biastaps.seed_figures(NOMINAL, seeded)[1]["seed_tap_headroom_v"] == 2
+
+
+@pytest.mark.parametrize("nominal, seeded", [
+    (NOMINAL, {}),
+    (NOMINAL, {1: {key: value for key, value in die().items() if key != "vl"}}),
+    (NOMINAL, {1: die(vm=float("nan"))}),
+    ({key: value for key, value in die().items() if key != "iring"}, {1: die()}),
+    (die(iring=0.0), {1: die()}),
+])
+def test_seed_figures_reject_a_missing_or_garbled_die(nominal, seeded):
+    with pytest.raises(rawfile.RawFileError):
+        biastaps.seed_figures(nominal, seeded)
+
+
+def test_seed_figures_reject_text():
+    with pytest.raises((rawfile.RawFileError, ValueError)):
+        biastaps.seed_figures(NOMINAL, {1: die(vb="0.58 V")})
+
+
+DECK = [
+    "N.s01.xmro.xi.NMp a b c vdd pmos_lvt nfin=96 l=40n delvtrand=1.0e-03",
+    "N.s01.xmro.xq.NMp a b c vdd pmos_lvt nfin=96 l=40n delvtrand=-2.5e-03",
+    "N.s01.xmro.xib.NMp a b c vdd pmos_lvt nfin=96 l=40n delvtrand=3.0e-03",
+    "N.s01.xmro.xqb.NMp a b c vdd pmos_lvt nfin=96 l=40n delvtrand=-1.0e-03",
+    "N.s01.xbuf_i.NMp1 a b vdd vdd pmos_lvt nfin=8 l=20n delvtrand=-9.0e-03",
+]
+
+
+def test_triode_offset_takes_the_most_negative_draw():
+    # a negative delvtrand raises |vtp| of a pmos
+    assert biastaps.triode_offset(DECK, "s01") == (-2.5e-3, "xq")
+    assert biastaps.triode_offset(list(reversed(DECK)), "s01") == (-2.5e-3, "xq")
+
+
+def test_triode_offset_without_mismatch_is_zero():
+    lines = [line.rsplit(" ", 1)[0] for line in DECK[:4]]
+    assert biastaps.triode_offset(lines, "s01")[0] == 0.0
+
+
+def test_triode_offset_needs_four_cells():
+    with pytest.raises(rawfile.RawFileError):
+        biastaps.triode_offset(DECK[1:], "s01")
+    with pytest.raises(rawfile.RawFileError):
+        biastaps.triode_offset(DECK, "s02")
