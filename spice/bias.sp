@@ -13,6 +13,10 @@ Mp1 p1 p1 a1 vdd pmos_lvt nfin=512 l=200n      ; one branch, about 2 ua
 Rp1 vb a1 {58k*rscale}
 Mp2 n1 p1 a2 vdd pmos_lvt nfin=4096 l=200n     ; eight branches
 Rp2 vb a2 {7.25k*rscale}
+* the mirrors' gates carry some picofarads behind their source resistors, so p1
+* would lag vb by tens of ns and feed a step of vb back into r. cp1 holds
+* p1 to vb at the regulator's frequencies.
+Cp1 vb p1 {2p*cscale}
 
 * nmos reference with the same source drop
 Mpx nx p1 ax vdd pmos_lvt nfin=512 l=200n      ; one branch
@@ -50,7 +54,7 @@ Ro bo vss {6.44k*rscale}
 Mfeed vb pf vdd vdd pmos_lvt nfin=1920 l=200n  ; sixty branch currents, half of them spare for the shunt
 Mir r p1 ar vdd pmos_lvt nfin=1024 l=200n      ; two branches into rr
 Rir vb ar {29k*rscale}
-Rr r vss {48.5k*rscale}
+Rr r vss {48.04k*rscale}
 Mis rs p1 as vdd pmos_lvt nfin=1024 l=200n     ; tail of the comparator, two branch currents
 Ris vb as {29k*rscale}
 Mm vss r rs vdd pmos_lvt nfin=1024 l=150n       ; follower from r, so t is held at r and not at a threshold
@@ -58,9 +62,9 @@ Ma d t rs vdd pmos_lvt nfin=1024 l=150n        ; matches mm, error amplifier
 Mil d nx bil vss nmos_lvt nfin=512 l=200n      ; load of ma, one branch
 Ril bil vss {29k*rscale}
 Mcl d rs vb vdd pmos_lvt nfin=1 l=3000n        ; turns the shunt off while a low vb starves the tail
-Rp vb u {1.43k*rscale}
+Rp vb u {1.416k*rscale}
 R1 u gq {12.5k*rscale}
-R2 gq t {11.74k*rscale}
+R2 gq t {12.28k*rscale}
 Mq t gq u vdd pmos_lvt nfin=512 l=40n          ; 40 na a fin, weak inversion for the largest temperature slope
 Mc t nx bc vss nmos_lvt nfin=8192 l=200n       ; sixteen branches down the chain
 Rc bc vss {1.81k*rscale}
@@ -74,7 +78,7 @@ Cvb vb vss {48p*cscale}
 * the chain to t alone lags vb by about 4 ns, so cff carries fast steps of vb to ma
 Cff vb t {150f*cscale}
 
-* tap supply, held at vb by a comparator on two equal dividers
+* tap supply, held at vb by a comparator with a mirror load on two equal dividers
 * the dividers bring both inputs down to the level of r, where the comparator's
 * tail has room at ss and 0 c.
 Mfeeds vs pf vdd vdd pmos_lvt nfin=2048 l=200n ; ladder, comparator and mirrors with a quarter spare
@@ -84,9 +88,11 @@ Rsa vs sa {360k*rscale}
 Rsb sa vss {240k*rscale}
 Miss rss ps ass vdd pmos_lvt nfin=1024 l=200n  ; two branches, fed from vs to spare the vb feed
 Riss vs ass {29k*rscale}
-Mms vss ra rss vdd pmos_lvt nfin=2048 l=150n   ; follower from vb's divider
+Mms es ra rss vdd pmos_lvt nfin=2048 l=150n    ; input from vb's divider
 Mas ds sa rss vdd pmos_lvt nfin=2048 l=150n    ; matches mms
-Mils ds nx bils vss nmos_lvt nfin=512 l=200n   ; load of mas, one branch
+Mies es es bies vss nmos_lvt nfin=512 l=200n   ; mirror load, so mas and mms see the same drain voltage
+Ries bies vss {29k*rscale}
+Mils ds es bils vss nmos_lvt nfin=512 l=200n   ; matches mies
 Rils bils vss {29k*rscale}
 Mcls ds rss vs vdd pmos_lvt nfin=1 l=3000n     ; matches mcl
 Mshs vss ds vs vdd pmos_lvt nfin=12 l=20n      ; shunt, as msh, so ds sits low enough to keep mas saturated
@@ -97,18 +103,19 @@ Cffs vs sa {150f*cscale}
 * vm sits a pmos vsg times (1 + rt2/rt1) and a ptat drop on rt2 under vs, so
 * the taps follow vb - |vtp| and move down with temperature as the span grows
 Mpd vm g vs vdd pmos_lvt nfin=180 l=40n         ; same length and current density as the oscillator's triode pmos
-Rt1 vs g {100k*rscale}
+Rt1 vs g {172k*rscale}
 Mgx g ps agx vdd pmos_lvt nfin=512 l=200n      ; one branch into rt2 for the ptat drop
 Rgx vs agx {58k*rscale}
-Rt2 g vm {35.5k*rscale}
+Rt2 g vm {48k*rscale}
 Mpsd ps ps aps vdd pmos_lvt nfin=512 l=200n    ; diode on vs, so the ladder's pmos are referred to their own source
 Rpsd vs aps {58k*rscale}
+Cps vs ps {2p*cscale}
 Mps ps nx bps vss nmos_lvt nfin=512 l=200n     ; one branch current
 Rps bps vss {29k*rscale}
 Mtop vh ps atop vdd pmos_lvt nfin=4096 l=200n  ; eight branch currents, rh is three times rl so vm stays centred
 Rtop vs atop {7.25k*rscale}
 Rh vh vm {2.55k*rscale}
-Rl vm vl {0.85k*rscale}
+Rl vm vl {0.795k*rscale}
 Mpl nl ps al vdd pmos_lvt nfin=4096 l=200n     ; eight branches into mld
 Rpl vs al {7.25k*rscale}
 Mld nl nl cl vss nmos_lvt nfin=1024 l=200n     ; diode of mlad, 30 mv on its source resistor, so mlad keeps its saturation at vl of 0.15 v
@@ -148,6 +155,8 @@ Cwsa sa vss {0.15f*wscale}
 Cwrss rss vss {0.15f*wscale}
 Cwass ass vss {0.15f*wscale}
 Cwds ds vss {0.15f*wscale}
+Cwes es vss {0.15f*wscale}
+Cwbies bies vss {0.15f*wscale}
 Cwbils bils vss {0.15f*wscale}
 Cwg g vss {0.15f*wscale}
 Cwagx agx vss {0.15f*wscale}
