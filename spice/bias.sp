@@ -57,10 +57,10 @@ Rir vb ar {29k*rscale}
 Rr r vss {48.04k*rscale}
 Mis rs p1 as vdd pmos_lvt nfin=1024 l=200n     ; tail of the comparator, two branch currents
 Ris vb as {29k*rscale}
-Mm vss r rs vdd pmos_lvt nfin=1024 l=150n       ; follower from r, so t is held at r and not at a threshold
-Ma d t rs vdd pmos_lvt nfin=1024 l=150n        ; matches mm, error amplifier
-Mil d nx bil vss nmos_lvt nfin=512 l=200n      ; load of ma, one branch
-Ril bil vss {29k*rscale}
+Mm vss r rs vdd pmos_lvt nfin=256 l=150n        ; follower from r, so t is held at r and not at a threshold
+Ma d t rs vdd pmos_lvt nfin=256 l=150n         ; matches mm; at 1024 fins its drain slowed d, and vb moved 2.2 mv after the ring started (ss_cold)
+Mil d nx bil vss nmos_lvt nfin=256 l=200n      ; load of ma, about one branch at twice the density, so its drain slows d less
+Ril bil vss {20.5k*rscale}
 Mcl d rs vb vdd pmos_lvt nfin=1 l=3000n        ; turns the shunt off while a low vb starves the tail
 Rp vb u {1.416k*rscale}
 R1 u gq {12.5k*rscale}
@@ -68,15 +68,16 @@ R2 gq t {12.28k*rscale}
 Mq t gq u vdd pmos_lvt nfin=512 l=40n          ; 40 na a fin, weak inversion for the largest temperature slope
 Mc t nx bc vss nmos_lvt nfin=8192 l=200n       ; sixteen branches down the chain
 Rc bc vss {1.81k*rscale}
-Msh vss d vb vdd pmos_lvt nfin=12 l=20n        ; shunt, its source on vb gives the loop a direct path; at a fifth of the feed's fins dvb/dvdd reached 0.03
+Msh vss d vb vdd pmos_lvt nfin=12 l=20n        ; shunt, its source on vb gives the loop a direct path; at 24 fins d rose over rs at 105 c
 
 * the ring returns about 320 fC into vb through its gate resistors when it
 * starts. vb is the regulator output itself, with no filter resistor, and cvb
 * is its dominant pole, so d carries no compensation cap. 48 pF holds vb within
-* about 1.3 mV of its level from 3 ns after the ring starts.
+* about 1.5 mV of its level from 3 ns after the ring starts.
 Cvb vb vss {48p*cscale}
-* the chain to t alone lags vb by about 4 ns, so cff carries fast steps of vb to ma
-Cff vb t {150f*cscale}
+* the chain to t and the large drains on it lag vb by several ns, so cff carries
+* fast steps of vb to ma
+Cff vb t {1p*cscale}
 
 * tap supply, held at vb by a comparator with a mirror load on two equal dividers
 * the dividers bring both inputs down to the level of r, where the comparator's
