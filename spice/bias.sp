@@ -13,9 +13,9 @@ Mp1 p1 p1 a1 vdd pmos_lvt nfin=512 l=200n      ; one branch, about 2 ua
 Rp1 vb a1 {58k*rscale}
 Mp2 n1 p1 a2 vdd pmos_lvt nfin=4096 l=200n     ; eight branches
 Rp2 vb a2 {7.25k*rscale}
-* the mirrors' gates carry some picofarads behind their source resistors, so p1
-* would lag vb by tens of ns and feed a step of vb back into r. cp1 holds
-* p1 to vb at the regulator's frequencies.
+* the mirrors' gates hang on p1 behind their source resistors, so without cp1
+* p1 lags vb by tens of ns, a step of vb comes back through r and the vb loop
+* rings. cp1 holds p1 to vb at the regulator's frequencies.
 Cp1 vb p1 {2p*cscale}
 
 * nmos reference with the same source drop
@@ -51,21 +51,21 @@ Ro bo vss {6.44k*rscale}
 * r and the drop on rp are ptat and the weak-inversion vsg of mq falls with
 * temperature, so vb stays within a few mV from 0 to 105 c. the pmos element
 * spreads least over process among the devices of the kit.
-Mfeed vb pf vdd vdd pmos_lvt nfin=1920 l=200n  ; sixty branch currents, half of them spare for the shunt
+Mfeed vb pf vdd vdd pmos_lvt nfin=1920 l=200n  ; sixty branch currents, over a third of them spare for the shunt
 Mir r p1 ar vdd pmos_lvt nfin=1024 l=200n      ; two branches into rr
 Rir vb ar {29k*rscale}
 Rr r vss {48.04k*rscale}
 Mis rs p1 as vdd pmos_lvt nfin=1024 l=200n     ; tail of the comparator, two branch currents
 Ris vb as {29k*rscale}
 Mm vss r rs vdd pmos_lvt nfin=256 l=150n        ; follower from r, so t is held at r and not at a threshold
-Ma d t rs vdd pmos_lvt nfin=256 l=150n         ; matches mm; at 1024 fins its drain slowed d, and vb moved 2.2 mv after the ring started (ss_cold)
+Ma d t rs vdd pmos_lvt nfin=256 l=150n         ; matches mm; a wider pair loads d and slows the shunt after the ring starts
 Mil d nx bil vss nmos_lvt nfin=256 l=200n      ; load of ma, about one branch at twice the density, so its drain slows d less
 Ril bil vss {20.5k*rscale}
 Mcl d rs vb vdd pmos_lvt nfin=1 l=3000n        ; turns the shunt off while a low vb starves the tail
 Rp vb u {1.416k*rscale}
 R1 u gq {12.5k*rscale}
 R2 gq t {12.28k*rscale}
-Mq t gq u vdd pmos_lvt nfin=512 l=40n          ; 40 na a fin, weak inversion for the largest temperature slope
+Mq t gq u vdd pmos_lvt nfin=512 l=40n          ; about 40 na a fin, weak inversion for the largest temperature slope
 Mc t nx bc vss nmos_lvt nfin=8192 l=200n       ; sixteen branches down the chain
 Rc bc vss {1.81k*rscale}
 Msh vss d vb vdd pmos_lvt nfin=12 l=20n        ; shunt, its source on vb gives the loop a direct path; at 24 fins d rose over rs at 105 c
@@ -82,7 +82,7 @@ Cff vb t {1p*cscale}
 * tap supply, held at vb by a comparator with a mirror load on two equal dividers
 * the dividers bring both inputs down to the level of r, where the comparator's
 * tail has room at ss and 0 c.
-Mfeeds vs pf vdd vdd pmos_lvt nfin=2048 l=200n ; ladder, comparator and mirrors with a quarter spare
+Mfeeds vs pf vdd vdd pmos_lvt nfin=2048 l=200n ; ladder, comparator and mirrors, with the shunt's share spare
 Rda vb ra {360k*rscale}
 Rdb ra vss {240k*rscale}
 Rsa vs sa {360k*rscale}
@@ -113,7 +113,7 @@ Rpsd vs aps {58k*rscale}
 Cps vs ps {2p*cscale}
 Mps ps nx bps vss nmos_lvt nfin=512 l=200n     ; one branch current
 Rps bps vss {29k*rscale}
-Mtop vh ps atop vdd pmos_lvt nfin=4096 l=200n  ; eight branch currents, rh is three times rl so vm stays centred
+Mtop vh ps atop vdd pmos_lvt nfin=4096 l=200n  ; eight branch currents, rh about three times rl so vm stays centred
 Rtop vs atop {7.25k*rscale}
 Rh vh vm {2.55k*rscale}
 Rl vm vl {0.795k*rscale}
