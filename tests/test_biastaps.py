@@ -155,3 +155,46 @@ def test_triode_offset_needs_four_cells():
         biastaps.triode_offset(DECK[1:], "s01")
     with pytest.raises(rawfile.RawFileError):
         biastaps.triode_offset(DECK, "s02")
+
+
+LIBRARY_TEXT = """
+.subckt bias iref vb vl vm vh vdd vss
+NMa vb vb vdd vdd pmos_lvt nfin=4 l=20n
+.ends bias
+.subckt mro i q ib qb vb vctrl b0 b1 b2 b3 vdd vss
+NMp i vctrl vb vdd pmos_lvt nfin=96 l=40n
+NM1 vdd vb i vss nmos_lvt nfin=960 l=20n
+.ends mro
+.subckt clkbuf in inb out outb vdd vss
+NMi out in vdd vdd pmos_lvt nfin=8 l=20n
+.ends clkbuf
+.subckt clkload in vdd vss
+NMg vss in vss vss nmos_lvt nfin=2 l=20n
+.ends clkload
+.subckt cntload in vdd vss
+NMg vss in vss vss nmos_lvt nfin=2 l=20n
+.ends cntload
+"""
+
+
+def test_seed_lines_put_bias_and_pump_diode_on_their_own_supplies():
+    library = biastaps.phases.subcircuits(LIBRARY_TEXT)
+    lines = biastaps.seed_lines(library, "s01", 1)
+    words = {line.split()[0]: line.split() for line in lines}
+    assert words["N.s01.xbias.NMa"][1:5] == ["s01.vb", "s01.vb", "vddbias", "vddbias"]
+    assert words["N.s01.Ncpd"][1:5] == ["s01.iref", "s01.iref", "vddcp", "vddcp"]
+    # the ring and the buffers stay on the main supply
+    assert words["N.s01.xmro.NM1"][1] == "vdd"
+    assert words["N.s01.xbuf_i.NMi"][3:5] == ["vdd", "vdd"]
+    assert not any("vddbias" in line or "vddcp" in line for line in lines
+                   if not line.startswith(("N.s01.xbias.", "N.s01.Ncpd")))
+
+
+def test_seed_lines_keep_the_phases_bench_draws():
+    library = biastaps.phases.subcircuits(LIBRARY_TEXT)
+    ours = [line.split()[-1] for line in biastaps.seed_lines(library, "s03", 3)
+            if line.startswith("N.")]
+    theirs = [line.split()[-1] for line in biastaps.phases.copy_deck(library, "s03", 3)
+              if line.startswith("N.")]
+    assert ours == theirs
+    assert all(word.startswith("delvtrand=") for word in ours)
