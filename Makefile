@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/sauqpll.toml
 CORNER ?= tt
 
-.PHONY: sim test unit signoff osc bias calhandover loop-two loop-whole pump lock clean divider phases crossings
+.PHONY: sim test unit signoff osc bias calhandover loop-two loop-whole pump lock clean divider prescaler phases crossings
 
 # closed loop on transistors at one corner
 sim:
@@ -20,6 +20,9 @@ calhandover:
 
 divider:
 	$(SIGNOFF) sim $(CONFIG) divider --corner $(CORNER)
+
+prescaler:
+	$(SIGNOFF) sim $(CONFIG) prescaler --corner $(CORNER)
 
 phases:
 	$(SIGNOFF) sim $(CONFIG) phases --corner $(CORNER)
