@@ -215,13 +215,17 @@ def summary(results):
 
 
 def main():
+    global PARK
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", help="a corner of the locked table, outside signoff")
     parser.add_argument("--input-ghz", type=float, default=INPUT_HZ / 1e9)
+    parser.add_argument("--park-ns", type=float, default=PARK * 1e9,
+                        help="a shorter park for speed runs by hand")
     parser.add_argument("--seed", type=int, help="threshold mismatch on every device, "
                         "for runs by hand")
     arguments = parser.parse_args()
 
+    PARK = arguments.park_ns * 1e-9
     corner = spicerun.current_corner(arguments.corner)
     folder = Path(os.environ.get("SIGNOFF_DIR") or f"/tmp/prescaler/{corner.name}")
     header, netlist = spicerun.prepare(folder, corner, cells=["prescaler"])
