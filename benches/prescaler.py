@@ -17,17 +17,18 @@ import spicerun  # noqa: E402
 # 10 % above the top of the 3.5 to 4.5 GHz range
 INPUT_HZ = 4.95e9
 LANE_FF = 20.0
+# the divider bench's step at the same input, and its retries
 STEP = 4.5e-12
 RETRY_SCALES = (1.0, 0.7, 0.5)
 RAMP = 100e-12
 EDGE = 20e-12
 
-# two copies on one taper; the counts leave
-# complementary residues (5 and 2), so every bit parks both high and low
+# two copies on one taper; the counts leave complementary residues (5 and 2),
+# so every bit parks both high and low
 COUNTS = {"a": 8 * 3 + 5, "b": 8 * 2 + 2}
+CLEAR_CYCLES = 4
 # the gate opens and closes on sine rising crossings, which are clk falling
 # edges after the taper's three inversions, so it is sampled half a cycle later
-CLEAR_CYCLES = 4
 OPEN_CYCLE = 6
 PARK = 200e-9
 # the count is read twice: a few cycles after the gate closes, and at the end
