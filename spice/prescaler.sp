@@ -26,7 +26,8 @@ Mgp gs ck gf vdd pmos_lvt nfin=1 l=20n        ; slave keeper, while clk low
 Mgq gs ckb gg vss nmos_lvt nfin=1 l=20n       ; slave keeper, while clk low
 Mgr gg hold vss vss nmos_lvt nfin=1 l=20n     ; slave keeper, while clk low
 
-* gated clock c0, parked high
+* gated clock c0, parked high. hold moves only while clk is high, so c0
+* gets no runt pulse as long as clk to hold stays under half a cycle
 Mna cb clk na vdd pmos_lvt nfin=1 l=20n       ; nor, clk on the inner pmos
 Mnb na hold vdd vdd pmos_lvt nfin=1 l=20n     ; nor
 Mnc cb clk vss vss nmos_lvt nfin=1 l=20n      ; nor
