@@ -141,6 +141,48 @@ Start-up with a larger vb capacitor
    1 us of bias_startup. Thirty branch currents and a shunt of 12 fins bring
    it to 0.74 us; a shunt of a fifth of the feed's fins left dvb/dvdd at 0.03.
 
+vb and the taps under threshold mismatch
+   Run as DC operating points, the phases bench's 20 seeded dice put vb
+   anywhere from 0.482 to 0.698 V at tt, vl under the pump's 0.15 V in 8 of
+   them, and the ring and buffer current 145 % off nominal in the worst one.
+   The beta multiplier's PTAT drop was about 60 mV on 32-fin devices, its
+   weak-inversion mirrors had 16 to 32 fins, and vb was an amplified sum of
+   I x R terms, so each mV of offset in the core moved vb by 8 to 16 mV (Mp1
+   15.9, Mn1 9.5, Mp2 7.9 mV/mV). The taps came from a second copy of the
+   vb loop with its own 16-fin comparator. The core now runs at a density
+   ratio of 64 (108 mV of PTAT drop at tt), every mirror is source
+   degenerated, the vb chain's Mq and comparator have 512 and 256 fins, and
+   the tap supply is held at vb by a 2048-fin comparator. The sigma of vb
+   fell from 63.7 to 3.2 mV at tt.
+
+Ringing of the degenerated vb loop
+   With the wide mirror gates on p1 behind their source resistors, p1 lagged
+   vb and the loop rang near 5 MHz, so the slow-ramp start-up at tt had not
+   settled after 1.97 us. 2 pF from vb to p1 and from vs to ps hold the
+   mirror gates to their rails at the loop's frequencies.
+
+vb after the ring starts, with a large comparator
+   A 1024-fin comparator pair with a 512-fin load made d slow, and vb moved
+   2.24 mV after the ring started at ss_cold. A 256-fin pair, a denser load
+   and 1 pF of feed-forward to t bring it to 1.15 mV. A wider shunt was
+   faster, but lifted d above rs at 105 C and pulled vb down by 12 to 31 mV.
+
+Feed reference starved
+   A 64-fin feed reference on a 512-fin mirror carried a quarter branch, so
+   the feeds starved and vb fell to 0.516 V out of regulation. The feed
+   mirrors now match the reference's current density and degeneration.
+
+Tap comparator with a current-source load
+   Its offset moved from -5 to +5 mV over the corners, which the tap rows
+   could not afford. A mirror load holds it.
+
+Reference fault on the core's fins
+   A planted fault with the reference core at fewer fins was not usable.
+   At 64 and 512 fins it was caught only by 0.002 mV at ff and missed at tt
+   (9.995 mV against 10 mV), and at 32 and 256 fins the nominal vb moved to
+   0.68 V, which no longer tests the seeded rows. The planted fault draws the
+   tap comparator's pair at 16 fins instead, caught by seed_vb_vm.
+
 Clock buffer
 ------------
 
@@ -183,6 +225,18 @@ Latch gating in the prescaler
    A transparent TSPC latch ORed into the clock cut a low phase to 21 ps at
    8 GHz when gate fell just before clk. A rising-edge TSPC flop, whose output
    is frozen while clk is low, fixed it.
+
+Parked TSPC prescaler loses its count
+   Cleared, gated for a count and then parked with the clock running, the
+   all-TSPC ripple counter read 29 and 18 as 115 and 315 after 200 ns at ss
+   with 48 spurious cnt_clk edges, and at tt gave 2 wrong reads and 23
+   spurious edges (prescaler bench on the earlier circuit). The stages held
+   the parked count on floating nodes that leak to mid-rail, and a stage
+   whose clock crawls through mid-rail runs as a ring oscillator. The gate
+   flop's output fell to 0.39 of vdd on each clk edge while parked. The three
+   toggle stages and the gate flop are now static master-slave flops with
+   clocked-inverter keepers, and the parked gate output stays above 0.995 of
+   vdd.
 
 Charge pump and loop filter
 ---------------------------
