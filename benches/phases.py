@@ -17,8 +17,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import bandplan  # noqa: E402
 import measure  # noqa: E402
-import osc  # noqa: E402
 import rawfile  # noqa: E402
 import spicerun  # noqa: E402
 
@@ -208,7 +208,7 @@ def copy_nets(tag):
 def start_lines(tag):
     """The kicked start of the oscillator bench's settled runs (its .ic lines),
     moved onto this copy's nets."""
-    text = osc.ring_deck("header", "netlist", "mro", [], start="kick")
+    text = bandplan.ring_deck("header", "netlist", "mro", [], start="kick")
     found = [line for line in text.splitlines() if line.lower().startswith(".ic")]
     if not found:
         raise measure.MeasureError("the oscillator bench starts its ring with no .ic line, "
@@ -313,8 +313,8 @@ def run_nominal(header, library, folder, target, point, supply):
     target by more than that bench's tolerance, vctrl moves once along the
     band's gain and the copy runs again. Returns (figures, state, point)."""
     figures, state = nominal_run(header, library, folder, target, point, supply)
-    if osc.missed_by(figures["frequency"], target):
-        point = osc.moved_aim(point, figures["frequency"], target)
+    if bandplan.missed_by(figures["frequency"], target):
+        point = bandplan.moved_aim(point, figures["frequency"], target)
         print(f"{target} GHz: the nominal copy ran at {figures['frequency'] / 1e9:.4f} GHz; "
               f"again at vctrl {point[1]:.4f} V", file=sys.stderr)
         figures, state = nominal_run(header, library, folder, target, point, supply)
@@ -427,8 +427,8 @@ def main():
     mro = spicerun.upper_level(folder, "mro")
 
     # band and vctrl of each target, as the oscillator bench finds them
-    points = osc.operating_points(header, netlist, mro, folder, corner, targets_ghz=TARGETS_GHZ,
-                                  kicked=True)
+    points = bandplan.operating_points(header, netlist, mro, folder, corner,
+                                       targets_ghz=TARGETS_GHZ, kicked=True)
     missing = [target for target in TARGETS_GHZ if target not in points]
     if missing:
         raise measure.MeasureError(f"no operating point at {missing} GHz")

@@ -27,8 +27,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import bandplan  # noqa: E402
 import measure  # noqa: E402
-import osc  # noqa: E402
 import rawfile  # noqa: E402
 import spicerun  # noqa: E402
 
@@ -156,14 +156,14 @@ class Ring:
             self.batches += 1
             cases = [(f"cal_b{band:02d}_{tap}", band, self.bias[tap], self.corner.vdd)
                      for band, tap in missing]
-            spicerun.run(osc.ring_deck(self.header, self.netlist, self.mro, cases,
-                                       CALIBRATION_STOP_NS),
+            spicerun.run(bandplan.ring_deck(self.header, self.netlist, self.mro, cases,
+                                            CALIBRATION_STOP_NS),
                          self.folder, f"cal{self.batches}", raw=False)
             for (band, tap), case in zip(missing, cases):
                 try:
-                    value = osc.ring_frequency(self.folder / f"{case[0]}.raw",
-                                               CALIBRATION_STOP_NS)
-                except osc.NotStarting as error:
+                    value = bandplan.ring_frequency(self.folder / f"{case[0]}.raw",
+                                                    CALIBRATION_STOP_NS)
+                except bandplan.NotStarting as error:
                     # the controller counts nothing from a ring that does not run
                     print(error, file=sys.stderr)
                     value = 0.0
@@ -198,8 +198,8 @@ def bracket(ring, target, band):
 
 def calibrate(header, netlist, mro, folder, corner):
     """Band, bracket and gain for every modulus; presets for N = 16."""
-    spicerun.run(osc.ring_deck(header, netlist, mro, []), folder, "taps")
-    bias = osc.taps(folder)
+    spicerun.run(bandplan.ring_deck(header, netlist, mro, []), folder, "taps")
+    bias = bandplan.taps(folder)
     ring = Ring(header, netlist, mro, folder, corner, bias)
     targets = {divide: divide * REFERENCE_HZ for divide in MODULI}
     searched = band_search(ring, list(targets.values()))

@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+import bandplan
 import measure
 import osc
 
@@ -25,43 +26,43 @@ def reach_time(start, rate, swing, share):
 
 def test_envelope_of_a_steady_sine():
     time, signal = steady()
-    times, peaks = osc.envelope(time, signal)
+    times, peaks = bandplan.envelope(time, signal)
     assert peaks == pytest.approx(np.full(peaks.size, 0.3), rel=1e-4)
     assert np.diff(times) == pytest.approx(np.full(times.size - 1, 0.125e-9), abs=2e-12)
 
 
 def test_growth_time_of_a_known_start():
     time, signal = ring(rate=2e9)
-    grown, swing = osc.growth(time, signal)
-    assert grown == pytest.approx(reach_time(1e-3, 2e9, 0.3, osc.FULL_SWING), abs=0.15e-9)
+    grown, swing = bandplan.growth(time, signal)
+    assert grown == pytest.approx(reach_time(1e-3, 2e9, 0.3, bandplan.FULL_SWING), abs=0.15e-9)
     assert swing == pytest.approx(0.6, rel=1e-3)
     # half the rate takes twice as long
-    slow, _ = osc.growth(*ring(rate=1e9, stop=20e-9))
-    assert slow == pytest.approx(2 * reach_time(1e-3, 2e9, 0.3, osc.FULL_SWING), abs=0.15e-9)
+    slow, _ = bandplan.growth(*ring(rate=1e9, stop=20e-9))
+    assert slow == pytest.approx(2 * reach_time(1e-3, 2e9, 0.3, bandplan.FULL_SWING), abs=0.15e-9)
 
 
 def test_growth_fails_while_still_growing():
-    with pytest.raises(osc.NotSettled):
-        osc.growth(*ring(rate=0.5e9, stop=8e-9))
+    with pytest.raises(bandplan.NotSettled):
+        bandplan.growth(*ring(rate=0.5e9, stop=8e-9))
 
 
 def test_growth_fails_when_decaying_or_small():
-    with pytest.raises(osc.NotStarting):
-        osc.growth(*ring(rate=-1e9, stop=8e-9))
-    with pytest.raises(osc.NotStarting):
-        osc.growth(*ring(swing=0.1))
+    with pytest.raises(bandplan.NotStarting):
+        bandplan.growth(*ring(rate=-1e9, stop=8e-9))
+    with pytest.raises(bandplan.NotStarting):
+        bandplan.growth(*ring(swing=0.1))
     time = np.arange(0, 5e-9, 1e-12)
-    with pytest.raises(osc.NotStarting):
-        osc.growth(time, 1e-4 * np.exp(-time / 1e-9))
+    with pytest.raises(bandplan.NotStarting):
+        bandplan.growth(time, 1e-4 * np.exp(-time / 1e-9))
 
 
 def test_growth_rejects_a_garbled_signal():
     time, signal = ring()
     signal[100] = np.nan
     with pytest.raises(measure.MeasureError):
-        osc.growth(time, signal)
+        bandplan.growth(time, signal)
     with pytest.raises(measure.MeasureError):
-        osc.growth(time[:10], signal[:9])
+        bandplan.growth(time[:10], signal[:9])
 
 
 def test_settled_frequency_over_fifty_cycles():
@@ -73,7 +74,7 @@ def test_settled_frequency_over_fifty_cycles():
 
 def test_settled_frequency_fails_on_a_moving_envelope():
     time, signal = ring(frequency=4e9, rate=1e9, stop=16e-9)
-    with pytest.raises(osc.NotSettled):
+    with pytest.raises(bandplan.NotSettled):
         osc.settled_frequency(time, signal, 50, 2e-9)
     time, signal = steady(frequency=4e9, stop=10e-9)
     with pytest.raises(measure.MeasureError):
@@ -87,13 +88,13 @@ def test_control_for_a_falling_band():
         return 4e9 - 3e9 * (v - 0.23) - 5e9 * (v - 0.23) ** 2
     frequencies = [band(v) for v in taps]
     for vctrl in (0.17, 0.23, 0.30):
-        assert osc.control_for(band(vctrl), taps, frequencies) == pytest.approx(vctrl, abs=1e-9)
+        assert bandplan.control_for(band(vctrl), taps, frequencies) == pytest.approx(vctrl, abs=1e-9)
     # a band whose frequency rises with vctrl is refused
     with pytest.raises(measure.MeasureError):
-        osc.control_for(4e9, taps, frequencies[::-1])
+        bandplan.control_for(4e9, taps, frequencies[::-1])
     # a frequency outside the band
     with pytest.raises(measure.MeasureError):
-        osc.control_for(6e9, taps, frequencies)
+        bandplan.control_for(6e9, taps, frequencies)
 
 
 def table(ends):
@@ -102,7 +103,7 @@ def table(ends):
     for band, (fast, slow) in enumerate(ends):
         results[f"b{band:02d}_vl"] = (fast, 1e-9, 0.6)
         results[f"b{band:02d}_vh"] = (slow, 2e-9, 0.6)
-    return osc.BandTable(bias, results, [])
+    return bandplan.BandTable(bias, results, [])
 
 
 def test_band_table_gain_sign_and_rising_bands():
@@ -145,12 +146,12 @@ def local_search(ends, targets, dead=()):
     """Runs the local band search against a known table; returns the table
     it ends with and the bands it ran."""
     whole = table([(fast * 1e9, slow * 1e9) for fast, slow in ends])
-    ran = list(osc.LOCAL_FIRST)
-    for _ in range(osc.LOCAL_ROUNDS + 1):
+    ran = list(bandplan.LOCAL_FIRST)
+    for _ in range(bandplan.LOCAL_ROUNDS + 1):
         results = {key: value for key, value in whole.results.items()
                    if int(key[1:3]) in ran and int(key[1:3]) not in dead}
-        known = osc.BandTable(whole.bias, results, [f"b{b:02d}_vl" for b in dead if b in ran])
-        more = osc.bands_to_run(known, targets)
+        known = bandplan.BandTable(whole.bias, results, [f"b{b:02d}_vl" for b in dead if b in ran])
+        more = bandplan.bands_to_run(known, targets)
         if not more:
             return whole, known, ran
         assert not set(more) & set(ran)
@@ -165,7 +166,7 @@ def test_local_band_search_picks_the_band_of_the_whole_table(shift):
     whole, known, ran = local_search(ends, targets)
     for target in targets:
         assert known.band_for(target) == whole.band_for(target)
-    assert len(ran) < osc.BANDS
+    assert len(ran) < bandplan.BANDS
 
 
 def test_local_band_search_unreachable_target_and_dead_band():
@@ -184,25 +185,25 @@ def test_rest_run_takes_the_next_probe_where_no_operating_point(monkeypatch, tmp
     def fake_run(text, folder, name, raw=True):
         decks.append(text)
         if len(decks) == 1:
-            raise osc.spicerun.SimulationError(
+            raise bandplan.spicerun.SimulationError(
                 "held.sp failed (exit 0):\nError: The operating point could not be simulated "
                 "successfully.")
         return tmp_path / f"{name}.raw", ""
 
-    monkeypatch.setattr(osc.spicerun, "run", fake_run)
-    osc.run_rest("h", "n", "m", [("held_4p0", 5, 0.2, 0.7, 10.0)], tmp_path, "held")
+    monkeypatch.setattr(bandplan.spicerun, "run", fake_run)
+    bandplan.run_rest("h", "n", "m", [("held_4p0", 5, 0.2, 0.7, 10.0)], tmp_path, "held")
     assert len(decks) == 2
-    assert f"[ {osc.PROBES[0]:g} 0 0" in decks[0]
-    assert f"[ {osc.PROBES[1]:g} 0 0" in decks[1]
+    assert f"[ {bandplan.PROBES[0]:g} 0 0" in decks[0]
+    assert f"[ {bandplan.PROBES[1]:g} 0 0" in decks[1]
 
 
 def test_rest_run_keeps_other_failures(monkeypatch, tmp_path):
     def fake_run(text, folder, name, raw=True):
-        raise osc.spicerun.SimulationError("held.sp failed (exit 0):\ntimestep too small")
+        raise bandplan.spicerun.SimulationError("held.sp failed (exit 0):\ntimestep too small")
 
-    monkeypatch.setattr(osc.spicerun, "run", fake_run)
-    with pytest.raises(osc.spicerun.SimulationError):
-        osc.run_rest("h", "n", "m", [("held_4p0", 5, 0.2, 0.7, 10.0)], tmp_path, "held")
+    monkeypatch.setattr(bandplan.spicerun, "run", fake_run)
+    with pytest.raises(bandplan.spicerun.SimulationError):
+        bandplan.run_rest("h", "n", "m", [("held_4p0", 5, 0.2, 0.7, 10.0)], tmp_path, "held")
 
 
 class _Corner:
@@ -213,10 +214,10 @@ def test_pushing_runs_move_a_missed_aim_once(monkeypatch, tmp_path):
     runs = []
     answers = iter([3.90e9, 3.92e9, 3.999e9, 4.001e9])
 
-    def fake_rest(header, netlist, mro, cases, folder, name, step_ps=osc.STEP_PS):
+    def fake_rest(header, netlist, mro, cases, folder, name, step_ps=bandplan.STEP_PS):
         runs.append((name, [case[2] for case in cases]))
 
-    monkeypatch.setattr(osc, "run_rest", fake_rest)
+    monkeypatch.setattr(bandplan, "run_rest", fake_rest)
     monkeypatch.setattr(osc, "held_frequency", lambda folder, name: next(answers))
     found = osc.pushing_runs("h", "n", "m", tmp_path, _Corner(), {4.0: (5, 0.2, -10e9)})
     assert [name for name, _ in runs] == ["pushing", "pushing_again"]
@@ -230,7 +231,7 @@ def test_pushing_runs_move_a_missed_aim_once(monkeypatch, tmp_path):
 def test_pushing_runs_keep_an_aim_within_tolerance(monkeypatch, tmp_path):
     runs = []
     answers = iter([3.995e9, 3.997e9])
-    monkeypatch.setattr(osc, "run_rest", lambda *args, **kwargs: runs.append(args[5]))
+    monkeypatch.setattr(bandplan, "run_rest", lambda *args, **kwargs: runs.append(args[5]))
     monkeypatch.setattr(osc, "held_frequency", lambda folder, name: next(answers))
     found = osc.pushing_runs("h", "n", "m", tmp_path, _Corner(), {4.0: (5, 0.2, -10e9)})
     assert runs == ["pushing"]
