@@ -275,6 +275,8 @@ class BandTable:
         self.slow = {band: results[f"b{band:02d}_vh"][0] for band in self.complete}
         span = bias["vh"] - bias["vl"]
         self.kvco = {band: (self.slow[band] - self.fast[band]) / span for band in self.complete}
+        # frequencies at vm, where the aim has run them
+        self.middle = {}
 
     def rising(self):
         return [band for band in self.complete if self.slow[band] >= self.fast[band]]
@@ -420,6 +422,7 @@ def aim(header, netlist, mro, folder, corner, table, targets_ghz=TARGETS_GHZ,
     if dead:
         raise measure.MeasureError(f"the ring does not start at vm in {', '.join(dead)}")
     middle = {case[1]: results[case[0]][0] for case in cases}
+    table.middle.update(middle)
     return {target: (band,
                      control_for(target * 1e9, [bias["vl"], bias["vm"], bias["vh"]],
                                  [table.fast[band], middle[band], table.slow[band]]),
@@ -442,12 +445,17 @@ def moved_aim(point, frequency, target_ghz):
 
 def operating_points(header, netlist, mro, folder, corner, targets_ghz=TARGETS_GHZ,
                      kicked=False):
-    """{target_ghz: (band, vctrl_volts, kvco)} as the pushing cases of this
-    bench aim them; fails when a target is out of reach.
+    """{target_ghz: (band, vctrl_volts, kvco)} as the oscillator bench's
+    pushing cases aim them; fails when a target is out of reach.
 
     kicked=True takes the band table from kicked runs of the bands around the
     targets, which give the same settled frequencies and the same choice of
     band without the growth time and retries of a start from rest."""
+    return aimed_table(header, netlist, mro, folder, corner, targets_ghz, kicked)[1]
+
+
+def aimed_table(header, netlist, mro, folder, corner, targets_ghz=TARGETS_GHZ, kicked=False):
+    """The band table and the operating points of operating_points."""
     folder = Path(folder)
     bias = tap_voltages(header, netlist, mro, folder)
     if kicked:
@@ -459,6 +467,6 @@ def operating_points(header, netlist, mro, folder, corner, targets_ghz=TARGETS_G
     missing = [target for target in targets_ghz if target not in points]
     if missing:
         raise measure.MeasureError(f"no band reaches {missing} GHz between the taps")
-    return points
+    return table, points
 
 

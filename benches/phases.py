@@ -45,14 +45,25 @@ SEEDS_PER_SESSION = 1
 SPARE_CYCLES = 1.5
 RETRY_MARGIN = 1.1
 # mismatch moves vb, and with it the ring at a held vctrl by up to a third,
-# so the seeded runs allow for a slower ring
+# so the first seeded runs allow for a slower ring
 FIRST_RATIO = 0.8
 DRIFT_LIMIT_DEG = 0.2
+
+# each seed runs at its own band and vctrl, within this of the target
+SEED_TOLERANCE = 0.02
+SEED_RUNS = 6
+# a seed runs again from its own last state, which holds its own mismatch, so
+# only the step in vctrl or band has to settle
+RERUN_SETTLE_NS = 3.0
+RERUN_RATIO = 0.9
+# a run at a tap sits within this of it
+AT_TAP_V = 1e-4
 
 # nets that every copy shares with the bench's sources
 SHARED = {"0", "vdd", "vctrl", "b0", "b1", "b2", "b3"}
 # outputs of the bias block in each copy
 BIAS_NETS = {"iref", "vb", "vl", "vm", "vh"}
+TAP_NETS = ("vb", "vl", "vm", "vh")
 
 
 def logical_lines(text):
@@ -237,19 +248,17 @@ def deck(header, library, copies, name, band, vctrl, supply, stop_ns, step_ps, s
 
     copies are (tag, seed) pairs. Without state the copies start from the
     oscillator bench's kick, else from the saved state. Only the last
-    window_ns is kept, with every node voltage when state is None so that the
-    end of the run can start the seeded copies.
+    window_ns is kept, with every node voltage, so that the end of the run
+    can start the next.
     """
     lines = ["phases bench", f".include {header}"] + sources(band, vctrl, supply)
     for tag, seed in copies:
         lines += copy_deck(library, tag, seed)
         lines += start_lines(tag) if state is None else state_lines(tag, state)
     start = 0.0 if window_ns is None else max(0.0, stop_ns - window_ns)
-    vectors = "all" if state is None else " ".join(
-        f"v({tag}.out_{phase})" for tag, _ in copies for phase in PHASES)
     lines += [".options klu", ".control", "set noaskquit",
               f"tran {step_ps:g}p {stop_ns:.3f}n {start:.3f}n {step_ps:g}p",
-              f"write {name}.raw {vectors}", ".endc", ".end"]
+              f"write {name}.raw all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -334,65 +343,215 @@ def nominal_run(header, library, folder, target, point, supply):
     return figures, last_state(raw, "nom")
 
 
-def run_seeds(header, library, folder, target, point, frequency, supply, state, seeds):
-    """Figures of each seeded copy at one target, {seed: copy_figures}.
-
-    Seeds run SEEDS_PER_SESSION to a session. A copy that mismatch slows below the allowance,
-    or whose window still drifts, is run again on its own, longer or with
-    twice the start-up. frequency is the nominal copy's.
-    """
+def seed_taps(header, library, folder, point, supply, seeds):
+    """vb and the taps of every copy at its operating point, {seed: {net: volts}},
+    with None for the copy without mismatch. One session holds every copy."""
     band, vctrl, _ = point
-    found, again = {}, []
-    settle_ns = SETTLE_NS
-    stop_ns = settle_ns + (CYCLES + SPARE_CYCLES) / (FIRST_RATIO * frequency * 1e-9)
-    for first in range(0, len(seeds), SEEDS_PER_SESSION):
-        group = seeds[first:first + SEEDS_PER_SESSION]
-        name = f"s{group[0]:02d}_{tag_of(target)}"
-        copies = [(f"s{seed:02d}", seed) for seed in group]
-        simulate(header, library, folder, name, copies, band, vctrl, supply, stop_ns,
+    copies = [("nom", None)] + [(f"s{seed:02d}", seed) for seed in seeds]
+    lines = ["phases bench operating points", f".include {header}"] + sources(band, vctrl, supply)
+    for tag, seed in copies:
+        lines += copy_deck(library, tag, seed)
+    vectors = " ".join(f"v({tag}.{net})" for tag, _ in copies for net in TAP_NETS)
+    lines += [".options klu", ".control", "set noaskquit", "op", f"write taps.raw {vectors}",
+              ".endc", ".end"]
+    spicerun.run("\n".join(lines) + "\n", folder, "seed_taps")
+    plot = rawfile.last(Path(folder) / "taps.raw")
+    return {seed: {net: float(plot[f"v({tag}.{net})"][0]) for net in TAP_NETS}
+            for tag, seed in copies}
+
+
+class Unreachable(measure.MeasureError):
+    pass
+
+
+def along(x, xs, ys):
+    """Piecewise-linear through (xs, ys), xs rising, extended along the end segments."""
+    xs = np.asarray(xs, dtype=float)
+    ys = np.asarray(ys, dtype=float)
+    if x < xs[0]:
+        return ys[0] + (x - xs[0]) * (ys[1] - ys[0]) / (xs[1] - xs[0])
+    if x > xs[-1]:
+        return ys[-1] + (x - xs[-1]) * (ys[-1] - ys[-2]) / (xs[-1] - xs[-2])
+    return float(np.interp(x, xs, ys))
+
+
+class BandModel:
+    """The nominal ring's frequency against vctrl in each band, through the band
+    table's runs at vl and vh (and vm where the aim ran it), extended beyond the
+    taps along the end segments' gain. A band that the table lacks is asked of
+    `more` (band -> (fast, slow), or None where it does not start)."""
+
+    def __init__(self, table, more=None):
+        self.low = table.bias["vl"]
+        self.high = table.bias["vh"]
+        self.middle_tap = table.bias["vm"]
+        self.points = {}
+        for band in table.complete:
+            self.add(band, table.fast[band], table.middle.get(band), table.slow[band])
+        self.more = more
+
+    def add(self, band, fast, middle, slow):
+        taps, frequencies = [self.low], [fast]
+        if middle is not None:
+            taps.append(self.middle_tap)
+            frequencies.append(middle)
+        taps.append(self.high)
+        frequencies.append(slow)
+        if not np.all(np.diff(frequencies) < 0):
+            raise measure.MeasureError(f"band {band} does not fall from vl to vh")
+        self.points[band] = (np.array(taps), np.array(frequencies))
+
+    def band(self, band):
+        if band not in self.points:
+            found = self.more(band) if self.more else None
+            if found is None:
+                raise Unreachable(f"the nominal ring does not run in band {band}")
+            self.add(band, found[0], None, found[1])
+        return self.points[band]
+
+    def frequency(self, band, vctrl):
+        taps, frequencies = self.band(band)
+        return along(vctrl, taps, frequencies)
+
+    def control(self, band, frequency):
+        taps, frequencies = self.band(band)
+        return along(frequency, frequencies[::-1], taps[::-1])
+
+
+def next_aim(band, vctrl, frequency, target_hz, seed_low, seed_high, model, left,
+             bands=bandplan.BANDS):
+    """Band and vctrl of a seed's next run after it ran at `frequency`, or None
+    where that is within SEED_TOLERANCE of the target.
+
+    The seed is taken as the nominal ring scaled by the ratio at which it ran,
+    with its taps mapped onto the nominal ones. vctrl moves along the band to
+    where the scaled band meets the target; where that lies beyond the seed's
+    own taps, the search moves to the next band, as calibration does, and `left`
+    records the way each band was left. Unreachable where the search would pass
+    the end of the bank or return to a band that it left the other way, once
+    the seed has run at the tap on that side.
+    """
+    if abs(frequency / target_hz - 1) <= SEED_TOLERANCE:
+        return None
+    if not seed_high > seed_low:
+        raise Unreachable(f"vh {seed_high:.4f} V is not above vl {seed_low:.4f} V")
+    span = (model.high - model.low) / (seed_high - seed_low)
+
+    def nominal(volts):
+        return model.low + (volts - seed_low) * span
+
+    def own(volts):
+        return seed_low + (volts - model.low) / span
+
+    goal = target_hz * model.frequency(band, nominal(vctrl)) / frequency
+    wanted = own(model.control(band, goal))
+    if seed_low <= wanted <= seed_high:
+        return band, wanted
+
+    # slower is a higher code
+    way = 1 if wanted > seed_high else -1
+    edge = seed_high if way > 0 else seed_low
+    turn = band + way
+    if not 0 <= turn < bands or left.get(turn) == -way:
+        if abs(vctrl - edge) > AT_TAP_V:
+            return band, edge
+        side = "slow" if way > 0 else "fast"
+        raise Unreachable(f"{target_hz / 1e9:.2f} GHz lies beyond the {side} end of band "
+                          f"{band} and no further band reaches it")
+    left[band] = way
+    return turn, float(np.clip(own(model.control(turn, goal)), seed_low, seed_high))
+
+
+def first_aim(point, nominal_taps, taps):
+    """The nominal copy's band, with its vctrl moved with the seed's taps."""
+    band, vctrl, _ = point
+    share = (vctrl - nominal_taps["vl"]) / (nominal_taps["vh"] - nominal_taps["vl"])
+    moved = taps["vl"] + share * (taps["vh"] - taps["vl"])
+    return band, float(np.clip(moved, taps["vl"], taps["vh"]))
+
+
+def run_frequency(time, signal, level, settle, cycles=CYCLES):
+    """Frequency over the last `cycles` cycles, or over the cycles after half
+    the settling time where a slow ring left fewer after it."""
+    rising = measure.crossings(time, signal, level)
+    after = rising[rising >= settle]
+    if after.size < 3:
+        after = rising[rising >= settle / 2]
+    if after.size < 3:
+        raise ShortRun(f"{after.size} rising edges after {settle * 1e9 / 2:.1f} ns")
+    after = after[-(cycles + 1):]
+    return (after.size - 1) / (after[-1] - after[0])
+
+
+def run_seed(header, library, folder, target, point, frequency, supply, state, seed, taps,
+             nominal_taps, model):
+    """Figures of one seed at one target at its own band and vctrl.
+
+    The first run starts from the nominal copy's state at the nominal band
+    with vctrl moved with the seed's taps. A run that misses the target moves
+    vctrl or the band (next_aim) and the seed runs again from its own last
+    state. A run on target whose window is short or still drifts runs again
+    longer. Returns (figures, [(band, vctrl, frequency)]); Unreachable where
+    no band reaches the target between the seed's taps.
+    """
+    tag = f"s{seed:02d}"
+    target_hz = target * 1e9
+    band, vctrl = first_aim(point, nominal_taps, taps)
+    settle_ns, expected, left, runs = SETTLE_NS, FIRST_RATIO * frequency, {}, []
+    for attempt in range(SEED_RUNS):
+        name = f"{tag}_{tag_of(target)}" + (f"_{attempt}" if attempt else "")
+        stop_ns = settle_ns + (CYCLES + SPARE_CYCLES) / (expected * 1e-9)
+        simulate(header, library, folder, name, [(tag, seed)], band, vctrl, supply, stop_ns,
                  STEP_PS, state, stop_ns - settle_ns)
-        for tag, seed in copies:
-            time, signals = outputs(folder / f"{name}.raw", tag)
+        raw = folder / f"{name}.raw"
+        time, signals = outputs(raw, tag)
+        ran = run_frequency(time, signals[0], supply / 2, settle_ns * 1e-9)
+        runs.append((band, vctrl, ran))
+        state = last_state(raw, tag)
+        try:
+            move = next_aim(band, vctrl, ran, target_hz, taps["vl"], taps["vh"], model, left)
+        except Unreachable as error:
+            raise Unreachable(f"seed {seed} at {target} GHz: {error}") from error
+        if move is None:
             try:
                 figures = copy_figures(time, signals, supply, settle_ns * 1e-9)
+                if abs(figures["drift"]) <= DRIFT_LIMIT_DEG:
+                    return figures, runs
             except ShortRun:
-                again.append((seed, time, signals))
-                continue
-            if abs(figures["drift"]) > DRIFT_LIMIT_DEG:
-                again.append((seed, time, signals))
-                continue
-            found[seed] = figures
-
-    for seed, time, signals in again:
-        found[seed] = run_again(header, library, folder, target, point, supply, state, seed,
-                                time, signals)
-    return found
-
-
-def run_again(header, library, folder, target, point, supply, state, seed, time, signals):
-    """A seeded copy on its own with twice the start-up. Where mismatch leaves
-    the ring slowing down through the run, each further run is sized from the
-    last period seen."""
-    band, vctrl, _ = point
-    tag = f"s{seed:02d}"
-    settle_ns = 2 * SETTLE_NS
-    for attempt in range(3):
-        rising = measure.crossings(time, signals[0], supply / 2)
-        if rising.size < 3:
-            raise ShortRun(f"seed {seed} at {target} GHz: out_i has {rising.size} edges")
-        period_ns = (rising[-1] - rising[-2]) * 1e9
-        stop_ns = settle_ns + (CYCLES + SPARE_CYCLES) * RETRY_MARGIN ** (attempt + 1) * period_ns
-        name = f"{tag}_{tag_of(target)}_again{attempt or ''}"
-        print(f"{name}: runs at {1 / period_ns:.3f} GHz or drifts, run again for {stop_ns:.1f} ns",
+                pass
+            # on target but not settled over a whole window
+            settle_ns, expected = SETTLE_NS, ran / RETRY_MARGIN
+        else:
+            band, vctrl = move
+            settle_ns, expected = RERUN_SETTLE_NS, RERUN_RATIO * target_hz
+        print(f"{name}: {ran / 1e9:.3f} GHz, again in band {band} at vctrl {vctrl:.4f} V",
               file=sys.stderr)
-        simulate(header, library, folder, name, [(tag, seed)], band, vctrl, supply,
-                 stop_ns, STEP_PS, state, stop_ns - settle_ns)
-        time, signals = outputs(folder / f"{name}.raw", tag)
+    raise measure.MeasureError(f"seed {seed} at {target} GHz: not on target and settled "
+                               f"after {SEED_RUNS} runs, last at {runs[-1][2] / 1e9:.3f} GHz")
+
+
+def run_seeds(header, library, folder, target, point, frequency, supply, state, seeds, taps,
+              model):
+    """Figures of each seeded copy at one target, ({seed: (figures, runs)},
+    [unreachable seeds]). frequency is the nominal copy's."""
+    found, unreachable = {}, []
+    for seed in seeds:
         try:
-            return copy_figures(time, signals, supply, settle_ns * 1e-9)
-        except ShortRun:
-            if attempt == 2:
-                raise
+            found[seed] = run_seed(header, library, folder, target, point, frequency, supply,
+                                   state, seed, taps[seed], taps[None], model)
+        except Unreachable as error:
+            print(error, file=sys.stderr)
+            unreachable.append(seed)
+    return found, unreachable
+
+
+def worst_deviation(frequencies):
+    """Largest |f / target - 1| over {(seed, target_ghz): frequency}:
+    (deviation, key)."""
+    if not frequencies:
+        raise measure.MeasureError("no seed ran at its target")
+    key = max(frequencies, key=lambda item: abs(frequencies[item] / (item[1] * 1e9) - 1))
+    return abs(frequencies[key] / (key[1] * 1e9) - 1), key
 
 
 def simulate(header, library, folder, name, copies, band, vctrl, supply, stop_ns, step_ps,
@@ -427,38 +586,61 @@ def main():
     mro = spicerun.upper_level(folder, "mro")
 
     # band and vctrl of each target, as the oscillator bench finds them
-    points = bandplan.operating_points(header, netlist, mro, folder, corner,
-                                       targets_ghz=TARGETS_GHZ, kicked=True)
-    missing = [target for target in TARGETS_GHZ if target not in points]
-    if missing:
-        raise measure.MeasureError(f"no operating point at {missing} GHz")
+    table, points = bandplan.aimed_table(header, netlist, mro, folder, corner,
+                                         targets_ghz=TARGETS_GHZ, kicked=True)
     search_cpu = cpu_seconds()
     for target, (band, vctrl, kvco) in points.items():
         print(f"{target} GHz: band {band}, vctrl {vctrl:.4f} V aimed as in the oscillator "
               f"bench, kvco {kvco / 1e9:+.3f} GHz/V", file=sys.stderr)
 
-    # nominal copy, then the seeded copies
+    def more(band):
+        found, dead = bandplan.run_kicked(header, netlist, mro, folder, corner, table.bias,
+                                          [band], f"kicked_b{band:02d}")
+        if dead:
+            return None
+        return found[f"b{band:02d}_vl"][0], found[f"b{band:02d}_vh"][0]
+
+    model = BandModel(table, more)
+
+    # each copy's own vb and taps
     library = subcircuits(Path(netlist).read_text(), Path(mro).read_text())
-    nominal, seeded = {}, {seed: {} for seed in SEEDS}
+    taps = seed_taps(header, library, folder, points[TARGETS_GHZ[0]], corner.vdd, SEEDS)
+    for net in TAP_NETS:
+        spread = np.array([taps[seed][net] for seed in SEEDS])
+        print(f"{net}: nominal copy {taps[None][net]:.4f} V, seeds {spread.min():.4f} to "
+              f"{spread.max():.4f} V", file=sys.stderr)
+
+    # nominal copy, then the seeded copies at their own band and vctrl
+    nominal, seeded, unreachable = {}, {seed: {} for seed in SEEDS}, set()
     for target in TARGETS_GHZ:
         nominal[target], state, points[target] = run_nominal(header, library, folder, target,
                                                              points[target], corner.vdd)
-        found = run_seeds(header, library, folder, target, points[target],
-                          nominal[target]["frequency"], corner.vdd, state, SEEDS)
-        for seed in SEEDS:
-            seeded[seed][target] = found[seed]
+        found, missed = run_seeds(header, library, folder, target, points[target],
+                                  nominal[target]["frequency"], corner.vdd, state, SEEDS, taps,
+                                  model)
+        unreachable.update(missed)
+        for seed, value in found.items():
+            seeded[seed][target] = value
+    rerun_cpu = cpu_seconds()
+    aimed = [seed for seed in SEEDS if seed not in unreachable]
+    if not aimed:
+        raise measure.MeasureError("no seed reaches every target between its taps")
 
-    print("seed  GHz    freq   quad   duty i, q, ib, qb  drift", file=sys.stderr)
-    for label, found in [("nom", nominal)] + [(str(seed), seeded[seed]) for seed in SEEDS]:
-        for target in TARGETS_GHZ:
-            figures = found[target]
-            print(f"{label:>4}  {target:.1f}  {figures['frequency'] / 1e9:6.3f}  "
-                  f"{figures['error']:5.2f}  " + " ".join(f"{d:6.2f}" for d in figures["duty"])
-                  + f"  {figures['drift']:+.3f}", file=sys.stderr)
+    print("seed  GHz    freq  band  vctrl  runs  quad   duty i, q, ib, qb  drift",
+          file=sys.stderr)
+    rows = [("nom", target, nominal[target], [(points[target][0], points[target][1], 0)])
+            for target in TARGETS_GHZ]
+    rows += [(str(seed), target, *seeded[seed][target]) for seed in aimed for target in TARGETS_GHZ]
+    for label, target, figures, runs in rows:
+        band, vctrl, _ = runs[-1]
+        print(f"{label:>4}  {target:.1f}  {figures['frequency'] / 1e9:6.3f}  {band:4d}  "
+              f"{vctrl:.4f}  {len(runs) if label != 'nom' else '-':>4}  "
+              f"{figures['error']:5.2f}  " + " ".join(f"{d:6.2f}" for d in figures["duty"])
+              + f"  {figures['drift']:+.3f}", file=sys.stderr)
 
     # quadrature
     for target in TARGETS_GHZ:
-        errors = np.array([seeded[seed][target]["error"] for seed in SEEDS])
+        errors = np.array([seeded[seed][target][0]["error"] for seed in aimed])
         tag = tag_of(target)
         print(f"quad_err_{tag}_deg = {errors.max():.3f}")
         print(f"quad_mean_{tag}_deg = {errors.mean():.3f}")
@@ -466,7 +648,7 @@ def main():
     print(f"quad_nominal_deg = {max(nominal[t]['error'] for t in TARGETS_GHZ):.3f}")
 
     # duty cycle over every output, seed and target
-    duty = np.array([seeded[seed][target]["duty"] for seed in SEEDS for target in TARGETS_GHZ])
+    duty = np.array([seeded[seed][target][0]["duty"] for seed in aimed for target in TARGETS_GHZ])
     print(f"duty_min_pct = {duty.min():.3f}")
     print(f"duty_max_pct = {duty.max():.3f}")
     print(f"duty_mean_pct = {duty.mean():.3f}")
@@ -474,18 +656,27 @@ def main():
     nominal_duty = np.array([nominal[target]["duty"] for target in TARGETS_GHZ])
     print(f"duty_nominal_err_pct = {np.abs(nominal_duty - 50).max():.3f}")
 
+    # each seed at its own target
+    deviation, (seed, target) = worst_deviation(
+        {(seed, target): seeded[seed][target][0]["frequency"]
+         for seed in aimed for target in TARGETS_GHZ})
+    print(f"largest deviation: seed {seed} at {target} GHz", file=sys.stderr)
+    print(f"freq_dev_max_pct = {100 * deviation:.2f}")
+    print(f"seeds_unreachable = {len(unreachable)}")
+    reruns = sum(len(seeded[seed][target][1]) - 1 for seed in aimed for target in TARGETS_GHZ)
+    print(f"seed_reruns = {reruns}")
+
     # the conditions of the run
-    runs = [nominal] + list(seeded.values())
-    deviation = max(abs(found[t]["frequency"] / nominal[t]["frequency"] - 1)
-                    for found in seeded.values() for t in TARGETS_GHZ)
     for target in TARGETS_GHZ:
         print(f"freq_{tag_of(target)}_ghz = {nominal[target]['frequency'] / 1e9:.4f}")
-    print(f"freq_dev_max_pct = {100 * deviation:.2f}")
-    print(f"settle_drift_deg = {max(abs(f[t]['drift']) for f in runs for t in TARGETS_GHZ):.3f}")
+    drifts = [abs(nominal[t]["drift"]) for t in TARGETS_GHZ]
+    drifts += [abs(seeded[seed][t][0]["drift"]) for seed in aimed for t in TARGETS_GHZ]
+    print(f"settle_drift_deg = {max(drifts):.3f}")
     print(f"seeds = {len(SEEDS)}")
     total = cpu_seconds()
-    print(f"cpu: {total:.0f} s, of which {search_cpu:.0f} s in the band search; "
-          f"{len(SEEDS)} seeds, {SIGMA_ONE_FIN * 1e3:g} mV for one fin", file=sys.stderr)
+    print(f"cpu: {total:.0f} s, of which {search_cpu:.0f} s in the band search and "
+          f"{rerun_cpu - search_cpu:.0f} s in the nominal and seeded runs; {len(SEEDS)} seeds, "
+          f"{SIGMA_ONE_FIN * 1e3:g} mV for one fin", file=sys.stderr)
 
 
 if __name__ == "__main__":
