@@ -352,10 +352,10 @@ def seed_taps(header, library, folder, point, supply, seeds):
     for tag, seed in copies:
         lines += copy_deck(library, tag, seed)
     vectors = " ".join(f"v({tag}.{net})" for tag, _ in copies for net in TAP_NETS)
-    lines += [".options klu", ".control", "set noaskquit", "op", f"write taps.raw {vectors}",
+    lines += [".options klu", ".control", "set noaskquit", "op", f"write seed_taps.raw {vectors}",
               ".endc", ".end"]
     spicerun.run("\n".join(lines) + "\n", folder, "seed_taps")
-    plot = rawfile.last(Path(folder) / "taps.raw")
+    plot = rawfile.last(Path(folder) / "seed_taps.raw")
     return {seed: {net: float(plot[f"v({tag}.{net})"][0]) for net in TAP_NETS}
             for tag, seed in copies}
 

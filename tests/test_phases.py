@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+import bandplan
 import measure
 import phases
 import rawfile
@@ -285,3 +286,167 @@ def test_state_moves_onto_a_seeded_copy():
     assert len(lines) == 2
     assert lines[0].startswith(".ic v(s03.n0)=0 v(s03.n1)=0.1")
     assert lines[1] == ".ic v(s03.n8)=0.8 v(s03.n9)=0.9"
+
+
+# each seed at its own target
+
+TAPS = {"vb": 0.58, "vl": 0.15, "vm": 0.2, "vh": 0.25}
+
+
+def band_table(bands=range(16)):
+    results = {}
+    for band in bands:
+        fast = 6e9 * 0.85 ** band
+        results[f"b{band:02d}_vl"] = (fast, 0.0, 0.0)
+        results[f"b{band:02d}_vh"] = (0.8 * fast, 0.0, 0.0)
+    return bandplan.BandTable(TAPS, results, [])
+
+
+def scaled(model, band, vctrl, ratio, low=TAPS["vl"], high=TAPS["vh"]):
+    """A seed's frequency: the nominal band scaled, with its taps at low and high."""
+    share = (vctrl - low) / (high - low)
+    return ratio * model.frequency(band, TAPS["vl"] + share * (TAPS["vh"] - TAPS["vl"]))
+
+
+@pytest.mark.parametrize("ratio", [0.96, 1.04])
+def test_a_missed_seed_moves_vctrl_the_right_way(ratio):
+    model = phases.BandModel(band_table())
+    band, vctrl = 5, 0.2
+    target = model.frequency(band, vctrl)
+    moved = phases.next_aim(band, vctrl, ratio * target, target, 0.15, 0.25, model, {})
+    assert moved[0] == band
+    # slow seeds need a lower vctrl, because the band falls as vctrl rises
+    assert (moved[1] < vctrl) == (ratio < 1)
+    assert scaled(model, *moved, ratio) == pytest.approx(target, rel=1e-9)
+
+
+def test_a_seed_on_target_stays():
+    model = phases.BandModel(band_table())
+    target = model.frequency(5, 0.2)
+    assert phases.next_aim(5, 0.2, 1.019 * target, target, 0.15, 0.25, model, {}) is None
+    assert phases.next_aim(5, 0.2, 0.981 * target, target, 0.15, 0.25, model, {}) is None
+    assert phases.next_aim(5, 0.2, 1.021 * target, target, 0.15, 0.25, model, {}) is not None
+
+
+def test_the_move_follows_the_seed_taps():
+    model = phases.BandModel(band_table())
+    target = model.frequency(5, 0.2)
+    # taps 20 mV higher and the ring 3 % slow
+    band, vctrl = phases.next_aim(5, 0.22, 0.97 * target, target, 0.17, 0.27, model, {})
+    assert band == 5
+    assert scaled(model, band, vctrl, 0.97, 0.17, 0.27) == pytest.approx(target, rel=1e-9)
+
+
+@pytest.mark.parametrize("ratio, band", [(0.75, 4), (1.3, 6)])
+def test_a_move_past_a_tap_takes_the_next_band(ratio, band):
+    model = phases.BandModel(band_table())
+    target = model.frequency(5, 0.2)
+    left = {}
+    moved = phases.next_aim(5, 0.2, ratio * target, target, 0.15, 0.25, model, left)
+    assert moved[0] == band
+    assert 0.15 <= moved[1] <= 0.25
+    assert left == {5: band - 5}
+
+
+def test_the_next_band_is_measured_where_the_table_lacks_it():
+    asked = []
+
+    def more(band):
+        asked.append(band)
+        return 6e9 * 0.85 ** band, 4.8e9 * 0.85 ** band
+
+    model = phases.BandModel(band_table(bands=[5]), more)
+    target = model.frequency(5, 0.2)
+    assert phases.next_aim(5, 0.2, 1.3 * target, target, 0.15, 0.25, model, {})[0] == 6
+    assert asked == [6]
+
+
+def test_a_band_that_does_not_start_is_unreachable():
+    model = phases.BandModel(band_table(bands=[5]), lambda band: None)
+    target = model.frequency(5, 0.2)
+    with pytest.raises(phases.Unreachable):
+        phases.next_aim(5, 0.2, 1.3 * target, target, 0.15, 0.25, model, {})
+
+
+@pytest.mark.parametrize("band, tap, ratio", [(0, 0.15, 0.5), (15, 0.25, 2.0)])
+def test_past_the_end_of_the_bank_runs_at_the_tap_then_is_unreachable(band, tap, ratio):
+    model = phases.BandModel(band_table())
+    target = model.frequency(band, 0.2)
+    assert phases.next_aim(band, 0.2, ratio * target, target, 0.15, 0.25, model, {}) == (band, tap)
+    with pytest.raises(phases.Unreachable):
+        phases.next_aim(band, tap, ratio * target, target, 0.15, 0.25, model, {})
+
+
+def test_a_gap_between_two_bands_is_unreachable():
+    model = phases.BandModel(band_table())
+    target = model.frequency(5, 0.25) * 0.97
+    # band 5 was left as too fast at vh; band 6 runs too slow at its vl
+    with pytest.raises(phases.Unreachable):
+        phases.next_aim(6, 0.15, 0.9 * target, target, 0.15, 0.25, model, {5: 1})
+
+
+def test_crossed_seed_taps_are_unreachable():
+    model = phases.BandModel(band_table())
+    with pytest.raises(phases.Unreachable):
+        phases.next_aim(5, 0.2, 3e9, 4e9, 0.25, 0.15, model, {})
+
+
+def test_unreachable_seeds_are_counted(monkeypatch):
+    def run_seed(*args):
+        if args[8] == 3:
+            raise phases.Unreachable("seed 3 at 4.0 GHz: beyond the bank")
+        return {"frequency": 4e9}, [(5, 0.2, 4e9)]
+
+    monkeypatch.setattr(phases, "run_seed", run_seed)
+    taps = {seed: TAPS for seed in (None, 1, 2, 3, 4)}
+    found, unreachable = phases.run_seeds("h", {}, "f", 4.0, (5, 0.2, -1e10), 4e9, 0.7, {},
+                                          (1, 2, 3, 4), taps, None)
+    assert unreachable == [3]
+    assert sorted(found) == [1, 2, 4]
+
+
+def test_first_aim_moves_with_the_taps():
+    own = {"vl": 0.17, "vm": 0.225, "vh": 0.29}
+    assert phases.first_aim((5, 0.2, -1e10), TAPS, own) == (5, pytest.approx(0.23))
+    assert phases.first_aim((5, 0.27, -1e10), TAPS, own) == (5, pytest.approx(0.29))
+
+
+def test_band_model_inverts_through_the_middle_tap():
+    table = band_table(bands=[5])
+    table.middle[5] = 0.85 * table.fast[5]
+    model = phases.BandModel(table)
+    assert model.frequency(5, 0.2) == pytest.approx(0.85 * table.fast[5])
+    assert model.frequency(5, 0.175) == pytest.approx(0.925 * table.fast[5])
+    for vctrl in (0.12, 0.175, 0.22, 0.3):
+        assert model.control(5, model.frequency(5, vctrl)) == pytest.approx(vctrl)
+
+
+def test_band_model_refuses_a_rising_band():
+    table = band_table(bands=[5])
+    table.middle[5] = 1.1 * table.fast[5]
+    with pytest.raises(measure.MeasureError):
+        phases.BandModel(table)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_deviation_in_either_order(order):
+    runs = list({(1, 4.0): 4.04e9, (2, 3.5): 3.43e9, (3, 4.5): 4.49e9}.items())[::order]
+    deviation, key = phases.worst_deviation(dict(runs))
+    assert key == (2, 3.5)
+    assert deviation == pytest.approx(0.02)
+
+
+def test_worst_deviation_of_nothing_fails():
+    with pytest.raises(measure.MeasureError):
+        phases.worst_deviation({})
+
+
+def test_run_frequency_of_a_slow_seed():
+    time, signals = four_phases((0, 90, 180, 270), cycles=24)
+    rising = measure.crossings(time, signals[0], VDD / 2)
+    assert phases.run_frequency(time, signals[0], VDD / 2, 1e-9) == pytest.approx(FREQUENCY)
+    # fewer than three edges after the settling time: the half settling counts
+    late = rising[-2] - 1e-12
+    assert phases.run_frequency(time, signals[0], VDD / 2, late) == pytest.approx(FREQUENCY)
+    with pytest.raises(phases.ShortRun):
+        phases.run_frequency(time, signals[0], VDD / 2, 2 * time[-1])
