@@ -2,9 +2,11 @@
 
 At 3.5, 4.0 and 4.5 GHz the ring runs with its bias, its two buffer pairs,
 and on every phase the lane and the clock gates of the divider and of the
-prescaler, at the band and vctrl that the oscillator bench finds. Each seeded copy gives every device a threshold offset (delvtrand) drawn
-from a Gaussian of 15 mV over the square root of its fin count. The deck is
-flattened so that each instance of a subcircuit gets its own draw.
+prescaler. Each seeded copy gives every device a threshold offset (delvtrand)
+drawn from a Gaussian of 15 mV over the square root of its fin count, and
+runs at the band and vctrl that its own calibration picks between its own
+taps. The deck is flattened so that each instance of a subcircuit gets its
+own draw.
 """
 
 import itertools
