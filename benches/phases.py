@@ -195,6 +195,10 @@ def buffer_lines(library):
     return lines
 
 
+# the bias block and the pump's diode lead every copy, so their draws come first
+BIAS_LINES = 2
+
+
 def copy_lines(library):
     lines = ["Xbias iref vb vl vm vh vdd 0 bias",
              "Ncpd iref iref vdd vdd pmos_lvt nfin=4 l=20n",
@@ -204,11 +208,15 @@ def copy_lines(library):
 
 def copy_deck(library, tag, seed):
     """Flat lines of one copy; seed None is the copy with no mismatch."""
-    offsets = None
-    if seed is not None:
-        generator = np.random.default_rng(seed)
-        offsets = (generator.standard_normal() for _ in itertools.count())
-    return flatten(copy_lines(library), library, tag, copy_nets(tag), offsets)
+    return flatten(copy_lines(library), library, tag, copy_nets(tag), draws(seed))
+
+
+def draws(seed):
+    """Unit Gaussian draws of a seed, one for each device in netlist order."""
+    if seed is None:
+        return None
+    generator = np.random.default_rng(seed)
+    return (generator.standard_normal() for _ in itertools.count())
 
 
 def copy_nets(tag):
@@ -345,21 +353,30 @@ def nominal_run(header, library, folder, target, point, supply):
     return figures, last_state(raw, "nom")
 
 
-def seed_taps(header, library, folder, point, supply, seeds):
+def seed_taps(header, library, folder, supply, seeds):
     """vb and the taps of every copy at its operating point, {seed: {net: volts}},
-    with None for the copy without mismatch. One session holds every copy."""
-    band, vctrl, _ = point
-    copies = [("nom", None)] + [(f"s{seed:02d}", seed) for seed in seeds]
-    lines = ["phases bench operating points", f".include {header}"] + sources(band, vctrl, supply)
-    for tag, seed in copies:
-        lines += copy_deck(library, tag, seed)
-    vectors = " ".join(f"v({tag}.{net})" for tag, _ in copies for net in TAP_NETS)
-    lines += [".options klu", ".control", "set noaskquit", "op", f"write seed_taps.raw {vectors}",
-              ".endc", ".end"]
+    with None for the copy without mismatch.
+
+    The ring draws no DC current from vb (its followers' gates), so only the
+    bias block and the pump's diode run, each device with the draw that it has
+    in the whole copy; the buffers' AC-coupled nodes would slow the solution
+    down. One session holds every copy.
+    """
+    whole = copy_lines(library)
+    if [line.split()[0].lower() for line in whole[:BIAS_LINES]] != ["xbias", "ncpd"]:
+        raise measure.MeasureError("the copy does not start with the bias block and the "
+                                   "pump's diode")
+    lines = ["phases bench operating points", f".include {header}", "vdd vdd 0 {vdd}"]
+    for tag, seed in [("nom", None)] + [(f"s{seed:02d}", seed) for seed in seeds]:
+        lines += flatten(whole[:BIAS_LINES], library, tag, copy_nets(tag), draws(seed))
+    copies = ["nom"] + [f"s{seed:02d}" for seed in seeds]
+    vectors = " ".join(f"v({tag}.{net})" for tag in copies for net in TAP_NETS)
+    lines += [".options klu", ".control", "set noaskquit", "op",
+              f"write seed_taps.raw {vectors}", ".endc", ".end"]
     spicerun.run("\n".join(lines) + "\n", folder, "seed_taps")
     plot = rawfile.last(Path(folder) / "seed_taps.raw")
     return {seed: {net: float(plot[f"v({tag}.{net})"][0]) for net in TAP_NETS}
-            for tag, seed in copies}
+            for tag, seed in zip(copies, (None,) + tuple(seeds))}
 
 
 class Unreachable(measure.MeasureError):
@@ -606,7 +623,7 @@ def main():
 
     # each copy's own vb and taps
     library = subcircuits(Path(netlist).read_text(), Path(mro).read_text())
-    taps = seed_taps(header, library, folder, points[TARGETS_GHZ[0]], corner.vdd, SEEDS)
+    taps = seed_taps(header, library, folder, corner.vdd, SEEDS)
     for net in TAP_NETS:
         spread = np.array([taps[seed][net] for seed in SEEDS])
         print(f"{net}: nominal copy {taps[None][net]:.4f} V, seeds {spread.min():.4f} to "

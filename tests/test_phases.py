@@ -222,6 +222,33 @@ def test_seeds_are_reproducible_and_differ():
     assert not offsets(phases.copy_deck(library, "nom", None))
 
 
+def test_operating_point_draws_match_the_whole_copy(monkeypatch, tmp_path):
+    library = phases.subcircuits(CELLS)
+    for cell, ports in (("clkbuf", ["in", "inb", "out", "outb", "vdd", "vss"]),
+                        ("clkload", ["in", "vdd", "vss"]), ("cntload", ["in", "vdd", "vss"])):
+        library[cell] = (ports, ["Xi in x vdd vss inv"])
+    library["bias"] = (["iref", "vb", "vl", "vm", "vh", "vdd", "vss"],
+                       ["Xi vb vl vdd vss inv", "Xj vm vh vdd vss pair"])
+    library["mro"] = (["i", "q", "ib", "qb", "vb", "vctrl", "b0", "b1", "b2", "b3", "vdd", "vss"],
+                      ["Xi i q vdd vss inv"])
+    decks = []
+
+    def run(text, folder, name):
+        decks.append(text)
+        raise phases.spicerun.SimulationError("stop here")
+
+    monkeypatch.setattr(phases.spicerun, "run", run)
+    with pytest.raises(phases.spicerun.SimulationError):
+        phases.seed_taps("h", library, tmp_path, 0.7, (3, 7))
+    drawn = offsets(decks[0].splitlines())
+    whole = offsets(phases.copy_deck(library, "s07", 7))
+    assert len([name for name in drawn if ".s07." in name]) == 7
+    for name, value in drawn.items():
+        if ".s07." in name:
+            assert whole[name] == value
+    assert not [name for name in drawn if ".nom." in name and drawn[name]]
+
+
 PAIR = {"clkbuf": (["in", "inb", "out", "outb", "vdd", "vss"], []),
         "clkload": (["in", "vdd", "vss"], []), "cntload": (["in", "vdd", "vss"], [])}
 
