@@ -60,12 +60,15 @@ RERUN_SETTLE_NS = 3.0
 RERUN_RATIO = 0.9
 # a run at a tap sits within this of it
 AT_TAP_V = 1e-4
+# two runs this far apart in one band give its gain
+SECANT_V = 1e-3
 
 # nets that every copy shares with the bench's sources
 SHARED = {"0", "vdd", "vctrl", "b0", "b1", "b2", "b3"}
 # outputs of the bias block in each copy
 BIAS_NETS = {"iref", "vb", "vl", "vm", "vh"}
 TAP_NETS = ("vb", "vl", "vm", "vh")
+RING_NETS = {"i", "q", "ib", "qb"}
 
 
 def logical_lines(text):
@@ -301,6 +304,31 @@ def last_state(raw, tag):
     return state
 
 
+def saved(raw, tag):
+    """The state of a copy at the end of its run (last_state) and its vb there."""
+    return last_state(raw, tag), float(rawfile.last(raw)[f"v({tag}.vb)"][-1])
+
+
+def moved_state(state, shift, vb):
+    """A saved state for a copy whose vb is `vb`, `shift` from the saved one.
+
+    The ring's nodes follow vb through Rb, so they move with it, and vb is held
+    at its own operating point for the start. Left at the saved level, vb would
+    take tens of nanoseconds through the regulator to settle on 48 pF, and the
+    ring would slow down or speed up through the run. The pmos gates are left
+    to vctrl.
+    """
+    moved = {}
+    for node, value in state.items():
+        if node.startswith("xmro.") and node.endswith(".pg"):
+            continue
+        if node.startswith("xmro.") or node in RING_NETS:
+            value += shift
+        moved[node] = value
+    moved["vb"] = vb
+    return moved
+
+
 class ShortRun(measure.MeasureError):
     pass
 
@@ -328,9 +356,10 @@ def copy_figures(time, signals, supply, settle=0.0, cycles=CYCLES):
 
 def run_nominal(header, library, folder, target, point, supply):
     """Figures of the copy without mismatch, and its state at the end of the
-    run. The copy checks the oscillator bench's aim: where it misses the
-    target by more than that bench's tolerance, vctrl moves once along the
-    band's gain and the copy runs again. Returns (figures, state, point)."""
+    run with its vb (saved). The copy checks the oscillator bench's aim: where
+    it misses the target by more than that bench's tolerance, vctrl moves once
+    along the band's gain and the copy runs again. Returns (figures, (state,
+    vb), point)."""
     figures, state = nominal_run(header, library, folder, target, point, supply)
     if bandplan.missed_by(figures["frequency"], target):
         point = bandplan.moved_aim(point, figures["frequency"], target)
@@ -350,7 +379,7 @@ def nominal_run(header, library, folder, target, point, supply):
     raw = folder / f"{name}.raw"
     figures = copy_figures(*outputs(raw, "nom"), supply, NOMINAL_SETTLE_NS * 1e-9,
                            NOMINAL_CYCLES)
-    return figures, last_state(raw, "nom")
+    return figures, saved(raw, "nom")
 
 
 def seed_taps(header, library, folder, supply, seeds):
@@ -437,35 +466,32 @@ class BandModel:
         return along(frequency, frequencies[::-1], taps[::-1])
 
 
-def next_aim(band, vctrl, frequency, target_hz, seed_low, seed_high, model, left,
-             bands=bandplan.BANDS):
+def next_aim(band, vctrl, frequency, target_hz, seed_low, seed_high, shift, model, left,
+             previous=None, bands=bandplan.BANDS):
     """Band and vctrl of a seed's next run after it ran at `frequency`, or None
     where that is within SEED_TOLERANCE of the target.
 
     The seed is taken as the nominal ring scaled by the ratio at which it ran,
-    with its taps mapped onto the nominal ones. vctrl moves along the band to
-    where the scaled band meets the target; where that lies beyond the seed's
-    own taps, the search moves to the next band, as calibration does, and `left`
-    records the way each band was left. Unreachable where the search would pass
-    the end of the bank or return to a band that it left the other way, once
-    the seed has run at the tap on that side.
+    with vctrl `shift` above the nominal ring's. vctrl moves to where the
+    scaled band meets the target, or along the gain between this run and the
+    previous one where both ran in the band. Where that lies beyond the seed's
+    own taps, the search moves to the next band, as calibration does, and
+    `left` records the way each band was left. Unreachable where the search
+    would pass the end of the bank or return to a band that it left the other
+    way, once the seed has run at the tap on that side.
     """
     if abs(frequency / target_hz - 1) <= SEED_TOLERANCE:
         return None
     if not seed_high > seed_low:
         raise Unreachable(f"vh {seed_high:.4f} V is not above vl {seed_low:.4f} V")
-    span = (model.high - model.low) / (seed_high - seed_low)
-
-    def nominal(volts):
-        return model.low + (volts - seed_low) * span
-
-    def own(volts):
-        return seed_low + (volts - model.low) / span
-
-    goal = target_hz * model.frequency(band, nominal(vctrl)) / frequency
-    wanted = own(model.control(band, goal))
+    goal = target_hz * model.frequency(band, vctrl - shift) / frequency
+    wanted = model.control(band, goal) + shift
+    if previous is not None and previous[0] == band and abs(previous[1] - vctrl) > SECANT_V:
+        gain = (frequency - previous[2]) / (vctrl - previous[1])
+        if gain < 0:
+            wanted = vctrl + (target_hz - frequency) / gain
     if seed_low <= wanted <= seed_high:
-        return band, wanted
+        return band, float(wanted)
 
     # slower is a higher code
     way = 1 if wanted > seed_high else -1
@@ -478,14 +504,13 @@ def next_aim(band, vctrl, frequency, target_hz, seed_low, seed_high, model, left
         raise Unreachable(f"{target_hz / 1e9:.2f} GHz lies beyond the {side} end of band "
                           f"{band} and no further band reaches it")
     left[band] = way
-    return turn, float(np.clip(own(model.control(turn, goal)), seed_low, seed_high))
+    return turn, float(np.clip(model.control(turn, goal) + shift, seed_low, seed_high))
 
 
 def first_aim(point, nominal_taps, taps):
-    """The nominal copy's band, with its vctrl moved with the seed's taps."""
+    """The nominal copy's band, with its vctrl moved with the seed's middle tap."""
     band, vctrl, _ = point
-    share = (vctrl - nominal_taps["vl"]) / (nominal_taps["vh"] - nominal_taps["vl"])
-    moved = taps["vl"] + share * (taps["vh"] - taps["vl"])
+    moved = vctrl + taps["vm"] - nominal_taps["vm"]
     return band, float(np.clip(moved, taps["vl"], taps["vh"]))
 
 
@@ -516,19 +541,23 @@ def run_seed(header, library, folder, target, point, frequency, supply, state, s
     tag = f"s{seed:02d}"
     target_hz = target * 1e9
     band, vctrl = first_aim(point, nominal_taps, taps)
+    shift = taps["vm"] - nominal_taps["vm"]
     settle_ns, expected, left, runs = SETTLE_NS, FIRST_RATIO * frequency, {}, []
     for attempt in range(SEED_RUNS):
         name = f"{tag}_{tag_of(target)}" + (f"_{attempt}" if attempt else "")
         stop_ns = settle_ns + (CYCLES + SPARE_CYCLES) / (expected * 1e-9)
+        start = moved_state(state[0], taps["vb"] - state[1], taps["vb"])
         simulate(header, library, folder, name, [(tag, seed)], band, vctrl, supply, stop_ns,
-                 STEP_PS, state, stop_ns - settle_ns)
+                 STEP_PS, start, stop_ns - settle_ns)
         raw = folder / f"{name}.raw"
         time, signals = outputs(raw, tag)
         ran = run_frequency(time, signals[0], supply / 2, settle_ns * 1e-9)
+        previous = runs[-1] if runs else None
         runs.append((band, vctrl, ran))
-        state = last_state(raw, tag)
+        state = saved(raw, tag)
         try:
-            move = next_aim(band, vctrl, ran, target_hz, taps["vl"], taps["vh"], model, left)
+            move = next_aim(band, vctrl, ran, target_hz, taps["vl"], taps["vh"], shift, model,
+                            left, previous)
         except Unreachable as error:
             raise Unreachable(f"seed {seed} at {target} GHz: {error}") from error
         if move is None:

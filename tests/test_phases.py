@@ -329,10 +329,9 @@ def band_table(bands=range(16)):
     return bandplan.BandTable(TAPS, results, [])
 
 
-def scaled(model, band, vctrl, ratio, low=TAPS["vl"], high=TAPS["vh"]):
-    """A seed's frequency: the nominal band scaled, with its taps at low and high."""
-    share = (vctrl - low) / (high - low)
-    return ratio * model.frequency(band, TAPS["vl"] + share * (TAPS["vh"] - TAPS["vl"]))
+def scaled(model, band, vctrl, ratio, shift=0.0):
+    """A seed's frequency: the nominal band scaled, with vctrl shift above the nominal."""
+    return ratio * model.frequency(band, vctrl - shift)
 
 
 @pytest.mark.parametrize("ratio", [0.96, 1.04])
@@ -340,7 +339,7 @@ def test_a_missed_seed_moves_vctrl_the_right_way(ratio):
     model = phases.BandModel(band_table())
     band, vctrl = 5, 0.2
     target = model.frequency(band, vctrl)
-    moved = phases.next_aim(band, vctrl, ratio * target, target, 0.15, 0.25, model, {})
+    moved = phases.next_aim(band, vctrl, ratio * target, target, 0.15, 0.25, 0.0, model, {})
     assert moved[0] == band
     # slow seeds need a lower vctrl, because the band falls as vctrl rises
     assert (moved[1] < vctrl) == (ratio < 1)
@@ -350,18 +349,38 @@ def test_a_missed_seed_moves_vctrl_the_right_way(ratio):
 def test_a_seed_on_target_stays():
     model = phases.BandModel(band_table())
     target = model.frequency(5, 0.2)
-    assert phases.next_aim(5, 0.2, 1.019 * target, target, 0.15, 0.25, model, {}) is None
-    assert phases.next_aim(5, 0.2, 0.981 * target, target, 0.15, 0.25, model, {}) is None
-    assert phases.next_aim(5, 0.2, 1.021 * target, target, 0.15, 0.25, model, {}) is not None
+    for ratio in (1.019, 0.981):
+        assert phases.next_aim(5, 0.2, ratio * target, target, 0.15, 0.25, 0.0, model, {}) is None
+    assert phases.next_aim(5, 0.2, 1.021 * target, target, 0.15, 0.25, 0.0, model, {}) is not None
 
 
 def test_the_move_follows_the_seed_taps():
     model = phases.BandModel(band_table())
     target = model.frequency(5, 0.2)
     # taps 20 mV higher and the ring 3 % slow
-    band, vctrl = phases.next_aim(5, 0.22, 0.97 * target, target, 0.17, 0.27, model, {})
+    band, vctrl = phases.next_aim(5, 0.22, 0.97 * target, target, 0.17, 0.27, 0.02, model, {})
     assert band == 5
-    assert scaled(model, band, vctrl, 0.97, 0.17, 0.27) == pytest.approx(target, rel=1e-9)
+    assert vctrl < 0.22
+    assert scaled(model, band, vctrl, 0.97, 0.02) == pytest.approx(target, rel=1e-9)
+
+
+def test_two_runs_in_a_band_give_its_gain():
+    model = phases.BandModel(band_table())
+    target = model.frequency(5, 0.2)
+
+    # a seed with twice the nominal gain
+    def seed(vctrl):
+        return target + 2 * (model.frequency(5, vctrl) - target) + 0.2e9
+
+    first, second = 0.2, 0.205
+    moved = phases.next_aim(5, second, seed(second), target, 0.15, 0.25, 0.0, model, {},
+                            previous=(5, first, seed(first)))
+    assert moved[0] == 5
+    assert seed(moved[1]) == pytest.approx(target, rel=1e-3)
+    # a run in another band gives no gain
+    other = phases.next_aim(5, second, seed(second), target, 0.15, 0.25, 0.0, model, {},
+                            previous=(4, first, seed(first)))
+    assert other[1] != pytest.approx(moved[1], abs=1e-4)
 
 
 @pytest.mark.parametrize("ratio, band", [(0.75, 4), (1.3, 6)])
@@ -369,7 +388,7 @@ def test_a_move_past_a_tap_takes_the_next_band(ratio, band):
     model = phases.BandModel(band_table())
     target = model.frequency(5, 0.2)
     left = {}
-    moved = phases.next_aim(5, 0.2, ratio * target, target, 0.15, 0.25, model, left)
+    moved = phases.next_aim(5, 0.2, ratio * target, target, 0.15, 0.25, 0.0, model, left)
     assert moved[0] == band
     assert 0.15 <= moved[1] <= 0.25
     assert left == {5: band - 5}
@@ -384,7 +403,7 @@ def test_the_next_band_is_measured_where_the_table_lacks_it():
 
     model = phases.BandModel(band_table(bands=[5]), more)
     target = model.frequency(5, 0.2)
-    assert phases.next_aim(5, 0.2, 1.3 * target, target, 0.15, 0.25, model, {})[0] == 6
+    assert phases.next_aim(5, 0.2, 1.3 * target, target, 0.15, 0.25, 0.0, model, {})[0] == 6
     assert asked == [6]
 
 
@@ -392,16 +411,17 @@ def test_a_band_that_does_not_start_is_unreachable():
     model = phases.BandModel(band_table(bands=[5]), lambda band: None)
     target = model.frequency(5, 0.2)
     with pytest.raises(phases.Unreachable):
-        phases.next_aim(5, 0.2, 1.3 * target, target, 0.15, 0.25, model, {})
+        phases.next_aim(5, 0.2, 1.3 * target, target, 0.15, 0.25, 0.0, model, {})
 
 
 @pytest.mark.parametrize("band, tap, ratio", [(0, 0.15, 0.5), (15, 0.25, 2.0)])
 def test_past_the_end_of_the_bank_runs_at_the_tap_then_is_unreachable(band, tap, ratio):
     model = phases.BandModel(band_table())
     target = model.frequency(band, 0.2)
-    assert phases.next_aim(band, 0.2, ratio * target, target, 0.15, 0.25, model, {}) == (band, tap)
+    assert phases.next_aim(band, 0.2, ratio * target, target, 0.15, 0.25, 0.0, model,
+                           {}) == (band, tap)
     with pytest.raises(phases.Unreachable):
-        phases.next_aim(band, tap, ratio * target, target, 0.15, 0.25, model, {})
+        phases.next_aim(band, tap, ratio * target, target, 0.15, 0.25, 0.0, model, {})
 
 
 def test_a_gap_between_two_bands_is_unreachable():
@@ -409,13 +429,13 @@ def test_a_gap_between_two_bands_is_unreachable():
     target = model.frequency(5, 0.25) * 0.97
     # band 5 was left as too fast at vh; band 6 runs too slow at its vl
     with pytest.raises(phases.Unreachable):
-        phases.next_aim(6, 0.15, 0.9 * target, target, 0.15, 0.25, model, {5: 1})
+        phases.next_aim(6, 0.15, 0.9 * target, target, 0.15, 0.25, 0.0, model, {5: 1})
 
 
 def test_crossed_seed_taps_are_unreachable():
     model = phases.BandModel(band_table())
     with pytest.raises(phases.Unreachable):
-        phases.next_aim(5, 0.2, 3e9, 4e9, 0.25, 0.15, model, {})
+        phases.next_aim(5, 0.2, 3e9, 4e9, 0.25, 0.15, 0.0, model, {})
 
 
 def test_unreachable_seeds_are_counted(monkeypatch):
@@ -434,8 +454,9 @@ def test_unreachable_seeds_are_counted(monkeypatch):
 
 def test_first_aim_moves_with_the_taps():
     own = {"vl": 0.17, "vm": 0.225, "vh": 0.29}
-    assert phases.first_aim((5, 0.2, -1e10), TAPS, own) == (5, pytest.approx(0.23))
+    assert phases.first_aim((5, 0.21, -1e10), TAPS, own) == (5, pytest.approx(0.235))
     assert phases.first_aim((5, 0.27, -1e10), TAPS, own) == (5, pytest.approx(0.29))
+    assert phases.first_aim((5, 0.1, -1e10), TAPS, own) == (5, pytest.approx(0.17))
 
 
 def test_band_model_inverts_through_the_middle_tap():
@@ -477,3 +498,13 @@ def test_run_frequency_of_a_slow_seed():
     assert phases.run_frequency(time, signals[0], VDD / 2, late) == pytest.approx(FREQUENCY)
     with pytest.raises(phases.ShortRun):
         phases.run_frequency(time, signals[0], VDD / 2, 2 * time[-1])
+
+
+def test_a_state_moves_with_the_seed_vb():
+    state = {"i": 0.4, "xmro.xi.g": 0.58, "xmro.xi.pg": 0.2, "xmro.xq.s3": 0.05,
+             "xbuf_i.a": 0.35, "out_i": 0.7}
+    moved = phases.moved_state(state, -0.1, 0.48)
+    assert moved == {"i": pytest.approx(0.3), "xmro.xi.g": pytest.approx(0.48),
+                     "xmro.xq.s3": pytest.approx(-0.05), "xbuf_i.a": 0.35, "out_i": 0.7,
+                     "vb": 0.48}
+    assert state["i"] == 0.4
