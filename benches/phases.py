@@ -475,8 +475,9 @@ def next_aim(band, vctrl, frequency, target_hz, seed_low, seed_high, shift, mode
     with vctrl `shift` above the nominal ring's. vctrl moves to where the
     scaled band meets the target, or along the gain between this run and the
     previous one where both ran in the band. Where that lies beyond the seed's
-    own taps, the search moves to the next band, as calibration does, and
-    `left` records the way each band was left. Unreachable where the search
+    own taps, the search moves on in that direction, as calibration does, to
+    the first band that the scaled table says reaches the target, and `left`
+    records the way each band that ran was left. Unreachable where the search
     would pass the end of the bank or return to a band that it left the other
     way, once the seed has run at the tap on that side.
     """
@@ -504,7 +505,16 @@ def next_aim(band, vctrl, frequency, target_hz, seed_low, seed_high, shift, mode
         raise Unreachable(f"{target_hz / 1e9:.2f} GHz lies beyond the {side} end of band "
                           f"{band} and no further band reaches it")
     left[band] = way
-    return turn, float(np.clip(model.control(turn, goal) + shift, seed_low, seed_high))
+
+    # on to the first band that the scaled table says reaches the target, each
+    # run costing more than a count of the controller
+    while True:
+        wanted = model.control(turn, goal) + shift
+        beyond = wanted > seed_high if way > 0 else wanted < seed_low
+        further = turn + way
+        if not beyond or not 0 <= further < bands or further in left:
+            return turn, float(np.clip(wanted, seed_low, seed_high))
+        turn = further
 
 
 def first_aim(point, nominal_taps, taps):
@@ -551,7 +561,8 @@ def run_seed(header, library, folder, target, point, frequency, supply, state, s
                  STEP_PS, start, stop_ns - settle_ns)
         raw = folder / f"{name}.raw"
         time, signals = outputs(raw, tag)
-        ran = run_frequency(time, signals[0], supply / 2, settle_ns * 1e-9)
+        after = settle_ns * 1e-9
+        ran = run_frequency(time, signals[0], supply / 2, after)
         previous = runs[-1] if runs else None
         runs.append((band, vctrl, ran))
         state = saved(raw, tag)
@@ -562,7 +573,7 @@ def run_seed(header, library, folder, target, point, frequency, supply, state, s
             raise Unreachable(f"seed {seed} at {target} GHz: {error}") from error
         if move is None:
             try:
-                figures = copy_figures(time, signals, supply, settle_ns * 1e-9)
+                figures = copy_figures(time, signals, supply, after)
                 if abs(figures["drift"]) <= DRIFT_LIMIT_DEG:
                     return figures, runs
             except ShortRun:
@@ -572,10 +583,14 @@ def run_seed(header, library, folder, target, point, frequency, supply, state, s
         else:
             band, vctrl = move
             settle_ns, expected = RERUN_SETTLE_NS, RERUN_RATIO * target_hz
-        print(f"{name}: {ran / 1e9:.3f} GHz, again in band {band} at vctrl {vctrl:.4f} V",
-              file=sys.stderr)
-    raise measure.MeasureError(f"seed {seed} at {target} GHz: not on target and settled "
-                               f"after {SEED_RUNS} runs, last at {runs[-1][2] / 1e9:.3f} GHz")
+        if attempt < SEED_RUNS - 1:
+            print(f"{name}: {ran / 1e9:.3f} GHz, again in band {band} at vctrl {vctrl:.4f} V",
+                  file=sys.stderr)
+
+    # the count is spent: the last run stands, and the deviation row shows a miss
+    print(f"seed {seed} at {target} GHz: not on target and settled after {SEED_RUNS} runs; "
+          f"the last, at {runs[-1][2] / 1e9:.3f} GHz, stands", file=sys.stderr)
+    return copy_figures(time, signals, supply, after), runs
 
 
 def run_seeds(header, library, folder, target, point, frequency, supply, state, seeds, taps,

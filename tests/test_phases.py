@@ -383,7 +383,7 @@ def test_two_runs_in_a_band_give_its_gain():
     assert other[1] != pytest.approx(moved[1], abs=1e-4)
 
 
-@pytest.mark.parametrize("ratio, band", [(0.75, 4), (1.3, 6)])
+@pytest.mark.parametrize("ratio, band", [(0.85, 4), (1.3, 6)])
 def test_a_move_past_a_tap_takes_the_next_band(ratio, band):
     model = phases.BandModel(band_table())
     target = model.frequency(5, 0.2)
@@ -392,6 +392,17 @@ def test_a_move_past_a_tap_takes_the_next_band(ratio, band):
     assert moved[0] == band
     assert 0.15 <= moved[1] <= 0.25
     assert left == {5: band - 5}
+
+
+@pytest.mark.parametrize("ratio, band", [(0.6, 2), (1.9, 9)])
+def test_bands_that_the_scaled_table_rules_out_are_skipped(ratio, band):
+    model = phases.BandModel(band_table())
+    target = model.frequency(5, 0.2)
+    left = {}
+    moved = phases.next_aim(5, 0.2, ratio * target, target, 0.15, 0.25, 0.0, model, left)
+    assert moved[0] == band
+    assert scaled(model, *moved, ratio) == pytest.approx(target, rel=1e-9)
+    assert left == {5: 1 if band > 5 else -1}
 
 
 def test_the_next_band_is_measured_where_the_table_lacks_it():
@@ -508,3 +519,46 @@ def test_a_state_moves_with_the_seed_vb():
                      "xmro.xq.s3": pytest.approx(-0.05), "xbuf_i.a": 0.35, "out_i": 0.7,
                      "vb": 0.48}
     assert state["i"] == 0.4
+
+
+class FakeSeed:
+    """A seed whose ring runs at the nominal band scaled by `ratio`, for run_seed."""
+
+    def __init__(self, monkeypatch, model, ratio, settled=True):
+        self.runs = []
+        self.model, self.ratio, self.settled = model, ratio, settled
+        monkeypatch.setattr(phases, "simulate", self.simulate)
+        monkeypatch.setattr(phases, "outputs", lambda raw, tag: (None, [None] * 4))
+        monkeypatch.setattr(phases, "saved", lambda raw, tag: ({"i": 0.4}, TAPS["vb"]))
+        monkeypatch.setattr(phases, "run_frequency", lambda *args: self.frequency)
+        monkeypatch.setattr(phases, "copy_figures", self.figures)
+
+    def simulate(self, header, library, folder, name, copies, band, vctrl, *args):
+        self.runs.append((name, band, vctrl))
+        self.frequency = self.ratio * self.model.frequency(band, vctrl)
+
+    def figures(self, *args):
+        return {"frequency": self.frequency, "drift": 0.0 if self.settled else 0.5}
+
+
+def test_a_slow_seed_runs_again_at_a_lower_vctrl(monkeypatch, tmp_path):
+    model = phases.BandModel(band_table())
+    target = model.frequency(5, 0.2) / 1e9
+    fake = FakeSeed(monkeypatch, model, 0.95)
+    figures, runs = phases.run_seed("h", {}, tmp_path, target, (5, 0.2, -1e10), target * 1e9,
+                                    0.7, ({"i": 0.4}, TAPS["vb"]), 3, TAPS, TAPS, model)
+    assert [run[0] for run in fake.runs] == [f"s03_{phases.tag_of(target)}",
+                                             f"s03_{phases.tag_of(target)}_1"]
+    assert fake.runs[1][2] < 0.2
+    assert figures["frequency"] == pytest.approx(target * 1e9, rel=1e-9)
+    assert len(runs) == 2
+
+
+def test_a_spent_count_leaves_the_last_run(monkeypatch, tmp_path):
+    model = phases.BandModel(band_table())
+    target = model.frequency(5, 0.2) / 1e9
+    fake = FakeSeed(monkeypatch, model, 1.0, settled=False)
+    figures, runs = phases.run_seed("h", {}, tmp_path, target, (5, 0.2, -1e10), target * 1e9,
+                                    0.7, ({"i": 0.4}, TAPS["vb"]), 3, TAPS, TAPS, model)
+    assert len(fake.runs) == phases.SEED_RUNS
+    assert figures["drift"] == 0.5
