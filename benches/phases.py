@@ -474,7 +474,8 @@ def next_aim(band, vctrl, frequency, target_hz, seed_low, seed_high, shift, mode
     The seed is taken as the nominal ring scaled by the ratio at which it ran,
     with vctrl `shift` above the nominal ring's. vctrl moves to where the
     scaled band meets the target, or along the gain between this run and the
-    previous one where both ran in the band. Where that lies beyond the seed's
+    previous one where both ran in the band (beyond the tap where that gain
+    is not negative). Where that lies beyond the seed's
     own taps, the search moves on in that direction, as calibration does, to
     the first band that the scaled table says reaches the target, and `left`
     records the way each band that ran was left. Unreachable where the search
@@ -491,6 +492,9 @@ def next_aim(band, vctrl, frequency, target_hz, seed_low, seed_high, shift, mode
         gain = (frequency - previous[2]) / (vctrl - previous[1])
         if gain < 0:
             wanted = vctrl + (target_hz - frequency) / gain
+        else:
+            # the band does not tune here, so the tap on that side cannot reach
+            wanted = seed_high + 1 if frequency > target_hz else seed_low - 1
     if seed_low <= wanted <= seed_high:
         return band, float(wanted)
 
@@ -684,16 +688,15 @@ def main():
         unreachable.update(missed)
         for seed, value in found.items():
             seeded[seed][target] = value
-    rerun_cpu = cpu_seconds()
-    aimed = [seed for seed in SEEDS if seed not in unreachable]
-    if not aimed:
-        raise measure.MeasureError("no seed reaches every target between its taps")
+    runs_cpu = cpu_seconds()
+    reached = {target: [seed for seed in SEEDS if target in seeded[seed]] for target in TARGETS_GHZ}
 
     print("seed  GHz    freq  band  vctrl  runs  quad   duty i, q, ib, qb  drift",
           file=sys.stderr)
     rows = [("nom", target, nominal[target], [(points[target][0], points[target][1], 0)])
             for target in TARGETS_GHZ]
-    rows += [(str(seed), target, *seeded[seed][target]) for seed in aimed for target in TARGETS_GHZ]
+    rows += [(str(seed), target, *seeded[seed][target])
+             for seed in SEEDS for target in TARGETS_GHZ if target in seeded[seed]]
     for label, target, figures, runs in rows:
         band, vctrl, _ = runs[-1]
         print(f"{label:>4}  {target:.1f}  {figures['frequency'] / 1e9:6.3f}  {band:4d}  "
@@ -701,9 +704,23 @@ def main():
               f"{figures['error']:5.2f}  " + " ".join(f"{d:6.2f}" for d in figures["duty"])
               + f"  {figures['drift']:+.3f}", file=sys.stderr)
 
-    # quadrature
+    # each seed at its own target
+    print(f"seeds_unreachable = {len(unreachable)}")
+    deviation, (seed, target) = worst_deviation(
+        {(seed, target): seeded[seed][target][0]["frequency"]
+         for target in TARGETS_GHZ for seed in reached[target]})
+    print(f"largest deviation: seed {seed} at {target} GHz", file=sys.stderr)
+    print(f"freq_dev_max_pct = {100 * deviation:.2f}")
+    reruns = sum(len(seeded[seed][target][1]) - 1
+                 for target in TARGETS_GHZ for seed in reached[target])
+    print(f"seed_reruns = {reruns}")
+    short = [target for target in TARGETS_GHZ if len(reached[target]) < 2]
+    if short:
+        raise measure.MeasureError(f"fewer than two seeds reach {short} GHz")
+
+    # quadrature over the seeds that reach each target
     for target in TARGETS_GHZ:
-        errors = np.array([seeded[seed][target][0]["error"] for seed in aimed])
+        errors = np.array([seeded[seed][target][0]["error"] for seed in reached[target]])
         tag = tag_of(target)
         print(f"quad_err_{tag}_deg = {errors.max():.3f}")
         print(f"quad_mean_{tag}_deg = {errors.mean():.3f}")
@@ -711,7 +728,8 @@ def main():
     print(f"quad_nominal_deg = {max(nominal[t]['error'] for t in TARGETS_GHZ):.3f}")
 
     # duty cycle over every output, seed and target
-    duty = np.array([seeded[seed][target][0]["duty"] for seed in aimed for target in TARGETS_GHZ])
+    duty = np.array([seeded[seed][target][0]["duty"]
+                     for target in TARGETS_GHZ for seed in reached[target]])
     print(f"duty_min_pct = {duty.min():.3f}")
     print(f"duty_max_pct = {duty.max():.3f}")
     print(f"duty_mean_pct = {duty.mean():.3f}")
@@ -719,26 +737,16 @@ def main():
     nominal_duty = np.array([nominal[target]["duty"] for target in TARGETS_GHZ])
     print(f"duty_nominal_err_pct = {np.abs(nominal_duty - 50).max():.3f}")
 
-    # each seed at its own target
-    deviation, (seed, target) = worst_deviation(
-        {(seed, target): seeded[seed][target][0]["frequency"]
-         for seed in aimed for target in TARGETS_GHZ})
-    print(f"largest deviation: seed {seed} at {target} GHz", file=sys.stderr)
-    print(f"freq_dev_max_pct = {100 * deviation:.2f}")
-    print(f"seeds_unreachable = {len(unreachable)}")
-    reruns = sum(len(seeded[seed][target][1]) - 1 for seed in aimed for target in TARGETS_GHZ)
-    print(f"seed_reruns = {reruns}")
-
     # the conditions of the run
     for target in TARGETS_GHZ:
         print(f"freq_{tag_of(target)}_ghz = {nominal[target]['frequency'] / 1e9:.4f}")
     drifts = [abs(nominal[t]["drift"]) for t in TARGETS_GHZ]
-    drifts += [abs(seeded[seed][t][0]["drift"]) for seed in aimed for t in TARGETS_GHZ]
+    drifts += [abs(seeded[seed][t][0]["drift"]) for t in TARGETS_GHZ for seed in reached[t]]
     print(f"settle_drift_deg = {max(drifts):.3f}")
     print(f"seeds = {len(SEEDS)}")
     total = cpu_seconds()
     print(f"cpu: {total:.0f} s, of which {search_cpu:.0f} s in the band search and "
-          f"{rerun_cpu - search_cpu:.0f} s in the nominal and seeded runs; {len(SEEDS)} seeds, "
+          f"{runs_cpu - search_cpu:.0f} s in the nominal and seeded runs; {len(SEEDS)} seeds, "
           f"{SIGMA_ONE_FIN * 1e3:g} mV for one fin", file=sys.stderr)
 
 

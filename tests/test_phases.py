@@ -562,3 +562,13 @@ def test_a_spent_count_leaves_the_last_run(monkeypatch, tmp_path):
                                     0.7, ({"i": 0.4}, TAPS["vb"]), 3, TAPS, TAPS, model)
     assert len(fake.runs) == phases.SEED_RUNS
     assert figures["drift"] == 0.5
+
+
+@pytest.mark.parametrize("ratio, band", [(0.9, 4), (1.1, 6)])
+def test_a_band_that_does_not_tune_is_left(ratio, band):
+    model = phases.BandModel(band_table())
+    target = model.frequency(5, 0.2)
+    # two runs 10 mV apart at the same frequency
+    moved = phases.next_aim(5, 0.21, ratio * target, target, 0.15, 0.25, 0.0, model, {},
+                            previous=(5, 0.2, ratio * target))
+    assert moved[0] == band
