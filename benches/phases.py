@@ -549,7 +549,7 @@ def run_seed(header, library, folder, target, point, frequency, supply, state, s
     with vctrl moved with the seed's taps. A run that misses the target moves
     vctrl or the band (next_aim) and the seed runs again from its own last
     state. A run on target whose window is short or still drifts runs again
-    longer. Returns (figures, [(band, vctrl, frequency)]); Unreachable where
+    longer, and once longer it stands even where it still drifts. Returns (figures, [(band, vctrl, frequency)]); Unreachable where
     no band reaches the target between the seed's taps.
     """
     tag = f"s{seed:02d}"
@@ -557,6 +557,7 @@ def run_seed(header, library, folder, target, point, frequency, supply, state, s
     band, vctrl = first_aim(point, nominal_taps, taps)
     shift = taps["vm"] - nominal_taps["vm"]
     settle_ns, expected, left, runs = SETTLE_NS, FIRST_RATIO * frequency, {}, []
+    drifted = False
     for attempt in range(SEED_RUNS):
         name = f"{tag}_{tag_of(target)}" + (f"_{attempt}" if attempt else "")
         stop_ns = settle_ns + (CYCLES + SPARE_CYCLES) / (expected * 1e-9)
@@ -578,15 +579,17 @@ def run_seed(header, library, folder, target, point, frequency, supply, state, s
         if move is None:
             try:
                 figures = copy_figures(time, signals, supply, after)
-                if abs(figures["drift"]) <= DRIFT_LIMIT_DEG:
+                # a seed that still drifts after a longer run at the same point stands
+                if abs(figures["drift"]) <= DRIFT_LIMIT_DEG or drifted:
                     return figures, runs
+                drifted = True
             except ShortRun:
                 pass
             # on target but not settled over a whole window
             settle_ns, expected = SETTLE_NS, ran / RETRY_MARGIN
         else:
             band, vctrl = move
-            settle_ns, expected = RERUN_SETTLE_NS, RERUN_RATIO * target_hz
+            settle_ns, expected, drifted = RERUN_SETTLE_NS, RERUN_RATIO * target_hz, False
         if attempt < SEED_RUNS - 1:
             print(f"{name}: {ran / 1e9:.3f} GHz, again in band {band} at vctrl {vctrl:.4f} V",
                   file=sys.stderr)

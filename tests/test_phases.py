@@ -554,14 +554,28 @@ def test_a_slow_seed_runs_again_at_a_lower_vctrl(monkeypatch, tmp_path):
     assert len(runs) == 2
 
 
-def test_a_spent_count_leaves_the_last_run(monkeypatch, tmp_path):
+def test_a_drifting_seed_runs_again_once(monkeypatch, tmp_path):
     model = phases.BandModel(band_table())
     target = model.frequency(5, 0.2) / 1e9
     fake = FakeSeed(monkeypatch, model, 1.0, settled=False)
     figures, runs = phases.run_seed("h", {}, tmp_path, target, (5, 0.2, -1e10), target * 1e9,
                                     0.7, ({"i": 0.4}, TAPS["vb"]), 3, TAPS, TAPS, model)
-    assert len(fake.runs) == phases.SEED_RUNS
+    assert len(fake.runs) == 2
+    assert fake.runs[0][1:] == fake.runs[1][1:]
     assert figures["drift"] == 0.5
+
+
+def test_a_spent_count_leaves_the_last_run(monkeypatch, tmp_path):
+    model = phases.BandModel(band_table())
+    target = model.frequency(5, 0.2) / 1e9
+    fake = FakeSeed(monkeypatch, model, 1.0)
+    # a seed whose frequency swings between two runs at the same point
+    swings = iter([0.9, 1.1] * phases.SEED_RUNS)
+    monkeypatch.setattr(phases, "run_frequency", lambda *args: next(swings) * fake.frequency)
+    figures, runs = phases.run_seed("h", {}, tmp_path, target, (5, 0.2, -1e10), target * 1e9,
+                                    0.7, ({"i": 0.4}, TAPS["vb"]), 3, TAPS, TAPS, model)
+    assert len(fake.runs) == phases.SEED_RUNS
+    assert len(runs) == phases.SEED_RUNS
 
 
 @pytest.mark.parametrize("ratio, band", [(0.9, 4), (1.1, 6)])
