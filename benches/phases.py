@@ -41,14 +41,10 @@ NOMINAL_CYCLES = 12
 STEP_PS = 3.0
 SETTLE_NS = 5.0
 CYCLES = 6
-# copies that share a session share every time step, which cost a quarter
-# more than the same copies in sessions of their own
-SEEDS_PER_SESSION = 1
+# each seed runs in a session of its own: copies that share a session share
+# every time step, which cost a quarter more
 SPARE_CYCLES = 1.5
 RETRY_MARGIN = 1.1
-# mismatch moves vb, and with it the ring at a held vctrl by up to a third,
-# so the first seeded runs allow for a slower ring
-FIRST_RATIO = 0.8
 DRIFT_LIMIT_DEG = 0.2
 
 # each seed runs at its own band and vctrl, within this of the target
@@ -57,7 +53,9 @@ SEED_RUNS = 6
 # a seed runs again from its own last state, which holds its own mismatch, so
 # only the step in vctrl or band has to settle
 RERUN_SETTLE_NS = 3.0
-RERUN_RATIO = 0.9
+# a run is long enough for a ring this much slower than its aim; a seed
+# further off runs again anyway
+SLOW_RATIO = 0.9
 # a run at a tap sits within this of it
 AT_TAP_V = 1e-4
 # two runs this far apart in one band give its gain
@@ -556,7 +554,7 @@ def run_seed(header, library, folder, target, point, frequency, supply, state, s
     target_hz = target * 1e9
     band, vctrl = first_aim(point, nominal_taps, taps)
     shift = taps["vm"] - nominal_taps["vm"]
-    settle_ns, expected, left, runs = SETTLE_NS, FIRST_RATIO * frequency, {}, []
+    settle_ns, expected, left, runs = SETTLE_NS, SLOW_RATIO * frequency, {}, []
     drifted = False
     for attempt in range(SEED_RUNS):
         name = f"{tag}_{tag_of(target)}" + (f"_{attempt}" if attempt else "")
@@ -589,7 +587,7 @@ def run_seed(header, library, folder, target, point, frequency, supply, state, s
             settle_ns, expected = SETTLE_NS, ran / RETRY_MARGIN
         else:
             band, vctrl = move
-            settle_ns, expected, drifted = RERUN_SETTLE_NS, RERUN_RATIO * target_hz, False
+            settle_ns, expected, drifted = RERUN_SETTLE_NS, SLOW_RATIO * target_hz, False
         if attempt < SEED_RUNS - 1:
             print(f"{name}: {ran / 1e9:.3f} GHz, again in band {band} at vctrl {vctrl:.4f} V",
                   file=sys.stderr)
