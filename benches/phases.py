@@ -547,8 +547,9 @@ def run_seed(header, library, folder, target, point, frequency, supply, state, s
     with vctrl moved with the seed's taps. A run that misses the target moves
     vctrl or the band (next_aim) and the seed runs again from its own last
     state. A run on target whose window is short or still drifts runs again
-    longer, and once longer it stands even where it still drifts. Returns (figures, [(band, vctrl, frequency)]); Unreachable where
-    no band reaches the target between the seed's taps.
+    longer, and once longer it stands even where it still drifts. Returns
+    (figures, [(band, vctrl, frequency)]); Unreachable where no band reaches
+    the target between the seed's taps.
     """
     tag = f"s{seed:02d}"
     target_hz = target * 1e9
