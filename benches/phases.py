@@ -51,8 +51,11 @@ DRIFT_LIMIT_DEG = 0.2
 SEED_TOLERANCE = 0.02
 SEED_RUNS = 6
 # a seed runs again from its own last state, which holds its own mismatch, so
-# only the step in vctrl or band has to settle
+# only the step in vctrl has to settle. A band change leaves the switched
+# branches' bottom plates to settle too: at tt seed 6 read 3.28 deg 3 ns after
+# one and 2.00 deg 10 ns after it, with little drift over either window.
 RERUN_SETTLE_NS = 3.0
+BAND_SETTLE_NS = 10.0
 # a run is long enough for a ring this much slower than its aim; a seed
 # further off runs again anyway
 SLOW_RATIO = 0.9
@@ -587,8 +590,9 @@ def run_seed(header, library, folder, target, point, frequency, supply, state, s
             # on target but not settled over a whole window
             settle_ns, expected = SETTLE_NS, ran / RETRY_MARGIN
         else:
+            settle_ns = RERUN_SETTLE_NS if move[0] == band else BAND_SETTLE_NS
             band, vctrl = move
-            settle_ns, expected, drifted = RERUN_SETTLE_NS, SLOW_RATIO * target_hz, False
+            expected, drifted = SLOW_RATIO * target_hz, False
         if attempt < SEED_RUNS - 1:
             print(f"{name}: {ran / 1e9:.3f} GHz, again in band {band} at vctrl {vctrl:.4f} V",
                   file=sys.stderr)

@@ -533,8 +533,9 @@ class FakeSeed:
         monkeypatch.setattr(phases, "run_frequency", lambda *args: self.frequency)
         monkeypatch.setattr(phases, "copy_figures", self.figures)
 
-    def simulate(self, header, library, folder, name, copies, band, vctrl, *args):
-        self.runs.append((name, band, vctrl))
+    def simulate(self, header, library, folder, name, copies, band, vctrl, supply, stop_ns,
+                 step_ps, state, window_ns):
+        self.runs.append((name, band, vctrl, stop_ns - window_ns))
         self.frequency = self.ratio * self.model.frequency(band, vctrl)
 
     def figures(self, *args):
@@ -550,8 +551,19 @@ def test_a_slow_seed_runs_again_at_a_lower_vctrl(monkeypatch, tmp_path):
     assert [run[0] for run in fake.runs] == [f"s03_{phases.tag_of(target)}",
                                              f"s03_{phases.tag_of(target)}_1"]
     assert fake.runs[1][2] < 0.2
+    assert [run[3] for run in fake.runs] == [phases.SETTLE_NS, phases.RERUN_SETTLE_NS]
     assert figures["frequency"] == pytest.approx(target * 1e9, rel=1e-9)
     assert len(runs) == 2
+
+
+def test_a_band_change_settles_longer(monkeypatch, tmp_path):
+    model = phases.BandModel(band_table())
+    target = model.frequency(5, 0.2) / 1e9
+    fake = FakeSeed(monkeypatch, model, 0.8)
+    phases.run_seed("h", {}, tmp_path, target, (5, 0.2, -1e10), target * 1e9, 0.7,
+                    ({"i": 0.4}, TAPS["vb"]), 3, TAPS, TAPS, model)
+    assert [run[1] for run in fake.runs] == [5, 4]
+    assert fake.runs[1][3] == phases.BAND_SETTLE_NS
 
 
 def test_a_drifting_seed_runs_again_once(monkeypatch, tmp_path):
@@ -561,7 +573,7 @@ def test_a_drifting_seed_runs_again_once(monkeypatch, tmp_path):
     figures, runs = phases.run_seed("h", {}, tmp_path, target, (5, 0.2, -1e10), target * 1e9,
                                     0.7, ({"i": 0.4}, TAPS["vb"]), 3, TAPS, TAPS, model)
     assert len(fake.runs) == 2
-    assert fake.runs[0][1:] == fake.runs[1][1:]
+    assert fake.runs[0][1:3] == fake.runs[1][1:3]
     assert figures["drift"] == 0.5
 
 
