@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+import bandplan
 import measure
 import phases
 import rawfile
@@ -221,6 +222,33 @@ def test_seeds_are_reproducible_and_differ():
     assert not offsets(phases.copy_deck(library, "nom", None))
 
 
+def test_operating_point_draws_match_the_whole_copy(monkeypatch, tmp_path):
+    library = phases.subcircuits(CELLS)
+    for cell, ports in (("clkbuf", ["in", "inb", "out", "outb", "vdd", "vss"]),
+                        ("clkload", ["in", "vdd", "vss"]), ("cntload", ["in", "vdd", "vss"])):
+        library[cell] = (ports, ["Xi in x vdd vss inv"])
+    library["bias"] = (["iref", "vb", "vl", "vm", "vh", "vdd", "vss"],
+                       ["Xi vb vl vdd vss inv", "Xj vm vh vdd vss pair"])
+    library["mro"] = (["i", "q", "ib", "qb", "vb", "vctrl", "b0", "b1", "b2", "b3", "vdd", "vss"],
+                      ["Xi i q vdd vss inv"])
+    decks = []
+
+    def run(text, folder, name):
+        decks.append(text)
+        raise phases.spicerun.SimulationError("stop here")
+
+    monkeypatch.setattr(phases.spicerun, "run", run)
+    with pytest.raises(phases.spicerun.SimulationError):
+        phases.seed_taps("h", library, tmp_path, 0.7, (3, 7))
+    drawn = offsets(decks[0].splitlines())
+    whole = offsets(phases.copy_deck(library, "s07", 7))
+    assert len([name for name in drawn if ".s07." in name]) == 7
+    for name, value in drawn.items():
+        if ".s07." in name:
+            assert whole[name] == value
+    assert not [name for name in drawn if ".nom." in name and drawn[name]]
+
+
 PAIR = {"clkbuf": (["in", "inb", "out", "outb", "vdd", "vss"], []),
         "clkload": (["in", "vdd", "vss"], []), "cntload": (["in", "vdd", "vss"], [])}
 
@@ -285,3 +313,288 @@ def test_state_moves_onto_a_seeded_copy():
     assert len(lines) == 2
     assert lines[0].startswith(".ic v(s03.n0)=0 v(s03.n1)=0.1")
     assert lines[1] == ".ic v(s03.n8)=0.8 v(s03.n9)=0.9"
+
+
+# each seed at its own target
+
+TAPS = {"vb": 0.58, "vl": 0.15, "vm": 0.2, "vh": 0.25}
+
+
+def band_table(bands=range(16)):
+    results = {}
+    for band in bands:
+        fast = 6e9 * 0.85 ** band
+        results[f"b{band:02d}_vl"] = (fast, 0.0, 0.0)
+        results[f"b{band:02d}_vh"] = (0.8 * fast, 0.0, 0.0)
+    return bandplan.BandTable(TAPS, results, [])
+
+
+def scaled(model, band, vctrl, ratio, shift=0.0):
+    """A seed's frequency: the nominal band scaled, with vctrl shift above the nominal."""
+    return ratio * model.frequency(band, vctrl - shift)
+
+
+@pytest.mark.parametrize("ratio", [0.96, 1.04])
+def test_a_missed_seed_moves_vctrl_the_right_way(ratio):
+    model = phases.BandModel(band_table())
+    band, vctrl = 5, 0.2
+    target = model.frequency(band, vctrl)
+    moved = phases.next_aim(band, vctrl, ratio * target, target, 0.15, 0.25, 0.0, model, {})
+    assert moved[0] == band
+    # slow seeds need a lower vctrl, because the band falls as vctrl rises
+    assert (moved[1] < vctrl) == (ratio < 1)
+    assert scaled(model, *moved, ratio) == pytest.approx(target, rel=1e-9)
+
+
+def test_a_seed_on_target_stays():
+    model = phases.BandModel(band_table())
+    target = model.frequency(5, 0.2)
+    for ratio in (1.019, 0.981):
+        assert phases.next_aim(5, 0.2, ratio * target, target, 0.15, 0.25, 0.0, model, {}) is None
+    assert phases.next_aim(5, 0.2, 1.021 * target, target, 0.15, 0.25, 0.0, model, {}) is not None
+
+
+def test_the_move_follows_the_seed_taps():
+    model = phases.BandModel(band_table())
+    target = model.frequency(5, 0.2)
+    # taps 20 mV higher and the ring 3 % slow
+    band, vctrl = phases.next_aim(5, 0.22, 0.97 * target, target, 0.17, 0.27, 0.02, model, {})
+    assert band == 5
+    assert vctrl < 0.22
+    assert scaled(model, band, vctrl, 0.97, 0.02) == pytest.approx(target, rel=1e-9)
+
+
+def test_two_runs_in_a_band_give_its_gain():
+    model = phases.BandModel(band_table())
+    target = model.frequency(5, 0.2)
+
+    # a seed with twice the nominal gain
+    def seed(vctrl):
+        return target + 2 * (model.frequency(5, vctrl) - target) + 0.2e9
+
+    first, second = 0.2, 0.205
+    moved = phases.next_aim(5, second, seed(second), target, 0.15, 0.25, 0.0, model, {},
+                            previous=(5, first, seed(first)))
+    assert moved[0] == 5
+    assert seed(moved[1]) == pytest.approx(target, rel=1e-3)
+    # a run in another band gives no gain
+    other = phases.next_aim(5, second, seed(second), target, 0.15, 0.25, 0.0, model, {},
+                            previous=(4, first, seed(first)))
+    assert other[1] != pytest.approx(moved[1], abs=1e-4)
+
+
+@pytest.mark.parametrize("ratio, band", [(0.85, 4), (1.3, 6)])
+def test_a_move_past_a_tap_takes_the_next_band(ratio, band):
+    model = phases.BandModel(band_table())
+    target = model.frequency(5, 0.2)
+    left = {}
+    moved = phases.next_aim(5, 0.2, ratio * target, target, 0.15, 0.25, 0.0, model, left)
+    assert moved[0] == band
+    assert 0.15 <= moved[1] <= 0.25
+    assert left == {5: band - 5}
+
+
+@pytest.mark.parametrize("ratio, band", [(0.6, 2), (1.9, 9)])
+def test_bands_that_the_scaled_table_rules_out_are_skipped(ratio, band):
+    model = phases.BandModel(band_table())
+    target = model.frequency(5, 0.2)
+    left = {}
+    moved = phases.next_aim(5, 0.2, ratio * target, target, 0.15, 0.25, 0.0, model, left)
+    assert moved[0] == band
+    assert scaled(model, *moved, ratio) == pytest.approx(target, rel=1e-9)
+    assert left == {5: 1 if band > 5 else -1}
+
+
+def test_the_next_band_is_measured_where_the_table_lacks_it():
+    asked = []
+
+    def more(band):
+        asked.append(band)
+        return 6e9 * 0.85 ** band, 4.8e9 * 0.85 ** band
+
+    model = phases.BandModel(band_table(bands=[5]), more)
+    target = model.frequency(5, 0.2)
+    assert phases.next_aim(5, 0.2, 1.3 * target, target, 0.15, 0.25, 0.0, model, {})[0] == 6
+    assert asked == [6]
+
+
+def test_a_band_that_does_not_start_is_unreachable():
+    model = phases.BandModel(band_table(bands=[5]), lambda band: None)
+    target = model.frequency(5, 0.2)
+    with pytest.raises(phases.Unreachable):
+        phases.next_aim(5, 0.2, 1.3 * target, target, 0.15, 0.25, 0.0, model, {})
+
+
+@pytest.mark.parametrize("band, tap, ratio", [(0, 0.15, 0.5), (15, 0.25, 2.0)])
+def test_past_the_end_of_the_bank_runs_at_the_tap_then_is_unreachable(band, tap, ratio):
+    model = phases.BandModel(band_table())
+    target = model.frequency(band, 0.2)
+    assert phases.next_aim(band, 0.2, ratio * target, target, 0.15, 0.25, 0.0, model,
+                           {}) == (band, tap)
+    with pytest.raises(phases.Unreachable):
+        phases.next_aim(band, tap, ratio * target, target, 0.15, 0.25, 0.0, model, {})
+
+
+def test_a_gap_between_two_bands_is_unreachable():
+    model = phases.BandModel(band_table())
+    target = model.frequency(5, 0.25) * 0.97
+    # band 5 was left as too fast at vh; band 6 runs too slow at its vl
+    with pytest.raises(phases.Unreachable):
+        phases.next_aim(6, 0.15, 0.9 * target, target, 0.15, 0.25, 0.0, model, {5: 1})
+
+
+def test_crossed_seed_taps_are_unreachable():
+    model = phases.BandModel(band_table())
+    with pytest.raises(phases.Unreachable):
+        phases.next_aim(5, 0.2, 3e9, 4e9, 0.25, 0.15, 0.0, model, {})
+
+
+def test_unreachable_seeds_are_counted(monkeypatch):
+    def run_seed(*args):
+        if args[8] == 3:
+            raise phases.Unreachable("seed 3 at 4.0 GHz: beyond the bank")
+        return {"frequency": 4e9}, [(5, 0.2, 4e9)]
+
+    monkeypatch.setattr(phases, "run_seed", run_seed)
+    taps = {seed: TAPS for seed in (None, 1, 2, 3, 4)}
+    found, unreachable = phases.run_seeds("h", {}, "f", 4.0, (5, 0.2, -1e10), 4e9, 0.7, {},
+                                          (1, 2, 3, 4), taps, None)
+    assert unreachable == [3]
+    assert sorted(found) == [1, 2, 4]
+
+
+def test_first_aim_moves_with_the_taps():
+    own = {"vl": 0.17, "vm": 0.225, "vh": 0.29}
+    assert phases.first_aim((5, 0.21, -1e10), TAPS, own) == (5, pytest.approx(0.235))
+    assert phases.first_aim((5, 0.27, -1e10), TAPS, own) == (5, pytest.approx(0.29))
+    assert phases.first_aim((5, 0.1, -1e10), TAPS, own) == (5, pytest.approx(0.17))
+
+
+def test_band_model_inverts_through_the_middle_tap():
+    table = band_table(bands=[5])
+    table.middle[5] = 0.85 * table.fast[5]
+    model = phases.BandModel(table)
+    assert model.frequency(5, 0.2) == pytest.approx(0.85 * table.fast[5])
+    assert model.frequency(5, 0.175) == pytest.approx(0.925 * table.fast[5])
+    for vctrl in (0.12, 0.175, 0.22, 0.3):
+        assert model.control(5, model.frequency(5, vctrl)) == pytest.approx(vctrl)
+
+
+def test_band_model_refuses_a_rising_band():
+    table = band_table(bands=[5])
+    table.middle[5] = 1.1 * table.fast[5]
+    with pytest.raises(measure.MeasureError):
+        phases.BandModel(table)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_deviation_in_either_order(order):
+    runs = list({(1, 4.0): 4.04e9, (2, 3.5): 3.43e9, (3, 4.5): 4.49e9}.items())[::order]
+    deviation, key = phases.worst_deviation(dict(runs))
+    assert key == (2, 3.5)
+    assert deviation == pytest.approx(0.02)
+
+
+def test_worst_deviation_of_nothing_fails():
+    with pytest.raises(measure.MeasureError):
+        phases.worst_deviation({})
+
+
+def test_run_frequency_of_a_slow_seed():
+    time, signals = four_phases((0, 90, 180, 270), cycles=24)
+    rising = measure.crossings(time, signals[0], VDD / 2)
+    assert phases.run_frequency(time, signals[0], VDD / 2, 1e-9) == pytest.approx(FREQUENCY)
+    # fewer than three edges after the settling time: the half settling counts
+    late = rising[-2] - 1e-12
+    assert phases.run_frequency(time, signals[0], VDD / 2, late) == pytest.approx(FREQUENCY)
+    with pytest.raises(phases.ShortRun):
+        phases.run_frequency(time, signals[0], VDD / 2, 2 * time[-1])
+
+
+def test_a_state_moves_with_the_seed_vb():
+    state = {"i": 0.4, "xmro.xi.g": 0.58, "xmro.xi.pg": 0.2, "xmro.xq.s3": 0.05,
+             "xbuf_i.a": 0.35, "out_i": 0.7}
+    moved = phases.moved_state(state, -0.1, 0.48)
+    assert moved == {"i": pytest.approx(0.3), "xmro.xi.g": pytest.approx(0.48),
+                     "xmro.xq.s3": pytest.approx(-0.05), "xbuf_i.a": 0.35, "out_i": 0.7,
+                     "vb": 0.48}
+    assert state["i"] == 0.4
+
+
+class FakeSeed:
+    """A seed whose ring runs at the nominal band scaled by `ratio`, for run_seed."""
+
+    def __init__(self, monkeypatch, model, ratio, settled=True):
+        self.runs = []
+        self.model, self.ratio, self.settled = model, ratio, settled
+        monkeypatch.setattr(phases, "simulate", self.simulate)
+        monkeypatch.setattr(phases, "outputs", lambda raw, tag: (None, [None] * 4))
+        monkeypatch.setattr(phases, "saved", lambda raw, tag: ({"i": 0.4}, TAPS["vb"]))
+        monkeypatch.setattr(phases, "run_frequency", lambda *args: self.frequency)
+        monkeypatch.setattr(phases, "copy_figures", self.figures)
+
+    def simulate(self, header, library, folder, name, copies, band, vctrl, supply, stop_ns,
+                 step_ps, state, window_ns):
+        self.runs.append((name, band, vctrl, stop_ns - window_ns))
+        self.frequency = self.ratio * self.model.frequency(band, vctrl)
+
+    def figures(self, *args):
+        return {"frequency": self.frequency, "drift": 0.0 if self.settled else 0.5}
+
+
+def test_a_slow_seed_runs_again_at_a_lower_vctrl(monkeypatch, tmp_path):
+    model = phases.BandModel(band_table())
+    target = model.frequency(5, 0.2) / 1e9
+    fake = FakeSeed(monkeypatch, model, 0.95)
+    figures, runs = phases.run_seed("h", {}, tmp_path, target, (5, 0.2, -1e10), target * 1e9,
+                                    0.7, ({"i": 0.4}, TAPS["vb"]), 3, TAPS, TAPS, model)
+    assert [run[0] for run in fake.runs] == [f"s03_{phases.tag_of(target)}",
+                                             f"s03_{phases.tag_of(target)}_1"]
+    assert fake.runs[1][2] < 0.2
+    assert [run[3] for run in fake.runs] == [phases.SETTLE_NS, phases.RERUN_SETTLE_NS]
+    assert figures["frequency"] == pytest.approx(target * 1e9, rel=1e-9)
+    assert len(runs) == 2
+
+
+def test_a_band_change_settles_longer(monkeypatch, tmp_path):
+    model = phases.BandModel(band_table())
+    target = model.frequency(5, 0.2) / 1e9
+    fake = FakeSeed(monkeypatch, model, 0.8)
+    phases.run_seed("h", {}, tmp_path, target, (5, 0.2, -1e10), target * 1e9, 0.7,
+                    ({"i": 0.4}, TAPS["vb"]), 3, TAPS, TAPS, model)
+    assert [run[1] for run in fake.runs] == [5, 4]
+    assert fake.runs[1][3] == phases.BAND_SETTLE_NS
+
+
+def test_a_drifting_seed_runs_again_once(monkeypatch, tmp_path):
+    model = phases.BandModel(band_table())
+    target = model.frequency(5, 0.2) / 1e9
+    fake = FakeSeed(monkeypatch, model, 1.0, settled=False)
+    figures, runs = phases.run_seed("h", {}, tmp_path, target, (5, 0.2, -1e10), target * 1e9,
+                                    0.7, ({"i": 0.4}, TAPS["vb"]), 3, TAPS, TAPS, model)
+    assert len(fake.runs) == 2
+    assert fake.runs[0][1:3] == fake.runs[1][1:3]
+    assert figures["drift"] == 0.5
+
+
+def test_a_spent_count_leaves_the_last_run(monkeypatch, tmp_path):
+    model = phases.BandModel(band_table())
+    target = model.frequency(5, 0.2) / 1e9
+    fake = FakeSeed(monkeypatch, model, 1.0)
+    # a seed whose frequency swings between two runs at the same point
+    swings = iter([0.9, 1.1] * phases.SEED_RUNS)
+    monkeypatch.setattr(phases, "run_frequency", lambda *args: next(swings) * fake.frequency)
+    figures, runs = phases.run_seed("h", {}, tmp_path, target, (5, 0.2, -1e10), target * 1e9,
+                                    0.7, ({"i": 0.4}, TAPS["vb"]), 3, TAPS, TAPS, model)
+    assert len(fake.runs) == phases.SEED_RUNS
+    assert len(runs) == phases.SEED_RUNS
+
+
+@pytest.mark.parametrize("ratio, band", [(0.9, 4), (1.1, 6)])
+def test_a_band_that_does_not_tune_is_left(ratio, band):
+    model = phases.BandModel(band_table())
+    target = model.frequency(5, 0.2)
+    # two runs 10 mV apart at the same frequency
+    moved = phases.next_aim(5, 0.21, ratio * target, target, 0.15, 0.25, 0.0, model, {},
+                            previous=(5, 0.2, ratio * target))
+    assert moved[0] == band
