@@ -47,8 +47,9 @@ SPARE_CYCLES = 1.5
 RETRY_MARGIN = 1.1
 DRIFT_LIMIT_DEG = 0.2
 
-# each seed runs at its own band and vctrl, within this of the target
-SEED_TOLERANCE = 0.02
+# each seed runs at its own band and vctrl, within this of the target; a
+# quarter inside the 2 % that the seed_frequency row allows
+SEED_TOLERANCE = 0.015
 SEED_RUNS = 6
 # a seed runs again from its own last state, which holds its own mismatch, so
 # only the step in vctrl has to settle. A band change leaves the switched

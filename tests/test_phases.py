@@ -349,9 +349,12 @@ def test_a_missed_seed_moves_vctrl_the_right_way(ratio):
 def test_a_seed_on_target_stays():
     model = phases.BandModel(band_table())
     target = model.frequency(5, 0.2)
-    for ratio in (1.019, 0.981):
+    inside = 0.9 * phases.SEED_TOLERANCE
+    for ratio in (1 + inside, 1 - inside):
         assert phases.next_aim(5, 0.2, ratio * target, target, 0.15, 0.25, 0.0, model, {}) is None
-    assert phases.next_aim(5, 0.2, 1.021 * target, target, 0.15, 0.25, 0.0, model, {}) is not None
+    for ratio in (1.021, 1 + 1.1 * phases.SEED_TOLERANCE, 1 - 1.1 * phases.SEED_TOLERANCE):
+        assert phases.next_aim(5, 0.2, ratio * target, target, 0.15, 0.25, 0.0, model,
+                               {}) is not None
 
 
 def test_the_move_follows_the_seed_taps():
