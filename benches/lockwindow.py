@@ -76,15 +76,19 @@ def deck(header, netlist, vdd, sweep):
     lines += [f"iref iref 0 {IREF:g}", f"vctrl vctrl 0 {VCTRL:g}",
               "Xpfd ref fb up dn lock_sample vdd 0 pfd",
               "Xcp up dn cal_en icp0 icp1 icp2 icp3 icp4 icp5 icp6 iref vctrl vdd 0 cp",
-              # the flops' dynamic nodes float at dc; a shunt gives the operating point
-              ".options rshunt=1e9", ".control", "set noaskquit",
+              # the flops' dynamic nodes float at dc, so a shunt gives the operating point;
+              # at ss_cold it is found only by gmin stepping from the start
+              ".options rshunt=1e9 noopiter", ".control", "set noaskquit",
               f"tran {STEP:g} {stop:.6e} 0 {STEP:g}",
               "write lockwindow.raw v(ref) v(fb) v(lock_sample)", ".endc", ".end"]
     return "\n".join(lines) + "\n", reference[LEAD_IN:]
 
 
 def samples(time, lock_sample, reference, vdd):
-    """lock_sample after each reference edge, as 0 or 1."""
+    """lock_sample after each reference edge: 0 low, 1 high, -1 between 0.2
+    and 0.8 of vdd. At the edge of the window the lock flop can sit
+    mid-rail for a whole cycle (ff, +46 ps), so such a sample is kept as
+    undecided and ends the window like a high one."""
     time = np.asarray(time, dtype=float)
     lock_sample = np.asarray(lock_sample, dtype=float)
     reference = np.asarray(reference, dtype=float)
@@ -92,16 +96,15 @@ def samples(time, lock_sample, reference, vdd):
     if time.size < 2 or when[-1] > time[-1]:
         raise measure.MeasureError("the run ends before the last lock sample")
     level = np.interp(when, time, lock_sample)
-    unsure = (level > 0.2 * vdd) & (level < 0.8 * vdd)
-    if np.any(unsure):
-        raise measure.MeasureError(f"lock_sample sits mid-rail at {np.count_nonzero(unsure)} "
-                                   "samples")
-    return (level > vdd / 2).astype(int)
+    sampled = (level > vdd / 2).astype(int)
+    sampled[(level > 0.2 * vdd) & (level < 0.8 * vdd)] = -1
+    return sampled
 
 
 def window(sweep, sampled):
     """Largest offset below and above zero, counted out from zero, with the
-    sample low: (feedback early, feedback late), both as positive numbers."""
+    sample cleanly low: (feedback early, feedback late), both as positive
+    numbers."""
     sweep = np.asarray(sweep, dtype=float)
     sampled = np.asarray(sampled)
     if sweep.shape != sampled.shape or sweep.size == 0:
@@ -129,8 +132,8 @@ def main():
     corners = spicerun.locked_corners()
     names = arguments.corners or list(corners)
     sweep = offsets()
-    print("| Corner | Feedback early, ps | Feedback late, ps |")
-    print("|---|---|---|")
+    print("| Corner | Feedback early, ps | Feedback late, ps | Undecided samples, ps |")
+    print("|---|---|---|---|")
     for name in names:
         corner = spicerun.current_corner(name)
         folder = ROOT / "build" / "lockwindow" / name
@@ -138,9 +141,10 @@ def main():
         text, reference = deck(header, netlist, corner.vdd, sweep)
         raw, _ = spicerun.run(text, folder, "lockwindow")
         plot = rawfile.last(raw)
-        early, late = window(sweep, samples(plot["time"], plot["v(lock_sample)"], reference,
-                                            corner.vdd))
-        print(f"| {name} | {early * 1e12:.1f} | {late * 1e12:.1f} |")
+        sampled = samples(plot["time"], plot["v(lock_sample)"], reference, corner.vdd)
+        early, late = window(sweep, sampled)
+        undecided = ", ".join(f"{offset * 1e12:+.0f}" for offset in sweep[sampled < 0]) or "none"
+        print(f"| {name} | {early * 1e12:.1f} | {late * 1e12:.1f} | {undecided} |")
 
 
 if __name__ == "__main__":

@@ -24,6 +24,12 @@ def test_window_unequal_sides_both_orders():
     assert lockwindow.window(sweep, sampled[::-1]) == pytest.approx((2e-12, 8e-12))
 
 
+def test_window_ends_at_an_undecided_sample():
+    sweep = np.arange(-3, 4) * 1e-12
+    sampled = np.array([1, 1, 0, 0, -1, 0, 1])
+    assert lockwindow.window(sweep, sampled) == pytest.approx((1e-12, 0.0))
+
+
 def test_window_stops_at_first_high_sample():
     # a stray low sample beyond the edge is not part of the window
     sweep = np.arange(-3, 4) * 1e-12
@@ -43,13 +49,13 @@ def test_window_refuses_open_or_bad_sweeps():
         lockwindow.window(sweep, np.array([1, 0, 0, 1]))
 
 
-def test_samples_read_levels_and_refuse_mid_rail():
+def test_samples_read_levels_and_mark_mid_rail():
     time = np.linspace(0, 10e-9, 1001)
     reference = np.array([1e-9, 3e-9, 5e-9])
     high = np.where((time > 3.5e-9) & (time < 4.5e-9), 0.7, 0.0)
     assert list(lockwindow.samples(time, high, reference, 0.7)) == [0, 1, 0]
-    with pytest.raises(measure.MeasureError):
-        lockwindow.samples(time, np.full_like(time, 0.35), reference, 0.7)
+    middle = np.where((time > 3.5e-9) & (time < 4.5e-9), 0.35, 0.0)
+    assert list(lockwindow.samples(time, middle, reference, 0.7)) == [0, -1, 0]
     with pytest.raises(measure.MeasureError):
         lockwindow.samples(time[:300], high[:300], reference, 0.7)
 
