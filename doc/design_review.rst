@@ -225,3 +225,85 @@ Review of the first transistor loop
      - pushing is taken after the envelope holds within 1 % over at least
        50 cycles; halving the step moves it by less than 10 % (README)
      - pushing_3p5, pushing_4p0, pushing_4p5
+
+Review of the corners
+---------------------
+
+The fourth pass read the netlists and benches that met the rows at the five
+corners, timed a clean clone's sign-off run, reran the phases bench's seeded
+decks as DC operating points and simulated the prescaler alone with its gate
+closed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Over the phases bench's 20 seeded dice, vb spread from 0.482 to
+       0.698 V at tt, vl fell under the pump's 0.15 V in 8 of them and the
+       ring and buffer current spread 2.6 to 19.7 mA, because vb was an
+       amplified sum of I x R terms on a 60 mV PTAT drop of 32-fin devices
+       and the taps had a comparator of their own
+     - severe
+     - reference core at a density ratio of 64, degenerated mirrors, a
+       512-fin Mq and a 256-fin comparator for vb, the tap supply held at
+       vb by a 2048-fin comparator; the sigma of vb fell from 63.7 to
+       3.2 mV at tt
+     - seed_tap_headroom, seed_tap_low_compliance, seed_tap_high_compliance,
+       seed_ring_current, seed_vb_vm; fault bias_tap_pair_fins
+   * - C2
+     - Seeds ran up to 43.9 % off their target at ff because band and
+       vctrl were held from the nominal aim, so quadrature and duty were
+       read at other frequencies
+     - severe
+     - each seed takes its own taps from its own bias, starts at the
+       nominal band with vctrl moved by its middle tap and runs again along
+       the band's gain, or in the next band, until it lies within 1.5 % of
+       its target
+     - seed_frequency, seed_unreachable; quadrature_3p5, quadrature_4p0,
+       quadrature_4p5, duty_low, duty_high
+   * - C3
+     - The parked all-TSPC prescaler lost its count within 7 to 12 ns at
+       105 C and then oscillated; the gate flop's output dipped to 0.39 of
+       vdd on each clk edge
+     - severe
+     - three static master-slave toggle stages and a static gate flop with
+       clocked-inverter keepers; the clock input keeps its fins, so the
+       dummy loads stay equal
+     - prescaler_counts, prescaler_parked_edges
+   * - C4
+     - The loop's error crept by about 8 ps over 150 ns after the phase
+       step, so the run went on 240 ns after release and the loop took
+       70.7 of the sign-off's CPU minutes
+     - severe for CI
+     - not taken yet: a PMOS that holds each off bank plate at the follower
+       gate cured the ring drift, and a gate capacitor and a leakage dummy
+       on the up leg balanced the lone detector and pump within 2.3 ps, but
+       with both the loop did not lock at ss and ss_lowrc; the loop bench
+       now starts the bias from its own operating point
+     - pending: ring_drift, static_offset, cpu_budget
+   * - CL1
+     - The detector's lock window spreads 1.7 to 1 over the corners
+     - degrades margin
+     - measured by ``make lockwindow`` and listed in the README for the
+       controller's lock counter and the model's lock time
+     - pending: controller, model
+   * - CL2
+     - The hand-over bench read C1 before release, so cal_c1_hold could not
+       see the release step
+     - degrades margin
+     - C1 is read over the second nanosecond after release against the vm
+       it was held at
+     - cal_c1_hold
+   * - CL3
+     - The loop and phases benches reached into the oscillator bench for
+       the aim
+     - none
+     - the band table and the aim are in a module of their own that the
+       oscillator, phases and loop benches import
+     - tests/test_osc_measure.py, tests/test_phases.py
