@@ -99,6 +99,30 @@ Phases bench cost
    bench's time, and the bench now takes it from kicked runs, which give the
    same settled frequencies.
 
+Seeded copies started at the nominal copy's vb
+   Each seeded copy started from the nominal copy's state, and at the
+   operating point the forced ring nodes pulled vb through Rb, so seed 3 at
+   tt began at 0.543 V against its own 0.482 V and drifted on 48 pF through
+   the run. The ring nodes are now moved by the seed's own vb difference and
+   vb is held at the seed's operating point.
+
+Settling after a band change
+   A seed run again 3 ns after a band change read 3.28 deg (seed 6, 4.0 GHz,
+   tt) and 2.00 deg 10 ns after it, with under 0.2 deg of drift over either
+   window, so the drift check could not see it. The switched branches'
+   plates need the time, and a run after a band change now settles 10 ns.
+
+A band that does not tune
+   Seed 3 at tt under the earlier bias (taps 0.086 to 0.126 V) spent every
+   run of its count in one band, whose frequency moved by 28 MHz over its
+   taps, and the bench stopped. A gain that is not negative between two runs
+   now leaves the band at that tap.
+
+Seed tolerance at the row's limit
+   With seeds run again only beyond 2 % of their target, the seed_frequency
+   row read 2.00 % at ff (seed 9, 4.080 GHz for 4.0), met with no margin.
+   Seeds are now run again beyond 1.5 %.
+
 Bias and taps
 -------------
 
@@ -238,6 +262,14 @@ Parked TSPC prescaler loses its count
    clocked-inverter keepers, and the parked gate output stays above 0.995 of
    vdd.
 
+Lock window sample left mid-rail
+   The lock window sweep at ff found lock_sample at 0.42 to 0.46 V for a
+   whole reference cycle at +46 ps, on the edge of the window: the lock
+   flop's output was partly evaluated and held there. The sweep keeps such a
+   sample as undecided and ends the window there, and the controller must
+   take lock_sample through a synchroniser. The same sweep found no
+   operating point at ss_cold until gmin stepping was allowed.
+
 Charge pump and loop filter
 ---------------------------
 
@@ -372,6 +404,37 @@ Static phase offset
    charge per pulse on dn than on up. An isolated 60 ps pulse test predicts
    the opposite sign at tt, so the cause is not pinned down. This is open
    and listed.
+
+Bias from the shunted operating point
+   With the bias redesigned for mismatch, the loop no longer locked at ss
+   and ss_lowrc: the error crept from 0 to 50 ps over 200 ns at ss (static
+   offset 43.6 ps), while the same loop with the earlier bias locked at
+   +7.9 ps. The loop deck's operating point needs a 100 Mohm shunt on every
+   node, which put vb 3.5 mV above its own operating point, and from there
+   vb fell by about 14 uV/ns still 60 ns into the warm-up, so the ring kept
+   slowing. Started from its own operating point, the same bias held vb
+   within 0.03 mV from 40 to 200 ns with the ring running (ss, band 0,
+   ring and buffers). The loop bench now solves the bias block alone, with
+   no shunt, and starts its nodes from that solution. A 1 Gohm shunt for
+   the whole deck found no operating point.
+
+Off bank plates held at the follower gate, and the up leg's charge
+   A 1-fin PMOS across each bank capacitor, on while its bit is off, holds
+   an off plate at the follower gate's DC level. At a held vctrl the ring
+   then kept within 25 ppm from 12 ns at tt (2403 ppm before over the same
+   window) and settled by 30 ns at ss, and every oscillator row held at the
+   five corners. A hold to vb instead left the oscillator bench with no
+   operating point at any probe current. A 4-fin gate capacitor and a 5-fin
+   leakage dummy on the up leg's source node moved the lone detector and
+   pump's balance point from +5.6 ps to -2.3 to +1.0 ps over tt, ss, ff and
+   ss_cold, and an up switch of 16 fins was rejected for its 16 % DC
+   mismatch. With the held plates and the matched pump the loop locked at
+   tt, ff and ss_cold with static offsets of -1.4, -1.0 and -1.9 ps, but not
+   at ss (+10.5 ps, 3.4 ps spread) or ss_lowrc (2.4 ps spread), on the
+   earlier bias and on the new one. A ring-only deck at ss showed 27 to
+   56 nA flowing from the ring into vctrl against 12 to 25 nA before, and
+   the triode PMOS's gate current is suspected but not shown. Neither change
+   is taken, and both stand under ring_drift and static_offset.
 
 Calibration hand-over at ff
    The hand-over deck stopped with "timestep too small" at ff, at 318 ns with
