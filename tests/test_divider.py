@@ -8,6 +8,7 @@ import pytest
 import divider
 import measure
 import rawfile
+import synthetic
 
 VDD = 0.7
 T = divider.PERIOD
@@ -28,16 +29,8 @@ def edges_of(modulus, count, offset=0.45):
 
 
 def write_raw(path, time, **signals):
-    names = ["time"] + [f"v({name})" for name in signals]
-    header = ["Title: divider test", "Date: none", "Plotname: Transient Analysis",
-              "Flags: real", f"No. Variables: {len(names)}", f"No. Points: {time.size}",
-              "Variables:"]
-    header += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}"
-               for index, name in enumerate(names)]
-    header.append("Binary:")
-    data = np.column_stack([time] + list(signals.values())).astype("<f8")
-    path.write_bytes(("\n".join(header) + "\n").encode() + data.tobytes())
-    return path
+    return synthetic.write_raw(path, time, {f"v({name})": value for name, value in signals.items()},
+                               "divider test")
 
 
 def run_raw(path, modulus, drop_clock=None):

@@ -8,6 +8,7 @@ import pytest
 import measure
 import prescaler
 import rawfile
+import synthetic
 
 VDD = 0.7
 T = 1 / prescaler.INPUT_HZ
@@ -16,16 +17,7 @@ STEP = 5e-12
 
 
 def write_raw(path, time, signals):
-    names = ["time"] + list(signals)
-    header = ["Title: prescaler test", "Date: none", "Plotname: Transient Analysis",
-              "Flags: real", f"No. Variables: {len(names)}", f"No. Points: {time.size}",
-              "Variables:"]
-    header += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}"
-               for index, name in enumerate(names)]
-    header.append("Binary:")
-    data = np.column_stack([time] + list(signals.values())).astype("<f8")
-    path.write_bytes(("\n".join(header) + "\n").encode() + data.tobytes())
-    return path
+    return synthetic.write_raw(path, time, signals, "prescaler test")
 
 
 def counter_signals(time, tag, count, extra=(), dip=1.0, gated=None):
