@@ -63,16 +63,15 @@ ICP_BITS = 7
 PUMP_CODE = 64
 COMPLIANCE = (0.15, 0.45)
 
-# Started from the operating point, the ring with its buffers and vb runs
-# 2 % slow within 55 ns at ss with vctrl held (vb falls 4 mV of it), with a
-# time constant near 17 ns, and C1 would have to follow that drift along
-# R1 C1. The probe and the loop therefore start from the state at the end of
-# a warm-up with the pump code at zero and the reference held low. The
+# The probe and the loop start from the state at the end of a warm-up with the
+# pump code at zero and the reference held low, so that the ring, its buffers
+# and vb have settled from the operating point. With the bank's off plates
+# held, the ring settles within about 12 ns at tt and 25 ns at ss at a held
+# vctrl, but vb still fell by 32 uV/ns at 30 ns at ss_lowrc, -820 ppm of ring
+# rate over 8 ns, so the warm-up stays at 60 ns. The
 # drift still to come is taken from the warm-up's last two windows with a
 # fixed time constant, and vctrl and C1 are preset for the ring once the
-# drift is over. A time constant fitted to three windows gave 54 ns at ss
-# and a preset 3e-3 off, so the fit is printed only; 10 ns is the constant
-# that the ss runs with and without that preset point to.
+# drift is over; a time constant fitted to three windows is printed only.
 # The probe runs PROBE_STOP, two feedback periods and more after
 # PROBE_SETTLE. 100 ppm leaves C1 about 40 uV off lock, a tail of under 2 ps.
 WARM_STOP = 60e-9
@@ -85,10 +84,10 @@ PROBE_TOLERANCE = 1e-4
 # reference edge resets the phase detector before the release
 FIRST_EDGE = 6e-9
 RETRY_SCALES = (1.0, 0.75)
-# the tail-free preset settles a 40 ps step to 1 ps in about 50 ns, but the
-# drift left after the warm-up moved the error by 4 ps until 110 ns at tt;
-# the lock window is 32 cycles after that
-WHOLE_SETTLE = 240e-9
+# the tail-free preset brings a 40 ps step within about 2 ps of its final
+# error by 60 to 70 ns at tt and ss_cold, and the lock window is the 32
+# cycles after that
+WHOLE_SETTLE = 200e-9
 SHORT_CYCLES = 10
 BEHAVIOURAL_SETTLE = 800e-9
 # no 4 GHz node in the settling run; 10 ps and more stop ngspice at the
@@ -301,6 +300,108 @@ def print_pump(pump):
     print(f"pump_leak_na = {pump['leak'] * 1e9:.3f}")
 
 
+# charge balance of the detector and pump
+
+BALANCE_CODES = (32, 64)
+BALANCE_OFFSETS = (-6e-12, 0.0, 6e-12, 12e-12)
+BALANCE_CYCLES = 2
+BALANCE_STEP = 1e-12
+# the detector's dynamic nodes float at the operating point, so every node
+# carries a shunt, and the bias and pump nodes are held at their own operating
+# point through .ic; without that ngspice found none at tt for some codes
+BALANCE_SHUNTS = (1e9, 1e10, 3e8)
+
+
+def balance_deck(header, netlist, vdd, vctrl, code, offsets, shunt=BALANCE_SHUNTS[0],
+                 bias=None):
+    """Detector and pump with vctrl held, ref and fb from equal drivers, one
+    run for each ref-to-fb offset (fb edge minus ref edge); without offsets,
+    the operating point of the bias and pump alone."""
+    lines = ["detector and pump charge balance", f".include {header}", f".include {netlist}",
+             "vdd vdd 0 {vdd}", "vtb vtb 0 {vdd}", f"vctl vctrl 0 {vctrl:.5f}",
+             "vcal cal_en 0 0", "Xbias iref vb vl vm vh vdd 0 bias",
+             "Xpfd ref fb up dn lock_sample vdd 0 pfd",
+             "Xcp up dn cal_en icp0 icp1 icp2 icp3 icp4 icp5 icp6 iref vctrl vdd 0 cp"]
+    for index, bit in enumerate(bits(code, ICP_BITS)):
+        lines.append(f"vicp{index} icp{index} 0 {vdd * bit:.4f}")
+    if not offsets:
+        lines = [line for line in lines if not line.startswith("Xpfd")]
+        lines += ["vup up 0 0", "vdn dn 0 0", ".control", "op", "write balanceop.raw all",
+                  ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+    lines += [f".ic v({name})={value:.7g}" for name, value in (bias or {}).items()]
+    lines += edge_driver("ref", vdd, 1e-9) + edge_driver("fb", vdd, 1e-9)
+    stop = 1e-9 + BALANCE_CYCLES * PERIOD
+    lines += [f".options rshunt={shunt:g}", ".control"]
+    for index, offset in enumerate(offsets):
+        lines += [f"alter @vfbsrc[pulse] = [ 0 {vdd:.4f} {1e-9 + offset:.6e} {EDGE:.3e} "
+                  f"{EDGE:.3e} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e} ]",
+                  f"tran {BALANCE_STEP:.3e} {stop:.6e} 0 {BALANCE_STEP:.3e}",
+                  f"write balance{index}.raw v(ref) v(fb) v(up) v(dn) i(vctl)",
+                  "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def cycle_charge(time, current, start, period=PERIOD):
+    """Charge into the held vctrl over one period from start (the current of
+    its source, positive where the pump raises vctrl)."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.size < 2 or time.shape != current.shape or not np.all(np.diff(time) > 0):
+        raise measure.MeasureError("time and current must be equal arrays, time rising")
+    if start < time[0] or start + period > time[-1] + 1e-15:
+        raise measure.MeasureError("the cycle lies outside the run")
+    inside = (time > start) & (time < start + period)
+    grid = np.concatenate([[start], time[inside], [start + period]])
+    return float(np.trapezoid(np.interp(grid, time, current), grid))
+
+
+def balance_point(offsets, charges):
+    """Offset (fb minus ref) where the net charge per cycle is zero, from a
+    straight line through the points, and the line's slope (coulombs per
+    second of offset, negative: a leading ref gives more up charge)."""
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.size < 2 or offsets.shape != charges.shape or np.ptp(offsets) <= 0:
+        raise measure.MeasureError("two offsets or more, with their charges, are needed")
+    if not np.all(np.isfinite(charges)):
+        raise measure.MeasureError("a charge is not finite")
+    slope, intercept = np.polyfit(offsets, charges, 1)
+    if slope >= 0:
+        raise measure.MeasureError("the net charge does not fall as ref leads further")
+    return float(-intercept / slope), float(slope)
+
+
+def pump_balance(header, netlist, folder, corner, vctrl, code):
+    spicerun.run(balance_deck(header, netlist, corner.vdd, vctrl, code, ()), folder,
+                 "balanceop", raw=False)
+    bias = {name: value for name, value in snapshot(rawfile.last(Path(folder) / "balanceop.raw"))
+            .items() if name.startswith(("xbias.", "xcp."))}
+    for shunt in BALANCE_SHUNTS:
+        try:
+            spicerun.run(balance_deck(header, netlist, corner.vdd, vctrl, code, BALANCE_OFFSETS,
+                                      shunt, bias), folder, "balance", raw=False)
+            break
+        except spicerun.SimulationError as error:
+            if "could not be simulated" not in str(error) or shunt == BALANCE_SHUNTS[-1]:
+                raise
+            print(f"balance: no operating point with a {shunt:g} ohm shunt, run again with the "
+                  f"next", file=sys.stderr)
+    charges = []
+    for index, _ in enumerate(BALANCE_OFFSETS):
+        plot = rawfile.last(Path(folder) / f"balance{index}.raw")
+        reference = measure.crossings(plot["time"], plot["v(ref)"], corner.vdd / 2)
+        if reference.size < BALANCE_CYCLES:
+            raise measure.MeasureError("too few reference edges in the balance run")
+        # the cycle around the last reference edge, the detector settled by the first
+        start = reference[BALANCE_CYCLES - 1] - PERIOD / 2
+        # the shunt on vctrl itself draws from the source, so its charge is added back
+        charges.append(cycle_charge(plot["time"], plot["i(vctl)"], start)
+                       + vctrl / shunt * PERIOD)
+    return balance_point(BALANCE_OFFSETS, charges), charges
+
+
 # stimulus
 
 def static_sources(vdd, band, icp, release):
@@ -322,20 +423,24 @@ def static_sources(vdd, band, icp, release):
     return lines
 
 
-def reference_driver(vdd, delay):
+def edge_driver(node, vdd, delay):
     # pulse source through two bench inverters on their own supply, held low
     # where delay is None. The ff run stopped with "timestep too small" on
     # refb and on ref at reference edges, so both carry wire load, ref that of
     # its route to the detector.
     source = "0" if delay is None else (f"PULSE(0 {vdd:.4f} {delay:.6e} {EDGE:.3e} {EDGE:.3e} "
                                         f"{PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})")
-    return [f"vrefsrc refsrc 0 {source}",
-            "Nrp1 refb refsrc vtb vtb pmos_lvt nfin=4 l=20n",
-            "Nrn1 refb refsrc 0 0 nmos_lvt nfin=4 l=20n",
-            "Crefb refb 0 0.15f",
-            "Nrp2 ref refb vtb vtb pmos_lvt nfin=8 l=20n",
-            "Nrn2 ref refb 0 0 nmos_lvt nfin=8 l=20n",
-            "Cref ref 0 1f"]
+    return [f"v{node}src {node}src 0 {source}",
+            f"N{node}p1 {node}b {node}src vtb vtb pmos_lvt nfin=4 l=20n",
+            f"N{node}n1 {node}b {node}src 0 0 nmos_lvt nfin=4 l=20n",
+            f"C{node}b {node}b 0 0.15f",
+            f"N{node}p2 {node} {node}b vtb vtb pmos_lvt nfin=8 l=20n",
+            f"N{node}n2 {node} {node}b 0 0 nmos_lvt nfin=8 l=20n",
+            f"C{node} {node} 0 1f"]
+
+
+def reference_driver(vdd, delay):
+    return edge_driver("ref", vdd, delay)
 
 
 # decks
@@ -353,6 +458,11 @@ TRANSIENT_OPTIONS = ".options klu"
 START_SHUNTS = (SHUNT_OHM, 1e7, 1e6)
 FILTER_NODES = ("vctrl", "xlf.rc", "xlf.c1")
 SHUNT_LADDER = (3e6, 1e7, 3e7, SHUNT_OHM)
+# Held at a solution with 100 Mohm on every node, the idle pump's inner nodes
+# and the bias relax once the shunt is gone, and vctrl rose by 0.18 mV over
+# the last 10 ns of a 30 ns warm-up at tt (-1200 ppm of ring rate). Weaker
+# shunts follow where ngspice finds them; the last solution found is kept.
+FINE_SHUNTS = (1e9, 1e10)
 
 
 def solve(deck, folder, shunt, guess=None):
@@ -388,6 +498,13 @@ def start_values(deck, folder):
                   f"{str(error).splitlines()[-1]}", file=sys.stderr)
     for weaker in [value for value in SHUNT_LADDER if value > shunt]:
         values = solve(deck, folder, weaker, values)
+    for weaker in FINE_SHUNTS:
+        try:
+            values = solve(deck, folder, weaker, values)
+        except spicerun.SimulationError as error:
+            print(f"no operating point with a {weaker:g} ohm shunt, the last one kept: "
+                  f"{str(error).splitlines()[-1]}", file=sys.stderr)
+            break
     return values
 
 
@@ -455,6 +572,10 @@ def transistor_deck(header, netlist, levels, corner, preset, vlock, delay, relea
               "+ lock_sample vdd 0 sauqpll"]
     for phase in ("i", "q", "ib", "qb"):
         lines.append(f"Clane_{phase} out_{phase} 0 {LANE_FF}f")
+    if release is None:
+        # the warm-up and probe hold vctrl: at 105 C the idle pump at code zero
+        # moved it by 10 uV/ns, and the probe read that as ring drift
+        lines.append(f"vhold xpll.vctrl 0 {vlock:.5f}")
     lines += [f".ic v(xpll.vctrl)={vlock:.5f} v(xpll.xlf.rc)={vlock:.5f} "
               f"v(xpll.xlf.c1)={vlock:.5f}",
               ".ic v(xpll.i)=0.4 v(xpll.ib)=0.2 v(xpll.q)=0.3 v(xpll.qb)=0.3"]
@@ -563,12 +684,15 @@ def drift_left(plot, vdd, stop, keep, tau=DRIFT_TIME):
     bounds = [stop - keep + index * width for index in range(4)]
     rates = [ring_rate(plot, vdd, a, b) for a, b in zip(bounds[:-1], bounds[1:])]
     first, second = rates[0] - rates[1], rates[1] - rates[2]
-    fitted = width / np.log(first / second) if first * second > 0 and first != second else 0.0
+    if first * second <= 0:
+        # no settling to extrapolate, only the spread of the edge times
+        return 0.0, 0.0, rates
+    fitted = width / np.log(first / second) if first != second else 0.0
     left = second * np.exp(-width / (2 * tau)) / (np.exp(width / tau) - 1)
     return left, fitted, rates
 
 
-def run_loop(make_deck, folder, vdd, preset, stop_after, step, aim, bias=None):
+def run_loop(make_deck, folder, vdd, preset, stop_after, step, aim, record=False, bias=None):
     """Warm-up, probe and loop, each with the pump code at zero until release.
 
     The warm-up starts from the operating point at the vctrl that the
@@ -608,13 +732,16 @@ def run_loop(make_deck, folder, vdd, preset, stop_after, step, aim, bias=None):
           f"{(rates[-1] / rates[0] - 1) * 1e6:+.0f} ppm over the last {WARM_KEEP * 2e9 / 3:.0f} "
           f"ns, {-left / aim * 1e6:+.0f} ppm to come (fitted time constant "
           f"{fitted * 1e9:.1f} ns)", file=sys.stderr)
+    if record:
+        print(f"warm_drift_ppm = {(rates[-1] / rates[0] - 1) * 1e6:.0f}")
     warmed = vlock
 
     slope = 2 * fit[0] * (vlock - vm) + fit[1]
     tried = [(vlock, settled)]
     vlock += (aim - settled) / slope
     probe = rawfile.last(run(vlock, 1e-9, None, PROBE_STOP, moved(state, vlock - warmed),
-                             "probe"))
+                             "probe", keep=PROBE_STOP))
+    probed = vlock
     rate = ring_rate(probe, vdd, PROBE_SETTLE)
     settled = rate - left * np.exp(-(PROBE_SETTLE + PROBE_STOP) / (2 * tau))
     tried.append((vlock, settled))
@@ -631,8 +758,12 @@ def run_loop(make_deck, folder, vdd, preset, stop_after, step, aim, bias=None):
         vlock += (aim - settled) / secant
         stretch = rate / (rate - settled + aim)
         print(f"loop at vctrl {vlock:.5f} V, not probed", file=sys.stderr)
-    delay, release, first = place_reference(probe, vdd, 0.0, stretch)
-    raw = run(vlock, delay, release, first + stop_after, moved(state, vlock - warmed), "loop")
+    # the loop goes on from the probe's last state: started again from the
+    # warm-up's, moved by 4.4 mV at ss, vctrl jumped by another 0.5 mV once
+    # it was free, 5 MHz of ring rate that the loop took 400 ns to take up
+    delay, release, first = place_reference(probe, vdd, PROBE_STOP, stretch)
+    raw = run(vlock, delay, release, first + stop_after, moved(snapshot(probe), vlock - probed),
+              "loop")
     return rawfile.last(raw), release, clock.time() - started
 
 
@@ -698,7 +829,7 @@ def spur_dbc(amplitude, kvco, frequency=REFERENCE_HZ):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["loop", "pump"])
+    parser.add_argument("bench", choices=["loop", "pump", "balance"])
     parser.add_argument("--form", choices=["whole", "two"], default="whole",
                         help="the whole transistor run, or the settling run with a behavioural "
                              "ring and divider and ten cycles on transistors")
@@ -723,6 +854,17 @@ def main():
     pump = pump_dc(header, netlist, folder, corner)
     print_pump(pump)
     if arguments.bench == "pump":
+        return
+    if arguments.bench == "balance":
+        plot = rawfile.last(folder / "pumptaps.raw")
+        for tap in ("vm",):
+            vctrl = float(plot[f"v({tap})"][0])
+            for code in BALANCE_CODES:
+                (offset, slope), charges = pump_balance(header, netlist, folder, corner,
+                                                        vctrl, code)
+                print(f"balance at {tap} ({vctrl:.4f} V), code {code}: "
+                      + ", ".join(f"{q * 1e15:+.3f} fC" for q in charges), file=sys.stderr)
+                print(f"balance_{tap}_code{code}_ps = {offset * 1e12:.2f}")
         return
     levels = [spicerun.upper_level(folder, level) for level in spicerun.LEVELS]
 
@@ -770,7 +912,7 @@ def main():
     if arguments.form == "whole":
         settle = arguments.settle or WHOLE_SETTLE
         plot, release, seconds = run_loop(transistors, folder, vdd, preset, settle,
-                                          arguments.step, aim, bias)
+                                          arguments.step, aim, record=True, bias=bias)
         print(f"whole transistor run: {seconds:.0f} s", file=sys.stderr)
         reference, feedback, error = phase_report(plot, vdd, release, "loop")
         is_locked = measure.locked(reference, feedback, PERIOD, LOCK_BOUND, LOCK_CYCLES,
@@ -797,7 +939,7 @@ def main():
         print(f"settling_final_error_ps = {error[-1] * 1e12:.2f}")
 
         plot, release, seconds = run_loop(transistors, folder, vdd, preset,
-                                          SHORT_CYCLES * PERIOD + 1e-9, arguments.step, aim, bias)
+                                          SHORT_CYCLES * PERIOD + 1e-9, arguments.step, aim, bias=bias)
         print(f"ten-cycle transistor run: {seconds:.0f} s", file=sys.stderr)
         reference, feedback, error = phase_report(plot, vdd, release, "short")
         count_ok, counts = count_check(plot, feedback, vdd, SHORT_CYCLES)

@@ -256,3 +256,54 @@ def test_drift_left_of_a_settling_clock():
     assert fitted == pytest.approx(17e-9, rel=0.05)
     assert left == pytest.approx(200e6 * np.exp(-60e-9 / 17e-9), rel=0.05)
     assert rates[0] > rates[1] > rates[2]
+
+
+def test_cycle_charge_of_a_known_pulse():
+    time = np.arange(0, 8e-9, 1e-12)
+    # 10 uA for 50 ps from 1 ns, and -10 uA for 60 ps from 2 ns
+    current = np.where((time >= 1e-9) & (time < 1.05e-9), 10e-6, 0.0)
+    current += np.where((time >= 2e-9) & (time < 2.06e-9), -10e-6, 0.0)
+    assert pll.cycle_charge(time, current, 0.5e-9) == pytest.approx(-0.1e-15, abs=0.02e-15)
+    assert pll.cycle_charge(time, current, 0.5e-9, 1.0e-9) == pytest.approx(0.5e-15, rel=0.05)
+
+
+def test_cycle_charge_outside_the_run_fails():
+    time = np.arange(0, 4e-9, 1e-12)
+    with pytest.raises(measure.MeasureError):
+        pll.cycle_charge(time, np.zeros_like(time), 1e-9)
+    with pytest.raises(measure.MeasureError):
+        pll.cycle_charge(time, np.zeros(3), 0.0, 1e-9)
+
+
+def test_balance_point_of_a_known_line():
+    # 12 uA of pump current, balanced at +5 ps
+    offsets = [-6e-12, 0.0, 6e-12, 12e-12]
+    charges = [-12e-6 * (offset - 5e-12) for offset in offsets]
+    offset, slope = pll.balance_point(offsets, charges)
+    assert offset == pytest.approx(5e-12, abs=1e-15)
+    assert slope == pytest.approx(-12e-6)
+    # the same points in the other order
+    offset, _ = pll.balance_point(offsets[::-1], charges[::-1])
+    assert offset == pytest.approx(5e-12, abs=1e-15)
+    charges = [-12e-6 * (offset + 3e-12) for offset in offsets]
+    assert pll.balance_point(offsets, charges)[0] == pytest.approx(-3e-12, abs=1e-15)
+
+
+def test_balance_point_needs_a_falling_line():
+    with pytest.raises(measure.MeasureError):
+        pll.balance_point([0.0, 1e-12], [0.0, 1e-18])
+    with pytest.raises(measure.MeasureError):
+        pll.balance_point([1e-12], [0.0])
+    with pytest.raises(measure.MeasureError):
+        pll.balance_point([0.0, 1e-12], [0.0, float("nan")])
+
+
+def test_drift_left_of_a_clock_that_does_not_settle():
+    # windows of 4 ns at 4.0004, 3.9996 and 4.0004 GHz, no exponential in them
+    time = np.arange(48e-9, 60e-9, 0.25e-12)
+    rate = np.where((time >= 52e-9) & (time < 56e-9), 3.9996e9, 4.0004e9)
+    phase = np.cumsum(rate) * 0.25e-12
+    probe = plot_of(time, out_i=VDD / 2 * (1 + np.sin(2 * np.pi * phase)))
+    left, fitted, rates = pll.drift_left(probe, VDD, 60e-9, 12e-9)
+    assert left == 0.0 and fitted == 0.0
+    assert rates[1] < rates[0] and rates[1] < rates[2]
