@@ -64,6 +64,12 @@ Mdnc out bp dnm vdd pmos_lvt nfin=42 l=20n ; dn self cascode
 Mupc out bn upm vss nmos_lvt nfin=64 l=20n ; up self cascode
 Mupm upm bn ups vss nmos_lvt nfin=16 l=20n ; up mirror, about 1 uA a fin at the lock code
 Mups ups upg vss vss nmos_lvt nfin=8 l=40n ; up source switch, same as dn
+* once its switch opens, each leg's source node is recharged from out through
+* its mirror, a tail that is part of every pulse's charge, and at 105 c the
+* dn switch leaks about 6 na into out through its mirror. both favoured dn,
+* 5.6 ps of static offset at tt and 7.6 ps at ss (code 32 and 36, vctrl at vm).
+Mcu vdd ups vdd vdd pmos_lvt nfin=4 l=20n ; gate capacitor, inverted over the whole swing of ups, adds to the up tail
+Mlk ups vss vss vss nmos_lvt nfin=5 l=20n ; off, its leakage matches the dn switch's at 105 c
 
 * bias decoupling
 Cbp bp vdd {100f*cscale}
