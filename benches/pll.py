@@ -391,35 +391,6 @@ def start_values(deck, folder):
     return values
 
 
-def bias_values(header, netlist, folder, vdd):
-    """Nodes of the bias block at its own operating point, named as in the
-    loop deck.
-
-    The shunt moves the bias's high-impedance nodes, and from that state vb
-    fell from 569.3 mV at a slope of about 14 uV/ns still 60 ns into the
-    warm-up at ss, which the loop read as a 43 ps static offset. The bias
-    solves with no shunt on its own, loaded by a copy of the pump's
-    reference diode; the ring, the filter and the taps' switches draw no DC
-    current from it."""
-    lines = ["bias operating point", f".include {header}", f".include {netlist}",
-             f"vdd vdd 0 {vdd:.4f}",
-             "Ncpd iref iref vdd vdd pmos_lvt nfin=38 l=40n",
-             "Xbias iref vb vl vm vh vdd 0 bias",
-             ".options klu", ".control", "op", "write biasop.raw all", ".endc", ".end"]
-    spicerun.run("\n".join(lines) + "\n", folder, "biasop")
-    plot = rawfile.last(Path(folder) / "biasop.raw")
-    values = {}
-    for name in plot.names:
-        if not (name.startswith("v(") and name.endswith(")")) or "#" in name:
-            continue
-        node = name[2:-1]
-        if node.startswith("xbias.") or node in ("iref", "vb", "vl", "vm", "vh"):
-            values[f"xpll.{node}"] = float(plot[name][0])
-    if "xpll.vb" not in values:
-        raise measure.MeasureError("the bias operating point holds no vb")
-    return values
-
-
 def finish(lines, names, stop, step, start, keep=None):
     """The operating point alone where start is None; else the transient,
     every node held at start, which replaces the deck's own .ic lines, and
@@ -568,7 +539,7 @@ def drift_left(plot, vdd, stop, keep, tau=DRIFT_TIME):
     return left, fitted, rates
 
 
-def run_loop(make_deck, folder, vdd, preset, stop_after, step, aim, bias=None):
+def run_loop(make_deck, folder, vdd, preset, stop_after, step, aim):
     """Warm-up, probe and loop, each with the pump code at zero until release.
 
     The warm-up starts from the operating point at the vctrl that the
@@ -592,13 +563,6 @@ def run_loop(make_deck, folder, vdd, preset, stop_after, step, aim, bias=None):
         return raw if name == "loop" else raw.rename(Path(folder) / f"{name}.raw")
 
     cold = start_values(make_deck(vlock, None, None, WARM_STOP, step, None), folder)
-    if bias is not None:
-        moved_nodes = [node for node in bias if node in cold]
-        if len(moved_nodes) < len(bias) // 2:
-            raise measure.MeasureError("the loop deck's operating point names few bias nodes")
-        print(f"bias nodes from their own operating point: vb {cold['xpll.vb'] * 1e3:.3f} mV "
-              f"under the shunt, {bias['xpll.vb'] * 1e3:.3f} mV without", file=sys.stderr)
-        cold.update({node: bias[node] for node in moved_nodes})
     warm = rawfile.last(run(vlock, None, None, WARM_STOP, cold, "warm", keep=WARM_KEEP))
     state = snapshot(warm)
     left, fitted, rates = drift_left(warm, vdd, WARM_STOP, WARM_KEEP)
@@ -757,8 +721,6 @@ def main():
     print(f"kvco_ghz_v = {preset['kvco'] / 1e9:.3f}")
     print(f"vlock_v = {vctrl_for(preset, target):.4f}")
 
-    bias = bias_values(header, netlist, folder, vdd)
-
     def transistors(vlock, delay, release, stop, step, start, keep=None):
         return transistor_deck(header, netlist, levels, corner, preset, vlock, delay, release,
                                stop, step, start, keep)
@@ -770,7 +732,7 @@ def main():
     if arguments.form == "whole":
         settle = arguments.settle or WHOLE_SETTLE
         plot, release, seconds = run_loop(transistors, folder, vdd, preset, settle,
-                                          arguments.step, aim, bias)
+                                          arguments.step, aim)
         print(f"whole transistor run: {seconds:.0f} s", file=sys.stderr)
         reference, feedback, error = phase_report(plot, vdd, release, "loop")
         is_locked = measure.locked(reference, feedback, PERIOD, LOCK_BOUND, LOCK_CYCLES,
@@ -797,7 +759,7 @@ def main():
         print(f"settling_final_error_ps = {error[-1] * 1e12:.2f}")
 
         plot, release, seconds = run_loop(transistors, folder, vdd, preset,
-                                          SHORT_CYCLES * PERIOD + 1e-9, arguments.step, aim, bias)
+                                          SHORT_CYCLES * PERIOD + 1e-9, arguments.step, aim)
         print(f"ten-cycle transistor run: {seconds:.0f} s", file=sys.stderr)
         reference, feedback, error = phase_report(plot, vdd, release, "short")
         count_ok, counts = count_check(plot, feedback, vdd, SHORT_CYCLES)
