@@ -176,8 +176,9 @@ vb and the taps under threshold mismatch
    vb loop with its own 16-fin comparator. The core now runs at a density
    ratio of 64 (108 mV of PTAT drop at tt), every mirror is source
    degenerated, the vb chain's Mq and comparator have 512 and 256 fins, and
-   the tap supply is held at vb by a 2048-fin comparator. The sigma of vb
-   fell from 63.7 to 3.2 mV at tt.
+   the tap supply is held at vb by a 2048-fin comparator (commit fe93f96).
+   The sigma of vb fell from 63.7 to 3.2 mV at tt. That bias is held back,
+   because the loop did not settle with it (see below).
 
 Ringing of the degenerated vb loop
    With the wide mirror gates on p1 behind their source resistors, p1 lagged
@@ -414,9 +415,13 @@ Bias from the shunted operating point
    vb fell by about 14 uV/ns still 60 ns into the warm-up, so the ring kept
    slowing. Started from its own operating point, the same bias held vb
    within 0.03 mV from 40 to 200 ns with the ring running (ss, band 0,
-   ring and buffers). The loop bench now solves the bias block alone, with
-   no shunt, and starts its nodes from that solution. A 1 Gohm shunt for
-   the whole deck found no operating point.
+   ring and buffers). A loop bench that solved the bias block alone, with
+   no shunt, and started its nodes from that solution (commit a79b91a) cut
+   the warm-up drift at ss to -160 ppm, but the loop then crept by 5 ps at
+   tt (3.1 ps spread) and recovered from -18 ps only slowly at ss (9.4 ps),
+   because the preset for the old ring's drift no longer fitted. A 1 Gohm
+   shunt for the whole deck found no operating point. The earlier bias is
+   kept until the loop holds with the new one.
 
 Off bank plates held at the follower gate, and the up leg's charge
    A 1-fin PMOS across each bank capacitor, on while its bit is off, holds

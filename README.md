@@ -18,7 +18,7 @@ Every output carries one divider-equivalent and one prescaler-equivalent clock l
 
 | Block | File | Content |
 |---|---|---|
-| bias | spice/bias.sp | weak-inversion beta multiplier at a density ratio of 64, supplied from vb, with source-degenerated mirrors and start-up; vb from a shunt regulator at a PTAT drop plus a multiplied 512-fin PMOS Vsg, its feed set by a copy held at the feed's own drain-source voltage, 48 pF on vb; taps vl, vm, vh from a supply held at vb by a 2048-fin comparator |
+| bias | spice/bias.sp | weak-inversion beta multiplier supplied from vb, with start-up; vb from a shunt regulator at a PTAT drop plus a multiplied PMOS Vsg, its feed set by a copy held at the feed's own drain-source voltage, 48 pF on vb; taps vl, vm, vh from their own regulated supply. A mismatch-hardened redesign (commit fe93f96) is held back, see `signoff/pending` |
 | mro_cell, mro | spice/mro_cell.sp, spice/mro.sp | follower 960 fins, latch 672 fins, Cc 1.28 pF, Cg 480 fF bootstrap, Rv = 1 kohm in parallel with a 96-fin triode PMOS, Rb 388 ohm, bank of 44 to 352 fF on the follower gate |
 | clkbuf | spice/clkbuf.sp | one cell for a complementary pair: AC-coupled self-biased input inverters with weak cross-coupled inverters, a second cross-coupled stage and a taper into the lane on each side |
 | div23, divider | spice/div23.sp, spice/divider.sp | TSPC 2/3 cells, four in a chain with range extension, modulus 8 to 31, fb retimed by the first cell |
@@ -183,7 +183,7 @@ The sweep in `doc/crossings.rst` ran all 64 cases on commit 5fc4e2b (schematic).
 
 `benches/pll.py` first does on the ring and its bias what calibration does: a binary band search at vm and a bracket at vl and vh for every modulus from 14 to 18, both between the taps that the transistor bias block gives at that corner, and a DC run of the pump at code 64 for its LSB, its up and down mismatch at the taps and its droop at 0.15 and 0.45 V. The trim code follows as the controller will compute it, icp = 2 pi fc N / (R1 |Kvco| LSB) with fc = 9 MHz, R1 = 8 kohm times rscale, the LSB measured at that corner and the gain of the band bracketed for each modulus. The bench prints the smallest and largest code over N = 14 to 18 and the moduli that no band brackets.
 
-The loop then runs at N = 16. A 60 ns warm-up with the pump code at zero and the reference held low lets the ring, its buffers and vb settle from the operating point, and every later run starts from its last state. vctrl and C1 are preset for the drift still to come and for the offset that lets a 40 ps phase step excite no slow closed-loop mode, and one probe of 9.5 ns, with a secant step where needed, brings the ring within 1e-4 of its aim. The bias block starts from its own operating point, solved with no shunt: the loop deck's shunt puts vb 3.5 mV high with the mismatch-hardened bias, and from there vb still fell about 14 uV/ns 60 ns into the warm-up at ss. The reference, a pulse source with 20 ps edges through two inverters, is placed 40 ps ahead of the next feedback edge, and the pump code ramps on over the 0.5 ns before a point 2 ns ahead of that edge. The run goes on 240 ns after release at a 3 ps maximum step.
+The loop then runs at N = 16. A 60 ns warm-up with the pump code at zero and the reference held low lets the ring, its buffers and vb settle from the operating point, and every later run starts from its last state. vctrl and C1 are preset for the drift still to come and for the offset that lets a 40 ps phase step excite no slow closed-loop mode, and one probe of 9.5 ns, with a secant step where needed, brings the ring within 1e-4 of its aim. The reference, a pulse source with 20 ps edges through two inverters, is placed 40 ps ahead of the next feedback edge, and the pump code ramps on over the 0.5 ns before a point 2 ns ahead of that edge. The run goes on 240 ns after release at a 3 ps maximum step.
 
 ngspice finds no operating point for the whole loop without a shunt on every node, because the dynamic nodes of the divider and the detector float at DC. The shunt serves only that operating point (stepped from 1 Mohm up to 100 Mohm where needed). The transient holds every node at its operating point by initial conditions and runs with no shunt, so no current is drawn from the filter nodes. Without the shunt a step of 4 ps or more stops on the bias core, so the loop runs at 3 ps, and a run that ngspice stops with "timestep too small" is run again at 0.75 of its step.
 
