@@ -31,7 +31,7 @@ Every output carries one divider-equivalent and one prescaler-equivalent clock l
 
 ## Results
 
-Every figure below comes from schematic transistor simulation in ngspice, from one `signoff run signoff/sauqpll.toml` on a clean clone of commit d0f13ca (`bash .ci/run` with an empty HOME, 2026-12-22), whose circuits and benches are those of this tree. No block is drawn, so there is no extracted figure, and no figure comes from a model. The rows and their limits are the specification's, in `signoff/sauqpll.limits.toml`, and the project's own rows are in `signoff/sauqpll.toml`. The table was printed by `python3 benches/results_table.py build/signoff/sauqpll/spec/values.csv` from that run.
+Every figure below comes from schematic transistor simulation in ngspice, from one `signoff run signoff/sauqpll.toml` on a clean clone of commit d0f13ca (`bash .ci/run` with an empty HOME, 2026-12-22), whose ring, bias, pump, divider and loop bench are those of this tree. Since that run the prescaler, the phases bench's aim, the hand-over bench's C1 reading and the bias bench's seeded loop changed, and no complete sign-off run of this tree was made; the runs of the changed benches are named in their sections and in `signoff/pending`. The seeded bias rows, the seed rows of the phases bench and the prescaler rows are not in this table. No block is drawn, so there is no extracted figure, and no figure comes from a model. The rows and their limits are the specification's, in `signoff/sauqpll.limits.toml`, and the project's own rows are in `signoff/sauqpll.toml`. The table was printed by `python3 benches/results_table.py build/signoff/sauqpll/spec/values.csv` from that run.
 
 | Row | Limit | tt | ss | ff | ss_cold | ss_lowrc |
 |---|---|---|---|---|---|---|
