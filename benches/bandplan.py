@@ -31,7 +31,6 @@ IMBALANCE_TOLERANCE = 0.2
 # C at -20 %) and did with 0.1 and 3 uA, so a deck that stops there is run
 # again with the next probe
 PROBES = (1e-6, 0.3e-6, 3e-6)
-REST_SHUNT = 1e12
 # full swing is this share of the settled envelope
 FULL_SWING = 0.9
 # the envelope has settled when its last cycles hold within this
@@ -99,11 +98,6 @@ def ring_deck(header, netlist, mro, cases, stop_ns=STOP_NS, start="kick", step_p
                   f"Clane_{phase} out_{phase} 0 {LANE_FF}f"]
     if start == "kick":
         lines.append(".ic v(i)=0.45 v(ib)=0.15 v(q)=0.3 v(qb)=0.3")
-    else:
-        # with the bank's off plates held, ngspice found no operating point
-        # with the probe at ss and 0 c (gmin and source stepping failed at
-        # xbias.n1); 1 tohm on every node, under 1 pa, lets it find one
-        lines.append(f".options rshunt={REST_SHUNT:g}")
     lines += [".control", "set noaskquit",
               "op", "write taps.raw v(vb) v(vl) v(vm) v(vh) i(vdd)"]
     for name, band, vctrl, supply, *stop in cases:

@@ -21,25 +21,14 @@ M2 out inlat vss vss nmos_lvt nfin=672 l=20n  ; 0.7 of m1, so the slowest band s
 * tuning. on the output it left the slow bands limited by gm, with little
 * tuning and no start-up at ss. the bits swing with the supply, so the
 * switches are wide enough that their resistance barely moves the frequency.
-* an off plate left floating swings below ground with the gate, the off switch
-* conducts in reverse and pumps the plate up over tens of ns, and the ring
-* drifted by 0.2 to 0.6 % after a start. a weak pmos across each capacitor, on
-* while its bit is off, keeps the off plate at the gate's own level, so it swings
-* around vb and never reaches ground. across the capacitor it costs no loss at
-* the oscillation frequency, and the off switches' leakage drops well under a
-* millivolt on rb.
 Cb0 g s0 {44f*cscale}
 Ms0 s0 b0 vss vss nmos_lvt nfin=40 l=20n      ; one fin per 1.1 ff in every branch, the same time constant
-Mh0 s0 b0 g vdd pmos_lvt nfin=1 l=800n       ; length with the capacitor, near 9 ns in every branch at tt
 Cb1 g s1 {88f*cscale}
 Ms1 s1 b1 vss vss nmos_lvt nfin=80 l=20n
-Mh1 s1 b1 g vdd pmos_lvt nfin=1 l=400n
 Cb2 g s2 {176f*cscale}
 Ms2 s2 b2 vss vss nmos_lvt nfin=160 l=20n
-Mh2 s2 b2 g vdd pmos_lvt nfin=1 l=200n
 Cb3 g s3 {352f*cscale}
 Ms3 s3 b3 vss vss nmos_lvt nfin=320 l=20n
-Mh3 s3 b3 g vdd pmos_lvt nfin=1 l=100n       ; about 24 kohm at tt
 
 Cwx x vss {0.15f*wscale}
 Cwg g vss {0.15f*wscale}
