@@ -52,6 +52,9 @@ FAST_BAND_GHZ = 4.5
 # a running ring from a dying one
 SETTLE_NS = 2.0
 KICK_CYCLES = 8
+# later rounds of the local search run this many times the period that the
+# measured bands give
+PERIOD_MARGIN = 1.25
 LATE_SWING = 0.2
 DECAY = 0.8
 
@@ -298,23 +301,71 @@ def band_table(header, netlist, mro, folder, corner, bias, step_ps=STEP_PS):
     return BandTable(bias, results, dead)
 
 
-def run_kicked(header, netlist, mro, folder, corner, bias, bands, name, step_ps=STEP_PS):
+def kick_stop_ns(band):
+    """Length of a kicked run of a band with no measured neighbours."""
+    return SETTLE_NS + (KICK_CYCLES + 2) * (band_stop_ns(band) - FIRST_GROWTH_NS) / (CYCLES + 2)
+
+
+def expected_stop_ns(table, band):
+    """Length of a kicked run of a band from the periods of the measured
+    bands at vh, linear in the code through the two nearest, with
+    PERIOD_MARGIN and at most kick_stop_ns; kick_stop_ns with fewer than two
+    measured bands."""
+    measured = sorted(table.complete, key=lambda other: (abs(other - band), other))[:2]
+    if len(measured) < 2:
+        return kick_stop_ns(band)
+    (first, second) = measured
+    periods = [1e9 / table.slow[first], 1e9 / table.slow[second]]
+    period = periods[0] + (band - first) * (periods[1] - periods[0]) / (second - first)
+    if not period > 0:
+        return kick_stop_ns(band)
+    return min(SETTLE_NS + (KICK_CYCLES + 2) * PERIOD_MARGIN * period, kick_stop_ns(band))
+
+
+def run_kicked(header, netlist, mro, folder, corner, bias, bands, name, step_ps=STEP_PS,
+               stops=None):
     """Kicked runs of the bands at vl and vh; returns (results, dead) keyed
-    as in the band table."""
+    as in the band table. stops gives a shorter length for some bands; a
+    case that gives no frequency there runs again at the full length, where
+    it is judged as the full runs are."""
+    stops = stops or {}
     cases = [(f"kick_b{band:02d}_{tap}", band, bias[tap], corner.vdd,
-              SETTLE_NS + (KICK_CYCLES + 2) * (band_stop_ns(band) - FIRST_GROWTH_NS) / (CYCLES + 2))
+              stops.get(band, kick_stop_ns(band)))
              for band in bands for tap in ("vl", "vh")]
-    spicerun.run(ring_deck(header, netlist, mro, cases, start="kick", step_ps=step_ps),
-                 folder, name, raw=False)
-    results, dead = {}, []
-    for case, band, _, _, stop_ns in cases:
-        key = case.removeprefix("kick_")
-        try:
-            results[key] = (ring_frequency(folder / f"{case}.raw", stop_ns), 0.0, 0.0)
-        except NotStarting as error:
-            print(error, file=sys.stderr)
-            dead.append(key)
+    results, dead, again = {}, [], []
+    for attempt in range(2):
+        kicked_runs(header, netlist, mro, folder, cases, name if attempt == 0 else f"{name}_full",
+                    step_ps)
+        for case, band, _, _, stop_ns in cases:
+            key = case.removeprefix("kick_")
+            try:
+                results[key] = (ring_frequency(folder / f"{case}.raw", stop_ns), 0.0, 0.0)
+            except measure.MeasureError as error:
+                if stop_ns < kick_stop_ns(band):
+                    again.append(case[:4] + (kick_stop_ns(band),))
+                    continue
+                if not isinstance(error, NotStarting):
+                    raise
+                print(error, file=sys.stderr)
+                dead.append(key)
+        if not again:
+            break
+        cases, again = again, []
     return results, dead
+
+
+def kicked_runs(header, netlist, mro, folder, cases, name, step_ps):
+    """Run kicked cases; a deck that stops on the time step runs again once at
+    half the step."""
+    for step in (step_ps, step_ps / 2):
+        try:
+            return spicerun.run(ring_deck(header, netlist, mro, cases, start="kick",
+                                          step_ps=step), folder, name, raw=False)
+        except spicerun.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or step < step_ps:
+                raise
+            print(f"{name}: time step too small at {step:g} ps, run again at {step / 2:g} ps",
+                  file=sys.stderr)
 
 
 # first bands of the local search, spread over the bank
@@ -370,7 +421,8 @@ def local_table(header, netlist, mro, folder, corner, bias, targets_hz, step_ps=
         if not more:
             return table
         found, failed = run_kicked(header, netlist, mro, folder, corner, bias, more,
-                                   f"kicked{attempt + 2}", step_ps)
+                                   f"kicked{attempt + 2}", step_ps,
+                                   {band: expected_stop_ns(table, band) for band in more})
         results.update(found)
         dead += failed
     raise measure.MeasureError(f"the local band search did not close in {LOCAL_ROUNDS} rounds")
@@ -454,13 +506,15 @@ def operating_points(header, netlist, mro, folder, corner, targets_ghz=TARGETS_G
     return aimed_table(header, netlist, mro, folder, corner, targets_ghz, kicked)[1]
 
 
-def aimed_table(header, netlist, mro, folder, corner, targets_ghz=TARGETS_GHZ, kicked=False):
-    """The band table and the operating points of operating_points."""
+def aimed_table(header, netlist, mro, folder, corner, targets_ghz=TARGETS_GHZ, kicked=False,
+                kick_step_ps=STEP_PS):
+    """The band table and the operating points of operating_points; the
+    kicked runs go at kick_step_ps."""
     folder = Path(folder)
     bias = tap_voltages(header, netlist, mro, folder)
     if kicked:
         table = local_table(header, netlist, mro, folder, corner, bias,
-                            [target * 1e9 for target in targets_ghz])
+                            [target * 1e9 for target in targets_ghz], kick_step_ps)
     else:
         table = band_table(header, netlist, mro, folder, corner, bias)
     points = aim(header, netlist, mro, folder, corner, table, targets_ghz)

@@ -9,6 +9,7 @@ taps. The deck is flattened so that each instance of a subcircuit gets its
 own draw.
 """
 
+import atexit
 import itertools
 import os
 import re
@@ -43,7 +44,7 @@ SETTLE_NS = 5.0
 CYCLES = 6
 # each seed runs in a session of its own: copies that share a session share
 # every time step, which cost a quarter more
-SPARE_CYCLES = 1.5
+SPARE_CYCLES = 1.2
 RETRY_MARGIN = 1.1
 DRIFT_LIMIT_DEG = 0.2
 
@@ -58,12 +59,16 @@ SEED_RUNS = 6
 RERUN_SETTLE_NS = 3.0
 BAND_SETTLE_NS = 10.0
 # a run is long enough for a ring this much slower than its aim; a seed
-# further off runs again anyway
-SLOW_RATIO = 0.9
+# further off misses the tolerance and runs again anyway
+SLOW_RATIO = 0.97
 # a run at a tap sits within this of it
 AT_TAP_V = 1e-4
 # two runs this far apart in one band give its gain
 SECANT_V = 1e-3
+# kicked runs of the band search. At 4 ps and more the bias block stops on the
+# time step (tt, seeds 1 and nominal); against 2 ps the 3 ps runs move the
+# ring's frequency by under 0.1 %
+KICK_STEP_PS = 3.0
 
 # nets that every copy shares with the bench's sources
 SHARED = {"0", "vdd", "vctrl", "b0", "b1", "b2", "b3"}
@@ -588,8 +593,9 @@ def run_seed(header, library, folder, target, point, frequency, supply, state, s
                 drifted = True
             except ShortRun:
                 pass
-            # on target but not settled over a whole window
-            settle_ns, expected = SETTLE_NS, ran / RETRY_MARGIN
+            # on target but not settled over a whole window; the run goes on
+            # from its own state at the same point
+            settle_ns, expected = RERUN_SETTLE_NS, ran / RETRY_MARGIN
         else:
             settle_ns = RERUN_SETTLE_NS if move[0] == band else BAND_SETTLE_NS
             band, vctrl = move
@@ -654,6 +660,7 @@ def cpu_seconds():
 
 
 def main():
+    atexit.register(spicerun.report_cpu)
     corner = spicerun.current_corner()
     folder = Path(os.environ.get("SIGNOFF_DIR") or f"/tmp/phases/{corner.name}")
     header, netlist = spicerun.prepare(folder, corner)
@@ -661,7 +668,8 @@ def main():
 
     # band and vctrl of each target, as the oscillator bench finds them
     table, points = bandplan.aimed_table(header, netlist, mro, folder, corner,
-                                         targets_ghz=TARGETS_GHZ, kicked=True)
+                                         targets_ghz=TARGETS_GHZ, kicked=True,
+                                         kick_step_ps=KICK_STEP_PS)
     search_cpu = cpu_seconds()
     for target, (band, vctrl, kvco) in points.items():
         print(f"{target} GHz: band {band}, vctrl {vctrl:.4f} V aimed as in the oscillator "
@@ -669,7 +677,7 @@ def main():
 
     def more(band):
         found, dead = bandplan.run_kicked(header, netlist, mro, folder, corner, table.bias,
-                                          [band], f"kicked_b{band:02d}")
+                                          [band], f"kicked_b{band:02d}", KICK_STEP_PS)
         if dead:
             return None
         return found[f"b{band:02d}_vl"][0], found[f"b{band:02d}_vh"][0]
