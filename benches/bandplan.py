@@ -336,10 +336,11 @@ def run_kicked(header, netlist, mro, folder, corner, bias, bands, name, step_ps=
     for attempt in range(2):
         kicked_runs(header, netlist, mro, folder, cases, name if attempt == 0 else f"{name}_full",
                     step_ps)
-        for case, band, _, _, stop_ns in cases:
-            key = case.removeprefix("kick_")
+        for case in cases:
+            name_of_case, band, _, _, stop_ns = case
+            key = name_of_case.removeprefix("kick_")
             try:
-                results[key] = (ring_frequency(folder / f"{case}.raw", stop_ns), 0.0, 0.0)
+                results[key] = (ring_frequency(folder / f"{name_of_case}.raw", stop_ns), 0.0, 0.0)
             except measure.MeasureError as error:
                 if stop_ns < kick_stop_ns(band):
                     again.append(case[:4] + (kick_stop_ns(band),))

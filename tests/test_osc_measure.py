@@ -236,3 +236,100 @@ def test_pushing_runs_keep_an_aim_within_tolerance(monkeypatch, tmp_path):
     found = osc.pushing_runs("h", "n", "m", tmp_path, _Corner(), {4.0: (5, 0.2, -10e9)})
     assert runs == ["pushing"]
     assert found[4.0][1] == 0.2
+
+
+def test_later_rounds_run_as_long_as_the_measured_bands_need():
+    whole = table([(fast * 1e9, slow * 1e9) for fast, slow in TT_ENDS])
+    results = {key: value for key, value in whole.results.items() if int(key[1:3]) in (2, 7, 12)}
+    known = bandplan.BandTable(whole.bias, results, [])
+    stop = bandplan.expected_stop_ns(known, 5)
+    # the slow tap of band 5 runs at 3.747 GHz, and bands 2 and 7 put it at 3.75
+    cycles = bandplan.KICK_CYCLES + 2
+    assert stop == pytest.approx(bandplan.SETTLE_NS + cycles * bandplan.PERIOD_MARGIN / 3.75,
+                                 rel=0.01)
+    assert bandplan.SETTLE_NS + cycles / 3.747 < stop < bandplan.kick_stop_ns(5)
+
+
+def test_an_unmeasured_neighbourhood_keeps_the_full_length():
+    whole = table([(fast * 1e9, slow * 1e9) for fast, slow in TT_ENDS])
+    one = bandplan.BandTable(whole.bias, {key: value for key, value in whole.results.items()
+                                          if key.startswith("b07")}, [])
+    assert bandplan.expected_stop_ns(one, 5) == bandplan.kick_stop_ns(5)
+    # beyond the measured bands it is never longer than the full run
+    for band in range(bandplan.BANDS):
+        assert bandplan.expected_stop_ns(whole, band) <= bandplan.kick_stop_ns(band)
+
+
+class FakeKicked:
+    """Kicked runs in which the given cases give no frequency at a short stop."""
+
+    def __init__(self, monkeypatch, short, dead=()):
+        self.decks = []
+        self.short, self.dead = short, dead
+        monkeypatch.setattr(bandplan, "kicked_runs", self.run)
+        monkeypatch.setattr(bandplan, "ring_frequency", self.frequency)
+
+    def run(self, header, netlist, mro, folder, cases, name, step_ps):
+        self.decks.append((name, [(case[0], case[4]) for case in cases]))
+        self.stops = {case[0]: case[4] for case in cases}
+
+    def frequency(self, raw, stop_ns):
+        case = raw.stem
+        if case in self.dead:
+            raise bandplan.NotStarting(f"{case}: the ring has not started")
+        if case in self.short and stop_ns < bandplan.kick_stop_ns(int(case[6:8])):
+            raise measure.MeasureError("only 5 rising edges, 9 needed")
+        return 4e9
+
+
+class Corner:
+    vdd = 0.7
+
+
+def test_a_short_case_runs_again_at_full_length(monkeypatch, tmp_path):
+    fake = FakeKicked(monkeypatch, short={"kick_b05_vh"})
+    bias = {"vl": 0.15, "vh": 0.31}
+    results, dead = bandplan.run_kicked("h", "n", "m", tmp_path, Corner, bias, [5, 6], "kicked2",
+                                        3.0, {5: 4.0, 6: 4.0})
+    assert [deck[0] for deck in fake.decks] == ["kicked2", "kicked2_full"]
+    assert fake.decks[1][1] == [("kick_b05_vh", pytest.approx(bandplan.kick_stop_ns(5)))]
+    assert sorted(results) == ["b05_vh", "b05_vl", "b06_vh", "b06_vl"] and not dead
+
+
+def test_a_ring_dead_at_a_short_stop_is_judged_at_full_length(monkeypatch, tmp_path):
+    fake = FakeKicked(monkeypatch, short=set(), dead={"kick_b06_vl"})
+    bias = {"vl": 0.15, "vh": 0.31}
+    results, dead = bandplan.run_kicked("h", "n", "m", tmp_path, Corner, bias, [6], "kicked3",
+                                        3.0, {6: 4.0})
+    assert [deck[0] for deck in fake.decks] == ["kicked3", "kicked3_full"]
+    assert dead == ["b06_vl"] and sorted(results) == ["b06_vh"]
+
+
+def test_too_few_cycles_at_full_length_fail(monkeypatch, tmp_path):
+    fake = FakeKicked(monkeypatch, short=set())
+
+    def too_few(raw, stop_ns):
+        raise measure.MeasureError("only 5 rising edges, 9 needed")
+
+    monkeypatch.setattr(bandplan, "ring_frequency", too_few)
+    with pytest.raises(measure.MeasureError):
+        bandplan.run_kicked("h", "n", "m", tmp_path, Corner, {"vl": 0.15, "vh": 0.31}, [6],
+                            "kicked", 3.0, {6: 4.0})
+    assert [deck[0] for deck in fake.decks] == ["kicked", "kicked_full"]
+
+
+def test_a_kicked_deck_that_stops_on_the_step_runs_once_at_half(monkeypatch, tmp_path):
+    steps = []
+
+    def run(deck, folder, name, raw=True):
+        steps.append(float(deck.split("\ntran ")[1].split("p")[0]))
+        if len(steps) < 3:
+            raise bandplan.spicerun.SimulationError("doAnalyses: TRAN:  Timestep too small")
+
+    monkeypatch.setattr(bandplan.spicerun, "run", run)
+    cases = [("kick_b05_vl", 5, 0.15, 0.7, 4.0)]
+    with pytest.raises(bandplan.spicerun.SimulationError):
+        bandplan.kicked_runs("h", "n", "m", tmp_path, cases, "kicked", 3.0)
+    assert steps == [3.0, 1.5]
+    bandplan.kicked_runs("h", "n", "m", tmp_path, cases, "kicked", 3.0)
+    assert steps == [3.0, 1.5, 3.0]
