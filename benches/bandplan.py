@@ -52,9 +52,6 @@ FAST_BAND_GHZ = 4.5
 # a running ring from a dying one
 SETTLE_NS = 2.0
 KICK_CYCLES = 8
-# later rounds of the local search run this many times the period that the
-# measured bands give
-PERIOD_MARGIN = 1.25
 LATE_SWING = 0.2
 DECAY = 0.8
 
@@ -302,56 +299,24 @@ def band_table(header, netlist, mro, folder, corner, bias, step_ps=STEP_PS):
 
 
 def kick_stop_ns(band):
-    """Length of a kicked run of a band with no measured neighbours."""
+    """Length of a kicked run of a band."""
     return SETTLE_NS + (KICK_CYCLES + 2) * (band_stop_ns(band) - FIRST_GROWTH_NS) / (CYCLES + 2)
 
 
-def expected_stop_ns(table, band):
-    """Length of a kicked run of a band from the periods of the measured
-    bands at vh, linear in the code through the two nearest, with
-    PERIOD_MARGIN and at most kick_stop_ns; kick_stop_ns with fewer than two
-    measured bands."""
-    measured = sorted(table.complete, key=lambda other: (abs(other - band), other))[:2]
-    if len(measured) < 2:
-        return kick_stop_ns(band)
-    (first, second) = measured
-    periods = [1e9 / table.slow[first], 1e9 / table.slow[second]]
-    period = periods[0] + (band - first) * (periods[1] - periods[0]) / (second - first)
-    if not period > 0:
-        return kick_stop_ns(band)
-    return min(SETTLE_NS + (KICK_CYCLES + 2) * PERIOD_MARGIN * period, kick_stop_ns(band))
-
-
-def run_kicked(header, netlist, mro, folder, corner, bias, bands, name, step_ps=STEP_PS,
-               stops=None):
+def run_kicked(header, netlist, mro, folder, corner, bias, bands, name, step_ps=STEP_PS):
     """Kicked runs of the bands at vl and vh; returns (results, dead) keyed
-    as in the band table. stops gives a shorter length for some bands; a
-    case that gives no frequency there runs again at the full length, where
-    it is judged as the full runs are."""
-    stops = stops or {}
-    cases = [(f"kick_b{band:02d}_{tap}", band, bias[tap], corner.vdd,
-              stops.get(band, kick_stop_ns(band)))
+    as in the band table."""
+    cases = [(f"kick_b{band:02d}_{tap}", band, bias[tap], corner.vdd, kick_stop_ns(band))
              for band in bands for tap in ("vl", "vh")]
-    results, dead, again = {}, [], []
-    for attempt in range(2):
-        kicked_runs(header, netlist, mro, folder, cases, name if attempt == 0 else f"{name}_full",
-                    step_ps)
-        for case in cases:
-            name_of_case, band, _, _, stop_ns = case
-            key = name_of_case.removeprefix("kick_")
-            try:
-                results[key] = (ring_frequency(folder / f"{name_of_case}.raw", stop_ns), 0.0, 0.0)
-            except measure.MeasureError as error:
-                if stop_ns < kick_stop_ns(band):
-                    again.append(case[:4] + (kick_stop_ns(band),))
-                    continue
-                if not isinstance(error, NotStarting):
-                    raise
-                print(error, file=sys.stderr)
-                dead.append(key)
-        if not again:
-            break
-        cases, again = again, []
+    kicked_runs(header, netlist, mro, folder, cases, name, step_ps)
+    results, dead = {}, []
+    for case, band, _, _, stop_ns in cases:
+        key = case.removeprefix("kick_")
+        try:
+            results[key] = (ring_frequency(folder / f"{case}.raw", stop_ns), 0.0, 0.0)
+        except NotStarting as error:
+            print(error, file=sys.stderr)
+            dead.append(key)
     return results, dead
 
 
@@ -369,8 +334,9 @@ def kicked_runs(header, netlist, mro, folder, cases, name, step_ps):
                   file=sys.stderr)
 
 
-# first bands of the local search, spread over the bank
-LOCAL_FIRST = (2, 7, 12)
+# first band of the local search, near the middle of the targets at every
+# corner; the search reaches the same choice from any start
+LOCAL_FIRST = (7,)
 LOCAL_ROUNDS = 8
 
 
@@ -422,8 +388,7 @@ def local_table(header, netlist, mro, folder, corner, bias, targets_hz, step_ps=
         if not more:
             return table
         found, failed = run_kicked(header, netlist, mro, folder, corner, bias, more,
-                                   f"kicked{attempt + 2}", step_ps,
-                                   {band: expected_stop_ns(table, band) for band in more})
+                                   f"kicked{attempt + 2}", step_ps)
         results.update(found)
         dead += failed
     raise measure.MeasureError(f"the local band search did not close in {LOCAL_ROUNDS} rounds")

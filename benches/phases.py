@@ -44,7 +44,7 @@ SETTLE_NS = 5.0
 CYCLES = 6
 # each seed runs in a session of its own: copies that share a session share
 # every time step, which cost a quarter more
-SPARE_CYCLES = 1.2
+SPARE_CYCLES = 1.5
 RETRY_MARGIN = 1.1
 DRIFT_LIMIT_DEG = 0.2
 
@@ -59,15 +59,15 @@ SEED_RUNS = 6
 RERUN_SETTLE_NS = 3.0
 BAND_SETTLE_NS = 10.0
 # a run is long enough for a ring this much slower than its aim; a seed
-# further off misses the tolerance and runs again anyway
-SLOW_RATIO = 0.97
+# further off runs again anyway
+SLOW_RATIO = 0.9
 # a run at a tap sits within this of it
 AT_TAP_V = 1e-4
 # two runs this far apart in one band give its gain
 SECANT_V = 1e-3
-# kicked runs of the band search. At 4 ps and more the bias block stops on the
-# time step (tt, seeds 1 and nominal); against 2 ps the 3 ps runs move the
-# ring's frequency by under 0.1 %
+# step of the band search's kicked runs. Against 2 ps the bands that hold a
+# target ran within 0.1 % at tt and ss_cold (band 2, near 7 GHz, 0.5 % fast).
+# From 4 ps up the bias block stops on the time step.
 KICK_STEP_PS = 3.0
 
 # nets that every copy shares with the bench's sources
@@ -593,9 +593,8 @@ def run_seed(header, library, folder, target, point, frequency, supply, state, s
                 drifted = True
             except ShortRun:
                 pass
-            # on target but not settled over a whole window; the run goes on
-            # from its own state at the same point
-            settle_ns, expected = RERUN_SETTLE_NS, ran / RETRY_MARGIN
+            # on target but not settled over a whole window
+            settle_ns, expected = SETTLE_NS, ran / RETRY_MARGIN
         else:
             settle_ns = RERUN_SETTLE_NS if move[0] == band else BAND_SETTLE_NS
             band, vctrl = move
