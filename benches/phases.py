@@ -65,9 +65,10 @@ SLOW_RATIO = 0.9
 AT_TAP_V = 1e-4
 # two runs this far apart in one band give its gain
 SECANT_V = 1e-3
-# step of the band search's kicked runs. Against 2 ps the bands that hold a
-# target ran within 0.1 % at tt and ss_cold (band 2, near 7 GHz, 0.5 % fast).
-# From 4 ps up the bias block stops on the time step.
+# step of the band search's kicked runs. Against 2 ps the bands around the
+# targets ran up to 0.33 % fast at tt and 0.07 % at ss_cold, and the bands
+# and vctrl picked for the targets stayed the same. From 4 ps up the bias
+# block stops on the time step.
 KICK_STEP_PS = 3.0
 
 # nets that every copy shares with the bench's sources
