@@ -321,16 +321,17 @@ def run_kicked(header, netlist, mro, folder, corner, bias, bands, name, step_ps=
 
 
 def kicked_runs(header, netlist, mro, folder, cases, name, step_ps):
-    """Run kicked cases; a deck that stops on the time step runs again once at
-    half the step."""
-    for step in (step_ps, step_ps / 2):
+    """Run kicked cases; a deck that stops on the time step runs again once,
+    at STEP_PS from a longer step, else at half the step."""
+    again = STEP_PS if step_ps > STEP_PS else step_ps / 2
+    for step in (step_ps, again):
         try:
             return spicerun.run(ring_deck(header, netlist, mro, cases, start="kick",
                                           step_ps=step), folder, name, raw=False)
         except spicerun.SimulationError as error:
-            if "timestep too small" not in str(error).lower() or step < step_ps:
+            if "timestep too small" not in str(error).lower() or step == again:
                 raise
-            print(f"{name}: time step too small at {step:g} ps, run again at {step / 2:g} ps",
+            print(f"{name}: time step too small at {step:g} ps, run again at {again:g} ps",
                   file=sys.stderr)
 
 

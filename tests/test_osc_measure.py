@@ -238,7 +238,8 @@ def test_pushing_runs_keep_an_aim_within_tolerance(monkeypatch, tmp_path):
     assert found[4.0][1] == 0.2
 
 
-def test_a_kicked_deck_that_stops_on_the_step_runs_once_at_half(monkeypatch, tmp_path):
+@pytest.mark.parametrize("step, again", [(3.0, 2.0), (2.0, 1.0), (1.0, 0.5)])
+def test_a_kicked_deck_that_stops_on_the_step_runs_once_more(monkeypatch, tmp_path, step, again):
     steps = []
 
     def run(deck, folder, name, raw=True):
@@ -249,7 +250,21 @@ def test_a_kicked_deck_that_stops_on_the_step_runs_once_at_half(monkeypatch, tmp
     monkeypatch.setattr(bandplan.spicerun, "run", run)
     cases = [("kick_b05_vl", 5, 0.15, 0.7, 4.0)]
     with pytest.raises(bandplan.spicerun.SimulationError):
-        bandplan.kicked_runs("h", "n", "m", tmp_path, cases, "kicked", 3.0)
-    assert steps == [3.0, 1.5]
-    bandplan.kicked_runs("h", "n", "m", tmp_path, cases, "kicked", 3.0)
-    assert steps == [3.0, 1.5, 3.0]
+        bandplan.kicked_runs("h", "n", "m", tmp_path, cases, "kicked", step)
+    assert steps == [step, again]
+    bandplan.kicked_runs("h", "n", "m", tmp_path, cases, "kicked", step)
+    assert steps == [step, again, step]
+
+
+def test_a_kicked_deck_that_fails_otherwise_is_not_run_again(monkeypatch, tmp_path):
+    calls = []
+
+    def run(deck, folder, name, raw=True):
+        calls.append(name)
+        raise bandplan.spicerun.SimulationError("Error: unknown subckt: mro")
+
+    monkeypatch.setattr(bandplan.spicerun, "run", run)
+    with pytest.raises(bandplan.spicerun.SimulationError):
+        bandplan.kicked_runs("h", "n", "m", tmp_path, [("kick_b05_vl", 5, 0.15, 0.7, 4.0)],
+                             "kicked", 3.0)
+    assert calls == ["kicked"]
