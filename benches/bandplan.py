@@ -298,14 +298,17 @@ def band_table(header, netlist, mro, folder, corner, bias, step_ps=STEP_PS):
     return BandTable(bias, results, dead)
 
 
+def kick_stop_ns(band):
+    """Length of a kicked run of a band."""
+    return SETTLE_NS + (KICK_CYCLES + 2) * (band_stop_ns(band) - FIRST_GROWTH_NS) / (CYCLES + 2)
+
+
 def run_kicked(header, netlist, mro, folder, corner, bias, bands, name, step_ps=STEP_PS):
     """Kicked runs of the bands at vl and vh; returns (results, dead) keyed
     as in the band table."""
-    cases = [(f"kick_b{band:02d}_{tap}", band, bias[tap], corner.vdd,
-              SETTLE_NS + (KICK_CYCLES + 2) * (band_stop_ns(band) - FIRST_GROWTH_NS) / (CYCLES + 2))
+    cases = [(f"kick_b{band:02d}_{tap}", band, bias[tap], corner.vdd, kick_stop_ns(band))
              for band in bands for tap in ("vl", "vh")]
-    spicerun.run(ring_deck(header, netlist, mro, cases, start="kick", step_ps=step_ps),
-                 folder, name, raw=False)
+    kicked_runs(header, netlist, mro, folder, cases, name, step_ps)
     results, dead = {}, []
     for case, band, _, _, stop_ns in cases:
         key = case.removeprefix("kick_")
@@ -317,8 +320,24 @@ def run_kicked(header, netlist, mro, folder, corner, bias, bands, name, step_ps=
     return results, dead
 
 
-# first bands of the local search, spread over the bank
-LOCAL_FIRST = (2, 7, 12)
+def kicked_runs(header, netlist, mro, folder, cases, name, step_ps):
+    """Run kicked cases; a deck that stops on the time step runs again once,
+    at STEP_PS from a longer step, else at half the step."""
+    again = STEP_PS if step_ps > STEP_PS else step_ps / 2
+    for step in (step_ps, again):
+        try:
+            return spicerun.run(ring_deck(header, netlist, mro, cases, start="kick",
+                                          step_ps=step), folder, name, raw=False)
+        except spicerun.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or step == again:
+                raise
+            print(f"{name}: time step too small at {step:g} ps, run again at {again:g} ps",
+                  file=sys.stderr)
+
+
+# first band of the local search, near the middle of the targets at every
+# corner; the search reaches the same choice from any start
+LOCAL_FIRST = (7,)
 LOCAL_ROUNDS = 8
 
 
@@ -454,13 +473,15 @@ def operating_points(header, netlist, mro, folder, corner, targets_ghz=TARGETS_G
     return aimed_table(header, netlist, mro, folder, corner, targets_ghz, kicked)[1]
 
 
-def aimed_table(header, netlist, mro, folder, corner, targets_ghz=TARGETS_GHZ, kicked=False):
-    """The band table and the operating points of operating_points."""
+def aimed_table(header, netlist, mro, folder, corner, targets_ghz=TARGETS_GHZ, kicked=False,
+                kick_step_ps=STEP_PS):
+    """The band table and the operating points of operating_points; the
+    kicked runs go at kick_step_ps."""
     folder = Path(folder)
     bias = tap_voltages(header, netlist, mro, folder)
     if kicked:
         table = local_table(header, netlist, mro, folder, corner, bias,
-                            [target * 1e9 for target in targets_ghz])
+                            [target * 1e9 for target in targets_ghz], kick_step_ps)
     else:
         table = band_table(header, netlist, mro, folder, corner, bias)
     points = aim(header, netlist, mro, folder, corner, table, targets_ghz)

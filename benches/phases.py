@@ -9,6 +9,7 @@ taps. The deck is flattened so that each instance of a subcircuit gets its
 own draw.
 """
 
+import atexit
 import itertools
 import os
 import re
@@ -64,6 +65,11 @@ SLOW_RATIO = 0.9
 AT_TAP_V = 1e-4
 # two runs this far apart in one band give its gain
 SECANT_V = 1e-3
+# step of the band search's kicked runs. Against 2 ps the bands around the
+# targets ran up to 0.33 % fast at tt and 0.07 % at ss_cold, and the bands
+# and vctrl picked for the targets stayed the same. From 4 ps up the bias
+# block stops on the time step.
+KICK_STEP_PS = 3.0
 
 # nets that every copy shares with the bench's sources
 SHARED = {"0", "vdd", "vctrl", "b0", "b1", "b2", "b3"}
@@ -654,6 +660,7 @@ def cpu_seconds():
 
 
 def main():
+    atexit.register(spicerun.report_cpu)
     corner = spicerun.current_corner()
     folder = Path(os.environ.get("SIGNOFF_DIR") or f"/tmp/phases/{corner.name}")
     header, netlist = spicerun.prepare(folder, corner)
@@ -661,7 +668,8 @@ def main():
 
     # band and vctrl of each target, as the oscillator bench finds them
     table, points = bandplan.aimed_table(header, netlist, mro, folder, corner,
-                                         targets_ghz=TARGETS_GHZ, kicked=True)
+                                         targets_ghz=TARGETS_GHZ, kicked=True,
+                                         kick_step_ps=KICK_STEP_PS)
     search_cpu = cpu_seconds()
     for target, (band, vctrl, kvco) in points.items():
         print(f"{target} GHz: band {band}, vctrl {vctrl:.4f} V aimed as in the oscillator "
@@ -669,7 +677,7 @@ def main():
 
     def more(band):
         found, dead = bandplan.run_kicked(header, netlist, mro, folder, corner, table.bias,
-                                          [band], f"kicked_b{band:02d}")
+                                          [band], f"kicked_b{band:02d}", KICK_STEP_PS)
         if dead:
             return None
         return found[f"b{band:02d}_vl"][0], found[f"b{band:02d}_vh"][0]
