@@ -253,10 +253,10 @@ closed.
      - reference core at a density ratio of 64, degenerated mirrors, a
        512-fin Mq and a 256-fin comparator for vb, the tap supply held at
        vb by a 2048-fin comparator; the sigma of vb fell from 63.7 to
-       3.2 mV at tt (commit fe93f96), held back because the loop did not
-       settle with it at tt and ss
-     - pending: seed_tap_headroom, seed_tap_low_compliance,
-       seed_tap_high_compliance, seed_ring_current, seed_vb_vm, fault_bias
+       3.2 mV at tt; the loop bench starts the bias from its own operating
+       point and holds vctrl through the warm-up and probe
+     - seed_tap_headroom, seed_tap_low_compliance, seed_tap_high_compliance,
+       seed_ring_current, seed_vb_vm; fault bias_tap_pair_fins
    * - C2
      - Seeds ran up to 43.9 % off their target at ff because band and
        vctrl were held from the nominal aim, so quadrature and duty were
@@ -282,11 +282,14 @@ closed.
        step, so the run went on 240 ns after release and the loop took
        70.7 of the sign-off's CPU minutes
      - severe for CI
-     - not taken yet: a PMOS that holds each off bank plate at the follower
-       gate cured the ring drift, and a gate capacitor and a leakage dummy
-       on the up leg balanced the lone detector and pump within 2.3 ps, but
-       with both the loop did not lock at ss and ss_lowrc
-     - pending: ring_drift, static_offset, cpu_budget
+     - a gate capacitor and a leakage dummy on the pump's up leg; the loop
+       settles within 1 ps of its end value by 40 to 60 ns and runs 200 ns
+       after release. A PMOS that holds each off bank plate at the follower
+       gate cured the ring drift, but with the mismatch-hardened bias the
+       runs from rest found no operating point at ss_cold, so it is not
+       taken
+     - lock_corners (2 ps spread over 32 cycles); pending: ring_drift,
+       static_offset, cpu_budget
    * - CL1
      - The detector's lock window spreads 1.7 to 1 over the corners
      - degrades margin

@@ -420,8 +420,11 @@ Bias from the shunted operating point
    the warm-up drift at ss to -160 ppm, but the loop then crept by 5 ps at
    tt (3.1 ps spread) and recovered from -18 ps only slowly at ss (9.4 ps),
    because the preset for the old ring's drift no longer fitted. A 1 Gohm
-   shunt for the whole deck found no operating point. The earlier bias is
-   kept until the loop holds with the new one.
+   shunt for the whole deck found no operating point. The loop bench now
+   also holds vctrl with a bench source through the warm-up and the probe,
+   where the idle pump at 105 C moved it by 10 uV/ns and the probe read that
+   as ring drift, and the loop goes on from the probe's last state. With
+   those and the matched up leg below, the new bias is taken.
 
 Off bank plates held at the follower gate, and the up leg's charge
    A 1-fin PMOS across each bank capacitor, on while its bit is off, holds
@@ -438,8 +441,28 @@ Off bank plates held at the follower gate, and the up leg's charge
    at ss (+10.5 ps, 3.4 ps spread) or ss_lowrc (2.4 ps spread), on the
    earlier bias and on the new one. A ring-only deck at ss showed 27 to
    56 nA flowing from the ring into vctrl against 12 to 25 nA before, and
-   the triode PMOS's gate current is suspected but not shown. Neither change
-   is taken, and both stand under ring_drift and static_offset.
+   the triode PMOS's gate current is suspected but not shown. The matched
+   up leg is taken with the mismatch-hardened bias (next note); the held
+   plates are not.
+
+Held plates with the mismatch-hardened bias
+   With the held plates, the matched up leg and the mismatch-hardened bias
+   together the loop locked at all five corners, settled to 0.01 to 0.55 ps
+   peak to peak with a static offset of -2.5 to -0.1 ps and a warm-up drift
+   of -41 to +24 ppm (loop bench, schematic). The oscillator and phases
+   benches then found no operating point at ss_cold for their runs from
+   rest: with the probe between i and ib, Newton, gmin stepping, source
+   stepping and the transient operating point all ended in NaN from the
+   bias core, in the phases bench's middle-tap runs (bands 7 and 9 at vm)
+   at every probe current and in the oscillator bench's band table. The same deck solved with vb from an ideal source, or without
+   the holders, or with a nodeset on every node taken from those solutions.
+   A 1 Tohm shunt, KLU, a longer iteration limit, optran settings, 20 nm
+   holders, 200 kohm in place of the holders, reversed holders and holders
+   with their bulk on the gate did not help, and a nodeset on the plates
+   alone solved one band and not the next one in the same deck. Without the
+   holders the matched up leg alone brought the loop to lock at every
+   corner, so the holders wait for a way to solve the runs from rest, and
+   the ring drift stands in pending.
 
 Calibration hand-over at ff
    The hand-over deck stopped with "timestep too small" at ff, at 318 ns with

@@ -18,13 +18,13 @@ Every output carries one divider-equivalent and one prescaler-equivalent clock l
 
 | Block | File | Content |
 |---|---|---|
-| bias | spice/bias.sp | weak-inversion beta multiplier supplied from vb, with start-up; vb from a shunt regulator at a PTAT drop plus a multiplied PMOS Vsg, its feed set by a copy held at the feed's own drain-source voltage, 48 pF on vb; taps vl, vm, vh from their own regulated supply. A mismatch-hardened redesign (commit fe93f96) is held back, see `signoff/pending` |
+| bias | spice/bias.sp | weak-inversion beta multiplier at a density ratio of 64, supplied from vb, with source-degenerated mirrors and start-up; vb from a shunt regulator at a PTAT drop plus a multiplied 512-fin PMOS Vsg, its feed set by a copy held at the feed's own drain-source voltage, 48 pF on vb; taps vl, vm, vh from a supply held at vb by a 2048-fin comparator |
 | mro_cell, mro | spice/mro_cell.sp, spice/mro.sp | follower 960 fins, latch 672 fins, Cc 1.28 pF, Cg 480 fF bootstrap, Rv = 1 kohm in parallel with a 96-fin triode PMOS, Rb 388 ohm, bank of 44 to 352 fF on the follower gate |
 | clkbuf | spice/clkbuf.sp | one cell for a complementary pair: AC-coupled self-biased input inverters with weak cross-coupled inverters, a second cross-coupled stage and a taper into the lane on each side |
 | div23, divider | spice/div23.sp, spice/divider.sp | TSPC 2/3 cells, four in a chain with range extension, modulus 8 to 31, fb retimed by the first cell |
 | prescaler | spice/prescaler.sp | gated divide-by-8 that counts up after a clear, three static master-slave toggle stages and a static gate flop; the clock parks high |
 | pfd | spice/pfd.sp | tri-state detector with a mirrored reset NAND, reset delay and a lock-window sampler |
-| cp | spice/cp.sp | source-switched pump, 7-bit binary current, LSB of about iref/35 (0.26 to 0.42 uA over the corners), equal drive chains on up and dn |
+| cp | spice/cp.sp | source-switched pump, 7-bit binary current, LSB of about iref/35 (0.26 to 0.42 uA over the corners), equal drive chains on up and dn, a gate capacitor and a leakage dummy on the up leg's source node so that up and dn give equal charge per pulse |
 | loopfilter | spice/loopfilter.sp | R1 8 kohm, C1 22 pF, C2 0.37 pF, with the calibration switches |
 | clkload, cntload | spice/clkload.sp, spice/cntload.sp | dummy clock loads with the gate fins of the divider's first cell and of the prescaler's clock input |
 | sauqpll | spice/sauqpll.sp | analog top |
@@ -143,13 +143,15 @@ The gain printed for 3.5, 4.0 and 4.5 GHz is signed, from vl to vh in the band t
 
 It then solves DC operating points of the phases bench's own dice: the bias, the ring, the buffers and the phase loads of seed 1 to 20, drawn exactly as that bench draws them, and the same deck with no mismatch. The bias block and the pump's reference diode sit on supplies of their own, so the main supply carries the ring and the buffers alone. On the worst seed the bench prints the three tap margins by the bounds of the nominal rows, with |Vtp| taken at the seed's own vb on a test device that carries the most negative offset of that die's four triode PMOS devices, the largest change of the ring and buffer current from the nominal copy's, and the largest change of vb - vm from nominal. The spread of vb and of iref is printed and not gated.
 
+With the mismatch-hardened bias the worst seeds gave, at tt, a vl margin of 18.7 mV, a tap headroom of 8.7 mV, a ring and buffer current 10.1 % off the nominal copy's and vb - vm 6.4 mV off nominal, and the sigma of vb was 3.2 mV (bias bench, schematic, commit fe93f96, which has the bias block of this tree); all five seeded rows held at the five corners in that run.
+
 ### Calibration hand-over
 
 `benches/calhandover.py` runs the calibration sequence from a cold start (vctrl and C1 at 0 V) with the ring, the bias and the filter's switches on transistors, and prints vctrl against each tap at the end of its 64 ns settle window, and C1 over the second nanosecond after release against the vm that it was held at, so the charge of the switches as they change over is in the figure. The ring runs in the slowest band that oscillates with vctrl at 0 V, at 25 points a cycle and at most 8 ps a step. Its buffers are left out: each takes a phase through a 3 fF coupling capacitor against the ring's own 1.28 pF, so they do not move what vctrl sees, and with them and their dummy loads in the deck ngspice stopped with "timestep too small" at ff at every step tried. At tt and ff, runs at 6 and 8 ps gave every figure within 0.006 mV of each other (schematic).
 
 ### Phases
 
-`benches/phases.py` runs the ring, the bias and both buffer pairs with their 20 fF lanes and dummy loads at 3.5, 4.0 and 4.5 GHz, and every copy runs at the band and vctrl that its own calibration would pick. The copy without mismatch is aimed by the oscillator bench's method (the band table and the aim are in `benches/bandplan.py`, which the oscillator, phases and loop benches import), and where it misses by more than 0.5 %, vctrl moves once along the band's gain and that copy runs again. One operating point of every copy's bias block gives each seed its own vb and taps. A seed starts from the nominal copy's state at the nominal band, with vctrl moved by its own middle tap and vb held at its own level. A seed more than 1.5 % off its target runs again from its own last state, with vctrl moved along the band's gain, and where that would leave the seed's own taps, in the next band, as calibration does; a seed runs at most six times a target. The bench prints the largest |f/target - 1| (`freq_dev_max_pct`) and the number of seeds whose target no band reaches between their own taps (`seeds_unreachable`), and reads quadrature and duty over the seeds that reach each target. Its band table comes from kicked runs of only the bands around the targets: it starts from bands 2, 7 and 12 and adds bands until every band that holds a target is measured with a measured neighbour on each side that does not, so the band nearest each target's centre is the one that the whole table gives (a unit test checks this against the tt table scaled to the spread of the corners). The deck is flattened so that every device of every instance gets its own threshold offset (the instance parameter delvtrand), drawn from a Gaussian of sigma 15 mV divided by the square root of its fin count with NumPy's default generator and a fixed seed. Seeds 1 to 20 run at each frequency, 60 samples, and one copy runs with no mismatch. The nominal copy settles 18 ns from a kick and is measured over 12 cycles; each seeded copy starts from the nominal copy's last state with its own bias at its operating point, settles 5 ns and is measured over 6 cycles at a 3 ps step; a run again settles 3 ns after a move of vctrl and 10 ns after a band change. A seed whose quadrature still drifts is run again longer, up to three times.
+`benches/phases.py` runs the ring, the bias and both buffer pairs with their 20 fF lanes and dummy loads at 3.5, 4.0 and 4.5 GHz, and every copy runs at the band and vctrl that its own calibration would pick. The copy without mismatch is aimed by the oscillator bench's method (the band table and the aim are in `benches/bandplan.py`, which the oscillator, phases and loop benches import), and where it misses by more than 0.5 %, vctrl moves once along the band's gain and that copy runs again. One operating point of every copy's bias block gives each seed its own vb and taps. A seed starts from the nominal copy's state at the nominal band, with vctrl moved by its own middle tap and vb held at its own level. A seed more than 1.5 % off its target runs again from its own last state, with vctrl moved along the band's gain, and where that would leave the seed's own taps, in the next band, as calibration does; a seed runs at most six times a target. The bench prints the largest |f/target - 1| (`freq_dev_max_pct`) and the number of seeds whose target no band reaches between their own taps (`seeds_unreachable`), and reads quadrature and duty over the seeds that reach each target. Its band table comes from kicked runs of only the bands around the targets: it starts from band 7 alone and adds bands until every band that holds a target is measured with a measured neighbour on each side that does not, so the band nearest each target's centre is the one that the whole table gives (a unit test checks this against the tt table scaled to the spread of the corners). The kicked runs go at a 3 ps step, which moved the bands around the targets by at most 0.33 % at tt against 2 ps and changed no pick, and a kicked deck that stops on the time step runs again at 2 ps. The deck is flattened so that every device of every instance gets its own threshold offset (the instance parameter delvtrand), drawn from a Gaussian of sigma 15 mV divided by the square root of its fin count with NumPy's default generator and a fixed seed. Seeds 1 to 20 run at each frequency, 60 samples, and one copy runs with no mismatch. The nominal copy settles 18 ns from a kick and is measured over 12 cycles; each seeded copy starts from the nominal copy's last state with its own bias at its operating point, settles 5 ns and is measured over 6 cycles at a 3 ps step; a run again settles 3 ns after a move of vctrl and 10 ns after a band change. A seed whose quadrature still drifts is run again longer, up to three times.
 
 The quadrature error of a run is the largest deviation of the four rising-edge spacings (I to Q, Q to IB, IB to QB, QB to I, at vdd/2) from 90 degrees. The bench prints its worst, mean and sigma over the seeds at each frequency, the lowest and highest duty cycle over every output, seed and frequency, and the largest deviation of the nominal copy's duty cycle from 50 %.
 
@@ -183,7 +185,7 @@ The sweep in `doc/crossings.rst` ran all 64 cases on commit 5fc4e2b (schematic).
 
 `benches/pll.py` first does on the ring and its bias what calibration does: a binary band search at vm and a bracket at vl and vh for every modulus from 14 to 18, both between the taps that the transistor bias block gives at that corner, and a DC run of the pump at code 64 for its LSB, its up and down mismatch at the taps and its droop at 0.15 and 0.45 V. The trim code follows as the controller will compute it, icp = 2 pi fc N / (R1 |Kvco| LSB) with fc = 9 MHz, R1 = 8 kohm times rscale, the LSB measured at that corner and the gain of the band bracketed for each modulus. The bench prints the smallest and largest code over N = 14 to 18 and the moduli that no band brackets.
 
-The loop then runs at N = 16. A 60 ns warm-up with the pump code at zero and the reference held low lets the ring, its buffers and vb settle from the operating point, and every later run starts from its last state. vctrl and C1 are preset for the drift still to come and for the offset that lets a 40 ps phase step excite no slow closed-loop mode, and one probe of 9.5 ns, with a secant step where needed, brings the ring within 1e-4 of its aim. The reference, a pulse source with 20 ps edges through two inverters, is placed 40 ps ahead of the next feedback edge, and the pump code ramps on over the 0.5 ns before a point 2 ns ahead of that edge. The run goes on 240 ns after release at a 3 ps maximum step.
+The loop then runs at N = 16. A 60 ns warm-up with the pump code at zero, the reference held low and vctrl held by a bench source lets the ring, its buffers and vb settle from the operating point. vctrl and C1 are preset for the drift still to come and for the offset that lets a 40 ps phase step excite no slow closed-loop mode, and one probe of 9.5 ns from the warm-up's last state, with vctrl still held and a secant step where needed, brings the ring within 1e-4 of its aim. The loop goes on from the probe's last state. The bias block starts from its own operating point, solved with no shunt, because the loop deck's shunt puts vb 2 to 3.5 mV off and from there vb still fell about 14 uV/ns 60 ns into the warm-up at ss. The reference, a pulse source with 20 ps edges through two inverters, is placed 40 ps ahead of the next feedback edge, and the pump code ramps on over the 0.5 ns before a point 2 ns ahead of that edge. The run goes on 200 ns after release at a 3 ps maximum step, and the bench prints the warm-up's drift over its last 8 ns (warm_drift_ppm) and the static offset as recorded figures.
 
 ngspice finds no operating point for the whole loop without a shunt on every node, because the dynamic nodes of the divider and the detector float at DC. The shunt serves only that operating point (stepped from 1 Mohm up to 100 Mohm where needed). The transient holds every node at its operating point by initial conditions and runs with no shunt, so no current is drawn from the filter nodes. Without the shunt a step of 4 ps or more stops on the bias core, so the loop runs at 3 ps, and a run that ngspice stops with "timestep too small" is run again at 0.75 of its step.
 
