@@ -31,6 +31,7 @@ class Case:
         self.name = (f"{devices}_t{temperature}_v{round(supply * 1000)}"
                      f"_r{rscale:g}_c{cscale:g}")
         self.figures = {}
+        self.more = 0
         self.rows = []
         self.failure = None
 
@@ -61,6 +62,9 @@ def all_cases(benches):
 
 
 FIGURE = re.compile(r"^(\w+)=(\S+)$")
+# signoff shortens a long figure line
+MORE = re.compile(r"^(.*) and (\d+) more$")
+PRINTED = re.compile(r"^(\w+) = (\S+)$")
 
 
 def parse(case, text):
@@ -70,13 +74,36 @@ def parse(case, text):
     for line in text.splitlines():
         match = bench_line.match(line)
         if match:
-            items = [FIGURE.match(item.strip()) for item in match.group(1).split(", ")]
+            listed = match.group(1)
+            more = MORE.match(listed)
+            if more:
+                listed, case.more = more.group(1), int(more.group(2))
+            items = [FIGURE.match(item.strip()) for item in listed.split(", ")]
             if all(items):
                 case.figures.update(item.groups() for item in items)
             else:
                 case.failure = match.group(1)
+                case.more = 0
         elif line.startswith("row "):
             case.rows.append(line[4:].strip())
+
+
+def add_left_out(case, folder):
+    """The figures that signoff's shortened line left out, from the bench's
+    own output in the run folder."""
+    logs = sorted((folder / "spec" / case.bench).glob("*/command.log"))
+    if len(logs) != 1:
+        case.failure = f"{case.more} figures left out and {len(logs)} command logs to read them from"
+        return
+    added = 0
+    for line in logs[0].read_text().splitlines():
+        match = PRINTED.match(line.strip())
+        if match and match.group(1) not in case.figures:
+            case.figures[match.group(1)] = match.group(2)
+            added += 1
+    if added != case.more:
+        case.failure = (f"signoff left out {case.more} figures and the bench's log holds "
+                        f"{added} more")
 
 
 def missed(case):
@@ -100,6 +127,8 @@ def run(case, out, reuse=False):
         log.write_text(text)
         code.write_text(f"{returncode}\n")
     parse(case, text)
+    if case.more:
+        add_left_out(case, folder)
     # signoff exits 1 when a row is missed, which is a result and not a failure
     if case.failure is None and (not case.figures or (returncode and not missed(case))):
         tail = [line for line in text.splitlines() if line.strip()][-2:]

@@ -99,3 +99,35 @@ def test_finished_needs_log_and_exit_code(tmp_path):
     assert not item.finished(tmp_path)
     (tmp_path / "biastaps" / f"{item.name}.exit").write_text("0\n")
     assert item.finished(tmp_path)
+
+
+SHORTENED = """biastaps ss cscale=0.8 rscale=0.8 temp=0.0 vdd=0.665: vb=0.62052, vl_margin_v=0.025808 and 2 more
+row tap_low_compliance, met on the schematic: 0.025808 V (at least 0) at ss cscale=0.8 rscale=0.8 temp=0.0 vdd=0.665
+"""
+
+
+def bench_log(folder, text):
+    log = folder / "spec" / "biastaps" / "ss_cscale_0.8" / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text(text)
+
+
+def test_shortened_line_takes_the_rest_from_the_bench_log(tmp_path):
+    item = case()
+    bench_log(tmp_path / "biastaps" / item.name,
+              "vb = 0.62052\nseed_ring_current_pct = 9.25\nseed_vb_sigma_mv = 2.67\nbench: 60 s\n")
+    (tmp_path / "biastaps" / f"{item.name}.log").write_text(SHORTENED)
+    (tmp_path / "biastaps" / f"{item.name}.exit").write_text("0\n")
+    crossings.run(item, tmp_path, reuse=True)
+    assert item.failure is None
+    assert list(item.figures) == ["vb", "vl_margin_v", "seed_ring_current_pct",
+                                  "seed_vb_sigma_mv"]
+
+
+def test_shortened_line_without_its_figures_fails(tmp_path):
+    item = case()
+    bench_log(tmp_path / "biastaps" / item.name, "vb = 0.62052\nseed_ring_current_pct = 9.25\n")
+    (tmp_path / "biastaps" / f"{item.name}.log").write_text(SHORTENED)
+    (tmp_path / "biastaps" / f"{item.name}.exit").write_text("0\n")
+    crossings.run(item, tmp_path, reuse=True)
+    assert "left out 2 figures" in item.failure
