@@ -40,7 +40,7 @@ Rgc bgc vss {7.25k*rscale}
 * sk rests low until the core runs, so mkvb lifts vb and mkn1 kicks the core
 Msup sk pf vdd vdd pmos_lvt nfin=128 l=200n    ; four feed-reference currents, well over msdn, pull sk to vdd once the core runs
 Msdn sk vdd vss vss nmos_lvt nfin=1 l=1000n    ; weak pull-down of about 2 uA
-Mkvb vb sk vdd vdd pmos_lvt nfin=32 l=40n      ; lifts vb from zero past the shunt, which the starved comparator turns on
+Mkvb vb sk vdd vdd pmos_lvt nfin=24 l=40n      ; lifts vb from zero past the shunt, which the starved comparator turns on
 Mkn1 n1 sk vb vdd pmos_lvt nfin=1 l=200n       ; kicks current into n1
 
 * charge-pump reference
