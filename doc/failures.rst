@@ -527,3 +527,21 @@ Loop calibration runs cut to 6 ns
    8 to 6 ns. At ss the band search's first trial, band 8 at vm, then held
    8 rising edges where 9 are needed, and the bench stopped before the loop
    ran (sign-off run on commit 42b9c76). The runs are back at 8 ns.
+
+Bias start-up cold with high passives
+   The crossing sweep of the bias bench on the mismatch-hardened bias found
+   the reference at 90 % of its current 1168 ns after the end of a 1 us
+   supply ramp with tt devices at 0 C and R and C at +20 %, against the
+   1 us of bias_startup, and 1351 ns with ss devices there (short start-up
+   decks of the bias bench, schematic); the five locked corners gave 76 to
+   742 ns. The 2-fin lifter on vb stalled near 0.33 V. While the core is
+   still starved, the comparator's reference chain carries no current, so
+   t sits above r, the shunt comes fully on and takes the lifter's current.
+   A stronger clamp on the comparator's output did not move the figure. A
+   24-fin lifter brings vb near its level before the core turns it off, and
+   the same decks gave 661 to 752 ns at those crossings and 68 to 736 ns at
+   the corners. At 32 fins one seeded operating point of the bias bench
+   (seed 2 at ss_lowrc) found no solution, while 2, 16 and 24 fins solved
+   all 21 at each of the five corners. At ss, 105 C, the core starts from
+   leakage with the lifter already off, so that corner is set by the slew
+   of the feed and stays near 740 ns.
