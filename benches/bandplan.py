@@ -278,6 +278,9 @@ class BandTable:
         # frequencies at vm, where the aim has run them
         self.middle = {}
 
+    def centre(self, band):
+        return np.sqrt(self.slow[band] * self.fast[band])
+
     def rising(self):
         return [band for band in self.complete if self.slow[band] >= self.fast[band]]
 
@@ -287,8 +290,7 @@ class BandTable:
                   if self.slow[band] <= frequency <= self.fast[band]]
         if not inside:
             return None
-        return min(inside, key=lambda band: abs(np.log(frequency / np.sqrt(
-            self.slow[band] * self.fast[band]))))
+        return min(inside, key=lambda band: abs(np.log(frequency / self.centre(band))))
 
 
 def band_table(header, netlist, mro, folder, corner, bias, step_ps=STEP_PS):
@@ -346,11 +348,15 @@ def bands_to_run(table, targets_hz, bands=BANDS):
     that the whole table gives.
 
     Both ends of a band fall as the code rises, so the bands that hold a
-    target run contiguous. Each such run must be measured whole, with a
-    measured band on each side that does not hold the target (or the end of
-    the bank). A target that no measured band holds gets the middle band of
-    the unmeasured gap where it must lie. A band that does not start counts
-    as measured and as holding nothing.
+    target run contiguous and their centres fall along the run. band_for
+    takes the holder centred nearest the target, so only the last holder
+    centred above the target and the first centred below it count. The
+    choice is settled once both are measured, or where the holders all lie
+    on one side, once the band beyond them on the other side is measured,
+    does not start or lies past the end of the bank. A target that no
+    measured band holds gets the unmeasured band whose centre the nearest
+    measured bands point to. A band that does not start counts as measured
+    and as holding nothing.
     """
     measured = set(table.complete)
     done = measured | {int(key[1:3]) for key in table.dead}
@@ -358,9 +364,12 @@ def bands_to_run(table, targets_hz, bands=BANDS):
     for target in targets_hz:
         inside = [b for b in sorted(measured) if table.slow[b] <= target <= table.fast[b]]
         if inside:
-            low, high = min(inside), max(inside)
-            wanted.update(b for b in range(max(low - 1, 0), min(high + 1, bands - 1) + 1)
-                          if b not in done)
+            above = [b for b in inside if table.centre(b) >= target]
+            below = [b for b in inside if table.centre(b) < target]
+            first = max(above) + 1 if above else min(below) - 1
+            last = min(below) - 1 if below else max(above) + 1
+            wanted.update(b for b in range(min(first, last), max(first, last) + 1)
+                          if 0 <= b < bands and b not in done)
             continue
         # measured bands wholly above the target lie below its band, and those
         # wholly below it lie above
@@ -370,8 +379,23 @@ def bands_to_run(table, targets_hz, bands=BANDS):
         high = min(below) - 1 if below else bands - 1
         gap = [b for b in range(low, high + 1) if b not in done]
         if gap:
-            wanted.add(gap[len(gap) // 2])
+            guess = gap_guess(table, target, low, high)
+            wanted.add(min(gap, key=lambda b: abs(b - guess)))
     return sorted(wanted)
+
+
+def gap_guess(table, target, low, high):
+    """Band of a target between low and high, along the log of the centres of
+    the two measured bands nearest that gap, or next to the one measured band."""
+    near = sorted(table.complete, key=lambda b: min(abs(b - low), abs(b - high)))[:2]
+    if not near:
+        return (low + high) / 2
+    if len(near) == 2:
+        first, second = near
+        step = np.log(table.centre(second) / table.centre(first)) / (second - first)
+        if step < 0:
+            return first + np.log(target / table.centre(first)) / step
+    return low if near[0] < low else high
 
 
 def local_table(header, netlist, mro, folder, corner, bias, targets_hz, step_ps=STEP_PS):

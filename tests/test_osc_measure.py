@@ -169,6 +169,15 @@ def test_local_band_search_picks_the_band_of_the_whole_table(shift):
     assert len(ran) < bandplan.BANDS
 
 
+def test_local_band_search_runs_only_the_holders_either_side_of_each_centre():
+    whole, known, ran = local_search(TT_ENDS, [3.5e9, 4.0e9, 4.5e9])
+    assert sorted(ran) == [4, 5, 6, 7, 8]
+    # the first holder centred below the target is run too
+    whole, known, ran = local_search(TT_ENDS, [3.0e9])
+    assert known.band_for(3.0e9) == whole.band_for(3.0e9) == 9
+    assert 10 in ran
+
+
 def test_local_band_search_unreachable_target_and_dead_band():
     whole, known, ran = local_search(TT_ENDS, [20e9])
     assert known.band_for(20e9) is None and whole.band_for(20e9) is None
