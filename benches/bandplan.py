@@ -401,9 +401,9 @@ def gap_guess(table, target, low, high):
 def local_table(header, netlist, mro, folder, corner, bias, targets_hz, step_ps=STEP_PS):
     """Band table from kicked runs of only the bands around the targets.
 
-    It holds every band that holds a target and its neighbours, so band_for
-    picks the same band as from the whole table, and it skips the slow or
-    fast bands that no target needs.
+    It holds the bands that decide band_for's pick for every target
+    (bands_to_run), so band_for picks the same band as from the whole table,
+    and it skips the bands that no target needs.
     """
     results, dead = run_kicked(header, netlist, mro, folder, corner, bias, LOCAL_FIRST,
                                "kicked", step_ps)
