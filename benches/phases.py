@@ -536,6 +536,20 @@ def first_aim(point, nominal_taps, taps):
     return band, float(np.clip(moved, taps["vl"], taps["vh"]))
 
 
+def carried_aim(aim, expected_hz, target_hz, taps, shift, model):
+    """The first aim moved in its band where the seed, expected at
+    expected_hz there, would miss the target; else the first aim."""
+    band, vctrl = aim
+    try:
+        move = next_aim(band, vctrl, expected_hz, target_hz, taps["vl"], taps["vh"], shift,
+                        model, {})
+    except Unreachable:
+        return aim
+    if move is None or move[0] != band:
+        return aim
+    return move
+
+
 def run_frequency(time, signal, level, settle, cycles=CYCLES):
     """Frequency over the last `cycles` cycles, or over the cycles after half
     the settling time where a slow ring left fewer after it."""
@@ -550,11 +564,14 @@ def run_frequency(time, signal, level, settle, cycles=CYCLES):
 
 
 def run_seed(header, library, folder, target, point, frequency, supply, state, seed, taps,
-             nominal_taps, model):
+             nominal_taps, model, lead=None):
     """Figures of one seed at one target at its own band and vctrl.
 
     The first run starts from the nominal copy's state at the nominal band
-    with vctrl moved with the seed's taps. A run that misses the target moves
+    with vctrl moved with the seed's taps. lead, where given, is the ratio of
+    the seed's first run to the nominal copy at an earlier target; where it
+    says that this first aim would miss the target, vctrl moves first
+    (carried_aim). A run that misses the target moves
     vctrl or the band (next_aim) and the seed runs again from its own last
     state. A run on target whose window is short or still drifts runs again
     longer, and once longer it stands even where it still drifts. Returns
@@ -565,6 +582,13 @@ def run_seed(header, library, folder, target, point, frequency, supply, state, s
     target_hz = target * 1e9
     band, vctrl = first_aim(point, nominal_taps, taps)
     shift = taps["vm"] - nominal_taps["vm"]
+    if lead is not None:
+        plain = vctrl
+        band, vctrl = carried_aim((band, vctrl), lead * frequency, target_hz, taps, shift,
+                                  model)
+        if vctrl != plain:
+            print(f"{tag}_{tag_of(target)}: expected at {lead * frequency / 1e9:.3f} GHz, "
+                  f"first run at vctrl {vctrl:.4f} V", file=sys.stderr)
     settle_ns, expected, left, runs = SETTLE_NS, SLOW_RATIO * frequency, {}, []
     drifted = False
     for attempt in range(SEED_RUNS):
@@ -611,17 +635,26 @@ def run_seed(header, library, folder, target, point, frequency, supply, state, s
 
 
 def run_seeds(header, library, folder, target, point, frequency, supply, state, seeds, taps,
-              model):
+              model, leads=None):
     """Figures of each seeded copy at one target, ({seed: (figures, runs)},
-    [unreachable seeds]). frequency is the nominal copy's."""
+    [unreachable seeds]). frequency is the nominal copy's.
+
+    leads holds each seed's first run over the nominal copy at an earlier
+    target; a first run here at the plain first aim replaces it.
+    """
+    leads = {} if leads is None else leads
     found, unreachable = {}, []
     for seed in seeds:
         try:
             found[seed] = run_seed(header, library, folder, target, point, frequency, supply,
-                                   state, seed, taps[seed], taps[None], model)
+                                   state, seed, taps[seed], taps[None], model, leads.get(seed))
         except Unreachable as error:
             print(error, file=sys.stderr)
             unreachable.append(seed)
+            continue
+        band, vctrl, ran = found[seed][1][0]
+        if (band, vctrl) == first_aim(point, taps[None], taps[seed]):
+            leads[seed] = ran / frequency
     return found, unreachable
 
 
@@ -694,12 +727,13 @@ def main():
 
     # nominal copy, then the seeded copies at their own band and vctrl
     nominal, seeded, unreachable = {}, {seed: {} for seed in SEEDS}, set()
+    leads = {}
     for target in TARGETS_GHZ:
         nominal[target], state, points[target] = run_nominal(header, library, folder, target,
                                                              points[target], corner.vdd)
         found, missed = run_seeds(header, library, folder, target, points[target],
                                   nominal[target]["frequency"], corner.vdd, state, SEEDS, taps,
-                                  model)
+                                  model, leads)
         unreachable.update(missed)
         for seed, value in found.items():
             seeded[seed][target] = value

@@ -466,6 +466,51 @@ def test_unreachable_seeds_are_counted(monkeypatch):
     assert sorted(found) == [1, 2, 4]
 
 
+@pytest.mark.parametrize("lead", [0.97, 1.03])
+def test_a_lead_beyond_the_tolerance_moves_the_first_run(monkeypatch, tmp_path, lead):
+    model = phases.BandModel(band_table())
+    target = model.frequency(5, 0.2) / 1e9
+    fake = FakeSeed(monkeypatch, model, lead)
+    figures, runs = phases.run_seed("h", {}, tmp_path, target, (5, 0.2, -1e10), target * 1e9,
+                                    0.7, ({"i": 0.4}, TAPS["vb"]), 3, TAPS, TAPS, model,
+                                    lead=lead)
+    assert len(fake.runs) == 1
+    assert (fake.runs[0][2] < 0.2) == (lead < 1)
+    assert fake.runs[0][3] == phases.SETTLE_NS
+    assert figures["frequency"] == pytest.approx(target * 1e9, rel=1e-9)
+
+
+def test_a_lead_within_the_tolerance_keeps_the_first_aim(monkeypatch, tmp_path):
+    model = phases.BandModel(band_table())
+    target = model.frequency(5, 0.2) / 1e9
+    fake = FakeSeed(monkeypatch, model, 1.01)
+    phases.run_seed("h", {}, tmp_path, target, (5, 0.2, -1e10), target * 1e9, 0.7,
+                    ({"i": 0.4}, TAPS["vb"]), 3, TAPS, TAPS, model, lead=1.01)
+    assert fake.runs[0][1:3] == (5, 0.2)
+
+
+def test_a_lead_past_a_tap_keeps_the_first_aim():
+    model = phases.BandModel(band_table())
+    target = model.frequency(5, 0.2)
+    # a band change would start the seed's plates from the nominal band
+    assert phases.carried_aim((5, 0.2), 0.8 * target, target, TAPS, 0.0, model) == (5, 0.2)
+
+
+def test_leads_come_from_plain_first_runs(monkeypatch):
+    def run_seed(*args):
+        seed, lead = args[8], args[12]
+        vctrl = 0.2 if lead is None else 0.19
+        return {"frequency": 4e9}, [(5, vctrl, 4e9 * (1 + seed / 100))]
+
+    monkeypatch.setattr(phases, "run_seed", run_seed)
+    taps = {seed: TAPS for seed in (None, 1, 2)}
+    leads = {2: 0.9}
+    phases.run_seeds("h", {}, "f", 4.0, (5, 0.2, -1e10), 4e9, 0.7, {}, (1, 2), taps, None,
+                     leads)
+    # seed 1 ran at the plain first aim, seed 2 at its carried one
+    assert leads == {1: pytest.approx(1.01), 2: 0.9}
+
+
 def test_first_aim_moves_with_the_taps():
     own = {"vl": 0.17, "vm": 0.225, "vh": 0.29}
     assert phases.first_aim((5, 0.21, -1e10), TAPS, own) == (5, pytest.approx(0.235))
