@@ -323,18 +323,36 @@ def run_kicked(header, netlist, mro, folder, corner, bias, bands, name, step_ps=
 
 
 def kicked_runs(header, netlist, mro, folder, cases, name, step_ps):
-    """Run kicked cases; a deck that stops on the time step runs again once,
-    at STEP_PS from a longer step, else at half the step."""
+    """Run kicked cases; the cases of a deck that stop on the time step run
+    again once, at STEP_PS from a longer step, else at half the step."""
+    folder = Path(folder)
+    for case in cases:
+        (folder / f"{case[0]}.raw").unlink(missing_ok=True)
+    try:
+        return spicerun.run(ring_deck(header, netlist, mro, cases, start="kick",
+                                      step_ps=step_ps), folder, name, raw=False)
+    except spicerun.SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+    # ngspice goes on to the next case after one stops, so only the stopped
+    # ones run again
+    stopped = [case for case in cases if not ran_through(folder / f"{case[0]}.raw", case[4])]
+    stopped = stopped or list(cases)
     again = STEP_PS if step_ps > STEP_PS else step_ps / 2
-    for step in (step_ps, again):
-        try:
-            return spicerun.run(ring_deck(header, netlist, mro, cases, start="kick",
-                                          step_ps=step), folder, name, raw=False)
-        except spicerun.SimulationError as error:
-            if "timestep too small" not in str(error).lower() or step == again:
-                raise
-            print(f"{name}: time step too small at {step:g} ps, run again at {again:g} ps",
-                  file=sys.stderr)
+    print(f"{name}: time step too small at {step_ps:g} ps in "
+          f"{', '.join(case[0] for case in stopped)}, run again at {again:g} ps",
+          file=sys.stderr)
+    return spicerun.run(ring_deck(header, netlist, mro, stopped, start="kick", step_ps=again),
+                        folder, f"{name}_again", raw=False)
+
+
+def ran_through(raw, stop_ns):
+    """True where a case's raw file reaches its stop time."""
+    try:
+        time = rawfile.last(raw)["time"]
+    except rawfile.RawFileError:
+        return False
+    return time.size > 0 and time[-1] >= stop_ns * 1e-9 * (1 - 1e-6)
 
 
 # first band of the local search, near the middle of the targets at every

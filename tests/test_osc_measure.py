@@ -4,6 +4,7 @@ import pytest
 import bandplan
 import measure
 import osc
+from synthetic import write_raw
 
 
 def ring(frequency=4e9, start=1e-3, rate=2e9, swing=0.3, stop=12e-9, step=1e-12):
@@ -263,6 +264,32 @@ def test_a_kicked_deck_that_stops_on_the_step_runs_once_more(monkeypatch, tmp_pa
     assert steps == [step, again]
     bandplan.kicked_runs("h", "n", "m", tmp_path, cases, "kicked", step)
     assert steps == [step, again, step]
+
+
+def test_only_the_kicked_cases_that_stop_run_again(monkeypatch, tmp_path):
+    decks = []
+    cases = [("kick_b10_vl", 10, 0.15, 0.7, 4.0), ("kick_b14_vl", 14, 0.15, 0.7, 5.0),
+             ("kick_b14_vh", 14, 0.25, 0.7, 5.0)]
+
+    def run(deck, folder, name, raw=True):
+        decks.append((name, deck))
+        for case, _, _, _, stop_ns in cases:
+            if f"write {case}.raw" not in deck:
+                continue
+            # the middle case stops after half a nanosecond at the first step
+            end = 0.5 if case == "kick_b14_vl" and len(decks) == 1 else stop_ns
+            time = np.linspace(0, end * 1e-9, 50)
+            write_raw(folder / f"{case}.raw", time, {"v(i)": time, "v(ib)": -time})
+        if len(decks) == 1:
+            raise bandplan.spicerun.SimulationError("doAnalyses: TRAN:  Timestep too small")
+
+    monkeypatch.setattr(bandplan.spicerun, "run", run)
+    bandplan.kicked_runs("h", "n", "m", tmp_path, cases, "kicked3", 3.0)
+    assert [name for name, _ in decks] == ["kicked3", "kicked3_again"]
+    again = decks[1][1]
+    assert "write kick_b14_vl.raw" in again and "\ntran 2p" in again
+    assert "kick_b10_vl" not in again and "kick_b14_vh" not in again
+    assert all(bandplan.ran_through(tmp_path / f"{case[0]}.raw", case[4]) for case in cases)
 
 
 def test_a_kicked_deck_that_fails_otherwise_is_not_run_again(monkeypatch, tmp_path):
