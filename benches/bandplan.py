@@ -359,6 +359,9 @@ def ran_through(raw, stop_ns):
 # corner; the search reaches the same choice from any start
 LOCAL_FIRST = (7,)
 LOCAL_ROUNDS = 8
+# ratio of the centres of neighbouring bands, for a search that has measured
+# one band; the kicked runs gave 0.89 to 0.94 at tt and 0.93 to 0.96 at ff
+CENTRE_STEP = 0.92
 
 
 def bands_to_run(table, targets_hz, bands=BANDS):
@@ -404,16 +407,18 @@ def bands_to_run(table, targets_hz, bands=BANDS):
 
 def gap_guess(table, target, low, high):
     """Band of a target between low and high, along the log of the centres of
-    the two measured bands nearest that gap, or next to the one measured band."""
+    the two measured bands nearest that gap, or from the one measured band at
+    CENTRE_STEP a band."""
     near = sorted(table.complete, key=lambda b: min(abs(b - low), abs(b - high)))[:2]
     if not near:
         return (low + high) / 2
+    step = np.log(CENTRE_STEP)
     if len(near) == 2:
         first, second = near
-        step = np.log(table.centre(second) / table.centre(first)) / (second - first)
-        if step < 0:
-            return first + np.log(target / table.centre(first)) / step
-    return low if near[0] < low else high
+        slope = np.log(table.centre(second) / table.centre(first)) / (second - first)
+        if slope < 0:
+            step = slope
+    return near[0] + np.log(target / table.centre(near[0])) / step
 
 
 def local_table(header, netlist, mro, folder, corner, bias, targets_hz, step_ps=STEP_PS):

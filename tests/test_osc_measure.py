@@ -179,6 +179,14 @@ def test_local_band_search_runs_only_the_holders_either_side_of_each_centre():
     assert 10 in ran
 
 
+def test_a_search_from_one_band_steps_along_the_usual_centre_ratio():
+    whole = table([(fast * 1e9, slow * 1e9) for fast, slow in TT_ENDS])
+    known = bandplan.BandTable(whole.bias, {key: value for key, value in whole.results.items()
+                                            if key.startswith("b07")}, [])
+    target = known.centre(7) / bandplan.CENTRE_STEP ** 3
+    assert bandplan.bands_to_run(known, [target]) == [4]
+
+
 def test_local_band_search_unreachable_target_and_dead_band():
     whole, known, ran = local_search(TT_ENDS, [20e9])
     assert known.band_for(20e9) is None and whole.band_for(20e9) is None
