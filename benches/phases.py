@@ -727,10 +727,12 @@ def main():
 
     # nominal copy, then the seeded copies at their own band and vctrl
     nominal, seeded, unreachable = {}, {seed: {} for seed in SEEDS}, set()
-    leads = {}
+    leads, nominal_cpu = {}, 0.0
     for target in TARGETS_GHZ:
+        before = cpu_seconds()
         nominal[target], state, points[target] = run_nominal(header, library, folder, target,
                                                              points[target], corner.vdd)
+        nominal_cpu += cpu_seconds() - before
         found, missed = run_seeds(header, library, folder, target, points[target],
                                   nominal[target]["frequency"], corner.vdd, state, SEEDS, taps,
                                   model, leads)
@@ -794,8 +796,9 @@ def main():
     print(f"settle_drift_deg = {max(drifts):.3f}")
     print(f"seeds = {len(SEEDS)}")
     total = cpu_seconds()
-    print(f"cpu: {total:.0f} s, of which {search_cpu:.0f} s in the band search and "
-          f"{runs_cpu - search_cpu:.0f} s in the nominal and seeded runs; {len(SEEDS)} seeds, "
+    print(f"cpu: {total:.0f} s, of which {search_cpu:.0f} s in the band search, "
+          f"{nominal_cpu:.0f} s in the nominal copies and "
+          f"{runs_cpu - search_cpu - nominal_cpu:.0f} s in the seeded runs; {len(SEEDS)} seeds, "
           f"{SIGMA_ONE_FIN * 1e3:g} mV for one fin", file=sys.stderr)
 
 
