@@ -360,7 +360,9 @@ def ran_through(raw, stop_ns):
 LOCAL_FIRST = (7,)
 LOCAL_ROUNDS = 8
 # ratio of the centres of neighbouring bands, for a search that has measured
-# one band; the kicked runs gave 0.89 to 0.94 at tt and 0.93 to 0.96 at ff
+# one band. The phases bench's kicked runs on the schematic gave 0.89 to 0.94
+# at tt (bands 3 to 10, commit 2f1fc3b) and 0.93 to 0.96 at ff (bands 7 to
+# 15, commit 1052ad4).
 CENTRE_STEP = 0.92
 
 

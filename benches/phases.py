@@ -39,6 +39,10 @@ LANE_FF = 20.0
 NOMINAL_STEP_PS = 3.0
 NOMINAL_SETTLE_NS = 18.0
 NOMINAL_CYCLES = 12
+# a nominal copy that missed its aim runs again from its own last state. A
+# step in vctrl moves every stage of a ring without mismatch alike, so only
+# the frequency has to settle, not the quadrature.
+NOMINAL_RERUN_SETTLE_NS = 5.0
 STEP_PS = 3.0
 SETTLE_NS = 5.0
 CYCLES = 6
@@ -68,7 +72,8 @@ SECANT_V = 1e-3
 # step of the band search's kicked runs. Against 2 ps the bands around the
 # targets ran up to 0.33 % fast at tt and 0.07 % at ss_cold, and the bands
 # and vctrl picked for the targets stayed the same. From 4 ps up the bias
-# block stops on the time step.
+# block stops on the time step, and at 3 ps it stopped once in band 14 at vl
+# at ff (schematic, commit 829c183), which then ran alone at 2 ps.
 KICK_STEP_PS = 3.0
 
 # nets that every copy shares with the bench's sources
@@ -362,31 +367,34 @@ def copy_figures(time, signals, supply, settle=0.0, cycles=CYCLES):
     return {"error": error, "duty": duty, "frequency": frequency, "drift": later - earlier}
 
 
-def run_nominal(header, library, folder, target, point, supply):
+def run_nominal(header, library, folder, target, point, supply, vb):
     """Figures of the copy without mismatch, and its state at the end of the
     run with its vb (saved). The copy checks the oscillator bench's aim: where
     it misses the target by more than that bench's tolerance, vctrl moves once
-    along the band's gain and the copy runs again. Returns (figures, (state,
-    vb), point)."""
+    along the band's gain and the copy runs again from its own last state,
+    with vb held at its operating point (vb). Returns (figures, (state, vb),
+    point)."""
     figures, state = nominal_run(header, library, folder, target, point, supply)
     if bandplan.missed_by(figures["frequency"], target):
         point = bandplan.moved_aim(point, figures["frequency"], target)
         print(f"{target} GHz: the nominal copy ran at {figures['frequency'] / 1e9:.4f} GHz; "
               f"again at vctrl {point[1]:.4f} V", file=sys.stderr)
-        figures, state = nominal_run(header, library, folder, target, point, supply)
+        start = moved_state(state[0], vb - state[1], vb)
+        figures, state = nominal_run(header, library, folder, target, point, supply, start)
     return figures, state, point
 
 
-def nominal_run(header, library, folder, target, point, supply):
+def nominal_run(header, library, folder, target, point, supply, start=None):
+    """One run of the nominal copy, from the kick or else from the state `start`."""
     band, vctrl, _ = point
-    name = f"nom_{tag_of(target)}"
+    name = f"nom_{tag_of(target)}" + ("" if start is None else "_1")
+    settle_ns = NOMINAL_SETTLE_NS if start is None else NOMINAL_RERUN_SETTLE_NS
     window_ns = (NOMINAL_CYCLES + SPARE_CYCLES) / target
-    stop_ns = NOMINAL_SETTLE_NS + window_ns
+    stop_ns = settle_ns + window_ns
     simulate(header, library, folder, name, [("nom", None)], band, vctrl, supply, stop_ns,
-             NOMINAL_STEP_PS, None, window_ns)
+             NOMINAL_STEP_PS, start, window_ns)
     raw = folder / f"{name}.raw"
-    figures = copy_figures(*outputs(raw, "nom"), supply, NOMINAL_SETTLE_NS * 1e-9,
-                           NOMINAL_CYCLES)
+    figures = copy_figures(*outputs(raw, "nom"), supply, settle_ns * 1e-9, NOMINAL_CYCLES)
     return figures, saved(raw, "nom")
 
 
@@ -731,7 +739,8 @@ def main():
     for target in TARGETS_GHZ:
         before = cpu_seconds()
         nominal[target], state, points[target] = run_nominal(header, library, folder, target,
-                                                             points[target], corner.vdd)
+                                                             points[target], corner.vdd,
+                                                             taps[None]["vb"])
         nominal_cpu += cpu_seconds() - before
         found, missed = run_seeds(header, library, folder, target, points[target],
                                   nominal[target]["frequency"], corner.vdd, state, SEEDS, taps,

@@ -569,6 +569,40 @@ def test_a_state_moves_with_the_seed_vb():
     assert state["i"] == 0.4
 
 
+def test_a_nominal_copy_that_misses_runs_again_from_its_own_state(monkeypatch, tmp_path):
+    runs = []
+    frequencies = iter([3.9e9, 4.0e9])
+
+    def simulate(header, library, folder, name, copies, band, vctrl, supply, stop_ns, step_ps,
+                 state, window_ns):
+        runs.append((name, vctrl, state, stop_ns - window_ns))
+
+    monkeypatch.setattr(phases, "simulate", simulate)
+    monkeypatch.setattr(phases, "outputs", lambda raw, tag: (None, [None] * 4))
+    monkeypatch.setattr(phases, "copy_figures",
+                        lambda *args: {"frequency": next(frequencies), "drift": 0.0})
+    monkeypatch.setattr(phases, "saved", lambda raw, tag: ({"i": 0.4, "out_i": 0.7}, 0.59))
+    figures, state, point = phases.run_nominal("h", {}, tmp_path, 4.0, (5, 0.2, -10e9), 0.7,
+                                               0.58)
+    assert [run[0] for run in runs] == ["nom_4p0", "nom_4p0_1"]
+    assert runs[0][2] is None and runs[0][3] == pytest.approx(phases.NOMINAL_SETTLE_NS)
+    # the ring's nodes follow vb down to its operating point
+    assert runs[1][2] == {"i": pytest.approx(0.39), "out_i": 0.7, "vb": 0.58}
+    assert runs[1][3] == pytest.approx(phases.NOMINAL_RERUN_SETTLE_NS)
+    assert point[1] == pytest.approx(0.19) and runs[1][1] == point[1]
+    assert figures["frequency"] == 4.0e9
+
+
+def test_a_nominal_copy_on_target_runs_once(monkeypatch, tmp_path):
+    runs = []
+    monkeypatch.setattr(phases, "simulate", lambda *args: runs.append(args[3]))
+    monkeypatch.setattr(phases, "outputs", lambda raw, tag: (None, [None] * 4))
+    monkeypatch.setattr(phases, "copy_figures", lambda *args: {"frequency": 3.99e9})
+    monkeypatch.setattr(phases, "saved", lambda raw, tag: ({"i": 0.4}, 0.59))
+    phases.run_nominal("h", {}, tmp_path, 4.0, (5, 0.2, -10e9), 0.7, 0.58)
+    assert runs == ["nom_4p0"]
+
+
 class FakeSeed:
     """A seed whose ring runs at the nominal band scaled by `ratio`, for run_seed."""
 
