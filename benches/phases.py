@@ -41,7 +41,9 @@ NOMINAL_SETTLE_NS = 18.0
 NOMINAL_CYCLES = 12
 # a nominal copy that missed its aim runs again from its own last state. A
 # step in vctrl moves every stage of a ring without mismatch alike, so only
-# the frequency has to settle, not the quadrature.
+# the frequency has to settle, not the quadrature. At ss, where all three
+# nominal copies missed by 1.0 to 1.6 %, the runs again read 0.01 deg and
+# drifted by 0.005 deg at most (schematic, commit 62e87bf).
 NOMINAL_RERUN_SETTLE_NS = 5.0
 STEP_PS = 3.0
 SETTLE_NS = 5.0
