@@ -278,6 +278,9 @@ class BandTable:
         # frequencies at vm, where the aim has run them
         self.middle = {}
 
+    def centre(self, band):
+        return np.sqrt(self.slow[band] * self.fast[band])
+
     def rising(self):
         return [band for band in self.complete if self.slow[band] >= self.fast[band]]
 
@@ -287,8 +290,7 @@ class BandTable:
                   if self.slow[band] <= frequency <= self.fast[band]]
         if not inside:
             return None
-        return min(inside, key=lambda band: abs(np.log(frequency / np.sqrt(
-            self.slow[band] * self.fast[band]))))
+        return min(inside, key=lambda band: abs(np.log(frequency / self.centre(band))))
 
 
 def band_table(header, netlist, mro, folder, corner, bias, step_ps=STEP_PS):
@@ -321,24 +323,47 @@ def run_kicked(header, netlist, mro, folder, corner, bias, bands, name, step_ps=
 
 
 def kicked_runs(header, netlist, mro, folder, cases, name, step_ps):
-    """Run kicked cases; a deck that stops on the time step runs again once,
-    at STEP_PS from a longer step, else at half the step."""
+    """Run kicked cases; the cases of a deck that stop on the time step run
+    again once, at STEP_PS from a longer step, else at half the step."""
+    folder = Path(folder)
+    for case in cases:
+        (folder / f"{case[0]}.raw").unlink(missing_ok=True)
+    try:
+        return spicerun.run(ring_deck(header, netlist, mro, cases, start="kick",
+                                      step_ps=step_ps), folder, name, raw=False)
+    except spicerun.SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+    # ngspice goes on to the next case after one stops, so only the stopped
+    # ones run again
+    stopped = [case for case in cases if not ran_through(folder / f"{case[0]}.raw", case[4])]
+    stopped = stopped or list(cases)
     again = STEP_PS if step_ps > STEP_PS else step_ps / 2
-    for step in (step_ps, again):
-        try:
-            return spicerun.run(ring_deck(header, netlist, mro, cases, start="kick",
-                                          step_ps=step), folder, name, raw=False)
-        except spicerun.SimulationError as error:
-            if "timestep too small" not in str(error).lower() or step == again:
-                raise
-            print(f"{name}: time step too small at {step:g} ps, run again at {again:g} ps",
-                  file=sys.stderr)
+    print(f"{name}: time step too small at {step_ps:g} ps in "
+          f"{', '.join(case[0] for case in stopped)}, run again at {again:g} ps",
+          file=sys.stderr)
+    return spicerun.run(ring_deck(header, netlist, mro, stopped, start="kick", step_ps=again),
+                        folder, f"{name}_again", raw=False)
+
+
+def ran_through(raw, stop_ns):
+    """True where a case's raw file reaches its stop time."""
+    try:
+        time = rawfile.last(raw)["time"]
+    except rawfile.RawFileError:
+        return False
+    return time.size > 0 and time[-1] >= stop_ns * 1e-9 * (1 - 1e-6)
 
 
 # first band of the local search, near the middle of the targets at every
 # corner; the search reaches the same choice from any start
 LOCAL_FIRST = (7,)
 LOCAL_ROUNDS = 8
+# ratio of the centres of neighbouring bands, for a search that has measured
+# one band. The phases bench's kicked runs on the schematic gave 0.89 to 0.94
+# at tt (bands 3 to 10, commit 2f1fc3b) and 0.93 to 0.96 at ff (bands 7 to
+# 15, commit 1052ad4).
+CENTRE_STEP = 0.92
 
 
 def bands_to_run(table, targets_hz, bands=BANDS):
@@ -346,11 +371,15 @@ def bands_to_run(table, targets_hz, bands=BANDS):
     that the whole table gives.
 
     Both ends of a band fall as the code rises, so the bands that hold a
-    target run contiguous. Each such run must be measured whole, with a
-    measured band on each side that does not hold the target (or the end of
-    the bank). A target that no measured band holds gets the middle band of
-    the unmeasured gap where it must lie. A band that does not start counts
-    as measured and as holding nothing.
+    target run contiguous and their centres fall along the run. band_for
+    takes the holder centred nearest the target, so only the last holder
+    centred above the target and the first centred below it count. The
+    choice is settled once both are measured, or where the holders all lie
+    on one side, once the band beyond them on the other side is measured,
+    does not start or lies past the end of the bank. A target that no
+    measured band holds gets the unmeasured band whose centre the nearest
+    measured bands point to. A band that does not start counts as measured
+    and as holding nothing.
     """
     measured = set(table.complete)
     done = measured | {int(key[1:3]) for key in table.dead}
@@ -358,9 +387,12 @@ def bands_to_run(table, targets_hz, bands=BANDS):
     for target in targets_hz:
         inside = [b for b in sorted(measured) if table.slow[b] <= target <= table.fast[b]]
         if inside:
-            low, high = min(inside), max(inside)
-            wanted.update(b for b in range(max(low - 1, 0), min(high + 1, bands - 1) + 1)
-                          if b not in done)
+            above = [b for b in inside if table.centre(b) >= target]
+            below = [b for b in inside if table.centre(b) < target]
+            first = max(above) + 1 if above else min(below) - 1
+            last = min(below) - 1 if below else max(above) + 1
+            wanted.update(b for b in range(min(first, last), max(first, last) + 1)
+                          if 0 <= b < bands and b not in done)
             continue
         # measured bands wholly above the target lie below its band, and those
         # wholly below it lie above
@@ -370,16 +402,33 @@ def bands_to_run(table, targets_hz, bands=BANDS):
         high = min(below) - 1 if below else bands - 1
         gap = [b for b in range(low, high + 1) if b not in done]
         if gap:
-            wanted.add(gap[len(gap) // 2])
+            guess = gap_guess(table, target, low, high)
+            wanted.add(min(gap, key=lambda b: abs(b - guess)))
     return sorted(wanted)
+
+
+def gap_guess(table, target, low, high):
+    """Band of a target between low and high, along the log of the centres of
+    the two measured bands nearest that gap, or from the one measured band at
+    CENTRE_STEP a band."""
+    near = sorted(table.complete, key=lambda b: min(abs(b - low), abs(b - high)))[:2]
+    if not near:
+        return (low + high) / 2
+    step = np.log(CENTRE_STEP)
+    if len(near) == 2:
+        first, second = near
+        slope = np.log(table.centre(second) / table.centre(first)) / (second - first)
+        if slope < 0:
+            step = slope
+    return near[0] + np.log(target / table.centre(near[0])) / step
 
 
 def local_table(header, netlist, mro, folder, corner, bias, targets_hz, step_ps=STEP_PS):
     """Band table from kicked runs of only the bands around the targets.
 
-    It holds every band that holds a target and its neighbours, so band_for
-    picks the same band as from the whole table, and it skips the slow or
-    fast bands that no target needs.
+    It holds the bands that decide band_for's pick for every target
+    (bands_to_run), so band_for picks the same band as from the whole table,
+    and it skips the bands that no target needs.
     """
     results, dead = run_kicked(header, netlist, mro, folder, corner, bias, LOCAL_FIRST,
                                "kicked", step_ps)

@@ -39,6 +39,12 @@ LANE_FF = 20.0
 NOMINAL_STEP_PS = 3.0
 NOMINAL_SETTLE_NS = 18.0
 NOMINAL_CYCLES = 12
+# a nominal copy that missed its aim runs again from its own last state. A
+# step in vctrl moves every stage of a ring without mismatch alike, so only
+# the frequency has to settle, not the quadrature. At ss, where all three
+# nominal copies missed by 1.0 to 1.6 %, the runs again read 0.01 deg and
+# drifted by 0.005 deg at most (schematic, commit 62e87bf).
+NOMINAL_RERUN_SETTLE_NS = 5.0
 STEP_PS = 3.0
 SETTLE_NS = 5.0
 CYCLES = 6
@@ -68,7 +74,8 @@ SECANT_V = 1e-3
 # step of the band search's kicked runs. Against 2 ps the bands around the
 # targets ran up to 0.33 % fast at tt and 0.07 % at ss_cold, and the bands
 # and vctrl picked for the targets stayed the same. From 4 ps up the bias
-# block stops on the time step.
+# block stops on the time step, and at 3 ps it stopped once in band 14 at vl
+# at ff (schematic, commit 829c183), which then ran alone at 2 ps.
 KICK_STEP_PS = 3.0
 
 # nets that every copy shares with the bench's sources
@@ -362,31 +369,34 @@ def copy_figures(time, signals, supply, settle=0.0, cycles=CYCLES):
     return {"error": error, "duty": duty, "frequency": frequency, "drift": later - earlier}
 
 
-def run_nominal(header, library, folder, target, point, supply):
+def run_nominal(header, library, folder, target, point, supply, vb):
     """Figures of the copy without mismatch, and its state at the end of the
     run with its vb (saved). The copy checks the oscillator bench's aim: where
     it misses the target by more than that bench's tolerance, vctrl moves once
-    along the band's gain and the copy runs again. Returns (figures, (state,
-    vb), point)."""
+    along the band's gain and the copy runs again from its own last state,
+    with vb held at its operating point (vb). Returns (figures, (state, vb),
+    point)."""
     figures, state = nominal_run(header, library, folder, target, point, supply)
     if bandplan.missed_by(figures["frequency"], target):
         point = bandplan.moved_aim(point, figures["frequency"], target)
         print(f"{target} GHz: the nominal copy ran at {figures['frequency'] / 1e9:.4f} GHz; "
               f"again at vctrl {point[1]:.4f} V", file=sys.stderr)
-        figures, state = nominal_run(header, library, folder, target, point, supply)
+        start = moved_state(state[0], vb - state[1], vb)
+        figures, state = nominal_run(header, library, folder, target, point, supply, start)
     return figures, state, point
 
 
-def nominal_run(header, library, folder, target, point, supply):
+def nominal_run(header, library, folder, target, point, supply, start=None):
+    """One run of the nominal copy, from the kick or else from the state `start`."""
     band, vctrl, _ = point
-    name = f"nom_{tag_of(target)}"
+    name = f"nom_{tag_of(target)}" + ("" if start is None else "_1")
+    settle_ns = NOMINAL_SETTLE_NS if start is None else NOMINAL_RERUN_SETTLE_NS
     window_ns = (NOMINAL_CYCLES + SPARE_CYCLES) / target
-    stop_ns = NOMINAL_SETTLE_NS + window_ns
+    stop_ns = settle_ns + window_ns
     simulate(header, library, folder, name, [("nom", None)], band, vctrl, supply, stop_ns,
-             NOMINAL_STEP_PS, None, window_ns)
+             NOMINAL_STEP_PS, start, window_ns)
     raw = folder / f"{name}.raw"
-    figures = copy_figures(*outputs(raw, "nom"), supply, NOMINAL_SETTLE_NS * 1e-9,
-                           NOMINAL_CYCLES)
+    figures = copy_figures(*outputs(raw, "nom"), supply, settle_ns * 1e-9, NOMINAL_CYCLES)
     return figures, saved(raw, "nom")
 
 
@@ -536,6 +546,20 @@ def first_aim(point, nominal_taps, taps):
     return band, float(np.clip(moved, taps["vl"], taps["vh"]))
 
 
+def carried_aim(aim, expected_hz, target_hz, taps, shift, model):
+    """The first aim moved in its band where the seed, expected at
+    expected_hz there, would miss the target; else the first aim."""
+    band, vctrl = aim
+    try:
+        move = next_aim(band, vctrl, expected_hz, target_hz, taps["vl"], taps["vh"], shift,
+                        model, {})
+    except Unreachable:
+        return aim
+    if move is None or move[0] != band:
+        return aim
+    return move
+
+
 def run_frequency(time, signal, level, settle, cycles=CYCLES):
     """Frequency over the last `cycles` cycles, or over the cycles after half
     the settling time where a slow ring left fewer after it."""
@@ -550,11 +574,14 @@ def run_frequency(time, signal, level, settle, cycles=CYCLES):
 
 
 def run_seed(header, library, folder, target, point, frequency, supply, state, seed, taps,
-             nominal_taps, model):
+             nominal_taps, model, lead=None):
     """Figures of one seed at one target at its own band and vctrl.
 
     The first run starts from the nominal copy's state at the nominal band
-    with vctrl moved with the seed's taps. A run that misses the target moves
+    with vctrl moved with the seed's taps. lead, where given, is the ratio of
+    the seed's first run to the nominal copy at an earlier target; where it
+    says that this first aim would miss the target, vctrl moves first
+    (carried_aim). A run that misses the target moves
     vctrl or the band (next_aim) and the seed runs again from its own last
     state. A run on target whose window is short or still drifts runs again
     longer, and once longer it stands even where it still drifts. Returns
@@ -565,6 +592,13 @@ def run_seed(header, library, folder, target, point, frequency, supply, state, s
     target_hz = target * 1e9
     band, vctrl = first_aim(point, nominal_taps, taps)
     shift = taps["vm"] - nominal_taps["vm"]
+    if lead is not None:
+        plain = vctrl
+        band, vctrl = carried_aim((band, vctrl), lead * frequency, target_hz, taps, shift,
+                                  model)
+        if vctrl != plain:
+            print(f"{tag}_{tag_of(target)}: expected at {lead * frequency / 1e9:.3f} GHz, "
+                  f"first run at vctrl {vctrl:.4f} V", file=sys.stderr)
     settle_ns, expected, left, runs = SETTLE_NS, SLOW_RATIO * frequency, {}, []
     drifted = False
     for attempt in range(SEED_RUNS):
@@ -611,17 +645,26 @@ def run_seed(header, library, folder, target, point, frequency, supply, state, s
 
 
 def run_seeds(header, library, folder, target, point, frequency, supply, state, seeds, taps,
-              model):
+              model, leads=None):
     """Figures of each seeded copy at one target, ({seed: (figures, runs)},
-    [unreachable seeds]). frequency is the nominal copy's."""
+    [unreachable seeds]). frequency is the nominal copy's.
+
+    leads holds each seed's first run over the nominal copy at an earlier
+    target; a first run here at the plain first aim replaces it.
+    """
+    leads = {} if leads is None else leads
     found, unreachable = {}, []
     for seed in seeds:
         try:
             found[seed] = run_seed(header, library, folder, target, point, frequency, supply,
-                                   state, seed, taps[seed], taps[None], model)
+                                   state, seed, taps[seed], taps[None], model, leads.get(seed))
         except Unreachable as error:
             print(error, file=sys.stderr)
             unreachable.append(seed)
+            continue
+        band, vctrl, ran = found[seed][1][0]
+        if (band, vctrl) == first_aim(point, taps[None], taps[seed]):
+            leads[seed] = ran / frequency
     return found, unreachable
 
 
@@ -694,12 +737,16 @@ def main():
 
     # nominal copy, then the seeded copies at their own band and vctrl
     nominal, seeded, unreachable = {}, {seed: {} for seed in SEEDS}, set()
+    leads, nominal_cpu = {}, 0.0
     for target in TARGETS_GHZ:
+        before = cpu_seconds()
         nominal[target], state, points[target] = run_nominal(header, library, folder, target,
-                                                             points[target], corner.vdd)
+                                                             points[target], corner.vdd,
+                                                             taps[None]["vb"])
+        nominal_cpu += cpu_seconds() - before
         found, missed = run_seeds(header, library, folder, target, points[target],
                                   nominal[target]["frequency"], corner.vdd, state, SEEDS, taps,
-                                  model)
+                                  model, leads)
         unreachable.update(missed)
         for seed, value in found.items():
             seeded[seed][target] = value
@@ -760,8 +807,9 @@ def main():
     print(f"settle_drift_deg = {max(drifts):.3f}")
     print(f"seeds = {len(SEEDS)}")
     total = cpu_seconds()
-    print(f"cpu: {total:.0f} s, of which {search_cpu:.0f} s in the band search and "
-          f"{runs_cpu - search_cpu:.0f} s in the nominal and seeded runs; {len(SEEDS)} seeds, "
+    print(f"cpu: {total:.0f} s, of which {search_cpu:.0f} s in the band search, "
+          f"{nominal_cpu:.0f} s in the nominal copies and "
+          f"{runs_cpu - search_cpu - nominal_cpu:.0f} s in the seeded runs; {len(SEEDS)} seeds, "
           f"{SIGMA_ONE_FIN * 1e3:g} mV for one fin", file=sys.stderr)
 
 

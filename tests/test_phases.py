@@ -466,6 +466,51 @@ def test_unreachable_seeds_are_counted(monkeypatch):
     assert sorted(found) == [1, 2, 4]
 
 
+@pytest.mark.parametrize("lead", [0.97, 1.03])
+def test_a_lead_beyond_the_tolerance_moves_the_first_run(monkeypatch, tmp_path, lead):
+    model = phases.BandModel(band_table())
+    target = model.frequency(5, 0.2) / 1e9
+    fake = FakeSeed(monkeypatch, model, lead)
+    figures, runs = phases.run_seed("h", {}, tmp_path, target, (5, 0.2, -1e10), target * 1e9,
+                                    0.7, ({"i": 0.4}, TAPS["vb"]), 3, TAPS, TAPS, model,
+                                    lead=lead)
+    assert len(fake.runs) == 1
+    assert (fake.runs[0][2] < 0.2) == (lead < 1)
+    assert fake.runs[0][3] == phases.SETTLE_NS
+    assert figures["frequency"] == pytest.approx(target * 1e9, rel=1e-9)
+
+
+def test_a_lead_within_the_tolerance_keeps_the_first_aim(monkeypatch, tmp_path):
+    model = phases.BandModel(band_table())
+    target = model.frequency(5, 0.2) / 1e9
+    fake = FakeSeed(monkeypatch, model, 1.01)
+    phases.run_seed("h", {}, tmp_path, target, (5, 0.2, -1e10), target * 1e9, 0.7,
+                    ({"i": 0.4}, TAPS["vb"]), 3, TAPS, TAPS, model, lead=1.01)
+    assert fake.runs[0][1:3] == (5, 0.2)
+
+
+def test_a_lead_past_a_tap_keeps_the_first_aim():
+    model = phases.BandModel(band_table())
+    target = model.frequency(5, 0.2)
+    # a band change would start the seed's plates from the nominal band
+    assert phases.carried_aim((5, 0.2), 0.8 * target, target, TAPS, 0.0, model) == (5, 0.2)
+
+
+def test_leads_come_from_plain_first_runs(monkeypatch):
+    def run_seed(*args):
+        seed, lead = args[8], args[12]
+        vctrl = 0.2 if lead is None else 0.19
+        return {"frequency": 4e9}, [(5, vctrl, 4e9 * (1 + seed / 100))]
+
+    monkeypatch.setattr(phases, "run_seed", run_seed)
+    taps = {seed: TAPS for seed in (None, 1, 2)}
+    leads = {2: 0.9}
+    phases.run_seeds("h", {}, "f", 4.0, (5, 0.2, -1e10), 4e9, 0.7, {}, (1, 2), taps, None,
+                     leads)
+    # seed 1 ran at the plain first aim, seed 2 at its carried one
+    assert leads == {1: pytest.approx(1.01), 2: 0.9}
+
+
 def test_first_aim_moves_with_the_taps():
     own = {"vl": 0.17, "vm": 0.225, "vh": 0.29}
     assert phases.first_aim((5, 0.21, -1e10), TAPS, own) == (5, pytest.approx(0.235))
@@ -522,6 +567,40 @@ def test_a_state_moves_with_the_seed_vb():
                      "xmro.xq.s3": pytest.approx(-0.05), "xbuf_i.a": 0.35, "out_i": 0.7,
                      "vb": 0.48}
     assert state["i"] == 0.4
+
+
+def test_a_nominal_copy_that_misses_runs_again_from_its_own_state(monkeypatch, tmp_path):
+    runs = []
+    frequencies = iter([3.9e9, 4.0e9])
+
+    def simulate(header, library, folder, name, copies, band, vctrl, supply, stop_ns, step_ps,
+                 state, window_ns):
+        runs.append((name, vctrl, state, stop_ns - window_ns))
+
+    monkeypatch.setattr(phases, "simulate", simulate)
+    monkeypatch.setattr(phases, "outputs", lambda raw, tag: (None, [None] * 4))
+    monkeypatch.setattr(phases, "copy_figures",
+                        lambda *args: {"frequency": next(frequencies), "drift": 0.0})
+    monkeypatch.setattr(phases, "saved", lambda raw, tag: ({"i": 0.4, "out_i": 0.7}, 0.59))
+    figures, state, point = phases.run_nominal("h", {}, tmp_path, 4.0, (5, 0.2, -10e9), 0.7,
+                                               0.58)
+    assert [run[0] for run in runs] == ["nom_4p0", "nom_4p0_1"]
+    assert runs[0][2] is None and runs[0][3] == pytest.approx(phases.NOMINAL_SETTLE_NS)
+    # the ring's nodes follow vb down to its operating point
+    assert runs[1][2] == {"i": pytest.approx(0.39), "out_i": 0.7, "vb": 0.58}
+    assert runs[1][3] == pytest.approx(phases.NOMINAL_RERUN_SETTLE_NS)
+    assert point[1] == pytest.approx(0.19) and runs[1][1] == point[1]
+    assert figures["frequency"] == 4.0e9
+
+
+def test_a_nominal_copy_on_target_runs_once(monkeypatch, tmp_path):
+    runs = []
+    monkeypatch.setattr(phases, "simulate", lambda *args: runs.append(args[3]))
+    monkeypatch.setattr(phases, "outputs", lambda raw, tag: (None, [None] * 4))
+    monkeypatch.setattr(phases, "copy_figures", lambda *args: {"frequency": 3.99e9})
+    monkeypatch.setattr(phases, "saved", lambda raw, tag: ({"i": 0.4}, 0.59))
+    phases.run_nominal("h", {}, tmp_path, 4.0, (5, 0.2, -10e9), 0.7, 0.58)
+    assert runs == ["nom_4p0"]
 
 
 class FakeSeed:
