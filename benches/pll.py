@@ -68,10 +68,12 @@ COMPLIANCE = (0.15, 0.45)
 # and vb have settled from the operating point. With the bank's off plates
 # held, the ring settles within about 12 ns at tt and 25 ns at ss at a held
 # vctrl, but vb still fell by 32 uV/ns at 30 ns at ss_lowrc, -820 ppm of ring
-# rate over 8 ns, so the warm-up stays at 60 ns. The
-# drift still to come is taken from the warm-up's last two windows with a
-# fixed time constant, and vctrl and C1 are preset for the ring once the
-# drift is over; a time constant fitted to three windows is printed only.
+# rate over 8 ns, so the warm-up stays at 60 ns. At 30 ns ss, ss_cold and
+# ss_lowrc did not lock (loop bench, schematic, commit 2f1fc3b with the
+# warm-up changed). The drift still to come is taken from the warm-up's last
+# two windows with a fixed time constant, and vctrl and C1 are preset for the
+# ring once the drift is over; a time constant fitted to three windows is
+# printed only.
 # The probe runs PROBE_STOP, two feedback periods and more after
 # PROBE_SETTLE. 100 ppm leaves C1 about 40 uV off lock, a tail of under 2 ps.
 WARM_STOP = 60e-9

@@ -527,3 +527,42 @@ Loop calibration runs cut to 6 ns
    8 to 6 ns. At ss the band search's first trial, band 8 at vm, then held
    8 rising edges where 9 are needed, and the bench stopped before the loop
    ran (sign-off run on commit 42b9c76). The runs are back at 8 ns.
+
+Loop calibration at 3 ps
+   Kicked calibration runs at 3 ps, with one retry at 2 ps, took 8 (ss) to
+   38 s (ss_lowrc) less CPU a corner than at 2 ps but changed the trim
+   (calibration of the loop bench alone, schematic, commit 2f1fc3b with the
+   step at 3 ps). At tt band 6 ran at 3.9970 GHz at vm at 2 ps and at
+   4.0006 GHz at 3 ps, so N = 16 moved from band 5 to band 6, its code from
+   34 to 38 and kvco from -13.07 to -11.63 GHz/V. At ss N = 15 moved from
+   band 1 to band 2, and icp_code_min from 32 to 34. Shorter runs would move
+   the rates further, because the rate of a kicked ring still changes in its
+   last nanoseconds. At tt the last 8 cycles before 7 ns read up to 0.66 %
+   off those before 8 ns, while band 6 lies 0.08 % below the target at vm.
+   The calibration stays at 2 ps and 8 ns.
+
+Loop calibration with KLU
+   The kicked calibration decks solved with KLU took from 6 % less
+   (ss_cold) to 4 % more (ss) CPU than with the default solver, run as
+   pairs at the same time (calibration of the loop bench alone, schematic,
+   commit 2f1fc3b with KLU added to those decks). The trim was the same at
+   every corner, but at ss vctrl of lock moved by 7.6 uV, and the loop bench
+   there gave settle_spread_ps 0.932 and static_offset_ps -1.01 against
+   0.916 and -1.04 with the default solver. The calibration keeps the
+   default solver.
+
+Loop warm-up of 30 ns
+   With the warm-up cut from 60 to 30 ns only tt locked, with
+   settle_spread_ps 1.389 and static_offset_ps +4.84 against 0.423 and
+   +2.00 at 60 ns. ss, ss_cold and ss_lowrc did not lock, with spreads of
+   8.45, 3.60 and 3.24 ps (loop bench, schematic, commit 2f1fc3b with the
+   warm-up at 30 ns). A 100 ns run of the warm-up deck alone at each
+   corner's held vctrl (schematic, commit 2f1fc3b) shows the cause. After
+   the first settling the ring rate rose by 300 ppm between 28 and 40 ns at
+   tt and fell back by 50 ns, it overshot its final rate by 600 ppm at
+   28 ns at ss_cold, and at ss and ss_lowrc it still fell by 580 and
+   250 ppm between 40 and 100 ns. The drift model of the warm-up has a
+   single 10 ns time constant, so the probe's settled rate missed the aim by
+   260 to 570 ppm at tt, ss and ss_cold. At ss_lowrc it missed by about
+   20 ppm, and the loop failed on the drift after release. The warm-up stays
+   at 60 ns.
