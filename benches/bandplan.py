@@ -6,6 +6,7 @@ corner. The oscillator, phases and loop benches take their band table and
 the band and vctrl of each target from here.
 """
 
+import re
 import sys
 from pathlib import Path
 
@@ -101,6 +102,7 @@ def ring_deck(header, netlist, mro, cases, stop_ns=STOP_NS, start="kick", step_p
     lines += [".control", "set noaskquit",
               "op", "write taps.raw v(vb) v(vl) v(vm) v(vh) i(vdd)"]
     for name, band, vctrl, supply, *stop in cases:
+        lines.append(f"echo case {name}")
         lines.append(f"alter vctl dc={vctrl:.5f}")
         lines.append(f"alter vdd dc={supply:.5f}")
         for bit in range(4):
@@ -117,19 +119,48 @@ def ring_deck(header, netlist, mro, cases, stop_ns=STOP_NS, start="kick", step_p
     return "\n".join(lines) + "\n"
 
 
+def case_outcomes(log, cases):
+    """What each case of a deck came to, from its own part of the log:
+    "finished", "no operating point" or "failed"."""
+    parts = re.split(r"^case (\S+)$", log, flags=re.M)
+    sections = dict(zip(parts[1::2], parts[2::2]))
+    outcomes = {}
+    for case in cases:
+        text = sections.get(case[0], "")
+        fatal = any(spicerun.FATAL.search(line) for line in text.splitlines())
+        if f'binary raw file "{case[0]}.raw"' in text and not fatal:
+            outcomes[case[0]] = "finished"
+        elif "could not be simulated" in text:
+            outcomes[case[0]] = "no operating point"
+        else:
+            outcomes[case[0]] = "failed"
+    return outcomes
+
+
 def run_rest(header, netlist, mro, cases, folder, name, step_ps=STEP_PS):
-    """Run cases that start from rest, with the next probe current where
-    ngspice finds no operating point."""
-    for probe in PROBES:
+    """Run cases that start from rest. The cases where ngspice finds no
+    operating point run again with the next probe current; the others keep
+    their runs."""
+    pending = list(cases)
+    for attempt, probe in enumerate(PROBES):
+        deck = name if attempt == 0 else f"{name}_probe{attempt}"
         try:
-            return spicerun.run(ring_deck(header, netlist, mro, cases, start="rest",
-                                          step_ps=step_ps, probe=probe),
-                                folder, name, raw=False)
-        except spicerun.SimulationError as error:
-            if "could not be simulated" not in str(error) or probe == PROBES[-1]:
+            spicerun.run(ring_deck(header, netlist, mro, pending, start="rest",
+                                   step_ps=step_ps, probe=probe),
+                         folder, deck, raw=False)
+            return
+        except spicerun.SimulationError:
+            log = Path(folder) / f"{deck}.log"
+            if probe == PROBES[-1] or not log.exists():
                 raise
-            print(f"{name}: no operating point with a {probe * 1e6:g} uA probe, "
-                  f"run again with the next", file=sys.stderr)
+            outcomes = case_outcomes(log.read_text(errors="replace"), pending)
+            failed = [case for case in pending if outcomes[case[0]] != "finished"]
+            if not failed or any(outcomes[case[0]] == "failed" for case in failed):
+                raise
+            print(f"{deck}: no operating point with a {probe * 1e6:g} uA probe for "
+                  f"{', '.join(case[0] for case in failed)}, run again with the next",
+                  file=sys.stderr)
+            pending = failed
 
 
 def differential(raw):

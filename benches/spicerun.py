@@ -157,7 +157,9 @@ def run(deck_text, folder, name="run", timeout=None, raw=True):
         raw.unlink()
     with open(log, "w") as handle:
         try:
-            result = subprocess.run(["ngspice", "-b", deck.name],
+            # line-buffered, so that ngspice's own errors fall in order
+            # between the lines that the deck echoes
+            result = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck.name],
                                     cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
                                     timeout=timeout)
         except subprocess.TimeoutExpired as error:

@@ -203,6 +203,9 @@ def test_rest_run_takes_the_next_probe_where_no_operating_point(monkeypatch, tmp
     def fake_run(text, folder, name, raw=True):
         decks.append(text)
         if len(decks) == 1:
+            (folder / f"{name}.log").write_text(
+                "case held_4p0\nError: The operating point could not be simulated "
+                "successfully.\n")
             raise bandplan.spicerun.SimulationError(
                 "held.sp failed (exit 0):\nError: The operating point could not be simulated "
                 "successfully.")
@@ -312,3 +315,54 @@ def test_a_kicked_deck_that_fails_otherwise_is_not_run_again(monkeypatch, tmp_pa
         bandplan.kicked_runs("h", "n", "m", tmp_path, [("kick_b05_vl", 5, 0.15, 0.7, 4.0)],
                              "kicked", 3.0)
     assert calls == ["kicked"]
+
+
+REST_LOG = """binary raw file "taps.raw"
+case b00_vl
+binary raw file "b00_vl.raw"
+case b00_vh
+Warning: singular matrix
+Error: The operating point could not be simulated successfully.
+Error during 'write': no writable vector found.
+case b01_vl
+binary raw file "b01_vl.raw"
+"""
+
+
+def test_case_outcomes_reads_each_case_from_its_own_part_of_the_log():
+    cases = [("b00_vl", 0, 0.2, 0.7), ("b00_vh", 0, 0.25, 0.7), ("b01_vl", 1, 0.2, 0.7),
+             ("b01_vh", 1, 0.25, 0.7)]
+    assert bandplan.case_outcomes(REST_LOG, cases) == {
+        "b00_vl": "finished", "b00_vh": "no operating point", "b01_vl": "finished",
+        "b01_vh": "failed"}
+
+
+def test_rest_deck_runs_again_only_the_cases_without_an_operating_point(tmp_path, monkeypatch):
+    cases = [("b00_vl", 0, 0.2, 0.7), ("b00_vh", 0, 0.25, 0.7), ("b01_vl", 1, 0.2, 0.7)]
+    decks = []
+
+    def run(text, folder, name, raw=True):
+        decks.append((name, text))
+        if len(decks) == 1:
+            (folder / f"{name}.log").write_text(REST_LOG)
+            raise bandplan.spicerun.SimulationError("no operating point")
+        return None, ""
+
+    monkeypatch.setattr(bandplan.spicerun, "run", run)
+    bandplan.run_rest("h", "n", "m", cases, tmp_path, "bands")
+    assert [name for name, _ in decks] == ["bands", "bands_probe1"]
+    again = decks[1][1]
+    assert "echo case b00_vh" in again and "echo case b00_vl" not in again
+    assert f"[ {bandplan.PROBES[1]:g} 0 0" in again
+
+
+def test_rest_deck_that_fails_otherwise_is_not_run_again(tmp_path, monkeypatch):
+    cases = [("b00_vl", 0, 0.2, 0.7), ("b01_vh", 1, 0.25, 0.7)]
+
+    def run(text, folder, name, raw=True):
+        (folder / f"{name}.log").write_text(REST_LOG)
+        raise bandplan.spicerun.SimulationError("stopped")
+
+    monkeypatch.setattr(bandplan.spicerun, "run", run)
+    with pytest.raises(bandplan.spicerun.SimulationError):
+        bandplan.run_rest("h", "n", "m", cases, tmp_path, "bands")
