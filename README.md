@@ -133,7 +133,7 @@ ss_cold and ss_lowrc pair slow devices with low passives, where the bias has the
 
 ### Oscillator
 
-`benches/osc.py` runs the ring with its bias block, both buffer pairs, their lanes and next-stage loads, with vctrl held by a source. The band table covers every band at vl (fast end) and vh (slow end), the taps that the bias block gives at the same corner, so it covers only what calibration can use. Each case starts from its operating point with 1 mV between i and ib, set by a current that is off from the first picosecond, and no forced swing. The current is scaled from an operating point with a 1 uA probe; where ngspice finds no operating point with that probe (it happened at one vctrl in two crossings), the deck runs again with 0.3 uA and then 3 uA. A case whose envelope still grows at the end of its run is run again longer, the last time over the 32 ns that the controller waits after a band change. The bench prints the number of band and tap cases that do not reach full swing (`bands_not_starting`) and the longest time to 90 % of the settled swing (`startup_growth_ns`).
+`benches/osc.py` runs the ring with its bias block, both buffer pairs, their lanes and next-stage loads, with vctrl held by a source. The band table covers every band at vl (fast end) and vh (slow end), the taps that the bias block gives at the same corner, so it covers only what calibration can use. Each case starts from its operating point with 1 mV between i and ib, set by a current that is off from the first picosecond, and no forced swing. The current is scaled from an operating point with a 1 uA probe; the cases for which ngspice finds no operating point with that probe run again with 0.3 uA and then 3 uA, and the others keep their runs. Each case echoes its name into the log, so its own part of the log tells which it was. At ss_cold one band case and one pushing case took the 0.3 uA probe (oscillator bench, schematic, commit 77f1493). A case whose envelope still grows at the end of its run is run again longer, the last time over the 32 ns that the controller waits after a band change. The bench prints the number of band and tap cases that do not reach full swing (`bands_not_starting`) and the longest time to 90 % of the settled swing (`startup_growth_ns`).
 
 The gain printed for 3.5, 4.0 and 4.5 GHz is signed, from vl to vh in the band that holds the frequency nearest its centre, and must be negative, because the pump's up output lowers vctrl. A band whose frequency at vh is not below that at vl is counted in `kvco_rising_bands` and makes the overlap fail. Pushing is taken at the band and vctrl of each frequency, with the supply 1 % under and over the corner's own, so at 0.665 V the low case runs 1 % under the supply range. Those runs start from rest too, and pushing is measured over 50 cycles after 4 ns, only where the envelope holds within 1 % over the window. vctrl for each frequency comes from a quadratic through the band's frequencies at vl, vm and vh, the vm run started from rest like the band table. The mean of the two supply runs stands for the ring at the corner's supply: where it misses the frequency by more than 0.5 %, vctrl moves once along the band's gain and both runs are made again.
 
@@ -179,7 +179,9 @@ The quadrature error of a run is the largest deviation of the four rising-edge s
 
 `make crossings` runs the oscillator and bias benches with `signoff sim ... --at` over devices tt, ss and ff, at 0 and 105 C, at 0.665 and 0.735 V, with R and C together at -20 and +20 %, and with R and C apart at tt devices, 32 cases a bench. Its generator, `benches/crossings.py`, writes `doc/crossings.rst` from signoff's own row lines, with every miss listed. Misses stand under `crossings` in `signoff/pending` with their figures.
 
-The sweep in `doc/crossings.rst` ran all 64 cases on commit 5fc4e2b (schematic). Every row of the bias bench and of 30 oscillator cases was met; at ff devices, 0 C, R and C at +20 %, at both supplies, the gain at 3.5, 4.0 and 4.5 GHz lies beyond the kvco rows (-16.2, -18.3 and -20.9 to -21.1 GHz/V), so the trim code there would fall under the 20 that those rows keep. After that sweep the oscillator bench's separate held runs were folded into its pushing runs; run alone on commit 42b9c76 at the five corners, the new form gave the same kvco figures at every corner, the same pushing at tt, ss_cold and ss_lowrc, and pushing within 0.0002 %/% at ff and 0.0004 %/% at ss, where a first aim missed by more than 0.5 % and was run again. The sweep was not run again on the new form.
+The sweep in `doc/crossings.rst` ran all 64 cases on commit 5fc4e2b (schematic), with the bias block that came before the mismatch-hardened one. Every row of the bias bench and of 30 oscillator cases was met. At ff devices, 0 C, R and C at +20 %, at both supplies, the gain at 3.5, 4.0 and 4.5 GHz lies beyond the kvco rows (-16.2, -18.3 and -20.9 to -21.1 GHz/V), so the trim code there would fall under the 20 that those rows keep. The oscillator half of the sweep has not been run again on the mismatch-hardened bias.
+
+`doc/crossings_bias.rst` holds the bias half of the sweep on the mismatch-hardened bias (`python3 benches/crossings.py --bench biastaps --doc doc/crossings_bias.rst`, 32 cases, commit b0e8b7b, schematic). The reference starts within 752 ns at every crossing. At ff devices, 105 C, R and C at +20 %, vl lies 0.11 mV under the pump's 0.15 V at 0.665 V and the worst seed 7.7 mV under it at 0.665 V and 7.2 mV at 0.735 V. These stand under `crossings` in `signoff/pending`.
 
 ### Loop
 
