@@ -254,9 +254,14 @@ closed.
        512-fin Mq and a 256-fin comparator for vb, the tap supply held at
        vb by a 2048-fin comparator; the sigma of vb fell from 63.7 to
        3.2 mV at tt; the loop bench starts the bias from its own operating
-       point and holds vctrl through the warm-up and probe
+       point and holds vctrl through the warm-up and probe; a 24-fin vb
+       lifter, because with the 2-fin one the new bias reached 90 % of its
+       current only 1.35 us after the supply ramp at 0 C with R and C at
+       +20 %
      - seed_tap_headroom, seed_tap_low_compliance, seed_tap_high_compliance,
-       seed_ring_current, seed_vb_vm; fault bias_tap_pair_fins
+       seed_ring_current, seed_vb_vm, bias_startup; fault
+       bias_tap_pair_fins; pending: crossings (vl at ff, 105 C, R and C at
+       +20 %)
    * - C2
      - Seeds ran up to 43.9 % off their target at ff because band and
        vctrl were held from the nominal aim, so quadrature and duty were

@@ -584,3 +584,16 @@ Loop warm-up of 30 ns
    260 to 570 ppm at tt, ss and ss_cold. At ss_lowrc it missed by about
    20 ppm, and the loop failed on the drift after release. The warm-up stays
    at 60 ns.
+
+Rest decks run again whole for one case
+   With the mismatch-hardened bias the oscillator bench at ss_cold found no
+   operating point with the 1 uA probe for some cases of its band table,
+   and a loaded run also none with 0.3 uA, so the whole band deck ran two
+   and three times and the bench passed the 20 minutes of its entry
+   (oscillator bench, schematic, commit b0e8b7b, nine runs on eight cores).
+   The same happened with the 2-fin vb lifter (commit c7a5240), so the
+   lifter did not cause it. Each case now echoes its name into the log,
+   ngspice writes its log line by line, and only the cases without an
+   operating point run again with the next probe. At ss_cold that was one
+   band case and one pushing case, and the bench took 514 s of CPU
+   (commit 77f1493).
