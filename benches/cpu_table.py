@@ -22,7 +22,8 @@ def bench_seconds(root):
             raise SystemExit(f"{log}: not a bench log under spec/BENCH/CORNER")
         at = parts.index("spec")
         bench, corner = parts[at + 1], parts[at + 2]
-        fault = parts[at - 1] if at > 0 and "faults" in parts[:at] else None
+        # a planted fault reruns its bench under faults/NAME/
+        fault = parts[parts.index("faults") + 1] if "faults" in parts[:at] else None
         found.setdefault((bench, fault), {})[corner] = int(matches[-1])
     return found
 

@@ -289,7 +289,8 @@ closed.
      - severe for CI
      - a gate capacitor and a leakage dummy on the pump's up leg; the loop
        comes within 1 ps of its end value 56 to 72 ns after release at ss,
-       ss_cold and ss_lowrc and runs 200 ns after release. A PMOS that holds each off bank plate at the follower
+       ss_cold and ss_lowrc (loop bench, schematic, commit 2f1fc3b) and
+       runs 200 ns after release. A PMOS that holds each off bank plate at the follower
        gate cured the ring drift, but with the mismatch-hardened bias the
        runs from rest found no operating point at ss_cold, so it is not
        taken

@@ -25,6 +25,16 @@ def test_minutes_by_bench_and_corner(tmp_path):
     assert "| all benches | 27.0 | |" in text
 
 
+def test_fault_rerun_is_a_row_of_its_own(tmp_path):
+    bench_log(tmp_path, "spec", "divider", "tt", seconds=60)
+    bench_log(tmp_path, "faults", "divider_n4_polarity", "run", "spec", "divider", "tt",
+              seconds=66)
+    found = cpu_table.bench_seconds(tmp_path)
+    assert found[("divider", "divider_n4_polarity")] == {"tt": 66}
+    assert "| divider, rerun for the planted fault divider_n4_polarity | 1.1 |" in \
+        cpu_table.table(found)
+
+
 def test_log_without_a_cpu_line_is_left_out(tmp_path):
     log = tmp_path / "spec" / "osc" / "tt" / "command.log"
     log.parent.mkdir(parents=True)

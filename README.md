@@ -31,77 +31,90 @@ Every output carries one divider-equivalent and one prescaler-equivalent clock l
 
 ## Results
 
-Every figure below comes from schematic transistor simulation in ngspice, from one `signoff run signoff/sauqpll.toml` on a clean clone of commit d0f13ca (`bash .ci/run` with an empty HOME, 2026-12-22), whose ring, bias, pump, divider and loop bench are those of this tree. Since that run the prescaler, the phases bench's aim, the hand-over bench's C1 reading and the bias bench's seeded loop changed, and no complete sign-off run of this tree was made; the runs of the changed benches are named in their sections and in `signoff/pending`. The seeded bias rows, the seed rows of the phases bench and the prescaler rows are not in this table. No block is drawn, so there is no extracted figure, and no figure comes from a model. The rows and their limits are the specification's, in `signoff/sauqpll.limits.toml`, and the project's own rows are in `signoff/sauqpll.toml`. The table was printed by `python3 benches/results_table.py build/signoff/sauqpll/spec/values.csv` from that run.
+Every figure below comes from schematic transistor simulation in ngspice, from one `signoff run signoff/sauqpll.toml` on a clean clone of commit 192932e (`bash .ci/run` with an empty HOME, 2026-12-23), whose circuits and benches are those of this tree. No block is drawn, so there is no extracted figure, and no figure comes from a model. The rows and their limits are the specification's, in `signoff/sauqpll.limits.toml`, and the project's own rows are in `signoff/sauqpll.toml`. The table was printed by `python3 benches/results_table.py build/signoff/sauqpll/spec/values.csv` from that run.
 
 | Row | Limit | tt | ss | ff | ss_cold | ss_lowrc |
 |---|---|---|---|---|---|---|
-| range_low | at most 3.5 GHz | 2.0069 | 1.2673 | 3.2641 | 2.7192 | 2.5833 |
-| range_high | at least 4.5 GHz | 8.98 | 5.4936 | 13.6537 | 11.1002 | 8.8795 |
-| band_overlap | at least 10 % | 45.08 | 44.97 | 46.87 | 24.16 | 35.25 |
-| pushing_3p5 | at most 0.25 %/% | 0.0064 | 0.0371 | 0.0602 | 0.0203 | 0.0005 |
-| pushing_4p0 | at most 0.25 %/% | 0.0012 | 0.0149 | 0.0544 | 0.0138 | 0.0092 |
-| pushing_4p5 | at most 0.25 %/% | 0.0097 | 0.0362 | 0.0481 | 0.0046 | 0.0189 |
-| pushing_3p5_stretch | at most 0.1 %/% (stretch) | 0.0064 | 0.0371 | 0.0602 | 0.0203 | 0.0005 |
-| pushing_4p0_stretch | at most 0.1 %/% (stretch) | 0.0012 | 0.0149 | 0.0544 | 0.0138 | 0.0092 |
-| pushing_4p5_stretch | at most 0.1 %/% (stretch) | 0.0097 | 0.0362 | 0.0481 | 0.0046 | 0.0189 |
-| quadrature_3p5 | at most 3 deg | 2.568 | 2.032 | 2.976 | 3.531 | 2.472 |
-| quadrature_4p0 | at most 3 deg | 2.574 | 1.916 | 2.956 | 3.393 | 2.426 |
-| quadrature_4p5 | at most 3 deg | 2.339 | 1.74 | 2.85 | 3.122 | 2.42 |
-| duty_low | at least 47 % | 49.398 | 49.481 | 49.225 | 49.069 | 49.112 |
-| duty_high | at most 53 % | 50.898 | 50.53 | 51.113 | 50.939 | 50.621 |
+| range_low | at most 3.5 GHz | 2.0682 | 1.292 | 3.3448 | 2.6901 | 2.5447 |
+| range_high | at least 4.5 GHz | 9.0464 | 5.5214 | 13.6805 | 11.0501 | 8.8202 |
+| band_overlap | at least 10 % | 45.18 | 45.13 | 46.45 | 22.7 | 33.37 |
+| pushing_3p5 | at most 0.25 %/% | 0.0044 | 0.0546 | 0.0581 | 0.0209 | 0.0076 |
+| pushing_4p0 | at most 0.25 %/% | 0.0033 | 0.019 | 0.0523 | 0.0157 | 0.0191 |
+| pushing_4p5 | at most 0.25 %/% | 0.0109 | 0.0253 | 0.046 | 0.0075 | 0.0252 |
+| pushing_3p5_stretch | at most 0.1 %/% (stretch) | 0.0044 | 0.0546 | 0.0581 | 0.0209 | 0.0076 |
+| pushing_4p0_stretch | at most 0.1 %/% (stretch) | 0.0033 | 0.019 | 0.0523 | 0.0157 | 0.0191 |
+| pushing_4p5_stretch | at most 0.1 %/% (stretch) | 0.0109 | 0.0253 | 0.046 | 0.0075 | 0.0252 |
+| quadrature_3p5 | at most 3 deg | 1.981 | 1.549 | 2.169 | 2.345 | 1.901 |
+| quadrature_4p0 | at most 3 deg | 2.033 | 1.478 | 2.141 | 2.394 | 1.807 |
+| quadrature_4p5 | at most 3 deg | 1.946 | 1.541 | 2.256 | 2.386 | 1.934 |
+| duty_low | at least 47 % | 49.705 | 49.522 | 49.62 | 49.431 | 49.334 |
+| duty_high | at most 53 % | 50.807 | 50.526 | 50.93 | 50.864 | 50.61 |
 | lock_typical | at least 1 | 1.0 | not run | not run | not run | not run |
 | lock_corners | at least 1 | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 |
 | loop_count | at least 1 | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 |
 | loop_sign | at least 1 | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 |
-| power | at most 16 mW | 9.629 | not run | not run | not run | not run |
-| power_all_corners | at most 16 mW (stretch) | 9.629 | 6.192 | 12.453 | 7.27 | 8.841 |
-| kvco_3p5 | at least -14.8 GHz/V, at most -4.33 GHz/V | -10.637 | -8.762 | -11.657 | -7.024 | -5.432 |
-| kvco_4p0 | at least -16.92 GHz/V, at most -4.95 GHz/V | -11.694 | -9.986 | -12.787 | -7.954 | -6.161 |
-| kvco_4p5 | at least -19.03 GHz/V, at most -5.57 GHz/V | -14.644 | -9.986 | -14.247 | -9.301 | -7.179 |
-| icp_code_low | at least 20 | 34.0 | 32.0 | 35.0 | 61.0 | 49.0 |
-| icp_code_high | at most 101 | 37.0 | 36.0 | 37.0 | 64.0 | 55.0 |
+| power | at most 16 mW | 10.079 | not run | not run | not run | not run |
+| power_all_corners | at most 16 mW (stretch) | 10.079 | 6.402 | 13.178 | 7.517 | 8.675 |
+| kvco_3p5 | at least -14.8 GHz/V, at most -4.33 GHz/V | -10.743 | -8.776 | -11.907 | -7.002 | -5.373 |
+| kvco_4p0 | at least -16.92 GHz/V, at most -4.95 GHz/V | -11.789 | -9.991 | -13.039 | -7.929 | -6.571 |
+| kvco_4p5 | at least -19.03 GHz/V, at most -5.57 GHz/V | -13.077 | -9.991 | -14.486 | -9.254 | -7.117 |
+| icp_code_low | at least 20 | 34.0 | 32.0 | 35.0 | 60.0 | 50.0 |
+| icp_code_high | at most 101 | 36.0 | 36.0 | 38.0 | 64.0 | 54.0 |
 | icp_moduli_bracketed | at most 0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| pump_mismatch | at most 5 % | 2.013 | 3.158 | 1.252 | 3.322 | 3.875 |
-| pump_compliance | at most 5 % | 2.867 | 3.24 | 3.306 | 2.633 | 4.477 |
-| tap_headroom | at least 0 V | 0.0182545 | 0.0174205 | 0.0230599 | 0.0314534 | 0.0456974 |
-| tap_low_compliance | at least 0 V | 0.0171846 | 0.0173767 | 0.0162005 | 0.0217789 | 0.0258668 |
-| tap_high_compliance | at least 0 V | 0.20186 | 0.176546 | 0.209869 | 0.202632 | 0.165091 |
+| pump_mismatch | at most 5 % | 2.019 | 3.13 | 1.191 | 3.323 | 3.746 |
+| pump_compliance | at most 5 % | 2.863 | 3.225 | 3.281 | 2.626 | 4.35 |
+| tap_headroom | at least 0 V | 0.0235835 | 0.0215216 | 0.0264612 | 0.0291959 | 0.0441813 |
+| tap_low_compliance | at least 0 V | 0.017115 | 0.0179436 | 0.0179221 | 0.0233244 | 0.0251671 |
+| tap_high_compliance | at least 0 V | 0.201685 | 0.176396 | 0.207839 | 0.202389 | 0.169147 |
 | bias_startup | at least 1 | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 |
-| cal_settle_vl | at most 5 mV | 0.002 | 0.006 | 0.0 | 0.002 | 0.003 |
-| cal_settle_vm | at most 5 mV | 0.002 | 0.003 | 0.007 | 0.002 | 0.001 |
-| cal_settle_vh | at most 5 mV | 0.007 | 0.013 | 0.008 | 0.006 | 0.006 |
-| cal_c1_hold | at most 1 mV | 0.03 | 0.056 | 0.013 | 0.024 | 0.037 |
-| vb_ring_shift | at most 2 mV | 0.233837 | 0.498828 | 0.141478 | 0.888961 | 1.39757 |
-| vb_headroom | at least 30 mV | 119.551 | 103.538 | 147.779 | 49.5442 | 63.8058 |
-| vb_shunt | at least 0.25 | 0.816269 | 0.821882 | 0.816923 | 0.813833 | 0.822271 |
-| tap_shunt | at least 0.25 | 0.401172 | 0.414311 | 0.403914 | 0.404349 | 0.428055 |
-| vb_supply_slope | at least -0.01, at most 0.01 | 0.00100876 | 0.000760475 | 0.000977816 | -0.000241452 | 0.00235958 |
+| cal_settle_vl | at most 5 mV | 0.01 | 0.005 | 0.0 | 0.004 | 0.003 |
+| cal_settle_vm | at most 5 mV | 0.002 | 0.003 | 0.006 | 0.002 | 0.001 |
+| cal_settle_vh | at most 5 mV | 0.009 | 0.011 | 0.005 | 0.005 | 0.007 |
+| cal_c1_hold | at most 1 mV | 0.037 | 0.059 | 0.023 | 0.03 | 0.04 |
+| vb_ring_shift | at most 2 mV | 0.171539 | 0.25925 | 0.187514 | 1.15246 | 1.46677 |
+| vb_headroom | at least 30 mV | 114.047 | 99.287 | 142.347 | 51.5585 | 69.3784 |
+| vb_shunt | at least 0.25 | 0.44153 | 0.453387 | 0.441345 | 0.441461 | 0.455449 |
+| tap_shunt | at least 0.25 | 0.457721 | 0.459929 | 0.457502 | 0.45422 | 0.443105 |
+| vb_supply_slope | at least -0.01, at most 0.01 | 0.000238576 | -0.000405952 | 0.000341554 | -0.000775556 | -0.000657911 |
+| seed_tap_headroom | at least 0 V | 0.0187375 | 0.0139353 | 0.0216281 | 0.0243117 | 0.0378456 |
+| seed_tap_low_compliance | at least 0 V | 0.00868763 | 0.010305 | 0.00945496 | 0.0149738 | 0.0176368 |
+| seed_tap_high_compliance | at least 0 V | 0.195186 | 0.173584 | 0.200872 | 0.19527 | 0.164672 |
+| seed_ring_current | at most 20 % | 10.1266 | 9.19566 | 10.9968 | 9.28028 | 7.97166 |
+| seed_vb_vm | at most 10 mV | 6.37648 | 4.93726 | 6.50436 | 6.62788 | 5.52941 |
 | band_startup | at most 0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| startup_growth | at most 16 ns | 0.687 | 1.095 | 0.419 | 0.729 | 0.741 |
+| startup_growth | at most 16 ns | 0.665 | 1.073 | 0.407 | 0.671 | 0.757 |
 | kvco_rising_bands | at most 0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 | divider_counts | at most 0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| duty_nominal | at most 0.5 % | 0.237 | 0.039 | 0.27 | 0.117 | 0.063 |
+| duty_nominal | at most 0.5 % | 0.244 | 0.029 | 0.27 | 0.122 | 0.059 |
+| prescaler_counts | at most 0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| prescaler_parked_edges | at most 0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| seed_frequency | at most 2 % | 1.41 | 1.28 | 1.32 | 1.38 | 1.45 |
+| seed_unreachable | at most 0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 
-In that run the loop locked at every corner from a 40 ps step as a whole transistor run, with a static offset at the detector of +8.2 ps (tt), +7.9 ps (ss), +3.1 ps (ff), +1.1 ps (ss_cold) and +1.4 ps (ss_lowrc), settled to 0.15 to 1.55 ps peak to peak over the last 32 cycles (1.55 ps at ss, against the 2 ps that lock allows), and drew 9.6 mW at tt (6.2 to 12.5 mW over the corners). The ripple on vctrl in lock was 0.56 to 1.53 mV peak to peak, and the reference-spur estimate from its 250 MHz tone -58.0 to -68.4 dBc (recorded, not gated). The trim code over N = 14 to 18 stayed within 32 to 64 at every corner.
+In that run the loop locked at every corner from a 40 ps step as a whole transistor run, with a static offset at the detector of +2.00 ps (tt), -1.06 ps (ss), -1.10 ps (ff), -1.79 ps (ss_cold) and -0.73 ps (ss_lowrc), settled to 0.08 to 0.91 ps peak to peak over the last 32 cycles, and drew 10.1 mW at tt (6.4 to 13.2 mW over the corners). Over the last 8 ns of its warm-up the ring drifted by -124 (tt), -119 (ss), -33 (ff), +49 (ss_cold) and -53 ppm (ss_lowrc) at a held vctrl. The ripple on vctrl in lock was 0.43 to 1.33 mV peak to peak, and the reference-spur estimate from its 250 MHz tone -59.0 to -71.2 dBc (recorded, not gated). The trim code over N = 14 to 18 stayed within 32 to 64 at every corner.
 
-The quadrature rows miss at ss_cold (3.53, 3.39 and 3.12 deg) and stand in `signoff/pending` with their attempts; at ff the row at 3.5 GHz is met with 2.98 deg, 0.02 deg inside its limit, and it moved by 0.02 deg between two sign-off runs of the same circuit (commits 9ef0917 and d0f13ca) whose phases benches differed only in the lengths of the nominal and seeded runs. The bandwidth, peaking, lock-time, jitter, model-agreement, logic and flow rows have no bench yet and stand there too.
+Every row that has a bench is met at the five corners. The static offset at tt sits at the 2 ps aimed at and the ring's drift is not yet cured; both stand in `signoff/pending` (static_offset, ring_drift). The bandwidth, peaking, lock-time, jitter, model-agreement, logic and flow rows have no bench yet and stand there too.
 
-Halving the oscillator bench's largest time step (`python3 benches/osc.py --corner tt --step-scale 0.5`, 1 ps against 2 ps, commit 0669967, whose ring, bias, buffers and pushing runs are those of this tree, with separate held runs) gave pushing at 3.5, 4.0 and 4.5 GHz of 0.0066, 0.0012 and 0.0097 %/% against 0.0064, 0.0012 and 0.0097 %/% at the full step in the run above, so the step moves the figures by 0 to 3 % (schematic). At ss_lowrc an earlier pair of runs (commit 457302b, the same ring, two thirds of the present vb feed) moved them by 0 to 4 %.
+Halving the oscillator bench's largest time step (`python3 benches/osc.py --corner tt --step-scale 0.5`, 1 ps against 2 ps, commit 0669967, whose ring, buffers and pushing runs are those of this tree, with the bias block that came before the mismatch-hardened one and separate held runs) gave pushing at 3.5, 4.0 and 4.5 GHz of 0.0066, 0.0012 and 0.0097 %/% against 0.0064, 0.0012 and 0.0097 %/% at the full step, so the step moved the figures by 0 to 3 % (schematic). At ss_lowrc an earlier pair of runs (commit 457302b, the same ring, two thirds of that bias's vb feed) moved them by 0 to 4 %. The pair was not run again on the mismatch-hardened bias.
 
 ### CPU time
 
-Each bench prints its own CPU time and that of its simulations on stderr (`bench cpu`, and `cpu` for the phases bench). In the run named above, with eight benches at a time on the eight cores of this machine, they were:
+Each bench prints its own CPU time and that of its simulations on stderr (`bench cpu`, and `cpu` for the phases bench). In the run named above, with eight benches at a time on the eight cores of this machine, they were as below (`python3 benches/cpu_table.py build/signoff/sauqpll`, from the benches' own logs):
 
 | Bench | CPU minutes, five corners | Largest corner |
 |---|---|---|
-| osc | 33.4 | 7.7 (ss) |
-| biastaps | 4.5 | 1.0 (ss) |
-| calhandover | 11.5 | 2.5 (ff) |
-| phases | 45.0 | 12.1 (ff) |
-| divider | 7.3, and 6.9 more for the planted fault's rerun | 1.6 (ss_cold) |
-| loop | 70.7 | 15.2 (ff) |
+| biastaps | 6.4 | 1.4 (ss_cold) |
+| biastaps, rerun for the planted fault bias_tap_pair_fins | 6.0 | 1.3 (ss_cold) |
+| calhandover | 12.1 | 2.8 (ff) |
+| divider | 5.9 | 1.2 (ff) |
+| divider, rerun for the planted fault divider_n4_polarity | 6.0 | 1.2 (ff) |
+| loop | 67.8 | 14.4 (ff) |
+| osc | 37.9 | 8.8 (ss_cold) |
+| phases | 39.0 | 9.3 (ff) |
+| prescaler | 9.7 | 2.0 (ss_cold) |
+| all benches | 190.8 | |
 
-The whole `.ci/run` took 179.6 CPU minutes and 24.4 minutes on eight cores. That is under the 200 CPU minutes that a 2-core machine allows in its 120 minutes, and over the 150 aimed at, so the item stands in `signoff/pending` (cpu_budget). The figures move between runs with eight benches at a time: the oscillator bench at tt took 377 s in the run above and 485 s in the sign-off run on commit 42b9c76, whose oscillator bench is the same (that run stopped in the loop's calibration at ss, see `doc/failures.rst`), and the loop at tt 831 s here against 860 s there, where its calibration runs were 2 ns shorter. Run two at a time on commit 42b9c76, as on a 2-core machine, the same two took 381 s and 786 s. The loop (3 ps steps over a 60 ns warm-up and 240 ns after release) and the phases bench (60 seeded runs a corner) take most of it. Since that run the phases bench measures fewer bands, runs again only the kicked cases that stop, carries each seed's offset from one target to the next and reruns a missed nominal copy from its own state. On commit 62e87bf, three benches at a time, it took 42.5 CPU minutes over the five corners (10.2 at ff), against 57.1 for commit 2f1fc3b two at a time, with the same quadrature and duty figures to within 0.04 deg and 0.02 %.
+The run took 26.6 minutes on eight cores, and the unit tests and the package install add under a minute of CPU. The benches' 190.8 CPU minutes are under the 200 that a 2-core machine allows in its 120 minutes, and over the 150 aimed at, so the item stands in `signoff/pending` (cpu_budget). The figures move between runs of the same code on a shared machine, by up to a quarter for one bench at one corner (the phases bench at ss_lowrc took 427 and 539 s on commit 62e87bf). The loop (3 ps steps over a 60 ns warm-up and 200 ns after release) and the phases bench (60 seeded runs a corner) take most of it.
 
 ## Sign-off
 
@@ -143,7 +156,9 @@ The gain printed for 3.5, 4.0 and 4.5 GHz is signed, from vl to vh in the band t
 
 It then solves DC operating points of the phases bench's own dice: the bias, the ring, the buffers and the phase loads of seed 1 to 20, drawn exactly as that bench draws them, and the same deck with no mismatch. The bias block and the pump's reference diode sit on supplies of their own, so the main supply carries the ring and the buffers alone. On the worst seed the bench prints the three tap margins by the bounds of the nominal rows, with |Vtp| taken at the seed's own vb on a test device that carries the most negative offset of that die's four triode PMOS devices, the largest change of the ring and buffer current from the nominal copy's, and the largest change of vb - vm from nominal. The spread of vb and of iref is printed and not gated.
 
-With the mismatch-hardened bias the worst seeds gave, at tt, a vl margin of 18.7 mV, a tap headroom of 8.7 mV, a ring and buffer current 10.1 % off the nominal copy's and vb - vm 6.4 mV off nominal, and the sigma of vb was 3.2 mV (bias bench, schematic, commit fe93f96, which has the bias block of this tree); all five seeded rows held at the five corners in that run.
+In the sign-off run named under Results the worst seeds gave a vl margin of 8.7 (tt), 10.3 (ss), 9.5 (ff), 15.0 (ss_cold) and 17.6 mV (ss_lowrc), a tap headroom of 18.7, 13.9, 21.6, 24.3 and 37.8 mV, a ring and buffer current 10.1, 9.2, 11.0, 9.3 and 8.0 % off the nominal copy's, and vb - vm 6.4, 4.9, 6.5, 6.6 and 5.5 mV off nominal (schematic, commit 192932e). The sigma of vb over the seeds was 2.6 (tt), 2.4 (ss), 2.6 (ff), 2.7 (ss_cold) and 2.4 mV (ss_lowrc) in the same run.
+
+The start-up lifter on vb has 24 fins. With 2 fins the reference reached 90 % of its current 1168 ns after the end of the 1 us ramp with tt devices at 0 C and R and C at +20 %, and 1351 ns with ss devices there, because the shunt, turned fully on by the still starved comparator, took the lifter's current. With 24 fins the slowest start in the sign-off run was 736 ns (ss), and 752 ns over the 32 crossings of `doc/crossings_bias.rst`.
 
 ### Calibration hand-over
 
@@ -154,6 +169,8 @@ With the mismatch-hardened bias the worst seeds gave, at tt, a vl margin of 18.7
 `benches/phases.py` runs the ring, the bias and both buffer pairs with their 20 fF lanes and dummy loads at 3.5, 4.0 and 4.5 GHz, and every copy runs at the band and vctrl that its own calibration would pick. The copy without mismatch is aimed by the oscillator bench's method (the band table and the aim are in `benches/bandplan.py`, which the oscillator, phases and loop benches import), and where it misses by more than 0.5 %, vctrl moves once along the band's gain and that copy runs again from its own last state, settling 5 ns, because a step in vctrl moves every stage of a ring without mismatch alike. One operating point of every copy's bias block gives each seed its own vb and taps. A seed starts from the nominal copy's state at the nominal band, with vctrl moved by its own middle tap and vb held at its own level. At 4.0 and 4.5 GHz the ratio of a seed's first run at an earlier target to the nominal copy there is taken as its ratio here, and where that says the first run would miss by more than 1.5 %, vctrl moves along the band's gain before the first run, within the same band. A seed more than 1.5 % off its target runs again from its own last state, with vctrl moved along the band's gain, and where that would leave the seed's own taps, in the next band, as calibration does; a seed runs at most six times a target. The bench prints the largest |f/target - 1| (`freq_dev_max_pct`) and the number of seeds whose target no band reaches between their own taps (`seeds_unreachable`), and reads quadrature and duty over the seeds that reach each target. Its band table comes from kicked runs of only the bands around the targets. It starts from band 7 alone and adds bands until, for every target, the last band that holds it with its centre above the target and the first that holds it with its centre below are measured. Where the holders all lie on one side, the band beyond them on the other side must be measured, not start or lie past the end of the bank. Both ends of a band fall as the code rises, and so do the centres, so the band nearest each target's centre is then the one that the whole table gives (a unit test checks this against the tt table scaled to the spread of the corners). A target that no measured band holds is looked for where the centres of the two nearest measured bands point, or at a ratio of 0.92 a band while only one is measured. The kicked runs go at a 3 ps step, which moved the bands around the targets by at most 0.33 % at tt against 2 ps and changed no pick, and the cases of a kicked deck that stop on the time step run again alone at 2 ps. The deck is flattened so that every device of every instance gets its own threshold offset (the instance parameter delvtrand), drawn from a Gaussian of sigma 15 mV divided by the square root of its fin count with NumPy's default generator and a fixed seed. Seeds 1 to 20 run at each frequency, 60 samples, and one copy runs with no mismatch. The nominal copy settles 18 ns from a kick and is measured over 12 cycles; each seeded copy starts from the nominal copy's last state with its own bias at its operating point, settles 5 ns and is measured over 6 cycles at a 3 ps step; a run again settles 3 ns after a move of vctrl and 10 ns after a band change. A seed whose quadrature still drifts is run again longer, up to three times.
 
 The quadrature error of a run is the largest deviation of the four rising-edge spacings (I to Q, Q to IB, IB to QB, QB to I, at vdd/2) from 90 degrees. The bench prints its worst, mean and sigma over the seeds at each frequency, the lowest and highest duty cycle over every output, seed and frequency, and the largest deviation of the nominal copy's duty cycle from 50 %.
+
+In the sign-off run named under Results every seed of every corner reached its target between its own taps and ran within 1.28 to 1.45 % of it. The worst quadrature error over the 60 samples of a corner was 2.03 deg at tt, 1.55 at ss, 2.26 at ff, 2.39 at ss_cold and 1.93 at ss_lowrc, with means of 0.83 to 1.35 deg and sigmas of 0.34 to 0.55 deg at each frequency. The duty cycle stayed within 49.33 to 50.93 % over every output and seed (mean 49.97 to 50.23 %, sigma 0.18 to 0.26 %), and the nominal copies lay within 0.27 % of 50 % (schematic, commit 192932e).
 
 ### Divider
 
@@ -189,7 +206,7 @@ The sweep in `doc/crossings.rst` ran all 64 cases on commit 5fc4e2b (schematic),
 
 The loop then runs at N = 16. A 60 ns warm-up with the pump code at zero, the reference held low and vctrl held by a bench source lets the ring, its buffers and vb settle from the operating point. vctrl and C1 are preset for the drift still to come and for the offset that lets a 40 ps phase step excite no slow closed-loop mode, and one probe of 9.5 ns from the warm-up's last state, with vctrl still held and a secant step where needed, brings the ring within 1e-4 of its aim. The loop goes on from the probe's last state. The bias block starts from its own operating point, solved with no shunt, because the loop deck's shunt puts vb 2 to 3.5 mV off and from there vb still fell about 14 uV/ns 60 ns into the warm-up at ss. The reference, a pulse source with 20 ps edges through two inverters, is placed 40 ps ahead of the next feedback edge, and the pump code ramps on over the 0.5 ns before a point 2 ns ahead of that edge. The run goes on 200 ns after release at a 3 ps maximum step, and the bench prints the warm-up's drift over its last 8 ns (warm_drift_ppm) and the static offset as recorded figures.
 
-ngspice finds no operating point for the whole loop without a shunt on every node, because the dynamic nodes of the divider and the detector float at DC. The shunt serves only that operating point. It is stepped from 1 Mohm up to 100 Mohm where needed and then to 1 and 10 Gohm, and the last solution that ngspice finds is kept (at ss and ss_lowrc the loop bench found none at 1 Gohm, schematic, this tree). The transient holds every node at its operating point by initial conditions and runs with no shunt, so no current is drawn from the filter nodes. Without the shunt a step of 4 ps or more stops on the bias core, so the loop runs at 3 ps, and a run that ngspice stops with "timestep too small" is run again at 0.75 of its step.
+ngspice finds no operating point for the whole loop without a shunt on every node, because the dynamic nodes of the divider and the detector float at DC. The shunt serves only that operating point. It is stepped from 1 Mohm up to 100 Mohm where needed and then to 1 and 10 Gohm, and the last solution that ngspice finds is kept (at ss and ss_lowrc the loop bench found none at 1 Gohm in the sign-off run named under Results). The transient holds every node at its operating point by initial conditions and runs with no shunt, so no current is drawn from the filter nodes. Without the shunt a step of 4 ps or more stops on the bias core, so the loop runs at 3 ps, and a run that ngspice stops with "timestep too small" is run again at 0.75 of its step.
 
 The loop is locked when, over the last 32 reference cycles, exactly one feedback edge falls on each reference edge, the phase error at the PFD inputs (feedback rising edge minus reference rising edge, both at vdd/2) stays within 25 ps, half the detector's lock window, and it moves by at most 2 ps peak to peak. Its mean is printed as `static_offset_ps`. `count_ok` holds when 16 rising edges of out_i fall between successive feedback edges over that span. `sign_ok` holds when vctrl falls across the first reference edge after release where the reference leads (the oscillator gain is negative) or rises where it lags. Power is the mean from the supply over the same span, buffers, dummy loads and lane wiring included and the bench's reference driver excluded. Over the same span the bench prints the ripple on vctrl peak to peak (`ripple_mv`), its 250 MHz tone and a reference-spur estimate from that tone by narrow-band FM (`spur_dbc`, each sideband beta/2). These are recorded, not gated. The spur is an upper estimate, because it is read on vctrl and not on the triode gates behind their resistors.
 
