@@ -29,6 +29,9 @@ PUSH_CYCLES = 50
 PUSH_SETTLE_NS = 4.0
 # the envelope may move this much over the pushing window
 PUSH_DRIFT = 0.01
+# a pair whose envelope still moves runs again this much longer; at tt, 105 C,
+# 0.735 V, R and C at +20 % it moved by 1.00 % over the window after 4 ns
+PUSH_LONGER_NS = 12.0
 
 
 def settled_frequency(time, signal, cycles, after):
@@ -62,37 +65,51 @@ def pushing_runs(header, netlist, mro, folder, corner, points, step_ps=bandplan.
     over the corner's own: {target_ghz: (band, vctrl, frequency, pushing)}.
     The mean of the two frequencies stands for the ring at the corner's
     supply; a target missed by more than TARGET_TOLERANCE has its vctrl moved
-    once along the band's gain, and both its runs are made again."""
+    once along the band's gain, and both its runs are made again. A pair
+    whose envelope still moves runs again once, PUSH_LONGER_NS longer."""
     if not points:
         return {}
     points = dict(points)
     found = {}
     pending = list(points)
-    for attempt in range(2):
+    moved, longer = set(), set()
+    for attempt in range(3):
         cases = []
         for target in pending:
             band, vctrl, _ = points[target]
+            stop = pushing_stop_ns(target * 1e9) + (PUSH_LONGER_NS if target in longer else 0.0)
             for sign, label in ((-1, "low"), (1, "high")):
                 cases.append((f"push_{bandplan.tag_of(target)}_{label}", band, vctrl,
-                              corner.vdd * (1 + sign * SUPPLY_STEP),
-                              pushing_stop_ns(target * 1e9)))
+                              corner.vdd * (1 + sign * SUPPLY_STEP), stop))
         bandplan.run_rest(header, netlist, mro, cases, folder,
-                 "pushing" if attempt == 0 else "pushing_again", step_ps)
-        missed = []
+                          "pushing" if attempt == 0 else f"pushing_again{attempt}", step_ps)
+        again = []
         for target in pending:
             band, vctrl, _ = points[target]
-            low = held_frequency(folder, f"push_{bandplan.tag_of(target)}_low")
-            high = held_frequency(folder, f"push_{bandplan.tag_of(target)}_high")
+            try:
+                low = held_frequency(folder, f"push_{bandplan.tag_of(target)}_low")
+                high = held_frequency(folder, f"push_{bandplan.tag_of(target)}_high")
+            except bandplan.NotSettled as error:
+                if target in longer:
+                    raise
+                print(f"pushing at {target} GHz: {error}, run again {PUSH_LONGER_NS:g} ns longer",
+                      file=sys.stderr)
+                longer.add(target)
+                again.append(target)
+                continue
             frequency = (low + high) / 2
             value = measure.pushing(low, high, corner.vdd * (1 - SUPPLY_STEP),
                                     corner.vdd * (1 + SUPPLY_STEP))
             found[target] = (band, vctrl, frequency, value)
-            if attempt == 0 and bandplan.missed_by(frequency, target):
+            if target not in moved and bandplan.missed_by(frequency, target):
                 points[target] = bandplan.moved_aim(points[target], frequency, target)
-                missed.append(target)
-        pending = missed
+                moved.add(target)
+                again.append(target)
+        pending = again
         if not pending:
             break
+    if pending:
+        raise measure.MeasureError(f"pushing at {pending} GHz not measured in {attempt + 1} runs")
     return found
 
 

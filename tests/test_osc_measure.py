@@ -241,12 +241,45 @@ def test_pushing_runs_move_a_missed_aim_once(monkeypatch, tmp_path):
     monkeypatch.setattr(bandplan, "run_rest", fake_rest)
     monkeypatch.setattr(osc, "held_frequency", lambda folder, name: next(answers))
     found = osc.pushing_runs("h", "n", "m", tmp_path, _Corner(), {4.0: (5, 0.2, -10e9)})
-    assert [name for name, _ in runs] == ["pushing", "pushing_again"]
+    assert [name for name, _ in runs] == ["pushing", "pushing_again1"]
     # 4.0 GHz missed by 2.25 %: vctrl moves by (4.0 - 3.91) GHz / -10 GHz/V
     assert runs[1][1] == [pytest.approx(0.191)] * 2
     band, vctrl, frequency, value = found[4.0]
     assert (band, vctrl, frequency) == (5, pytest.approx(0.191), pytest.approx(4.0e9))
     assert value == pytest.approx(measure.pushing(3.999e9, 4.001e9, 0.693, 0.707))
+
+
+def test_pushing_pair_still_settling_runs_again_longer_once(monkeypatch, tmp_path):
+    runs = []
+    answers = iter([bandplan.NotSettled("the envelope moves by -1.00 %"), 3.999e9, 4.001e9])
+
+    def held(folder, name):
+        answer = next(answers)
+        if isinstance(answer, Exception):
+            raise answer
+        return answer
+
+    def fake_rest(header, netlist, mro, cases, folder, name, step_ps=bandplan.STEP_PS):
+        runs.append((name, [case[4] for case in cases], [case[2] for case in cases]))
+
+    monkeypatch.setattr(bandplan, "run_rest", fake_rest)
+    monkeypatch.setattr(osc, "held_frequency", held)
+    found = osc.pushing_runs("h", "n", "m", tmp_path, _Corner(), {4.0: (5, 0.2, -10e9)})
+    assert [name for name, _, _ in runs] == ["pushing", "pushing_again1"]
+    first, second = runs[0][1][0], runs[1][1][0]
+    assert second == pytest.approx(first + osc.PUSH_LONGER_NS)
+    assert runs[1][2] == [0.2, 0.2]
+    assert found[4.0][2] == pytest.approx(4.0e9)
+
+
+def test_pushing_pair_unsettled_twice_fails(monkeypatch, tmp_path):
+    def held(folder, name):
+        raise bandplan.NotSettled("the envelope moves by -1.50 %")
+
+    monkeypatch.setattr(bandplan, "run_rest", lambda *args, **kwargs: None)
+    monkeypatch.setattr(osc, "held_frequency", held)
+    with pytest.raises(bandplan.NotSettled):
+        osc.pushing_runs("h", "n", "m", tmp_path, _Corner(), {4.0: (5, 0.2, -10e9)})
 
 
 def test_pushing_runs_keep_an_aim_within_tolerance(monkeypatch, tmp_path):
