@@ -32,6 +32,7 @@ class Case:
                      f"_r{rscale:g}_c{cscale:g}")
         self.figures = {}
         self.more = 0
+        self.reused = False
         self.rows = []
         self.failure = None
 
@@ -120,6 +121,7 @@ def run(case, out, reuse=False):
     if reuse and log.exists() and code.exists():
         text = log.read_text()
         returncode = int(code.read_text())
+        case.reused = True
     else:
         result = subprocess.run(case.command(folder), cwd=ROOT, capture_output=True, text=True)
         text = result.stdout + result.stderr
@@ -186,6 +188,10 @@ def document(cases, benches, made_on):
              "with cscale 1.2, and the reverse) are run with tt devices at the same "
              "temperatures and supplies.", ""]
     lines += [f"The runs were made on {made_on}.", ""]
+    reused = [case.name for case in cases if case.reused]
+    if reused:
+        lines += [f"{len(reused)} of the cases were taken from an earlier run in the same output "
+                  f"folder (--reuse) and were not run on that commit; only the others were.", ""]
     total = sum(len(all_cases([bench])) for bench in benches)
     if len(cases) < total:
         lines += [f"This run covers {len(cases)} of the {total} cases of the full sweep.", ""]

@@ -75,6 +75,9 @@ def test_reuse_reads_the_earlier_log(tmp_path, monkeypatch):
     crossings.run(item, tmp_path, reuse=True)
     assert item.failure is None
     assert len(crossings.missed(item)) == 1
+    assert item.reused
+    text = crossings.document([item], ["biastaps"], "commit abc1234")
+    assert "1 of the cases were taken from an earlier run" in text
 
 
 def test_reuse_without_an_exit_code_runs_again(tmp_path, monkeypatch):
