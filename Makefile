@@ -59,7 +59,8 @@ loop-two:
 # the short benches at the crossings of process, supply, temperature and
 # passives, into doc/crossings.rst; hours of CPU, so not part of make test
 crossings:
-	$(PYTHON) benches/crossings.py $(CROSSINGS_FLAGS)
+	$(PYTHON) benches/crossings.py --bench osc --doc doc/crossings.rst $(CROSSINGS_FLAGS)
+	$(PYTHON) benches/crossings.py --bench biastaps --doc doc/crossings_bias.rst $(CROSSINGS_FLAGS)
 
 # the phase detector's lock window at the five corners, for the controller
 lockwindow:

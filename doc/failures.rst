@@ -597,3 +597,23 @@ Rest decks run again whole for one case
    operating point run again with the next probe. At ss_cold that was one
    band case and one pushing case, and the bench took 514 s of CPU
    (commit 77f1493).
+
+Rest operating points at cold crossings with high R
+   The oscillator crossing sweep on the mismatch-hardened bias did not
+   finish three cases at 0 C with R at +20 % (oscillator bench, schematic,
+   commit 88e5fda). At tt and 0.735 V, with C at +20 % and at -20 %, the
+   operating point with the 1 uA probe failed for every case of the band
+   table, so the whole table ran again with 0.3 uA and the bench passed its
+   20 minutes. At ss and 0.665 V with C at +20 % one rest case solved to a
+   point 1.43 V from balance and the bench stopped on its own check. The
+   bias alone solves at the same crossings (bias bench), so the fault lies
+   in finding the whole deck's point from nothing for every case. It stands
+   under crossings in pending; a node set from the bias's own operating
+   point, as the loop bench uses, is the next step.
+
+Pushing pair still settling at a hot crossing
+   At tt, 105 C, 0.735 V, R and C at +20 % the envelope of a pushing run at
+   4.5 GHz still moved by -1.00 % over its window after 4 ns, and the
+   oscillator bench stopped (commit 88e5fda). A pair that still settles now
+   runs again once, 12 ns longer, and that case then gave 0.0164 %/%
+   (commit 071f4cf).

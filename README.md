@@ -194,7 +194,7 @@ In the sign-off run named under Results every seed of every corner reached its t
 
 ### Crossing sweep
 
-`make crossings` runs the oscillator and bias benches with `signoff sim ... --at` over devices tt, ss and ff, at 0 and 105 C, at 0.665 and 0.735 V, with R and C together at -20 and +20 %, and with R and C apart at tt devices, 32 cases a bench. Its generator, `benches/crossings.py`, writes `doc/crossings.rst` from signoff's own row lines, with every miss listed. Misses stand under `crossings` in `signoff/pending` with their figures.
+`make crossings` runs the oscillator and bias benches with `signoff sim ... --at` over devices tt, ss and ff, at 0 and 105 C, at 0.665 and 0.735 V, with R and C together at -20 and +20 %, and with R and C apart at tt devices, 32 cases a bench. Its generator, `benches/crossings.py`, writes `doc/crossings.rst` (oscillator) and `doc/crossings_bias.rst` (bias) from signoff's own row lines, with every miss listed. A bench log whose figure line signoff shortens gives the rest of its figures from the bench's own output. Misses stand under `crossings` in `signoff/pending` with their figures.
 
 `doc/crossings.rst` holds the oscillator half of the sweep on the mismatch-hardened bias (`python3 benches/crossings.py --bench osc`, schematic). 31 cases ran on commit 88e5fda, and the case at tt, 105 C, 0.735 V, R and C at +20 %, whose pushing pair at 4.5 GHz still settled (envelope -1.00 % over the window), ran again on commit 071f4cf, where such a pair runs again 12 ns longer; the document was written from those logs on commit b86764c. The 29 cases that finished met every row except the gain at ff devices, 0 C, R and C at +20 %, which lies beyond the kvco rows at both supplies (-14.91 and -14.87 GHz/V at 3.5 GHz, -18.62 and -18.51 at 4.0 GHz, -21.22 and -21.04 at 4.5 GHz), as it did with the earlier bias. Over them the band overlap was at least 22.0 %, the lowest frequency at most 3.34 GHz and the highest at least 5.52 GHz, pushing at most 0.058 %/% and the slowest start 1.07 ns. Three cases at 0 C with R at +20 % did not finish: at tt and 0.735 V with C at +20 % and at -20 %, ngspice found no operating point with the 1 uA probe for any case of the band table, so the bench ran the whole table again and passed its 20 minutes, and at ss and 0.665 V with C at +20 % one rest case started 1.43 V from balance. These stand under `crossings` in `signoff/pending`. The sweep of 64 cases on commit 5fc4e2b, with the earlier bias, met every row of the bias bench and of 30 oscillator cases.
 
