@@ -121,7 +121,7 @@ def ring_deck(header, netlist, mro, cases, stop_ns=STOP_NS, start="kick", step_p
 
 def case_outcomes(log, cases):
     """What each case of a deck came to, from its own part of the log:
-    "finished", "no operating point" or "failed"."""
+    "finished", "no operating point", "step too small" or "failed"."""
     parts = re.split(r"^case (\S+)$", log, flags=re.M)
     sections = dict(zip(parts[1::2], parts[2::2]))
     outcomes = {}
@@ -132,6 +132,8 @@ def case_outcomes(log, cases):
             outcomes[case[0]] = "finished"
         elif "could not be simulated" in text:
             outcomes[case[0]] = "no operating point"
+        elif re.search(r"TRAN:\s+Timestep too small", text, flags=re.I):
+            outcomes[case[0]] = "step too small"
         else:
             outcomes[case[0]] = "failed"
     return outcomes
@@ -356,9 +358,6 @@ def run_kicked(header, netlist, mro, folder, corner, bias, bands, name, step_ps=
 def kicked_runs(header, netlist, mro, folder, cases, name, step_ps):
     """Run kicked cases; the cases of a deck that stop on the time step run
     again once, at STEP_PS from a longer step, else at half the step."""
-    folder = Path(folder)
-    for case in cases:
-        (folder / f"{case[0]}.raw").unlink(missing_ok=True)
     try:
         return spicerun.run(ring_deck(header, netlist, mro, cases, start="kick",
                                       step_ps=step_ps), folder, name, raw=False)
@@ -367,7 +366,10 @@ def kicked_runs(header, netlist, mro, folder, cases, name, step_ps):
             raise
     # ngspice goes on to the next case after one stops, so only the stopped
     # ones run again
-    stopped = [case for case in cases if not ran_through(folder / f"{case[0]}.raw", case[4])]
+    outcomes = case_outcomes((Path(folder) / f"{name}.log").read_text(errors="replace"), cases)
+    stopped = [case for case in cases if outcomes[case[0]] != "finished"]
+    if any(outcomes[case[0]] != "step too small" for case in stopped):
+        raise spicerun.SimulationError(f"{name}: cases failed otherwise than on the time step")
     stopped = stopped or list(cases)
     again = STEP_PS if step_ps > STEP_PS else step_ps / 2
     print(f"{name}: time step too small at {step_ps:g} ps in "
@@ -375,15 +377,6 @@ def kicked_runs(header, netlist, mro, folder, cases, name, step_ps):
           file=sys.stderr)
     return spicerun.run(ring_deck(header, netlist, mro, stopped, start="kick", step_ps=again),
                         folder, f"{name}_again", raw=False)
-
-
-def ran_through(raw, stop_ns):
-    """True where a case's raw file reaches its stop time."""
-    try:
-        time = rawfile.last(raw)["time"]
-    except rawfile.RawFileError:
-        return False
-    return time.size > 0 and time[-1] >= stop_ns * 1e-9 * (1 - 1e-6)
 
 
 # first band of the local search, near the middle of the targets at every

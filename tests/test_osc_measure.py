@@ -299,6 +299,8 @@ def test_a_kicked_deck_that_stops_on_the_step_runs_once_more(monkeypatch, tmp_pa
     def run(deck, folder, name, raw=True):
         steps.append(float(deck.split("\ntran ")[1].split("p")[0]))
         if len(steps) < 3:
+            (folder / f"{name}.log").write_text(
+                "case kick_b05_vl\ndoAnalyses: TRAN:  Timestep too small\n")
             raise bandplan.spicerun.SimulationError("doAnalyses: TRAN:  Timestep too small")
 
     monkeypatch.setattr(bandplan.spicerun, "run", run)
@@ -317,14 +319,13 @@ def test_only_the_kicked_cases_that_stop_run_again(monkeypatch, tmp_path):
 
     def run(deck, folder, name, raw=True):
         decks.append((name, deck))
-        for case, _, _, _, stop_ns in cases:
-            if f"write {case}.raw" not in deck:
-                continue
-            # the middle case stops after half a nanosecond at the first step
-            end = 0.5 if case == "kick_b14_vl" and len(decks) == 1 else stop_ns
-            time = np.linspace(0, end * 1e-9, 50)
-            write_raw(folder / f"{case}.raw", time, {"v(i)": time, "v(ib)": -time})
         if len(decks) == 1:
+            # the middle case stops at the first step
+            (folder / f"{name}.log").write_text(
+                'case kick_b10_vl\nbinary raw file "kick_b10_vl.raw"\n'
+                "case kick_b14_vl\ndoAnalyses: TRAN:  Timestep too small; trouble with node\n"
+                'binary raw file "kick_b14_vl.raw"\n'
+                'case kick_b14_vh\nbinary raw file "kick_b14_vh.raw"\n')
             raise bandplan.spicerun.SimulationError("doAnalyses: TRAN:  Timestep too small")
 
     monkeypatch.setattr(bandplan.spicerun, "run", run)
@@ -333,7 +334,6 @@ def test_only_the_kicked_cases_that_stop_run_again(monkeypatch, tmp_path):
     again = decks[1][1]
     assert "write kick_b14_vl.raw" in again and "\ntran 2p" in again
     assert "kick_b10_vl" not in again and "kick_b14_vh" not in again
-    assert all(bandplan.ran_through(tmp_path / f"{case[0]}.raw", case[4]) for case in cases)
 
 
 def test_a_kicked_deck_that_fails_otherwise_is_not_run_again(monkeypatch, tmp_path):
