@@ -31,7 +31,7 @@ Every output carries one divider-equivalent and one prescaler-equivalent clock l
 
 ## Results
 
-Every figure below comes from schematic transistor simulation in ngspice, from one `signoff run signoff/sauqpll.toml` on a clean clone of commit 192932e (`bash .ci/run` with an empty HOME, 2026-12-23), whose circuits and benches are those of this tree. No block is drawn, so there is no extracted figure, and no figure comes from a model. The rows and their limits are the specification's, in `signoff/sauqpll.limits.toml`, and the project's own rows are in `signoff/sauqpll.toml`. The table was printed by `python3 benches/results_table.py build/signoff/sauqpll/spec/values.csv` from that run.
+Every figure below comes from schematic transistor simulation in ngspice, from one `signoff run signoff/sauqpll.toml` on a clean clone of commit 71a684b (`bash .ci/run` with an empty HOME, 2026-12-23), whose circuits and benches are those of this tree. An earlier run on commit 192932e, before the oscillator bench's longer rerun of an unsettled pushing pair and the kicked decks' log check, gave every value of the table the same. No block is drawn, so there is no extracted figure, and no figure comes from a model. The rows and their limits are the specification's, in `signoff/sauqpll.limits.toml`, and the project's own rows are in `signoff/sauqpll.toml`. The table was printed by `python3 benches/results_table.py build/signoff/sauqpll/spec/values.csv` from that run.
 
 | Row | Limit | tt | ss | ff | ss_cold | ss_lowrc |
 |---|---|---|---|---|---|---|
@@ -103,18 +103,18 @@ Each bench prints its own CPU time and that of its simulations on stderr (`bench
 
 | Bench | CPU minutes, five corners | Largest corner |
 |---|---|---|
-| biastaps | 6.4 | 1.4 (ss_cold) |
+| biastaps | 6.4 | 1.4 (tt) |
 | biastaps, rerun for the planted fault bias_tap_pair_fins | 6.0 | 1.3 (ss_cold) |
-| calhandover | 12.1 | 2.8 (ff) |
-| divider | 5.9 | 1.2 (ff) |
-| divider, rerun for the planted fault divider_n4_polarity | 6.0 | 1.2 (ff) |
-| loop | 67.8 | 14.4 (ff) |
-| osc | 37.9 | 8.8 (ss_cold) |
-| phases | 39.0 | 9.3 (ff) |
+| calhandover | 11.2 | 2.6 (ff) |
+| divider | 6.0 | 1.2 (ff) |
+| divider, rerun for the planted fault divider_n4_polarity | 5.9 | 1.2 (ff) |
+| loop | 66.3 | 14.1 (ff) |
+| osc | 41.5 | 9.6 (ss_cold) |
+| phases | 42.1 | 10.2 (ff) |
 | prescaler | 9.7 | 2.0 (ss_cold) |
-| all benches | 190.8 | |
+| all benches | 195.0 | |
 
-The run took 26.6 minutes on eight cores, and the unit tests and the package install add under a minute of CPU. The benches' 190.8 CPU minutes are under the 200 that a 2-core machine allows in its 120 minutes, and over the 150 aimed at, so the item stands in `signoff/pending` (cpu_budget). The figures move between runs of the same code on a shared machine, by up to a quarter for one bench at one corner (the phases bench at ss_lowrc took 427 and 539 s on commit 62e87bf). The loop (3 ps steps over a 60 ns warm-up and 200 ns after release) and the phases bench (60 seeded runs a corner) take most of it.
+The whole `.ci/run` took 26.3 minutes on eight cores and 195.3 CPU minutes (user and system time of the run, the unit tests and the package install included). That is under the 200 that a 2-core machine allows in its 120 minutes, and over the 150 aimed at, so the item stands in `signoff/pending` (cpu_budget). The figures move between runs of the same code on a shared machine, by up to a quarter for one bench at one corner (the phases bench at ss_lowrc took 427 and 539 s on commit 62e87bf). The loop (3 ps steps over a 60 ns warm-up and 200 ns after release) and the phases bench (60 seeded runs a corner) take most of it.
 
 ## Sign-off
 
@@ -156,7 +156,7 @@ The gain printed for 3.5, 4.0 and 4.5 GHz is signed, from vl to vh in the band t
 
 It then solves DC operating points of the phases bench's own dice: the bias, the ring, the buffers and the phase loads of seed 1 to 20, drawn exactly as that bench draws them, and the same deck with no mismatch. The bias block and the pump's reference diode sit on supplies of their own, so the main supply carries the ring and the buffers alone. On the worst seed the bench prints the three tap margins by the bounds of the nominal rows, with |Vtp| taken at the seed's own vb on a test device that carries the most negative offset of that die's four triode PMOS devices, the largest change of the ring and buffer current from the nominal copy's, and the largest change of vb - vm from nominal. The spread of vb and of iref is printed and not gated.
 
-In the sign-off run named under Results the worst seeds gave a vl margin of 8.7 (tt), 10.3 (ss), 9.5 (ff), 15.0 (ss_cold) and 17.6 mV (ss_lowrc), a tap headroom of 18.7, 13.9, 21.6, 24.3 and 37.8 mV, a ring and buffer current 10.1, 9.2, 11.0, 9.3 and 8.0 % off the nominal copy's, and vb - vm 6.4, 4.9, 6.5, 6.6 and 5.5 mV off nominal (schematic, commit 192932e). The sigma of vb over the seeds was 2.6 (tt), 2.4 (ss), 2.6 (ff), 2.7 (ss_cold) and 2.4 mV (ss_lowrc) in the same run.
+In the sign-off run named under Results the worst seeds gave a vl margin of 8.7 (tt), 10.3 (ss), 9.5 (ff), 15.0 (ss_cold) and 17.6 mV (ss_lowrc), a tap headroom of 18.7, 13.9, 21.6, 24.3 and 37.8 mV, a ring and buffer current 10.1, 9.2, 11.0, 9.3 and 8.0 % off the nominal copy's, and vb - vm 6.4, 4.9, 6.5, 6.6 and 5.5 mV off nominal (schematic, commit 71a684b). The sigma of vb over the seeds was 2.6 (tt), 2.4 (ss), 2.6 (ff), 2.7 (ss_cold) and 2.4 mV (ss_lowrc) in the same run.
 
 The start-up lifter on vb has 24 fins. With 2 fins the reference reached 90 % of its current 1168 ns after the end of the 1 us ramp with tt devices at 0 C and R and C at +20 %, and 1351 ns with ss devices there, because the shunt, turned fully on by the still starved comparator, took the lifter's current. With 24 fins the slowest start in the sign-off run was 736 ns (ss), and 752 ns over the 32 crossings of `doc/crossings_bias.rst`.
 
@@ -170,7 +170,7 @@ The start-up lifter on vb has 24 fins. With 2 fins the reference reached 90 % of
 
 The quadrature error of a run is the largest deviation of the four rising-edge spacings (I to Q, Q to IB, IB to QB, QB to I, at vdd/2) from 90 degrees. The bench prints its worst, mean and sigma over the seeds at each frequency, the lowest and highest duty cycle over every output, seed and frequency, and the largest deviation of the nominal copy's duty cycle from 50 %.
 
-In the sign-off run named under Results every seed of every corner reached its target between its own taps and ran within 1.28 to 1.45 % of it. The worst quadrature error over the 60 samples of a corner was 2.03 deg at tt, 1.55 at ss, 2.26 at ff, 2.39 at ss_cold and 1.93 at ss_lowrc, with means of 0.83 to 1.35 deg and sigmas of 0.34 to 0.55 deg at each frequency. The duty cycle stayed within 49.33 to 50.93 % over every output and seed (mean 49.97 to 50.23 %, sigma 0.18 to 0.26 %), and the nominal copies lay within 0.27 % of 50 % (schematic, commit 192932e).
+In the sign-off run named under Results every seed of every corner reached its target between its own taps and ran within 1.28 to 1.45 % of it. The worst quadrature error over the 60 samples of a corner was 2.03 deg at tt, 1.55 at ss, 2.26 at ff, 2.39 at ss_cold and 1.93 at ss_lowrc, with means of 0.83 to 1.35 deg and sigmas of 0.34 to 0.55 deg at each frequency. The duty cycle stayed within 49.33 to 50.93 % over every output and seed (mean 49.97 to 50.23 %, sigma 0.18 to 0.26 %), and the nominal copies lay within 0.27 % of 50 % (schematic, commit 71a684b).
 
 ### Divider
 
