@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/sauqpll.toml
 CORNER ?= tt
 
-.PHONY: sim test unit signoff osc bias calhandover loop-two loop-whole pump lock clean divider prescaler phases crossings lockwindow
+.PHONY: sim test unit signoff osc bias calhandover loop-two loop-whole pump lock clean divider prescaler phases crossings lockwindow model params
 
 # closed loop on transistors at one corner
 sim:
@@ -26,6 +26,20 @@ prescaler:
 
 phases:
 	$(SIGNOFF) sim $(CONFIG) phases --corner $(CORNER)
+
+model:
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)
+
+# the model bench at every corner, two at a time with make -j2, and its
+# parameter files copied into tests/cases
+PARAMS_CORNERS := tt ss ff ss_cold ss_lowrc
+
+params: $(PARAMS_CORNERS:%=params-%)
+	$(PYTHON) benches/params_cases.py build/params $(PARAMS_CORNERS)
+
+params-%:
+	rm -rf build/params/$*
+	$(SIGNOFF) sim $(CONFIG) model --corner $* --out build/params/$*
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -44,12 +44,12 @@ def offsets(span=SWEEP_SPAN, step=SWEEP_STEP):
     return np.arange(-count, count + 1) * step
 
 
-def pwl(edges, vdd):
+def pwl(edges, vdd, period=PERIOD):
     """A rail-to-rail pulse of half a period at each rising edge."""
     points = ["0 0"]
     for edge in edges:
         points += [f"{edge:.6e} 0", f"{edge + EDGE:.6e} {vdd:.4f}",
-                   f"{edge + PERIOD / 2:.6e} {vdd:.4f}", f"{edge + PERIOD / 2 + EDGE:.6e} 0"]
+                   f"{edge + period / 2:.6e} {vdd:.4f}", f"{edge + period / 2 + EDGE:.6e} 0"]
     return "PWL(" + " ".join(points) + ")"
 
 
@@ -64,15 +64,17 @@ def driver(name, source):
             f"C{name} {name} 0 1f"]
 
 
-def deck(header, netlist, vdd, sweep):
+def deck(header, netlist, vdd, sweep, period=PERIOD, probes=()):
+    """The sweep's deck and its reference edges; probes names more vectors
+    to write."""
     cycles = np.concatenate([np.zeros(LEAD_IN), sweep])
-    reference = FIRST_EDGE + PERIOD * np.arange(cycles.size)
+    reference = FIRST_EDGE + period * np.arange(cycles.size)
     feedback = reference + cycles
-    stop = reference[-1] + PERIOD
+    stop = reference[-1] + period
     icp = [f"vicp{bit} icp{bit} 0 {vdd if PUMP_CODE >> bit & 1 else 0:.4f}" for bit in range(7)]
     lines = ["lock window of the phase detector", f".include {header}", f".include {netlist}",
              "vdd vdd 0 {vdd}", "vtb vtb 0 {vdd}", "vcal cal_en 0 0"] + icp
-    lines += driver("ref", pwl(reference, vdd)) + driver("fb", pwl(feedback, vdd))
+    lines += driver("ref", pwl(reference, vdd, period)) + driver("fb", pwl(feedback, vdd, period))
     lines += [f"iref iref 0 {IREF:g}", f"vctrl vctrl 0 {VCTRL:g}",
               "Xpfd ref fb up dn lock_sample vdd 0 pfd",
               "Xcp up dn cal_en icp0 icp1 icp2 icp3 icp4 icp5 icp6 iref vctrl vdd 0 cp",
@@ -80,7 +82,8 @@ def deck(header, netlist, vdd, sweep):
               # at ss_cold it is found only by gmin stepping from the start
               ".options rshunt=1e9 noopiter", ".control", "set noaskquit",
               f"tran {STEP:g} {stop:.6e} 0 {STEP:g}",
-              "write lockwindow.raw v(ref) v(fb) v(lock_sample)", ".endc", ".end"]
+              " ".join(["write lockwindow.raw v(ref) v(fb) v(lock_sample)", *probes]),
+              ".endc", ".end"]
     return "\n".join(lines) + "\n", reference[LEAD_IN:]
 
 

@@ -831,7 +831,7 @@ def spur_dbc(amplitude, kvco, frequency=REFERENCE_HZ):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["loop", "pump", "balance"])
+    parser.add_argument("bench", choices=["loop", "model", "pump", "balance"])
     parser.add_argument("--form", choices=["whole", "two"], default="whole",
                         help="the whole transistor run, or the settling run with a behavioural "
                              "ring and divider and ten cycles on transistors")
@@ -857,6 +857,9 @@ def main():
     print_pump(pump)
     if arguments.bench == "pump":
         return
+    if arguments.bench == "model":
+        import modelblocks
+        return modelblocks.run(corner, folder, header, netlist, pump)
     if arguments.bench == "balance":
         plot = rawfile.last(folder / "pumptaps.raw")
         for tap in ("vm",):

@@ -8,6 +8,7 @@ from scipy.optimize import brentq, minimize_scalar
 # the detector samples once a reference cycle: half a 250 MHz period of delay
 SAMPLING_DELAY = 2e-9
 GRID = np.logspace(4, 9, 2001)
+HALF_POWER_DB = 10 * np.log10(0.5)
 
 
 @dataclass
@@ -79,15 +80,16 @@ class Loop:
         return max(self.peak()[1], 0.0)
 
     def bandwidth(self):
-        """Closed-loop -3 dB frequency: the first fall through -3 dB above the peak."""
+        """Closed-loop -3 dB (half power) frequency: the first fall through it
+        above the peak."""
         start = self.peak()[0]
         grid = GRID[GRID >= start]
-        level = self.magnitude_db(grid) + 3
+        level = self.magnitude_db(grid) - HALF_POWER_DB
         index = np.flatnonzero((level[:-1] > 0) & (level[1:] <= 0))
         if index.size == 0:
             raise ValueError("the closed loop does not fall through -3 dB on the grid")
         low, high = grid[index[0]], grid[index[0] + 1]
-        return brentq(lambda f: self.magnitude_db(f) + 3, low, high, xtol=1e-3)
+        return brentq(lambda f: self.magnitude_db(f) - HALF_POWER_DB, low, high, xtol=1e-3)
 
     def phase_step(self, times, step=1.0, order=6):
         """Phase error (feedback minus reference, in the unit of step) after

@@ -22,6 +22,10 @@ SELECT = {"vl": 0, "vm": 1, "vh": 2}
 
 NO_ERROR, UNREACHABLE, TRIM_RANGE, LOCK_TIMEOUT_ERROR = 0, 1, 2, 3
 
+# reset values of the GAIN and DRIFT registers
+GAIN = 285
+DRIFT = 16
+
 
 @dataclass
 class Result:
@@ -37,6 +41,12 @@ class Result:
     losses: int = 0
     cycles: int = 0
     events: list = field(default_factory=list)
+
+
+def ideal_gain(crossover, window, reference_hz, span, r1, lsb):
+    """G that puts the crossover at crossover for a tap span (V), R1 and
+    pump LSB: 2 pi fc window (vh - vl) / (fref R1 LSB)."""
+    return 2 * 3.141592653589793 * crossover * window * span / (reference_hz * r1 * lsb)
 
 
 def margin(count_vl, count_vh, drift):

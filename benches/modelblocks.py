@@ -1,0 +1,249 @@
+"""Block runs for the loop models at one corner, and the model bench.
+
+The ring's band table, its taps and the pump's LSB come from the loop
+bench's own calibration and pump runs. The detector's lock window and reset
+pulse come from a short form of the lock-window sweep, and the ring's drift
+from kicked runs at a held vctrl in the band of N = 16, with the whole deck
+at the ends of the temperature and supply ranges.
+"""
+
+import math
+import re
+import sys
+import time as clock
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import bandplan  # noqa: E402
+import lockwindow  # noqa: E402
+import measure  # noqa: E402
+import pll  # noqa: E402
+import rawfile  # noqa: E402
+import spicerun  # noqa: E402
+from model import estimate, params as model_params, sequencer  # noqa: E402
+from model.timestep import LAW, Ring  # noqa: E402
+
+TAPS = ("vl", "vm", "vh")
+
+# lock window: a 1 ns cycle, 5 ps steps from 40 to 95 ps on each side. The
+# whole sweep of benches/lockwindow.py (2 ps steps, 2 ns cycles) took 105 CPU
+# seconds at tt, most of this bench's allowance. At tt this form gave 55 ps on
+# both sides and a 50.4 ps reset pulse in 16 CPU seconds, where the whole
+# sweep gave 56 and 54 ps; a 5 ps time step gave 55 and 50 ps and 52.9 ps
+# (schematic, commit c1514d0 with this bench).
+WINDOW_PERIOD = 1e-9
+WINDOW_STEP = 5e-12
+WINDOW_FROM = 40e-12
+WINDOW_TO = 95e-12
+
+# drift: three kicked runs at the ends of the temperature and supply ranges,
+# a plane through them, taken against the N = 16 target at the corner
+TEMPERATURES = (0.0, 105.0)
+SUPPLIES = (0.665, 0.735)
+DRIFT_POINTS = ((0.0, 0.665), (105.0, 0.665), (0.0, 0.735))
+DRIFT_STOP_NS = 5.0
+
+
+# calibration, as the loop bench does it, keeping every ring run
+
+def calibration(header, netlist, mro, folder, corner):
+    """Taps, the band bracketed for each modulus and the frequencies at the
+    three taps of each of those bands."""
+    spicerun.run(bandplan.ring_deck(header, netlist, mro, []), folder, "taps")
+    bias = bandplan.taps(folder)
+    ring = pll.Ring(header, netlist, mro, folder, corner, bias)
+    targets = {divide: divide * pll.REFERENCE_HZ for divide in pll.MODULI}
+    searched = pll.band_search(ring, list(targets.values()))
+    bands = {}
+    for divide, target in targets.items():
+        try:
+            bands[divide] = pll.bracket(ring, target, searched[target])
+        except measure.MeasureError as error:
+            print(f"modulus {divide}: {error}", file=sys.stderr)
+    ring.measure([(band, tap) for band in sorted(set(bands.values())) for tap in TAPS])
+    table = {}
+    for band in range(bandplan.BANDS):
+        values = [ring.found.get((band, tap), 0.0) for tap in TAPS]
+        if min(values) > 0 and values[0] > values[1] > values[2]:
+            table[band] = values
+    return bias, bands, table
+
+
+# detector
+
+def window_sweep():
+    side = np.arange(WINDOW_FROM, WINDOW_TO + WINDOW_STEP / 2, WINDOW_STEP)
+    return np.concatenate([-side[::-1], [0.0], side])
+
+
+def pulse_width(time, signal, level, after, before):
+    rise = measure.crossings(time, signal, level, "rise")
+    fall = measure.crossings(time, signal, level, "fall")
+    rise = rise[(rise > after) & (rise < before)]
+    if rise.size == 0:
+        raise measure.MeasureError("no pulse in the window")
+    fall = fall[fall > rise[0]]
+    if fall.size == 0:
+        raise measure.MeasureError("the pulse does not end")
+    return float(fall[0] - rise[0])
+
+
+def detector(header, netlist, folder, corner):
+    """Lock window (feedback early, feedback late) and reset pulse, seconds.
+
+    The reset pulse is the mean width of up and dn in the second cycle at
+    zero offset, where both edges arrive together."""
+    sweep = window_sweep()
+    text, reference = lockwindow.deck(header, netlist, corner.vdd, sweep, WINDOW_PERIOD,
+                                      probes=("v(up)", "v(dn)"))
+    raw, _ = spicerun.run(text, folder, "lockwindow")
+    plot = rawfile.last(raw)
+    sampled = lockwindow.samples(plot["time"], plot["v(lock_sample)"], reference, corner.vdd)
+    early, late = lockwindow.window(sweep, sampled)
+    undecided = sweep[sampled < 0]
+    if undecided.size:
+        print("lock window: undecided at " + ", ".join(f"{value * 1e12:+.0f} ps"
+                                                        for value in undecided), file=sys.stderr)
+    start = reference[0] - WINDOW_PERIOD - 0.1e-9
+    widths = [pulse_width(plot["time"], plot[name], corner.vdd / 2, start,
+                          start + WINDOW_PERIOD / 2) for name in ("v(up)", "v(dn)")]
+    return early, late, float(np.mean(widths))
+
+
+# drift at a held vctrl
+
+def header_at(header, folder, temp):
+    """The corner's header at another temperature."""
+    text = Path(header).read_text()
+    line = f".temp {temp:g}"
+    text, found = re.subn(r"(?im)^\.temp\s+\S+[ \t]*$", line, text)
+    if not found:
+        text += line + "\n"
+    path = Path(folder) / f"header_{temp:g}c.spice"
+    path.write_text(text)
+    return path
+
+
+def drift(header, netlist, mro, folder, corner, band, vctrl, frequency):
+    """Fractional frequency per C and per V at a held vctrl, from a plane
+    through the runs at DRIFT_POINTS, against frequency; and the runs."""
+    found = {}
+    for temp in sorted({temp for temp, _ in DRIFT_POINTS}):
+        cases = [(f"drift_{temp:g}c_{index}", band, vctrl, supply, DRIFT_STOP_NS)
+                 for index, (at, supply) in enumerate(DRIFT_POINTS) if at == temp]
+        spicerun.run(bandplan.ring_deck(header_at(header, folder, temp), netlist, mro, cases,
+                                        DRIFT_STOP_NS), folder, f"drift_{temp:g}c", raw=False)
+        for name, _, _, supply, _ in cases:
+            found[(temp, supply)] = bandplan.ring_frequency(folder / f"{name}.raw",
+                                                            DRIFT_STOP_NS)
+    (cold, low), (hot, _), (_, high) = DRIFT_POINTS
+    temp_coefficient = (found[(hot, low)] - found[(cold, low)]) / ((hot - cold) * frequency)
+    supply_coefficient = (found[(cold, high)] - found[(cold, low)]) / ((high - low) * frequency)
+    return temp_coefficient, supply_coefficient, found
+
+
+def drift_span(params, band, vlock):
+    """vctrl that the loop needs to hold its frequency from any temperature
+    and supply of the ranges to any other: the whole drift on each side."""
+    ring = Ring(params)
+    frequency = ring.frequency(band, vlock)
+    share = abs(params["drift"]["temp_coefficient"]) * (TEMPERATURES[1] - TEMPERATURES[0]) \
+        + abs(params["drift"]["supply_coefficient"]) * (SUPPLIES[1] - SUPPLIES[0])
+    return share * frequency / abs(ring.gain(band, vlock))
+
+
+# the model bench
+
+def run(corner, folder, header, netlist, pump):
+    started = clock.time()
+    folder = Path(folder)
+    mro = spicerun.upper_level(folder, "mro")
+    rscale, cscale = corner.params["rscale"], corner.params["cscale"]
+
+    bias, bands, table = calibration(header, netlist, mro, folder, corner)
+    print(f"calibration: {clock.time() - started:.0f} s, bands {bands}", file=sys.stderr)
+    if pll.DIVIDE not in bands:
+        raise measure.MeasureError(f"no band brackets N = {pll.DIVIDE}")
+    early, late, reset = detector(header, netlist, folder, corner)
+    print(f"detector: window -{early * 1e12:.0f} to +{late * 1e12:.0f} ps, reset pulse "
+          f"{reset * 1e12:.1f} ps", file=sys.stderr)
+
+    up, down = pump["at"]["vm"]
+    params = {
+        "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
+        "rscale": rscale, "cscale": cscale, "reference_hz": pll.REFERENCE_HZ,
+        "taps": {"vl": bias["vl"], "vm": bias["vm"], "vh": bias["vh"],
+                 "source_ohm": model_params.TAP_SOURCE_OHM},
+        "ring": {"bands": table, "law": LAW},
+        "pump": {"lsb_a": pump["lsb"], "up_down_mismatch": (down - up) / ((down + up) / 2)},
+        "filter": {"r1": pll.R1 * rscale, "c1": pll.C1 * cscale, "c2": pll.C2 * cscale},
+        "pfd": {"window_s": [-early, late], "reset_s": reset},
+        # filled in below, from the drift runs
+        "drift": {"temp_coefficient": 0.0, "supply_coefficient": 0.0},
+        "controller": {"gain": sequencer.GAIN, "drift": sequencer.DRIFT},
+        "run": {"bench": "model", "corner": corner.name},
+    }
+    band = bands[pll.DIVIDE]
+    vlock = Ring(model_params.check(params)).vctrl_for(band, pll.DIVIDE * pll.REFERENCE_HZ)
+    if vlock is None:
+        raise measure.MeasureError(f"band {band} holds no vctrl of lock for N = {pll.DIVIDE}")
+    temp_coefficient, supply_coefficient, found = drift(header, netlist, mro, folder, corner,
+                                                        band, vlock,
+                                                        pll.DIVIDE * pll.REFERENCE_HZ)
+    for (temp, supply), value in sorted(found.items()):
+        print(f"drift run: {temp:g} C, {supply:.3f} V: {value / 1e9:.5f} GHz", file=sys.stderr)
+    params["drift"] = {"temp_coefficient": temp_coefficient,
+                       "supply_coefficient": supply_coefficient}
+    params = model_params.check(params)
+    model_params.dump(params, folder / "model_params.json")
+    print(f"block runs: {clock.time() - started:.0f} s", file=sys.stderr)
+
+    span = drift_span(params, band, vlock)
+    taps = params["taps"]
+    tap_span = taps["vh"] - taps["vl"]
+    print(f"drift: {temp_coefficient * 1e6:+.1f} ppm/C, {supply_coefficient * 1e2:+.3f} %/V "
+          f"at {vlock:.4f} V in band {band}", file=sys.stderr)
+    print(f"drift_span_mv = {span * 1e3:.3f}")
+    print(f"drift_code = {math.ceil(256 * span / tap_span)}")
+    print(f"drift_code_limit = {estimate.drift_limit(params)}")
+    # temperature swing on each side that the DRIFT register's margin holds
+    per_c = span / (TEMPERATURES[1] - TEMPERATURES[0]
+                    + abs(supply_coefficient / temp_coefficient) * (SUPPLIES[1] - SUPPLIES[0]))
+    print(f"drift_covered_c = {sequencer.DRIFT / 256 * tap_span / per_c:.1f}")
+    gain = sequencer.ideal_gain(pll.CROSSOVER_HZ, estimate.COUNT_WINDOW, pll.REFERENCE_HZ,
+                                taps["vh"] - taps["vl"], params["filter"]["r1"],
+                                params["pump"]["lsb_a"])
+    print(f"gain_code = {gain:.1f}")
+
+    loops, times, failures = [], [], []
+    for divide in estimate.MODULI:
+        result = estimate.lock(params, divide)
+        events = "; ".join(f"{cycle}: {text}" for cycle, text in result.events)
+        print(f"modulus {divide}: {events}", file=sys.stderr)
+        if not result.locked:
+            failures.append(divide)
+            continue
+        times.append(estimate.lock_seconds(params, result))
+        found = estimate.modulus_loop(params, divide, result.band)
+        if found is None:
+            failures.append(divide)
+            continue
+        loops.append(found)
+        print(f"modulus {divide}: band {found.band}, counts {found.count_vh} to "
+              f"{found.count_vl} (sequence {result.count_vh} to {result.count_vl}), icp "
+              f"{found.icp} (sequence {result.icp}), vctrl {found.vlock:.4f} V, kvco "
+              f"{found.kvco / 1e9:.3f} GHz/V, crossover {found.crossover_hz / 1e6:.2f} MHz, "
+              f"bandwidth {found.bandwidth_hz / 1e6:.2f} MHz, peaking {found.peaking_db:.3f} dB, "
+              f"lock {times[-1] * 1e6:.3f} us", file=sys.stderr)
+    print(f"model_failures = {len(failures)}")
+    # a modulus that neither trims nor locks leaves the figures unprinted,
+    # so their rows fail
+    if not failures:
+        print(f"bw_min_mhz = {min(item.bandwidth_hz for item in loops) / 1e6:.3f}")
+        print(f"bw_max_mhz = {max(item.bandwidth_hz for item in loops) / 1e6:.3f}")
+        print(f"peaking_db = {max(item.peaking_db for item in loops):.3f}")
+        print(f"lock_us = {max(times) * 1e6:.3f}")
+    print(f"model bench: {clock.time() - started:.0f} s", file=sys.stderr)

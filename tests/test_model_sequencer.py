@@ -1,0 +1,70 @@
+from pathlib import Path
+
+import pytest
+
+from model import sequencer
+from model.params import load
+from model.timestep import Pll
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+@pytest.fixture
+def params():
+    return load(CASES / "model_synthetic.json")
+
+
+def run(params, divide, gain=None, drift=None):
+    controller = params["controller"]
+    return sequencer.run(Pll(params), divide, gain or controller["gain"],
+                         controller["drift"] if drift is None else drift, 4000)
+
+
+def test_band_search_picks_the_slowest_band_above_the_target(params):
+    # at vm band 5 runs at 4.159 GHz and band 6 at 3.95 GHz
+    result = run(params, 16)
+    assert result.events[0][1] == "band search: band 5"
+    assert result.band == 5
+    # 32 cycles at 4.531 and 3.787 GHz, one count either way
+    assert result.count_vl == pytest.approx(580, abs=1)
+    assert result.count_vh == pytest.approx(485, abs=1)
+    assert result.icp == sequencer.trim(241, 16, result.count_vl, result.count_vh)
+
+
+def test_drift_margin_moves_the_band_toward_the_target(params):
+    # N = 15: band 6 brackets 480 between 461 and 550, 19 counts above vh
+    assert run(params, 15, drift=0).band == 6
+    # a margin of 22 counts leaves too little room above vh, so band 7
+    moved = run(params, 15, drift=64)
+    assert moved.band == 7
+    assert moved.error == 0 and moved.locked
+
+
+def test_trim_arithmetic():
+    assert sequencer.trim(241, 16, 579, 485) == 41
+    # halves round up
+    assert sequencer.trim(10, 5, 120, 20) == 1
+    assert sequencer.trim(15, 10, 120, 20) == 2
+    assert sequencer.trim(241, 16, 485, 485) is None
+    assert sequencer.margin(579, 485, 64) == 23
+    assert sequencer.accepted(579, 485, 512, 64)
+    assert not sequencer.accepted(579, 485, 500, 64)
+
+
+def test_ideal_gain_puts_the_crossover_at_its_aim():
+    # 0.08 V span, 8 kohm and 0.3 uA: 2 pi 9 MHz 32 0.08 / (250 MHz 2.4 mV)
+    assert sequencer.ideal_gain(9e6, 32, 250e6, 0.08, 8e3, 0.3e-6) == pytest.approx(241.3, abs=0.1)
+
+
+def test_unreachable_band_stops_with_error_one(params):
+    result = run(params, 31)
+    assert result.error == sequencer.UNREACHABLE
+    assert not result.locked
+    # two band searches, each with a bracket and one move
+    assert sum("band search" in text for _, text in result.events) == 2
+
+
+def test_trim_out_of_range_stops_with_error_two(params):
+    result = run(params, 16, gain=20)
+    assert result.error == sequencer.TRIM_RANGE
+    assert result.release_cycles == 0

@@ -1,0 +1,161 @@
+import copy
+import math
+from pathlib import Path
+
+import pytest
+
+from model import sequencer
+from model.loop import from_params
+from model.params import load
+from model.timestep import Controls, Pll
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+@pytest.fixture
+def params():
+    return load(CASES / "model_synthetic.json")
+
+
+def flat(params, frequency):
+    """Band 6 running at exactly frequency at vm."""
+    changed = copy.deepcopy(params)
+    changed["ring"]["bands"][6] = [frequency * 1.02, frequency, frequency * 0.98]
+    return changed
+
+
+def held(**fields):
+    values = dict(band=6, icp=0, div_n=16, cal_en=1, cal_sel=1)
+    values.update(fields)
+    return Controls(**values)
+
+
+def test_prescaler_counts_a_known_number_of_cycles(params):
+    pll = Pll(flat(params, 4.05e9))
+    for _ in range(20):
+        pll.step(held())
+    pll.step(held(cnt_clr=1))
+    # 16.2 cycles a reference cycle: the gate opens at phase 340.2
+    wraps = 0
+    for _ in range(16):
+        observation = pll.step(held(cnt_gate=1))
+        wraps += len(observation.cnt_clk_edges)
+    assert 8 * wraps + observation.cnt_lsb == math.floor(340.2 + 259.2) - 340
+    assert (wraps, observation.cnt_lsb) == (32, 3)
+
+    # parked: no edge and a static state
+    for _ in range(5):
+        observation = pll.step(held())
+        assert observation.cnt_clk_edges == []
+        assert observation.cnt_lsb == 3
+    assert pll.step(held(cnt_clr=1)).cnt_lsb == 0
+
+
+def test_cnt_clk_rises_every_eight_cycles(params):
+    pll = Pll(flat(params, 4.0e9))
+    pll.step(held(cnt_clr=1))
+    observation = pll.step(held(cnt_gate=1))
+    # 16 cycles a reference cycle, 2 ns between wraps
+    assert len(observation.cnt_clk_edges) == 2
+    assert observation.cnt_clk_edges[1] - observation.cnt_clk_edges[0] == pytest.approx(2e-9)
+
+
+def test_clear_with_the_gate_open_fails(params):
+    with pytest.raises(ValueError):
+        Pll(params).step(held(cnt_gate=1, cnt_clr=1))
+    with pytest.raises(ValueError):
+        Pll(params).step(held(band=16))
+
+
+def test_calibration_ties_vctrl_to_the_tap_and_holds_c1(params):
+    for select, tap in ((0, "vl"), (2, "vh"), (1, "vm"), (3, "vm")):
+        pll = Pll(params)
+        for _ in range(40):
+            observation = pll.step(held(cal_sel=select))
+        assert observation.vctrl_v == pytest.approx(params["taps"][tap], abs=1e-6)
+        assert observation.c1_v == params["taps"]["vm"]
+    # one C2 time constant through the tap's source resistance
+    pll = Pll(params)
+    tau = params["taps"]["source_ohm"] * params["filter"]["c2"]
+    observation = pll.step(held(cal_sel=2))
+    moved = (observation.vctrl_v - params["taps"]["vm"]) / (params["taps"]["vh"] - params["taps"]["vm"])
+    assert moved == pytest.approx(1 - math.exp(-4e-9 / tau), rel=1e-6)
+
+
+def test_band_law_between_measured_bands():
+    params = load(CASES / "model_synthetic.json")
+    del params["ring"]["bands"][8]
+    pll = Pll(params)
+    four, six = params["ring"]["bands"][4], params["ring"]["bands"][6]
+    # 1/f linear in the code: the harmonic mean of the neighbours
+    for tap in range(3):
+        expected = 2 / (1 / four[tap] + 1 / six[tap])
+        assert pll.ring.taps[5][tap] == pytest.approx(expected, rel=1e-9)
+
+
+def test_drift_moves_the_ring_by_its_coefficients(params):
+    pll = Pll(params)
+    before = pll.frequency(6, 0.21)
+    pll.environment(temp=params["temp"] + 80, vdd=params["vdd"] - 0.035)
+    expected = 1 + params["drift"]["temp_coefficient"] * 80 \
+        - params["drift"]["supply_coefficient"] * 0.035
+    assert pll.frequency(6, 0.21) / before == pytest.approx(expected, rel=1e-12)
+
+
+def test_vctrl_falls_when_the_reference_leads(params):
+    pll = Pll(params)
+    band, icp = 6, 43
+    pll.vctrl = pll.c1 = pll.ring.vctrl_for(band, 4e9)
+    controls = held(band=band, icp=icp, cal_en=0)
+    for _ in range(20):
+        pll.step(controls)
+    before = pll.vctrl
+    # the feedback edge 40 ps late: the reference leads
+    pll.next_feedback += 40e-12 * 4e9
+    observation = pll.step(controls)
+    # 40 ps on the static offset of about 1.2 ps
+    assert observation.phase_error_s == pytest.approx(41.2e-12, abs=0.1e-12)
+    assert observation.vctrl_v < before
+
+
+def test_phase_step_agrees_with_the_linear_loop(params):
+    params["pump"]["up_down_mismatch"] = 0.0
+    pll = Pll(params, substeps=32)
+    band, icp, divide = 6, 43, 16
+    vlock = pll.ring.vctrl_for(band, 4e9)
+    pll.vctrl = pll.c1 = vlock
+    controls = held(band=band, icp=icp, cal_en=0)
+    for _ in range(20):
+        pll.step(controls)
+    pll.next_feedback += 40e-12 * 4e9
+    stepped = [pll.step(controls).phase_error_s for _ in range(80)]
+    loop = from_params(params, icp, pll.ring.gain(band, vlock), divide)
+    linear = loop.phase_step([index * 4e-9 for index in range(80)], 40e-12)
+    # the slow tail, cycles 16 to 79
+    for cycle in range(16, 80, 8):
+        assert stepped[cycle] == pytest.approx(linear[cycle], rel=0.2, abs=0.2e-12)
+
+
+def test_loop_locks_from_reset_release(params):
+    pll = Pll(params)
+    result = sequencer.run(pll, 16, params["controller"]["gain"],
+                           params["controller"]["drift"], 3000, hold_cycles=100)
+    assert result.error == 0
+    assert result.locked
+    assert result.lock_cycles < 750
+    observation = pll.step(held(band=result.band, icp=result.icp, cal_en=0))
+    assert observation.frequency_hz == pytest.approx(16 * 250e6, rel=1e-5)
+    assert abs(observation.phase_error_s) < 5e-12
+    assert observation.lock_sample == 0
+
+
+def test_static_offset_follows_the_pump_mismatch(params):
+    # a stronger dn needs a longer up: the reference leads by mismatch x reset
+    pll = Pll(params)
+    band, icp = 6, 43
+    pll.vctrl = pll.c1 = pll.ring.vctrl_for(band, 4e9)
+    controls = held(band=band, icp=icp, cal_en=0)
+    for _ in range(800):
+        observation = pll.step(controls)
+    expected = params["pump"]["up_down_mismatch"] * params["pfd"]["reset_s"]
+    assert observation.phase_error_s == pytest.approx(expected, rel=0.05)
