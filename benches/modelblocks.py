@@ -45,6 +45,9 @@ TEMPERATURES = (0.0, 105.0)
 SUPPLIES = (0.665, 0.735)
 DRIFT_POINTS = ((0.0, 0.665), (105.0, 0.665), (0.0, 0.735))
 DRIFT_STOP_NS = 5.0
+# the sweep's deck puts 1 Gohm on every node for its operating point; at ff
+# ngspice found none there (singular at the pump's mirror) and did with 100 Mohm
+WINDOW_SHUNTS = (1e9, 1e8)
 
 
 # calibration, as the loop bench does it, keeping every ring run
@@ -99,7 +102,17 @@ def detector(header, netlist, folder, corner):
     sweep = window_sweep()
     text, reference = lockwindow.deck(header, netlist, corner.vdd, sweep, WINDOW_PERIOD,
                                       probes=("v(up)", "v(dn)"))
-    raw, _ = spicerun.run(text, folder, "lockwindow")
+    for shunt in WINDOW_SHUNTS:
+        try:
+            raw, _ = spicerun.run(text.replace(".options rshunt=1e9 ",
+                                               f".options rshunt={shunt:g} "),
+                                  folder, "lockwindow")
+            break
+        except spicerun.SimulationError as error:
+            if "could not be simulated" not in str(error) or shunt == WINDOW_SHUNTS[-1]:
+                raise
+            print(f"lock window: no operating point with a {shunt:g} ohm shunt, run again "
+                  f"with the next", file=sys.stderr)
     plot = rawfile.last(raw)
     sampled = lockwindow.samples(plot["time"], plot["v(lock_sample)"], reference, corner.vdd)
     early, late = lockwindow.window(sweep, sampled)

@@ -72,27 +72,33 @@ def sequence(divide, gain, drift, result):
     observation of that cycle back. Fills result as it goes."""
     base = Controls(band=0, icp=0, div_n=divide, cal_en=1, cal_sel=SELECT["vm"])
     cycle = 0
+    # lock_sample through two flops: the oldest entry is the one used
+    synchroniser = deque([0, 0], maxlen=2)
 
     def note(text):
         result.events.append((cycle, text))
 
-    def hold(controls, cycles):
+    def tick(controls):
         nonlocal cycle
+        observation = yield controls
+        cycle += 1
+        sample = synchroniser[0]
+        synchroniser.append(observation.lock_sample)
+        return observation, sample
+
+    def hold(controls, cycles):
         observation = None
         for _ in range(cycles):
-            observation = yield controls
-            cycle += 1
+            observation, _ = yield from tick(controls)
         return observation
 
     def count(controls, settle, window):
-        nonlocal cycle
         # the clear goes out in the last settle cycle, with the gate low
         yield from hold(controls, settle - 1)
         yield from hold(replace(controls, cnt_clr=1), 1)
         wraps = 0
         for _ in range(window):
-            observation = yield replace(controls, cnt_gate=1)
-            cycle += 1
+            observation, _ = yield from tick(replace(controls, cnt_gate=1))
             wraps += len(observation.cnt_clk_edges)
         observation = yield from hold(controls, DONE_SYNC)
         return 8 * wraps + observation.cnt_lsb
@@ -136,15 +142,10 @@ def sequence(divide, gain, drift, result):
 
     def acquire():
         """Release and count clean samples; returns True on lock."""
-        nonlocal cycle
         controls = replace(base, band=result.band, icp=result.icp, cal_en=0)
-        synchroniser = deque([0, 0], maxlen=2)
         clean = 0
         for _ in range(LOCK_TIMEOUT):
-            observation = yield controls
-            cycle += 1
-            sample = synchroniser[0]
-            synchroniser.append(observation.lock_sample)
+            _, sample = yield from tick(controls)
             clean = 0 if sample else clean + 1
             if clean >= LOCK_CLEAN:
                 return True
@@ -152,15 +153,10 @@ def sequence(divide, gain, drift, result):
 
     def watch():
         """In lock; returns on a loss of lock."""
-        nonlocal cycle
         controls = replace(base, band=result.band, icp=result.icp, cal_en=0)
-        synchroniser = deque([0, 0], maxlen=2)
         dirty = deque()
         while True:
-            observation = yield controls
-            cycle += 1
-            sample = synchroniser[0]
-            synchroniser.append(observation.lock_sample)
+            _, sample = yield from tick(controls)
             if sample:
                 dirty.append(cycle)
             while dirty and dirty[0] <= cycle - LOSS_SPAN:

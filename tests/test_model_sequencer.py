@@ -68,3 +68,25 @@ def test_trim_out_of_range_stops_with_error_two(params):
     result = run(params, 16, gain=20)
     assert result.error == sequencer.TRIM_RANGE
     assert result.release_cycles == 0
+
+
+def test_loss_of_lock_restarts_from_the_bracket(params):
+    pll = Pll(params)
+    result = sequencer.Result(divide=16)
+    generator = sequencer.sequence(16, 241, 10, result)
+    controls = next(generator)
+    jumped = None
+    for cycle in range(3000):
+        controls = generator.send(pll.step(controls))
+        if result.locked and jumped is None:
+            # 2 % of ring frequency in one step, far beyond what the loop holds
+            pll.environment(temp=params["temp"] + 200)
+            jumped = cycle
+        if result.losses and result.locked:
+            break
+    assert result.losses == 1
+    assert result.locked and result.error == 0
+    restart = [text for _, text in result.events if text.startswith(("band search", "bracket"))]
+    # one band search at the start, none after the loss
+    assert sum(text.startswith("band search") for text in restart) == 1
+    assert sum(text.startswith("bracket") for text in restart) >= 2

@@ -1,0 +1,94 @@
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import modelblocks
+from model import estimate, sequencer
+from model.params import load
+from model.timestep import Pll
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+
+@pytest.fixture
+def params():
+    return load(CASES / "model_synthetic.json")
+
+
+def test_window_sweep_rises_through_zero():
+    sweep = modelblocks.window_sweep()
+    assert np.all(np.diff(sweep) > 0)
+    assert 0.0 in sweep
+    assert sweep[0] == pytest.approx(-95e-12) and sweep[-1] == pytest.approx(95e-12)
+    assert np.sum(sweep > 0) == np.sum(sweep < 0) == 12
+
+
+def test_pulse_width():
+    time = np.linspace(0, 2e-9, 2001)
+    signal = np.where((time > 1.0e-9) & (time < 1.05e-9), 0.7, 0.0)
+    assert modelblocks.pulse_width(time, signal, 0.35, 0.9e-9, 1.2e-9) == \
+        pytest.approx(50e-12, abs=2e-12)
+
+
+def test_header_at_changes_the_temperature(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.include models.pm\n.temp 25\n.param vdd=0.7\n")
+    text = modelblocks.header_at(header, tmp_path, 105.0).read_text()
+    assert ".temp 105\n" in text and ".temp 25" not in text
+    assert ".param vdd=0.7" in text
+
+
+def test_drift_span_takes_the_whole_range_on_each_side(params):
+    band = 6
+    vlock = Pll(params).ring.vctrl_for(band, 4e9)
+    gain = abs(Pll(params).ring.gain(band, vlock))
+    # 1e-4 / C over 105 C and 0.05 / V over 0.07 V
+    expected = (1e-4 * 105 + 0.05 * 0.07) * 4e9 / gain
+    assert modelblocks.drift_span(params, band, vlock) == pytest.approx(expected, rel=1e-6)
+
+
+def test_calibrated_band_matches_the_sequence(params):
+    pll = Pll(params)
+    for divide in estimate.MODULI:
+        result = sequencer.run(Pll(params), divide, 241, 10, 400, stop_at_lock=False)
+        assert estimate.calibrated_band(pll, divide, 10) == result.band
+
+
+def test_drift_limit_is_the_last_value_that_brackets_every_modulus(params):
+    limit = estimate.drift_limit(params)
+    pll = Pll(params)
+    assert all(estimate.calibrated_band(pll, divide, limit) is not None
+               for divide in estimate.MODULI)
+    assert any(estimate.calibrated_band(pll, divide, limit + 1) is None
+               for divide in estimate.MODULI)
+
+
+def test_modulus_loop_trims_to_the_aimed_crossover(params):
+    found = estimate.modulus_loop(params, 16, 5)
+    # G = 241 aims at 9 MHz for the hand-written file's taps, R1 and LSB; the
+    # local gain at lock differs from the secant between the taps
+    assert found.icp == 41
+    assert 7e6 < found.crossover_hz < 11e6
+    assert 1.3 < found.bandwidth_hz / found.crossover_hz < 1.7
+
+
+def test_params_cases_names_its_run(tmp_path):
+    runs = tmp_path / "runs" / "synthetic" / "spec" / "model" / "synthetic"
+    runs.mkdir(parents=True)
+    (runs / "model_params.json").write_text((CASES / "model_synthetic.json").read_text())
+    cases = tmp_path / "cases"
+    cases.mkdir()
+    subprocess.run([sys.executable, str(ROOT / "benches" / "params_cases.py"),
+                    str(tmp_path / "runs"), "synthetic", "--cases", str(cases),
+                    "--commit", "abc1234"], check=True, capture_output=True)
+    written = json.loads((cases / "model_synthetic.json").read_text())
+    assert "params_cases.py" in written["generated_by"]
+    assert "--corner synthetic" in written["generated_by"]
+    assert written["run"]["commit"] == "abc1234"
+    assert written["run"]["corner"] == "synthetic"
+    load(cases / "model_synthetic.json")
