@@ -45,9 +45,11 @@ TEMPERATURES = (0.0, 105.0)
 SUPPLIES = (0.665, 0.735)
 DRIFT_POINTS = ((0.0, 0.665), (105.0, 0.665), (0.0, 0.735))
 DRIFT_STOP_NS = 5.0
-# the sweep's deck puts 1 Gohm on every node for its operating point; at ff
-# ngspice found none there (singular at the pump's mirror) and did with 100 Mohm
-WINDOW_SHUNTS = (1e9, 1e8)
+# the sweep's deck puts 1 Gohm on every node for its operating point. ngspice
+# found none at ff (singular at the internal nodes of the pump's gate
+# capacitor) and did with 100 Mohm; at ss_cold it found one only with KLU.
+WINDOW_OPTIONS = (".options rshunt=1e9 noopiter", ".options rshunt=1e9 noopiter klu",
+                  ".options rshunt=1e8 noopiter", ".options rshunt=1e8 noopiter klu")
 
 
 # calibration, as the loop bench does it, keeping every ring run
@@ -102,17 +104,18 @@ def detector(header, netlist, folder, corner):
     sweep = window_sweep()
     text, reference = lockwindow.deck(header, netlist, corner.vdd, sweep, WINDOW_PERIOD,
                                       probes=("v(up)", "v(dn)"))
-    for shunt in WINDOW_SHUNTS:
+    if WINDOW_OPTIONS[0] not in text:
+        raise measure.MeasureError("the lock-window deck's options have changed")
+    for options in WINDOW_OPTIONS:
         try:
-            raw, _ = spicerun.run(text.replace(".options rshunt=1e9 ",
-                                               f".options rshunt={shunt:g} "),
-                                  folder, "lockwindow")
+            raw, _ = spicerun.run(text.replace(WINDOW_OPTIONS[0], options), folder,
+                                  "lockwindow")
             break
         except spicerun.SimulationError as error:
-            if "could not be simulated" not in str(error) or shunt == WINDOW_SHUNTS[-1]:
+            if "could not be simulated" not in str(error) or options == WINDOW_OPTIONS[-1]:
                 raise
-            print(f"lock window: no operating point with a {shunt:g} ohm shunt, run again "
-                  f"with the next", file=sys.stderr)
+            print(f"lock window: no operating point with {options!r}, run again with the "
+                  f"next", file=sys.stderr)
     plot = rawfile.last(raw)
     sampled = lockwindow.samples(plot["time"], plot["v(lock_sample)"], reference, corner.vdd)
     early, late = lockwindow.window(sweep, sampled)
