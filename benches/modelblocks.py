@@ -44,7 +44,7 @@ WINDOW_TO = 95e-12
 TEMPERATURES = (0.0, 105.0)
 SUPPLIES = (0.665, 0.735)
 DRIFT_POINTS = ((0.0, 0.665), (105.0, 0.665), (0.0, 0.735))
-DRIFT_STOP_NS = 5.0
+DRIFT_STOP_NS = 4.0
 # the sweep's deck puts 1 Gohm on every node for its operating point. ngspice
 # found none at ff (singular at the internal nodes of the pump's gate
 # capacitor) and did with 100 Mohm; at ss_cold it found one only with KLU.

@@ -22,9 +22,13 @@ SELECT = {"vl": 0, "vm": 1, "vh": 2}
 
 NO_ERROR, UNREACHABLE, TRIM_RANGE, LOCK_TIMEOUT_ERROR = 0, 1, 2, 3
 
-# reset values of the GAIN and DRIFT registers
+# Reset values of the GAIN and DRIFT registers. GAIN aims the crossover at
+# 9 MHz with the taps, R1 and pump LSB of tt (285.2). DRIFT sits 6 under 46,
+# the largest value with which every modulus still brackets at ff, to leave
+# about three counts for the spread of the counts themselves (model bench,
+# schematic block runs, commit f8fd0bd).
 GAIN = 285
-DRIFT = 16
+DRIFT = 40
 
 
 @dataclass
