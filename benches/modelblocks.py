@@ -40,11 +40,14 @@ WINDOW_FROM = 40e-12
 WINDOW_TO = 95e-12
 
 # drift: three kicked runs at the ends of the temperature and supply ranges,
-# a plane through them, taken against the N = 16 target at the corner
+# a plane through them, taken against the N = 16 target at the corner. The
+# runs are as long as the calibration's, because a kicked ring at 0 C still
+# speeds up: at tt it read 4.013, 4.116 and 4.177 GHz after 4, 5 and 8 ns
+# (schematic, commits 68e1e14 and 11c5d8e with this bench).
 TEMPERATURES = (0.0, 105.0)
 SUPPLIES = (0.665, 0.735)
 DRIFT_POINTS = ((0.0, 0.665), (105.0, 0.665), (0.0, 0.735))
-DRIFT_STOP_NS = 4.0
+DRIFT_STOP_NS = pll.CALIBRATION_STOP_NS
 # the sweep's deck puts 1 Gohm on every node for its operating point. ngspice
 # found none at ff (singular at the internal nodes of the pump's gate
 # capacitor) and did with 100 Mohm; at ss_cold it found one only with KLU.
