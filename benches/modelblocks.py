@@ -30,10 +30,11 @@ TAPS = ("vl", "vm", "vh")
 
 # lock window: a 1 ns cycle, 5 ps steps from 40 to 95 ps on each side. The
 # whole sweep of benches/lockwindow.py (2 ps steps, 2 ns cycles) took 105 CPU
-# seconds at tt, most of this bench's allowance. At tt this form gave 55 ps on
-# both sides and a 50.4 ps reset pulse in 16 CPU seconds, where the whole
-# sweep gave 56 and 54 ps; a 5 ps time step gave 55 and 50 ps and 52.9 ps
-# (schematic, commit c1514d0 with this bench).
+# seconds at tt, most of this bench's allowance. At tt steps of 5 ps from 40
+# to 90 ps gave 55 ps on both sides and a 50.4 ps reset pulse in 16 CPU
+# seconds, where the whole sweep gave 56 and 54 ps; a 5 ps time step gave 55
+# and 50 ps and 52.9 ps (schematic, this deck run alone on the tree that
+# became commit 68e1e14).
 WINDOW_PERIOD = 1e-9
 WINDOW_STEP = 5e-12
 WINDOW_FROM = 40e-12
@@ -42,8 +43,9 @@ WINDOW_TO = 95e-12
 # drift: three kicked runs at the ends of the temperature and supply ranges,
 # a plane through them, taken against the N = 16 target at the corner. The
 # runs are as long as the calibration's, because a kicked ring at 0 C still
-# speeds up: at tt it read 4.013, 4.116 and 4.177 GHz after 4, 5 and 8 ns
-# (schematic, commits 68e1e14 and 11c5d8e with this bench).
+# speeds up: at tt it read 4.013 GHz after 4 ns (commit 11c5d8e), 4.116 after
+# 5 ns (commit 68e1e14) and 4.177 after 8 ns (a first form of this bench, not
+# committed), schematic.
 TEMPERATURES = (0.0, 105.0)
 SUPPLIES = (0.665, 0.735)
 DRIFT_POINTS = ((0.0, 0.665), (105.0, 0.665), (0.0, 0.735))

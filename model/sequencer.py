@@ -26,7 +26,7 @@ NO_ERROR, UNREACHABLE, TRIM_RANGE, LOCK_TIMEOUT_ERROR = 0, 1, 2, 3
 # 9 MHz with the taps, R1 and pump LSB of tt (285.2). DRIFT sits 6 under 46,
 # the largest value with which every modulus still brackets at ff, to leave
 # about three counts for the spread of the counts themselves (model bench,
-# schematic block runs, commit f8fd0bd).
+# make params on commit 1a5a7de).
 GAIN = 285
 DRIFT = 40
 

@@ -137,6 +137,8 @@ ss_cold and ss_lowrc pair slow devices with low passives, where the bias has the
     make osc CORNER=ss
     make phases CORNER=ff
     make prescaler CORNER=ss
+    make model CORNER=ss   # the model bench at one corner
+    make -j2 params   # the model bench at the five corners, into tests/cases/model_*.json
     make lockwindow   # the detector's lock window at the five corners, not in CI
     make crossings    # the short benches at 64 crossings, hours of CPU, not in CI
 
@@ -211,3 +213,68 @@ ngspice finds no operating point for the whole loop without a shunt on every nod
 The loop is locked when, over the last 32 reference cycles, exactly one feedback edge falls on each reference edge, the phase error at the PFD inputs (feedback rising edge minus reference rising edge, both at vdd/2) stays within 25 ps, half the detector's lock window, and it moves by at most 2 ps peak to peak. Its mean is printed as `static_offset_ps`. `count_ok` holds when 16 rising edges of out_i fall between successive feedback edges over that span. `sign_ok` holds when vctrl falls across the first reference edge after release where the reference leads (the oscillator gain is negative) or rises where it lags. Power is the mean from the supply over the same span, buffers, dummy loads and lane wiring included and the bench's reference driver excluded. Over the same span the bench prints the ripple on vctrl peak to peak (`ripple_mv`), its 250 MHz tone and a reference-spur estimate from that tone by narrow-band FM (`spur_dbc`, each sideband beta/2). These are recorded, not gated. The spur is an upper estimate, because it is read on vctrl and not on the triode gates behind their resistors.
 
 `make loop-two CORNER=X` keeps a second form for the record, the settling run with a behavioural ring and divider (`benches/models/vcodiv.sp`) and ten cycles on transistors. Every corner of the sign-off runs the whole transistor loop; the second form was not run with the warm-up flow.
+
+### Model
+
+The loop models are the Python package `model/`, which reads one parameter file a corner. `tests/cases/model_CORNER.json` holds the file of each locked corner, copied by `make params` from the model bench's runs with its generator (`benches/params_cases.py`) and the run named in its `generated_by` and `run` keys. `tests/cases/model_synthetic.json` is written by hand for the unit tests and comes from no simulation.
+
+| File | Content |
+|---|---|
+| model/params.py | `load(path)` and `check(dict)`: a parameter file against its schema; a missing key or a bad value raises `ParameterError` |
+| model/timestep.py | `Pll(params, substeps=16)`, `Controls`, `Observation`: the loop one reference cycle a step; `Pll.environment(vdd=, temp=)` |
+| model/sequencer.py | the controller's sequence as a generator of `Controls`, `run(pll, N, G, DRIFT, cycles)`, the trim and margin arithmetic, the reset values of GAIN and DRIFT |
+| model/loop.py | `Loop`: open-loop gain, `closed(f)` (H), `error(f)` (1 - H), bandwidth, peaking, crossover, phase margin and the phase-step response |
+| model/estimate.py | the figures of the model bench: trim, linear loop and lock time of each modulus, and the largest DRIFT with which every modulus brackets |
+
+| Key | Unit | Source in the model bench |
+|---|---|---|
+| corner, vdd, temp, rscale, cscale | V, C | the corner |
+| reference_hz | Hz | 250 MHz |
+| taps.vl, taps.vm, taps.vh | V | operating point of the bias block in the calibration's ring deck |
+| taps.source_ohm | ohm | 30 kohm, the architecture's figure for a bare tap, not measured; optional, with that default |
+| ring.bands | Hz | kicked calibration runs at vl, vm and vh of every band that the bracket chose for N = 14 to 18 |
+| ring.law | | how other bands and vctrl are found, as text |
+| pump.lsb_a | A | pump DC run at code 64, mean of up and dn at vm over 64 |
+| pump.up_down_mismatch | | (dn - up) over their mean at vm |
+| filter.r1, filter.c1, filter.c2 | ohm, F | 8 kohm, 22 pF and 0.37 pF times rscale and cscale |
+| pfd.window_s | s | feedback early (negative) and late sides of the lock window |
+| pfd.reset_s | s | reset pulse |
+| drift.temp_coefficient, drift.supply_coefficient | 1/C, 1/V | fractional frequency at a held vctrl |
+| controller.gain, controller.drift | | reset values of GAIN and DRIFT |
+
+The ring runs at f(band, vctrl) times 1 + a (T - T0) + b (vdd - vdd0), where a and b are the drift coefficients and T0 and vdd0 the corner's own. Inside a measured band f is the quadratic through its three taps, continued beyond them along the slope at the nearer tap. 1/f of a band that was not measured is linear in the band code at each tap, fitted through the measured bands. The pump's up output sinks icp x LSB x (1 - m/2) from vctrl and dn sources icp x LSB x (1 + m/2), where m is the up and dn mismatch, and the pump is off while cal_en is 1. C2 sits on vctrl, and R1 in series with C1. Between events the pump current is constant, and the charge on both capacitors and their difference, which decays with R1 C1 C2 / (C1 + C2), are solved exactly. While cal_en is 1, C1 is held at vm and vctrl settles to the selected tap with the time constant of the tap's source resistance and C2. The detector is tri-state: the first edge raises up (reference) or dn (feedback), the second raises the other, and both fall reset_s after the second. The lock flop takes the second edge and is set when the phase error (feedback minus reference) lies outside the window. The divider gives a feedback edge on every N-th ring cycle. While cnt_gate is 1 every ring cycle advances the prescaler, and each step from 7 to 0 is a cnt_clk rising edge, whose time is reported. The prescaler holds its state while the gate is closed and is cleared by cnt_clr, which must not come while the gate is open. Each step integrates the ring's phase over 16 substeps of the reference period, split at every detector event and feedback edge. A new Pll starts with vctrl and C1 at vm and a feedback edge on its first reference edge.
+
+The sequence is the controller's: 25 cycles for the bias, four band-search steps of 8 + 16 cycles, brackets of 8 + 32 cycles at vl and vh, one trim cycle at vm and the release. The clear is sent in the last settle cycle of a window, and the count is read two cycles after the gate closes. lock_sample passes two flops, and lock is declared after 32 clean samples. The lock time counts from the first cycle of the sequence, without the cycles of the reset synchroniser.
+
+The model bench (`python3 benches/pll.py model`, `make model CORNER=X`) runs the loop bench's pump DC run and calibration functions at its corner: taps, band search at vm, bracket at vl and vh for N = 14 to 18 and all three taps of every bracketed band. It adds a short form of the lock-window sweep, with a 1 ns cycle and the feedback edge 40 to 95 ps early and late in 5 ps steps, where the reset pulse is the mean width of up and dn in the second cycle at zero offset. It also adds three kicked ring runs of 8 ns, as long as the calibration's, in the band of N = 16 with vctrl held where that band runs at 4 GHz. They run with the whole deck at 0 C and 0.665 V, 105 C and 0.665 V, and 0 C and 0.735 V, and a plane through them gives the drift coefficients. The bench writes `$SIGNOFF_DIR/model_params.json` and then runs the models. For each modulus the time-stepped model runs the sequence from reset release, and the band that the sequence picks gives the trim as the controller computes it: counts over 32 cycles from the band's frequencies at vl and vh, rounded, and icp = round(G N / (count_vl - count_vh)). The linear loop runs at that code, the measured LSB, the gain of the band at its vctrl of lock, R1, C1 and C2 at the corner's spread and a 2 ns sampling delay. bw_min_mhz, bw_max_mhz and peaking_db are taken over N = 14 to 18 and lock_us is the longest lock time. A modulus that does not trim or lock leaves those four figures unprinted and is counted in model_failures.
+
+Every figure below is a model estimate, from `make -j2 params` on commit 1a5a7de (model bench, parameters from schematic block runs). The CPU time is the bench's own `bench cpu` line, with two model benches and up to six other ngspice runs on the machine.
+
+| Corner | Bandwidth, MHz | Peaking, dB | Lock, us | Window, ps | Reset pulse, ps | CPU, s | Of which calibration, s |
+|---|---|---|---|---|---|---|---|
+| tt | 13.51 to 14.05 | 0.71 | 1.58 | -55 to +55 | 50.4 | 143 | 102 |
+| ss | 13.67 to 14.14 | 0.54 | 1.86 | -75 to +75 | 67.4 | 133 | 91 |
+| ff | 13.55 to 14.39 | 1.00 | 1.37 | -45 to +45 | 40.7 | 166 | 120 |
+| ss_cold | 12.23 to 12.86 | 1.06 | 1.37 | -65 to +60 | 61.3 | 181 | 135 |
+| ss_lowrc | 12.64 to 13.14 | 1.04 | 1.31 | -75 to +75 | 67.4 | 193 | 142 |
+
+The bench stays under 150 CPU seconds at tt and ss only. At ff, ss_cold and ss_lowrc the calibration alone, which is the loop bench's own, takes 120 to 142 s, because it runs 15 to 18 ring cases there against 12 and 13 at ss and tt. The whole lock-window sweep took 105 s at tt, so the bench runs the short form (16 s), which gave 55 ps on both sides where the whole sweep gave 56 and 54 ps.
+
+#### Controller registers
+
+| Register | Reset value | Source |
+|---|---|---|
+| GAIN | 285 | 2 pi x 9 MHz x 32 (vh - vl) / (250 MHz x R1 x LSB) at tt, 285.2 (model bench, commit 1a5a7de); the same figure is 287.8 at ss, 279.2 at ff, 298.1 at ss_cold and 294.5 at ss_lowrc |
+| DRIFT | 40 | 6 under 46, the largest value with which every modulus of 14 to 18 still brackets at ff in the model, the least of the five corners, to leave about three counts for the spread of the counts themselves |
+
+The drift span is the move of vctrl that the loop needs to hold its frequency while the die goes from any temperature in 0 to 105 C and any supply in 0.665 to 0.735 V to any other, so the margin must leave it on both sides of the target. It is |a| x 105 C + |b| x 0.07 V, times 4 GHz, over the band's gain at its vctrl of lock, and its DRIFT value is 256 times its share of vh - vl.
+
+| Corner | a, ppm/C | b, %/V | Drift span, mV | DRIFT it implies | Largest DRIFT that brackets every modulus | Temperature swing held at DRIFT = 40, C |
+|---|---|---|---|---|---|---|
+| tt | -1345 | +0.22 | 42.7 | 135 | 89 | 31 |
+| ss | -2358 | -2.43 | 101.3 | 246 | 63 | 17 |
+| ff | -642 | +6.74 | 22.2 | 77 | 46 | 59 |
+| ss_cold | -549 | +2.49 | 26.3 | 91 | 94 | 48 |
+| ss_lowrc | -697 | +1.88 | 45.1 | 110 | 77 | 39 |
+
+At a held vctrl the ring slows by 5.8 to 24.8 % from 0 to 105 C. At every corner but ss_cold the whole drift span needs more of the bracket on each side than the bands leave, so the register value holds a smaller swing: with DRIFT = 40 the taps leave room for 17 C (ss) to 59 C (ff) of drift after calibration. The drift coefficients depend on the runs' length. At tt the kicked ring at 0 C read 4.013, 4.116 and 4.177 GHz after 4, 5 and 8 ns, so they are uncertain by several percent, and b, a few %/V, lies near the resolution of two 8 ns runs.
