@@ -89,6 +89,19 @@ def drift_limit(params, moduli=MODULI):
     return 255
 
 
+def loop_for(params, divide):
+    """The linear loop of a modulus after calibration and trim, from rounded
+    counts; None where the sequence would stop with an error."""
+    pll = Pll(params)
+    band = calibrated_band(pll, divide, params["controller"]["drift"])
+    if band is None:
+        return None
+    found = modulus_loop(params, divide, band)
+    if found is None:
+        return None
+    return from_params(params, found.icp, found.kvco, divide)
+
+
 def lock(params, divide, cycles=RUN_CYCLES):
     pll = Pll(params)
     controller = params["controller"]

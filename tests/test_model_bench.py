@@ -92,3 +92,11 @@ def test_params_cases_names_its_run(tmp_path):
     assert written["run"]["commit"] == "abc1234"
     assert written["run"]["corner"] == "synthetic"
     load(cases / "model_synthetic.json")
+
+
+def test_loop_for_a_corner_file():
+    params = load(CASES / "model_tt.json")
+    loop = estimate.loop_for(params, 16)
+    grid = np.logspace(5, 8, 31)
+    assert np.allclose(loop.closed(grid) + loop.error(grid), 1)
+    assert 10e6 < loop.bandwidth() < 20e6

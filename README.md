@@ -93,7 +93,7 @@ Every figure below comes from schematic transistor simulation in ngspice, from o
 
 In that run the loop locked at every corner from a 40 ps step as a whole transistor run, with a static offset at the detector of +2.00 ps (tt), -1.06 ps (ss), -1.10 ps (ff), -1.79 ps (ss_cold) and -0.73 ps (ss_lowrc), settled to 0.08 to 0.91 ps peak to peak over the last 32 cycles, and drew 10.1 mW at tt (6.4 to 13.2 mW over the corners). Over the last 8 ns of its warm-up the ring drifted by -124 (tt), -119 (ss), -33 (ff), +49 (ss_cold) and -53 ppm (ss_lowrc) at a held vctrl. The ripple on vctrl in lock was 0.43 to 1.33 mV peak to peak, and the reference-spur estimate from its 250 MHz tone -59.0 to -71.2 dBc (recorded, not gated). The trim code over N = 14 to 18 stayed within 32 to 64 at every corner.
 
-Every row that has a bench is met at the five corners. The static offset at tt sits at the 2 ps aimed at and the ring's drift is not yet cured; both stand in `signoff/pending` (static_offset, ring_drift). The bandwidth, peaking, lock-time, jitter, model-agreement, logic and flow rows have no bench yet and stand there too.
+Every row that has a bench is met at the five corners. The static offset at tt sits at the 2 ps aimed at and the ring's drift is not yet cured; both stand in `signoff/pending` (static_offset, ring_drift). The jitter, model-agreement, logic and flow rows have no bench yet and stand there too. The bandwidth, peaking and lock-time rows had no bench in that run; the model bench, added since, meets them at the five corners in its own runs (Model, under Benches).
 
 Halving the oscillator bench's largest time step (`python3 benches/osc.py --corner tt --step-scale 0.5`, 1 ps against 2 ps, commit 0669967, whose ring, buffers and pushing runs are those of this tree, with the bias block that came before the mismatch-hardened one and separate held runs) gave pushing at 3.5, 4.0 and 4.5 GHz of 0.0066, 0.0012 and 0.0097 %/% against 0.0064, 0.0012 and 0.0097 %/% at the full step, so the step moved the figures by 0 to 3 % (schematic). At ss_lowrc an earlier pair of runs (commit 457302b, the same ring, two thirds of that bias's vb feed) moved them by 0 to 4 %. The pair was not run again on the mismatch-hardened bias.
 
@@ -224,7 +224,7 @@ The loop models are the Python package `model/`, which reads one parameter file 
 | model/timestep.py | `Pll(params, substeps=16)`, `Controls`, `Observation`: the loop one reference cycle a step; `Pll.environment(vdd=, temp=)` |
 | model/sequencer.py | the controller's sequence as a generator of `Controls`, `run(pll, N, G, DRIFT, cycles)`, the trim and margin arithmetic, the reset values of GAIN and DRIFT |
 | model/loop.py | `Loop`: open-loop gain, `closed(f)` (H), `error(f)` (1 - H), bandwidth, peaking, crossover, phase margin and the phase-step response |
-| model/estimate.py | the figures of the model bench: trim, linear loop and lock time of each modulus, and the largest DRIFT with which every modulus brackets |
+| model/estimate.py | the figures of the model bench: trim, linear loop and lock time of each modulus, and the largest DRIFT with which every modulus brackets; `loop_for(params, N)` gives the trimmed `Loop` of a modulus |
 
 | Key | Unit | Source in the model bench |
 |---|---|---|
