@@ -159,3 +159,32 @@ def test_static_offset_follows_the_pump_mismatch(params):
         observation = pll.step(controls)
     expected = params["pump"]["up_down_mismatch"] * params["pfd"]["reset_s"]
     assert observation.phase_error_s == pytest.approx(expected, rel=0.05)
+
+
+def test_filter_shares_charge_and_integrates_the_pump(params):
+    pll = Pll(params)
+    c1, c2 = params["filter"]["c1"], params["filter"]["c2"]
+    # no current: both nodes settle to the charge-weighted mean
+    vctrl, held = pll._filter(0.3, 0.2, 0.0, 1e-6, None)
+    mean = (c2 * 0.3 + c1 * 0.2) / (c1 + c2)
+    assert vctrl == pytest.approx(mean, abs=1e-9) and held == pytest.approx(mean, abs=1e-9)
+    # 10 uA for 1 us onto both capacitors, and the drop on R1 at the end
+    vctrl, held = pll._filter(0.2, 0.2, 10e-6, 1e-6, None)
+    drop = 10e-6 * 8e3 * c1 / (c1 + c2)
+    assert held == pytest.approx(0.2 + (10e-6 * 1e-6 - c2 * drop) / (c1 + c2), rel=1e-6)
+    assert vctrl - held == pytest.approx(drop, rel=1e-6)
+
+
+@pytest.mark.parametrize("error, expected", [(50e-12, 0), (60e-12, 1), (-50e-12, 0),
+                                             (-60e-12, 1)])
+def test_lock_sample_follows_the_window(params, error, expected):
+    # the pump off, the ring at exactly 16 times the reference
+    pll = Pll(flat(params, 4.0e9))
+    controls = held(icp=0, cal_en=0)
+    pll.step(controls)
+    pll.next_feedback += error * 4e9
+    # an early feedback edge falls in the cycle before its reference edge
+    pll.step(controls)
+    observation = pll.step(controls)
+    assert observation.phase_error_s == pytest.approx(error, abs=1e-13)
+    assert observation.lock_sample == expected
