@@ -78,7 +78,8 @@ def test_calibration_ties_vctrl_to_the_tap_and_holds_c1(params):
     pll = Pll(params)
     tau = params["taps"]["source_ohm"] * params["filter"]["c2"]
     observation = pll.step(held(cal_sel=2))
-    moved = (observation.vctrl_v - params["taps"]["vm"]) / (params["taps"]["vh"] - params["taps"]["vm"])
+    taps = params["taps"]
+    moved = (observation.vctrl_v - taps["vm"]) / (taps["vh"] - taps["vm"])
     assert moved == pytest.approx(1 - math.exp(-4e-9 / tau), rel=1e-6)
 
 
