@@ -189,3 +189,21 @@ def test_lock_sample_follows_the_window(params, error, expected):
     observation = pll.step(controls)
     assert observation.phase_error_s == pytest.approx(error, abs=1e-13)
     assert observation.lock_sample == expected
+
+
+def test_loop_follows_drift_along_the_ring_gain(params):
+    pll = Pll(params)
+    band, icp = 6, 43
+    vlock = pll.ring.vctrl_for(band, 4e9)
+    pll.vctrl = pll.c1 = vlock
+    controls = held(band=band, icp=icp, cal_en=0)
+    for _ in range(200):
+        pll.step(controls)
+    # 20 C warmer: the ring slows by 0.2 %, so vctrl must fall
+    pll.environment(temp=params["temp"] + 20)
+    for _ in range(1500):
+        observation = pll.step(controls)
+    shift = 1e-4 * 20 * 4e9 / pll.ring.gain(band, vlock)
+    assert observation.vctrl_v - vlock == pytest.approx(shift, rel=0.05)
+    assert observation.frequency_hz == pytest.approx(4e9, rel=1e-6)
+    assert observation.lock_sample == 0
