@@ -1,0 +1,335 @@
+"""Operating point of one ring cell, and the model's predictions of the ring
+against a schematic run at the lock point.
+
+One cell of mro_cell sits at the ring's rest point: Cc blocks the DC at
+inbuf, and at rest every ring node stands at the same level, so inbuf and
+inlat are tied to out. vb comes from the bias block, vctrl from a source at
+the lock point, and the band's bits sit at the supply. The devices' gm, gds
+and capacitances come from ngspice's operating-point parameters and feed
+model/mro.py.
+"""
+
+import argparse
+import atexit
+import os
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(ROOT))
+import bandplan  # noqa: E402
+import measure  # noqa: E402
+import phases  # noqa: E402
+import spicerun  # noqa: E402
+from model import mro  # noqa: E402
+
+SUPPLY_STEP = 0.01
+BITS = 4
+# the calibration's kicked runs are as long
+STOP_NS = 8.0
+
+# devices of mro_cell by terminals (drain gate source bulk) and model
+DEVICES = {
+    "follower": (("vdd", "g", "out", "vss"), "nmos_lvt"),
+    "latch": (("out", "inlat", "vss", "vss"), "nmos_lvt"),
+    "triode": (("x", "pg", "g", "vdd"), "pmos_lvt"),
+}
+DEVICES.update({f"switch{bit}": ((f"s{bit}", f"b{bit}", "vss", "vss"), "nmos_lvt")
+                for bit in range(BITS)})
+# two-terminal elements by their nodes
+ELEMENTS = {"rf": ("r", {"x", "g"}), "rg": ("r", {"vctrl", "pg"}), "rb": ("r", {"g", "vb"}),
+            "cc": ("c", {"inbuf", "x"}), "cg": ("c", {"g", "out"})}
+ELEMENTS.update({f"bank{bit}": ("c", {"g", f"s{bit}"}) for bit in range(BITS)})
+WIRED = ("x", "g", "pg", "out") + tuple(f"s{bit}" for bit in range(BITS))
+DEVICE_PARAMETERS = ("gm", "gds", "gmbs", "cgs", "cgd", "cgg", "cdd")
+
+
+def element_lines(library, cell):
+    if cell not in library:
+        raise measure.MeasureError(f"no subcircuit {cell} in the netlist")
+    return [line.split() for line in library[cell][1]]
+
+
+def fin_count(words):
+    return int(phases.fins(words))
+
+
+def cell_devices(library):
+    """Names of the cell's devices and elements, found by their terminals,
+    because signoff renames the devices in its netlist."""
+    lines = element_lines(library, "mro_cell")
+    found = {}
+    for role, (terminals, model) in DEVICES.items():
+        matches = [words for words in lines if words[0][0].lower() == "n"
+                   and tuple(node.lower() for node in words[1:5]) == terminals
+                   and words[5].lower() == model]
+        if len(matches) != 1:
+            raise measure.MeasureError(f"{len(matches)} devices of mro_cell match the {role}")
+        found[role] = (matches[0][0].lower(), fin_count(matches[0]))
+    for role, (kind, nodes) in ELEMENTS.items():
+        matches = [words for words in lines if words[0][0].lower() == kind
+                   and {node.lower() for node in words[1:3]} == nodes]
+        if len(matches) != 1:
+            raise measure.MeasureError(f"{len(matches)} elements of mro_cell match {role}")
+        found[role] = (matches[0][0].lower(), None)
+    for node in WIRED:
+        matches = [words for words in lines if words[0][0].lower() == "c"
+                   and {word.lower() for word in words[1:3]} == {node, "vss"}]
+        if len(matches) > 1:
+            raise measure.MeasureError(f"{len(matches)} capacitors from {node} to vss in mro_cell")
+        if matches:
+            found[f"wire_{node}"] = (matches[0][0].lower(), None)
+    return found
+
+
+def buffer_input(library):
+    """The buffer's coupling capacitor on its input and the devices whose
+    gates it drives."""
+    lines = element_lines(library, "clkbuf")
+    couplings = [words for words in lines if words[0][0].lower() == "c"
+                 and "in" in (words[1].lower(), words[2].lower())]
+    if len(couplings) != 1:
+        raise measure.MeasureError(f"{len(couplings)} capacitors on the buffer's input")
+    words = couplings[0]
+    inner = words[2].lower() if words[1].lower() == "in" else words[1].lower()
+    gates = [words[0].lower() for words in lines
+             if words[0][0].lower() == "n" and words[2].lower() == inner]
+    if not gates:
+        raise measure.MeasureError("no device on the buffer's coupled input")
+    return couplings[0][0].lower(), gates
+
+
+def probes(devices, buffer):
+    """The ngspice expressions to print, by role and parameter."""
+    wanted = {}
+    for role, (name, fins) in devices.items():
+        if fins is not None:
+            for parameter in DEVICE_PARAMETERS:
+                wanted[(role, parameter)] = f"@n.xcell.{name}[{parameter}]"
+        elif role in ELEMENTS and ELEMENTS[role][0] == "r":
+            wanted[(role, "r")] = f"@r.xcell.{name}[resistance]"
+        else:
+            wanted[(role, "c")] = f"@c.xcell.{name}[capacitance]"
+    coupling, gates = buffer
+    wanted[("buffer", "c")] = f"@c.xbuf.{coupling}[capacitance]"
+    for index, gate in enumerate(gates):
+        wanted[(f"buffer_gate{index}", "cgg")] = f"@n.xbuf.{gate}[cgg]"
+    for node in ("out", "vb", "xcell.g", "xcell.x"):
+        wanted[(node, "v")] = f"v({node})"
+    return wanted
+
+
+def supply_cases(vdd, step=SUPPLY_STEP):
+    """(name, cell supply, bits, bias supply): the corner's own supply, all
+    three together a step under and over it, and each path alone."""
+    low, high = vdd * (1 - step), vdd * (1 + step)
+    cases = [("nominal", vdd, vdd, vdd), ("low", low, low, low), ("high", high, high, high)]
+    for path in ("cell", "bits", "bias"):
+        for label, value in (("low", low), ("high", high)):
+            supplies = {"cell": vdd, "bits": vdd, "bias": vdd, path: value}
+            cases.append((f"{path}_{label}", supplies["cell"], supplies["bits"], supplies["bias"]))
+    return cases
+
+
+def op_deck(header, netlist, vctrl, band, cases, expressions):
+    bits = " ".join("vbits" if band >> bit & 1 else "0" for bit in range(BITS))
+    lines = ["ring cell operating point", f".include {header}", f".include {netlist}",
+             "vdd vdd 0 {vdd}", "vddb vddb 0 {vdd}", "vbit vbits 0 {vdd}",
+             f"vctl vctrl 0 {vctrl:.5f}",
+             "Xbias iref vb vl vm vh vddb 0 bias",
+             "* charge pump diode on the reference output, as in the ring runs",
+             "Ncpd iref iref vddb vddb pmos_lvt nfin=4 l=20n",
+             f"Xcell out out out vb vctrl {bits} vdd 0 mro_cell",
+             "* the buffer is coupled through its capacitor, so it draws no DC",
+             "Xbuf out out bo bob vdd 0 clkbuf",
+             ".control", "set noaskquit"]
+    for name, cell, bits_supply, bias in cases:
+        lines += [f"echo case {name}", f"alter vdd dc={cell:.6f}", f"alter vbit dc={bits_supply:.6f}",
+                  f"alter vddb dc={bias:.6f}", "op"]
+        expressions = list(expressions)
+        for start in range(0, len(expressions), 8):
+            lines.append("print " + " ".join(expressions[start:start + 8]))
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+PRINTED = re.compile(r"^\s*(\S+)\s+=\s+(\S+)\s*$")
+
+
+def parse_op(log, cases, expressions):
+    """{case: {expression: value}} from the printed values; fails when a
+    case or a value is missing or not a finite number."""
+    parts = re.split(r"^case (\S+)\s*$", log, flags=re.M)
+    sections = dict(zip(parts[1::2], parts[2::2]))
+    found = {}
+    for case in cases:
+        if case not in sections:
+            raise measure.MeasureError(f"the operating-point log holds no case {case}")
+        printed = {}
+        for line in sections[case].splitlines():
+            match = PRINTED.match(line)
+            if match:
+                printed[match.group(1).lower()] = match.group(2)
+        values = {}
+        for expression in expressions:
+            text = printed.get(expression.lower())
+            if text is None:
+                raise measure.MeasureError(f"{case}: {expression} is not in the log")
+            try:
+                value = float(text)
+            except ValueError as error:
+                raise measure.MeasureError(f"{case}: {expression} = {text} is not a number") \
+                    from error
+            if not np.isfinite(value):
+                raise measure.MeasureError(f"{case}: {expression} is not finite")
+            values[expression] = value
+        found[case] = values
+    return found
+
+
+def series(first, second):
+    return first * second / (first + second) if first + second > 0 else 0.0
+
+
+def cell_values(values, wanted):
+    """model.mro.Cell from one case's printed values."""
+    def get(role, parameter):
+        return values[wanted[(role, parameter)]]
+
+    def wire(node):
+        return get(f"wire_{node}", "c") if (f"wire_{node}", "c") in wanted else 0.0
+
+    gates = sum(values[expression] for (role, parameter), expression in wanted.items()
+                if role.startswith("buffer_gate"))
+    bank = tuple((get(f"bank{bit}", "c"), get(f"switch{bit}", "gds"),
+                  get(f"switch{bit}", "cdd") + wire(f"s{bit}")) for bit in range(BITS))
+    return mro.Cell(
+        gm1=get("follower", "gm"), gds1=get("follower", "gds"),
+        gmb1=abs(get("follower", "gmbs")),
+        cgs1=get("follower", "cgs"), cgd1=get("follower", "cgd"), cgg1=get("follower", "cgg"),
+        gm2=get("latch", "gm"), gds2=get("latch", "gds"),
+        cgs2=get("latch", "cgs"), cgd2=get("latch", "cgd"), cgg2=get("latch", "cgg"),
+        gp=get("triode", "gds"), cgs_p=get("triode", "cgs"), cgd_p=get("triode", "cgd"),
+        cgg_p=get("triode", "cgg"),
+        rf=get("rf", "r"), rb=get("rb", "r"), rg=get("rg", "r"), cc=get("cc", "c"),
+        cg=get("cg", "c"), bank=bank,
+        wires={node: wire(node) for node in ("x", "g", "pg", "out")},
+        cload=series(get("buffer", "c"), gates)).check()
+
+
+def operating_points(header, netlist, folder, corner, band, vctrl):
+    """The cell's values at each supply case, and the printed node voltages."""
+    library = phases.subcircuits(Path(netlist).read_text())
+    devices = cell_devices(library)
+    wanted = probes(devices, buffer_input(library))
+    cases = supply_cases(corner.vdd)
+    expressions = list(dict.fromkeys(wanted.values()))
+    _, log = spicerun.run(op_deck(header, netlist, vctrl, band, cases, expressions), folder,
+                          "cellop", raw=False)
+    found = parse_op(log, [case[0] for case in cases], expressions)
+    cells = {name: cell_values(values, wanted) for name, values in found.items()}
+    nodes = {name: {node: values[wanted[(node, "v")]] for node in ("out", "vb", "xcell.g")}
+             for name, values in found.items()}
+    return cells, nodes, {case[0]: case[1:] for case in cases}, devices
+
+
+def measured_frequency(header, netlist, mro_level, folder, corner, band, vctrl):
+    """One kicked ring run at the band and vctrl, as calibration runs them."""
+    case = ("mro_lock", band, vctrl, corner.vdd)
+    spicerun.run(bandplan.ring_deck(header, netlist, mro_level, [case], STOP_NS), folder,
+                 "mro_ring", raw=False)
+    return bandplan.ring_frequency(Path(folder) / "mro_lock.raw", STOP_NS)
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def mro_predictions(header, netlist, levels, folder, corner, band, vctrl, bias):
+    """The model's frequency, start-up margin and pushing at a band and vctrl,
+    and the ring's frequency there from a schematic run.
+
+    levels holds the upper-level netlists with the ring's first; bias holds
+    the taps from calibration (vb, vl, vm, vh). Frequencies are in Hz,
+    pushing in %/% (signed)."""
+    folder = Path(folder)
+    started = children_cpu()
+    cells, nodes, supplies, devices = operating_points(header, netlist, folder, corner,
+                                                       band, vctrl)
+    nominal = cells["nominal"]
+    predicted, share = mro.loop_condition(nominal)
+    pole_hz, growth = mro.growing_pole(nominal)
+    step = (supplies["low"][0], supplies["high"][0])
+    total = mro.pushing((cells["low"], cells["high"]), step)
+    paths = {path: mro.pushing((cells[f"{path}_low"], cells[f"{path}_high"]), step)
+             for path in ("cell", "bits", "bias")}
+    paths["follower"] = mro.path_pushing(nominal, cells["cell_low"], cells["cell_high"], step,
+                                         mro.FOLLOWER)
+    paths["triode"] = mro.path_pushing(nominal, cells["cell_low"], cells["cell_high"], step,
+                                       mro.TRIODE)
+    measured = measured_frequency(header, netlist, levels[0], folder, corner, band, vctrl)
+    vb = nodes["nominal"]["vb"]
+    taps_vb = bias.get("vb", bias.get("xpll.vb"))
+    return {"f_pred_hz": predicted, "f_meas_hz": measured,
+            "f_err_pct": 100 * (predicted / measured - 1),
+            "startup_gain": abs(mro.loop_gain(nominal, predicted)),
+            "latch_share": share,
+            "latch_lag_deg": float(np.degrees(np.angle(mro.latch_share(nominal, measured)))),
+            "pole_hz": pole_hz, "growth_per_ns": growth * 1e-9,
+            "latch_dc_gain": mro.latch_gain(nominal),
+            "relative_latch": mro.relative_latch(nominal), "rv_ohm": mro.rv(nominal),
+            "pushing_pred_pct": total, "pushing_paths": paths,
+            "out_v": nodes["nominal"]["out"], "vb_v": vb,
+            "vb_taps_mv": None if taps_vb is None else 1e3 * (vb - taps_vb),
+            "fins": {role: fins for role, (_, fins) in devices.items() if fins},
+            "cpu_s": children_cpu() - started}
+
+
+def main():
+    import pll
+
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", help="a locked corner, outside signoff")
+    arguments = parser.parse_args()
+    corner = spicerun.current_corner(arguments.corner)
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "cellop" / corner.name)
+    header, netlist = spicerun.prepare(folder, corner)
+    levels = [spicerun.upper_level(folder, level) for level in spicerun.LEVELS]
+
+    preset = pll.calibrate(header, netlist, levels[0], folder, corner)
+    vctrl = pll.vctrl_for(preset, pll.DIVIDE * pll.REFERENCE_HZ)
+    print(f"lock point: band {preset['band']}, vctrl {vctrl:.4f} V", file=sys.stderr)
+
+    found = mro_predictions(header, netlist, levels, folder, corner, preset["band"], vctrl,
+                            preset["taps"])
+    print(f"cell: out {found['out_v']:.4f} V, vb {found['vb_v']:.4f} V "
+          f"({found['vb_taps_mv']:+.2f} mV from the taps run), rv {found['rv_ohm']:.1f} ohm, "
+          f"gm2/gm1 {found['relative_latch']:.3f}, latch gain at DC {found['latch_dc_gain']:.3f}",
+          file=sys.stderr)
+    print(f"latch share of gm2 in steady state {found['latch_share']:.3f}, latch lag that would "
+          f"put the model at the measured frequency {found['latch_lag_deg']:+.1f} deg", file=sys.stderr)
+    print(f"growing pole at rest {found['pole_hz'] / 1e9:.3f} GHz, "
+          f"{found['growth_per_ns']:+.2f}/ns", file=sys.stderr)
+    for path, value in found["pushing_paths"].items():
+        print(f"pushing through {path}: {value:+.4f} %/%", file=sys.stderr)
+    print(f"predictions: {found['cpu_s']:.1f} CPU s", file=sys.stderr)
+    print(f"mro_f_pred_ghz = {found['f_pred_hz'] / 1e9:.4f}")
+    print(f"mro_f_meas_ghz = {found['f_meas_hz'] / 1e9:.4f}")
+    print(f"mro_f_err_pct = {found['f_err_pct']:.2f}")
+    print(f"mro_startup_gain = {found['startup_gain']:.3f}")
+    print(f"mro_pushing_pred_pct = {found['pushing_pred_pct']:.4f}")
+
+
+if __name__ == "__main__":
+    atexit.register(spicerun.report_cpu)
+    try:
+        main()
+    except (spicerun.SimulationError, measure.MeasureError, ValueError) as error:
+        print(f"cellop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
