@@ -32,6 +32,7 @@ SUPPLY_STEP = 0.01
 BITS = 4
 # the calibration's kicked runs are as long
 STOP_NS = 8.0
+STUDY_STOP_NS = 20.0
 
 # devices of mro_cell by terminals (drain gate source bulk) and model
 DEVICES = {
@@ -238,12 +239,49 @@ def operating_points(header, netlist, folder, corner, band, vctrl):
     return cells, nodes, {case[0]: case[1:] for case in cases}, devices
 
 
-def measured_frequency(header, netlist, mro_level, folder, corner, band, vctrl):
+def measured_frequency(header, netlist, mro_level, folder, corner, band, vctrl,
+                       stop_ns=STOP_NS):
     """One kicked ring run at the band and vctrl, as calibration runs them."""
     case = ("mro_lock", band, vctrl, corner.vdd)
-    spicerun.run(bandplan.ring_deck(header, netlist, mro_level, [case], STOP_NS), folder,
+    spicerun.run(bandplan.ring_deck(header, netlist, mro_level, [case], stop_ns), folder,
                  "mro_ring", raw=False)
-    return bandplan.ring_frequency(Path(folder) / "mro_lock.raw", STOP_NS)
+    return bandplan.ring_frequency(Path(folder) / "mro_lock.raw", stop_ns)
+
+
+def with_latch_fins(text, name, fins):
+    """The netlist with the latch of mro_cell at another fin count."""
+    block = re.search(r"(?ims)^\.subckt\s+mro_cell\b.*?^\.ends\b", text)
+    if block is None:
+        raise measure.MeasureError("no subcircuit mro_cell in the netlist")
+    body, count = re.subn(rf"(?im)^({re.escape(name)}\s.*?\bnfin=)\S+", rf"\g<1>{fins}",
+                          block.group(0))
+    if count != 1:
+        raise measure.MeasureError(f"{count} lines of mro_cell name the latch {name}")
+    return text[:block.start()] + body + text[block.end():]
+
+
+def latch_study(header, netlist, corner, folder, band, vctrl, fin_counts):
+    """Model against schematic with the latch at other fin counts, each on a
+    copy of the netlist in its own folder. A weak latch swings little, so the
+    ring there is nearly linear; the runs are longer, to let it grow."""
+    text = Path(netlist).read_text()
+    name = cell_devices(phases.subcircuits(text))["latch"][0]
+    for fins in fin_counts:
+        copy = Path(folder) / f"latch{fins}"
+        copy.mkdir(parents=True, exist_ok=True)
+        spicerun.prepare(copy, corner)
+        copied = copy / "cells_latch.spice"
+        copied.write_text(with_latch_fins(text, name, fins))
+        cells, _, _, _ = operating_points(header, copied, copy, corner, band, vctrl)
+        predicted, share = mro.loop_condition(cells["nominal"])
+        pole_hz, growth = mro.growing_pole(cells["nominal"])
+        measured = measured_frequency(header, copied, spicerun.upper_level(copy, "mro"), copy,
+                                      corner, band, vctrl, STUDY_STOP_NS)
+        print(f"latch {fins} fins: model {predicted / 1e9:.3f} GHz (share {share:.3f}, "
+              f"start-up gain {mro.startup_gain(cells['nominal']):.3f}), schematic "
+              f"{measured / 1e9:.3f} GHz, {100 * (predicted / measured - 1):+.1f} %, "
+              f"growing pole at rest {pole_hz / 1e9:.3f} GHz at {growth * 1e-9:+.1f}/ns",
+              file=sys.stderr)
 
 
 def children_cpu():
@@ -296,11 +334,23 @@ def main():
 
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", help="a locked corner, outside signoff")
+    parser.add_argument("--latch-fins", type=int, nargs="+",
+                        help="model against schematic on copies with the latch at these fin "
+                             "counts, at --band and --vctrl, in place of the lock point")
+    parser.add_argument("--band", type=int)
+    parser.add_argument("--vctrl", type=float)
     arguments = parser.parse_args()
     corner = spicerun.current_corner(arguments.corner)
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "cellop" / corner.name)
     header, netlist = spicerun.prepare(folder, corner)
     levels = [spicerun.upper_level(folder, level) for level in spicerun.LEVELS]
+
+    if arguments.latch_fins:
+        if arguments.band is None or arguments.vctrl is None:
+            raise measure.MeasureError("the latch study needs --band and --vctrl")
+        latch_study(header, netlist, corner, folder / "latch", arguments.band, arguments.vctrl,
+                    arguments.latch_fins)
+        return
 
     preset = pll.calibrate(header, netlist, levels[0], folder, corner)
     vctrl = pll.vctrl_for(preset, pll.DIVIDE * pll.REFERENCE_HZ)
