@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/sauqpll.toml
 CORNER ?= tt
 
-.PHONY: sim test unit signoff osc bias calhandover loop-two loop-whole pump lock clean divider prescaler phases crossings lockwindow
+.PHONY: sim test unit signoff osc bias calhandover loop-two loop-whole pump lock clean divider prescaler phases crossings lockwindow mromodel
 
 # closed loop on transistors at one corner
 sim:
@@ -65,3 +65,8 @@ crossings:
 # the phase detector's lock window at the five corners, for the controller
 lockwindow:
 	$(PYTHON) benches/lockwindow.py $(LOCKWINDOW_CORNERS)
+
+# the ring model against one schematic ring run at the lock point of N = 16
+mromodel:
+	mkdir -p build/cellop/$(CORNER)
+	SIGNOFF_DIR=$(CURDIR)/build/cellop/$(CORNER) $(PYTHON) benches/cellop.py --corner $(CORNER)

@@ -138,6 +138,7 @@ ss_cold and ss_lowrc pair slow devices with low passives, where the bias has the
     make phases CORNER=ff
     make prescaler CORNER=ss
     make lockwindow   # the detector's lock window at the five corners, not in CI
+    make mromodel CORNER=ss   # the ring model against a schematic run at the lock point
     make crossings    # the short benches at 64 crossings, hours of CPU, not in CI
 
 `.ci/run` installs the Python packages of `requirements.txt` and calls `make test`. ngspice 45 with OSDI, the ASAP7 PDK in `$PDK_ROOT` and `signoff` come with the machine.
