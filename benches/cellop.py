@@ -25,6 +25,7 @@ sys.path.insert(0, str(ROOT))
 import bandplan  # noqa: E402
 import measure  # noqa: E402
 import phases  # noqa: E402
+import rawfile  # noqa: E402
 import spicerun  # noqa: E402
 from model import mro  # noqa: E402
 
@@ -33,6 +34,10 @@ BITS = 4
 # the calibration's kicked runs are as long
 STOP_NS = 8.0
 STUDY_STOP_NS = 20.0
+# the check against .ac, ten points a decade
+AC_POINTS = 10
+AC_RANGE_HZ = (1e8, 1e11)
+AC_REST_SPREAD = 1e-4
 
 # devices of mro_cell by terminals (drain gate source bulk) and model
 DEVICES = {
@@ -260,6 +265,42 @@ def with_latch_fins(text, name, fins):
     return text[:block.start()] + body + text[block.end():]
 
 
+def ac_deck(header, netlist, mro_level, vctrl, band):
+    """The ring at rest with its bias and buffers, a unit AC current into i."""
+    lines = bandplan.ring_deck(header, netlist, mro_level, []).split("\n")
+    body = [line for line in lines[:lines.index(".control")]
+            if not line.startswith(("vctl", "vband", "iimb", ".ic"))]
+    body[0] = "ring at rest, ac"
+    body += [f"vctl vctrl 0 {vctrl:.5f}"]
+    body += [f"vband{bit} b{bit} 0 {'{vdd}' if band >> bit & 1 else 0}" for bit in range(BITS)]
+    body += ["iac 0 i dc 0 ac 1", ".control", "set noaskquit", "op",
+             "write ringop.raw v(i) v(q) v(ib) v(qb)",
+             f"ac dec {AC_POINTS} {AC_RANGE_HZ[0]:g} {AC_RANGE_HZ[1]:g}",
+             "write ringac.raw v(i)", ".endc", ".end"]
+    return "\n".join(body) + "\n"
+
+
+def ac_check(header, netlist, mro_level, folder, corner, band, vctrl):
+    """The model's impedance of a ring node against ngspice's .ac of the
+    ring at rest: (largest magnitude error, largest phase error in degrees,
+    frequency of the largest magnitude error)."""
+    cells, _, _, _ = operating_points(header, netlist, folder, corner, band, vctrl)
+    spicerun.run(ac_deck(header, netlist, mro_level, vctrl, band), folder, "ringac", raw=False)
+    rest = rawfile.last(Path(folder) / "ringop.raw")
+    levels = [float(rest[f"v({node})"][0]) for node in ("i", "q", "ib", "qb")]
+    if np.ptp(levels) > AC_REST_SPREAD:
+        raise measure.MeasureError(f"the ring's operating point is not at rest: {levels}")
+    plot = rawfile.last(Path(folder) / "ringac.raw")
+    frequencies = np.real(plot["frequency"])
+    simulated = plot["v(i)"]
+    model = np.array([mro.node_impedance(cells["nominal"], 2j * np.pi * value)
+                      for value in frequencies])
+    magnitude = np.abs(model / simulated - 1)
+    phase = np.abs(np.degrees(np.angle(model / simulated)))
+    worst = int(np.argmax(magnitude))
+    return float(magnitude[worst]), float(phase.max()), float(frequencies[worst])
+
+
 def latch_study(header, netlist, corner, folder, band, vctrl, fin_counts):
     """Model against schematic with the latch at other fin counts, each on a
     copy of the netlist in its own folder. A weak latch swings little, so the
@@ -337,6 +378,9 @@ def main():
     parser.add_argument("--latch-fins", type=int, nargs="+",
                         help="model against schematic on copies with the latch at these fin "
                              "counts, at --band and --vctrl, in place of the lock point")
+    parser.add_argument("--ac-check", action="store_true",
+                        help="the model's node impedance against .ac of the ring at rest, at "
+                             "--band and --vctrl")
     parser.add_argument("--band", type=int)
     parser.add_argument("--vctrl", type=float)
     arguments = parser.parse_args()
@@ -345,6 +389,16 @@ def main():
     header, netlist = spicerun.prepare(folder, corner)
     levels = [spicerun.upper_level(folder, level) for level in spicerun.LEVELS]
 
+    if arguments.ac_check:
+        if arguments.band is None or arguments.vctrl is None:
+            raise measure.MeasureError("the check against .ac needs --band and --vctrl")
+        magnitude, phase, where = ac_check(header, netlist, levels[0], folder / "ac", corner,
+                                           arguments.band, arguments.vctrl)
+        print(f"model against .ac of the ring: magnitude within {100 * magnitude:.2f} % "
+              f"(largest at {where / 1e9:.3f} GHz), phase within {phase:.2f} deg", file=sys.stderr)
+        print(f"mro_ac_magnitude_err_pct = {100 * magnitude:.3f}")
+        print(f"mro_ac_phase_err_deg = {phase:.3f}")
+        return
     if arguments.latch_fins:
         if arguments.band is None or arguments.vctrl is None:
             raise measure.MeasureError("the latch study needs --band and --vctrl")

@@ -244,6 +244,20 @@ def natural_frequencies(cell, mode=QUADRATURE):
     return poles[np.isfinite(poles)]
 
 
+def node_impedance(cell, s):
+    """Impedance of one ring node to ground with the whole ring at rest, the
+    mean over the four ring modes of each mode's own."""
+    total = 0
+    for mode in (1, -1j, -1, 1j):
+        conductance, capacitance, (gb, cb), (gl, cl) = matrices(cell, mode)
+        matrix = conductance + s * capacitance
+        matrix[:, OUT] -= gb / mode + gl / mode ** 2 + s * (cb / mode + cl / mode ** 2)
+        unit = np.zeros(matrix.shape[0], dtype=complex)
+        unit[OUT] = 1
+        total += np.linalg.solve(matrix, unit)[OUT]
+    return total / 4
+
+
 def growing_pole(cell, mode=QUADRATURE):
     """The pole of the mode with the largest real part and a positive
     frequency, at rest: its frequency (Hz) and growth rate (1/s)."""
