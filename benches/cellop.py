@@ -284,6 +284,7 @@ def ac_check(header, netlist, mro_level, folder, corner, band, vctrl):
     """The model's impedance of a ring node against ngspice's .ac of the
     ring at rest: (largest magnitude error, largest phase error in degrees,
     frequency of the largest magnitude error)."""
+    spicerun.prepare(folder, corner)
     cells, _, _, _ = operating_points(header, netlist, folder, corner, band, vctrl)
     spicerun.run(ac_deck(header, netlist, mro_level, vctrl, band), folder, "ringac", raw=False)
     rest = rawfile.last(Path(folder) / "ringop.raw")
