@@ -1,13 +1,8 @@
-"""Small-signal model of the source-follower quadrature ring.
-
-The derivation follows the generalized delay-cell view of *Multi-Loop-Ring-
-Oscillator Design and Analysis for Sub-Micron CMOS*, Section 4 and Section 7:
-each cell is a delay cell with two inputs, the follower's (inbuf) and the
-latch's (inlat), and the four cells of the ring share one waveform, shifted
-by a quarter period from cell to cell. The cell here carries the bootstrap
-capacitor Cg, the triode PMOS in parallel with Rf, and the band bank on the
-follower gate, and its nodal equations are solved whole instead of with the
-reference's simplified network.
+"""Small-signal model of the source-follower quadrature ring, after the
+generalized delay-cell view of *Multi-Loop-Ring-Oscillator Design and Analysis
+for Sub-Micron CMOS*, Sections 4, 5.1 and 7. The cell's nodal equations are
+solved whole, because this cell adds the bootstrap capacitor Cg, the band bank
+and an Rb of the order of Rv to the reference's network.
 """
 
 from dataclasses import dataclass, field, replace
@@ -90,10 +85,9 @@ def relative_latch(cell):
 
 def _stamp(matrix, first, second, value):
     matrix[first, first] += value
-    if second is not None:
-        matrix[second, second] += value
-        matrix[first, second] -= value
-        matrix[second, first] -= value
+    matrix[second, second] += value
+    matrix[first, second] -= value
+    matrix[second, first] -= value
 
 
 def matrices(cell, mode=QUADRATURE):
@@ -184,8 +178,8 @@ def loop_gain(cell, frequency_hz, mode=QUADRATURE):
 
 def latch_share(cell, frequency_hz, mode=QUADRATURE):
     """The share of the latch's small-signal gm2 that meets the ring's
-    condition at a frequency. It is real where the ring can oscillate; its
-    phase is the lag that the latch's large-signal current would need to
+    condition at a frequency. It is real where the ring can oscillate, and
+    its phase is the lag that the latch's large-signal current would need to
     move the oscillation there."""
     buffer, latch, feedthrough = _solve(cell, 2j * np.pi * frequency_hz, mode)
     return (buffer * mode - feedthrough - mode ** 2) / latch
@@ -232,14 +226,18 @@ def latch_gain(cell):
     return transfers(cell, 0.0)[1].real
 
 
-def natural_frequencies(cell, mode=QUADRATURE):
-    """Poles of the ring in one mode, from the whole nodal matrix with
-    inbuf = out / mode and inlat = out / mode^2."""
+def closed(cell, mode=QUADRATURE):
+    """The nodal matrices with the ring closed in one mode: inbuf = out / mode
+    and inlat = out / mode^2."""
     conductance, capacitance, (gb, cb), (gl, cl) = matrices(cell, mode)
-    conductance = conductance.copy()
-    capacitance = capacitance.copy()
     conductance[:, OUT] -= gb / mode + gl / mode ** 2
     capacitance[:, OUT] -= cb / mode + cl / mode ** 2
+    return conductance, capacitance
+
+
+def natural_frequencies(cell, mode=QUADRATURE):
+    """Poles of the ring in one mode."""
+    conductance, capacitance = closed(cell, mode)
     poles = eig(conductance, -capacitance, right=False)
     return poles[np.isfinite(poles)]
 
@@ -249,12 +247,10 @@ def node_impedance(cell, s):
     mean over the four ring modes of each mode's own."""
     total = 0
     for mode in (1, -1j, -1, 1j):
-        conductance, capacitance, (gb, cb), (gl, cl) = matrices(cell, mode)
-        matrix = conductance + s * capacitance
-        matrix[:, OUT] -= gb / mode + gl / mode ** 2 + s * (cb / mode + cl / mode ** 2)
-        unit = np.zeros(matrix.shape[0], dtype=complex)
+        conductance, capacitance = closed(cell, mode)
+        unit = np.zeros(conductance.shape[0], dtype=complex)
         unit[OUT] = 1
-        total += np.linalg.solve(matrix, unit)[OUT]
+        total += np.linalg.solve(conductance + s * capacitance, unit)[OUT]
     return total / 4
 
 

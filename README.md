@@ -31,7 +31,7 @@ Every output carries one divider-equivalent and one prescaler-equivalent clock l
 
 ## Results
 
-Every figure below comes from schematic transistor simulation in ngspice, from one `signoff run signoff/sauqpll.toml` on a clean clone of commit 71a684b (`bash .ci/run` with an empty HOME, 2026-12-23), whose circuits and benches are those of this tree. An earlier run on commit 192932e, before the oscillator bench's longer rerun of an unsettled pushing pair and the kicked decks' log check, gave every value of the table the same. No block is drawn, so there is no extracted figure, and no figure comes from a model. The rows and their limits are the specification's, in `signoff/sauqpll.limits.toml`, and the project's own rows are in `signoff/sauqpll.toml`. The table was printed by `python3 benches/results_table.py build/signoff/sauqpll/spec/values.csv` from that run.
+Every figure in this section comes from schematic transistor simulation in ngspice, from one `signoff run signoff/sauqpll.toml` on a clean clone of commit 71a684b (`bash .ci/run` with an empty HOME, 2026-12-23), whose circuits and benches are those of this tree. An earlier run on commit 192932e, before the oscillator bench's longer rerun of an unsettled pushing pair and the kicked decks' log check, gave every value of the table the same. No block is drawn, so there is no extracted figure, and no figure comes from a model. The rows and their limits are the specification's, in `signoff/sauqpll.limits.toml`, and the project's own rows are in `signoff/sauqpll.toml`. The table was printed by `python3 benches/results_table.py build/signoff/sauqpll/spec/values.csv` from that run.
 
 | Row | Limit | tt | ss | ff | ss_cold | ss_lowrc |
 |---|---|---|---|---|---|---|
@@ -150,6 +150,65 @@ ss_cold and ss_lowrc pair slow devices with low passives, where the bias has the
 `benches/osc.py` runs the ring with its bias block, both buffer pairs, their lanes and next-stage loads, with vctrl held by a source. The band table covers every band at vl (fast end) and vh (slow end), the taps that the bias block gives at the same corner, so it covers only what calibration can use. Each case starts from its operating point with 1 mV between i and ib, set by a current that is off from the first picosecond, and no forced swing. The current is scaled from an operating point with a 1 uA probe; the cases for which ngspice finds no operating point with that probe run again with 0.3 uA and then 3 uA, and the others keep their runs. Each case echoes its name into the log, so its own part of the log tells which it was. At ss_cold one band case and one pushing case took the 0.3 uA probe (oscillator bench, schematic, commit 77f1493). A case whose envelope still grows at the end of its run is run again longer, the last time over the 32 ns that the controller waits after a band change. The bench prints the number of band and tap cases that do not reach full swing (`bands_not_starting`) and the longest time to 90 % of the settled swing (`startup_growth_ns`).
 
 The gain printed for 3.5, 4.0 and 4.5 GHz is signed, from vl to vh in the band that holds the frequency nearest its centre, and must be negative, because the pump's up output lowers vctrl. A band whose frequency at vh is not below that at vl is counted in `kvco_rising_bands` and makes the overlap fail. Pushing is taken at the band and vctrl of each frequency, with the supply 1 % under and over the corner's own, so at 0.665 V the low case runs 1 % under the supply range. Those runs start from rest too, and pushing is measured over 50 cycles after 4 ns, only where the envelope holds within 1 % over the window. vctrl for each frequency comes from a quadratic through the band's frequencies at vl, vm and vh, the vm run started from rest like the band table. The mean of the two supply runs stands for the ring at the corner's supply: where it misses the frequency by more than 0.5 %, vctrl moves once along the band's gain and both runs are made again.
+
+### Oscillator model
+
+`model/mro.py` is the small-signal model of the ring, and `benches/cellop.py` feeds it from the operating point of one cell and sets it against a schematic run. The derivation takes the generalized delay-cell view of *Multi-Loop-Ring-Oscillator Design and Analysis for Sub-Micron CMOS* (Section 4 for the cell, Section 5.1 for the delay-cell view, Section 7 for frequency, supply sensitivity and start-up). Each cell is a delay cell with two inputs, out = Hbuf inbuf - Hlat inlat. In the quadrature ring every node lags the one before it by 90 degrees, so each cell sees inbuf = j out and inlat = -out, and the ring's condition is
+
+    1 = j Hbuf(jw) + Hlat(jw)
+
+Hbuf and Hlat come from the nodal equations of the whole cell rather than the reference's reduced network, because this cell also has the bootstrap capacitor Cg, the band bank with its switches and Rb of the same order as Rv. The equations hold Rv (Rf in parallel with the triode PMOS's channel conductance at the lock vctrl), Rb, Rg, Cc, Cg, the bank, gm, gds and gmbs of the follower, gm and gds of the latch, and the gate capacitances of all three devices. The ring node carries the next cell's Cc, whose far plate moves as that cell's x, the gate of the latch two cells on, whose drain is the complement (so its Cgd counts twice), the buffer's coupled input and the wire. `--ac-check` sets the impedance of a ring node that these equations give, summed over the ring's four modes, against ngspice's .ac of the ring with its bias and buffers at rest. From 0.1 to 100 GHz they agree within 2.9 to 6.6 % in magnitude and 0.6 to 2.1 degrees in phase at the five corners (band and vctrl of each lock point below, commit 2f1ef2f, schematic).
+
+At rest the ring is a latch first. Its growing pole's real part is about its angular frequency at ff and up to 16 times it at ss (33/ns at 5.4 GHz at ff, 76/ns at 3.7 GHz at tt, 174/ns at 1.8 GHz at ss), so the phase condition with every device at its operating point does not give the running frequency. In steady state the latch enters triode and cut-off over the cycle, and its fundamental transconductance falls to the share k of gm2 that meets the condition, while the rest of the cell keeps its small-signal values. With Hlat = k A + B (A through gm2, B the gate-drain feedthrough), the complex condition gives both the frequency, where k is real, and k. This is the reference's reading in Section 7.1, where the latch sets the amplitude and the frequency follows from the rest of the balance.
+
+| Figure | Definition |
+|---|---|
+| `mro_f_pred_ghz` | frequency at which k is real (model) |
+| `mro_f_meas_ghz` | one kicked ring run of 8 ns at the same band and vctrl, as calibration makes them (schematic) |
+| `mro_f_err_pct` | model against schematic |
+| `mro_startup_gain` | \|j Hbuf + Hlat\| at the model's frequency with every device at its operating point. The ring starts from rest above 1 |
+| `mro_pushing_pred_pct` | (vdd/f) df/dvdd of the model from two operating points, supply 1 % under and over the corner's own, signed |
+
+The operating-point deck holds one cell at the ring's rest point, with inbuf and inlat tied to out (Cc blocks DC, and at rest every ring node stands at one level), vb from the bias block, vctrl at the lock point from a source, the band's bits at the supply and a buffer on out for its input load. gm, gds, gmbs, cgs, cgd, cgg and cdd are read from the OSDI model's operating-point parameters, which give them all. The kit has no junction capacitance (cjst and cjdt are 0). signoff renames the devices, so each is found by its terminals and model in the text of mro_cell. The same deck runs each supply path moved alone: the cell's supply (the follower's drain and the triode PMOS's bulk), the bits and the bias block.
+
+The model bench calls `mro_predictions(header, netlist, levels, folder, corner, band, vctrl, bias)`, where levels are the upper-level netlists from `spicerun.upper_level` with the ring first and bias holds the calibration's taps. It returns a dict with `f_pred_hz`, `f_meas_hz`, `f_err_pct`, `startup_gain`, `pushing_pred_pct` and, for the log, the latch share, the growing pole at rest, the pushing of each path and its own CPU seconds (`cpu_s`). It runs one operating-point deck of nine cases and one ring run, 9 to 10 CPU seconds a corner.
+
+#### Agreement
+
+`python3 benches/cellop.py --corner C` (`make mromodel CORNER=C`) runs the calibration at N = 16 and the predictions at its lock point. The table is from that runner on commit d2f4d80 at each corner. The pushing of the sign-off row is the oscillator bench's magnitude at its own 4.0 GHz band and vctrl (schematic, sign-off run on commit 71a684b).
+
+| Corner | Band | vctrl (V) | Model (GHz) | Schematic (GHz) | Error (%) | Start-up gain | k | Pushing, model (%/%) | pushing_4p0, schematic (%/%) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 5 | 0.2365 | 5.871 | 3.997 | +46.9 | 1.145 | 0.539 | +0.0251 | 0.0033 | 10.2 |
+| ss | 1 | 0.2475 | 6.751 | 3.997 | +68.9 | 1.058 | 0.381 | +0.0063 | 0.019 | 9.3 |
+| ff | 13 | 0.2139 | 5.695 | 3.997 | +42.5 | 1.173 | 0.722 | +0.0576 | 0.0523 | 9.9 |
+| ss_cold | 8 | 0.2400 | 5.169 | 3.999 | +29.3 | 1.136 | 0.664 | +0.0264 | 0.0157 | 9.9 |
+| ss_lowrc | 7 | 0.2443 | 5.517 | 3.998 | +38.0 | 1.126 | 0.658 | +0.0065 | 0.0191 | 8.7 |
+
+The CPU column is the predictions' own share (the operating-point deck and the ring run); the calibration before them took 100 to 148 CPU seconds a corner.
+
+The model is 29 to 69 % high. The error comes from the latch's large swing, which the derivation leaves out. Runs on copies of the netlist with the latch at fewer fins (`--latch-fins`, same band and vctrl, 20 ns kicked runs) give the model nearer the schematic as the latch weakens:
+
+| Corner | Latch fins | Model (GHz) | Schematic (GHz) | Error (%) |
+|---|---|---|---|---|
+| tt | 230 | 4.627 | 4.500 | +2.8 |
+| tt | 300 | 4.999 | 4.695 | +6.5 |
+| tt | 400 | 5.364 | 4.727 | +13.5 |
+| tt | 500 | 5.610 | 4.542 | +23.5 |
+| ss | 280 | 5.969 | 5.920 | +0.8 |
+| ss | 350 | 6.270 | 5.643 | +11.1 |
+| ss | 450 | 6.530 | 5.064 | +29.0 |
+| ff | 440 | 5.304 | 4.683 | +13.3 |
+| ff | 520 | 5.474 | 4.465 | +22.6 |
+| ff | 600 | 5.604 | 4.229 | +32.5 |
+
+These ran on commit b7abd2c at the band and vctrl of each corner's lock point in the table above. The design's 672 fins are that table's own rows. At ff the weakest latch tried still leaves the model 13 % high.
+
+The schematic's frequency falls as the latch grows past about 400 fins at tt, as the reference's Section 7.3 reports for its own latch, while the model's steady-state frequency rises. This fits a latch that holds each state until the follower's phase network overpowers it, a delay at every transition that a fundamental transconductance in phase with the gate does not carry. The model would meet the schematic if the latch's fundamental current lagged its gate by 9 to 26 degrees (tt 15.7, ss 26.0, ff 10.9, ss_cold 9.2, ss_lowrc 11.3). The condition is also soft. At the tt lock point the model's k moves by only 5 % from 3 to 6 GHz, so a few degrees of phase move the frequency by tens of percent.
+
+In the ring runs of the table the ring nodes swing from 0.04 to 0.14 V up to 0.43 to 0.57 V, across the latch's threshold both ways, and their mean sits 6 to 18 mV under the rest point. The derivation leaves out the harmonics and the latch's triode and cut-off phases over the cycle, the follower's large-signal transconductance and its slewing into Cc of the next cell, that shift of the mean level and the bias dependence of the gate capacitances.
+
+The model's pushing is the sum of +0.09 to +0.10 %/% through the follower's output conductance, which moves the output's DC level with the supply, and -0.04 to -0.09 %/% through the band switches' gates. The triode PMOS's bulk adds under 0.001 %/% and the bias block under 0.004 %/%. Against the sign-off's magnitudes the model is within a factor of 3 at ss, ff, ss_cold and ss_lowrc and 7.6 times high at tt. The two large terms partly cancel and share the soft phase condition, and the model holds no amplitude-dependent path such as the follower leaving saturation at the peaks, so the pushing figure shows the magnitude and the paths rather than the schematic's value.
 
 ### Bias
 
