@@ -35,6 +35,12 @@ PARK = 200e-9
 SETTLE_CYCLES = 3
 LEVEL_MARGIN = 0.2
 
+# decoding run: one copy, a clear, k gated edges and a read in each frame. The
+# gate opens as the clear is released, half a cycle before its first sample.
+DECODE_COUNTS = tuple(range(24))
+DECODE_TAG = "d"
+FRAME_CLEAR_CYCLES = 1
+
 
 def stop_time(period):
     return (OPEN_CYCLE + max(COUNTS.values()) + SETTLE_CYCLES) * period + PARK
@@ -42,6 +48,25 @@ def stop_time(period):
 
 def gate_times(count, period):
     return OPEN_CYCLE * period, (OPEN_CYCLE + count) * period
+
+
+def frames(period, counts=DECODE_COUNTS):
+    """(count, clear asserted, clear released and gate opened, gate closed,
+    read) of every decoding frame. The first clear also covers the supply ramp."""
+    schedule = []
+    cycle = 0
+    for index, count in enumerate(counts):
+        released = cycle + (CLEAR_CYCLES if index == 0 else FRAME_CLEAR_CYCLES)
+        closed = released + count
+        read = closed + SETTLE_CYCLES
+        schedule.append((count,) + tuple(value * period
+                                         for value in (cycle, released, closed, read)))
+        cycle = read
+    return schedule
+
+
+def decode_stop(period, counts=DECODE_COUNTS):
+    return frames(period, counts)[-1][-1] + period
 
 
 def pulse(name, node, points):
@@ -88,13 +113,7 @@ def deck(header, netlist, vdd, frequency, step=STEP, flat=None):
         opened, closed = gate_times(count, period)
         lines += pulse(f"gate{tag}", f"gate{tag}",
                        [(0, 0), (opened, 0), (opened + EDGE, vdd), (closed, vdd), (closed + EDGE, 0)])
-        if flat is None:
-            lines.append(f"X{tag} {pin_nets(tag)} prescaler")
-        else:
-            lines += flat[tag]
-        # the controller's input on every output
-        for pin in ("cnt_clk", "lsb0", "lsb1", "lsb2"):
-            lines.append(f"Cin{pin}{tag} {pin}{tag} 0 0.5f")
+        lines += copy_lines(tag, flat)
 
     saved = "v(clk) " + " ".join(vector for tag in COUNTS for vector in vectors(tag))
     lines += [".control",
@@ -104,7 +123,45 @@ def deck(header, netlist, vdd, frequency, step=STEP, flat=None):
     return "\n".join(lines) + "\n"
 
 
-def flat_copies(netlist, seed):
+def copy_lines(tag, flat=None):
+    lines = [f"X{tag} {pin_nets(tag)} prescaler"] if flat is None else list(flat[tag])
+    # the controller's input on every output
+    for pin in ("cnt_clk", "lsb0", "lsb1", "lsb2"):
+        lines.append(f"Cin{pin}{tag} {pin}{tag} 0 0.5f")
+    return lines
+
+
+def decode_deck(header, netlist, vdd, frequency, step=STEP, flat=None):
+    period = 1 / frequency
+    schedule = frames(period)
+    tag = DECODE_TAG
+    lines = [f"prescaler decoding at {frequency / 1e9:.3f} GHz", f".include {header}",
+             f".include {netlist}",
+             f"vdd vdd 0 PWL(0 0 {RAMP:.3e} {{vdd}})",
+             f"vsrc src 0 SIN({vdd / 2:.4f} {vdd / 2:.4f} {frequency:.6e})"]
+
+    # a clear in every frame, the first one from the start
+    clear, gate = [(0, vdd)], [(0, 0)]
+    for index, (count, asserted, released, closed, _) in enumerate(schedule):
+        if index:
+            clear += [(asserted, 0), (asserted + EDGE, vdd)]
+        clear += [(released, vdd), (released + EDGE, 0)]
+        if count:
+            gate += [(released, 0), (released + EDGE, vdd), (closed, vdd), (closed + EDGE, 0)]
+    lines += pulse("clr", "clr", clear)
+    lines += pulse(f"gate{tag}", f"gate{tag}", gate)
+    lines += taper()
+    lines += copy_lines(tag, flat)
+
+    saved = "v(clk) " + " ".join(vectors(tag)[:-1])
+    lines += [".control",
+              f"tran {step:.3e} {decode_stop(period):.6e} 0 {step:.3e} uic",
+              f"write decode.raw {saved}",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def flat_copies(netlist, seed, tags=tuple(COUNTS)):
     """Each copy flattened with its own threshold offsets from one seeded generator."""
     import phases
     library = phases.subcircuits(Path(netlist).read_text())
@@ -114,7 +171,7 @@ def flat_copies(netlist, seed):
     generator = np.random.default_rng(seed)
     offsets = (generator.standard_normal() for _ in itertools.count())
     flat = {}
-    for tag in COUNTS:
+    for tag in tags:
         pins = dict(zip(ports, pin_nets(tag).split()))
 
         def nets(node, pins=pins, tag=tag):
@@ -126,16 +183,16 @@ def flat_copies(netlist, seed):
     return flat
 
 
-def run(header, netlist, folder, vdd, frequency, flat=None):
+def run(build, folder, name):
+    """build gives the deck at a step; a run that stops on the time step goes again smaller."""
     for scale in RETRY_SCALES:
         try:
-            raw, _ = spicerun.run(deck(header, netlist, vdd, frequency, STEP * scale, flat),
-                                  folder, "prescaler")
+            raw, _ = spicerun.run(build(STEP * scale), folder, name)
             return raw
         except spicerun.SimulationError as error:
             if "timestep too small" not in str(error).lower() or scale == RETRY_SCALES[-1]:
                 raise
-            print(f"prescaler: timestep too small at {scale:.2f} of the step", file=sys.stderr)
+            print(f"{name}: timestep too small at {scale:.2f} of the step", file=sys.stderr)
 
 
 def bit(value, vdd):
@@ -208,6 +265,37 @@ def measure_run(raw, vdd, frequency):
     return {tag: measure_copy(plot, tag, count, vdd, period) for tag, count in COUNTS.items()}
 
 
+def measure_decode(raw, vdd, frequency):
+    """Decoding errors over the frames, and each frame's read (a count, or
+    the reason that it is none)."""
+    plot = rawfile.last(raw)
+    period = 1 / frequency
+    time = plot["time"]
+    stop = decode_stop(period)
+    if time[-1] < 0.999 * stop:
+        raise measure.MeasureError(f"decoding run ends at {time[-1] * 1e9:.3f} ns, "
+                                   f"short of {stop * 1e9:.3f} ns")
+    tag = DECODE_TAG
+    clock_edges = measure.crossings(time, plot["v(clk)"], vdd / 2)
+    gated = np.interp(clock_edges, time, plot[f"v(gate{tag})"]) > vdd / 2
+    wrap_edges = measure.crossings(time, plot[f"v(cnt_clk{tag})"], vdd / 2)
+
+    errors, reads = 0, []
+    for count, _, released, _, read in frames(period):
+        inside = (clock_edges > released) & (clock_edges <= read)
+        sampled = int(np.count_nonzero(gated & inside))
+        if sampled != count:
+            raise measure.MeasureError(f"frame of {count}: the gate is high at {sampled} "
+                                       f"clk edges")
+        levels = [level_at(time, plot[f"v(lsb{index}{tag})"], read) for index in range(3)]
+        try:
+            reads.append(decode(wrap_edges, levels, vdd, released, read))
+        except measure.MeasureError as error:
+            reads.append(str(error))
+        errors += reads[-1] != count
+    return errors, reads
+
+
 def summary(results):
     """Count errors and parked edges over the copies, and the lowest gate flop output."""
     return (sum(result[0] for result in results.values()),
@@ -234,7 +322,8 @@ def main():
     flat = None if arguments.seed is None else flat_copies(netlist, arguments.seed)
 
     started = clock.time()
-    raw = run(header, netlist, folder, corner.vdd, frequency, flat)
+    raw = run(lambda step: deck(header, netlist, corner.vdd, frequency, step, flat),
+              folder, "prescaler")
     results = measure_run(raw, corner.vdd, frequency)
     for tag, (errors, edges, lowest, reads) in results.items():
         print(f"copy {tag}, count {COUNTS[tag]}: read {reads['closed']} after the gate closes, "
@@ -242,10 +331,19 @@ def main():
               f"gate flop output down to {lowest:.3f} of vdd", file=sys.stderr)
     print(f"run {clock.time() - started:.1f} s", file=sys.stderr)
 
+    started = clock.time()
+    flat = None if arguments.seed is None else flat_copies(netlist, arguments.seed, [DECODE_TAG])
+    raw = run(lambda step: decode_deck(header, netlist, corner.vdd, frequency, step, flat),
+              folder, "decode")
+    decode_errors, reads = measure_decode(raw, corner.vdd, frequency)
+    print("decoded after k edges, k = 0 to 23: " + " ".join(map(str, reads)), file=sys.stderr)
+    print(f"decoding run {clock.time() - started:.1f} s", file=sys.stderr)
+
     errors, edges, lowest = summary(results)
     print(f"count_errors = {errors}")
     print(f"parked_edges = {edges}")
     print(f"gate_parked_low_vdd = {lowest:.4f}")
+    print(f"decode_errors = {decode_errors}")
 
 
 if __name__ == "__main__":

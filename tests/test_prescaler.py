@@ -151,3 +151,77 @@ def test_short_run_fails(tmp_path):
     raw = run_raw(tmp_path / "prescaler.raw", stop=prescaler.stop_time(T) / 2)
     with pytest.raises(measure.MeasureError):
         prescaler.measure_run(raw, VDD, prescaler.INPUT_HZ)
+
+
+def decode_raw(path, swapped=False, missed=None, stop=None):
+    """An ideal prescaler through the decoding frames. swapped exchanges lsb0
+    and lsb2; missed is the frame whose cnt_clk is held low from its gate's
+    opening to half a cycle after its read, so its wrap makes no edge."""
+    stop = stop or prescaler.decode_stop(T)
+    time = np.arange(0, stop + STEP, STEP)
+    phase = (time - DELAY) / T % 1
+    rises = (np.arange(int(time[-1] / T) + 1) + 0.5) * T + DELAY
+    tag = prescaler.DECODE_TAG
+    gate = np.zeros_like(time)
+    value = np.zeros(time.size, dtype=int)
+    held = np.zeros(time.size, dtype=bool)
+    schedule = prescaler.frames(T)
+    for index, (count, asserted, opened, closed, read) in enumerate(schedule):
+        gate[(time > opened + DELAY) & (time < closed + DELAY)] = VDD
+        counted = rises[(rises > opened + DELAY) & (rises < closed + DELAY)]
+        end = schedule[index + 1][1] + DELAY if index + 1 < len(schedule) else np.inf
+        inside = (time >= asserted + DELAY) & (time < end)
+        value[inside] = np.searchsorted(counted, time[inside], side="right")
+        if count == missed:
+            held |= (time > opened) & (time <= read + T / 2)
+    bits = [VDD * ((value >> index) & 1) for index in range(3)]
+    if swapped:
+        bits = bits[::-1]
+    cnt_clk = np.where(held, 0.0, VDD * (1 - ((value >> 2) & 1)))
+    signals = {"v(clk)": np.where(phase >= 0.5, VDD, 0.0), f"v(gate{tag})": gate,
+               f"v(cnt_clk{tag})": cnt_clk}
+    signals.update({f"v(lsb{index}{tag})": bit for index, bit in enumerate(bits)})
+    return write_raw(path, time, signals)
+
+
+def test_decoding_frames_read_every_count(tmp_path):
+    errors, reads = prescaler.measure_decode(decode_raw(tmp_path / "decode.raw"), VDD,
+                                             prescaler.INPUT_HZ)
+    assert reads == list(range(24))
+    assert errors == 0
+
+
+def test_decoding_catches_swapped_bits(tmp_path):
+    errors, reads = prescaler.measure_decode(decode_raw(tmp_path / "decode.raw", swapped=True),
+                                             VDD, prescaler.INPUT_HZ)
+    # lsb0 and lsb2 differ for the residues 1, 3, 4 and 6
+    assert errors == 12
+    assert reads[1] == 4 and reads[12] == 9
+
+
+def test_decoding_catches_a_missed_wrap(tmp_path):
+    errors, reads = prescaler.measure_decode(decode_raw(tmp_path / "decode.raw", missed=9),
+                                             VDD, prescaler.INPUT_HZ)
+    assert errors == 1
+    assert reads[9] == 1
+    assert reads[10] == 10
+
+
+def test_decoding_frames_follow_each_other():
+    schedule = prescaler.frames(T)
+    assert [count for count, *_ in schedule] == list(range(24))
+    for (_, asserted, released, closed, read), following in zip(schedule, schedule[1:]):
+        assert asserted < released <= closed < read == following[1]
+
+
+def test_decoding_needs_the_whole_run(tmp_path):
+    with pytest.raises(rawfile.RawFileError):
+        prescaler.measure_decode(tmp_path / "none.raw", VDD, prescaler.INPUT_HZ)
+    raw = decode_raw(tmp_path / "decode.raw")
+    blob = raw.read_bytes()
+    raw.write_bytes(blob[:len(blob) // 2])
+    with pytest.raises(rawfile.RawFileError):
+        prescaler.measure_decode(raw, VDD, prescaler.INPUT_HZ)
+    raw = decode_raw(tmp_path / "decode.raw", stop=prescaler.decode_stop(T) / 2)
+    with pytest.raises(measure.MeasureError):
+        prescaler.measure_decode(raw, VDD, prescaler.INPUT_HZ)
