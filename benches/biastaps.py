@@ -15,6 +15,9 @@ import spicerun
 RAMP = 1e-6
 SLOW_RAMP = 100e-6
 SETTLE = 1e-6
+# the slow ramp first runs at this largest step, and again at the 1 ns of the
+# fast ramp only where the reference is not up by the end of the ramp
+SLOW_RAMP_STEP = 20e-9
 VSD_VTP = 0.05
 IVTP = 800e-9
 RING_STOP = 20e-9
@@ -143,9 +146,10 @@ Nvtp d g s vdd pmos_lvt nfin=8 l=40n{mismatch}
     return float(np.interp(IVTP, current, vsg))
 
 
-def startup(header, netlist, folder, final, ramp, name):
+def startup(header, netlist, folder, final, ramp, name, step=None):
     body = LOADED.replace("vdd vdd 0 {vdd}", f"vdd vdd 0 pwl(0 0 {ramp:g} {{vdd}})")
-    control = (f"tran 1n {ramp + SETTLE + 1e-6:g} uic\n"
+    largest = "" if step is None else f"0 {step:g} "
+    control = (f"tran 1n {ramp + SETTLE + 1e-6:g} {largest}uic\n"
                f"write {name}.raw v(vdd) v(vb) i(vir)")
     spicerun.run(deck(header, netlist, body, control), folder, name, raw=False)
     wave = rawfile.last(Path(folder) / f"{name}.raw")
@@ -162,7 +166,10 @@ def startup(header, netlist, folder, final, ramp, name):
 def startups(header, netlist, folder, final):
     # the fast ramp and a slow one, where a start-up that keys on dv/dt would stay off
     fast_ok, fast_ns = startup(header, netlist, folder, final, RAMP, "biasstart")
-    slow_ok, slow_ns = startup(header, netlist, folder, final, SLOW_RAMP, "biasslow")
+    slow_ok, slow_ns = startup(header, netlist, folder, final, SLOW_RAMP, "biasslow",
+                               SLOW_RAMP_STEP)
+    if slow_ns != 0:
+        slow_ok, slow_ns = startup(header, netlist, folder, final, SLOW_RAMP, "biasslow")
     return {"startup_ok": fast_ok * slow_ok, "startup_ns": fast_ns, "startup_slow_ns": slow_ns}
 
 

@@ -198,3 +198,26 @@ def test_seed_lines_keep_the_phases_bench_draws():
               if line.startswith("N.")]
     assert ours == theirs
     assert all(word.startswith("delvtrand=") for word in ours)
+
+
+def test_slow_ramp_runs_fine_only_for_a_late_start(monkeypatch):
+    calls = []
+    slow = {}
+
+    def startup(header, netlist, folder, final, ramp, name, step=None):
+        calls.append((ramp, step))
+        return (1, 300.0) if ramp == biastaps.RAMP else slow[step]
+
+    monkeypatch.setattr(biastaps, "startup", startup)
+    slow.update({biastaps.SLOW_RAMP_STEP: (1, 0.0), None: (1, 0.0)})
+    assert biastaps.startups("h", "n", "f", 9.0) == {"startup_ok": 1, "startup_ns": 300.0,
+                                                      "startup_slow_ns": 0.0}
+    assert calls == [(biastaps.RAMP, None), (biastaps.SLOW_RAMP, biastaps.SLOW_RAMP_STEP)]
+
+    # a late or missing start is measured again at the fine step
+    for coarse, fine in (((1, 20.0), (1, 12.0)), ((0, -1.0), (0, -1.0))):
+        calls.clear()
+        slow.update({biastaps.SLOW_RAMP_STEP: coarse, None: fine})
+        figures = biastaps.startups("h", "n", "f", 9.0)
+        assert (figures["startup_ok"], figures["startup_slow_ns"]) == fine
+        assert calls[-1] == (biastaps.SLOW_RAMP, None)
