@@ -110,8 +110,7 @@ Second review
      - severe
      - the prescaler counts up after a clear (lsb = k after k edges) and the
        count reads 8 x wraps + lsb; a clear input was added
-     - pending: controller (decoding checked against the transistor
-       prescaler)
+     - prescaler_decode; pending: controller
    * - S3
      - Overlap measured over a wider control range than the bracket accepts
      - severe

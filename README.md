@@ -93,7 +93,7 @@ Every figure below comes from schematic transistor simulation in ngspice, from o
 
 In that run the loop locked at every corner from a 40 ps step as a whole transistor run, with a static offset at the detector of +2.00 ps (tt), -1.06 ps (ss), -1.10 ps (ff), -1.79 ps (ss_cold) and -0.73 ps (ss_lowrc), settled to 0.08 to 0.91 ps peak to peak over the last 32 cycles, and drew 10.1 mW at tt (6.4 to 13.2 mW over the corners). Over the last 8 ns of its warm-up the ring drifted by -124 (tt), -119 (ss), -33 (ff), +49 (ss_cold) and -53 ppm (ss_lowrc) at a held vctrl. The ripple on vctrl in lock was 0.43 to 1.33 mV peak to peak, and the reference-spur estimate from its 250 MHz tone -59.0 to -71.2 dBc (recorded, not gated). The trim code over N = 14 to 18 stayed within 32 to 64 at every corner.
 
-Every row that has a bench is met at the five corners. The static offset at tt sits at the 2 ps aimed at and the ring's drift is not yet cured; both stand in `signoff/pending` (static_offset, ring_drift). The bandwidth, peaking, lock-time, jitter, model-agreement, logic and flow rows have no bench yet and stand there too.
+Every row that has a bench is met at the five corners. The row prescaler_decode was added after that run. The prescaler bench on commit a34b435 (`signoff sim` at each corner, schematic) met it at the five corners, with every count from 0 to 23 decoded right, and gave its other figures as in the table. The static offset at tt sits at the 2 ps aimed at and the ring's drift is not yet cured; both stand in `signoff/pending` (static_offset, ring_drift). The bandwidth, peaking, lock-time, jitter, model-agreement, logic and flow rows have no bench yet and stand there too.
 
 Halving the oscillator bench's largest time step (`python3 benches/osc.py --corner tt --step-scale 0.5`, 1 ps against 2 ps, commit 0669967, whose ring, buffers and pushing runs are those of this tree, with the bias block that came before the mismatch-hardened one and separate held runs) gave pushing at 3.5, 4.0 and 4.5 GHz of 0.0066, 0.0012 and 0.0097 %/% against 0.0064, 0.0012 and 0.0097 %/% at the full step, so the step moved the figures by 0 to 3 % (schematic). At ss_lowrc an earlier pair of runs (commit 457302b, the same ring, two thirds of that bias's vb feed) moved them by 0 to 4 %. The pair was not run again on the mismatch-hardened bias.
 
@@ -115,6 +115,18 @@ Each bench prints its own CPU time and that of its simulations on stderr (`bench
 | all benches | 195.0 | |
 
 The whole `.ci/run` took 26.3 minutes on eight cores and 195.3 CPU minutes (user and system time of the run, the unit tests and the package install included). That is under the 200 that a 2-core machine allows in its 120 minutes, and over the 150 aimed at, so the item stands in `signoff/pending` (cpu_budget). The figures move between runs of the same code on a shared machine, by up to a quarter for one bench at one corner (the phases bench at ss_lowrc took 427 and 539 s on commit 62e87bf). The loop (3 ps steps over a 60 ns warm-up and 200 ns after release) and the phases bench (60 seeded runs a corner) take most of it.
+
+Two benches changed after that run. The bias bench runs its 100 us supply ramp at a 20 ns largest step (see Bias), and the prescaler bench has gained its decoding run. Runs of one bench at one corner (`signoff sim`, two at a time on this machine beside other work, schematic) gave these CPU seconds (`bench cpu`) before and after:
+
+| Bench | Commit | tt | ss | ff | ss_cold | ss_lowrc | Five corners |
+|---|---|---|---|---|---|---|---|
+| biastaps | cd5dd99 | 73 | 73 | 82 | 82 | 73 | 383 |
+| biastaps | a34b435 | 39 | 37 | 39 | 44 | 37 | 196 |
+| biastaps with bias_tap_pair_fins | a34b435 | 44 | | | 43 | | |
+| prescaler | cd5dd99 | 120 | 121 | 146 | 143 | 125 | 655 |
+| prescaler | a34b435 | 143 | 142 | 139 | 149 | 152 | 725 |
+
+Every figure of the bias bench and the prescaler bench's three earlier figures were the same in both runs at every corner. The decoding run took 24 to 27 s of the prescaler bench's time at each corner. On commit cd5dd99 the divider bench took 70 to 83 s a corner and the hand-over bench 130 to 191 s, and neither has changed. Their runs are set by what they measure: the divider's four counted frames after one start-up frame at each modulus, at its 4.5 ps step, and the hand-over's whole calibration sequence at its 25 points a ring cycle, capped at 8 ps.
 
 ## Sign-off
 
@@ -160,6 +172,8 @@ In the sign-off run named under Results the worst seeds gave a vl margin of 8.7 
 
 The start-up lifter on vb has 24 fins. With 2 fins the reference reached 90 % of its current 1168 ns after the end of the 1 us ramp with tt devices at 0 C and R and C at +20 %, and 1351 ns with ss devices there, because the shunt, turned fully on by the still starved comparator, took the lifter's current. With 24 fins the slowest start in the sign-off run was 736 ns (ss), and 752 ns over the 32 crossings of `doc/crossings_bias.rst`.
 
+The start-up time is the time from the end of a ramp until the reference current last rises through 90 % of its operating-point value, read on the time points of the run. The 1 us ramp runs at a largest step of 1 ns. The 100 us ramp runs at a largest step of 20 ns, and where the reference is not up by the end of that ramp it runs again at 1 ns, which gives the figure. In the bias bench's runs on commit a34b435 (schematic, `signoff sim` at the five corners) the reference was up 30 to 41 us before the end of the slow ramp at every corner, within 0.02 us of the 1 ns runs on commit cd5dd99, so no 1 ns run was needed and every figure of the bench stayed the same.
+
 ### Calibration hand-over
 
 `benches/calhandover.py` runs the calibration sequence from a cold start (vctrl and C1 at 0 V) with the ring, the bias and the filter's switches on transistors, and prints vctrl against each tap at the end of its 64 ns settle window, and C1 over the second nanosecond after release against the vm that it was held at, so the charge of the switches as they change over is in the figure. The ring runs in the slowest band that oscillates with vctrl at 0 V, at 25 points a cycle and at most 8 ps a step. Its buffers are left out: each takes a phase through a 3 fF coupling capacitor against the ring's own 1.28 pF, so they do not move what vctrl sees, and with them and their dummy loads in the deck ngspice stopped with "timestep too small" at ff at every step tried. At tt and ff, runs at 6 and 8 ps gave every figure within 0.006 mV of each other (schematic).
@@ -179,6 +193,8 @@ In the sign-off run named under Results every seed of every corner reached its t
 ### Prescaler
 
 `benches/prescaler.py` drives two prescalers from a 4.95 GHz sine through one copy of the buffer's taper into 20 fF. After a clear, one is gated for 29 edges and the other for 18, so every count bit parks both high and low. Each count is read three cycles after the gate closes and again after 200 ns parked with the clock running, as eight times the cnt_clk edges plus the three bits. `count_errors` counts the wrong reads and `parked_edges` the cnt_clk edges while parked. The lowest level of the gate flop's output while parked (`gate_parked_low_vdd`) is recorded.
+
+The controller reads a count as eight times the wraps plus the three bits after a clear, and a second run checks that decoding for every count from 0 to 23. One prescaler, driven like the others through its own copy of the taper, goes through 24 frames, one for each count k. In each frame the clear is held for one cycle (four in the first frame, over the supply ramp), the gate opens as the clear is released and stays open for k edges, and the count is read three cycles after the gate closes, as eight times the cnt_clk rising edges after the clear's release plus the three bits. The next frame's clear starts at that read. `decode_errors` counts the frames whose read is not k.
 
 ### Detector lock window
 
