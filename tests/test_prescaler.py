@@ -155,8 +155,8 @@ def test_short_run_fails(tmp_path):
 
 def decode_raw(path, swapped=False, missed=None, stop=None):
     """An ideal prescaler through the decoding frames. swapped exchanges lsb0
-    and lsb2; missed is the frame whose cnt_clk is held low from its gate's
-    opening to half a cycle after its read, so its wrap makes no edge."""
+    and lsb2; missed is the count of the frame whose cnt_clk is held low from
+    its gate's opening to half a cycle after its read, so its wrap makes no edge."""
     stop = stop or prescaler.decode_stop(T)
     time = np.arange(0, stop + STEP, STEP)
     phase = (time - DELAY) / T % 1
@@ -185,6 +185,7 @@ def decode_raw(path, swapped=False, missed=None, stop=None):
 
 
 def test_decoding_frames_read_every_count(tmp_path):
+    # clears from 4 to 7 raise cnt_clk before their release, which is no wrap
     errors, reads = prescaler.measure_decode(decode_raw(tmp_path / "decode.raw"), VDD,
                                              prescaler.INPUT_HZ)
     assert reads == list(range(24))
