@@ -1,0 +1,478 @@
+import json
+import os
+import re
+import sys
+import traceback
+from pathlib import Path
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import ReadOnly, RisingEdge, Timer
+
+import logic_check
+from model.params import load
+from model.timestep import Controls, Pll
+
+CORNERS = ("tt", "ss", "ff", "ss_cold", "ss_lowrc")
+MODULI = (14, 15, 16, 17, 18)
+PERIOD_PS = 4000
+LOCK_SAMPLE_PS = 200
+LSB_PS = 3800
+END_PS = 3900
+EDGE_WIDTH_PS = 400
+
+# register addresses
+CTRL, DIV_N, GAIN, DRIFT, STATUS, BAND, ICP = range(7)
+COUNT_VL, COUNT_VH, LOSSES, LOCK_CYCLES = range(7, 11)
+STATE_BRACKET = 3
+
+# limits by count of reference cycles
+LOCK_LIMIT = 750
+WAIT_LIMIT = 4000
+LOCK_TIMEOUT = 2000
+
+
+class CaseFailure(Exception):
+    pass
+
+
+def check(condition, message):
+    if not condition:
+        raise CaseFailure(message)
+
+
+class Status:
+    def __init__(self, word):
+        self.state = word & 7
+        self.locked = bool(word >> 3 & 1)
+        self.error = word >> 4 & 3
+        self.busy = bool(word >> 6 & 1)
+
+    def __repr__(self):
+        return f"state {self.state} locked {int(self.locked)} error {self.error} busy {int(self.busy)}"
+
+
+class Bench:
+    """The controller closed around the time-stepped model, one reference
+    cycle a step."""
+
+    def __init__(self, dut, params):
+        self.dut = dut
+        self.params = params
+        self.reference_hz = params["reference_hz"]
+        self.pll = Pll(params)
+        self.cycle_count = 0
+        self.read_address = STATUS
+        self.status = None
+        self.forced_dirty = set()
+        self.stuck_dirty = False
+        self.window_cycles = 0.0
+        self.windows = []
+        self.gate_was_open = False
+        self.lock_sample = None
+        self.released = None
+        self.sequence_start = 0
+
+    def new_model(self, params=None):
+        self.params = params or self.params
+        self.pll = Pll(self.params)
+
+    async def cycle(self):
+        dut = self.dut
+        await RisingEdge(dut.clk)
+        await ReadOnly()
+        out = {name: int(getattr(dut, name).value) for name in (
+            "band", "icp", "div_n", "cal_en", "cal_sel", "cnt_gate", "cnt_clr", "reg_rdata")}
+        if self.read_address == STATUS:
+            self.status = Status(out["reg_rdata"])
+        self.cycle_count += 1
+
+        controls = Controls(band=out["band"], icp=out["icp"], div_n=out["div_n"],
+                            cal_en=out["cal_en"], cal_sel=out["cal_sel"],
+                            cnt_gate=out["cnt_gate"], cnt_clr=out["cnt_clr"])
+        observation = self.pll.step(controls)
+
+        # the model's own cycles over each count window
+        if out["cnt_gate"]:
+            self.window_cycles += observation.frequency_hz / self.reference_hz
+        elif self.gate_was_open:
+            self.windows.append((out["cal_sel"], self.window_cycles))
+            self.window_cycles = 0.0
+        if out["cnt_clr"] and not out["cnt_gate"]:
+            self.window_cycles = 0.0
+        self.gate_was_open = bool(out["cnt_gate"])
+
+        dirty = int(observation.lock_sample or self.stuck_dirty or self.cycle_count in self.forced_dirty)
+        events = []
+        if dirty != self.lock_sample:
+            events.append((LOCK_SAMPLE_PS, "lock_sample", dirty))
+            self.lock_sample = dirty
+        rises = sorted(min(max(round(edge * 1e12), 1), END_PS - 100) for edge in observation.cnt_clk_edges)
+        for index, rise in enumerate(rises):
+            following = rises[index + 1] if index + 1 < len(rises) else END_PS
+            events.append((rise, "cnt_clk", 1))
+            events.append((min(rise + EDGE_WIDTH_PS, (rise + following) // 2), "cnt_clk", 0))
+        events.append((LSB_PS, "cnt_lsb", observation.cnt_lsb))
+        events.sort(key=lambda event: event[0])
+        now = 0
+        for at, name, value in events:
+            if at > now:
+                await Timer(at - now, unit="ps")
+                now = at
+            getattr(dut, name).value = value
+        await Timer(END_PS - now, unit="ps")
+        return out, observation
+
+    async def cycles(self, count):
+        for _ in range(count):
+            await self.cycle()
+
+    async def read(self, address):
+        self.dut.reg_addr.value = address
+        self.read_address = address
+        out, _ = await self.cycle()
+        self.dut.reg_addr.value = STATUS
+        self.read_address = STATUS
+        await self.cycle()
+        return out["reg_rdata"]
+
+    async def write(self, address, data):
+        dut = self.dut
+        dut.reg_addr.value = address
+        dut.reg_wdata.value = data
+        dut.reg_write.value = 1
+        await self.cycle()
+        if address == DIV_N or (address == CTRL and data & 1):
+            self.sequence_start = self.cycle_count
+        dut.reg_write.value = 0
+        dut.reg_addr.value = STATUS
+        await self.cycle()
+
+    async def reset(self, cycles=3):
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.reg_addr.value = STATUS
+        dut.reg_write.value = 0
+        dut.reg_wdata.value = 0
+        dut.cnt_clk.value = 0
+        dut.cnt_lsb.value = 0
+        dut.lock_sample.value = 1
+        self.lock_sample = 1
+        await self.cycles(cycles)
+        dut.rst_n.value = 1
+        self.cycle_count = 0
+        self.released = 0
+        self.sequence_start = 0
+        self.windows = []
+
+        # the register bus works once the reset synchroniser has released
+        await self.cycles(3)
+
+    async def wait_lock(self, limit=WAIT_LIMIT):
+        """Cycles until STATUS reads locked or an error, or None at the limit."""
+        start = self.cycle_count
+        while self.cycle_count - start < limit:
+            await self.cycle()
+            if self.status and (self.status.locked or self.status.error):
+                return self.cycle_count - start
+        return None
+
+    async def registers(self):
+        values = {}
+        for name, address in (("band", BAND), ("icp", ICP), ("count_vl", COUNT_VL),
+                              ("count_vh", COUNT_VH), ("losses", LOSSES),
+                              ("lock_cycles", LOCK_CYCLES), ("gain", GAIN), ("drift", DRIFT),
+                              ("div_n", DIV_N)):
+            values[name] = await self.read(address)
+        return values
+
+
+def corner_params(corner):
+    directory = Path(os.environ.get("LOGIC_CASES_DIR", "tests/cases"))
+    return load(str(directory / f"model_{corner}.json"))
+
+
+def controller_values(params):
+    return params["controller"]["gain"], params["controller"]["drift"]
+
+
+async def lock_and_check(bench, n, notes, lock_limit=LOCK_LIMIT):
+    """Lock at modulus n and check band, code, counts and lock time against
+    the model's table, with the GAIN and DRIFT that the registers hold."""
+    params = bench.params
+    cycles = await bench.wait_lock()
+    check(cycles is not None, f"no lock and no error within {WAIT_LIMIT} cycles")
+    check(bench.status.locked and bench.status.error == 0, f"ended with {bench.status}")
+    since_start = bench.cycle_count - bench.sequence_start
+    cycles = bench.cycle_count - bench.released if bench.released is not None else since_start
+    values = await bench.registers()
+    gain, drift = values["gain"], values["drift"]
+    notes.append(f"n {n} band {values['band']} icp {values['icp']} count_vl {values['count_vl']} "
+                 f"count_vh {values['count_vh']} lock {cycles} cycles")
+
+    bands, unreachable = logic_check.expected_bands(params, n, drift)
+    check(values["band"] in bands, f"band {values['band']}, the table gives {sorted(bands)}")
+    codes = logic_check.code_candidates(params, values["band"], n, gain)
+    check(values["icp"] in codes, f"icp {values['icp']}, the table gives {sorted(codes)}")
+    check(values["icp"] == logic_check.trim_code(gain, n, values["count_vl"] - values["count_vh"]),
+          "icp does not follow from COUNT_VL and COUNT_VH")
+    check(cycles < lock_limit, f"lock after {cycles} cycles, limit {lock_limit}")
+    # the reset synchroniser and the registered read put the bench 2 to 4 cycles ahead
+    check(2 <= since_start - values["lock_cycles"] <= 4,
+          f"LOCK_CYCLES {values['lock_cycles']} against {since_start} counted by the bench")
+    check_counts(bench, values)
+    return values, cycles
+
+
+def check_counts(bench, values):
+    """COUNT_VL and COUNT_VH against the model's own cycles in the last
+    bracket windows, within one count."""
+    vl = [cycles for select, cycles in bench.windows if select == 0]
+    vh = [cycles for select, cycles in bench.windows if select == 2]
+    check(vl and vh, "no bracket window seen")
+    check(abs(values["count_vl"] - vl[-1]) <= 1,
+          f"COUNT_VL {values['count_vl']} against {vl[-1]:.2f} model cycles")
+    check(abs(values["count_vh"] - vh[-1]) <= 1,
+          f"COUNT_VH {values['count_vh']} against {vh[-1]:.2f} model cycles")
+
+
+# cases
+
+async def case_lock(bench, notes, corner, n):
+    bench.new_model(corner_params(corner))
+    await bench.reset()
+    if n != 16:
+        await bench.write(DIV_N, n)
+    await lock_and_check(bench, n, notes)
+    await bench.cycles(64)
+    check(bench.status.locked, f"lost lock within 64 cycles: {bench.status}")
+
+
+async def case_unreachable(bench, notes):
+    await bench.reset()
+    drift = await bench.read(DRIFT)
+    for corner in CORNERS:
+        params = corner_params(corner)
+        for n in (8, 31):
+            bands, unreachable = logic_check.expected_bands(params, n, drift)
+            if unreachable and not bands:
+                break
+        else:
+            continue
+        break
+    else:
+        raise CaseFailure("no corner's table leaves N = 8 or 31 out of reach")
+    notes.append(f"{corner} n {n}")
+    bench.new_model(params)
+    await bench.reset()
+    await bench.write(DIV_N, n)
+    cycles = await bench.wait_lock()
+    check(cycles is not None, "no verdict")
+    check(bench.status.error == 1 and not bench.status.locked, f"ended with {bench.status}")
+    searches = sum(1 for select, _ in bench.windows if select == 1)
+    check(searches == 8, f"{searches} search windows, two band searches give 8")
+
+
+async def case_trim(bench, notes, gain):
+    bench.new_model(corner_params("tt"))
+    await bench.reset()
+    await bench.write(GAIN, gain)
+    cycles = await bench.wait_lock()
+    check(cycles is not None, "no verdict")
+    check(bench.status.error == 2 and not bench.status.locked, f"ended with {bench.status}")
+    values = await bench.registers()
+    code = logic_check.trim_code(gain, 16, values["count_vl"] - values["count_vh"])
+    notes.append(f"gain {gain} code {code}")
+    check(not logic_check.ICP_MIN <= code <= logic_check.ICP_MAX, f"code {code} is in range")
+
+
+async def case_timeout(bench, notes):
+    params = json.loads(json.dumps(corner_params("tt")))
+    params["pfd"]["window_s"] = [0.0, 0.0]
+    bench.new_model(params)
+    await bench.reset()
+    released = None
+    while bench.cycle_count < WAIT_LIMIT:
+        out, _ = await bench.cycle()
+        if released is None and out["cal_en"] == 0:
+            released = bench.cycle_count
+        if bench.status and bench.status.error:
+            break
+    check(released is not None, "the loop was never released")
+    waited = bench.cycle_count - released
+    notes.append(f"error after {waited} cycles from release")
+    check(bench.status.error == 3, f"ended with {bench.status}")
+    check(LOCK_TIMEOUT <= waited <= LOCK_TIMEOUT + 3, f"timeout after {waited} cycles")
+
+
+async def case_counts(bench, notes, corner, n):
+    bench.new_model(corner_params(corner))
+    await bench.reset()
+    await bench.write(DIV_N, n)
+    cycles = await bench.wait_lock()
+    check(cycles is not None and bench.status.locked, f"no lock: {bench.status}")
+    values = await bench.registers()
+    check_counts(bench, values)
+    notes.append(f"count_vl {values['count_vl']} count_vh {values['count_vh']}, model "
+                 + " ".join(f"{cycles:.2f}" for _, cycles in bench.windows[-2:]))
+
+
+async def case_loss(bench, notes):
+    bench.new_model(corner_params("tt"))
+    await bench.reset()
+    first, _ = await lock_and_check(bench, 16, notes)
+
+    # one dirty sample, and two 16 cycles apart, keep the lock
+    now = bench.cycle_count
+    bench.forced_dirty = {now + 5, now + 40, now + 56}
+    await bench.cycles(80)
+    check(bench.status.locked, f"lost lock on samples 16 cycles apart: {bench.status}")
+    check(await bench.read(LOSSES) == 0, "LOSSES counted a loss")
+
+    # two within 16 cycles lose it
+    now = bench.cycle_count
+    bench.forced_dirty = {now + 5, now + 20}
+    bench.windows = []
+    seen_bracket = False
+    start = bench.cycle_count
+    while bench.cycle_count - start < WAIT_LIMIT:
+        await bench.cycle()
+        if bench.status.state == STATE_BRACKET:
+            seen_bracket = True
+        if seen_bracket and (bench.status.locked or bench.status.error):
+            break
+    check(seen_bracket, "no restart from the bracket")
+    check(bench.status.locked, f"no relock: {bench.status}")
+    searches = sum(1 for select, _ in bench.windows if select == 1)
+    check(searches == 0, f"{searches} band search windows after a loss")
+    values = await bench.registers()
+    notes.append(f"relock {bench.cycle_count - start} cycles, band {values['band']}, losses {values['losses']}")
+    check(values["losses"] == 1, f"LOSSES {values['losses']}")
+    check(abs(values["band"] - first["band"]) <= 1, f"band {values['band']} after {first['band']}")
+
+
+async def case_change_n(bench, notes):
+    bench.new_model(corner_params("tt"))
+    await bench.reset()
+    await lock_and_check(bench, 16, notes)
+    for n in (18, 16):
+        await bench.write(DIV_N, n)
+        bench.windows = []
+        await bench.cycle()
+        check(bench.status.busy and not bench.status.locked, f"no restart on DIV_N: {bench.status}")
+        bench.released = None
+        await lock_and_check(bench, n, notes)
+        check(await bench.read(DIV_N) == n, "DIV_N lost")
+
+
+async def case_drift(bench, notes, corner, start, end):
+    params = corner_params(corner)
+    bench.new_model(params)
+    bench.pll.environment(vdd=start[0], temp=start[1])
+    await bench.reset()
+    cycles = await bench.wait_lock()
+    check(cycles is not None and bench.status.locked, f"no lock at {start}: {bench.status}")
+    steps = 2000
+    for step in range(1, steps + 1):
+        share = step / steps
+        bench.pll.environment(vdd=start[0] + share * (end[0] - start[0]),
+                              temp=start[1] + share * (end[1] - start[1]))
+        _, observation = await bench.cycle()
+        check(bench.status.locked, f"lost lock at step {step} of the drift: {bench.status}")
+    await bench.cycles(200)
+    check(bench.status.locked, f"lost lock after the drift: {bench.status}")
+    losses = await bench.read(LOSSES)
+    notes.append(f"{start} to {end}: vctrl {observation.vctrl_v:.4f} V, losses {losses}")
+    check(losses == 0, f"LOSSES {losses}")
+
+
+async def case_reset(bench, notes):
+    bench.new_model(corner_params("tt"))
+    await bench.reset()
+    gain = await bench.read(GAIN)
+    await bench.write(GAIN, gain + 15)
+    await bench.write(DIV_N, 18)
+    while bench.cycle_count < WAIT_LIMIT and bench.status.state != STATE_BRACKET:
+        await bench.cycle()
+    await bench.cycles(20)
+    check(bench.status.state == STATE_BRACKET, f"bracket not reached: {bench.status}")
+
+    # reset between two edges: the outputs take their reset values at once
+    await Timer(100, unit="ps")
+    bench.dut.rst_n.value = 0
+    await Timer(100, unit="ps")
+    await ReadOnly()
+    dut = bench.dut
+    check(int(dut.cal_en.value) == 1 and int(dut.cnt_gate.value) == 0 and int(dut.cnt_clr.value) == 1
+          and int(dut.cal_sel.value) == 1 and int(dut.div_n.value) == 16,
+          "outputs did not reset before the next edge")
+    await RisingEdge(dut.clk)
+    bench.new_model()
+    await bench.reset()
+    values = await bench.registers()
+    check(values["gain"] == gain, f"GAIN {values['gain']} after reset, {gain} before")
+    check(values["div_n"] == 16, f"DIV_N {values['div_n']} after reset")
+    await lock_and_check(bench, 16, notes)
+
+
+async def case_defaults(bench, notes):
+    """The reset values of GAIN and DRIFT against the values that every
+    corner's parameter file names."""
+    await bench.reset()
+    gain, drift = await bench.read(GAIN), await bench.read(DRIFT)
+    notes.append(f"GAIN {gain} DRIFT {drift}")
+    for corner in CORNERS:
+        named = controller_values(corner_params(corner))
+        check(named == (gain, drift), f"{corner} names GAIN and DRIFT {named}")
+
+
+def case_list():
+    cases = [("register_defaults", case_defaults, ())]
+    for corner in CORNERS:
+        for n in MODULI:
+            cases.append((f"lock_{corner}_n{n}", case_lock, (corner, n)))
+    cases += [
+        ("unreachable_band", case_unreachable, ()),
+        ("trim_low", case_trim, (8,)),
+        ("trim_high", case_trim, (0xffff,)),
+        ("lock_timeout", case_timeout, ()),
+        ("count_known_ss_n14", case_counts, ("ss", 14)),
+        ("count_known_ff_n18", case_counts, ("ff", 18)),
+        ("loss_and_relock", case_loss, ()),
+        ("change_n", case_change_n, ()),
+        ("drift_low_to_high", case_drift, ("tt", (0.665, 0.0), (0.735, 105.0))),
+        ("drift_high_to_low", case_drift, ("tt", (0.735, 105.0), (0.665, 0.0))),
+        ("reset_in_sequence", case_reset, ()),
+    ]
+    return cases
+
+
+def case_names():
+    return [name for name, _, _ in case_list()]
+
+
+@cocotb.test()
+async def logic_cases(dut):
+    Clock(dut.clk, PERIOD_PS, unit="ps").start()
+    pattern = re.compile(os.environ.get("LOGIC_ONLY", ".*"))
+    records = open(os.environ.get("LOGIC_RECORDS", "logic_records.jsonl"), "w")
+    bench = Bench(dut, corner_params("tt"))
+    for name, function, arguments in case_list():
+        if not pattern.fullmatch(name):
+            continue
+        notes = []
+        bench.forced_dirty = set()
+        bench.stuck_dirty = False
+        try:
+            await function(bench, notes, *arguments)
+            passed = True
+        except CaseFailure as failure:
+            notes.append(str(failure))
+            passed = False
+        except Exception:
+            notes.append(traceback.format_exc(limit=4))
+            passed = False
+        print(f"{name}: {'pass' if passed else 'FAIL'}; " + "; ".join(notes), file=sys.stderr)
+        records.write(json.dumps({"case": name, "passed": passed, "notes": "; ".join(notes)}) + "\n")
+        records.flush()
+    records.close()

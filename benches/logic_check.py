@@ -1,0 +1,199 @@
+"""Expected answers of the controller from a model's band table, and the
+readers of the reset test's log and the logic bench's case records."""
+
+import json
+import math
+
+SEARCH_WINDOW = 16
+BRACKET_WINDOW = 32
+BANDS = 16
+ICP_MIN = 16
+ICP_MAX = 127
+
+RESET_OUTPUTS = {
+    "band": 4, "icp": 7, "div_n": 5, "cal_en": 1, "cal_sel": 2,
+    "cnt_gate": 1, "cnt_clr": 1, "reg_rdata": 16,
+}
+REGISTERS = 16
+
+
+def decode_count(wraps, lsb):
+    """Oscillator cycles of a window from the wrap counter and the prescaler's
+    own state, which is k after k edges since the clear."""
+    if wraps < 0 or not 0 <= lsb < 8:
+        raise ValueError(f"no count has {wraps} wraps and prescaler state {lsb}")
+    return 8 * wraps + lsb
+
+
+def ideal_count(frequency_hz, window, reference_hz):
+    return frequency_hz * window / reference_hz
+
+
+def _band_table(params):
+    table = params["ring"]["bands"]
+    bands = sorted(int(key) for key in table)
+    if bands != list(range(len(bands))) or len(bands) != BANDS:
+        raise ValueError(f"band table holds bands {bands}, not 0 to {BANDS - 1}")
+    return [tuple(table[str(band)]) for band in bands]
+
+
+def _compare(value, target, slack):
+    """1 where a count surely reaches the target, 0 where it surely misses,
+    None where one count of quantisation decides."""
+    if value >= target + slack:
+        return 1
+    if value <= target - slack:
+        return 0
+    return None
+
+
+def search_bands(params, n, slack=1.0):
+    """Every band that the binary search can end on, given counts within
+    slack of the ideal count at vm."""
+    table = _band_table(params)
+    fref = params["reference_hz"]
+    target = SEARCH_WINDOW * n
+    results = set()
+
+    def walk(band, bit):
+        if bit == 0:
+            results.add(band)
+            return
+        trial = band | bit
+        count = ideal_count(table[trial][1], SEARCH_WINDOW, fref)
+        verdict = _compare(count, target, slack)
+        if verdict in (1, None):
+            walk(trial, bit >> 1)
+        if verdict in (0, None):
+            walk(band, bit >> 1)
+
+    walk(0, 8)
+    return results
+
+
+def bracket_verdicts(params, band, n, drift, slack=1.0):
+    """The bracket's possible verdicts for a band: 'accept', 'slower'
+    (band + 1) or 'faster' (band - 1)."""
+    table = _band_table(params)
+    fref = params["reference_hz"]
+    f_vl, _, f_vh = table[band]
+    target = BRACKET_WINDOW * n
+    verdicts = set()
+    for low_error in (-slack, 0.0, slack):
+        for high_error in (-slack, 0.0, slack):
+            count_vl = math.floor(ideal_count(f_vl, BRACKET_WINDOW, fref) + low_error)
+            count_vh = math.floor(ideal_count(f_vh, BRACKET_WINDOW, fref) + high_error)
+            span = max(count_vl - count_vh, 0)
+            margin = span * drift // 256
+            if count_vl > count_vh and count_vh + margin <= target <= count_vl - margin:
+                verdicts.add("accept")
+            elif target < count_vh + margin:
+                verdicts.add("slower")
+            else:
+                verdicts.add("faster")
+    return verdicts
+
+
+def expected_bands(params, n, drift, slack=1.0):
+    """Bands that the whole calibration may lock in, and whether it may end
+    with an unreachable band (error 1) instead."""
+    bands = set()
+    unreachable = False
+    for start in search_bands(params, n, slack):
+        for verdict in bracket_verdicts(params, start, n, drift, slack):
+            if verdict == "accept":
+                bands.add(start)
+                continue
+            moved = start + 1 if verdict == "slower" else start - 1
+            if not 0 <= moved < BANDS:
+                unreachable = True
+                continue
+            second = bracket_verdicts(params, moved, n, drift, slack)
+            if "accept" in second:
+                bands.add(moved)
+            if second - {"accept"}:
+                unreachable = True
+    return bands, unreachable
+
+
+def trim_code(gain, n, span):
+    """icp as the controller rounds it: floor((G N + floor(span / 2)) / span)."""
+    if span <= 0:
+        return None
+    return (gain * n + span // 2) // span
+
+
+def code_candidates(params, band, n, gain, slack=1.0):
+    """Trim codes that counts within slack of the model's own band table
+    give, each count quantised."""
+    table = _band_table(params)
+    fref = params["reference_hz"]
+    f_vl, _, f_vh = table[band]
+    ideal_vl = ideal_count(f_vl, BRACKET_WINDOW, fref)
+    ideal_vh = ideal_count(f_vh, BRACKET_WINDOW, fref)
+    codes = set()
+    for count_vl in range(math.floor(ideal_vl - slack), math.ceil(ideal_vl + slack) + 1):
+        for count_vh in range(math.floor(ideal_vh - slack), math.ceil(ideal_vh + slack) + 1):
+            if abs(count_vl - ideal_vl) <= slack and abs(count_vh - ideal_vh) <= slack:
+                code = trim_code(gain, n, count_vl - count_vh)
+                if code is not None:
+                    codes.add(code)
+    return codes
+
+
+def unknown_bits(log):
+    """X or Z bits in the reset test's log: outputs after the release, and
+    reg_rdata at every register address. The log must be whole."""
+    outputs = {}
+    registers = {}
+    finished = False
+    for line in log.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "output" and len(words) == 4:
+            if words[1] != "released":
+                continue
+            name, bits = words[2], words[3]
+            if name not in RESET_OUTPUTS or len(bits) != RESET_OUTPUTS[name]:
+                raise ValueError(f"reset log: output line not understood: {line!r}")
+            outputs[name] = bits
+        elif words[0] == "register" and len(words) == 3:
+            address, bits = int(words[1]), words[2]
+            if not 0 <= address < REGISTERS or len(bits) != 16:
+                raise ValueError(f"reset log: register line not understood: {line!r}")
+            registers[address] = bits
+        elif words[0] == "done" and len(words) == 1:
+            finished = True
+    missing = sorted(set(RESET_OUTPUTS) - set(outputs))
+    if missing or len(registers) != REGISTERS or not finished:
+        raise ValueError(f"reset log is not whole: outputs missing {missing}, "
+                         f"{len(registers)} of {REGISTERS} registers, finished {finished}")
+    for bits in list(outputs.values()) + list(registers.values()):
+        if set(bits.lower()) - set("01xz"):
+            raise ValueError(f"reset log: {bits!r} is no bit string")
+
+    def unknown(bits):
+        return sum(bit in "xXzZ" for bit in bits)
+
+    return (sum(unknown(bits) for bits in outputs.values()),
+            sum(unknown(bits) for bits in registers.values()))
+
+
+def read_records(text, cases):
+    """Pass and fail of every case from the bench's records, one JSON object
+    a line. A case without a record means that the simulation stopped."""
+    records = {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        record = json.loads(line)
+        if set(record) != {"case", "passed", "notes"} or not isinstance(record["passed"], bool):
+            raise ValueError(f"case record not understood: {line!r}")
+        if record["case"] not in cases:
+            raise ValueError(f"record of an unknown case {record['case']!r}")
+        records[record["case"]] = record
+    missing = [case for case in cases if case not in records]
+    if missing:
+        raise ValueError(f"no record of {len(missing)} cases, first {missing[0]}")
+    return records
