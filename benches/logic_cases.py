@@ -1,3 +1,4 @@
+import copy
 import json
 import os
 import re
@@ -11,7 +12,7 @@ from cocotb.triggers import ReadOnly, RisingEdge, Timer
 
 import logic_check
 from model.params import load
-from model.timestep import Controls, Pll
+from model.timestep import Controls, Pll, Ring, tap_frequencies
 
 CORNERS = ("tt", "ss", "ff", "ss_cold", "ss_lowrc")
 MODULI = (14, 15, 16, 17, 18)
@@ -30,6 +31,12 @@ STATE_BRACKET = 3
 LOCK_LIMIT = 750
 WAIT_LIMIT = 4000
 LOCK_TIMEOUT = 2000
+DRIFT_CYCLES = 2000
+DRIFT_HOLD = 200
+
+# supply and temperature ranges of the drift cases
+SUPPLIES = (0.665, 0.735)
+TEMPERATURES = (0.0, 105.0)
 
 
 class CaseFailure(Exception):
@@ -210,9 +217,10 @@ async def lock_and_check(bench, n, notes, lock_limit=LOCK_LIMIT):
     notes.append(f"n {n} band {values['band']} icp {values['icp']} count_vl {values['count_vl']} "
                  f"count_vh {values['count_vh']} lock {cycles} cycles")
 
-    bands, unreachable = logic_check.expected_bands(params, n, drift)
+    table, fref = tap_frequencies(params), params["reference_hz"]
+    bands, unreachable = logic_check.expected_bands(table, fref, n, drift)
     check(values["band"] in bands, f"band {values['band']}, the table gives {sorted(bands)}")
-    codes = logic_check.code_candidates(params, values["band"], n, gain)
+    codes = logic_check.code_candidates(table, fref, values["band"], n, gain)
     check(values["icp"] in codes, f"icp {values['icp']}, the table gives {sorted(codes)}")
     check(values["icp"] == logic_check.trim_code(gain, n, values["count_vl"] - values["count_vh"]),
           "icp does not follow from COUNT_VL and COUNT_VH")
@@ -254,7 +262,8 @@ async def case_unreachable(bench, notes):
     for corner in CORNERS:
         params = corner_params(corner)
         for n in (8, 31):
-            bands, unreachable = logic_check.expected_bands(params, n, drift)
+            bands, unreachable = logic_check.expected_bands(
+                tap_frequencies(params), params["reference_hz"], n, drift)
             if unreachable and not bands:
                 break
         else:
@@ -287,8 +296,9 @@ async def case_trim(bench, notes, gain):
 
 
 async def case_timeout(bench, notes):
-    params = json.loads(json.dumps(corner_params("tt")))
-    params["pfd"]["window_s"] = [0.0, 0.0]
+    # a detector window of 1 fs a side leaves lock_sample dirty on every comparison
+    params = copy.deepcopy(corner_params("tt"))
+    params["pfd"]["window_s"] = [-1e-15, 1e-15]
     bench.new_model(params)
     await bench.reset()
     released = None
@@ -365,25 +375,68 @@ async def case_change_n(bench, notes):
         check(await bench.read(DIV_N) == n, "DIV_N lost")
 
 
-async def case_drift(bench, notes, corner, start, end):
+def drift_ends(params):
+    """Supply and temperature at the slow and the fast end of the ranges,
+    from the signs of the corner's drift coefficients."""
+    drift = params["drift"]
+    supplies = SUPPLIES if drift["supply_coefficient"] >= 0 else SUPPLIES[::-1]
+    temps = TEMPERATURES if drift["temp_coefficient"] >= 0 else TEMPERATURES[::-1]
+    return (supplies[0], temps[0]), (supplies[1], temps[1])
+
+
+def nearest_tap_modulus(params, drift):
+    """The modulus of 14 to 18 whose lock point lies nearest a tap in a band
+    that calibration can pick, where drift leaves the least room."""
+    ring = Ring(params)
+    table, fref = tap_frequencies(params), params["reference_hz"]
+    taps = (params["taps"]["vl"], params["taps"]["vh"])
+    best = None
+    for n in MODULI:
+        bands, _ = logic_check.expected_bands(table, fref, n, drift)
+        for band in bands:
+            vctrl = ring.vctrl_for(band, n * fref)
+            if vctrl is None:
+                continue
+            room = min(abs(vctrl - tap) for tap in taps)
+            if best is None or room < best[0]:
+                best = (room, n)
+    return best[1] if best else 16
+
+
+async def case_drift(bench, notes, corner, rising):
     params = corner_params(corner)
+    slow, fast = drift_ends(params)
+    start, end = (slow, fast) if rising else (fast, slow)
     bench.new_model(params)
     bench.pll.environment(vdd=start[0], temp=start[1])
     await bench.reset()
+    n = nearest_tap_modulus(params, await bench.read(DRIFT))
+    await bench.write(DIV_N, n)
     cycles = await bench.wait_lock()
     check(cycles is not None and bench.status.locked, f"no lock at {start}: {bench.status}")
-    steps = 2000
-    for step in range(1, steps + 1):
-        share = step / steps
+    _, observation = await bench.cycle()
+    locked_at = observation.vctrl_v
+    low, high = params["taps"]["vl"], params["taps"]["vh"]
+    widest = (locked_at, locked_at)
+    for step in range(1, DRIFT_CYCLES + 1):
+        share = step / DRIFT_CYCLES
         bench.pll.environment(vdd=start[0] + share * (end[0] - start[0]),
                               temp=start[1] + share * (end[1] - start[1]))
         _, observation = await bench.cycle()
-        check(bench.status.locked, f"lost lock at step {step} of the drift: {bench.status}")
-    await bench.cycles(200)
+        widest = (min(widest[0], observation.vctrl_v), max(widest[1], observation.vctrl_v))
+        check(bench.status.locked, f"lost lock at cycle {step} of the drift: {bench.status}")
+    for _ in range(DRIFT_HOLD):
+        _, observation = await bench.cycle()
+        widest = (min(widest[0], observation.vctrl_v), max(widest[1], observation.vctrl_v))
     check(bench.status.locked, f"lost lock after the drift: {bench.status}")
     losses = await bench.read(LOSSES)
-    notes.append(f"{start} to {end}: vctrl {observation.vctrl_v:.4f} V, losses {losses}")
+    notes.append(f"n {n}, {start[0]} V {start[1]:g} C to {end[0]} V {end[1]:g} C: vctrl "
+                 f"{locked_at:.4f} to {observation.vctrl_v:.4f} V, taps {low:.4f} to {high:.4f} V")
     check(losses == 0, f"LOSSES {losses}")
+
+    # the bracket left the drift span between the taps
+    check(low <= widest[0] and widest[1] <= high,
+          f"vctrl spans {widest[0]:.4f} to {widest[1]:.4f} V, outside the taps")
 
 
 async def case_reset(bench, notes):
@@ -440,10 +493,11 @@ def case_list():
         ("count_known_ff_n18", case_counts, ("ff", 18)),
         ("loss_and_relock", case_loss, ()),
         ("change_n", case_change_n, ()),
-        ("drift_low_to_high", case_drift, ("tt", (0.665, 0.0), (0.735, 105.0))),
-        ("drift_high_to_low", case_drift, ("tt", (0.735, 105.0), (0.665, 0.0))),
         ("reset_in_sequence", case_reset, ()),
     ]
+    for corner in CORNERS:
+        cases.append((f"drift_rising_{corner}", case_drift, (corner, True)))
+        cases.append((f"drift_falling_{corner}", case_drift, (corner, False)))
     return cases
 
 

@@ -29,12 +29,16 @@ def ideal_count(frequency_hz, window, reference_hz):
     return frequency_hz * window / reference_hz
 
 
-def _band_table(params):
-    table = params["ring"]["bands"]
-    bands = sorted(int(key) for key in table)
-    if bands != list(range(len(bands))) or len(bands) != BANDS:
-        raise ValueError(f"band table holds bands {bands}, not 0 to {BANDS - 1}")
-    return [tuple(table[str(band)]) for band in bands]
+def _band_table(table):
+    """Frequencies at vl, vm and vh of every band, from a table keyed by the
+    band code (int or str)."""
+    rows = {int(key): tuple(values) for key, values in table.items()}
+    if sorted(rows) != list(range(BANDS)):
+        raise ValueError(f"band table holds bands {sorted(rows)}, not 0 to {BANDS - 1}")
+    for band, values in rows.items():
+        if len(values) != 3 or not values[0] > values[1] > values[2] > 0:
+            raise ValueError(f"band {band} does not fall from vl to vh: {values}")
+    return [rows[band] for band in range(BANDS)]
 
 
 def _compare(value, target, slack):
@@ -47,11 +51,10 @@ def _compare(value, target, slack):
     return None
 
 
-def search_bands(params, n, slack=1.0):
+def search_bands(table, fref, n, slack=1.0):
     """Every band that the binary search can end on, given counts within
     slack of the ideal count at vm."""
-    table = _band_table(params)
-    fref = params["reference_hz"]
+    table = _band_table(table)
     target = SEARCH_WINDOW * n
     results = set()
 
@@ -71,11 +74,10 @@ def search_bands(params, n, slack=1.0):
     return results
 
 
-def bracket_verdicts(params, band, n, drift, slack=1.0):
+def bracket_verdicts(table, fref, band, n, drift, slack=1.0):
     """The bracket's possible verdicts for a band: 'accept', 'slower'
     (band + 1) or 'faster' (band - 1)."""
-    table = _band_table(params)
-    fref = params["reference_hz"]
+    table = _band_table(table)
     f_vl, _, f_vh = table[band]
     target = BRACKET_WINDOW * n
     verdicts = set()
@@ -94,13 +96,13 @@ def bracket_verdicts(params, band, n, drift, slack=1.0):
     return verdicts
 
 
-def expected_bands(params, n, drift, slack=1.0):
+def expected_bands(table, fref, n, drift, slack=1.0):
     """Bands that the whole calibration may lock in, and whether it may end
     with an unreachable band (error 1) instead."""
     bands = set()
     unreachable = False
-    for start in search_bands(params, n, slack):
-        for verdict in bracket_verdicts(params, start, n, drift, slack):
+    for start in search_bands(table, fref, n, slack):
+        for verdict in bracket_verdicts(table, fref, start, n, drift, slack):
             if verdict == "accept":
                 bands.add(start)
                 continue
@@ -108,7 +110,7 @@ def expected_bands(params, n, drift, slack=1.0):
             if not 0 <= moved < BANDS:
                 unreachable = True
                 continue
-            second = bracket_verdicts(params, moved, n, drift, slack)
+            second = bracket_verdicts(table, fref, moved, n, drift, slack)
             if "accept" in second:
                 bands.add(moved)
             if second - {"accept"}:
@@ -123,11 +125,10 @@ def trim_code(gain, n, span):
     return (gain * n + span // 2) // span
 
 
-def code_candidates(params, band, n, gain, slack=1.0):
+def code_candidates(table, fref, band, n, gain, slack=1.0):
     """Trim codes that counts within slack of the model's own band table
     give, each count quantised."""
-    table = _band_table(params)
-    fref = params["reference_hz"]
+    table = _band_table(table)
     f_vl, _, f_vh = table[band]
     ideal_vl = ideal_count(f_vl, BRACKET_WINDOW, fref)
     ideal_vh = ideal_count(f_vh, BRACKET_WINDOW, fref)
