@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/sauqpll.toml
 CORNER ?= tt
 
-.PHONY: sim test unit signoff osc bias calhandover loop-two loop-whole pump lock clean divider prescaler phases crossings lockwindow
+.PHONY: sim test unit signoff osc bias calhandover loop-two loop-whole pump lock clean divider prescaler phases crossings lockwindow logic logic-synth
 
 # closed loop on transistors at one corner
 sim:
@@ -26,6 +26,18 @@ prescaler:
 
 phases:
 	$(SIGNOFF) sim $(CONFIG) phases --corner $(CORNER)
+
+# controller: reset test and logic bench, then the synthesis check
+logic:
+	$(SIGNOFF) sim $(CONFIG) logic --out build/sim/logic
+	$(MAKE) logic-synth
+
+# abc's scorr pass warns on each purely combinational network it is given;
+# that warning alone is let through
+logic-synth:
+	mkdir -p build/logic
+	yosys -q -l build/logic/synth.log -p "read_slang $(wildcard rtl/*.sv) --top sauqpll_ctrl; synth -top sauqpll_ctrl; check -assert; select -assert-none t:\$$_DLATCH* t:\$$dlatch*; stat"
+	! grep -i "warning:" build/logic/synth.log | grep -v "ABC: Warning: The network is combinational"
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -143,9 +143,10 @@ def code_candidates(table, fref, band, n, gain, slack=1.0):
 
 
 def unknown_bits(log):
-    """X or Z bits in the reset test's log: outputs after the release, and
-    reg_rdata at every register address. The log must be whole."""
-    outputs = {}
+    """X or Z bits in the reset test's log: outputs with rst_n held low and
+    after its release, and reg_rdata at every register address. The log
+    must be whole."""
+    outputs = {"reset": {}, "released": {}}
     registers = {}
     finished = False
     for line in log.splitlines():
@@ -153,12 +154,10 @@ def unknown_bits(log):
         if not words:
             continue
         if words[0] == "output" and len(words) == 4:
-            if words[1] != "released":
-                continue
-            name, bits = words[2], words[3]
-            if name not in RESET_OUTPUTS or len(bits) != RESET_OUTPUTS[name]:
+            when, name, bits = words[1:]
+            if when not in outputs or name not in RESET_OUTPUTS or len(bits) != RESET_OUTPUTS[name]:
                 raise ValueError(f"reset log: output line not understood: {line!r}")
-            outputs[name] = bits
+            outputs[when][name] = bits
         elif words[0] == "register" and len(words) == 3:
             address, bits = int(words[1]), words[2]
             if not 0 <= address < REGISTERS or len(bits) != 16:
@@ -166,19 +165,20 @@ def unknown_bits(log):
             registers[address] = bits
         elif words[0] == "done" and len(words) == 1:
             finished = True
-    missing = sorted(set(RESET_OUTPUTS) - set(outputs))
+    missing = [f"{when} {name}" for when, seen in outputs.items()
+               for name in RESET_OUTPUTS if name not in seen]
     if missing or len(registers) != REGISTERS or not finished:
         raise ValueError(f"reset log is not whole: outputs missing {missing}, "
                          f"{len(registers)} of {REGISTERS} registers, finished {finished}")
-    for bits in list(outputs.values()) + list(registers.values()):
+    words = [bits for seen in outputs.values() for bits in seen.values()]
+    for bits in words + list(registers.values()):
         if set(bits.lower()) - set("01xz"):
             raise ValueError(f"reset log: {bits!r} is no bit string")
 
     def unknown(bits):
         return sum(bit in "xXzZ" for bit in bits)
 
-    return (sum(unknown(bits) for bits in outputs.values()),
-            sum(unknown(bits) for bits in registers.values()))
+    return sum(unknown(bits) for bits in words), sum(unknown(bits) for bits in registers.values())
 
 
 def read_records(text, cases):

@@ -22,20 +22,21 @@ module sauqpll_ctrl #(
 );
 
   // sequence timing, reference cycles
-  localparam int BIAS_CYCLES = 25;
-  localparam int SETTLE_CYCLES = 8;
-  localparam int SEARCH_WINDOW = 16;
-  localparam int BRACKET_WINDOW = 32;
-  localparam int LOCK_SAMPLES = 32;
-  localparam int LOSS_WINDOW = 16;
-  localparam int LOCK_TIMEOUT = 2000;
-  localparam int ICP_MIN = 16;
-  localparam int ICP_MAX = 127;
+  localparam int unsigned BIAS_CYCLES = 25;
+  localparam int unsigned SETTLE_CYCLES = 8;
+  localparam int unsigned SEARCH_WINDOW = 16;
+  localparam int unsigned BRACKET_WINDOW = 32;
+  localparam int unsigned LOCK_SAMPLES = 32;
+  localparam int unsigned LOSS_WINDOW = 16;
+  localparam int unsigned LOCK_TIMEOUT = 2000;
+  localparam int unsigned ICP_MIN = 16;
+  localparam int unsigned ICP_MAX = 127;
 
   localparam int WRAP_WIDTH = 10;
   localparam int COUNT_WIDTH = WRAP_WIDTH + 3;
   localparam int NUMERATOR_WIDTH = 22;
   localparam int PRODUCT_WIDTH = COUNT_WIDTH + 8;
+  localparam int EDGE_WIDTH = COUNT_WIDTH + 1;
 
   // states, as read in STATUS[2:0]
   localparam logic [2:0] ST_STOP = 3'd0;
@@ -178,9 +179,9 @@ module sauqpll_ctrl #(
   logic [COUNT_WIDTH-1:0] span;
   logic                   span_positive;
   logic [PRODUCT_WIDTH-1:0] margin_product;
-  logic [COUNT_WIDTH:0]   margin;
-  logic [COUNT_WIDTH+1:0] low_edge;
-  logic [COUNT_WIDTH+1:0] high_edge;
+  logic [COUNT_WIDTH-1:0] margin;
+  logic [COUNT_WIDTH:0]   low_edge;
+  logic [COUNT_WIDTH:0]   high_edge;
   logic                   bracketed;
   logic                   too_fast;
   logic [NUMERATOR_WIDTH-1:0] numerator;
@@ -190,9 +191,9 @@ module sauqpll_ctrl #(
   assign span_positive = count_vl_q > count_vh_q;
   assign span = span_positive ? count_vl_q - count_vh_q : '0;
   assign margin_product = PRODUCT_WIDTH'(span) * PRODUCT_WIDTH'(drift_q);
-  assign margin = {1'b0, margin_product[PRODUCT_WIDTH-1:8]};
-  assign low_edge = count_vh_q + margin;
-  assign high_edge = target_bracket + margin;
+  assign margin = margin_product[PRODUCT_WIDTH-1:8];
+  assign low_edge = EDGE_WIDTH'(count_vh_q) + EDGE_WIDTH'(margin);
+  assign high_edge = EDGE_WIDTH'(target_bracket) + EDGE_WIDTH'(margin);
   assign too_fast = target_bracket < low_edge;
   assign bracketed = span_positive && !too_fast && high_edge <= count_vl_q;
   assign numerator = NUMERATOR_WIDTH'(gain_q) * NUMERATOR_WIDTH'(div_n_q) + NUMERATOR_WIDTH'(span >> 1);
