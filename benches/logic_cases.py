@@ -79,6 +79,8 @@ class Bench:
         self.lock_sample = None
         self.released = None
         self.sequence_start = 0
+        self.calibrating = True
+        self.release_cycle = None
 
     def new_model(self, params=None):
         self.params = params or self.params
@@ -93,6 +95,9 @@ class Bench:
         if self.read_address == STATUS:
             self.status = Status(out["reg_rdata"])
         self.cycle_count += 1
+        if self.calibrating and not out["cal_en"]:
+            self.release_cycle = self.cycle_count
+        self.calibrating = bool(out["cal_en"])
 
         controls = Controls(band=out["band"], icp=out["icp"], div_n=out["div_n"],
                             cal_en=out["cal_en"], cal_sel=out["cal_sel"],
@@ -214,8 +219,9 @@ async def lock_and_check(bench, n, notes, lock_limit=LOCK_LIMIT):
     cycles = bench.cycle_count - bench.released if bench.released is not None else since_start
     values = await bench.registers()
     gain, drift = values["gain"], values["drift"]
+    released = bench.release_cycle - bench.sequence_start if bench.release_cycle else None
     notes.append(f"n {n} band {values['band']} icp {values['icp']} count_vl {values['count_vl']} "
-                 f"count_vh {values['count_vh']} lock {cycles} cycles")
+                 f"count_vh {values['count_vh']} release {released} lock {cycles} cycles")
 
     table, fref = tap_frequencies(params), params["reference_hz"]
     bands, unreachable = logic_check.expected_bands(table, fref, n, drift)

@@ -138,9 +138,10 @@ ss_cold and ss_lowrc pair slow devices with low passives, where the bias has the
     make phases CORNER=ff
     make prescaler CORNER=ss
     make lockwindow   # the detector's lock window at the five corners, not in CI
+    make logic        # the controller's reset test and logic bench, then its synthesis check
     make crossings    # the short benches at 64 crossings, hours of CPU, not in CI
 
-`.ci/run` installs the Python packages of `requirements.txt` and calls `make test`. ngspice 45 with OSDI, the ASAP7 PDK in `$PDK_ROOT` and `signoff` come with the machine.
+`.ci/run` installs the Python packages of `requirements.txt`, and Icarus Verilog with apt-get where it is missing, and calls `make test`. ngspice 45 with OSDI, the ASAP7 PDK in `$PDK_ROOT` and `signoff` come with the machine.
 
 ## Benches
 
@@ -211,3 +212,83 @@ ngspice finds no operating point for the whole loop without a shunt on every nod
 The loop is locked when, over the last 32 reference cycles, exactly one feedback edge falls on each reference edge, the phase error at the PFD inputs (feedback rising edge minus reference rising edge, both at vdd/2) stays within 25 ps, half the detector's lock window, and it moves by at most 2 ps peak to peak. Its mean is printed as `static_offset_ps`. `count_ok` holds when 16 rising edges of out_i fall between successive feedback edges over that span. `sign_ok` holds when vctrl falls across the first reference edge after release where the reference leads (the oscillator gain is negative) or rises where it lags. Power is the mean from the supply over the same span, buffers, dummy loads and lane wiring included and the bench's reference driver excluded. Over the same span the bench prints the ripple on vctrl peak to peak (`ripple_mv`), its 250 MHz tone and a reference-spur estimate from that tone by narrow-band FM (`spur_dbc`, each sideband beta/2). These are recorded, not gated. The spur is an upper estimate, because it is read on vctrl and not on the triode gates behind their resistors.
 
 `make loop-two CORNER=X` keeps a second form for the record, the settling run with a behavioural ring and divider (`benches/models/vcodiv.sp`) and ten cycles on transistors. Every corner of the sign-off runs the whole transistor loop; the second form was not run with the warm-up flow.
+
+## Controller
+
+The calibration and lock controller `sauqpll_ctrl` (`rtl/`, SystemVerilog) runs from the 250 MHz reference. rst_n is asserted asynchronously and released through a two-flop synchroniser, and lock_sample passes a second two-flop synchroniser. The register block keeps its contents through a restart of the sequence, and only rst_n clears it.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk | in | 1 | Reference, 250 MHz |
+| rst_n | in | 1 | Reset, active low |
+| band | out | 4 | Capacitor bank code, 0 is the fastest band |
+| icp | out | 7 | Charge-pump code, the trim code from the ICP register |
+| div_n | out | 5 | Divider modulus, from DIV_N |
+| cal_en | out | 1 | Calibration: pump off, R1 and C1 opened, C1 held at vm, vctrl on a tap |
+| cal_sel | out | 2 | Tap: 01 vm, 00 vl, 10 vh |
+| cnt_gate | out | 1 | Prescaler input open for a count window |
+| cnt_clr | out | 1 | Prescaler and wrap counter cleared, only while cnt_gate is low |
+| cnt_clk | in | 1 | fvco/8 while the gate is open |
+| cnt_lsb | in | 3 | Prescaler state |
+| lock_sample | in | 1 | 1 when the last phase error lay outside the detector's lock window |
+| reg_addr, reg_write, reg_wdata | in | 4, 1, 16 | Register bus, a write strobe of one cycle |
+| reg_rdata | out | 16 | Read data of reg_addr, registered |
+
+### Sequence
+
+From reset release, or from a restart, cal_en is high with vctrl and C1 at vm, and the bias is given 25 cycles. The band search then tries bits 8, 4, 2 and 1 from band 0 and keeps a bit while the count at vm over 16 cycles reaches 16 N, which leaves the slowest band that still reaches the target. The bracket counts over 32 cycles at vl and then at vh. The band is accepted when count_vh + margin <= 32 N <= count_vl - margin, with margin = (count_vl - count_vh) DRIFT / 256, so that the supply and temperature drift after lock leaves vctrl between the taps. Otherwise the band moves by one toward the target (band + 1 when 32 N < count_vh + margin) and the bracket is repeated once. If that fails too, the band search, its bracket and one move are run once more, and then the sequence stops with error 1. The trim code is icp = round(G N / (count_vl - count_vh)) from a sequential divider, and a code outside 16 to 127 stops the sequence with error 2. cal_en then falls, and lock is declared after 32 consecutive clean synchronised samples. Error 3 is set when lock is not reached within 2,000 cycles of the release. In lock, two dirty samples within 16 cycles count a loss in LOSSES and restart the sequence from the bracket, with the band kept as its start. A write to DIV_N, or a 1 written to CTRL bit 0, reruns the whole sequence from the bias wait.
+
+Each count window begins with one cycle of cnt_clr, which is otherwise high whenever no window is in progress, followed by 8 cycles to settle and then exactly 16 or 32 cycles of cnt_gate. The wrap counter runs on cnt_clk and is cleared asynchronously by cnt_clr. The last cnt_clk edge can fall after the gate closes, so the count (8 x wraps + cnt_lsb) is read only after the closing has passed a two-flop synchroniser, on the third reference edge after the gate falls. A search window thus takes 29 cycles and a bracket window 45. When the bracket is not repeated, the loop is released 256 cycles (1.02 us) after a restart or after the reset synchroniser lets go: 25 for the bias, 4 x 29 for the search, 2 x 45 for the bracket, one for its verdict and 24 for the division. A repeated bracket adds 91 cycles, which leaves at least 400 cycles of the 750 (3 us) for acquisition.
+
+### Registers
+
+| Address | Name | Bits | Reset | Access |
+|---|---|---|---|---|
+| 0 | CTRL | [0] start: a 1 reruns the whole sequence; reads 0 | 0 | write |
+| 1 | DIV_N | [4:0] modulus, 8 to 31; a write reruns the whole sequence | 16 | read, write |
+| 2 | GAIN | [15:0] G of the trim | 285 | read, write |
+| 3 | DRIFT | [7:0] drift span as a share of the bracket span, in 1/256 | 0 | read, write |
+| 4 | STATUS | [2:0] state, [3] locked, [5:4] error, [6] busy | 0x41 | read |
+| 5 | BAND | [3:0] band in use (the band tried while the search runs) | 0 | read |
+| 6 | ICP | [6:0] trim code applied | 0 | read |
+| 7 | COUNT_VL | [12:0] count at vl, last bracket | 0 | read |
+| 8 | COUNT_VH | [12:0] count at vh, last bracket | 0 | read |
+| 9 | LOSSES | [15:0] losses of lock since reset, saturating | 0 | read |
+| 10 | LOCK_CYCLES | [15:0] reference cycles from the start of the sequence, or of its restart after a loss, to lock, saturating | 0 | read |
+
+reg_rdata holds the register that reg_addr named at the previous clock edge, and unused addresses read 0. Writes to read-only registers are ignored, and GAIN and DRIFT take effect at the next bracket and trim.
+
+| STATUS[2:0] | State | | STATUS[5:4] | Error |
+|---|---|---|---|---|
+| 0 | stopped on an error | | 0 | none |
+| 1 | bias wait | | 1 | unreachable band |
+| 2 | band search | | 2 | trim outside 16 to 127 |
+| 3 | bracket | | 3 | lock timeout |
+| 4 | trim | | | |
+| 5 | released, waiting for lock | | | |
+| 6 | locked | | | |
+
+busy is set in states 1 to 5. While stopped on an error, cal_en stays high with vctrl and C1 at vm.
+
+The trim holds the loop's unity-gain frequency fc. The code for fc is icp = 2 pi fc N / (R1 |Kvco| LSB), and the bracket gives |Kvco| = (count_vl - count_vh) fref / (32 (vh - vl)), so icp = G N / (count_vl - count_vh) with G = 2 pi fc 32 (vh - vl) / (R1 LSB fref). Because vh - vl is iref times a ladder resistor and the LSB a fixed share of iref, G depends only on fc, fref and a resistor ratio. With fc = 9 MHz, R1 = 8 kohm, vh - vl = 81.16 mV and LSB = 0.2576 uA (loop bench at tt, schematic, commit cd5dd99), G = 285.06, and GAIN resets to 285.
+
+DRIFT resets to 0, so the bracket does not yet leave room for drift. Its value is to come from the drift span that the model bench measures at each corner, and it stands under `drift_margin` in `signoff/pending`.
+
+### Logic bench
+
+`benches/logic.py` (the signoff bench `logic`, or `make logic`) first runs the reset test, an Icarus run that holds rst_n low for four cycles, releases it and prints every output in reset and after the release and reg_rdata at each of the 16 addresses. `unknown_outputs` is the number of X or Z bits among them. It then runs the self-checking cocotb bench (`benches/logic_cases.py`), which closes the RTL around the time-stepped model (`model/timestep.py`) with the parameters of each corner from `tests/cases/model_CORNER.json`. Each reference cycle the bench passes the controller's outputs to the model's step and drives lock_sample 0.2 ns after the reference edge, the cnt_clk edges at the times that the model gives, and cnt_lsb at 3.8 ns. `failures` is the number of cases that fail. Every case is a pass or a miss, and its notes go to stderr.
+
+| Cases | Checked |
+|---|---|
+| register_defaults | GAIN and DRIFT after reset against the values that every corner's parameter file names |
+| lock_CORNER_nN, N = 14 to 18 at the five corners | band among those that the model's band table allows (the search result at vm, or a neighbour where the bracket moves it), trim code from the table's frequencies at vl and vh within one count each, COUNT_VL and COUNT_VH against the model's own cycles over the windows within one count, lock under 750 cycles (3 us) from reset release, LOCK_CYCLES, lock kept for 64 cycles |
+| unreachable_band | N = 8 or 31 at the first corner where the table reaches neither, error 1 after two band searches |
+| trim_low, trim_high | GAIN written to 8 and to 65535, error 2 |
+| lock_timeout | detector window of 1 fs a side in the model's parameters, so lock_sample stays dirty; error 3 2,000 to 2,003 cycles after release |
+| count_known_ss_n14, count_known_ff_n18 | COUNT_VL and COUNT_VH against the model's cycles within one count |
+| loss_and_relock | one dirty sample and two 16 cycles apart keep the lock; two 15 cycles apart restart from the bracket with no band search, relock in the same or a neighbouring band, LOSSES = 1 |
+| change_n | DIV_N written from 16 to 18 and back while locked; each reruns the whole sequence and locks at the band and code that the table gives |
+| reset_in_sequence | rst_n asserted between two edges during the bracket: outputs take their reset values before the next edge, GAIN and DIV_N reset, then lock |
+| drift_rising_CORNER, drift_falling_CORNER | calibration at one end of 0.665 to 0.735 V and 0 to 105 C, the end that the corner's drift coefficients make slowest or fastest, at the modulus whose lock point lies nearest a tap, then 2,000 cycles of drift to the other end and 200 held: lock kept, no loss, vctrl between vl and vh throughout |
+
+Limits are counts of reference cycles, so no case can hang. A case that cannot finish is a miss, and the bench exits with an error only when a simulation cannot run (a missing tool or parameter file, a stopped simulator or a record that cannot be read). `make logic-synth` synthesises the controller with Yosys (`read_slang`, `synth`, `check -assert`) and fails on any latch or warning, apart from the note that abc gives for each purely combinational network.
