@@ -66,13 +66,13 @@ First review
      - minor for the rows, fails bring-up
      - writing div_n or start runs the whole sequence; the band search runs
        again before error code 1
-     - pending: controller, bringup
+     - pending: logic_bench (change_n), bringup
    * - R7
      - Bracket counts resolve only 9 to 12 % of Kvco
      - degrades margin
      - the prescaler state is read as the counter's three least significant
        bits
-     - pending: controller (counting a known frequency)
+     - pending: logic_bench (counts against the model's cycles)
    * - R8
      - CI time does not fit two cores and the loop run is optimistic
      - severe for CI
@@ -101,17 +101,18 @@ Second review
      - A band whose target lies next to a tap leaves no control range for
        supply and temperature drift after lock
      - degrades margin
-     - not built: the bracket must accept a band only with the drift span
-       left inside vl to vh, and a calibrate-then-drift case is needed
-     - pending: drift_margin
+     - the bracket accepts a band only with (count_vl - count_vh) DRIFT / 256
+       left on each side; DRIFT resets to 0 until the model bench's drift
+       span sets it
+     - pending: drift_margin, logic_bench (drift cases)
    * - S2
      - A ripple prescaler read as low bits counts down and keeps its
        remainder, so the trim comes out 34 % high
      - severe
      - the prescaler counts up after a clear (lsb = k after k edges) and the
        count reads 8 x wraps + lsb; a clear input was added
-     - pending: controller (decoding checked against the transistor
-       prescaler)
+     - prescaler_counts; pending: logic_bench (the controller's count
+       against the model's cycles)
    * - S3
      - Overlap measured over a wider control range than the bracket accepts
      - severe
@@ -200,9 +201,9 @@ Review of the first transistor loop
      - lock_sample is checked by no bench; the detector's lock window is 60
        to 80 ps at ss and its reset pulse 71 ps
      - degrades margin
-     - not built here: the controller's lock counter and its bench read
-       lock_sample
-     - pending: controller, logic_bench
+     - the controller's lock counter reads lock_sample through a two-flop
+       synchroniser
+     - pending: logic_bench
    * - L4
      - The pushing cases at ss step the supply to 0.658 V, under the 0.665 V
        floor
@@ -301,7 +302,7 @@ closed.
      - degrades margin
      - measured by ``make lockwindow`` and listed in the README for the
        controller's lock counter and the model's lock time
-     - pending: controller, model
+     - pending: logic_bench, model
    * - CL2
      - The hand-over bench read C1 before release, so cal_c1_hold could not
        see the release step
