@@ -31,6 +31,7 @@ STATE_BRACKET = 3
 LOCK_LIMIT = 750
 WAIT_LIMIT = 4000
 LOCK_TIMEOUT = 2000
+LOCK_SAMPLES = 32
 DRIFT_CYCLES = 2000
 DRIFT_HOLD = 200
 
@@ -72,7 +73,7 @@ class Bench:
         self.read_address = STATUS
         self.status = None
         self.forced_dirty = set()
-        self.stuck_dirty = False
+        self.driven = {}
         self.window_cycles = 0.0
         self.windows = []
         self.gate_was_open = False
@@ -114,7 +115,8 @@ class Bench:
             self.window_cycles = 0.0
         self.gate_was_open = bool(out["cnt_gate"])
 
-        dirty = int(observation.lock_sample or self.stuck_dirty or self.cycle_count in self.forced_dirty)
+        dirty = int(observation.lock_sample or self.cycle_count in self.forced_dirty)
+        self.driven[self.cycle_count] = dirty
         events = []
         if dirty != self.lock_sample:
             events.append((LOCK_SAMPLE_PS, "lock_sample", dirty))
@@ -176,6 +178,7 @@ class Bench:
         self.released = 0
         self.sequence_start = 0
         self.windows = []
+        self.driven = {}
 
         # the register bus works once the reset synchroniser has released
         await self.cycles(3)
@@ -215,6 +218,9 @@ async def lock_and_check(bench, n, notes, lock_limit=LOCK_LIMIT):
     cycles = await bench.wait_lock()
     check(cycles is not None, f"no lock and no error within {WAIT_LIMIT} cycles")
     check(bench.status.locked and bench.status.error == 0, f"ended with {bench.status}")
+    expected = expected_lock_cycle(bench)
+    check(bench.cycle_count == expected,
+          f"STATUS reads locked in cycle {bench.cycle_count}, the samples give {expected}")
     since_start = bench.cycle_count - bench.sequence_start
     cycles = bench.cycle_count - bench.released if bench.released is not None else since_start
     values = await bench.registers()
@@ -236,6 +242,19 @@ async def lock_and_check(bench, n, notes, lock_limit=LOCK_LIMIT):
           f"LOCK_CYCLES {values['lock_cycles']} against {since_start} counted by the bench")
     check_counts(bench, values)
     return values, cycles
+
+
+def expected_lock_cycle(bench):
+    """The cycle in which STATUS should first read locked: the controller
+    at edge e sees the sample driven in cycle e - 3 through its synchroniser,
+    counts from the edge after the release and reads out one cycle later."""
+    release = bench.release_cycle
+    edge = release + LOCK_SAMPLES
+    while edge < release + LOCK_TIMEOUT:
+        if not any(bench.driven.get(cycle, 1) for cycle in range(edge - LOCK_SAMPLES - 2, edge - 2)):
+            return edge + 1
+        edge += 1
+    return None
 
 
 def check_counts(bench, values):
@@ -286,6 +305,37 @@ async def case_unreachable(bench, notes):
     check(bench.status.error == 1 and not bench.status.locked, f"ended with {bench.status}")
     searches = sum(1 for select, _ in bench.windows if select == 1)
     check(searches == 8, f"{searches} search windows, two band searches give 8")
+
+
+async def case_bracket_move(bench, notes):
+    """A DRIFT that surely moves the band found at vm, with the moved band
+    surely accepted, so both brackets run."""
+    params = corner_params("tt")
+    table, fref = tap_frequencies(params), params["reference_hz"]
+    choice = None
+    for drift in (32, 48, 64, 80, 96, 112):
+        for n in MODULI:
+            found = logic_check.search_bands(table, fref, n)
+            if len(found) != 1:
+                continue
+            start = found.pop()
+            verdicts = logic_check.bracket_verdicts(table, fref, start, n, drift)
+            bands, unreachable = logic_check.expected_bands(table, fref, n, drift)
+            if "accept" not in verdicts and len(verdicts) == 1 and len(bands) == 1 and not unreachable:
+                choice = (drift, n, start, bands.pop())
+                break
+        if choice:
+            break
+    check(choice is not None, "no DRIFT of 32 to 112 surely moves a band at tt")
+    drift, n, start, moved = choice
+    notes.append(f"DRIFT {drift}, band {start} found at vm, {moved} expected")
+    bench.new_model(params)
+    await bench.reset()
+    await bench.write(DRIFT, drift)
+    await bench.write(DIV_N, n)
+    await lock_and_check(bench, n, notes)
+    brackets = sum(1 for select, _ in bench.windows if select == 0)
+    check(brackets == 2, f"{brackets} bracket windows at vl, a move gives 2")
 
 
 async def case_trim(bench, notes, gain):
@@ -457,11 +507,12 @@ async def case_reset(bench, notes):
     check(bench.status.state == STATE_BRACKET, f"bracket not reached: {bench.status}")
 
     # reset between two edges: the outputs take their reset values at once
-    await Timer(100, unit="ps")
-    bench.dut.rst_n.value = 0
+    dut = bench.dut
+    await RisingEdge(dut.clk)
+    await Timer(1000, unit="ps")
+    dut.rst_n.value = 0
     await Timer(100, unit="ps")
     await ReadOnly()
-    dut = bench.dut
     check(int(dut.cal_en.value) == 1 and int(dut.cnt_gate.value) == 0 and int(dut.cnt_clr.value) == 1
           and int(dut.cal_sel.value) == 1 and int(dut.div_n.value) == 16,
           "outputs did not reset before the next edge")
@@ -492,6 +543,7 @@ def case_list():
             cases.append((f"lock_{corner}_n{n}", case_lock, (corner, n)))
     cases += [
         ("unreachable_band", case_unreachable, ()),
+        ("bracket_move", case_bracket_move, ()),
         ("trim_low", case_trim, (8,)),
         ("trim_high", case_trim, (0xffff,)),
         ("lock_timeout", case_timeout, ()),
@@ -522,7 +574,6 @@ async def logic_cases(dut):
             continue
         notes = []
         bench.forced_dirty = set()
-        bench.stuck_dirty = False
         try:
             await function(bench, notes, *arguments)
             passed = True
