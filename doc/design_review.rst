@@ -102,8 +102,8 @@ Second review
        supply and temperature drift after lock
      - degrades margin
      - the bracket accepts a band only with (count_vl - count_vh) DRIFT / 256
-       left on each side; DRIFT resets to 0 until the model bench's drift
-       span sets it
+       left on each side; DRIFT resets to 16, which a measured drift span
+       must still confirm
      - pending: drift_margin, logic_bench (drift cases)
    * - S2
      - A ripple prescaler read as low bits counts down and keeps its
