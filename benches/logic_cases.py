@@ -78,13 +78,14 @@ class Bench:
         self.windows = []
         self.gate_was_open = False
         self.lock_sample = None
-        self.released = None
+        self.reset_release = None
         self.sequence_start = 0
         self.calibrating = True
         self.release_cycle = None
 
     def new_model(self, params=None):
         self.params = params or self.params
+        self.reference_hz = self.params["reference_hz"]
         self.pll = Pll(self.params)
 
     async def cycle(self):
@@ -175,10 +176,12 @@ class Bench:
         await self.cycles(cycles)
         dut.rst_n.value = 1
         self.cycle_count = 0
-        self.released = 0
+        self.reset_release = 0
         self.sequence_start = 0
         self.windows = []
         self.driven = {}
+        self.calibrating = True
+        self.release_cycle = None
 
         # the register bus works once the reset synchroniser has released
         await self.cycles(3)
@@ -218,11 +221,12 @@ async def lock_and_check(bench, n, notes, lock_limit=LOCK_LIMIT):
     cycles = await bench.wait_lock()
     check(cycles is not None, f"no lock and no error within {WAIT_LIMIT} cycles")
     check(bench.status.locked and bench.status.error == 0, f"ended with {bench.status}")
+    check(bench.release_cycle is not None, "locked with no release seen")
     expected = expected_lock_cycle(bench)
     check(bench.cycle_count == expected,
           f"STATUS reads locked in cycle {bench.cycle_count}, the samples give {expected}")
     since_start = bench.cycle_count - bench.sequence_start
-    cycles = bench.cycle_count - bench.released if bench.released is not None else since_start
+    cycles = bench.cycle_count - bench.reset_release if bench.reset_release is not None else since_start
     values = await bench.registers()
     gain, drift = values["gain"], values["drift"]
     released = bench.release_cycle - bench.sequence_start if bench.release_cycle else None
@@ -426,7 +430,7 @@ async def case_change_n(bench, notes):
         bench.windows = []
         await bench.cycle()
         check(bench.status.busy and not bench.status.locked, f"no restart on DIV_N: {bench.status}")
-        bench.released = None
+        bench.reset_release = None
         await lock_and_check(bench, n, notes)
         check(await bench.read(DIV_N) == n, "DIV_N lost")
 
