@@ -292,4 +292,6 @@ DRIFT resets to 16, so the bracket keeps 1/16 of its span free on each side of t
 | reset_in_sequence | rst_n asserted between two edges during the bracket: outputs take their reset values before the next edge, GAIN and DIV_N reset, then lock |
 | drift_rising_CORNER, drift_falling_CORNER | calibration at one end of 0.665 to 0.735 V and 0 to 105 C, the end that the corner's drift coefficients make slowest or fastest, at the modulus whose lock point lies nearest a tap, then 2,000 cycles of drift to the other end and 200 held: lock kept, no loss, vctrl between vl and vh throughout |
 
-Limits are counts of reference cycles, so no case can hang. A case that cannot finish is a miss, and the bench exits with an error only when a simulation cannot run (a missing tool or parameter file, a stopped simulator or a record that cannot be read). `make logic-synth` synthesises the controller with Yosys (`read_slang`, `synth`, `check -assert`) and fails on any latch or warning, apart from the note that abc gives for each purely combinational network.
+Limits are counts of reference cycles, so no case can hang. A case that cannot finish is a miss, and the bench exits with an error only when a simulation cannot run (a missing tool or parameter file, a stopped simulator or a record that cannot be read). `make logic-synth` synthesises the controller with Yosys (`read_slang`, `synth`, `check -assert`) and fails on any latch or warning, apart from the note that abc gives for each purely combinational network. On commit 9c7e77c it gave 2,419 generic cells, 258 of them flip-flops, with no latch and no warning.
+
+The model's parameter files for the five corners are not generated yet, so the bench stops before its cases and has no recorded result. Its rows logic_bench and logic_reset stand in `signoff/pending`.
