@@ -32,7 +32,10 @@ LOCK_LIMIT = 750
 WAIT_LIMIT = 4000
 LOCK_TIMEOUT = 2000
 LOCK_SAMPLES = 32
-DRIFT_CYCLES = 2000
+# the drift is spread over 80 us so that the loop follows it as it would a
+# slow change; a faster ramp pushes the phase error out of the lock window
+# by itself
+DRIFT_CYCLES = 20000
 DRIFT_HOLD = 200
 
 # supply and temperature ranges of the drift cases

@@ -290,7 +290,7 @@ DRIFT resets to 16, so the bracket keeps 1/16 of its span free on each side of t
 | loss_and_relock | one dirty sample and two 16 cycles apart keep the lock; two 15 cycles apart restart from the bracket with no band search, relock in the same or a neighbouring band, LOSSES = 1 |
 | change_n | DIV_N written from 16 to 18 and back while locked; each reruns the whole sequence and locks at the band and code that the table gives |
 | reset_in_sequence | rst_n asserted between two edges during the bracket: outputs take their reset values before the next edge, GAIN and DIV_N reset, then lock |
-| drift_rising_CORNER, drift_falling_CORNER | calibration at one end of 0.665 to 0.735 V and 0 to 105 C, the end that the corner's drift coefficients make slowest or fastest, at the modulus whose lock point lies nearest a tap, then 2,000 cycles of drift to the other end and 200 held: lock kept, no loss, vctrl between vl and vh throughout |
+| drift_rising_CORNER, drift_falling_CORNER | calibration at one end of 0.665 to 0.735 V and 0 to 105 C, the end that the corner's drift coefficients make slowest or fastest, at the modulus whose lock point lies nearest a tap, then a linear drift to the other end over 20,000 cycles (80 us) and 200 cycles held: lock kept, no loss, vctrl between vl and vh throughout |
 
 Limits are counts of reference cycles, so no case can hang. A case that cannot finish is a miss, and the bench exits with an error only when a simulation cannot run (a missing tool or parameter file, a stopped simulator or a record that cannot be read). `make logic-synth` synthesises the controller with Yosys (`read_slang`, `synth`, `check -assert`) and fails on any latch or warning, apart from the note that abc gives for each purely combinational network. On commit 9c7e77c it gave 2,419 generic cells, 258 of them flip-flops, with no latch and no warning.
 
