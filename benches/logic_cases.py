@@ -31,7 +31,6 @@ STATE_BRACKET = 3
 LOCK_LIMIT = 750
 WAIT_LIMIT = 4000
 LOCK_TIMEOUT = 2000
-LOCK_SAMPLES = 32
 # the drift is spread over 80 us so that the loop follows it as it would a
 # slow change; a faster ramp pushes the phase error out of the lock window
 # by itself
@@ -225,7 +224,7 @@ async def lock_and_check(bench, n, notes, lock_limit=LOCK_LIMIT):
     check(cycles is not None, f"no lock and no error within {WAIT_LIMIT} cycles")
     check(bench.status.locked and bench.status.error == 0, f"ended with {bench.status}")
     check(bench.release_cycle is not None, "locked with no release seen")
-    expected = expected_lock_cycle(bench)
+    expected = logic_check.lock_cycle(bench.driven, bench.release_cycle)
     check(bench.cycle_count == expected,
           f"STATUS reads locked in cycle {bench.cycle_count}, the samples give {expected}")
     since_start = bench.cycle_count - bench.sequence_start
@@ -249,19 +248,6 @@ async def lock_and_check(bench, n, notes, lock_limit=LOCK_LIMIT):
           f"LOCK_CYCLES {values['lock_cycles']} against {since_start} counted by the bench")
     check_counts(bench, values)
     return values, cycles
-
-
-def expected_lock_cycle(bench):
-    """The cycle in which STATUS should first read locked: the controller
-    at edge e sees the sample driven in cycle e - 3 through its synchroniser,
-    counts from the edge after the release and reads out one cycle later."""
-    release = bench.release_cycle
-    edge = release + LOCK_SAMPLES
-    while edge < release + LOCK_TIMEOUT:
-        if not any(bench.driven.get(cycle, 1) for cycle in range(edge - LOCK_SAMPLES - 2, edge - 2)):
-            return edge + 1
-        edge += 1
-    return None
 
 
 def check_counts(bench, values):
@@ -438,15 +424,6 @@ async def case_change_n(bench, notes):
         check(await bench.read(DIV_N) == n, "DIV_N lost")
 
 
-def drift_ends(params):
-    """Supply and temperature at the slow and the fast end of the ranges,
-    from the signs of the corner's drift coefficients."""
-    drift = params["drift"]
-    supplies = SUPPLIES if drift["supply_coefficient"] >= 0 else SUPPLIES[::-1]
-    temps = TEMPERATURES if drift["temp_coefficient"] >= 0 else TEMPERATURES[::-1]
-    return (supplies[0], temps[0]), (supplies[1], temps[1])
-
-
 def nearest_tap_modulus(params, drift):
     """The modulus of 14 to 18 whose lock point lies nearest a tap in a band
     that calibration can pick, where drift leaves the least room."""
@@ -468,7 +445,7 @@ def nearest_tap_modulus(params, drift):
 
 async def case_drift(bench, notes, corner, rising):
     params = corner_params(corner)
-    slow, fast = drift_ends(params)
+    slow, fast = logic_check.drift_ends(params, SUPPLIES, TEMPERATURES)
     start, end = (slow, fast) if rising else (fast, slow)
     bench.new_model(params)
     bench.pll.environment(vdd=start[0], temp=start[1])

@@ -9,6 +9,10 @@ BRACKET_WINDOW = 32
 BANDS = 16
 ICP_MIN = 16
 ICP_MAX = 127
+LOCK_SAMPLES = 32
+LOCK_TIMEOUT = 2000
+# the controller at edge e sees the sample driven in cycle e - 3
+SAMPLE_DELAY = 3
 
 RESET_OUTPUTS = {
     "band": 4, "icp": 7, "div_n": 5, "cal_en": 1, "cal_sel": 2,
@@ -140,6 +144,28 @@ def code_candidates(table, fref, band, n, gain, slack=1.0):
                 if code is not None:
                     codes.add(code)
     return codes
+
+
+def lock_cycle(driven, release, samples=LOCK_SAMPLES, timeout=LOCK_TIMEOUT):
+    """The cycle in which STATUS first reads locked, from the lock samples
+    driven each cycle (cycle: 0 clean, 1 dirty; a missing cycle counts
+    dirty) and the cycle in which cal_en fell. The controller counts from
+    the edge after the release, sees each sample through its two-flop
+    synchroniser and shows the state one cycle later. None on a timeout."""
+    for edge in range(release + samples, release + timeout):
+        first = edge - samples - SAMPLE_DELAY + 1
+        if not any(driven.get(cycle, 1) for cycle in range(first, edge - SAMPLE_DELAY + 1)):
+            return edge + 1
+    return None
+
+
+def drift_ends(params, supplies, temperatures):
+    """Supply and temperature at the slow and at the fast end of the ranges,
+    from the signs of the corner's drift coefficients."""
+    drift = params["drift"]
+    supplies = sorted(supplies, reverse=drift["supply_coefficient"] < 0)
+    temperatures = sorted(temperatures, reverse=drift["temp_coefficient"] < 0)
+    return (supplies[0], temperatures[0]), (supplies[-1], temperatures[-1])
 
 
 def unknown_bits(log):

@@ -164,3 +164,31 @@ def test_records_garbled_fail():
         logic_check.read_records('{"case": "a", "passed": tru', ["a"])
     with pytest.raises(ValueError):
         logic_check.read_records(json.dumps({"case": "a", "passed": "yes", "notes": ""}), ["a"])
+
+
+# lock declaration and drift ends
+
+def test_lock_cycle_known_answer():
+    # clean from the release on: 32 samples counted from the edge after it
+    driven = {cycle: 0 for cycle in range(0, 400)}
+    assert logic_check.lock_cycle(driven, release=100) == 133
+
+
+def test_lock_cycle_dirty_sample_restarts_the_count():
+    driven = {cycle: 0 for cycle in range(0, 400)}
+    driven[120] = 1
+    assert logic_check.lock_cycle(driven, release=100) == 120 + 3 + 32 + 1
+
+
+def test_lock_cycle_stuck_dirty_times_out():
+    driven = {cycle: 1 for cycle in range(0, 3000)}
+    assert logic_check.lock_cycle(driven, release=100) is None
+    assert logic_check.lock_cycle({}, release=100) is None
+
+
+def test_drift_ends_follow_the_signs():
+    supplies, temperatures = (0.665, 0.735), (0.0, 105.0)
+    params = {"drift": {"supply_coefficient": 0.05, "temp_coefficient": -1e-4}}
+    assert logic_check.drift_ends(params, supplies, temperatures) == ((0.665, 105.0), (0.735, 0.0))
+    params = {"drift": {"supply_coefficient": -0.02, "temp_coefficient": -2e-3}}
+    assert logic_check.drift_ends(params, supplies, temperatures) == ((0.735, 105.0), (0.665, 0.0))
