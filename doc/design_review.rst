@@ -102,8 +102,9 @@ Second review
        supply and temperature drift after lock
      - degrades margin
      - the bracket accepts a band only with (count_vl - count_vh) DRIFT / 256
-       left on each side; DRIFT resets to 16, which a measured drift span
-       must still confirm
+       left on each side; DRIFT resets to 40 from the model bench, and the
+       logic bench's drift cases calibrate at one end of supply and
+       temperature and drift to the other
      - pending: drift_margin, logic_bench (drift cases)
    * - S2
      - A ripple prescaler read as low bits counts down and keeps its

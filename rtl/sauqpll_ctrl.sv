@@ -1,6 +1,6 @@
 module sauqpll_ctrl #(
   parameter logic [15:0] GAIN_RESET = 16'd285,
-  parameter logic [7:0]  DRIFT_RESET = 8'd16,
+  parameter logic [7:0]  DRIFT_RESET = 8'd40,
   parameter logic [4:0]  DIV_N_RESET = 5'd16
 ) (
   input  logic        clk,

@@ -247,7 +247,7 @@ Each count window begins with one cycle of cnt_clr, which is otherwise high when
 | 0 | CTRL | [0] start: a 1 reruns the whole sequence; reads 0 | 0 | write |
 | 1 | DIV_N | [4:0] modulus, 8 to 31; a write reruns the whole sequence | 16 | read, write |
 | 2 | GAIN | [15:0] G of the trim | 285 | read, write |
-| 3 | DRIFT | [7:0] drift span as a share of the bracket span, in 1/256 | 16 | read, write |
+| 3 | DRIFT | [7:0] drift span as a share of the bracket span, in 1/256 | 40 | read, write |
 | 4 | STATUS | [2:0] state, [3] locked, [5:4] error, [6] busy | 0x41 | read |
 | 5 | BAND | [3:0] band in use (the band tried while the search runs) | 0 | read |
 | 6 | ICP | [6:0] trim code applied | 0 | read |
@@ -272,7 +272,7 @@ busy is set in states 1 to 5. While stopped on an error, cal_en stays high with 
 
 The trim holds the loop's unity-gain frequency fc. The code for fc is icp = 2 pi fc N / (R1 |Kvco| LSB), and the bracket gives |Kvco| = (count_vl - count_vh) fref / (32 (vh - vl)), so icp = G N / (count_vl - count_vh) with G = 2 pi fc 32 (vh - vl) / (R1 LSB fref). Because vh - vl is iref times a ladder resistor and the LSB a fixed share of iref, G depends only on fc, fref and a resistor ratio. With fc = 9 MHz, R1 = 8 kohm, vh - vl = 81.16 mV and LSB = 0.2576 uA (loop bench at tt, schematic, commit cd5dd99), G = 285.06, and GAIN resets to 285.
 
-DRIFT resets to 16, so the bracket keeps 1/16 of its span free on each side of the target, about 5 mV of the 81.16 mV between the taps at tt. This is the value that the model's sequence (`model/sequencer.py`) uses. The model bench's drift span (`drift_span_mv`) has not been run at the corners yet, so the value is not backed by a measurement and stands under `drift_margin` in `signoff/pending`.
+DRIFT resets to 40, the value that the model bench gives, so the bracket keeps 40/256 of its span free on each side of the target. 46 is the largest value with which every modulus of 14 to 18 still brackets at ff, and 6 less leaves about three counts for the spread of the counts themselves (model bench, schematic block runs, commit f8fd0bd). Whether that room holds the drift of each corner is judged by the logic bench's drift cases, and the value stands under `drift_margin` in `signoff/pending` until they pass.
 
 ### Logic bench
 
