@@ -236,8 +236,8 @@ async def lock_and_check(bench, n, notes, lock_limit=LOCK_LIMIT):
                  f"count_vh {values['count_vh']} release {released} lock {cycles} cycles")
 
     table, fref = tap_frequencies(params), params["reference_hz"]
-    bands, unreachable = logic_check.expected_bands(table, fref, n, drift)
-    check(values["band"] in bands, f"band {values['band']}, the table gives {sorted(bands)}")
+    wrong = logic_check.band_verdict(table, fref, n, drift, values["band"], bracket_cycles(bench))
+    check(wrong is None, wrong)
     codes = logic_check.code_candidates(table, fref, values["band"], n, gain)
     check(values["icp"] in codes, f"icp {values['icp']}, the table gives {sorted(codes)}")
     check(values["icp"] == logic_check.trim_code(gain, n, values["count_vl"] - values["count_vh"]),
@@ -248,6 +248,16 @@ async def lock_and_check(bench, n, notes, lock_limit=LOCK_LIMIT):
           f"LOCK_CYCLES {values['lock_cycles']} against {since_start} counted by the bench")
     check_counts(bench, values)
     return values, cycles
+
+
+def bracket_cycles(bench):
+    """(cycles at vl, cycles at vh) of every bracket since the last search."""
+    last_search = max((index for index, (select, _) in enumerate(bench.windows) if select == 1),
+                      default=-1)
+    windows = bench.windows[last_search + 1:]
+    vl = [cycles for select, cycles in windows if select == 0]
+    vh = [cycles for select, cycles in windows if select == 2]
+    return list(zip(vl, vh))
 
 
 def check_counts(bench, values):

@@ -78,17 +78,16 @@ def search_bands(table, fref, n, slack=1.0):
     return results
 
 
-def bracket_verdicts(table, fref, band, n, drift, slack=1.0):
-    """The bracket's possible verdicts for a band: 'accept', 'slower'
+def bracket_outcomes(cycles_vl, cycles_vh, n, drift, slack=1.0):
+    """The bracket's possible verdicts for oscillator cycles at vl and vh
+    over its window, each count within slack of them: 'accept', 'slower'
     (band + 1) or 'faster' (band - 1)."""
-    table = _band_table(table)
-    f_vl, _, f_vh = table[band]
     target = BRACKET_WINDOW * n
     verdicts = set()
     for low_error in (-slack, 0.0, slack):
         for high_error in (-slack, 0.0, slack):
-            count_vl = math.floor(ideal_count(f_vl, BRACKET_WINDOW, fref) + low_error)
-            count_vh = math.floor(ideal_count(f_vh, BRACKET_WINDOW, fref) + high_error)
+            count_vl = math.floor(cycles_vl + low_error)
+            count_vh = math.floor(cycles_vh + high_error)
             span = max(count_vl - count_vh, 0)
             margin = span * drift // 256
             if count_vl > count_vh and count_vh + margin <= target <= count_vl - margin:
@@ -98,6 +97,37 @@ def bracket_verdicts(table, fref, band, n, drift, slack=1.0):
             else:
                 verdicts.add("faster")
     return verdicts
+
+
+def bracket_verdicts(table, fref, band, n, drift, slack=1.0):
+    """The bracket's possible verdicts for a band of the table."""
+    table = _band_table(table)
+    f_vl, _, f_vh = table[band]
+    return bracket_outcomes(ideal_count(f_vl, BRACKET_WINDOW, fref),
+                            ideal_count(f_vh, BRACKET_WINDOW, fref), n, drift, slack)
+
+
+def band_verdict(table, fref, n, drift, band, brackets, slack=1.0):
+    """Why a locked band is wrong, or None. The band search is judged on the
+    table's frequencies at vm, and each bracket on the oscillator cycles that
+    the model gave in its windows (brackets: (cycles at vl, cycles at vh)
+    for every bracket since the last search, in order)."""
+    searched = search_bands(table, fref, n, slack)
+    if not brackets or len(brackets) > 2:
+        return f"{len(brackets)} brackets after the last search, 1 or 2 expected"
+    if "accept" not in bracket_outcomes(*brackets[-1], n, drift, slack):
+        return f"band {band} accepted on cycles {brackets[-1]}, which no count near them brackets"
+    if len(brackets) == 1:
+        if band not in searched:
+            return f"band {band} with no move, the search gives {sorted(searched)}"
+        return None
+    moves = {"slower": band - 1, "faster": band + 1}
+    starts = {start for verdict, start in moves.items()
+              if verdict in bracket_outcomes(*brackets[0], n, drift, slack)}
+    if not starts & searched:
+        return (f"band {band} after a move from the search's {sorted(searched)}, which the first "
+                f"bracket's cycles {brackets[0]} do not give")
+    return None
 
 
 def expected_bands(table, fref, n, drift, slack=1.0):

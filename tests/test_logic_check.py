@@ -192,3 +192,35 @@ def test_drift_ends_follow_the_signs():
     assert logic_check.drift_ends(params, supplies, temperatures) == ((0.665, 105.0), (0.735, 0.0))
     params = {"drift": {"supply_coefficient": -0.02, "temp_coefficient": -2e-3}}
     assert logic_check.drift_ends(params, supplies, temperatures) == ((0.735, 105.0), (0.665, 0.0))
+
+
+# band verdict on the bracket windows' cycles
+
+def cycles(rows, band):
+    return (rows[band][0] * 32 / FREF, rows[band][2] * 32 / FREF)
+
+
+def test_band_verdict_known_answer():
+    rows = table()
+    assert logic_check.band_verdict(rows, FREF, 17, 0, 8, [cycles(rows, 8)]) is None
+
+
+def test_band_verdict_move_known_answer():
+    # a DRIFT of 96 leaves too little room above band 8's vh count for 17 x 32
+    rows = table()
+    assert logic_check.bracket_verdicts(rows, FREF, 8, 17, 96) == {"slower"}
+    brackets = [cycles(rows, 8), cycles(rows, 9)]
+    assert logic_check.band_verdict(rows, FREF, 17, 96, 9, brackets) is None
+
+
+def test_band_verdict_swapped_brackets_fail():
+    rows = table()
+    brackets = [cycles(rows, 9), cycles(rows, 8)]
+    assert logic_check.band_verdict(rows, FREF, 17, 96, 9, brackets) is not None
+    assert logic_check.band_verdict(rows, FREF, 17, 0, 9, [cycles(rows, 9)]) is not None
+
+
+def test_band_verdict_garbled_fails():
+    rows = table()
+    assert logic_check.band_verdict(rows, FREF, 17, 0, 8, []) is not None
+    assert logic_check.band_verdict(rows, FREF, 17, 0, 8, [cycles(rows, 8)] * 3) is not None

@@ -281,7 +281,7 @@ DRIFT resets to 40, the value that the model bench gives, so the bracket keeps 4
 | Cases | Checked |
 |---|---|
 | register_defaults | GAIN and DRIFT after reset against the values that every corner's parameter file names |
-| lock_CORNER_nN, N = 14 to 18 at the five corners | band among those that the model's band table allows (the search result at vm, or a neighbour where the bracket moves it), trim code from the table's frequencies at vl and vh within one count each, COUNT_VL and COUNT_VH against the model's own cycles over the windows within one count, lock declared in exactly the cycle that 32 clean samples after the release give, lock under 750 cycles (3 us) from reset release, LOCK_CYCLES, lock kept for 64 cycles |
+| lock_CORNER_nN, N = 14 to 18 at the five corners | band: the search's result on the table's frequencies at vm, or its neighbour where the first bracket moves it, with each bracket's verdict judged on the oscillator cycles that the model gave in its windows, trim code from the table's frequencies at vl and vh within one count each, COUNT_VL and COUNT_VH against the model's own cycles over the windows within one count, lock declared in exactly the cycle that 32 clean samples after the release give, lock under 750 cycles (3 us) from reset release, LOCK_CYCLES, lock kept for 64 cycles |
 | unreachable_band | N = 8 or 31 at the first corner where the table reaches neither, error 1 after two band searches |
 | bracket_move | at tt, the first DRIFT of 32 to 112 and modulus for which the table surely moves the band found at vm and surely accepts the next: both brackets run, and the lock checks hold at the moved band |
 | trim_low, trim_high | GAIN written to 8 and to 65535, error 2 |
