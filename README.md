@@ -361,4 +361,13 @@ DRIFT resets to 40, the value that the model bench gives (Model, Controller regi
 
 Limits are counts of reference cycles, so no case can hang. A case that cannot finish is a miss, and the bench exits with an error only when a simulation cannot run (a missing tool or parameter file, a stopped simulator or a record that cannot be read). `make logic-synth` synthesises the controller with Yosys (`read_slang`, `synth`, `check -assert`) and fails on any latch or warning, apart from the note that abc gives for each purely combinational network. On commit 9c7e77c it gave 2,419 generic cells, 258 of them flip-flops, with no latch and no warning.
 
-The model's parameter files for the five corners are not generated yet, so the bench stops before its cases and has no recorded result. Its rows logic_bench and logic_reset stand in `signoff/pending`.
+On commit 887a686, with the model's parameter files from `make params` on commit 1a5a7de, the bench (`python3 benches/logic.py`, and the same figures from `signoff sim signoff/sauqpll.toml logic`) gave unknown_outputs = 0 and failures = 6: 40 of the 46 cases passed, in 42.6 CPU seconds. Every lock case locked within 522 cycles (2.09 us) of reset release. The six misses stand under logic_bench in `signoff/pending`.
+
+| Case | Miss |
+|---|---|
+| lock_ss_n18 | icp 39 where the table gives 38. The bracket moved the band from 0 to 1, and COUNT_VH reads 481 against 479.3 from the table at band 1's vh, within one count of the model's own cycles. vctrl has not settled at vh when the window opens, because the model's tap source (30 kohm, not measured) and C2 give 13.3 ns at ss against 8 settle cycles |
+| drift_rising_tt, drift_falling_tt | lock kept and no loss, but vctrl runs from 0.2342 to 0.2752 V and from 0.2174 to 0.1632 V, outside the taps (0.1671 to 0.2483 V) |
+| drift_rising_ss, drift_falling_ss | likewise, 0.2567 to 0.3391 V and 0.2342 to 0.1335 V against 0.1679 to 0.2736 V |
+| drift_rising_ss_lowrc | likewise, 0.2657 to 0.3043 V against 0.1752 to 0.2809 V |
+
+The drift misses agree with the model bench's own drift spans (Model, Controller registers): at tt, ss and ss_lowrc the whole drift needs more room on each side of the target than DRIFT = 40 leaves.
