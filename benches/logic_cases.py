@@ -77,6 +77,7 @@ class Bench:
         self.forced_dirty = set()
         self.driven = {}
         self.window_cycles = 0.0
+        self.window_wraps = 0
         self.windows = []
         self.gate_was_open = False
         self.lock_sample = None
@@ -108,14 +109,17 @@ class Bench:
                             cnt_gate=out["cnt_gate"], cnt_clr=out["cnt_clr"])
         observation = self.pll.step(controls)
 
-        # the model's own cycles over each count window
+        # the model's own cycles over each count window, and its count as
+        # the prescaler outputs give it
         if out["cnt_gate"]:
             self.window_cycles += observation.frequency_hz / self.reference_hz
+            self.window_wraps += len(observation.cnt_clk_edges)
         elif self.gate_was_open:
-            self.windows.append((out["cal_sel"], self.window_cycles))
+            count = logic_check.decode_count(self.window_wraps, observation.cnt_lsb)
+            self.windows.append((out["cal_sel"], self.window_cycles, count))
+        if not out["cnt_gate"]:
             self.window_cycles = 0.0
-        if out["cnt_clr"] and not out["cnt_gate"]:
-            self.window_cycles = 0.0
+            self.window_wraps = 0
         self.gate_was_open = bool(out["cnt_gate"])
 
         dirty = int(observation.lock_sample or self.cycle_count in self.forced_dirty)
@@ -236,7 +240,8 @@ async def lock_and_check(bench, n, notes, lock_limit=LOCK_LIMIT):
                  f"count_vh {values['count_vh']} release {released} lock {cycles} cycles")
 
     table, fref = tap_frequencies(params), params["reference_hz"]
-    wrong = logic_check.band_verdict(table, fref, n, drift, values["band"], bracket_cycles(bench))
+    brackets = [(vl[0], vh[0]) for vl, vh in bracket_windows(bench)]
+    wrong = logic_check.band_verdict(table, fref, n, drift, values["band"], brackets)
     check(wrong is None, wrong)
     codes = logic_check.code_candidates(table, fref, values["band"], n, gain)
     check(values["icp"] in codes, f"icp {values['icp']}, the table gives {sorted(codes)}")
@@ -250,26 +255,31 @@ async def lock_and_check(bench, n, notes, lock_limit=LOCK_LIMIT):
     return values, cycles
 
 
-def bracket_cycles(bench):
-    """(cycles at vl, cycles at vh) of every bracket since the last search."""
-    last_search = max((index for index, (select, _) in enumerate(bench.windows) if select == 1),
+def bracket_windows(bench):
+    """(cycles, count) at vl and at vh of every bracket since the last
+    search, from the model's own cycles and its prescaler outputs."""
+    last_search = max((index for index, (select, *_) in enumerate(bench.windows) if select == 1),
                       default=-1)
     windows = bench.windows[last_search + 1:]
-    vl = [cycles for select, cycles in windows if select == 0]
-    vh = [cycles for select, cycles in windows if select == 2]
+    vl = [window[1:] for window in windows if window[0] == 0]
+    vh = [window[1:] for window in windows if window[0] == 2]
     return list(zip(vl, vh))
 
 
 def check_counts(bench, values):
-    """COUNT_VL and COUNT_VH against the model's own cycles in the last
-    bracket windows, within one count."""
-    vl = [cycles for select, cycles in bench.windows if select == 0]
-    vh = [cycles for select, cycles in bench.windows if select == 2]
-    check(vl and vh, "no bracket window seen")
-    check(abs(values["count_vl"] - vl[-1]) <= 1,
-          f"COUNT_VL {values['count_vl']} against {vl[-1]:.2f} model cycles")
-    check(abs(values["count_vh"] - vh[-1]) <= 1,
-          f"COUNT_VH {values['count_vh']} against {vh[-1]:.2f} model cycles")
+    """COUNT_VL and COUNT_VH against the last bracket: equal to the count
+    that the model's cnt_clk edges and cnt_lsb give, and within one of the
+    model's own cycles."""
+    brackets = bracket_windows(bench)
+    check(brackets, "no bracket window seen")
+    (cycles_vl, count_vl), (cycles_vh, count_vh) = brackets[-1]
+    check(values["count_vl"] == count_vl and values["count_vh"] == count_vh,
+          f"COUNT_VL and COUNT_VH {values['count_vl']} and {values['count_vh']}, "
+          f"the prescaler outputs give {count_vl} and {count_vh}")
+    check(abs(values["count_vl"] - cycles_vl) <= 1,
+          f"COUNT_VL {values['count_vl']} against {cycles_vl:.2f} model cycles")
+    check(abs(values["count_vh"] - cycles_vh) <= 1,
+          f"COUNT_VH {values['count_vh']} against {cycles_vh:.2f} model cycles")
 
 
 # cases
@@ -306,7 +316,7 @@ async def case_unreachable(bench, notes):
     cycles = await bench.wait_lock()
     check(cycles is not None, "no verdict")
     check(bench.status.error == 1 and not bench.status.locked, f"ended with {bench.status}")
-    searches = sum(1 for select, _ in bench.windows if select == 1)
+    searches = sum(1 for select, *_ in bench.windows if select == 1)
     check(searches == 8, f"{searches} search windows, two band searches give 8")
 
 
@@ -337,7 +347,7 @@ async def case_bracket_move(bench, notes):
     await bench.write(DRIFT, drift)
     await bench.write(DIV_N, n)
     await lock_and_check(bench, n, notes)
-    brackets = sum(1 for select, _ in bench.windows if select == 0)
+    brackets = sum(1 for select, *_ in bench.windows if select == 0)
     check(brackets == 2, f"{brackets} bracket windows at vl, a move gives 2")
 
 
@@ -383,7 +393,7 @@ async def case_counts(bench, notes, corner, n):
     values = await bench.registers()
     check_counts(bench, values)
     notes.append(f"count_vl {values['count_vl']} count_vh {values['count_vh']}, model "
-                 + " ".join(f"{cycles:.2f}" for _, cycles in bench.windows[-2:]))
+                 + " ".join(f"{window[1]:.2f}" for window in bench.windows[-2:]))
 
 
 async def case_loss(bench, notes):
@@ -412,7 +422,7 @@ async def case_loss(bench, notes):
             break
     check(seen_bracket, "no restart from the bracket")
     check(bench.status.locked, f"no relock: {bench.status}")
-    searches = sum(1 for select, _ in bench.windows if select == 1)
+    searches = sum(1 for select, *_ in bench.windows if select == 1)
     check(searches == 0, f"{searches} band search windows after a loss")
     values = await bench.registers()
     notes.append(f"relock {bench.cycle_count - start} cycles, band {values['band']}, losses {values['losses']}")

@@ -1,6 +1,3 @@
-"""Expected answers of the controller from a model's band table, and the
-readers of the reset test's log and the logic bench's case records."""
-
 import json
 import math
 

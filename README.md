@@ -348,12 +348,12 @@ DRIFT resets to 40, the value that the model bench gives (Model, Controller regi
 | Cases | Checked |
 |---|---|
 | register_defaults | GAIN and DRIFT after reset against the values that every corner's parameter file names |
-| lock_CORNER_nN, N = 14 to 18 at the five corners | band: the search's result on the table's frequencies at vm, or its neighbour where the first bracket moves it, with each bracket's verdict judged on the oscillator cycles that the model gave in its windows, trim code from the table's frequencies at vl and vh within one count each, COUNT_VL and COUNT_VH against the model's own cycles over the windows within one count, lock declared in exactly the cycle that 32 clean samples after the release give, lock under 750 cycles (3 us) from reset release, LOCK_CYCLES, lock kept for 64 cycles |
+| lock_CORNER_nN, N = 14 to 18 at the five corners | band: the search's result on the table's frequencies at vm, or its neighbour where the first bracket moves it, with each bracket's verdict judged on the oscillator cycles that the model gave in its windows, trim code from the table's frequencies at vl and vh within one count each, COUNT_VL and COUNT_VH equal to the counts that the model's cnt_clk edges and cnt_lsb give and within one count of the model's own cycles over the windows, lock declared in exactly the cycle that 32 clean samples after the release give, lock under 750 cycles (3 us) from reset release, LOCK_CYCLES, lock kept for 64 cycles |
 | unreachable_band | N = 8 or 31 at the first corner where the table reaches neither, error 1 after two band searches |
 | bracket_move | at tt, the first DRIFT of 32 to 112 and modulus for which the table surely moves the band found at vm and surely accepts the next: both brackets run, and the lock checks hold at the moved band |
 | trim_low, trim_high | GAIN written to 8 and to 65535, error 2 |
 | lock_timeout | detector window of 1 fs a side in the model's parameters, so lock_sample stays dirty; error 3 2,000 to 2,003 cycles after release |
-| count_known_ss_n14, count_known_ff_n18 | COUNT_VL and COUNT_VH against the model's cycles within one count |
+| count_known_ss_n14, count_known_ff_n18 | COUNT_VL and COUNT_VH as in the lock cases |
 | loss_and_relock | one dirty sample and two 16 cycles apart keep the lock; two 15 cycles apart restart from the bracket with no band search, relock in the same or a neighbouring band, LOSSES = 1 |
 | change_n | DIV_N written from 16 to 18 and back while locked; each reruns the whole sequence and locks at the band and code that the table gives |
 | reset_in_sequence | rst_n asserted between two edges during the bracket: outputs take their reset values before the next edge, GAIN and DIV_N reset, then lock |
