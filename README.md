@@ -359,9 +359,9 @@ DRIFT resets to 40, the value that the model bench gives (Model, Controller regi
 | reset_in_sequence | rst_n asserted between two edges during the bracket: outputs take their reset values before the next edge, GAIN and DIV_N reset, then lock |
 | drift_rising_CORNER, drift_falling_CORNER | calibration at one end of 0.665 to 0.735 V and 0 to 105 C, the end that the corner's drift coefficients make slowest or fastest, at the modulus whose lock point lies nearest a tap, then a linear drift to the other end over 20,000 cycles (80 us) and 200 cycles held: lock kept, no loss, vctrl between vl and vh throughout |
 
-Limits are counts of reference cycles, so no case can hang. A case that cannot finish is a miss, and the bench exits with an error only when a simulation cannot run (a missing tool or parameter file, a stopped simulator or a record that cannot be read). `make logic-synth` synthesises the controller with Yosys (`read_slang`, `synth`, `check -assert`) and fails on any latch or warning, apart from the note that abc gives for each purely combinational network. On commit 9c7e77c it gave 2,419 generic cells, 258 of them flip-flops, with no latch and no warning.
+Limits are counts of reference cycles, so no case can hang. A case that cannot finish is a miss, and the bench exits with an error only when a simulation cannot run (a missing tool or parameter file, a stopped simulator or a record that cannot be read). `make logic-synth` synthesises the controller with Yosys (`read_slang`, `synth`, `check -assert`) and fails on any latch or warning, apart from the note that abc gives for each purely combinational network. On commit 2faf1f4 it gave 2,419 generic cells, 258 of them flip-flops, with no latch and no warning.
 
-On commit 887a686, with the model's parameter files from `make params` on commit 1a5a7de, the bench (`python3 benches/logic.py`, and the same figures from `signoff sim signoff/sauqpll.toml logic`) gave unknown_outputs = 0 and failures = 6: 40 of the 46 cases passed, in 42.6 CPU seconds. Every lock case locked within 522 cycles (2.09 us) of reset release. The six misses stand under logic_bench in `signoff/pending`.
+On commit 2faf1f4, with the model's parameter files from `make params` on commit 1a5a7de, `signoff sim signoff/sauqpll.toml logic` gave unknown_outputs = 0 and failures = 6: 40 of the 46 cases passed, in 38.7 CPU seconds (the bench's own line). Every lock case locked within 522 cycles (2.09 us) of reset release. The six misses stand under logic_bench in `signoff/pending`.
 
 | Case | Miss |
 |---|---|
