@@ -24,7 +24,7 @@ import pll  # noqa: E402
 import rawfile  # noqa: E402
 import spicerun  # noqa: E402
 from model import estimate, params as model_params, sequencer  # noqa: E402
-from model.timestep import LAW, Ring  # noqa: E402
+from model.timestep import LAW, Pll, Ring  # noqa: E402
 
 TAPS = ("vl", "vm", "vh")
 
@@ -260,6 +260,25 @@ def run(corner, folder, header, netlist, pump):
               f"bandwidth {found.bandwidth_hz / 1e6:.2f} MHz, peaking {found.peaking_db:.3f} dB, "
               f"lock {times[-1] * 1e6:.3f} us", file=sys.stderr)
     print(f"model_failures = {len(failures)}")
+
+    # trim codes as the controller computes them, in the band its sequence
+    # accepts, or else the band the calibration bracketed without the margin
+    ring_model = Pll(params)
+    codes, missing = {}, []
+    for divide in estimate.MODULI:
+        chosen = estimate.calibrated_band(ring_model, divide, params["controller"]["drift"])
+        chosen = bands.get(divide) if chosen is None else chosen
+        if chosen is None:
+            missing.append(divide)
+            continue
+        count_vl, count_vh = estimate.counts(ring_model, chosen)
+        codes[divide] = sequencer.trim(params["controller"]["gain"], divide, count_vl, count_vh)
+        print(f"modulus {divide}: trim in band {chosen}, counts {count_vh} to {count_vl}, "
+              f"icp {codes[divide]}", file=sys.stderr)
+    print(f"icp_moduli_missing = {len(missing)}")
+    if codes and None not in codes.values():
+        print(f"icp_code_min = {min(codes.values())}")
+        print(f"icp_code_max = {max(codes.values())}")
     # a modulus that neither trims nor locks leaves the figures unprinted,
     # so their rows fail
     if not failures:

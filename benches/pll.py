@@ -1,9 +1,10 @@
 """Closed-loop bench of sauqpll.
 
 The bench first does what calibration does, on the ring and its bias alone:
-a binary band search at vm and a bracket at vl and vh for every modulus from
-14 to 18, and a short DC run of the pump for its LSB at this corner. The trim
-code follows from those as the controller computes it. The loop then runs at
+a binary band search at vm and a bracket at vl and vh for N = 16, and a short
+DC run of the pump for its LSB at this corner. The trim code follows from
+those. The model bench, a second bench of this script, calibrates every
+modulus from 14 to 18 and prints the range of the trim codes. The loop then runs at
 N = 16, with vctrl and C1 preset where the ring runs a little slow of lock, by
 the offset that lets the phase step excite no slow closed-loop mode, and the
 pump's current code at zero. A warm-up run lets the ring, its buffers and vb
@@ -197,12 +198,12 @@ def bracket(ring, target, band):
     return band
 
 
-def calibrate(header, netlist, mro, folder, corner):
-    """Band, bracket and gain for every modulus; presets for N = 16."""
+def calibrate(header, netlist, mro, folder, corner, moduli=MODULI):
+    """Band, bracket and gain for each modulus; presets for N = 16."""
     spicerun.run(bandplan.ring_deck(header, netlist, mro, []), folder, "taps")
     bias = bandplan.taps(folder)
     ring = Ring(header, netlist, mro, folder, corner, bias)
-    targets = {divide: divide * REFERENCE_HZ for divide in MODULI}
+    targets = {divide: divide * REFERENCE_HZ for divide in moduli}
     searched = band_search(ring, list(targets.values()))
     taps = np.array([bias["vl"], bias["vm"], bias["vh"]])
     result = {"taps": bias, "moduli": {}, "missing": []}
@@ -873,20 +874,14 @@ def main():
         return
     levels = [spicerun.upper_level(folder, level) for level in spicerun.LEVELS]
 
-    # calibration and trim for every modulus
-    preset = calibrate(header, netlist, levels[0], folder, corner)
-    codes = {}
-    for divide, found in preset["moduli"].items():
-        exact = icp_code(divide, found["kvco"], r1, pump["lsb"])
-        codes[divide] = int(round(exact))
-        print(f"modulus {divide}: band {found['band']}, kvco {found['kvco'] / 1e9:.3f} GHz/V, "
-              f"icp {exact:.2f}", file=sys.stderr)
-    # a modulus that no band brackets gives error code 1 in the controller;
-    # its code cannot be judged, so it is counted here
-    print(f"icp_moduli_missing = {len(preset['missing'])}")
-    print(f"icp_code_min = {min(codes.values())}")
-    print(f"icp_code_max = {max(codes.values())}")
-    preset["icp"] = codes[DIVIDE]
+    # calibration and trim at the loop's modulus; the model bench trims every
+    # modulus of the range and prints the code rows
+    preset = calibrate(header, netlist, levels[0], folder, corner, moduli=(DIVIDE,))
+    found = preset["moduli"][DIVIDE]
+    exact = icp_code(DIVIDE, found["kvco"], r1, pump["lsb"])
+    print(f"modulus {DIVIDE}: band {found['band']}, kvco {found['kvco'] / 1e9:.3f} GHz/V, "
+          f"icp {exact:.2f}", file=sys.stderr)
+    preset["icp"] = int(round(exact))
     if not ICP_RANGE[0] <= preset["icp"] <= ICP_RANGE[1]:
         raise measure.MeasureError(f"icp code {preset['icp']} lies outside {ICP_RANGE}")
     icp = preset["icp"] * pump["lsb"]
