@@ -57,6 +57,76 @@ WINDOW_OPTIONS = (".options rshunt=1e9 noopiter", ".options rshunt=1e9 noopiter 
                   ".options rshunt=1e8 noopiter", ".options rshunt=1e8 noopiter klu")
 
 
+# tap source: 1 A of ac current into vctrl with cal_en high and each tap
+# selected. The resistance and capacitance seen there are read where they form
+# their pole, which sets the settling. Below about 5 MHz the tap regulator adds
+# a slow share to the resistance (4.6 against 3.5 kohm at vl, tt), but a step
+# from vl to vh on bias and filter alone settled with 2.1 ns to 0.01 mV and
+# left no slow tail above 1e-4 of the step (schematic, tt, on the tree that
+# became the commit adding this measurement).
+SOURCE_FROM = 1e7
+SOURCE_TO = 1e10
+SOURCE_POINTS = 20
+SELECTS = {"vl": (0, 0), "vm": (1, 0), "vh": (0, 1)}
+
+
+def source_deck(circuit, vdd):
+    """One ngspice session over the three taps; circuit holds the lines that
+    give vctrl, cal_sel0 and cal_sel1 their loads."""
+    lines = ["tap source", *circuit,
+             "vsel0 cal_sel0 0 0", "vsel1 cal_sel1 0 0", "itest 0 vctrl dc 0 ac 1",
+             ".control", "set noaskquit"]
+    for tap, (sel0, sel1) in SELECTS.items():
+        lines += [f"alter vsel0 dc={vdd * sel0:g}", f"alter vsel1 dc={vdd * sel1:g}", "op",
+                  f"ac dec {SOURCE_POINTS} {SOURCE_FROM:g} {SOURCE_TO:g}",
+                  f"write source_{tap}.raw v(vctrl)", "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def source_at_pole(frequency, impedance, rounds=8):
+    """Parallel resistance and capacitance of an impedance at the frequency
+    where they form their pole."""
+    frequency = np.asarray(frequency, dtype=float)
+    admittance = 1 / np.asarray(impedance, dtype=complex)
+    if np.any(admittance.real <= 0) or np.any(admittance.imag <= 0):
+        raise measure.MeasureError("vctrl does not load the tap as a resistance and a capacitance")
+    resistance = 1 / admittance.real
+    capacitance = admittance.imag / (2 * np.pi * frequency)
+    scale = np.log(frequency)
+    pole = frequency[-1]
+    for _ in range(rounds):
+        found = (float(np.interp(np.log(pole), scale, resistance)),
+                 float(np.interp(np.log(pole), scale, capacitance)))
+        pole = 1 / (2 * np.pi * found[0] * found[1])
+    if not frequency[0] <= pole <= frequency[-1]:
+        raise measure.MeasureError(f"the pole at {pole:.3g} Hz lies outside the sweep")
+    return found
+
+
+def source_figures(folder):
+    """Resistance and capacitance at vctrl for each tap, from source_deck's runs."""
+    found = {}
+    for tap in SELECTS:
+        plot = rawfile.last(Path(folder) / f"source_{tap}.raw")
+        found[tap] = source_at_pole(np.real(plot["frequency"]), plot["v(vctrl)"])
+    return found
+
+
+def tap_source(header, netlist, mro, folder, corner):
+    """The taps through the bias's regulator and the filter's tap tree, with
+    the ring at rest on vctrl: its four triode gates behind Rg and the wires."""
+    circuit = [f".include {header}", f".include {netlist}", f".include {mro}",
+               "vdd vdd 0 {vdd}", "vcal cal_en 0 {vdd}",
+               "Ncpd iref iref vdd vdd pmos_lvt nfin=4 l=20n",
+               "Xbias iref vb vl vm vh vdd 0 bias",
+               "Xfilter vctrl vl vm vh cal_en cal_sel0 cal_sel1 vdd 0 loopfilter",
+               "Xmro i q ib qb vb vctrl b0 b1 b2 b3 vdd 0 mro"]
+    circuit += [f"vband{bit} b{bit} 0 0" for bit in range(4)]
+    spicerun.run(source_deck(circuit, corner.vdd), folder, "tapsource", raw=False)
+    return source_figures(folder)
+
+
 # calibration, as the loop bench does it, keeping every ring run
 
 def calibration(header, netlist, mro, folder, corner):
@@ -192,12 +262,21 @@ def run(corner, folder, header, netlist, pump):
     print(f"detector: window -{early * 1e12:.0f} to +{late * 1e12:.0f} ps, reset pulse "
           f"{reset * 1e12:.1f} ps", file=sys.stderr)
 
+    sources = tap_source(header, netlist, mro, folder, corner)
+    c2 = pll.C2 * cscale
+    for tap, (ohm, farad) in sources.items():
+        print(f"tap source at {tap}: {ohm / 1e3:.3f} kohm, {farad * 1e15:.1f} fF on vctrl "
+              f"({(farad - c2) * 1e15:+.1f} fF beside C2), {ohm * farad * 1e9:.3f} ns",
+              file=sys.stderr)
+
     up, down = pump["at"]["vm"]
     params = {
         "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
         "rscale": rscale, "cscale": cscale, "reference_hz": pll.REFERENCE_HZ,
         "taps": {"vl": bias["vl"], "vm": bias["vm"], "vh": bias["vh"],
-                 "source_ohm": model_params.TAP_SOURCE_OHM},
+                 "source_ohm": max(ohm for ohm, _ in sources.values()),
+                 "source_ohm_at": {tap: ohm for tap, (ohm, _) in sources.items()},
+                 "load_f": {tap: max(farad - c2, 0.0) for tap, (_, farad) in sources.items()}},
         "ring": {"bands": table, "law": LAW},
         "pump": {"lsb_a": pump["lsb"], "up_down_mismatch": (down - up) / ((down + up) / 2)},
         "filter": {"r1": pll.R1 * rscale, "c1": pll.C1 * cscale, "c2": pll.C2 * cscale},

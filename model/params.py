@@ -6,9 +6,6 @@ from pathlib import Path
 
 BANDS = 16
 TAPS = ("vl", "vm", "vh")
-# source resistance of a tap through the calibration switches where a file
-# gives none: the 30 kohm of a bare tap
-TAP_SOURCE_OHM = 30e3
 
 
 class ParameterError(ValueError):
@@ -44,7 +41,7 @@ def _number(data, *path, low=None, high=None, positive=False):
 
 def check(data):
     """Check a parameter dict against the schema; returns it with numbers as
-    floats, the band keys as ints and the optional keys filled in."""
+    floats and the band keys as ints."""
     if not isinstance(data, dict):
         raise ParameterError("the parameter file must hold one table")
     corner = _section(data, ("corner",))
@@ -60,9 +57,10 @@ def check(data):
     taps = {name: _number(data, "taps", name, low=0, high=out["vdd"]) for name in TAPS}
     if not taps["vl"] < taps["vm"] < taps["vh"]:
         raise ParameterError(f"the taps must rise from vl to vh: {taps}")
-    source = _section(data, ("taps",)).get("source_ohm", TAP_SOURCE_OHM)
-    taps["source_ohm"] = _number({"taps": {"source_ohm": source}}, "taps", "source_ohm",
-                                 positive=True)
+    taps["source_ohm"] = _number(data, "taps", "source_ohm", positive=True)
+    taps["source_ohm_at"] = {name: _number(data, "taps", "source_ohm_at", name, positive=True)
+                             for name in TAPS}
+    taps["load_f"] = {name: _number(data, "taps", "load_f", name, low=0) for name in TAPS}
     out["taps"] = taps
 
     bands = _section(data, ("ring", "bands"))

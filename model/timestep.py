@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from model.params import BANDS
+from model.params import BANDS, TAPS
 
 # centre ratio of neighbouring bands where only one band is measured
 BAND_STEP = 0.92
@@ -133,11 +133,13 @@ class Pll:
         self.ring = Ring(params)
         taps = params["taps"]
         self.taps = (taps["vl"], taps["vm"], taps["vh"])
-        self.tap_source = taps["source_ohm"]
         self.r1 = params["filter"]["r1"]
         self.c1_f = params["filter"]["c1"]
         self.c2_f = params["filter"]["c2"]
         self.tau = self.r1 * self.c1_f * self.c2_f / (self.c1_f + self.c2_f)
+        # calibration: each tap's source into C2 and the ring's gates on vctrl
+        self.tap_tau = {name: taps["source_ohm_at"][name] * (self.c2_f + taps["load_f"][name])
+                        for name in TAPS}
         self.lsb = params["pump"]["lsb_a"]
         self.mismatch = params["pump"]["up_down_mismatch"]
         self.window = params["pfd"]["window_s"]
@@ -180,8 +182,9 @@ class Pll:
     def _filter(self, vctrl, c1, current, dt, tap):
         if tap is not None:
             # calibration: C1 held at vm, vctrl settles to the tap, pump off
-            decay = math.exp(-dt / (self.tap_source * self.c2_f))
-            return tap + (vctrl - tap) * decay, self.taps[1]
+            level = self.params["taps"][tap]
+            decay = math.exp(-dt / self.tap_tau[tap])
+            return level + (vctrl - level) * decay, self.taps[1]
         charge = self.c2_f * vctrl + self.c1_f * c1 + current * dt
         decay = math.exp(-dt / self.tau)
         difference = (vctrl - c1) * decay + current * self.tau / self.c2_f * (1 - decay)
@@ -229,8 +232,7 @@ class Pll:
         period = self.period
         tap = None
         if controls.cal_en:
-            tap = self.taps[1] if controls.cal_sel & 1 else \
-                self.taps[2] if controls.cal_sel & 2 else self.taps[0]
+            tap = "vm" if controls.cal_sel & 1 else "vh" if controls.cal_sel & 2 else "vl"
         if controls.cnt_clr:
             self.prescaler = 0
         edges = []
