@@ -5,14 +5,19 @@ from dataclasses import dataclass, field, replace
 
 from model.timestep import Controls
 
+# reset synchroniser: the first two edges after rst_n rises leave the
+# outputs at their reset values
+SYNC_CYCLES = 2
 BIAS_CYCLES = 25
-SEARCH_SETTLE, SEARCH_WINDOW = 8, 16
-BRACKET_SETTLE, BRACKET_WINDOW = 8, 32
-# the done flag of a count window passes two flops before the read
-DONE_SYNC = 2
+SETTLE_CYCLES = 8
+SEARCH_WINDOW, BRACKET_WINDOW = 16, 32
+# the gate's closing passes two flops, so the count is read on the third edge
+READ_CYCLES = 3
+# one edge to start the divider, 22 quotient bits and one edge for its done
+DIVIDE_CYCLES = 24
 LOCK_CLEAN = 32
 LOCK_TIMEOUT = 2000
-LOSS_DIRTY, LOSS_SPAN = 2, 16
+LOSS_SPAN = 16
 ICP_RANGE = (16, 127)
 SEARCH_BITS = (8, 4, 2, 1)
 BANDS = 16
@@ -40,8 +45,13 @@ class Result:
     count_vh: int = 0
     error: int = NO_ERROR
     locked: bool = False
-    lock_cycles: int = 0
+    # reference edges from reset release: the release of the loop and the
+    # last declared lock
     release_cycles: int = 0
+    lock_edge: int = 0
+    # LOCK_CYCLES as the controller counts it, from the start of the sequence
+    # or of its restart
+    lock_cycles: int = 0
     losses: int = 0
     cycles: int = 0
     events: list = field(default_factory=list)
@@ -54,12 +64,12 @@ def ideal_gain(crossover, window, reference_hz, span, r1, lsb):
 
 
 def margin(count_vl, count_vh, drift):
-    return (count_vl - count_vh) * drift // 256
+    return max(count_vl - count_vh, 0) * drift // 256
 
 
 def accepted(count_vl, count_vh, target, drift):
     room = margin(count_vl, count_vh, drift)
-    return count_vh + room <= target <= count_vl - room
+    return count_vl > count_vh and count_vh + room <= target <= count_vl - room
 
 
 def trim(gain, divide, count_vl, count_vh):
@@ -72,60 +82,70 @@ def trim(gain, divide, count_vl, count_vh):
 
 
 def sequence(divide, gain, drift, result):
-    """Generator of the controls of each reference cycle; each yield gets the
-    observation of that cycle back. Fills result as it goes."""
-    base = Controls(band=0, icp=0, div_n=divide, cal_en=1, cal_sel=SELECT["vm"])
-    cycle = 0
-    # lock_sample through two flops: the oldest entry is the one used
-    synchroniser = deque([0, 0], maxlen=2)
+    """Generator of the controls of each reference cycle from reset release,
+    the outputs after each edge as the controller gives them; each yield gets
+    the observation of that cycle back. Fills result as it goes."""
+    base = Controls(band=0, icp=0, div_n=divide, cal_en=1, cal_sel=SELECT["vm"], cnt_clr=1)
+    # the edge whose outputs are yielded next, counted from reset release
+    edge = 1
+    # edge after which the controller's sequence counter restarted
+    started = SYNC_CYCLES
+    # lock_sample of the last three cycles; the synchroniser resets dirty
+    samples = deque([1, 1, 1], maxlen=3)
 
     def note(text):
-        result.events.append((cycle, text))
+        result.events.append((edge, text))
 
     def tick(controls):
-        nonlocal cycle
+        nonlocal edge
         observation = yield controls
-        cycle += 1
-        sample = synchroniser[0]
-        synchroniser.append(observation.lock_sample)
-        return observation, sample
+        samples.append(observation.lock_sample)
+        edge += 1
+        return observation
 
     def hold(controls, cycles):
         observation = None
         for _ in range(cycles):
-            observation, _ = yield from tick(controls)
+            observation = yield from tick(controls)
         return observation
 
-    def count(controls, settle, window):
-        # the clear goes out in the last settle cycle, with the gate low
-        yield from hold(controls, settle - 1)
-        yield from hold(replace(controls, cnt_clr=1), 1)
+    def count(controls, window):
+        # the edge that starts a window sets the band and tap, and the window
+        # logic takes the start an edge later, so cnt_clr stays high for two
+        # cycles and the tap settles for one cycle more than the settle count
+        yield from hold(replace(controls, cnt_clr=1), 2)
+        yield from hold(replace(controls, cnt_clr=0), SETTLE_CYCLES - 1)
         wraps = 0
         for _ in range(window):
-            observation, _ = yield from tick(replace(controls, cnt_gate=1))
+            observation = yield from tick(replace(controls, cnt_gate=1, cnt_clr=0))
             wraps += len(observation.cnt_clk_edges)
-        observation = yield from hold(controls, DONE_SYNC)
-        return 8 * wraps + observation.cnt_lsb
+        observation = yield from hold(replace(controls, cnt_clr=0), READ_CYCLES)
+        found = 8 * wraps + observation.cnt_lsb
+        # cnt_clr rises with the read, and the sequencer acts an edge later
+        yield from hold(replace(controls, cnt_clr=1), 1)
+        return found
 
-    def search():
+    def search(band_held):
         band = 0
         for bit in SEARCH_BITS:
             trial = band | bit
-            found = yield from count(replace(base, band=trial, cal_sel=SELECT["vm"]),
-                                     SEARCH_SETTLE, SEARCH_WINDOW)
+            found = yield from count(replace(band_held, band=trial, cal_sel=SELECT["vm"]),
+                                     SEARCH_WINDOW)
             if found >= SEARCH_WINDOW * divide:
                 band = trial
         note(f"band search: band {band}")
         return band
 
-    def bracket(band):
+    def bracket(band, held):
         target = BRACKET_WINDOW * divide
         for attempt in range(2):
-            count_vl = yield from count(replace(base, band=band, cal_sel=SELECT["vl"]),
-                                        BRACKET_SETTLE, BRACKET_WINDOW)
-            count_vh = yield from count(replace(base, band=band, cal_sel=SELECT["vh"]),
-                                        BRACKET_SETTLE, BRACKET_WINDOW)
+            count_vl = yield from count(replace(held, band=band, cal_sel=SELECT["vl"]),
+                                        BRACKET_WINDOW)
+            count_vh = yield from count(replace(held, band=band, cal_sel=SELECT["vh"]),
+                                        BRACKET_WINDOW)
             result.count_vl, result.count_vh = count_vl, count_vh
+            # the counts are stored with the tap back at vm, the verdict an edge later
+            yield from hold(replace(held, band=band, cal_sel=SELECT["vm"]), 1)
             note(f"bracket band {band}: {count_vh} to {count_vl} against {target}")
             if accepted(count_vl, count_vh, target, drift):
                 return band
@@ -136,71 +156,79 @@ def sequence(divide, gain, drift, result):
             band = moved
         return None
 
-    def calibrate(band):
+    def calibrate(band, held):
         """Bracket from band, else a second band search with its bracket."""
-        chosen = yield from bracket(band)
+        chosen = yield from bracket(band, held)
         if chosen is None:
-            band = yield from search()
-            chosen = yield from bracket(band)
-        return chosen
+            band = yield from search(held)
+            chosen = yield from bracket(band, held)
+        return chosen, band
 
-    def acquire():
-        """Release and count clean samples; returns True on lock."""
-        controls = replace(base, band=result.band, icp=result.icp, cal_en=0)
+    def acquire(controls):
+        """Count clean synchronised samples from the release; True on lock."""
         clean = 0
         for _ in range(LOCK_TIMEOUT):
-            _, sample = yield from tick(controls)
-            clean = 0 if sample else clean + 1
-            if clean >= LOCK_CLEAN:
+            yield from tick(controls)
+            dirty = samples[0]
+            if not dirty and clean == LOCK_CLEAN - 1:
                 return True
+            clean = 0 if dirty else clean + 1
         return False
 
-    def watch():
-        """In lock; returns on a loss of lock."""
-        controls = replace(base, band=result.band, icp=result.icp, cal_en=0)
-        dirty = deque()
+    def watch(controls):
+        """In lock; returns at the edge that counts a loss."""
+        window = 0
         while True:
-            _, sample = yield from tick(controls)
-            if sample:
-                dirty.append(cycle)
-            while dirty and dirty[0] <= cycle - LOSS_SPAN:
-                dirty.popleft()
-            if len(dirty) >= LOSS_DIRTY:
+            yield from tick(controls)
+            dirty = samples[0]
+            armed = window != 0
+            if armed:
+                window -= 1
+            if dirty and armed:
                 return
+            if dirty:
+                window = LOSS_SPAN - 1
 
-    yield from hold(base, BIAS_CYCLES)
-    band = yield from search()
+    held = base
+    yield from hold(base, SYNC_CYCLES)
+    # the bias wait's last edge starts the first search window
+    yield from hold(base, BIAS_CYCLES - 1)
+    band = yield from search(held)
     while True:
-        band = yield from calibrate(band)
-        if band is None:
+        chosen, band = yield from calibrate(band, held)
+        if chosen is None:
             result.error = UNREACHABLE
             note("error: unreachable band")
             break
-        result.band = band
+        band = result.band = chosen
         icp = trim(gain, divide, result.count_vl, result.count_vh)
-        yield from hold(replace(base, band=band, cal_sel=SELECT["vm"]), 1)
+        yield from hold(replace(held, band=band), DIVIDE_CYCLES)
         if icp is None or not ICP_RANGE[0] <= icp <= ICP_RANGE[1]:
             result.error = TRIM_RANGE
             note(f"error: trim code {icp} out of range")
             break
         result.icp = icp
-        result.release_cycles = cycle
+        result.release_cycles = edge
         note(f"release, icp {icp}")
-        locked = yield from acquire()
+        released = replace(base, band=band, icp=icp, cal_en=0, cal_sel=SELECT["vm"])
+        locked = yield from acquire(released)
         if not locked:
             result.error = LOCK_TIMEOUT_ERROR
             note("error: lock timeout")
             break
         result.locked = True
-        result.lock_cycles = cycle
+        result.lock_edge = edge
+        result.lock_cycles = edge - 1 - started
         note("locked")
-        yield from watch()
+        yield from watch(released)
         result.locked = False
         result.losses += 1
+        started = edge
         note("loss of lock")
-    # stopped: calibration state, pump off
+        held = replace(base, icp=icp)
+    # stopped: calibration state at vm, pump off
     while True:
-        yield replace(base, band=result.band)
+        yield replace(held, band=band)
 
 
 def run(pll, divide, gain, drift, cycles, stop_at_lock=True, hold_cycles=0):
