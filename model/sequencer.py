@@ -226,9 +226,9 @@ def sequence(divide, gain, drift, result):
         started = edge
         note("loss of lock")
         held = replace(base, icp=icp)
-    # stopped: calibration state at vm, pump off
+    # stopped: calibration state at vm, pump off, the last code kept
     while True:
-        yield replace(held, band=band)
+        yield replace(held, band=band, icp=result.icp)
 
 
 def run(pll, divide, gain, drift, cycles, stop_at_lock=True, hold_cycles=0):
