@@ -1,4 +1,5 @@
 import json
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -7,6 +8,7 @@ import numpy as np
 import pytest
 
 import modelblocks
+import spicerun
 from model import estimate, sequencer
 from model.params import load
 from model.timestep import Pll
@@ -100,3 +102,37 @@ def test_loop_for_a_corner_file():
     grid = np.logspace(5, 8, 31)
     assert np.allclose(loop.closed(grid) + loop.error(grid), 1)
     assert 10e6 < loop.bandwidth() < 20e6
+
+
+def test_source_at_pole_reads_a_known_source():
+    # 5 kohm with a slow share of 1 kohm behind 40 pF, into 0.42 pF
+    frequency = np.logspace(7, 10, 61)
+    omega = 2j * np.pi * frequency
+    source = 5e3 + 1e3 / (1 + omega * 1e3 * 40e-12)
+    impedance = 1 / (1 / source + omega * 0.42e-12)
+    resistance, capacitance = modelblocks.source_at_pole(frequency, impedance)
+    assert resistance == pytest.approx(5e3, rel=0.01)
+    assert capacitance == pytest.approx(0.42e-12, rel=0.01)
+
+
+def test_source_at_pole_needs_the_pole_in_the_sweep():
+    frequency = np.logspace(7, 8, 11)
+    impedance = 1 / (1 / 5e3 + 2j * np.pi * frequency * 1e-15)
+    with pytest.raises(modelblocks.measure.MeasureError):
+        modelblocks.source_at_pole(frequency, impedance)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_tap_source_deck_measures_known_resistors(tmp_path):
+    # a resistor to each tap, conducting while cal_sel picks it
+    circuit = ["vtl tl 0 0.17", "vtm tm 0 0.21", "vth th 0 0.25",
+               "bpick pick 0 v = 0.7 - max(v(cal_sel0), v(cal_sel1))",
+               "bl vctrl tl i = v(vctrl, tl) * v(pick) / (0.7 * 3.3k)",
+               "bm vctrl tm i = v(vctrl, tm) * v(cal_sel0) / (0.7 * 2.2k)",
+               "bh vctrl th i = v(vctrl, th) * v(cal_sel1) / (0.7 * 6.8k)",
+               "cload vctrl 0 0.45p"]
+    spicerun.run(modelblocks.source_deck(circuit, 0.7), tmp_path, "tapsource", raw=False)
+    found = modelblocks.source_figures(tmp_path)
+    for tap, ohm in (("vl", 3.3e3), ("vm", 2.2e3), ("vh", 6.8e3)):
+        assert found[tap][0] == pytest.approx(ohm, rel=1e-3)
+        assert found[tap][1] == pytest.approx(0.45e-12, rel=1e-3)

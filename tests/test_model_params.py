@@ -30,7 +30,9 @@ def test_every_parameter_file_loads_and_runs(path):
 
 
 @pytest.mark.parametrize("path", [("pump", "lsb_a"), ("ring", "law"), ("pfd", "reset_s"),
-                                  ("controller", "drift"), ("corner",), ("taps", "vm")])
+                                  ("controller", "drift"), ("corner",), ("taps", "vm"),
+                                  ("taps", "source_ohm"), ("taps", "source_ohm_at", "vh"),
+                                  ("taps", "load_f", "vl")])
 def test_missing_key_fails(path):
     data = raw()
     node = data

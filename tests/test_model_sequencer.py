@@ -90,3 +90,39 @@ def test_loss_of_lock_restarts_from_the_bracket(params):
     # one band search at the start, none after the loss
     assert sum(text.startswith("band search") for text in restart) == 1
     assert sum(text.startswith("bracket") for text in restart) >= 2
+
+
+def controls_of(params, divide, cycles):
+    pll = Pll(params)
+    result = sequencer.Result(divide=divide)
+    generator = sequencer.sequence(divide, 241, 10, result)
+    controls = next(generator)
+    seen = []
+    for _ in range(cycles):
+        seen.append(controls)
+        controls = generator.send(pll.step(controls))
+    return seen, result
+
+
+def test_windows_follow_the_controller(params):
+    seen, result = controls_of(params, 16, 300)
+    gate = [item.cnt_gate for item in seen]
+    clear = [item.cnt_clr for item in seen]
+    # seen[k] holds the outputs after edge k + 1 from reset release
+    opened = [index + 1 for index in range(1, len(gate)) if gate[index] and not gate[index - 1]]
+    closed = [index + 1 for index in range(1, len(gate)) if gate[index - 1] and not gate[index]]
+    # the bias wait's 25th edge is edge 27, and each window opens 9 edges later
+    assert opened[0] == 27 + 9
+    assert [b - a for a, b in zip(opened, opened[1:])] == [29, 29, 29, 29, 45]
+    assert [b - a for a, b in zip(opened, closed)] == [16, 16, 16, 16, 32, 32]
+    # cnt_clr falls two edges after a window starts and rises on the read,
+    # the third edge after the gate closes
+    for start in opened:
+        assert clear[start - 1 - 9] and clear[start - 1 - 8]
+        assert not any(clear[start - 1 - 7:start - 1])
+    for end in closed:
+        assert not any(clear[end - 1:end + 2])
+        assert clear[end + 2]
+    # released on edge 258: the verdict, then 24 cycles of division
+    assert result.release_cycles == 258
+    assert [item.cal_en for item in seen[255:258]] == [1, 1, 0]

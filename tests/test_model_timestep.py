@@ -74,13 +74,14 @@ def test_calibration_ties_vctrl_to_the_tap_and_holds_c1(params):
             observation = pll.step(held(cal_sel=select))
         assert observation.vctrl_v == pytest.approx(params["taps"][tap], abs=1e-6)
         assert observation.c1_v == params["taps"]["vm"]
-    # one C2 time constant through the tap's source resistance
-    pll = Pll(params)
-    tau = params["taps"]["source_ohm"] * params["filter"]["c2"]
-    observation = pll.step(held(cal_sel=2))
+    # the tap's own source into C2 and the load beside it
     taps = params["taps"]
-    moved = (observation.vctrl_v - taps["vm"]) / (taps["vh"] - taps["vm"])
-    assert moved == pytest.approx(1 - math.exp(-4e-9 / tau), rel=1e-6)
+    for select, tap, start in ((2, "vh", "vm"), (0, "vl", "vm")):
+        pll = Pll(params)
+        tau = taps["source_ohm_at"][tap] * (params["filter"]["c2"] + taps["load_f"][tap])
+        observation = pll.step(held(cal_sel=select))
+        moved = (observation.vctrl_v - taps[start]) / (taps[tap] - taps[start])
+        assert moved == pytest.approx(1 - math.exp(-4e-9 / tau), rel=1e-6)
 
 
 def test_band_law_between_measured_bands():
@@ -143,7 +144,9 @@ def test_loop_locks_from_reset_release(params):
                            params["controller"]["drift"], 3000, hold_cycles=100)
     assert result.error == 0
     assert result.locked
-    assert result.lock_cycles < 750
+    assert result.lock_edge < 750
+    # LOCK_CYCLES leaves out the reset synchroniser and the lock edge itself
+    assert result.lock_cycles == result.lock_edge - 3
     observation = pll.step(held(band=result.band, icp=result.icp, cal_en=0))
     assert observation.frequency_hz == pytest.approx(16 * 250e6, rel=1e-5)
     assert abs(observation.phase_error_s) < 5e-12
