@@ -58,12 +58,12 @@ WINDOW_OPTIONS = (".options rshunt=1e9 noopiter", ".options rshunt=1e9 noopiter 
 
 
 # tap source: 1 A of ac current into vctrl with cal_en high and each tap
-# selected. The resistance and capacitance seen there are read where they form
-# their pole, which sets the settling. Below about 5 MHz the tap regulator adds
-# a slow share to the resistance (4.6 against 3.5 kohm at vl, tt), but a step
-# from vl to vh on bias and filter alone settled with 2.1 ns to 0.01 mV and
-# left no slow tail above 1e-4 of the step (schematic, tt, on the tree that
-# became the commit adding this measurement).
+# selected, read where the resistance and capacitance seen there form their
+# pole. Below about 5 MHz the tap regulator adds a slow share to the
+# resistance (4.6 against 3.5 kohm at vl at tt), but its charge is small: a
+# step from vl to vh on the bias and filter alone settled with 2.1 ns, and
+# 15 ns after the step it stood within 0.06 mV of vh (schematic design runs at
+# tt on commit 5bd6300).
 SOURCE_FROM = 1e7
 SOURCE_TO = 1e10
 SOURCE_POINTS = 20
@@ -337,7 +337,8 @@ def run(corner, folder, header, netlist, pump):
               f"{found.icp} (sequence {result.icp}), vctrl {found.vlock:.4f} V, kvco "
               f"{found.kvco / 1e9:.3f} GHz/V, crossover {found.crossover_hz / 1e6:.2f} MHz, "
               f"bandwidth {found.bandwidth_hz / 1e6:.2f} MHz, peaking {found.peaking_db:.3f} dB, "
-              f"lock {times[-1] * 1e6:.3f} us", file=sys.stderr)
+              f"lock {times[-1] * 1e6:.3f} us ({result.lock_edge} cycles from reset release)",
+              file=sys.stderr)
     print(f"model_failures = {len(failures)}")
     # a modulus that neither trims nor locks leaves the figures unprinted,
     # so their rows fail

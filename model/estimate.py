@@ -109,6 +109,7 @@ def lock(params, divide, cycles=RUN_CYCLES):
 
 
 def lock_seconds(params, result):
-    if not result.locked and not result.lock_cycles:
+    """Time from reset release to the edge on which lock is declared."""
+    if not result.lock_edge:
         return math.inf
-    return result.lock_cycles / params["reference_hz"]
+    return result.lock_edge / params["reference_hz"]
