@@ -62,7 +62,7 @@ WINDOW_OPTIONS = (".options rshunt=1e9 noopiter", ".options rshunt=1e9 noopiter 
 # pole. Below about 5 MHz the tap regulator adds a slow share to the
 # resistance (4.6 against 3.5 kohm at vl at tt), but its charge is small: a
 # step from vl to vh on the bias and filter alone settled with 2.1 ns, and
-# 15 ns after the step it stood within 0.06 mV of vh (schematic design runs at
+# 14 ns after the step it stood within 0.06 mV of vh (schematic design runs at
 # tt on commit 5bd6300).
 SOURCE_FROM = 1e7
 SOURCE_TO = 1e10
