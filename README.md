@@ -308,7 +308,9 @@ The loop models are the Python package `model/`, which reads one parameter file 
 | corner, vdd, temp, rscale, cscale | V, C | the corner |
 | reference_hz | Hz | 250 MHz |
 | taps.vl, taps.vm, taps.vh | V | operating point of the bias block in the calibration's ring deck |
-| taps.source_ohm | ohm | 30 kohm, the architecture's figure for a bare tap, not measured; optional, with that default |
+| taps.source_ohm_at.vl, .vm, .vh | ohm | resistance seen from vctrl into each tap through the bias block's tap regulator and the filter's tap tree, cal_en at 1 (tap source run below) |
+| taps.source_ohm | ohm | the largest of the three |
+| taps.load_f.vl, .vm, .vh | F | capacitance on vctrl beside C2 in the same run: the ring's four triode PMOS gates behind Rg, the tap switches and the wire loads |
 | ring.bands | Hz | kicked calibration runs at vl, vm and vh of every band that the bracket chose for N = 14 to 18 |
 | ring.law | | how other bands and vctrl are found, as text |
 | pump.lsb_a | A | pump DC run at code 64, mean of up and dn at vm over 64 |
@@ -319,29 +321,41 @@ The loop models are the Python package `model/`, which reads one parameter file 
 | drift.temp_coefficient, drift.supply_coefficient | 1/C, 1/V | fractional frequency at a held vctrl |
 | controller.gain, controller.drift | | reset values of GAIN and DRIFT |
 
-The ring runs at f(band, vctrl) times 1 + a (T - T0) + b (vdd - vdd0), where a and b are the drift coefficients and T0 and vdd0 the corner's own. Inside a measured band f is the quadratic through its three taps, continued beyond them along the slope at the nearer tap. 1/f of a band that was not measured is linear in the band code at each tap, fitted through the measured bands. The pump's up output sinks icp x LSB x (1 - m/2) from vctrl and dn sources icp x LSB x (1 + m/2), where m is the up and dn mismatch, and the pump is off while cal_en is 1. C2 sits on vctrl, and R1 in series with C1. Between events the pump current is constant, and the charge on both capacitors and their difference, which decays with R1 C1 C2 / (C1 + C2), are solved exactly. While cal_en is 1, C1 is held at vm and vctrl settles to the selected tap with the time constant of the tap's source resistance and C2. The detector is tri-state: the first edge raises up (reference) or dn (feedback), the second raises the other, and both fall reset_s after the second. The lock flop takes the second edge and is set when the phase error (feedback minus reference) lies outside the window. The divider gives a feedback edge on every N-th ring cycle. While cnt_gate is 1 every ring cycle advances the prescaler, and each step from 7 to 0 is a cnt_clk rising edge, whose time is reported. The prescaler holds its state while the gate is closed and is cleared by cnt_clr, which must not come while the gate is open. Each step integrates the ring's phase over 16 substeps of the reference period, split at every detector event and feedback edge. A new Pll starts with vctrl and C1 at vm and a feedback edge on its first reference edge.
+The ring runs at f(band, vctrl) times 1 + a (T - T0) + b (vdd - vdd0), where a and b are the drift coefficients and T0 and vdd0 the corner's own. Inside a measured band f is the quadratic through its three taps, continued beyond them along the slope at the nearer tap. 1/f of a band that was not measured is linear in the band code at each tap, fitted through the measured bands. The pump's up output sinks icp x LSB x (1 - m/2) from vctrl and dn sources icp x LSB x (1 + m/2), where m is the up and dn mismatch, and the pump is off while cal_en is 1. C2 sits on vctrl, and R1 in series with C1. Between events the pump current is constant, and the charge on both capacitors and their difference, which decays with R1 C1 C2 / (C1 + C2), are solved exactly. While cal_en is 1, C1 is held at vm and vctrl settles to the selected tap with the time constant of that tap's source resistance and C2 plus its load. The detector is tri-state: the first edge raises up (reference) or dn (feedback), the second raises the other, and both fall reset_s after the second. The lock flop takes the second edge and is set when the phase error (feedback minus reference) lies outside the window. The divider gives a feedback edge on every N-th ring cycle. While cnt_gate is 1 every ring cycle advances the prescaler, and each step from 7 to 0 is a cnt_clk rising edge, whose time is reported. The prescaler holds its state while the gate is closed and is cleared by cnt_clr, which must not come while the gate is open. Each step integrates the ring's phase over 16 substeps of the reference period, split at every detector event and feedback edge. A new Pll starts with vctrl and C1 at vm and a feedback edge on its first reference edge.
 
-The sequence is the controller's: 25 cycles for the bias, four band-search steps of 8 + 16 cycles, brackets of 8 + 32 cycles at vl and vh, one trim cycle at vm and the release. The clear is sent in the last settle cycle of a window, and the count is read two cycles after the gate closes. lock_sample passes two flops, and lock is declared after 32 clean samples. The lock time counts from the first cycle of the sequence, without the cycles of the reset synchroniser.
+The sequencer follows the controller RTL cycle for cycle. The controls of each model step are the controller's outputs after that step's reference edge, counted from reset release. The reset synchroniser leaves the outputs at their reset values over the first two edges, and the 25th edge of the bias wait starts the first search window. The window timing, the bracket's verdict and the division are those of the Controller section (Sequence), so without a moved band the loop is released after edge 258. lock_sample passes two flops, so the lock counter sees each cycle's sample three edges later, and lock is declared on the edge that brings the 32nd clean sample in a row. lock_us is the time from reset release to that edge. LOCK_CYCLES reads 3 less, because it leaves out the synchroniser's two edges and the lock edge itself.
 
-The model bench (`python3 benches/pll.py model`, `make model CORNER=X`) runs the loop bench's pump DC run and calibration functions at its corner: taps, band search at vm, bracket at vl and vh for N = 14 to 18 and all three taps of every bracketed band. It adds a short form of the lock-window sweep, with a 1 ns cycle and the feedback edge 40 to 95 ps early and late in 5 ps steps, where the reset pulse is the mean width of up and dn in the second cycle at zero offset. It also adds three kicked ring runs of 8 ns, as long as the calibration's, in the band of N = 16 with vctrl held where that band runs at 4 GHz. They run with the whole deck at 0 C and 0.665 V, 105 C and 0.665 V, and 0 C and 0.735 V, and a plane through them gives the drift coefficients. The bench writes `$SIGNOFF_DIR/model_params.json` and then runs the models. For each modulus the time-stepped model runs the sequence from reset release, and the band that the sequence picks gives the trim as the controller computes it: counts over 32 cycles from the band's frequencies at vl and vh, rounded, and icp = round(G N / (count_vl - count_vh)). The linear loop runs at that code, the measured LSB, the gain of the band at its vctrl of lock, R1, C1 and C2 at the corner's spread and a 2 ns sampling delay. bw_min_mhz, bw_max_mhz and peaking_db are taken over N = 14 to 18 and lock_us is the longest lock time. A modulus that does not trim or lock leaves those four figures unprinted and is counted in model_failures.
+The model bench (`python3 benches/pll.py model`, `make model CORNER=X`) runs the loop bench's pump DC run and calibration functions at its corner: taps, band search at vm, bracket at vl and vh for N = 14 to 18 and all three taps of every bracketed band. It adds a short form of the lock-window sweep, with a 1 ns cycle and the feedback edge 40 to 95 ps early and late in 5 ps steps, where the reset pulse is the mean width of up and dn in the second cycle at zero offset. The tap source comes from one ngspice session with the bias block, the loop filter with cal_en at 1 and the ring at rest on vctrl. For each tap an AC current goes into vctrl, and the resistance and capacitance seen there are read at the frequency where they form their pole (44 to 305 MHz over the corners). Below about 5 MHz the tap regulator adds a slow share to the resistance (4.6 against 3.5 kohm at vl, tt), but it carries little charge. A step from vl to vh on the bias block and filter alone, without the ring, settled with a time constant of 2.1 ns and stood 0.06 mV from vh 14 ns later, where the 5.51 kohm that the AC run gives at vh times C2 alone gives 2.04 ns (schematic design runs at tt on commit 5bd6300). The session takes about 1 CPU second. It also adds three kicked ring runs of 8 ns, as long as the calibration's, in the band of N = 16 with vctrl held where that band runs at 4 GHz. They run with the whole deck at 0 C and 0.665 V, 105 C and 0.665 V, and 0 C and 0.735 V, and a plane through them gives the drift coefficients. The bench writes `$SIGNOFF_DIR/model_params.json` and then runs the models. For each modulus the time-stepped model runs the sequence from reset release, and the band that the sequence picks gives the trim as the controller computes it: counts over 32 cycles from the band's frequencies at vl and vh, rounded, and icp = round(G N / (count_vl - count_vh)). The linear loop runs at that code, the measured LSB, the gain of the band at its vctrl of lock, R1, C1 and C2 at the corner's spread and a 2 ns sampling delay. bw_min_mhz, bw_max_mhz and peaking_db are taken over N = 14 to 18 and lock_us is the longest lock time. A modulus that does not trim or lock leaves those four figures unprinted and is counted in model_failures.
 
-Every figure below is a model estimate, from `make -j2 params` on commit 1a5a7de (model bench, parameters from schematic block runs). The CPU time is the bench's own `bench cpu` line, with two model benches and up to six other ngspice runs on the machine.
+Every figure below is a model estimate, from `make -j2 params` on commit a3fba52 (model bench, parameters from schematic block runs). The CPU time is the bench's own `bench cpu` line, with two model benches and other ngspice runs on the machine.
 
 | Corner | Bandwidth, MHz | Peaking, dB | Lock, us | Window, ps | Reset pulse, ps | CPU, s | Of which calibration, s |
 |---|---|---|---|---|---|---|---|
-| tt | 13.51 to 14.05 | 0.71 | 1.58 | -55 to +55 | 50.4 | 143 | 102 |
-| ss | 13.67 to 14.14 | 0.54 | 1.86 | -75 to +75 | 67.4 | 133 | 91 |
-| ff | 13.55 to 14.39 | 1.00 | 1.37 | -45 to +45 | 40.7 | 166 | 120 |
-| ss_cold | 12.23 to 12.86 | 1.06 | 1.37 | -65 to +60 | 61.3 | 181 | 135 |
-| ss_lowrc | 12.64 to 13.14 | 1.04 | 1.31 | -75 to +75 | 67.4 | 193 | 142 |
+| tt | 13.62 to 14.05 | 0.70 | 1.75 | -55 to +55 | 50.4 | 158 | 105 |
+| ss | 13.48 to 13.90 | 0.54 | 1.94 | -75 to +75 | 67.4 | 150 | 94 |
+| ff | 13.55 to 14.39 | 1.00 | 1.54 | -45 to +45 | 40.7 | 185 | 133 |
+| ss_cold | 12.43 to 13.66 | 1.05 | 1.58 | -65 to +60 | 61.3 | 199 | 148 |
+| ss_lowrc | 12.64 to 13.14 | 1.04 | 1.42 | -75 to +75 | 67.4 | 180 | 137 |
 
-The bench stays under 150 CPU seconds at tt and ss only. At ff, ss_cold and ss_lowrc the calibration alone, which is the loop bench's own, takes 120 to 142 s, because it runs 15 to 18 ring cases there against 12 and 13 at ss and tt. The whole lock-window sweep took 105 s at tt, so the bench runs the short form (16 s), which gave 55 ps on both sides where the whole sweep gave 56 and 54 ps.
+The tap sources of the same runs are below. The load beside C2 is 9 to 23 % of C2, so it is kept in the model.
+
+| Corner | Source at vl, kohm | At vm, kohm | At vh, kohm | Load beside C2, fF | Time constant at vh, ns |
+|---|---|---|---|---|---|
+| tt | 3.46 | 2.00 | 5.51 | 44 to 60 | 2.32 |
+| ss | 4.72 | 2.84 | 7.35 | 39 to 49 | 3.58 |
+| ff | 2.64 | 1.50 | 4.22 | 51 to 69 | 1.51 |
+| ss_cold | 4.11 | 2.66 | 6.13 | 37 to 44 | 2.06 |
+| ss_lowrc | 4.40 | 2.83 | 6.35 | 35 to 42 | 2.13 |
+
+On commit 1a5a7de, before the tap source was measured and the sequencer followed the RTL, the lock figures were 1.31 to 1.86 us. Most of the rise is the sequencer's. The release moved from cycle 214, counted from the first bias cycle, to edge 258 from reset release, 43 model steps later: one for the synchroniser, 3 in each of the six count windows, and a verdict cycle and 24 division cycles in place of one trim cycle. On the new tt parameter file the earlier sequencer's lock times, each counted as its sequencer counts them, were 22 to 32 cycles shorter for N = 14, 15, 17 and 18, in the same bands (model). With the tap sources measured, the model's vctrl settles well within the 9 cycles before each gate opens at every corner.
+
+The calibration, the loop bench's own, takes most of the bench, and it runs 15 to 18 ring cases at ff, ss_cold and ss_lowrc against 12 and 13 at ss and tt. The tap source session took 0.7 to 1.4 CPU seconds when run alone at ss and tt. The whole lock-window sweep took 105 s at tt, so the bench runs the short form (16 s), which gave 55 ps on both sides where the whole sweep gave 56 and 54 ps.
 
 #### Controller registers
 
 | Register | Reset value | Source |
 |---|---|---|
-| GAIN | 285 | 2 pi x 9 MHz x 32 (vh - vl) / (250 MHz x R1 x LSB) at tt, 285.2 (model bench, commit 1a5a7de); the same figure is 287.8 at ss, 279.2 at ff, 298.1 at ss_cold and 294.5 at ss_lowrc |
+| GAIN | 285 | 2 pi x 9 MHz x 32 (vh - vl) / (250 MHz x R1 x LSB) at tt, 285.2 (model bench, commit a3fba52, as on commit 1a5a7de); the same figure is 287.8 at ss, 279.2 at ff, 298.1 at ss_cold and 294.5 at ss_lowrc |
 | DRIFT | 40 | 6 under 46, the largest value with which every modulus of 14 to 18 still brackets at ff in the model, the least of the five corners, to leave about three counts for the spread of the counts themselves |
 
 The drift span is the move of vctrl that the loop needs to hold its frequency while the die goes from any temperature in 0 to 105 C and any supply in 0.665 to 0.735 V to any other, so the margin must leave it on both sides of the target. It is |a| x 105 C + |b| x 0.07 V, times 4 GHz, over the band's gain at its vctrl of lock, and its DRIFT value is 256 times its share of vh - vl.
@@ -381,7 +395,7 @@ The calibration and lock controller `sauqpll_ctrl` (`rtl/`, SystemVerilog) runs 
 
 From reset release, or from a restart, cal_en is high with vctrl and C1 at vm, and the bias is given 25 cycles. The band search then tries bits 8, 4, 2 and 1 from band 0 and keeps a bit while the count at vm over 16 cycles reaches 16 N, which leaves the slowest band that still reaches the target. The bracket counts over 32 cycles at vl and then at vh. The band is accepted when count_vh + margin <= 32 N <= count_vl - margin, with margin = (count_vl - count_vh) DRIFT / 256, so that the supply and temperature drift after lock leaves vctrl between the taps. Otherwise the band moves by one toward the target (band + 1 when 32 N < count_vh + margin) and the bracket is repeated once. If that fails too, the band search, its bracket and one move are run once more, and then the sequence stops with error 1. The trim code is icp = round(G N / (count_vl - count_vh)) from a sequential divider, and a code outside 16 to 127 stops the sequence with error 2. cal_en then falls, and lock is declared after 32 consecutive clean synchronised samples. Error 3 is set when lock is not reached within 2,000 cycles of the release. In lock, two dirty samples within 16 cycles count a loss in LOSSES and restart the sequence from the bracket, with the band kept as its start. A write to DIV_N, or a 1 written to CTRL bit 0, reruns the whole sequence from the bias wait.
 
-Each count window begins with one cycle of cnt_clr, which is otherwise high whenever no window is in progress, followed by 8 cycles to settle and then exactly 16 or 32 cycles of cnt_gate. The wrap counter runs on cnt_clk and is cleared asynchronously by cnt_clr. The last cnt_clk edge can fall after the gate closes, so the count (8 x wraps + cnt_lsb) is read only after the closing has passed a two-flop synchroniser, on the third reference edge after the gate falls. A search window thus takes 29 cycles and a bracket window 45. When the bracket is not repeated, the loop is released 256 cycles (1.02 us) after a restart or after the reset synchroniser lets go: 25 for the bias, 4 x 29 for the search, 2 x 45 for the bracket, one for its verdict and 24 for the division. A repeated bracket adds 91 cycles, which leaves at least 400 cycles of the 750 (3 us) for acquisition.
+A count window starts on the edge that sets its band and tap. The window logic takes the start one edge later and counts 8 cycles to settle, then exactly 16 or 32 cycles of cnt_gate, so the band and tap are held for 9 cycles before the gate opens. cnt_clr is high whenever no window runs, stays high over the first settle cycle and falls after it. The wrap counter runs on cnt_clk and is cleared asynchronously by cnt_clr. The last cnt_clk edge can fall after the gate closes, so the count (8 x wraps + cnt_lsb) is read only after the closing has passed a two-flop synchroniser, on the third reference edge after the gate falls, and cnt_clr rises on that edge. The sequence acts on the count one edge later, on the edge that also starts the next window, so a search window takes 29 cycles and a bracket window 45. After the bracket at vh the tap returns to vm for one cycle before the verdict. When the bracket is not repeated, the loop is released 256 cycles (1.02 us) after a restart or after the reset synchroniser lets go, which is on edge 258 after reset release: 25 for the bias, 4 x 29 for the search, 2 x 45 for the bracket, one for its verdict and 24 for the division. lock_sample reaches the lock counter three edges after its cycle, through the two flops of its synchroniser. A repeated bracket adds 91 cycles, which leaves at least 400 cycles of the 750 (3 us) for acquisition.
 
 ### Registers
 
@@ -397,7 +411,7 @@ Each count window begins with one cycle of cnt_clr, which is otherwise high when
 | 7 | COUNT_VL | [12:0] count at vl, last bracket | 0 | read |
 | 8 | COUNT_VH | [12:0] count at vh, last bracket | 0 | read |
 | 9 | LOSSES | [15:0] losses of lock since reset, saturating | 0 | read |
-| 10 | LOCK_CYCLES | [15:0] reference cycles from the start of the sequence, or of its restart after a loss, to lock, saturating | 0 | read |
+| 10 | LOCK_CYCLES | [15:0] reference edges after the one that starts the sequence (the reset synchroniser's second edge, a restart or a loss) up to the edge that declares lock, that edge left out, saturating | 0 | read |
 
 reg_rdata holds the register that reg_addr named at the previous clock edge, and unused addresses read 0. Writes to read-only registers are ignored, and GAIN and DRIFT take effect at the next bracket and trim.
 
@@ -437,11 +451,10 @@ DRIFT resets to 40, the value that the model bench gives (Model, Controller regi
 
 Limits are counts of reference cycles, so no case can hang. A case that cannot finish is a miss, and the bench exits with an error only when a simulation cannot run (a missing tool or parameter file, a stopped simulator or a record that cannot be read). `make logic-synth` synthesises the controller with Yosys (`read_slang`, `synth`, `check -assert`) and fails on any latch or warning, apart from the note that abc gives for each purely combinational network. On commit 2faf1f4 it gave 2,419 generic cells, 258 of them flip-flops, with no latch and no warning.
 
-On commit 2faf1f4, with the model's parameter files from `make params` on commit 1a5a7de, `signoff sim signoff/sauqpll.toml logic` gave unknown_outputs = 0 and failures = 6: 40 of the 46 cases passed, in 38.7 CPU seconds (the bench's own line). Every lock case locked within 522 cycles (2.09 us) of reset release. The six misses stand under logic_bench in `signoff/pending`.
+On commit c83e9ae, with the model's parameter files from `make params` on commit a3fba52, `signoff sim signoff/sauqpll.toml logic` gave unknown_outputs = 0 and failures = 5: 41 of the 46 cases passed, in 39.5 CPU seconds (the bench's own line). Every lock case locked within 482 cycles (1.93 us) of reset release. lock_ss_n18, which missed with the earlier 30 kohm tap source, now stays in band 0 and trims to 34 as the table gives. The five misses stand under logic_bench in `signoff/pending`.
 
 | Case | Miss |
 |---|---|
-| lock_ss_n18 | icp 39 where the table gives 38. The bracket moved the band from 0 to 1, and COUNT_VH reads 481 against 479.3 from the table at band 1's vh, within one count of the model's own cycles. vctrl has not settled at vh when the window opens, because the model's tap source (30 kohm, not measured) and C2 give 13.3 ns at ss against 8 settle cycles |
 | drift_rising_tt, drift_falling_tt | lock kept and no loss, but vctrl runs from 0.2342 to 0.2752 V and from 0.2174 to 0.1632 V, outside the taps (0.1671 to 0.2483 V) |
 | drift_rising_ss, drift_falling_ss | likewise, 0.2567 to 0.3391 V and 0.2342 to 0.1335 V against 0.1679 to 0.2736 V |
 | drift_rising_ss_lowrc | likewise, 0.2657 to 0.3043 V against 0.1752 to 0.2809 V |
