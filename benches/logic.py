@@ -113,6 +113,9 @@ def main():
           file=sys.stderr)
     print(f"cpu {cpu:.1f} s, wall {time.time() - started:.1f} s", file=sys.stderr)
     print(f"failures = {len(misses)}")
+    # the calibrate-then-drift cases judge the ring's drift against the taps,
+    # the others the controller's own sequence
+    print(f"sequence_failures = {len([name for name in misses if not name.startswith('drift_')])}")
     print(f"unknown_outputs = {outputs_unknown + registers_unknown}")
 
 
