@@ -33,10 +33,15 @@ KICK_CHARGE = 2e-15
 KICK_WIDTH = 2e-12
 SPACING_CYCLES = 4
 WINDOW_CYCLES = 2
-SETTLE_CYCLES = 16
+SETTLE_CYCLES = 96
+# golden section of a cycle
+ROTATION = (3 - 5 ** 0.5) / 2
 STEPS_PER_CYCLE = 200
-SUPPLY_KICK = 50e-3
-SUPPLY_WIDTH = 10e-12
+SUPPLY_KICK = 100e-3
+SUPPLY_WIDTH = 20e-12
+# the ring is aimed at N times the reference within this
+AIM = 2e-3
+AIM_MOVES = 2
 # cells of the ring and the nodes of one cell that carry a noise source
 CELL = "xi"
 KICKED = ("out", "g", "x", "pg")
@@ -108,10 +113,29 @@ def on_grid(phases, values, points=KICKS):
     return np.interp(grid, phases, values, period=2 * np.pi)
 
 
+def supply_dc(sensitivity, harmonics=(4, 8, 12)):
+    """DC part of the supply sensitivity function and twice its standard
+    error, rad/(V s). The four cells switch alike four times a cycle, so the
+    function holds the DC part and harmonics of 4; what a fit of those
+    leaves is taken as the runs' numerical scatter."""
+    sensitivity = np.asarray(sensitivity, dtype=float)
+    phases = 2 * np.pi * np.arange(sensitivity.size) / sensitivity.size
+    columns = [np.ones_like(phases)]
+    for harmonic in harmonics:
+        columns += [np.cos(harmonic * phases), np.sin(harmonic * phases)]
+    basis = np.column_stack(columns)
+    if sensitivity.size <= basis.shape[1]:
+        raise measure.MeasureError("too few phases for the supply fit")
+    solution, residual = np.linalg.lstsq(basis, sensitivity, rcond=None)[:2]
+    scatter = np.sqrt(residual[0] / (sensitivity.size - basis.shape[1])) if residual.size else 0.0
+    return float(solution[0]), float(2 * scatter / np.sqrt(sensitivity.size))
+
+
 def kick_times(start, period, kicks=KICKS, spacing=SPACING_CYCLES):
-    """Kicks spacing cycles and a 1/kicks cycle apart, so they sweep one
-    cycle's phase."""
-    return start + period * (spacing + 1 / kicks) * np.arange(kicks)
+    """Kicks spacing and ROTATION cycles apart. The phases then spread
+    evenly over the cycle in any number, also where the ring's period is a
+    percent or two off the one they were placed with."""
+    return start + period * (spacing + ROTATION) * np.arange(kicks)
 
 
 def pulse_train(times, width, level, base=0.0):
@@ -138,15 +162,16 @@ def saved_nodes(band):
 
 
 def isf_deck(name, header, netlist, mro, band, vctrl, vb, vdd, period, state=None,
-             node=None, charge=0.0, supply_kick=0.0, kicks=KICKS, spacing=SPACING_CYCLES):
+             node=None, charge=0.0, supply_kick=0.0, kicks=KICKS, spacing=SPACING_CYCLES,
+             settle=SETTLE_CYCLES):
     """The ring alone at its lock point with vb and vctrl held, kicked by
     charge into one node of the cell xi over KICK_WIDTH or by supply_kick
     volts on vdd for SUPPLY_WIDTH. The on bits of the bank follow vdd, as
-    the controller's outputs do. Without a state the run settles from a forced swing and
-    writes every node at its end; with one it starts there. Returns (deck,
-    kick times)."""
-    if state is None:
-        stop = SETTLE_CYCLES * period
+    the controller's outputs do. A run named settle has no kicks and keeps
+    its last cycles, every node; it starts from state or from a forced
+    swing. The others start from state. Returns (deck, kick times)."""
+    if name == "settle":
+        stop = settle * period
         times = np.array([])
     else:
         times = kick_times((WINDOW_CYCLES + 1.5) * period, period, kicks, spacing)
@@ -163,12 +188,13 @@ def isf_deck(name, header, netlist, mro, band, vctrl, vb, vdd, period, state=Non
     if state is None:
         lines.append(".ic v(i)=0.45 v(ib)=0.15 v(q)=0.3 v(qb)=0.3")
     else:
-        lines += [f".ic v({name})={value:.9g}" for name, value in state.items()]
+        lines += [f".ic v({node_name})={value:.9g}" for node_name, value in state.items()
+                  if node_name not in ("vdd", "vctrl", "vb")]
     if node is not None:
         lines.append(f"ikick 0 {cell_node(node)} "
                      f"{pulse_train(times, KICK_WIDTH, charge / KICK_WIDTH)}")
     saved = " ".join(f"v({name})" for name in saved_nodes(band))
-    if state is None:
+    if name == "settle":
         run = [f"tran {step:.4e} {stop:.6e} {stop - 6 * period:.6e} {step:.4e}",
                f"write {name}.raw all"]
     else:
@@ -340,28 +366,39 @@ def kicked_nodes(band):
 
 
 def measure_isf(header, netlist, mro, folder, corner, band, vctrl, vb, charge=KICK_CHARGE,
-                nodes=None, supply_kick=SUPPLY_KICK):
+                nodes=None, supply_kick=SUPPLY_KICK, kvco=None, spacing=SPACING_CYCLES):
     """ISF of every kicked node (rad/C) and of the supply (rad/(V s)) on
-    KICKS equal phases, the reference run's plot and the ring's period."""
+    KICKS equal phases, with the reference run's plot, the ring's period and
+    the vctrl it ran at. With kvco, a ring settled more than AIM off N times
+    the reference is moved once along the gain and settled again."""
     folder = own_folder(folder)
     vdd = corner.vdd
-    nominal = 1 / (DIVIDE * REFERENCE_HZ)
-    common = (header, netlist, mro, band, vctrl, vb, vdd)
-    deck, _ = isf_deck("settle", *common, nominal)
-    spicerun.run(deck, folder, "settle")
-    settled = rawfile.last(folder / "settle.raw")
-    edges = measure.crossings(settled["time"], settled["v(i)"] - settled["v(ib)"])
-    period = float(np.mean(np.diff(edges)))
-    state = state_of(settled)
+    target = DIVIDE * REFERENCE_HZ
+    state = None
+    for attempt in range(AIM_MOVES + 1):
+        deck, _ = isf_deck("settle", header, netlist, mro, band, vctrl, vb, vdd, 1 / target,
+                           state, settle=SETTLE_CYCLES if state is None else SETTLE_CYCLES // 2)
+        spicerun.run(deck, folder, "settle")
+        settled = rawfile.last(folder / "settle.raw")
+        edges = measure.crossings(settled["time"], settled["v(i)"] - settled["v(ib)"])
+        period = float(np.mean(np.diff(edges)))
+        state = state_of(settled)
+        if kvco is None or abs(target * period - 1) < AIM or attempt == AIM_MOVES:
+            break
+        shift = (target - 1 / period) / kvco
+        vctrl += shift
+        state = {node: value + shift if node.endswith(".pg") else value
+                 for node, value in state.items()}
 
     jobs, times = [], None
+    common = (header, netlist, mro, band, vctrl, vb, vdd, period, state)
     nodes = kicked_nodes(band) if nodes is None else nodes
     cases = [("reference", None, 0.0, 0.0)] + [(f"kick_{node}", node, charge, 0.0)
                                                for node in nodes]
     if supply_kick:
         cases.append(("kick_vdd", None, 0.0, supply_kick))
     for name, node, size, volts in cases:
-        deck, times = isf_deck(name, *common, period, state, node, size, volts)
+        deck, times = isf_deck(name, *common, node, size, volts, spacing=spacing)
         jobs.append((deck, name))
     run_all(jobs, folder)
 
@@ -369,7 +406,7 @@ def measure_isf(header, netlist, mro, folder, corner, band, vctrl, vb, charge=KI
     for name, node, size, volts in cases[1:]:
         found[node or "vdd"] = isf_from_runs(folder / "reference.raw", folder / f"{name}.raw",
                                              times, size if node else volts * SUPPLY_WIDTH)
-    return found, rawfile.last(folder / "reference.raw"), period
+    return found, rawfile.last(folder / "reference.raw"), period, vctrl
 
 
 def isf_from_runs(reference_raw, kicked_raw, times, size):
@@ -410,7 +447,29 @@ def oscillator_sources(gamma, devices, noise_of, band):
 
 
 CELLS_IN_RING = 4
-RESET_PULSE = 71e-12
+
+
+def reset_pulse(header, netlist, folder, vdd):
+    """Width of the up and dn pulses at vdd/2 with reference and feedback
+    edges together, the lock window bench's detector and pump (mean of the
+    two over the last cycle)."""
+    import lockwindow
+    deck, _ = lockwindow.deck(header, netlist, vdd, np.zeros(0))
+    deck = deck.replace("write lockwindow.raw v(ref) v(fb) v(lock_sample)",
+                        "write pulse.raw v(up) v(dn)")
+    reference = lockwindow.FIRST_EDGE + lockwindow.PERIOD * np.arange(lockwindow.LEAD_IN)
+    spicerun.run(deck, folder, "pulse")
+    plot = rawfile.last(Path(folder) / "pulse.raw")
+    widths = []
+    for name in ("v(up)", "v(dn)"):
+        rise = measure.crossings(plot["time"], plot[name], vdd / 2)
+        fall = measure.crossings(plot["time"], plot[name], vdd / 2, edge="fall")
+        rise = rise[rise >= reference[-1] - lockwindow.EDGE]
+        fall = fall[fall > rise[0]] if rise.size else fall[:0]
+        if rise.size == 0 or fall.size == 0:
+            raise measure.MeasureError(f"no {name} pulse on the last reference edge")
+        widths.append(fall[0] - rise[0])
+    return float(np.mean(widths))
 
 
 def loop_values(loop, corner):
@@ -447,8 +506,8 @@ def jitter_figures(header, netlist, levels, folder, corner, band, vctrl, loop):
     vb = float(rawfile.last(folder / "bias.raw")["v(vb)"][0])
 
     # oscillator
-    gamma, reference, period = measure_isf(header, netlist, mro, folder, corner, band,
-                                           vctrl, vb)
+    gamma, reference, period, vctrl = measure_isf(header, netlist, mro, folder, corner, band,
+                                                  vctrl, vb, kvco=values["kvco"])
     devices = device_lines(netlist)
     voltages = cell_voltages(reference, band, corner.vdd, vb, vctrl)
     deck, outputs = noise_deck("devices", header, netlist, devices, voltages)
@@ -465,7 +524,8 @@ def jitter_figures(header, netlist, levels, folder, corner, band, vctrl, loop):
     pump = rawfile.last(folder / "pumpnoise.raw")
     pump_white, pump_flicker = noise.white_and_flicker(np.real(pump["frequency"]),
                                                        np.abs(pump["onoise_spectrum"]) ** 2)
-    duty = RESET_PULSE * REFERENCE_HZ
+    pulse = reset_pulse(header, netlist, folder, corner.vdd)
+    duty = pulse * REFERENCE_HZ
     pump_psd = duty * (pump_white + pump_flicker / frequency)
     floor = {name: 2 * noise.from_decibels(level) for name, level in
              (("reference", REFERENCE_FLOOR_DBC), ("divider", DIVIDER_FLOOR_DBC),
@@ -489,8 +549,9 @@ def jitter_figures(header, netlist, levels, folder, corner, band, vctrl, loop):
                                  np.log(sum(free.values()) / 2)))
         figures[f"pn_free_ring_{offset / 1e6:g}mhz_dbc"] = float(noise.decibels(value))
 
-    # supply ripple
-    gain = noise.supply_gain(gamma["vdd"])
+    # supply ripple, its DC part raised by its numerical floor
+    dc, floor = supply_dc(gamma["vdd"])
+    gain = (abs(dc) + floor) / (2 * np.pi)
     band_grid = np.geomspace(*RIPPLE_BAND, 201)
     error = np.interp(np.log(band_grid), np.log(frequency), 1 - closed.real) + 1j * \
         np.interp(np.log(band_grid), np.log(frequency), -closed.imag)
@@ -499,8 +560,11 @@ def jitter_figures(header, netlist, levels, folder, corner, band, vctrl, loop):
     figures["ripple_jitter_ps"] = float(rms[worst] * 1e12)
     figures["ripple_jitter_pp_ps"] = float(peak[worst] * 1e12)
     figures["ripple_worst_mhz"] = float(band_grid[worst] / 1e6)
-    figures["supply_gain_mhz_v"] = gain / 1e6
+    figures["supply_gain_mhz_v"] = dc / 2 / np.pi / 1e6
+    figures["supply_floor_mhz_v"] = floor / 2 / np.pi / 1e6
+    figures["reset_pulse_ps"] = pulse * 1e12
     figures["ring_ghz"] = 1 / period / 1e9
+    figures["isf_vctrl_v"] = vctrl
     figures["isf_out_rms_per_fc"] = float(np.sqrt(np.mean(gamma["out"] ** 2)) * 1e-15)
     for device, (gamma_eff, white, flicker) in sources.items():
         share = noise.oscillator_psd(np.array([1e6]), gamma_eff, white, flicker)[0]
@@ -512,8 +576,8 @@ def jitter_figures(header, netlist, levels, folder, corner, band, vctrl, loop):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", help="a corner of the locked table, outside signoff")
-    parser.add_argument("--linearity", action="store_true",
-                        help="also kick the follower output with twice the charge")
+    parser.add_argument("--checks", action="store_true",
+                        help="also kick at half the size, and with the kicks 12 cycles apart")
     arguments = parser.parse_args()
 
     import pll
@@ -541,22 +605,44 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
 
-    if arguments.linearity:
-        linearity(header, netlist, levels[0], folder, corner, preset["band"], vctrl)
+    if arguments.checks:
+        checks(header, netlist, levels[0], folder, corner, preset["band"], vctrl, preset["kvco"])
 
 
-def linearity(header, netlist, mro, folder, corner, band, vctrl):
-    """The follower output and the supply kicked at the bench's size and at
-    half of it; prints the largest change of the ISF over its peak."""
+def stored_isf(folder, node, size, spacing=SPACING_CYCLES):
+    """ISF of a node from the runs already in folder."""
+    settled = rawfile.last(Path(folder) / "settle.raw")
+    edges = measure.crossings(settled["time"], settled["v(i)"] - settled["v(ib)"])
+    period = float(np.mean(np.diff(edges)))
+    times = kick_times((WINDOW_CYCLES + 1.5) * period, period, KICKS, spacing)
+    return isf_from_runs(Path(folder) / "reference.raw", Path(folder) / f"kick_{node}.raw",
+                         times, size)
+
+
+def checks(header, netlist, mro, folder, corner, band, vctrl, kvco):
+    """The follower output and the supply kicked at half the size, and the
+    follower output and pg with the kicks 12 cycles apart; prints the rms and
+    the DC part of each against the bench's own."""
     vb = float(rawfile.last(folder / "jitter" / "bias.raw")["v(vb)"][0])
-    found = [measure_isf(header, netlist, mro, folder / name, corner, band, vctrl, vb,
-                         KICK_CHARGE * scale, nodes=["out"], supply_kick=SUPPLY_KICK * scale)[0]
-             for name, scale in (("full", 1.0), ("half", 0.5))]
-    for node in ("out", "vdd"):
-        full, half = found[0][node], found[1][node]
-        change = np.max(np.abs(half - full)) / np.max(np.abs(full))
-        print(f"isf_linearity_{node}_pct = {100 * change:.3g}")
-        print(f"isf_dc_{node}_half_over_full = {np.mean(half) / np.mean(full):.3g}")
+    bench = {"out": stored_isf(folder / "jitter", "out", KICK_CHARGE),
+             "pg": stored_isf(folder / "jitter", "pg", KICK_CHARGE),
+             "vdd": stored_isf(folder / "jitter", "vdd", SUPPLY_KICK * SUPPLY_WIDTH)}
+    half = measure_isf(header, netlist, mro, folder / "half", corner, band, vctrl, vb,
+                       KICK_CHARGE / 2, nodes=["out"], supply_kick=SUPPLY_KICK / 2, kvco=kvco)[0]
+    spaced = measure_isf(header, netlist, mro, folder / "spaced", corner, band, vctrl, vb,
+                         nodes=["out", "pg"], supply_kick=0.0, kvco=kvco, spacing=12)[0]
+    for label, found in (("half", half), ("spaced", spaced)):
+        for node, gamma in found.items():
+            own = bench[node]
+            if node == "vdd":
+                own, gamma = own - np.mean(own), gamma - np.mean(gamma)
+            print(f"check_{label}_{node}_rms_ratio = "
+                  f"{np.sqrt(np.mean(gamma ** 2) / np.mean(own ** 2)):.4g}")
+            if node != "vdd":
+                print(f"check_{label}_{node}_dc_ratio = {np.mean(gamma) / np.mean(own):.4g}")
+    dc, floor = supply_dc(half["vdd"])
+    print(f"check_half_supply_gain_mhz_v = {dc / 2 / np.pi / 1e6:.4g}")
+    print(f"check_half_supply_floor_mhz_v = {floor / 2 / np.pi / 1e6:.4g}")
 
 
 def spent():

@@ -153,12 +153,6 @@ def rms_jitter(frequency, ssb, carrier, low=LOW_HZ, high=HIGH_HZ):
 
 # supply ripple
 
-def supply_gain(sensitivity):
-    """Frequency per volt of slow supply ripple, Hz/V, from the supply
-    sensitivity function in rad/(V s) over the cycle: its DC part."""
-    return float(np.mean(sensitivity)) / (2 * np.pi)
-
-
 def ripple_jitter(frequency, error, gain, amplitude_pp, carrier):
     """Jitter from a sine on the supply at each frequency: (rms, peak to
     peak), seconds. error is 1 - H(f) on the same grid. The ripple moves

@@ -148,6 +148,13 @@ def test_ripple_jitter_of_a_known_gain():
     assert rms[0] == pytest.approx(5e-4 / np.sqrt(2) / (2 * np.pi * FREQUENCY), rel=1e-9)
 
 
-def test_supply_gain_is_the_dc_part():
+def test_supply_dc_part_and_its_floor():
     phases = 2 * np.pi * np.arange(32) / 32
-    assert noise.supply_gain(2 * np.pi * 1e6 + 5e9 * np.sin(4 * phases)) == pytest.approx(1e6)
+    shape = 5e9 * np.sin(4 * phases) + 2e9 * np.cos(8 * phases)
+    dc, floor = isf.supply_dc(2 * np.pi * 1e6 + shape)
+    assert dc == pytest.approx(2 * np.pi * 1e6, rel=1e-6)
+    assert floor == pytest.approx(0, abs=1.0)
+    scatter = np.random.default_rng(1).normal(0, 1e8, 32)
+    dc, floor = isf.supply_dc(-2 * np.pi * 1e6 + shape + scatter)
+    assert dc < 0
+    assert floor == pytest.approx(2 * 1e8 / np.sqrt(32), rel=0.5)
