@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/sauqpll.toml
 CORNER ?= tt
 
-.PHONY: sim test unit signoff osc bias calhandover loop-two loop-whole pump lock clean divider prescaler phases crossings lockwindow
+.PHONY: sim test unit signoff osc bias calhandover loop-two loop-whole pump lock clean divider prescaler phases crossings lockwindow jitter
 
 # closed loop on transistors at one corner
 sim:
@@ -26,6 +26,10 @@ prescaler:
 
 phases:
 	$(SIGNOFF) sim $(CONFIG) phases --corner $(CORNER)
+
+# jitter estimate with its own calibration, not in CI
+jitter:
+	$(PYTHON) benches/isf.py --corner $(CORNER)
 
 unit:
 	$(PYTHON) -m pytest -q tests

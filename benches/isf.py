@@ -33,7 +33,9 @@ KICK_CHARGE = 2e-15
 KICK_WIDTH = 2e-12
 SPACING_CYCLES = 4
 WINDOW_CYCLES = 2
-SETTLE_CYCLES = 96
+# decay a cycle of the slowest mode, searched
+TAIL_RATIOS = np.arange(0.05, 0.951, 0.01)
+SETTLE_CYCLES = 64
 # golden section of a cycle
 ROTATION = (3 - 5 ** 0.5) / 2
 STEPS_PER_CYCLE = 200
@@ -58,17 +60,24 @@ OFFSETS_HZ = (1e6, 1e7, 1e8)
 
 # isf measurement
 
-def kick_shifts(time, reference, kicked, kick_times, window=WINDOW_CYCLES):
+def kick_shifts(time, reference, kicked, kick_times, window=WINDOW_CYCLES, ratios=None):
     """Phase shift of each kick and the phase at which it fell.
 
     time maps "reference" and "kicked" to the time axes of two runs from the
     same state, one without kicks. Their rising zero crossings are paired
-    cycle by cycle, so a drift that both runs share cancels. The lag of the
-    kicked run, averaged over the last window crossings before each kick and
-    before the end, steps at each kick, and the phase shift is -2 pi times
-    the step over the period (positive where the crossings come earlier).
+    cycle by cycle, so a drift that both runs share cancels, and the lag of
+    the kicked run steps at each kick. After its first cycle a kick's lag
+    still creeps along the ring's slowest mode, a decay by a ratio r a cycle
+    that is the same for every kick, so in the crossings from the second
+    after a kick to the next kick the lag is A_j + B_j r^k, k the crossing's
+    count from the kick. r is the one of ratios (TAIL_RATIOS by default)
+    with the least squares over every window, and A_j, the settled lag, is
+    taken from the fit. The phase shift of kick j
+    is -2 pi (A_j - A_j-1) / T, positive where the crossings come earlier.
+    Before the first kick the lag is the mean of the last window crossings.
     The phase of a kick is 2 pi (t_kick - t_edge) / T, t_edge the kicked
-    run's last rising crossing before it and T the reference's cycle there. Returns (phases, shifts, T)."""
+    run's last rising crossing before it and T the reference's cycle there.
+    Returns (phases, shifts, T, r, the squares at each of ratios)."""
     edges = measure.crossings(time["reference"], reference)
     moved = measure.crossings(time["kicked"], kicked)
     kick_times = np.asarray(kick_times, dtype=float)
@@ -85,21 +94,41 @@ def kick_shifts(time, reference, kicked, kick_times, window=WINDOW_CYCLES):
         raise measure.MeasureError("the kicked run's crossings do not pair with the reference's")
     lag = moved[:count] - edges[:count]
     edges = edges[:count]
+
+    # crossings of each window, clear of the kicks by a quarter cycle
     ends = np.append(kick_times, time["kicked"][-1])
-    starts = np.append(time["kicked"][0], kick_times)
-    levels = []
-    for number, (start, end) in enumerate(zip(starts, ends)):
-        inside = np.nonzero(edges < end - period / 4)[0][-window:]
-        if inside.size < window or edges[inside[0]] < start + period:
-            raise measure.MeasureError(f"window {number} holds too few settled crossings")
-        levels.append(lag[inside].mean())
+    first = np.nonzero(edges < ends[0] - period / 4)[0][-window:]
+    if first.size < window or edges[first[0]] < time["kicked"][0] + period:
+        raise measure.MeasureError("too few crossings before the first kick")
+    windows = []
+    for number, (start, end) in enumerate(zip(kick_times, ends[1:])):
+        inside = np.nonzero((edges > start) & (edges < end - period / 4))[0][1:]
+        if inside.size < 3:
+            raise measure.MeasureError(f"window {number + 1} holds too few crossings")
+        windows.append((inside - inside[0] + 1, lag[inside]))
+
+    ratios = TAIL_RATIOS if ratios is None else np.atleast_1d(ratios)
+    best, squares = None, []
+    for ratio in ratios:
+        settled, residual = [], 0.0
+        for counts, values in windows:
+            basis = np.column_stack([np.ones(counts.size), ratio ** counts])
+            solution = np.linalg.lstsq(basis, values, rcond=None)[0]
+            settled.append(solution[0])
+            residual += float(np.sum((basis @ solution - values) ** 2))
+        squares.append(residual)
+        if best is None or residual < best[0]:
+            best = (residual, ratio, settled)
+    _, ratio, settled = best
+    levels = np.concatenate([[lag[first].mean()], settled])
     shifts = -2 * np.pi * np.diff(levels) / period
+
     before = np.searchsorted(moved, kick_times) - 1
     if np.any(before < 0) or np.any(before + 1 >= count):
         raise measure.MeasureError("a kick falls outside the crossings")
     local = edges[before + 1] - edges[before]
     phases = 2 * np.pi * np.mod((kick_times - moved[before]) / local, 1.0)
-    return phases, shifts, period
+    return phases, shifts, period, float(ratio), np.array(squares)
 
 
 def on_grid(phases, values, points=KICKS):
@@ -402,34 +431,47 @@ def measure_isf(header, netlist, mro, folder, corner, band, vctrl, vb, charge=KI
         jobs.append((deck, name))
     run_all(jobs, folder)
 
-    found = {}
-    for name, node, size, volts in cases[1:]:
-        found[node or "vdd"] = isf_from_runs(folder / "reference.raw", folder / f"{name}.raw",
-                                             times, size if node else volts * SUPPLY_WIDTH)
+    kicked = cases[1:]
+    gammas, ratio = isf_from_runs(folder / "reference.raw",
+                                  [folder / f"{name}.raw" for name, *_ in kicked], times,
+                                  [size if node else volts * SUPPLY_WIDTH
+                                   for _, node, size, volts in kicked])
+    found = {node or "vdd": gamma for (_, node, _, _), gamma in zip(kicked, gammas)}
+    found["tail_ratio"] = ratio
     return found, rawfile.last(folder / "reference.raw"), period, vctrl
 
 
-def isf_from_runs(reference_raw, kicked_raw, times, size):
-    """ISF on KICKS equal phases from a reference run and a kicked run,
-    per unit of kick (coulomb, or volt second on the supply)."""
+def isf_from_runs(reference_raw, kicked_raws, times, sizes):
+    """ISF on KICKS equal phases from a reference run and kicked runs, per
+    unit of kick (coulomb, or volt second on the supply), and the decay
+    ratio of the slowest mode. Every run kicks the same ring, so one ratio,
+    the best over all of them together, serves them all."""
     reference = rawfile.last(reference_raw)
-    kicked = rawfile.last(kicked_raw)
-    phases, shifts, _ = kick_shifts({"reference": reference["time"], "kicked": kicked["time"]},
-                                    reference["v(i)"] - reference["v(ib)"],
-                                    kicked["v(i)"] - kicked["v(ib)"], times)
-    return on_grid(phases, shifts / size)
+    signal = reference["v(i)"] - reference["v(ib)"]
+    runs = []
+    for raw in kicked_raws:
+        kicked = rawfile.last(raw)
+        runs.append(({"reference": reference["time"], "kicked": kicked["time"]},
+                     kicked["v(i)"] - kicked["v(ib)"]))
+    squares = sum(kick_shifts(axes, signal, moved, times)[4] for axes, moved in runs)
+    ratio = TAIL_RATIOS[int(np.argmin(squares))]
+    found = []
+    for (axes, moved), size in zip(runs, sizes):
+        phases, shifts = kick_shifts(axes, signal, moved, times, ratios=ratio)[:2]
+        found.append(on_grid(phases, shifts / size))
+    return found, float(ratio)
 
 
 def node_isf(gamma, node, band):
     """ISF of a device terminal; None for a node held by a source. An off
     bank switch's plate floats on its capacitor, so its ISF is taken as the
     follower gate's."""
+    if node in ("vdd", "vss", "vb", "vctrl"):
+        return None
     if node in gamma:
         return gamma[node]
     if re.fullmatch(r"s\d", node) and not band >> int(node[1]) & 1:
         return gamma["g"]
-    if node in ("vdd", "vss", "vb", "vctrl"):
-        return None
     raise measure.MeasureError(f"no ISF for node {node}")
 
 
@@ -564,6 +606,7 @@ def jitter_figures(header, netlist, levels, folder, corner, band, vctrl, loop):
     figures["supply_floor_mhz_v"] = floor / 2 / np.pi / 1e6
     figures["reset_pulse_ps"] = pulse * 1e12
     figures["ring_ghz"] = 1 / period / 1e9
+    figures["tail_ratio"] = gamma["tail_ratio"]
     figures["isf_vctrl_v"] = vctrl
     figures["isf_out_rms_per_fc"] = float(np.sqrt(np.mean(gamma["out"] ** 2)) * 1e-15)
     for device, (gamma_eff, white, flicker) in sources.items():
@@ -609,14 +652,17 @@ def main():
         checks(header, netlist, levels[0], folder, corner, preset["band"], vctrl, preset["kvco"])
 
 
-def stored_isf(folder, node, size, spacing=SPACING_CYCLES):
-    """ISF of a node from the runs already in folder."""
+def stored_isf(folder, names, sizes, spacing=SPACING_CYCLES):
+    """isf_from_runs over the runs already in folder, at the period of its
+    last settling run."""
     settled = rawfile.last(Path(folder) / "settle.raw")
     edges = measure.crossings(settled["time"], settled["v(i)"] - settled["v(ib)"])
     period = float(np.mean(np.diff(edges)))
     times = kick_times((WINDOW_CYCLES + 1.5) * period, period, KICKS, spacing)
-    return isf_from_runs(Path(folder) / "reference.raw", Path(folder) / f"kick_{node}.raw",
-                         times, size)
+    gammas, ratio = isf_from_runs(Path(folder) / "reference.raw",
+                                  [Path(folder) / f"kick_{name}.raw" for name in names],
+                                  times, sizes)
+    return dict(zip(names, gammas)), ratio
 
 
 def checks(header, netlist, mro, folder, corner, band, vctrl, kvco):
@@ -624,14 +670,15 @@ def checks(header, netlist, mro, folder, corner, band, vctrl, kvco):
     follower output and pg with the kicks 12 cycles apart; prints the rms and
     the DC part of each against the bench's own."""
     vb = float(rawfile.last(folder / "jitter" / "bias.raw")["v(vb)"][0])
-    bench = {"out": stored_isf(folder / "jitter", "out", KICK_CHARGE),
-             "pg": stored_isf(folder / "jitter", "pg", KICK_CHARGE),
-             "vdd": stored_isf(folder / "jitter", "vdd", SUPPLY_KICK * SUPPLY_WIDTH)}
+    names = kicked_nodes(band) + ["vdd"]
+    sizes = [KICK_CHARGE] * (len(names) - 1) + [SUPPLY_KICK * SUPPLY_WIDTH]
+    bench, _ = stored_isf(folder / "jitter", names, sizes)
     half = measure_isf(header, netlist, mro, folder / "half", corner, band, vctrl, vb,
                        KICK_CHARGE / 2, nodes=["out"], supply_kick=SUPPLY_KICK / 2, kvco=kvco)[0]
     spaced = measure_isf(header, netlist, mro, folder / "spaced", corner, band, vctrl, vb,
                          nodes=["out", "pg"], supply_kick=0.0, kvco=kvco, spacing=12)[0]
     for label, found in (("half", half), ("spaced", spaced)):
+        print(f"check_{label}_tail_ratio = {found.pop('tail_ratio'):.3g}")
         for node, gamma in found.items():
             own = bench[node]
             if node == "vdd":

@@ -23,10 +23,11 @@ def shift_of(phase):
     return 0.02 * np.sin(phase) + 0.006 * np.cos(2 * phase) + 0.004
 
 
-def runs(sign=1.0):
+def runs(sign=1.0, tail=0.0, spacing=4):
     """A reference and a kicked sine with the same slow drift; each kick
-    advances the phase by sign * shift_of(its phase)."""
-    times = isf.kick_times(4.37 * PERIOD, PERIOD, kicks=isf.KICKS, spacing=4)
+    advances the phase by sign * shift_of(its phase), all but the share tail
+    of it at once and that share over a time constant of three cycles."""
+    times = isf.kick_times(4.37 * PERIOD, PERIOD, kicks=isf.KICKS, spacing=spacing)
     time = np.arange(0, times[-1] + 7 * PERIOD, STEP)
     drift = 0.3 * (time / time[-1]) ** 2
     base = 2 * np.pi * FREQUENCY * time + drift
@@ -35,22 +36,36 @@ def runs(sign=1.0):
     for moment in times:
         at = np.interp(moment, time, phase)
         kicked_at.append(np.mod(at, 2 * np.pi))
-        phase = phase + sign * shift_of(at) * (time >= moment)
+        after = np.clip(time - moment, 0, None)
+        settling = 1 - tail * np.exp(-after / (3 * PERIOD))
+        phase = phase + sign * shift_of(at) * (time >= moment) * settling
     return time, np.sin(base), np.sin(phase), times, np.array(kicked_at)
+
+
+def shifts_of(time, reference, kicked, times):
+    phases, shifts, period, ratio, _ = isf.kick_shifts({"reference": time, "kicked": time},
+                                                       reference, kicked, times)
+    return phases, shifts, period, ratio
 
 
 def test_kick_shifts_recover_a_known_isf():
     time, reference, kicked, times, kicked_at = runs()
-    phases, shifts, period = isf.kick_shifts({"reference": time, "kicked": time},
-                                             reference, kicked, times)
+    phases, shifts, period, _ = shifts_of(time, reference, kicked, times)
     assert period == pytest.approx(PERIOD, rel=1e-3)
     assert np.max(np.abs(np.angle(np.exp(1j * (phases - kicked_at))))) < 5e-3
     assert np.allclose(shifts, shift_of(kicked_at), atol=2e-4)
 
 
+def test_a_slow_tail_is_followed_to_its_end():
+    time, reference, kicked, times, kicked_at = runs(tail=0.4)
+    _, shifts, _, ratio = shifts_of(time, reference, kicked, times)
+    assert ratio == pytest.approx(np.exp(-1 / 3), abs=0.02)
+    assert np.allclose(shifts, shift_of(kicked_at), atol=5e-4)
+
+
 def test_a_retarding_kick_reads_negative():
     time, reference, kicked, times, kicked_at = runs(sign=-1.0)
-    _, shifts, _ = isf.kick_shifts({"reference": time, "kicked": time}, reference, kicked, times)
+    _, shifts, _, _ = shifts_of(time, reference, kicked, times)
     assert np.allclose(shifts, -shift_of(kicked_at), atol=2e-4)
     assert not np.allclose(shifts, shift_of(kicked_at), atol=2e-3)
 
@@ -59,28 +74,37 @@ def test_isf_from_raw_files_per_coulomb(tmp_path):
     time, reference, kicked, times, _ = runs()
     write_raw(tmp_path / "reference.raw", time, {"v(i)": reference / 2, "v(ib)": -reference / 2})
     write_raw(tmp_path / "kicked.raw", time, {"v(i)": kicked / 2, "v(ib)": -kicked / 2})
-    gamma = isf.isf_from_runs(tmp_path / "reference.raw", tmp_path / "kicked.raw", times, CHARGE)
+    (gamma,), _ = isf.isf_from_runs(tmp_path / "reference.raw", [tmp_path / "kicked.raw"], times,
+                                    [CHARGE])
     grid = 2 * np.pi * np.arange(isf.KICKS) / isf.KICKS
     assert np.allclose(gamma * CHARGE, shift_of(grid), atol=1e-3)
     assert not np.allclose(gamma * CHARGE, 2 * shift_of(grid), atol=5e-3)
+
+
+def test_held_nodes_have_no_isf_even_beside_the_supply_function():
+    gamma = {"out": np.ones(32), "g": np.full(32, 2.0), "vdd": np.full(32, 1e9)}
+    assert isf.node_isf(gamma, "vdd", 5) is None
+    assert isf.node_isf(gamma, "s1", 5) is gamma["g"]
+    with pytest.raises(measure.MeasureError):
+        isf.node_isf(gamma, "s0", 5)
 
 
 def test_missing_or_truncated_raw_file_fails(tmp_path):
     time, reference, kicked, times, _ = runs()
     write_raw(tmp_path / "reference.raw", time, {"v(i)": reference / 2, "v(ib)": -reference / 2})
     with pytest.raises(rawfile.RawFileError):
-        isf.isf_from_runs(tmp_path / "reference.raw", tmp_path / "kicked.raw", times, CHARGE)
+        isf.isf_from_runs(tmp_path / "reference.raw", [tmp_path / "kicked.raw"], times, [CHARGE])
     path = write_raw(tmp_path / "kicked.raw", time, {"v(i)": kicked / 2, "v(ib)": -kicked / 2})
     blob = path.read_bytes()
     path.write_bytes(blob[: len(blob) * 2 // 3])
     with pytest.raises(rawfile.RawFileError):
-        isf.isf_from_runs(tmp_path / "reference.raw", path, times, CHARGE)
+        isf.isf_from_runs(tmp_path / "reference.raw", [path], times, [CHARGE])
 
 
 def test_kicks_too_close_for_their_window_fail():
-    time, reference, kicked, times, _ = runs()
+    time, reference, kicked, times, _ = runs(spacing=1)
     with pytest.raises(measure.MeasureError):
-        isf.kick_shifts({"reference": time, "kicked": time}, reference, kicked, times, window=6)
+        shifts_of(time, reference, kicked, times)
 
 
 def test_flat_phase_noise_integrates_to_its_jitter():
