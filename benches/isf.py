@@ -168,12 +168,13 @@ def kick_times(start, period, kicks=KICKS, spacing=SPACING_CYCLES):
 
 
 def pulse_train(times, width, level, base=0.0):
-    """PWL points of one rectangular pulse at each time, with 0.2 ps edges."""
-    edge = 0.2e-12
+    """PWL of one trapezoid pulse at each time, width between its half
+    levels and edges of a quarter of that, so each holds level x width."""
+    edge = width / 4
     points = [(0.0, base)]
     for moment in times:
-        points += [(moment - width / 2 - edge, base), (moment - width / 2, base + level),
-                   (moment + width / 2, base + level), (moment + width / 2 + edge, base)]
+        points += [(moment - (width + edge) / 2, base), (moment - (width - edge) / 2, base + level),
+                   (moment + (width - edge) / 2, base + level), (moment + (width + edge) / 2, base)]
     return "PWL(" + " ".join(f"{t:.6e} {v:.6e}" for t, v in points) + ")"
 
 
@@ -204,7 +205,7 @@ def isf_deck(name, header, netlist, mro, band, vctrl, vb, vdd, period, state=Non
         times = np.array([])
     else:
         times = kick_times((WINDOW_CYCLES + 1.5) * period, period, kicks, spacing)
-        stop = times[-1] + (spacing + 1) * period
+        stop = times[-1] + (spacing + 0.6) * period
     step = period / STEPS_PER_CYCLE
     bits = " ".join("vdd" if band >> bit & 1 else "0" for bit in range(BANK))
     supply = pulse_train(times, SUPPLY_WIDTH, supply_kick, vdd) if supply_kick else f"{vdd:.5f}"
@@ -395,7 +396,8 @@ def kicked_nodes(band):
 
 
 def measure_isf(header, netlist, mro, folder, corner, band, vctrl, vb, charge=KICK_CHARGE,
-                nodes=None, supply_kick=SUPPLY_KICK, kvco=None, spacing=SPACING_CYCLES):
+                nodes=None, supply_kick=SUPPLY_KICK, kvco=None, spacing=SPACING_CYCLES,
+                ratio=None):
     """ISF of every kicked node (rad/C) and of the supply (rad/(V s)) on
     KICKS equal phases, with the reference run's plot, the ring's period and
     the vctrl it ran at. With kvco, a ring settled more than AIM off N times
@@ -435,17 +437,17 @@ def measure_isf(header, netlist, mro, folder, corner, band, vctrl, vb, charge=KI
     gammas, ratio = isf_from_runs(folder / "reference.raw",
                                   [folder / f"{name}.raw" for name, *_ in kicked], times,
                                   [size if node else volts * SUPPLY_WIDTH
-                                   for _, node, size, volts in kicked])
+                                   for _, node, size, volts in kicked], ratio)
     found = {node or "vdd": gamma for (_, node, _, _), gamma in zip(kicked, gammas)}
     found["tail_ratio"] = ratio
     return found, rawfile.last(folder / "reference.raw"), period, vctrl
 
 
-def isf_from_runs(reference_raw, kicked_raws, times, sizes):
+def isf_from_runs(reference_raw, kicked_raws, times, sizes, ratio=None):
     """ISF on KICKS equal phases from a reference run and kicked runs, per
     unit of kick (coulomb, or volt second on the supply), and the decay
     ratio of the slowest mode. Every run kicks the same ring, so one ratio,
-    the best over all of them together, serves them all."""
+    the best over all of them together unless one is given, serves them all."""
     reference = rawfile.last(reference_raw)
     signal = reference["v(i)"] - reference["v(ib)"]
     runs = []
@@ -453,8 +455,9 @@ def isf_from_runs(reference_raw, kicked_raws, times, sizes):
         kicked = rawfile.last(raw)
         runs.append(({"reference": reference["time"], "kicked": kicked["time"]},
                      kicked["v(i)"] - kicked["v(ib)"]))
-    squares = sum(kick_shifts(axes, signal, moved, times)[4] for axes, moved in runs)
-    ratio = TAIL_RATIOS[int(np.argmin(squares))]
+    if ratio is None:
+        squares = sum(kick_shifts(axes, signal, moved, times)[4] for axes, moved in runs)
+        ratio = TAIL_RATIOS[int(np.argmin(squares))]
     found = []
     for (axes, moved), size in zip(runs, sizes):
         phases, shifts = kick_shifts(axes, signal, moved, times, ratios=ratio)[:2]
@@ -497,6 +500,9 @@ def reset_pulse(header, netlist, folder, vdd):
     two over the last cycle)."""
     import lockwindow
     deck, _ = lockwindow.deck(header, netlist, vdd, np.zeros(0))
+    # a 4 ps step, not the lock window's 2, holds the 50 ps pulse to about a picosecond
+    step = f"{lockwindow.STEP:g}"
+    deck = deck.replace(f"tran {step} ", "tran 4e-12 ").replace(f" 0 {step}\n", " 0 4e-12\n")
     deck = deck.replace("write lockwindow.raw v(ref) v(fb) v(lock_sample)",
                         "write pulse.raw v(up) v(dn)")
     reference = lockwindow.FIRST_EDGE + lockwindow.PERIOD * np.arange(lockwindow.LEAD_IN)
@@ -666,15 +672,17 @@ def stored_isf(folder, names, sizes, spacing=SPACING_CYCLES):
 
 
 def checks(header, netlist, mro, folder, corner, band, vctrl, kvco):
-    """The follower output and the supply kicked at half the size, and the
-    follower output and pg with the kicks 12 cycles apart; prints the rms and
-    the DC part of each against the bench's own."""
+    """The follower output and the supply kicked at half the size, read with
+    the bench's own decay ratio, and the follower output and pg with the
+    kicks 12 cycles apart; prints the rms and the DC part of each against
+    the bench's own."""
     vb = float(rawfile.last(folder / "jitter" / "bias.raw")["v(vb)"][0])
     names = kicked_nodes(band) + ["vdd"]
     sizes = [KICK_CHARGE] * (len(names) - 1) + [SUPPLY_KICK * SUPPLY_WIDTH]
-    bench, _ = stored_isf(folder / "jitter", names, sizes)
+    bench, ratio = stored_isf(folder / "jitter", names, sizes)
     half = measure_isf(header, netlist, mro, folder / "half", corner, band, vctrl, vb,
-                       KICK_CHARGE / 2, nodes=["out"], supply_kick=SUPPLY_KICK / 2, kvco=kvco)[0]
+                       KICK_CHARGE / 2, nodes=["out"], supply_kick=SUPPLY_KICK / 2, kvco=kvco,
+                       ratio=ratio)[0]
     spaced = measure_isf(header, netlist, mro, folder / "spaced", corner, band, vctrl, vb,
                          nodes=["out", "pg"], supply_kick=0.0, kvco=kvco, spacing=12)[0]
     for label, found in (("half", half), ("spaced", spaced)):
