@@ -539,9 +539,10 @@ def loop_values(loop, corner):
 def jitter_figures(header, netlist, levels, folder, corner, band, vctrl, loop):
     """Random jitter and ripple jitter estimates at the lock point.
 
-    loop holds kvco (Hz/V), divide and either icp (A) or code and lsb, with
-    r1, c1 and c2 where they differ from the filter's; with frequency and
-    closed (H(f), complex) the model's own H is used. Returns {name: value}:
+    loop holds kvco (Hz/V), the pump code and either icp (A) or the pump's
+    lsb, with divide, r1, c1 and c2 where they differ from N = 16 and the
+    filter's; with frequency and closed (H(f), complex) the model's own H is
+    used. folder must be a run folder of its own. Returns {name: value}:
     jitter_ps, ripple_jitter_ps and L(f) by source at 1, 10 and 100 MHz."""
     folder = own_folder(folder)
     mro = next(Path(level) for level in levels if Path(level).stem == "mro")
@@ -566,8 +567,7 @@ def jitter_figures(header, netlist, levels, folder, corner, band, vctrl, loop):
             for device, source in sources.items()}
 
     # loop sources
-    spicerun.run(pump_noise_deck(header, netlist, corner.vdd, values.get("code", 0) or
-                                 int(round(values["icp"] / values["lsb"])), vctrl),
+    spicerun.run(pump_noise_deck(header, netlist, corner.vdd, values["code"], vctrl),
                  folder, "pumpnoise")
     pump = rawfile.last(folder / "pumpnoise.raw")
     pump_white, pump_flicker = noise.white_and_flicker(np.real(pump["frequency"]),

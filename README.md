@@ -138,6 +138,7 @@ ss_cold and ss_lowrc pair slow devices with low passives, where the bias has the
     make phases CORNER=ff
     make prescaler CORNER=ss
     make lockwindow   # the detector's lock window at the five corners, not in CI
+    make jitter CORNER=ss   # the jitter estimate with its own calibration, not in CI
     make crossings    # the short benches at 64 crossings, hours of CPU, not in CI
 
 `.ci/run` installs the Python packages of `requirements.txt` and calls `make test`. ngspice 45 with OSDI, the ASAP7 PDK in `$PDK_ROOT` and `signoff` come with the machine.
@@ -211,3 +212,30 @@ ngspice finds no operating point for the whole loop without a shunt on every nod
 The loop is locked when, over the last 32 reference cycles, exactly one feedback edge falls on each reference edge, the phase error at the PFD inputs (feedback rising edge minus reference rising edge, both at vdd/2) stays within 25 ps, half the detector's lock window, and it moves by at most 2 ps peak to peak. Its mean is printed as `static_offset_ps`. `count_ok` holds when 16 rising edges of out_i fall between successive feedback edges over that span. `sign_ok` holds when vctrl falls across the first reference edge after release where the reference leads (the oscillator gain is negative) or rises where it lags. Power is the mean from the supply over the same span, buffers, dummy loads and lane wiring included and the bench's reference driver excluded. Over the same span the bench prints the ripple on vctrl peak to peak (`ripple_mv`), its 250 MHz tone and a reference-spur estimate from that tone by narrow-band FM (`spur_dbc`, each sideband beta/2). These are recorded, not gated. The spur is an upper estimate, because it is read on vctrl and not on the triode gates behind their resistors.
 
 `make loop-two CORNER=X` keeps a second form for the record, the settling run with a behavioural ring and divider (`benches/models/vcodiv.sp`) and ten cycles on transistors. Every corner of the sign-off runs the whole transistor loop; the second form was not run with the warm-up flow.
+
+### Jitter estimate
+
+`benches/isf.py` gives the integrated random jitter and the jitter from supply ripple as model estimates. ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter of a noiseless run is never used. The ring's phase noise is built instead from its impulse sensitivity function (ISF), measured with small charge kicks in a transient, and from the noise of its devices, read by .noise at the operating points of the cycle, by the relations of A. Hajimiri and T. H. Lee, "A General Theory of Phase Noise in Electrical Oscillators". The equations are in `model/noise.py`. The model bench calls `jitter_figures(header, netlist, levels, folder, corner, band, vctrl, loop)` at its lock point, with a run folder of its own. `python3 benches/isf.py --corner C` (or `make jitter CORNER=C`) first does the loop bench's calibration (`pll.calibrate`, `pll.pump_dc`, the trim code from `pll.icp_code` at N = 16) and then prints the same figures. `--checks` adds the kick-size and kick-spacing checks.
+
+**Impulse sensitivity.** The ring runs alone at the band and vctrl of calibration, with vb held at the bias block's operating point and the on bits of the bank tied to vdd. The buffers are left out, because each takes a phase through a 3 fF coupling capacitor. The ring settles for 64 cycles from a forced swing, and vctrl moves along the band's gain, at most twice with 32 cycles of settling each, until the ring runs within 0.2 % of N times 250 MHz. Every later run starts from that state, each node set by .ic, and uses trap with a largest step of 1/200 of the period. A reference run has no kick. Each other run puts 32 kicks of 2 fC (1 mA for 2 ps between half levels) into one node of the cell xi, 4.382 cycles apart, so that their phases spread evenly over the cycle even where the period is a percent off. The lag of the kicked run's rising crossings of i - ib behind those of the reference steps at each kick. The reference run cancels the drift that the ring still has at a held vctrl (ring_drift). After its first cycle a kick's lag still creeps along the ring's slowest mode, which decays by a ratio r a cycle that is the same for every kick and every node, so the lag over the crossings from the second after a kick to the next kick is fitted as A + B r^k, with one r for all the runs of a corner. The settled lag A gives the phase shift, and the phase of the kick is read from the crossing before it. The shifts are interpolated onto 32 equal phases and divided by the charge, so the ISF is in rad/C and no q_max is needed.
+
+The nodes kicked are the follower output (out), the follower gate (g), the node x between Cc and Rf, the PMOS gate pg, and the plate of every bank branch whose switch is on. The plate of an off branch floats on its capacitor and takes the gate's ISF. Nodes held by a source (vdd, vss, vb, vctrl) have none. The four cells are identical and run 90 degrees apart, so the ISF of a node of another cell, and its operating points, are those of cell xi shifted by a quarter or half cycle. The rms and DC parts of each source's effective ISF, which are all that the phase noise uses, are then the same in every cell, and one cell's noise counts four times.
+
+**Device noise.** Every device of the cell (follower M1, latch M2, triode PMOS Mp, bank switches Ms0 to Ms3, resistors Rf, Rg and Rb) is placed alone in one deck with each terminal held by a source at its voltage from the reference run. Its drain current passes a 0 V source, and a current-controlled voltage source of 1 ohm, which is noiseless, gives it to .noise as a voltage. The sources are moved by alter to each of the 32 phases, and .noise reads each device at 100 kHz, 1, 10 and 100 MHz, to which S(f) = A/f + B is fitted. The resistors are read once. Each source's effective ISF is Gamma_d - Gamma_s over its drain and source (a resistor's two ends), and over the 32 phases
+
+    S_phi(f) = [ mean(Gamma_eff^2 B) + mean(Gamma_eff sqrt(A))^2 / f ] / (2 pi f)^2,
+
+so white noise takes the rms of the effective ISF and flicker noise its DC part, each weighted by the noise at its phase. L(f) = S_phi(f) / 2.
+
+**Loop sources and shaping.** The output noise is the sum of the sources below, each through its transfer to the output phase. H(f) is the closed-loop transfer, 1 at DC, from the model, or for this bench's own runs from the type-II loop with R1 = 8 kohm x rscale, C1 = 22 pF x cscale, C2 = 0.37 pF x cscale, Icp = code x LSB, Kvco from calibration and the 2 ns sampling delay. The jitter is sqrt(2 integral L(f) df) from 100 kHz to 100 MHz over 2 pi N x 250 MHz.
+
+| Source | Level | Transfer |
+|---|---|---|
+| ring | above, four cells | 1 - H(f) |
+| charge pump | .noise of the pump and its bias at the trim code, up and dn both on, output held at the lock vctrl, times the reset pulse over the reference period; the pulse is the width of up and dn with reference and feedback edges together, from the lock window bench's deck | 2 pi N H(f) / Icp |
+| R1 | 4kT R1 | Kvco / (j f) F(f) (1 - H(f)), F from R1's branch to vctrl |
+| reference | floor of -150 dBc/Hz at 250 MHz | N H(f) |
+| divider | floor of -160 dBc/Hz at 250 MHz, assumed, not simulated | N H(f) |
+| phase detector | floor of -160 dBc/Hz at 250 MHz, assumed, not simulated | N H(f) |
+
+**Supply ripple.** One more run puts 32 kicks of 100 mV for 20 ps on vdd, the supply of the ring and of its band bits (vb stays held), which gives the supply sensitivity function in rad/(V s). Ripple from 1 to 100 MHz reaches the phase only through its DC part (V. Kratyuk, I. Vytyaz, U. Moon and K. Mayaram, "Analysis of Supply and Ground Noise Sensitivity in Ring and LC Oscillators", Section III.B and Section IV: a ring takes supply noise at baseband and at harmonics tied to its number of stages). The measured function holds harmonics 4, 8 and 12 of the cycle, the four cells switching alike, so a fit of DC and those harmonics leaves the numerical scatter, and twice its standard error on the DC part is printed as the floor. The gain used is |DC| plus that floor, an upper estimate. A sine of 10 mV peak to peak at f swings the free-running phase by gain x 5 mV / f, and the loop leaves |1 - H(f)| of it. `ripple_jitter_ps` is the worst rms jitter over 1 to 100 MHz (`ripple_jitter_pp_ps` is its peak to peak).
