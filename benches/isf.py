@@ -500,13 +500,20 @@ def reset_pulse(header, netlist, folder, vdd):
     two over the last cycle)."""
     import lockwindow
     deck, _ = lockwindow.deck(header, netlist, vdd, np.zeros(0))
-    # a 4 ps step, not the lock window's 2, holds the 50 ps pulse to about a picosecond
-    step = f"{lockwindow.STEP:g}"
-    deck = deck.replace(f"tran {step} ", "tran 4e-12 ").replace(f" 0 {step}\n", " 0 4e-12\n")
     deck = deck.replace("write lockwindow.raw v(ref) v(fb) v(lock_sample)",
                         "write pulse.raw v(up) v(dn)")
     reference = lockwindow.FIRST_EDGE + lockwindow.PERIOD * np.arange(lockwindow.LEAD_IN)
-    spicerun.run(deck, folder, "pulse")
+    # a 4 ps step holds the 50 ps pulse to about a picosecond at half the
+    # cost, but at ff it stopped on the first time point, so the lock
+    # window's own 2 ps step follows
+    step = f"{lockwindow.STEP:g}"
+    try:
+        spicerun.run(deck.replace(f"tran {step} ", "tran 4e-12 ")
+                     .replace(f" 0 {step}\n", " 0 4e-12\n"), folder, "pulse")
+    except spicerun.SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        spicerun.run(deck, folder, "pulse")
     plot = rawfile.last(Path(folder) / "pulse.raw")
     widths = []
     for name in ("v(up)", "v(dn)"):
