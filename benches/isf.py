@@ -504,8 +504,9 @@ def reset_pulse(header, netlist, folder, vdd):
                         "write pulse.raw v(up) v(dn)")
     reference = lockwindow.FIRST_EDGE + lockwindow.PERIOD * np.arange(lockwindow.LEAD_IN)
     # a 4 ps step holds the 50 ps pulse to about a picosecond at half the
-    # cost, but at ff it stopped on the first time point, so the lock
-    # window's own 2 ps step follows
+    # cost. At ff ngspice found no operating point for this deck at 4 or
+    # 2 ps (singular at the pump's gate capacitor), and did with a 100 Mohm
+    # shunt, so that follows at the lock window's own step.
     step = f"{lockwindow.STEP:g}"
     try:
         spicerun.run(deck.replace(f"tran {step} ", "tran 4e-12 ")
@@ -513,7 +514,7 @@ def reset_pulse(header, netlist, folder, vdd):
     except spicerun.SimulationError as error:
         if "timestep too small" not in str(error).lower():
             raise
-        spicerun.run(deck, folder, "pulse")
+        spicerun.run(deck.replace("rshunt=1e9", "rshunt=1e8"), folder, "pulse")
     plot = rawfile.last(Path(folder) / "pulse.raw")
     widths = []
     for name in ("v(up)", "v(dn)"):
