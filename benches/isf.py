@@ -504,13 +504,13 @@ def reset_pulse(header, netlist, folder, vdd):
                         "write pulse.raw v(up) v(dn)")
     reference = lockwindow.FIRST_EDGE + lockwindow.PERIOD * np.arange(lockwindow.LEAD_IN)
     # a 4 ps step holds the 50 ps pulse to about a picosecond at half the
-    # cost. At ff ngspice found no operating point for this deck at 4 or
-    # 2 ps (singular at the pump's gate capacitor), and did with a 100 Mohm
-    # shunt, so that follows at the lock window's own step.
+    # cost. At ff ngspice found no operating point for this deck (singular
+    # at the pump's gate capacitor) and did with a 100 Mohm shunt, which
+    # lengthened the pulse there by 0.1 ps at 2 ps steps.
     step = f"{lockwindow.STEP:g}"
+    deck = deck.replace(f"tran {step} ", "tran 4e-12 ").replace(f" 0 {step}\n", " 0 4e-12\n")
     try:
-        spicerun.run(deck.replace(f"tran {step} ", "tran 4e-12 ")
-                     .replace(f" 0 {step}\n", " 0 4e-12\n"), folder, "pulse")
+        spicerun.run(deck, folder, "pulse")
     except spicerun.SimulationError as error:
         if "timestep too small" not in str(error).lower():
             raise
