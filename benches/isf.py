@@ -505,8 +505,8 @@ def reset_pulse(header, netlist, folder, vdd):
     reference = lockwindow.FIRST_EDGE + lockwindow.PERIOD * np.arange(lockwindow.LEAD_IN)
     # a 4 ps step holds the 50 ps pulse to about a picosecond at half the
     # cost. At ff ngspice found no operating point for this deck (singular
-    # at the pump's gate capacitor) and did with a 100 Mohm shunt, which
-    # lengthened the pulse there by 0.1 ps at 2 ps steps.
+    # at the pump's gate capacitor) and did with a 100 Mohm shunt. With the
+    # shunt the pulse there was 42.1 ps at 4 ps steps and 40.7 ps at 2 ps.
     step = f"{lockwindow.STEP:g}"
     deck = deck.replace(f"tran {step} ", "tran 4e-12 ").replace(f" 0 {step}\n", " 0 4e-12\n")
     try:

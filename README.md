@@ -239,3 +239,31 @@ so white noise takes the rms of the effective ISF and flicker noise its DC part,
 | phase detector | floor of -160 dBc/Hz at 250 MHz, assumed, not simulated | N H(f) |
 
 **Supply ripple.** One more run puts 32 kicks of 100 mV for 20 ps on vdd, the supply of the ring and of its band bits (vb stays held), which gives the supply sensitivity function in rad/(V s). Ripple from 1 to 100 MHz reaches the phase only through its DC part (V. Kratyuk, I. Vytyaz, U. Moon and K. Mayaram, "Analysis of Supply and Ground Noise Sensitivity in Ring and LC Oscillators", Section III.B and Section IV: a ring takes supply noise at baseband and at harmonics tied to its number of stages). The measured function holds harmonics 4, 8 and 12 of the cycle, the four cells switching alike, so a fit of DC and those harmonics leaves the numerical scatter, and twice its standard error on the DC part is printed as the floor. The gain used is |DC| plus that floor, an upper estimate. A sine of 10 mV peak to peak at f swings the free-running phase by gain x 5 mV / f, and the loop leaves |1 - H(f)| of it. `ripple_jitter_ps` is the worst rms jitter over 1 to 100 MHz (`ripple_jitter_pp_ps` is its peak to peak).
+
+The figures below are model estimates from `python3 benches/isf.py --corner C` on the schematic: tt (with `--checks`) and ss on commit a9fedcc, ff on commit 70f4d58, which differs from a9fedcc only in how the detector's pulse run finds its operating point. Phase noise is L(f) at the output, in dBc/Hz at 1, 10 and 100 MHz.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band, vctrl of the ISF runs | 5, 0.2353 V | 1, 0.2418 V | 13, 0.2139 V |
+| ring in the ISF runs | 3.998 GHz | 3.995 GHz | 4.006 GHz |
+| trim code, reset pulse | 34, 51.9 ps | 34, 68.4 ps | 37, 42.1 ps |
+| jitter, 100 kHz to 100 MHz | 3.09 ps | 3.35 ps | 2.77 ps |
+| total | -99.4, -98.9, -122.2 | -97.7, -98.1, -121.3 | -102.3, -99.9, -121.1 |
+| ring, through 1 - H | -106.3, -105.6, -124.9 | -102.1, -102.3, -122.2 | -107.6, -105.0, -124.0 |
+| R1 | -100.8, -100.2, -125.7 | -100.1, -100.4, -128.9 | -104.5, -101.8, -124.5 |
+| charge pump | -110.7, -112.8, -138.4 | -110.1, -112.0, -140.6 | -112.7, -114.7, -137.6 |
+| reference floor | -125.4, -127.4, -153.0 | -125.5, -127.2, -155.8 | -125.4, -127.4, -150.2 |
+| divider floor, detector floor (each) | -135.4, -137.4, -163.0 | -135.5, -137.2, -165.8 | -135.4, -137.4, -160.2 |
+| free-running ring | -85.1, -105.2, -125.2 | -82.2, -102.3, -122.4 | -84.4, -104.4, -124.4 |
+| decay ratio of the slowest mode a cycle | 0.70 | 0.80 | 0.63 |
+| supply function, DC part and floor | +6.6, 22.4 MHz/V | -485.8, 79.6 MHz/V | +296.2, 20.4 MHz/V |
+| ripple jitter, rms (peak to peak), worst ripple frequency | 0.47 (1.33) ps, 3.5 MHz | 9.30 (26.3) ps, 3.2 MHz | 5.21 (14.7) ps, 4.1 MHz |
+| CPU of the jitter part (calibration not counted) | 87 s | 82 s | 97 s |
+
+The estimate lies under the 5 ps of the jitter row and the 4 ps of its stretch row at the three corners run. The row itself is judged by the model bench, which is not built yet (signoff/pending). R1's thermal noise through the oscillator gain is the largest source within the loop bandwidth, and the ring takes over above it. Within the ring the follower and the latch give about half the noise and Rg, Rb and the triode PMOS most of the rest (tt: M1 22 %, M2 23 %, Rg 15 %, Mp 15 %, Rb 14 %, Rf 4 %, on bank switches 7 % at 1 MHz).
+
+The checks at tt read the follower output and the supply again at half the kick and the follower output and pg with the kicks 12.382 cycles apart. At half the kick the rms of the output's ISF moved by +4.8 % and its DC part by +1.7 %, and the rms of the supply function's AC part by +7.7 %. With the wider spacing the rms rose by 5.0 % (out) and 5.9 % (pg) and the DC parts by 0.7 % and 6.3 %, so the bench's ISF reads about 5 % low, 0.4 dB of the ring's phase noise.
+
+The DC part of the supply function is not resolved at tt: +6.6 MHz/V against a floor of 22.4 MHz/V, and -7.5 MHz/V against 44.5 MHz/V at half the kick. The oscillator bench's pushing at 4.0 GHz in the sign-off run named under Results corresponds to 19 MHz/V at tt, 114 MHz/V at ss and 285 MHz/V at ff. The kicks read the ring's response within a few cycles with vb held, and pushing reads the settled ring with its bias and buffers, so the two need not agree. At ff the two agree within 4 %, and at ss the kicks give a gain four times that of pushing. The ripple figure is recorded and gates nothing.
+
+The jitter part is aimed at 90 CPU seconds a corner. At ff it took 97 s, because band 13 has three bank switches on, so it needs nine runs of 37 ns (the reference, seven kicked nodes and the supply) where tt and ss need eight and seven.
