@@ -46,10 +46,11 @@ AIM = 2e-3
 AIM_MOVES = 2
 # cells of the ring and the nodes of one cell that carry a noise source
 CELL = "xi"
+CELLS_IN_RING = 4
 KICKED = ("out", "g", "x", "pg")
 BANK = 4
 NOISE_FREQUENCIES = (1e5, 1e6, 1e7, 1e8)
-# floors at the reference, referred to its 250 MHz
+# floors referred to the 250 MHz reference; divider and detector are assumed, not simulated
 REFERENCE_FLOOR_DBC = -150.0
 DIVIDER_FLOOR_DBC = -160.0
 DETECTOR_FLOOR_DBC = -160.0
@@ -185,7 +186,7 @@ def cell_node(node):
     return "q" if node == "out" else f"xmro.{CELL}.{node}"
 
 
-def saved_nodes(band):
+def saved_nodes():
     nodes = ["i", "ib", "q", "qb"] + [cell_node(node) for node in KICKED if node != "out"]
     nodes += [cell_node(f"s{bit}") for bit in range(BANK)]
     return nodes
@@ -223,7 +224,7 @@ def isf_deck(name, header, netlist, mro, band, vctrl, vb, vdd, period, state=Non
     if node is not None:
         lines.append(f"ikick 0 {cell_node(node)} "
                      f"{pulse_train(times, KICK_WIDTH, charge / KICK_WIDTH)}")
-    saved = " ".join(f"v({name})" for name in saved_nodes(band))
+    saved = " ".join(f"v({name})" for name in saved_nodes())
     if name == "settle":
         run = [f"tran {step:.4e} {stop:.6e} {stop - 6 * period:.6e} {step:.4e}",
                f"write {name}.raw all"]
@@ -490,8 +491,6 @@ def oscillator_sources(gamma, devices, noise_of, band):
         sources[device] = (gamma_eff, white, flicker)
     return sources
 
-
-CELLS_IN_RING = 4
 
 
 def reset_pulse(header, netlist, folder, vdd):
