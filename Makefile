@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/sauqpll.toml
 CORNER ?= tt
 
-.PHONY: sim test unit signoff osc bias calhandover loop-two loop-whole pump lock clean divider prescaler phases crossings lockwindow model params mromodel logic logic-synth
+.PHONY: sim test unit signoff osc bias calhandover loop-two loop-whole pump lock clean divider prescaler phases crossings lockwindow model params mromodel logic logic-synth jitter
 
 # closed loop on transistors at one corner
 sim:
@@ -54,6 +54,9 @@ params: $(PARAMS_CORNERS:%=params-%)
 params-%:
 	rm -rf build/params/$*
 	-$(SIGNOFF) sim $(CONFIG) model --corner $* --out build/params/$*
+# jitter estimate with its own calibration, not in CI
+jitter:
+	$(PYTHON) benches/isf.py --corner $(CORNER)
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -154,6 +154,7 @@ ss_cold and ss_lowrc pair slow devices with low passives, where the bias has the
     make lockwindow   # the detector's lock window at the five corners, not in CI
     make mromodel CORNER=ss   # the ring model against a schematic run at the lock point
     make logic        # the controller's reset test and logic bench, then its synthesis check
+    make jitter CORNER=ss   # the jitter estimate with its own calibration, not in CI
     make crossings    # the short benches at 64 crossings, hours of CPU, not in CI
 
 `.ci/run` installs the Python packages of `requirements.txt`, and Icarus Verilog with apt-get where it is missing, and calls `make test`. ngspice 45 with OSDI, the ASAP7 PDK in `$PDK_ROOT` and `signoff` come with the machine.
@@ -460,3 +461,57 @@ On commit c83e9ae, with the model's parameter files from `make params` on commit
 | drift_rising_ss_lowrc | likewise, 0.2657 to 0.3043 V against 0.1752 to 0.2809 V |
 
 The drift misses agree with the model bench's own drift spans (Model, Controller registers): at tt, ss and ss_lowrc the whole drift needs more room on each side of the target than DRIFT = 40 leaves.
+### Jitter estimate
+
+`benches/isf.py` gives the integrated random jitter and the jitter from supply ripple as model estimates. ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter of a noiseless run is never used. The ring's phase noise is built instead from its impulse sensitivity function (ISF), measured with small charge kicks in a transient, and from the noise of its devices, read by .noise at the operating points of the cycle, by the relations of A. Hajimiri and T. H. Lee, "A General Theory of Phase Noise in Electrical Oscillators". The equations are in `model/noise.py`. The model bench calls `jitter_figures(header, netlist, levels, folder, corner, band, vctrl, loop)` at its lock point, with a run folder of its own. `python3 benches/isf.py --corner C` (or `make jitter CORNER=C`) first does the loop bench's calibration (`pll.calibrate`, `pll.pump_dc`, the trim code from `pll.icp_code` at N = 16) and then prints the same figures. `--checks` adds the kick-size and kick-spacing checks.
+
+**Impulse sensitivity.** The ring runs alone at the band and vctrl of calibration, with vb held at the bias block's operating point and the on bits of the bank tied to vdd. The buffers are left out, because each takes a phase through a 3 fF coupling capacitor. The ring settles for 64 cycles from a forced swing, and vctrl moves along the band's gain, at most twice with 32 cycles of settling each, until the ring runs within 0.2 % of N times 250 MHz. Every later run starts from that state, each node set by .ic, and uses trap with a largest step of 1/200 of the period. A reference run has no kick. Each other run puts 32 kicks of 2 fC (1 mA for 2 ps between half levels) into one node of the cell xi, 4.382 cycles apart, so that their phases spread evenly over the cycle even where the period is a percent off. The lag of the kicked run's rising crossings of i - ib behind those of the reference steps at each kick. The reference run cancels the drift that the ring still has at a held vctrl (ring_drift). After its first cycle a kick's lag still creeps along the ring's slowest mode, which decays by a ratio r a cycle that is the same for every kick and every node, so the lag over the crossings from the second after a kick to the next kick is fitted as A + B r^k, with one r for all the runs of a corner. The settled lag A gives the phase shift, and the phase of the kick is read from the crossing before it. The shifts are interpolated onto 32 equal phases and divided by the charge, so the ISF is in rad/C and no q_max is needed.
+
+The nodes kicked are the follower output (out), the follower gate (g), the node x between Cc and Rf, the PMOS gate pg, and the plate of every bank branch whose switch is on. The plate of an off branch floats on its capacitor and takes the gate's ISF. Nodes held by a source (vdd, vss, vb, vctrl) have none. The four cells are identical and run 90 degrees apart, so the ISF of a node of another cell, and its operating points, are those of cell xi shifted by a quarter or half cycle. The rms and DC parts of each source's effective ISF, which are all that the phase noise uses, are then the same in every cell, and one cell's noise counts four times.
+
+**Device noise.** Every device of the cell (follower M1, latch M2, triode PMOS Mp, bank switches Ms0 to Ms3, resistors Rf, Rg and Rb) is placed alone in one deck with each terminal held by a source at its voltage from the reference run. Its drain current passes a 0 V source, and a current-controlled voltage source of 1 ohm, which is noiseless, gives it to .noise as a voltage. The sources are moved by alter to each of the 32 phases, and .noise reads each device at 100 kHz, 1, 10 and 100 MHz, to which S(f) = A/f + B is fitted. The resistors are read once. Each source's effective ISF is Gamma_d - Gamma_s over its drain and source (a resistor's two ends), and over the 32 phases
+
+    S_phi(f) = [ mean(Gamma_eff^2 B) + mean(Gamma_eff sqrt(A))^2 / f ] / (2 pi f)^2,
+
+so white noise takes the rms of the effective ISF and flicker noise its DC part, each weighted by the noise at its phase. L(f) = S_phi(f) / 2.
+
+**Loop sources and shaping.** The output noise is the sum of the sources below, each through its transfer to the output phase. H(f) is the closed-loop transfer, 1 at DC, from the model, or for this bench's own runs from the type-II loop with R1 = 8 kohm x rscale, C1 = 22 pF x cscale, C2 = 0.37 pF x cscale, Icp = code x LSB, Kvco from calibration and the 2 ns sampling delay. The jitter is sqrt(2 integral L(f) df) from 100 kHz to 100 MHz over 2 pi N x 250 MHz.
+
+| Source | Level | Transfer |
+|---|---|---|
+| ring | above, four cells | 1 - H(f) |
+| charge pump | .noise of the pump and its bias at the trim code, up and dn both on, output held at the lock vctrl, times the reset pulse over the reference period; the pulse is the width of up and dn with reference and feedback edges together, from the lock window bench's deck | 2 pi N H(f) / Icp |
+| R1 | 4kT R1 | Kvco / (j f) F(f) (1 - H(f)), F from R1's branch to vctrl |
+| reference | floor of -150 dBc/Hz at 250 MHz | N H(f) |
+| divider | floor of -160 dBc/Hz at 250 MHz, assumed, not simulated | N H(f) |
+| phase detector | floor of -160 dBc/Hz at 250 MHz, assumed, not simulated | N H(f) |
+
+**Supply ripple.** One more run puts 32 kicks of 100 mV for 20 ps on vdd, the supply of the ring and of its band bits (vb stays held), which gives the supply sensitivity function in rad/(V s). Ripple from 1 to 100 MHz reaches the phase only through its DC part (V. Kratyuk, I. Vytyaz, U. Moon and K. Mayaram, "Analysis of Supply and Ground Noise Sensitivity in Ring and LC Oscillators", Section III.B and Section IV: a ring takes supply noise at baseband and at harmonics tied to its number of stages). The measured function holds harmonics 4, 8 and 12 of the cycle, the four cells switching alike, so a fit of DC and those harmonics leaves the numerical scatter, and twice its standard error on the DC part is printed as the floor. The gain used is |DC| plus that floor, an upper estimate. A sine of 10 mV peak to peak at f swings the free-running phase by gain x 5 mV / f, and the loop leaves |1 - H(f)| of it. `ripple_jitter_ps` is the worst rms jitter over 1 to 100 MHz (`ripple_jitter_pp_ps` is its peak to peak).
+
+The figures below are model estimates from `python3 benches/isf.py --corner C` on the schematic: tt (with `--checks`) and ss on commit a9fedcc, ff on commit 70f4d58, which differs from a9fedcc only in how the detector's pulse run finds its operating point. Phase noise is L(f) at the output, in dBc/Hz at 1, 10 and 100 MHz.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band, vctrl of the ISF runs | 5, 0.2353 V | 1, 0.2418 V | 13, 0.2139 V |
+| ring in the ISF runs | 3.998 GHz | 3.995 GHz | 4.006 GHz |
+| trim code, reset pulse | 34, 51.9 ps | 34, 68.4 ps | 37, 42.1 ps |
+| jitter, 100 kHz to 100 MHz | 3.09 ps | 3.35 ps | 2.77 ps |
+| total | -99.4, -98.9, -122.2 | -97.7, -98.1, -121.3 | -102.3, -99.9, -121.1 |
+| ring, through 1 - H | -106.3, -105.6, -124.9 | -102.1, -102.3, -122.2 | -107.6, -105.0, -124.0 |
+| R1 | -100.8, -100.2, -125.7 | -100.1, -100.4, -128.9 | -104.5, -101.8, -124.5 |
+| charge pump | -110.7, -112.8, -138.4 | -110.1, -112.0, -140.6 | -112.7, -114.7, -137.6 |
+| reference floor | -125.4, -127.4, -153.0 | -125.5, -127.2, -155.8 | -125.4, -127.4, -150.2 |
+| divider floor, detector floor (each) | -135.4, -137.4, -163.0 | -135.5, -137.2, -165.8 | -135.4, -137.4, -160.2 |
+| free-running ring | -85.1, -105.2, -125.2 | -82.2, -102.3, -122.4 | -84.4, -104.4, -124.4 |
+| decay ratio of the slowest mode a cycle | 0.70 | 0.80 | 0.63 |
+| supply function, DC part and floor | +6.6, 22.4 MHz/V | -485.8, 79.6 MHz/V | +296.2, 20.4 MHz/V |
+| ripple jitter, rms (peak to peak), worst ripple frequency | 0.47 (1.33) ps, 3.5 MHz | 9.30 (26.3) ps, 3.2 MHz | 5.21 (14.7) ps, 4.1 MHz |
+| CPU of the jitter part (calibration not counted) | 87 s | 82 s | 97 s |
+
+The estimate lies under the 5 ps of the jitter row and the 4 ps of its stretch row at the three corners run. The row itself is judged by the model bench, which is not built yet (signoff/pending). R1's thermal noise through the oscillator gain is the largest source within the loop bandwidth, and the ring takes over above it. Within the ring the follower and the latch give about half the noise and Rg, Rb and the triode PMOS most of the rest (tt: M1 22 %, M2 23 %, Rg 15 %, Mp 15 %, Rb 14 %, Rf 4 %, on bank switches 7 % at 1 MHz).
+
+The checks at tt read the follower output and the supply again at half the kick and the follower output and pg with the kicks 12.382 cycles apart. At half the kick the rms of the output's ISF moved by +4.8 % and its DC part by +1.7 %, and the rms of the supply function's AC part by +7.7 %. With the wider spacing the rms rose by 5.0 % (out) and 5.9 % (pg) and the DC parts by 0.7 % and 6.3 %, so the bench's ISF reads about 5 % low, 0.4 dB of the ring's phase noise.
+
+The DC part of the supply function is not resolved at tt: +6.6 MHz/V against a floor of 22.4 MHz/V, and -7.5 MHz/V against 44.5 MHz/V at half the kick. The oscillator bench's pushing at 4.0 GHz in the sign-off run named under Results corresponds to 19 MHz/V at tt, 114 MHz/V at ss and 285 MHz/V at ff. The kicks read the ring's response within a few cycles with vb held, and pushing reads the settled ring with its bias and buffers, so the two need not agree. At ff the two agree within 4 %, and at ss the kicks give a gain four times that of pushing. The ripple figure is recorded and gates nothing.
+
+The jitter part is aimed at 90 CPU seconds a corner. At ff it took 97 s, because band 13 has three bank switches on, so it needs nine runs of 37 ns (the reference, seven kicked nodes and the supply) where tt and ss need eight and seven.
