@@ -24,6 +24,7 @@ import pll  # noqa: E402
 import rawfile  # noqa: E402
 import spicerun  # noqa: E402
 from model import estimate, params as model_params, sequencer  # noqa: E402
+from model.loop import from_params  # noqa: E402
 from model.timestep import LAW, Pll, Ring  # noqa: E402
 
 TAPS = ("vl", "vm", "vh")
@@ -366,4 +367,33 @@ def run(corner, folder, header, netlist, pump):
         print(f"bw_max_mhz = {max(item.bandwidth_hz for item in loops) / 1e6:.3f}")
         print(f"peaking_db = {max(item.peaking_db for item in loops):.3f}")
         print(f"lock_us = {max(times) * 1e6:.3f}")
+
+    # jitter at N = 16, in the band and with the code that the sequence gives
+    import isf
+    levels = [spicerun.upper_level(folder, level) for level in spicerun.LEVELS]
+    chosen = next((item for item in loops if item.divide == pll.DIVIDE), None)
+    if chosen is None:
+        raise measure.MeasureError(f"N = {pll.DIVIDE} has no trimmed loop for the jitter estimate")
+    grid = np.geomspace(1e4, 1e9, 601)
+    linear = from_params(params, chosen.icp, chosen.kvco, pll.DIVIDE)
+    figures = isf.jitter_figures(header, netlist, levels, folder / "jitter", corner, chosen.band,
+                                 chosen.vlock,
+                                 {"kvco": chosen.kvco, "code": chosen.icp,
+                                  "icp": chosen.icp * params["pump"]["lsb_a"],
+                                  "divide": pll.DIVIDE, "r1": params["filter"]["r1"],
+                                  "c1": params["filter"]["c1"], "c2": params["filter"]["c2"],
+                                  "frequency": grid, "closed": linear.closed(grid)})
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+
+    # ring model at the lock point of N = 16, against a schematic run there
+    import cellop
+    ring = cellop.mro_predictions(header, netlist, levels, folder, corner, band, vlock, bias)
+    print(f"ring model at band {band}, vctrl {vlock:.4f} V: latch share {ring['latch_share']}, "
+          f"pushing by path {ring['pushing_paths']}", file=sys.stderr)
+    print(f"mro_f_pred_ghz = {ring['f_pred_hz'] / 1e9:.4f}")
+    print(f"mro_f_meas_ghz = {ring['f_meas_hz'] / 1e9:.4f}")
+    print(f"mro_f_err_pct = {ring['f_err_pct']:.2f}")
+    print(f"mro_startup_gain = {ring['startup_gain']:.4f}")
+    print(f"mro_pushing_pred_pct = {ring['pushing_pred_pct']:.4f}")
     print(f"model bench: {clock.time() - started:.0f} s", file=sys.stderr)
