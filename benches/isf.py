@@ -549,7 +549,9 @@ def jitter_figures(header, netlist, levels, folder, corner, band, vctrl, loop):
     loop holds kvco (Hz/V), the pump code and either icp (A) or the pump's
     lsb, with divide, r1, c1 and c2 where they differ from N = 16 and the
     filter's; with frequency and closed (H(f), complex) the model's own H is
-    used. folder must be a run folder of its own. Returns {name: value}:
+    used; reset_s, the detector's reset pulse, serves in place of this
+    function's own pulse run. folder must be a run folder of its own.
+    Returns {name: value}:
     jitter_ps, ripple_jitter_ps and L(f) by source at 1, 10 and 100 MHz."""
     folder = own_folder(folder)
     mro = next(Path(level) for level in levels if Path(level).stem == "mro")
@@ -579,7 +581,9 @@ def jitter_figures(header, netlist, levels, folder, corner, band, vctrl, loop):
     pump = rawfile.last(folder / "pumpnoise.raw")
     pump_white, pump_flicker = noise.white_and_flicker(np.real(pump["frequency"]),
                                                        np.abs(pump["onoise_spectrum"]) ** 2)
-    pulse = reset_pulse(header, netlist, folder, corner.vdd)
+    # the model bench measures the detector's reset pulse once, for the model
+    pulse = loop["reset_s"] if "reset_s" in loop else reset_pulse(header, netlist, folder,
+                                                                      corner.vdd)
     duty = pulse * REFERENCE_HZ
     pump_psd = duty * (pump_white + pump_flicker / frequency)
     floor = {name: 2 * noise.from_decibels(level) for name, level in

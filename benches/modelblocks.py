@@ -382,7 +382,8 @@ def run(corner, folder, header, netlist, pump):
                                   "icp": chosen.icp * params["pump"]["lsb_a"],
                                   "divide": pll.DIVIDE, "r1": params["filter"]["r1"],
                                   "c1": params["filter"]["c1"], "c2": params["filter"]["c2"],
-                                  "frequency": grid, "closed": linear.closed(grid)})
+                                  "frequency": grid, "closed": linear.closed(grid),
+                                  "reset_s": params["pfd"]["reset_s"]})
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
 

@@ -30,22 +30,24 @@ First review
      - severe
      - fc = 9 MHz, zero at fc/10, pole at 6 fc (R1 = 8 kohm, C1 = 22 pF,
        C2 = 0.37 pF); icp is set from the measured oscillator gain
-     - pending: bandwidth_low, bandwidth_high, peaking, model_agreement
+     - bandwidth_low, bandwidth_high, peaking (model bench, N = 14 to 18);
+       pending: model_agreement
    * - R2
      - The taps cannot settle vctrl while C1 hangs on it (tau 433 ns against
        a 64 ns window), so icp comes out 2.4 times high
      - severe
      - a series switch opens R1 and C1 during calibration and a second switch
        holds C1 at vm; the taps drive only C2 and the ring's PMOS gates
-     - cal_settle_vl, cal_settle_vm, cal_settle_vh, cal_c1_hold;
-       pending: lock_time
+     - cal_settle_vl, cal_settle_vm, cal_settle_vh, cal_c1_hold; lock_time
+       (the model with the measured tap source)
    * - R3
      - A bare triode Rv gives 8 to 15 GHz/V, an icp code of 4 to 8 and
        error code 2
      - severe
      - Rv is a fixed resistor in parallel with the triode PMOS; the pump LSB
        is 1 uA
-     - kvco_3p5, kvco_4p0, kvco_4p5; pending: model (icp code range)
+     - kvco_3p5, kvco_4p0, kvco_4p5; icp_code_low, icp_code_high (model
+       bench, the controller's trim arithmetic)
    * - R4
      - Band span without corner margin, and binary steps larger than a
        band's tuning
@@ -66,13 +68,13 @@ First review
      - minor for the rows, fails bring-up
      - writing div_n or start runs the whole sequence; the band search runs
        again before error code 1
-     - pending: logic_bench (change_n), bringup
+     - logic_sequence (change_n); pending: bringup
    * - R7
      - Bracket counts resolve only 9 to 12 % of Kvco
      - degrades margin
      - the prescaler state is read as the counter's three least significant
        bits
-     - pending: logic_bench (counts against the model's cycles)
+     - logic_sequence (count_known cases); bandwidth_low, bandwidth_high
    * - R8
      - CI time does not fit two cores and the loop run is optimistic
      - severe for CI
@@ -83,7 +85,7 @@ First review
      - Lock settling grows with the slower loop and passes 3 us
      - degrades margin
      - one-cycle count resolution, 32 clean samples, a 50 ps lock window
-     - pending: lock_time
+     - lock_time
 
 Second review
 -------------
@@ -112,7 +114,7 @@ Second review
      - severe
      - the prescaler counts up after a clear (lsb = k after k edges) and the
        count reads 8 x wraps + lsb; a clear input was added
-     - prescaler_decode; logic_bench (the controller's count against the
+     - prescaler_decode; logic_sequence (the controller's count against the
        model's cycles)
    * - S3
      - Overlap measured over a wider control range than the bracket accepts
@@ -196,15 +198,15 @@ Review of the first transistor loop
      - Acquisition from the vm release is never simulated; at ss the slow
        tail takes about 0.85 us
      - degrades margin
-     - not built here: the model's lock time releases at vm
-     - pending: lock_time, model
+     - the model's lock time releases at vm with C1 at vm, no preset
+     - lock_time
    * - L3
      - lock_sample is checked by no bench; the detector's lock window is 60
        to 80 ps at ss and its reset pulse 71 ps
      - degrades margin
      - the controller's lock counter reads lock_sample through a two-flop
-       synchroniser
-     - pending: logic_bench
+       synchroniser; the model bench measures the window and reset pulse
+     - logic_sequence, lock_time
    * - L4
      - The pushing cases at ss step the supply to 0.658 V, under the 0.665 V
        floor
@@ -303,7 +305,8 @@ closed.
      - degrades margin
      - measured by ``make lockwindow`` and listed in the README for the
        controller's lock counter and the model's lock time
-     - pending: logic_bench, model
+     - lock_time (the model bench's own short sweep at each corner),
+       logic_sequence
    * - CL2
      - The hand-over bench read C1 before release, so cal_c1_hold could not
        see the release step
