@@ -111,7 +111,8 @@ def main():
           file=sys.stderr)
     print(f"reset test: {outputs_unknown} unknown output bits, {registers_unknown} unknown register bits",
           file=sys.stderr)
-    print(f"cpu {cpu:.1f} s, wall {time.time() - started:.1f} s", file=sys.stderr)
+    print(f"wall {time.time() - started:.1f} s", file=sys.stderr)
+    print(f"bench cpu: {cpu:.0f} s", file=sys.stderr)
     print(f"failures = {len(misses)}")
     # the calibrate-then-drift cases judge the ring's drift against the taps,
     # the others the controller's own sequence

@@ -617,3 +617,33 @@ Pushing pair still settling at a hot crossing
    oscillator bench stopped (commit 88e5fda). A pair that still settles now
    runs again once, 12 ns longer, and that case then gave 0.0164 %/%
    (commit 071f4cf).
+
+Trim one code high from an unmeasured tap source
+   The first parameter files gave the time-stepped model a tap source of
+   30 kohm, the plan's figure for a bare tap. With C2 at ss that is a 13.3 ns
+   time constant, so vctrl still stood 9.6 mV short of vh when the
+   bracket's 8-cycle settle ended, and the logic bench's lock case at ss,
+   N = 18, trimmed to 39 where the band table gives 38 (parameter files from
+   commit 1a5a7de). The model bench now measures the source at each tap with
+   an AC current into vctrl, bias, loop filter and ring at rest in one deck:
+   1.5 to 7.4 kohm over the corners, 1.5 to 3.6 ns with C2 and the ring's
+   gates. The case then passed (commit c83e9ae).
+
+Jitter pulse run with no operating point at ss_cold
+   The jitter estimate's own run of the detector for its reset pulse found no
+   operating point at ss_cold ("timestep too small" on the reference
+   inverter's output, model bench, commit c84c7c7 before the fix). The model
+   bench already measures the reset pulse in its lock-window sweep, which
+   falls back to KLU there, so the jitter estimate now takes that figure and
+   runs no pulse deck of its own in the bench.
+
+Drift span wider than the bracket can leave
+   The ring at a held vctrl slows by 5.8 to 24.8 % from 0 to 105 C (model
+   bench drift runs, schematic), which needs 22 to 101 mV of vctrl, 77 to
+   246/256 of the bracket span, on each side of the lock point. The bands
+   leave room for 46 (ff) to 94 (ss_cold), so no DRIFT value holds the lock
+   point between the taps over the whole range. DRIFT = 40, 46 and 63 were
+   run through the logic bench (commit 70c2f35); in every case the loop kept
+   lock while vctrl left the taps, at ss down to 0.134 V. It stands under
+   logic_bench and drift_margin in pending; the cure lies in the ring's
+   temperature coefficient or in more tuning a band.

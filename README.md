@@ -31,7 +31,7 @@ Every output carries one divider-equivalent and one prescaler-equivalent clock l
 
 ## Results
 
-Every figure in this section comes from schematic transistor simulation in ngspice, from one `signoff run signoff/sauqpll.toml` on a clean clone of commit 71a684b (`bash .ci/run` with an empty HOME, 2026-12-23), whose circuits and benches are those of this tree. An earlier run on commit 192932e, before the oscillator bench's longer rerun of an unsettled pushing pair and the kicked decks' log check, gave every value of the table the same. No block is drawn, so there is no extracted figure, and no figure comes from a model. The rows and their limits are the specification's, in `signoff/sauqpll.limits.toml`, and the project's own rows are in `signoff/sauqpll.toml`. The table was printed by `python3 benches/results_table.py build/signoff/sauqpll/spec/values.csv` from that run.
+Every figure below comes from one `signoff run signoff/sauqpll.toml` on a clean clone of commit c84c7c7 (`bash .ci/run` with an empty HOME, 2026-12-23). The oscillator, bias, hand-over, phases, divider, prescaler and loop rows are schematic transistor simulation in ngspice. bandwidth_low, bandwidth_high, peaking, lock_time, jitter, ripple_jitter and the icp_code rows are model estimates, computed by the model bench from schematic block runs at the same corner. logic_bench, logic_reset and logic_sequence are RTL simulation in Icarus around the time-stepped model, held at tt because the bench steps the model at the five corners' parameter files itself. No block is drawn, so there is no extracted figure. The rows and their limits are the specification's, in `signoff/sauqpll.limits.toml`, and the project's own rows are in `signoff/sauqpll.toml`. The table was printed by `python3 benches/results_table.py build/signoff/sauqpll/spec/values.csv` from that run.
 
 | Row | Limit | tt | ss | ff | ss_cold | ss_lowrc |
 |---|---|---|---|---|---|---|
@@ -49,17 +49,27 @@ Every figure in this section comes from schematic transistor simulation in ngspi
 | quadrature_4p5 | at most 3 deg | 1.946 | 1.541 | 2.256 | 2.386 | 1.934 |
 | duty_low | at least 47 % | 49.705 | 49.522 | 49.62 | 49.431 | 49.334 |
 | duty_high | at most 53 % | 50.807 | 50.526 | 50.93 | 50.864 | 50.61 |
+| bandwidth_low | at least 10 MHz | 13.617 | 13.481 | 13.554 | 12.431 | 12.636 |
+| bandwidth_high | at most 20 MHz | 14.05 | 13.9 | 14.393 | 13.659 | 13.142 |
+| peaking | at most 1.5 dB | 0.703 | 0.54 | 0.997 | 1.051 | 1.041 |
+| lock_time | at most 3 us | 1.748 | 1.936 | 1.54 | 1.58 | 1.416 |
+| jitter | at most 5 ps | 3.113 | 3.085 | 2.754 | 2.117 | 2.073 |
+| jitter_stretch | at most 4 ps (stretch) | 3.113 | 3.085 | 2.754 | 2.117 | 2.073 |
+| ripple_jitter |  (stretch) | 0.6058 | 7.332 | 4.983 | 2.278 | 1.143 |
 | lock_typical | at least 1 | 1.0 | not run | not run | not run | not run |
 | lock_corners | at least 1 | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 |
 | loop_count | at least 1 | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 |
 | loop_sign | at least 1 | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 |
 | power | at most 16 mW | 10.079 | not run | not run | not run | not run |
 | power_all_corners | at most 16 mW (stretch) | 10.079 | 6.402 | 13.178 | 7.517 | 8.675 |
+| logic_bench | at most 0 | 5.0 | not run | not run | not run | not run |
+| logic_reset | at most 0 | 0.0 | not run | not run | not run | not run |
+| logic_sequence | at most 0 | 0.0 | not run | not run | not run | not run |
 | kvco_3p5 | at least -14.8 GHz/V, at most -4.33 GHz/V | -10.743 | -8.776 | -11.907 | -7.002 | -5.373 |
 | kvco_4p0 | at least -16.92 GHz/V, at most -4.95 GHz/V | -11.789 | -9.991 | -13.039 | -7.929 | -6.571 |
 | kvco_4p5 | at least -19.03 GHz/V, at most -5.57 GHz/V | -13.077 | -9.991 | -14.486 | -9.254 | -7.117 |
-| icp_code_low | at least 20 | 34.0 | 32.0 | 35.0 | 60.0 | 50.0 |
-| icp_code_high | at most 101 | 36.0 | 36.0 | 38.0 | 64.0 | 54.0 |
+| icp_code_low | at least 20 | 34.0 | 34.0 | 36.0 | 58.0 | 49.0 |
+| icp_code_high | at most 101 | 38.0 | 36.0 | 39.0 | 62.0 | 53.0 |
 | icp_moduli_bracketed | at most 0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 | pump_mismatch | at most 5 % | 2.019 | 3.13 | 1.191 | 3.323 | 3.746 |
 | pump_compliance | at most 5 % | 2.863 | 3.225 | 3.281 | 2.626 | 4.35 |
@@ -88,45 +98,39 @@ Every figure in this section comes from schematic transistor simulation in ngspi
 | duty_nominal | at most 0.5 % | 0.244 | 0.029 | 0.27 | 0.122 | 0.059 |
 | prescaler_counts | at most 0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 | prescaler_parked_edges | at most 0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| prescaler_decode | at most 0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 | seed_frequency | at most 2 % | 1.41 | 1.28 | 1.32 | 1.38 | 1.45 |
 | seed_unreachable | at most 0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 
-In that run the loop locked at every corner from a 40 ps step as a whole transistor run, with a static offset at the detector of +2.00 ps (tt), -1.06 ps (ss), -1.10 ps (ff), -1.79 ps (ss_cold) and -0.73 ps (ss_lowrc), settled to 0.08 to 0.91 ps peak to peak over the last 32 cycles, and drew 10.1 mW at tt (6.4 to 13.2 mW over the corners). Over the last 8 ns of its warm-up the ring drifted by -124 (tt), -119 (ss), -33 (ff), +49 (ss_cold) and -53 ppm (ss_lowrc) at a held vctrl. The ripple on vctrl in lock was 0.43 to 1.33 mV peak to peak, and the reference-spur estimate from its 250 MHz tone -59.0 to -71.2 dBc (recorded, not gated). The trim code over N = 14 to 18 stayed within 32 to 64 at every corner.
+In that run the loop locked at every corner from a 40 ps step as a whole transistor run, with a static offset at the detector of +2.00 ps (tt), -1.06 ps (ss), -1.10 ps (ff), -1.79 ps (ss_cold) and -0.73 ps (ss_lowrc), settled to 0.08 to 0.91 ps peak to peak over the last 32 cycles, and drew 10.1 mW at tt (6.4 to 13.2 mW over the corners). They are the same as in the earlier run on commit 71a684b, before the loop bench came to calibrate N = 16 alone. Over the last 8 ns of its warm-up the ring drifted by -124 (tt), -119 (ss), -33 (ff), +49 (ss_cold) and -53 ppm (ss_lowrc) at a held vctrl. The ripple on vctrl in lock was 0.43 to 1.33 mV peak to peak, and the reference-spur estimate from its 250 MHz tone -59.0 to -71.2 dBc (recorded, not gated).
 
-Every row that has a bench is met at the five corners. The static offset at tt sits at the 2 ps aimed at and the ring's drift is not yet cured; both stand in `signoff/pending` (static_offset, ring_drift). The row prescaler_decode was added after that run. The prescaler bench on commit a34b435 (`signoff sim` at each corner, schematic) met it at the five corners, with every count from 0 to 23 decoded right, and gave its other figures as in the table. The bandwidth, peaking and lock-time rows had no bench in that run; the model bench, added since, meets them at the five corners in its own runs (Model, under Benches).
+The model bench gave a lock time of 1.42 to 1.94 us from reset release, a closed-loop bandwidth of 12.4 to 14.4 MHz with at most 1.05 dB of peaking over N = 14 to 18, and trim codes of 34 to 62 (model estimates). Its jitter estimate is 2.07 to 3.11 ps rms from 100 kHz to 100 MHz, with R1's thermal noise the largest source inside the loop bandwidth. The jitter from 10 mV peak to peak of supply ripple is recorded only: 0.61 (tt) to 7.33 ps rms (ss), worst at 3.2 to 4.2 MHz. The supply sensitivity behind it is near its numerical floor at tt and four times the oscillator bench's pushing at ss (Jitter estimate, under Benches), so it is an upper estimate. The ring model's frequency lies 29 to 69 % above the schematic ring at the lock point (Oscillator model).
+
+Every row that has a bench is met at the five corners except logic_bench, whose five calibrate-then-drift cases miss. The loop keeps lock in them, but vctrl leaves the taps, because the ring's frequency at a held vctrl falls by 5.8 to 24.8 % from 0 to 105 C and the margin that the bracket can leave on each side is smaller than that drift (model bench, drift_span_mv of 22 to 101 mV). The controller's own cases all pass, which the own row logic_sequence holds. The miss, the static offset at tt (at the 2 ps aimed at) and the ring's drift stand in `signoff/pending` (logic_bench, drift_margin, static_offset, ring_drift). The model-agreement and flow rows have no bench yet and stand there too.
 
 Halving the oscillator bench's largest time step (`python3 benches/osc.py --corner tt --step-scale 0.5`, 1 ps against 2 ps, commit 0669967, whose ring, buffers and pushing runs are those of this tree, with the bias block that came before the mismatch-hardened one and separate held runs) gave pushing at 3.5, 4.0 and 4.5 GHz of 0.0066, 0.0012 and 0.0097 %/% against 0.0064, 0.0012 and 0.0097 %/% at the full step, so the step moved the figures by 0 to 3 % (schematic). At ss_lowrc an earlier pair of runs (commit 457302b, the same ring, two thirds of that bias's vb feed) moved them by 0 to 4 %. The pair was not run again on the mismatch-hardened bias.
 
 ### CPU time
 
-Each bench prints its own CPU time and that of its simulations on stderr (`bench cpu`, and `cpu` for the phases bench). In the run named above, with eight benches at a time on the eight cores of this machine, they were as below (`python3 benches/cpu_table.py build/signoff/sauqpll`, from the benches' own logs):
+Each bench prints its own CPU time and that of its simulations on stderr (`bench cpu`). In the run named above, with eight benches at a time on the eight cores of this machine, they were as below (`python3 benches/cpu_table.py build/signoff/sauqpll`, from the benches' own logs; the logic bench's two lines were read from its log, which printed them in another form in that run):
 
 | Bench | CPU minutes, five corners | Largest corner |
 |---|---|---|
-| biastaps | 6.4 | 1.4 (tt) |
-| biastaps, rerun for the planted fault bias_tap_pair_fins | 6.0 | 1.3 (ss_cold) |
-| calhandover | 11.2 | 2.6 (ff) |
-| divider | 6.0 | 1.2 (ff) |
-| divider, rerun for the planted fault divider_n4_polarity | 5.9 | 1.2 (ff) |
-| loop | 66.3 | 14.1 (ff) |
-| osc | 41.5 | 9.6 (ss_cold) |
-| phases | 42.1 | 10.2 (ff) |
-| prescaler | 9.7 | 2.0 (ss_cold) |
-| all benches | 195.0 | |
+| biastaps | 3.6 | 0.8 (ss_cold) |
+| biastaps, rerun for the planted fault bias_tap_pair_fins | 3.4 | 0.8 (ss_cold) |
+| calhandover | 11.9 | 2.8 (ff) |
+| divider | 6.8 | 1.4 (ff) |
+| divider, rerun for the planted fault divider_n4_polarity | 6.3 | 1.3 (ss_lowrc) |
+| logic | 0.8 | 0.8 (tt) |
+| logic, rerun for the planted fault ctrl_trim_ceiling | 0.6 | 0.6 (tt) |
+| loop | 66.8 | 14.3 (ff) |
+| model | 22.8 | 5.2 (ss_lowrc) |
+| osc | 37.0 | 8.5 (ss_cold) |
+| phases | 39.5 | 9.1 (ff) |
+| prescaler | 12.6 | 2.5 (ss_cold) |
+| all benches | 212.1 | |
 
-The whole `.ci/run` took 26.3 minutes on eight cores and 195.3 CPU minutes (user and system time of the run, the unit tests and the package install included). That is under the 200 that a 2-core machine allows in its 120 minutes, and over the 150 aimed at, so the item stands in `signoff/pending` (cpu_budget). The figures move between runs of the same code on a shared machine, by up to a quarter for one bench at one corner (the phases bench at ss_lowrc took 427 and 539 s on commit 62e87bf). The loop (3 ps steps over a 60 ns warm-up and 200 ns after release) and the phases bench (60 seeded runs a corner) take most of it.
-
-Two benches changed after that run. The bias bench runs its 100 us supply ramp at a 20 ns largest step (see Bias), and the prescaler bench has gained its decoding run. Runs of one bench at one corner (`signoff sim`, two at a time on this machine beside other work, schematic) gave these CPU seconds (`bench cpu`) before and after:
-
-| Bench | Commit | tt | ss | ff | ss_cold | ss_lowrc | Five corners |
-|---|---|---|---|---|---|---|---|
-| biastaps | cd5dd99 | 73 | 73 | 82 | 82 | 73 | 383 |
-| biastaps | a34b435 | 39 | 37 | 39 | 44 | 37 | 196 |
-| biastaps with bias_tap_pair_fins | a34b435 | 44 | | | 43 | | |
-| prescaler | cd5dd99 | 120 | 121 | 146 | 143 | 125 | 655 |
-| prescaler | a34b435 | 143 | 142 | 139 | 149 | 152 | 725 |
-
-Every figure of the bias bench and the prescaler bench's three earlier figures were the same in both runs at every corner. The decoding run took 24 to 27 s of the prescaler bench's time at each corner. On commit cd5dd99 the divider bench took 70 to 83 s a corner and the hand-over bench 130 to 191 s, and neither has changed. Their runs are set by what they measure: the divider's four counted frames after one start-up frame at each modulus, at its 4.5 ps step, and the hand-over's whole calibration sequence at its 25 points a ring cycle, capped at 8 ps.
+The whole `.ci/run` took 30.7 minutes on eight cores and 212.5 CPU minutes (user and system time of the run, the unit tests and the package install included). That is over the 200 that a 2-core machine allows in its 120 minutes, so the item stands in `signoff/pending` (cpu_budget). The figures move between runs of the same code on a shared machine, by up to a quarter for one bench at one corner. The loop (3 ps steps over a 60 ns warm-up and 200 ns after release), the phases bench (60 seeded runs a corner), the oscillator bench and the model bench (the calibration of every modulus, then the jitter runs) take most of it.
 
 ## Sign-off
 
@@ -282,7 +286,7 @@ The controller reads a count as eight times the wraps plus the three bits after 
 
 ### Loop
 
-`benches/pll.py` first does on the ring and its bias what calibration does: a binary band search at vm and a bracket at vl and vh for every modulus from 14 to 18, both between the taps that the transistor bias block gives at that corner, and a DC run of the pump at code 64 for its LSB, its up and down mismatch at the taps and its droop at 0.15 and 0.45 V. The trim code follows as the controller will compute it, icp = 2 pi fc N / (R1 |Kvco| LSB) with fc = 9 MHz, R1 = 8 kohm times rscale, the LSB measured at that corner and the gain of the band bracketed for each modulus. The bench prints the smallest and largest code over N = 14 to 18 and the moduli that no band brackets.
+`benches/pll.py` first does on the ring and its bias what calibration does at N = 16: a binary band search at vm and a bracket at vl and vh, both between the taps that the transistor bias block gives at that corner, and a DC run of the pump at code 64 for its LSB, its up and down mismatch at the taps and its droop at 0.15 and 0.45 V. The trim code follows as icp = 2 pi fc N / (R1 |Kvco| LSB) with fc = 9 MHz, R1 = 8 kohm times rscale, the LSB measured at that corner and the gain of the bracketed band. The range of the trim over N = 14 to 18 and the moduli that no band brackets are the model bench's figures (icp_code_min, icp_code_max, icp_moduli_missing), from the controller's own arithmetic.
 
 The loop then runs at N = 16. A 60 ns warm-up with the pump code at zero, the reference held low and vctrl held by a bench source lets the ring, its buffers and vb settle from the operating point. vctrl and C1 are preset for the drift still to come and for the offset that lets a 40 ps phase step excite no slow closed-loop mode, and one probe of 9.5 ns from the warm-up's last state, with vctrl still held and a secant step where needed, brings the ring within 1e-4 of its aim. The loop goes on from the probe's last state. The bias block starts from its own operating point, solved with no shunt, because the loop deck's shunt puts vb 2 to 3.5 mV off and from there vb still fell about 14 uV/ns 60 ns into the warm-up at ss. The reference, a pulse source with 20 ps edges through two inverters, is placed 40 ps ahead of the next feedback edge, and the pump code ramps on over the 0.5 ns before a point 2 ns ahead of that edge. The run goes on 200 ns after release at a 3 ps maximum step, and the bench prints the warm-up's drift over its last 8 ns (warm_drift_ppm) and the static offset as recorded figures.
 
@@ -485,6 +489,8 @@ so white noise takes the rms of the effective ISF and flicker noise its DC part,
 | reference | floor of -150 dBc/Hz at 250 MHz | N H(f) |
 | divider | floor of -160 dBc/Hz at 250 MHz, assumed, not simulated | N H(f) |
 | phase detector | floor of -160 dBc/Hz at 250 MHz, assumed, not simulated | N H(f) |
+
+In the model bench the same function runs at the band and trim code that the model's sequence gives for N = 16, on the linear loop's own H(f), with the detector's reset pulse from the bench's lock-window sweep in place of the runner's pulse run. Its figures from the sign-off run are under Results.
 
 **Supply ripple.** One more run puts 32 kicks of 100 mV for 20 ps on vdd, the supply of the ring and of its band bits (vb stays held), which gives the supply sensitivity function in rad/(V s). Ripple from 1 to 100 MHz reaches the phase only through its DC part (V. Kratyuk, I. Vytyaz, U. Moon and K. Mayaram, "Analysis of Supply and Ground Noise Sensitivity in Ring and LC Oscillators", Section III.B and Section IV: a ring takes supply noise at baseband and at harmonics tied to its number of stages). The measured function holds harmonics 4, 8 and 12 of the cycle, the four cells switching alike, so a fit of DC and those harmonics leaves the numerical scatter, and twice its standard error on the DC part is printed as the floor. The gain used is |DC| plus that floor, an upper estimate. A sine of 10 mV peak to peak at f swings the free-running phase by gain x 5 mV / f, and the loop leaves |1 - H(f)| of it. `ripple_jitter_ps` is the worst rms jitter over 1 to 100 MHz (`ripple_jitter_pp_ps` is its peak to peak).
 
