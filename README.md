@@ -464,7 +464,10 @@ On commit c83e9ae, with the model's parameter files from `make params` on commit
 | drift_rising_ss, drift_falling_ss | likewise, 0.2567 to 0.3391 V and 0.2342 to 0.1335 V against 0.1679 to 0.2736 V |
 | drift_rising_ss_lowrc | likewise, 0.2657 to 0.3043 V against 0.1752 to 0.2809 V |
 
-The drift misses agree with the model bench's own drift spans (Model, Controller registers): at tt, ss and ss_lowrc the whole drift needs more room on each side of the target than DRIFT = 40 leaves.
+The drift misses agree with the model bench's own drift spans (Model, Controller registers): at tt, ss and ss_lowrc the whole drift needs more room on each side of the target than DRIFT = 40 leaves. The same five cases missed with DRIFT at 46 and at 63 (the largest values with which every modulus still brackets at ff and at ss), and at 63 lock_ff_n14 ended in error code 1 as well (scratch copies of commit 70c2f35 with the reset value and the parameter files changed together).
+
+`sequence_failures` counts the misses other than the drift cases, and the own row logic_sequence holds it at zero, so a slip in the controller's sequence fails CI while the drift finding stands open. The planted fault ctrl_trim_ceiling (`tests/faults/ctrl_trim_ceiling.patch`) drops the trim's check against 127, and trim_high then misses (sequence_failures = 1 in the sign-off run on commit c84c7c7, where the fault's rerun took 38 CPU seconds).
+
 ### Jitter estimate
 
 `benches/isf.py` gives the integrated random jitter and the jitter from supply ripple as model estimates. ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter of a noiseless run is never used. The ring's phase noise is built instead from its impulse sensitivity function (ISF), measured with small charge kicks in a transient, and from the noise of its devices, read by .noise at the operating points of the cycle, by the relations of A. Hajimiri and T. H. Lee, "A General Theory of Phase Noise in Electrical Oscillators". The equations are in `model/noise.py`. The model bench calls `jitter_figures(header, netlist, levels, folder, corner, band, vctrl, loop)` at its lock point, with a run folder of its own. `python3 benches/isf.py --corner C` (or `make jitter CORNER=C`) first does the loop bench's calibration (`pll.calibrate`, `pll.pump_dc`, the trim code from `pll.icp_code` at N = 16) and then prints the same figures. `--checks` adds the kick-size and kick-spacing checks.
