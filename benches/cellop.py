@@ -331,6 +331,14 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
+def print_figures(found):
+    print(f"mro_f_pred_ghz = {found['f_pred_hz'] / 1e9:.4f}")
+    print(f"mro_f_meas_ghz = {found['f_meas_hz'] / 1e9:.4f}")
+    print(f"mro_f_err_pct = {found['f_err_pct']:.2f}")
+    print(f"mro_startup_gain = {found['startup_gain']:.4f}")
+    print(f"mro_pushing_pred_pct = {found['pushing_pred_pct']:.4f}")
+
+
 def mro_predictions(header, netlist, levels, folder, corner, band, vctrl, bias):
     """The model's frequency, start-up margin and pushing at a band and vctrl,
     and the ring's frequency there from a schematic run.
@@ -424,11 +432,7 @@ def main():
     for path, value in found["pushing_paths"].items():
         print(f"pushing through {path}: {value:+.4f} %/%", file=sys.stderr)
     print(f"predictions: {found['cpu_s']:.1f} CPU s", file=sys.stderr)
-    print(f"mro_f_pred_ghz = {found['f_pred_hz'] / 1e9:.4f}")
-    print(f"mro_f_meas_ghz = {found['f_meas_hz'] / 1e9:.4f}")
-    print(f"mro_f_err_pct = {found['f_err_pct']:.2f}")
-    print(f"mro_startup_gain = {found['startup_gain']:.3f}")
-    print(f"mro_pushing_pred_pct = {found['pushing_pred_pct']:.4f}")
+    print_figures(found)
 
 
 if __name__ == "__main__":

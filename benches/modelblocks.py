@@ -392,9 +392,5 @@ def run(corner, folder, header, netlist, pump):
     ring = cellop.mro_predictions(header, netlist, levels, folder, corner, band, vlock, bias)
     print(f"ring model at band {band}, vctrl {vlock:.4f} V: latch share {ring['latch_share']}, "
           f"pushing by path {ring['pushing_paths']}", file=sys.stderr)
-    print(f"mro_f_pred_ghz = {ring['f_pred_hz'] / 1e9:.4f}")
-    print(f"mro_f_meas_ghz = {ring['f_meas_hz'] / 1e9:.4f}")
-    print(f"mro_f_err_pct = {ring['f_err_pct']:.2f}")
-    print(f"mro_startup_gain = {ring['startup_gain']:.4f}")
-    print(f"mro_pushing_pred_pct = {ring['pushing_pred_pct']:.4f}")
+    cellop.print_figures(ring)
     print(f"model bench: {clock.time() - started:.0f} s", file=sys.stderr)
