@@ -262,6 +262,8 @@ def run(corner, folder, header, netlist, pump):
     early, late, reset = detector(header, netlist, folder, corner)
     print(f"detector: window -{early * 1e12:.0f} to +{late * 1e12:.0f} ps, reset pulse "
           f"{reset * 1e12:.1f} ps", file=sys.stderr)
+    print(f"window_min_ps = {min(early, late) * 1e12:.1f}")
+    print(f"reset_pulse_ps = {reset * 1e12:.1f}")
 
     sources = tap_source(header, netlist, mro, folder, corner)
     c2 = pll.C2 * cscale
