@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/sauqpll.toml
 CORNER ?= tt
 
-.PHONY: sim test unit signoff osc bias calhandover loop-two loop-whole pump lock clean divider prescaler phases crossings lockwindow model params mromodel logic logic-synth jitter
+.PHONY: sim test unit signoff osc bias calhandover loop-two loop-whole pump lock clean divider prescaler phases crossings lockwindow model params mromodel logic logic-synth jitter acquire
 
 # closed loop on transistors at one corner
 sim:
@@ -101,3 +101,11 @@ lockwindow:
 mromodel:
 	mkdir -p build/cellop/$(CORNER)
 	SIGNOFF_DIR=$(CURDIR)/build/cellop/$(CORNER) $(PYTHON) benches/cellop.py --corner $(CORNER)
+
+# the whole transistor loop released at vm with the model's band and code,
+# against the model's lock time from the same release; about an hour of CPU
+# at tt, so not in CI
+ACQUIRE_DIR ?= $(CURDIR)/build/acquire/$(CORNER)
+acquire:
+	mkdir -p $(ACQUIRE_DIR)
+	SIGNOFF_DIR=$(ACQUIRE_DIR) $(PYTHON) benches/acquire.py --corner $(CORNER) $(ACQUIRE_FLAGS)
