@@ -2,8 +2,9 @@
 
 The band and trim code come from the time-stepped model's calibration at the
 corner's parameter file. The loop warms up with cal_en high and the tap at vm,
-as the hand-over leaves it, and cal_en falls just after a reference edge. The
-time to lock is set against the model released from the same state.
+as the hand-over leaves it, and cal_en falls just after a reference edge. Lock
+is counted as the controller counts it, from lock_sample of the detector, and
+the time to lock is set against the model released from the same state.
 """
 
 import argparse
@@ -27,6 +28,7 @@ import rawfile  # noqa: E402
 import spicerun  # noqa: E402
 from model import estimate, params as model_params, sequencer  # noqa: E402
 from model.timestep import Controls, Pll  # noqa: E402
+from model.sequencer import LOCK_CLEAN  # noqa: E402
 
 PARAMETERS = ROOT / "tests" / "cases" / "model_{corner}.json"
 DIVIDE = pll.DIVIDE
@@ -49,16 +51,66 @@ PART = "acquire_part"
 FINAL = "acquire"
 NAMES = ["v(ref)", "v(fb)", "v(out_i)", "v(cal_en)", "v(xpll.vctrl)", "v(xpll.xlf.c1)",
          "v(xpll.up)", "v(xpll.dn)", "v(lock_sample)", "i(vdd)"]
+# the controller's flop takes lock_sample at the reference edge; it is read
+# this far ahead of the edge, and a level between 0.2 and 0.8 of vdd counts
+# as dirty
+READ_BEFORE = 50e-12
+# lock_sample passes two flops, so the two samples ahead of the release edge
+# are the first the controller counts after it
+SYNC_DEPTH = 2
 PAUSED = re.compile(r"(?i)^\s*(tran )?simulation interrupted\s*$")
 
 
 # lock time
 
+def controller_lock(samples, clean=LOCK_CLEAN, depth=SYNC_DEPTH):
+    """Reference cycles from the release to the edge on which the controller
+    declares lock, or None. samples[0] is lock_sample as taken on the edge
+    `depth - 1` cycles before the release edge, then one an edge; a sample
+    other than 0 is dirty."""
+    samples = np.asarray(samples)
+    if samples.size < depth:
+        raise measure.MeasureError("no lock samples from before the release")
+    count = 0
+    for cycle in range(samples.size - depth):
+        dirty = samples[cycle] != 0
+        if not dirty and count == clean - 1:
+            return cycle + 1
+        count = 0 if dirty else count + 1
+    return None
+
+
+def lock_samples(time, lock_sample, reference, vdd, read_before=READ_BEFORE):
+    """lock_sample just ahead of each reference edge: 0 low, 1 high, -1 between
+    0.2 and 0.8 of vdd."""
+    time = np.asarray(time, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    level = np.interp(reference - read_before, time, np.asarray(lock_sample, dtype=float))
+    sampled = (level > vdd / 2).astype(int)
+    sampled[(level > 0.2 * vdd) & (level < 0.8 * vdd)] = -1
+    return sampled
+
+
+def samples_from(reference, samples, release, depth=SYNC_DEPTH):
+    """The samples that controller_lock takes for a release on the reference
+    edge `release`: from the edge `depth - 1` before it, the value on each
+    edge being the one taken there."""
+    reference = np.asarray(reference, dtype=float)
+    index = int(np.argmin(np.abs(reference - release)))
+    if abs(reference[index] - release) > PERIOD / 4:
+        raise measure.MeasureError("the release is no reference edge of the run")
+    # the sample taken on edge k holds the comparison of the cycle before it
+    first = index + 1 - depth
+    if first < 0:
+        raise measure.MeasureError("no reference edge before the release")
+    return np.asarray(samples)[first:]
+
+
 def lock_span(reference, feedback, period, after, bound=pll.LOCK_BOUND,
               cycles=pll.LOCK_CYCLES, spread=pll.LOCK_SPREAD):
     """First run of `cycles` reference edges, from the edge at or after
-    `after`, that the bench's lock criterion accepts: (index, time of its
-    first edge, time of its last), or None where no run does."""
+    `after`, that the loop bench's settling criterion accepts: (index, time
+    of its first edge, time of its last), or None where no run does."""
     reference = np.asarray(reference, dtype=float)
     feedback = np.asarray(feedback, dtype=float)
     start = int(np.searchsorted(reference, after))
@@ -70,38 +122,52 @@ def lock_span(reference, feedback, period, after, bound=pll.LOCK_BOUND,
     return None
 
 
-def lock_figures(prefix, reference, feedback, period, release, tail=8):
-    """Figure lines of one run released at the reference edge `release`:
-    the lock time, or a plain miss with the last phase errors."""
-    found = lock_span(reference, feedback, period, release)
-    later = np.asarray(reference, dtype=float)
-    at, error = measure.phase_errors(later[later >= release], feedback, period)
+def lock_figures(prefix, reference, feedback, samples, period, release, tail=8):
+    """Figure lines of one run released at the reference edge `release`, with
+    samples as controller_lock takes them: the controller's lock time, or a
+    plain miss with the last phase errors. The loop bench's settling time
+    follows as a second figure."""
+    reference = np.asarray(reference, dtype=float)
+    later = reference[reference >= release - period / 4]
+    at, error = measure.phase_errors(later, feedback, period)
     if error.size == 0:
         raise measure.MeasureError("no phase error after the release")
+    cycles = controller_lock(samples)
     lines = [f"{prefix}_release_error_ps = {error[0] * 1e12:.2f}"]
-    if found is None:
-        lines.append(f"{prefix}_locked = 0")
-        lines.append(f"{prefix}_cycles_run = {int(np.count_nonzero(later >= release))}")
+    if cycles is None:
+        run = np.asarray(samples)[SYNC_DEPTH:]
+        lines += [f"{prefix}_locked = 0",
+                  f"{prefix}_cycles_run = {run.size}",
+                  f"{prefix}_dirty_last_{pll.LOCK_CYCLES} = "
+                  f"{int(np.count_nonzero(run[-pll.LOCK_CYCLES:]))}"]
         lines += [f"{prefix}_last_error_{index}_ps = {value * 1e12:.2f}"
                   for index, value in enumerate(error[-tail:])]
         lines.append(f"{prefix}_last_spread_ps = {np.ptp(error[-pll.LOCK_CYCLES:]) * 1e12:.3f}")
         return lines, None
-    index, first, last = found
     lines += [f"{prefix}_locked = 1",
-              f"{prefix}_lock_first_ns = {(first - release) * 1e9:.2f}",
-              f"{prefix}_lock_end_ns = {(last - release) * 1e9:.2f}",
-              f"{prefix}_lock_first_cycle = {index - int(np.searchsorted(later, release))}"]
-    return lines, found
+              f"{prefix}_lock_cycles = {cycles}",
+              f"{prefix}_lock_ns = {cycles * period * 1e9:.1f}"]
+    settled = lock_span(reference, feedback, period, release - period / 4)
+    if settled is not None:
+        lines.append(f"{prefix}_settled_ns = {(settled[1] - release) * 1e9:.1f}")
+    return lines, cycles
 
 
 # model
 
 class Recorded(Pll):
-    """The time-stepped model with the time of every feedback edge kept."""
+    """The time-stepped model with the time of every feedback edge and every
+    cycle's lock_sample kept."""
 
     def __init__(self, params):
         super().__init__(params)
         self.feedback = []
+        self.samples = []
+
+    def step(self, controls):
+        observation = super().step(controls)
+        self.samples.append(observation.lock_sample)
+        return observation
 
     def _edge(self, reference, time):
         if not reference:
@@ -118,9 +184,10 @@ def model_calibration(params, divide=DIVIDE):
 
 
 def model_release(params, band, icp, first_feedback, cycles, divide=DIVIDE, lead=MODEL_LEAD):
-    """Reference and feedback edges of the model released at vm, with time
-    zero on the release edge. It runs `lead` cycles with cal_en high first,
-    and its first feedback edge comes first_feedback after the first of them."""
+    """Reference and feedback edges, and the lock samples from the first of
+    them, of the model released at vm, with time zero on the release edge. It
+    runs `lead` cycles with cal_en high first, and its first feedback edge
+    comes first_feedback after the first of them."""
     model = Recorded(params)
     model.next_feedback = first_feedback * model.frequency(band, model.vctrl)
     held = Controls(band=band, icp=icp, div_n=divide, cal_en=1,
@@ -132,7 +199,10 @@ def model_release(params, band, icp, first_feedback, cycles, divide=DIVIDE, lead
         model.step(released)
     reference = (np.arange(lead + cycles) - lead) * model.period
     feedback = np.array(model.feedback) - lead * model.period
-    return reference, feedback
+    # a cycle's sample is the one the controller takes on the edge that ends it
+    if lead < SYNC_DEPTH:
+        raise measure.MeasureError(f"the model needs {SYNC_DEPTH} cycles ahead of the release")
+    return reference, feedback, np.array(model.samples[lead - SYNC_DEPTH:])
 
 
 # transistor run
@@ -314,7 +384,7 @@ def main():
                             release, stop, step, start, pauses)
 
     if arguments.raw:
-        return report(rawfile.last(arguments.raw), vdd, vm, release, params, band, icp,
+        return report(rawfile.last(arguments.raw), vdd, vm, release, params, calibration,
                       arguments.cycles)
 
     started = child_cpu()
@@ -337,52 +407,72 @@ def main():
 
     def locked_in(plot):
         try:
-            moment = release_edge(plot, vdd, release)
+            return transistor_lock(plot, vdd, release)[3] is not None
         except measure.MeasureError:
             return False
-        return lock_span(pll.edges(plot, "v(ref)", vdd), pll.edges(plot, "v(fb)", vdd),
-                         PERIOD, moment) is not None
 
     plot, early = retried(lambda step: deck(stop, step, cold, pauses), folder, arguments.step,
                           locked_in)
     print(f"transistor run: {child_cpu() - solved:.0f} CPU s, to {plot['time'][-1] * 1e9:.1f} ns"
           f"{', stopped at lock' if early else ''}", file=sys.stderr)
-    return report(plot, vdd, vm, release, params, band, icp, arguments.cycles)
+    return report(plot, vdd, vm, release, params, calibration, arguments.cycles)
 
 
-def report(plot, vdd, vm, release, params, band, icp, cycles):
+def transistor_lock(plot, vdd, release):
+    """Release edge, reference and feedback edges, lock samples and the
+    controller's lock time in cycles (None where it never locks)."""
     moment = release_edge(plot, vdd, release)
     reference = pll.edges(plot, "v(ref)", vdd)
     feedback = pll.edges(plot, "v(fb)", vdd)
+    sampled = samples_from(reference, lock_samples(plot["time"], plot["v(lock_sample)"],
+                                                   reference, vdd), moment)
+    return moment, reference, feedback, sampled, controller_lock(sampled)
+
+
+def report(plot, vdd, vm, release, params, calibration, cycles):
+    moment, reference, feedback, sampled, _ = transistor_lock(plot, vdd, release)
+    band, icp = calibration.band, calibration.icp
     rate = pll.ring_rate(plot, vdd, moment - RATE_WINDOW, moment)
     target = DIVIDE * pll.REFERENCE_HZ
     vctrl = float(np.interp(moment, plot["time"], plot["v(xpll.vctrl)"]))
     c1 = float(np.interp(moment, plot["time"], plot["v(xpll.xlf.c1)"]))
+    print(f"bound_cycles = {cycles}")
     print(f"tap_vm_v = {vm:.5f}")
     print(f"release_vctrl_v = {vctrl:.5f}")
     print(f"release_c1_v = {c1:.5f}")
     print(f"transistor_release_freq_error_pct = {(rate / target - 1) * 100:.3f}")
-    lines, _ = lock_figures("transistor", reference, feedback, PERIOD, moment)
+    lines, found = lock_figures("transistor", reference, feedback, sampled, PERIOD, moment)
     print("\n".join(lines))
-    at, error = measure.phase_errors(reference[reference >= moment], feedback, PERIOD)
+    at, error = measure.phase_errors(reference[reference >= moment - PERIOD / 4], feedback,
+                                     PERIOD)
+    dirty = dict(zip(reference[reference >= moment - PERIOD / 4], sampled[SYNC_DEPTH - 1:]))
     for value, when in zip(error, at):
-        print(f"transistor {(when - moment) * 1e9:8.2f} ns {value * 1e12:9.2f} ps",
-              file=sys.stderr)
+        print(f"transistor {(when - moment) * 1e9:8.2f} ns {value * 1e12:9.2f} ps "
+              f"dirty {dirty.get(when, '?')}", file=sys.stderr)
 
     # the model from the same release
-    lead_edge = reference[reference < moment][-MODEL_LEAD]
+    lead_edge = reference[reference < moment - PERIOD / 4][-MODEL_LEAD]
     first_feedback = float(feedback[feedback >= lead_edge][0] - lead_edge)
-    model_reference, model_feedback = model_release(params, band, icp, first_feedback, cycles)
+    model_reference, model_feedback, model_samples = model_release(
+        params, band, icp, first_feedback, cycles)
     model_rate = Pll(params).frequency(band, params["taps"]["vm"])
     print(f"model_release_freq_error_pct = {(model_rate / target - 1) * 100:.3f}")
-    model_lines, _ = lock_figures("model", model_reference, model_feedback, PERIOD, 0.0)
+    model_lines, model_found = lock_figures("model", model_reference, model_feedback,
+                                            model_samples, PERIOD, 0.0)
     print("\n".join(model_lines))
+    own = calibration.lock_edge - calibration.release_cycles if calibration.lock_edge else None
+    print(f"model_sequence_lock_cycles = {own if own is not None else 'none'}")
     at, error = measure.phase_errors(model_reference[model_reference >= 0], model_feedback,
                                      PERIOD)
     for value, when in zip(error, at):
         print(f"model {when * 1e9:8.2f} ns {value * 1e12:9.2f} ps", file=sys.stderr)
-    locked = all(line.endswith("= 1") for line in lines + model_lines if "_locked" in line)
-    return 0 if locked else 1
+    if found is None:
+        print(f"acquisition bench: the transistor loop did not lock within {cycles} reference "
+              f"cycles of the release", file=sys.stderr)
+    if model_found is None:
+        print(f"acquisition bench: the model did not lock within {cycles} reference cycles "
+              f"of the release", file=sys.stderr)
+    return 0 if found is not None and model_found is not None else 1
 
 
 if __name__ == "__main__":
