@@ -72,7 +72,7 @@ def controller_lock(samples, clean=LOCK_CLEAN, depth=SYNC_DEPTH):
     if samples.size < depth:
         raise measure.MeasureError("no lock samples from before the release")
     count = 0
-    for cycle in range(samples.size - depth):
+    for cycle in range(samples.size):
         dirty = samples[cycle] != 0
         if not dirty and count == clean - 1:
             return cycle + 1
