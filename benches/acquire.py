@@ -40,7 +40,7 @@ RELEASE_LAG = 60e-12
 # limits by count of reference cycles after release; at the controller's
 # release on edge 258 the bound passes the 750 cycles of the lock-time row
 BOUND_CYCLES = 500
-PART_CYCLES = 50
+PART_CYCLES = 25
 SLICE = 10e-9
 RATE_WINDOW = 8e-9
 # the model starts this many cycles before release, so that its detector
@@ -406,10 +406,7 @@ def main():
         return 0
 
     def locked_in(plot):
-        try:
-            return transistor_lock(plot, vdd, release)[3] is not None
-        except measure.MeasureError:
-            return False
+        return lock_reached(plot, vdd, release)
 
     plot, early = retried(lambda step: deck(stop, step, cold, pauses), folder, arguments.step,
                           locked_in)
@@ -427,6 +424,14 @@ def transistor_lock(plot, vdd, release):
     sampled = samples_from(reference, lock_samples(plot["time"], plot["v(lock_sample)"],
                                                    reference, vdd), moment)
     return moment, reference, feedback, sampled, controller_lock(sampled)
+
+
+def lock_reached(plot, vdd, release):
+    """True once the controller would have declared lock in the run so far."""
+    try:
+        return transistor_lock(plot, vdd, release)[4] is not None
+    except measure.MeasureError:
+        return False
 
 
 def report(plot, vdd, vm, release, params, calibration, cycles):
@@ -466,7 +471,11 @@ def report(plot, vdd, vm, release, params, calibration, cycles):
                                      PERIOD)
     for value, when in zip(error, at):
         print(f"model {when * 1e9:8.2f} ns {value * 1e12:9.2f} ps", file=sys.stderr)
-    if found is None:
+    run = sampled.size - SYNC_DEPTH
+    if found is None and run < cycles:
+        print(f"acquisition bench: the transistor run ended {run} reference cycles after the "
+              f"release, short of the bound of {cycles}, without lock", file=sys.stderr)
+    elif found is None:
         print(f"acquisition bench: the transistor loop did not lock within {cycles} reference "
               f"cycles of the release", file=sys.stderr)
     if model_found is None:

@@ -159,10 +159,12 @@ def test_transistor_lock_from_a_recorded_run():
     # eighth sample counted from the edge ahead of it
     assert list(samples[:8]) == [1] * 7 + [0]
     assert cycles == 7 + 32
+    assert acquire.lock_reached(plot, VDD, release)
     lock_sample = np.full(time.size, VDD)
     plot = rawfile.Plot("test", ["time", "v(ref)", "v(fb)", "v(lock_sample)"],
                         np.column_stack([time, reference, feedback, lock_sample]))
     assert acquire.transistor_lock(plot, VDD, release)[4] is None
+    assert not acquire.lock_reached(plot, VDD, release)
 
 
 def test_model_feedback_edges_follow_the_ring_while_held():
