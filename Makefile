@@ -103,7 +103,7 @@ mromodel:
 	SIGNOFF_DIR=$(CURDIR)/build/cellop/$(CORNER) $(PYTHON) benches/cellop.py --corner $(CORNER)
 
 # the whole transistor loop released at vm with the model's band and code,
-# against the model's lock time from the same release; about an hour of CPU
+# against the model's lock time from the same release; about 40 CPU minutes
 # at tt, so not in CI
 ACQUIRE_DIR ?= $(CURDIR)/build/acquire/$(CORNER)
 acquire:

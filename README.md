@@ -159,6 +159,7 @@ ss_cold and ss_lowrc pair slow devices with low passives, where the bias has the
     make mromodel CORNER=ss   # the ring model against a schematic run at the lock point
     make logic        # the controller's reset test and logic bench, then its synthesis check
     make jitter CORNER=ss   # the jitter estimate with its own calibration, not in CI
+    make acquire CORNER=tt  # the whole loop released at vm against the model, about 40 CPU minutes, not in CI
     make crossings    # the short benches at 64 crossings, hours of CPU, not in CI
 
 `.ci/run` installs the Python packages of `requirements.txt`, and Icarus Verilog with apt-get where it is missing, and calls `make test`. ngspice 45 with OSDI, the ASAP7 PDK in `$PDK_ROOT` and `signoff` come with the machine.
@@ -295,6 +296,12 @@ ngspice finds no operating point for the whole loop without a shunt on every nod
 The loop is locked when, over the last 32 reference cycles, exactly one feedback edge falls on each reference edge, the phase error at the PFD inputs (feedback rising edge minus reference rising edge, both at vdd/2) stays within 25 ps, half the detector's lock window, and it moves by at most 2 ps peak to peak. Its mean is printed as `static_offset_ps`. `count_ok` holds when 16 rising edges of out_i fall between successive feedback edges over that span. `sign_ok` holds when vctrl falls across the first reference edge after release where the reference leads (the oscillator gain is negative) or rises where it lags. Power is the mean from the supply over the same span, buffers, dummy loads and lane wiring included and the bench's reference driver excluded. Over the same span the bench prints the ripple on vctrl peak to peak (`ripple_mv`), its 250 MHz tone and a reference-spur estimate from that tone by narrow-band FM (`spur_dbc`, each sideband beta/2). These are recorded, not gated. The spur is an upper estimate, because it is read on vctrl and not on the triode gates behind their resistors.
 
 `make loop-two CORNER=X` keeps a second form for the record, the settling run with a behavioural ring and divider (`benches/models/vcodiv.sp`) and ten cycles on transistors. Every corner of the sign-off runs the whole transistor loop; the second form was not run with the warm-up flow.
+
+### Acquisition
+
+`make acquire CORNER=X` (`benches/acquire.py`) releases the whole transistor loop as the hardware does, which the loop bench does not, because it presets vctrl and C1 at a probed lock voltage. Band and trim code come from the time-stepped model's own sequence on the corner's parameter file in `tests/cases`. The loop deck starts with vctrl and C1 at the bias block's vm, cal_en high, cal_sel at vm and the pump code ramped in under cal_en, so C1 is held at vm and vctrl sits on the tap as after the bracket. cal_en falls 60 ps after the reference edge that follows the 60 ns warm-up, and nothing is preset. Lock is counted as the controller counts it. lock_sample of the transistor detector is read 50 ps ahead of each reference edge (a level between 0.2 and 0.8 of vdd counts as dirty), passes two flops, and lock is declared on the edge that takes the 32nd clean sample in a row. The time to lock runs from the release edge to that edge. The time-stepped model is then released from the same state, its feedback edge placed as the transistor run's two cycles ahead of the release, and counted the same way. The bench also prints the model's time to lock from its own release in the sequence (model_sequence_lock_cycles). The transient writes what it has every 25 cycles after release and stops once lock has been declared. A loop that has not locked 500 reference cycles after release fails the bench with exit status 1 and prints its last phase errors, and a run that ended short of that bound says so. `--raw FILE` measures a finished run again.
+
+At tt the transistor loop locked 171 reference cycles (684 ns) after release, against 182 cycles (728 ns) for the model from the same release and 179 cycles in the model's own sequence (`make acquire CORNER=tt` on commit 5b19a24, schematic, 2314 CPU seconds). Both rings ran about 10 % fast of 4 GHz at release (9.70 % on transistors, 10.00 % in the model), so the loop slipped a cycle in its first 30 ns, and the phase error then decayed with a time constant of about 165 ns on transistors and 156 ns in the model (from 200 to 280 ns after release). lock_sample came clean at a phase error of -56 ps, 552 ns after release, as the detector's tt window gives. The other corners were not run.
 
 ### Model
 
