@@ -857,6 +857,8 @@ def main():
     pump = pump_dc(header, netlist, folder, corner)
     print_pump(pump)
     if arguments.bench == "pump":
+        import pumpbits
+        pumpbits.print_bits(pumpbits.pump_bits(header, netlist, folder, corner))
         return
     if arguments.bench == "model":
         import modelblocks
