@@ -386,8 +386,10 @@ def run(corner, folder, header, netlist, pump):
                                   "c1": params["filter"]["c1"], "c2": params["filter"]["c2"],
                                   "frequency": grid, "closed": linear.closed(grid),
                                   "reset_s": params["pfd"]["reset_s"]})
+    # the reset pulse is the detector's, printed above
     for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
+        if name != "reset_pulse_ps":
+            print(f"{name} = {value:.4g}")
 
     # ring model at the lock point of N = 16, against a schematic run there
     import cellop
