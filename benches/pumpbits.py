@@ -15,8 +15,10 @@ import rawfile  # noqa: E402
 import spicerun  # noqa: E402
 
 # The reference is the LSB of code 64, the one that the loop and model benches
-# take. A code's current then lies off code x LSB by the mean of its bits'
-# errors weighted by their shares, which is what the model's bandwidth rests on.
+# take. To first order a code's current then lies off code x LSB by the mean of
+# its bits' errors weighted by their shares, which is what the model's
+# bandwidth rests on. Most codes of the trim range measure closer to code x
+# LSB than that sum (main below).
 REFERENCE = 64
 FULL_SCALE = 2 ** pll.ICP_BITS - 1
 CODES = tuple(2 ** bit for bit in range(pll.ICP_BITS)) + (FULL_SCALE, 0)

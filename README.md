@@ -156,6 +156,7 @@ ss_cold and ss_lowrc pair slow devices with low passives, where the bias has the
     make model CORNER=ss   # the model bench at one corner
     make -j2 params   # the model bench at the five corners, into tests/cases/model_*.json
     make lockwindow   # the detector's lock window at the five corners, not in CI
+    python3 benches/pumpbits.py --corner ss --codes 34 62   # pump codes against code x LSB, not in CI
     make mromodel CORNER=ss   # the ring model against a schematic run at the lock point
     make logic        # the controller's reset test and logic bench, then its synthesis check
     make jitter CORNER=ss   # the jitter estimate with its own calibration, not in CI
@@ -296,6 +297,35 @@ The loop is locked when, over the last 32 reference cycles, exactly one feedback
 
 `make loop-two CORNER=X` keeps a second form for the record, the settling run with a behavioural ring and divider (`benches/models/vcodiv.sp`) and ten cycles on transistors. Every corner of the sign-off runs the whole transistor loop; the second form was not run with the warm-up flow.
 
+### Pump
+
+The pump bench (`python3 benches/pll.py pump`) runs the loop bench's pump DC run and then the pump's current DAC one bit at a time (`benches/pumpbits.py`). The output is held by a source swept from 0.15 to 0.45 V, and each of the codes 1, 2, 4 to 64, 127 and 0 runs with up on, with dn on and with both legs idle. A leg's current is its run less the idle run of the same code, read at vm, less its own current at code 0. A bit's weight error is its current against 2^k times the leg's LSB at code 64, the LSB that the loop and model benches take. `bit_weight_err_pct` is the largest over bits 0 to 5 and both legs, held by the own row pump_bit_weight (at most 15 %), and code 127 against 127 LSB is printed as `full_scale_err_pct` and not gated. The model's bandwidth takes the pump current as code times that LSB, so a bit whose weight is off moves the bandwidth of every code that uses it. `python3 benches/pumpbits.py --corner C --codes ...` prints chosen codes against code times LSB, measured and summed from the bits' errors.
+
+The figures below come from `signoff sim signoff/sauqpll.toml pump` at each corner on commit 247d207 (schematic). The largest errors lie on bits 0 to 2, and bit 5 is within 2.4 % at every corner. At 105 C (ss, ss_lowrc) each leg gives 59 to 78 nA at code 0 and bit 0 reads low on both legs, while at 0 and 25 C every bit reads high.
+
+| Corner | bit_weight_err_pct | Worst bit | full_scale_err_pct | LSB at code 64, uA | CPU, s |
+|---|---|---|---|---|---|
+| tt | 9.419 | 0 (dn) | -2.434 | 0.2576 | 14 |
+| ss | 9.873 | 0 (up, -9.873) | -2.849 | 0.2768 | 10 |
+| ff | 11.248 | 0 (dn) | -2.660 | 0.3007 | 15 |
+| ss_cold | 9.561 | 0 (dn) | -2.444 | 0.2818 | 20 |
+| ss_lowrc | 5.232 | 2 (dn) | -6.927 | 0.4058 | 16 |
+
+The trim codes lie closer to code times LSB than the bits' errors sum to. Over the codes 34 to 62 they were 0.06 to 1.98 % off at tt, ss and ss_cold, where the sum of the bits' errors gives 0.79 to 3.73 % (`python3 benches/pumpbits.py --codes`, commit cea99d5, schematic).
+
+The planted fault pump_bit6_weight (`tests/faults/pump_bit6_weight.patch`) draws bit 6 with the 32 fins of bit 5. On a patched copy of commit 247d207 the pump bench at tt read the LSB at code 64 as 0.1310 uA and bits 0 to 5 at 100.0 to 114.2 % over their share, so pump_bit_weight fails (15 CPU s). The model bench at tt on the same copy gave the model estimates below against the unpatched commit (`signoff sim ... model --corner tt`, parameters from schematic block runs). The trim codes at tt (34 to 38) use no bit 6, so the transistor loop would run at its own current, but the model takes every code at the halved LSB. That blind spot of the model is what pump_bit_weight guards. The fault is aimed at the pump bench, which takes 10 to 20 CPU s a corner, because the model bench takes 150 to 390.
+
+| Figure | Unpatched | Patched |
+|---|---|---|
+| bw_min_mhz (bandwidth_low, at least 10) | 13.617 | 6.316 |
+| bw_max_mhz (bandwidth_high, at most 20) | 14.05 | 6.476 |
+| peaking_db (peaking, at most 1.5) | 0.703 | 1.158 |
+| lock_us (lock_time) | 1.748 | 1.796 |
+| jitter_ps (jitter, at most 5) | 3.113 | 4.219 |
+| gain_code | 285.2 | 560.8 |
+
+The trim codes, the lock window, the reset pulse and the drift figures did not move.
+
 ### Model
 
 The loop models are the Python package `model/`, which reads one parameter file a corner. `tests/cases/model_CORNER.json` holds the file of each locked corner, copied by `make params` from the model bench's runs with its generator (`benches/params_cases.py`) and the run named in its `generated_by` and `run` keys. `tests/cases/model_synthetic.json` is written by hand for the unit tests and comes from no simulation.
@@ -341,6 +371,8 @@ Every figure below is a model estimate, from `make -j2 params` on commit a3fba52
 | ff | 13.55 to 14.39 | 1.00 | 1.54 | -45 to +45 | 40.7 | 185 | 133 |
 | ss_cold | 12.43 to 13.66 | 1.05 | 1.58 | -65 to +60 | 61.3 | 199 | 148 |
 | ss_lowrc | 12.64 to 13.14 | 1.04 | 1.42 | -75 to +75 | 67.4 | 180 | 137 |
+
+The model bench run again with `signoff sim` at each corner, on commit 247d207 at tt, ss and ff and on commit cea99d5 at ss_cold and ss_lowrc, gave the same bandwidth, peaking, lock, window and reset pulse as this table, and the same trim codes, jitter and drift span as the sign-off run named under Results. It took 337 to 388 CPU s a corner there, against 150 to 199 s above, with other benches' ngspice runs on six to seven of the eight cores.
 
 The tap sources of the same runs are below. The load beside C2 is 9 to 23 % of C2, so it is kept in the model.
 
