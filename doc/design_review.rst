@@ -198,8 +198,13 @@ Review of the first transistor loop
      - Acquisition from the vm release is never simulated; at ss the slow
        tail takes about 0.85 us
      - degrades margin
-     - the model's lock time releases at vm with C1 at vm, no preset
-     - lock_time
+     - the model's lock time releases at vm with C1 at vm, no preset;
+       make acquire releases the whole transistor loop at vm with the
+       model's band and code and counts lock from lock_sample as the
+       controller does: at tt 171 cycles (684 ns) from release against 182
+       (728 ns) for the model from the same release (schematic, commit
+       5b19a24)
+     - lock_time; make acquire (README, Acquisition), not in CI
    * - L3
      - lock_sample is checked by no bench; the detector's lock window is 60
        to 80 ps at ss and its reset pulse 71 ps
