@@ -29,6 +29,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import bandplan  # noqa: E402
+import ctrlcosim  # noqa: E402
 import measure  # noqa: E402
 import rawfile  # noqa: E402
 import spicerun  # noqa: E402
@@ -564,10 +565,18 @@ def control(stop, names, step, keep=None):
 
 
 def transistor_deck(header, netlist, levels, corner, preset, vlock, delay, release, stop,
-                    step, start=None, keep=None):
+                    step, start=None, keep=None, folder=None):
+    """The whole loop on transistors. Once it is released, the codes come
+    from the controller RTL in Icarus, compiled into folder."""
     lines = ["sauqpll closed loop", f".include {header}", f".include {netlist}"]
     lines += [f".include {level}" for level in levels]
-    lines += static_sources(corner.vdd, preset["band"], preset["icp"], release)
+    if release is None:
+        lines += static_sources(corner.vdd, preset["band"], preset["icp"], release)
+    else:
+        if folder is None:
+            raise measure.MeasureError("the loop run needs a folder for the controller")
+        lines += ctrlcosim.sources(folder, corner.vdd, preset["band"], preset["icp"], DIVIDE,
+                                   release, CODE_RAMP, EDGE)
     lines += reference_driver(corner.vdd, delay)
     lines += ["Xpll ref out_i out_q out_ib out_qb band0 band1 band2 band3",
               "+ icp0 icp1 icp2 icp3 icp4 icp5 icp6 div_n0 div_n1 div_n2 div_n3 div_n4",
@@ -584,7 +593,10 @@ def transistor_deck(header, netlist, levels, corner, preset, vlock, delay, relea
               ".ic v(xpll.i)=0.4 v(xpll.ib)=0.2 v(xpll.q)=0.3 v(xpll.qb)=0.3"]
     names = ["v(ref)", "v(fb)", "v(out_i)", "v(xpll.vctrl)", "v(xpll.up)", "v(xpll.dn)",
              "v(lock_sample)", "i(vdd)"]
-    return finish(lines, names, stop, step, start, keep)
+    if release is None:
+        return finish(lines, names, stop, step, start, keep)
+    return ctrlcosim.keep_step_control(finish(lines, names + ctrlcosim.names(), stop, step,
+                                              start, keep))
 
 
 def behavioural_deck(header, netlist, corner, preset, vlock, delay, release, stop, step,
@@ -905,7 +917,7 @@ def main():
 
     def transistors(vlock, delay, release, stop, step, start, keep=None):
         return transistor_deck(header, netlist, levels, corner, preset, vlock, delay, release,
-                               stop, step, start, keep)
+                               stop, step, start, keep, folder)
 
     def behavioural(vlock, delay, release, stop, step, start, keep=None):
         return behavioural_deck(header, netlist, corner, preset, vlock, delay, release, stop,
@@ -930,6 +942,7 @@ def main():
         print(f"ripple_tone_mv = {tone * 1e3:.4f}")
         print(f"spur_dbc = {spur_dbc(tone, preset['kvco']):.2f}")
         print(f"settle_spread_ps = {np.ptp(error[-LOCK_CYCLES:]) * 1e12:.3f}")
+        ctrlcosim.report(plot, reference, vdd, is_locked)
     else:
         plot, release, seconds = run_loop(behavioural, folder, vdd, preset,
                                           BEHAVIOURAL_SETTLE, BEHAVIOURAL_STEP, aim)
