@@ -113,6 +113,51 @@ def test_preset_word_and_inverted_nodes():
         ctrlcosim.preset_word(16, 16)
 
 
+def test_deck_lines_map_the_wrapper_ports(tmp_path):
+    lines = ctrlcosim.sources(tmp_path, VDD, 5, 36, 16, 10e-9, 0.5e-9, 20e-12)
+    assert (tmp_path / ctrlcosim.COMPILED).is_file()
+    cosim = [line for line in lines if line.startswith("actrl ")]
+    assert len(cosim) == 1
+    inputs, outputs = [part.split("]")[0].split() for part in cosim[0].split("[")[1:]]
+    # ref is in[1], lock_sample in[0]; the output word is out[24:0], status first
+    assert inputs == ["d_ref", "d_lock_sample"]
+    assert len(outputs) == len(ctrlcosim.WORD) == 25
+    assert outputs[:5] == ["d_ctrl_status3", "d_ctrl_status2", "d_ctrl_status1",
+                           "d_ctrl_status0", "d_band3"]
+    assert outputs[-1] == "~d_cnt_clr"
+    # no bridge or model is left at its 1 ns default
+    models = "\n".join(line for line in lines if line.startswith(".model"))
+    assert models.count("delay=1e-12") == 3
+    assert "t_rise=5.000e-10" in models and "t_rise=2.000e-11" in models
+    assert 'simulation="ivlng"' in models
+
+
+def test_missing_tools_stop_the_run(tmp_path, monkeypatch):
+    real = ctrlcosim.shutil.which
+    monkeypatch.setattr(ctrlcosim.shutil, "which",
+                        lambda name: None if name == "iverilog" else real(name))
+    with pytest.raises(spicerun.SimulationError, match="iverilog"):
+        ctrlcosim.sources(tmp_path, VDD, 5, 36, 16, 10e-9, 0.5e-9, 20e-12)
+    monkeypatch.setattr(ctrlcosim.shutil, "which", real)
+
+    # an ngspice without the Icarus shim, and no libvvp anywhere
+    monkeypatch.setattr(ctrlcosim, "shim_folder", lambda: tmp_path)
+    monkeypatch.setattr(ctrlcosim.ctypes.util, "find_library", lambda name: None)
+    with pytest.raises(spicerun.SimulationError) as error:
+        ctrlcosim.check_tools()
+    for name in ("ivlng.so", "ivlng.vpi", "libvvp.so"):
+        assert name in str(error.value)
+    assert not (tmp_path / ctrlcosim.COMPILED).exists()
+
+
+def test_status_read_as_zero_fails_the_report():
+    # d_cosim that never ran leaves STATUS at zero, which is no tracking state
+    time = np.arange(4) * 1e-9
+    plot = status_plot(time, [0, 0, 0, 0])
+    with pytest.raises(measure.MeasureError, match="did not run"):
+        ctrlcosim.report(plot, np.array([1e-9]), VDD, True)
+
+
 def test_step_control_kept():
     deck = "title\n.control\ntran 1p 1n\n.endc\n.end\n"
     assert "\n.control\nset xtrtol=7\ntran" in ctrlcosim.keep_step_control(deck)
