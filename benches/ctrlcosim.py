@@ -75,13 +75,14 @@ def compile_wrapper(folder, band, icp, divide, start):
     """Compile the wrapper and the controller RTL into folder; start is the
     time at which the wrapper hands the codes to the controller."""
     check_tools()
-    start_ps = int(round(start / 1e-12))
-    if start_ps < 100:
+    # in fs, so that the pump code's ramp starts where the static source's does
+    start_fs = int(round(start / 1e-15))
+    if start_fs < 100_000:
         raise measure.MeasureError("the controller must start after the first 100 ps")
     sources = sorted((ROOT / "rtl").glob("*.sv"))
     if not sources:
         raise spicerun.SimulationError("no controller RTL in rtl/")
-    parameters = {"BAND": band, "ICP": icp, "DIV_N": divide, "START_PS": start_ps,
+    parameters = {"BAND": band, "ICP": icp, "DIV_N": divide, "START_FS": start_fs,
                   "PRESET": preset_word(band, divide)}
     command = ["iverilog", "-g2012", "-s", "ctrl_cosim", "-o", str(Path(folder) / COMPILED)]
     for name, value in parameters.items():
@@ -206,7 +207,8 @@ def report(plot, reference, vdd, locked):
         print("controller: no lock declared", file=sys.stderr)
     else:
         print(f"controller: lock declared on reference edge {edge} after release", file=sys.stderr)
-    print(f"controller: STATUS[3:0] {word[-1]:04b} at the end of the run", file=sys.stderr)
+    print(f"controller: STATUS[3:0] {word[-1]:04b} at the end of the run, lock flag {int(up)} "
+          f"against the bench's lock {int(bool(locked))}", file=sys.stderr)
     print(f"ctrl_locked = {int(up)}")
     print(f"ctrl_lock_agree = {int(up == bool(locked))}")
     print(f"lock_sample_clean = {int(clean)}")

@@ -191,8 +191,8 @@ def cosim_deck(folder, release, dirty_edge=None):
 @pytest.mark.parametrize("dirty_edge, lock_edge", [(None, 34), (9, 44)])
 def test_wrapper_in_d_cosim(tmp_path, dirty_edge, lock_edge):
     # the reference crosses mid-rail from 2.01 ns on, and the loop is
-    # released at 10 ns, just before an edge
-    release = 10e-9
+    # released just before 10 ns, off the picosecond grid
+    release = 10e-9 - 0.2371e-12
     crossings = 2.01e-9 + PERIOD * np.arange(50)
     after = crossings[crossings > release]
     dirty = None if dirty_edge is None else after[dirty_edge - 1]
@@ -211,6 +211,9 @@ def test_wrapper_in_d_cosim(tmp_path, dirty_edge, lock_edge):
         assert np.interp(release - 0.25e-9, time, plot[f"v({name})"]) == pytest.approx(
             VDD / 2, abs=0.02 * VDD)
         assert np.interp(release, time, plot[f"v({name})"]) == pytest.approx(VDD, abs=1e-3)
+        # the ramp lies where the static source's does, to well under a picosecond
+        middle = measure.crossings(time, plot[f"v({name})"], VDD / 2)
+        assert middle.size == 1 and middle[0] == pytest.approx(release - 0.25e-9, abs=20e-15)
 
     reference = measure.crossings(time, plot["v(ref)"], VDD / 2)
     reference = reference[reference > release]

@@ -1,10 +1,10 @@
-`timescale 1ps / 1ps
+`timescale 1ps / 1fs
 
 module ctrl_cosim #(
   parameter int BAND = 0,
   parameter int ICP = 0,
   parameter int DIV_N = 16,
-  parameter longint START_PS = 0,
+  parameter longint START_FS = 0,
   parameter logic [24:0] PRESET = '0
 ) (
   input  logic [1:0]  in,
@@ -27,8 +27,9 @@ module ctrl_cosim #(
   assign ref_clk = in[1];
   assign lock_sample = in[0];
 
-  // cnt_clk and cnt_lsb are tied off: the prescaler count is read only in
-  // the calibration states, which this run never enters
+  // cnt_clk and cnt_lsb are tied off, because only the calibration states
+  // read the count. A loss of lock would start a bracket that counts nothing,
+  // and STATUS[3] would fall.
   sauqpll_ctrl #(.DIV_N_RESET(5'(DIV_N))) ctrl (
     .clk(ref_clk), .rst_n(rst_n),
     .band(band), .icp(icp), .div_n(div_n), .cal_en(cal_en), .cal_sel(cal_sel),
@@ -42,7 +43,7 @@ module ctrl_cosim #(
     started = 1'b0;
     rst_n = 1'b1;
     #1 rst_n = 1'b0;
-    #(START_PS - 1);
+    #((START_FS - 1000) / 1000.0);
     rst_n = 1'b1;
     ctrl.reset_sync.meta = 1'b1;
     ctrl.reset_sync.q = 1'b1;
