@@ -163,7 +163,7 @@ ss_cold and ss_lowrc pair slow devices with low passives, where the bias has the
     make acquire CORNER=tt  # the whole loop released at vm against the model, about 40 CPU minutes, not in CI
     make crossings    # the short benches at 64 crossings, hours of CPU, not in CI
 
-`.ci/run` installs the Python packages of `requirements.txt`, and Icarus Verilog with apt-get where it is missing, and calls `make test`. ngspice 45 with OSDI, the ASAP7 PDK in `$PDK_ROOT` and `signoff` come with the machine.
+`.ci/run` installs the Python packages of `requirements.txt`, and Icarus Verilog with apt-get where it is missing, and calls `make test`. ngspice 45 with OSDI, the ASAP7 PDK in `$PDK_ROOT` and `signoff` come with the machine. The loop bench also needs ngspice's Icarus shim (ivlng.so and ivlng.vpi) and a libvvp.so beside it or on the loader's path, both of which come with the machine. Debian's iverilog package has no libvvp, so where apt-get installs it the loop bench stops with an error that names the missing library.
 
 ## Benches
 
@@ -295,6 +295,20 @@ The loop then runs at N = 16. A 60 ns warm-up with the pump code at zero, the re
 ngspice finds no operating point for the whole loop without a shunt on every node, because the dynamic nodes of the divider and the detector float at DC. The shunt serves only that operating point. It is stepped from 1 Mohm up to 100 Mohm where needed and then to 1 and 10 Gohm, and the last solution that ngspice finds is kept (at ss and ss_lowrc the loop bench found none at 1 Gohm in the sign-off run named under Results). The transient holds every node at its operating point by initial conditions and runs with no shunt, so no current is drawn from the filter nodes. Without the shunt a step of 4 ps or more stops on the bias core, so the loop runs at 3 ps, and a run that ngspice stops with "timestep too small" is run again at 0.75 of its step.
 
 The loop is locked when, over the last 32 reference cycles, exactly one feedback edge falls on each reference edge, the phase error at the PFD inputs (feedback rising edge minus reference rising edge, both at vdd/2) stays within 25 ps, half the detector's lock window, and it moves by at most 2 ps peak to peak. Its mean is printed as `static_offset_ps`. `count_ok` holds when 16 rising edges of out_i fall between successive feedback edges over that span. `sign_ok` holds when vctrl falls across the first reference edge after release where the reference leads (the oscillator gain is negative) or rises where it lags. Power is the mean from the supply over the same span, buffers, dummy loads and lane wiring included and the bench's reference driver excluded. Over the same span the bench prints the ripple on vctrl peak to peak (`ripple_mv`), its 250 MHz tone and a reference-spur estimate from that tone by narrow-band FM (`spur_dbc`, each sideband beta/2). These are recorded, not gated. The spur is an upper estimate, because it is read on vctrl and not on the triode gates behind their resistors.
+
+#### Controller in the loop
+
+From 0.5 ns before release the loop deck takes its codes from the controller RTL, not from bench sources. `benches/ctrlcosim.py` compiles `sauqpll_ctrl` inside a wrapper (`benches/models/ctrl_cosim.sv`) with Icarus and runs it in ngspice through d_cosim. ref and lock_sample of the analog top enter as its one input vector through adc bridges at vdd/2, and STATUS[3:0], band, icp, div_n and the calibration controls leave as its one output vector through dac bridges. The wrapper holds the controller in reset until that point and then starts it in the released state (5) with cal_en low, the tap at vm and the bench's band and trim code loaded, so the pump code ramps on over the same 0.5 ns as with the static sources. Before that every code node holds the value that the static sources give, the pump code at zero. The controller counts lock_sample through its own synchroniser, so from a clean start it declares lock on the 34th reference edge after release, 136 ns into the 200 ns run.
+
+| Figure | Meaning |
+|---|---|
+| ctrl_locked | STATUS[3] at the end of the run |
+| ctrl_lock_agree | 1 when ctrl_locked equals the bench's own lock decision (`locked`) |
+| lock_sample_clean | 1 when lock_sample reads low 0.8 ns after each of the last 32 reference edges, a level between 0.2 and 0.8 of vdd counting as dirty |
+
+The own rows ctrl_lock_agree and lock_sample_clean hold both at 1. The d_cosim model and the bridges have 1 ps delays, because their 1 ns defaults would move every edge. XSPICE devices lower ngspice's truncation-error tolerance trtol from 7 to 1 for the whole circuit, so the deck sets xtrtol=7 to keep the step control of the runs without them. Without iverilog, ngspice's ivlng shim or a libvvp from an Icarus built with `--enable-libvvp`, d_cosim leaves every output at zero and ngspice exits with 0, so the bench looks for all three first and stops with an error that names what is missing. A STATUS that never reads 5 or 6 stops it as well.
+
+`signoff sim signoff/sauqpll.toml loop` (schematic transistors with the RTL) gave ctrl_locked, ctrl_lock_agree and lock_sample_clean of 1 at tt, ss_cold and ff on commit a2b0908, and at tt and ff again on commit 3478b30, with lock declared on edge 34 after release in every run. The gated figures were those of the bench without the controller: at tt band 5, icp 34, -13.065 GHz/V, a static offset of 2.00 ps and 10.079 mW as on commit 71d3b79, at ss_cold -1.81 ps against -1.79 ps in the sign-off run on commit c84c7c7 with the same 7.517 mW, and at ff -1.11 and -1.08 ps against -1.10 ps in a run without the controller on commit bd48830 at the same time, with the same 13.178 mW. The first feedback edge after release moved by 0.14 to 0.16 ps at tt and 0.25 ps at ff. In an 8 ns copy of the tt loop deck the code nodes followed the static sources to within 0.12 mV, and the two runs differed in their time steps from the controller's start on. At ff settle_spread_ps rose from 0.076 to 0.236 and 0.291 ps, still far under the 2 ps of the lock test. For scale, the same loop deck without the controller at 2.25 ps in place of 3 ps moved the feedback edges by 2.9 to 7.5 ps over its first 8 ns (ngspice alone on the bench's own deck). The loop run took 69,576 and 69,575 time points at tt and 69,524 and 69,514 at ff on the two commits, against 69,572 and 69,517 without the controller. The bench took 1,115 and 867 CPU seconds at tt and 1,011 and 946 at ff, against 1,104 and 1,075 for the runs without the controller made beside those on commit a2b0908, so the controller adds no CPU time that shows above the load of the machine.
 
 `make loop-two CORNER=X` keeps a second form for the record, the settling run with a behavioural ring and divider (`benches/models/vcodiv.sp`) and ten cycles on transistors. Every corner of the sign-off runs the whole transistor loop; the second form was not run with the warm-up flow.
 
