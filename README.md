@@ -308,7 +308,9 @@ From 0.5 ns before release the loop deck takes its codes from the controller RTL
 
 The own rows ctrl_lock_agree and lock_sample_clean hold both at 1. The d_cosim model and the bridges have 1 ps delays, because their 1 ns defaults would move every edge. XSPICE devices lower ngspice's truncation-error tolerance trtol from 7 to 1 for the whole circuit, so the deck sets xtrtol=7 to keep the step control of the runs without them. Without iverilog, ngspice's ivlng shim or a libvvp from an Icarus built with `--enable-libvvp`, d_cosim leaves every output at zero and ngspice exits with 0, so the bench looks for all three first and stops with an error that names what is missing. A STATUS that never reads 5 or 6 stops it as well.
 
-`signoff sim signoff/sauqpll.toml loop` (schematic transistors with the RTL) gave ctrl_locked, ctrl_lock_agree and lock_sample_clean of 1 at tt, ss_cold and ff on commit a2b0908, and at tt and ff again on commit 3478b30, with lock declared on edge 34 after release in every run. The gated figures were those of the bench without the controller: at tt band 5, icp 34, -13.065 GHz/V, a static offset of 2.00 ps and 10.079 mW as on commit 71d3b79, at ss_cold -1.81 ps against -1.79 ps in the sign-off run on commit c84c7c7 with the same 7.517 mW, and at ff -1.11 and -1.08 ps against -1.10 ps in a run without the controller on commit bd48830 at the same time, with the same 13.178 mW. The first feedback edge after release moved by 0.14 to 0.16 ps at tt and 0.25 ps at ff. In an 8 ns copy of the tt loop deck the code nodes followed the static sources to within 0.12 mV, and the two runs differed in their time steps from the controller's start on. At ff settle_spread_ps rose from 0.076 to 0.236 and 0.291 ps, still far under the 2 ps of the lock test. For scale, the same loop deck without the controller at 2.25 ps in place of 3 ps moved the feedback edges by 2.9 to 7.5 ps over its first 8 ns (ngspice alone on the bench's own deck). The loop run took 69,576 and 69,575 time points at tt and 69,524 and 69,514 at ff on the two commits, against 69,572 and 69,517 without the controller. The bench took 1,115 and 867 CPU seconds at tt and 1,011 and 946 at ff, against 1,104 and 1,075 for the runs without the controller made beside those on commit a2b0908, so the controller adds no CPU time that shows above the load of the machine.
+`signoff sim signoff/sauqpll.toml loop` on commit d829ecb (schematic transistors with the RTL) gave ctrl_locked, ctrl_lock_agree and lock_sample_clean of 1 at tt and ss_cold, with lock declared on edge 34 after release at both, in 846 and 847 CPU seconds. The gated figures were those of the bench without the controller: at tt band 5, icp 34, -13.065 GHz/V, a static offset of 2.00 ps and 10.079 mW as on commit 71d3b79, and at ss_cold -1.81 ps against -1.79 ps in the sign-off run on commit c84c7c7, with the same 7.517 mW. The bench files of commits d46de2b and 419286a, run at ff before they were moved onto commit 4f3c2d7 (which changed only the pump and model benches), gave 1 for all three as well, with static offsets of -1.11 and -1.08 ps against -1.10 ps in a run without the controller on commit bd48830 at the same time, and the same 13.178 mW.
+
+The first feedback edge after release moved by 0.14 to 0.16 ps at tt and 0.25 ps at ff, and the last 32 by at most 0.01 ps at tt. At ff settle_spread_ps rose from 0.076 to 0.236 and 0.291 ps, still far under the 2 ps of the lock test. In an 8 ns copy of the tt loop deck the code nodes followed the static sources to within 0.12 mV, and the two runs differed in their time steps from the controller's start on. For scale, the same copy without the controller at 2.25 ps in place of 3 ps moved the feedback edges by 2.9 to 7.5 ps over its 8 ns (ngspice alone on the bench's own deck). The loop run took 69,575 time points at tt and 69,504 at ss_cold on commit d829ecb, and 69,514 to 69,524 at ff, against 69,572 at tt and 69,517 at ff without the controller. Beside each other on the same machine, the bench took 1,115 CPU seconds at tt and 1,011 at ff with the controller (bench files of commit d46de2b) and 1,104 and 1,075 without it, so the controller adds no CPU time that shows above the load of the machine.
 
 `make loop-two CORNER=X` keeps a second form for the record, the settling run with a behavioural ring and divider (`benches/models/vcodiv.sp`) and ten cycles on transistors. Every corner of the sign-off runs the whole transistor loop; the second form was not run with the warm-up flow.
 
