@@ -155,6 +155,7 @@ def run(deck_text, folder, name="run", timeout=None, raw=True):
     raw = folder / f"{name}.raw"
     if raw.exists():
         raw.unlink()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as handle:
         try:
             # line-buffered, so that ngspice's own errors fall in order
@@ -164,6 +165,9 @@ def run(deck_text, folder, name="run", timeout=None, raw=True):
                                     timeout=timeout)
         except subprocess.TimeoutExpired as error:
             raise SimulationError(f"{deck} timed out after {timeout} s") from error
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    print(f"deck {name}: {seconds:.1f} cpu s", file=sys.stderr)
     text = log.read_text(errors="replace")
     bad = [line for line in text.splitlines() if FATAL.search(line)]
     if result.returncode != 0 or bad:
