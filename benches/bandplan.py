@@ -107,13 +107,19 @@ def ring_deck(header, netlist, mro, cases, stop_ns=STOP_NS, start="kick", step_p
         lines.append(f"alter vdd dc={supply:.5f}")
         for bit in range(4):
             lines.append(f"alter vband{bit} dc={supply if band >> bit & 1 else 0:.5f}")
+        run = [f"tran {step_ps:g}p {stop[0] if stop else stop_ns:.3f}n 0 {step_ps:g}p",
+               f"write {name}.raw v(i) v(ib) v(q) v(qb) i(vdd)"]
         if start == "rest":
-            # the ring's differential resistance at rest scales the current
+            # the ring's differential resistance at rest scales the current.
+            # Where the operating point fails, the run is left out, because
+            # it would start from another point and be run again anyway.
             lines += [f"alter @iimb[pulse] = [ {probe:g} 0 0 1p 1p 1 2 ]", "op",
+                      "if length(v(i)) > 0",
                       f"let imbalance = {probe:g} * {IMBALANCE:g} / (v(i) - v(ib))",
                       "alter @iimb[pulse] = [ $&imbalance 0 0 1p 1p 1 2 ]"]
-        lines.append(f"tran {step_ps:g}p {stop[0] if stop else stop_ns:.3f}n 0 {step_ps:g}p")
-        lines.append(f"write {name}.raw v(i) v(ib) v(q) v(qb) i(vdd)")
+            lines += run + ["else", f"echo {name}: run left out without an operating point", "end"]
+        else:
+            lines += run
         lines.append("destroy all")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"

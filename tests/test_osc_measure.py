@@ -399,3 +399,19 @@ def test_rest_deck_that_fails_otherwise_is_not_run_again(tmp_path, monkeypatch):
     monkeypatch.setattr(bandplan.spicerun, "run", run)
     with pytest.raises(bandplan.spicerun.SimulationError):
         bandplan.run_rest("h", "n", "m", cases, tmp_path, "bands")
+
+
+def test_a_rest_case_runs_only_from_an_operating_point():
+    cases = [("b00_vl", 0, 0.2, 0.7, 5.0), ("b00_vh", 0, 0.25, 0.7, 5.0)]
+    lines = bandplan.ring_deck("h", "n", "m", cases, start="rest").splitlines()
+    for name, *_ in cases:
+        case = lines[lines.index(f"echo case {name}"):]
+        case = case[:case.index("destroy all")]
+        guard = case.index("if length(v(i)) > 0")
+        assert case.index("op") < guard < case.index("tran 2p 5.000n 0 2p") < case.index("else")
+        assert case[-1] == "end"
+
+
+def test_a_kicked_case_runs_unguarded():
+    text = bandplan.ring_deck("h", "n", "m", [("kick_b00_vl", 0, 0.2, 0.7, 5.0)])
+    assert "if length" not in text and "tran 2p 5.000n 0 2p" in text
