@@ -17,16 +17,9 @@ import spicerun  # noqa: E402
 # 10 % above the top of the 3.5 to 4.5 GHz range
 INPUT_HZ = 4.95e9
 LANE_FF = 20.0
-# the divider bench's step at the same input, and the retries of a run that
-# stops on the time step
+# the divider bench's step at the same input, and its retries
 STEP = 4.5e-12
-STEPS = (STEP, 0.7 * STEP, 0.5 * STEP)
-# the decoding run reads only counts, so it takes a larger step and falls back
-# to the others. At 6.3 ps its reads at tt and ss_cold were those at 4.5 ps,
-# but the parked run's lowest gate flop level moved from 0.9968 to 0.9973 of
-# vdd at ss_cold (signoff sim, schematic, commit 394d5cd with the step
-# changed), so the parked run keeps 4.5 ps
-DECODE_STEPS = (1.4 * STEP,) + STEPS[::2]
+RETRY_SCALES = (1.0, 0.7, 0.5)
 RAMP = 100e-12
 EDGE = 20e-12
 
@@ -190,17 +183,16 @@ def flat_copies(netlist, seed, tags=tuple(COUNTS)):
     return flat
 
 
-def run(build, folder, name, steps=STEPS):
-    """build gives the deck at a step; a run that stops on the time step goes
-    again at the next of `steps`."""
-    for step in steps:
+def run(build, folder, name):
+    """build gives the deck at a step; a run that stops on the time step goes again smaller."""
+    for scale in RETRY_SCALES:
         try:
-            raw, _ = spicerun.run(build(step), folder, name)
+            raw, _ = spicerun.run(build(STEP * scale), folder, name)
             return raw
         except spicerun.SimulationError as error:
-            if "timestep too small" not in str(error).lower() or step == steps[-1]:
+            if "timestep too small" not in str(error).lower() or scale == RETRY_SCALES[-1]:
                 raise
-            print(f"{name}: timestep too small at {step * 1e12:.3g} ps", file=sys.stderr)
+            print(f"{name}: timestep too small at {scale:.2f} of the step", file=sys.stderr)
 
 
 def bit(value, vdd):
@@ -342,7 +334,7 @@ def main():
     started = clock.time()
     flat = None if arguments.seed is None else flat_copies(netlist, arguments.seed, [DECODE_TAG])
     raw = run(lambda step: decode_deck(header, netlist, corner.vdd, frequency, step, flat),
-              folder, "decode", DECODE_STEPS)
+              folder, "decode")
     decode_errors, reads = measure_decode(raw, corner.vdd, frequency)
     print("decoded after k edges, k = 0 to 23: " + " ".join(map(str, reads)), file=sys.stderr)
     print(f"decoding run {clock.time() - started:.1f} s", file=sys.stderr)
