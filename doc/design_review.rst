@@ -209,9 +209,16 @@ Review of the first transistor loop
      - lock_sample is checked by no bench; the detector's lock window is 60
        to 80 ps at ss and its reset pulse 71 ps
      - degrades margin
-     - the controller's lock counter reads lock_sample through a two-flop
-       synchroniser; the model bench measures the window and reset pulse
-     - logic_sequence, lock_time
+     - the loop bench runs the controller RTL through d_cosim in the whole
+       transistor loop, started in its released state with the bench's band
+       and trim code; the controller counts lock_sample through its own
+       synchroniser, and the bench compares its lock flag with its own lock
+       decision and checks that lock_sample stays low over the last 32
+       cycles (lock declared on edge 34 after release at tt and ss_cold,
+       signoff sim on commit d829ecb, schematic with the RTL); the model
+       bench prints the lock window and the reset pulse at every corner
+     - ctrl_lock_agree, lock_sample_clean, lock_window, reset_pulse,
+       logic_sequence, lock_time
    * - L4
      - The pushing cases at ss step the supply to 0.658 V, under the 0.665 V
        floor
