@@ -203,7 +203,8 @@ Review of the first transistor loop
        model's band and code and counts lock from lock_sample as the
        controller does: at tt 171 cycles (684 ns) from release against 182
        (728 ns) for the model from the same release (schematic, commit
-       5b19a24)
+       5b19a24), at ss 191 cycles (764 ns) against 221 (884 ns) (commit
+       a322c20); ff, ss_cold and ss_lowrc are not run
      - lock_time; make acquire (README, Acquisition), not in CI
    * - L3
      - lock_sample is checked by no bench; the detector's lock window is 60

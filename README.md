@@ -318,7 +318,7 @@ The first feedback edge after release moved by 0.14 to 0.16 ps at tt and 0.25 ps
 
 `make acquire CORNER=X` (`benches/acquire.py`) releases the whole transistor loop as the hardware does, which the loop bench does not, because it presets vctrl and C1 at a probed lock voltage. Band and trim code come from the time-stepped model's own sequence on the corner's parameter file in `tests/cases`. The loop deck starts with vctrl and C1 at the bias block's vm, cal_en high, cal_sel at vm and the pump code ramped in under cal_en, so C1 is held at vm and vctrl sits on the tap as after the bracket. cal_en falls 60 ps after the reference edge that follows the 60 ns warm-up, and nothing is preset. Lock is counted as the controller counts it. lock_sample of the transistor detector is read 50 ps ahead of each reference edge (a level between 0.2 and 0.8 of vdd counts as dirty), passes two flops, and lock is declared on the edge that takes the 32nd clean sample in a row. The time to lock runs from the release edge to that edge. The time-stepped model is then released from the same state, its feedback edge placed as the transistor run's two cycles ahead of the release, and counted the same way. The bench also prints the model's time to lock from its own release in the sequence (model_sequence_lock_cycles). The transient writes what it has every 25 cycles after release and stops once lock has been declared. A loop that has not locked 500 reference cycles after release fails the bench with exit status 1 and prints its last phase errors, and a run that ended short of that bound says so. `--raw FILE` measures a finished run again.
 
-At tt the transistor loop locked 171 reference cycles (684 ns) after release, against 182 cycles (728 ns) for the model from the same release and 179 cycles in the model's own sequence (`make acquire CORNER=tt` on commit 5b19a24, schematic, 2314 CPU seconds). Both rings ran about 10 % fast of 4 GHz at release (9.70 % on transistors, 10.00 % in the model), so the loop slipped a cycle in its first 30 ns, and the phase error then decayed with a time constant of about 165 ns on transistors and 156 ns in the model (from 200 to 280 ns after release). lock_sample came clean at a phase error of -56 ps, 552 ns after release, as the detector's tt window gives. The other corners were not run.
+At tt the transistor loop locked 171 reference cycles (684 ns) after release, against 182 cycles (728 ns) for the model from the same release and 179 cycles in the model's own sequence (`make acquire CORNER=tt` on commit 5b19a24, schematic, 2314 CPU seconds). Both rings ran about 10 % fast of 4 GHz at release (9.70 % on transistors, 10.00 % in the model), so the loop slipped a cycle in its first 30 ns, and the phase error then decayed with a time constant of about 165 ns on transistors and 156 ns in the model (from 200 to 280 ns after release). lock_sample came clean at a phase error of -56 ps, 552 ns after release, as the detector's tt window gives. At ss the transistor loop locked 191 cycles (764 ns) after release, against 221 cycles (884 ns) for the model from the same release and 198 in the model's own sequence (`make acquire CORNER=ss` on commit a322c20, schematic, 2445 CPU seconds). The ring ran 5.85 % fast at release on transistors and 7.12 % in the model. ff, ss_cold and ss_lowrc were not run.
 
 ### Pump
 
