@@ -943,6 +943,10 @@ def main():
         print(f"spur_dbc = {spur_dbc(tone, preset['kvco']):.2f}")
         print(f"settle_spread_ps = {np.ptp(error[-LOCK_CYCLES:]) * 1e12:.3f}")
         ctrlcosim.report(plot, reference, vdd, is_locked)
+        import agreement
+        figure = agreement.run(header, netlist, folder, corner, preset, plot, release,
+                               reference[0], error)
+        print(f"agree_pct = {figure:.2f}")
     else:
         plot, release, seconds = run_loop(behavioural, folder, vdd, preset,
                                           BEHAVIOURAL_SETTLE, BEHAVIOURAL_STEP, aim)
