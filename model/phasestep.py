@@ -2,6 +2,7 @@
 
 import math
 from dataclasses import dataclass
+
 import numpy as np
 from scipy.optimize import brentq
 
