@@ -106,7 +106,7 @@ In that run the loop locked at every corner from a 40 ps step as a whole transis
 
 The model bench gave a lock time of 1.42 to 1.94 us from reset release, a closed-loop bandwidth of 12.4 to 14.4 MHz with at most 1.05 dB of peaking over N = 14 to 18, and trim codes of 34 to 62 (model estimates). Its jitter estimate is 2.07 to 3.11 ps rms from 100 kHz to 100 MHz, with R1's thermal noise the largest source inside the loop bandwidth. The jitter from 10 mV peak to peak of supply ripple is recorded only: 0.61 (tt) to 7.33 ps rms (ss), worst at 3.2 to 4.2 MHz. The supply sensitivity behind it is near its numerical floor at tt and four times the oscillator bench's pushing at ss (Jitter estimate, under Benches), so it is an upper estimate. The ring model's frequency lies 29 to 69 % above the schematic ring at the lock point (Oscillator model).
 
-Every row that has a bench is met at the five corners except logic_bench, whose five calibrate-then-drift cases miss. The loop keeps lock in them, but vctrl leaves the taps, because the ring's frequency at a held vctrl falls by 5.8 to 24.8 % from 0 to 105 C and the margin that the bracket can leave on each side is smaller than that drift (model bench, drift_span_mv of 22 to 101 mV). The controller's own cases all pass, which the own row logic_sequence holds. The miss, the static offset at tt (at the 2 ps aimed at) and the ring's drift stand in `signoff/pending` (logic_bench, drift_margin, static_offset, ring_drift). The model-agreement and flow rows have no bench yet and stand there too.
+Every row that has a bench is met at the five corners except logic_bench, whose five calibrate-then-drift cases miss. The loop keeps lock in them, but vctrl leaves the taps, because the ring's frequency at a held vctrl falls by 5.8 to 24.8 % from 0 to 105 C and the margin that the bracket can leave on each side is smaller than that drift (model bench, drift_span_mv of 22 to 101 mV). The controller's own cases all pass, which the own row logic_sequence holds. The miss, the static offset at tt (at the 2 ps aimed at) and the ring's drift stand in `signoff/pending` (logic_bench, drift_margin, static_offset, ring_drift). The flow rows have no bench yet and stand there too. `agree_pct` (model_agreement) came after that run and is given under Benches (Model against transistors).
 
 Halving the oscillator bench's largest time step (`python3 benches/osc.py --corner tt --step-scale 0.5`, 1 ps against 2 ps, commit 0669967, whose ring, buffers and pushing runs are those of this tree, with the bias block that came before the mismatch-hardened one and separate held runs) gave pushing at 3.5, 4.0 and 4.5 GHz of 0.0066, 0.0012 and 0.0097 %/% against 0.0064, 0.0012 and 0.0097 %/% at the full step, so the step moved the figures by 0 to 3 % (schematic). At ss_lowrc an earlier pair of runs (commit 457302b, the same ring, two thirds of that bias's vb feed) moved them by 0 to 4 %. The pair was not run again on the mismatch-hardened bias.
 
@@ -410,6 +410,37 @@ The tap sources of the same runs are below. The load beside C2 is 9 to 23 % of C
 On commit 1a5a7de, before the tap source was measured and the sequencer followed the RTL, the lock figures were 1.31 to 1.86 us. Most of the rise is the sequencer's. The release moved from cycle 214, counted from the first bias cycle, to edge 258 from reset release, 43 model steps later: one for the synchroniser, 3 in each of the six count windows, and a verdict cycle and 24 division cycles in place of one trim cycle. On the new tt parameter file the earlier sequencer's lock times, each counted as its sequencer counts them, were 22 to 32 cycles shorter for N = 14, 15, 17 and 18, in the same bands (model). With the tap sources measured, the model's vctrl settles well within the 9 cycles before each gate opens at every corner.
 
 The calibration, the loop bench's own, takes most of the bench, and it runs 15 to 18 ring cases at ff, ss_cold and ss_lowrc against 12 and 13 at ss and tt. The tap source session took 0.7 (ss) to 1.8 (ff) CPU seconds, its decks from these runs run again alone. The whole lock-window sweep took 105 s at tt, so the bench runs the short form (16 s), which gave 55 ps on both sides where the whole sweep gave 56 and 54 ps.
+
+#### Model against transistors
+
+The loop bench compares its transistor response to the 40 ps phase step with the edge-timed model of `model/phasestep.py`, run at the figures that the same bench run measures at its corner (`benches/agreement.py`). Each response is the phase error at the detector inputs (feedback edge minus reference edge) at every reference edge from the step's own. It is normalised by taking off its settled error, the mean of its last 32 values, and dividing by its first value less that settled error, so both start at 1 and settle to 0. `agree_pct` is the largest difference of the two normalised responses over the first 20 reference cycles, the step's own included, in percent of the step. The row model_agreement allows 20 %.
+
+The model is the filter of the Model section with a constant ring gain, a tri-state detector whose up and dn both fall one reset pulse after the second edge, and a pump that is constant between edges. It starts at the end of the code ramp, 2 ns before the step, with vctrl and C1 at the free ring's point, and the ring's phase is set so that the first feedback edge falls at the measured first error. Its inputs are below, and none is read from the step's response.
+
+| Input | Source |
+|---|---|
+| Kvco | slope of the calibration's quadratic through the band's tap frequencies, at the mean vctrl of the free run before the code ramp |
+| ring offset | out_i's rate in the loop run from 1 ns to the start of the code ramp, less 4 GHz |
+| R1, C1, C2 | 8 kohm, 22 pF and 0.37 pF at the corner's rscale and cscale |
+| pump current, mismatch, reset pulse | detector and pump after the code, settled cycles |
+| charge before the step | the same run, from the start of the ramp to 1 ns before the step's reference edge |
+| extra charge in the first cycles | the same run, each cycle's charge less the settled cycle's, at zero error and as a slope against the error |
+
+At code zero the pump's dac carries no current, so its mirror gates bn and bp stand near the rails, and 2 ns after the ramp, when the step comes, the dn mirror has not settled. The first cycle therefore carries 0.24 to 0.54 fC more up charge than a settled pump would, and a model without it is slow in the first cycles. `benches/pumpstart.py` measures this on the bias, detector and pump alone, with vctrl held at the loop's value by a source and the code ramped as in the loop bench. It runs eight reference cycles twice, with ref and fb together and with fb 40 ps late, and reads the charge into vctrl in each cycle from 1 ns before its reference edge. The settled cycle's charge against the error gives the pump's current, its charge at zero error over that current and the reset pulse gives the mismatch, and the difference from the settled cycle gives each early cycle's extra charge, which the model adds over that cycle's reset overlap. The last two cycles must agree within 1 % of the step's charge. Every node carries a 1 Gohm shunt for the operating point, as in the balance deck. At ff ngspice found none with KLU, and without KLU the run stopped with "timestep too small" on the bias core, so ff ran with 100 Mohm. That shunt on the pump's inner nodes gives ff a mismatch of -25.8 %, which moves the figure by 1.4 points against a mismatch of zero. The figure adds 25 to 26 CPU seconds a corner to the loop bench, and 57 at ff, where the run goes three times (`benches/agreement.py` on the saved folders below, timed by /usr/bin/time).
+
+The table is from `python3 benches/agreement.py FOLDER --corner C --out SCRATCH` on commit 08e1a18, which computes the figure again from a saved loop bench folder, here the `signoff sim signoff/sauqpll.toml loop --corner C` runs on commit bd48830, whose loop deck is that of 08e1a18 (schematic transistors against the model at schematic block figures). The loop bench itself, `signoff sim` on the tree of commit 08e1a18 at tt and at ss, printed the same 6.45 and 10.97 %. ff, ss_cold and ss_lowrc were not run again in the bench.
+
+| Corner | Kvco, GHz/V | Pump, uA | Ring before the ramp, ppm | Reset pulse, ps | Extra first-cycle charge, fC | agree_pct |
+|---|---|---|---|---|---|---|
+| tt | -13.23 | 8.65 | -226 | 52.9 | -0.49 | 6.45 |
+| ss | -9.88 | 9.51 | +30 | 69.4 | -0.52 | 10.97 |
+| ff | -13.03 | 10.95 | -254 | 45.6 | -0.43 | 8.47 |
+| ss_cold | -9.02 | 17.37 | -344 | 63.6 | -0.54 | 7.51 |
+| ss_lowrc | -6.59 | 21.87 | -471 | 69.4 | -0.24 | 5.79 |
+
+Two earlier forms of the model were run against the same saved runs. With the pump from the DC sweep at code 64, scaled to the code and taken at vctrl, and the reset pulse read from the loop's settled pulses, the figure was 18.81 % at tt and 14.76 % at ss, and 26.74 % at tt with the ring's rate after the ramp in place of the rate before it. With each leg's current from a run that held it on after the code ramp, as shares of its settled value, and the current of both legs off, it was 10.98 % at tt. The held legs miss the charge that the pulses themselves carry while bn and bp settle.
+
+With the inputs of the table and Kvco scaled alone, a model whose Kvco is 30 % low fails the row at every corner (23.89 % at tt, 28.88 at ss, 24.63 at ff, 24.13 at ss_cold and 23.60 at ss_lowrc). One that is 30 % high does not (13.15, 11.51, 5.47, 7.27 and 9.54 %). Against the model at its measured Kvco, 30 % more gain moves the response by 14.8 % of the step at tt and 15.6 % at ss, under the limit, so the figure cannot catch it. The test of the recorded tt response (`tests/cases/phasestep_tt.json`, written by `benches/agreement.py --record`) checks both. At ff and ss_cold the higher gain agrees better than the measured one, so the model is still a little slow there.
 
 #### Controller registers
 
