@@ -359,6 +359,7 @@ The loop models are the Python package `model/`, which reads one parameter file 
 | model/timestep.py | `Pll(params, substeps=16)`, `Controls`, `Observation`: the loop one reference cycle a step; `Pll.environment(vdd=, temp=)` |
 | model/sequencer.py | the controller's sequence as a generator of `Controls`, `run(pll, N, G, DRIFT, cycles)`, the trim and margin arithmetic, the reset values of GAIN and DRIFT |
 | model/loop.py | `Loop`: open-loop gain, `closed(f)` (H), `error(f)` (1 - H), bandwidth, peaking, crossover, phase margin and the phase-step response |
+| model/phasestep.py | `Step` and `response(step, cycles)`: the phase error at each reference edge after a phase step, with the pump switched at the detector's edges; `normalised` and `agreement` for model_agreement |
 | model/estimate.py | the figures of the model bench: trim, linear loop and lock time of each modulus, and the largest DRIFT with which every modulus brackets; `loop_for(params, N)` gives the trimmed `Loop` of a modulus |
 
 | Key | Unit | Source in the model bench |
