@@ -416,7 +416,7 @@ The calibration, the loop bench's own, takes most of the bench, and it runs 15 t
 
 The loop bench compares its transistor response to the 40 ps phase step with the edge-timed model of `model/phasestep.py`, run at the figures that the same bench run measures at its corner (`benches/agreement.py`). Each response is the phase error at the detector inputs (feedback edge minus reference edge) at every reference edge from the step's own. It is normalised by taking off its settled error, the mean of its last 32 values, and dividing by its first value less that settled error, so both start at 1 and settle to 0. `agree_pct` is the largest difference of the two normalised responses over the first 20 reference cycles, the step's own included, in percent of the step. The row model_agreement allows 20 %.
 
-The model is the filter of the Model section with a constant ring gain, a tri-state detector whose up and dn both fall one reset pulse after the second edge, and a pump that is constant between edges. It starts at the end of the code ramp, 2 ns before the step, with vctrl and C1 at the free ring's point, and the ring's phase is set so that the first feedback edge falls at the measured first error. Its inputs are below, and none is read from the step's response.
+The model is the filter of the Model section with a constant ring gain, a tri-state detector whose up and dn both fall one reset pulse after the second edge, and a pump that is constant between edges. It starts at the end of the code ramp, 2 ns before the step, with vctrl and C1 at the free ring's point and the charge that the ramp put into vctrl on C2, and the ring's phase is set so that the first feedback edge falls at the measured first error. Its inputs are below, and none is read from the step's response.
 
 | Input | Source |
 |---|---|
@@ -429,7 +429,7 @@ The model is the filter of the Model section with a constant ring gain, a tri-st
 
 At code zero the pump's dac carries no current, so its mirror gates bn and bp stand near the rails, and 2 ns after the ramp, when the step comes, the dn mirror has not settled. The first cycle therefore carries 0.24 to 0.54 fC more up charge than a settled pump would, and a model without it is slow in the first cycles. `benches/pumpstart.py` measures this on the bias, detector and pump alone, with vctrl held at the loop's value by a source and the code ramped as in the loop bench. It runs eight reference cycles twice, with ref and fb together and with fb 40 ps late, and reads the charge into vctrl in each cycle from 1 ns before its reference edge. The settled cycle's charge against the error gives the pump's current, its charge at zero error over that current and the reset pulse gives the mismatch, and the difference from the settled cycle gives each early cycle's extra charge, which the model adds over that cycle's reset overlap. The last two cycles must agree within 1 % of the step's charge. Every node carries a 1 Gohm shunt for the operating point, as in the balance deck. At ff ngspice found none with KLU, and without KLU the run stopped with "timestep too small" on the bias core, so ff ran with 100 Mohm. That shunt on the pump's inner nodes gives ff a mismatch of -25.8 %, which moves the figure by 1.4 points against a mismatch of zero. The figure adds 25 to 26 CPU seconds a corner to the loop bench, and 57 at ff, where the run goes three times (`benches/agreement.py` on the saved folders below, timed by /usr/bin/time).
 
-The table is from `python3 benches/agreement.py FOLDER --corner C --out SCRATCH` on commit 08e1a18, which computes the figure again from a saved loop bench folder, here the `signoff sim signoff/sauqpll.toml loop --corner C` runs on commit bd48830, whose loop deck is that of 08e1a18 (schematic transistors against the model at schematic block figures). The loop bench itself, `signoff sim` on the tree of commit 08e1a18 at tt and at ss, printed the same 6.45 and 10.97 %. ff, ss_cold and ss_lowrc were not run again in the bench.
+The table is from `python3 benches/agreement.py FOLDER --corner C --out SCRATCH` on commit 82fdb9d, which computes the figure again from a saved loop bench folder, here the `signoff sim signoff/sauqpll.toml loop --corner C` runs on commit bd48830 (schematic transistors against the model at schematic block figures). Those runs drove the pump code from static sources, and the loop bench of 82fdb9d drives it from the controller RTL through d_cosim, with the same 0.5 ns ramp ending at the same point. The loop bench itself printed the same 6.45 % at tt and 10.97 % at ss (`signoff sim` on the static-source tree of bd48830 with the files of this figure added). On commit 82fdb9d itself, with the controller in the loop, the loop bench printed 6.44 % at tt and 10.99 % at ss (`signoff sim`, 957 and 967 CPU seconds for the whole bench), its first errors 40.26 and 40.05 ps against 40.42 and 40.12 ps. ff, ss_cold and ss_lowrc were not run again in the bench.
 
 | Corner | Kvco, GHz/V | Pump, uA | Ring before the ramp, ppm | Reset pulse, ps | Extra first-cycle charge, fC | agree_pct |
 |---|---|---|---|---|---|---|
@@ -439,7 +439,7 @@ The table is from `python3 benches/agreement.py FOLDER --corner C --out SCRATCH`
 | ss_cold | -9.02 | 17.37 | -344 | 63.6 | -0.54 | 7.51 |
 | ss_lowrc | -6.59 | 21.87 | -471 | 69.4 | -0.24 | 5.79 |
 
-Two earlier forms of the model were run against the same saved runs. With the pump from the DC sweep at code 64, scaled to the code and taken at vctrl, and the reset pulse read from the loop's settled pulses, the figure was 18.81 % at tt and 14.76 % at ss, and 26.74 % at tt with the ring's rate after the ramp in place of the rate before it. With each leg's current from a run that held it on after the code ramp, as shares of its settled value, and the current of both legs off, it was 10.98 % at tt. The held legs miss the charge that the pulses themselves carry while bn and bp settle.
+Two earlier forms of the model, not committed, were run against the same saved runs. With the pump from the DC sweep at code 64, scaled to the code and taken at vctrl, and the reset pulse read from the loop's settled pulses, the figure was 18.81 % at tt and 14.76 % at ss, and 26.74 % at tt with the ring's rate after the ramp in place of the rate before it. With each leg's current from a run that held it on after the code ramp, as shares of its settled value, and the current of both legs off, it was 10.98 % at tt. The held legs miss the charge that the pulses themselves carry while bn and bp settle.
 
 With the inputs of the table and Kvco scaled alone, a model whose Kvco is 30 % low fails the row at every corner (23.89 % at tt, 28.88 at ss, 24.63 at ff, 24.13 at ss_cold and 23.60 at ss_lowrc). One that is 30 % high does not (13.15, 11.51, 5.47, 7.27 and 9.54 %). Against the model at its measured Kvco, 30 % more gain moves the response by 14.8 % of the step at tt and 15.6 % at ss, under the limit, so the figure cannot catch it. The test of the recorded tt response (`tests/cases/phasestep_tt.json`, written by `benches/agreement.py --record`) checks both. At ff and ss_cold the higher gain agrees better than the measured one, so the model is still a little slow there.
 
