@@ -31,7 +31,7 @@ Every output carries one divider-equivalent and one prescaler-equivalent clock l
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/sauqpll.toml` on a clean clone of commit c84c7c7 (`bash .ci/run` with an empty HOME, 2026-12-23). The oscillator, bias, hand-over, phases, divider, prescaler and loop rows are schematic transistor simulation in ngspice. bandwidth_low, bandwidth_high, peaking, lock_time, jitter, ripple_jitter and the icp_code rows are model estimates, computed by the model bench from schematic block runs at the same corner. logic_bench, logic_reset and logic_sequence are RTL simulation in Icarus around the time-stepped model, held at tt because the bench steps the model at the five corners' parameter files itself. No block is drawn, so there is no extracted figure. The rows and their limits are the specification's, in `signoff/sauqpll.limits.toml`, and the project's own rows are in `signoff/sauqpll.toml`. The table was printed by `python3 benches/results_table.py build/signoff/sauqpll/spec/values.csv` from that run.
+Every figure below comes from one `signoff run signoff/sauqpll.toml` on a clean clone of commit c469969 (`bash .ci/run` with an empty HOME, 2026-12-23). The oscillator, bias, hand-over, phases, divider, prescaler and loop rows are schematic transistor simulation in ngspice. bandwidth_low, bandwidth_high, peaking, lock_time, jitter, ripple_jitter and the icp_code rows are model estimates, computed by the model bench from schematic block runs at the same corner. logic_bench, logic_reset and logic_sequence are RTL simulation in Icarus around the time-stepped model, held at tt because the bench steps the model at the five corners' parameter files itself. No block is drawn, so there is no extracted figure. The rows and their limits are the specification's, in `signoff/sauqpll.limits.toml`, and the project's own rows are in `signoff/sauqpll.toml`. The table was printed by `python3 benches/results_table.py build/signoff/sauqpll/spec/values.csv` from that run.
 
 | Row | Limit | tt | ss | ff | ss_cold | ss_lowrc |
 |---|---|---|---|---|---|---|
@@ -60,6 +60,7 @@ Every figure below comes from one `signoff run signoff/sauqpll.toml` on a clean 
 | lock_corners | at least 1 | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 |
 | loop_count | at least 1 | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 |
 | loop_sign | at least 1 | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 |
+| model_agreement | at most 20 % | 6.44 | 10.99 | 8.36 | 7.34 | 5.78 |
 | power | at most 16 mW | 10.079 | not run | not run | not run | not run |
 | power_all_corners | at most 16 mW (stretch) | 10.079 | 6.402 | 13.178 | 7.517 | 8.675 |
 | logic_bench | at most 0 | 5.0 | not run | not run | not run | not run |
@@ -71,8 +72,13 @@ Every figure below comes from one `signoff run signoff/sauqpll.toml` on a clean 
 | icp_code_low | at least 20 | 34.0 | 34.0 | 36.0 | 58.0 | 49.0 |
 | icp_code_high | at most 101 | 38.0 | 36.0 | 39.0 | 62.0 | 53.0 |
 | icp_moduli_bracketed | at most 0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| lock_window | at least 25 ps | 55.0 | 75.0 | 45.0 | 60.0 | 75.0 |
+| reset_pulse | at most 100 ps | 50.4 | 67.4 | 40.7 | 61.3 | 67.4 |
 | pump_mismatch | at most 5 % | 2.019 | 3.13 | 1.191 | 3.323 | 3.746 |
 | pump_compliance | at most 5 % | 2.863 | 3.225 | 3.281 | 2.626 | 4.35 |
+| pump_bit_weight | at most 15 % | 9.419 | 9.873 | 11.248 | 9.561 | 5.232 |
+| ctrl_lock_agree | at least 1 | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 |
+| lock_sample_clean | at least 1 | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 |
 | tap_headroom | at least 0 V | 0.0235835 | 0.0215216 | 0.0264612 | 0.0291959 | 0.0441813 |
 | tap_low_compliance | at least 0 V | 0.017115 | 0.0179436 | 0.0179221 | 0.0233244 | 0.0251671 |
 | tap_high_compliance | at least 0 V | 0.201685 | 0.176396 | 0.207839 | 0.202389 | 0.169147 |
@@ -102,35 +108,37 @@ Every figure below comes from one `signoff run signoff/sauqpll.toml` on a clean 
 | seed_frequency | at most 2 % | 1.41 | 1.28 | 1.32 | 1.38 | 1.45 |
 | seed_unreachable | at most 0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 
-In that run the loop locked at every corner from a 40 ps step as a whole transistor run, with a static offset at the detector of +2.00 ps (tt), -1.06 ps (ss), -1.10 ps (ff), -1.79 ps (ss_cold) and -0.73 ps (ss_lowrc), settled to 0.08 to 0.91 ps peak to peak over the last 32 cycles, and drew 10.1 mW at tt (6.4 to 13.2 mW over the corners). They are the same as in the earlier run on commit 71a684b, before the loop bench came to calibrate N = 16 alone. Over the last 8 ns of its warm-up the ring drifted by -124 (tt), -119 (ss), -33 (ff), +49 (ss_cold) and -53 ppm (ss_lowrc) at a held vctrl. The ripple on vctrl in lock was 0.43 to 1.33 mV peak to peak, and the reference-spur estimate from its 250 MHz tone -59.0 to -71.2 dBc (recorded, not gated).
+In that run the loop locked at every corner from a 40 ps step as a whole transistor run with the controller RTL in it, with a static offset at the detector of +2.00 ps (tt), -1.05 ps (ss), -1.08 ps (ff), -1.81 ps (ss_cold) and -0.74 ps (ss_lowrc), settled to 0.29 to 0.91 ps peak to peak over the last 32 cycles, and drew 10.1 mW at tt (6.4 to 13.2 mW over the corners). The offsets lie within 0.02 ps of the run on commit c84c7c7, which had static sources in place of the controller, and the settling spread at ff rose from 0.08 to 0.29 ps with the co-simulation's time steps (Controller in the loop, under Benches). The controller declared lock and agreed with the bench's own decision at every corner, lock_sample was clean over the last 32 cycles, and the model's phase-step response agreed with the transistors' to 5.78 to 10.99 % of the step (model_agreement). Over the last 8 ns of its warm-up the ring drifted by -124 (tt), -119 (ss), -33 (ff), +49 (ss_cold) and -53 ppm (ss_lowrc) at a held vctrl. The ripple on vctrl in lock was 0.43 to 1.33 mV peak to peak, and the reference-spur estimate from its 250 MHz tone -59.0 to -71.3 dBc (recorded, not gated).
 
 The model bench gave a lock time of 1.42 to 1.94 us from reset release, a closed-loop bandwidth of 12.4 to 14.4 MHz with at most 1.05 dB of peaking over N = 14 to 18, and trim codes of 34 to 62 (model estimates). Its jitter estimate is 2.07 to 3.11 ps rms from 100 kHz to 100 MHz, with R1's thermal noise the largest source inside the loop bandwidth. The jitter from 10 mV peak to peak of supply ripple is recorded only: 0.61 (tt) to 7.33 ps rms (ss), worst at 3.2 to 4.2 MHz. The supply sensitivity behind it is near its numerical floor at tt and four times the oscillator bench's pushing at ss (Jitter estimate, under Benches), so it is an upper estimate. The ring model's frequency lies 29 to 69 % above the schematic ring at the lock point (Oscillator model).
 
-Every row that has a bench is met at the five corners except logic_bench, whose five calibrate-then-drift cases miss. The loop keeps lock in them, but vctrl leaves the taps, because the ring's frequency at a held vctrl falls by 5.8 to 24.8 % from 0 to 105 C and the margin that the bracket can leave on each side is smaller than that drift (model bench, drift_span_mv of 22 to 101 mV). The controller's own cases all pass, which the own row logic_sequence holds. The miss, the static offset at tt (at the 2 ps aimed at) and the ring's drift stand in `signoff/pending` (logic_bench, drift_margin, static_offset, ring_drift). The flow rows have no bench yet and stand there too. `agree_pct` (model_agreement) came after that run and is given under Benches (Model against transistors).
+Every row that has a bench is met at the five corners except logic_bench, whose five calibrate-then-drift cases miss. The loop keeps lock in them, but vctrl leaves the taps, because the ring's frequency at a held vctrl falls by 5.8 to 24.8 % from 0 to 105 C and the margin that the bracket can leave on each side is smaller than that drift (model bench, drift_span_mv of 22 to 101 mV). The controller's own cases all pass, which the own row logic_sequence holds. The miss, the static offset at tt (at the 2 ps aimed at) and the ring's drift stand in `signoff/pending` (logic_bench, drift_margin, static_offset, ring_drift). The flow rows have no bench yet and stand there too.
 
 Halving the oscillator bench's largest time step (`python3 benches/osc.py --corner tt --step-scale 0.5`, 1 ps against 2 ps, commit 0669967, whose ring, buffers and pushing runs are those of this tree, with the bias block that came before the mismatch-hardened one and separate held runs) gave pushing at 3.5, 4.0 and 4.5 GHz of 0.0066, 0.0012 and 0.0097 %/% against 0.0064, 0.0012 and 0.0097 %/% at the full step, so the step moved the figures by 0 to 3 % (schematic). At ss_lowrc an earlier pair of runs (commit 457302b, the same ring, two thirds of that bias's vb feed) moved them by 0 to 4 %. The pair was not run again on the mismatch-hardened bias.
 
 ### CPU time
 
-Each bench prints its own CPU time and that of its simulations on stderr (`bench cpu`). In the run named above, with eight benches at a time on the eight cores of this machine, they were as below (`python3 benches/cpu_table.py build/signoff/sauqpll`, from the benches' own logs; the logic bench's two lines were read from its log, which printed them in another form in that run):
+Each bench prints its own CPU time and that of its simulations on stderr (`bench cpu`). In the run named above, with eight benches at a time on the eight cores of this machine, they were as below (`python3 benches/cpu_table.py build/signoff/sauqpll`, from the benches' own logs):
 
 | Bench | CPU minutes, five corners | Largest corner |
 |---|---|---|
-| biastaps | 3.6 | 0.8 (ss_cold) |
-| biastaps, rerun for the planted fault bias_tap_pair_fins | 3.4 | 0.8 (ss_cold) |
-| calhandover | 11.9 | 2.8 (ff) |
-| divider | 6.8 | 1.4 (ff) |
-| divider, rerun for the planted fault divider_n4_polarity | 6.3 | 1.3 (ss_lowrc) |
-| logic | 0.8 | 0.8 (tt) |
-| logic, rerun for the planted fault ctrl_trim_ceiling | 0.6 | 0.6 (tt) |
-| loop | 66.8 | 14.3 (ff) |
-| model | 22.8 | 5.2 (ss_lowrc) |
-| osc | 37.0 | 8.5 (ss_cold) |
-| phases | 39.5 | 9.1 (ff) |
-| prescaler | 12.6 | 2.5 (ss_cold) |
-| all benches | 212.1 | |
+| biastaps | 3.7 | 0.8 (ss_cold) |
+| biastaps, rerun for the planted fault bias_tap_pair_fins | 4.5 | 1.1 (ss_cold) |
+| calhandover | 14.2 | 3.4 (ff) |
+| divider | 7.5 | 1.6 (ss_lowrc) |
+| divider, rerun for the planted fault divider_n4_polarity | 7.8 | 1.9 (ss) |
+| logic | 0.9 | 0.9 (tt) |
+| logic, rerun for the planted fault ctrl_trim_ceiling | 0.9 | 0.9 (tt) |
+| loop | 80.0 | 17.2 (ff) |
+| model | 26.5 | 5.9 (ss_lowrc) |
+| osc | 44.4 | 9.8 (ss_cold) |
+| phases | 45.8 | 10.8 (ff) |
+| prescaler | 14.9 | 3.1 (ss) |
+| pump | 0.9 | 0.2 (tt) |
+| pump, rerun for the planted fault pump_bit6_weight | 1.2 | 0.3 (ss_cold) |
+| all benches | 253.2 | |
 
-The whole `.ci/run` took 30.7 minutes on eight cores and 212.5 CPU minutes (user and system time of the run, the unit tests and the package install included). That is over the 200 that a 2-core machine allows in its 120 minutes, so the item stands in `signoff/pending` (cpu_budget). The figures move between runs of the same code on a shared machine, by up to a quarter for one bench at one corner. The loop (3 ps steps over a 60 ns warm-up and 200 ns after release), the phases bench (60 seeded runs a corner), the oscillator bench and the model bench (the calibration of every modulus, then the jitter runs) take most of it.
+The whole `.ci/run` took 38.7 minutes on eight cores and 253.9 CPU minutes (user and system time of the run, the unit tests and the package install included). That is over the 200 that a 2-core machine allows in its 120 minutes, so the item stands in `signoff/pending` (cpu_budget). Two single-threaded jobs of other work (an OpenROAD flow and a cocotb run) shared the machine during that run, and the benches that run the same decks as then took 10 to 20 % more than in the run on commit c84c7c7 (phases 39.5 to 45.8, hand-over 11.9 to 14.2, divider 6.8 to 7.5 minutes, and the oscillator bench 37.0 to 44.4 with two runs fewer at ss_cold), so the figures move with the machine's load as well as with the code. The loop bench grew by the controller's co-simulation and the detector and pump run behind model_agreement (about 25 to 57 CPU s a corner), and the pump bench and its planted fault are new. The loop (3 ps steps over a 60 ns warm-up and 200 ns after release), the phases bench (60 seeded runs a corner), the oscillator bench and the model bench (the calibration of every modulus, then the jitter runs) take most of it. The oscillator, phases, prescaler, hand-over and divider benches take their largest time step on nearly every time point, and their figures move with the step and the length of their runs at the printed resolution, so their CPU can fall only where runs are repeated.
 
 ## Sign-off
 
