@@ -600,6 +600,8 @@ def jitter_figures(header, netlist, levels, folder, corner, band, vctrl, loop):
     output["total"] = total
     figures["jitter_ps"] = noise.rms_jitter(frequency, total, carrier) * 1e12
     for name, level in output.items():
+        if name != "total":
+            figures[f"jitter_{name}_ps"] = noise.rms_jitter(frequency, level, carrier) * 1e12
         for offset in OFFSETS_HZ:
             value = np.exp(np.interp(np.log(offset), np.log(frequency), np.log(level)))
             figures[f"pn_{name}_{offset / 1e6:g}mhz_dbc"] = float(noise.decibels(value))
