@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/sauqpll.toml
 CORNER ?= tt
 
-.PHONY: sim test unit signoff osc bias calhandover loop-two loop-whole pump lock clean divider prescaler phases crossings lockwindow model params mromodel logic logic-synth jitter acquire
+.PHONY: sim test unit signoff osc bias calhandover loop-two loop-whole pump lock clean divider prescaler phases crossings lockwindow model params mromodel logic logic-synth jitter acquire bringup bringup-lib
 
 # closed loop on transistors at one corner
 sim:
@@ -60,6 +60,25 @@ jitter:
 
 unit:
 	$(PYTHON) -m pytest -q tests
+
+# the bring-up driver against the controller RTL in Icarus and the model;
+# make unit runs the same tests with the others
+bringup:
+	$(PYTHON) -m pytest -q tests/test_bringup.py
+
+# the driver as a shared object for ctypes; it is freestanding, so it must
+# link with no library and leave no symbol undefined
+BRINGUP_OUT ?= build/bringup
+BRINGUP_CC ?= gcc
+BRINGUP_CFLAGS := -std=c11 -O2 -ffreestanding -fno-builtin -fno-stack-protector -fPIC \
+	-Wall -Wextra -Wpedantic -Wconversion -Werror
+
+bringup-lib:
+	mkdir -p $(BRINGUP_OUT)
+	$(BRINGUP_CC) $(BRINGUP_CFLAGS) -c bringup/sauqpll_bringup.c -o $(BRINGUP_OUT)/sauqpll_bringup.o
+	$(BRINGUP_CC) -shared -nostdlib -o $(BRINGUP_OUT)/libsauqpll_bringup.so $(BRINGUP_OUT)/sauqpll_bringup.o
+	nm -u $(BRINGUP_OUT)/sauqpll_bringup.o > $(BRINGUP_OUT)/undefined.txt
+	test ! -s $(BRINGUP_OUT)/undefined.txt
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)
