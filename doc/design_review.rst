@@ -68,7 +68,7 @@ First review
      - minor for the rows, fails bring-up
      - writing div_n or start runs the whole sequence; the band search runs
        again before error code 1
-     - logic_sequence (change_n); pending: bringup
+     - logic_sequence (change_n); bring-up test change_n_locked
    * - R7
      - Bracket counts resolve only 9 to 12 % of Kvco
      - degrades margin

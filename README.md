@@ -159,6 +159,7 @@ ss_cold and ss_lowrc pair slow devices with low passives, where the bias has the
     python3 benches/pumpbits.py --corner ss --codes 34 62   # pump codes against code x LSB, not in CI
     make mromodel CORNER=ss   # the ring model against a schematic run at the lock point
     make logic        # the controller's reset test and logic bench, then its synthesis check
+    make bringup      # the C bring-up driver against the controller RTL and the model
     make jitter CORNER=ss   # the jitter estimate with its own calibration, not in CI
     make acquire CORNER=tt  # the whole loop released at vm against the model, about 40 CPU minutes, not in CI
     make crossings    # the short benches at 64 crossings, hours of CPU, not in CI
@@ -611,3 +612,56 @@ The checks at tt read the follower output and the supply again at half the kick 
 The DC part of the supply function is not resolved at tt: +6.6 MHz/V against a floor of 22.4 MHz/V, and -7.5 MHz/V against 44.5 MHz/V at half the kick. The oscillator bench's pushing at 4.0 GHz in the sign-off run named under Results corresponds to 19 MHz/V at tt, 114 MHz/V at ss and 285 MHz/V at ff. The kicks read the ring's response within a few cycles with vb held, and pushing reads the settled ring with its bias and buffers, so the two need not agree. At ff the two agree within 4 %, and at ss the kicks give a gain four times that of pushing. The ripple figure is recorded and gates nothing.
 
 The jitter part is aimed at 90 CPU seconds a corner. At ff it took 97 s, because band 13 has three bank switches on, so it needs nine runs of 37 ns (the reference, seven kicked nodes and the supply) where tt and ss need eight and seven.
+
+## Bring-up
+
+The bring-up driver (`bringup/sauqpll_bringup.c` with its header `bringup/sauqpll_bringup.h`) is freestanding C for gcc and needs neither an operating system nor a C library. It reaches the controller's registers (Controller, Registers) only through one access function that the platform supplies. It programs N, starts calibration and polls STATUS until the controller declares lock or an error, or until its poll count runs out.
+
+| Function | Use |
+|---|---|
+| `void sauqpll_init(struct sauqpll *pll, sauqpll_access_fn access, void *context)` | keeps the platform's access function and the context passed to it |
+| `int sauqpll_lock(const struct sauqpll *pll, uint8_t n, uint32_t polls)` | calibrates and locks at modulus n, reading STATUS at most polls times, and returns a code below |
+| `uint16_t access(void *context, uint8_t address, uint8_t write, uint16_t data)` | supplied by the platform: one register access, a write of data when write is nonzero, otherwise a read that returns the register |
+
+| Code | Name | Meaning |
+|---|---|---|
+| 0 | SAUQPLL_OK | locked at n |
+| 1 | SAUQPLL_ERR_BAND | the controller's error 1, unreachable band |
+| 2 | SAUQPLL_ERR_TRIM | the controller's error 2, trim code outside 16 to 127 |
+| 3 | SAUQPLL_ERR_LOCK | the controller's error 3, lock timeout |
+| 4 | SAUQPLL_ERR_POLL | no lock and no error within the poll count |
+| 5 | SAUQPLL_ERR_MODULUS | n outside the 8 to 31 that DIV_N holds, returned before any access |
+
+The driver first reads DIV_N. When it differs from n, the driver writes n, which reruns the sequence; otherwise it writes 1 to CTRL bit 0. Each call therefore recalibrates once, also when the loop is locked at the same N. It then reads STATUS until locked or an error is set. Any other value is no verdict, which includes the 0 that reg_rdata reads while the controller is held in reset. On a verdict the driver reads DIV_N again. A reset of the controller returns DIV_N to 16 and runs the sequence there, so when DIV_N no longer holds n the driver writes n again and polls on within the same count. Otherwise it returns 0 on lock or the controller's error code.
+
+The controller restarts on the edge that takes the write strobe, and reg_rdata is registered from reg_addr, so a STATUS read issued after the write cannot return the lock from before it. The platform must keep that order, and a read must return reg_rdata as it stands after the edge that took its reg_addr. The last verdict comes at most about 2,650 reference cycles after a restart. That is error 3 after a release that followed the second band search and its moved bracket, about 645 cycles after the restart (Controller, Sequence), and 2,000 cycles of acquisition. SAUQPLL_POLLS (4096), the count that the tests pass, covers it where every read takes at least one reference cycle (4 ns). A platform that reads faster must pass a larger count.
+
+`make bringup-lib` compiles the driver with `-std=c11 -O2 -ffreestanding -fno-builtin -fno-stack-protector -fPIC -Wall -Wextra -Wpedantic -Wconversion -Werror` and no -march option into `BRINGUP_OUT` (build/bringup by default). It links the shared object with -nostdlib and fails when the object leaves any symbol undefined, so a call into a library cannot pass.
+
+### Bring-up tests
+
+`make bringup` runs `tests/test_bringup.py`, which `make unit`, and so `make test`, runs with the other unit tests. It builds the shared object with `make bringup-lib` in a temporary folder and loads it with ctypes. It then builds `sauqpll_ctrl` in Icarus and runs the cocotb module `bringup/bringup_cases.py`, which closes the RTL around the time-stepped model with the logic bench's `Bench` class (Logic bench) and each corner's parameter file in `tests/cases`. The driver runs in a cocotb bridge thread. Its access function is a ctypes callback that runs the access on the simulated bus and returns once it has finished in simulation time, a write as its strobe cycle and one more, a read as its address cycle and one more with the address back at STATUS. Every case is a pytest test of its own, and a case that fails is a listed miss. `BRINGUP_DIR=FOLDER` keeps the library, the simulator's logs and the case records.
+
+| Case | Checked |
+|---|---|
+| lock_CORNER_nN, N = 14 to 18 at the five corners | return 0, cal_en fell after the driver's restart, the lock samples give lock no later than the driver's return and under 750 cycles (3 us) after the restart, DIV_N = N, band, trim code and counts as in the logic bench's lock cases, lock kept for 64 cycles |
+| unreachable_band | N = 8 or 31 at the first corner where the table reaches neither: return 1 with STATUS error 1 |
+| trim_low | GAIN written to 8 before the call: return 2 with STATUS error 2 |
+| lock_timeout | detector window of 1 fs a side in the model's parameters: return 3 with STATUS error 3 |
+| poll_timeout | a count of 64 at tt and N = 17: return 4 after exactly 64 STATUS reads, then a call with the default count locks |
+| change_n_locked | locked at N = 14 at tt, then a call at 18 while locked (one DIV_N write, no start bit) and another at 18 (the start bit alone): each locks after a new release and passes the lock checks |
+| reset_in_calibration | N = 18 at tt, rst_n held low for three cycles from the first STATUS read that shows the bracket: the sequence locks at 16, the driver writes DIV_N again (two writes in the call) and returns 0 locked at 18 |
+
+Further tests run the same library against a register block written in Python, outside the simulator: n of 0, 7, 32 and 255 returns 5 with no access, a STATUS of 0 returns 4 after exactly the count, N already in place takes the start bit alone, each controller error is returned after one poll, and a reset before the verdict leads to a second DIV_N write. One more test holds the header's register addresses, codes and SAUQPLL_POLLS against those of the tests.
+
+`make bringup` in a clean clone of commit 5efe172 passed all 42 tests in 7.4 CPU seconds (8.1 s elapsed, /usr/bin/time). Every case passed, in RTL simulation in Icarus around the time-stepped model. The table gives band, trim code and the cycles from the driver's restart to lock at each corner (from the case records of a second `make bringup` in the same clone with `BRINGUP_DIR` set). The driver read STATUS 153 to 237 times in these calls, at two reference cycles a read.
+
+| Corner | N = 14 | N = 15 | N = 16 | N = 17 | N = 18 |
+|---|---|---|---|---|---|
+| tt | 7, 36, 399 | 6, 35, 412 | 6, 38, 348 | 5, 36, 363 | 4, 34, 424 |
+| ss | 2, 34, 460 | 2, 36, 449 | 1, 34, 461 | 1, 36, 363 | 0, 34, 473 |
+| ff | 15, 36, 381 | 15, 39, 356 | 13, 38, 336 | 12, 38, 359 | 11, 38, 346 |
+| ss_cold | 11, 61, 357 | 10, 62, 351 | 9, 62, 426 | 8, 61, 306 | 7, 60, 340 |
+| ss_lowrc | 9, 52, 354 | 8, 52, 328 | 7, 51, 349 | 6, 50, 356 | 5, 49, 365 |
+
+unreachable_band ran at ss with N = 31 and returned 1 after 220 polls, trim_low returned 2 after 129 and lock_timeout 3 after 1,129. In reset_in_calibration the reset fell 149 cycles after the first release, and the call took 466 polls in all. The driver has been run only as an x86-64 shared object from gcc 12.4 under ctypes, not on a target processor or bus.
