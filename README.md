@@ -613,7 +613,7 @@ The figures below are model estimates from `python3 benches/isf.py --corner C` o
 | ripple jitter, rms (peak to peak), worst ripple frequency | 0.47 (1.33) ps, 3.5 MHz | 9.30 (26.3) ps, 3.2 MHz | 5.21 (14.7) ps, 4.1 MHz |
 | CPU of the jitter part (calibration not counted) | 87 s | 82 s | 97 s |
 
-The estimate lies under the 5 ps of the jitter row and the 4 ps of its stretch row at the three corners run. The row itself is judged by the model bench, which is not built yet (signoff/pending). R1's thermal noise through the oscillator gain is the largest source within the loop bandwidth, and the ring takes over above it. Within the ring the follower and the latch give about half the noise and Rg, Rb and the triode PMOS most of the rest (tt: M1 22 %, M2 23 %, Rg 15 %, Mp 15 %, Rb 14 %, Rf 4 %, on bank switches 7 % at 1 MHz).
+The estimate lies under the 5 ps of the jitter row and the 4 ps of its stretch row at the three corners run. The row itself is judged by the model bench at the five corners (Results). R1's thermal noise through the oscillator gain is the largest source within the loop bandwidth, and the ring takes over above it. Within the ring the follower and the latch give about half the noise and Rg, Rb and the triode PMOS most of the rest (tt: M1 22 %, M2 23 %, Rg 15 %, Mp 15 %, Rb 14 %, Rf 4 %, on bank switches 7 % at 1 MHz).
 
 The checks at tt read the follower output and the supply again at half the kick and the follower output and pg with the kicks 12.382 cycles apart. At half the kick the rms of the output's ISF moved by +4.8 % and its DC part by +1.7 %, and the rms of the supply function's AC part by +7.7 %. With the wider spacing the rms rose by 5.0 % (out) and 5.9 % (pg) and the DC parts by 0.7 % and 6.3 %, so the bench's ISF reads about 5 % low, 0.4 dB of the ring's phase noise.
 
