@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/sauqpll.toml
 CORNER ?= tt
 
-.PHONY: sim test unit signoff osc bias calhandover loop-two loop-whole pump lock clean divider prescaler phases crossings lockwindow model params mromodel logic logic-synth jitter acquire
+.PHONY: sim test unit signoff osc bias calhandover loop-two loop-whole pump lock clean divider prescaler phases crossings lockwindow model params mromodel logic logic-synth flow jitter acquire
 
 # closed loop on transistors at one corner
 sim:
@@ -38,6 +38,10 @@ logic-synth:
 	mkdir -p build/logic
 	yosys -q -l build/logic/synth.log -p "read_slang $(wildcard rtl/*.sv) --top sauqpll_ctrl; synth -top sauqpll_ctrl; check -assert; select -assert-none t:\$$_DLATCH* t:\$$dlatch*; stat"
 	! grep -i "warning:" build/logic/synth.log | grep -v "ABC: Warning: The network is combinational"
+
+# controller through the stock OpenROAD flow, one thread
+flow:
+	$(SIGNOFF) sim $(CONFIG) flow --out build/sim/flow
 
 model:
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)
