@@ -106,7 +106,7 @@ In that run the loop locked at every corner from a 40 ps step as a whole transis
 
 The model bench gave a lock time of 1.42 to 1.94 us from reset release, a closed-loop bandwidth of 12.4 to 14.4 MHz with at most 1.05 dB of peaking over N = 14 to 18, and trim codes of 34 to 62 (model estimates). Its jitter estimate is 2.07 to 3.11 ps rms from 100 kHz to 100 MHz, with R1's thermal noise the largest source inside the loop bandwidth. The jitter from 10 mV peak to peak of supply ripple is recorded only: 0.61 (tt) to 7.33 ps rms (ss), worst at 3.2 to 4.2 MHz. The supply sensitivity behind it is near its numerical floor at tt and four times the oscillator bench's pushing at ss (Jitter estimate, under Benches), so it is an upper estimate. The ring model's frequency lies 29 to 69 % above the schematic ring at the lock point (Oscillator model).
 
-Every row that has a bench is met at the five corners except logic_bench, whose five calibrate-then-drift cases miss. The loop keeps lock in them, but vctrl leaves the taps, because the ring's frequency at a held vctrl falls by 5.8 to 24.8 % from 0 to 105 C and the margin that the bracket can leave on each side is smaller than that drift (model bench, drift_span_mv of 22 to 101 mV). The controller's own cases all pass, which the own row logic_sequence holds. The miss, the static offset at tt (at the 2 ps aimed at) and the ring's drift stand in `signoff/pending` (logic_bench, drift_margin, static_offset, ring_drift). The flow rows have no bench yet and stand there too. `agree_pct` (model_agreement) came after that run and is given under Benches (Model against transistors).
+Every row that has a bench is met at the five corners except logic_bench, whose five calibrate-then-drift cases miss. The loop keeps lock in them, but vctrl leaves the taps, because the ring's frequency at a held vctrl falls by 5.8 to 24.8 % from 0 to 105 C and the margin that the bracket can leave on each side is smaller than that drift (model bench, drift_span_mv of 22 to 101 mV). The controller's own cases all pass, which the own row logic_sequence holds. The miss, the static offset at tt (at the 2 ps aimed at) and the ring's drift stand in `signoff/pending` (logic_bench, drift_margin, static_offset, ring_drift). The flow rows had no bench in that run. The flow bench came later, and its figures are given under Controller layout. `agree_pct` (model_agreement) came after that run and is given under Benches (Model against transistors).
 
 Halving the oscillator bench's largest time step (`python3 benches/osc.py --corner tt --step-scale 0.5`, 1 ps against 2 ps, commit 0669967, whose ring, buffers and pushing runs are those of this tree, with the bias block that came before the mismatch-hardened one and separate held runs) gave pushing at 3.5, 4.0 and 4.5 GHz of 0.0066, 0.0012 and 0.0097 %/% against 0.0064, 0.0012 and 0.0097 %/% at the full step, so the step moved the figures by 0 to 3 % (schematic). At ss_lowrc an earlier pair of runs (commit 457302b, the same ring, two thirds of that bias's vb feed) moved them by 0 to 4 %. The pair was not run again on the mismatch-hardened bias.
 
@@ -159,6 +159,7 @@ ss_cold and ss_lowrc pair slow devices with low passives, where the bias has the
     python3 benches/pumpbits.py --corner ss --codes 34 62   # pump codes against code x LSB, not in CI
     make mromodel CORNER=ss   # the ring model against a schematic run at the lock point
     make logic        # the controller's reset test and logic bench, then its synthesis check
+    make flow         # the controller through the stock OpenROAD flow, about 10 CPU minutes
     make jitter CORNER=ss   # the jitter estimate with its own calibration, not in CI
     make acquire CORNER=tt  # the whole loop released at vm against the model, about 40 CPU minutes, not in CI
     make crossings    # the short benches at 64 crossings, hours of CPU, not in CI
@@ -554,6 +555,41 @@ On commit c83e9ae, with the model's parameter files from `make params` on commit
 The drift misses agree with the model bench's own drift spans (Model, Controller registers): at tt, ss and ss_lowrc the whole drift needs more room on each side of the target than DRIFT = 40 leaves. The same five cases missed with DRIFT at 46 and at 63 (the largest values with which every modulus still brackets at ff and at ss), and at 63 lock_ff_n14 ended in error code 1 as well (scratch copies of commit 70c2f35 with the reset value and the parameter files changed together).
 
 `sequence_failures` counts the misses other than the drift cases, and the own row logic_sequence holds it at zero, so a slip in the controller's sequence fails CI while the drift finding stands open. The planted fault ctrl_trim_ceiling (`tests/faults/ctrl_trim_ceiling.patch`) drops the trim's check against 127, and trim_high then misses (sequence_failures = 1 in the sign-off run on commit c84c7c7, where the fault's rerun took 38 CPU seconds).
+
+### Controller layout
+
+`benches/flow.py` (the signoff bench `flow`, or `make flow`) runs the controller through the stock OpenROAD-flow-scripts flow for asap7 in `$FLOW_HOME` on one thread, from synthesis (Yosys with `read_slang`, area mapping) to the extracted final report. The settings are in `flow/config.mk` and the constraints in `flow/constraints.sdc`, in ps and fF as the platform's libraries are. Synthesis maps for the slow library (CORNER = WC), and placement, clock tree and routing repair against the slow and fast libraries together (CORNERS = slow fast, the platform's WC and BC NLDM lists, 0.63 V at 100 C and 0.77 V at 25 C). The flow works in `$SIGNOFF_DIR/orfs` (`build/flow/orfs` when the script is run alone) and leaves its databases and reports there. None of them is committed, and no GDS is written.
+
+| Clock or port | Constraint |
+|---|---|
+| clk | 4000 ps, 20 ps uncertainty |
+| cnt_clk | 1600 ps (4.95 GHz over 8), 20 ps uncertainty |
+| reg_addr, reg_write, reg_wdata | input delay 800 ps late, 100 ps early |
+| every output | output delay 800 ps late, 0 early, 2 fF load |
+| rst_n, lock_sample, cnt_lsb | 4000 ps bound without clock latency, no hold check |
+| cnt_clk to clk, clk to cnt_clk | 4000 ps bound without clock latency, no hold check |
+
+Cells and nets carry a derate of 5 % early and late, every input is driven by a BUFx2 and the hold repair keeps 20 ps of margin. After OpenRCX has extracted the routed design with the platform's rules, the final report sources `flow/figures.tcl`, which writes the worst setup and hold slack at each corner with both corners loaded. The bench prints those, the router's violation count from its metrics (checked against the last count in its log) and the size of the block. A flow that stops, a missing report or parasitics file, an unread line or an infinite slack (no constrained path at a corner) make the bench exit with an error.
+
+`signoff sim signoff/sauqpll.toml flow` on commit 11d025b gave the figures below (routed layout with extracted parasitics, timed by the flow's own OpenSTA). It took 594 CPU seconds (the bench's line), 373 of them in the detailed router, on a machine shared with other runs.
+
+| Figure | Row | Value |
+|---|---|---|
+| setup_slack_slow_ps | slack_setup_slow | 1036.1 ps |
+| hold_slack_slow_ps | slack_hold_slow | 31.9 ps |
+| setup_slack_fast_ps | slack_setup_fast | 1327 ps |
+| hold_slack_fast_ps | slack_hold_fast | 17.8 ps |
+| drc_violations | route_violations | 0 |
+| synthesis_cells | recorded | 2,623 |
+| cells | recorded | 3,219 |
+| cell_area_um2 | recorded | 341.4 um2 |
+| core_area_um2 | recorded | 765.9 um2 |
+| die_area_um2 | recorded | 1016 um2 |
+| utilisation_pct | recorded | 44.58 % |
+
+Synthesis gave 2,623 cells of 310.9 um2, 258 of them flip-flops (DFFASRHQNx1). The finished block is 31.88 um square and holds 3,219 cells without fill: 1,509 gates, 750 inverters, 258 flip-flops, 259 tie cells, 256 tap cells, 156 repair buffers and 31 clock buffers and inverters. 258 of the tie cells hold the unused asynchronous set or reset input of a flip-flop. At both corners the worst setup path is the wrap counter's on cnt_clk, and the worst path of the clk domain runs from COUNT_VH to the band register with 1161 ps (slow) and 2690 ps (fast) of slack.
+
+The planted fault ctrl_prescaler_period (`tests/faults/ctrl_prescaler_period.patch`) constrains cnt_clk at the oscillator's own period of 200 ps, as if the divide by 8 were left out. slack_setup_slow must then fail. On a copy of commit ebf63fc with the patch applied, `signoff sim signoff/sauqpll.toml flow` gave setup_slack_slow_ps = -361.1 and setup_slack_fast_ps = -71.2, both on the wrap counter, with the hold and routing rows met, in 617 CPU seconds. The fault's rerun in CI costs as much as the flow itself.
 
 ### Jitter estimate
 
