@@ -164,7 +164,7 @@ ss_cold and ss_lowrc pair slow devices with low passives, where the bias has the
     make acquire CORNER=tt  # the whole loop released at vm against the model, about 40 CPU minutes, not in CI
     make crossings    # the short benches at 64 crossings, hours of CPU, not in CI
 
-`.ci/run` installs the Python packages of `requirements.txt`, and Icarus Verilog with apt-get where it is missing, and calls `make test`. ngspice 45 with OSDI, the ASAP7 PDK in `$PDK_ROOT` and `signoff` come with the machine. The loop bench also needs ngspice's Icarus shim (ivlng.so and ivlng.vpi) and a libvvp.so beside it or on the loader's path, both of which come with the machine. Debian's iverilog package has no libvvp, so where apt-get installs it the loop bench stops with an error that names the missing library.
+`.ci/run` installs the Python packages of `requirements.txt`, and Icarus Verilog with apt-get where it is missing, and calls `make test`. ngspice 45 with OSDI, the ASAP7 PDK in `$PDK_ROOT`, OpenROAD-flow-scripts in `$FLOW_HOME` with its openroad and Yosys, and `signoff` come with the machine. The loop bench also needs ngspice's Icarus shim (ivlng.so and ivlng.vpi) and a libvvp.so beside it or on the loader's path, both of which come with the machine. Debian's iverilog package has no libvvp, so where apt-get installs it the loop bench stops with an error that names the missing library.
 
 ## Benches
 
