@@ -10,7 +10,7 @@ export ABC_AREA = 1
 export VERILOG_FILES = $(sort $(wildcard $(PROJECT_DIR)/rtl/*.sv))
 export SDC_FILE = $(FLOW_DIR)/constraints.sdc
 
-# synthesis maps for the slow corner; repair then works on both
+# synthesis maps for the slow corner, and repair works on both
 export CORNER = WC
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
