@@ -130,27 +130,27 @@ Halving the oscillator bench's largest time step (`python3 benches/osc.py --corn
 
 ### CPU time
 
-Each bench prints its own CPU time and that of its simulations on stderr (`bench cpu`). In the run named above, with eight benches at a time on the eight cores of this machine, they were as below (`python3 benches/cpu_table.py build/signoff/sauqpll`, from the benches' own logs):
+Each bench prints its own CPU time and that of its simulations on stderr (`bench cpu`). In the sign-off run on a clean clone of commit 2b49fd7, which repeated every figure of the run named above, with eight benches at a time on the eight cores of this machine, they were as below (`python3 benches/cpu_table.py build/signoff/sauqpll`, from the benches' own logs):
 
 | Bench | CPU minutes, five corners | Largest corner |
 |---|---|---|
 | biastaps | 3.7 | 0.8 (ss_cold) |
-| biastaps, rerun for the planted fault bias_tap_pair_fins | 4.5 | 1.1 (ss_cold) |
-| calhandover | 14.2 | 3.4 (ff) |
-| divider | 7.5 | 1.6 (ss_lowrc) |
-| divider, rerun for the planted fault divider_n4_polarity | 7.8 | 1.9 (ss) |
-| logic | 0.9 | 0.9 (tt) |
-| logic, rerun for the planted fault ctrl_trim_ceiling | 0.9 | 0.9 (tt) |
-| loop | 80.0 | 17.2 (ff) |
-| model | 26.5 | 5.9 (ss_lowrc) |
-| osc | 44.4 | 9.8 (ss_cold) |
-| phases | 45.8 | 10.8 (ff) |
-| prescaler | 14.9 | 3.1 (ss) |
+| biastaps, rerun for the planted fault bias_tap_pair_fins | 3.8 | 0.8 (ss_cold) |
+| calhandover | 13.6 | 3.2 (ff) |
+| divider | 7.5 | 1.7 (ss) |
+| divider, rerun for the planted fault divider_n4_polarity | 6.6 | 1.4 (tt) |
+| logic | 0.8 | 0.8 (tt) |
+| logic, rerun for the planted fault ctrl_trim_ceiling | 0.7 | 0.7 (tt) |
+| loop | 76.8 | 16.9 (ff) |
+| model | 24.2 | 5.5 (ss_lowrc) |
+| osc | 45.3 | 10.2 (ss_cold) |
+| phases | 45.4 | 10.9 (ff) |
+| prescaler | 14.1 | 3.0 (ss_cold) |
 | pump | 0.9 | 0.2 (tt) |
-| pump, rerun for the planted fault pump_bit6_weight | 1.2 | 0.3 (ss_cold) |
-| all benches | 253.2 | |
+| pump, rerun for the planted fault pump_bit6_weight | 0.9 | 0.2 (ss_cold) |
+| all benches | 244.2 | |
 
-The whole `.ci/run` took 38.7 minutes on eight cores and 253.9 CPU minutes (user and system time of the run, the unit tests and the package install included). That is over the 200 that a 2-core machine allows in its 120 minutes, so the item stands in `signoff/pending` (cpu_budget). Two single-threaded jobs of other work (an OpenROAD flow and a cocotb run) shared the machine during that run, and the benches that run the same decks as then took 10 to 20 % more than in the run on commit c84c7c7 (phases 39.5 to 45.8, hand-over 11.9 to 14.2, divider 6.8 to 7.5 minutes, and the oscillator bench 37.0 to 44.4 with two runs fewer at ss_cold), so the figures move with the machine's load as well as with the code. The loop bench grew by the controller's co-simulation and the detector and pump run behind model_agreement (about 25 to 57 CPU s a corner), and the pump bench and its planted fault are new. The loop (3 ps steps over a 60 ns warm-up and 200 ns after release), the phases bench (60 seeded runs a corner), the oscillator bench and the model bench (the calibration of every modulus, then the jitter runs) take most of it. The oscillator, phases, prescaler, hand-over and divider benches take their largest time step on nearly every time point, and their figures move with the step and the length of their runs at the printed resolution, so their CPU can fall only where runs are repeated.
+The whole `.ci/run` took 35.8 minutes on eight cores and 245.0 CPU minutes (user and system time of the run, the unit tests and the package install included), and the run on commit c469969 38.7 and 253.9. That is over the 200 that a 2-core machine allows in its 120 minutes, so the item stands in `signoff/pending` (cpu_budget). Single-threaded jobs of other work (OpenROAD flows and cocotb runs) shared the machine during both runs, and the benches that run the same decks as then took 10 to 20 % more than in the run on commit c84c7c7 (phases 39.5 to 45.8, hand-over 11.9 to 14.2, divider 6.8 to 7.5 minutes, and the oscillator bench 37.0 to 44.4 with two runs fewer at ss_cold), so the figures move with the machine's load as well as with the code. The loop bench grew by the controller's co-simulation and the detector and pump run behind model_agreement (about 25 to 57 CPU s a corner), and the pump bench and its planted fault are new. The loop (3 ps steps over a 60 ns warm-up and 200 ns after release), the phases bench (60 seeded runs a corner), the oscillator bench and the model bench (the calibration of every modulus, then the jitter runs) take most of it. The oscillator, phases, prescaler, hand-over and divider benches take their largest time step on nearly every time point, and their figures move with the step and the length of their runs at the printed resolution, so their CPU can fall only where runs are repeated.
 
 ## Sign-off
 
