@@ -647,3 +647,22 @@ Drift span wider than the bracket can leave
    lock while vctrl left the taps, at ss down to 0.134 V. It stands under
    logic_bench and drift_margin in pending; the cure lies in the ring's
    temperature coefficient or in more tuning a band.
+
+Phase-step model slow by the pump's first pulse
+   The first edge-timed model of the loop's 40 ps phase step, with the pump
+   current from its DC sweep, differed from the transistor loop by 18.8 % of
+   the step at tt and 14.8 % at ss (loop bench raws of commit bd48830,
+   compared offline). The step comes 2 ns after the pump code ramps in from
+   code 0, where the pump's mirror gates sit near the rails, so the dn
+   mirror is still off and the first cycle carries 0.24 to 0.54 fC of extra
+   up charge. The model now takes the pump's settled current, mismatch, reset
+   pulse and early extra charge from a run of the detector and pump with the
+   same code ramp (benches/pumpstart.py), and agrees to 5.8 to 11.0 % at the
+   five corners (commit 82fdb9d).
+
+Controller co-simulation silent without its shim
+   With ngspice's Icarus shim missing, d_cosim left every output of the
+   controller at zero and ngspice exited with status 0, so the loop would
+   have run on codes of zero. The loop bench now checks for iverilog, the
+   shim and libvvp before it builds the deck, and fails when the controller's
+   state never reads its tracking or lock state.
