@@ -225,12 +225,7 @@ def acquire_deck(header, netlist, levels, corner, band, icp, vm, delay, release,
     sources[held[0]] = cal_source(corner.vdd, release)
     lines += sources
     lines += pll.reference_driver(corner.vdd, delay)
-    lines += ["Xpll ref out_i out_q out_ib out_qb band0 band1 band2 band3",
-              "+ icp0 icp1 icp2 icp3 icp4 icp5 icp6 div_n0 div_n1 div_n2 div_n3 div_n4",
-              "+ cal_en cal_sel0 cal_sel1 cnt_gate cnt_clr fb cnt_clk cnt_lsb0 cnt_lsb1 cnt_lsb2",
-              "+ lock_sample vdd 0 sauqpll"]
-    for phase in ("i", "q", "ib", "qb"):
-        lines.append(f"Clane_{phase} out_{phase} 0 {pll.LANE_FF}f")
+    lines += pll.top_instance()
     lines += [f".ic v(xpll.vctrl)={vm:.5f} v(xpll.xlf.rc)={vm:.5f} v(xpll.xlf.c1)={vm:.5f}",
               ".ic v(xpll.i)=0.4 v(xpll.ib)=0.2 v(xpll.q)=0.3 v(xpll.qb)=0.3"]
     if start is None:

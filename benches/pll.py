@@ -564,6 +564,15 @@ def control(stop, names, step, keep=None):
             ".endc", ".end"]
 
 
+def top_instance():
+    """The whole PLL and the load of each output lane."""
+    lines = ["Xpll ref out_i out_q out_ib out_qb band0 band1 band2 band3",
+             "+ icp0 icp1 icp2 icp3 icp4 icp5 icp6 div_n0 div_n1 div_n2 div_n3 div_n4",
+             "+ cal_en cal_sel0 cal_sel1 cnt_gate cnt_clr fb cnt_clk cnt_lsb0 cnt_lsb1 cnt_lsb2",
+             "+ lock_sample vdd 0 sauqpll"]
+    return lines + [f"Clane_{phase} out_{phase} 0 {LANE_FF}f" for phase in ("i", "q", "ib", "qb")]
+
+
 def transistor_deck(header, netlist, levels, corner, preset, vlock, delay, release, stop,
                     step, start=None, keep=None, folder=None):
     """The whole loop on transistors. Once it is released, the codes come
@@ -578,12 +587,7 @@ def transistor_deck(header, netlist, levels, corner, preset, vlock, delay, relea
         lines += ctrlcosim.sources(folder, corner.vdd, preset["band"], preset["icp"], DIVIDE,
                                    release, CODE_RAMP, EDGE)
     lines += reference_driver(corner.vdd, delay)
-    lines += ["Xpll ref out_i out_q out_ib out_qb band0 band1 band2 band3",
-              "+ icp0 icp1 icp2 icp3 icp4 icp5 icp6 div_n0 div_n1 div_n2 div_n3 div_n4",
-              "+ cal_en cal_sel0 cal_sel1 cnt_gate cnt_clr fb cnt_clk cnt_lsb0 cnt_lsb1 cnt_lsb2",
-              "+ lock_sample vdd 0 sauqpll"]
-    for phase in ("i", "q", "ib", "qb"):
-        lines.append(f"Clane_{phase} out_{phase} 0 {LANE_FF}f")
+    lines += top_instance()
     if release is None:
         # the warm-up and probe hold vctrl: at 105 C the idle pump at code zero
         # moved it by 10 uV/ns, and the probe read that as ring drift
