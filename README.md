@@ -150,7 +150,7 @@ Each bench prints its own CPU time and that of its simulations on stderr (`bench
 | pump, rerun for the planted fault pump_bit6_weight | 0.9 | 0.2 (ss_cold) |
 | all benches | 244.2 | |
 
-The whole `.ci/run` took 35.8 minutes on eight cores and 245.0 CPU minutes (user and system time of the run, the unit tests and the package install included), and the run on commit c469969 38.7 and 253.9. That is over the 200 that a 2-core machine allows in its 120 minutes, so the item stands in `signoff/pending` (cpu_budget). Single-threaded jobs of other work (OpenROAD flows and cocotb runs) shared the machine during both runs, and the benches that run the same decks as then took 10 to 20 % more than in the run on commit c84c7c7 (phases 39.5 to 45.8, hand-over 11.9 to 14.2, divider 6.8 to 7.5 minutes, and the oscillator bench 37.0 to 44.4 with two runs fewer at ss_cold), so the figures move with the machine's load as well as with the code. The loop bench grew by the controller's co-simulation and the detector and pump run behind model_agreement (about 25 to 57 CPU s a corner), and the pump bench and its planted fault are new. The loop (3 ps steps over a 60 ns warm-up and 200 ns after release), the phases bench (60 seeded runs a corner), the oscillator bench and the model bench (the calibration of every modulus, then the jitter runs) take most of it. The oscillator, phases, prescaler, hand-over and divider benches take their largest time step on nearly every time point, and their figures move with the step and the length of their runs at the printed resolution, so their CPU can fall only where runs are repeated.
+The whole `.ci/run` took 35.8 minutes on eight cores and 245.0 CPU minutes (user and system time of the run, the unit tests and the package install included), and the run on commit c469969 38.7 and 253.9. A third run, on a clean clone of commit fbe8061 with no other work on the machine, took 32.9 minutes and 229.7 CPU minutes with the same verdict. That is over the 200 that a 2-core machine allows in its 120 minutes, so the item stands in `signoff/pending` (cpu_budget). Single-threaded jobs of other work (OpenROAD flows and cocotb runs) shared the machine during both runs, and the benches that run the same decks as then took 10 to 20 % more than in the run on commit c84c7c7 (phases 39.5 to 45.8, hand-over 11.9 to 14.2, divider 6.8 to 7.5 minutes, and the oscillator bench 37.0 to 44.4 with two runs fewer at ss_cold), so the figures move with the machine's load as well as with the code. The loop bench grew by the controller's co-simulation and the detector and pump run behind model_agreement (about 25 to 57 CPU s a corner), and the pump bench and its planted fault are new. The loop (3 ps steps over a 60 ns warm-up and 200 ns after release), the phases bench (60 seeded runs a corner), the oscillator bench and the model bench (the calibration of every modulus, then the jitter runs) take most of it. The oscillator, phases, prescaler, hand-over and divider benches take their largest time step on nearly every time point, and their figures move with the step and the length of their runs at the printed resolution, so their CPU can fall only where runs are repeated.
 
 ## Sign-off
 
