@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/sauqpll.toml
 CORNER ?= tt
 
-.PHONY: sim test unit signoff osc bias calhandover loop-two loop-whole pump lock clean divider prescaler phases crossings lockwindow model params mromodel logic logic-synth flow jitter acquire bringup bringup-lib
+.PHONY: sim test unit signoff osc bias calhandover loop-two loop-whole pump lock clean divider prescaler phases crossings lockwindow model params mromodel logic logic-synth flow jitter acquire bringup bringup-lib datasheet record wireload plots power release
 
 # closed loop on transistors at one corner
 sim:
@@ -133,3 +133,43 @@ ACQUIRE_DIR ?= $(CURDIR)/build/acquire/$(CORNER)
 acquire:
 	mkdir -p $(ACQUIRE_DIR)
 	SIGNOFF_DIR=$(ACQUIRE_DIR) $(PYTHON) benches/acquire.py --corner $(CORNER) $(ACQUIRE_FLAGS)
+
+# figures of a whole sign-off run kept under doc/runs, for the datasheet
+RUN ?= build/signoff/sauqpll
+RUN_NAME ?=
+record:
+	test -n "$(RUN_NAME)" || { echo "name the run: make record RUN_NAME=..." >&2; exit 2; }
+	$(PYTHON) benches/runrecord.py $(RUN) doc/runs/$(RUN_NAME)
+
+# every transistor bench at every corner with each wire load doubled, then
+# the table of margins at wscale 1 and 2; several hours of CPU, not in CI.
+# signoff sim exits non-zero on a missed row, which is a finding here, so
+# the table is written whatever it returns and fails only on a missing figure
+TRANSISTOR_BENCHES := osc biastaps calhandover loop model pump phases divider prescaler
+WIRELOAD_JOBS ?= 4
+WIRELOAD_RUN ?= build/wireload
+WIRELOAD_NAME ?=
+NOMINAL_NAME ?=
+wireload:
+	test -n "$(WIRELOAD_NAME)" -a -n "$(NOMINAL_NAME)" || { echo "name both runs: make wireload WIRELOAD_NAME=... NOMINAL_NAME=..." >&2; exit 2; }
+	-$(SIGNOFF) sim $(CONFIG) $(TRANSISTOR_BENCHES) --at wscale=2 -j $(WIRELOAD_JOBS) --out $(WIRELOAD_RUN)
+	$(PYTHON) benches/runrecord.py $(WIRELOAD_RUN) doc/runs/$(WIRELOAD_NAME)
+	$(PYTHON) benches/wireload.py doc/runs/$(NOMINAL_NAME) doc/runs/$(WIRELOAD_NAME) --out doc/wireload.rst
+
+# the datasheet from the runs kept under doc/runs
+datasheet:
+	$(PYTHON) benches/datasheet.py --out doc/datasheet.rst
+
+# plots for the datasheet from the folders of a whole sign-off run and the
+# model's parameter files; the folders are not kept, so not in CI
+plots:
+	$(PYTHON) benches/plots.py $(RUN) --out doc
+
+# power by block at tt, locked, one short transistor run; not in CI
+power:
+	mkdir -p build/power/$(CORNER)
+	SIGNOFF_DIR=$(CURDIR)/build/power/$(CORNER) $(PYTHON) benches/power.py --corner $(CORNER)
+
+# the release check, every check and nothing open; a whole run, not in CI
+release:
+	$(SIGNOFF) run $(CONFIG) --release
