@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/sauqpll.toml
 CORNER ?= tt
 
-.PHONY: sim test unit signoff osc bias calhandover loop-two loop-whole pump lock clean divider prescaler phases crossings lockwindow model params mromodel logic logic-synth flow jitter acquire bringup bringup-lib datasheet record wireload plots power release
+.PHONY: sim test unit signoff osc bias calhandover loop-two loop-whole pump lock clean divider prescaler phases crossings lockwindow model params mromodel logic logic-synth flow jitter acquire bringup bringup-lib datasheet datasheet-check record wireload plots layout-plot power release
 
 # closed loop on transistors at one corner
 sim:
@@ -63,8 +63,9 @@ params-%:
 jitter:
 	$(PYTHON) benches/isf.py --corner $(CORNER)
 
+# the bring-up tests run under make bringup, as a step of their own
 unit:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q tests --ignore=tests/test_bringup.py
 
 # the bring-up driver against the controller RTL in Icarus and the model;
 # make unit runs the same tests with the others
@@ -88,7 +89,7 @@ bringup-lib:
 signoff:
 	$(SIGNOFF) run $(CONFIG)
 
-test: unit signoff
+test: unit bringup datasheet-check signoff
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
@@ -137,9 +138,13 @@ acquire:
 # figures of a whole sign-off run kept under doc/runs, for the datasheet
 RUN ?= build/signoff/sauqpll
 RUN_NAME ?=
+RUN_COMMIT ?= $(shell git rev-parse --short HEAD)
+RUN_COMMAND ?= signoff run $(CONFIG)
+RUN_MACHINE ?= $(shell nproc) cores
 record:
 	test -n "$(RUN_NAME)" || { echo "name the run: make record RUN_NAME=..." >&2; exit 2; }
-	$(PYTHON) benches/runrecord.py $(RUN) doc/runs/$(RUN_NAME)
+	$(PYTHON) benches/runrecord.py $(RUN) doc/runs/$(RUN_NAME) --commit "$(RUN_COMMIT)" \
+		--command "$(RUN_COMMAND)" --machine "$(RUN_MACHINE)"
 
 # every transistor bench at every corner with each wire load doubled, then
 # the table of margins at wscale 1 and 2; several hours of CPU, not in CI.
@@ -148,22 +153,37 @@ record:
 TRANSISTOR_BENCHES := osc biastaps calhandover loop model pump phases divider prescaler
 WIRELOAD_JOBS ?= 4
 WIRELOAD_RUN ?= build/wireload
-WIRELOAD_NAME ?=
-NOMINAL_NAME ?=
+WIRELOAD_COMMAND = $(SIGNOFF) sim $(CONFIG) $(TRANSISTOR_BENCHES) --at wscale=2 -j $(WIRELOAD_JOBS) --out $(WIRELOAD_RUN)
 wireload:
-	test -n "$(WIRELOAD_NAME)" -a -n "$(NOMINAL_NAME)" || { echo "name both runs: make wireload WIRELOAD_NAME=... NOMINAL_NAME=..." >&2; exit 2; }
-	-$(SIGNOFF) sim $(CONFIG) $(TRANSISTOR_BENCHES) --at wscale=2 -j $(WIRELOAD_JOBS) --out $(WIRELOAD_RUN)
-	$(PYTHON) benches/runrecord.py $(WIRELOAD_RUN) doc/runs/$(WIRELOAD_NAME)
-	$(PYTHON) benches/wireload.py doc/runs/$(NOMINAL_NAME) doc/runs/$(WIRELOAD_NAME) --out doc/wireload.rst
+	-$(WIRELOAD_COMMAND)
+	$(PYTHON) benches/runrecord.py $(WIRELOAD_RUN) doc/runs/wireload --commit "$(RUN_COMMIT)" \
+		--command "$(WIRELOAD_COMMAND)" --machine "$(RUN_MACHINE)"
+	$(PYTHON) benches/wireload.py doc/runs/signoff doc/runs/wireload --out doc/wireload.rst
 
-# the datasheet from the runs kept under doc/runs
+# the datasheet from the runs kept under doc/runs (make record RUN_NAME=signoff
+# after a whole sign-off run, and make wireload); the check fails where the
+# committed datasheet is not what its generator writes from those records
 datasheet:
 	$(PYTHON) benches/datasheet.py --out doc/datasheet.rst
+
+datasheet-check:
+	mkdir -p build/datasheet
+	$(PYTHON) benches/datasheet.py --out build/datasheet/datasheet.rst
+	diff -u doc/datasheet.rst build/datasheet/datasheet.rst
+	$(PYTHON) benches/wireload.py doc/runs/signoff doc/runs/wireload --out build/datasheet/wireload.rst
+	diff -u doc/wireload.rst build/datasheet/wireload.rst
 
 # plots for the datasheet from the folders of a whole sign-off run and the
 # model's parameter files; the folders are not kept, so not in CI
 plots:
 	$(PYTHON) benches/plots.py $(RUN) --out doc
+
+# the routed controller as the stock flow's final report draws it, shrunk
+# for the datasheet; make flow first
+LAYOUT_IMAGE := build/flow/orfs/reports/asap7/sauqpll_ctrl/base/final_all.webp.png
+layout-plot:
+	test -f $(LAYOUT_IMAGE) || { echo "no $(LAYOUT_IMAGE): run make flow first" >&2; exit 2; }
+	$(PYTHON) -c "from PIL import Image; image = Image.open('$(LAYOUT_IMAGE)').convert('RGB'); image.thumbnail((480, 480)); image.quantize(colors=32).save('doc/layout.png', optimize=True)"
 
 # power by block at tt, locked, one short transistor run; not in CI
 power:

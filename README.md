@@ -166,26 +166,47 @@ The project needs the `signoff` command, which judges the benches against the sp
 
 ss_cold and ss_lowrc pair slow devices with low passives, where the bias has the least headroom and the ring the least start-up margin. The other crossings of process, supply, temperature and passives are swept by `make crossings` (below) and recorded, not gated.
 
+## Tools
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the sign-off run (`make test`, `make signoff`), which judges every bench against the specification's rows at the locked corners. Its last line is the verdict, and only `SIGNOFF PASS` is signed off |
+| ngspice 45 with OSDI and the ASAP7 PDK in `$PDK_ROOT` | every transistor bench |
+| Icarus Verilog 13 with ngspice's shim (ivlng.so, ivlng.vpi and libvvp.so) | the controller in the logic bench, the bring-up tests and the transistor loop (d_cosim) |
+| Yosys with read_slang | the controller's synthesis check |
+| OpenROAD-flow-scripts in `$FLOW_HOME` with openroad | the controller's layout (flow bench) |
+| gcc and nm | the bring-up driver, freestanding |
+| Python 3.11 with the packages of `requirements.txt` | benches, model, cocotb and pytest |
+
+`.ci/run` installs the Python packages of `requirements.txt`, and Icarus Verilog with apt-get where it is missing, and calls `make test`. ngspice, the PDK, OpenROAD-flow-scripts and `signoff` come with the machine, as do the shim and a libvvp.so beside it. Debian's iverilog package has no libvvp, so where apt-get installs it the loop bench stops with an error that names the missing library.
+
 ## Use
 
-    make sim          # the closed loop on transistors at the typical corner
-    make test         # unit tests, then the whole sign-off
+    make sim          # the closed loop on transistors at the typical corner (CORNER=ss for another)
+    make test         # unit tests, bring-up tests, the datasheet's check, then the whole sign-off
+    make model CORNER=ss   # the model bench at one corner
+    make bringup      # the C bring-up driver against the controller RTL and the model
+    make datasheet    # doc/datasheet.rst from the run records under doc/runs
+
+Benches and studies at one corner, outside CI:
+
     make osc CORNER=ss
     make phases CORNER=ff
     make prescaler CORNER=ss
-    make model CORNER=ss   # the model bench at one corner
     make -j2 params   # the model bench at the five corners, into tests/cases/model_*.json
-    make lockwindow   # the detector's lock window at the five corners, not in CI
-    python3 benches/pumpbits.py --corner ss --codes 34 62   # pump codes against code x LSB, not in CI
+    make lockwindow   # the detector's lock window at the five corners
+    python3 benches/pumpbits.py --corner ss --codes 34 62   # pump codes against code x LSB
     make mromodel CORNER=ss   # the ring model against a schematic run at the lock point
     make logic        # the controller's reset test and logic bench, then its synthesis check
-    make bringup      # the C bring-up driver against the controller RTL and the model
     make flow         # the controller through the stock OpenROAD flow, about 10 CPU minutes
-    make jitter CORNER=ss   # the jitter estimate with its own calibration, not in CI
-    make acquire CORNER=tt  # the whole loop released at vm against the model, about 40 CPU minutes, not in CI
-    make crossings    # the short benches at 64 crossings, hours of CPU, not in CI
-
-`.ci/run` installs the Python packages of `requirements.txt`, and Icarus Verilog with apt-get where it is missing, and calls `make test`. ngspice 45 with OSDI, the ASAP7 PDK in `$PDK_ROOT` and `signoff` come with the machine, as do OpenROAD-flow-scripts in `$FLOW_HOME` with its openroad and Yosys, which `make flow` needs. The loop bench also needs ngspice's Icarus shim (ivlng.so and ivlng.vpi) and a libvvp.so beside it or on the loader's path, both of which come with the machine. Debian's iverilog package has no libvvp, so where apt-get installs it the loop bench stops with an error that names the missing library.
+    make jitter CORNER=ss   # the jitter estimate with its own calibration
+    make acquire CORNER=tt  # the whole loop released at vm against the model, about 40 CPU minutes
+    make power CORNER=tt    # supply power by block in lock, about 2.5 CPU minutes
+    make crossings    # the short benches at 64 crossings, hours of CPU
+    make record RUN_NAME=signoff   # the figures of a whole sign-off run into doc/runs/signoff
+    make wireload     # every transistor bench at wscale = 2, into doc/runs/wireload and doc/wireload.rst, hours of CPU
+    make plots RUN=build/signoff/sauqpll   # the datasheet's plots from a whole run's folders
+    make release      # signoff run --release, a whole run with every open item failing
 
 ## Benches
 
