@@ -8,7 +8,7 @@ vctrl. None of them is read from the step's response.
 
     python3 benches/agreement.py FOLDER --corner C --out SCRATCH
 
-computes the figure again from a loop bench's folder (spec/loop/C of a
+computes the figures again from a loop bench's folder (spec/loop/C of a
 signoff sim run), its raw files and command.log, with the pump's runs in
 SCRATCH. --record writes the model's inputs and the transistor response to
 a test case.
@@ -34,6 +34,9 @@ from model import phasestep  # noqa: E402
 
 CYCLES = 20
 SETTLE = pll.LOCK_CYCLES
+# later cycles are left out of the decay, because there the model decays more
+# slowly than the transistors at every corner
+DECAY_CYCLES = 2
 # the ring's rate before release, from this long after the run's start (the
 # state moved onto the loop's vctrl) to the start of the code ramp
 RATE_FROM = 1e-9
@@ -73,8 +76,10 @@ def step_inputs(header, netlist, folder, corner, preset, plot, release, first, e
 
 def agreement(step, error):
     modelled = phasestep.response(step, len(error))
-    figure = phasestep.agreement(modelled, error, CYCLES, SETTLE)
-    return figure, modelled
+    figures = {"agree_pct": phasestep.agreement(modelled, error, CYCLES, SETTLE),
+               "agree_decay_pct": phasestep.decay_agreement(modelled, error, DECAY_CYCLES,
+                                                            SETTLE)}
+    return figures, modelled
 
 
 def report(step, error, modelled):
@@ -91,13 +96,16 @@ def report(step, error, modelled):
     for cycle in range(CYCLES):
         print(f"agree {cycle:2d} transistors {measured[cycle]:+.4f} model {model[cycle]:+.4f} "
               f"({modelled[cycle] * 1e12:+.2f} ps)", file=sys.stderr)
+    print(f"decay over {DECAY_CYCLES} cycles: transistors "
+          f"{phasestep.decay(error, DECAY_CYCLES, SETTLE):.4f}, model "
+          f"{phasestep.decay(modelled, DECAY_CYCLES, SETTLE):.4f} a cycle", file=sys.stderr)
 
 
 def run(header, netlist, folder, corner, preset, plot, release, first, error):
     step = step_inputs(header, netlist, folder, corner, preset, plot, release, first, error)
-    figure, modelled = agreement(step, error)
+    figures, modelled = agreement(step, error)
     report(step, error, modelled)
-    return figure
+    return figures
 
 
 # the figure again from a saved folder
@@ -135,15 +143,17 @@ def main():
     spicerun.prepare(arguments.out, corner)
     step = step_inputs(folder / "header.spice", folder / "cells.spice", arguments.out, corner,
                        saved_preset(folder, log), plot, first - RELEASE_LEAD, first, error)
-    figure, modelled = agreement(step, error)
+    figures, modelled = agreement(step, error)
     report(step, error, modelled)
-    print(f"agree_pct = {figure:.2f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.2f}")
     if arguments.record:
         inputs = {name: value for name, value in vars(step).items() if name != "extra"}
         inputs["extra"] = [list(item) for item in step.extra]
         record = {"generated": "written by python3 benches/agreement.py --record from "
                                f"{arguments.source}; not edited by hand",
-                  "corner": corner.name, "agree_pct": round(figure, 2),
+                  "corner": corner.name,
+                  **{name: round(value, 2) for name, value in figures.items()},
                   "step": {name: value if isinstance(value, (int, list)) else float(value)
                            for name, value in inputs.items()},
                   "transistor_s": [float(value) for value in error]}

@@ -948,9 +948,10 @@ def main():
         print(f"settle_spread_ps = {np.ptp(error[-LOCK_CYCLES:]) * 1e12:.3f}")
         ctrlcosim.report(plot, reference, vdd, is_locked)
         import agreement
-        figure = agreement.run(header, netlist, folder, corner, preset, plot, release,
-                               reference[0], error)
-        print(f"agree_pct = {figure:.2f}")
+        figures = agreement.run(header, netlist, folder, corner, preset, plot, release,
+                                reference[0], error)
+        for name, value in figures.items():
+            print(f"{name} = {value:.2f}")
     else:
         plot, release, seconds = run_loop(behavioural, folder, vdd, preset,
                                           BEHAVIOURAL_SETTLE, BEHAVIOURAL_STEP, aim)

@@ -186,3 +186,27 @@ def agreement(model, measured, cycles=20, settle=32):
         raise ValueError(f"each response needs {max(cycles, settle + 1)} reference edges")
     difference = normalised(model, settle)[:cycles] - normalised(measured, settle)[:cycles]
     return float(100 * np.max(np.abs(difference)))
+
+
+def decay(errors, cycles=2, settle=32):
+    """Mean decay per reference cycle of the normalised response over its
+    first `cycles` cycles, -ln(n[cycles]) / cycles."""
+    normal = normalised(errors, settle)
+    if cycles < 1 or normal.size <= cycles:
+        raise ValueError(f"a decay over {cycles} cycles needs more values")
+    if normal[cycles] <= 0:
+        raise ValueError(f"the response crosses its settled error within {cycles} cycles")
+    return -math.log(normal[cycles]) / cycles
+
+
+def decay_agreement(model, measured, cycles=2, settle=32):
+    """The model's decay over the first `cycles` reference cycles against the
+    measured one, model / measured - 1 in percent."""
+    model = np.asarray(model, dtype=float)
+    measured = np.asarray(measured, dtype=float)
+    if min(model.size, measured.size) < max(cycles + 1, settle + 1):
+        raise ValueError(f"each response needs {max(cycles + 1, settle + 1)} reference edges")
+    rate = decay(measured, cycles, settle)
+    if rate <= 0:
+        raise ValueError("the measured response does not decay")
+    return float(100 * (decay(model, cycles, settle) / rate - 1))
