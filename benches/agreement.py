@@ -135,7 +135,7 @@ def main():
     log = (folder / "command.log").read_text()
     found = [(float(at), float(value)) for at, value
              in re.findall(r"^loop +(\S+) ns +(\S+) ps$", log, re.M)]
-    if len(found) < CYCLES:
+    if len(found) < max(CYCLES, SETTLE + 1):
         raise measure.MeasureError("the log holds too few loop cycles")
     error = np.array([value for _, value in found]) * 1e-12
     first = found[0][0] * 1e-9

@@ -1,3 +1,7 @@
+import json
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -6,6 +10,7 @@ import measure
 import pll
 import pumpstart
 import rawfile
+from model import phasestep
 from synthetic import write_raw
 
 VDD = 0.7
@@ -73,3 +78,34 @@ def test_pump_that_has_not_settled(tmp_path):
     pump_runs(tmp_path, together, together - 9e-6 * pll.PHASE_ERROR)
     with pytest.raises(measure.MeasureError):
         pumpstart.figures(tmp_path, VDD, VCTRL, pumpstart.SHUNTS[0][0])
+
+
+def test_both_figures_from_one_response():
+    case = json.loads((Path(__file__).resolve().parent / "cases" / "phasestep_ss.json").read_text())
+    values = dict(case["step"])
+    values["extra"] = tuple(tuple(item) for item in values["extra"])
+    figures, modelled = agreement.agreement(phasestep.Step(**values),
+                                            np.array(case["transistor_s"]))
+    assert figures == pytest.approx({"agree_pct": case["agree_pct"],
+                                     "agree_decay_pct": case["agree_decay_pct"]}, abs=0.01)
+    assert modelled.size == len(case["transistor_s"])
+
+
+def saved_folder(folder, cycles):
+    lines = [f"loop {100 + 4 * cycle:.3f} ns {40 * 0.7 ** cycle:.2f} ps" for cycle in range(cycles)]
+    (folder / "command.log").write_text("\n".join(["band = 5", "icp_code = 34", *lines]) + "\n")
+
+
+def test_saved_folder_with_a_short_log_fails(tmp_path, monkeypatch):
+    saved_folder(tmp_path, agreement.SETTLE)
+    monkeypatch.setattr(sys, "argv", ["agreement.py", str(tmp_path), "--corner", "tt",
+                                      "--out", str(tmp_path / "out")])
+    with pytest.raises(measure.MeasureError, match="too few loop cycles"):
+        agreement.main()
+
+
+def test_saved_folder_without_its_log_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(sys, "argv", ["agreement.py", str(tmp_path), "--corner", "tt",
+                                      "--out", str(tmp_path / "out")])
+    with pytest.raises(FileNotFoundError):
+        agreement.main()

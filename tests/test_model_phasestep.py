@@ -1,15 +1,26 @@
 import json
 import math
+import tomllib
 from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from model.phasestep import Step, agreement, normalised, response
+from model.phasestep import Step, agreement, decay, decay_agreement, normalised, response
 
-CASES = Path(__file__).resolve().parent / "cases"
-LIMIT = 20.0
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+CORNERS = ["tt", "ss", "ff", "ss_cold", "ss_lowrc"]
+
+
+def row(table, name):
+    rows = tomllib.loads((ROOT / "signoff" / table).read_text())["spec"]
+    return next(item for item in rows if item["name"] == name)
+
+
+LIMIT = row("sauqpll.limits.toml", "model_agreement")["max"]
+DECAY = row("sauqpll.toml", "model_decay")
 
 
 def closed_form(step, zeta, omega, times):
@@ -84,31 +95,101 @@ def test_normalised_removes_the_settled_error():
         agreement(errors[:20], errors)
 
 
-def recorded():
-    case = json.loads((CASES / "phasestep_tt.json").read_text())
+def recorded(corner):
+    case = json.loads((CASES / f"phasestep_{corner}.json").read_text())
     values = dict(case["step"])
     values["extra"] = tuple(tuple(item) for item in values["extra"])
     return case, Step(**values), np.array(case["transistor_s"])
 
 
-def test_recorded_step_agrees():
-    case, step, measured = recorded()
-    figure = agreement(response(step, measured.size), measured)
-    assert figure == pytest.approx(case["agree_pct"], abs=0.01)
-    assert figure < LIMIT
+def decay_passes(figure):
+    return DECAY["min"] <= figure <= DECAY["max"]
 
 
-def test_gain_low_by_30_percent_fails():
-    _, step, measured = recorded()
-    wrong = replace(step, kvco=0.7 * step.kvco)
-    assert agreement(response(wrong, measured.size), measured) > LIMIT
+@pytest.mark.parametrize("corner", CORNERS)
+def test_recorded_step_agrees(corner):
+    case, step, measured = recorded(corner)
+    modelled = response(step, measured.size)
+    assert agreement(modelled, measured) == pytest.approx(case["agree_pct"], abs=0.01)
+    assert agreement(modelled, measured) < LIMIT
+    assert decay_agreement(modelled, measured) == pytest.approx(case["agree_decay_pct"],
+                                                                abs=0.01)
+    assert decay_passes(decay_agreement(modelled, measured))
 
 
-def test_gain_high_by_30_percent_is_not_caught():
-    # 30 % more gain moves the model's own response by less than the limit,
-    # so the figure alone cannot catch it; it only moves away from the response
-    _, step, measured = recorded()
+@pytest.mark.parametrize("corner", CORNERS)
+def test_gain_low_by_30_percent_fails(corner):
+    _, step, measured = recorded(corner)
+    wrong = response(replace(step, kvco=0.7 * step.kvco), measured.size)
+    assert agreement(wrong, measured) > LIMIT
+    assert decay_agreement(wrong, measured) < DECAY["min"]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_gain_high_by_30_percent_escapes_the_shape(corner):
+    # 30 % more gain moves the model's own response by less than the limit
+    _, step, measured = recorded(corner)
     right = response(step, measured.size)
     wrong = response(replace(step, kvco=1.3 * step.kvco), measured.size)
     assert agreement(wrong, right) < LIMIT
-    assert agreement(wrong, measured) > agreement(right, measured) + 5
+    assert agreement(wrong, measured) < LIMIT
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ss_lowrc"])
+def test_gain_high_by_30_percent_fails_the_decay(corner):
+    _, step, measured = recorded(corner)
+    wrong = response(replace(step, kvco=1.3 * step.kvco), measured.size)
+    assert decay_agreement(wrong, measured) > DECAY["max"]
+
+
+@pytest.mark.parametrize("corner", ["ff", "ss_cold"])
+def test_gain_high_by_30_percent_passes_the_decay_where_the_model_is_slow(corner):
+    # the measured model already decays 19 to 20 % slower here, so 30 % more
+    # gain lands close to the transistors
+    _, step, measured = recorded(corner)
+    right = response(step, measured.size)
+    wrong = response(replace(step, kvco=1.3 * step.kvco), measured.size)
+    assert decay_agreement(right, measured) < -15
+    assert decay_passes(decay_agreement(wrong, measured))
+
+
+def geometric(ratio, settled=1e-12, step=40e-12, cycles=50):
+    index = np.arange(cycles)
+    return settled + step * np.where(index < cycles - 32, ratio ** index, 0.0)
+
+
+def test_decay_of_a_known_response():
+    assert decay(geometric(0.6)) == pytest.approx(-math.log(0.6), rel=1e-9)
+    assert decay(geometric(0.6), cycles=4) == pytest.approx(-math.log(0.6), rel=1e-9)
+    assert decay(-geometric(0.6)) == pytest.approx(-math.log(0.6), rel=1e-9)
+
+
+def test_decay_agreement_in_both_orders():
+    # twice the rate is +100 %, half of it -50 %
+    assert decay_agreement(geometric(0.25), geometric(0.5)) == pytest.approx(100, abs=1e-6)
+    assert decay_agreement(geometric(0.5), geometric(0.25)) == pytest.approx(-50, abs=1e-6)
+    assert decay_agreement(geometric(0.7), geometric(0.7)) == pytest.approx(0, abs=1e-9)
+
+
+def test_decay_of_a_bad_response_fails():
+    good = geometric(0.6)
+    with pytest.raises(ValueError):
+        decay_agreement(good[:32], good)
+    with pytest.raises(ValueError):
+        decay_agreement(good, good[:20])
+    with pytest.raises(ValueError):
+        decay_agreement(good, np.array([]))
+    with pytest.raises(ValueError):
+        decay_agreement(good, np.append(good[:-1], np.nan))
+    # crosses its settled error by the second cycle
+    crossed = good.copy()
+    crossed[2] = good[-1] - 2e-12
+    with pytest.raises(ValueError):
+        decay_agreement(good, crossed)
+    with pytest.raises(ValueError):
+        decay_agreement(crossed, good)
+    # moves away from its settled error
+    grown = good.copy()
+    grown[1:3] = good[0] + 5e-12
+    with pytest.raises(ValueError):
+        decay_agreement(good, grown)
