@@ -31,7 +31,8 @@ First review
      - fc = 9 MHz, zero at fc/10, pole at 6 fc (R1 = 8 kohm, C1 = 22 pF,
        C2 = 0.37 pF); icp is set from the measured oscillator gain
      - bandwidth_low, bandwidth_high, peaking (model bench, N = 14 to 18);
-       model_agreement (loop bench); pending: agreement_kvco_high
+       model_agreement, model_decay (loop bench); pending:
+       agreement_kvco_high
    * - R2
      - The taps cannot settle vctrl while C1 hangs on it (tau 433 ns against
        a 64 ns window), so icp comes out 2.4 times high
