@@ -463,7 +463,34 @@ The table is from `python3 benches/agreement.py FOLDER --corner C --out SCRATCH`
 
 Two earlier forms of the model, not committed, were run against the same saved runs. With the pump from the DC sweep at code 64, scaled to the code and taken at vctrl, and the reset pulse read from the loop's settled pulses, the figure was 18.81 % at tt and 14.76 % at ss, and 26.74 % at tt with the ring's rate after the ramp in place of the rate before it. With each leg's current from a run that held it on after the code ramp, as shares of its settled value, and the current of both legs off, it was 10.98 % at tt. The held legs miss the charge that the pulses themselves carry while bn and bp settle.
 
-With the inputs of the table and Kvco scaled alone, a model whose Kvco is 30 % low fails the row at every corner (23.89 % at tt, 28.88 at ss, 24.63 at ff, 24.13 at ss_cold and 23.60 at ss_lowrc). One that is 30 % high does not (13.15, 11.51, 5.47, 7.27 and 9.54 %). Against the model at its measured Kvco, 30 % more gain moves the response by 14.8 % of the step at tt and 15.6 % at ss, under the limit, so the figure cannot catch it. The test of the recorded tt response (`tests/cases/phasestep_tt.json`, written by `benches/agreement.py --record`) checks both. At ff and ss_cold the higher gain agrees better than the measured one, so the model is still a little slow there.
+With the inputs of the table and Kvco scaled alone, a model whose Kvco is 30 % low fails the row at every corner (23.89 % at tt, 28.88 at ss, 24.63 at ff, 24.13 at ss_cold and 23.60 at ss_lowrc). One that is 30 % high does not (13.15, 11.51, 5.47, 7.27 and 9.54 %). Against the model at its measured Kvco, 30 % more gain moves the response by 14.8 % of the step at tt and 15.6 % at ss, under the limit, so the shape of the response cannot catch it. At ff and ss_cold the higher gain agrees better than the measured one, so the model is still a little slow there.
+
+The own row model_decay weighs the loop's gain. From the same two responses as `agree_pct`, the loop bench prints `agree_decay_pct`, the model's decay over the first two reference cycles against the transistors', model / transistors - 1 in percent. The decay is -ln(n2) / 2 a cycle, where n2 is the normalised response at the second reference edge after the step's own. The figure is signed, so a model that decays too slowly reads negative, and the row allows -28 to +28 %. A response that reaches its settled error by the second edge, or a transistor response that moves away from it, stops the bench with an error.
+
+The table below is from `python3 benches/agreement.py FOLDER --corner C --out SCRATCH --record tests/cases/phasestep_C.json` on commit bbf5aa3, on the loop bench folders of the sign-off run on commit 5442fe4 (schematic transistors against the model at schematic block figures). The columns at Kvco 30 % high and low scale the model's Kvco alone on the recorded inputs, with the other inputs and the transistor response unchanged (model). The loop bench of that run printed the same agree_pct but at ss (10.99) and ff (8.36), because the saved form reads the errors from the log at 0.01 ps and takes the end of the code ramp as 2 ns ahead of the first reference edge.
+
+| Corner | agree_pct | Kvco 30 % high | Kvco 30 % low | agree_decay_pct | Kvco 30 % high | Kvco 30 % low |
+|---|---|---|---|---|---|---|
+| tt | 6.44 | 13.29 | 23.95 | -2.13 | +44.47 | -39.07 |
+| ss | 11.00 | 11.52 | 28.92 | -5.60 | +38.03 | -40.43 |
+| ff | 8.35 | 5.71 | 24.51 | -20.12 | +15.78 | -50.04 |
+| ss_cold | 7.34 | 7.37 | 23.99 | -18.66 | +19.71 | -50.10 |
+| ss_lowrc | 5.78 | 9.57 | 23.60 | -6.27 | +35.16 | -43.00 |
+
+The limit of 28 % lies halfway between the measured model's largest deviation, 20.12 % at ff, and the smallest that a Kvco 30 % high gives where the row can catch it, 35.16 % at ss_lowrc, so both sides keep 7 to 8 points. A Kvco 30 % low lies at least 11 points beyond it at every corner. At tt, ss and ss_lowrc the row then fails a Kvco 20 to 25 % high or 17 to 20 % low (model, recorded inputs). At ff and ss_cold the measured model already decays 20.12 and 18.66 % more slowly than the transistors, so a Kvco 30 % high lands at +15.78 and +19.71 % and passes, and the row catches only 39 and 36 % high there, though 7 and 8 % low. That gap stands in `signoff/pending` (agreement_kvco_high). A least-squares fit of the normalised responses over the first 8 cycles puts the transistors at 1.09 (tt), 1.15 (ss), 1.19 (ff), 1.13 (ss_cold) and 1.10 (ss_lowrc) times the model's Kvco, so the model is slow at every corner.
+
+The two cycles were chosen from the windows below, each the decay over the first cycles on the same records (model against schematic, ranges over the five corners). The gap is the smallest deviation that the row must catch, of a Kvco 30 % low at every corner and 30 % high at tt, ss and ss_lowrc, less the measured model's largest deviation. Two cycles leave the widest gap. Over more cycles the model's slow decay grows, and a fit of the decay from the second edge after the step's own on, which leaves out the first pump pulse, leaves none.
+
+| Window | Measured model, % | Kvco 30 % high, % | Kvco 30 % low, % | Gap, points |
+|---|---|---|---|---|
+| first cycle | -23.0 to +9.2 | +10.6 to +54.0 | -51.6 to -28.3 | 5.3 |
+| first 2 cycles | -20.1 to -2.1 | +15.8 to +44.5 | -50.1 to -39.1 | 15.1 |
+| first 3 cycles | -18.6 to -9.1 | +17.1 to +37.3 | -49.0 to -44.1 | 9.7 |
+| first 4 cycles | -21.8 to -13.2 | +15.0 to +30.8 | -53.3 to -47.2 | 3.6 |
+| first 6 cycles | -54.7 to -13.4 | +10.9 to +27.4 | -74.1 to -46.8 | none |
+| fit, second to seventh edge | -54.9 to -11.1 | +9.4 to +31.2 | -74.9 to -45.6 | none |
+
+The first two cycles hold the first pump pulse and its extra charge, so the figure depends on them. 10 % more or less extra charge in the first cycle moves agree_decay_pct by 1.6 (ss_lowrc) to 5.2 points (tt), and 0.2 ps on the transistors' error at the second edge moves it by 1.3 to 1.6 points (model, recorded inputs). Both lie within the margins above. The tests take the five records and check the nominal model against both rows, a Kvco 30 % low failing both at every corner, and a Kvco 30 % high failing model_decay at tt, ss and ss_lowrc and neither row at ff and ss_cold.
 
 #### Controller registers
 
