@@ -381,7 +381,7 @@ The loop models are the Python package `model/`, which reads one parameter file 
 | model/timestep.py | `Pll(params, substeps=16)`, `Controls`, `Observation`: the loop one reference cycle a step; `Pll.environment(vdd=, temp=)` |
 | model/sequencer.py | the controller's sequence as a generator of `Controls`, `run(pll, N, G, DRIFT, cycles)`, the trim and margin arithmetic, the reset values of GAIN and DRIFT |
 | model/loop.py | `Loop`: open-loop gain, `closed(f)` (H), `error(f)` (1 - H), bandwidth, peaking, crossover, phase margin and the phase-step response |
-| model/phasestep.py | `Step` and `response(step, cycles)`: the phase error at each reference edge after a phase step, with the pump switched at the detector's edges; `normalised` and `agreement` for model_agreement |
+| model/phasestep.py | `Step` and `response(step, cycles)`: the phase error at each reference edge after a phase step, with the pump switched at the detector's edges; `normalised` and `agreement` for model_agreement, `decay` and `decay_agreement` for model_decay |
 | model/estimate.py | the figures of the model bench: trim, linear loop and lock time of each modulus, and the largest DRIFT with which every modulus brackets; `loop_for(params, N)` gives the trimmed `Loop` of a modulus |
 
 | Key | Unit | Source in the model bench |
@@ -479,7 +479,7 @@ The table below is from `python3 benches/agreement.py FOLDER --corner C --out SC
 
 The limit of 28 % lies halfway between the measured model's largest deviation, 20.12 % at ff, and the smallest that a Kvco 30 % high gives where the row can catch it, 35.16 % at ss_lowrc, so both sides keep 7 to 8 points. A Kvco 30 % low lies at least 11 points beyond it at every corner. At tt, ss and ss_lowrc the row then fails a Kvco 20 to 25 % high or 17 to 20 % low (model, recorded inputs). At ff and ss_cold the measured model already decays 20.12 and 18.66 % more slowly than the transistors, so a Kvco 30 % high lands at +15.78 and +19.71 % and passes, and the row catches only 39 and 36 % high there, though 7 and 8 % low. That gap stands in `signoff/pending` (agreement_kvco_high). A least-squares fit of the normalised responses over the first 8 cycles puts the transistors at 1.09 (tt), 1.15 (ss), 1.19 (ff), 1.13 (ss_cold) and 1.10 (ss_lowrc) times the model's Kvco, so the model is slow at every corner.
 
-The two cycles were chosen from the windows below, each the decay over the first cycles on the same records (model against schematic, ranges over the five corners). The gap is the smallest deviation that the row must catch, of a Kvco 30 % low at every corner and 30 % high at tt, ss and ss_lowrc, less the measured model's largest deviation. Two cycles leave the widest gap. Over more cycles the model's slow decay grows, and a fit of the decay from the second edge after the step's own on, which leaves out the first pump pulse, leaves none.
+The two cycles were chosen from the windows below, each the decay over the first cycles on the same records (model against schematic, ranges over the five corners). The gap is the smallest deviation that the row must catch, of a Kvco 30 % low at every corner and 30 % high at tt, ss and ss_lowrc, less the measured model's largest deviation. Two cycles leave the widest gap. Over more cycles the model's slow decay grows, and a fit of the decay over the second to seventh edges, which leaves out the first pump pulse, leaves none.
 
 | Window | Measured model, % | Kvco 30 % high, % | Kvco 30 % low, % | Gap, points |
 |---|---|---|---|---|
