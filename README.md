@@ -31,7 +31,7 @@ Every output carries one divider-equivalent and one prescaler-equivalent clock l
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/sauqpll.toml` on a clean clone of commit c469969 (`bash .ci/run` with an empty HOME, 2026-12-23). The oscillator, bias, hand-over, phases, divider, prescaler and loop rows are schematic transistor simulation in ngspice. bandwidth_low, bandwidth_high, peaking, lock_time, jitter, ripple_jitter and the icp_code rows are model estimates, computed by the model bench from schematic block runs at the same corner. logic_bench, logic_reset and logic_sequence are RTL simulation in Icarus around the time-stepped model, held at tt because the bench steps the model at the five corners' parameter files itself. No block is drawn, so there is no extracted figure. The rows and their limits are the specification's, in `signoff/sauqpll.limits.toml`, and the project's own rows are in `signoff/sauqpll.toml`. The table was printed by `python3 benches/results_table.py build/signoff/sauqpll/spec/values.csv` from that run.
+Every figure below comes from one `signoff run signoff/sauqpll.toml --release -j 5` on a clean clone of commit 5442fe4 (2026-12-24), the release check, whose figures are kept in `doc/runs/signoff` (`make record`). Every figure that earlier runs also made repeats the sign-off runs on commits c469969 and 2b49fd7 exactly. The oscillator, bias, hand-over, phases, divider, prescaler and loop rows are schematic transistor simulation in ngspice. bandwidth_low, bandwidth_high, peaking, lock_time, jitter, ripple_jitter and the icp_code rows are model estimates, computed by the model bench from schematic block runs at the same corner. logic_bench, logic_reset and logic_sequence are RTL simulation in Icarus around the time-stepped model, held at tt because the bench steps the model at the five corners' parameter files itself. The slack and route rows come from the controller's routed layout of standard cells, timed with its extracted parasitics by the flow's OpenSTA. No analog block is drawn, so no analog figure is extracted. The rows and their limits are the specification's, in `signoff/sauqpll.limits.toml`, and the project's own rows are in `signoff/sauqpll.toml`. The table was printed by `python3 benches/results_table.py build/signoff/sauqpll/spec/values.csv` from that run. model_decay, an own row added after that run, has its figures from the same run's loop folders (Model against transistors).
 
 | Row | Limit | tt | ss | ff | ss_cold | ss_lowrc |
 |---|---|---|---|---|---|---|
@@ -65,6 +65,11 @@ Every figure below comes from one `signoff run signoff/sauqpll.toml` on a clean 
 | power_all_corners | at most 16 mW (stretch) | 10.079 | 6.402 | 13.178 | 7.517 | 8.675 |
 | logic_bench | at most 0 | 5.0 | not run | not run | not run | not run |
 | logic_reset | at most 0 | 0.0 | not run | not run | not run | not run |
+| slack_setup_slow | at least 0 ps | 1036.1 | not run | not run | not run | not run |
+| slack_hold_slow | at least 0 ps | 31.9 | not run | not run | not run | not run |
+| slack_setup_fast | at least 0 ps | 1327.0 | not run | not run | not run | not run |
+| slack_hold_fast | at least 0 ps | 17.8 | not run | not run | not run | not run |
+| route_violations | at most 0 | 0.0 | not run | not run | not run | not run |
 | logic_sequence | at most 0 | 0.0 | not run | not run | not run | not run |
 | kvco_3p5 | at least -14.8 GHz/V, at most -4.33 GHz/V | -10.743 | -8.776 | -11.907 | -7.002 | -5.373 |
 | kvco_4p0 | at least -16.92 GHz/V, at most -4.95 GHz/V | -11.789 | -9.991 | -13.039 | -7.929 | -6.571 |
@@ -112,7 +117,7 @@ In that run the loop locked at every corner from a 40 ps step as a whole transis
 
 The model bench gave a lock time of 1.42 to 1.94 us from reset release, a closed-loop bandwidth of 12.4 to 14.4 MHz with at most 1.05 dB of peaking over N = 14 to 18, and trim codes of 34 to 62 (model estimates). Its jitter estimate is 2.07 to 3.11 ps rms from 100 kHz to 100 MHz, with R1's thermal noise the largest source inside the loop bandwidth. The jitter from 10 mV peak to peak of supply ripple is recorded only: 0.61 (tt) to 7.33 ps rms (ss), worst at 3.2 to 4.2 MHz. The supply sensitivity behind it is near its numerical floor at tt and four times the oscillator bench's pushing at ss (Jitter estimate, under Benches), so it is an upper estimate. The ring model's frequency lies 29 to 69 % above the schematic ring at the lock point (Oscillator model).
 
-The jitter budget by source, integrated from 100 kHz to 100 MHz at N = 16 through the closed loop, is given below in ps rms (model estimates from the model bench in the sign-off run on commit 2b49fd7, schematic block runs; the sources add in power to the total). The divider and detector floors are assumed, not simulated (Jitter estimate, under Benches).
+The jitter budget by source, integrated from 100 kHz to 100 MHz at N = 16 through the closed loop, is given below in ps rms (model estimates from the model bench in the release run on commit 5442fe4, which repeats the sign-off run on commit 2b49fd7, schematic block runs; the sources add in power to the total). The divider and detector floors are assumed, not simulated (Jitter estimate, under Benches).
 
 | Source | tt | ss | ff | ss_cold | ss_lowrc |
 |---|---|---|---|---|---|
@@ -124,7 +129,11 @@ The jitter budget by source, integrated from 100 kHz to 100 MHz at N = 16 throug
 | detector floor | 0.038 | 0.037 | 0.039 | 0.038 | 0.038 |
 | total (jitter row) | 3.113 | 3.085 | 2.754 | 2.117 | 2.073 |
 
-Every row that has a bench is met at the five corners except logic_bench, whose five calibrate-then-drift cases miss. The loop keeps lock in them, but vctrl leaves the taps, because the ring's frequency at a held vctrl falls by 5.8 to 24.8 % from 0 to 105 C and the margin that the bracket can leave on each side is smaller than that drift (model bench, drift_span_mv of 22 to 101 mV). The controller's own cases all pass, which the own row logic_sequence holds. The miss, the static offset at tt (at the 2 ps aimed at) and the ring's drift stand in `signoff/pending` (logic_bench, drift_margin, static_offset, ring_drift). The flow rows stand there too, because the flow is not yet a bench of the sign-off run (Controller layout).
+Every row that has a bench is met at the five corners except logic_bench, whose five calibrate-then-drift cases miss. The loop keeps lock in them, but vctrl leaves the taps, because the ring's frequency at a held vctrl falls by 5.8 to 24.8 % from 0 to 105 C and the margin that the bracket can leave on each side is smaller than that drift (model bench, drift_span_mv of 22 to 101 mV). The controller's own cases all pass, which the own row logic_sequence holds. The miss, the static offset at tt (at the 2 ps aimed at) and the ring's drift stand in `signoff/pending` (logic_bench, drift_margin, static_offset, ring_drift). The flow bench and its planted layout fault are inside the run: setup slack 1036.1 ps (slow) and 1327.0 ps (fast), hold slack 31.9 and 17.8 ps, and no router violation (Controller layout).
+
+### Release check
+
+`signoff run signoff/sauqpll.toml --release` on the clean clone of commit 5442fe4 ended in `SIGNOFF FAIL`. The lock check passed, the spec check passed 70 of its 71 items, and all five planted faults were caught. The one item that failed is logic_bench (5 of 46 cases, the calibrate-then-drift cases above), which a release cannot carry as an open item, so no release is cut. The project's own open keys of `signoff/pending` (drift_margin, static_offset, ring_drift, cpu_budget, crossings, agreement_kvco_high, pump_mismatch_draw and the wire-load study) are not checks of the run and stand as listed there.
 
 Halving the oscillator bench's largest time step (`python3 benches/osc.py --corner tt --step-scale 0.5`, 1 ps against 2 ps, commit 0669967, whose ring, buffers and pushing runs are those of this tree, with the bias block that came before the mismatch-hardened one and separate held runs) gave pushing at 3.5, 4.0 and 4.5 GHz of 0.0066, 0.0012 and 0.0097 %/% against 0.0064, 0.0012 and 0.0097 %/% at the full step, so the step moved the figures by 0 to 3 % (schematic). At ss_lowrc an earlier pair of runs (commit 457302b, the same ring, two thirds of that bias's vb feed) moved them by 0 to 4 %. The pair was not run again on the mismatch-hardened bias.
 
@@ -640,7 +649,7 @@ The drift misses agree with the model bench's own drift spans (Model, Controller
 
 Cells and nets carry a derate of 5 % early and late, every input is driven by a BUFx2 and the hold repair keeps 20 ps of margin. After OpenRCX has extracted the routed design with the platform's rules, the final report sources `flow/figures.tcl`, which writes the worst setup and hold slack at each corner with both corners loaded. The bench prints those, the router's violation count from its metrics (checked against the last count in its log) and the size of the block. A flow that stops, a missing report or parasitics file, an unread line or an infinite slack (no constrained path at a corner) make the bench exit with an error.
 
-The flow is not yet a bench of the sign-off run, so the rows slack_setup_slow, slack_hold_slow, slack_setup_fast, slack_hold_fast and route_violations still stand in `signoff/pending`. With its planted fault it would add about 20 CPU minutes to a sign-off run that is already over its budget (CPU time, under Results), and it enters as the bench `flow` (no corners) once the transistor benches have made room. The figures below come from one run of the same script as a signoff bench, `signoff sim signoff/sauqpll.toml flow` on commit 11d025b, whose `[[bench]]` entry this tree leaves out (routed layout with extracted parasitics, timed by the flow's own OpenSTA). It took 594 CPU seconds (the bench's line), 373 of them in the detailed router, on a machine shared with other runs.
+The flow is the bench `flow` of the sign-off run, with no corners, since it times the standard cells' own slow and fast libraries. The figures below come from the release run on a clean clone of commit 5442fe4 (routed layout with extracted parasitics, timed by the flow's own OpenSTA), and repeat the first run of the script on commit 11d025b. The bench took 546 CPU seconds there (its own line), most of it in the detailed router (326 CPU seconds of 501 in a `make flow` on commit 52417f1, whose rtl/ and flow/ are those of commit 5442fe4).
 
 | Figure | Row | Value |
 |---|---|---|
@@ -658,7 +667,11 @@ The flow is not yet a bench of the sign-off run, so the rows slack_setup_slow, s
 
 Synthesis gave 2,623 cells of 310.9 um2, 258 of them flip-flops (DFFASRHQNx1). The finished block is 31.88 um square and holds 3,219 cells without fill: 1,509 gates, 750 inverters, 258 flip-flops, 259 tie cells, 256 tap cells, 156 repair buffers and 31 clock buffers and inverters. 258 of the tie cells hold the unused asynchronous set or reset input of a flip-flop. At both corners the worst setup path is the wrap counter's on cnt_clk, and the worst path of the clk domain runs from COUNT_VH to the band register with 1161 ps (slow) and 2690 ps (fast) of slack.
 
-The planted fault ctrl_prescaler_period (`tests/faults/ctrl_prescaler_period.patch`, entered as a `[[fault]]` together with the bench) constrains cnt_clk at the oscillator's own period of 200 ps, as if the divide by 8 were left out. slack_setup_slow must then fail. On a copy of commit ebf63fc with the patch applied, `signoff sim signoff/sauqpll.toml flow` gave setup_slack_slow_ps = -361.1 and setup_slack_fast_ps = -71.2, both on the wrap counter, with the hold and routing rows met, in 617 CPU seconds. Its rerun would cost as much as the flow itself.
+![The routed controller](doc/layout.png)
+
+The picture is the flow's own drawing of the finished block (`final_all.webp.png` of its final report), shrunk by `make layout-plot` from a `make flow` run on commit 52417f1, whose rtl/ and flow/ are those of commit 5442fe4.
+
+The planted fault ctrl_prescaler_period (`tests/faults/ctrl_prescaler_period.patch`, a `[[fault]]` of the sign-off run) constrains cnt_clk at the oscillator's own period of 200 ps, as if the divide by 8 were left out. slack_setup_slow must then fail. In the release run on commit 5442fe4 its rerun gave setup_slack_slow_ps = -361.1 and setup_slack_fast_ps = -71.2, both on the wrap counter, with the hold rows met, so the fault was caught, in 538 CPU seconds. The first run of the patch, on commit ebf63fc, gave the same slacks.
 
 ### Jitter estimate
 
