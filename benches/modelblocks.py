@@ -40,6 +40,9 @@ WINDOW_PERIOD = 1e-9
 WINDOW_STEP = 5e-12
 WINDOW_FROM = 40e-12
 WINDOW_TO = 95e-12
+# with every wire load doubled the window at ss and ss_lowrc passed 95 ps, so
+# a sweep that stays low to its end runs again out to this offset
+WINDOW_WIDE_TO = 195e-12
 
 # drift: three kicked runs at the ends of the temperature and supply ranges,
 # a plane through them, taken against the N = 16 target at the corner. The
@@ -155,8 +158,8 @@ def calibration(header, netlist, mro, folder, corner):
 
 # detector
 
-def window_sweep():
-    side = np.arange(WINDOW_FROM, WINDOW_TO + WINDOW_STEP / 2, WINDOW_STEP)
+def window_sweep(reach=WINDOW_TO):
+    side = np.arange(WINDOW_FROM, reach + WINDOW_STEP / 2, WINDOW_STEP)
     return np.concatenate([-side[::-1], [0.0], side])
 
 
@@ -177,7 +180,18 @@ def detector(header, netlist, folder, corner):
 
     The reset pulse is the mean width of up and dn in the second cycle at
     zero offset, where both edges arrive together."""
-    sweep = window_sweep()
+    try:
+        return detector_sweep(header, netlist, folder, corner, WINDOW_TO)
+    except measure.MeasureError as error:
+        if "stays low to the end" not in str(error):
+            raise
+        print(f"lock window: {error} at {WINDOW_TO * 1e12:.0f} ps, run again to "
+              f"{WINDOW_WIDE_TO * 1e12:.0f} ps", file=sys.stderr)
+    return detector_sweep(header, netlist, folder, corner, WINDOW_WIDE_TO)
+
+
+def detector_sweep(header, netlist, folder, corner, reach):
+    sweep = window_sweep(reach)
     text, reference = lockwindow.deck(header, netlist, corner.vdd, sweep, WINDOW_PERIOD,
                                       probes=("v(up)", "v(dn)"))
     if WINDOW_OPTIONS[0] not in text:
