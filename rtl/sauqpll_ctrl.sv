@@ -23,6 +23,7 @@ module sauqpll_ctrl #(
 
   // sequence timing, reference cycles
   localparam int unsigned BIAS_CYCLES = 25;
+  localparam int unsigned HOLD_CYCLES = 128;
   localparam int unsigned SETTLE_CYCLES = 8;
   localparam int unsigned SEARCH_WINDOW = 16;
   localparam int unsigned BRACKET_WINDOW = 32;
@@ -46,6 +47,7 @@ module sauqpll_ctrl #(
   localparam logic [2:0] ST_TRIM = 3'd4;
   localparam logic [2:0] ST_ACQUIRE = 3'd5;
   localparam logic [2:0] ST_LOCK = 3'd6;
+  localparam logic [2:0] ST_HOLD = 3'd7;
 
   localparam logic [1:0] ERR_NONE = 2'd0;
   localparam logic [1:0] ERR_BAND = 2'd1;
@@ -217,7 +219,8 @@ module sauqpll_ctrl #(
   logic        moved;
   logic        at_vh;
   logic [5:0]  clean_count;
-  logic [10:0] acquire_timer;
+  logic [10:0] wait_timer;
+  logic        hold_to_bracket;
   logic        judge;
   logic [3:0]  loss_window;
   logic [15:0] sequence_cycles;
@@ -234,8 +237,9 @@ module sauqpll_ctrl #(
       moved <= 1'b0;
       at_vh <= 1'b0;
       clean_count <= '0;
-      acquire_timer <= '0;
+      wait_timer <= '0;
       judge <= 1'b0;
+      hold_to_bracket <= 1'b0;
       loss_window <= '0;
       sequence_cycles <= '0;
       window_start <= 1'b0;
@@ -255,10 +259,13 @@ module sauqpll_ctrl #(
       if (sequence_cycles != 16'hffff)
         sequence_cycles <= sequence_cycles + 1'b1;
 
+      // a restart while released, or within a hold, holds c1 at vm first
       if (restart) begin
-        state <= ST_BIAS;
+        state <= (cal_q && state != ST_HOLD) ? ST_BIAS : ST_HOLD;
         error_q <= ERR_NONE;
         bias_timer <= '0;
+        wait_timer <= '0;
+        hold_to_bracket <= 1'b0;
         judge <= 1'b0;
         sequence_cycles <= '0;
         cal_q <= 1'b1;
@@ -275,6 +282,24 @@ module sauqpll_ctrl #(
               moved <= 1'b0;
               window_long <= 1'b0;
               window_start <= 1'b1;
+            end
+          end
+
+          // c1 returns to vm through the tap ladder before any count
+          ST_HOLD: begin
+            wait_timer <= wait_timer + 1'b1;
+            if (wait_timer == 11'(HOLD_CYCLES - 1)) begin
+              wait_timer <= '0;
+              if (hold_to_bracket) begin
+                state <= ST_BRACKET;
+                at_vh <= 1'b0;
+                sel_q <= SEL_VL;
+                window_long <= 1'b1;
+                window_start <= 1'b1;
+              end else begin
+                state <= ST_BIAS;
+                bias_timer <= 5'(BIAS_CYCLES - 1);
+              end
             end
           end
 
@@ -346,13 +371,13 @@ module sauqpll_ctrl #(
                 state <= ST_ACQUIRE;
                 cal_q <= 1'b0;
                 clean_count <= '0;
-                acquire_timer <= '0;
+                wait_timer <= '0;
               end
             end
           end
 
           ST_ACQUIRE: begin
-            acquire_timer <= acquire_timer + 1'b1;
+            wait_timer <= wait_timer + 1'b1;
             if (lock_dirty)
               clean_count <= '0;
             else
@@ -361,7 +386,7 @@ module sauqpll_ctrl #(
               state <= ST_LOCK;
               lock_cycles_q <= sequence_cycles;
               loss_window <= '0;
-            end else if (acquire_timer == 11'(LOCK_TIMEOUT - 1)) begin
+            end else if (wait_timer == 11'(LOCK_TIMEOUT - 1)) begin
               state <= ST_STOP;
               error_q <= ERR_TIMEOUT;
               cal_q <= 1'b1;
@@ -369,22 +394,22 @@ module sauqpll_ctrl #(
             end
           end
 
-          // two dirty samples within LOSS_WINDOW cycles restart from the bracket
+          // two dirty samples within LOSS_WINDOW cycles restart from the
+          // bracket, after the hold
           ST_LOCK: begin
             if (loss_window != 0)
               loss_window <= loss_window - 1'b1;
             if (lock_dirty && loss_window != 0) begin
               if (losses_q != 16'hffff)
                 losses_q <= losses_q + 1'b1;
-              state <= ST_BRACKET;
-              at_vh <= 1'b0;
+              state <= ST_HOLD;
+              hold_to_bracket <= 1'b1;
+              wait_timer <= '0;
               moved <= 1'b0;
               search_again <= 1'b0;
               sequence_cycles <= '0;
               cal_q <= 1'b1;
-              sel_q <= SEL_VL;
-              window_long <= 1'b1;
-              window_start <= 1'b1;
+              sel_q <= SEL_VM;
             end else if (lock_dirty) begin
               loss_window <= 4'(LOSS_WINDOW - 1);
             end

@@ -28,8 +28,8 @@ module ctrl_cosim #(
   assign lock_sample = in[0];
 
   // cnt_clk and cnt_lsb are tied off, because only the calibration states
-  // read the count. A loss of lock would start a bracket that counts nothing,
-  // and STATUS[3] would fall.
+  // read the count. A loss of lock would start a hold and then a bracket that
+  // counts nothing, and STATUS[3] would fall.
   sauqpll_ctrl #(.DIV_N_RESET(5'(DIV_N))) ctrl (
     .clk(ref_clk), .rst_n(rst_n),
     .band(band), .icp(icp), .div_n(div_n), .cal_en(cal_en), .cal_sel(cal_sel),
@@ -53,7 +53,7 @@ module ctrl_cosim #(
     ctrl.cal_q = 1'b0;
     ctrl.sel_q = ctrl.SEL_VM;
     ctrl.clean_count = '0;
-    ctrl.acquire_timer = '0;
+    ctrl.wait_timer = '0;
     started = 1'b1;
   end
 
