@@ -61,6 +61,8 @@ def check(data):
     taps["source_ohm_at"] = {name: _number(data, "taps", "source_ohm_at", name, positive=True)
                              for name in TAPS}
     taps["load_f"] = {name: _number(data, "taps", "load_f", name, low=0) for name in TAPS}
+    taps["ladder_ohm"] = _number(data, "taps", "ladder_ohm", positive=True)
+    taps["hold_ohm"] = _number(data, "taps", "hold_ohm", positive=True)
     out["taps"] = taps
 
     bands = _section(data, ("ring", "bands"))

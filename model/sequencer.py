@@ -9,6 +9,9 @@ from model.timestep import Controls
 # outputs at their reset values
 SYNC_CYCLES = 2
 BIAS_CYCLES = 25
+# cal_en high at vm before the bracket that follows a loss, so that C1 has
+# come back to vm through the tap ladder
+HOLD_CYCLES = 128
 SETTLE_CYCLES = 8
 SEARCH_WINDOW, BRACKET_WINDOW = 16, 32
 # the gate's closing passes two flops, so the count is read on the third edge
@@ -226,6 +229,7 @@ def sequence(divide, gain, drift, result):
         started = edge
         note("loss of lock")
         held = replace(base, icp=icp)
+        yield from hold(replace(held, band=band), HOLD_CYCLES)
     # stopped: calibration state at vm, pump off, the last code kept
     while True:
         yield replace(held, band=band, icp=result.icp)

@@ -140,6 +140,10 @@ class Pll:
         # calibration: each tap's source into C2 and the ring's gates on vctrl
         self.tap_tau = {name: taps["source_ohm_at"][name] * (self.c2_f + taps["load_f"][name])
                         for name in TAPS}
+        # C1 on the ladder through the hold switch; the taps hang off vm on
+        # current sources, so all three move by the ladder's share of C1's offset
+        self.hold_tau = (taps["ladder_ohm"] + taps["hold_ohm"]) * self.c1_f
+        self.ladder_share = taps["ladder_ohm"] / (taps["ladder_ohm"] + taps["hold_ohm"])
         self.lsb = params["pump"]["lsb_a"]
         self.mismatch = params["pump"]["up_down_mismatch"]
         self.window = params["pfd"]["window_s"]
@@ -181,10 +185,20 @@ class Pll:
 
     def _filter(self, vctrl, c1, current, dt, tap):
         if tap is not None:
-            # calibration: C1 held at vm, vctrl settles to the tap, pump off
-            level = self.params["taps"][tap]
-            decay = math.exp(-dt / self.tap_tau[tap])
-            return level + (vctrl - level) * decay, self.taps[1]
+            # calibration, pump off: C1 charges toward vm through the ladder
+            # and the hold switch and drags every tap, and vctrl follows the
+            # selected tap through its own source
+            levels = self.params["taps"]
+            offset = c1 - levels["vm"]
+            slow = math.exp(-dt / self.hold_tau)
+            fast_tau = self.tap_tau[tap]
+            if abs(self.hold_tau - fast_tau) < 1e-6 * self.hold_tau:
+                fast_tau *= 1 - 1e-6
+            fast = math.exp(-dt / fast_tau)
+            follow = self.ladder_share * offset * self.hold_tau / (self.hold_tau - fast_tau)
+            level = levels[tap]
+            vctrl = level + follow * slow + (vctrl - level - follow) * fast
+            return vctrl, levels["vm"] + offset * slow
         charge = self.c2_f * vctrl + self.c1_f * c1 + current * dt
         decay = math.exp(-dt / self.tau)
         difference = (vctrl - c1) * decay + current * self.tau / self.c2_f * (1 - decay)

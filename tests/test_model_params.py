@@ -32,7 +32,8 @@ def test_every_parameter_file_loads_and_runs(path):
 @pytest.mark.parametrize("path", [("pump", "lsb_a"), ("ring", "law"), ("pfd", "reset_s"),
                                   ("controller", "drift"), ("corner",), ("taps", "vm"),
                                   ("taps", "source_ohm"), ("taps", "source_ohm_at", "vh"),
-                                  ("taps", "load_f", "vl")])
+                                  ("taps", "load_f", "vl"), ("taps", "ladder_ohm"),
+                                  ("taps", "hold_ohm")])
 def test_missing_key_fails(path):
     data = raw()
     node = data
@@ -52,6 +53,7 @@ def test_missing_key_fails(path):
     lambda data: data["ring"]["bands"].__setitem__("16", [5e9, 4e9, 3e9]),
     lambda data: data["ring"]["bands"].__setitem__("5", [4e9, 4e9]),
     lambda data: data.__setitem__("reference_hz", float("nan")),
+    lambda data: data["taps"].__setitem__("hold_ohm", 0),
 ])
 def test_bad_value_fails(change):
     data = raw()

@@ -126,3 +126,24 @@ def test_windows_follow_the_controller(params):
     # released on edge 258: the verdict, then 24 cycles of division
     assert result.release_cycles == 258
     assert [item.cal_en for item in seen[255:258]] == [1, 1, 0]
+
+
+def test_loss_of_lock_holds_c1_before_the_bracket(params):
+    pll = Pll(params)
+    result = sequencer.Result(divide=16)
+    generator = sequencer.sequence(16, 241, 10, result)
+    controls = next(generator)
+    for _ in range(3000):
+        observation = pll.step(controls)
+        if result.locked:
+            observation.lock_sample = 1
+        controls = generator.send(observation)
+        if result.losses:
+            break
+    hold = []
+    for _ in range(sequencer.HOLD_CYCLES + 1):
+        hold.append(controls)
+        controls = generator.send(pll.step(controls))
+    assert all(item.cal_en == 1 and item.cal_sel == 1 and item.cnt_clr == 1 and not item.cnt_gate
+               for item in hold[:sequencer.HOLD_CYCLES])
+    assert hold[sequencer.HOLD_CYCLES].cal_sel == sequencer.SELECT["vl"]

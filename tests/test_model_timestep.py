@@ -210,3 +210,22 @@ def test_loop_follows_drift_along_the_ring_gain(params):
     assert observation.vctrl_v - vlock == pytest.approx(shift, rel=0.05)
     assert observation.frequency_hz == pytest.approx(4e9, rel=1e-6)
     assert observation.lock_sample == 0
+
+
+def test_c1_off_vm_drags_every_tap(params):
+    taps, c1 = params["taps"], params["filter"]["c1"]
+    ladder, switch = taps["ladder_ohm"], taps["hold_ohm"]
+    tau = (ladder + switch) * c1
+    for select, tap in ((0, "vl"), (2, "vh")):
+        pll = Pll(params)
+        pll.c1 = taps["vm"] - 0.085
+        for _ in range(10):
+            observation = pll.step(held(cal_sel=select))
+        # C1 decays toward vm through the ladder and the switch in series
+        offset = -0.085 * math.exp(-40e-9 / tau)
+        assert observation.c1_v - taps["vm"] == pytest.approx(offset, rel=1e-6)
+        # vctrl follows the ladder's share of it through the tap's own
+        # source, lagging by that source's time constant
+        fast = taps["source_ohm_at"][tap] * (params["filter"]["c2"] + taps["load_f"][tap])
+        expected = taps[tap] + ladder / (ladder + switch) * offset * tau / (tau - fast)
+        assert observation.vctrl_v == pytest.approx(expected, abs=1e-6)
