@@ -128,6 +128,69 @@ def tap_source(header, netlist, mro, folder, corner):
     return source_figures(folder)
 
 
+# hold path: C1 set 85 mV under vm with the hold switch open, then cal_en
+# rises with vm selected. C1's decay gives the ladder and the switch in series
+# on C1, and vm's move against C1's offset the ladder's share of them.
+HOLD_OFFSET = -0.085
+HOLD_CLOSE = 1e-9
+HOLD_STOP = 600e-9
+HOLD_STEP = 0.2e-9
+# the fit spans C1's offset from 80 % down to 10 % of its start
+HOLD_FIT = (0.8, 0.1)
+
+
+def hold_deck(header, netlist, corner, vm):
+    lines = ["hold path", f".include {header}", f".include {netlist}",
+             "vdd vdd 0 {vdd}",
+             f"vcal cal_en 0 pwl(0 0 {HOLD_CLOSE:g} 0 {HOLD_CLOSE + 20e-12:g} {{vdd}})",
+             "vsel0 cal_sel0 0 {vdd}", "vsel1 cal_sel1 0 0",
+             "Ncpd iref iref vdd vdd pmos_lvt nfin=4 l=20n",
+             "Xbias iref vb vl vm vh vdd 0 bias",
+             "Xfilter vctrl vl vm vh cal_en cal_sel0 cal_sel1 vdd 0 loopfilter",
+             f".ic v(xfilter.c1)={vm + HOLD_OFFSET:.6f}",
+             ".control", "set noaskquit",
+             f"tran {HOLD_STEP:g} {HOLD_STOP:g} 0 {HOLD_STEP:g}",
+             "write hold.raw v(vm) v(vl) v(vh) v(xfilter.c1) v(cal_en)",
+             ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def hold_fit(time, c1, vm, close, c1_farad):
+    """Ladder and switch resistance from C1's decay toward vm and vm's move
+    against C1's offset after the switch closes at close."""
+    time, c1, vm = (np.asarray(values, dtype=float) for values in (time, c1, vm))
+    before = time < close
+    if not np.any(before):
+        raise measure.MeasureError("the hold run has no point before the switch closes")
+    level = float(vm[before][-1])
+    offset = c1 - level
+    start = float(offset[np.nonzero(before)[0][-1]])
+    if abs(start) < 1e-3:
+        raise measure.MeasureError(f"C1 starts {start * 1e3:.2f} mV from vm")
+    share = offset / start
+    span = (time > close) & (share <= HOLD_FIT[0]) & (share >= HOLD_FIT[1])
+    if np.count_nonzero(span) < 10:
+        raise measure.MeasureError("C1 does not decay through the fit span in the hold run")
+    slope, _ = np.polyfit(time[span], np.log(share[span]), 1)
+    if slope >= 0:
+        raise measure.MeasureError("C1 does not move toward vm in the hold run")
+    tau = -1 / slope
+    moved = vm[span] - level
+    ladder_share = float(np.dot(moved, offset[span]) / np.dot(offset[span], offset[span]))
+    if not 0 < ladder_share < 1:
+        raise measure.MeasureError(f"vm moves by {ladder_share:.3f} of C1's offset")
+    total = tau / c1_farad
+    return {"ladder_ohm": ladder_share * total, "hold_ohm": (1 - ladder_share) * total,
+            "tau_s": tau, "start_v": start, "ladder_share": ladder_share}
+
+
+def hold_path(header, netlist, folder, corner, vm):
+    spicerun.run(hold_deck(header, netlist, corner, vm), folder, "hold", raw=False)
+    plot = rawfile.last(Path(folder) / "hold.raw")
+    return hold_fit(plot["time"], plot["v(xfilter.c1)"], plot["v(vm)"], HOLD_CLOSE + 10e-12,
+                    pll.C1 * corner.params["cscale"])
+
+
 # calibration, as the loop bench does it, keeping every ring run
 
 def calibration(header, netlist, mro, folder, corner):
@@ -271,6 +334,12 @@ def run(corner, folder, header, netlist, pump):
         print(f"tap source at {tap}: {ohm / 1e3:.3f} kohm, {farad * 1e15:.1f} fF on vctrl "
               f"({(farad - c2) * 1e15:+.1f} fF beside C2), {ohm * farad * 1e9:.3f} ns",
               file=sys.stderr)
+    hold = hold_path(header, netlist, folder, corner, bias["vm"])
+    print(f"hold path: C1 from {hold['start_v'] * 1e3:+.1f} mV, {hold['tau_s'] * 1e9:.1f} ns, "
+          f"ladder {hold['ladder_ohm'] / 1e3:.3f} kohm, switch {hold['hold_ohm'] / 1e3:.3f} kohm",
+          file=sys.stderr)
+    print(f"hold_ladder_kohm = {hold['ladder_ohm'] / 1e3:.3f}")
+    print(f"hold_switch_kohm = {hold['hold_ohm'] / 1e3:.3f}")
 
     up, down = pump["at"]["vm"]
     params = {
@@ -279,7 +348,8 @@ def run(corner, folder, header, netlist, pump):
         "taps": {"vl": bias["vl"], "vm": bias["vm"], "vh": bias["vh"],
                  "source_ohm": max(ohm for ohm, _ in sources.values()),
                  "source_ohm_at": {tap: ohm for tap, (ohm, _) in sources.items()},
-                 "load_f": {tap: max(farad - c2, 0.0) for tap, (_, farad) in sources.items()}},
+                 "load_f": {tap: max(farad - c2, 0.0) for tap, (_, farad) in sources.items()},
+                 "ladder_ohm": hold["ladder_ohm"], "hold_ohm": hold["hold_ohm"]},
         "ring": {"bands": table, "law": LAW},
         "pump": {"lsb_a": pump["lsb"], "up_down_mismatch": (down - up) / ((down + up) / 2)},
         "filter": {"r1": pll.R1 * rscale, "c1": pll.C1 * cscale, "c2": pll.C2 * cscale},
