@@ -12,6 +12,7 @@ from cocotb.triggers import ReadOnly, RisingEdge, Timer
 
 import logic_check
 from model.params import load
+from model.sequencer import HOLD_CYCLES
 from model.timestep import Controls, Pll, Ring, tap_frequencies
 
 CORNERS = ("tt", "ss", "ff", "ss_cold", "ss_lowrc")
@@ -26,6 +27,7 @@ EDGE_WIDTH_PS = 400
 CTRL, DIV_N, GAIN, DRIFT, STATUS, BAND, ICP = range(7)
 COUNT_VL, COUNT_VH, LOSSES, LOCK_CYCLES = range(7, 11)
 STATE_BRACKET = 3
+STATE_HOLD = 7
 
 # limits by count of reference cycles
 LOCK_LIMIT = 750
@@ -81,6 +83,8 @@ class Bench:
         self.windows = []
         self.gate_was_open = False
         self.lock_sample = None
+        # C1's level on the model when cal_en next rises, to start a hold off vm
+        self.c1_on_hold = None
         self.reset_release = None
         self.sequence_start = 0
         self.calibrating = True
@@ -102,6 +106,9 @@ class Bench:
         self.cycle_count += 1
         if self.calibrating and not out["cal_en"]:
             self.release_cycle = self.cycle_count
+        if out["cal_en"] and not self.calibrating and self.c1_on_hold is not None:
+            self.pll.c1 = self.c1_on_hold
+            self.c1_on_hold = None
         self.calibrating = bool(out["cal_en"])
 
         controls = Controls(band=out["band"], icp=out["icp"], div_n=out["div_n"],
@@ -186,6 +193,7 @@ class Bench:
         self.sequence_start = 0
         self.windows = []
         self.driven = {}
+        self.c1_on_hold = None
         self.calibrating = True
         self.release_cycle = None
 
@@ -408,26 +416,65 @@ async def case_loss(bench, notes):
     check(bench.status.locked, f"lost lock on samples 16 cycles apart: {bench.status}")
     check(await bench.read(LOSSES) == 0, "LOSSES counted a loss")
 
-    # two within 16 cycles lose it
-    now = bench.cycle_count
-    bench.forced_dirty = {now + 5, now + 20}
-    bench.windows = []
-    seen_bracket = False
-    start = bench.cycle_count
-    while bench.cycle_count - start < WAIT_LIMIT:
-        await bench.cycle()
-        if bench.status.state == STATE_BRACKET:
-            seen_bracket = True
-        if seen_bracket and (bench.status.locked or bench.status.error):
-            break
+    # two within 16 cycles lose it, and the hold comes first
+    held, seen_bracket, cycles = await relock(bench)
     check(seen_bracket, "no restart from the bracket")
+    check(held == HOLD_CYCLES, f"STATUS read the hold for {held} cycles, not {HOLD_CYCLES}")
     check(bench.status.locked, f"no relock: {bench.status}")
     searches = sum(1 for select, *_ in bench.windows if select == 1)
     check(searches == 0, f"{searches} band search windows after a loss")
     values = await bench.registers()
-    notes.append(f"relock {bench.cycle_count - start} cycles, band {values['band']}, losses {values['losses']}")
+    notes.append(f"relock {cycles} cycles, band {values['band']}, losses {values['losses']}")
     check(values["losses"] == 1, f"LOSSES {values['losses']}")
     check(abs(values["band"] - first["band"]) <= 1, f"band {values['band']} after {first['band']}")
+
+
+async def relock(bench):
+    """Two dirty samples within the loss window, then cycles until the
+    relock or an error; the cycles that STATUS read the hold, and whether
+    the bracket was seen."""
+    now = bench.cycle_count
+    bench.forced_dirty = {now + 5, now + 20}
+    bench.windows = []
+    held = 0
+    seen_bracket = False
+    start = bench.cycle_count
+    out = None
+    while bench.cycle_count - start < WAIT_LIMIT:
+        # STATUS reads the state after the previous edge, as do that cycle's outputs
+        previous, (out, _) = out, await bench.cycle()
+        if bench.status.state == STATE_HOLD:
+            held += 1
+            check(previous["cal_en"] == 1 and previous["cal_sel"] == 1 and not previous["cnt_gate"],
+                  f"cal_en {previous['cal_en']} cal_sel {previous['cal_sel']} in the hold")
+        if bench.status.state == STATE_BRACKET:
+            seen_bracket = True
+        if seen_bracket and (bench.status.locked or bench.status.error):
+            break
+    return held, seen_bracket, bench.cycle_count - start
+
+
+async def case_relock_c1(bench, notes, corner, offset, n):
+    """A loss of lock with C1 set off vm as the hold starts: the trim code
+    of the relock within 2 % of the first calibration's."""
+    params = corner_params(corner)
+    bench.new_model(params)
+    await bench.reset()
+    await bench.write(DIV_N, n)
+    first, _ = await lock_and_check(bench, n, notes)
+    bench.c1_on_hold = params["taps"]["vm"] + offset
+    held, seen_bracket, cycles = await relock(bench)
+    check(seen_bracket, "no restart from the bracket")
+    check(held == HOLD_CYCLES, f"STATUS read the hold for {held} cycles, not {HOLD_CYCLES}")
+    check(bench.status.locked, f"no relock: {bench.status}")
+    values = await bench.registers()
+    notes.append(f"C1 {offset * 1e3:+.0f} mV from vm: relock {cycles} cycles, band "
+                 f"{values['band']}, icp {values['icp']} against {first['icp']}, counts "
+                 f"{values['count_vh']} to {values['count_vl']} against {first['count_vh']} to "
+                 f"{first['count_vl']}")
+    check(values["band"] == first["band"], f"band {values['band']} after {first['band']}")
+    check(abs(values["icp"] - first["icp"]) <= 0.02 * first["icp"],
+          f"icp {values['icp']} against {first['icp']}, more than 2 % apart")
 
 
 async def case_change_n(bench, notes):
@@ -554,6 +601,10 @@ def case_list():
         ("count_known_ss_n14", case_counts, ("ss", 14)),
         ("count_known_ff_n18", case_counts, ("ff", 18)),
         ("loss_and_relock", case_loss, ()),
+        # N = 18, where one count either way leaves the band and the code of
+        # the tt bracket as they are
+        ("relock_c1_low_ss", case_relock_c1, ("ss", -0.085, 18)),
+        ("relock_c1_high_tt", case_relock_c1, ("tt", 0.036, 18)),
         ("change_n", case_change_n, ()),
         ("reset_in_sequence", case_reset, ()),
     ]
