@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import atexit
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -40,6 +41,14 @@ T_RELEASE = T_VM + SETTLE
 # the hold and series switches as they change over is in the figure
 AFTER_RELEASE = 1e-9
 T_STOP = T_RELEASE + AFTER_RELEASE + READ_WINDOW
+
+# relock after a loss of lock, timed in reference cycles as the controller RTL has them
+RTL = Path(__file__).resolve().parent.parent / "rtl" / "sauqpll_ctrl.sv"
+CYCLE = 4e-9
+T_LOSS = 2e-9
+# c1 and vctrl at their lock voltage, this far from vm
+RELOCK_OFFSETS = (("low", -0.085), ("high", 0.036))
+RELOCK_STEP = 0.1e-9
 
 
 def steps(levels):
@@ -124,6 +133,118 @@ write calhandover.raw v(vctrl) v(xfilter.c1) v(vl) v(vm) v(vh) v(i) v(ib)
     return text
 
 
+def controller_cycles(text=None):
+    """HOLD_CYCLES, SETTLE_CYCLES and BRACKET_WINDOW of the controller RTL."""
+    text = RTL.read_text() if text is None else text
+    found = {}
+    for name in ("HOLD_CYCLES", "SETTLE_CYCLES", "BRACKET_WINDOW"):
+        values = re.findall(rf"\b{name}\s*=\s*(\d+)\s*[;,)]", text)
+        if len(values) != 1:
+            raise measure.MeasureError(f"{name} is set {len(values)} times in the controller RTL")
+        found[name] = int(values[0])
+    return found
+
+
+def relock_times(hold_cycles, settle_cycles, window_cycles):
+    """Times of a relock from the loss: vl and vh selected, and the count
+    window of each. A window's logic starts one edge after the tap is
+    selected, and the count is read three edges after the gate closes,
+    through a two-flop synchroniser, so the next tap comes one edge later."""
+    t_vl = T_LOSS + hold_cycles * CYCLE
+    span = (1 + settle_cycles + window_cycles + 3 + 1) * CYCLE
+    t_vh = t_vl + span
+
+    def gate(start):
+        return (start + (1 + settle_cycles) * CYCLE,
+                start + (1 + settle_cycles + window_cycles) * CYCLE)
+
+    return t_vl, t_vh, gate(t_vl), gate(t_vh)
+
+
+def ring_at_rest(vctrl, band):
+    """The ring's load on vctrl at rest, each cell with both inputs on its own
+    output. The ring itself starts from the noise of a long run and then needs
+    picosecond steps, so the relock runs hold it still."""
+    bands = "".join(f"vband{bit} b{bit} 0 {{{'vdd' if band >> bit & 1 else 0}}}\n" for bit in range(4))
+    cells = "".join(f"Xrest{phase} {phase} {phase} {phase} vb {vctrl} b0 b1 b2 b3 vdd 0 mro_cell\n"
+                    for phase in ("i", "q", "ib", "qb"))
+    return bands + cells
+
+
+BIAS = ["Ncpd iref iref vdd vdd pmos_lvt nfin=4 l=20n", "Xbias iref vb vl vm vh vdd 0 bias"]
+
+
+def relock_circuit(header, netlist, band, bias=BIAS, drivers=("dc 0", "dc 0", "dc 0")):
+    """Bias, filter and the ring at rest, with each control line behind a
+    bench inverter from its source; drivers are the source values of cal_en,
+    cal_sel0 and cal_sel1, each the inverse of its line."""
+    lines = [f".include {header}", f".include {netlist}", "", "vdd vdd 0 {vdd}"]
+    for line, driver in zip(("cal_en", "cal_sel0", "cal_sel1"), drivers):
+        lines += [f"v{line} d{line} 0 {driver}",
+                  f"Nd{line}p {line} d{line} vdd vdd pmos_lvt nfin=4 l=20n",
+                  f"Nd{line}n {line} d{line} 0 0 nmos_lvt nfin=4 l=20n"]
+    lines += ["", *bias, "Xfilter vctrl vl vm vh cal_en cal_sel0 cal_sel1 vdd 0 loopfilter"]
+    return "\n".join(lines) + "\n" + ring_at_rest("vctrl", band)
+
+
+def held_deck(header, netlist, band, bias=BIAS):
+    """Operating points with cal_en high and vl, then vh, selected: the
+    settled taps, with c1 at vm and the leakage of the switches and the ring's
+    gates in them."""
+    circuit = relock_circuit(header, netlist, band, bias, ("dc 0", "dc {vdd}", "dc {vdd}"))
+    return f"""* cal hand-over, settled taps
+{circuit}.control
+op
+write held_vl.raw v(vl) v(vm) v(vh)
+alter vcal_sel1 dc=0
+op
+write held_vh.raw v(vl) v(vm) v(vh)
+.endc
+.end
+"""
+
+
+def relock_deck(header, netlist, band, lock, cycles, bias=BIAS):
+    """In lock with c1 and vctrl at LOCK, then the loss: cal_en rises with vm
+    selected, and the bracket follows after the hold."""
+    t_vl, t_vh, _, (_, stop) = relock_times(*cycles)
+    drivers = [f"pwl({steps(levels)})" for levels in (
+        [(0, True), (T_LOSS, False)], [(0, False), (t_vl, True)], [(0, True), (t_vh, False)])]
+    return f"""* cal hand-over after a loss of lock
+{relock_circuit(header, netlist, band, bias, drivers)}.ic v(vctrl)={lock:.6f} v(xfilter.c1)={lock:.6f} v(xfilter.rc)={lock:.6f}
+.options klu
+.control
+tran {RELOCK_STEP:g} {stop + CYCLE:.6e} 0 {RELOCK_STEP:g}
+write relock.raw v(vctrl) v(xfilter.c1) v(vl) v(vm) v(vh)
+.endc
+.end
+"""
+
+
+def relock_errors(header, netlist, band, folder, cycles, bias=BIAS, tag=""):
+    """Largest error of vl and vh from their settled levels over their count
+    windows, for c1 under and over vm at the loss (V). cycles are the hold,
+    settle and window lengths in reference cycles."""
+    spicerun.run(held_deck(header, netlist, band, bias), folder, f"held{tag}", raw=False)
+    settled = {tap: float(rawfile.last(Path(folder) / f"held_{tap}.raw")[f"v({tap})"][0])
+               for tap in ("vl", "vh")}
+    vm = float(rawfile.last(Path(folder) / "held_vl.raw")["v(vm)"][0])
+    windows = relock_times(*cycles)[2:]
+    errors = {}
+    for label, offset in RELOCK_OFFSETS:
+        raw, _ = spicerun.run(relock_deck(header, netlist, band, vm + offset, cycles, bias),
+                              folder, f"relock{tag}")
+        plot = rawfile.last(raw)
+        time = plot["time"]
+        for tap, (start, stop) in zip(("vl", "vh"), windows):
+            inside = (time >= start) & (time <= stop)
+            if inside.sum() < 2:
+                raise measure.MeasureError(f"no time points in the count window at {tap}")
+            errors[f"relock_{label}_{tap}"] = float(np.max(np.abs(plot[f"v({tap})"][inside]
+                                                                   - settled[tap])))
+    return errors
+
+
 def shortest_period(time, plus, minus, window=WINDOW_PERIOD):
     """Shortest mean ring period over the windows where the ring swings SWING or more."""
     time = np.asarray(time, dtype=float)
@@ -194,6 +315,9 @@ def main():
             step = step_for(shortest)
         else:
             raise measure.MeasureError(f"fewer than {POINTS} points a ring cycle at a {step:g} s step")
+        cycles = controller_cycles()
+        relock = relock_errors(header, netlist, band, folder, (cycles["HOLD_CYCLES"],
+                               cycles["SETTLE_CYCLES"], cycles["BRACKET_WINDOW"]))
     except (spicerun.SimulationError, rawfile.RawFileError, measure.MeasureError) as error:
         print(error, file=sys.stderr)
         return 1
@@ -210,8 +334,10 @@ def main():
         # c1 after release against the vm that it was held at
         "c1_hold_mv": error("v(xfilter.c1)", "vm", T_STOP, T_RELEASE),
     }
+    figures.update({f"{name}_err_mv": value for name, value in relock.items()})
     for name, value in figures.items():
         print(f"{name} = {1e3 * value:.3f}")
+    print(f"hold_cycles = {cycles['HOLD_CYCLES']}")
     print(f"band = {band}")
     print(f"step_ps = {step * 1e12:.1f}")
     return 0

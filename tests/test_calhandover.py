@@ -65,3 +65,25 @@ def test_running_needs_the_swing_at_the_end():
     assert not calhandover.running(time, plus, minus, time[-1])
     time, plus, minus = ring([(2e9, 0.02, 10e-9), (2e9, 0.4, 10e-9)])
     assert calhandover.running(time, plus, minus, time[-1])
+
+
+def test_controller_cycles_read_from_the_rtl():
+    text = ("localparam int unsigned HOLD_CYCLES = 96;\n"
+            "localparam int unsigned SETTLE_CYCLES = 8;\n"
+            "localparam int unsigned BRACKET_WINDOW = 32;\n")
+    assert calhandover.controller_cycles(text) == {"HOLD_CYCLES": 96, "SETTLE_CYCLES": 8,
+                                                   "BRACKET_WINDOW": 32}
+
+
+def test_controller_cycles_need_each_constant_once():
+    with pytest.raises(calhandover.measure.MeasureError):
+        calhandover.controller_cycles("localparam int unsigned SETTLE_CYCLES = 8;\n"
+                                      "localparam int unsigned BRACKET_WINDOW = 32;\n")
+
+
+def test_relock_windows_follow_the_bracket():
+    t_vl, t_vh, vl_gate, vh_gate = calhandover.relock_times(128, 8, 32)
+    assert t_vl == pytest.approx(calhandover.T_LOSS + 512e-9)
+    assert t_vh - t_vl == pytest.approx(45 * 4e-9)
+    assert vl_gate == pytest.approx((t_vl + 36e-9, t_vl + 164e-9))
+    assert vh_gate == pytest.approx((t_vh + 36e-9, t_vh + 164e-9))
