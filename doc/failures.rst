@@ -309,6 +309,15 @@ C1 hold through the vm tap
    its own regulated supply, with 2 to 5.5 kohm of tap resistance, and the
    hold switch has 16 fins.
 
+Relock runs with the ring running
+   With the ring started from its operating point and the bench's 0.1 ns
+   step, ngspice stopped on cal_en with "timestep too small" 1.9 ns after it
+   rose at tt, and with Gear integration the ring grew out of numerical
+   noise from about 170 ns and stopped the run at 185 ns. A running ring
+   needs the hand-over run's picosecond steps, minutes for each relock run.
+   The relock runs hold the ring at rest, each cell with both inputs on its
+   own output, so that only its triode gates load vctrl.
+
 Closed loop
 -----------
 
