@@ -270,6 +270,20 @@ The start-up time is the time from the end of a ramp until the reference current
 
 `benches/calhandover.py` runs the calibration sequence from a cold start (vctrl and C1 at 0 V) with the ring, the bias and the filter's switches on transistors, and prints vctrl against each tap at the end of its 64 ns settle window, and C1 over the second nanosecond after release against the vm that it was held at, so the charge of the switches as they change over is in the figure. The ring runs in the slowest band that oscillates with vctrl at 0 V, at 25 points a cycle and at most 8 ps a step. Its buffers are left out: each takes a phase through a 3 fF coupling capacitor against the ring's own 1.28 pF, so they do not move what vctrl sees, and with them and their dummy loads in the deck ngspice stopped with "timestep too small" at ff at every step tried. At tt and ff, runs at 6 and 8 ps gave every figure within 0.006 mV of each other (schematic).
 
+After a loss of lock the controller holds cal_en high with vm selected for HOLD_CYCLES reference cycles before the bracket selects vl (Controller, Sequence). Over the hold C1 charges from its lock voltage through the hold switch and the tap ladder, which drags all three taps. The bench runs that relock twice at its corner, with C1 and vctrl preset 85 mV under vm and 36 mV over it, on the bias block and the filter with the ring at rest on vctrl. Each ring cell then has both inputs on its own output, so that its four triode gates load vctrl behind Rg. A running ring would need the hand-over run's picosecond steps here, because it grows out of numerical noise after about 170 ns at the relock runs' 0.1 ns step. cal_en, cal_sel0 and cal_sel1 come through 4-fin bench inverters with 20 ps source edges. HOLD_CYCLES, SETTLE_CYCLES and BRACKET_WINDOW are read from the controller RTL, so each tap's count window runs from 9 to 41 cycles after it is selected, and vh is selected 45 cycles after vl. The bench prints the largest error of vl and vh from their settled levels over their own count windows (`relock_low_vl_err_mv`, `relock_low_vh_err_mv`, `relock_high_vl_err_mv`, `relock_high_vh_err_mv`), where the settled levels are the operating points of the same deck with cal_en high and that tap selected. The rows relock_low_vl, relock_low_vh, relock_high_vl and relock_high_vh allow 1 mV each.
+
+The hold was sized in design runs of the bench's relock decks on commit 579a7e5 (schematic). Without a hold, C1 85 mV under vm put vl 24.6 mV off at the start of its window at tt. The errors fall with a time constant of about 50 ns at tt, down to a floor that the hold does not move. The switch of vctrl from vl to vh takes part of its charge from C1 through vm, which pulls vm 1.3 mV down, and vm recovers with C1's own time constant, so vh is still 0.27 to 0.75 mV off when its window opens. The shortest hold that kept all four errors within 1 mV was 30 cycles at tt, 64 at ss, 14 at ff, 18 at ss_cold and 24 at ss_lowrc, and 28 to 48 over five crossings of ss devices at 0 C and 105 C with R and C at 0.8 and 1.2, each found by a bisection to 2 cycles. HOLD_CYCLES = 128 is twice the longest of them.
+
+In `signoff sim signoff/sauqpll.toml calhandover` on a clean clone of commit f092f7b (schematic) every relock error stayed well within its 1 mV, the largest at vh, where the switch-over charge sets the floor. The relock runs took 0.3 to 0.8 CPU seconds for the settled levels and 6.6 to 9.7 s for each relock, and the whole bench 817 CPU s over the five corners (the bench's own lines).
+
+| Corner | C1 under vm, vl | vh | C1 over vm, vl | vh | Bench CPU, s |
+|---|---|---|---|---|---|
+| tt | 0.225 mV | 0.454 mV | 0.192 mV | 0.459 mV | 148 |
+| ss | 0.348 | 0.745 | 0.351 | 0.756 | 147 |
+| ff | 0.128 | 0.277 | 0.123 | 0.278 | 185 |
+| ss_cold | 0.122 | 0.262 | 0.115 | 0.262 | 182 |
+| ss_lowrc | 0.186 | 0.404 | 0.180 | 0.404 | 155 |
+
 ### Phases
 
 `benches/phases.py` runs the ring, the bias and both buffer pairs with their 20 fF lanes and dummy loads at 3.5, 4.0 and 4.5 GHz, and every copy runs at the band and vctrl that its own calibration would pick. The copy without mismatch is aimed by the oscillator bench's method (the band table and the aim are in `benches/bandplan.py`, which the oscillator, phases and loop benches import), and where it misses by more than 0.5 %, vctrl moves once along the band's gain and that copy runs again from its own last state, settling 5 ns, because a step in vctrl moves every stage of a ring without mismatch alike. One operating point of every copy's bias block gives each seed its own vb and taps. A seed starts from the nominal copy's state at the nominal band, with vctrl moved by its own middle tap and vb held at its own level. At 4.0 and 4.5 GHz the ratio of a seed's first run at an earlier target to the nominal copy there is taken as its ratio here, and where that says the first run would miss by more than 1.5 %, vctrl moves along the band's gain before the first run, within the same band. A seed more than 1.5 % off its target runs again from its own last state, with vctrl moved along the band's gain, and where that would leave the seed's own taps, in the next band, as calibration does; a seed runs at most six times a target. The bench prints the largest |f/target - 1| (`freq_dev_max_pct`) and the number of seeds whose target no band reaches between their own taps (`seeds_unreachable`), and reads quadrature and duty over the seeds that reach each target. Its band table comes from kicked runs of only the bands around the targets. It starts from band 7 alone and adds bands until, for every target, the last band that holds it with its centre above the target and the first that holds it with its centre below are measured. Where the holders all lie on one side, the band beyond them on the other side must be measured, not start or lie past the end of the bank. Both ends of a band fall as the code rises, and so do the centres, so the band nearest each target's centre is then the one that the whole table gives (a unit test checks this against the tt table scaled to the spread of the corners). A target that no measured band holds is looked for where the centres of the two nearest measured bands point, or at a ratio of 0.92 a band while only one is measured. The kicked runs go at a 3 ps step, which moved the bands around the targets by at most 0.33 % at tt against 2 ps and changed no pick, and the cases of a kicked deck that stop on the time step run again alone at 2 ps. The deck is flattened so that every device of every instance gets its own threshold offset (the instance parameter delvtrand), drawn from a Gaussian of sigma 15 mV divided by the square root of its fin count with NumPy's default generator and a fixed seed. Seeds 1 to 20 run at each frequency, 60 samples, and one copy runs with no mismatch. The nominal copy settles 18 ns from a kick and is measured over 12 cycles; each seeded copy starts from the nominal copy's last state with its own bias at its operating point, settles 5 ns and is measured over 6 cycles at a 3 ps step; a run again settles 3 ns after a move of vctrl and 10 ns after a band change. A seed whose quadrature still drifts is run again longer, up to three times.
@@ -392,6 +406,7 @@ The loop models are the Python package `model/`, which reads one parameter file 
 | taps.source_ohm_at.vl, .vm, .vh | ohm | resistance seen from vctrl into each tap through the bias block's tap regulator and the filter's tap tree, cal_en at 1 (tap source run below) |
 | taps.source_ohm | ohm | the largest of the three |
 | taps.load_f.vl, .vm, .vh | F | capacitance on vctrl beside C2 in the same run: the ring's four triode PMOS gates behind Rg, the tap switches and the wire loads |
+| taps.ladder_ohm, taps.hold_ohm | ohm | source resistance of the tap ladder at vm and of the hold switch, from C1's return to vm (hold path run below) |
 | ring.bands | Hz | kicked calibration runs at vl, vm and vh of every band that the bracket chose for N = 14 to 18 |
 | ring.law | | how other bands and vctrl are found, as text |
 | pump.lsb_a | A | pump DC run at code 64, mean of up and dn at vm over 64 |
@@ -402,11 +417,11 @@ The loop models are the Python package `model/`, which reads one parameter file 
 | drift.temp_coefficient, drift.supply_coefficient | 1/C, 1/V | fractional frequency at a held vctrl |
 | controller.gain, controller.drift | | reset values of GAIN and DRIFT |
 
-The ring runs at f(band, vctrl) times 1 + a (T - T0) + b (vdd - vdd0), where a and b are the drift coefficients and T0 and vdd0 the corner's own. Inside a measured band f is the quadratic through its three taps, continued beyond them along the slope at the nearer tap. 1/f of a band that was not measured is linear in the band code at each tap, fitted through the measured bands. The pump's up output sinks icp x LSB x (1 - m/2) from vctrl and dn sources icp x LSB x (1 + m/2), where m is the up and dn mismatch, and the pump is off while cal_en is 1. C2 sits on vctrl, and R1 in series with C1. Between events the pump current is constant, and the charge on both capacitors and their difference, which decays with R1 C1 C2 / (C1 + C2), are solved exactly. While cal_en is 1, C1 is held at vm and vctrl settles to the selected tap with the time constant of that tap's source resistance and C2 plus its load. The detector is tri-state: the first edge raises up (reference) or dn (feedback), the second raises the other, and both fall reset_s after the second. The lock flop takes the second edge and is set when the phase error (feedback minus reference) lies outside the window. The divider gives a feedback edge on every N-th ring cycle. While cnt_gate is 1 every ring cycle advances the prescaler, and each step from 7 to 0 is a cnt_clk rising edge, whose time is reported. The prescaler holds its state while the gate is closed and is cleared by cnt_clr, which must not come while the gate is open. Each step integrates the ring's phase over 16 substeps of the reference period, split at every detector event and feedback edge. A new Pll starts with vctrl and C1 at vm and a feedback edge on its first reference edge.
+The ring runs at f(band, vctrl) times 1 + a (T - T0) + b (vdd - vdd0), where a and b are the drift coefficients and T0 and vdd0 the corner's own. Inside a measured band f is the quadratic through its three taps, continued beyond them along the slope at the nearer tap. 1/f of a band that was not measured is linear in the band code at each tap, fitted through the measured bands. The pump's up output sinks icp x LSB x (1 - m/2) from vctrl and dn sources icp x LSB x (1 + m/2), where m is the up and dn mismatch, and the pump is off while cal_en is 1. C2 sits on vctrl, and R1 in series with C1. Between events the pump current is constant, and the charge on both capacitors and their difference, which decays with R1 C1 C2 / (C1 + C2), are solved exactly. While cal_en is 1, C1 is tied to the ladder's vm through the hold switch, so it returns to vm with a time constant of (ladder_ohm + hold_ohm) C1. The taps hang off vm on current sources, so each sits ladder_ohm / (ladder_ohm + hold_ohm) of C1's offset from its own level, and vctrl follows the selected tap through that tap's source resistance with C2 plus its load, both solved exactly between events. The detector is tri-state: the first edge raises up (reference) or dn (feedback), the second raises the other, and both fall reset_s after the second. The lock flop takes the second edge and is set when the phase error (feedback minus reference) lies outside the window. The divider gives a feedback edge on every N-th ring cycle. While cnt_gate is 1 every ring cycle advances the prescaler, and each step from 7 to 0 is a cnt_clk rising edge, whose time is reported. The prescaler holds its state while the gate is closed and is cleared by cnt_clr, which must not come while the gate is open. Each step integrates the ring's phase over 16 substeps of the reference period, split at every detector event and feedback edge. A new Pll starts with vctrl and C1 at vm and a feedback edge on its first reference edge.
 
-The sequencer follows the controller RTL cycle for cycle. The controls of each model step are the controller's outputs after that step's reference edge, counted from reset release. The reset synchroniser leaves the outputs at their reset values over the first two edges, and the 25th edge of the bias wait starts the first search window. The window timing, the bracket's verdict and the division are those of the Controller section (Sequence), so without a moved band the loop is released after edge 258. lock_sample passes two flops, so the lock counter sees each cycle's sample three edges later, and lock is declared on the edge that brings the 32nd clean sample in a row. lock_us is the time from reset release to that edge. LOCK_CYCLES reads 3 less, because it leaves out the synchroniser's two edges and the lock edge itself.
+The sequencer follows the controller RTL cycle for cycle. The controls of each model step are the controller's outputs after that step's reference edge, counted from reset release. The reset synchroniser leaves the outputs at their reset values over the first two edges, and the 25th edge of the bias wait starts the first search window. A loss of lock holds C1 at vm for 128 cycles before the bracket. The window timing, the bracket's verdict and the division are those of the Controller section (Sequence), so without a moved band the loop is released after edge 258. lock_sample passes two flops, so the lock counter sees each cycle's sample three edges later, and lock is declared on the edge that brings the 32nd clean sample in a row. lock_us is the time from reset release to that edge. LOCK_CYCLES reads 3 less, because it leaves out the synchroniser's two edges and the lock edge itself.
 
-The model bench (`python3 benches/pll.py model`, `make model CORNER=X`) runs the loop bench's pump DC run and calibration functions at its corner: taps, band search at vm, bracket at vl and vh for N = 14 to 18 and all three taps of every bracketed band. It adds a short form of the lock-window sweep, with a 1 ns cycle and the feedback edge 40 to 95 ps early and late in 5 ps steps, where the reset pulse is the mean width of up and dn in the second cycle at zero offset. The tap source comes from one ngspice session with the bias block, the loop filter with cal_en at 1 and the ring at rest on vctrl. For each tap an AC current goes into vctrl, and the resistance and capacitance seen there are read at the frequency where they form their pole (44 to 305 MHz over the corners). Below about 5 MHz the tap regulator adds a slow share to the resistance (4.6 against 3.5 kohm at vl, tt), but it carries little charge. A step from vl to vh on the bias block and filter alone, without the ring, settled with a time constant of 2.1 ns and stood 0.06 mV from vh 14 ns later, where the 5.51 kohm that the AC run gives at vh times C2 alone gives 2.04 ns (schematic design runs at tt on commit 5bd6300). It also adds three kicked ring runs of 8 ns, as long as the calibration's, in the band of N = 16 with vctrl held where that band runs at 4 GHz. They run with the whole deck at 0 C and 0.665 V, 105 C and 0.665 V, and 0 C and 0.735 V, and a plane through them gives the drift coefficients. The bench writes `$SIGNOFF_DIR/model_params.json` and then runs the models. For each modulus the time-stepped model runs the sequence from reset release, and the band that the sequence picks gives the trim as the controller computes it: counts over 32 cycles from the band's frequencies at vl and vh, rounded, and icp = round(G N / (count_vl - count_vh)). The linear loop runs at that code, the measured LSB, the gain of the band at its vctrl of lock, R1, C1 and C2 at the corner's spread and a 2 ns sampling delay. bw_min_mhz, bw_max_mhz and peaking_db are taken over N = 14 to 18 and lock_us is the longest lock time. A modulus that does not trim or lock leaves those four figures unprinted and is counted in model_failures.
+The model bench (`python3 benches/pll.py model`, `make model CORNER=X`) runs the loop bench's pump DC run and calibration functions at its corner: taps, band search at vm, bracket at vl and vh for N = 14 to 18 and all three taps of every bracketed band. It adds a short form of the lock-window sweep, with a 1 ns cycle and the feedback edge 40 to 95 ps early and late in 5 ps steps, where the reset pulse is the mean width of up and dn in the second cycle at zero offset. The tap source comes from one ngspice session with the bias block, the loop filter with cal_en at 1 and the ring at rest on vctrl. For each tap an AC current goes into vctrl, and the resistance and capacitance seen there are read at the frequency where they form their pole (44 to 305 MHz over the corners). Below about 5 MHz the tap regulator adds a slow share to the resistance (4.6 against 3.5 kohm at vl, tt), but it carries little charge. A step from vl to vh on the bias block and filter alone, without the ring, settled with a time constant of 2.1 ns and stood 0.06 mV from vh 14 ns later, where the 5.51 kohm that the AC run gives at vh times C2 alone gives 2.04 ns (schematic design runs at tt on commit 5bd6300). The hold path comes from a run of the bias block and the filter alone, with C1 set 85 mV under vm and cal_en rising with vm selected after 1 ns. An exponential fitted to C1's offset from 80 % down to 10 % of its start gives (ladder_ohm + hold_ohm) C1, and vm's move against C1's offset over the same span gives the ladder's share. It also adds three kicked ring runs of 8 ns, as long as the calibration's, in the band of N = 16 with vctrl held where that band runs at 4 GHz. They run with the whole deck at 0 C and 0.665 V, 105 C and 0.665 V, and 0 C and 0.735 V, and a plane through them gives the drift coefficients. The bench writes `$SIGNOFF_DIR/model_params.json` and then runs the models. For each modulus the time-stepped model runs the sequence from reset release, and the band that the sequence picks gives the trim as the controller computes it: counts over 32 cycles from the band's frequencies at vl and vh, rounded, and icp = round(G N / (count_vl - count_vh)). The linear loop runs at that code, the measured LSB, the gain of the band at its vctrl of lock, R1, C1 and C2 at the corner's spread and a 2 ns sampling delay. bw_min_mhz, bw_max_mhz and peaking_db are taken over N = 14 to 18 and lock_us is the longest lock time. A modulus that does not trim or lock leaves those four figures unprinted and is counted in model_failures.
 
 Every figure below is a model estimate, from `make -j2 params` on commit a3fba52 (model bench, parameters from schematic block runs). The CPU time is the bench's own `bench cpu` line, with two model benches and other ngspice runs on the machine.
 
@@ -429,6 +444,16 @@ The tap sources of the same runs are below. The load beside C2 is 9 to 23 % of C
 | ff | 2.64 | 1.50 | 4.22 | 51 to 69 | 1.51 |
 | ss_cold | 4.11 | 2.66 | 6.13 | 37 to 44 | 2.06 |
 | ss_lowrc | 4.40 | 2.83 | 6.35 | 35 to 42 | 2.13 |
+
+The hold path of the same bench, from `make -j2 params` on a clean checkout of commit d2396c5 (schematic runs of the bias block and the filter), is below. Every other figure of the bench is as in the table of commit a3fba52 above, and the trim codes, jitter and drift span are those of the sign-off run under Results. The whole run took 1,401 CPU seconds (`/usr/bin/time`), with two model benches and other work on the machine.
+
+| Corner | Ladder, kohm | Hold switch, kohm | C1's time constant, ns | CPU, s |
+|---|---|---|---|---|
+| tt | 1.914 | 0.487 | 52.8 | 251 |
+| ss | 3.289 | 0.742 | 106.4 | 232 |
+| ff | 1.376 | 0.351 | 30.4 | 294 |
+| ss_cold | 1.526 | 0.595 | 37.3 | 303 |
+| ss_lowrc | 1.816 | 0.671 | 43.8 | 315 |
 
 On commit 1a5a7de, before the tap source was measured and the sequencer followed the RTL, the lock figures were 1.31 to 1.86 us. Most of the rise is the sequencer's. The release moved from cycle 214, counted from the first bias cycle, to edge 258 from reset release, 43 model steps later: one for the synchroniser, 3 in each of the six count windows, and a verdict cycle and 24 division cycles in place of one trim cycle. On the new tt parameter file the earlier sequencer's lock times, each counted as its sequencer counts them, were 22 to 32 cycles shorter for N = 14, 15, 17 and 18, in the same bands (model). With the tap sources measured, the model's vctrl settles well within the 9 cycles before each gate opens at every corner.
 
@@ -509,7 +534,9 @@ The calibration and lock controller `sauqpll_ctrl` (`rtl/`, SystemVerilog) runs 
 
 From reset release, or from a restart, cal_en is high with vctrl and C1 at vm, and the bias is given 25 cycles. The band search then tries bits 8, 4, 2 and 1 from band 0 and keeps a bit while the count at vm over 16 cycles reaches 16 N, which leaves the slowest band that still reaches the target. The bracket counts over 32 cycles at vl and then at vh. The band is accepted when count_vh + margin <= 32 N <= count_vl - margin, with margin = (count_vl - count_vh) DRIFT / 256, so that the supply and temperature drift after lock leaves vctrl between the taps. Otherwise the band moves by one toward the target (band + 1 when 32 N < count_vh + margin) and the bracket is repeated once. If that fails too, the band search, its bracket and one move are run once more, and then the sequence stops with error 1. The trim code is icp = round(G N / (count_vl - count_vh)) from a sequential divider, and a code outside 16 to 127 stops the sequence with error 2. cal_en then falls, and lock is declared after 32 consecutive clean synchronised samples. Error 3 is set when lock is not reached within 2,000 cycles of the release. In lock, two dirty samples within 16 cycles count a loss in LOSSES and restart the sequence from the bracket, with the band kept as its start. A write to DIV_N, or a 1 written to CTRL bit 0, reruns the whole sequence from the bias wait.
 
-A count window starts on the edge that sets its band and tap. The window logic takes the start one edge later and counts 8 cycles to settle, then exactly 16 or 32 cycles of cnt_gate, so the band and tap are held for 9 cycles before the gate opens. cnt_clr is high whenever no window runs, stays high over the first settle cycle and falls after it. The wrap counter runs on cnt_clk and is cleared asynchronously by cnt_clr. The last cnt_clk edge can fall after the gate closes, so the count (8 x wraps + cnt_lsb) is read only after the closing has passed a two-flop synchroniser, on the third reference edge after the gate falls, and cnt_clr rises on that edge. The sequence acts on the count one edge later, on the edge that also starts the next window, so a search window takes 29 cycles and a bracket window 45. After the bracket at vh the tap returns to vm for one cycle before the verdict. When the bracket is not repeated, the loop is released 256 cycles (1.02 us) after a restart or after the reset synchroniser lets go, which is on edge 258 after reset release: 25 for the bias, 4 x 29 for the search, 2 x 45 for the bracket, one for its verdict and 24 for the division. lock_sample reaches the lock counter three edges after its cycle, through the two flops of its synchroniser. A repeated bracket adds 91 cycles, which leaves at least 400 cycles of the 750 (3 us) for acquisition.
+When a loss or a restart ends a release, C1 still holds the lock voltage. The hold switch then ties it to vm, whose tap ladder has a source resistance of a few kohm, so C1 would drag all three taps for tens to hundreds of ns and the first count windows would read them low or high. Every such path therefore starts with a hold (state 7): cal_en is high with vm selected for HOLD_CYCLES (128) reference cycles, and no window starts before it ends. After a loss the hold's last edge starts the bracket at vl. After a restart while released (states 5 and 6), or within a hold, the hold passes to the bias wait with its 25 cycles already counted, so the search starts one edge later. A restart in any other state goes to the bias wait at once.
+
+A count window starts on the edge that sets its band and tap. The window logic takes the start one edge later and counts 8 cycles to settle, then exactly 16 or 32 cycles of cnt_gate, so the band and tap are held for 9 cycles before the gate opens. cnt_clr is high whenever no window runs, stays high over the first settle cycle and falls after it. The wrap counter runs on cnt_clk and is cleared asynchronously by cnt_clr. The last cnt_clk edge can fall after the gate closes, so the count (8 x wraps + cnt_lsb) is read only after the closing has passed a two-flop synchroniser, on the third reference edge after the gate falls, and cnt_clr rises on that edge. The sequence acts on the count one edge later, on the edge that also starts the next window, so a search window takes 29 cycles and a bracket window 45. After the bracket at vh the tap returns to vm for one cycle before the verdict. When the bracket is not repeated, the loop is released 256 cycles (1.02 us) after a restart or after the reset synchroniser lets go, which is on edge 258 after reset release: 25 for the bias, 4 x 29 for the search, 2 x 45 for the bracket, one for its verdict and 24 for the division. A restart while released adds the hold and one edge of the bias wait, 104 cycles more than a restart in calibration, and a loss takes 128 + 2 x 45 + 1 + 24 = 243 cycles to the release. lock_sample reaches the lock counter three edges after its cycle, through the two flops of its synchroniser. A repeated bracket adds 91 cycles, which leaves at least 400 cycles of the 750 (3 us) for acquisition.
 
 ### Registers
 
@@ -538,8 +565,9 @@ reg_rdata holds the register that reg_addr named at the previous clock edge, and
 | 4 | trim | | | |
 | 5 | released, waiting for lock | | | |
 | 6 | locked | | | |
+| 7 | hold of C1 at vm | | | |
 
-busy is set in states 1 to 5. While stopped on an error, cal_en stays high with vctrl and C1 at vm.
+busy is set in states 1 to 5 and 7. While stopped on an error, cal_en stays high with vctrl and C1 at vm.
 
 The trim holds the loop's unity-gain frequency fc. The code for fc is icp = 2 pi fc N / (R1 |Kvco| LSB), and the bracket gives |Kvco| = (count_vl - count_vh) fref / (32 (vh - vl)), so icp = G N / (count_vl - count_vh) with G = 2 pi fc 32 (vh - vl) / (R1 LSB fref). Because vh - vl is iref times a ladder resistor and the LSB a fixed share of iref, G depends only on fc, fref and a resistor ratio. With fc = 9 MHz, R1 = 8 kohm, vh - vl = 81.16 mV and LSB = 0.2576 uA (loop bench at tt, schematic, commit cd5dd99), G = 285.06, and GAIN resets to 285.
 
@@ -558,12 +586,13 @@ DRIFT resets to 40, the value that the model bench gives (Model, Controller regi
 | trim_low, trim_high | GAIN written to 8 and to 65535, error 2 |
 | lock_timeout | detector window of 1 fs a side in the model's parameters, so lock_sample stays dirty; error 3 2,000 to 2,003 cycles after release |
 | count_known_ss_n14, count_known_ff_n18 | COUNT_VL and COUNT_VH as in the lock cases |
-| loss_and_relock | one dirty sample and two 16 cycles apart keep the lock; two 15 cycles apart restart from the bracket with no band search, relock in the same or a neighbouring band, LOSSES = 1 |
+| loss_and_relock | one dirty sample and two 16 cycles apart keep the lock; two 15 cycles apart restart from the bracket with no band search after STATUS has read the hold for exactly 128 cycles with cal_en high at vm and no gate, relock in the same or a neighbouring band, LOSSES = 1 |
+| relock_c1_low_ss, relock_c1_high_tt | at N = 18, lock, then a loss with C1 set 85 mV under vm (ss) or 36 mV over it (tt) as the hold starts: the hold as in loss_and_relock, relock in the same band, trim code within 2 % of the first calibration's |
 | change_n | DIV_N written from 16 to 18 and back while locked; each reruns the whole sequence and locks at the band and code that the table gives |
 | reset_in_sequence | rst_n asserted between two edges during the bracket: outputs take their reset values before the next edge, GAIN and DIV_N reset, then lock |
 | drift_rising_CORNER, drift_falling_CORNER | calibration at one end of 0.665 to 0.735 V and 0 to 105 C, the end that the corner's drift coefficients make slowest or fastest, at the modulus whose lock point lies nearest a tap, then a linear drift to the other end over 20,000 cycles (80 us) and 200 cycles held: lock kept, no loss, vctrl between vl and vh throughout |
 
-Limits are counts of reference cycles, so no case can hang. A case that cannot finish is a miss, and the bench exits with an error only when a simulation cannot run (a missing tool or parameter file, a stopped simulator or a record that cannot be read). `make logic-synth` synthesises the controller with Yosys (`read_slang`, `synth`, `check -assert`) and fails on any latch or warning, apart from the note that abc gives for each purely combinational network. On commit 2faf1f4 it gave 2,419 generic cells, 258 of them flip-flops, with no latch and no warning.
+Limits are counts of reference cycles, so no case can hang. A case that cannot finish is a miss, and the bench exits with an error only when a simulation cannot run (a missing tool or parameter file, a stopped simulator or a record that cannot be read). `make logic-synth` synthesises the controller with Yosys (`read_slang`, `synth`, `check -assert`) and fails on any latch or warning, apart from the note that abc gives for each purely combinational network. On commit 333d05d it gave 2,452 generic cells, 259 of them flip-flops, with no latch and no warning.
 
 On commit c83e9ae, with the model's parameter files from `make params` on commit a3fba52, `signoff sim signoff/sauqpll.toml logic` gave unknown_outputs = 0 and failures = 5: 41 of the 46 cases passed, in 39.5 CPU seconds (the bench's own line). Every lock case locked within 482 cycles (1.93 us) of reset release. lock_ss_n18, which missed with the earlier 30 kohm tap source, now stays in band 0 and trims to 34 as the table gives. The five misses stand under logic_bench in `signoff/pending`.
 
@@ -574,6 +603,8 @@ On commit c83e9ae, with the model's parameter files from `make params` on commit
 | drift_rising_ss_lowrc | likewise, 0.2657 to 0.3043 V against 0.1752 to 0.2809 V |
 
 The drift misses agree with the model bench's own drift spans (Model, Controller registers): at tt, ss and ss_lowrc the whole drift needs more room on each side of the target than DRIFT = 40 leaves. The same five cases missed with DRIFT at 46 and at 63 (the largest values with which every modulus still brackets at ff and at ss), and at 63 lock_ff_n14 ended in error code 1 as well (scratch copies of commit 70c2f35 with the reset value and the parameter files changed together).
+
+On commit f092f7b, with the parameter files of commit d2396c5 that carry the hold path, the same bench gave unknown_outputs = 0, failures = 5 and sequence_failures = 0: 43 of the 48 cases passed in 40 CPU seconds (the bench's own line), and the five drift cases missed with the vctrl spans above. In loss_and_relock STATUS read the hold for 128 cycles, and the loop relocked in band 6 with code 38, 384 cycles after the loss. relock_c1_low_ss and relock_c1_high_tt relocked in the band and with the code of the first calibration (34 at both), with counts within one of the first bracket's. change_n was released 360 cycles after each write, 104 more than after reset.
 
 `sequence_failures` counts the misses other than the drift cases, and the own row logic_sequence holds it at zero, so a slip in the controller's sequence fails CI while the drift finding stands open. The planted fault ctrl_trim_ceiling (`tests/faults/ctrl_trim_ceiling.patch`) drops the trim's check against 127, and trim_high then misses (sequence_failures = 1 in the sign-off run on commit c84c7c7, where the fault's rerun took 38 CPU seconds).
 
@@ -690,7 +721,7 @@ The bring-up driver (`bringup/sauqpll_bringup.c` with its header `bringup/sauqpl
 
 The driver first reads DIV_N. When it differs from n, the driver writes n, which reruns the sequence; otherwise it writes 1 to CTRL bit 0. Each call therefore recalibrates once, also when the loop is locked at the same N. It then reads STATUS until locked or an error is set. Any other value is no verdict, which includes the 0 that reg_rdata reads while the controller is held in reset. On a verdict the driver reads DIV_N again. A reset of the controller returns DIV_N to 16 and runs the sequence there, so when DIV_N no longer holds n the driver writes n again and polls on within the same count. Otherwise it returns 0 on lock or the controller's error code.
 
-The controller restarts on the edge that takes the write strobe, and reg_rdata is registered from reg_addr, so a STATUS read issued after the write cannot return the lock from before it. The platform must keep that order, and a read must return reg_rdata as it stands after the edge that took its reg_addr. The last verdict comes at most about 2,650 reference cycles after a restart. That is error 3 after a release that followed the second band search and its moved bracket, about 645 cycles after the restart (Controller, Sequence), and 2,000 cycles of acquisition. SAUQPLL_POLLS (4096), the count that the tests pass, covers it where every read takes at least one reference cycle (4 ns). A platform that reads faster must pass a larger count.
+The controller restarts on the edge that takes the write strobe, and reg_rdata is registered from reg_addr, so a STATUS read issued after the write cannot return the lock from before it. The platform must keep that order, and a read must return reg_rdata as it stands after the edge that took its reg_addr. The last verdict comes at most about 2,750 reference cycles after a restart. That is error 3 after a restart while released, whose hold adds 104 cycles, and a release that followed the second band search and its moved bracket, about 750 cycles after the restart (Controller, Sequence), and 2,000 cycles of acquisition. SAUQPLL_POLLS (4096), the count that the tests pass, covers it where every read takes at least one reference cycle (4 ns). A platform that reads faster must pass a larger count.
 
 `make bringup-lib` compiles the driver with `-std=c11 -O2 -ffreestanding -fno-builtin -fno-stack-protector -fPIC -Wall -Wextra -Wpedantic -Wconversion -Werror` and no -march option into `BRINGUP_OUT` (build/bringup by default). It links the shared object with -nostdlib and fails when the object leaves any symbol undefined, so a call into a library cannot pass.
 
