@@ -623,23 +623,23 @@ On commit f092f7b, with the parameter files of commit d2396c5 that carry the hol
 
 Cells and nets carry a derate of 5 % early and late, every input is driven by a BUFx2 and the hold repair keeps 20 ps of margin. After OpenRCX has extracted the routed design with the platform's rules, the final report sources `flow/figures.tcl`, which writes the worst setup and hold slack at each corner with both corners loaded. The bench prints those, the router's violation count from its metrics (checked against the last count in its log) and the size of the block. A flow that stops, a missing report or parasitics file, an unread line or an infinite slack (no constrained path at a corner) make the bench exit with an error.
 
-The flow is not yet a bench of the sign-off run, so the rows slack_setup_slow, slack_hold_slow, slack_setup_fast, slack_hold_fast and route_violations still stand in `signoff/pending`. With its planted fault it would add about 20 CPU minutes to a sign-off run that is already over its budget (CPU time, under Results), and it enters as the bench `flow` (no corners) once the transistor benches have made room. The figures below come from one run of the same script as a signoff bench, `signoff sim signoff/sauqpll.toml flow` on commit 11d025b, whose `[[bench]]` entry this tree leaves out (routed layout with extracted parasitics, timed by the flow's own OpenSTA). It took 594 CPU seconds (the bench's line), 373 of them in the detailed router, on a machine shared with other runs.
+The flow is the bench `flow` of the sign-off run, with no corners, and its planted fault ctrl_prescaler_period is entered with it. The figures below come from `make flow` on a clean clone of commit f092f7b, with the hold of state 7 in the RTL (routed layout with extracted parasitics, timed by the flow's own OpenSTA). It took 543 CPU seconds (the bench's line), 376 of them in the detailed router, on a machine shared with other runs.
 
 | Figure | Row | Value |
 |---|---|---|
-| setup_slack_slow_ps | slack_setup_slow | 1036.1 ps |
-| hold_slack_slow_ps | slack_hold_slow | 31.9 ps |
-| setup_slack_fast_ps | slack_setup_fast | 1327 ps |
-| hold_slack_fast_ps | slack_hold_fast | 17.8 ps |
+| setup_slack_slow_ps | slack_setup_slow | 1036.4 ps |
+| hold_slack_slow_ps | slack_hold_slow | 39.5 ps |
+| setup_slack_fast_ps | slack_setup_fast | 1327.2 ps |
+| hold_slack_fast_ps | slack_hold_fast | 17.6 ps |
 | drc_violations | route_violations | 0 |
-| synthesis_cells | recorded | 2,623 |
-| cells | recorded | 3,219 |
-| cell_area_um2 | recorded | 341.4 um2 |
+| synthesis_cells | recorded | 2,625 |
+| cells | recorded | 3,209 |
+| cell_area_um2 | recorded | 339.8 um2 |
 | core_area_um2 | recorded | 765.9 um2 |
-| die_area_um2 | recorded | 1016 um2 |
-| utilisation_pct | recorded | 44.58 % |
+| die_area_um2 | recorded | 1017 um2 |
+| utilisation_pct | recorded | 44.37 % |
 
-Synthesis gave 2,623 cells of 310.9 um2, 258 of them flip-flops (DFFASRHQNx1). The finished block is 31.88 um square and holds 3,219 cells without fill: 1,509 gates, 750 inverters, 258 flip-flops, 259 tie cells, 256 tap cells, 156 repair buffers and 31 clock buffers and inverters. 258 of the tie cells hold the unused asynchronous set or reset input of a flip-flop. At both corners the worst setup path is the wrap counter's on cnt_clk, and the worst path of the clk domain runs from COUNT_VH to the band register with 1161 ps (slow) and 2690 ps (fast) of slack.
+Synthesis gave 2,625 cells of 311.3 um2, 259 of them flip-flops (DFFASRHQNx1). The finished block is 31.89 um square and holds 3,209 cells without fill: 1,503 gates, 748 inverters, 259 flip-flops, 260 tie cells, 256 tap cells, 150 repair buffers and 33 clock buffers and inverters. 259 of the tie cells hold the unused asynchronous set or reset input of a flip-flop. At both corners the worst setup path is the wrap counter's on cnt_clk, and the worst path of the clk domain runs from COUNT_VH to the band search's bit register with 1103 ps (slow) and 2683 ps (fast) of slack.
 
 The planted fault ctrl_prescaler_period (`tests/faults/ctrl_prescaler_period.patch`, entered as a `[[fault]]` together with the bench) constrains cnt_clk at the oscillator's own period of 200 ps, as if the divide by 8 were left out. slack_setup_slow must then fail. On a copy of commit ebf63fc with the patch applied, `signoff sim signoff/sauqpll.toml flow` gave setup_slack_slow_ps = -361.1 and setup_slack_fast_ps = -71.2, both on the wrap counter, with the hold and routing rows met, in 617 CPU seconds. Its rerun would cost as much as the flow itself.
 
