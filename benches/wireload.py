@@ -170,6 +170,17 @@ class Line:
     doubled: tuple
 
 
+def printed(spec, record, row, corner):
+    """The row's figure as its bench printed it at the corner, for a run whose
+    values.csv leaves the row out: signoff drops a row from that file at every
+    corner when one corner's run gave no value."""
+    bench, _, name = row["figure"].partition(".")
+    text = record.figure(bench, corner, name, spec.corners)
+    if text is None:
+        return None
+    return float(text), text, "log"
+
+
 def compare(spec, nominal, doubled):
     """Lines of the table, rows that the doubled run does not hold, and the
     figures that either run lacks."""
@@ -189,8 +200,10 @@ def compare(spec, nominal, doubled):
             for record, found in ((nominal, at_one), (doubled, at_two)):
                 if corner in found:
                     pair.append(worst(row, found[corner]))
-                else:
-                    pair.append(None)
+                    continue
+                logged = printed(spec, record, row, corner)
+                pair.append(logged)
+                if logged is None:
                     missing.append(f"{row['name']} at {corner} in {record.label}")
             lines.append(Line(row, corner, *pair))
     return lines, left_out, missing
@@ -226,8 +239,10 @@ def trim_lines(spec, nominal, doubled):
 def cell(pair, row):
     if pair is None:
         return "not run", ""
-    value, text, _ = pair
+    value, text, conditions = pair
     found = margin(row, value)
+    if conditions == "log":
+        text += " (log)"
     return text, "" if found is None else number_text(found)
 
 
@@ -289,7 +304,10 @@ def render(spec, nominal, doubled, nominal_name, doubled_name):
             heading("Margins", "-"),
             "The margin is the distance to the row's bound in the row's unit, to the nearer "
             "bound for a row with two, and it is negative where the row is missed. Where a "
-            "run printed several values at a corner, the one nearest its bound is shown.\n",
+            "run printed several values at a corner, the one nearest its bound is shown. "
+            "A value marked (log) is the figure as the bench printed it in its log: signoff "
+            "leaves a row out of the run's values at every corner when the bench gave no "
+            "value at one of them.\n",
             csv_table(["Row", "Limit", "Source", "Corner", "wscale 1", "wscale 2",
                        "Margin, wscale 1", "Margin, wscale 2"], table_lines(lines)),
             ]

@@ -151,12 +151,27 @@ def test_wireload_table(tmp_path):
     assert "- logic_bench: the logic bench simulates no transistors" in text
 
 
+def drop_lines(path, start):
+    lines = path.read_text().splitlines(keepends=True)
+    path.write_text("".join(line for line in lines if not line.startswith(start)))
+
+
+def test_wireload_takes_a_printed_figure_for_a_dropped_row(tmp_path):
+    doubled = tmp_path / "doubled"
+    shutil.copytree(CASES / "doubled", doubled)
+    drop_lines(doubled / "rows.csv", "bandwidth_low,")
+    out = tmp_path / "wireload.rst"
+    status = wireload.main([str(CASES / "nominal"), str(doubled), "--out", str(out),
+                            "--root", str(CASES)])
+    assert status == 0
+    assert '"13.4 (log)"' in out.read_text()
+
+
 def test_wireload_missing_figure_fails(tmp_path, capsys):
     doubled = tmp_path / "doubled"
     shutil.copytree(CASES / "doubled", doubled)
-    lines = (doubled / "rows.csv").read_text().splitlines(keepends=True)
-    (doubled / "rows.csv").write_text("".join(line for line in lines
-                                              if not line.startswith("bandwidth_low,ss ")))
+    drop_lines(doubled / "rows.csv", "bandwidth_low,ss ")
+    drop_lines(doubled / "figures.csv", "model,ss_wscale_2.0,bw_min_mhz,")
     out = tmp_path / "wireload.rst"
     status = wireload.main([str(CASES / "nominal"), str(doubled), "--out", str(out),
                             "--root", str(CASES)])
