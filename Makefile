@@ -170,7 +170,8 @@ datasheet-check:
 	mkdir -p build/datasheet
 	$(PYTHON) benches/datasheet.py --out build/datasheet/datasheet.rst
 	diff -u doc/datasheet.rst build/datasheet/datasheet.rst
-	$(PYTHON) benches/wireload.py doc/runs/signoff doc/runs/wireload --out build/datasheet/wireload.rst
+	$(PYTHON) benches/wireload.py doc/runs/signoff doc/runs/wireload --listed-missing \
+		--out build/datasheet/wireload.rst
 	diff -u doc/wireload.rst build/datasheet/wireload.rst
 
 # plots for the datasheet from the folders of a whole sign-off run and the

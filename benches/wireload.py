@@ -341,6 +341,9 @@ def main(argv=None):
     parser.add_argument("doubled", type=Path, help="run record at wscale 2, doc/runs/NAME")
     parser.add_argument("--out", type=Path, required=True)
     parser.add_argument("--root", type=Path, default=Path("."), help="the project's root")
+    parser.add_argument("--listed-missing", action="store_true",
+                        help="exit 0 where figures are missing, which the table lists; for "
+                             "writing the committed table again, not for a new study")
     arguments = parser.parse_args(argv)
     try:
         spec = load_spec(arguments.root)
@@ -356,7 +359,7 @@ def main(argv=None):
     if missing:
         print(f"wireload: {len(missing)} figures missing, first {missing[0]}; "
               f"{arguments.out} names them all", file=sys.stderr)
-        return 1
+        return 0 if arguments.listed_missing else 1
     return 0
 
 
