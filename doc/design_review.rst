@@ -335,3 +335,87 @@ closed.
      - the band table and the aim are in a module of their own that the
        oscillator, phases and loop benches import
      - tests/test_osc_measure.py, tests/test_phases.py
+
+Review of the controller and model
+----------------------------------
+
+The fifth pass read the controller RTL, the phase-domain model, the
+bring-up driver, the flow and the mismatch-hardened bias against the
+specification, timed a clean clone's sign-off run, and simulated short decks
+of the bias and loop filter alone at a loss of lock and at a cold start.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Calibrated at 0 C and warmed to 105 C in lock, the ring at a held
+       vctrl slows by 5.8 to 24.8 %, more than a band tunes between the
+       taps at the slow corners, so vctrl leaves the pump's compliance (to
+       0.134 V in drift_rising_ss)
+     - severe
+     - not built: the frequency at a control point must move less with
+       temperature than the span between the taps, or a background step
+       must follow it
+     - pending: logic_bench, drift_margin
+   * - M2
+     - After a loss of lock the bracket selected vl on the same edge while
+       C1, 85 mV under vm at ss, was tied to vm through the hold switch, so
+       vl read 17.1 mV low over its window and the trim code moved by
+       about 12 %
+     - severe
+     - the controller holds C1 at vm with vm selected for 128 reference
+       cycles (state 7) before the bracket or search; the shortest hold that
+       keeps every tap within 1 mV is 14 (ff) to 64 cycles (ss); the model
+       carries C1 through the ladder's and hold switch's measured resistance
+     - relock_low_vl, relock_low_vh, relock_high_vl, relock_high_vh
+       (hand-over bench); logic_sequence (relock_c1_low_ss,
+       relock_c1_high_tt, loss_and_relock)
+   * - M3
+     - With the supply ramped over 1 us at ss_cold the sequence left the
+       bias after 100 ns with the pump reference at 2.08 uA of 10.64, and
+       the first search ran about 9 % slow; the taps settle to 1 mV only
+       1.7 to 1.8 us after the ramp at the slow corners
+     - severe
+     - not merged: a bias_rdy input with the wait as its floor and a model
+       from a cold bias are built on a branch, but lock within 3 us from a
+       cold bias needs a faster start of vb first
+     - pending: bias_ready
+   * - M4
+     - The ring model reads 29 to 69 % above the schematic ring at the lock
+       point
+     - degrades
+     - not built: the latch's and follower's large-signal gains at the
+       measured swing
+     - pending: ring_model
+   * - M5
+     - The whole sign-off run takes 229.7 to 245 CPU minutes on eight
+       cores without the flow bench, about two hours on two
+     - severe for CI
+     - the jitter estimate runs one ngspice at a time; holders on the off
+       bank plates cure the bank's drift but vb still rings for about 50 ns
+       after the ring starts, so the loop's 60 ns warm-up stands
+     - pending: cpu_budget, ring_drift
+   * - ML1
+     - model_agreement cannot catch a Kvco 30 % high (13.15 % at worst)
+     - degrades
+     - a second figure, the decay of the phase error over the first two
+       cycles, model against transistors, within 28 %
+     - model_decay (loop bench); pending: agreement_kvco_high (ff and
+       ss_cold)
+   * - ML2
+     - The pump's bit weights are measured without mismatch only
+     - degrades
+     - not built
+     - pending: pump_mismatch_draw
+   * - ML3
+     - benches/pll.py holds three benches in an import circle of seven
+       modules
+     - none
+     - not built
+     - pending: bench_modules

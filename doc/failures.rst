@@ -675,3 +675,25 @@ Controller co-simulation silent without its shim
    have run on codes of zero. The loop bench now checks for iverilog, the
    shim and libvvp before it builds the deck, and fails when the controller's
    state never reads its tracking or lock state.
+
+Doubled wire loads
+------------------
+
+Lock-window sweep too short
+   With every wire load doubled the model bench stopped at ss and ss_lowrc
+   with "lock_sample stays low to the end of the sweep": the detector's
+   window had grown past the sweep's 95 ps (signoff sim at wscale = 2 on
+   commit 5442fe4). The sampler's delay grows with the load on its nets,
+   and the window with it. A sweep that stays low to its end now runs
+   again to 195 ps, which gave 100 ps on both sides at ss and ss_lowrc
+   (commit 7a4a34a, model bench at wscale = 2); at wscale 1 every corner
+   stays inside 95 ps and runs the short sweep alone.
+
+Controller shim's time reversal
+   At ss with wscale = 2 the loop run stopped with "time reversal in Icarus
+   Shim VPI" at 143 ns: ngspice rejected a step and went back past the
+   controller's last event, which the shim refuses (signoff sim on commit
+   5442fe4). The loop bench now runs such a deck again at 0.75 of the step,
+   as it does after "timestep too small", but the retry stopped the same
+   way at 7 ns (commit 7a4a34a), so the loop at ss with doubled loads is
+   not measured. The other four corners locked with every loop row met.
