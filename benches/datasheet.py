@@ -5,7 +5,6 @@ and the project's own sources."""
 import argparse
 import csv
 import fnmatch
-import os
 import re
 import sys
 from pathlib import Path
@@ -687,8 +686,8 @@ def document(root, out, nominal, doubled, nominal_name, doubled_name):
         if not image.is_file():
             absent.append(name)
             continue
-        target = os.path.relpath(image, out.parent.resolve())
-        text.append(f".. figure:: {target}\n\n   {caption}\n")
+        # the datasheet is read from doc/, beside its plots, wherever it was written
+        text.append(f".. figure:: {name}\n\n   {caption}\n")
     if absent:
         text.append(f"These plots are absent from doc/ and are not shown: "
                     f"{', '.join(absent)}.\n")
