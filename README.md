@@ -31,7 +31,7 @@ Every output carries one divider-equivalent and one prescaler-equivalent clock l
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/sauqpll.toml --release -j 5` on a clean clone of commit 5442fe4 (2026-12-24), the release check, whose figures are kept in `doc/runs/signoff` (`make record`). Every figure that earlier runs also made repeats the sign-off runs on commits c469969 and 2b49fd7 exactly. The oscillator, bias, hand-over, phases, divider, prescaler and loop rows are schematic transistor simulation in ngspice. bandwidth_low, bandwidth_high, peaking, lock_time, jitter, ripple_jitter and the icp_code rows are model estimates, computed by the model bench from schematic block runs at the same corner. logic_bench, logic_reset and logic_sequence are RTL simulation in Icarus around the time-stepped model, held at tt because the bench steps the model at the five corners' parameter files itself. The slack and route rows come from the controller's routed layout of standard cells, timed with its extracted parasitics by the flow's OpenSTA. No analog block is drawn, so no analog figure is extracted. The rows and their limits are the specification's, in `signoff/sauqpll.limits.toml`, and the project's own rows are in `signoff/sauqpll.toml`. The table was printed by `python3 benches/results_table.py build/signoff/sauqpll/spec/values.csv` from that run. model_decay, an own row added after that run, has its figures from the same run's loop folders (Model against transistors).
+Every figure below comes from the sign-off run of `bash .ci/run` on a clean clone of commit 265bf6b with an empty HOME (2026-12-24), whose figures are kept in `doc/runs/signoff` (`make record`). It ended in `SIGNOFF OPEN` with exit 0: the lock check passed, the spec check passed 75 of its 76 items, the one open item being logic_bench, and all five planted faults were caught. Every figure that the release run on commit 5442fe4 also made (Release check, below) repeats it exactly, except the flow's, which moved with the hold state in the RTL. The oscillator, bias, hand-over, phases, divider, prescaler and loop rows are schematic transistor simulation in ngspice. bandwidth_low, bandwidth_high, peaking, lock_time, jitter, ripple_jitter and the icp_code rows are model estimates, computed by the model bench from schematic block runs at the same corner. logic_bench, logic_reset and logic_sequence are RTL simulation in Icarus around the time-stepped model, held at tt because the bench steps the model at the five corners' parameter files itself. The slack and route rows come from the controller's routed layout of standard cells, timed with its extracted parasitics by the flow's OpenSTA. No analog block is drawn, so no analog figure is extracted. The rows and their limits are the specification's, in `signoff/sauqpll.limits.toml`, and the project's own rows are in `signoff/sauqpll.toml`. The table was printed by `python3 benches/results_table.py build/signoff/sauqpll/spec/values.csv` from that run.
 
 | Row | Limit | tt | ss | ff | ss_cold | ss_lowrc |
 |---|---|---|---|---|---|---|
@@ -65,10 +65,10 @@ Every figure below comes from one `signoff run signoff/sauqpll.toml --release -j
 | power_all_corners | at most 16 mW (stretch) | 10.079 | 6.402 | 13.178 | 7.517 | 8.675 |
 | logic_bench | at most 0 | 5.0 | not run | not run | not run | not run |
 | logic_reset | at most 0 | 0.0 | not run | not run | not run | not run |
-| slack_setup_slow | at least 0 ps | 1036.1 | not run | not run | not run | not run |
-| slack_hold_slow | at least 0 ps | 31.9 | not run | not run | not run | not run |
-| slack_setup_fast | at least 0 ps | 1327.0 | not run | not run | not run | not run |
-| slack_hold_fast | at least 0 ps | 17.8 | not run | not run | not run | not run |
+| slack_setup_slow | at least 0 ps | 1036.4 | not run | not run | not run | not run |
+| slack_hold_slow | at least 0 ps | 39.5 | not run | not run | not run | not run |
+| slack_setup_fast | at least 0 ps | 1327.2 | not run | not run | not run | not run |
+| slack_hold_fast | at least 0 ps | 17.6 | not run | not run | not run | not run |
 | route_violations | at most 0 | 0.0 | not run | not run | not run | not run |
 | logic_sequence | at most 0 | 0.0 | not run | not run | not run | not run |
 | kvco_3p5 | at least -14.8 GHz/V, at most -4.33 GHz/V | -10.743 | -8.776 | -11.907 | -7.002 | -5.373 |
@@ -84,6 +84,7 @@ Every figure below comes from one `signoff run signoff/sauqpll.toml --release -j
 | pump_bit_weight | at most 15 % | 9.419 | 9.873 | 11.248 | 9.561 | 5.232 |
 | ctrl_lock_agree | at least 1 | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 |
 | lock_sample_clean | at least 1 | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 |
+| model_decay | at least -28 %, at most 28 % | -2.11 | -5.61 | -20.14 | -18.66 | -6.29 |
 | tap_headroom | at least 0 V | 0.0235835 | 0.0215216 | 0.0264612 | 0.0291959 | 0.0441813 |
 | tap_low_compliance | at least 0 V | 0.017115 | 0.0179436 | 0.0179221 | 0.0233244 | 0.0251671 |
 | tap_high_compliance | at least 0 V | 0.201685 | 0.176396 | 0.207839 | 0.202389 | 0.169147 |
@@ -92,6 +93,10 @@ Every figure below comes from one `signoff run signoff/sauqpll.toml --release -j
 | cal_settle_vm | at most 5 mV | 0.002 | 0.003 | 0.006 | 0.002 | 0.001 |
 | cal_settle_vh | at most 5 mV | 0.009 | 0.011 | 0.005 | 0.005 | 0.007 |
 | cal_c1_hold | at most 1 mV | 0.037 | 0.059 | 0.023 | 0.03 | 0.04 |
+| relock_low_vl | at most 1 mV | 0.225 | 0.348 | 0.128 | 0.122 | 0.186 |
+| relock_low_vh | at most 1 mV | 0.454 | 0.745 | 0.277 | 0.262 | 0.404 |
+| relock_high_vl | at most 1 mV | 0.192 | 0.351 | 0.123 | 0.115 | 0.18 |
+| relock_high_vh | at most 1 mV | 0.459 | 0.756 | 0.278 | 0.262 | 0.404 |
 | vb_ring_shift | at most 2 mV | 0.171539 | 0.25925 | 0.187514 | 1.15246 | 1.46677 |
 | vb_headroom | at least 30 mV | 114.047 | 99.287 | 142.347 | 51.5585 | 69.3784 |
 | vb_shunt | at least 0.25 | 0.44153 | 0.453387 | 0.441345 | 0.441461 | 0.455449 |
@@ -117,7 +122,7 @@ In that run the loop locked at every corner from a 40 ps step as a whole transis
 
 The model bench gave a lock time of 1.42 to 1.94 us from reset release, a closed-loop bandwidth of 12.4 to 14.4 MHz with at most 1.05 dB of peaking over N = 14 to 18, and trim codes of 34 to 62 (model estimates). Its jitter estimate is 2.07 to 3.11 ps rms from 100 kHz to 100 MHz, with R1's thermal noise the largest source inside the loop bandwidth. The jitter from 10 mV peak to peak of supply ripple is recorded only: 0.61 (tt) to 7.33 ps rms (ss), worst at 3.2 to 4.2 MHz. The supply sensitivity behind it is near its numerical floor at tt and four times the oscillator bench's pushing at ss (Jitter estimate, under Benches), so it is an upper estimate. The ring model's frequency lies 29 to 69 % above the schematic ring at the lock point (Oscillator model).
 
-The jitter budget by source, integrated from 100 kHz to 100 MHz at N = 16 through the closed loop, is given below in ps rms (model estimates from the model bench in the release run on commit 5442fe4, which repeats the sign-off run on commit 2b49fd7, schematic block runs; the sources add in power to the total). The divider and detector floors are assumed, not simulated (Jitter estimate, under Benches).
+The jitter budget by source, integrated from 100 kHz to 100 MHz at N = 16 through the closed loop, is given below in ps rms (model estimates from the model bench in the sign-off run on commit 265bf6b, which repeats the release run on commit 5442fe4 and the sign-off run on commit 2b49fd7, schematic block runs; the sources add in power to the total). The divider and detector floors are assumed, not simulated (Jitter estimate, under Benches).
 
 | Source | tt | ss | ff | ss_cold | ss_lowrc |
 |---|---|---|---|---|---|
@@ -129,37 +134,39 @@ The jitter budget by source, integrated from 100 kHz to 100 MHz at N = 16 throug
 | detector floor | 0.038 | 0.037 | 0.039 | 0.038 | 0.038 |
 | total (jitter row) | 3.113 | 3.085 | 2.754 | 2.117 | 2.073 |
 
-Every row that has a bench is met at the five corners except logic_bench, whose five calibrate-then-drift cases miss. The loop keeps lock in them, but vctrl leaves the taps, because the ring's frequency at a held vctrl falls by 5.8 to 24.8 % from 0 to 105 C and the margin that the bracket can leave on each side is smaller than that drift (model bench, drift_span_mv of 22 to 101 mV). The controller's own cases all pass, which the own row logic_sequence holds. The miss, the static offset at tt (at the 2 ps aimed at) and the ring's drift stand in `signoff/pending` (logic_bench, drift_margin, static_offset, ring_drift). The flow bench and its planted layout fault are inside the run: setup slack 1036.1 ps (slow) and 1327.0 ps (fast), hold slack 31.9 and 17.8 ps, and no router violation (Controller layout).
+Every row that has a bench is met at the five corners except logic_bench, whose five calibrate-then-drift cases miss. The loop keeps lock in them, but vctrl leaves the taps, because the ring's frequency at a held vctrl falls by 5.8 to 24.8 % from 0 to 105 C and the margin that the bracket can leave on each side is smaller than that drift (model bench, drift_span_mv of 22 to 101 mV). The controller's own cases all pass, which the own row logic_sequence holds. The miss, the static offset at tt (at the 2 ps aimed at) and the ring's drift stand in `signoff/pending` (logic_bench, drift_margin, static_offset, ring_drift). The flow bench and its planted layout fault are inside the run: setup slack 1036.4 ps (slow) and 1327.2 ps (fast), hold slack 39.5 and 17.6 ps, and no router violation (Controller layout).
 
 ### Release check
 
-`signoff run signoff/sauqpll.toml --release` on the clean clone of commit 5442fe4 ended in `SIGNOFF FAIL`. The lock check passed, the spec check passed 70 of its 71 items, and all five planted faults were caught. The one item that failed is logic_bench (5 of 46 cases, the calibrate-then-drift cases above), which a release cannot carry as an open item, so no release is cut. The project's own open keys of `signoff/pending` (drift_margin, static_offset, ring_drift, cpu_budget, crossings, agreement_kvco_high, pump_mismatch_draw and the wire-load study) are not checks of the run and stand as listed there.
+`signoff run signoff/sauqpll.toml --release -j 5` on a clean clone of commit 5442fe4 (figures in `doc/runs/release`, 239.9 CPU minutes and 80 minutes on eight cores shared with the doubled wire-load runs) ended in `SIGNOFF FAIL`. The lock check passed, the spec check passed 70 of its 71 items, and all five planted faults were caught. The one item that failed is logic_bench (5 of 46 cases, the calibrate-then-drift cases above), which a release cannot carry as an open item, so no release is cut. The project's own open keys of `signoff/pending` (drift_margin, static_offset, ring_drift, cpu_budget, crossings, agreement_kvco_high, pump_mismatch_draw and the wire-load study) are not checks of the run and stand as listed there.
 
 Halving the oscillator bench's largest time step (`python3 benches/osc.py --corner tt --step-scale 0.5`, 1 ps against 2 ps, commit 0669967, whose ring, buffers and pushing runs are those of this tree, with the bias block that came before the mismatch-hardened one and separate held runs) gave pushing at 3.5, 4.0 and 4.5 GHz of 0.0066, 0.0012 and 0.0097 %/% against 0.0064, 0.0012 and 0.0097 %/% at the full step, so the step moved the figures by 0 to 3 % (schematic). At ss_lowrc an earlier pair of runs (commit 457302b, the same ring, two thirds of that bias's vb feed) moved them by 0 to 4 %. The pair was not run again on the mismatch-hardened bias.
 
 ### CPU time
 
-Each bench prints its own CPU time and that of its simulations on stderr (`bench cpu`). In the sign-off run on a clean clone of commit 2b49fd7, which repeated every figure of the run named above, with eight benches at a time on the eight cores of this machine, they were as below (`python3 benches/cpu_table.py build/signoff/sauqpll`, from the benches' own logs):
+Each bench prints its own CPU time and that of its simulations on stderr (`bench cpu`). The table gives them for the sign-off run named above, on commit 265bf6b, and for the release run on commit 5442fe4, which runs the same benches and faults (`python3 benches/cpu_table.py build/signoff/sauqpll`, from the benches' own logs). Both shared the eight cores with other work: the run on commit 265bf6b with design runs of the oscillator, phases, loop and bias benches for its first half, the release run with the doubled wire-load runs, three benches at a time.
 
-| Bench | CPU minutes, five corners | Largest corner |
-|---|---|---|
-| biastaps | 3.7 | 0.8 (ss_cold) |
-| biastaps, rerun for the planted fault bias_tap_pair_fins | 3.8 | 0.8 (ss_cold) |
-| calhandover | 13.6 | 3.2 (ff) |
-| divider | 7.5 | 1.7 (ss) |
-| divider, rerun for the planted fault divider_n4_polarity | 6.6 | 1.4 (tt) |
-| logic | 0.8 | 0.8 (tt) |
-| logic, rerun for the planted fault ctrl_trim_ceiling | 0.7 | 0.7 (tt) |
-| loop | 76.8 | 16.9 (ff) |
-| model | 24.2 | 5.5 (ss_lowrc) |
-| osc | 45.3 | 10.2 (ss_cold) |
-| phases | 45.4 | 10.9 (ff) |
-| prescaler | 14.1 | 3.0 (ss_cold) |
-| pump | 0.9 | 0.2 (tt) |
-| pump, rerun for the planted fault pump_bit6_weight | 0.9 | 0.2 (ss_cold) |
-| all benches | 244.2 | |
+| Bench | CPU minutes, commit 265bf6b | Largest corner | CPU minutes, release run on commit 5442fe4 |
+|---|---|---|---|
+| biastaps | 4.1 | 0.9 (ff) | 3.5 |
+| biastaps, rerun for the planted fault bias_tap_pair_fins | 4.4 | 1.0 (ff) | 3.4 |
+| calhandover | 15.9 | 3.9 (ff) | 12.4 |
+| divider | 7.2 | 1.5 (tt) | 6.4 |
+| divider, rerun for the planted fault divider_n4_polarity | 7.5 | 1.6 (ff) | 6.3 |
+| flow | 11.1 | 11.1 (tt) | 9.1 |
+| flow, rerun for the planted fault ctrl_prescaler_period | 10.3 | 10.3 (tt) | 9.0 |
+| logic | 0.9 | 0.9 (tt) | 0.7 |
+| logic, rerun for the planted fault ctrl_trim_ceiling | 0.8 | 0.8 (tt) | 0.7 |
+| loop | 85.3 | 18.4 (ff) | 75.1 |
+| model | 28.1 | 6.2 (ss_lowrc) | 23.9 |
+| osc | 44.3 | 10.0 (ss_cold) | 36.0 |
+| phases | 48.0 | 11.2 (ff) | 38.3 |
+| prescaler | 13.4 | 2.8 (tt) | 13.1 |
+| pump | 1.3 | 0.3 (ff) | 0.8 |
+| pump, rerun for the planted fault pump_bit6_weight | 1.1 | 0.3 (ss_cold) | 0.9 |
+| all benches | 283.8 |  | 239.4 |
 
-The whole `.ci/run` took 35.8 minutes on eight cores and 245.0 CPU minutes (user and system time of the run, the unit tests and the package install included), and the run on commit c469969 38.7 and 253.9. A third run, on a clean clone of commit fbe8061 with no other work on the machine, took 32.9 minutes and 229.7 CPU minutes with the same verdict. That is over the 200 that a 2-core machine allows in its 120 minutes, so the item stands in `signoff/pending` (cpu_budget). Single-threaded jobs of other work (OpenROAD flows and cocotb runs) shared the machine during both runs, and the benches that run the same decks as then took 10 to 20 % more than in the run on commit c84c7c7 (phases 39.5 to 45.8, hand-over 11.9 to 14.2, divider 6.8 to 7.5 minutes, and the oscillator bench 37.0 to 44.4 with two runs fewer at ss_cold), so the figures move with the machine's load as well as with the code. The loop bench grew by the controller's co-simulation and the detector and pump run behind model_agreement (about 25 to 57 CPU s a corner), and the pump bench and its planted fault are new. The loop (3 ps steps over a 60 ns warm-up and 200 ns after release), the phases bench (60 seeded runs a corner), the oscillator bench and the model bench (the calibration of every modulus, then the jitter runs) take most of it. The oscillator, phases, prescaler, hand-over and divider benches take their largest time step on nearly every time point, and their figures move with the step and the length of their runs at the printed resolution, so their CPU can fall only where runs are repeated.
+The whole `.ci/run` on commit 265bf6b took 51.2 minutes on eight cores and 284.7 CPU minutes (user and system time of the run, the package install and the unit tests included). The release run took 239.9 CPU minutes in 80 minutes with five benches at a time. The same decks took 10 to 25 % more in the first than in the second, because of the machine's load, and the earlier run on commit fbe8061, with no other work on the machine and without the flow, took 229.7 CPU minutes. The flow bench and its planted fault add 18 to 21 CPU minutes. Either way the run is over the 200 CPU minutes that a 2-core machine allows in its 120 minutes, so the item stands in `signoff/pending` (cpu_budget). The loop (3 ps steps over a 60 ns warm-up and 200 ns after release), the phases bench (60 seeded runs a corner), the oscillator bench and the model bench (the calibration of every modulus, then the jitter runs) take most of it. The oscillator, phases, prescaler, hand-over and divider benches take their largest time step on nearly every time point, and their figures move with the step and the length of their runs at the printed resolution, so their CPU can fall only where runs are repeated.
 
 ## Sign-off
 
@@ -680,7 +687,7 @@ On commit f092f7b, with the parameter files of commit d2396c5 that carry the hol
 
 Cells and nets carry a derate of 5 % early and late, every input is driven by a BUFx2 and the hold repair keeps 20 ps of margin. After OpenRCX has extracted the routed design with the platform's rules, the final report sources `flow/figures.tcl`, which writes the worst setup and hold slack at each corner with both corners loaded. The bench prints those, the router's violation count from its metrics (checked against the last count in its log) and the size of the block. A flow that stops, a missing report or parasitics file, an unread line or an infinite slack (no constrained path at a corner) make the bench exit with an error.
 
-The flow is the bench `flow` of the sign-off run, with no corners, since it times the standard cells' own slow and fast libraries, and its planted fault ctrl_prescaler_period is entered with it. The figures below come from `make flow` on a clean clone of commit f092f7b, with the hold of state 7 in the RTL (routed layout with extracted parasitics, timed by the flow's own OpenSTA). It took 543 CPU seconds (the bench's line), 376 of them in the detailed router, on a machine shared with other runs. The release run on commit 5442fe4, before the hold, gave setup slack of 1036.1 ps (slow) and 1327.0 ps (fast), hold slack of 31.9 and 17.8 ps and no violation with 3,219 cells, in 546 CPU seconds, as the first run of the script on commit 11d025b had.
+The flow is the bench `flow` of the sign-off run, with no corners, since it times the standard cells' own slow and fast libraries, and its planted fault ctrl_prescaler_period is entered with it. The figures below come from `make flow` on a clean clone of commit f092f7b, with the hold of state 7 in the RTL (routed layout with extracted parasitics, timed by the flow's own OpenSTA). It took 543 CPU seconds (the bench's line), 376 of them in the detailed router, on a machine shared with other runs. The sign-off run on commit 265bf6b (Results) gave the same slacks, violations and cells, in 666 CPU seconds. The release run on commit 5442fe4, before the hold, gave setup slack of 1036.1 ps (slow) and 1327.0 ps (fast), hold slack of 31.9 and 17.8 ps and no violation with 3,219 cells, in 546 CPU seconds, as the first run of the script on commit 11d025b had.
 
 | Figure | Row | Value |
 |---|---|---|
