@@ -697,3 +697,158 @@ Controller shim's time reversal
    as it does after "timestep too small", but the retry stopped the same
    way at 7 ns (commit 7a4a34a), so the loop at ss with doubled loads is
    not measured. The other four corners locked with every loop row met.
+
+Work kept off the main line
+---------------------------
+
+The notes below come from design runs of a bias-ready flag with a faster
+bias start (signoff/pending, bias_ready) and of held bank plates in the ring
+(ring_drift). Neither design is in the netlists of this tree, so the commits
+they name are not among its own.
+
+Ready flag latched at power-up
+   The first rdy stage had a 2 pF capacitor to ground, held up by a PMOS
+   from the start-up node, and an NMOS from rdy that latched the flag. With
+   every node at 0 V at the start of the ramp the inverters read the empty
+   capacitor as ready, the latch closed and rdy followed the supply from the
+   first nanosecond (tt). The capacitor now returns to the supply, so it
+   follows the ramp, and the latch is gone.
+
+Ready flag edge and operating point
+   With 20 nm output inverters (2 and 4 fins, and again at 200 nm) the
+   1 us start-up deck stopped on the edge of rdy with "timestep too small"
+   at tt, ss and ss_cold, named on the pump diode's node. Gear integration
+   did not help, 1 fF on rdy did not either, and 5 fF did at tt only. Three
+   inverters of one fin at 1 um with 5 fF on rdy in the bench run at every
+   corner. With the holding PMOS at 200 nm the bias operating point failed at
+   ss_cold. At 1 um it solves.
+
+Ready delay from vb through a resistor
+   A capacitor charged from vb through 1 Mohm, with two inverters, raised
+   rdy 42 to 411 ns before the end of the 1 us ramp at tt, ss_lowrc, ff,
+   ss_cold and at ss devices, 0 C, R and C at +20 %. The start-up lifter
+   carries vb up with the supply long before the core's current and the
+   taps settle, so vb tells nothing about them. Not taken.
+
+Ready delay sized for the slowest corner
+   The mirrored quarter branch tracks the taps' settling badly over the
+   corners: with 1 pF rdy rose at 0.42 (ss_lowrc) to 0.86 (ff) of the time
+   the taps took to come within 1 mV, and at 3 pF it had not risen 2 us after
+   the ramp at tt. 2.2 pF keeps it after the taps everywhere, at 1.13 times
+   at ss_lowrc, but the start then misses its budget (bias_ready_start in
+   pending). The cure is a faster start of vb or a detector that reads the
+   regulator in regulation.
+
+Slow start set by the mirror gate capacitors
+   After the ramp vb, iref and the taps crept to their levels with a time
+   constant of about 250 ns (taps within 1 mV 1715 ns after the end of the
+   1 us ramp at ss). With vb driven to its operating point by a source from
+   0.85 us on, the taps still took 1060 ns and p1 crept the same way, so the
+   vb loop was not the cause. 2 pF from vb to p1 and from vs to ps sit on
+   the one-branch, source-degenerated diodes that drive the mirror gates,
+   tens of kohm, and the core's own feedback stretches that pole further.
+   With Cp1 at 0.2 pF p1 settled before the end of the ramp. Cp1 at 0.5 pF
+   and Cps at 0.2 pF bring the taps within 1 mV 41 to 727 ns after the ramp
+   at the five corners and 564 ns with ss devices at 0 C and R and C at
+   +20 %, and the ring's move of vb stays at 0.14 mV at tt. Design runs of the bias bench's start-up
+   deck (schematic) ahead of commit b5ab275, which takes the change.
+
+Faster start, attempts not taken
+   Four branches in the diodes of p1 and ps (the extra three drawn by an
+   NMOS mirror at p1 and the wider diode at ps) left the taps 398 ns late
+   with vb driven, and iref moved by 9.5 %, because the core's equations
+   change with the extra sink. A 100 kohm pull-down on the start-up node,
+   with a 48-fin lifter at 20 nm, kept vb at the supply until the core ran
+   and brought the taps within 1 mV 45 to 384 ns after the ramp, but the
+   operating points of the bias bench's ring deck and of several seeded
+   copies at ss_cold then failed in every method ngspice has, and the
+   resistor's values 80, 100, 120, 150 and 200 kohm passed or failed one
+   copy at random. A lifter held on until the shunt takes its share stayed
+   partly on from a supply of 0.4 V at ss, because the starved comparator
+   turns the shunt on, and vb followed the supply 0.1 to 0.3 V low until
+   the run stopped on the time step. A PMOS that held d at vb while the
+   start-up node was low stopped the operating point of seed 1 at tt.
+
+Ready flag from the shunt, first cuts
+   Gated by an NMOS switch in series with the quarter-branch drain, with
+   sh buffered by two inverters, the slow ramp stopped on the time step on
+   the buffer's edge at tt. A PMOS holder on c driven from the same two
+   inverters failed the bias operating point at ss_cold. A long PMOS holder
+   driven by sh itself, with the quarter branch always on, ran everywhere,
+   but at 105 C the mirror beat the holders at a supply near 0.2 V, and rdy
+   rose 72.9 us (ss) and 75.4 us (ss_lowrc) before the end of the 100 us
+   ramp (bias bench, ``signoff sim``, schematic, commit 85218f2). A switch
+   driven by sh under the quarter branch's source resistor now keeps c from
+   draining until vb regulates, and the holders stay.
+
+Slow ramp and the edge of rdy
+   rdy now rises near 0.63 V on the 100 us ramp, where its inverters are
+   strong. At the bench's 20 ns largest step the run stopped on the time
+   step on that edge at tt, with 10 fF on the inverters' outputs as well.
+   With 50 or 100 fF to the rail each rests on, and at a 5 ns largest step,
+   the run completes. A stop on the time step still falls back on the fast
+   ramp's 1 ns.
+
+Ring deck without an initial point at a cold crossing
+   At ss devices, 0 C, R at +20 % and C at -20 % the initial point of the
+   bias bench's ring deck (bias, ring and buffers, no mismatch) stopped on
+   the time step in every method, and with R and C both at +20 % as well
+   (``signoff sim``, schematic, commit 0768199). The same deck ran there on
+   commit b0e8b7b, before rdy, and at the five corners it runs. Its nodes
+   set from the bias bench's own operating point did not help at either
+   case. The bench therefore stops there before its ring and seed rows,
+   and both cases stand in pending.
+
+Seeded operating points with the new bias
+   Each device added to the bias shifts the draws of every device after it
+   in the phases bench's order, so every resize gave the ring and buffers
+   new offsets. From no start, from the copy without mismatch and from the
+   bias bench's own operating point, one to nine of the 20 copies a corner
+   failed in Newton, gmin stepping, source stepping and the transient
+   operating point, and a different set on each resize. The same copies
+   solved with the ring's or the buffers' offsets taken out. A copy now
+   starts from the copy without mismatch and takes its own offsets in
+   steps of a quarter, halved where one stops. Seed 5 at ss_cold (the worst
+   of them) stopped at a half in quarter steps and went through in tenths.
+
+Ring at rest with held plates
+   The rest decks of the oscillator and phases benches solved each case's
+   operating point with a probe current between i and ib. With the held
+   plates at ss_cold, 34 of 47 such points in one session failed, 30 of 56
+   with the bias block's own operating point as a node set, and 32 of 56
+   with every node set from a solved case in band 0 (rest decks alone,
+   schematic). The free ring at rest stands at the latch's balance. Each
+   case now holds its four ring nodes at their rest level through the
+   operating point (.ic), with i and ib 1 mV apart, and lets them go at the
+   first step, so the latch is open while the point is solved. Every band
+   and middle-tap point at ss_cold then solved, most of them by Newton
+   alone. The rest level comes from one cell with both inputs on its
+   output, where the latch is a diode. The four cells tied together gave
+   the same levels, but needed source stepping for most cases at ss_cold
+   and lost the bias core in one (band 2 at vh), so one cell serves. It
+   leaves out the other cells' leakage on vb, 0.1 mV of level at ss in
+   band 0. Both decks take the bias block's own operating point as a node
+   set. With that the held plates were taken there (commit df8e9a9), and every
+   row of the oscillator, phases, loop, model, bias and hand-over benches
+   held at the five corners.
+   At tt, 0 C, 0.735 V and R at +20 % one band case of 32 (band 10 at vl)
+   still lost the bias core with C at +20 % and at -20 %, and the bench
+   stopped there (crossing runs, commit 0952e62). A case without an
+   operating point has no second start yet.
+
+Loop warm-up with held plates
+   With the plates held the ring no longer drifts by its bank, but its rate
+   still follows vb, which rings after the ring starts. Runs of the loop
+   bench's warm-up deck alone at the sign-off run's band and vctrl of lock
+   (schematic, commit df8e9a9, 60 ns, and 100 ns at ss_lowrc) gave the rate
+   in 4 ns windows, against the last window, of +804 ppm at 16 ns,
+   -205 ppm at 32 ns and +69 ppm at 48 ns at tt, of +504, +155 and +10 ppm
+   at 28, 40 and 48 ns at ss, of +387, -235 and +7 ppm at 24, 36 and 44 ns
+   at ff, and of +434, -181 and +4 ppm at 24, 40 and 52 ns at ss_cold. At
+   ss_lowrc it held within 60 ppm from 28 ns on. vb,
+   started at the bias block's own operating point, rose by 0.8 mV at tt
+   and 1.9 mV at ss within 16 to 28 ns of the start and then fell by
+   0.2 mV, so the ringing is the regulator's answer to the running ring.
+   The drift preset fits one decay to the last three windows, and a
+   warm-up ending at 52 ns would have left it about 85 ppm wrong at ss, so
+   the warm-up stays at 60 ns.
