@@ -654,26 +654,17 @@ def place_reference(run, vdd, origin=0.0, stretch=1.0):
     return delay, first - 2e-9, first
 
 
-# the icarus shim stops the co-simulation when ngspice rejects a step and
-# goes back in time past the controller's last event; seen once, at ss with
-# every wire load doubled
-RETRY_ERRORS = ("timestep too small", "time reversal")
-
-
 def run_deck(build, folder, name, step):
     """Run a deck, and again at a smaller maximum step where ngspice stops
-    with "timestep too small" (ASAP7 runs stop there at some step sizes only)
-    or the controller's shim with a time reversal."""
+    with "timestep too small": ASAP7 runs stop there at some step sizes only."""
     for attempt, scale in enumerate(RETRY_SCALES):
         try:
             raw, _ = spicerun.run(build(step * scale), folder, name)
             return raw
         except spicerun.SimulationError as error:
-            text = str(error).lower()
-            if not any(kind in text for kind in RETRY_ERRORS) or scale == RETRY_SCALES[-1]:
+            if "timestep too small" not in str(error).lower() or scale == RETRY_SCALES[-1]:
                 raise
-            where = [line for line in str(error).splitlines()
-                     if any(kind in line.lower() for kind in RETRY_ERRORS)]
+            where = [line for line in str(error).splitlines() if "too small" in line.lower()]
             print(f"{name}: {where[0].strip()}; run again at "
                   f"{RETRY_SCALES[attempt + 1]:.2f} of the step", file=sys.stderr)
 

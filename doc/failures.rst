@@ -693,10 +693,11 @@ Controller shim's time reversal
    At ss with wscale = 2 the loop run stopped with "time reversal in Icarus
    Shim VPI" at 143 ns: ngspice rejected a step and went back past the
    controller's last event, which the shim refuses (signoff sim on commit
-   5442fe4). The loop bench now runs such a deck again at 0.75 of the step,
-   as it does after "timestep too small", but the retry stopped the same
-   way at 7 ns (commit 7a4a34a), so the loop at ss with doubled loads is
-   not measured. The other four corners locked with every loop row met.
+   5442fe4). A retry of the deck at 0.75 of the step, as the loop bench
+   makes after "timestep too small", stopped the same way at 7 ns (commit
+   7a4a34a), so it was taken out of the bench again and the loop at ss with
+   doubled loads is not measured. The other four corners locked with every
+   loop row met.
 
 Work kept off the main line
 ---------------------------
