@@ -12,7 +12,8 @@ from cocotb.triggers import ReadOnly, RisingEdge, Timer
 
 import logic_check
 from model.params import load
-from model.sequencer import HOLD_CYCLES
+from model import sequencer
+from model.sequencer import BIAS_CYCLES, BIAS_TIMEOUT, HOLD_CYCLES
 from model.timestep import Controls, Pll, Ring, tap_frequencies
 
 CORNERS = ("tt", "ss", "ff", "ss_cold", "ss_lowrc")
@@ -26,8 +27,19 @@ EDGE_WIDTH_PS = 400
 # register addresses
 CTRL, DIV_N, GAIN, DRIFT, STATUS, BAND, ICP = range(7)
 COUNT_VL, COUNT_VH, LOSSES, LOCK_CYCLES = range(7, 11)
+STATE_STOP = 0
+STATE_BIAS = 1
+STATE_SEARCH = 2
 STATE_BRACKET = 3
+STATE_LOCK = 6
 STATE_HOLD = 7
+# the bias wait's first edge after reset release, and the edges that a
+# bias_rdy sample takes through its synchroniser to the sequencer
+BIAS_FIRST_EDGE = 3
+READY_DELAY = 2
+# a late rdy, and the span over which it drops
+LATE_READY_EDGE = 300
+DROP_EDGES = 20
 
 # limits by count of reference cycles
 LOCK_LIMIT = 750
@@ -59,9 +71,11 @@ class Status:
         self.locked = bool(word >> 3 & 1)
         self.error = word >> 4 & 3
         self.busy = bool(word >> 6 & 1)
+        self.bias_timeout = bool(word >> 7 & 1)
 
     def __repr__(self):
-        return f"state {self.state} locked {int(self.locked)} error {self.error} busy {int(self.busy)}"
+        return (f"state {self.state} locked {int(self.locked)} error {self.error} busy {int(self.busy)}"
+                f" bias timeout {int(self.bias_timeout)}")
 
 
 class Bench:
@@ -89,6 +103,13 @@ class Bench:
         self.sequence_start = 0
         self.calibrating = True
         self.release_cycle = None
+        # bias_rdy against the edge from reset release; None follows the model
+        self.bias_plan = None
+
+    def bias_level(self, edge, observation=None):
+        if self.bias_plan is not None:
+            return int(bool(self.bias_plan(edge)))
+        return 1 if observation is None else observation.bias_ready
 
     def new_model(self, params=None):
         self.params = params or self.params
@@ -131,7 +152,7 @@ class Bench:
 
         dirty = int(observation.lock_sample or self.cycle_count in self.forced_dirty)
         self.driven[self.cycle_count] = dirty
-        events = []
+        events = [(LOCK_SAMPLE_PS, "bias_rdy", self.bias_level(self.cycle_count + 1, observation))]
         if dirty != self.lock_sample:
             events.append((LOCK_SAMPLE_PS, "lock_sample", dirty))
             self.lock_sample = dirty
@@ -179,6 +200,7 @@ class Bench:
     async def reset(self, cycles=3):
         dut = self.dut
         dut.rst_n.value = 0
+        dut.bias_rdy.value = self.bias_level(1)
         dut.reg_addr.value = STATUS
         dut.reg_write.value = 0
         dut.reg_wdata.value = 0
@@ -188,6 +210,7 @@ class Bench:
         self.lock_sample = 1
         await self.cycles(cycles)
         dut.rst_n.value = 1
+        dut.bias_rdy.value = self.bias_level(1)
         self.cycle_count = 0
         self.reset_release = 0
         self.sequence_start = 0
@@ -576,6 +599,163 @@ async def case_reset(bench, notes):
     await lock_and_check(bench, 16, notes)
 
 
+def mirror(params, plan, divide=16, cycles=3000):
+    """The model's sequencer on its own copy of the model, with the same
+    bias_rdy against the edges from reset release."""
+    pll = Pll(params)
+    pll.bias_plan = plan
+    gain, drift = controller_values(params)
+    return sequencer.run(pll, divide, gain, drift, cycles)
+
+
+async def states_until(bench, last, limit=WAIT_LIMIT):
+    """STATUS state of every cycle up to cycle last, with the outputs."""
+    seen = {}
+    while bench.cycle_count < min(last, limit):
+        out, _ = await bench.cycle()
+        seen[bench.cycle_count] = (bench.status.state, out)
+    return seen
+
+
+def check_held_at_vm(seen, first, last):
+    for cycle in range(first, last + 1):
+        out = seen[cycle][1]
+        check(out["cal_en"] == 1 and out["cal_sel"] == 1 and not out["cnt_gate"],
+              f"cal_en {out['cal_en']} cal_sel {out['cal_sel']} cnt_gate {out['cnt_gate']} in "
+              f"cycle {cycle} of the bias wait")
+
+
+async def case_bias_late(bench, notes):
+    """rdy rises 1.2 us after reset release, long after the floor."""
+    params = corner_params("tt")
+    bench.new_model(params)
+    bench.bias_plan = lambda edge: edge >= LATE_READY_EDGE
+    await bench.reset()
+    # STATUS and the outputs of cycle k show the state after edges k - 1 and k;
+    # the reset leaves the bench at cycle 3
+    start = LATE_READY_EDGE + READY_DELAY
+    seen = await states_until(bench, start + 12)
+    check_held_at_vm(seen, BIAS_FIRST_EDGE + 1, start - 1)
+    waiting = [cycle for cycle in range(BIAS_FIRST_EDGE + 1, start + 1) if seen[cycle][0] != STATE_BIAS]
+    check(not waiting, f"STATUS left the bias wait in cycle {waiting[:1]}, rdy reached the "
+                       f"sequencer on edge {start}")
+    check(seen[start + 1][0] == STATE_SEARCH, f"STATUS {seen[start + 1][0]} after edge {start}")
+    gate = next((cycle for cycle in sorted(seen) if seen[cycle][1]["cnt_gate"]), None)
+    check(gate == start + 9, f"first gate in cycle {gate}, the search started on edge {start}")
+    model = mirror(params, bench.bias_plan)
+    check(model.search_edges == [start], f"the model's search starts on edges {model.search_edges}")
+    values, cycles = await lock_and_check(bench, 16, notes,
+                                          LOCK_LIMIT + start - (BIAS_FIRST_EDGE + BIAS_CYCLES - 1))
+    check(bench.release_cycle == model.release_cycles,
+          f"released on edge {bench.release_cycle}, the model on {model.release_cycles}")
+    notes.append(f"search from edge {start}, release on edge {bench.release_cycle}, "
+                 f"LOCK_CYCLES {values['lock_cycles']}")
+
+
+async def case_bias_missing(bench, notes):
+    """rdy never rises: error 3 with STATUS[7], and a restart once it has."""
+    params = corner_params("tt")
+    bench.new_model(params)
+    bench.bias_plan = lambda edge: False
+    await bench.reset()
+    last = BIAS_FIRST_EDGE + BIAS_TIMEOUT - 1
+    seen = await states_until(bench, last + 40)
+    check_held_at_vm(seen, BIAS_FIRST_EDGE + 1, last + 40)
+    stopped = next((cycle for cycle in sorted(seen) if seen[cycle][0] != STATE_BIAS
+                    and cycle > BIAS_FIRST_EDGE), None)
+    check(stopped == last + 1, f"STATUS left the bias wait in cycle {stopped}, the timeout is "
+                               f"edge {last}")
+    status = bench.status
+    check(status.state == STATE_STOP and status.error == 3 and status.bias_timeout
+          and not status.busy and not status.locked, f"ended with {status}")
+    model = mirror(params, bench.bias_plan)
+    check(model.error == 3 and model.bias_timeout and model.events[-1][0] == last,
+          f"the model ends with error {model.error} on edge {model.events[-1][0]}")
+
+    # a ready bias does not restart a stopped sequence
+    bench.bias_plan = None
+    await bench.cycles(40)
+    check(bench.status.state == STATE_STOP and bench.status.bias_timeout,
+          f"{bench.status} after rdy rose")
+    await bench.write(CTRL, 1)
+    check(not bench.status.bias_timeout, f"STATUS[7] kept over the restart: {bench.status}")
+    bench.reset_release = None
+    await lock_and_check(bench, 16, notes)
+    notes.append(f"error 3 with STATUS[7] in cycle {stopped}")
+
+
+async def case_bias_drop(bench, notes):
+    """rdy falls for 20 edges while the bracket counts, and again in lock."""
+    params = corner_params("tt")
+    bench.new_model(params)
+    await bench.reset()
+    out = None
+    while bench.cycle_count < WAIT_LIMIT and not (bench.status.state == STATE_BRACKET
+                                                 and out and out["cnt_gate"]):
+        out, _ = await bench.cycle()
+    check(out["cnt_gate"], f"no bracket window: {bench.status}")
+    # this cycle has already driven the sample of the next edge
+    drop = bench.cycle_count + 2
+    bench.bias_plan = lambda edge: not drop <= edge < drop + DROP_EDGES
+    lost = drop + READY_DELAY
+    again = lost + BIAS_CYCLES
+    seen = await states_until(bench, again + 2)
+    check(seen[lost - 1][1]["cnt_gate"] and seen[lost - 1][0] == STATE_BRACKET,
+          f"the bracket window was not open up to edge {lost - 1}")
+    check_held_at_vm(seen, lost, again - 1)
+    check(all(seen[cycle][0] == STATE_BIAS for cycle in range(lost + 1, again + 1)),
+          "STATUS did not read the bias wait from the edge after the low sample arrived to "
+          f"the floor's end: {[seen[cycle][0] for cycle in range(lost + 1, again + 1)]}")
+    check(seen[again + 1][0] == STATE_SEARCH, f"no band search after edge {again}")
+    model = mirror(params, bench.bias_plan)
+    check(model.search_edges == [BIAS_FIRST_EDGE + BIAS_CYCLES - 1, again],
+          f"the model's search starts on edges {model.search_edges}")
+    values, _ = await lock_and_check(bench, 16, notes, LOCK_LIMIT + again)
+    check(bench.release_cycle == model.release_cycles,
+          f"released on edge {bench.release_cycle}, the model on {model.release_cycles}")
+
+    # in lock a drop is left to the loss detector
+    dropped = bench.cycle_count + 2
+    bench.bias_plan = lambda edge: not dropped <= edge < dropped + DROP_EDGES
+    seen = await states_until(bench, dropped + DROP_EDGES + 64)
+    check(all(state == STATE_LOCK for state, _ in seen.values()), "lock left while rdy was low")
+    check(await bench.read(LOSSES) == 0, "LOSSES counted a loss")
+    notes.append(f"rdy low from edge {drop}: bias wait from edge {lost}, search from {again}, "
+                 f"release on edge {bench.release_cycle}; in lock from edge {dropped}, kept")
+
+
+async def case_bias_hold(bench, notes):
+    """A loss of lock while rdy is low: the hold, then the bias wait and a
+    band search once rdy is back."""
+    bench.new_model(corner_params("tt"))
+    await bench.reset()
+    await lock_and_check(bench, 16, notes)
+    now = bench.cycle_count
+    bench.forced_dirty = {now + 5, now + 20}
+    low = now + 2
+    span = 2 * HOLD_CYCLES
+    bench.bias_plan = lambda edge: not low <= edge < low + span
+    seen = await states_until(bench, low + span + 40)
+    runs = []
+    for cycle in sorted(seen):
+        state = seen[cycle][0]
+        if not runs or runs[-1][0] != state:
+            runs.append([state, cycle, 0])
+        runs[-1][2] += 1
+    states = [state for state, _, _ in runs]
+    check(states[:4] == [STATE_LOCK, STATE_HOLD, STATE_BIAS, STATE_SEARCH],
+          f"STATUS ran through {states}")
+    check(runs[1][2] == HOLD_CYCLES, f"the hold lasted {runs[1][2]} cycles")
+    search = runs[3][1]
+    check(search == low + span + READY_DELAY + 1,
+          f"the search started in cycle {search}, rdy was back on edge {low + span}")
+    bench.windows = [window for window in bench.windows if window[0] == 1][-1:]
+    cycles = await bench.wait_lock()
+    check(cycles is not None and bench.status.locked, f"no relock: {bench.status}")
+    notes.append(f"hold from cycle {runs[1][1]}, bias wait from {runs[2][1]}, search from "
+                 f"{search}, relock {cycles} cycles later")
+
+
 async def case_defaults(bench, notes):
     """The reset values of GAIN and DRIFT against the values that every
     corner's parameter file names."""
@@ -607,6 +787,10 @@ def case_list():
         ("relock_c1_high_tt", case_relock_c1, ("tt", 0.036, 18)),
         ("change_n", case_change_n, ()),
         ("reset_in_sequence", case_reset, ()),
+        ("bias_ready_late", case_bias_late, ()),
+        ("bias_ready_missing", case_bias_missing, ()),
+        ("bias_ready_drop", case_bias_drop, ()),
+        ("bias_ready_hold", case_bias_hold, ()),
     ]
     for corner in CORNERS:
         cases.append((f"drift_rising_{corner}", case_drift, (corner, True)))
@@ -629,6 +813,7 @@ async def logic_cases(dut):
             continue
         notes = []
         bench.forced_dirty = set()
+        bench.bias_plan = None
         try:
             await function(bench, notes, *arguments)
             passed = True

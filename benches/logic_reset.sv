@@ -4,6 +4,7 @@ module logic_reset;
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
+  logic        bias_rdy = 1'b1;
   logic        cnt_clk = 1'b0;
   logic [2:0]  cnt_lsb = 3'd0;
   logic        lock_sample = 1'b0;

@@ -16,7 +16,7 @@ from logic_cases import (BAND, CORNERS, CTRL, DIV_N, DRIFT, GAIN, LOCK_LIMIT, MO
                          check_counts, corner_params)
 from model.timestep import tap_frequencies
 
-OK, ERR_BAND, ERR_TRIM, ERR_LOCK, ERR_POLL, ERR_MODULUS = range(6)
+OK, ERR_BAND, ERR_TRIM, ERR_LOCK, ERR_POLL, ERR_MODULUS, ERR_BIAS = range(7)
 POLLS = 4096
 HOLD_CYCLES = 64
 
@@ -121,9 +121,11 @@ async def expect_error(bench, platform, n, code, notes, polls=POLLS):
     result = await platform.lock(n, polls)
     notes.append(f"n {n} returned {result} after {platform.count(STATUS, False)} polls")
     check(result == code, f"returned {result}, {code} expected")
-    if code in (ERR_BAND, ERR_TRIM, ERR_LOCK):
+    if code in (ERR_BAND, ERR_TRIM, ERR_LOCK, ERR_BIAS):
         status = await bench.read(STATUS)
-        check(status >> 4 & 3 == code and not status >> 3 & 1, f"STATUS 0x{status:02x}")
+        error, timeout = (ERR_LOCK, 1) if code == ERR_BIAS else (code, 0)
+        check(status >> 4 & 3 == error and status >> 7 & 1 == timeout and not status >> 3 & 1,
+              f"STATUS 0x{status:02x}")
 
 
 # cases
@@ -170,6 +172,14 @@ async def case_lock_timeout(bench, platform, notes):
     bench.new_model(params)
     await bench.reset()
     await expect_error(bench, platform, 16, ERR_LOCK, notes)
+
+
+async def case_bias_timeout(bench, platform, notes):
+    # bias_rdy never rises, so the bias wait runs out
+    bench.new_model(corner_params("tt"))
+    bench.bias_plan = lambda edge: False
+    await bench.reset()
+    await expect_error(bench, platform, 16, ERR_BIAS, notes)
 
 
 async def case_poll_timeout(bench, platform, notes):
@@ -230,6 +240,7 @@ def case_list():
         ("unreachable_band", case_unreachable, ()),
         ("trim_low", case_trim, ()),
         ("lock_timeout", case_lock_timeout, ()),
+        ("bias_timeout", case_bias_timeout, ()),
         ("poll_timeout", case_poll_timeout, ()),
         ("change_n_locked", case_change_n, ()),
         ("reset_in_calibration", case_reset, ()),
@@ -253,6 +264,7 @@ async def bringup_cases(dut):
             continue
         notes = []
         bench.forced_dirty = set()
+        bench.bias_plan = None
         platform = Platform(bench, lib)
         try:
             await function(bench, platform, notes, *arguments)

@@ -7,6 +7,8 @@
 #define STATUS_LOCKED 0x0008u
 #define STATUS_ERROR_SHIFT 4
 #define STATUS_ERROR_MASK 0x0003u
+#define STATUS_BIAS_TIMEOUT 0x0080u
+#define ERROR_TIMEOUT 3u
 
 static uint16_t read_register(const struct sauqpll *pll, uint8_t address)
 {
@@ -51,6 +53,8 @@ int sauqpll_lock(const struct sauqpll *pll, uint8_t n, uint32_t polls)
             write_register(pll, SAUQPLL_DIV_N, n);
             continue;
         }
+        if (error == ERROR_TIMEOUT && (status & STATUS_BIAS_TIMEOUT))
+            return SAUQPLL_ERR_BIAS;
         return error ? (int)error : SAUQPLL_OK;
     }
     return SAUQPLL_ERR_POLL;

@@ -17,14 +17,16 @@ enum sauqpll_register {
     SAUQPLL_LOCK_CYCLES = 10
 };
 
-/* 1 to 3 are the controller's own STATUS error codes */
+/* 1 to 3 are the controller's own STATUS error codes; 6 is its error 3
+   with STATUS[7], the bias wait's timeout */
 enum sauqpll_result {
     SAUQPLL_OK = 0,
     SAUQPLL_ERR_BAND = 1,
     SAUQPLL_ERR_TRIM = 2,
     SAUQPLL_ERR_LOCK = 3,
     SAUQPLL_ERR_POLL = 4,
-    SAUQPLL_ERR_MODULUS = 5
+    SAUQPLL_ERR_MODULUS = 5,
+    SAUQPLL_ERR_BIAS = 6
 };
 
 #define SAUQPLL_POLLS 4096u

@@ -28,10 +28,10 @@ set_input_delay -clock clk -min $port_hold $bus_inputs
 set_output_delay -clock clk -max $port_budget [all_outputs]
 set_output_delay -clock clk -min 0 [all_outputs]
 
-# rst_n and lock_sample enter two-flop synchronisers, and cnt_lsb is read
-# only after the gate's closing has passed one, so each gets a one-cycle
-# bound and no hold check
-set quiet_inputs [get_ports {rst_n lock_sample cnt_lsb[*]}]
+# rst_n, bias_rdy and lock_sample enter two-flop synchronisers, and cnt_lsb
+# is read only after the gate's closing has passed one, so each gets a
+# one-cycle bound and no hold check
+set quiet_inputs [get_ports {rst_n bias_rdy lock_sample cnt_lsb[*]}]
 set_input_delay -clock clk 0 $quiet_inputs
 set_max_delay -ignore_clock_latency $reference_period -from $quiet_inputs
 set_false_path -hold -from $quiet_inputs

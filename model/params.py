@@ -114,9 +114,41 @@ def check(data):
     if gain != int(gain) or drift != int(drift):
         raise ParameterError("controller.gain and controller.drift are register values")
     out["controller"] = {"gain": int(gain), "drift": int(drift)}
+    if "startup" in data:
+        out["startup"] = _startup(data, out["vdd"])
     for key in ("generated_by", "run"):
         if key in data:
             out[key] = data[key]
+    return out
+
+
+def _series(data, *path, low=None, high=None):
+    values = _section(data, path)
+    name = ".".join(path)
+    if not isinstance(values, list) or not values:
+        raise ParameterError(f"{name} must list at least one value")
+    return [_number({"v": value}, "v", low=low, high=high) for value in values]
+
+
+def _startup(data, vdd):
+    """Offsets of the taps and the reference's share after reset release,
+    from the bias's own start-up run."""
+    time = _series(data, "startup", "time_s", low=0)
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise ParameterError("startup.time_s must rise")
+    out = {"time_s": time, "offset_v": {}}
+    for name in TAPS:
+        out["offset_v"][name] = _series(data, "startup", "offset_v", name, low=-vdd, high=vdd)
+    out["iref_share"] = _series(data, "startup", "iref_share", low=0, high=2)
+    for name, values in [("iref_share", out["iref_share"])] + list(out["offset_v"].items()):
+        if len(values) != len(time):
+            raise ParameterError(f"startup {name} has {len(values)} points, time_s {len(time)}")
+    for key in ("ready_s", "settled_s"):
+        out[key] = _number(data, "startup", key, low=0)
+    source = _section(data, ("startup", "source"))
+    if not isinstance(source, str) or not source:
+        raise ParameterError("startup.source must name the run")
+    out["source"] = source
     return out
 
 

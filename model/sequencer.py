@@ -9,6 +9,8 @@ from model.timestep import Controls
 # outputs at their reset values
 SYNC_CYCLES = 2
 BIAS_CYCLES = 25
+# the bias wait stops with error 3 when bias_rdy has not risen by then
+BIAS_TIMEOUT = 1000
 # cal_en high at vm before the bracket that follows a loss, so that C1 has
 # come back to vm through the tap ladder
 HOLD_CYCLES = 128
@@ -57,7 +59,15 @@ class Result:
     lock_cycles: int = 0
     losses: int = 0
     cycles: int = 0
+    # error 3 came from the bias wait, STATUS[7]
+    bias_timeout: bool = False
+    # edges on which the band search started after a bias wait
+    search_edges: list = field(default_factory=list)
     events: list = field(default_factory=list)
+
+
+class BiasLost(Exception):
+    """bias_rdy read low while the counts or the trim ran."""
 
 
 def ideal_gain(crossover, window, reference_hz, span, r1, lsb):
@@ -95,15 +105,25 @@ def sequence(divide, gain, drift, result):
     started = SYNC_CYCLES
     # lock_sample of the last three cycles; the synchroniser resets dirty
     samples = deque([1, 1, 1], maxlen=3)
+    # bias_rdy at the last three edges; its synchroniser resets low and
+    # takes its first sample on edge 3
+    readies = deque([0, 0, 0], maxlen=3)
+    # search, bracket and trim give up on a bias that is no longer ready
+    watching = False
+    last = base
 
     def note(text):
         result.events.append((edge, text))
 
     def tick(controls):
-        nonlocal edge
+        nonlocal edge, last
+        last = controls
         observation = yield controls
         samples.append(observation.lock_sample)
+        readies.append(observation.bias_ready if edge >= SYNC_CYCLES else 0)
         edge += 1
+        if watching and not readies[0]:
+            raise BiasLost
         return observation
 
     def hold(controls, cycles):
@@ -167,6 +187,18 @@ def sequence(divide, gain, drift, result):
             chosen = yield from bracket(band, held)
         return chosen, band
 
+    def bias_wait(controls, timer):
+        """Edges of the bias wait from timer counts of its floor; True on
+        the edge that starts the search, False on the timeout's."""
+        for waited in range(BIAS_TIMEOUT):
+            if timer == BIAS_CYCLES - 1 and readies[0]:
+                return True
+            if waited == BIAS_TIMEOUT - 1:
+                return False
+            timer = min(timer + 1, BIAS_CYCLES - 1)
+            yield from tick(controls)
+        return False
+
     def acquire(controls):
         """Count clean synchronised samples from the release; True on lock."""
         clean = 0
@@ -193,19 +225,42 @@ def sequence(divide, gain, drift, result):
                 window = LOSS_SPAN - 1
 
     held = base
+    band = 0
+    waiting, timer = base, 0
     yield from hold(base, SYNC_CYCLES)
-    # the bias wait's last edge starts the first search window
-    yield from hold(base, BIAS_CYCLES - 1)
-    band = yield from search(held)
     while True:
-        chosen, band = yield from calibrate(band, held)
-        if chosen is None:
-            result.error = UNREACHABLE
-            note("error: unreachable band")
-            break
-        band = result.band = chosen
-        icp = trim(gain, divide, result.count_vl, result.count_vh)
-        yield from hold(replace(held, band=band), DIVIDE_CYCLES)
+        try:
+            if waiting is not None:
+                # the bias wait's last edge starts the first search window
+                if not (yield from bias_wait(waiting, timer)):
+                    result.error = LOCK_TIMEOUT_ERROR
+                    result.bias_timeout = True
+                    note("error: bias not ready")
+                    break
+                result.search_edges.append(edge)
+                waiting = None
+                watching = True
+                band = yield from search(held)
+            watching = True
+            chosen, band = yield from calibrate(band, held)
+            if chosen is None:
+                result.error = UNREACHABLE
+                note("error: unreachable band")
+                break
+            band = result.band = chosen
+            icp = trim(gain, divide, result.count_vl, result.count_vh)
+            yield from hold(replace(held, band=band), DIVIDE_CYCLES)
+            watching = False
+        except BiasLost:
+            # back to the bias wait with the tap at vm and no window, the
+            # floor counted again
+            watching = False
+            note("bias ready lost")
+            waiting, timer = replace(last, cal_en=1, cal_sel=SELECT["vm"], cnt_gate=0,
+                                     cnt_clr=1), 0
+            band = waiting.band
+            yield from tick(waiting)
+            continue
         if icp is None or not ICP_RANGE[0] <= icp <= ICP_RANGE[1]:
             result.error = TRIM_RANGE
             note(f"error: trim code {icp} out of range")
@@ -230,6 +285,12 @@ def sequence(divide, gain, drift, result):
         note("loss of lock")
         held = replace(base, icp=icp)
         yield from hold(replace(held, band=band), HOLD_CYCLES)
+        if not readies[0]:
+            # the hold's last edge finds the bias not ready: the bias wait
+            # with its whole floor, then a band search
+            note("bias not ready after the hold")
+            waiting, timer = replace(held, band=band), 0
+            yield from tick(waiting)
     # stopped: calibration state at vm, pump off, the last code kept
     while True:
         yield replace(held, band=band, icp=result.icp)

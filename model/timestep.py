@@ -50,6 +50,8 @@ class Observation:
     vctrl_v: float = 0.0
     c1_v: float = 0.0
     frequency_hz: float = 0.0
+    # the bias's ready level at the reference edge that ends the cycle
+    bias_ready: int = 1
 
 
 def tap_frequencies(params):
@@ -123,8 +125,30 @@ def _crossing(f0, f1, dt, delta):
     return (-f0 + math.sqrt(f0 * f0 + 4 * curve * delta)) / (2 * curve)
 
 
+class Startup:
+    """The bias's taps and reference after reset release, as offsets from
+    their settled levels, and its ready time."""
+
+    def __init__(self, startup):
+        self.time = np.asarray(startup["time_s"], dtype=float)
+        self.offsets = {name: np.asarray(startup["offset_v"][name], dtype=float) for name in TAPS}
+        self.iref = np.asarray(startup["iref_share"], dtype=float)
+        self.ready_s = startup["ready_s"]
+
+    def levels(self, taps, time):
+        """Tap levels at time from release; settled beyond the waveform."""
+        return {name: taps[name] + float(np.interp(time, self.time, self.offsets[name],
+                                                   right=0.0)) for name in TAPS}
+
+    def iref_share(self, time):
+        return float(np.interp(time, self.time, self.iref, right=1.0))
+
+    def ready(self, time):
+        return self.ready_s is not None and time >= self.ready_s
+
+
 class Pll:
-    def __init__(self, params, substeps=16):
+    def __init__(self, params, substeps=16, cold=False):
         self.params = params
         self.period = 1 / params["reference_hz"]
         self.substeps = int(substeps)
@@ -152,8 +176,19 @@ class Pll:
         self.scale = 1.0
         self.vdd, self.temp = params["vdd"], params["temp"]
 
+        # a cold start follows the bias's start-up from reset release, with
+        # C1 and vctrl at 0 V as the hand-over bench has them
+        self.startup = None
+        # bias_rdy against the edge from reset release, in place of the
+        # start-up's own ready time
+        self.bias_plan = None
+        if cold:
+            if "startup" not in params:
+                raise ValueError("a cold start needs the bias start-up in the parameters")
+            self.startup = Startup(params["startup"])
+
         # filter, prescaler and oscillator phase in cycles
-        self.vctrl = self.c1 = taps["vm"]
+        self.vctrl = self.c1 = 0.0 if cold else taps["vm"]
         self.prescaler = 0
         self.phase = 0.0
         # an edge of fb falls on the first reference edge
@@ -183,12 +218,12 @@ class Pll:
 
     # filter
 
-    def _filter(self, vctrl, c1, current, dt, tap):
+    def _filter(self, vctrl, c1, current, dt, tap, levels=None):
         if tap is not None:
             # calibration, pump off: C1 charges toward vm through the ladder
             # and the hold switch and drags every tap, and vctrl follows the
             # selected tap through its own source
-            levels = self.params["taps"]
+            levels = levels or self.params["taps"]
             offset = c1 - levels["vm"]
             slow = math.exp(-dt / self.hold_tau)
             fast_tau = self.tap_tau[tap]
@@ -229,10 +264,10 @@ class Pll:
         self.lock_flop = int(self.error > positive or self.error < negative)
         self.reset_at = time + self.reset_s
 
-    def _current(self, controls):
+    def _current(self, controls, share=1.0):
         if controls.cal_en:
             return 0.0
-        amplitude = controls.icp * self.lsb
+        amplitude = controls.icp * self.lsb * share
         # up sinks from vctrl, dn sources into it
         current = 0.0
         if self.up:
@@ -259,13 +294,20 @@ class Pll:
         time = 0.0
         grid = period / self.substeps
         band = controls.band
+        # the first step's reference edge is the first after reset release
+        released = (self.cycle + 1) * period
+        levels, share = None, 1.0
         while time < period:
             stop = min((math.floor(time / grid + 1e-9) + 1) * grid, period)
             if self.reset_at is not None and time < self.reset_at < stop:
                 stop = self.reset_at
-            current = self._current(controls)
+            if self.startup is not None:
+                middle = released + (time + stop) / 2
+                levels = self.startup.levels(self.params["taps"], middle)
+                share = self.startup.iref_share(middle)
+            current = self._current(controls, share)
             dt = stop - time
-            vctrl, c1 = self._filter(self.vctrl, self.c1, current, dt, tap)
+            vctrl, c1 = self._filter(self.vctrl, self.c1, current, dt, tap, levels)
             f0 = self.frequency(band, self.vctrl)
             f1 = self.frequency(band, vctrl)
             advance = (f0 + f1) / 2 * dt
@@ -274,7 +316,7 @@ class Pll:
             if cut:
                 # cut the segment at the feedback edge
                 dt = min(_crossing(f0, f1, dt, feedback), dt)
-                vctrl, c1 = self._filter(self.vctrl, self.c1, current, dt, tap)
+                vctrl, c1 = self._filter(self.vctrl, self.c1, current, dt, tap, levels)
                 f1 = self.frequency(band, vctrl)
                 advance = feedback
                 stop = time + dt
@@ -301,7 +343,13 @@ class Pll:
         if self.reset_at is not None:
             self.reset_at -= period
         self.cycle += 1
+        if self.bias_plan is not None:
+            ready = int(bool(self.bias_plan(self.cycle + 1)))
+        elif self.startup is not None:
+            ready = int(self.startup.ready(released + period))
+        else:
+            ready = 1
         return Observation(cnt_clk_edges=edges, cnt_lsb=self.prescaler,
                            lock_sample=self.lock_flop, phase_error_s=self.error,
                            vctrl_v=self.vctrl, c1_v=self.c1,
-                           frequency_hz=self.frequency(band, self.vctrl))
+                           frequency_hz=self.frequency(band, self.vctrl), bias_ready=ready)

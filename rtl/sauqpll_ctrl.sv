@@ -5,6 +5,7 @@ module sauqpll_ctrl #(
 ) (
   input  logic        clk,
   input  logic        rst_n,
+  input  logic        bias_rdy,
   output logic [3:0]  band,
   output logic [6:0]  icp,
   output logic [4:0]  div_n,
@@ -23,6 +24,7 @@ module sauqpll_ctrl #(
 
   // sequence timing, reference cycles
   localparam int unsigned BIAS_CYCLES = 25;
+  localparam int unsigned BIAS_TIMEOUT = 1000;
   localparam int unsigned HOLD_CYCLES = 128;
   localparam int unsigned SETTLE_CYCLES = 8;
   localparam int unsigned SEARCH_WINDOW = 16;
@@ -67,6 +69,7 @@ module sauqpll_ctrl #(
   // reset and input synchronisers
   logic rst_sync_n;
   logic lock_dirty;
+  logic bias_ready;
 
   sauqpll_ctrl_sync #(.RESET_VALUE(1'b0)) reset_sync (
     .clk(clk), .rst_n(rst_n), .d(1'b1), .q(rst_sync_n)
@@ -74,6 +77,10 @@ module sauqpll_ctrl #(
 
   sauqpll_ctrl_sync #(.RESET_VALUE(1'b1)) lock_sync (
     .clk(clk), .rst_n(rst_sync_n), .d(lock_sample), .q(lock_dirty)
+  );
+
+  sauqpll_ctrl_sync #(.RESET_VALUE(1'b0)) bias_sync (
+    .clk(clk), .rst_n(rst_sync_n), .d(bias_rdy), .q(bias_ready)
   );
 
   // registers
@@ -89,9 +96,15 @@ module sauqpll_ctrl #(
 
   logic [2:0]  state;
   logic [1:0]  error_q;
+  logic        bias_late_q;
   logic        restart;
+  logic        bias_lost;
 
   assign restart = reg_write && ((reg_addr == 4'd0 && reg_wdata[0]) || reg_addr == 4'd1);
+
+  // the counts and the trim read the taps, so a bias that drops its ready
+  // while they run sends the sequence back to the bias wait
+  assign bias_lost = !bias_ready && (state == ST_SEARCH || state == ST_BRACKET || state == ST_TRIM);
 
   // count window
   logic [1:0]  window;
@@ -127,7 +140,7 @@ module sauqpll_ctrl #(
       count <= '0;
     end else begin
       window_done <= 1'b0;
-      if (restart) begin
+      if (restart || bias_lost) begin
         window <= WIN_IDLE;
         gate_q <= 1'b0;
         clear_q <= 1'b1;
@@ -231,6 +244,7 @@ module sauqpll_ctrl #(
     if (!rst_sync_n) begin
       state <= ST_BIAS;
       error_q <= ERR_NONE;
+      bias_late_q <= 1'b0;
       bias_timer <= '0;
       search_bit <= '0;
       search_again <= 1'b0;
@@ -263,6 +277,7 @@ module sauqpll_ctrl #(
       if (restart) begin
         state <= (cal_q && state != ST_HOLD) ? ST_BIAS : ST_HOLD;
         error_q <= ERR_NONE;
+        bias_late_q <= 1'b0;
         bias_timer <= '0;
         wait_timer <= '0;
         hold_to_bracket <= 1'b0;
@@ -270,11 +285,22 @@ module sauqpll_ctrl #(
         sequence_cycles <= '0;
         cal_q <= 1'b1;
         sel_q <= SEL_VM;
+      end else if (bias_lost) begin
+        state <= ST_BIAS;
+        bias_timer <= '0;
+        wait_timer <= '0;
+        judge <= 1'b0;
+        at_vh <= 1'b0;
+        sel_q <= SEL_VM;
       end else begin
         case (state)
+          // the floor of BIAS_CYCLES, then a synchronised bias_rdy, at most
+          // BIAS_TIMEOUT cycles in all
           ST_BIAS: begin
-            bias_timer <= bias_timer + 1'b1;
-            if (bias_timer == 5'(BIAS_CYCLES - 1)) begin
+            wait_timer <= wait_timer + 1'b1;
+            if (bias_timer != 5'(BIAS_CYCLES - 1))
+              bias_timer <= bias_timer + 1'b1;
+            if (bias_timer == 5'(BIAS_CYCLES - 1) && bias_ready) begin
               state <= ST_SEARCH;
               band_q <= 4'b1000;
               search_bit <= 4'b1000;
@@ -282,6 +308,10 @@ module sauqpll_ctrl #(
               moved <= 1'b0;
               window_long <= 1'b0;
               window_start <= 1'b1;
+            end else if (wait_timer == 11'(BIAS_TIMEOUT - 1)) begin
+              state <= ST_STOP;
+              error_q <= ERR_TIMEOUT;
+              bias_late_q <= 1'b1;
             end
           end
 
@@ -290,15 +320,16 @@ module sauqpll_ctrl #(
             wait_timer <= wait_timer + 1'b1;
             if (wait_timer == 11'(HOLD_CYCLES - 1)) begin
               wait_timer <= '0;
-              if (hold_to_bracket) begin
+              if (hold_to_bracket && bias_ready) begin
                 state <= ST_BRACKET;
                 at_vh <= 1'b0;
                 sel_q <= SEL_VL;
                 window_long <= 1'b1;
                 window_start <= 1'b1;
               end else begin
+                // a bias that is not ready gets the whole floor again
                 state <= ST_BIAS;
-                bias_timer <= 5'(BIAS_CYCLES - 1);
+                bias_timer <= bias_ready ? 5'(BIAS_CYCLES - 1) : '0;
               end
             end
           end
@@ -457,7 +488,7 @@ module sauqpll_ctrl #(
         4'd1: reg_rdata <= {11'b0, div_n_q};
         4'd2: reg_rdata <= gain_q;
         4'd3: reg_rdata <= {8'b0, drift_q};
-        4'd4: reg_rdata <= {9'b0, busy, error_q, state == ST_LOCK, state};
+        4'd4: reg_rdata <= {8'b0, bias_late_q, busy, error_q, state == ST_LOCK, state};
         4'd5: reg_rdata <= {12'b0, band_q};
         4'd6: reg_rdata <= {9'b0, icp_q};
         4'd7: reg_rdata <= 16'(count_vl_q);

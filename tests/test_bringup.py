@@ -111,7 +111,7 @@ def test_header_matches_registers_and_codes():
     for name in ("CTRL", "DIV_N", "GAIN", "DRIFT", "STATUS", "BAND", "ICP", "COUNT_VL",
                  "COUNT_VH", "LOSSES", "LOCK_CYCLES"):
         assert int(names[name]) == getattr(logic_cases, name)
-    codes = ("OK", "ERR_BAND", "ERR_TRIM", "ERR_LOCK", "ERR_POLL", "ERR_MODULUS")
+    codes = ("OK", "ERR_BAND", "ERR_TRIM", "ERR_LOCK", "ERR_POLL", "ERR_MODULUS", "ERR_BIAS")
     assert [int(names[name]) for name in codes] == [getattr(bringup_cases, name) for name in codes]
     polls = re.search(r"#define SAUQPLL_POLLS (\d+)u", text)
     assert polls and int(polls.group(1)) == bringup_cases.POLLS
@@ -142,6 +142,15 @@ def test_controller_error_passed_on(lib, error):
     registers = Registers(lambda block: error << 4)
     assert registers.lock(lib, 17) == error
     assert registers.polls() == 1
+
+
+def test_bias_timeout_told_from_lock_timeout(lib):
+    registers = Registers(lambda block: 0x80 | 3 << 4)
+    assert registers.lock(lib, 17) == bringup_cases.ERR_BIAS
+    assert registers.polls() == 1
+    # STATUS[7] goes only with error 3
+    registers = Registers(lambda block: 0x80 | 1 << 4)
+    assert registers.lock(lib, 17) == bringup_cases.ERR_BAND
 
 
 def test_verdict_after_reset_programs_n_again(lib):

@@ -147,3 +147,91 @@ def test_loss_of_lock_holds_c1_before_the_bracket(params):
     assert all(item.cal_en == 1 and item.cal_sel == 1 and item.cnt_clr == 1 and not item.cnt_gate
                for item in hold[:sequencer.HOLD_CYCLES])
     assert hold[sequencer.HOLD_CYCLES].cal_sel == sequencer.SELECT["vl"]
+
+
+def planned(params, divide, plan, cycles=4000):
+    pll = Pll(params)
+    pll.bias_plan = plan
+    result = sequencer.Result(divide=divide)
+    generator = sequencer.sequence(divide, 241, 10, result)
+    controls = next(generator)
+    seen = []
+    for _ in range(cycles):
+        seen.append(controls)
+        observation = pll.step(controls)
+        controls = generator.send(observation)
+        if result.error:
+            break
+    return seen, result
+
+
+def test_late_bias_ready_moves_the_whole_sequence(params):
+    # rdy first sampled high on edge 300 passes two flops and starts the
+    # search on edge 302
+    seen, result = planned(params, 16, lambda edge: edge >= 300, 700)
+    assert result.search_edges == [302]
+    gate = [item.cnt_gate for item in seen]
+    assert gate.index(1) + 1 == 302 + 9
+    assert all(item.cal_en == 1 and item.cal_sel == 1 for item in seen[:301])
+    assert result.release_cycles == 258 + 302 - 27
+
+
+def test_early_bias_ready_keeps_the_floor(params):
+    _, result = planned(params, 16, lambda edge: edge >= 3, 300)
+    assert result.search_edges == [27]
+    assert result.release_cycles == 258
+
+
+def test_missing_bias_ready_stops_with_error_three(params):
+    seen, result = planned(params, 16, lambda edge: False, 1500)
+    assert result.error == sequencer.LOCK_TIMEOUT_ERROR and result.bias_timeout
+    assert result.events == [(3 + sequencer.BIAS_TIMEOUT - 1, "error: bias not ready")]
+    assert not any(item.cnt_gate for item in seen)
+    assert all(item.cal_en == 1 and item.cal_sel == 1 for item in seen)
+
+
+def test_bias_ready_dropping_in_the_search_starts_it_again(params):
+    # the third search window is open on edge 102, where the low sample of
+    # edge 100 arrives; the floor then runs from edge 103
+    seen, result = planned(params, 16, lambda edge: not 100 <= edge < 120, 1000)
+    assert result.search_edges == [27, 127]
+    assert (102, "bias ready lost") in result.events
+    # seen[k] holds the outputs after edge k + 1
+    assert seen[100].cnt_gate == 1
+    after = seen[101]
+    assert (after.cnt_gate, after.cnt_clr, after.cal_en, after.cal_sel) == (0, 1, 1, 1)
+    assert not any(item.cnt_gate for item in seen[101:127 + 9 - 1])
+    assert result.locked and result.release_cycles == 258 + 100
+
+
+def test_bias_ready_dropping_in_lock_is_left_to_the_loss_detector(params):
+    _, first = planned(params, 16, None, 1000)
+    locked_at = first.lock_edge
+    plan = lambda edge: not locked_at + 10 <= edge < locked_at + 40  # noqa: E731
+    seen, result = planned(params, 16, plan, locked_at + 100)
+    assert result.locked and result.losses == 0
+    assert all(item.cal_en == 0 for item in seen[locked_at:])
+
+
+def test_bias_not_ready_after_a_hold_runs_the_band_search(params):
+    pll = Pll(params)
+    result = sequencer.Result(divide=16)
+    generator = sequencer.sequence(16, 241, 10, result)
+    controls = next(generator)
+    lost = None
+    for _ in range(3000):
+        observation = pll.step(controls)
+        if result.locked:
+            observation.lock_sample = 1
+        if lost is not None and pll.cycle < lost + 150:
+            observation.bias_ready = 0
+        controls = generator.send(observation)
+        if result.losses and lost is None:
+            lost = pll.cycle
+        if result.losses and result.locked:
+            break
+    texts = [text for _, text in result.events]
+    assert "bias not ready after the hold" in texts
+    assert sum(text.startswith("band search") for text in texts) == 2
+    assert len(result.search_edges) == 2
+    assert result.locked

@@ -29,9 +29,10 @@ module ctrl_cosim #(
 
   // cnt_clk and cnt_lsb are tied off, because only the calibration states
   // read the count. A loss of lock would start a hold and then a bracket that
-  // counts nothing, and STATUS[3] would fall.
+  // counts nothing, and STATUS[3] would fall. bias_rdy is tied high, since
+  // the deck starts on a settled bias.
   sauqpll_ctrl #(.DIV_N_RESET(5'(DIV_N))) ctrl (
-    .clk(ref_clk), .rst_n(rst_n),
+    .clk(ref_clk), .rst_n(rst_n), .bias_rdy(1'b1),
     .band(band), .icp(icp), .div_n(div_n), .cal_en(cal_en), .cal_sel(cal_sel),
     .cnt_gate(cnt_gate), .cnt_clr(cnt_clr), .cnt_clk(1'b0), .cnt_lsb(3'b0),
     .lock_sample(lock_sample),

@@ -575,12 +575,13 @@ At a held vctrl the ring slows by 5.8 to 24.8 % from 0 to 105 C. At every corner
 
 ## Controller
 
-The calibration and lock controller `sauqpll_ctrl` (`rtl/`, SystemVerilog) runs from the 250 MHz reference. rst_n is asserted asynchronously and released through a two-flop synchroniser, and lock_sample passes a second two-flop synchroniser. The register block keeps its contents through a restart of the sequence, and only rst_n clears it.
+The calibration and lock controller `sauqpll_ctrl` (`rtl/`, SystemVerilog) runs from the 250 MHz reference. rst_n is asserted asynchronously and released through a two-flop synchroniser, and bias_rdy and lock_sample each pass a two-flop synchroniser of their own. The register block keeps its contents through a restart of the sequence, and only rst_n clears it.
 
 | Port | Direction | Width | Function |
 |---|---|---|---|
 | clk | in | 1 | Reference, 250 MHz |
 | rst_n | in | 1 | Reset, active low |
+| bias_rdy | in | 1 | 1 when the bias's taps and iref have settled, from the bias block |
 | band | out | 4 | Capacitor bank code, 0 is the fastest band |
 | icp | out | 7 | Charge-pump code, the trim code from the ICP register |
 | div_n | out | 5 | Divider modulus, from DIV_N |
@@ -596,11 +597,13 @@ The calibration and lock controller `sauqpll_ctrl` (`rtl/`, SystemVerilog) runs 
 
 ### Sequence
 
-From reset release, or from a restart, cal_en is high with vctrl and C1 at vm, and the bias is given 25 cycles. The band search then tries bits 8, 4, 2 and 1 from band 0 and keeps a bit while the count at vm over 16 cycles reaches 16 N, which leaves the slowest band that still reaches the target. The bracket counts over 32 cycles at vl and then at vh. The band is accepted when count_vh + margin <= 32 N <= count_vl - margin, with margin = (count_vl - count_vh) DRIFT / 256, so that the supply and temperature drift after lock leaves vctrl between the taps. Otherwise the band moves by one toward the target (band + 1 when 32 N < count_vh + margin) and the bracket is repeated once. If that fails too, the band search, its bracket and one move are run once more, and then the sequence stops with error 1. The trim code is icp = round(G N / (count_vl - count_vh)) from a sequential divider, and a code outside 16 to 127 stops the sequence with error 2. cal_en then falls, and lock is declared after 32 consecutive clean synchronised samples. Error 3 is set when lock is not reached within 2,000 cycles of the release. In lock, two dirty samples within 16 cycles count a loss in LOSSES and restart the sequence from the bracket, with the band kept as its start. A write to DIV_N, or a 1 written to CTRL bit 0, reruns the whole sequence from the bias wait.
+From reset release, or from a restart, cal_en is high with vctrl and C1 at vm, and the sequence waits for the bias (state 1). The wait lasts at least 25 cycles and ends on the first edge after them on which the synchronised bias_rdy is high. The band search then tries bits 8, 4, 2 and 1 from band 0 and keeps a bit while the count at vm over 16 cycles reaches 16 N, which leaves the slowest band that still reaches the target. The bracket counts over 32 cycles at vl and then at vh. The band is accepted when count_vh + margin <= 32 N <= count_vl - margin, with margin = (count_vl - count_vh) DRIFT / 256, so that the supply and temperature drift after lock leaves vctrl between the taps. Otherwise the band moves by one toward the target (band + 1 when 32 N < count_vh + margin) and the bracket is repeated once. If that fails too, the band search, its bracket and one move are run once more, and then the sequence stops with error 1. The trim code is icp = round(G N / (count_vl - count_vh)) from a sequential divider, and a code outside 16 to 127 stops the sequence with error 2. cal_en then falls, and lock is declared after 32 consecutive clean synchronised samples. Error 3 is set when lock is not reached within 2,000 cycles of the release. In lock, two dirty samples within 16 cycles count a loss in LOSSES and restart the sequence from the bracket, with the band kept as its start. A write to DIV_N, or a 1 written to CTRL bit 0, reruns the whole sequence from the bias wait.
 
-When a loss or a restart ends a release, C1 still holds the lock voltage. The hold switch then ties it to vm, whose tap ladder has a source resistance of a few kohm, so C1 would drag all three taps for tens to hundreds of ns and the first count windows would read them low or high. Every such path therefore starts with a hold (state 7): cal_en is high with vm selected for HOLD_CYCLES (128) reference cycles, and no window starts before it ends. After a loss the hold's last edge starts the bracket at vl. After a restart while released (states 5 and 6), or within a hold, the hold passes to the bias wait with its 25 cycles already counted, so the search starts one edge later. A restart in any other state goes to the bias wait at once.
+When a loss or a restart ends a release, C1 still holds the lock voltage. The hold switch then ties it to vm, whose tap ladder has a source resistance of a few kohm, so C1 would drag all three taps for tens to hundreds of ns and the first count windows would read them low or high. Every such path therefore starts with a hold (state 7): cal_en is high with vm selected for HOLD_CYCLES (128) reference cycles, and no window starts before it ends. After a loss the hold's last edge starts the bracket at vl. After a restart while released (states 5 and 6), or within a hold, the hold passes to the bias wait with its 25 cycles already counted, so with bias_rdy high the search starts one edge later. A restart in any other state goes to the bias wait at once.
 
-A count window starts on the edge that sets its band and tap. The window logic takes the start one edge later and counts 8 cycles to settle, then exactly 16 or 32 cycles of cnt_gate, so the band and tap are held for 9 cycles before the gate opens. cnt_clr is high whenever no window runs, stays high over the first settle cycle and falls after it. The wrap counter runs on cnt_clk and is cleared asynchronously by cnt_clr. The last cnt_clk edge can fall after the gate closes, so the count (8 x wraps + cnt_lsb) is read only after the closing has passed a two-flop synchroniser, on the third reference edge after the gate falls, and cnt_clr rises on that edge. The sequence acts on the count one edge later, on the edge that also starts the next window, so a search window takes 29 cycles and a bracket window 45. After the bracket at vh the tap returns to vm for one cycle before the verdict. When the bracket is not repeated, the loop is released 256 cycles (1.02 us) after a restart or after the reset synchroniser lets go, which is on edge 258 after reset release: 25 for the bias, 4 x 29 for the search, 2 x 45 for the bracket, one for its verdict and 24 for the division. A restart while released adds the hold and one edge of the bias wait, 104 cycles more than a restart in calibration, and a loss takes 128 + 2 x 45 + 1 + 24 = 243 cycles to the release. lock_sample reaches the lock counter three edges after its cycle, through the two flops of its synchroniser. A repeated bracket adds 91 cycles, which leaves at least 400 cycles of the 750 (3 us) for acquisition.
+The bias wait is bounded. When bias_rdy has not been seen high within BIAS_TIMEOUT (1,000) cycles of the wait's start (4 us), the sequence stops with error 3 and STATUS[7] set, with cal_en high at vm. The limit is about twice the slowest tap settling of the bias (Model, Bias start-up), and a stop makes the fault visible, where a sequence that went on would calibrate on taps of unknown level. A later rise of bias_rdy does not restart a stopped sequence, and a restart clears STATUS[7]. While the band search, the bracket or the trim runs, a low synchronised bias_rdy ends the count window at once and returns the sequence to the bias wait with its whole floor, and the search follows as after reset. A hold that ends with bias_rdy low passes to the same wait, with its whole floor, and then to a band search in place of the bracket. In states 5 and 6 bias_rdy is not watched, because a bias upset there shows as a loss of lock, whose hold then reads bias_rdy.
+
+A count window starts on the edge that sets its band and tap. The window logic takes the start one edge later and counts 8 cycles to settle, then exactly 16 or 32 cycles of cnt_gate, so the band and tap are held for 9 cycles before the gate opens. cnt_clr is high whenever no window runs, stays high over the first settle cycle and falls after it. The wrap counter runs on cnt_clk and is cleared asynchronously by cnt_clr. The last cnt_clk edge can fall after the gate closes, so the count (8 x wraps + cnt_lsb) is read only after the closing has passed a two-flop synchroniser, on the third reference edge after the gate falls, and cnt_clr rises on that edge. The sequence acts on the count one edge later, on the edge that also starts the next window, so a search window takes 29 cycles and a bracket window 45. After the bracket at vh the tap returns to vm for one cycle before the verdict. When the bracket is not repeated and bias_rdy is high by the end of the floor, the loop is released 256 cycles (1.02 us) after a restart or after the reset synchroniser lets go, which is on edge 258 after reset release: 25 for the bias, 4 x 29 for the search, 2 x 45 for the bracket, one for its verdict and 24 for the division. A restart while released adds the hold and one edge of the bias wait, 104 cycles more than a restart in calibration, and a loss takes 128 + 2 x 45 + 1 + 24 = 243 cycles to the release. lock_sample reaches the lock counter three edges after its cycle, through the two flops of its synchroniser. A repeated bracket adds 91 cycles, which leaves at least 400 cycles of the 750 (3 us) for acquisition.
 
 ### Registers
 
@@ -610,7 +613,7 @@ A count window starts on the edge that sets its band and tap. The window logic t
 | 1 | DIV_N | [4:0] modulus, 8 to 31; a write reruns the whole sequence | 16 | read, write |
 | 2 | GAIN | [15:0] G of the trim | 285 | read, write |
 | 3 | DRIFT | [7:0] drift span as a share of the bracket span, in 1/256 | 40 | read, write |
-| 4 | STATUS | [2:0] state, [3] locked, [5:4] error, [6] busy | 0x41 | read |
+| 4 | STATUS | [2:0] state, [3] locked, [5:4] error, [6] busy, [7] error 3 came from the bias wait | 0x41 | read |
 | 5 | BAND | [3:0] band in use (the band tried while the search runs) | 0 | read |
 | 6 | ICP | [6:0] trim code applied | 0 | read |
 | 7 | COUNT_VL | [12:0] count at vl, last bracket | 0 | read |
@@ -625,7 +628,7 @@ reg_rdata holds the register that reg_addr named at the previous clock edge, and
 | 0 | stopped on an error | | 0 | none |
 | 1 | bias wait | | 1 | unreachable band |
 | 2 | band search | | 2 | trim outside 16 to 127 |
-| 3 | bracket | | 3 | lock timeout |
+| 3 | bracket | | 3 | lock timeout, or bias wait timeout with STATUS[7] |
 | 4 | trim | | | |
 | 5 | released, waiting for lock | | | |
 | 6 | locked | | | |
@@ -654,6 +657,10 @@ DRIFT resets to 40, the value that the model bench gives (Model, Controller regi
 | relock_c1_low_ss, relock_c1_high_tt | at N = 18, lock, then a loss with C1 set 85 mV under vm (ss) or 36 mV over it (tt) as the hold starts: the hold as in loss_and_relock, relock in the same band, trim code within 2 % of the first calibration's |
 | change_n | DIV_N written from 16 to 18 and back while locked; each reruns the whole sequence and locks at the band and code that the table gives |
 | reset_in_sequence | rst_n asserted between two edges during the bracket: outputs take their reset values before the next edge, GAIN and DIV_N reset, then lock |
+| bias_ready_late | at tt, bias_rdy first high on edge 300: STATUS reads the bias wait with cal_en high at vm and no gate up to edge 302, the search starts on that edge and its first gate opens 9 edges later, the model's sequencer starts its search and releases the loop on the same edges, and the lock checks hold with the wait added to the limit |
+| bias_ready_missing | bias_rdy held low: error 3 with STATUS[7] on edge 1,002 (the wait's 1,000th edge), in the model on the same edge, no gate and cal_en high at vm throughout; a later bias_rdy leaves the stop as it is, and a restart clears STATUS[7] and locks |
+| bias_ready_drop | bias_rdy low for 20 edges while a bracket window is open: the window ends and STATUS reads the bias wait two edges after the first low sample, the search starts again 25 edges later as in the model, and the lock checks hold; the same drop in lock keeps the lock with no loss |
+| bias_ready_hold | a loss of lock with bias_rdy low for 256 edges from just before it: the hold for exactly 128 cycles, then the bias wait, a band search two edges after bias_rdy is back, and a relock |
 | drift_rising_CORNER, drift_falling_CORNER | calibration at one end of 0.665 to 0.735 V and 0 to 105 C, the end that the corner's drift coefficients make slowest or fastest, at the modulus whose lock point lies nearest a tap, then a linear drift to the other end over 20,000 cycles (80 us) and 200 cycles held: lock kept, no loss, vctrl between vl and vh throughout |
 
 Limits are counts of reference cycles, so no case can hang. A case that cannot finish is a miss, and the bench exits with an error only when a simulation cannot run (a missing tool or parameter file, a stopped simulator or a record that cannot be read). `make logic-synth` synthesises the controller with Yosys (`read_slang`, `synth`, `check -assert`) and fails on any latch or warning, apart from the note that abc gives for each purely combinational network. On commit 333d05d it gave 2,452 generic cells, 259 of them flip-flops, with no latch and no warning.
@@ -786,10 +793,11 @@ The bring-up driver (`bringup/sauqpll_bringup.c` with its header `bringup/sauqpl
 | 3 | SAUQPLL_ERR_LOCK | the controller's error 3, lock timeout |
 | 4 | SAUQPLL_ERR_POLL | no lock and no error within the poll count |
 | 5 | SAUQPLL_ERR_MODULUS | n outside the 8 to 31 that DIV_N holds, returned before any access |
+| 6 | SAUQPLL_ERR_BIAS | the controller's error 3 with STATUS[7], bias_rdy not seen within the bias wait's timeout |
 
-The driver first reads DIV_N. When it differs from n, the driver writes n, which reruns the sequence; otherwise it writes 1 to CTRL bit 0. Each call therefore recalibrates once, also when the loop is locked at the same N. It then reads STATUS until locked or an error is set. Any other value is no verdict, which includes the 0 that reg_rdata reads while the controller is held in reset. On a verdict the driver reads DIV_N again. A reset of the controller returns DIV_N to 16 and runs the sequence there, so when DIV_N no longer holds n the driver writes n again and polls on within the same count. Otherwise it returns 0 on lock or the controller's error code.
+The driver first reads DIV_N. When it differs from n, the driver writes n, which reruns the sequence; otherwise it writes 1 to CTRL bit 0. Each call therefore recalibrates once, also when the loop is locked at the same N. It then reads STATUS until locked or an error is set. Any other value is no verdict, which includes the 0 that reg_rdata reads while the controller is held in reset. On a verdict the driver reads DIV_N again. A reset of the controller returns DIV_N to 16 and runs the sequence there, so when DIV_N no longer holds n the driver writes n again and polls on within the same count. Otherwise it returns 0 on lock or the controller's error code, and 6 in place of 3 when STATUS[7] is set.
 
-The controller restarts on the edge that takes the write strobe, and reg_rdata is registered from reg_addr, so a STATUS read issued after the write cannot return the lock from before it. The platform must keep that order, and a read must return reg_rdata as it stands after the edge that took its reg_addr. The last verdict comes at most about 2,750 reference cycles after a restart. That is error 3 after a restart while released, whose hold adds 104 cycles, and a release that followed the second band search and its moved bracket, about 750 cycles after the restart (Controller, Sequence), and 2,000 cycles of acquisition. SAUQPLL_POLLS (4096), the count that the tests pass, covers it where every read takes at least one reference cycle (4 ns). A platform that reads faster must pass a larger count.
+The controller restarts on the edge that takes the write strobe, and reg_rdata is registered from reg_addr, so a STATUS read issued after the write cannot return the lock from before it. The platform must keep that order, and a read must return reg_rdata as it stands after the edge that took its reg_addr. The last verdict comes at most about 3,750 reference cycles after a restart. That is error 3 after a restart while released, whose hold adds 104 cycles, a bias_rdy that rises just before the bias wait's 1,000-cycle timeout, a release that followed the second band search and its moved bracket, about 750 cycles after the end of the bias wait (Controller, Sequence), and 2,000 cycles of acquisition. SAUQPLL_POLLS (4096), the count that the tests pass, covers it where every read takes at least one reference cycle (4 ns). A platform that reads faster must pass a larger count.
 
 `make bringup-lib` compiles the driver with `-std=c11 -O2 -ffreestanding -fno-builtin -fno-stack-protector -fPIC -Wall -Wextra -Wpedantic -Wconversion -Werror` and no -march option into `BRINGUP_OUT` (build/bringup by default). It links the shared object with -nostdlib and fails when the object leaves any symbol undefined, so a call into a library cannot pass.
 
@@ -803,6 +811,7 @@ The controller restarts on the edge that takes the write strobe, and reg_rdata i
 | unreachable_band | N = 8 or 31 at the first corner where the table reaches neither: return 1 with STATUS error 1 |
 | trim_low | GAIN written to 8 before the call: return 2 with STATUS error 2 |
 | lock_timeout | detector window of 1 fs a side in the model's parameters: return 3 with STATUS error 3 |
+| bias_timeout | bias_rdy held low: return 6 with STATUS error 3 and STATUS[7] |
 | poll_timeout | a count of 64 at tt and N = 17: return 4 after exactly 64 STATUS reads, then a call with the default count locks |
 | change_n_locked | locked at N = 14 at tt, then a call at 18 while locked (one DIV_N write, no start bit) and another at 18 (the start bit alone): each locks after a new release and passes the lock checks |
 | reset_in_calibration | N = 18 at tt, rst_n held low for three cycles from the first STATUS read that shows the bracket: the sequence locks at 16, the driver writes DIV_N again (two writes in the call) and returns 0 locked at 18 |
