@@ -35,6 +35,13 @@ SHUNT = "@n.x1.nmsh"
 TAP_SHUNT = "@n.x1.nmshs"
 FEED = "@n.x1.nmfeed"
 TAP_FEED = "@n.x1.nmfeeds"
+# the bias has no ready output yet, so its ready time is the settling of the
+# taps within READY_TAP_V and of iref within READY_IREF; once the block has
+# its rdy port this names the node, whose last rise through vdd/2 is taken
+READY_PROBE = None
+READY_TAP_V = 1e-3
+READY_IREF = 0.01
+STARTUP_TAPS = ("vl", "vm", "vh")
 
 
 def deck(header, netlist, body, control):
@@ -146,13 +153,47 @@ Nvtp d g s vdd pmos_lvt nfin=8 l=40n{mismatch}
     return float(np.interp(IVTP, current, vsg))
 
 
-def startup(header, netlist, folder, final, ramp, name, step=None):
+def startup_run(header, netlist, folder, ramp, stop, name, step=None):
+    """The bias from a supply ramped from 0 V over ramp, run to stop."""
     body = LOADED.replace("vdd vdd 0 {vdd}", f"vdd vdd 0 pwl(0 0 {ramp:g} {{vdd}})")
     largest = "" if step is None else f"0 {step:g} "
-    control = (f"tran 1n {ramp + SETTLE + 1e-6:g} {largest}uic\n"
-               f"write {name}.raw v(vdd) v(vb) i(vir)")
+    probes = " ".join(f"v({tap})" for tap in STARTUP_TAPS)
+    if READY_PROBE:
+        probes += f" {READY_PROBE}"
+    control = (f"tran 1n {stop:g} {largest}uic\n"
+               f"write {name}.raw v(vdd) v(vb) i(vir) {probes}")
     spicerun.run(deck(header, netlist, body, control), folder, name, raw=False)
-    wave = rawfile.last(Path(folder) / f"{name}.raw")
+    return rawfile.last(Path(folder) / f"{name}.raw")
+
+
+def settled_at(time, wave, settled):
+    """First time from which the taps stay within READY_TAP_V and iref
+    within READY_IREF of their settled values; None when they never do."""
+    off = np.abs(wave["i(vir)"] / settled["iref"] - 1) > READY_IREF
+    for tap in STARTUP_TAPS:
+        off |= np.abs(wave[f"v({tap})"] - settled[tap]) > READY_TAP_V
+    late = np.nonzero(off)[0]
+    if not len(late):
+        return float(time[0])
+    if late[-1] == len(time) - 1:
+        return None
+    return float(time[late[-1] + 1])
+
+
+def ready_at(time, wave, settled, vdd):
+    """The bias's ready time: READY_PROBE's last rise through vdd/2, or
+    without it the settling of taps and iref."""
+    if not READY_PROBE:
+        return settled_at(time, wave, settled)
+    level = np.asarray(wave[READY_PROBE], dtype=float)
+    if level[-1] < vdd / 2:
+        return None
+    low = np.nonzero(level < vdd / 2)[0]
+    return float(time[low[-1] + 1]) if len(low) else float(time[0])
+
+
+def startup(header, netlist, folder, final, ramp, name, step=None):
+    wave = startup_run(header, netlist, folder, ramp, ramp + SETTLE + 1e-6, name, step)
     time = wave["time"]
     current = wave["i(vir)"] * 1e6
     low = np.nonzero(current < 0.9 * final)[0]

@@ -102,8 +102,10 @@ def loop_for(params, divide):
     return from_params(params, found.icp, found.kvco, divide)
 
 
-def lock(params, divide, cycles=RUN_CYCLES):
-    pll = Pll(params)
+def lock(params, divide, cycles=RUN_CYCLES, cold=None):
+    """The sequence from reset release; from a cold bias where the
+    parameters hold its start-up, unless cold says otherwise."""
+    pll = Pll(params, cold="startup" in params if cold is None else cold)
     controller = params["controller"]
     return sequencer.run(pll, divide, controller["gain"], controller["drift"], cycles)
 

@@ -63,6 +63,9 @@ class Result:
     bias_timeout: bool = False
     # edges on which the band search started after a bias wait
     search_edges: list = field(default_factory=list)
+    # largest distance of vctrl from its tap's settled level at the end of
+    # a cycle with the count gate open
+    tap_error_v: float = 0.0
     events: list = field(default_factory=list)
 
 
@@ -304,9 +307,13 @@ def run(pll, divide, gain, drift, cycles, stop_at_lock=True, hold_cycles=0):
     generator = sequence(divide, gain, drift, result)
     controls = next(generator)
     locked_at = None
+    taps = {SELECT["vl"]: "vl", SELECT["vm"]: "vm", SELECT["vh"]: "vh"}
     for index in range(cycles):
         observation = pll.step(controls)
         result.cycles = index + 1
+        if controls.cnt_gate:
+            level = pll.params["taps"][taps.get(controls.cal_sel, "vm")]
+            result.tap_error_v = max(result.tap_error_v, abs(observation.vctrl_v - level))
         if result.error:
             break
         controls = generator.send(observation)
