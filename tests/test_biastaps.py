@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 import biastaps
@@ -221,3 +222,30 @@ def test_slow_ramp_runs_fine_only_for_a_late_start(monkeypatch):
         figures = biastaps.startups("h", "n", "f", 9.0)
         assert (figures["startup_ok"], figures["startup_slow_ns"]) == fine
         assert calls[-1] == (biastaps.SLOW_RAMP, None)
+
+
+def startup_wave():
+    time = np.arange(0, 101) * 1e-8
+    settle = np.exp(-time / 2e-7)
+    wave = {"i(vir)": 10e-6 * (1 - 0.5 * settle)}
+    for tap, level in (("vl", 0.17), ("vm", 0.21), ("vh", 0.25)):
+        wave[f"v({tap})"] = level + 0.1 * settle
+    return time, wave, {"vl": 0.17, "vm": 0.21, "vh": 0.25, "iref": 10e-6}
+
+
+def test_settled_at_takes_the_last_tap_or_reference():
+    time, wave, settled = startup_wave()
+    # 0.1 exp(-t / 200 ns) under 1 mV from 921 ns, 0.5 exp(...) under 1 % from 783 ns
+    assert biastaps.settled_at(time, wave, settled) == pytest.approx(930e-9)
+    wave["v(vm)"] = wave["v(vm)"] + 2e-3 * (time > 950e-9)
+    assert biastaps.settled_at(time, wave, settled) is None
+
+
+def test_ready_at_is_the_settling_without_a_probe(monkeypatch):
+    time, wave, settled = startup_wave()
+    assert biastaps.ready_at(time, wave, settled, 0.7) == biastaps.settled_at(time, wave, settled)
+    monkeypatch.setattr(biastaps, "READY_PROBE", "v(rdy)")
+    wave["v(rdy)"] = 0.7 * (time >= 500e-9)
+    assert biastaps.ready_at(time, wave, settled, 0.7) == pytest.approx(500e-9)
+    wave["v(rdy)"] = 0.0 * time
+    assert biastaps.ready_at(time, wave, settled, 0.7) is None

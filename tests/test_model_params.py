@@ -82,3 +82,31 @@ def test_garbled_or_missing_file_fails(tmp_path):
     listed.write_text("[1, 2]")
     with pytest.raises(ParameterError):
         load(listed)
+
+
+def with_startup(**changes):
+    data = raw()
+    data["startup"] = {"time_s": [0.0, 8e-9, 16e-9],
+                       "offset_v": {tap: [0.05, 0.01, 0.0] for tap in ("vl", "vm", "vh")},
+                       "iref_share": [0.3, 0.9, 1.0], "ready_s": 16e-9, "settled_s": 16e-9,
+                       "source": "synthetic"}
+    data["startup"].update(changes)
+    return data
+
+
+def test_startup_section_loads():
+    params = check(with_startup())
+    assert params["startup"]["offset_v"]["vm"] == [0.05, 0.01, 0.0]
+    assert params["startup"]["ready_s"] == 16e-9
+
+
+@pytest.mark.parametrize("changes", [
+    {"time_s": [0.0, 16e-9, 8e-9]},
+    {"iref_share": [0.3, 1.0]},
+    {"offset_v": {"vl": [0.0] * 3, "vm": [0.0] * 3}},
+    {"ready_s": -1e-9},
+    {"source": ""},
+])
+def test_bad_startup_fails(changes):
+    with pytest.raises(ParameterError):
+        check(with_startup(**changes))

@@ -229,3 +229,62 @@ def test_c1_off_vm_drags_every_tap(params):
         fast = taps["source_ohm_at"][tap] * (params["filter"]["c2"] + taps["load_f"][tap])
         expected = taps[tap] + ladder / (ladder + switch) * offset * tau / (tau - fast)
         assert observation.vctrl_v == pytest.approx(expected, abs=1e-6)
+
+
+def startup(params, ready_s=400e-9):
+    """A bias whose taps start 40 mV high and iref at half, both reaching
+    their levels linearly by 400 ns."""
+    changed = copy.deepcopy(params)
+    changed["startup"] = {"time_s": [0.0, 400e-9],
+                          "offset_v": {tap: [0.04, 0.0] for tap in ("vl", "vm", "vh")},
+                          "iref_share": [0.5, 1.0], "ready_s": ready_s, "settled_s": 400e-9,
+                          "source": "synthetic"}
+    return load_checked(changed)
+
+
+def load_checked(data):
+    from model.params import check
+    return check(data)
+
+
+def test_cold_start_needs_the_start_up(params):
+    with pytest.raises(ValueError):
+        Pll(params, cold=True)
+
+
+def test_cold_start_follows_the_bias_and_charges_c1(params):
+    cold = startup(params)
+    pll = Pll(cold, cold=True)
+    assert (pll.vctrl, pll.c1) == (0.0, 0.0)
+    seen = [pll.step(held(cal_sel=1)) for _ in range(150)]
+    # the first step spans 4 to 8 ns after release, with C1 far under vm
+    assert seen[0].c1_v < 0.5 * params["taps"]["vm"]
+    # C1 charges toward the moving vm through the ladder and the hold switch,
+    # 101 ns here, and drags vm, which vctrl follows
+    vm = params["taps"]["vm"]
+    taps = params["taps"]
+    tau = (taps["ladder_ohm"] + taps["hold_ohm"]) * params["filter"]["c1"]
+    # it trails the falling vm from above, by at most the lag of the ramp's
+    # slope times tau, decayed over the 200 ns since the ramp's end
+    assert 0 < seen[-1].c1_v - vm < 0.04 / 400e-9 * tau * math.exp(-200e-9 / tau)
+    share = taps["ladder_ohm"] / (taps["ladder_ohm"] + taps["hold_ohm"])
+    assert seen[-1].vctrl_v - vm == pytest.approx(share * (seen[-1].c1_v - vm), abs=1e-5)
+    # bias_ready is that of the edge that ends the step, edge k + 2 at (k + 2) 4 ns
+    ready = [observation.bias_ready for observation in seen]
+    assert ready.index(1) == 98
+
+
+def test_cold_start_scales_the_pump_with_iref(params):
+    cold = startup(params)
+    warm, started = Pll(cold), Pll(cold, cold=True)
+    started.vctrl = started.c1 = warm.vctrl
+    # the first cycle after release runs from 4 to 8 ns, iref at 0.5 to 0.505
+    controls = Controls(band=6, icp=40, cal_en=0, cal_sel=1)
+    moved = [pll.step(controls).vctrl_v - params["taps"]["vm"] for pll in (warm, started)]
+    assert moved[1] / moved[0] == pytest.approx(0.5038, abs=0.002)
+
+
+def test_bias_plan_overrides_the_start_up(params):
+    pll = Pll(startup(params), cold=True)
+    pll.bias_plan = lambda edge: edge >= 5
+    assert [pll.step(held()).bias_ready for _ in range(5)] == [0, 0, 0, 1, 1]
