@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/sauqpll.toml
 CORNER ?= tt
 
-.PHONY: sim test unit signoff osc bias calhandover loop-two loop-whole pump lock clean divider prescaler phases crossings lockwindow model params mromodel logic logic-synth flow jitter acquire bringup bringup-lib datasheet datasheet-check record wireload plots layout-plot power release
+.PHONY: sim test unit signoff osc bias calhandover loop-two loop-whole pump lock clean divider prescaler phases crossings lockwindow model params biaswait mromodel logic logic-synth flow jitter acquire bringup bringup-lib datasheet datasheet-check record wireload plots layout-plot power release
 
 # closed loop on transistors at one corner
 sim:
@@ -53,6 +53,11 @@ PARAMS_CORNERS := tt ss ff ss_cold ss_lowrc
 
 params: $(PARAMS_CORNERS:%=params-%)
 	$(PYTHON) benches/params_cases.py build/params $(PARAMS_CORNERS)
+
+# the sequence from a cold bias against the fixed 25-cycle wait, on the
+# parameter files that make params leaves in build/params
+biaswait:
+	$(PYTHON) benches/biaswait.py build/params $(PARAMS_CORNERS)
 
 # signoff sim exits non-zero while the jitter rows have no figure, so its
 # status is ignored here and params_cases.py fails where a run left no file

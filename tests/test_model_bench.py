@@ -167,3 +167,22 @@ def test_cold_sequence_starts_on_the_ready_bias(params):
     assert cold.search_edges == [102]
     assert warm.search_edges == [27]
     assert cold.locked and cold.release_cycles == warm.release_cycles + 102 - 27
+
+
+def test_bias_wait_table(tmp_path, params):
+    import biaswait
+    data = dict(params)
+    data["startup"] = {"time_s": [0.0, 400e-9],
+                       "offset_v": {tap: [0.03, 0.0] for tap in ("vl", "vm", "vh")},
+                       "iref_share": [0.5, 1.0], "ready_s": 400e-9, "settled_s": 400e-9,
+                       "source": "synthetic"}
+    folder = tmp_path / "tt" / "spec"
+    folder.mkdir(parents=True)
+    from model.params import dump
+    dump(data, folder / "model_params.json")
+    found = subprocess.run([sys.executable, str(Path(biaswait.__file__)), str(tmp_path), "tt"],
+                           capture_output=True, text=True, check=True).stdout.splitlines()
+    cells = [cell.strip() for cell in found[-1].split("|")[1:-1]]
+    # rdy high on edge 100 reaches the sequencer on edge 102, 408 ns
+    assert cells[:3] == ["tt", "400", "408"]
+    assert float(cells[4]) < float(cells[6])

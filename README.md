@@ -453,10 +453,12 @@ The loop models are the Python package `model/`, which reads one parameter file 
 | pfd.reset_s | s | reset pulse |
 | drift.temp_coefficient, drift.supply_coefficient | 1/C, 1/V | fractional frequency at a held vctrl |
 | controller.gain, controller.drift | | reset values of GAIN and DRIFT |
+| startup.time_s, startup.offset_v.vl, .vm, .vh, startup.iref_share | s, V | the bias's taps as offsets from their operating point and iref as a share of it, every 8 ns from reset release to 400 ns past the ready time (Bias start-up) |
+| startup.ready_s, startup.settled_s, startup.source | s | bias_rdy's rise and the settling of the taps and iref after reset release, and how they were read |
 
-The ring runs at f(band, vctrl) times 1 + a (T - T0) + b (vdd - vdd0), where a and b are the drift coefficients and T0 and vdd0 the corner's own. Inside a measured band f is the quadratic through its three taps, continued beyond them along the slope at the nearer tap. 1/f of a band that was not measured is linear in the band code at each tap, fitted through the measured bands. The pump's up output sinks icp x LSB x (1 - m/2) from vctrl and dn sources icp x LSB x (1 + m/2), where m is the up and dn mismatch, and the pump is off while cal_en is 1. C2 sits on vctrl, and R1 in series with C1. Between events the pump current is constant, and the charge on both capacitors and their difference, which decays with R1 C1 C2 / (C1 + C2), are solved exactly. While cal_en is 1, C1 is tied to the ladder's vm through the hold switch, so it returns to vm with a time constant of (ladder_ohm + hold_ohm) C1. The taps hang off vm on current sources, so each sits ladder_ohm / (ladder_ohm + hold_ohm) of C1's offset from its own level, and vctrl follows the selected tap through that tap's source resistance with C2 plus its load, both solved exactly between events. The detector is tri-state: the first edge raises up (reference) or dn (feedback), the second raises the other, and both fall reset_s after the second. The lock flop takes the second edge and is set when the phase error (feedback minus reference) lies outside the window. The divider gives a feedback edge on every N-th ring cycle. While cnt_gate is 1 every ring cycle advances the prescaler, and each step from 7 to 0 is a cnt_clk rising edge, whose time is reported. The prescaler holds its state while the gate is closed and is cleared by cnt_clr, which must not come while the gate is open. Each step integrates the ring's phase over 16 substeps of the reference period, split at every detector event and feedback edge. A new Pll starts with vctrl and C1 at vm and a feedback edge on its first reference edge.
+The ring runs at f(band, vctrl) times 1 + a (T - T0) + b (vdd - vdd0), where a and b are the drift coefficients and T0 and vdd0 the corner's own. Inside a measured band f is the quadratic through its three taps, continued beyond them along the slope at the nearer tap. 1/f of a band that was not measured is linear in the band code at each tap, fitted through the measured bands. The pump's up output sinks icp x LSB x (1 - m/2) from vctrl and dn sources icp x LSB x (1 + m/2), where m is the up and dn mismatch, and the pump is off while cal_en is 1. C2 sits on vctrl, and R1 in series with C1. Between events the pump current is constant, and the charge on both capacitors and their difference, which decays with R1 C1 C2 / (C1 + C2), are solved exactly. While cal_en is 1, C1 is tied to the ladder's vm through the hold switch, so it returns to vm with a time constant of (ladder_ohm + hold_ohm) C1. The taps hang off vm on current sources, so each sits ladder_ohm / (ladder_ohm + hold_ohm) of C1's offset from its own level, and vctrl follows the selected tap through that tap's source resistance with C2 plus its load, both solved exactly between events. The detector is tri-state: the first edge raises up (reference) or dn (feedback), the second raises the other, and both fall reset_s after the second. The lock flop takes the second edge and is set when the phase error (feedback minus reference) lies outside the window. The divider gives a feedback edge on every N-th ring cycle. While cnt_gate is 1 every ring cycle advances the prescaler, and each step from 7 to 0 is a cnt_clk rising edge, whose time is reported. The prescaler holds its state while the gate is closed and is cleared by cnt_clr, which must not come while the gate is open. Each step integrates the ring's phase over 16 substeps of the reference period, split at every detector event and feedback edge. A new Pll starts with vctrl and C1 at vm and a feedback edge on its first reference edge. A cold one (`Pll(params, cold=True)`) starts with vctrl and C1 at 0 V, as the hand-over bench does, and its taps and the pump's current follow the bias's start-up from reset release (Bias start-up below). Each observation carries bias_rdy as it stands on the reference edge that ends the step.
 
-The sequencer follows the controller RTL cycle for cycle. The controls of each model step are the controller's outputs after that step's reference edge, counted from reset release. The reset synchroniser leaves the outputs at their reset values over the first two edges, and the 25th edge of the bias wait starts the first search window. A loss of lock holds C1 at vm for 128 cycles before the bracket. The window timing, the bracket's verdict and the division are those of the Controller section (Sequence), so without a moved band the loop is released after edge 258. lock_sample passes two flops, so the lock counter sees each cycle's sample three edges later, and lock is declared on the edge that brings the 32nd clean sample in a row. lock_us is the time from reset release to that edge. LOCK_CYCLES reads 3 less, because it leaves out the synchroniser's two edges and the lock edge itself.
+The sequencer follows the controller RTL cycle for cycle. The controls of each model step are the controller's outputs after that step's reference edge, counted from reset release. The reset synchroniser leaves the outputs at their reset values over the first two edges. The bias wait ends on its 25th edge, or later on the first edge that finds bias_rdy high through its two flops, which is the level of two edges before, and that edge starts the first search window. bias_rdy comes from the model's observations, so the sequencer waits, times out and returns to the bias wait exactly as the RTL does. A loss of lock holds C1 at vm for 128 cycles before the bracket. The window timing, the bracket's verdict and the division are those of the Controller section (Sequence), so without a moved band the loop is released after edge 258. lock_sample passes two flops, so the lock counter sees each cycle's sample three edges later, and lock is declared on the edge that brings the 32nd clean sample in a row. lock_us is the time from reset release to that edge, on a cold bias where the parameter file holds its start-up. LOCK_CYCLES reads 3 less, because it leaves out the synchroniser's two edges and the lock edge itself.
 
 The model bench (`python3 benches/pll.py model`, `make model CORNER=X`) runs the loop bench's pump DC run and calibration functions at its corner: taps, band search at vm, bracket at vl and vh for N = 14 to 18 and all three taps of every bracketed band. It adds a short form of the lock-window sweep, with a 1 ns cycle and the feedback edge 40 to 95 ps early and late in 5 ps steps, where the reset pulse is the mean width of up and dn in the second cycle at zero offset. The tap source comes from one ngspice session with the bias block, the loop filter with cal_en at 1 and the ring at rest on vctrl. For each tap an AC current goes into vctrl, and the resistance and capacitance seen there are read at the frequency where they form their pole (44 to 305 MHz over the corners). Below about 5 MHz the tap regulator adds a slow share to the resistance (4.6 against 3.5 kohm at vl, tt), but it carries little charge. A step from vl to vh on the bias block and filter alone, without the ring, settled with a time constant of 2.1 ns and stood 0.06 mV from vh 14 ns later, where the 5.51 kohm that the AC run gives at vh times C2 alone gives 2.04 ns (schematic design runs at tt on commit 5bd6300). The hold path comes from a run of the bias block and the filter alone, with C1 set 85 mV under vm and cal_en rising with vm selected after 1 ns. An exponential fitted to C1's offset from 80 % down to 10 % of its start gives (ladder_ohm + hold_ohm) C1, and vm's move against C1's offset over the same span gives the ladder's share. It also adds three kicked ring runs of 8 ns, as long as the calibration's, in the band of N = 16 with vctrl held where that band runs at 4 GHz. They run with the whole deck at 0 C and 0.665 V, 105 C and 0.665 V, and 0 C and 0.735 V, and a plane through them gives the drift coefficients. The bench writes `$SIGNOFF_DIR/model_params.json` and then runs the models. For each modulus the time-stepped model runs the sequence from reset release, and the band that the sequence picks gives the trim as the controller computes it: counts over 32 cycles from the band's frequencies at vl and vh, rounded, and icp = round(G N / (count_vl - count_vh)). The linear loop runs at that code, the measured LSB, the gain of the band at its vctrl of lock, R1, C1 and C2 at the corner's spread and a 2 ns sampling delay. bw_min_mhz, bw_max_mhz and peaking_db are taken over N = 14 to 18 and lock_us is the longest lock time. A modulus that does not trim or lock leaves those four figures unprinted and is counted in model_failures.
 
