@@ -699,6 +699,18 @@ Controller shim's time reversal
    doubled loads is not measured. The other four corners locked with every
    loop row met.
 
+Lock time from a cold bias
+   With lock counted from reset release on a cold bias, and the sequence
+   waiting for the bias to settle, lock_us reached 3.544 us at ss against
+   3 us (model bench on commit 43190bb, schematic start-up). The taps of
+   the present bias come within 1 mV of their level only 1713 ns after the
+   1 us ramp there, and the sequence after that takes up to 1.83 us. The
+   fixed 25-cycle wait alone gave 1.784 us, but its counts ran on taps up
+   to 88.9 mV off and changed the band or code of every modulus
+   (``make biaswait`` on commit 91e94cf), so it was not kept. A ready time
+   under about 1.16 us at ss meets the row, which is for the bias's start
+   to give.
+
 Work kept off the main line
 ---------------------------
 

@@ -498,6 +498,30 @@ On commit 1a5a7de, before the tap source was measured and the sequencer followed
 
 The calibration, the loop bench's own, takes most of the bench, and it runs 15 to 18 ring cases at ff, ss_cold and ss_lowrc against 12 and 13 at ss and tt. The tap source session took 0.7 (ss) to 1.8 (ff) CPU seconds, its decks from these runs run again alone. The whole lock-window sweep took 105 s at tt, so the bench runs the short form (16 s), which gave 55 ps on both sides where the whole sweep gave 56 and 54 ps.
 
+#### Bias start-up
+
+The model bench runs the bias bench's start-up deck (`benches/biastaps.py`: the bias block with the pump's diode on iref and its supply ramped from 0 V over 1 us) at its corner for 4 us after the ramp, and reset is taken as released at the ramp's end. The bias has no ready output yet, so its ready time is the first time after which vl, vm and vh stay within 1 mV of their operating point and iref within 1 % of it. READY_PROBE in the same file names the node to read in its place once the block has a rdy port. The taps and iref go into the parameter file's start-up section, and the lock runs take a cold Pll, whose bias_rdy rises at the ready time.
+
+| Figure | Meaning |
+|---|---|
+| bias_ready_ns, bias_settled_ns | the ready time and the settling of the taps and iref, from the end of the ramp |
+| bias_wait_ns | the edge that starts the band search less the settling time, the least over N = 14 to 18 (own row bias_wait, at least 0) |
+| lock_us | lock from reset release on the cold bias, the longest over N = 14 to 18 |
+| lock_settled_bias_us | the same on a Pll that starts with its bias settled and C1 at vm, as lock_us was taken before |
+| count_tap_error_mv | the largest distance of vctrl from its tap's settled level at the end of a cycle with the gate open, over N = 14 to 18 |
+
+The table is from the model bench at each corner, one at a time (`signoff sim signoff/sauqpll.toml model --corner C --out build/params/C` on commit 43190bb, model on a schematic bias start-up and schematic block runs), and its last three columns from `make biaswait` on commit 91e94cf on the same parameter files. Those columns run the same cold start with bias_rdy tied high, so the fixed 25-cycle wait of the controller before bias_rdy sets the start, and the last column lists the moduli whose band or trim code then differs from that of the ready bias.
+
+| Corner | Ready, ns | bias_wait_ns | lock_us | lock_settled_bias_us | count_tap_error_mv | 25 cycles alone: lock, us | Tap error, mV | Band or code differs |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1063 | 8.8 | 2.652 | 1.748 | 0.667 | 1.688 | 19.2 | 14 to 18 |
+| ss | 1713 | 10.8 | 3.544 | 1.936 | 0.654 | 1.784 | 88.9 | 14 to 18 |
+| ff | 555 | 8.8 | 1.976 | 1.540 | 0.598 | 1.540 | 16.1 | 16, 17 |
+| ss_cold | 717 | 10.8 | 2.408 | 1.580 | 0.628 | 2.920 | 184.0 | 15, 16, 18 |
+| ss_lowrc | 562 | 9.8 | 1.900 | 1.416 | 0.564 | 1.460 | 5.1 | 15 |
+
+The search starts two to three edges after the ready time, because bias_rdy passes two flops and is sampled on the reference edges. From there the counts run on taps within 0.67 mV of their level at every corner. With the 25-cycle wait alone the first counts run on taps up to 184 mV off (ss_cold), and the band or the code changes at every corner. The lock figures on a settled bias are those of the sign-off run named under Results, so the cold start adds the bias's ready time and nothing else. At ss the taps settle 1713 ns after the ramp and the rest of the sequence to lock takes up to 1.83 us, so lock_us misses the 3 us of lock_time there (signoff/pending). The start-up deck and the settled bias's second set of lock runs add about 3 CPU seconds a corner. The bench took 267 (ss) to 346 (ss_lowrc) CPU seconds a corner in these runs, beside other work on the machine.
+
 #### Model against transistors
 
 The loop bench compares its transistor response to the 40 ps phase step with the edge-timed model of `model/phasestep.py`, run at the figures that the same bench run measures at its corner (`benches/agreement.py`). Each response is the phase error at the detector inputs (feedback edge minus reference edge) at every reference edge from the step's own. It is normalised by taking off its settled error, the mean of its last 32 values, and dividing by its first value less that settled error, so both start at 1 and settle to 0. `agree_pct` is the largest difference of the two normalised responses over the first 20 reference cycles, the step's own included, in percent of the step. The row model_agreement allows 20 %.
@@ -603,9 +627,9 @@ From reset release, or from a restart, cal_en is high with vctrl and C1 at vm, a
 
 When a loss or a restart ends a release, C1 still holds the lock voltage. The hold switch then ties it to vm, whose tap ladder has a source resistance of a few kohm, so C1 would drag all three taps for tens to hundreds of ns and the first count windows would read them low or high. Every such path therefore starts with a hold (state 7): cal_en is high with vm selected for HOLD_CYCLES (128) reference cycles, and no window starts before it ends. After a loss the hold's last edge starts the bracket at vl. After a restart while released (states 5 and 6), or within a hold, the hold passes to the bias wait with its 25 cycles already counted, so with bias_rdy high the search starts one edge later. A restart in any other state goes to the bias wait at once.
 
-The bias wait is bounded. When bias_rdy has not been seen high within BIAS_TIMEOUT (1,000) cycles of the wait's start (4 us), the sequence stops with error 3 and STATUS[7] set, with cal_en high at vm. The limit is about twice the slowest tap settling of the bias (Model, Bias start-up), and a stop makes the fault visible, where a sequence that went on would calibrate on taps of unknown level. A later rise of bias_rdy does not restart a stopped sequence, and a restart clears STATUS[7]. While the band search, the bracket or the trim runs, a low synchronised bias_rdy ends the count window at once and returns the sequence to the bias wait with its whole floor, and the search follows as after reset. A hold that ends with bias_rdy low passes to the same wait, with its whole floor, and then to a band search in place of the bracket. In states 5 and 6 bias_rdy is not watched, because a bias upset there shows as a loss of lock, whose hold then reads bias_rdy.
+The bias wait is bounded. When bias_rdy has not been seen high within BIAS_TIMEOUT (1,000) cycles of the wait's start (4 us), the sequence stops with error 3 and STATUS[7] set, with cal_en high at vm. The limit is over twice the slowest settling of the bias's taps, 1713 ns at ss (Model, Bias start-up), and a stop makes the fault visible, where a sequence that went on would calibrate on taps of unknown level. A later rise of bias_rdy does not restart a stopped sequence, and a restart clears STATUS[7]. While the band search, the bracket or the trim runs, a low synchronised bias_rdy ends the count window at once and returns the sequence to the bias wait with its whole floor, and the search follows as after reset. A hold that ends with bias_rdy low passes to the same wait, with its whole floor, and then to a band search in place of the bracket. In states 5 and 6 bias_rdy is not watched, because a bias upset there shows as a loss of lock, whose hold then reads bias_rdy.
 
-A count window starts on the edge that sets its band and tap. The window logic takes the start one edge later and counts 8 cycles to settle, then exactly 16 or 32 cycles of cnt_gate, so the band and tap are held for 9 cycles before the gate opens. cnt_clr is high whenever no window runs, stays high over the first settle cycle and falls after it. The wrap counter runs on cnt_clk and is cleared asynchronously by cnt_clr. The last cnt_clk edge can fall after the gate closes, so the count (8 x wraps + cnt_lsb) is read only after the closing has passed a two-flop synchroniser, on the third reference edge after the gate falls, and cnt_clr rises on that edge. The sequence acts on the count one edge later, on the edge that also starts the next window, so a search window takes 29 cycles and a bracket window 45. After the bracket at vh the tap returns to vm for one cycle before the verdict. When the bracket is not repeated and bias_rdy is high by the end of the floor, the loop is released 256 cycles (1.02 us) after a restart or after the reset synchroniser lets go, which is on edge 258 after reset release: 25 for the bias, 4 x 29 for the search, 2 x 45 for the bracket, one for its verdict and 24 for the division. A restart while released adds the hold and one edge of the bias wait, 104 cycles more than a restart in calibration, and a loss takes 128 + 2 x 45 + 1 + 24 = 243 cycles to the release. lock_sample reaches the lock counter three edges after its cycle, through the two flops of its synchroniser. A repeated bracket adds 91 cycles, which leaves at least 400 cycles of the 750 (3 us) for acquisition.
+A count window starts on the edge that sets its band and tap. The window logic takes the start one edge later and counts 8 cycles to settle, then exactly 16 or 32 cycles of cnt_gate, so the band and tap are held for 9 cycles before the gate opens. cnt_clr is high whenever no window runs, stays high over the first settle cycle and falls after it. The wrap counter runs on cnt_clk and is cleared asynchronously by cnt_clr. The last cnt_clk edge can fall after the gate closes, so the count (8 x wraps + cnt_lsb) is read only after the closing has passed a two-flop synchroniser, on the third reference edge after the gate falls, and cnt_clr rises on that edge. The sequence acts on the count one edge later, on the edge that also starts the next window, so a search window takes 29 cycles and a bracket window 45. After the bracket at vh the tap returns to vm for one cycle before the verdict. When the bracket is not repeated and bias_rdy is high by the end of the floor, the loop is released 256 cycles (1.02 us) after a restart or after the reset synchroniser lets go, which is on edge 258 after reset release: 25 for the bias, 4 x 29 for the search, 2 x 45 for the bracket, one for its verdict and 24 for the division. A restart while released adds the hold and one edge of the bias wait, 104 cycles more than a restart in calibration, and a loss takes 128 + 2 x 45 + 1 + 24 = 243 cycles to the release. lock_sample reaches the lock counter three edges after its cycle, through the two flops of its synchroniser. A repeated bracket adds 91 cycles, which leaves at least 400 cycles of the 750 (3 us) for acquisition when bias_rdy is high by the floor's end. The 3 us of lock_time run from reset release, so a later bias_rdy takes its wait out of the same budget (Model, Bias start-up).
 
 ### Registers
 
