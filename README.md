@@ -371,7 +371,7 @@ The loop is locked when, over the last 32 reference cycles, exactly one feedback
 
 #### Controller in the loop
 
-From 0.5 ns before release the loop deck takes its codes from the controller RTL, not from bench sources. `benches/ctrlcosim.py` compiles `sauqpll_ctrl` inside a wrapper (`benches/models/ctrl_cosim.sv`) with Icarus and runs it in ngspice through d_cosim. ref and lock_sample of the analog top enter as its one input vector through adc bridges at vdd/2, and STATUS[3:0], band, icp, div_n and the calibration controls leave as its one output vector through dac bridges. The wrapper holds the controller in reset until that point and then starts it in the released state (5) with cal_en low, the tap at vm and the bench's band and trim code loaded, so the pump code ramps on over the same 0.5 ns as with the static sources. Before that every code node holds the value that the static sources give, the pump code at zero. The controller counts lock_sample through its own synchroniser, so from a clean start it declares lock on the 34th reference edge after release, 136 ns into the 200 ns run.
+From 0.5 ns before release the loop deck takes its codes from the controller RTL, not from bench sources. `benches/ctrlcosim.py` compiles `sauqpll_ctrl` inside a wrapper (`benches/models/ctrl_cosim.sv`) with Icarus and runs it in ngspice through d_cosim. ref and lock_sample of the analog top enter as its one input vector through adc bridges at vdd/2, and STATUS[3:0], band, icp, div_n and the calibration controls leave as its one output vector through dac bridges. bias_rdy is tied high, because the deck starts on a settled bias. The wrapper holds the controller in reset until that point and then starts it in the released state (5) with cal_en low, the tap at vm and the bench's band and trim code loaded, so the pump code ramps on over the same 0.5 ns as with the static sources. Before that every code node holds the value that the static sources give, the pump code at zero. The controller counts lock_sample through its own synchroniser, so from a clean start it declares lock on the 34th reference edge after release, 136 ns into the 200 ns run.
 
 | Figure | Meaning |
 |---|---|
