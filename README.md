@@ -689,7 +689,7 @@ DRIFT resets to 40, the value that the model bench gives (Model, Controller regi
 | bias_ready_hold | a loss of lock with bias_rdy low for 256 edges from just before it: the hold for exactly 128 cycles, then the bias wait, a band search two edges after bias_rdy is back, and a relock |
 | drift_rising_CORNER, drift_falling_CORNER | calibration at one end of 0.665 to 0.735 V and 0 to 105 C, the end that the corner's drift coefficients make slowest or fastest, at the modulus whose lock point lies nearest a tap, then a linear drift to the other end over 20,000 cycles (80 us) and 200 cycles held: lock kept, no loss, vctrl between vl and vh throughout |
 
-Limits are counts of reference cycles, so no case can hang. A case that cannot finish is a miss, and the bench exits with an error only when a simulation cannot run (a missing tool or parameter file, a stopped simulator or a record that cannot be read). `make logic-synth` synthesises the controller with Yosys (`read_slang`, `synth`, `check -assert`) and fails on any latch or warning, apart from the note that abc gives for each purely combinational network. On commit 333d05d it gave 2,452 generic cells, 259 of them flip-flops, with no latch and no warning.
+Limits are counts of reference cycles, so no case can hang. A case that cannot finish is a miss, and the bench exits with an error only when a simulation cannot run (a missing tool or parameter file, a stopped simulator or a record that cannot be read). `make logic-synth` synthesises the controller with Yosys (`read_slang`, `synth`, `check -assert`) and fails on any latch or warning, apart from the note that abc gives for each purely combinational network. On commit 042a239, with bias_rdy, it gave 2,480 generic cells, 262 of them flip-flops, with no latch and no warning (2,452 and 259 on commit 333d05d).
 
 On commit c83e9ae, with the model's parameter files from `make params` on commit a3fba52, `signoff sim signoff/sauqpll.toml logic` gave unknown_outputs = 0 and failures = 5: 41 of the 46 cases passed, in 39.5 CPU seconds (the bench's own line). Every lock case locked within 482 cycles (1.93 us) of reset release. lock_ss_n18, which missed with the earlier 30 kohm tap source, now stays in band 0 and trims to 34 as the table gives. The five misses stand under logic_bench in `signoff/pending`.
 
@@ -703,6 +703,8 @@ The drift misses agree with the model bench's own drift spans (Model, Controller
 
 On commit f092f7b, with the parameter files of commit d2396c5 that carry the hold path, the same bench gave unknown_outputs = 0, failures = 5 and sequence_failures = 0: 43 of the 48 cases passed in 40 CPU seconds (the bench's own line), and the five drift cases missed with the vctrl spans above. In loss_and_relock STATUS read the hold for 128 cycles, and the loop relocked in band 6 with code 38, 384 cycles after the loss. relock_c1_low_ss and relock_c1_high_tt relocked in the band and with the code of the first calibration (34 at both), with counts within one of the first bracket's. change_n was released 360 cycles after each write, 104 more than after reset.
 
+On commit 39ea629, with bias_rdy and the same parameter files, the bench gave unknown_outputs = 0, failures = 5 and sequence_failures = 0: 47 of the 52 cases passed in 57 CPU seconds, and the same five drift cases missed. bias_ready_late released the loop on edge 533 and locked 643 cycles after reset release, bias_ready_missing stopped with error 3 and STATUS[7] on edge 1,002, bias_ready_drop searched again from edge 181 and released on edge 412, and in bias_ready_hold STATUS read the bias wait after the hold and the search two edges after bias_rdy returned.
+
 `sequence_failures` counts the misses other than the drift cases, and the own row logic_sequence holds it at zero, so a slip in the controller's sequence fails CI while the drift finding stands open. The planted fault ctrl_trim_ceiling (`tests/faults/ctrl_trim_ceiling.patch`) drops the trim's check against 127, and trim_high then misses (sequence_failures = 1 in the sign-off run on commit c84c7c7, where the fault's rerun took 38 CPU seconds).
 
 ### Controller layout
@@ -715,7 +717,7 @@ On commit f092f7b, with the parameter files of commit d2396c5 that carry the hol
 | cnt_clk | 1600 ps (4.95 GHz over 8), 20 ps uncertainty |
 | reg_addr, reg_write, reg_wdata | input delay 800 ps late, 100 ps early |
 | every output | output delay 800 ps late, 0 early, 2 fF load |
-| rst_n, lock_sample, cnt_lsb | 4000 ps bound without clock latency, no hold check |
+| rst_n, bias_rdy, lock_sample, cnt_lsb | 4000 ps bound without clock latency, no hold check |
 | cnt_clk to clk, clk to cnt_clk | 4000 ps bound without clock latency, no hold check |
 
 Cells and nets carry a derate of 5 % early and late, every input is driven by a BUFx2 and the hold repair keeps 20 ps of margin. After OpenRCX has extracted the routed design with the platform's rules, the final report sources `flow/figures.tcl`, which writes the worst setup and hold slack at each corner with both corners loaded. The bench prints those, the router's violation count from its metrics (checked against the last count in its log) and the size of the block. A flow that stops, a missing report or parasitics file, an unread line or an infinite slack (no constrained path at a corner) make the bench exit with an error.
@@ -735,6 +737,8 @@ The flow is the bench `flow` of the sign-off run, with no corners, since it time
 | core_area_um2 | recorded | 765.9 um2 |
 | die_area_um2 | recorded | 1017 um2 |
 | utilisation_pct | recorded | 44.37 % |
+
+With bias_rdy, `make flow` on commit 91e94cf (whose rtl/ and flow/ are those of commit 042a239) gave setup slack of 1005.4 ps (slow) and 1326.1 ps (fast), hold slack of 37.8 and 18.9 ps and no violation, with 2,609 cells after synthesis and 3,198 in the finished block (339.0 um2 of cells, 44.35 % of the core), in 562 CPU seconds. The table and the counts below are from before bias_rdy.
 
 Synthesis gave 2,625 cells of 311.3 um2, 259 of them flip-flops (DFFASRHQNx1). The finished block is 31.89 um square and holds 3,209 cells without fill: 1,503 gates, 748 inverters, 259 flip-flops, 260 tie cells, 256 tap cells, 150 repair buffers and 33 clock buffers and inverters. 259 of the tie cells hold the unused asynchronous set or reset input of a flip-flop. At both corners the worst setup path is the wrap counter's on cnt_clk, and the worst path of the clk domain runs from COUNT_VH to the band search's bit register with 1103 ps (slow) and 2683 ps (fast) of slack.
 
@@ -844,7 +848,7 @@ The controller restarts on the edge that takes the write strobe, and reg_rdata i
 
 Further tests run the same library against a register block written in Python, outside the simulator: n of 0, 7, 32 and 255 returns 5 with no access, a STATUS of 0 returns 4 after exactly the count, N already in place takes the start bit alone, each controller error is returned after one poll, and a reset before the verdict leads to a second DIV_N write. One more test holds the header's register addresses, codes and SAUQPLL_POLLS against those of the tests.
 
-`make bringup` in a clean clone of commit 5efe172 passed all 42 tests in 7.4 CPU seconds (8.1 s elapsed, /usr/bin/time). Every case passed, in RTL simulation in Icarus around the time-stepped model. The table gives band, trim code and the cycles from the driver's restart to lock at each corner (from the case records of a second `make bringup` in the same clone with `BRINGUP_DIR` set). The driver read STATUS 153 to 237 times in these calls, at two reference cycles a read.
+`make bringup` in a clean clone of commit 5efe172 passed all 42 tests in 7.4 CPU seconds (8.1 s elapsed, /usr/bin/time). With bias_rdy and the bias_timeout case, `make bringup` on commit 39ea629 in this worktree passed all 44 tests (9.4 s by pytest's count). Every case passed, in RTL simulation in Icarus around the time-stepped model. The table gives band, trim code and the cycles from the driver's restart to lock at each corner (from the case records of a second `make bringup` in the same clone with `BRINGUP_DIR` set). The driver read STATUS 153 to 237 times in these calls, at two reference cycles a read.
 
 | Corner | N = 14 | N = 15 | N = 16 | N = 17 | N = 18 |
 |---|---|---|---|---|---|
