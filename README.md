@@ -429,7 +429,7 @@ The loop models are the Python package `model/`, which reads one parameter file 
 | File | Content |
 |---|---|
 | model/params.py | `load(path)` and `check(dict)`: a parameter file against its schema; a missing key or a bad value raises `ParameterError` |
-| model/timestep.py | `Pll(params, substeps=16)`, `Controls`, `Observation`: the loop one reference cycle a step; `Pll.environment(vdd=, temp=)` |
+| model/timestep.py | `Pll(params, substeps=16, cold=False)`, `Controls`, `Observation`: the loop one reference cycle a step; `Pll.environment(vdd=, temp=)`; `Pll.bias_plan`, bias_rdy against the edge from reset release in place of the start-up's |
 | model/sequencer.py | the controller's sequence as a generator of `Controls`, `run(pll, N, G, DRIFT, cycles)`, the trim and margin arithmetic, the reset values of GAIN and DRIFT |
 | model/loop.py | `Loop`: open-loop gain, `closed(f)` (H), `error(f)` (1 - H), bandwidth, peaking, crossover, phase margin and the phase-step response |
 | model/phasestep.py | `Step` and `response(step, cycles)`: the phase error at each reference edge after a phase step, with the pump switched at the detector's edges; `normalised` and `agreement` for model_agreement, `decay` and `decay_agreement` for model_decay |
@@ -460,7 +460,7 @@ The ring runs at f(band, vctrl) times 1 + a (T - T0) + b (vdd - vdd0), where a a
 
 The sequencer follows the controller RTL cycle for cycle. The controls of each model step are the controller's outputs after that step's reference edge, counted from reset release. The reset synchroniser leaves the outputs at their reset values over the first two edges. The bias wait ends on its 25th edge, or later on the first edge that finds bias_rdy high through its two flops, which is the level of two edges before, and that edge starts the first search window. bias_rdy comes from the model's observations, so the sequencer waits, times out and returns to the bias wait exactly as the RTL does. A loss of lock holds C1 at vm for 128 cycles before the bracket. The window timing, the bracket's verdict and the division are those of the Controller section (Sequence), so without a moved band the loop is released after edge 258. lock_sample passes two flops, so the lock counter sees each cycle's sample three edges later, and lock is declared on the edge that brings the 32nd clean sample in a row. lock_us is the time from reset release to that edge, on a cold bias where the parameter file holds its start-up. LOCK_CYCLES reads 3 less, because it leaves out the synchroniser's two edges and the lock edge itself.
 
-The model bench (`python3 benches/pll.py model`, `make model CORNER=X`) runs the loop bench's pump DC run and calibration functions at its corner: taps, band search at vm, bracket at vl and vh for N = 14 to 18 and all three taps of every bracketed band. It adds a short form of the lock-window sweep, with a 1 ns cycle and the feedback edge 40 to 95 ps early and late in 5 ps steps, where the reset pulse is the mean width of up and dn in the second cycle at zero offset. The tap source comes from one ngspice session with the bias block, the loop filter with cal_en at 1 and the ring at rest on vctrl. For each tap an AC current goes into vctrl, and the resistance and capacitance seen there are read at the frequency where they form their pole (44 to 305 MHz over the corners). Below about 5 MHz the tap regulator adds a slow share to the resistance (4.6 against 3.5 kohm at vl, tt), but it carries little charge. A step from vl to vh on the bias block and filter alone, without the ring, settled with a time constant of 2.1 ns and stood 0.06 mV from vh 14 ns later, where the 5.51 kohm that the AC run gives at vh times C2 alone gives 2.04 ns (schematic design runs at tt on commit 5bd6300). The hold path comes from a run of the bias block and the filter alone, with C1 set 85 mV under vm and cal_en rising with vm selected after 1 ns. An exponential fitted to C1's offset from 80 % down to 10 % of its start gives (ladder_ohm + hold_ohm) C1, and vm's move against C1's offset over the same span gives the ladder's share. It also adds three kicked ring runs of 8 ns, as long as the calibration's, in the band of N = 16 with vctrl held where that band runs at 4 GHz. They run with the whole deck at 0 C and 0.665 V, 105 C and 0.665 V, and 0 C and 0.735 V, and a plane through them gives the drift coefficients. The bench writes `$SIGNOFF_DIR/model_params.json` and then runs the models. For each modulus the time-stepped model runs the sequence from reset release, and the band that the sequence picks gives the trim as the controller computes it: counts over 32 cycles from the band's frequencies at vl and vh, rounded, and icp = round(G N / (count_vl - count_vh)). The linear loop runs at that code, the measured LSB, the gain of the band at its vctrl of lock, R1, C1 and C2 at the corner's spread and a 2 ns sampling delay. bw_min_mhz, bw_max_mhz and peaking_db are taken over N = 14 to 18 and lock_us is the longest lock time. A modulus that does not trim or lock leaves those four figures unprinted and is counted in model_failures.
+The model bench (`python3 benches/pll.py model`, `make model CORNER=X`) runs the loop bench's pump DC run and calibration functions at its corner: taps, band search at vm, bracket at vl and vh for N = 14 to 18 and all three taps of every bracketed band. It adds a short form of the lock-window sweep, with a 1 ns cycle and the feedback edge 40 to 95 ps early and late in 5 ps steps, where the reset pulse is the mean width of up and dn in the second cycle at zero offset. The tap source comes from one ngspice session with the bias block, the loop filter with cal_en at 1 and the ring at rest on vctrl. For each tap an AC current goes into vctrl, and the resistance and capacitance seen there are read at the frequency where they form their pole (44 to 305 MHz over the corners). Below about 5 MHz the tap regulator adds a slow share to the resistance (4.6 against 3.5 kohm at vl, tt), but it carries little charge. A step from vl to vh on the bias block and filter alone, without the ring, settled with a time constant of 2.1 ns and stood 0.06 mV from vh 14 ns later, where the 5.51 kohm that the AC run gives at vh times C2 alone gives 2.04 ns (schematic design runs at tt on commit 5bd6300). The hold path comes from a run of the bias block and the filter alone, with C1 set 85 mV under vm and cal_en rising with vm selected after 1 ns. An exponential fitted to C1's offset from 80 % down to 10 % of its start gives (ladder_ohm + hold_ohm) C1, and vm's move against C1's offset over the same span gives the ladder's share. It also adds three kicked ring runs of 8 ns, as long as the calibration's, in the band of N = 16 with vctrl held where that band runs at 4 GHz. They run with the whole deck at 0 C and 0.665 V, 105 C and 0.665 V, and 0 C and 0.735 V, and a plane through them gives the drift coefficients. The bench writes `$SIGNOFF_DIR/model_params.json` and then runs the models. It also runs the bias bench's start-up deck at its corner (Bias start-up below). For each modulus the time-stepped model runs the sequence from reset release on the cold bias, and the band that the sequence picks gives the trim as the controller computes it: counts over 32 cycles from the band's frequencies at vl and vh, rounded, and icp = round(G N / (count_vl - count_vh)). The linear loop runs at that code, the measured LSB, the gain of the band at its vctrl of lock, R1, C1 and C2 at the corner's spread and a 2 ns sampling delay. bw_min_mhz, bw_max_mhz and peaking_db are taken over N = 14 to 18 and lock_us is the longest lock time. A modulus that does not trim or lock leaves those four figures unprinted and is counted in model_failures.
 
 Every figure below is a model estimate, from `make -j2 params` on commit a3fba52 (model bench, parameters from schematic block runs). The CPU time is the bench's own `bench cpu` line, with two model benches and other ngspice runs on the machine.
 
