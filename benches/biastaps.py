@@ -204,6 +204,52 @@ def startup(header, netlist, folder, final, ramp, name, step=None):
     return int(delay <= SETTLE), delay * 1e9
 
 
+# the model's start-up: the deck above with reset released at the ramp's end.
+# The taps and iref go into its parameters as offsets from their operating
+# point, from the release to STARTUP_AFTER past the later of the ready and
+# settling times, every STARTUP_STEP.
+STARTUP_RAMP = RAMP
+STARTUP_RUN = 4e-6
+STARTUP_STEP = 8e-9
+STARTUP_AFTER = 400e-9
+
+
+def startup_table(time, wave, settled, ready, settle):
+    """The parameters' start-up section from a run whose time counts from
+    reset release; settled holds the taps and iref (A) of the operating point."""
+    end = min(max(ready, settle) + STARTUP_AFTER, float(time[-1]))
+    grid = np.arange(0.0, end + STARTUP_STEP / 2, STARTUP_STEP)
+    return {
+        "time_s": [round(float(value), 12) for value in grid],
+        "offset_v": {tap: [round(float(value), 7) for value in
+                           np.interp(grid, time, wave[f"v({tap})"]) - settled[tap]]
+                     for tap in STARTUP_TAPS},
+        "iref_share": [round(float(value), 6) for value in
+                       np.interp(grid, time, wave["i(vir)"]) / settled["iref"]],
+        "ready_s": ready, "settled_s": settle,
+        "source": f"bias bench start-up deck, {STARTUP_RAMP * 1e6:g} us ramp, ready by "
+                  + (READY_PROBE or "taps within 1 mV and iref within 1 %"),
+    }
+
+
+def startup_parameters(header, netlist, folder, vdd):
+    """The model's start-up section: the start-up deck at the corner, time
+    counted from the end of its ramp, against the operating point."""
+    point = operating_point(header, netlist, folder, vdd)
+    settled = {tap: point[tap] for tap in STARTUP_TAPS}
+    settled["iref"] = point["iref_ua"] * 1e-6
+    wave = startup_run(header, netlist, folder, STARTUP_RAMP, STARTUP_RAMP + STARTUP_RUN,
+                       "modelstart")
+    time = wave["time"] - STARTUP_RAMP
+    settle = settled_at(time, wave, settled)
+    ready = ready_at(time, wave, settled, vdd)
+    if settle is None or ready is None:
+        missing = "settled" if settle is None else "ready"
+        raise spicerun.SimulationError(f"the bias is not {missing} {STARTUP_RUN * 1e6:g} us "
+                                       "after the ramp")
+    return startup_table(time, wave, settled, max(ready, 0.0), max(settle, 0.0))
+
+
 def startups(header, netlist, folder, final):
     # the fast ramp and a slow one, where a start-up that keys on dv/dt would stay off
     fast_ok, fast_ns = startup(header, netlist, folder, final, RAMP, "biasstart")

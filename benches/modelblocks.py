@@ -325,49 +325,6 @@ def drift_span(params, band, vlock):
     return share * frequency / abs(ring.gain(band, vlock))
 
 
-# bias start-up: the bias bench's deck with the supply ramped over 1 us and
-# reset released at the ramp's end. The taps and iref go into the parameters
-# as offsets from their operating point, from the release to STARTUP_AFTER
-# past the later of the ready and settling times, every STARTUP_STEP.
-STARTUP_RAMP = biastaps.RAMP
-STARTUP_RUN = 4e-6
-STARTUP_STEP = 8e-9
-STARTUP_AFTER = 400e-9
-
-
-def startup_table(time, wave, settled, ready, settle):
-    """The parameters' start-up section from a run whose time counts from
-    reset release; settled holds the taps and iref (A) of the operating point."""
-    end = min(max(ready, settle) + STARTUP_AFTER, float(time[-1]))
-    grid = np.arange(0.0, end + STARTUP_STEP / 2, STARTUP_STEP)
-    return {
-        "time_s": [round(float(value), 12) for value in grid],
-        "offset_v": {tap: [round(float(value), 7) for value in
-                           np.interp(grid, time, wave[f"v({tap})"]) - settled[tap]]
-                     for tap in TAPS},
-        "iref_share": [round(float(value), 6) for value in
-                       np.interp(grid, time, wave["i(vir)"]) / settled["iref"]],
-        "ready_s": ready, "settled_s": settle,
-        "source": f"bias bench start-up deck, {STARTUP_RAMP * 1e6:g} us ramp, ready by "
-                  + (biastaps.READY_PROBE or "taps within 1 mV and iref within 1 %"),
-    }
-
-
-def bias_startup(header, netlist, folder, corner):
-    point = biastaps.operating_point(header, netlist, folder, corner.vdd)
-    settled = {tap: point[tap] for tap in TAPS}
-    settled["iref"] = point["iref_ua"] * 1e-6
-    wave = biastaps.startup_run(header, netlist, folder, STARTUP_RAMP,
-                                STARTUP_RAMP + STARTUP_RUN, "modelstart")
-    time = wave["time"] - STARTUP_RAMP
-    settle = biastaps.settled_at(time, wave, settled)
-    ready = biastaps.ready_at(time, wave, settled, corner.vdd)
-    if settle is None or ready is None:
-        raise measure.MeasureError(f"the bias is not {'settled' if settle is None else 'ready'} "
-                                   f"{STARTUP_RUN * 1e6:g} us after the ramp")
-    return startup_table(time, wave, settled, max(ready, 0.0), max(settle, 0.0))
-
-
 # the model bench
 
 def run(corner, folder, header, netlist, pump):
@@ -428,7 +385,7 @@ def run(corner, folder, header, netlist, pump):
         print(f"drift run: {temp:g} C, {supply:.3f} V: {value / 1e9:.5f} GHz", file=sys.stderr)
     params["drift"] = {"temp_coefficient": temp_coefficient,
                        "supply_coefficient": supply_coefficient}
-    params["startup"] = bias_startup(header, netlist, folder, corner)
+    params["startup"] = biastaps.startup_parameters(header, netlist, folder, corner.vdd)
     print(f"bias start-up: ready {params['startup']['ready_s'] * 1e9:.0f} ns, settled "
           f"{params['startup']['settled_s'] * 1e9:.0f} ns after the ramp", file=sys.stderr)
     params = model_params.check(params)

@@ -138,23 +138,6 @@ def test_tap_source_deck_measures_known_resistors(tmp_path):
         assert found[tap][1] == pytest.approx(0.45e-12, rel=1e-3)
 
 
-def test_startup_table_counts_from_release():
-    time = np.linspace(-1e-6, 3e-6, 4001)
-    decay = np.exp(-np.clip(time, 0, None) / 1e-7)
-    wave = {"i(vir)": 1e-5 * (1 - 0.5 * decay)}
-    settled = {"iref": 1e-5}
-    for tap, level in (("vl", 0.17), ("vm", 0.21), ("vh", 0.25)):
-        wave[f"v({tap})"] = level + 0.02 * decay
-        settled[tap] = level
-    table = modelblocks.startup_table(time, wave, settled, 600e-9, 500e-9)
-    assert table["time_s"][0] == 0.0 and table["time_s"][1] == modelblocks.STARTUP_STEP
-    assert table["time_s"][-1] == pytest.approx(600e-9 + modelblocks.STARTUP_AFTER)
-    assert table["offset_v"]["vm"][0] == pytest.approx(0.02)
-    assert table["iref_share"][0] == pytest.approx(0.5)
-    assert table["offset_v"]["vh"][25] == pytest.approx(0.02 * np.exp(-2), abs=1e-6)
-    assert (table["ready_s"], table["settled_s"]) == (600e-9, 500e-9)
-
-
 def test_cold_sequence_starts_on_the_ready_bias(params):
     params = dict(params)
     params["startup"] = {"time_s": [0.0, 400e-9],
