@@ -301,7 +301,7 @@ In the sign-off run named under Results the worst seeds gave a vl margin of 8.7 
 
 The start-up lifter on vb has 24 fins. With 2 fins the reference reached 90 % of its current 1168 ns after the end of the 1 us ramp with tt devices at 0 C and R and C at +20 %, and 1351 ns with ss devices there, because the shunt, turned fully on by the still starved comparator, took the lifter's current. With 24 fins the slowest start in the sign-off run was 736 ns (ss), and 752 ns over the 32 crossings of `doc/crossings_bias.rst`.
 
-The start-up time is the time from the end of a ramp until the reference current last rises through 90 % of its operating-point value, read on the time points of the run. The 1 us ramp runs at a largest step of 1 ns. The 100 us ramp runs at a largest step of 20 ns, and where the reference is not up by the end of that ramp it runs again at 1 ns, which gives the figure. In the bias bench's runs on commit a34b435 (schematic, `signoff sim` at the five corners) the reference was up 30 to 41 us before the end of the slow ramp at every corner, within 0.02 us of the 1 ns runs on commit cd5dd99, so no 1 ns run was needed and every figure of the bench stayed the same.
+The start-up time is the time from the end of a ramp until the reference current last rises through 90 % of its operating-point value, read on the time points of the run. The 1 us ramp runs at a largest step of 1 ns, and the same deck, run to 4 us after the ramp, gives the model its bias start-up (Model, Bias start-up). The 100 us ramp runs at a largest step of 20 ns, and where the reference is not up by the end of that ramp it runs again at 1 ns, which gives the figure. In the bias bench's runs on commit a34b435 (schematic, `signoff sim` at the five corners) the reference was up 30 to 41 us before the end of the slow ramp at every corner, within 0.02 us of the 1 ns runs on commit cd5dd99, so no 1 ns run was needed and every figure of the bench stayed the same.
 
 ### Calibration hand-over
 
@@ -520,7 +520,7 @@ The table is from the model bench at each corner, one at a time (`signoff sim si
 | ss_cold | 717 | 10.8 | 2.408 | 1.580 | 0.628 | 2.920 | 184.0 | 15, 16, 18 |
 | ss_lowrc | 562 | 9.8 | 1.900 | 1.416 | 0.564 | 1.460 | 5.1 | 15 |
 
-The search starts two to three edges after the ready time, because bias_rdy passes two flops and is sampled on the reference edges. From there the counts run on taps within 0.67 mV of their level at every corner. With the 25-cycle wait alone the first counts run on taps up to 184 mV off (ss_cold), and the band or the code changes at every corner. The lock figures on a settled bias are those of the sign-off run named under Results, so the cold start adds the bias's ready time and nothing else. At ss the taps settle 1713 ns after the ramp and the rest of the sequence to lock takes up to 1.83 us, so lock_us misses the 3 us of lock_time there (signoff/pending). The start-up deck and the settled bias's second set of lock runs add about 3 CPU seconds a corner. The bench took 267 (ss) to 346 (ss_lowrc) CPU seconds a corner in these runs, beside other work on the machine.
+The search starts two to three edges after the ready time, because bias_rdy passes two flops and is sampled on the reference edges. From there the counts run on taps within 0.67 mV of their level at every corner. With the 25-cycle wait alone the first counts run on taps up to 184 mV off (ss_cold), and the band or the code changes at every corner. The lock figures on a settled bias are those of the sign-off run named under Results, so the cold start adds the bias's ready time and nothing else. At ss the taps settle 1713 ns after the ramp and the rest of the sequence to lock takes up to 1.83 us, so lock_us misses the 3 us of lock_time there (signoff/pending). The start-up deck and the settled bias's second set of lock runs add about 3 CPU seconds a corner. The model bench on commit 56c413d, where the start-up functions moved beside the deck in `benches/biastaps.py`, gave the same figures at tt (`signoff sim`, the only corner run again). The bench took 267 (ss) to 346 (ss_lowrc) CPU seconds a corner in these runs, beside other work on the machine.
 
 #### Model against transistors
 
