@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/sauqpll.toml
 CORNER ?= tt
 
-.PHONY: sim test unit signoff osc bias calhandover loop-two loop-whole pump lock clean divider prescaler phases crossings lockwindow model params mromodel logic logic-synth flow jitter acquire bringup bringup-lib datasheet datasheet-check record wireload plots layout-plot power release
+.PHONY: sim test unit signoff osc bias calhandover loop-two loop-whole pump lock clean divider divider-check prescaler phases crossings lockwindow model params mromodel logic logic-synth flow flow-synth jitter acquire bringup bringup-lib datasheet datasheet-check record wireload plots layout-plot power release
 
 # closed loop on transistors at one corner
 sim:
@@ -24,6 +24,13 @@ divider:
 prescaler:
 	$(SIGNOFF) sim $(CONFIG) prescaler --corner $(CORNER)
 
+# counts at tt on both sides of the range extension's boundary, a short own
+# test for a fault planted in the divider
+divider-check:
+	rm -rf build/divider-check
+	mkdir -p build/divider-check
+	SIGNOFF_DIR=$(CURDIR)/build/divider-check $(PYTHON) benches/divider.py --corner tt --moduli 15 16 --check
+
 phases:
 	$(SIGNOFF) sim $(CONFIG) phases --corner $(CORNER)
 
@@ -43,6 +50,18 @@ logic-synth:
 flow:
 	mkdir -p build/flow
 	SIGNOFF_DIR=$(CURDIR)/build/flow $(PYTHON) benches/flow.py
+
+# the controller's synthesis in the stock flow and its setup slack at the
+# standard cells' corners with no wire load, a few CPU seconds
+FLOW_SYNTH_DIR ?= build/flow-synth
+flow-synth:
+	rm -rf $(FLOW_SYNTH_DIR)
+	mkdir -p $(FLOW_SYNTH_DIR)
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+		WORK_HOME=$(abspath $(FLOW_SYNTH_DIR)) NUM_CORES=1 synth > $(FLOW_SYNTH_DIR)/synth.log 2>&1
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+		WORK_HOME=$(abspath $(FLOW_SYNTH_DIR)) NUM_CORES=1 run RUN_SCRIPT=$(CURDIR)/flow/synth_slack.tcl \
+		> $(FLOW_SYNTH_DIR)/slack.log 2>&1; status=$$?; grep "^synthesis" $(FLOW_SYNTH_DIR)/slack.log; exit $$status
 
 model:
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)

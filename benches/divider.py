@@ -125,6 +125,8 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", help="a corner of the locked table, outside signoff")
     parser.add_argument("--moduli", type=int, nargs="+", default=MODULI)
+    parser.add_argument("--check", action="store_true",
+                        help="exit non-zero where a count is wrong, as an own test")
     arguments = parser.parse_args()
 
     corner = spicerun.current_corner(arguments.corner)
@@ -142,6 +144,9 @@ def main():
     print(f"count_errors = {sum(errors.values())}")
     for modulus, wrong in errors.items():
         print(f"errors_n{modulus:02d} = {wrong}")
+    if arguments.check and sum(errors.values()):
+        print("divider counts wrong", file=sys.stderr)
+        sys.exit(1)
 
 
 if __name__ == "__main__":

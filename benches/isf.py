@@ -384,12 +384,9 @@ def own_folder(folder):
 
 
 def run_all(jobs, folder):
-    """Run (deck, name) pairs, two at a time."""
-    from concurrent.futures import ThreadPoolExecutor
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        futures = [pool.submit(spicerun.run, deck, folder, name) for deck, name in jobs]
-        for future in futures:
-            future.result()
+    """Run (deck, name) pairs one after the other."""
+    for deck, name in jobs:
+        spicerun.run(deck, folder, name)
 
 
 def kicked_nodes(band):

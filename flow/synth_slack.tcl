@@ -1,0 +1,18 @@
+# worst slacks of the mapped netlist at both library corners, before
+# placement, so with no wire load
+
+source $::env(SCRIPTS_DIR)/load.tcl
+load_design 1_synth.odb 1_synth.sdc
+
+set failed 0
+foreach corner $::env(CORNERS) {
+  set setup [worst_slack -max -corner $corner]
+  set hold [worst_slack -min -corner $corner]
+  puts "synthesis setup_slack_${corner}_ps = $setup"
+  puts "synthesis hold_slack_${corner}_ps = $hold"
+  if { $setup < 0 } {
+    puts "synthesis setup slack negative at the $corner corner"
+    set failed 1
+  }
+}
+exit $failed
