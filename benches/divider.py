@@ -145,7 +145,7 @@ def main():
     for modulus, wrong in errors.items():
         print(f"errors_n{modulus:02d} = {wrong}")
     if arguments.check and sum(errors.values()):
-        print("divider counts wrong", file=sys.stderr)
+        print("divider counts wrong")
         sys.exit(1)
 
 
