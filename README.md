@@ -168,6 +168,8 @@ Each bench prints its own CPU time and that of its simulations on stderr (`bench
 
 The whole `.ci/run` on commit 265bf6b took 51.2 minutes on eight cores and 284.7 CPU minutes (user and system time of the run, the package install and the unit tests included). The release run took 239.9 CPU minutes in 80 minutes with five benches at a time. The same decks took 10 to 25 % more in the first than in the second, because of the machine's load, and the earlier run on commit fbe8061, with no other work on the machine and without the flow, took 229.7 CPU minutes. The flow bench and its planted fault add 18 to 21 CPU minutes. Either way the run is over the 200 CPU minutes that a 2-core machine allows in its 120 minutes, so the item stands in `signoff/pending` (cpu_budget). The loop (3 ps steps over a 60 ns warm-up and 200 ns after release), the phases bench (60 seeded runs a corner), the oscillator bench and the model bench (the calibration of every modulus, then the jitter runs) take most of it. The oscillator, phases, prescaler, hand-over and divider benches take their largest time step on nearly every time point, and their figures move with the step and the length of their runs at the printed resolution, so their CPU can fall only where runs are repeated.
 
+Since that run the planted faults divider_n4_polarity and ctrl_prescaler_period are caught by own tests in place of reruns of their benches (Divider and Controller layout, below). `make divider-check` took 25 CPU seconds on a clean copy and 23 on a patched one against the 7.5 CPU minutes of the divider bench's rerun at the five corners, and `make flow-synth` 27 CPU seconds against the 10.3 of the flow's rerun. With each run once clean and once patched, that would have taken the run on commit 265bf6b from 284.7 to about 268.6 CPU minutes (an estimate from those runs, not a whole run). The jitter estimate, which the model bench calls, runs its decks one after the other, where it ran two at a time. That leaves its CPU as it was, and the model bench's 76 figures at tt and ss_cold were those of the run on commit 265bf6b (`signoff sim` on commits 7cb6346 and 872e3c4, 286 and 282 CPU seconds).
+
 ## Sign-off
 
 The project needs the `signoff` command, which judges the benches against the specification's rows at the locked corners. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
@@ -332,6 +334,8 @@ In the sign-off run named under Results every seed of every corner reached its t
 ### Divider
 
 `benches/divider.py` drives the divider from a 4.95 GHz sine (10 % above the top of the range) through a copy of the buffer's taper into 20 fF, with fb loaded by the phase detector, and counts the input edges in four feedback frames at each of the moduli 8, 14 to 18 and 31. The supply ramps from 0 V, because the chain's dynamic nodes float at DC. `count_errors` is the number of frames whose count differs from the modulus.
+
+The planted fault divider_n4_polarity is caught by an own test, `make divider-check`, in place of a rerun of the whole bench at the five corners. It runs the bench at tt with the moduli 15 and 16 alone, on both sides of the range extension, and `--check` makes it print `divider counts wrong` and fail where any frame's count is wrong. On a clean copy of commit 25d6207 (schematic) every frame counted right in 25 CPU seconds, and on the patched copy all eight frames were wrong (modulus 16 divided by 8).
 
 ### Prescaler
 
@@ -687,7 +691,7 @@ On commit f092f7b, with the parameter files of commit d2396c5 that carry the hol
 
 Cells and nets carry a derate of 5 % early and late, every input is driven by a BUFx2 and the hold repair keeps 20 ps of margin. After OpenRCX has extracted the routed design with the platform's rules, the final report sources `flow/figures.tcl`, which writes the worst setup and hold slack at each corner with both corners loaded. The bench prints those, the router's violation count from its metrics (checked against the last count in its log) and the size of the block. A flow that stops, a missing report or parasitics file, an unread line or an infinite slack (no constrained path at a corner) make the bench exit with an error.
 
-The flow is the bench `flow` of the sign-off run, with no corners, since it times the standard cells' own slow and fast libraries, and its planted fault ctrl_prescaler_period is entered with it. The figures below come from `make flow` on a clean clone of commit f092f7b, with the hold of state 7 in the RTL (routed layout with extracted parasitics, timed by the flow's own OpenSTA). It took 543 CPU seconds (the bench's line), 376 of them in the detailed router, on a machine shared with other runs. The sign-off run on commit 265bf6b (Results) gave the same slacks, violations and cells, in 666 CPU seconds. The release run on commit 5442fe4, before the hold, gave setup slack of 1036.1 ps (slow) and 1327.0 ps (fast), hold slack of 31.9 and 17.8 ps and no violation with 3,219 cells, in 546 CPU seconds, as the first run of the script on commit 11d025b had.
+The flow is the bench `flow` of the sign-off run, with no corners, since it times the standard cells' own slow and fast libraries. The figures below come from `make flow` on a clean clone of commit f092f7b, with the hold of state 7 in the RTL (routed layout with extracted parasitics, timed by the flow's own OpenSTA). It took 543 CPU seconds (the bench's line), 376 of them in the detailed router, on a machine shared with other runs. The sign-off run on commit 265bf6b (Results) gave the same slacks, violations and cells, in 666 CPU seconds. The release run on commit 5442fe4, before the hold, gave setup slack of 1036.1 ps (slow) and 1327.0 ps (fast), hold slack of 31.9 and 17.8 ps and no violation with 3,219 cells, in 546 CPU seconds, as the first run of the script on commit 11d025b had.
 
 | Figure | Row | Value |
 |---|---|---|
@@ -709,7 +713,9 @@ Synthesis gave 2,625 cells of 311.3 um2, 259 of them flip-flops (DFFASRHQNx1). T
 
 The picture is the flow's own drawing of the finished block (`final_all.webp.png` of its final report), shrunk by `make layout-plot` from a `make flow` run on commit 52417f1, before the hold (whose rtl/ and flow/ are those of commit 5442fe4).
 
-The planted fault ctrl_prescaler_period (`tests/faults/ctrl_prescaler_period.patch`, a `[[fault]]` of the sign-off run) constrains cnt_clk at the oscillator's own period of 200 ps, as if the divide by 8 were left out. slack_setup_slow must then fail. In the release run on commit 5442fe4 its rerun gave setup_slack_slow_ps = -361.1 and setup_slack_fast_ps = -71.2, both on the wrap counter, with the hold rows met, so the fault was caught, in 538 CPU seconds. The first run of the patch, on commit ebf63fc, gave the same slacks.
+The planted fault ctrl_prescaler_period (`tests/faults/ctrl_prescaler_period.patch`, a `[[fault]]` of the sign-off run) constrains cnt_clk at the oscillator's own period of 200 ps, as if the divide by 8 were left out. In the release run on commit 5442fe4 the flow's rerun on the patched copy gave setup_slack_slow_ps = -361.1 and setup_slack_fast_ps = -71.2, both on the wrap counter, with the hold rows met, in 538 CPU seconds. The first run of the patch, on commit ebf63fc, gave the same slacks.
+
+The fault is now caught by an own test, `make flow-synth`, in place of a rerun of the whole flow. It runs the stock flow's synthesis alone and `flow/synth_slack.tcl`, which loads the mapped netlist with the SDC and both library corners and fails where the setup slack at a corner is negative or no path is constrained. With no placement there is no wire load. On a clean copy of commit 872e3c4 it gave setup slack of 1060.4 ps (slow) and 1330.2 ps (fast) and hold slack of 43.1 and 6.8 ps in 27 CPU seconds, and on the patched copy -339.6 and -69.8 ps, so it printed `synthesis setup slack negative at the slow corner` and failed.
 
 ### Jitter estimate
 
