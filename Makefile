@@ -52,7 +52,7 @@ flow:
 	SIGNOFF_DIR=$(CURDIR)/build/flow $(PYTHON) benches/flow.py
 
 # the controller's synthesis in the stock flow and its setup slack at the
-# standard cells' corners with no wire load, a few CPU seconds
+# standard cells' corners with no wire load, about half a CPU minute
 FLOW_SYNTH_DIR ?= build/flow-synth
 flow-synth:
 	rm -rf $(FLOW_SYNTH_DIR)
