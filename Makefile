@@ -100,17 +100,17 @@ clean:
 # the whole transistor loop at any corner, for the record
 loop-whole:
 	mkdir -p build/loop-whole/$(CORNER)
-	SIGNOFF_DIR=$(CURDIR)/build/loop-whole/$(CORNER) $(PYTHON) benches/pll.py loop --form whole --corner $(CORNER) $(LOOP_FLAGS)
+	SIGNOFF_DIR=$(CURDIR)/build/loop-whole/$(CORNER) $(PYTHON) benches/loopbench.py --form whole --corner $(CORNER) $(LOOP_FLAGS)
 
 # the pump's currents at the taps, its lsb and compliance, at any corner
 pump:
 	mkdir -p build/pump/$(CORNER)
-	SIGNOFF_DIR=$(CURDIR)/build/pump/$(CORNER) $(PYTHON) benches/pll.py pump --corner $(CORNER)
+	SIGNOFF_DIR=$(CURDIR)/build/pump/$(CORNER) $(PYTHON) benches/pumpbench.py --corner $(CORNER)
 
 # settling run with a behavioural ring and divider, and ten cycles on transistors
 loop-two:
 	mkdir -p build/loop-two/$(CORNER)
-	SIGNOFF_DIR=$(CURDIR)/build/loop-two/$(CORNER) $(PYTHON) benches/pll.py loop --form two --corner $(CORNER)
+	SIGNOFF_DIR=$(CURDIR)/build/loop-two/$(CORNER) $(PYTHON) benches/loopbench.py --form two --corner $(CORNER)
 
 # the short benches at the crossings of process, supply, temperature and
 # passives, into doc/crossings.rst; hours of CPU, so not part of make test

@@ -417,5 +417,7 @@ of the bias and loop filter alone at a loss of lock and at a cold start.
      - benches/pll.py holds three benches in an import circle of seven
        modules
      - none
-     - not built
-     - pending: bench_modules
+     - the loop, model and pump benches each have an entry script
+       (loopbench.py, modelbench.py, pumpbench.py) over the shared loop
+       pieces left in pll.py, and no bench module imports an entry script
+     - tests/test_bench_imports.py

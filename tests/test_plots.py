@@ -154,7 +154,7 @@ def test_missing_model_parameters(tmp_path):
 def test_crashed_bench_is_refused(tmp_path):
     path = tmp_path / "command.log"
     path.write_text((CASES / "loop.log").read_text().split("agree ")[0]
-                    + "Traceback (most recent call last):\n  File \"benches/pll.py\", line 950\n"
+                    + "Traceback (most recent call last):\n  File \"benches/loopbench.py\", line 150\n"
                     + "ModuleNotFoundError: No module named 'scipy'\n")
     with pytest.raises(plots.PlotError, match="stopped on ModuleNotFoundError"):
         plots.Log(path)

@@ -7,12 +7,12 @@ cell = ["bias", "mro_cell"]
 
 [[bench]]
 name = "model"
-command = "python3 benches/pll.py model"
+command = "python3 benches/modelbench.py"
 cell = ["bias", "mro_cell", "cp"]
 
 [[bench]]
 name = "loop"
-command = "python3 benches/pll.py loop"
+command = "python3 benches/loopbench.py"
 cell = ["bias", "mro_cell", "cp"]
 
 [[bench]]

@@ -361,7 +361,7 @@ The controller reads a count as eight times the wraps plus the three bits after 
 
 ### Loop
 
-`benches/pll.py` first does on the ring and its bias what calibration does at N = 16: a binary band search at vm and a bracket at vl and vh, both between the taps that the transistor bias block gives at that corner, and a DC run of the pump at code 64 for its LSB, its up and down mismatch at the taps and its droop at 0.15 and 0.45 V. The trim code follows as icp = 2 pi fc N / (R1 |Kvco| LSB) with fc = 9 MHz, R1 = 8 kohm times rscale, the LSB measured at that corner and the gain of the bracketed band. The range of the trim over N = 14 to 18 and the moduli that no band brackets are the model bench's figures (icp_code_min, icp_code_max, icp_moduli_missing), from the controller's own arithmetic.
+The loop bench (`benches/loopbench.py`, over the shared pieces in `benches/pll.py`) first does on the ring and its bias what calibration does at N = 16: a binary band search at vm and a bracket at vl and vh, both between the taps that the transistor bias block gives at that corner, and a DC run of the pump at code 64 for its LSB, its up and down mismatch at the taps and its droop at 0.15 and 0.45 V. The trim code follows as icp = 2 pi fc N / (R1 |Kvco| LSB) with fc = 9 MHz, R1 = 8 kohm times rscale, the LSB measured at that corner and the gain of the bracketed band. The range of the trim over N = 14 to 18 and the moduli that no band brackets are the model bench's figures (icp_code_min, icp_code_max, icp_moduli_missing), from the controller's own arithmetic.
 
 The loop then runs at N = 16. A 60 ns warm-up with the pump code at zero, the reference held low and vctrl held by a bench source lets the ring, its buffers and vb settle from the operating point. vctrl and C1 are preset for the drift still to come and for the offset that lets a 40 ps phase step excite no slow closed-loop mode, and one probe of 9.5 ns from the warm-up's last state, with vctrl still held and a secant step where needed, brings the ring within 1e-4 of its aim. The loop goes on from the probe's last state. The bias block starts from its own operating point, solved with no shunt, because the loop deck's shunt puts vb 2 to 3.5 mV off and from there vb still fell about 14 uV/ns 60 ns into the warm-up at ss. The reference, a pulse source with 20 ps edges through two inverters, is placed 40 ps ahead of the next feedback edge, and the pump code ramps on over the 0.5 ns before a point 2 ns ahead of that edge. The run goes on 200 ns after release at a 3 ps maximum step, and the bench prints the warm-up's drift over its last 8 ns (warm_drift_ppm) and the static offset as recorded figures.
 
@@ -395,7 +395,7 @@ At tt the transistor loop locked 171 reference cycles (684 ns) after release, ag
 
 ### Pump
 
-The pump bench (`python3 benches/pll.py pump`) runs the loop bench's pump DC run and then the pump's current DAC one bit at a time (`benches/pumpbits.py`). The output is held by a source swept from 0.15 to 0.45 V, and each of the codes 1, 2, 4 to 64, 127 and 0 runs with up on, with dn on and with both legs idle. A leg's current is its run less the idle run of the same code, read at vm, less its own current at code 0. A bit's weight error is its current against 2^k times the leg's LSB at code 64, the LSB that the loop and model benches take. `bit_weight_err_pct` is the largest over bits 0 to 5 and both legs, held by the own row pump_bit_weight (at most 15 %), and code 127 against 127 LSB is printed as `full_scale_err_pct` and not gated. The model's bandwidth takes the pump current as code times that LSB, so a bit whose weight is off moves the bandwidth of every code that uses it. `python3 benches/pumpbits.py --corner C --codes ...` prints chosen codes against code times LSB, measured and summed from the bits' errors.
+The pump bench (`python3 benches/pumpbench.py`, `make pump CORNER=X`) runs the loop bench's pump DC run and then the pump's current DAC one bit at a time (`benches/pumpbits.py`). The output is held by a source swept from 0.15 to 0.45 V, and each of the codes 1, 2, 4 to 64, 127 and 0 runs with up on, with dn on and with both legs idle. A leg's current is its run less the idle run of the same code, read at vm, less its own current at code 0. A bit's weight error is its current against 2^k times the leg's LSB at code 64, the LSB that the loop and model benches take. `bit_weight_err_pct` is the largest over bits 0 to 5 and both legs, held by the own row pump_bit_weight (at most 15 %), and code 127 against 127 LSB is printed as `full_scale_err_pct` and not gated. The model's bandwidth takes the pump current as code times that LSB, so a bit whose weight is off moves the bandwidth of every code that uses it. `python3 benches/pumpbits.py --corner C --codes ...` prints chosen codes against code times LSB, measured and summed from the bits' errors.
 
 The figures below come from `signoff sim signoff/sauqpll.toml pump` at each corner on commit 247d207 (schematic). The largest errors lie on bits 0 to 2, and bit 5 is within 2.4 % at every corner. At 105 C (ss, ss_lowrc) each leg gives 59 to 78 nA at code 0 and bit 0 reads low on both legs, while at 0 and 25 C every bit reads high.
 
@@ -458,7 +458,7 @@ The ring runs at f(band, vctrl) times 1 + a (T - T0) + b (vdd - vdd0), where a a
 
 The sequencer follows the controller RTL cycle for cycle. The controls of each model step are the controller's outputs after that step's reference edge, counted from reset release. The reset synchroniser leaves the outputs at their reset values over the first two edges, and the 25th edge of the bias wait starts the first search window. A loss of lock holds C1 at vm for 128 cycles before the bracket. The window timing, the bracket's verdict and the division are those of the Controller section (Sequence), so without a moved band the loop is released after edge 258. lock_sample passes two flops, so the lock counter sees each cycle's sample three edges later, and lock is declared on the edge that brings the 32nd clean sample in a row. lock_us is the time from reset release to that edge. LOCK_CYCLES reads 3 less, because it leaves out the synchroniser's two edges and the lock edge itself.
 
-The model bench (`python3 benches/pll.py model`, `make model CORNER=X`) runs the loop bench's pump DC run and calibration functions at its corner: taps, band search at vm, bracket at vl and vh for N = 14 to 18 and all three taps of every bracketed band. It adds a short form of the lock-window sweep, with a 1 ns cycle and the feedback edge 40 to 95 ps early and late in 5 ps steps, where the reset pulse is the mean width of up and dn in the second cycle at zero offset. The tap source comes from one ngspice session with the bias block, the loop filter with cal_en at 1 and the ring at rest on vctrl. For each tap an AC current goes into vctrl, and the resistance and capacitance seen there are read at the frequency where they form their pole (44 to 305 MHz over the corners). Below about 5 MHz the tap regulator adds a slow share to the resistance (4.6 against 3.5 kohm at vl, tt), but it carries little charge. A step from vl to vh on the bias block and filter alone, without the ring, settled with a time constant of 2.1 ns and stood 0.06 mV from vh 14 ns later, where the 5.51 kohm that the AC run gives at vh times C2 alone gives 2.04 ns (schematic design runs at tt on commit 5bd6300). The hold path comes from a run of the bias block and the filter alone, with C1 set 85 mV under vm and cal_en rising with vm selected after 1 ns. An exponential fitted to C1's offset from 80 % down to 10 % of its start gives (ladder_ohm + hold_ohm) C1, and vm's move against C1's offset over the same span gives the ladder's share. It also adds three kicked ring runs of 8 ns, as long as the calibration's, in the band of N = 16 with vctrl held where that band runs at 4 GHz. They run with the whole deck at 0 C and 0.665 V, 105 C and 0.665 V, and 0 C and 0.735 V, and a plane through them gives the drift coefficients. The bench writes `$SIGNOFF_DIR/model_params.json` and then runs the models. For each modulus the time-stepped model runs the sequence from reset release, and the band that the sequence picks gives the trim as the controller computes it: counts over 32 cycles from the band's frequencies at vl and vh, rounded, and icp = round(G N / (count_vl - count_vh)). The linear loop runs at that code, the measured LSB, the gain of the band at its vctrl of lock, R1, C1 and C2 at the corner's spread and a 2 ns sampling delay. bw_min_mhz, bw_max_mhz and peaking_db are taken over N = 14 to 18 and lock_us is the longest lock time. A modulus that does not trim or lock leaves those four figures unprinted and is counted in model_failures.
+The model bench (`python3 benches/modelbench.py`, `make model CORNER=X`) runs the loop bench's pump DC run and calibration functions at its corner: taps, band search at vm, bracket at vl and vh for N = 14 to 18 and all three taps of every bracketed band. It adds a short form of the lock-window sweep, with a 1 ns cycle and the feedback edge 40 to 95 ps early and late in 5 ps steps, where the reset pulse is the mean width of up and dn in the second cycle at zero offset. The tap source comes from one ngspice session with the bias block, the loop filter with cal_en at 1 and the ring at rest on vctrl. For each tap an AC current goes into vctrl, and the resistance and capacitance seen there are read at the frequency where they form their pole (44 to 305 MHz over the corners). Below about 5 MHz the tap regulator adds a slow share to the resistance (4.6 against 3.5 kohm at vl, tt), but it carries little charge. A step from vl to vh on the bias block and filter alone, without the ring, settled with a time constant of 2.1 ns and stood 0.06 mV from vh 14 ns later, where the 5.51 kohm that the AC run gives at vh times C2 alone gives 2.04 ns (schematic design runs at tt on commit 5bd6300). The hold path comes from a run of the bias block and the filter alone, with C1 set 85 mV under vm and cal_en rising with vm selected after 1 ns. An exponential fitted to C1's offset from 80 % down to 10 % of its start gives (ladder_ohm + hold_ohm) C1, and vm's move against C1's offset over the same span gives the ladder's share. It also adds three kicked ring runs of 8 ns, as long as the calibration's, in the band of N = 16 with vctrl held where that band runs at 4 GHz. They run with the whole deck at 0 C and 0.665 V, 105 C and 0.665 V, and 0 C and 0.735 V, and a plane through them gives the drift coefficients. The bench writes `$SIGNOFF_DIR/model_params.json` and then runs the models. For each modulus the time-stepped model runs the sequence from reset release, and the band that the sequence picks gives the trim as the controller computes it: counts over 32 cycles from the band's frequencies at vl and vh, rounded, and icp = round(G N / (count_vl - count_vh)). The linear loop runs at that code, the measured LSB, the gain of the band at its vctrl of lock, R1, C1 and C2 at the corner's spread and a 2 ns sampling delay. bw_min_mhz, bw_max_mhz and peaking_db are taken over N = 14 to 18 and lock_us is the longest lock time. A modulus that does not trim or lock leaves those four figures unprinted and is counted in model_failures.
 
 Every figure below is a model estimate, from `make -j2 params` on commit a3fba52 (model bench, parameters from schematic block runs). The CPU time is the bench's own `bench cpu` line, with two model benches and other ngspice runs on the machine.
 
