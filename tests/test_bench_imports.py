@@ -1,4 +1,6 @@
 import ast
+import subprocess
+import sys
 from pathlib import Path
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
@@ -47,3 +49,11 @@ def test_entry_scripts_stand_on_top():
 def test_no_bench_module_shadows_the_model_package():
     assert not (BENCHES / "model.py").exists()
     assert not (BENCHES / "model").exists()
+
+
+def test_entry_scripts_show_their_options():
+    for name in ENTRIES:
+        result = subprocess.run([sys.executable, str(BENCHES / f"{name}.py"), "--help"],
+                                capture_output=True, text=True, timeout=60)
+        assert result.returncode == 0, result.stderr
+        assert "--corner" in result.stdout
