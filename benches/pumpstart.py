@@ -28,8 +28,9 @@ OFFSETS = (0.0, pll.PHASE_ERROR)
 # the detector's dynamic nodes float at the operating point, so every node
 # carries a shunt, as in the balance deck; at ff ngspice found no operating
 # point with 1 Gohm and KLU, and without KLU the run stopped on the bias
-# core with "timestep too small"
-SHUNTS = ((1e9, "klu"), (1e9, ""), (1e8, "klu"), (1e8, ""))
+# core with "timestep too small". KLU goes first at both shunts, because
+# that run without KLU took 19 CPU s at ff before it stopped.
+SHUNTS = ((1e9, "klu"), (1e8, "klu"), (1e9, ""), (1e8, ""))
 # the last two cycles must agree within this share of the step's charge
 SETTLED = 0.01
 # a cycle's charge is read from this long before its reference edge

@@ -511,7 +511,7 @@ The model is the filter of the Model section with a constant ring gain, a tri-st
 | charge before the step | the same run, from the start of the ramp to 1 ns before the step's reference edge |
 | extra charge in the first cycles | the same run, each cycle's charge less the settled cycle's, at zero error and as a slope against the error |
 
-At code zero the pump's dac carries no current, so its mirror gates bn and bp stand near the rails, and 2 ns after the ramp, when the step comes, the dn mirror has not settled. The first cycle therefore carries 0.24 to 0.54 fC more up charge than a settled pump would, and a model without it is slow in the first cycles. `benches/pumpstart.py` measures this on the bias, detector and pump alone, with vctrl held at the loop's value by a source and the code ramped as in the loop bench. It runs eight reference cycles twice, with ref and fb together and with fb 40 ps late, and reads the charge into vctrl in each cycle from 1 ns before its reference edge. The settled cycle's charge against the error gives the pump's current, its charge at zero error over that current and the reset pulse gives the mismatch, and the difference from the settled cycle gives each early cycle's extra charge, which the model adds over that cycle's reset overlap. The last two cycles must agree within 1 % of the step's charge. Every node carries a 1 Gohm shunt for the operating point, as in the balance deck. At ff ngspice found none with KLU, and without KLU the run stopped with "timestep too small" on the bias core, so ff ran with 100 Mohm. That shunt on the pump's inner nodes gives ff a mismatch of -25.8 %, which moves the figure by 1.4 points against a mismatch of zero. The figure adds 25 to 26 CPU seconds a corner to the loop bench, and 57 at ff, where the run goes three times (`benches/agreement.py` on the saved folders below, timed by /usr/bin/time).
+At code zero the pump's dac carries no current, so its mirror gates bn and bp stand near the rails, and 2 ns after the ramp, when the step comes, the dn mirror has not settled. The first cycle therefore carries 0.24 to 0.54 fC more up charge than a settled pump would, and a model without it is slow in the first cycles. `benches/pumpstart.py` measures this on the bias, detector and pump alone, with vctrl held at the loop's value by a source and the code ramped as in the loop bench. It runs eight reference cycles twice, with ref and fb together and with fb 40 ps late, and reads the charge into vctrl in each cycle from 1 ns before its reference edge. The settled cycle's charge against the error gives the pump's current, its charge at zero error over that current and the reset pulse gives the mismatch, and the difference from the settled cycle gives each early cycle's extra charge, which the model adds over that cycle's reset overlap. The last two cycles must agree within 1 % of the step's charge. Every node carries a 1 Gohm shunt for the operating point, as in the balance deck. At ff ngspice found none with KLU, and without KLU the run stopped with "timestep too small" on the bias core, so ff ran with 100 Mohm. That shunt on the pump's inner nodes gives ff a mismatch of -25.8 %, which moves the figure by 1.4 points against a mismatch of zero. The figure adds 25 to 26 CPU seconds a corner to the loop bench (`benches/agreement.py` on the saved folders below, timed by /usr/bin/time). KLU is tried first at both shunts, because at ff the run without KLU at 1 Gohm went 18.8 CPU s before it stopped, and the pump run there took 53.7 CPU s in three runs against 26.5 s in two with the same last deck, byte for byte, and the same figures (`signoff sim` at ff on commit 619a2ae and that deck run again with the new order, schematic). At tt and ss_cold the first run succeeded in the same design runs, so there the order changes nothing.
 
 The table is from `python3 benches/agreement.py FOLDER --corner C --out SCRATCH` on commit 82fdb9d, which computes the figure again from a saved loop bench folder, here the `signoff sim signoff/sauqpll.toml loop --corner C` runs on commit bd48830 (schematic transistors against the model at schematic block figures). Those runs drove the pump code from static sources, and the loop bench of 82fdb9d drives it from the controller RTL through d_cosim, with the same 0.5 ns ramp ending at the same point. The loop bench itself printed the same 6.45 % at tt and 10.97 % at ss (`signoff sim` on the static-source tree of bd48830 with the files of this figure added). On commit 82fdb9d itself, with the controller in the loop, the loop bench printed 6.44 % at tt and 10.99 % at ss (`signoff sim`, 957 and 967 CPU seconds for the whole bench), its first errors 40.26 and 40.05 ps against 40.42 and 40.12 ps. ff, ss_cold and ss_lowrc were not run again in the bench.
 
