@@ -365,7 +365,7 @@ The controller reads a count as eight times the wraps plus the three bits after 
 
 ### Loop
 
-`benches/pll.py` first does on the ring and its bias what calibration does at N = 16: a binary band search at vm and a bracket at vl and vh, both between the taps that the transistor bias block gives at that corner, and a DC run of the pump at code 64 for its LSB, its up and down mismatch at the taps and its droop at 0.15 and 0.45 V. The trim code follows as icp = 2 pi fc N / (R1 |Kvco| LSB) with fc = 9 MHz, R1 = 8 kohm times rscale, the LSB measured at that corner and the gain of the bracketed band. The range of the trim over N = 14 to 18 and the moduli that no band brackets are the model bench's figures (icp_code_min, icp_code_max, icp_moduli_missing), from the controller's own arithmetic.
+The loop bench (`benches/loopbench.py`, over the shared pieces in `benches/pll.py`) first does on the ring and its bias what calibration does at N = 16: a binary band search at vm and a bracket at vl and vh, both between the taps that the transistor bias block gives at that corner, and a DC run of the pump at code 64 for its LSB, its up and down mismatch at the taps and its droop at 0.15 and 0.45 V. The trim code follows as icp = 2 pi fc N / (R1 |Kvco| LSB) with fc = 9 MHz, R1 = 8 kohm times rscale, the LSB measured at that corner and the gain of the bracketed band. The range of the trim over N = 14 to 18 and the moduli that no band brackets are the model bench's figures (icp_code_min, icp_code_max, icp_moduli_missing), from the controller's own arithmetic.
 
 The loop then runs at N = 16. A 60 ns warm-up with the pump code at zero, the reference held low and vctrl held by a bench source lets the ring, its buffers and vb settle from the operating point. vctrl and C1 are preset for the drift still to come and for the offset that lets a 40 ps phase step excite no slow closed-loop mode, and one probe of 9.5 ns from the warm-up's last state, with vctrl still held and a secant step where needed, brings the ring within 1e-4 of its aim. The loop goes on from the probe's last state. The bias block starts from its own operating point, solved with no shunt, because the loop deck's shunt puts vb 2 to 3.5 mV off and from there vb still fell about 14 uV/ns 60 ns into the warm-up at ss. The reference, a pulse source with 20 ps edges through two inverters, is placed 40 ps ahead of the next feedback edge, and the pump code ramps on over the 0.5 ns before a point 2 ns ahead of that edge. The run goes on 200 ns after release at a 3 ps maximum step, and the bench prints the warm-up's drift over its last 8 ns (warm_drift_ppm) and the static offset as recorded figures.
 
@@ -399,7 +399,7 @@ At tt the transistor loop locked 171 reference cycles (684 ns) after release, ag
 
 ### Pump
 
-The pump bench (`python3 benches/pll.py pump`) runs the loop bench's pump DC run and then the pump's current DAC one bit at a time (`benches/pumpbits.py`). The output is held by a source swept from 0.15 to 0.45 V, and each of the codes 1, 2, 4 to 64, 127 and 0 runs with up on, with dn on and with both legs idle. A leg's current is its run less the idle run of the same code, read at vm, less its own current at code 0. A bit's weight error is its current against 2^k times the leg's LSB at code 64, the LSB that the loop and model benches take. `bit_weight_err_pct` is the largest over bits 0 to 5 and both legs, held by the own row pump_bit_weight (at most 15 %), and code 127 against 127 LSB is printed as `full_scale_err_pct` and not gated. The model's bandwidth takes the pump current as code times that LSB, so a bit whose weight is off moves the bandwidth of every code that uses it. `python3 benches/pumpbits.py --corner C --codes ...` prints chosen codes against code times LSB, measured and summed from the bits' errors.
+The pump bench (`python3 benches/pumpbench.py`, `make pump CORNER=X`) runs the loop bench's pump DC run and then the pump's current DAC one bit at a time (`benches/pumpbits.py`). The output is held by a source swept from 0.15 to 0.45 V, and each of the codes 1, 2, 4 to 64, 127 and 0 runs with up on, with dn on and with both legs idle. A leg's current is its run less the idle run of the same code, read at vm, less its own current at code 0. A bit's weight error is its current against 2^k times the leg's LSB at code 64, the LSB that the loop and model benches take. `bit_weight_err_pct` is the largest over bits 0 to 5 and both legs, held by the own row pump_bit_weight (at most 15 %), and code 127 against 127 LSB is printed as `full_scale_err_pct` and not gated. The model's bandwidth takes the pump current as code times that LSB, so a bit whose weight is off moves the bandwidth of every code that uses it. `python3 benches/pumpbits.py --corner C --codes ...` prints chosen codes against code times LSB, measured and summed from the bits' errors.
 
 The figures below come from `signoff sim signoff/sauqpll.toml pump` at each corner on commit 247d207 (schematic). The largest errors lie on bits 0 to 2, and bit 5 is within 2.4 % at every corner. At 105 C (ss, ss_lowrc) each leg gives 59 to 78 nA at code 0 and bit 0 reads low on both legs, while at 0 and 25 C every bit reads high.
 
@@ -464,7 +464,7 @@ The ring runs at f(band, vctrl) times 1 + a (T - T0) + b (vdd - vdd0), where a a
 
 The sequencer follows the controller RTL cycle for cycle. The controls of each model step are the controller's outputs after that step's reference edge, counted from reset release. The reset synchroniser leaves the outputs at their reset values over the first two edges. The bias wait ends on its 25th edge, or later on the first edge that finds bias_rdy high through its two flops, which is the level of two edges before, and that edge starts the first search window. bias_rdy comes from the model's observations, so the sequencer waits, times out and returns to the bias wait exactly as the RTL does. A loss of lock holds C1 at vm for 128 cycles before the bracket. The window timing, the bracket's verdict and the division are those of the Controller section (Sequence), so without a moved band the loop is released after edge 258. lock_sample passes two flops, so the lock counter sees each cycle's sample three edges later, and lock is declared on the edge that brings the 32nd clean sample in a row. lock_us is the time from reset release to that edge, on a cold bias where the parameter file holds its start-up. LOCK_CYCLES reads 3 less, because it leaves out the synchroniser's two edges and the lock edge itself.
 
-The model bench (`python3 benches/pll.py model`, `make model CORNER=X`) runs the loop bench's pump DC run and calibration functions at its corner: taps, band search at vm, bracket at vl and vh for N = 14 to 18 and all three taps of every bracketed band. It adds a short form of the lock-window sweep, with a 1 ns cycle and the feedback edge 40 to 95 ps early and late in 5 ps steps, where the reset pulse is the mean width of up and dn in the second cycle at zero offset. The tap source comes from one ngspice session with the bias block, the loop filter with cal_en at 1 and the ring at rest on vctrl. For each tap an AC current goes into vctrl, and the resistance and capacitance seen there are read at the frequency where they form their pole (44 to 305 MHz over the corners). Below about 5 MHz the tap regulator adds a slow share to the resistance (4.6 against 3.5 kohm at vl, tt), but it carries little charge. A step from vl to vh on the bias block and filter alone, without the ring, settled with a time constant of 2.1 ns and stood 0.06 mV from vh 14 ns later, where the 5.51 kohm that the AC run gives at vh times C2 alone gives 2.04 ns (schematic design runs at tt on commit 5bd6300). The hold path comes from a run of the bias block and the filter alone, with C1 set 85 mV under vm and cal_en rising with vm selected after 1 ns. An exponential fitted to C1's offset from 80 % down to 10 % of its start gives (ladder_ohm + hold_ohm) C1, and vm's move against C1's offset over the same span gives the ladder's share. It also adds three kicked ring runs of 8 ns, as long as the calibration's, in the band of N = 16 with vctrl held where that band runs at 4 GHz. They run with the whole deck at 0 C and 0.665 V, 105 C and 0.665 V, and 0 C and 0.735 V, and a plane through them gives the drift coefficients. The bench writes `$SIGNOFF_DIR/model_params.json` and then runs the models. It also runs the bias bench's start-up deck at its corner (Bias start-up below). For each modulus the time-stepped model runs the sequence from reset release on the cold bias, and the band that the sequence picks gives the trim as the controller computes it: counts over 32 cycles from the band's frequencies at vl and vh, rounded, and icp = round(G N / (count_vl - count_vh)). The linear loop runs at that code, the measured LSB, the gain of the band at its vctrl of lock, R1, C1 and C2 at the corner's spread and a 2 ns sampling delay. bw_min_mhz, bw_max_mhz and peaking_db are taken over N = 14 to 18 and lock_us is the longest lock time. A modulus that does not trim or lock leaves those four figures unprinted and is counted in model_failures.
+The model bench (`python3 benches/modelbench.py`, `make model CORNER=X`) runs the loop bench's pump DC run and calibration functions at its corner: taps, band search at vm, bracket at vl and vh for N = 14 to 18 and all three taps of every bracketed band. It adds a short form of the lock-window sweep, with a 1 ns cycle and the feedback edge 40 to 95 ps early and late in 5 ps steps, where the reset pulse is the mean width of up and dn in the second cycle at zero offset. The tap source comes from one ngspice session with the bias block, the loop filter with cal_en at 1 and the ring at rest on vctrl. For each tap an AC current goes into vctrl, and the resistance and capacitance seen there are read at the frequency where they form their pole (44 to 305 MHz over the corners). Below about 5 MHz the tap regulator adds a slow share to the resistance (4.6 against 3.5 kohm at vl, tt), but it carries little charge. A step from vl to vh on the bias block and filter alone, without the ring, settled with a time constant of 2.1 ns and stood 0.06 mV from vh 14 ns later, where the 5.51 kohm that the AC run gives at vh times C2 alone gives 2.04 ns (schematic design runs at tt on commit 5bd6300). The hold path comes from a run of the bias block and the filter alone, with C1 set 85 mV under vm and cal_en rising with vm selected after 1 ns. An exponential fitted to C1's offset from 80 % down to 10 % of its start gives (ladder_ohm + hold_ohm) C1, and vm's move against C1's offset over the same span gives the ladder's share. It also adds three kicked ring runs of 8 ns, as long as the calibration's, in the band of N = 16 with vctrl held where that band runs at 4 GHz. They run with the whole deck at 0 C and 0.665 V, 105 C and 0.665 V, and 0 C and 0.735 V, and a plane through them gives the drift coefficients. The bench writes `$SIGNOFF_DIR/model_params.json` and then runs the models. It also runs the bias bench's start-up deck at its corner (Bias start-up below). For each modulus the time-stepped model runs the sequence from reset release on the cold bias, and the band that the sequence picks gives the trim as the controller computes it: counts over 32 cycles from the band's frequencies at vl and vh, rounded, and icp = round(G N / (count_vl - count_vh)). The linear loop runs at that code, the measured LSB, the gain of the band at its vctrl of lock, R1, C1 and C2 at the corner's spread and a 2 ns sampling delay. bw_min_mhz, bw_max_mhz and peaking_db are taken over N = 14 to 18 and lock_us is the longest lock time. A modulus that does not trim or lock leaves those four figures unprinted and is counted in model_failures.
 
 Every figure below is a model estimate, from `make -j2 params` on commit a3fba52 (model bench, parameters from schematic block runs). The CPU time is the bench's own `bench cpu` line, with two model benches and other ngspice runs on the machine.
 
@@ -541,7 +541,7 @@ The model is the filter of the Model section with a constant ring gain, a tri-st
 | charge before the step | the same run, from the start of the ramp to 1 ns before the step's reference edge |
 | extra charge in the first cycles | the same run, each cycle's charge less the settled cycle's, at zero error and as a slope against the error |
 
-At code zero the pump's dac carries no current, so its mirror gates bn and bp stand near the rails, and 2 ns after the ramp, when the step comes, the dn mirror has not settled. The first cycle therefore carries 0.24 to 0.54 fC more up charge than a settled pump would, and a model without it is slow in the first cycles. `benches/pumpstart.py` measures this on the bias, detector and pump alone, with vctrl held at the loop's value by a source and the code ramped as in the loop bench. It runs eight reference cycles twice, with ref and fb together and with fb 40 ps late, and reads the charge into vctrl in each cycle from 1 ns before its reference edge. The settled cycle's charge against the error gives the pump's current, its charge at zero error over that current and the reset pulse gives the mismatch, and the difference from the settled cycle gives each early cycle's extra charge, which the model adds over that cycle's reset overlap. The last two cycles must agree within 1 % of the step's charge. Every node carries a 1 Gohm shunt for the operating point, as in the balance deck. At ff ngspice found none with KLU, and without KLU the run stopped with "timestep too small" on the bias core, so ff ran with 100 Mohm. That shunt on the pump's inner nodes gives ff a mismatch of -25.8 %, which moves the figure by 1.4 points against a mismatch of zero. The figure adds 25 to 26 CPU seconds a corner to the loop bench, and 57 at ff, where the run goes three times (`benches/agreement.py` on the saved folders below, timed by /usr/bin/time).
+At code zero the pump's dac carries no current, so its mirror gates bn and bp stand near the rails, and 2 ns after the ramp, when the step comes, the dn mirror has not settled. The first cycle therefore carries 0.24 to 0.54 fC more up charge than a settled pump would, and a model without it is slow in the first cycles. `benches/pumpstart.py` measures this on the bias, detector and pump alone, with vctrl held at the loop's value by a source and the code ramped as in the loop bench. It runs eight reference cycles twice, with ref and fb together and with fb 40 ps late, and reads the charge into vctrl in each cycle from 1 ns before its reference edge. The settled cycle's charge against the error gives the pump's current, its charge at zero error over that current and the reset pulse gives the mismatch, and the difference from the settled cycle gives each early cycle's extra charge, which the model adds over that cycle's reset overlap. The last two cycles must agree within 1 % of the step's charge. Every node carries a 1 Gohm shunt for the operating point, as in the balance deck. At ff ngspice found none with KLU, and without KLU the run stopped with "timestep too small" on the bias core, so ff ran with 100 Mohm. That shunt on the pump's inner nodes gives ff a mismatch of -25.8 %, which moves the figure by 1.4 points against a mismatch of zero. The figure adds 25 to 26 CPU seconds a corner to the loop bench (`benches/agreement.py` on the saved folders below, timed by /usr/bin/time). KLU is tried first at both shunts, because at ff the run without KLU at 1 Gohm went 18.8 CPU s before it stopped, and the pump run there took 53.7 CPU s in three runs against 26.5 s in two with the same last deck, byte for byte, and the same figures (`signoff sim` at ff on commit 619a2ae and that deck run again with the new order, schematic). At tt and ss_cold the first run succeeded in the same design runs, so there the order changes nothing.
 
 The table is from `python3 benches/agreement.py FOLDER --corner C --out SCRATCH` on commit 82fdb9d, which computes the figure again from a saved loop bench folder, here the `signoff sim signoff/sauqpll.toml loop --corner C` runs on commit bd48830 (schematic transistors against the model at schematic block figures). Those runs drove the pump code from static sources, and the loop bench of 82fdb9d drives it from the controller RTL through d_cosim, with the same 0.5 ns ramp ending at the same point. The loop bench itself printed the same 6.45 % at tt and 10.97 % at ss (`signoff sim` on the static-source tree of bd48830 with the files of this figure added). On commit 82fdb9d itself, with the controller in the loop, the loop bench printed 6.44 % at tt and 10.99 % at ss (`signoff sim`, 957 and 967 CPU seconds for the whole bench), its first errors 40.26 and 40.05 ps against 40.42 and 40.12 ps. ff, ss_cold and ss_lowrc were not run again in the bench.
 
