@@ -874,7 +874,7 @@ def main():
     print_pump(pump)
     if arguments.bench == "pump":
         import pumpbits
-        pumpbits.print_bits(pumpbits.pump_bits(header, netlist, folder, corner))
+        pumpbits.bench(header, netlist, folder, corner, pump)
         return
     if arguments.bench == "model":
         import modelblocks
