@@ -245,6 +245,125 @@ def relock_errors(header, netlist, band, folder, cycles, bias=BIAS, tag=""):
     return errors
 
 
+# relock under the threshold draw
+# a seed's held deck and two relock runs take about 16 CPU s at tt, so the
+# first four seeds of the phases bench's draw keep the bench within about a
+# minute more a corner, with the worst of them again at half the hold
+SEEDS = tuple(range(1, 5))
+
+
+def plain_library(netlist):
+    """Subcircuits of the netlist with the filter's parameters written into
+    its body, so that the phases bench's flattener takes it."""
+    import phases
+    library = phases.subcircuits(Path(netlist).read_text())
+    ports, body = library["loopfilter"]
+    values = dict(port.split("=", 1) for port in ports if "=" in port)
+    if set(values) != {"r1", "c1", "c2"}:
+        raise measure.MeasureError(f"the filter's parameters are {sorted(values)}, not r1, c1, c2")
+
+    def fill(match):
+        return re.sub(r"\b(r1|c1|c2)\b", lambda name: values[name.group(1)], match.group(0))
+
+    library["loopfilter"] = ([port for port in ports if "=" not in port],
+                             [re.sub(r"\{[^}]*\}", fill, line) for line in body])
+    return library
+
+
+def seeded_circuit(header, library, band, seed, drivers):
+    """relock_circuit for one die of the phases bench's draw: the bias and the
+    pump's diode first, as that bench orders them, then the filter and the
+    ring at rest. The bench inverters keep nominal devices."""
+    import phases
+    lines = [f".include {header}", "", "vdd vdd 0 {vdd}"]
+    for line, driver in zip(("cal_en", "cal_sel0", "cal_sel1"), drivers):
+        lines += [f"v{line} d{line} 0 {driver}",
+                  f"Nd{line}p {line} d{line} vdd vdd pmos_lvt nfin=4 l=20n",
+                  f"Nd{line}n {line} d{line} 0 0 nmos_lvt nfin=4 l=20n"]
+    lines += [f"vband{bit} b{bit} 0 {{{'vdd' if band >> bit & 1 else 0}}}" for bit in range(4)]
+    die = [BIAS[1], BIAS[0], "Xfilter vctrl vl vm vh cal_en cal_sel0 cal_sel1 vdd 0 loopfilter"]
+    die += [f"Xrest{phase} {phase} {phase} {phase} vb vctrl b0 b1 b2 b3 vdd 0 mro_cell"
+            for phase in ("i", "q", "ib", "qb")]
+    lines += phases.flatten(die, library, f"s{seed:02d}", str.lower, phases.draws(seed))
+    return "\n".join(lines) + "\n"
+
+
+def seeded_held_deck(header, library, band, seed):
+    circuit = seeded_circuit(header, library, band, seed, ("dc 0", "dc {vdd}", "dc {vdd}"))
+    return f"""* cal hand-over, settled taps, seed {seed}
+{circuit}.control
+op
+write held_vl.raw v(vl) v(vm) v(vh)
+alter vcal_sel1 dc=0
+op
+write held_vh.raw v(vl) v(vm) v(vh)
+.endc
+.end
+"""
+
+
+def seeded_relock_deck(header, library, band, seed, lock, cycles):
+    """relock_deck for one die of the draw."""
+    t_vl, t_vh, _, (_, stop) = relock_times(*cycles)
+    drivers = [f"pwl({steps(levels)})" for levels in (
+        [(0, True), (T_LOSS, False)], [(0, False), (t_vl, True)], [(0, True), (t_vh, False)])]
+    filter_nodes = " ".join(f"v(s{seed:02d}.xfilter.{node})={lock:.6f}" for node in ("c1", "rc"))
+    return f"""* cal hand-over after a loss of lock, seed {seed}
+{seeded_circuit(header, library, band, seed, drivers)}.ic v(vctrl)={lock:.6f} {filter_nodes}
+.options klu
+.control
+tran {RELOCK_STEP:g} {stop + CYCLE:.6e} 0 {RELOCK_STEP:g}
+write relock_s{seed:02d}.raw v(vctrl) v(s{seed:02d}.xfilter.c1) v(vl) v(vm) v(vh)
+.endc
+.end
+"""
+
+
+def seeded_errors(header, library, band, folder, seed, cycles, offsets=RELOCK_OFFSETS):
+    """relock_errors of one die of the draw (V)."""
+    tag = f"_s{seed:02d}"
+    spicerun.run(seeded_held_deck(header, library, band, seed), folder, f"held{tag}", raw=False)
+    settled = {tap: float(rawfile.last(Path(folder) / f"held_{tap}.raw")[f"v({tap})"][0])
+               for tap in ("vl", "vh")}
+    vm = float(rawfile.last(Path(folder) / "held_vl.raw")["v(vm)"][0])
+    windows = relock_times(*cycles)[2:]
+    errors = {}
+    for label, offset in offsets:
+        raw, _ = spicerun.run(seeded_relock_deck(header, library, band, seed, vm + offset, cycles),
+                              folder, f"relock{tag}")
+        plot = rawfile.last(raw)
+        time = plot["time"]
+        for tap, (start, stop) in zip(("vl", "vh"), windows):
+            inside = (time >= start) & (time <= stop)
+            if inside.sum() < 2:
+                raise measure.MeasureError(f"no time points in the count window at {tap}")
+            errors[f"relock_{label}_{tap}"] = float(np.max(np.abs(plot[f"v({tap})"][inside]
+                                                                   - settled[tap])))
+    return errors
+
+
+def seeded_relock(header, netlist, band, folder, cycles, nominal, seeds=SEEDS):
+    """Relock errors of every seed, printed with the worst seed of each case
+    and of all four. nominal is the nominal die's relock_errors. The worst
+    seed runs again with half the hold, which shows whether the hold keeps
+    its margin of two in time under the draw."""
+    library = plain_library(netlist)
+    found = {seed: seeded_errors(header, library, band, folder, seed, cycles) for seed in seeds}
+    print("seed  " + "  ".join(nominal), file=sys.stderr)
+    for seed, errors in found.items():
+        print(f"{seed:4d}  " + "  ".join(f"{1e3 * errors[name]:.3f}" for name in nominal),
+              file=sys.stderr)
+    for name in nominal:
+        worst = max(found, key=lambda seed: found[seed][name])
+        print(f"seed_{name}_err_mv = {1e3 * max(found[worst][name], nominal[name]):.3f}")
+    worst = max(found, key=lambda seed: max(found[seed].values()))
+    print(f"seed_relock_worst_seed = {worst}")
+    print(f"seed_relock_err_mv = {1e3 * max(max(found[worst].values()), max(nominal.values())):.3f}")
+    half = (cycles[0] // 2,) + tuple(cycles[1:])
+    short = seeded_errors(header, library, band, folder, worst, half)
+    print(f"seed_relock_half_hold_err_mv = {1e3 * max(short.values()):.3f}")
+
+
 def shortest_period(time, plus, minus, window=WINDOW_PERIOD):
     """Shortest mean ring period over the windows where the ring swings SWING or more."""
     time = np.asarray(time, dtype=float)
@@ -318,6 +437,8 @@ def main():
         cycles = controller_cycles()
         relock = relock_errors(header, netlist, band, folder, (cycles["HOLD_CYCLES"],
                                cycles["SETTLE_CYCLES"], cycles["BRACKET_WINDOW"]))
+        seeded_relock(header, netlist, band, folder, (cycles["HOLD_CYCLES"],
+                      cycles["SETTLE_CYCLES"], cycles["BRACKET_WINDOW"]), relock)
     except (spicerun.SimulationError, rawfile.RawFileError, measure.MeasureError) as error:
         print(error, file=sys.stderr)
         return 1

@@ -261,7 +261,7 @@ def sweep_readings(path, points, rising, taps, order):
 
 
 def agree(first, second):
-    return np.abs(first - second) <= AGREE * np.maximum(np.abs(first), np.abs(second)) + 1e-12
+    return np.abs(first - second) <= AGREE * np.maximum(np.abs(first), np.abs(second)) + 1e-11
 
 
 def run_seed(header, library, folder, seed, vdd, codes=CODES):

@@ -87,3 +87,22 @@ def test_relock_windows_follow_the_bracket():
     assert t_vh - t_vl == pytest.approx(45 * 4e-9)
     assert vl_gate == pytest.approx((t_vl + 36e-9, t_vl + 164e-9))
     assert vh_gate == pytest.approx((t_vh + 36e-9, t_vh + 164e-9))
+
+
+def test_plain_library_writes_the_filter_parameters(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt loopfilter vctrl vss r1=8k c1=22p c2=0.37p\n"
+                       "C2 vctrl vss {c2*cscale}\nR1 vctrl rc {r1*rscale}\nC1 c1 vss {c1*cscale}\n"
+                       "NMrn rc calb c1 vss nmos_lvt nfin=32 l=20n\n.ends loopfilter\n")
+    ports, body = calhandover.plain_library(netlist)["loopfilter"]
+    assert ports == ["vctrl", "vss"]
+    assert body[:3] == ["C2 vctrl vss {0.37p*cscale}", "R1 vctrl rc {8k*rscale}",
+                        "C1 c1 vss {22p*cscale}"]
+    assert body[3].startswith("NMrn rc calb c1 vss")
+
+
+def test_plain_library_needs_the_three_parameters(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt loopfilter vctrl vss r1=8k\nR1 vctrl vss {r1}\n.ends loopfilter\n")
+    with pytest.raises(measure.MeasureError):
+        calhandover.plain_library(netlist)

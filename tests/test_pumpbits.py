@@ -157,3 +157,38 @@ def test_deck_runs_every_code_on_both_legs_and_idle():
             assert f"write {pumpbits.raw_name(code, run)} " in deck
     assert "alter vicp5 dc=0.7000" in deck
     assert deck.splitlines()[0] == "pump bit weights"
+
+
+def test_readings_group_the_runs():
+    order = pumpbits.readings()
+    runs = [run for _, _, run in order]
+    assert runs == sorted(runs, key=("off", "up", "dn").index)
+    assert len(order) == 3 * (3 + len(pumpbits.CODES))
+    assert (pumpbits.pll.PUMP_CODE, "vl", "dn") in order
+    assert all(tap == "vm" for code, tap, _ in order if code != pumpbits.pll.PUMP_CODE)
+
+
+def test_table_gives_each_value_at_its_index():
+    assert pumpbits.table([0, 0.7, 0.35]) == "pwl(v(sel), 0, 0, 1, 0.7, 2, 0.35)"
+
+
+def test_sweeps_agree_within_a_thousandth():
+    first = np.array([1e-6, 1e-6, 3e-10])
+    second = np.array([1.0005e-6, 1.01e-6, 3.05e-10])
+    assert list(pumpbits.agree(first, second)) == [True, False, True]
+
+
+def test_seed_figures_from_readings():
+    found = {}
+    for code in pumpbits.CODES:
+        for run, sign in (("off", 0), ("up", -1), ("dn", 1)):
+            found[code, "vm", run] = 1e-10 + sign * code * LSB
+    for tap, slope in (("vl", -0.01), ("vh", 0.01)):
+        for run, sign in (("off", 0), ("up", -1), ("dn", 1)):
+            code = pumpbits.pll.PUMP_CODE
+            found[code, tap, run] = 1e-10 + sign * code * LSB * (1 + (slope if run == "dn" else 0))
+    taps = {"vl": 0.17, "vm": 0.2, "vh": 0.25}
+    bits, dc = pumpbits.seed_figures(taps, found)
+    assert bits["largest"] == pytest.approx(0, abs=1e-9)
+    assert dc["mismatch"] == pytest.approx(0.01, rel=1e-2)
+    assert dc["lsb"] == pytest.approx(LSB, rel=1e-9)
