@@ -292,6 +292,69 @@ Pump leakage at 105 C
    about 20 ps of static offset at the new pump current of about 10 uA.
    Switches of 8 fins at 40 nm leak 5.6 nA.
 
+Pump bit weights under the threshold draw
+   With 1-fin DAC units and 16-fin mirrors the pump reads its low bits up to
+   110.9 % off their share of code 64 on seed 6 of the phases bench's draw
+   at tt, against 9.4 % on the nominal die, and up and dn 21.1 % apart on
+   seed 14 (pump bench, signoff sim on commit 469b0f3, schematic). A 1-fin
+   unit in weak inversion moves about 40 % per sigma of its offset, but the
+   larger share comes from the mirrors. They run near 1 uA a fin at code
+   64, in moderate inversion, and in weak inversion at the low codes, so an
+   offset between a leg and its replica moves the low codes against code 64.
+   In design runs of the seeded pump bench of commit 6294ab0, or of its
+   working tree just before it, with the sizes changed, 8-fin units on
+   source resistors of about 0.1 V alone left 36.4 % at tt, and with the
+   mirrors four and eight times wider 20.9 % and 16.8 %.
+   32-fin units on 320 kohm with the mirrors eight times wider gave 13.8 % at
+   tt and 16.7 % at ff. At ff, 13.8 % then came with bit switches 160 nm long
+   and scaled with their bits, the copy's cascode at 25 nm and the PMOS
+   cascodes at 40 nm (commit 056d832), because 1-fin switches left the gate
+   leakage of bits 0 to 3 in their weights, wide 40 nm switches let their
+   off leakage into bn move with bn at 105 C (bit 0 13.7 % low at ss on the
+   nominal die), and the copy's drain sits higher than the diode's. The
+   loop did not take that pump (next entry), so the pump keeps its earlier
+   sizing and the row stays open.
+
+Bias decoupling of the wide pump mirrors
+   With bn and bp decoupled by 800 fF, eight times the earlier 100 fF to
+   follow the wider mirrors, the pump's current built up over about five
+   reference cycles after its code was applied. The loop at tt then settled
+   8 ps off after an undershoot to -41 ps and still drifted 0.4 ps over its
+   last 100 ns, so the bench found no lock, and its check of the pump's
+   start failed (loop bench, signoff sim on commit 056d832, schematic). At
+   100 fF the pump's charge a cycle settled within two cycles of the code,
+   and with the up leg's gate capacitor at 12 fins in place of 4, which puts
+   the charge balance at zero error where the earlier pump had it, the loop
+   at tt locked with a static offset of -0.55 ps. But its response stood at
+   0.53 of the step from the second to the fifth cycle, where the model fell
+   from 0.49 to 0.20, and model_agreement read 27.59 % against 20 (loop
+   bench, signoff sim on commit 210dce4 with both changes, schematic). The
+   wide mirrors' own source nodes and gates ride on every pulse, which the
+   model does not carry, so the wide sizing is not taken.
+
+Seeded pump operating points
+   An op for each of a seeded die's 36 readings went through gmin stepping
+   every time, about 0.4 CPU s a reading. One dc sweep of an index source,
+   with B-sources setting the code and the output for each point, still fell
+   back to gmin stepping at most changes of the code, and such points landed
+   on a second solution of the bias with the taps 9 mV off with KLU and
+   30 mV off without it. The bias now runs once a die, and the pump alone is
+   swept, fed by the die's own reference current and held at its own taps.
+   Once a point still landed on a false solution of the pump (code 32 of
+   the up leg 27 % high), so every die is swept both ways and a reading on
+   which the sweeps differ is taken from a third sweep.
+
+Pump up and down mismatch under the draw
+   The up and dn currents at the die's own taps differ by up to 21.1 % at
+   tt over seeds 1 to 20 of the draw, against 2.0 % on the nominal die
+   (pump bench, signoff sim on commit 469b0f3, schematic). Four mirror pairs
+   lie between the DAC and the two legs, and each adds its offset to the
+   difference. The mirrors eight times wider still left 9.4 % at tt and
+   11.4 % at ff (design runs of the seeded pump bench of commit 6294ab0
+   with the wide sizing, the second on the sizing of commit 056d832). Halving that again takes mirrors four
+   times wider still, whose capacitance on the switched legs would move the
+   pump's charge a pulse further from the model, so it is not taken.
+
 Calibration hand-over bench with the larger ring
    With the ring at an eighth of its first impedance the hand-over deck
    stopped with "timestep too small" within the first nanosecond at steps of

@@ -321,6 +321,16 @@ In `signoff sim signoff/sauqpll.toml calhandover` on a clean clone of commit f09
 | ss_cold | 0.122 | 0.262 | 0.115 | 0.262 | 182 |
 | ss_lowrc | 0.186 | 0.404 | 0.180 | 0.404 | 155 |
 
+The same relocks run on seeds 1 to 4 of the phases bench's threshold draw, on every device of the bias, the pump's diode, the filter and the ring at rest (the bench inverters stay nominal), with the bias first, so that its draw is the phases bench's die. Each seed's errors are taken against its own settled taps. The filter's parameters are written into its body for the flattener. `seed_relock_err_mv`, the largest of the four errors over the nominal die and the seeds, is held by the own row relock_seed (at most 1 mV). The seed with the largest error then runs again with half of HOLD_CYCLES, printed as `seed_relock_half_hold_err_mv`, which shows whether the hold keeps its margin of two in time under the draw. A seed's settled taps and two relocks take about 16 CPU s at tt, so four seeds keep the bench within about a minute more a corner. In `signoff sim signoff/sauqpll.toml calhandover` at each corner on the bench of commit 210dce4 (schematic) the seeds moved the errors by at most 0.011 mV from the nominal die's, and at half the hold the worst seed stayed within 1 mV at every corner, by 0.006 mV at ss, so the hold's margin of two holds there with almost nothing to spare.
+
+| Corner | Worst seed | seed_relock_err_mv | Nominal, largest | Half hold, worst seed | Bench CPU, s |
+|---|---|---|---|---|---|
+| tt | 3 | 0.461 | 0.459 | 0.476 | 258 |
+| ss | 2 | 0.765 | 0.756 | 0.994 | 210 |
+| ff | 4 | 0.279 | 0.278 | 0.282 | 248 |
+| ss_cold | 3 | 0.264 | 0.262 | 0.267 | 212 |
+| ss_lowrc | 2 | 0.407 | 0.404 | 0.410 | 213 |
+
 ### Phases
 
 `benches/phases.py` runs the ring, the bias and both buffer pairs with their 20 fF lanes and dummy loads at 3.5, 4.0 and 4.5 GHz, and every copy runs at the band and vctrl that its own calibration would pick. The copy without mismatch is aimed by the oscillator bench's method (the band table and the aim are in `benches/bandplan.py`, which the oscillator, phases and loop benches import), and where it misses by more than 0.5 %, vctrl moves once along the band's gain and that copy runs again from its own last state, settling 5 ns, because a step in vctrl moves every stage of a ring without mismatch alike. One operating point of every copy's bias block gives each seed its own vb and taps. A seed starts from the nominal copy's state at the nominal band, with vctrl moved by its own middle tap and vb held at its own level. At 4.0 and 4.5 GHz the ratio of a seed's first run at an earlier target to the nominal copy there is taken as its ratio here, and where that says the first run would miss by more than 1.5 %, vctrl moves along the band's gain before the first run, within the same band. A seed more than 1.5 % off its target runs again from its own last state, with vctrl moved along the band's gain, and where that would leave the seed's own taps, in the next band, as calibration does; a seed runs at most six times a target. The bench prints the largest |f/target - 1| (`freq_dev_max_pct`) and the number of seeds whose target no band reaches between their own taps (`seeds_unreachable`), and reads quadrature and duty over the seeds that reach each target. Its band table comes from kicked runs of only the bands around the targets. It starts from band 7 alone and adds bands until, for every target, the last band that holds it with its centre above the target and the first that holds it with its centre below are measured. Where the holders all lie on one side, the band beyond them on the other side must be measured, not start or lie past the end of the bank. Both ends of a band fall as the code rises, and so do the centres, so the band nearest each target's centre is then the one that the whole table gives (a unit test checks this against the tt table scaled to the spread of the corners). A target that no measured band holds is looked for where the centres of the two nearest measured bands point, or at a ratio of 0.92 a band while only one is measured. The kicked runs go at a 3 ps step, which moved the bands around the targets by at most 0.33 % at tt against 2 ps and changed no pick, and the cases of a kicked deck that stop on the time step run again alone at 2 ps. The deck is flattened so that every device of every instance gets its own threshold offset (the instance parameter delvtrand), drawn from a Gaussian of sigma 15 mV divided by the square root of its fin count with NumPy's default generator and a fixed seed. Seeds 1 to 20 run at each frequency, 60 samples, and one copy runs with no mismatch. The nominal copy settles 18 ns from a kick and is measured over 12 cycles; each seeded copy starts from the nominal copy's last state with its own bias at its operating point, settles 5 ns and is measured over 6 cycles at a 3 ps step; a run again settles 3 ns after a move of vctrl and 10 ns after a band change. A seed whose quadrature still drifts is run again longer, up to three times.
@@ -395,9 +405,21 @@ At tt the transistor loop locked 171 reference cycles (684 ns) after release, ag
 
 ### Pump
 
-The pump bench (`python3 benches/pll.py pump`) runs the loop bench's pump DC run and then the pump's current DAC one bit at a time (`benches/pumpbits.py`). The output is held by a source swept from 0.15 to 0.45 V, and each of the codes 1, 2, 4 to 64, 127 and 0 runs with up on, with dn on and with both legs idle. A leg's current is its run less the idle run of the same code, read at vm, less its own current at code 0. A bit's weight error is its current against 2^k times the leg's LSB at code 64, the LSB that the loop and model benches take. `bit_weight_err_pct` is the largest over bits 0 to 5 and both legs, held by the own row pump_bit_weight (at most 15 %), and code 127 against 127 LSB is printed as `full_scale_err_pct` and not gated. The model's bandwidth takes the pump current as code times that LSB, so a bit whose weight is off moves the bandwidth of every code that uses it. `python3 benches/pumpbits.py --corner C --codes ...` prints chosen codes against code times LSB, measured and summed from the bits' errors.
+The pump bench (`python3 benches/pll.py pump`) runs the loop bench's pump DC run and then the pump's current DAC one bit at a time (`benches/pumpbits.py`). The output is held by a source swept from 0.15 to 0.45 V, and each of the codes 1, 2, 4 to 64, 127 and 0 runs with up on, with dn on and with both legs idle. A leg's current is its run less the idle run of the same code, read at vm, less its own current at code 0. A bit's weight error is its current against 2^k times the leg's LSB at code 64, the LSB that the loop and model benches take. `bit_weight_err_pct` is the largest over bits 0 to 5 and both legs of the nominal die, and code 127 against 127 LSB is printed as `full_scale_err_pct` and not gated. The model's bandwidth takes the pump current as code times that LSB, so a bit whose weight is off moves the bandwidth of every code that uses it. `python3 benches/pumpbits.py --corner C --codes ...` prints chosen codes against code times LSB, measured and summed from the bits' errors.
 
-The figures below come from `signoff sim signoff/sauqpll.toml pump` at each corner on commit 247d207 (schematic). The largest errors lie on bits 0 to 2, and bit 5 is within 2.4 % at every corner. At 105 C (ss, ss_lowrc) each leg gives 59 to 78 nA at code 0 and bit 0 reads low on both legs, while at 0 and 25 C every bit reads high.
+The bench then takes seeds 1 to 20 of the phases bench's threshold draw on every device of the bias and the pump, with the bias first, so that each seed's bias is the die that the phases and bias benches draw. One operating point of each die gives its taps and the current of its reference output. The pump of that die then runs alone, fed by that current, in one DC sweep of an index source whose whole points are the readings: code 64 idle, with up and with dn at the die's own vl, vm and vh, and every code of the nominal run at its own vm. B-sources set the code, up, dn and the held output from the index, with twenty points between readings. Each die is swept both ways, and a reading on which the two sweeps differ by more than 0.1 % is taken from a third sweep that agrees with one of them (Seeded pump operating points in the failure notes). `seed_bit_weight_err_pct`, the largest bit weight error over the nominal die and the seeds, is the figure of the own row pump_bit_weight (at most 15 %), and `seed_mismatch_pct`, the largest up and dn mismatch at the die's own taps over the nominal die's pump DC run and the seeds, that of pump_mismatch_seed (at most 5 %, as pump_mismatch). The worst seed of each is printed.
+
+On the pump as drawn both rows miss at every corner, and they stand in `signoff/pending` (`signoff sim signoff/sauqpll.toml pump` at each corner on commit 469b0f3, schematic). Seed 6 reads bit 1 furthest off and seed 14 has the largest mismatch at every corner.
+
+| Corner | bit_weight_err_pct (nominal) | seed_bit_weight_err_pct | pump_mismatch_pct (nominal) | seed_mismatch_pct | CPU, s |
+|---|---|---|---|---|---|
+| tt | 9.419 | 110.878 | 2.019 | 21.140 | 55 |
+| ss | 9.873 | 72.252 | 3.130 | 16.792 | 42 |
+| ff | 11.248 | 125.454 | 1.191 | 21.979 | 63 |
+| ss_cold | 9.561 | 111.818 | 3.323 | 19.956 | 51 |
+| ss_lowrc | 5.232 | 70.177 | 3.746 | 14.421 | 44 |
+
+The nominal figures below come from `signoff sim signoff/sauqpll.toml pump` at each corner on commit 247d207 (schematic), and the same decks gave the same figures on commit 469b0f3. The largest errors lie on bits 0 to 2, and bit 5 is within 2.4 % at every corner. At 105 C (ss, ss_lowrc) each leg gives 59 to 78 nA at code 0 and bit 0 reads low on both legs, while at 0 and 25 C every bit reads high.
 
 | Corner | bit_weight_err_pct | Worst bit | full_scale_err_pct | LSB at code 64, uA | CPU, s |
 |---|---|---|---|---|---|
@@ -409,7 +431,7 @@ The figures below come from `signoff sim signoff/sauqpll.toml pump` at each corn
 
 The trim codes lie closer to code times LSB than the bits' errors sum to. Over the codes 34 to 62 they were 0.06 to 1.98 % off at tt, ss and ss_cold, where the sum of the bits' errors gives 0.79 to 3.73 % (`python3 benches/pumpbits.py --codes`, commit cea99d5, schematic).
 
-The planted fault pump_bit6_weight (`tests/faults/pump_bit6_weight.patch`) draws bit 6 with the 32 fins of bit 5. On a patched copy of commit 247d207 the pump bench at tt read the LSB at code 64 as 0.1310 uA and bits 0 to 5 at 100.0 to 114.2 % over their share, so pump_bit_weight fails (15 CPU s). The model bench at tt on the same copy gave the model estimates below against the unpatched commit (`signoff sim ... model --corner tt`, parameters from schematic block runs). The trim codes at tt (34 to 38) use no bit 6, so the transistor loop would run at its own current, but the model takes every code at the halved LSB. That blind spot of the model is what pump_bit_weight guards. The fault is aimed at the pump bench, which takes 10 to 20 CPU s a corner, because the model bench takes 150 to 390.
+The planted fault pump_bit6_weight (`tests/faults/pump_bit6_weight.patch`) draws bit 6 with the 32 fins of bit 5. On a patched copy of commit 247d207 the pump bench at tt read the LSB at code 64 as 0.1310 uA and bits 0 to 5 at 100.0 to 114.2 % over their share, so pump_bit_weight fails (15 CPU s). With the seeded dies, a patched copy of commit 469b0f3 read 312.744 % at tt (`signoff sim ... pump --corner tt`), and the other corners were not run on it. The model bench at tt on the same copy gave the model estimates below against the unpatched commit (`signoff sim ... model --corner tt`, parameters from schematic block runs). The trim codes at tt (34 to 38) use no bit 6, so the transistor loop would run at its own current, but the model takes every code at the halved LSB. That blind spot of the model is what pump_bit_weight guards. The fault is aimed at the pump bench, which took 10 to 20 CPU s a corner before its seeded dies and 42 to 63 s with them, because the model bench takes 150 to 390.
 
 | Figure | Unpatched | Patched |
 |---|---|---|
