@@ -411,8 +411,11 @@ of the bias and loop filter alone at a loss of lock and at a cold start.
    * - ML2
      - The pump's bit weights are measured without mismatch only
      - degrades
-     - not built
-     - pending: pump_mismatch_draw
+     - the pump bench runs seeds 1 to 20 of the threshold draw and takes the
+       worst for pump_bit_weight and the new pump_mismatch_seed; the
+       hand-over bench runs its relocks on seeds 1 to 4 (relock_seed, met)
+     - pump_bit_weight and pump_mismatch_seed miss at every corner;
+       pending: sauqpll:spec:pump_bit_weight, sauqpll:spec:pump_mismatch_seed
    * - ML3
      - benches/pll.py holds three benches in an import circle of seven
        modules
