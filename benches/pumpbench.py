@@ -24,7 +24,7 @@ def main():
     pump = pump_dc(header, netlist, folder, corner)
     print_pump(pump)
     if not arguments.balance:
-        pumpbits.print_bits(pumpbits.pump_bits(header, netlist, folder, corner))
+        pumpbits.bench(header, netlist, folder, corner, pump)
         return
     plot = rawfile.last(folder / "pumptaps.raw")
     for tap in ("vm",):
