@@ -8,7 +8,7 @@ from model.timestep import Controls
 # reset synchroniser: the first two edges after rst_n rises leave the
 # outputs at their reset values
 SYNC_CYCLES = 2
-BIAS_CYCLES = 25
+BIAS_CYCLES = 200
 # the bias wait stops with error 3 when bias_rdy has not risen by then
 BIAS_TIMEOUT = 1000
 # cal_en high at vm before the bracket that follows a loss, so that C1 has

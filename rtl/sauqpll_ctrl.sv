@@ -23,7 +23,7 @@ module sauqpll_ctrl #(
 );
 
   // sequence timing, reference cycles
-  localparam int unsigned BIAS_CYCLES = 25;
+  localparam int unsigned BIAS_CYCLES = 200;
   localparam int unsigned BIAS_TIMEOUT = 1000;
   localparam int unsigned HOLD_CYCLES = 128;
   localparam int unsigned SETTLE_CYCLES = 8;
@@ -226,7 +226,7 @@ module sauqpll_ctrl #(
   );
 
   // sequencer
-  logic [4:0]  bias_timer;
+  logic [7:0]  bias_timer;
   logic [3:0]  search_bit;
   logic        search_again;
   logic        moved;
@@ -298,9 +298,9 @@ module sauqpll_ctrl #(
           // BIAS_TIMEOUT cycles in all
           ST_BIAS: begin
             wait_timer <= wait_timer + 1'b1;
-            if (bias_timer != 5'(BIAS_CYCLES - 1))
+            if (bias_timer != 8'(BIAS_CYCLES - 1))
               bias_timer <= bias_timer + 1'b1;
-            if (bias_timer == 5'(BIAS_CYCLES - 1) && bias_ready) begin
+            if (bias_timer == 8'(BIAS_CYCLES - 1) && bias_ready) begin
               state <= ST_SEARCH;
               band_q <= 4'b1000;
               search_bit <= 4'b1000;
@@ -329,7 +329,7 @@ module sauqpll_ctrl #(
               end else begin
                 // a bias that is not ready gets the whole floor again
                 state <= ST_BIAS;
-                bias_timer <= bias_ready ? 5'(BIAS_CYCLES - 1) : '0;
+                bias_timer <= bias_ready ? 8'(BIAS_CYCLES - 1) : '0;
               end
             end
           end

@@ -15,8 +15,9 @@ Mp2 n1 p1 a2 vdd pmos_lvt nfin=4096 l=200n     ; eight branches
 Rp2 vb a2 {7.25k*rscale}
 * the mirrors' gates hang on p1 behind their source resistors, so without cp1
 * p1 lags vb by tens of ns, a step of vb comes back through r and the vb loop
-* rings. cp1 holds p1 to vb at the regulator's frequencies.
-Cp1 vb p1 {2p*cscale}
+* rings. cp1 holds p1 to vb at the regulator's frequencies. at 2 pF it also
+* held p1 back for hundreds of ns after a supply ramp.
+Cp1 vb p1 {0.5p*cscale}
 
 * nmos reference with the same source drop
 Mpx nx p1 ax vdd pmos_lvt nfin=512 l=200n      ; one branch
@@ -42,6 +43,10 @@ Msup sk pf vdd vdd pmos_lvt nfin=128 l=200n    ; four feed-reference currents, w
 Msdn sk vdd vss vss nmos_lvt nfin=1 l=1000n    ; weak pull-down of about 2 uA
 Mkvb vb sk vdd vdd pmos_lvt nfin=24 l=40n      ; lifts vb from zero past the shunt, which the starved comparator turns on
 Mkn1 n1 sk vb vdd pmos_lvt nfin=1 l=200n       ; kicks current into n1
+* near 0.4 v of supply msup outruns msdn before the core runs, so sk followed
+* the ramp and the lifter stayed off at ss and 105 c. csk holds sk low until
+* the core's current charges it.
+Csk sk vss {4p*cscale}
 
 * charge-pump reference
 Mout iref nx bo vss nmos_lvt nfin=2304 l=200n  ; 4.5 branch currents, about 9 uA at tt
@@ -110,7 +115,7 @@ Rgx vs agx {58k*rscale}
 Rt2 g vm {48k*rscale}
 Mpsd ps ps aps vdd pmos_lvt nfin=512 l=200n    ; diode on vs, so the ladder's pmos are referred to their own source
 Rpsd vs aps {58k*rscale}
-Cps vs ps {2p*cscale}
+Cps vs ps {0.2p*cscale}
 Mps ps nx bps vss nmos_lvt nfin=512 l=200n     ; one branch current
 Rps bps vss {29k*rscale}
 Mtop vh ps atop vdd pmos_lvt nfin=4096 l=200n  ; eight branch currents, rh about three times rl so vm stays centred

@@ -57,7 +57,7 @@ def test_drift_span_takes_the_whole_range_on_each_side(params):
 def test_calibrated_band_matches_the_sequence(params):
     pll = Pll(params)
     for divide in estimate.MODULI:
-        result = sequencer.run(Pll(params), divide, 241, 10, 400, stop_at_lock=False)
+        result = sequencer.run(Pll(params), divide, 241, 10, 600, stop_at_lock=False)
         assert estimate.calibrated_band(pll, divide, 10) == result.band
 
 
@@ -140,24 +140,24 @@ def test_tap_source_deck_measures_known_resistors(tmp_path):
 
 def test_cold_sequence_starts_on_the_ready_bias(params):
     params = dict(params)
-    params["startup"] = {"time_s": [0.0, 400e-9],
+    params["startup"] = {"time_s": [0.0, 1200e-9],
                          "offset_v": {tap: [0.03, 0.0] for tap in ("vl", "vm", "vh")},
-                         "iref_share": [0.5, 1.0], "ready_s": 400e-9, "settled_s": 400e-9,
+                         "iref_share": [0.5, 1.0], "ready_s": 1200e-9, "settled_s": 1200e-9,
                          "source": "synthetic"}
     cold = estimate.lock(params, 16)
     warm = estimate.lock(params, 16, cold=False)
-    # rdy is high from edge 100 (400 ns), which the sequencer sees on edge 102
-    assert cold.search_edges == [102]
-    assert warm.search_edges == [27]
-    assert cold.locked and cold.release_cycles == warm.release_cycles + 102 - 27
+    # rdy is high from edge 300 (1200 ns), which the sequencer sees on edge 302
+    assert cold.search_edges == [302]
+    assert warm.search_edges == [202]
+    assert cold.locked and cold.release_cycles == warm.release_cycles + 302 - 202
 
 
 def test_bias_wait_table(tmp_path, params):
     import biaswait
     data = dict(params)
-    data["startup"] = {"time_s": [0.0, 400e-9],
+    data["startup"] = {"time_s": [0.0, 1200e-9],
                        "offset_v": {tap: [0.03, 0.0] for tap in ("vl", "vm", "vh")},
-                       "iref_share": [0.5, 1.0], "ready_s": 400e-9, "settled_s": 400e-9,
+                       "iref_share": [0.5, 1.0], "ready_s": 1200e-9, "settled_s": 1200e-9,
                        "source": "synthetic"}
     folder = tmp_path / "tt" / "spec"
     folder.mkdir(parents=True)
@@ -166,6 +166,6 @@ def test_bias_wait_table(tmp_path, params):
     found = subprocess.run([sys.executable, str(Path(biaswait.__file__)), str(tmp_path), "tt"],
                            capture_output=True, text=True, check=True).stdout.splitlines()
     cells = [cell.strip() for cell in found[-1].split("|")[1:-1]]
-    # rdy high on edge 100 reaches the sequencer on edge 102, 408 ns
-    assert cells[:3] == ["tt", "400", "408"]
+    # rdy high on edge 300 reaches the sequencer on edge 302, 1208 ns
+    assert cells[:3] == ["tt", "1200", "1208"]
     assert float(cells[4]) < float(cells[6])

@@ -105,14 +105,14 @@ def controls_of(params, divide, cycles):
 
 
 def test_windows_follow_the_controller(params):
-    seen, result = controls_of(params, 16, 300)
+    seen, result = controls_of(params, 16, 600)
     gate = [item.cnt_gate for item in seen]
     clear = [item.cnt_clr for item in seen]
     # seen[k] holds the outputs after edge k + 1 from reset release
     opened = [index + 1 for index in range(1, len(gate)) if gate[index] and not gate[index - 1]]
     closed = [index + 1 for index in range(1, len(gate)) if gate[index - 1] and not gate[index]]
-    # the bias wait's 25th edge is edge 27, and each window opens 9 edges later
-    assert opened[0] == 27 + 9
+    # the bias wait's 200th edge is edge 202, and each window opens 9 edges later
+    assert opened[0] == 202 + 9
     assert [b - a for a, b in zip(opened, opened[1:])] == [29, 29, 29, 29, 45]
     assert [b - a for a, b in zip(opened, closed)] == [16, 16, 16, 16, 32, 32]
     # cnt_clr falls two edges after a window starts and rises on the read,
@@ -123,9 +123,9 @@ def test_windows_follow_the_controller(params):
     for end in closed:
         assert not any(clear[end - 1:end + 2])
         assert clear[end + 2]
-    # released on edge 258: the verdict, then 24 cycles of division
-    assert result.release_cycles == 258
-    assert [item.cal_en for item in seen[255:258]] == [1, 1, 0]
+    # released on edge 433: the verdict, then 24 cycles of division
+    assert result.release_cycles == 433
+    assert [item.cal_en for item in seen[430:433]] == [1, 1, 0]
 
 
 def test_loss_of_lock_holds_c1_before_the_bracket(params):
@@ -173,13 +173,13 @@ def test_late_bias_ready_moves_the_whole_sequence(params):
     gate = [item.cnt_gate for item in seen]
     assert gate.index(1) + 1 == 302 + 9
     assert all(item.cal_en == 1 and item.cal_sel == 1 for item in seen[:301])
-    assert result.release_cycles == 258 + 302 - 27
+    assert result.release_cycles == 433 + 302 - 202
 
 
 def test_early_bias_ready_keeps_the_floor(params):
-    _, result = planned(params, 16, lambda edge: edge >= 3, 300)
-    assert result.search_edges == [27]
-    assert result.release_cycles == 258
+    _, result = planned(params, 16, lambda edge: edge >= 3, 600)
+    assert result.search_edges == [202]
+    assert result.release_cycles == 433
 
 
 def test_missing_bias_ready_stops_with_error_three(params):
@@ -191,17 +191,17 @@ def test_missing_bias_ready_stops_with_error_three(params):
 
 
 def test_bias_ready_dropping_in_the_search_starts_it_again(params):
-    # the third search window is open on edge 102, where the low sample of
-    # edge 100 arrives; the floor then runs from edge 103
-    seen, result = planned(params, 16, lambda edge: not 100 <= edge < 120, 1000)
-    assert result.search_edges == [27, 127]
-    assert (102, "bias ready lost") in result.events
+    # the third search window is open on edge 277, where the low sample of
+    # edge 275 arrives; the floor then runs from edge 278
+    seen, result = planned(params, 16, lambda edge: not 275 <= edge < 295, 1400)
+    assert result.search_edges == [202, 477]
+    assert (277, "bias ready lost") in result.events
     # seen[k] holds the outputs after edge k + 1
-    assert seen[100].cnt_gate == 1
-    after = seen[101]
+    assert seen[275].cnt_gate == 1
+    after = seen[276]
     assert (after.cnt_gate, after.cnt_clr, after.cal_en, after.cal_sel) == (0, 1, 1, 1)
-    assert not any(item.cnt_gate for item in seen[101:127 + 9 - 1])
-    assert result.locked and result.release_cycles == 258 + 100
+    assert not any(item.cnt_gate for item in seen[276:477 + 9 - 1])
+    assert result.locked and result.release_cycles == 433 + 275
 
 
 def test_bias_ready_dropping_in_lock_is_left_to_the_loss_detector(params):
