@@ -18,12 +18,13 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import bandplan  # noqa: E402
+import biastaps  # noqa: E402
 import lockwindow  # noqa: E402
 import measure  # noqa: E402
 import pll  # noqa: E402
 import rawfile  # noqa: E402
 import spicerun  # noqa: E402
-from model import estimate, params as model_params, sequencer  # noqa: E402
+from model import estimate, holdroom, params as model_params, sequencer  # noqa: E402
 from model.loop import from_params  # noqa: E402
 from model.timestep import LAW, Pll, Ring  # noqa: E402
 
@@ -298,20 +299,43 @@ def header_at(header, folder, temp):
 
 def drift(header, netlist, mro, folder, corner, band, vctrl, frequency):
     """Fractional frequency per C and per V at a held vctrl, from a plane
-    through the runs at DRIFT_POINTS, against frequency; and the runs."""
-    found = {}
+    through the runs at DRIFT_POINTS, against frequency; the runs; and the
+    taps of each temperature at the corner's supply, with |Vtp| at its vb."""
+    found, taps = {}, {}
     for temp in sorted({temp for temp, _ in DRIFT_POINTS}):
         cases = [(f"drift_{temp:g}c_{index}", band, vctrl, supply, DRIFT_STOP_NS)
                  for index, (at, supply) in enumerate(DRIFT_POINTS) if at == temp]
-        spicerun.run(bandplan.ring_deck(header_at(header, folder, temp), netlist, mro, cases,
-                                        DRIFT_STOP_NS), folder, f"drift_{temp:g}c", raw=False)
+        warm = header_at(header, folder, temp)
+        spicerun.run(bandplan.ring_deck(warm, netlist, mro, cases, DRIFT_STOP_NS), folder,
+                     f"drift_{temp:g}c", raw=False)
         for name, _, _, supply, _ in cases:
             found[(temp, supply)] = bandplan.ring_frequency(folder / f"{name}.raw",
                                                             DRIFT_STOP_NS)
+        taps[temp] = bandplan.taps(folder)
+        taps[temp]["vtp"] = biastaps.threshold(warm, netlist, folder, taps[temp]["vb"])
     (cold, low), (hot, _), (_, high) = DRIFT_POINTS
     temp_coefficient = (found[(hot, low)] - found[(cold, low)]) / ((hot - cold) * frequency)
     supply_coefficient = (found[(cold, high)] - found[(cold, low)]) / ((high - low) * frequency)
-    return temp_coefficient, supply_coefficient, found
+    return temp_coefficient, supply_coefficient, found, taps
+
+
+def hold_ends(params, taps):
+    """The corner's ring scaled by the drift plane to each end of the
+    temperature and supply ranges, with the taps measured at each
+    temperature; the supply moves the taps by under a mV, so both supplies
+    take the taps of their temperature."""
+    ring = Ring(params)
+    drift = params["drift"]
+    ends = []
+    for temp in TEMPERATURES:
+        for supply in SUPPLIES:
+            scale = 1 + drift["temp_coefficient"] * (temp - params["temp"]) \
+                + drift["supply_coefficient"] * (supply - params["vdd"])
+            ends.append(holdroom.End(
+                f"{temp:g} C, {supply:.3f} V", taps[temp],
+                lambda band, vctrl, scale=scale: scale * ring.frequency(band, vctrl),
+                taps[temp]["vb"], taps[temp]["vtp"], params["reference_hz"]))
+    return ends
 
 
 def drift_span(params, band, vlock):
@@ -377,11 +401,15 @@ def run(corner, folder, header, netlist, pump):
     vlock = Ring(model_params.check(params)).vctrl_for(band, pll.DIVIDE * pll.REFERENCE_HZ)
     if vlock is None:
         raise measure.MeasureError(f"band {band} holds no vctrl of lock for N = {pll.DIVIDE}")
-    temp_coefficient, supply_coefficient, found = drift(header, netlist, mro, folder, corner,
-                                                        band, vlock,
-                                                        pll.DIVIDE * pll.REFERENCE_HZ)
+    temp_coefficient, supply_coefficient, found, ends = drift(header, netlist, mro, folder,
+                                                              corner, band, vlock,
+                                                              pll.DIVIDE * pll.REFERENCE_HZ)
     for (temp, supply), value in sorted(found.items()):
         print(f"drift run: {temp:g} C, {supply:.3f} V: {value / 1e9:.5f} GHz", file=sys.stderr)
+    for temp, values in sorted(ends.items()):
+        print(f"taps at {temp:g} C: " + ", ".join(f"{name} {value:.4f}"
+                                                  for name, value in values.items())
+              + " V", file=sys.stderr)
     params["drift"] = {"temp_coefficient": temp_coefficient,
                        "supply_coefficient": supply_coefficient}
     params = model_params.check(params)
@@ -400,6 +428,15 @@ def run(corner, folder, header, netlist, pump):
     per_c = span / (TEMPERATURES[1] - TEMPERATURES[0]
                     + abs(supply_coefficient / temp_coefficient) * (SUPPLIES[1] - SUPPLIES[0]))
     print(f"drift_covered_c = {sequencer.DRIFT / 256 * tap_span / per_c:.1f}")
+
+    # room for vctrl after calibration at each end; a calibration or hold
+    # that fails leaves the figure unprinted, so its row fails
+    held = holdroom.room(hold_ends(params, ends), params["controller"]["gain"],
+                         params["controller"]["drift"])
+    holdroom.report(held, sys.stderr)
+    print(f"drift_hold_failures = {len(held.failures)}")
+    if held.smallest is not None:
+        print(f"drift_hold_mv = {held.smallest * 1e3:.2f}")
     gain = sequencer.ideal_gain(pll.CROSSOVER_HZ, estimate.COUNT_WINDOW, pll.REFERENCE_HZ,
                                 taps["vh"] - taps["vl"], params["filter"]["r1"],
                                 params["pump"]["lsb_a"])
