@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/sauqpll.toml
 CORNER ?= tt
 
-.PHONY: sim test unit signoff osc bias calhandover loop-two loop-whole pump lock clean divider prescaler phases crossings lockwindow model params mromodel logic logic-synth flow jitter acquire bringup bringup-lib datasheet datasheet-check record wireload plots layout-plot power release
+.PHONY: sim test unit signoff osc bias calhandover loop-two loop-whole pump lock clean divider prescaler phases crossings lockwindow model params mromodel tempends drifthold logic logic-synth flow jitter acquire bringup bringup-lib datasheet datasheet-check record wireload plots layout-plot power release
 
 # closed loop on transistors at one corner
 sim:
@@ -101,6 +101,18 @@ clean:
 loop-whole:
 	mkdir -p build/loop-whole/$(CORNER)
 	SIGNOFF_DIR=$(CURDIR)/build/loop-whole/$(CORNER) $(PYTHON) benches/pll.py loop --form whole --corner $(CORNER) $(LOOP_FLAGS)
+
+# calibration at 0 and 105 C on ring runs, and the room left for vctrl at the
+# other end, at any corner; not in CI
+tempends:
+	mkdir -p build/tempends/$(CORNER)
+	SIGNOFF_DIR=$(CURDIR)/build/tempends/$(CORNER) $(PYTHON) benches/tempends.py --corner $(CORNER) $(TEMPENDS_FLAGS)
+
+# the whole transistor loop at 105 C with the band and trim picked at 0 C, and
+# the reverse; about 16 CPU minutes a direction, not in CI
+drifthold:
+	mkdir -p build/drifthold/$(CORNER)
+	SIGNOFF_DIR=$(CURDIR)/build/drifthold/$(CORNER) $(PYTHON) benches/drifthold.py --corner $(CORNER) $(DRIFTHOLD_FLAGS)
 
 # the pump's currents at the taps, its lsb and compliance, at any corner
 pump:
