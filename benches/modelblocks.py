@@ -297,44 +297,63 @@ def header_at(header, folder, temp):
     return path
 
 
-def drift(header, netlist, mro, folder, corner, band, vctrl, frequency):
+def drift(header, netlist, mro, folder, corner, band, vctrl, frequency, others=()):
     """Fractional frequency per C and per V at a held vctrl, from a plane
-    through the runs at DRIFT_POINTS, against frequency; the runs; and the
-    taps of each temperature at the corner's supply, with |Vtp| at its vb."""
-    found, taps = {}, {}
+    through the runs at DRIFT_POINTS, against frequency; the runs; the
+    taps of each temperature at the corner's supply, with |Vtp| at its vb;
+    and the temperature coefficient of each band, where others adds
+    (band, vctrl, frequency) points run at the low supply alone."""
+    found, taps, bands = {}, {}, {}
+    low = DRIFT_POINTS[0][1]
     for temp in sorted({temp for temp, _ in DRIFT_POINTS}):
         cases = [(f"drift_{temp:g}c_{index}", band, vctrl, supply, DRIFT_STOP_NS)
                  for index, (at, supply) in enumerate(DRIFT_POINTS) if at == temp]
+        cases += [(f"drift_{temp:g}c_b{other:02d}", other, held, low, DRIFT_STOP_NS)
+                  for other, held, _ in others]
         warm = header_at(header, folder, temp)
         spicerun.run(bandplan.ring_deck(warm, netlist, mro, cases, DRIFT_STOP_NS), folder,
                      f"drift_{temp:g}c", raw=False)
-        for name, _, _, supply, _ in cases:
-            found[(temp, supply)] = bandplan.ring_frequency(folder / f"{name}.raw",
-                                                            DRIFT_STOP_NS)
+        for name, case_band, _, supply, _ in cases:
+            value = bandplan.ring_frequency(folder / f"{name}.raw", DRIFT_STOP_NS)
+            if "_b" in name:
+                bands.setdefault(case_band, {})[temp] = value
+            else:
+                found[(temp, supply)] = value
         taps[temp] = bandplan.taps(folder)
         taps[temp]["vtp"] = biastaps.threshold(warm, netlist, folder, taps[temp]["vb"])
     (cold, low), (hot, _), (_, high) = DRIFT_POINTS
     temp_coefficient = (found[(hot, low)] - found[(cold, low)]) / ((hot - cold) * frequency)
     supply_coefficient = (found[(cold, high)] - found[(cold, low)]) / ((high - low) * frequency)
-    return temp_coefficient, supply_coefficient, found, taps
+    by_band = {band: temp_coefficient}
+    for other, _, at in others:
+        by_band[other] = (bands[other][hot] - bands[other][cold]) / ((hot - cold) * at)
+    return temp_coefficient, supply_coefficient, found, taps, by_band
 
 
-def hold_ends(params, taps):
+def hold_ends(params, taps, by_band):
     """The corner's ring scaled by the drift plane to each end of the
     temperature and supply ranges, with the taps measured at each
-    temperature; the supply moves the taps by under a mV, so both supplies
-    take the taps of their temperature."""
+    temperature. The supply moves the taps by under a mV, so both supplies
+    take the taps of their temperature. The faster bands drift more, so the
+    temperature coefficient is a straight line in the band code through the
+    bands run, continued beyond them, since calibration at the hot end picks
+    faster bands than the corner's."""
     ring = Ring(params)
     drift = params["drift"]
+    codes = sorted(by_band)
+    line = np.polyfit(codes, [by_band[code] for code in codes], 1) if len(codes) > 1 \
+        else np.array([0.0, by_band[codes[0]]])
     ends = []
     for temp in TEMPERATURES:
         for supply in SUPPLIES:
-            scale = 1 + drift["temp_coefficient"] * (temp - params["temp"]) \
-                + drift["supply_coefficient"] * (supply - params["vdd"])
-            ends.append(holdroom.End(
-                f"{temp:g} C, {supply:.3f} V", taps[temp],
-                lambda band, vctrl, scale=scale: scale * ring.frequency(band, vctrl),
-                taps[temp]["vb"], taps[temp]["vtp"], params["reference_hz"]))
+            def frequency(band, vctrl, temp=temp, supply=supply):
+                slope = float(np.polyval(line, band))
+                scale = 1 + slope * (temp - params["temp"]) \
+                    + drift["supply_coefficient"] * (supply - params["vdd"])
+                return scale * ring.frequency(band, vctrl)
+            ends.append(holdroom.End(f"{temp:g} C, {supply:.3f} V", taps[temp], frequency,
+                                     taps[temp]["vb"], taps[temp]["vtp"],
+                                     params["reference_hz"]))
     return ends
 
 
@@ -401,11 +420,21 @@ def run(corner, folder, header, netlist, pump):
     vlock = Ring(model_params.check(params)).vctrl_for(band, pll.DIVIDE * pll.REFERENCE_HZ)
     if vlock is None:
         raise measure.MeasureError(f"band {band} holds no vctrl of lock for N = {pll.DIVIDE}")
-    temp_coefficient, supply_coefficient, found, ends = drift(header, netlist, mro, folder,
-                                                              corner, band, vlock,
-                                                              pll.DIVIDE * pll.REFERENCE_HZ)
+    # the bands of the ends of the modulus range, each at its lock point
+    law = Ring(model_params.check(params))
+    others = []
+    for divide in (min(pll.MODULI), max(pll.MODULI)):
+        other = bands.get(divide)
+        held = None if other is None else law.vctrl_for(other, divide * pll.REFERENCE_HZ)
+        if other is not None and other != band and held is not None:
+            others.append((other, held, divide * pll.REFERENCE_HZ))
+    temp_coefficient, supply_coefficient, found, ends, by_band = drift(
+        header, netlist, mro, folder, corner, band, vlock, pll.DIVIDE * pll.REFERENCE_HZ,
+        others)
     for (temp, supply), value in sorted(found.items()):
         print(f"drift run: {temp:g} C, {supply:.3f} V: {value / 1e9:.5f} GHz", file=sys.stderr)
+    for code, value in sorted(by_band.items()):
+        print(f"drift in band {code}: {value * 1e6:+.1f} ppm/C", file=sys.stderr)
     for temp, values in sorted(ends.items()):
         print(f"taps at {temp:g} C: " + ", ".join(f"{name} {value:.4f}"
                                                   for name, value in values.items())
@@ -431,7 +460,7 @@ def run(corner, folder, header, netlist, pump):
 
     # room for vctrl after calibration at each end; a calibration or hold
     # that fails leaves the figure unprinted, so its row fails
-    held = holdroom.room(hold_ends(params, ends), params["controller"]["gain"],
+    held = holdroom.room(hold_ends(params, ends, by_band), params["controller"]["gain"],
                          params["controller"]["drift"])
     holdroom.report(held, sys.stderr)
     print(f"drift_hold_failures = {len(held.failures)}")

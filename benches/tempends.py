@@ -44,6 +44,38 @@ def run_folder(folder):
     return folder
 
 
+class Ring(pll.Ring):
+    def measure(self, keys):
+        missing = sorted({key for key in keys if key not in self.found})
+        if not missing:
+            return [self.found[key] for key in keys]
+        self.batches += 1
+        cases = [(f"cal_b{band:02d}_{tap}", band, self.bias[tap], self.corner.vdd)
+                 for band, tap in missing]
+        spicerun.run(bandplan.ring_deck(self.header, self.netlist, self.mro, cases,
+                                        pll.CALIBRATION_STOP_NS),
+                     self.folder, f"cal{self.batches}", raw=False)
+        again = []
+        for key, case in zip(missing, cases):
+            try:
+                self.found[key] = bandplan.ring_frequency(self.folder / f"{case[0]}.raw",
+                                                          pll.CALIBRATION_STOP_NS)
+            except measure.MeasureError as error:
+                print(f"{error}; run again from rest", file=sys.stderr)
+                again.append((key, case))
+        # a kicked ring at 0 C with R and C at +20 % can stay latched for
+        # several ns, so such a case runs again from rest as the oscillator
+        # bench runs its cases
+        if again:
+            results, _ = bandplan.start_cases(self.header, self.netlist, self.mro, self.folder,
+                                              [case[:4] for _, case in again],
+                                              f"cal{self.batches}_rest")
+            for key, case in again:
+                # the controller counts nothing from a ring that does not run
+                self.found[key] = results[case[0]][0] if case[0] in results else 0.0
+        return [self.found[key] for key in keys]
+
+
 class RingEnd:
     """Ring runs at one temperature and supply, made as they are asked for."""
 
@@ -56,7 +88,7 @@ class RingEnd:
         if taps is not None:
             self.bias.update(taps(self))
         held = spicerun.Corner(corner.name, corner.process, supply, corner.temp, corner.params)
-        self.ring = pll.Ring(header, netlist, mro, self.folder, held, self.bias)
+        self.ring = Ring(header, netlist, mro, self.folder, held, self.bias)
 
     def conductance(self):
         """The triode pmos's channel conductance against its gate, at this end's vb."""
