@@ -67,9 +67,16 @@ class Ring(pll.Ring):
         # several ns, so such a case runs again from rest as the oscillator
         # bench runs its cases
         if again:
-            results, _ = bandplan.start_cases(self.header, self.netlist, self.mro, self.folder,
-                                              [case[:4] for _, case in again],
-                                              f"cal{self.batches}_rest")
+            try:
+                results, _ = bandplan.start_cases(self.header, self.netlist, self.mro,
+                                                  self.folder, [case[:4] for _, case in again],
+                                                  f"cal{self.batches}_rest")
+            except (measure.MeasureError, spicerun.SimulationError) as error:
+                # a rest deck whose operating point loses the bias core counts
+                # as a ring that does not run, and the log says so
+                print(f"cal{self.batches}_rest: {error}; counted as not running",
+                      file=sys.stderr)
+                results = {}
             for key, case in again:
                 # the controller counts nothing from a ring that does not run
                 self.found[key] = results[case[0]][0] if case[0] in results else 0.0
