@@ -359,10 +359,17 @@ of the bias and loop filter alone at a loss of lock and at a cold start.
        taps at the slow corners, so vctrl leaves the pump's compliance (to
        0.134 V in drift_rising_ss)
      - severe
-     - not built: the frequency at a control point must move less with
-       temperature than the span between the taps, or a background step
-       must follow it
-     - pending: logic_bench, drift_margin
+     - not built. Ring runs of band 1 at ss show that the triode's Rv
+       rises by 11 % from 0 to 105 C at 0.25 V, and that at equal Rv the
+       ring is still 15 % slower at 105 C, so about three quarters of the
+       drift comes from the followers, the latch and vb (27.5 mV lower at
+       105 C), which the taps do not follow. At ss vctrl has 107 mV at 0 C
+       between 0.15 V and the triode's top, against about 100 mV of drift,
+       so no tap law alone can hold it. Taps that hold Rv, a vb that rises
+       with temperature and a background step were tried, and none meets
+       every corner (design failures, Drift after calibration)
+     - drift_hold (model bench); make tempends and make drifthold (not in
+       CI); pending: drift_hold, logic_bench, drift_margin
    * - M2
      - After a loss of lock the bracket selected vl on the same edge while
        C1, 85 mV under vm at ss, was tied to vm through the hold switch, so

@@ -853,3 +853,70 @@ Loop warm-up with held plates
    The drift preset fits one decay to the last three windows, and a
    warm-up ending at 52 ns would have left it about 85 ppm wrong at ss, so
    the warm-up stays at 60 ns.
+
+Drift after calibration
+-----------------------
+
+Each design below is judged by drift_hold, the room that vctrl keeps after
+calibration at one end of 0 to 105 C and a move to the other (README, Drift
+after calibration). The ring runs are `make tempends` at the corner's supply,
+schematic.
+
+Taps that hold the triode's Rv
+   vm at 105 C was set where the triode PMOS gives the Rv that it gives at
+   vm at 0 C, and vl and vh kept their share of vm's overdrive, as a replica
+   triode held against a resistor would give (``--tap-law conductance``,
+   commits 1b1a995 and 007eebd). At ss_cold the room rose from -20.84 to
+   +9.17 mV, but vl at 105 C fell to 0.110 V at ss_cold and 0.105 V at ss,
+   under the pump's 0.15 V, and at ss the room stayed at -56.50 mV with N =
+   15 uncalibrated at 0 C. At equal Rv the ring at ss is still 15 % slower at
+   105 C, so taps that follow the triode alone move too little. Not built.
+
+vb that rises with temperature
+   Rp at 3.4 kohm and R2 at 7.5 kohm in the vb regulator (1.416 and 12.28)
+   turn vb's move from 0 to 105 C from -27.5 to +23.3 mV at ss and from
+   -17.8 to +30.3 mV with R at -20 % (DC runs of the bias alone). Band 1 at
+   0.25 V at ss then slows by 7.8 % in place of 19.6 % (benches/driftcause.py
+   on a copy of commit 1b1a995), and the room at ss_cold rose to +16.26 mV
+   (commit 007eebd). At ss vb at 0 C fell by 13 mV, so the triode's top fell
+   to 0.2435 V and the taps at 0 C to 0.158 to 0.231 V, and N = 14, 16 and
+   17 found no band at 0 C (commit 1bc066a), while the taps at 105 C rose to
+   0.196 to 0.303 V. vb with R at -20 % cannot rise further at 105 C, since
+   its headroom under 0.665 V falls to 37.7 mV against the 30 mV of
+   vb_headroom. Not taken: it changes vb for every block and was not run
+   through the oscillator, phases or loop benches.
+
+Tap ladder with a larger PTAT drop
+   With the rising vb above, the taps must fall with temperature. One to
+   three branches into Rt2 at 24 to 48 kohm (DC runs of the bias alone with
+   that vb at ss and ss_cold) left vl rising by 14 to 49 mV from 0 to 105 C
+   in every case, because the ladder PMOS's vsg, multiplied by 1 + Rt2/Rt1, falls
+   faster than the PTAT drop rises. The ladder cannot give the taps a
+   falling slope without a new reference. Not taken.
+
+Background tracking step
+   A step of the ring's frequency in lock moves the feedback edge by the
+   integral of the step through 1 / (1 + L). At N = 16 a 1 % step at once
+   gives 145 to 172 ps at the detector, and the same step as a ramp over
+   10 us gives 1.9 to 4.6 ps (benches/trackstep.py, linear model of each
+   corner's parameter file). A step held to 2 ps must stay under 0.012 %,
+   about 2,000 steps over the 25 % of drift at ss, or a band step must ramp
+   over several hundred microseconds. Neither a fine trim of that resolution
+   nor a slow bank driver exists, so it was not built.
+
+Drift plane from one band
+   The model bench first scaled every band by the temperature coefficient
+   of the band of N = 16. At ss_cold that gave -4.70 mV against -20.84 mV
+   from ring runs at both ends, because calibration at 105 C picks band 5,
+   which slows by 13 % where band 8 slows by 5.8 %. The row now takes a
+   straight line in the band code through the bands of N = 14, 16 and 18
+   (-17.39 mV at ss_cold).
+
+Kicked calibration runs at 0 C with R and C at +20 %
+   At ss at 0 C the kicked run of band 8 at vm stayed latched and gave 8
+   edges in 8 ns, and from rest the 1 uA probe found no operating point.
+   tempends runs such a case again from rest as the oscillator bench does,
+   and counts a case whose rest point loses the bias core as a ring that
+   does not run. At ss at 0 C N = 15 also found no band with the DRIFT
+   margin (band 3 ends at 3.737 GHz, band 4 starts at 3.774 GHz), which
+   only these runs at 0 C show.

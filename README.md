@@ -573,6 +573,28 @@ The drift span is the move of vctrl that the loop needs to hold its frequency wh
 
 At a held vctrl the ring slows by 5.8 to 24.8 % from 0 to 105 C. At every corner but ss_cold the whole drift span needs more of the bracket on each side than the bands leave, so the register value holds a smaller swing: with DRIFT = 40 the taps leave room for 17 C (ss) to 59 C (ff) of drift after calibration. The drift coefficients depend on the runs' length. At tt the kicked ring at 0 C read 4.013, 4.116 and 4.177 GHz after 4, 5 and 8 ns, so they are uncertain by several percent, and b, a few %/V, lies near the resolution of two 8 ns runs.
 
+#### Drift after calibration
+
+The own row drift_hold follows a die that is calibrated at one end of 0 to 105 C and 0.665 to 0.735 V and then moves to another end in lock. At each of the four ends the controller's arithmetic picks the band and trim of every modulus from 14 to 18 on that end's ring and taps, and the loop then holds N x 250 MHz in that band at every end. The figure is the least room of that vctrl from 0.15 V and from the lower of 0.45 V and vb - |Vtp| - 0.1 V, the top of the triode PMOS's useful range as tap_headroom takes it. The taps, vb and |Vtp| come from DC runs at 0 and 105 C, and both supplies take the taps of their temperature. The ring at each end is the corner's band table times 1 + a (T - T0) + b (vdd - vdd0), with b from the runs of N = 16 and a a straight line in the band code through kicked runs of the bands of N = 14, 16 and 18 at 0 and 105 C, because the faster bands drift more. A calibration that ends in an error leaves the figure unprinted.
+
+On the present design the row misses at four corners (model bench, `signoff sim signoff/sauqpll.toml model --corner C` on commit 007eebd, model from schematic ring and bias runs; 272 to 328 CPU s a corner, against 277 to 380 s without the row).
+
+| Corner | drift_hold, mV | Worst case | Top of the triode's range at 0 and 105 C, V | a in the bands run, ppm/C |
+|---|---|---|---|---|
+| tt | -29.50 | N = 17, calibrated at 105 C, held at 0 C at 0.2911 V | 0.2617, 0.3024 | -1553 to -1122 (bands 4 to 7) |
+| ss | -83.18 | N = 18, calibrated at 105 C, held at 0 C at 0.3397 V | 0.2566, 0.2951 | -2348 to -2161 (bands 0 to 2) |
+| ff | +6.22 | N = 18, calibrated at 105 C, held at 0 C, 0.735 V at 0.2624 V | 0.2687, 0.3125 | -838 to -384 (bands 11 to 15) |
+| ss_cold | -17.39 | N = 18, calibrated at 105 C, held at 0 C, 0.735 V at 0.2942 V | 0.2768, 0.3250 | -755 to -416 (bands 7 to 11) |
+| ss_lowrc | -38.25 | N = 18, calibrated at 105 C, held at 0 C, 0.735 V at 0.3151 V | 0.2768, 0.3250 | -898 to -406 (bands 5 to 9) |
+
+With one coefficient from the band of N = 16 alone the same runs gave -21.04, -82.49, +23.89, -4.70 and -27.35 mV (commit 9c713fc). `make tempends CORNER=C` (`benches/tempends.py`) makes the same figure from ring runs alone at 0 and 105 C at the corner's supply: a whole calibration at each end on kicked runs of the oscillator deck, and every picked band again at the other end's taps. It gave -20.84 mV at ss_cold (commit 1b1a995, 455 CPU s), near the model bench's -17.39, and at ss -54.75 mV on the holds that ran (commit 007eebd), while at 0 C N = 15 found no band (error 1): band 3 ends at 3.737 GHz at vh and band 4 starts at 3.774 GHz at vl, so the DRIFT margin leaves neither (schematic).
+
+The ring's drift is mostly not the triode's. `benches/driftcause.py` runs band 1 at ss over vctrl at both ends and the triode PMOS alone for its channel conductance (schematic, commit 1b1a995). At 0.25 V the ring runs at 4.943 GHz at 0 C and 3.973 GHz at 105 C (-19.6 %), while the triode goes from 462 to 534 ohm and Rv, with the fixed 1.2 kohm of Rf, from 333 to 370 ohm. Where Rv is the same at both ends (492 and 483 ohm at 0.30 V, 248 and 245 ohm at 0.20 and 0.15 V) the ring at 105 C is still 15 % slower. About three quarters of the drift at ss therefore come from the followers and the latch, whose mobility falls, and from vb, which falls by 27.5 mV from 0 to 105 C at ss. The taps hold the triode's overdrive vb - vm - |Vtp| near constant (0.152 and 0.176 V at ss), so they follow the PMOS and not the ring. The drift grows with the band's speed and with R and C: at R and C at +20 % every modulus lies in bands 0 to 5, where the ring runs near the limit of its active devices (-24.8 % at N = 16), and at -20 % in bands 5 to 15 (-5.8 to -7.3 %).
+
+At ss the room is bounded at the cold end. vctrl may run from 0.15 V to 0.2566 V there, 107 mV, while the ring needs about 100 mV to hold its frequency from 0 to 105 C. With a tap span of 74 mV and the DRIFT margin of 11.6 mV on each side, the taps leave room for a drift of at most 43 mV even if they sit at the top of the window at 0 C and at its bottom at 105 C, so no tap law alone meets the row at ss. Three designs were tried (doc/failures.rst, Drift after calibration). Taps that hold the triode's Rv at vm put vl at 105 C at 0.105 to 0.110 V, under the pump's compliance. A vb that rises with temperature cut the drift at 0.25 V at ss from -19.6 to -7.8 % and met the row at ss_cold, but lowered vb at 0 C, so at ss three moduli found no band at 0 C. A background step of the ring's frequency in lock holds 2 ps at the detector only for steps under 0.012 % (`python3 benches/trackstep.py`, model), so it needs a fine trim of about eleven bits or a ramp of tens of microseconds a step.
+
+`make drifthold CORNER=C` (`benches/drifthold.py`, not in CI) runs the whole transistor loop of the loop bench at N = 16 at 105 C with the band and trim that the controller's arithmetic picks on ring runs at 0 C, and the reverse, and prints whether each locks by the loop bench's criterion.
+
 ## Controller
 
 The calibration and lock controller `sauqpll_ctrl` (`rtl/`, SystemVerilog) runs from the 250 MHz reference. rst_n is asserted asynchronously and released through a two-flop synchroniser, and lock_sample passes a second two-flop synchroniser. The register block keeps its contents through a restart of the sequence, and only rst_n clears it.
