@@ -39,7 +39,7 @@ def calibrated(run, name, divide):
     return found
 
 
-def hold(header, netlist, levels, folder, corner, run, band, icp, settle):
+def hold(header, netlist, levels, folder, corner, run, band, icp, settle, step):
     """Loop run at run's end in band with code icp; its verdict and figures."""
     frequencies = np.array(run.ring.measure([(band, tap) for tap in TAPS]))
     taps = np.array([run.bias[tap] for tap in TAPS])
@@ -68,7 +68,7 @@ def hold(header, netlist, levels, folder, corner, run, band, icp, settle):
                                    release, stop, step, start, keep, folder)
 
     plot, release, seconds = pll.run_loop(transistors, folder, corner.vdd, preset, settle,
-                                          pll.STEP, target + offset, bias=bias)
+                                          step, target + offset, bias=bias)
     reference, feedback, error = pll.phase_report(plot, corner.vdd, release, "loop")
     locked = measure.locked(reference, feedback, pll.PERIOD, pll.LOCK_BOUND, pll.LOCK_CYCLES,
                             pll.LOCK_SPREAD)
@@ -88,6 +88,8 @@ def main():
     parser.add_argument("--only", choices=["rising", "falling"],
                         help="one direction: rising calibrates at the cold end")
     parser.add_argument("--settle", type=float, default=pll.WHOLE_SETTLE)
+    parser.add_argument("--step", type=float, default=pll.STEP,
+                        help="largest time step of the loop runs, seconds")
     arguments = parser.parse_args()
     started = clock.time()
 
@@ -116,7 +118,7 @@ def main():
         folder = tempends.run_folder(root / direction)
         levels = [spicerun.upper_level(folder, level) for level in spicerun.LEVELS]
         result = hold(headers[destination], netlist, levels, folder, corner, runs[destination],
-                      found.band, found.icp, arguments.settle)
+                      found.band, found.icp, arguments.settle, arguments.step)
         print(f"{direction}: held at {destination:g} C: " + ", ".join(
             f"{key} {value:.4f}" for key, value in result.items()), file=sys.stderr)
         print(f"drifthold_{direction}_locked = {result['locked']}")
