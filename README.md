@@ -593,7 +593,7 @@ The ring's drift is mostly not the triode's. `benches/driftcause.py` runs band 1
 
 At ss the room is bounded at the cold end. vctrl may run from 0.15 V to 0.2566 V there, 107 mV, while the ring needs about 100 mV to hold its frequency from 0 to 105 C. With a tap span of 74 mV and the DRIFT margin of 11.6 mV on each side, the taps leave room for a drift of at most 43 mV even if they sit at the top of the window at 0 C and at its bottom at 105 C, so no tap law alone meets the row at ss. Three designs were tried (doc/failures.rst, Drift after calibration). Taps that hold the triode's Rv at vm put vl at 105 C at 0.105 to 0.110 V, under the pump's compliance. A vb that rises with temperature cut the drift at 0.25 V at ss from -19.6 to -7.8 % and met the row at ss_cold, but lowered vb at 0 C, so at ss three moduli found no band at 0 C. A background step of the ring's frequency in lock holds 2 ps at the detector only for steps under 0.012 % (`python3 benches/trackstep.py`, model), so it needs a fine trim of about eleven bits or a ramp of tens of microseconds a step.
 
-`make drifthold CORNER=C` (`benches/drifthold.py`, not in CI) runs the whole transistor loop of the loop bench at N = 16 at 105 C with the band and trim that the controller's arithmetic picks on ring runs at 0 C, and the reverse, and prints whether each locks by the loop bench's criterion. At ss on commit 1bc066a (schematic, 1,506 CPU s) the calibration at 0 C picked band 3 and code 46, and at 105 C the loop in that band locked with vctrl at 0.1239 V, 26 mV under the pump's compliance, a static offset of +12.42 ps and 0.44 ps of spread over the last 32 cycles, so the pump still holds lock there but with a large offset. The reverse, band 1 and code 34 from 105 C run at 0 C with vctrl near 0.307 V, stopped on the controller shim's time reversal at 9.2 ns of the loop run, as the loop bench did at ss with doubled wire loads.
+`make drifthold CORNER=C` (`benches/drifthold.py`, not in CI) runs the whole transistor loop of the loop bench at N = 16 at 105 C with the band and trim that the controller's arithmetic picks on ring runs at 0 C, and the reverse, and prints whether each locks by the loop bench's criterion. At ss on commit 1bc066a (schematic, 1,506 CPU s) the calibration at 0 C picked band 3 and code 46, and at 105 C the loop in that band locked with vctrl at 0.1239 V, 26 mV under the pump's compliance, a static offset of +12.42 ps and 0.44 ps of spread over the last 32 cycles, so the pump still holds lock there but with a large offset. The reverse, band 1 and code 34 from 105 C run at 0 C with vctrl near 0.307 V, stopped on the controller shim's time reversal at 9.2 ns of the loop run, as the loop bench did at ss with doubled wire loads, and again at a 2.5 ps step on commit bc62515 on "timestep too small" at 147 ns, whose rerun at 1.875 ps was stopped unfinished.
 
 ## Controller
 
