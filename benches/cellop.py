@@ -225,7 +225,8 @@ def cell_values(values, wanted):
         rf=get("rf", "r"), rb=get("rb", "r"), rg=get("rg", "r"), cc=get("cc", "c"),
         cg=get("cg", "c"), bank=bank,
         wires={node: wire(node) for node in ("x", "g", "pg", "out")},
-        cload=series(get("buffer", "c"), gates)).check()
+        cload=series(get("buffer", "c"), gates),
+        gate_level=get("xcell.g", "v"), out_level=get("out", "v")).check()
 
 
 def operating_points(header, netlist, folder, corner, band, vctrl):
@@ -242,6 +243,138 @@ def operating_points(header, netlist, folder, corner, band, vctrl):
     nodes = {name: {node: values[wanted[(node, "v")]] for node in ("out", "vb", "xcell.g")}
              for name, values in found.items()}
     return cells, nodes, {case[0]: case[1:] for case in cases}, devices
+
+
+# grid of the device curves; the follower's gate rises above the supply in
+# the slow bands
+CURVE_GATE = (-0.2, 1.0)
+CURVE_NODE = (-0.1, 0.8)
+CURVE_STEP = 0.01
+LATCH_CAPACITANCES = ("cgg", "cgd", "cdd", "cdg")
+
+
+def curves_deck(header, library):
+    """The follower and the latch of mro_cell alone, out and the gate swept
+    over the grid, the follower's drain at the supply."""
+    lines = {words[0].lower(): words for words in element_lines(library, "mro_cell")}
+    devices = cell_devices(library)
+    follower = lines[devices["follower"][0]][5:]
+    latch = lines[devices["latch"][0]][5:]
+    saved = " ".join(["i(vdd) i(vlatch)"]
+                     + [f"@nlatch[{name}]" for name in LATCH_CAPACITANCES])
+    return "\n".join([
+        "ring cell device curves", f".include {header}",
+        "vdd vdd 0 {vdd}", "vgate gate 0 0", "vout out 0 0", "vlatch out drain 0",
+        "Nfollower vdd gate out 0 " + " ".join(follower),
+        "Nlatch drain gate 0 0 " + " ".join(latch),
+        ".control", "set noaskquit", f"save {saved}",
+        f"dc vout {CURVE_NODE[0]:g} {CURVE_NODE[1]:g} {CURVE_STEP:g} "
+        f"vgate {CURVE_GATE[0]:g} {CURVE_GATE[1]:g} {CURVE_STEP:g}",
+        f"write curves.raw {saved}", ".endc", ".end"]) + "\n"
+
+
+def device_curves(header, netlist, folder):
+    """model.mro.Curves from one DC sweep of the follower and the latch."""
+    library = phases.subcircuits(Path(netlist).read_text())
+    spicerun.run(curves_deck(header, library), folder, "curves")
+    plot = rawfile.last(Path(folder) / "curves.raw")
+    gate = np.arange(CURVE_GATE[0], CURVE_GATE[1] + CURVE_STEP / 2, CURVE_STEP)
+    node = np.arange(CURVE_NODE[0], CURVE_NODE[1] + CURVE_STEP / 2, CURVE_STEP)
+    shape = (gate.size, node.size)
+    follower = -np.real(plot["i(vdd)"])
+    latch = np.real(plot["i(vlatch)"])
+    if follower.size != gate.size * node.size or not np.all(np.isfinite(follower)) \
+            or not np.all(np.isfinite(latch)):
+        raise measure.MeasureError("the device curves are incomplete")
+    capacitances = {name: np.real(plot[f"@nlatch[{name}]"]) for name in LATCH_CAPACITANCES}
+    if any(values.size != follower.size or not np.all(np.isfinite(values))
+           for values in capacitances.values()):
+        raise measure.MeasureError("the latch's capacitances are incomplete")
+    return mro.Curves(gate, node, follower.reshape(shape), latch.reshape(shape),
+                      **{name: values.reshape(shape) for name, values in capacitances.items()})
+
+
+def triode_deck(header, library, controls):
+    """The triode PMOS of mro_cell alone with its gate at each vctrl, x and g
+    swept over the grid."""
+    lines = {words[0].lower(): words for words in element_lines(library, "mro_cell")}
+    triode = lines[cell_devices(library)["triode"][0]][5:]
+    low, high = CURVE_GATE
+    deck = ["ring cell triode curves", f".include {header}",
+            "vdd vdd 0 {vdd}", "vctl pg 0 0", "vx x 0 0", "vg g 0 0",
+            "Ntriode x pg g vdd " + " ".join(triode),
+            ".control", "set noaskquit"]
+    for index, vctrl in enumerate(controls):
+        deck += [f"alter vctl dc={vctrl:.5f}",
+                 f"dc vx {low:g} {high:g} {CURVE_STEP:g} vg {low:g} {high:g} {CURVE_STEP:g}",
+                 f"write triode{index}.raw i(vx)"]
+    return "\n".join(deck + [".endc", ".end"]) + "\n"
+
+
+def triode_curves(header, netlist, folder, controls):
+    """{vctrl: model.mro.Triode} from one DC sweep of the triode PMOS at each
+    vctrl."""
+    library = phases.subcircuits(Path(netlist).read_text())
+    controls = sorted(set(controls))
+    spicerun.run(triode_deck(header, library, controls), folder, "triode", raw=False)
+    grid = np.arange(CURVE_GATE[0], CURVE_GATE[1] + CURVE_STEP / 2, CURVE_STEP)
+    found = {}
+    for index, vctrl in enumerate(controls):
+        current = -np.real(rawfile.last(Path(folder) / f"triode{index}.raw")["i(vx)"])
+        if current.size != grid.size ** 2 or not np.all(np.isfinite(current)):
+            raise measure.MeasureError(f"the triode curve at {vctrl:.4f} V is incomplete")
+        found[vctrl] = mro.Triode(grid, current.reshape(grid.size, grid.size))
+    return found
+
+
+def points_deck(header, netlist, points, expressions, vdd):
+    """The operating-point deck of one cell at the corner's supply, one case
+    for each (band, vctrl)."""
+    lines = ["ring cell operating points", f".include {header}", f".include {netlist}",
+             "vdd vdd 0 {vdd}", "vctl vctrl 0 0.2",
+             *[f"vbit{bit} b{bit} 0 0" for bit in range(BITS)],
+             "Xbias iref vb vl vm vh vdd 0 bias",
+             "Ncpd iref iref vdd vdd pmos_lvt nfin=4 l=20n",
+             "Xcell out out out vb vctrl b0 b1 b2 b3 vdd 0 mro_cell",
+             "Xbuf out out bo bob vdd 0 clkbuf",
+             ".control", "set noaskquit"]
+    for index, (band, vctrl) in enumerate(points):
+        lines += [f"echo case p{index}", f"alter vctl dc={vctrl:.5f}"]
+        lines += [f"alter vbit{bit} dc={vdd if band >> bit & 1 else 0:.5f}" for bit in range(BITS)]
+        lines.append("op")
+        for start in range(0, len(expressions), 8):
+            lines.append("print " + " ".join(expressions[start:start + 8]))
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def model_inputs(header, netlist, folder, corner, points):
+    """One cell's values at each (band, vctrl) at the corner's supply, the
+    follower's and latch's curves and the triode's curve at each vctrl."""
+    folder = Path(folder)
+    points = sorted(set(points))
+    library = phases.subcircuits(Path(netlist).read_text())
+    wanted = probes(cell_devices(library), buffer_input(library))
+    expressions = list(dict.fromkeys(wanted.values()))
+    _, log = spicerun.run(points_deck(header, netlist, points, expressions, corner.vdd), folder,
+                          "cellpoints", raw=False)
+    found = parse_op(log, [f"p{index}" for index in range(len(points))], expressions)
+    cells = {point: cell_values(found[f"p{index}"], wanted) for index, point in enumerate(points)}
+    return (cells, device_curves(header, netlist, folder),
+            triode_curves(header, netlist, folder, [vctrl for _, vctrl in points]))
+
+
+def ring_model(header, netlist, folder, corner, points):
+    """{(band, vctrl): model.mro.State} of the ring's periodic steady state
+    at each point."""
+    cells, curves, triodes = model_inputs(header, netlist, folder, corner, points)
+    states = {}
+    for (band, vctrl), cell in cells.items():
+        try:
+            states[(band, vctrl)] = mro.periodic_state(cell, curves, triodes[vctrl])
+        except ValueError as error:
+            raise measure.MeasureError(f"band {band} at {vctrl:.4f} V: {error}") from error
+    return states
 
 
 def measured_frequency(header, netlist, mro_level, folder, corner, band, vctrl,
@@ -326,6 +459,33 @@ def latch_study(header, netlist, corner, folder, band, vctrl, fin_counts):
               file=sys.stderr)
 
 
+def ring_study(header, netlist, mro_level, folder, corner, bands, controls):
+    """The ring model against kicked schematic runs of the bands at each
+    vctrl: {(band, vctrl): (schematic, model by step)} in Hz, the steps
+    being the small-signal steady state, the fundamental alone, harmonics
+    with the triode linear, and the whole balance. A band that does not
+    start is left out."""
+    folder = Path(folder)
+    cases = [(f"study_b{band:02d}_{index}", band, vctrl, corner.vdd, bandplan.kick_stop_ns(band))
+             for band in bands for index, vctrl in enumerate(controls)]
+    bandplan.kicked_runs(header, netlist, mro_level, folder, cases, "study", bandplan.STEP_PS)
+    measured = {}
+    for name, band, vctrl, _, stop_ns in cases:
+        try:
+            measured[(band, vctrl)] = bandplan.ring_frequency(folder / f"{name}.raw", stop_ns)
+        except bandplan.NotStarting as error:
+            print(error, file=sys.stderr)
+    cells, curves, triodes = model_inputs(header, netlist, folder, corner, measured)
+    found = {}
+    for point, cell in cells.items():
+        steps = (mro.frequency(cell),
+                 mro.periodic_state(cell, curves, orders=1).frequency,
+                 mro.periodic_state(cell, curves).frequency,
+                 mro.periodic_state(cell, curves, triodes[point[1]]).frequency)
+        found[point] = (measured[point], steps)
+    return found
+
+
 def children_cpu():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -351,7 +511,10 @@ def mro_predictions(header, netlist, levels, folder, corner, band, vctrl, bias):
     cells, nodes, supplies, devices = operating_points(header, netlist, folder, corner,
                                                        band, vctrl)
     nominal = cells["nominal"]
-    predicted, share = mro.loop_condition(nominal)
+    small, share = mro.loop_condition(nominal)
+    state = mro.periodic_state(nominal, device_curves(header, netlist, folder),
+                               triode_curves(header, netlist, folder, [vctrl])[vctrl])
+    predicted = state.frequency
     pole_hz, growth = mro.growing_pole(nominal)
     step = (supplies["low"][0], supplies["high"][0])
     total = mro.pushing((cells["low"], cells["high"]), step)
@@ -366,7 +529,9 @@ def mro_predictions(header, netlist, levels, folder, corner, band, vctrl, bias):
     taps_vb = bias.get("vb", bias.get("xpll.vb"))
     return {"f_pred_hz": predicted, "f_meas_hz": measured,
             "f_err_pct": 100 * (predicted / measured - 1),
-            "startup_gain": abs(mro.loop_gain(nominal, predicted)),
+            "amplitude_v": state.amplitude, "level_v": state.level,
+            "f_small_hz": small,
+            "startup_gain": abs(mro.loop_gain(nominal, small)),
             "latch_share": share,
             "latch_lag_deg": float(np.degrees(np.angle(mro.latch_share(nominal, measured)))),
             "pole_hz": pole_hz, "growth_per_ns": growth * 1e-9,
@@ -390,13 +555,37 @@ def main():
     parser.add_argument("--ac-check", action="store_true",
                         help="the model's node impedance against .ac of the ring at rest, at "
                              "--band and --vctrl")
+    parser.add_argument("--study", type=int, nargs="+", metavar="BAND",
+                        help="the ring model against kicked ring runs of these bands at each "
+                             "--controls, or at the corner's vl, vm and vh")
+    parser.add_argument("--controls", type=float, nargs="+", metavar="VCTRL")
+    parser.add_argument("--temp", type=float, help="the corner at another temperature")
     parser.add_argument("--band", type=int)
     parser.add_argument("--vctrl", type=float)
     arguments = parser.parse_args()
     corner = spicerun.current_corner(arguments.corner)
-    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "cellop" / corner.name)
+    if arguments.temp is not None:
+        corner = spicerun.Corner(corner.name, corner.process, corner.vdd, arguments.temp,
+                                 corner.params)
+    name = corner.name if arguments.temp is None else f"{corner.name}_{arguments.temp:g}c"
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "cellop" / name)
     header, netlist = spicerun.prepare(folder, corner)
     levels = [spicerun.upper_level(folder, level) for level in spicerun.LEVELS]
+
+    if arguments.study:
+        controls = arguments.controls
+        if not controls:
+            taps = bandplan.tap_voltages(header, netlist, levels[0], folder)
+            controls = [taps[tap] for tap in ("vl", "vm", "vh")]
+        found = ring_study(header, netlist, levels[0], folder, corner, arguments.study, controls)
+        print("band vctrl schematic_ghz small_signal_pct fundamental_pct harmonics_pct model_pct "
+              "model_ghz")
+        for (band, vctrl), (measured, steps) in sorted(found.items()):
+            errors = " ".join(f"{100 * (step / measured - 1):+.1f}" for step in steps)
+            print(f"{band} {vctrl:.4f} {measured / 1e9:.4f} {errors} {steps[-1] / 1e9:.4f}")
+        worst = max(abs(steps[-1] / measured - 1) for measured, steps in found.values())
+        print(f"ring_study_err_pct = {100 * worst:.2f}")
+        return
 
     if arguments.ac_check:
         if arguments.band is None or arguments.vctrl is None:
@@ -425,6 +614,8 @@ def main():
           f"({found['vb_taps_mv']:+.2f} mV from the taps run), rv {found['rv_ohm']:.1f} ohm, "
           f"gm2/gm1 {found['relative_latch']:.3f}, latch gain at DC {found['latch_dc_gain']:.3f}",
           file=sys.stderr)
+    print(f"harmonic balance: out {found['amplitude_v']:.3f} V about {found['level_v']:.3f} V; "
+          f"small-signal steady state {found['f_small_hz'] / 1e9:.3f} GHz", file=sys.stderr)
     print(f"latch share of gm2 in steady state {found['latch_share']:.3f}, latch lag that would "
           f"put the model at the measured frequency {found['latch_lag_deg']:+.1f} deg", file=sys.stderr)
     print(f"growing pole at rest {found['pole_hz'] / 1e9:.3f} GHz, "

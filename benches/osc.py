@@ -121,6 +121,29 @@ def slowest_start(results):
     return name, results[name][1]
 
 
+def ring_model_error(header, netlist, folder, corner, table):
+    """The ring model against every band table run and every vm run of the
+    aim: the largest |model / schematic - 1| and the point where it falls."""
+    import cellop
+    measured = {}
+    for key, (frequency, _, _) in table.results.items():
+        band, tap = key.split("_")
+        measured[(int(band[1:]), table.bias[tap])] = (key, frequency)
+    for band, frequency in table.middle.items():
+        measured[(band, table.bias["vm"])] = (f"b{band:02d}_vm", frequency)
+    if not measured:
+        raise measure.MeasureError("no schematic run to set the ring model against")
+    states = cellop.ring_model(header, netlist, folder, corner, measured)
+    errors = {}
+    for point, (key, frequency) in sorted(measured.items()):
+        predicted = states[point].frequency
+        errors[key] = predicted / frequency - 1
+        print(f"ring model {key}: {predicted / 1e9:.3f} GHz against {frequency / 1e9:.3f} GHz, "
+              f"{100 * errors[key]:+.1f} %", file=sys.stderr)
+    worst = max(errors, key=lambda key: abs(errors[key]))
+    return 100 * abs(errors[worst]), worst
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", help="a locked corner, outside signoff")
@@ -183,6 +206,11 @@ def main():
               file=sys.stderr)
         print(f"pushing {bandplan.tag_of(target)}: signed {value:+.4f} %/%", file=sys.stderr)
         print(f"pushing_{bandplan.tag_of(target)}_pct = {abs(value):.4f}")
+
+    # ring model against the runs above
+    error, worst = ring_model_error(header, netlist, folder, corner, table)
+    print(f"ring model: largest error at {worst}", file=sys.stderr)
+    print(f"ring_model_err_pct = {error:.2f}")
 
 
 if __name__ == "__main__":

@@ -57,6 +57,8 @@ class Cell:
     bank: tuple = ()
     wires: dict = field(default_factory=dict)
     cload: float = 0.0
+    gate_level: float = 0.0
+    out_level: float = 0.0
 
     def check(self):
         values = [getattr(self, name) for name in
@@ -286,3 +288,244 @@ def path_pushing(nominal, low, high, supplies, names):
     def mixed(source):
         return replace(nominal, **{name: getattr(source, name) for name in names})
     return pushing((mixed(low), mixed(high)), supplies)
+
+
+# large-signal balance
+
+# points over one cycle, and the harmonics of out that the balance holds
+SAMPLES = 128
+ORDERS = 15
+# amplitude of out at the start of the describing-function balance (V)
+START_AMPLITUDE = 0.2
+
+
+@dataclass
+class Curves:
+    """Drain currents and the latch's capacitances on a grid (V, A, F).
+
+    follower[i, j] flows from the supply into out with the gate at gate[i]
+    and out at node[j]; latch[i, j] flows from out to ground with the latch's
+    gate at gate[i] and its drain at node[j]. cgg, cgd, cdd and cdg are the
+    latch's at the same points. All come from DC operating points.
+    """
+    gate: np.ndarray
+    node: np.ndarray
+    follower: np.ndarray
+    latch: np.ndarray
+    cgg: np.ndarray = None
+    cgd: np.ndarray = None
+    cdd: np.ndarray = None
+    cdg: np.ndarray = None
+
+    def __post_init__(self):
+        grid = (self.gate, self.node)
+        self._follower = _table(grid, self.follower)
+        self._latch = _table(grid, self.latch)
+        self._charges = None
+        if self.cgg is not None:
+            self._charges = tuple(_table(grid, values) for values in self.latch_charges())
+
+    def latch_charges(self):
+        """The latch's gate and drain charges, integrated from its
+        capacitances first along the gate at the lowest drain voltage, then
+        along the drain: dQg = cgg dVg - cgd dVd, dQd = cdd dVd - cdg dVg."""
+        from scipy.integrate import cumulative_trapezoid
+
+        def along(values, axis, points):
+            return cumulative_trapezoid(values, points, axis=axis, initial=0)
+
+        gate = along(self.cgg[:, :1], 0, self.gate) - along(self.cgd, 1, self.node)
+        drain = -along(self.cdg[:, :1], 0, self.gate) + along(self.cdd, 1, self.node)
+        return gate, drain
+
+    def currents(self, gate_follower, gate_latch, out):
+        return (self._follower(np.stack([gate_follower, out], axis=-1)),
+                self._latch(np.stack([gate_latch, out], axis=-1)))
+
+    def charge_at_out(self, gate_latch, out, drain_next):
+        """Charge on out from the latch's drain and from the gate of the latch
+        two cells on, whose drain is drain_next; zero without capacitances."""
+        if self._charges is None:
+            return np.zeros_like(out)
+        gate, drain = self._charges
+        return drain(np.stack([gate_latch, out], axis=-1)) \
+            + gate(np.stack([out, drain_next], axis=-1))
+
+
+class Triode:
+    """The triode PMOS's channel current from x to g with its gate at one
+    vctrl, on a grid of g (first index) and x (V, A); from DC operating
+    points."""
+
+    def __init__(self, grid, current):
+        self.grid = np.asarray(grid)
+        self.current = np.asarray(current)
+        self._table = _table((self.grid, self.grid), self.current)
+
+    def __call__(self, gate, drain):
+        return self._table(np.stack([gate, drain], axis=-1))
+
+
+def _table(grid, values):
+    from scipy.interpolate import RegularGridInterpolator
+    return RegularGridInterpolator(grid, values, bounds_error=False, fill_value=None)
+
+
+@dataclass
+class State:
+    """The ring's periodic steady state: frequency (Hz), the mean level of
+    out (V), out's harmonics 1 to H (V) and, with a triode curve, the mean
+    level of x (V) and the triode's current harmonics (A)."""
+    frequency: float
+    level: float
+    harmonics: np.ndarray
+    x_level: float = None
+    triode: np.ndarray = None
+
+    @property
+    def amplitude(self):
+        return abs(self.harmonics[0])
+
+
+def _phasors(cell, s, amplitude, mode, latch_charges=False, triode=None):
+    """Phasors of every node with out driven at amplitude, the follower and
+    latch channels taken out of the nodal matrix, and the current that the
+    rest of the cell draws from out. latch_charges takes the latch's
+    capacitances out too, for curves that carry its charges. triode, where
+    given, is the triode PMOS's channel current from x to g, which then
+    replaces its conductance in the matrix."""
+    linear = replace(cell, gm1=0.0, gds1=0.0, gmb1=0.0, gm2=0.0, gds2=0.0)
+    if latch_charges:
+        linear = replace(linear, cgs2=0.0, cgd2=0.0, cgg2=0.0)
+    if triode is not None:
+        linear = replace(linear, gp=0.0)
+    conductance, capacitance, (gb, cb), (gl, cl) = matrices(linear, mode)
+    matrix = conductance + s * capacitance
+    drive = (gb + s * cb) * amplitude / mode + (gl + s * cl) * amplitude / mode ** 2
+    if triode is not None:
+        drive[X] -= triode
+        drive[G] += triode
+    inner = [node for node in range(matrix.shape[0]) if node != OUT]
+    solved = np.linalg.solve(matrix[np.ix_(inner, inner)],
+                             drive[inner] - matrix[inner, OUT] * amplitude)
+    voltages = np.insert(solved, OUT, amplitude)
+    drawn = matrix[OUT] @ voltages - drive[OUT]
+    return voltages, drawn
+
+
+def _cycle():
+    return 2 * np.pi * np.arange(SAMPLES) / SAMPLES
+
+
+def _waves(cell, curves, state, mode, triode=None):
+    """Each node's phasors for harmonics 1 to H, the current that the rest
+    of the cell draws from out for each, and the rotations that turn them
+    into waveforms over one cycle."""
+    orders = np.arange(1, len(state.harmonics) + 1)
+    charged = curves.cgg is not None
+    nodes, drawn = [], []
+    for index, (order, value) in enumerate(zip(orders, state.harmonics)):
+        injected = None if triode is None else state.triode[index]
+        voltages, current = _phasors(cell, 2j * np.pi * order * state.frequency, value,
+                                     mode ** order, charged, injected)
+        nodes.append(voltages)
+        drawn.append(current)
+    return np.array(nodes), np.array(drawn), np.exp(1j * np.outer(orders, _cycle()))
+
+
+def harmonic_residual(cell, curves, state, mode=QUADRATURE, triode=None):
+    """KCL for each harmonic, in A: at out, the DC and harmonics 1 to H of the
+    follower's and latch's currents less what the rest of the cell draws;
+    with a triode curve, the DC at x and the triode's harmonics against
+    those of its curve. The cell two places on runs half a cycle behind, so
+    harmonic h of the latch's gate is out's times mode^2h."""
+    orders = np.arange(1, len(state.harmonics) + 1)
+    nodes, drawn, rotations = _waves(cell, curves, state, mode, triode)
+
+    def spectrum(values):
+        return 2 * np.mean(values * np.conj(rotations), axis=1)
+
+    out = state.level + np.real(state.harmonics @ rotations)
+    gate = cell.gate_level + np.real(nodes[:, G] @ rotations)
+    latch_gate = state.level + np.real((state.harmonics * (mode ** 2) ** orders) @ rotations)
+    follower, latch = curves.currents(gate, latch_gate, out)
+    charge = curves.charge_at_out(latch_gate, out, latch_gate)
+    net = follower - latch
+    at_out = spectrum(net) - 2j * np.pi * state.frequency * orders * spectrum(charge) - drawn
+    if triode is None:
+        return [np.mean(net), at_out]
+
+    # the gate moves through the triode's own capacitances, and the triode
+    # has almost no body effect, so a move of its gate shifts its channel
+    # terminals the other way
+    x = state.x_level + np.real(nodes[:, X] @ rotations)
+    shift = np.real(nodes[:, PG] @ rotations)
+    channel = triode(gate - shift, x - shift)
+    at_x = np.mean(channel) + (state.x_level - cell.gate_level) / cell.rf
+    return [np.mean(net), at_out, at_x, spectrum(channel) - state.triode]
+
+
+def _split(values):
+    return np.ravel(np.column_stack([values.real, values.imag]))
+
+
+def _balance(cell, curves, start, mode, triode=None):
+    """Solve harmonic_residual for the state, with out's fundamental real."""
+    from scipy.optimize import root
+
+    orders = len(start.harmonics)
+    scale = cell.gm1 * start.amplitude
+    scales = [scale, scale]
+    if triode is not None:
+        scales += [(1 / cell.rf + cell.gp) * start.amplitude] * 2
+
+    def unpack(unknowns):
+        harmonics = np.zeros(orders, dtype=complex)
+        harmonics[0] = unknowns[2]
+        harmonics[1:] = unknowns[3:2 * orders + 1:2] + 1j * unknowns[4:2 * orders + 1:2]
+        state = State(np.exp(unknowns[0]), unknowns[1], harmonics)
+        if triode is not None:
+            rest = unknowns[2 * orders + 1:]
+            state.x_level = rest[0]
+            state.triode = rest[1::2] + 1j * rest[2::2]
+        return state
+
+    def equations(unknowns):
+        found = harmonic_residual(cell, curves, unpack(unknowns), mode, triode)
+        # a DC balance and then its harmonics, at out and at x
+        return np.concatenate([[value / size] if index % 2 == 0 else _split(value / size)
+                               for index, (value, size) in enumerate(zip(found, scales))])
+
+    guess = [np.log(start.frequency), start.level, start.amplitude, *_split(start.harmonics[1:])]
+    if triode is not None:
+        guess += [start.x_level, *_split(start.triode)]
+    found = root(equations, guess, method="hybr")
+    if not found.success:
+        raise ValueError(f"no balance with {orders} harmonics: {found.message}")
+    return unpack(found.x)
+
+
+def _triode_start(cell, curves, state, mode):
+    """The triode's current harmonics as its small-signal conductance gives
+    them in a state, to start the balance with its curve."""
+    charged = curves.cgg is not None
+    currents = [cell.gp * (voltages[X] - voltages[G]) for voltages, _ in
+                (_phasors(cell, 2j * np.pi * order * state.frequency, value, mode ** order, charged)
+                 for order, value in enumerate(state.harmonics, start=1))]
+    return replace(state, x_level=cell.gate_level, triode=np.array(currents))
+
+
+def periodic_state(cell, curves, triode=None, orders=ORDERS, mode=QUADRATURE):
+    """The ring's periodic steady state by harmonic balance in three steps:
+    the fundamental alone (the describing functions of follower and latch),
+    then harmonics 1 to orders, then, with a triode curve, the triode's
+    channel from its curve in place of its conductance."""
+    state = _balance(cell, curves, State(frequency(cell, mode), cell.out_level,
+                                         np.array([START_AMPLITUDE], dtype=complex)), mode)
+    if orders > 1:
+        harmonics = np.zeros(orders, dtype=complex)
+        harmonics[0] = state.amplitude
+        state = _balance(cell, curves, replace(state, harmonics=harmonics), mode)
+    if triode is not None:
+        state = _balance(cell, curves, _triode_start(cell, curves, state, mode), mode, triode)
+    return state

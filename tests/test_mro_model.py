@@ -141,3 +141,39 @@ def test_latch_copy_changes_only_the_latch():
     assert changed.replace("nfin=300", "nfin=672") == NETLIST
     with pytest.raises(measure.MeasureError):
         cellop.with_latch_fins(NETLIST, "n99", 300)
+
+
+def tanh_curves(cell, width=0.1, level=0.3, threshold=0.25, current=0.01):
+    """A linear follower, and a latch whose current limits as a tanh of its
+    gate, with no drain dependence; gate_level puts the mean of out at level."""
+    gate = np.linspace(-0.5, 1.5, 201)
+    node = np.linspace(-0.5, 1.0, 151)
+    follower = cell.gm1 * (gate[:, None] - node[None, :] - threshold)
+    latch = current + cell.gm2 * width * np.tanh((gate[:, None] - level) / width) \
+        + 0 * node[None, :]
+    return mro.Curves(gate, node, follower, latch)
+
+
+def test_limiting_latch_meets_the_small_signal_steady_state():
+    # with every device linear but the latch, the balance is the small-signal
+    # condition with the latch at its describing-function gain. For the ideal
+    # cell the share is 0.763 (test_hand_frequency), and a tanh of width a
+    # falls to 0.763 of its slope at an amplitude of 1.17 a
+    cell = replace(ideal_cell(), gate_level=0.3 + 0.25 + 0.01 / 0.1, out_level=0.3)
+    state = mro.periodic_state(cell, tanh_curves(cell), orders=1)
+    assert state.frequency == pytest.approx(mro.frequency(cell), rel=0.01)
+    assert state.amplitude == pytest.approx(1.17 * 0.1, rel=0.03)
+    assert state.level == pytest.approx(0.3, abs=1e-3)
+
+
+def test_latch_charges_of_constant_capacitances():
+    # with fixed capacitances the charges are linear: Qg = cgg vg - cgd vd and
+    # Qd = cdd vd - cdg vg, taken from the grid's first corner
+    gate = np.linspace(-0.2, 1.0, 13)
+    node = np.linspace(-0.1, 0.8, 10)
+    ones = np.ones((gate.size, node.size))
+    curves = mro.Curves(gate, node, 0 * ones, 0 * ones, cgg=30e-15 * ones, cgd=8e-15 * ones,
+                        cdd=9e-15 * ones, cdg=11e-15 * ones)
+    charge_gate, charge_drain = curves.latch_charges()
+    assert charge_gate[-1, -1] == pytest.approx(30e-15 * 1.2 - 8e-15 * 0.9)
+    assert charge_drain[-1, -1] == pytest.approx(9e-15 * 0.9 - 11e-15 * 1.2)
