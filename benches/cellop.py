@@ -11,6 +11,7 @@ model/mro.py.
 
 import argparse
 import atexit
+import json
 import os
 import re
 import resource
@@ -486,6 +487,36 @@ def ring_study(header, netlist, mro_level, folder, corner, bands, controls):
     return found
 
 
+# every other point of the curves goes into a test case
+CASE_STRIDE = 2
+
+
+def write_case(path, header, netlist, mro_level, folder, corner, band, vctrl):
+    """A unit-test case of the ring model: one cell's values at (band,
+    vctrl), its curves on a coarser grid, the model's frequency on the full
+    grid and a kicked schematic run there."""
+    cells, curves, triodes = model_inputs(header, netlist, folder, corner, [(band, vctrl)])
+    cell = cells[(band, vctrl)]
+    state = mro.periodic_state(cell, curves, triodes[vctrl])
+    measured = measured_frequency(header, netlist, mro_level, folder, corner, band, vctrl)
+    step = slice(None, None, CASE_STRIDE)
+
+    def listed(values):
+        return np.round(np.asarray(values)[step, step] if np.ndim(values) == 2
+                        else np.asarray(values)[step], 18).tolist()
+
+    case = {"corner": corner.name, "band": band, "vctrl": vctrl,
+            "model_hz": state.frequency, "schematic_hz": measured,
+            "amplitude_v": state.amplitude,
+            "cell": {name: value for name, value in vars(cell).items()},
+            "curves": {name: listed(getattr(curves, name)) for name in
+                       ("gate", "node", "follower", "latch", "cgg", "cgd", "cdd", "cdg")},
+            "triode": {"grid": listed(triodes[vctrl].grid),
+                       "current": listed(triodes[vctrl].current)}}
+    Path(path).write_text(json.dumps(case, indent=None) + "\n")
+    return state.frequency, measured
+
+
 def children_cpu():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -560,6 +591,8 @@ def main():
                              "--controls, or at the corner's vl, vm and vh")
     parser.add_argument("--controls", type=float, nargs="+", metavar="VCTRL")
     parser.add_argument("--temp", type=float, help="the corner at another temperature")
+    parser.add_argument("--case", type=Path,
+                        help="write a unit-test case of the ring model at --band and --vctrl")
     parser.add_argument("--band", type=int)
     parser.add_argument("--vctrl", type=float)
     arguments = parser.parse_args()
@@ -572,6 +605,14 @@ def main():
     header, netlist = spicerun.prepare(folder, corner)
     levels = [spicerun.upper_level(folder, level) for level in spicerun.LEVELS]
 
+    if arguments.case:
+        if arguments.band is None or arguments.vctrl is None:
+            raise measure.MeasureError("a test case needs --band and --vctrl")
+        predicted, measured = write_case(arguments.case, header, netlist, levels[0], folder,
+                                         corner, arguments.band, arguments.vctrl)
+        print(f"ring model {predicted / 1e9:.4f} GHz, schematic {measured / 1e9:.4f} GHz",
+              file=sys.stderr)
+        return
     if arguments.study:
         controls = arguments.controls
         if not controls:
