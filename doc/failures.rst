@@ -123,6 +123,29 @@ Seed tolerance at the row's limit
    row read 2.00 % at ff (seed 9, 4.080 GHz for 4.0), met with no margin.
    Seeds are now run again beyond 1.5 %.
 
+Ring model fast against the schematic
+   The delay-cell model, every device at its operating point and the latch
+   at the share of gm2 that meets the ring's condition, read 29 to 69 % above
+   the schematic ring at the lock point of N = 16 (make mromodel, commit
+   d2f4d80). A balance of the fundamental alone on the DC curves of the
+   follower and latch (their describing functions at the amplitude) left it
+   +40 to +71 % over every band and tap at tt, although it gave the
+   amplitude and mean level of out within 10 % and 7 mV. The gap came from
+   three large-signal parts, each added in turn at tt: nine harmonics of out
+   with the latch's charges (+3 to +14 %), the triode PMOS on its own curve
+   in place of its conductance (-11 to -2 %), and the move of its gate
+   through its own capacitances (-3.1 to +3.4 %). At ss nine harmonics left
+   band 0 at vh 11 % high, and fifteen brought every band and tap within
+   2.5 %. These were design runs of the model against 48 kicked ring runs a
+   corner on this branch, with scripts that were not kept; the model now
+   holds all three parts (sauqpll, Benches, Oscillator model).
+
+Ring model parts not kept
+   The off branches of the bank on their switch's DC curve, whose drains
+   settle near 0.21 V in the schematic, moved the model by at most 0.3 % at
+   ss. The follower's cgs and cgd averaged over the swing moved band 0 at vh
+   at ss by 0.4 %. Neither was kept.
+
 Bias and taps
 -------------
 
