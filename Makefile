@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/sauqpll.toml
 CORNER ?= tt
 
-.PHONY: sim test unit signoff osc bias calhandover loop-two loop-whole pump lock clean divider prescaler phases crossings lockwindow model params mromodel logic logic-synth flow jitter acquire bringup bringup-lib datasheet datasheet-check record wireload plots layout-plot power release
+.PHONY: sim test unit signoff osc bias calhandover loop-two loop-whole pump lock clean divider prescaler phases crossings lockwindow model params mromodel ringstudy logic logic-synth flow jitter acquire bringup bringup-lib datasheet datasheet-check record wireload plots layout-plot power release
 
 # closed loop on transistors at one corner
 sim:
@@ -126,6 +126,12 @@ lockwindow:
 mromodel:
 	mkdir -p build/cellop/$(CORNER)
 	SIGNOFF_DIR=$(CURDIR)/build/cellop/$(CORNER) $(PYTHON) benches/cellop.py --corner $(CORNER)
+
+# the ring model against kicked ring runs of every band at vl, vm and vh, not
+# in CI; about 8 CPU minutes a corner
+RING_BANDS ?= 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+ringstudy:
+	$(PYTHON) benches/cellop.py --corner $(CORNER) --study $(RING_BANDS)
 
 # the whole transistor loop released at vm with the model's band and code,
 # against the model's lock time from the same release; about 40 CPU minutes

@@ -1,8 +1,11 @@
-"""Small-signal model of the source-follower quadrature ring, after the
-generalized delay-cell view of *Multi-Loop-Ring-Oscillator Design and Analysis
-for Sub-Micron CMOS*, Sections 4, 5.1 and 7. The cell's nodal equations are
-solved whole, because this cell adds the bootstrap capacitor Cg, the band bank
-and an Rb of the order of Rv to the reference's network.
+"""Model of the source-follower quadrature ring, after the generalized
+delay-cell view of *Multi-Loop-Ring-Oscillator Design and Analysis for
+Sub-Micron CMOS*, Sections 4, 5.1 and 7. The cell's nodal equations are solved
+whole, because this cell adds the bootstrap capacitor Cg, the band bank and an
+Rb of the order of Rv to the reference's network. The small-signal view gives
+start-up, impedances and pushing; the harmonic balance on the devices' DC
+curves gives the running frequency, which the small-signal view puts well
+above the schematic ring because the latch swings from rail to rail.
 """
 
 from dataclasses import dataclass, field, replace
