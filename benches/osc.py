@@ -9,6 +9,7 @@ import argparse
 import atexit
 import os
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -133,7 +134,10 @@ def ring_model_error(header, netlist, folder, corner, table):
         measured[(band, table.bias["vm"])] = (f"b{band:02d}_vm", frequency)
     if not measured:
         raise measure.MeasureError("no schematic run to set the ring model against")
+    started = time.process_time() + cellop.children_cpu()
     states = cellop.ring_model(header, netlist, folder, corner, measured)
+    print(f"ring model: {len(states)} points, "
+          f"{time.process_time() + cellop.children_cpu() - started:.1f} CPU s", file=sys.stderr)
     errors = {}
     for point, (key, frequency) in sorted(measured.items()):
         predicted = states[point].frequency

@@ -1,3 +1,4 @@
+import json
 import sys
 from dataclasses import replace
 from pathlib import Path
@@ -177,3 +178,25 @@ def test_latch_charges_of_constant_capacitances():
     charge_gate, charge_drain = curves.latch_charges()
     assert charge_gate[-1, -1] == pytest.approx(30e-15 * 1.2 - 8e-15 * 0.9)
     assert charge_drain[-1, -1] == pytest.approx(9e-15 * 0.9 - 11e-15 * 1.2)
+
+
+RING_CASES = sorted((Path(__file__).resolve().parent / "cases").glob("mro_ring_*.json"))
+
+
+@pytest.mark.parametrize("path", RING_CASES, ids=[path.stem for path in RING_CASES])
+def test_ring_case_against_the_schematic(path):
+    # a cell and its curves written by benches/cellop.py --case, the curves at
+    # every other grid point, with the model's frequency on the full grid and
+    # a kicked schematic ring run at the same band and vctrl
+    case = json.loads(path.read_text())
+    cell = mro.Cell(**case["cell"]).check()
+    curves = mro.Curves(**{name: np.array(values) for name, values in case["curves"].items()})
+    triode = mro.Triode(case["triode"]["grid"], case["triode"]["current"])
+    state = mro.periodic_state(cell, curves, triode)
+    assert state.frequency == pytest.approx(case["model_hz"], rel=0.02)
+    assert state.frequency == pytest.approx(case["schematic_hz"], rel=0.10)
+    assert state.amplitude == pytest.approx(case["amplitude_v"], rel=0.05)
+
+
+def test_ring_cases_present():
+    assert {json.loads(path.read_text())["corner"] for path in RING_CASES} >= {"tt", "ss"}
