@@ -464,8 +464,8 @@ def ring_study(header, netlist, mro_level, folder, corner, bands, controls):
     """The ring model against kicked schematic runs of the bands at each
     vctrl: {(band, vctrl): (schematic, model by step)} in Hz, the steps
     being the small-signal steady state, the fundamental alone, harmonics
-    with the triode linear, and the whole balance. A band that does not
-    start is left out."""
+    with the triode linear, and the whole balance. A run that gives no
+    frequency (a band that does not start, or too few cycles) is left out."""
     folder = Path(folder)
     cases = [(f"study_b{band:02d}_{index}", band, vctrl, corner.vdd, bandplan.kick_stop_ns(band))
              for band in bands for index, vctrl in enumerate(controls)]
@@ -474,8 +474,10 @@ def ring_study(header, netlist, mro_level, folder, corner, bands, controls):
     for name, band, vctrl, _, stop_ns in cases:
         try:
             measured[(band, vctrl)] = bandplan.ring_frequency(folder / f"{name}.raw", stop_ns)
-        except bandplan.NotStarting as error:
-            print(error, file=sys.stderr)
+        except measure.MeasureError as error:
+            print(f"{name} left out: {error}", file=sys.stderr)
+    if not measured:
+        raise measure.MeasureError("no study run gave a frequency")
     cells, curves, triodes = model_inputs(header, netlist, folder, corner, measured)
     found = {}
     for point, cell in cells.items():
