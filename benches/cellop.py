@@ -504,8 +504,9 @@ def write_case(path, header, netlist, mro_level, folder, corner, band, vctrl):
     step = slice(None, None, CASE_STRIDE)
 
     def listed(values):
-        return np.round(np.asarray(values)[step, step] if np.ndim(values) == 2
-                        else np.asarray(values)[step], 18).tolist()
+        values = np.asarray(values)
+        values = values[step, step] if values.ndim == 2 else values[step]
+        return np.vectorize(lambda value: float(f"{value:.6g}"))(values).tolist()
 
     case = {"corner": corner.name, "band": band, "vctrl": vctrl,
             "model_hz": state.frequency, "schematic_hz": measured,
@@ -515,7 +516,7 @@ def write_case(path, header, netlist, mro_level, folder, corner, band, vctrl):
                        ("gate", "node", "follower", "latch", "cgg", "cgd", "cdd", "cdg")},
             "triode": {"grid": listed(triodes[vctrl].grid),
                        "current": listed(triodes[vctrl].current)}}
-    Path(path).write_text(json.dumps(case, indent=None) + "\n")
+    Path(path).write_text(json.dumps(case) + "\n")
     return state.frequency, measured
 
 
