@@ -120,7 +120,7 @@ Every figure below comes from the sign-off run of `bash .ci/run` on a clean clon
 
 In that run the loop locked at every corner from a 40 ps step as a whole transistor run with the controller RTL in it, with a static offset at the detector of +2.00 ps (tt), -1.05 ps (ss), -1.08 ps (ff), -1.81 ps (ss_cold) and -0.74 ps (ss_lowrc), settled to 0.29 to 0.91 ps peak to peak over the last 32 cycles, and drew 10.1 mW at tt (6.4 to 13.2 mW over the corners). The offsets lie within 0.02 ps of the run on commit c84c7c7, which had static sources in place of the controller, and the settling spread at ff rose from 0.08 to 0.29 ps with the co-simulation's time steps (Controller in the loop, under Benches). The controller declared lock and agreed with the bench's own decision at every corner, lock_sample was clean over the last 32 cycles, and the model's phase-step response agreed with the transistors' to 5.78 to 10.99 % of the step (model_agreement). Over the last 8 ns of its warm-up the ring drifted by -124 (tt), -119 (ss), -33 (ff), +49 (ss_cold) and -53 ppm (ss_lowrc) at a held vctrl. The ripple on vctrl in lock was 0.43 to 1.33 mV peak to peak, and the reference-spur estimate from its 250 MHz tone -59.0 to -71.3 dBc (recorded, not gated).
 
-The model bench gave a lock time of 1.42 to 1.94 us from reset release, a closed-loop bandwidth of 12.4 to 14.4 MHz with at most 1.05 dB of peaking over N = 14 to 18, and trim codes of 34 to 62 (model estimates). Its jitter estimate is 2.07 to 3.11 ps rms from 100 kHz to 100 MHz, with R1's thermal noise the largest source inside the loop bandwidth. The jitter from 10 mV peak to peak of supply ripple is recorded only: 0.61 (tt) to 7.33 ps rms (ss), worst at 3.2 to 4.2 MHz. The supply sensitivity behind it is near its numerical floor at tt and four times the oscillator bench's pushing at ss (Jitter estimate, under Benches), so it is an upper estimate. The ring model's frequency lies 29 to 69 % above the schematic ring at the lock point (Oscillator model).
+The model bench gave a lock time of 1.42 to 1.94 us from reset release, a closed-loop bandwidth of 12.4 to 14.4 MHz with at most 1.05 dB of peaking over N = 14 to 18, and trim codes of 34 to 62 (model estimates). Its jitter estimate is 2.07 to 3.11 ps rms from 100 kHz to 100 MHz, with R1's thermal noise the largest source inside the loop bandwidth. The jitter from 10 mV peak to peak of supply ripple is recorded only: 0.61 (tt) to 7.33 ps rms (ss), worst at 3.2 to 4.2 MHz. The supply sensitivity behind it is near its numerical floor at tt and four times the oscillator bench's pushing at ss (Jitter estimate, under Benches), so it is an upper estimate. The ring model's harmonic balance lies within 1.6 to 5.4 % of the schematic ring over the oscillator bench's band table and vm runs at the five corners (ring_model, oscillator bench on commit 44e6290, model against schematic; Oscillator model).
 
 The jitter budget by source, integrated from 100 kHz to 100 MHz at N = 16 through the closed loop, is given below in ps rms (model estimates from the model bench in the sign-off run on commit 265bf6b, which repeats the release run on commit 5442fe4 and the sign-off run on commit 2b49fd7, schematic block runs; the sources add in power to the total). The divider and detector floors are assumed, not simulated (Jitter estimate, under Benches).
 
@@ -234,62 +234,114 @@ The gain printed for 3.5, 4.0 and 4.5 GHz is signed, from vl to vh in the band t
 
 ### Oscillator model
 
-`model/mro.py` is the small-signal model of the ring, and `benches/cellop.py` feeds it from the operating point of one cell and sets it against a schematic run. The derivation takes the generalized delay-cell view of *Multi-Loop-Ring-Oscillator Design and Analysis for Sub-Micron CMOS* (Section 4 for the cell, Section 5.1 for the delay-cell view, Section 7 for frequency, supply sensitivity and start-up). Each cell is a delay cell with two inputs, out = Hbuf inbuf - Hlat inlat. In the quadrature ring every node lags the one before it by 90 degrees, so each cell sees inbuf = j out and inlat = -out, and the ring's condition is
+`model/mro.py` models the ring from one cell, and `benches/cellop.py` feeds it from DC operating points and sets it against schematic runs. The derivation takes the generalized delay-cell view of *Multi-Loop-Ring-Oscillator Design and Analysis for Sub-Micron CMOS* (Section 4 for the cell, Section 5.1 for the delay-cell view, Section 7 for frequency, supply sensitivity and start-up). The model has two parts. The small-signal view, with every device at the ring's rest point, gives start-up, the impedance of a ring node and pushing. The large-signal balance gives the running frequency, and the oscillator bench holds it within 10 % of the schematic ring in the own row `ring_model`.
+
+#### Small-signal view
+
+Each cell is a delay cell with two inputs, out = Hbuf inbuf - Hlat inlat. In the quadrature ring every node lags the one before it by 90 degrees, so each cell sees inbuf = j out and inlat = -out, and the ring's condition is
 
     1 = j Hbuf(jw) + Hlat(jw)
 
-Hbuf and Hlat come from the nodal equations of the whole cell rather than the reference's reduced network, because this cell also has the bootstrap capacitor Cg, the band bank with its switches and Rb of the same order as Rv. The equations hold Rv (Rf in parallel with the triode PMOS's channel conductance at the lock vctrl), Rb, Rg, Cc, Cg, the bank, gm, gds and gmbs of the follower, gm and gds of the latch, and the gate capacitances of all three devices. The ring node carries the next cell's Cc, whose far plate moves as that cell's x, the gate of the latch two cells on, whose drain is the complement (so its Cgd counts twice), the buffer's coupled input and the wire. `--ac-check` sets the impedance of a ring node that these equations give, summed over the ring's four modes, against ngspice's .ac of the ring with its bias and buffers at rest. From 0.1 to 100 GHz they agree within 2.9 to 6.6 % in magnitude and 0.6 to 2.1 degrees in phase at the five corners (band and vctrl of each lock point below, commit 2f1ef2f, schematic).
+Hbuf and Hlat come from the nodal equations of the whole cell rather than the reference's reduced network, because this cell also has the bootstrap capacitor Cg, the band bank with its switches and Rb of the same order as Rv. The equations hold Rv (Rf in parallel with the triode PMOS's channel conductance at the lock vctrl), Rb, Rg, Cc, Cg, the bank, gm, gds and gmbs of the follower, gm and gds of the latch, and the gate capacitances of all three devices. The ring node carries the next cell's Cc, whose far plate moves as that cell's x, the gate of the latch two cells on, whose drain is the complement (so its Cgd counts twice), the buffer's coupled input and the wire. `--ac-check` sets the impedance of a ring node that these equations give, summed over the ring's four modes, against ngspice's .ac of the ring with its bias and buffers at rest. From 0.1 to 100 GHz they agree within 2.9 to 6.6 % in magnitude and 0.6 to 2.1 degrees in phase at the five corners (band and vctrl of each lock point in the table below, commit 2f1ef2f, schematic).
 
-At rest the ring is a latch first. Its growing pole's real part is about its angular frequency at ff and up to 16 times it at ss (33/ns at 5.4 GHz at ff, 76/ns at 3.7 GHz at tt, 174/ns at 1.8 GHz at ss), so the phase condition with every device at its operating point does not give the running frequency. In steady state the latch enters triode and cut-off over the cycle, and its fundamental transconductance falls to the share k of gm2 that meets the condition, while the rest of the cell keeps its small-signal values. With Hlat = k A + B (A through gm2, B the gate-drain feedthrough), the complex condition gives both the frequency, where k is real, and k. This is the reference's reading in Section 7.1, where the latch sets the amplitude and the frequency follows from the rest of the balance.
+At rest the ring is a latch first. Its growing pole's real part is about its angular frequency at ff and up to 16 times it at ss (33/ns at 5.4 GHz at ff, 76/ns at 3.7 GHz at tt, 174/ns at 1.8 GHz at ss), so the phase condition with every device at its operating point does not give the running frequency. With the latch at the share k of gm2 that meets the condition (the reference's reading in Section 7.1), the small-signal steady state lies 29 to 69 % above the schematic ring at the lock point of N = 16:
 
-| Figure | Definition |
-|---|---|
-| `mro_f_pred_ghz` | frequency at which k is real (model) |
-| `mro_f_meas_ghz` | one kicked ring run of 8 ns at the same band and vctrl, as calibration makes them (schematic) |
-| `mro_f_err_pct` | model against schematic |
-| `mro_startup_gain` | \|j Hbuf + Hlat\| at the model's frequency with every device at its operating point. The ring starts from rest above 1 |
-| `mro_pushing_pred_pct` | (vdd/f) df/dvdd of the model from two operating points, supply 1 % under and over the corner's own, signed |
+| Corner | Band | vctrl (V) | Small-signal steady state (GHz) | Schematic (GHz) | Error (%) | Start-up gain | k | Pushing, model (%/%) | pushing_4p0, schematic (%/%) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 5 | 0.2365 | 5.871 | 3.997 | +46.9 | 1.145 | 0.539 | +0.0251 | 0.0033 |
+| ss | 1 | 0.2475 | 6.751 | 3.997 | +68.9 | 1.058 | 0.381 | +0.0063 | 0.019 |
+| ff | 13 | 0.2139 | 5.695 | 3.997 | +42.5 | 1.173 | 0.722 | +0.0576 | 0.0523 |
+| ss_cold | 8 | 0.2400 | 5.169 | 3.999 | +29.3 | 1.136 | 0.664 | +0.0264 | 0.0157 |
+| ss_lowrc | 7 | 0.2443 | 5.517 | 3.998 | +38.0 | 1.126 | 0.658 | +0.0065 | 0.0191 |
 
-The operating-point deck holds one cell at the ring's rest point, with inbuf and inlat tied to out (Cc blocks DC, and at rest every ring node stands at one level), vb from the bias block, vctrl at the lock point from a source, the band's bits at the supply and a buffer on out for its input load. gm, gds, gmbs, cgs, cgd, cgg and cdd are read from the OSDI model's operating-point parameters, which give them all. The kit has no junction capacitance (cjst and cjdt are 0). signoff renames the devices, so each is found by its terminals and model in the text of mro_cell. The same deck runs each supply path moved alone: the cell's supply (the follower's drain and the triode PMOS's bulk), the bits and the bias block.
+These are from `make mromodel CORNER=C` on commit d2f4d80 (calibration at N = 16, then the small-signal model and one kicked ring run at its lock point). The pushing of the sign-off row is the oscillator bench's magnitude at its own 4.0 GHz band and vctrl (schematic, sign-off run on commit 71a684b).
 
-The model bench calls `mro_predictions(header, netlist, levels, folder, corner, band, vctrl, bias)`, where levels are the upper-level netlists from `spicerun.upper_level` with the ring first and bias holds the calibration's taps. It returns a dict with `f_pred_hz`, `f_meas_hz`, `f_err_pct`, `startup_gain`, `pushing_pred_pct` and, for the log, the latch share, the growing pole at rest, the pushing of each path and its own CPU seconds (`cpu_s`). It runs one operating-point deck of nine cases and one ring run, 9 to 10 CPU seconds a corner.
+The model's pushing is the sum of +0.09 to +0.10 %/% through the follower's output conductance, which moves the output's DC level with the supply, and -0.04 to -0.09 %/% through the band switches' gates. The triode PMOS's bulk adds under 0.001 %/% and the bias block under 0.004 %/%. Against the sign-off's magnitudes the model is within a factor of 3 at ss, ff, ss_cold and ss_lowrc and 7.6 times high at tt. The two large terms partly cancel and share the soft phase condition, and the small-signal view holds no amplitude-dependent path such as the follower leaving saturation at the peaks, so the pushing figure shows the magnitude and the paths rather than the schematic's value.
+
+#### Large-signal balance
+
+The ring nodes swing over most of the supply, so the latch and the follower leave their operating points over most of the cycle, and the triode PMOS's gate-source voltage swings by more than its overdrive. The balance takes every large-signal part from DC curves and the rest of the cell from the small-signal nodal equations.
+
+The four cells are alike and each runs a quarter period behind the one before it, so one waveform describes every ring node. Out is written as
+
+    vout(t) = V0 + Re sum(h = 1 .. H) Vh exp(j h w t)
+
+and harmonic h of inbuf is Vh m^-h and that of inlat Vh m^-2h, with m = -j as above, so inlat is out half a period away. The large-signal parts are tables on a 10 mV grid:
+
+| Part | Table | Sweep |
+|---|---|---|
+| follower channel | I1(vg, vout), drain at the supply | one DC sweep of gate (-0.2 to 1.0 V) and out (-0.1 to 0.8 V) |
+| latch channel | I2(vinlat, vout) | the same sweep |
+| latch charges | Qg(vgate, vdrain) and Qd(vgate, vdrain), integrated from its cgg, cgd, cdd and cdg | the same sweep |
+| triode PMOS channel | Ip(vg, vx), gate at vctrl, bulk at the supply | one DC sweep of g and x (-0.2 to 1.0 V) at each vctrl |
+
+The linear network is the small-signal nodal model less these parts: Cc, Rf, Rb, Rg, Cg, the bank with its switches, the follower's and triode's capacitances at the rest point, the buffer's input and the wires. At s = jhw with the ring factor m^h it gives each internal node's harmonic h from Vh and the triode's current harmonic Iph, and the current Yh that it draws from out. The follower's gate stands at vb on average, because nothing draws DC from g. The balance is KCL at out and at x, for the mean and for each harmonic:
+
+    mean(I1 - I2) = 0
+    [I1 - I2]h - j h w [Qd + Qg']h = Yh                 h = 1 .. H
+    mean(Ip) + (X0 - vb) / Rf = 0
+    [Ip]h = Iph                                          h = 1 .. H
+
+[ ]h is harmonic h over 128 points of a cycle, Qg' the gate charge of the latch two cells on (its gate on out, its drain at inlat's waveform) and X0 the mean of x. The triode's gate moves by tens of mV through its own capacitances against Rg, and a FinFET has almost no body effect, so Ip is read with g and x shifted by minus that move. The unknowns are w, V0, V1 (real, which sets the phase), V2 to VH, X0 and Ip1 to IpH. Powell's hybrid method (scipy's `root`) solves them in three steps: H = 1 with the triode linear, which is the describing-function balance of the follower and latch at the amplitude (the reference's single-harmonic analysis, Section 7.1.2, equations 7.7 to 7.10, with the device curves in place of its square law), then H = 15, then the triode on its curve. Nothing is fitted and no figure of a ring run enters the model.
+
+Each step against kicked schematic runs of every band at vl, vm and vh (`make ringstudy CORNER=C`, model against schematic; 48 points a corner):
+
+| Corner | Small-signal steady state (%) | Fundamental alone (%) | 15 harmonics, triode linear (%) | Whole balance (%) | Commit |
+|---|---|---|---|---|---|
+| tt | +28.8 to +64.4 | +38.2 to +62.7 | +1.2 to +14.1 | -4.1 to +0.5 | 44e6290 |
+| ss | +31.8 to +91.2 | +36.6 to +83.5 | +5.9 to +12.7 | -2.4 to +1.2 | 44e6290 |
+| ff | +26.1 to +51.2 | +32.0 to +59.7 | -7.7 to +13.7 | -5.7 to +0.4 | bc1397a |
+| ss_cold | +12.1 to +35.8 | +27.9 to +43.1 | +5.1 to +9.9 | -2.0 to -0.0 | bc1397a |
+| ss_lowrc | +23.2 to +64.6 | +24.0 to +57.3 | +3.9 to +7.2 | -2.3 to -0.3 | bc1397a |
+
+The fundamental alone moves the frequency little from the small-signal steady state, although it gives the amplitude and mean level of out. The waveform is far from a sine in the fast bands, and its harmonics carry the latch's and follower's currents into the phase. The triode's conductance then rises and falls with its gate-source swing, which exceeds its overdrive. The whole balance is within 1.5 % from band 3 on at every corner, and its largest errors lie in band 0, where the waveform is sharpest.
 
 #### Agreement
 
-`python3 benches/cellop.py --corner C` (`make mromodel CORNER=C`) runs the calibration at N = 16 and the predictions at its lock point. The table is from that runner on commit d2f4d80 at each corner. The pushing of the sign-off row is the oscillator bench's magnitude at its own 4.0 GHz band and vctrl (schematic, sign-off run on commit 71a684b).
+The oscillator bench sets the model against its own band table (every band that starts, at vl and vh) and its vm runs of the bands aimed at 3.5, 4.0 and 4.5 GHz, 34 or 35 points a corner (`signoff sim signoff/sauqpll.toml osc --corner C` on commit 44e6290, model against schematic):
 
-| Corner | Band | vctrl (V) | Model (GHz) | Schematic (GHz) | Error (%) | Start-up gain | k | Pushing, model (%/%) | pushing_4p0, schematic (%/%) | CPU (s) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 5 | 0.2365 | 5.871 | 3.997 | +46.9 | 1.145 | 0.539 | +0.0251 | 0.0033 | 10.2 |
-| ss | 1 | 0.2475 | 6.751 | 3.997 | +68.9 | 1.058 | 0.381 | +0.0063 | 0.019 | 9.3 |
-| ff | 13 | 0.2139 | 5.695 | 3.997 | +42.5 | 1.173 | 0.722 | +0.0576 | 0.0523 | 9.9 |
-| ss_cold | 8 | 0.2400 | 5.169 | 3.999 | +29.3 | 1.136 | 0.664 | +0.0264 | 0.0157 | 9.9 |
-| ss_lowrc | 7 | 0.2443 | 5.517 | 3.998 | +38.0 | 1.126 | 0.658 | +0.0065 | 0.0191 | 8.7 |
+| Corner | ring_model_err_pct | Range (%) | Largest at | Model's own CPU (s) | Bench CPU (s) |
+|---|---|---|---|---|---|
+| tt | 4.05 | -4.1 to -0.1 | band 0 at vh (35 points) | 19.9 | 448 |
+| ss | 3.08 | -3.1 to -0.3 | band 1 at vm (34 points) | 15.9 | 490 |
+| ff | 5.4 | -5.4 to +0.2 | band 0 at vh (35 points) | 28.0 | 447 |
+| ss_cold | 1.64 | -1.6 to -0.3 | band 0 at vh (35 points) | 20.8 | 507 |
+| ss_lowrc | 1.74 | -1.7 to -0.3 | band 0 at vh (35 points) | 15.7 | 399 |
 
-The CPU column is the predictions' own share (the operating-point deck and the ring run); the calibration before them took 100 to 148 CPU seconds a corner.
+The model's own CPU is the operating-point deck of the points, the two DC sweeps and the balance.
 
-The model is 29 to 69 % high. The error comes from the latch's large swing, which the derivation leaves out. Runs on copies of the netlist with the latch at fewer fins (`--latch-fins`, same band and vctrl, 20 ns kicked runs) give the model nearer the schematic as the latch weakens:
+#### Temperature
 
-| Corner | Latch fins | Model (GHz) | Schematic (GHz) | Error (%) |
-|---|---|---|---|---|
-| tt | 230 | 4.627 | 4.500 | +2.8 |
-| tt | 300 | 4.999 | 4.695 | +6.5 |
-| tt | 400 | 5.364 | 4.727 | +13.5 |
-| tt | 500 | 5.610 | 4.542 | +23.5 |
-| ss | 280 | 5.969 | 5.920 | +0.8 |
-| ss | 350 | 6.270 | 5.643 | +11.1 |
-| ss | 450 | 6.530 | 5.064 | +29.0 |
-| ff | 440 | 5.304 | 4.683 | +13.3 |
-| ff | 520 | 5.474 | 4.465 | +22.6 |
-| ff | 600 | 5.604 | 4.229 | +32.5 |
+The model at 0 and 105 C, with vctrl held at the corner's own taps, against kicked schematic runs at the same points (`python3 benches/cellop.py --corner C --temp T --study 0 5 10 15 --controls VL VM VH`, model against schematic). The change is that of the frequency from 0 to 105 C at one band and vctrl.
 
-These ran on commit b7abd2c at the band and vctrl of each corner's lock point in the table above. The design's 672 fins are that table's own rows. At ff the weakest latch tried still leaves the model 13 % high.
+| Corner | Held vctrl (V) | Error at 0 C (%) | Error at 105 C (%) | Change, schematic (%) | Change, model (%) | Model less schematic (points) | Commit |
+|---|---|---|---|---|---|---|---|
+| tt | 0.1671 | -3.7 to +1.3 | -3.3 to -0.3 | -24.3 to -8.0 | -23.9 to -8.5 | -1.9 to +0.4 | 2445c21 |
+| tt | 0.2061 | -4.1 to +0.5 | -3.5 to -0.3 | -22.2 to -5.9 | -21.7 to -6.2 | -0.9 to +0.5 | 2445c21 |
+| tt | 0.2483 | -4.4 to -0.1 | -3.6 to -0.4 | -19.0 to -2.1 | -18.4 to -2.1 | -0.7 to +0.7 | 2445c21 |
+| ss | 0.1679 | -2.3 to -2.3 | -2.4 to -2.4 | -25.1 to -25.1 | -25.2 to -25.2 | -0.1 to -0.1 | 2445c21 (105 C), 44e6290 (0 C) |
+| ss | 0.2188 | -2.7 to +16.7 | -2.4 to +0.9 | -22.2 to +6.5 | -22.0 to -4.7 | -14.3 to +0.2 | 2445c21 (105 C), 44e6290 (0 C) |
+| ss | 0.2736 | -2.7 to +10.6 | -1.9 to +0.6 | -17.8 to +8.3 | -17.1 to +0.6 | -9.6 to +0.7 | 2445c21 (105 C), 44e6290 (0 C) |
 
-The schematic's frequency falls as the latch grows past about 400 fins at tt, as the reference's Section 7.3 reports for its own latch, while the model's steady-state frequency rises. This fits a latch that holds each state until the follower's phase network overpowers it, a delay at every transition that a fundamental transconductance in phase with the gate does not carry. The model would meet the schematic if the latch's fundamental current lagged its gate by 9 to 26 degrees (tt 15.7, ss 26.0, ff 10.9, ss_cold 9.2, ss_lowrc 11.3). The condition is also soft. At the tt lock point the model's k moves by only 5 % from 3 to 6 GHz, so a few degrees of phase move the frequency by tens of percent.
+At tt the model follows the schematic's change from 0 to 105 C within 1.9 percentage points at every band and vctrl tried, and at ss in bands 0 and 5 within 1.5 points. At ss and 0 C the slow bands disagree: the model reads 8.2 to 16.7 % high in bands 10 and 15 and has them slow with temperature, while the kicked runs have them speed up by 5.6 to 8.3 %. Four of those kicked runs gave too few cycles and were left out, and at ss, 0 C and high passives a kick is known to hold the ring latched for some ns, so the slow bands' runs there are too short to trust. Longer runs at that crossing were not made, and the model's temperature coefficient in the slow bands at ss stays unconfirmed. ss at 0 C is a crossing, not one of the five corners; at ss_cold (0 C, low passives) the model is within 2.0 % over every band and tap.
 
-In the ring runs of the table the ring nodes swing from 0.04 to 0.14 V up to 0.43 to 0.57 V, across the latch's threshold both ways, and their mean sits 6 to 18 mV under the rest point. The derivation leaves out the harmonics and the latch's triode and cut-off phases over the cycle, the follower's large-signal transconductance and its slewing into Cc of the next cell, that shift of the mean level and the bias dependence of the gate capacitances.
+#### Interfaces
 
-The model's pushing is the sum of +0.09 to +0.10 %/% through the follower's output conductance, which moves the output's DC level with the supply, and -0.04 to -0.09 %/% through the band switches' gates. The triode PMOS's bulk adds under 0.001 %/% and the bias block under 0.004 %/%. Against the sign-off's magnitudes the model is within a factor of 3 at ss, ff, ss_cold and ss_lowrc and 7.6 times high at tt. The two large terms partly cancel and share the soft phase condition, and the model holds no amplitude-dependent path such as the follower leaving saturation at the peaks, so the pushing figure shows the magnitude and the paths rather than the schematic's value.
+| Figure | Definition |
+|---|---|
+| `ring_model_err_pct` | oscillator bench: largest \|model / schematic - 1\| over its band table and vm runs (model against schematic) |
+| `ring_study_err_pct` | `make ringstudy`: the same over every band at vl, vm and vh |
+| `mro_f_pred_ghz` | model bench and `make mromodel`: the large-signal balance at the lock point (model) |
+| `mro_f_meas_ghz` | one kicked ring run of 8 ns at the same band and vctrl, as calibration makes them (schematic) |
+| `mro_f_err_pct` | model against schematic |
+| `mro_startup_gain` | \|j Hbuf + Hlat\| at the small-signal steady state with every device at its operating point. The ring starts from rest above 1 |
+| `mro_pushing_pred_pct` | (vdd/f) df/dvdd of the small-signal view from two operating points, supply 1 % under and over the corner's own, signed |
+
+The small-signal deck holds one cell at the ring's rest point, with inbuf and inlat tied to out (Cc blocks DC, and at rest every ring node stands at one level), vb from the bias block, vctrl from a source, the band's bits at the supply and a buffer on out for its input load. gm, gds, gmbs, cgs, cgd, cgg and cdd are read from the OSDI model's operating-point parameters, which give them all. The kit has no junction capacitance (cjst and cjdt are 0). signoff renames the devices, so each is found by its terminals and model in the text of mro_cell. The model bench's deck runs each supply path moved alone as well: the cell's supply (the follower's drain and the triode PMOS's bulk), the bits and the bias block. `ring_model(header, netlist, folder, corner, points)` runs the same cell in one deck with a case for each (band, vctrl), the two DC sweeps, and the balance, and returns a `model.mro.State` (frequency, mean level, harmonics of out) for each point.
+
+The model bench calls `mro_predictions(header, netlist, levels, folder, corner, band, vctrl, bias)`, where levels are the upper-level netlists from `spicerun.upper_level` with the ring first and bias holds the calibration's taps. It returns a dict with `f_pred_hz`, `f_meas_hz`, `f_err_pct`, `startup_gain`, `pushing_pred_pct` and, for the log, the balance's amplitude and level, the small-signal steady state, the latch share, the growing pole at rest, the pushing of each path and its own CPU seconds (`cpu_s`). The model bench and `make mromodel` were not run again on the large-signal balance.
+
+`python3 benches/cellop.py --corner C --case FILE --band B --vctrl V` writes a unit-test case: one cell's values, its curves on a 20 mV grid, the model's frequency on the full grid and a kicked schematic run. tests/cases holds band 5 at vh at tt (model 3.812 GHz, schematic 3.843 GHz) and band 0 at vh at ss (4.247 against 4.317 GHz), both written on commit 2445c21 and rounded to six significant digits.
 
 ### Bias
 
