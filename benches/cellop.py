@@ -1,5 +1,7 @@
-"""Operating point of one ring cell, and the model's predictions of the ring
-against a schematic run at the lock point.
+"""Operating points and DC curves of one ring cell, and the model's
+predictions of the ring against schematic runs: at the lock point, at the
+oscillator bench's band table, and in kicked studies at any band, vctrl and
+temperature.
 
 One cell of mro_cell sits at the ring's rest point: Cc blocks the DC at
 inbuf, and at rest every ring node stands at the same level, so inbuf and
