@@ -15,6 +15,7 @@ import spicerun
 RAMP = 1e-6
 SLOW_RAMP = 100e-6
 SETTLE = 1e-6
+REFERENCE_PERIOD = 4e-9
 # the slow ramp first runs at this largest step, and again at the 1 ns of the
 # fast ramp only where the reference is not up by the end of the ramp
 SLOW_RAMP_STEP = 20e-9
@@ -260,6 +261,34 @@ def startups(header, netlist, folder, final):
     return {"startup_ok": fast_ok * slow_ok, "startup_ns": fast_ns, "startup_slow_ns": slow_ns}
 
 
+def bias_floor_s():
+    """The controller's bias floor, BIAS_CYCLES reference cycles of the RTL."""
+    text = (Path(__file__).resolve().parents[1] / "rtl" / "sauqpll_ctrl.sv").read_text()
+    found = re.search(r"localparam int unsigned BIAS_CYCLES = (\d+);", text)
+    if not found:
+        raise spicerun.SimulationError("no BIAS_CYCLES in the controller RTL")
+    return int(found.group(1)) * REFERENCE_PERIOD
+
+
+def floor_margin(folder, point):
+    """Settling of the taps within 1 mV and iref within 1 % after each ramp
+    of the start-up runs, and the controller's floor less twice the later."""
+    settled = {tap: point[tap] for tap in STARTUP_TAPS}
+    settled["iref"] = point["iref_ua"] * 1e-6
+    figures = {}
+    for name, ramp, label in (("biasstart", RAMP, "settle_ns"),
+                              ("biasslow", SLOW_RAMP, "settle_slow_ns")):
+        wave = rawfile.last(Path(folder) / f"{name}.raw")
+        settle = settled_at(wave["time"] - ramp, wave, settled)
+        if settle is None:
+            raise spicerun.SimulationError(f"taps and iref not settled at the end of {name}")
+        figures[label] = max(settle, 0.0) * 1e9
+    figures["bias_floor_ns"] = bias_floor_s() * 1e9
+    figures["bias_floor_margin_ns"] = (figures["bias_floor_ns"]
+                                       - 2 * max(figures["settle_ns"], figures["settle_slow_ns"]))
+    return figures
+
+
 # buffer pairs, each phase with the divider's and the prescaler's clock gates and its lane
 BUFFERS = "Xbufi i ib outi outib vdd 0 clkbuf\nXbufq q qb outq outqb vdd 0 clkbuf\n" + "".join(
     f"Xload{phase} out{phase} vdd 0 clkload\nXcnt{phase} out{phase} vdd 0 cntload\n"
@@ -425,6 +454,7 @@ def main():
     figures.update(compliance(header, netlist, folder))
     figures.update(tap_resistance(header, netlist, folder))
     figures.update(startups(header, netlist, folder, figures["iref_ua"]))
+    figures.update(floor_margin(folder, figures))
     figures.update(ring_shift(header, netlist, mro, folder))
     figures.update(seeded_points(header, netlist, mro, folder, corner.vdd))
 
