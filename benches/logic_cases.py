@@ -733,7 +733,7 @@ async def case_bias_hold(bench, notes):
     now = bench.cycle_count
     bench.forced_dirty = {now + 5, now + 20}
     low = now + 2
-    span = 2 * HOLD_CYCLES
+    span = HOLD_CYCLES + BIAS_CYCLES + 64
     bench.bias_plan = lambda edge: not low <= edge < low + span
     seen = await states_until(bench, low + span + 40)
     runs = []
