@@ -1018,3 +1018,105 @@ Kicked calibration runs at 0 C with R and C at +20 %
    does not run. At ss at 0 C N = 15 also found no band with the DRIFT
    margin (band 3 ends at 3.737 GHz, band 4 starts at 3.774 GHz), which
    only these runs at 0 C show.
+
+Bias ready flag
+---------------
+
+The faster start of the first note is in the bias netlist. The ready flag of
+the notes after it was built on a branch of its own (commits 099ed26 to
+d66650e) and is not in this tree: each version of it changed which
+operating points ngspice found in the oscillator and bias benches, and on
+the 100 us ramp it rose before the taps. The controller therefore waits a
+floor of 200 reference cycles, over twice the slowest settling measured,
+and takes bias_rdy from the host.
+
+Start-up node following the supply
+   With Cp1 at 0.5 pF and Cps at 0.2 pF the taps still came within 1 mV
+   only 731 ns after the end of the 1 us ramp at ss. At 105 C msup, its gate
+   on pf a little under the ramp, leaks more than the one-fin msdn pulls
+   while the supply is under about 0.4 V, so sk followed the ramp and the
+   lifter never turned on. vb then rose only on the feed, which follows the
+   starved core (0.165 V at the end of the ramp). 1 pF on sk gave 493 ns, and
+   a lifter of 48 or 96 fins 727 and 718 ns. Csk of 4 pF holds sk low until
+   the running core charges it and brings the taps within 1 mV 49 to 143 ns
+   after the ramp at the five corners and 302 ns with ss devices at 0 C and
+   R and C at +20 %, with no change to the DC operating point (design runs
+   of the start-up deck alone, schematic, ahead of commit 099ed26).
+
+Ready flag on an empty timer
+   With the timer capacitor to ground, c began at 0 V and rose behind its
+   precharge device, so the inverters read it as ready and rdy followed the
+   supply to 0.35 V at a supply of 0.35 V on the 1 us ramp at tt. The
+   capacitor now returns to vdd and each inverter output has 20 fF to the
+   rail it rests on, so every node follows the ramp to its not-ready level.
+   The slow ramp at a largest step of 20 ns then stopped on the time step
+   at 84 us at tt, on the edge of rdy. At 10 and 5 ns it runs (design runs,
+   schematic, commit 099ed26), and the bench takes 5 ns.
+
+Ready flag on the slow ramp
+   rdy rises a fixed delay after the vb shunt carries about a tenth of its
+   feed. On the 100 us ramp that happens with the supply 47 to 140 mV under
+   its final level, and the taps and iref are within 1 mV and 1 % of their
+   operating point only in the last 20 to 118 mV of the ramp, because the
+   tap regulator's loop gain is about 5: as the supply rises the tap feed
+   grows (195 to 213 uA from 0.615 to 0.665 V at ss_lowrc), ds moves 22 mV
+   and vs 5 mV with it (DC sweeps of the bias alone, schematic, commit
+   099ed26). rdy therefore rises before the taps are settled at every
+   corner (bias_ready_margin_slow). A flag inside the bias
+   cannot tell how far the supply still has to rise. Holding z at vs in place
+   of vb, so that the tap feed matches its reference, widened the supply
+   span that the taps need at ss_lowrc from 20 to 30 mV, and was not taken.
+   A copy of the tap shunt beside that of the vb shunt, each able to hold
+   the timer, did not help either (0.6 to 7.5 us early with it, bias bench,
+   ``signoff sim`` on commits 1e7a161 and 80cc30f). The cure is a tap regulator with more
+   gain, or a supply detector in the controller's power-on reset.
+
+Tap shunt copy in the ready flag
+   With a one-fin copy of the tap shunt from vs against half a branch, the
+   oscillator bench at ss_cold found no operating point for any of its six
+   pushing cases from rest with any probe current, and stopped (trouble on
+   the core's n1, ``signoff sim``, schematic, commit b31d9ef). The same case
+   solved with that copy taken out and every other part of the flag kept,
+   and with the vb shunt's copy taken out instead it did not. The tap copy
+   is gone, so the flag reads the vb shunt alone.
+
+Shunt copy without degeneration
+   With the one-fin copy of the vb shunt at 20 nm straight on vb, die 19 of
+   the bias bench's copies at tt found no operating point for its bias
+   block and pump diode alone (trouble on the core's n1, ``signoff sim``,
+   schematic, commit 52d4410; its copy carries a draw of +28.8 mV). The same
+   die solved without the copy. At 200 nm the copy never rose, because it
+   carries too little at the shunt's gate voltage. 20 kohm under its source
+   solves the die and moves rdy by 5 to 45 ns at the five corners (design
+   runs of the start-up deck, schematic, commit 52d4410 with the change).
+
+Rest operating points with the ready flag
+   With the ready flag in the bias the oscillator bench at ss_cold found no
+   operating point with the 1 uA probe for any of the band table's 16 cases
+   at vh, which then solved with 0.3 uA, and none for push_4p0_low and
+   push_4p5_high with any probe, so the bench stopped (``signoff sim``,
+   schematic, commit 88d632f, trouble on the core's n1). In the same pushing
+   deck 5 of 6 cases solve without the flag and 2 of 6 with it. Taking out
+   its inverters, its shunt copy or its timer alone, node sets from the
+   bias's own operating point, 1 Gohm on every node (4 of 6), a reset before
+   each case and each case in a session of its own did not cure it (design
+   runs of the pushing deck, commit 88d632f). The rest decks solve the ring
+   at its latch's balance from the state the previous case left, and any
+   new node in the bias reshuffles which cases converge. Not solved. A start
+   that holds the ring's nodes at their rest level through the operating
+   point is the likely cure.
+
+Seeded operating points with the ready flag
+   The ready section draws its mismatch from a stream of its own, so every
+   other device of the phases bench's dice keeps its draw. Still, die 4 of
+   20 at tt found no operating point (bias, ring and buffers), nor with the
+   ring's or the bias core's draws unchanged; with the nominal die's bias as
+   a node set die 2 failed instead, and with the die's own bias alone as a
+   node set die 1. Each die is now solved in two parts, the bias block with
+   the pump diode and then the ring and buffers on that vb, whose sum is the
+   whole die's solution since the ring draws no DC current from vb, and the
+   whole die starts from it. Every die then solved at the five corners.
+   Twenty dice in one operating point for the seeded start-up found none at
+   ss_cold after 218 CPU s, so that run takes each die's settled taps from
+   its own point.
+

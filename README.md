@@ -588,17 +588,9 @@ The model bench runs the bias bench's start-up deck (`benches/biastaps.py`: the 
 | lock_settled_bias_us | the same on a Pll that starts with its bias settled and C1 at vm, as lock_us was taken before |
 | count_tap_error_mv | the largest distance of vctrl from its tap's settled level at the end of a cycle with the gate open, over N = 14 to 18 |
 
-The table is from the model bench at each corner, one at a time (`signoff sim signoff/sauqpll.toml model --corner C --out build/params/C` on commit 43190bb, model on a schematic bias start-up and schematic block runs), and its last three columns from `make biaswait` on commit 91e94cf on the same parameter files. Those columns run the same cold start with bias_rdy tied high, so the fixed 25-cycle wait of the controller before bias_rdy sets the start, and the last column lists the moduli whose band or trim code then differs from that of the ready bias.
+The bias starts in 45 to 139 ns after the end of a 1 us supply ramp at the five corners (taps within 1 mV, iref within 1 %), because its mirror gate capacitors are small (Cp1 0.5 pF, Cps 0.2 pF) and 4 pF holds the start-up node low until the core runs. The controller's floor of 200 cycles (800 ns) is over twice the slowest of these, which the bias bench's own row bias_floor holds at every corner. The model's bias_rdy is high from the settling of the taps and iref, which comes before the floor everywhere, so the floor sets the start as it does on a die whose bias_rdy is tied high. At ss the model bench gave bias_settled_ns 138.2, bias_wait_ns 669.8, count_tap_error_mv 0.06 and lock_us 2.644 against lock_settled_bias_us 2.612 (`signoff sim signoff/sauqpll.toml model --corner ss` on the merge commit that took the 200-cycle floor, schematic start-up and block runs); the other corners are in the sign-off run named under Results.
 
-| Corner | Ready, ns | bias_wait_ns | lock_us | lock_settled_bias_us | count_tap_error_mv | 25 cycles alone: lock, us | Tap error, mV | Band or code differs |
-|---|---|---|---|---|---|---|---|---|
-| tt | 1063 | 8.8 | 2.652 | 1.748 | 0.667 | 1.688 | 19.2 | 14 to 18 |
-| ss | 1713 | 10.8 | 3.544 | 1.936 | 0.654 | 1.784 | 88.9 | 14 to 18 |
-| ff | 555 | 8.8 | 1.976 | 1.540 | 0.598 | 1.540 | 16.1 | 16, 17 |
-| ss_cold | 717 | 10.8 | 2.408 | 1.580 | 0.628 | 2.920 | 184.0 | 15, 16, 18 |
-| ss_lowrc | 562 | 9.8 | 1.900 | 1.416 | 0.564 | 1.460 | 5.1 | 15 |
-
-The search starts two to three edges after the ready time, because bias_rdy passes two flops and is sampled on the reference edges. From there the counts run on taps within 0.67 mV of their level at every corner. With the 25-cycle wait alone the first counts run on taps up to 184 mV off (ss_cold), and the band or the code changes at every corner. The lock figures on a settled bias are those of the sign-off run named under Results, so the cold start adds the bias's ready time and nothing else. At ss the taps settle 1713 ns after the ramp and the rest of the sequence to lock takes up to 1.83 us, so lock_us misses the 3 us of lock_time there (signoff/pending). The start-up deck and the settled bias's second set of lock runs add about 3 CPU seconds a corner. The model bench on commit 56c413d, where the start-up functions moved beside the deck in `benches/biastaps.py`, gave the same figures at tt (`signoff sim`, the only corner run again). The bench took 267 (ss) to 346 (ss_lowrc) CPU seconds a corner in these runs, beside other work on the machine.
+Before the faster start and the longer floor, `make biaswait` (commit 91e94cf, parameter files of that time) ran the same cold start with the 25-cycle wait alone. The first counts then ran on taps up to 184 mV off (ss_cold) and the band or the trim code changed at every corner, and with bias_rdy taken from the settling of the slow bias (555 to 1713 ns after the ramp) lock_us reached 3.544 us at ss. The start-up deck and the settled bias's second set of lock runs add about 3 CPU seconds a corner.
 
 #### Model against transistors
 
@@ -723,11 +715,11 @@ The calibration and lock controller `sauqpll_ctrl` (`rtl/`, SystemVerilog) runs 
 
 ### Sequence
 
-From reset release, or from a restart, cal_en is high with vctrl and C1 at vm, and the sequence waits for the bias (state 1). The wait lasts at least 25 cycles and ends on the first edge after them on which the synchronised bias_rdy is high. The band search then tries bits 8, 4, 2 and 1 from band 0 and keeps a bit while the count at vm over 16 cycles reaches 16 N, which leaves the slowest band that still reaches the target. The bracket counts over 32 cycles at vl and then at vh. The band is accepted when count_vh + margin <= 32 N <= count_vl - margin, with margin = (count_vl - count_vh) DRIFT / 256, so that the supply and temperature drift after lock leaves vctrl between the taps. Otherwise the band moves by one toward the target (band + 1 when 32 N < count_vh + margin) and the bracket is repeated once. If that fails too, the band search, its bracket and one move are run once more, and then the sequence stops with error 1. The trim code is icp = round(G N / (count_vl - count_vh)) from a sequential divider, and a code outside 16 to 127 stops the sequence with error 2. cal_en then falls, and lock is declared after 32 consecutive clean synchronised samples. Error 3 is set when lock is not reached within 2,000 cycles of the release. In lock, two dirty samples within 16 cycles count a loss in LOSSES and restart the sequence from the bracket, with the band kept as its start. A write to DIV_N, or a 1 written to CTRL bit 0, reruns the whole sequence from the bias wait.
+From reset release, or from a restart, cal_en is high with vctrl and C1 at vm, and the sequence waits for the bias (state 1). The wait lasts at least BIAS_CYCLES (200) cycles, 800 ns, and ends on the first edge after them on which the synchronised bias_rdy is high. The floor is over twice the slowest settling of the bias's taps and iref after a supply ramp (own row bias_floor), so bias_rdy serves a supply-good or power-on flag of the host and may be tied high. The bias block has no ready output of its own (Design failures, Bias ready flag). The band search then tries bits 8, 4, 2 and 1 from band 0 and keeps a bit while the count at vm over 16 cycles reaches 16 N, which leaves the slowest band that still reaches the target. The bracket counts over 32 cycles at vl and then at vh. The band is accepted when count_vh + margin <= 32 N <= count_vl - margin, with margin = (count_vl - count_vh) DRIFT / 256, so that the supply and temperature drift after lock leaves vctrl between the taps. Otherwise the band moves by one toward the target (band + 1 when 32 N < count_vh + margin) and the bracket is repeated once. If that fails too, the band search, its bracket and one move are run once more, and then the sequence stops with error 1. The trim code is icp = round(G N / (count_vl - count_vh)) from a sequential divider, and a code outside 16 to 127 stops the sequence with error 2. cal_en then falls, and lock is declared after 32 consecutive clean synchronised samples. Error 3 is set when lock is not reached within 2,000 cycles of the release. In lock, two dirty samples within 16 cycles count a loss in LOSSES and restart the sequence from the bracket, with the band kept as its start. A write to DIV_N, or a 1 written to CTRL bit 0, reruns the whole sequence from the bias wait.
 
-When a loss or a restart ends a release, C1 still holds the lock voltage. The hold switch then ties it to vm, whose tap ladder has a source resistance of a few kohm, so C1 would drag all three taps for tens to hundreds of ns and the first count windows would read them low or high. Every such path therefore starts with a hold (state 7): cal_en is high with vm selected for HOLD_CYCLES (128) reference cycles, and no window starts before it ends. After a loss the hold's last edge starts the bracket at vl. After a restart while released (states 5 and 6), or within a hold, the hold passes to the bias wait with its 25 cycles already counted, so with bias_rdy high the search starts one edge later. A restart in any other state goes to the bias wait at once.
+When a loss or a restart ends a release, C1 still holds the lock voltage. The hold switch then ties it to vm, whose tap ladder has a source resistance of a few kohm, so C1 would drag all three taps for tens to hundreds of ns and the first count windows would read them low or high. Every such path therefore starts with a hold (state 7): cal_en is high with vm selected for HOLD_CYCLES (128) reference cycles, and no window starts before it ends. After a loss the hold's last edge starts the bracket at vl. After a restart while released (states 5 and 6), or within a hold, the hold passes to the bias wait with its floor already counted, so with bias_rdy high the search starts one edge later. A restart in any other state goes to the bias wait at once.
 
-The bias wait is bounded. When bias_rdy has not been seen high within BIAS_TIMEOUT (1,000) cycles of the wait's start (4 us), the sequence stops with error 3 and STATUS[7] set, with cal_en high at vm. The limit is over twice the slowest settling of the bias's taps, 1713 ns at ss (Model, Bias start-up), and a stop makes the fault visible, where a sequence that went on would calibrate on taps of unknown level. A later rise of bias_rdy does not restart a stopped sequence, and a restart clears STATUS[7]. While the band search, the bracket or the trim runs, a low synchronised bias_rdy ends the count window at once and returns the sequence to the bias wait with its whole floor, and the search follows as after reset. A hold that ends with bias_rdy low passes to the same wait, with its whole floor, and then to a band search in place of the bracket. In states 5 and 6 bias_rdy is not watched, because a bias upset there shows as a loss of lock, whose hold then reads bias_rdy.
+The bias wait is bounded. When bias_rdy has not been seen high within BIAS_TIMEOUT (1,000) cycles of the wait's start (4 us), the sequence stops with error 3 and STATUS[7] set, with cal_en high at vm. The limit is five times the floor, and a stop makes the fault visible, where a sequence that went on would calibrate on taps of unknown level. A later rise of bias_rdy does not restart a stopped sequence, and a restart clears STATUS[7]. While the band search, the bracket or the trim runs, a low synchronised bias_rdy ends the count window at once and returns the sequence to the bias wait with its whole floor, and the search follows as after reset. A hold that ends with bias_rdy low passes to the same wait, with its whole floor, and then to a band search in place of the bracket. In states 5 and 6 bias_rdy is not watched, because a bias upset there shows as a loss of lock, whose hold then reads bias_rdy.
 
 A count window starts on the edge that sets its band and tap. The window logic takes the start one edge later and counts 8 cycles to settle, then exactly 16 or 32 cycles of cnt_gate, so the band and tap are held for 9 cycles before the gate opens. cnt_clr is high whenever no window runs, stays high over the first settle cycle and falls after it. The wrap counter runs on cnt_clk and is cleared asynchronously by cnt_clr. The last cnt_clk edge can fall after the gate closes, so the count (8 x wraps + cnt_lsb) is read only after the closing has passed a two-flop synchroniser, on the third reference edge after the gate falls, and cnt_clr rises on that edge. The sequence acts on the count one edge later, on the edge that also starts the next window, so a search window takes 29 cycles and a bracket window 45. After the bracket at vh the tap returns to vm for one cycle before the verdict. When the bracket is not repeated and bias_rdy is high by the end of the floor, the loop is released 256 cycles (1.02 us) after a restart or after the reset synchroniser lets go, which is on edge 258 after reset release: 25 for the bias, 4 x 29 for the search, 2 x 45 for the bracket, one for its verdict and 24 for the division. A restart while released adds the hold and one edge of the bias wait, 104 cycles more than a restart in calibration, and a loss takes 128 + 2 x 45 + 1 + 24 = 243 cycles to the release. lock_sample reaches the lock counter three edges after its cycle, through the two flops of its synchroniser. A repeated bracket adds 91 cycles, which leaves at least 400 cycles of the 750 (3 us) for acquisition when bias_rdy is high by the floor's end. The 3 us of lock_time run from reset release, so a later bias_rdy takes its wait out of the same budget (Model, Bias start-up).
 
