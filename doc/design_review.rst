@@ -389,25 +389,39 @@ of the bias and loop filter alone at a loss of lock and at a cold start.
        the first search ran about 9 % slow; the taps settle to 1 mV only
        1.7 to 1.8 us after the ramp at the slow corners
      - severe
-     - not merged: a bias_rdy input with the wait as its floor and a model
-       from a cold bias are built on a branch, but lock within 3 us from a
-       cold bias needs a faster start of vb first
-     - pending: bias_ready
+     - the bias starts in 45 to 139 ns after a 1 us ramp at the five
+       corners (302 ns at ss, 0 C, R and C at +20 %) with smaller mirror
+       gate capacitors and 4 pF on the start-up node; the controller waits
+       a floor of 200 cycles (800 ns), over twice that, and then a
+       synchronised bias_rdy from the host, bounded at 1,000 cycles with
+       error 3 and STATUS[7]; the model starts from a cold bias that
+       follows the bias bench's start-up deck. A ready flag inside the bias
+       was built and not taken (design failures, Bias ready flag)
+     - bias_floor (bias bench); bias_wait and lock_time (model bench);
+       logic_sequence (bias_ready_late, bias_ready_missing,
+       bias_ready_drop, bias_ready_hold)
    * - M4
      - The ring model reads 29 to 69 % above the schematic ring at the lock
        point
      - degrades
-     - not built: the latch's and follower's large-signal gains at the
-       measured swing
-     - pending: ring_model
+     - the running frequency comes from a harmonic balance of one cell on
+       the DC curves of its follower, latch and triode PMOS with the latch's
+       charges, 15 harmonics, no fitted factor; within 1.6 to 5.4 % of every
+       band at vl and vh and the vm runs at the five corners
+     - ring_model (oscillator bench); make ringstudy (every band at vl, vm
+       and vh, not in CI)
    * - M5
      - The whole sign-off run takes 229.7 to 245 CPU minutes on eight
        cores without the flow bench, about two hours on two
      - severe for CI
-     - the jitter estimate runs one ngspice at a time; holders on the off
-       bank plates cure the bank's drift but vb still rings for about 50 ns
-       after the ring starts, so the loop's 60 ns warm-up stands
-     - pending: cpu_budget, ring_drift
+     - the jitter estimate runs one ngspice at a time; the planted faults
+       of the divider and of the prescaler's clock period are caught by
+       short own tests (make divider-check, make flow-synth) in place of
+       reruns of the divider bench and the whole flow, about 16 CPU minutes;
+       holders on the off bank plates cure the bank's drift but vb still
+       rings for about 50 ns after the ring starts, so the loop's 60 ns
+       warm-up stands, and the seeded pump and relock runs add CPU
+     - README, CPU time; pending: cpu_budget, ring_drift
    * - ML1
      - model_agreement cannot catch a Kvco 30 % high (13.15 % at worst)
      - degrades
