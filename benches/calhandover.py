@@ -225,15 +225,22 @@ def relock_errors(header, netlist, band, folder, cycles, bias=BIAS, tag=""):
     """Largest error of vl and vh from their settled levels over their count
     windows, for c1 under and over vm at the loss (V). cycles are the hold,
     settle and window lengths in reference cycles."""
-    spicerun.run(held_deck(header, netlist, band, bias), folder, f"held{tag}", raw=False)
+    return window_errors(folder, tag, held_deck(header, netlist, band, bias),
+                         lambda c1: relock_deck(header, netlist, band, c1, cycles, bias),
+                         cycles, RELOCK_OFFSETS)
+
+
+def window_errors(folder, tag, held, relock, cycles, offsets):
+    """Largest tap errors over the count windows: held is the deck of the
+    settled taps, relock(c1) the relock deck with c1 at that level."""
+    spicerun.run(held, folder, f"held{tag}", raw=False)
     settled = {tap: float(rawfile.last(Path(folder) / f"held_{tap}.raw")[f"v({tap})"][0])
                for tap in ("vl", "vh")}
     vm = float(rawfile.last(Path(folder) / "held_vl.raw")["v(vm)"][0])
     windows = relock_times(*cycles)[2:]
     errors = {}
-    for label, offset in RELOCK_OFFSETS:
-        raw, _ = spicerun.run(relock_deck(header, netlist, band, vm + offset, cycles, bias),
-                              folder, f"relock{tag}")
+    for label, offset in offsets:
+        raw, _ = spicerun.run(relock(vm + offset), folder, f"relock{tag}")
         plot = rawfile.last(raw)
         time = plot["time"]
         for tap, (start, stop) in zip(("vl", "vh"), windows):
@@ -321,25 +328,9 @@ write relock_s{seed:02d}.raw v(vctrl) v(s{seed:02d}.xfilter.c1) v(vl) v(vm) v(vh
 
 def seeded_errors(header, library, band, folder, seed, cycles, offsets=RELOCK_OFFSETS):
     """relock_errors of one die of the draw (V)."""
-    tag = f"_s{seed:02d}"
-    spicerun.run(seeded_held_deck(header, library, band, seed), folder, f"held{tag}", raw=False)
-    settled = {tap: float(rawfile.last(Path(folder) / f"held_{tap}.raw")[f"v({tap})"][0])
-               for tap in ("vl", "vh")}
-    vm = float(rawfile.last(Path(folder) / "held_vl.raw")["v(vm)"][0])
-    windows = relock_times(*cycles)[2:]
-    errors = {}
-    for label, offset in offsets:
-        raw, _ = spicerun.run(seeded_relock_deck(header, library, band, seed, vm + offset, cycles),
-                              folder, f"relock{tag}")
-        plot = rawfile.last(raw)
-        time = plot["time"]
-        for tap, (start, stop) in zip(("vl", "vh"), windows):
-            inside = (time >= start) & (time <= stop)
-            if inside.sum() < 2:
-                raise measure.MeasureError(f"no time points in the count window at {tap}")
-            errors[f"relock_{label}_{tap}"] = float(np.max(np.abs(plot[f"v({tap})"][inside]
-                                                                   - settled[tap])))
-    return errors
+    return window_errors(folder, f"_s{seed:02d}", seeded_held_deck(header, library, band, seed),
+                         lambda c1: seeded_relock_deck(header, library, band, seed, c1, cycles),
+                         cycles, offsets)
 
 
 def seeded_relock(header, netlist, band, folder, cycles, nominal, seeds=SEEDS):
