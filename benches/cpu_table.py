@@ -18,6 +18,10 @@ def bench_seconds(root):
         if not matches:
             continue
         parts = log.relative_to(root).parts
+        # an own test of a planted fault logs beside its patch
+        if len(parts) == 3 and parts[0] == "faults":
+            found.setdefault(("own test", parts[1]), {})["tt"] = int(matches[-1])
+            continue
         if "spec" not in parts or len(parts) < parts.index("spec") + 4:
             raise SystemExit(f"{log}: not a bench log under spec/BENCH/CORNER")
         at = parts.index("spec")
@@ -36,7 +40,12 @@ def table(found):
         seconds = sum(corners.values())
         total += seconds
         largest = max(corners, key=corners.get)
-        label = bench if fault is None else f"{bench}, rerun for the planted fault {fault}"
+        if bench == "own test":
+            label = f"own test for the planted fault {fault}"
+        elif fault is None:
+            label = bench
+        else:
+            label = f"{bench}, rerun for the planted fault {fault}"
         lines.append(f"| {label} | {seconds / 60:.1f} | {corners[largest] / 60:.1f} "
                      f"({largest}) |")
     lines.append(f"| all benches | {total / 60:.1f} | |")

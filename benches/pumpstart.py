@@ -37,7 +37,7 @@ SETTLED = 0.01
 BEFORE = 1e-9
 
 
-def deck(header, netlist, vdd, vctrl, code, lead, shunt=SHUNTS[0]):
+def deck(header, netlist, vdd, vctrl, code, lead, shunt=SHUNTS[0], guess=None):
     release = RAMP_AT + pll.CODE_RAMP
     first = release + lead
     stop = first + CYCLES * pll.PERIOD
@@ -50,7 +50,9 @@ def deck(header, netlist, vdd, vctrl, code, lead, shunt=SHUNTS[0]):
         lines.append(f"vicp{index} icp{index} 0 PWL(0 0 {RAMP_AT:.4e} 0 {release:.4e} "
                      f"{vdd * bit:.4f})")
     lines += pll.edge_driver("ref", vdd, first) + pll.edge_driver("fb", vdd, first)
-    lines += [f".options {shunt[1]} rshunt={shunt[0]:g}", ".control"]
+    lines.append(f".options {shunt[1]} rshunt={shunt[0]:g}")
+    lines += [f".nodeset v({name})={value:.7g}" for name, value in (guess or {}).items()]
+    lines.append(".control")
     for index, offset in enumerate(OFFSETS):
         lines += [f"alter @vfbsrc[pulse] = [ 0 {vdd:.4f} {first + offset:.6e} {pll.EDGE:.3e} "
                   f"{pll.EDGE:.3e} {pll.PERIOD / 2 - pll.EDGE:.6e} {pll.PERIOD:.6e} ]",
@@ -106,16 +108,39 @@ def figures(folder, vdd, vctrl, shunt):
             "together_c": together.tolist(), "late_c": late.tolist()}
 
 
+def bias_guess(folder):
+    """The bias block's own operating point, as node sets of this deck, from
+    the loop bench's bias run in the same folder; empty without it."""
+    path = Path(folder) / "biasop.raw"
+    if not path.exists():
+        return {}
+    plot = rawfile.last(path)
+    guess = {}
+    for name in plot.names:
+        node = name[2:-1]
+        if name.startswith("v(") and "#" not in name and \
+                (node.startswith("xbias.") or node in ("iref", "vb", "vl", "vm", "vh")):
+            guess[node] = float(plot[name][0])
+    return guess
+
+
 def run(header, netlist, folder, corner, vctrl, code, lead):
-    for shunt in SHUNTS:
+    # with the fast bias start at ff the deck lost the bias core at every
+    # shunt, so a second pass starts the bias from its own operating point
+    attempts = [(shunt, None) for shunt in SHUNTS]
+    guess = bias_guess(folder)
+    if guess:
+        attempts += [(shunt, guess) for shunt in SHUNTS]
+    for shunt, start in attempts:
         try:
-            spicerun.run(deck(header, netlist, corner.vdd, vctrl, code, lead, shunt), folder,
-                         "pumpstart", raw=False)
+            spicerun.run(deck(header, netlist, corner.vdd, vctrl, code, lead, shunt, start),
+                         folder, "pumpstart", raw=False)
             return figures(folder, corner.vdd, vctrl, shunt[0])
         except spicerun.SimulationError as error:
             text = str(error).lower()
             if not ("could not be simulated" in text or "timestep too small" in text) \
-                    or shunt == SHUNTS[-1]:
+                    or (shunt, start) == attempts[-1]:
                 raise
             print(f"pump after its code: stopped with {shunt[0]:g} ohm "
-                  f"{shunt[1] or 'without klu'}, run again with the next", file=sys.stderr)
+                  f"{shunt[1] or 'without klu'}{' from the bias point' if start else ''}, "
+                  "run again with the next", file=sys.stderr)

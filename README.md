@@ -31,73 +31,69 @@ Every output carries one divider-equivalent and one prescaler-equivalent clock l
 
 ## Results
 
-Every figure below comes from the sign-off run of `bash .ci/run` on a clean clone of commit 265bf6b with an empty HOME (2026-12-24), whose figures are kept in `doc/runs/signoff` (`make record`). It ended in `SIGNOFF OPEN` with exit 0: the lock check passed, the spec check passed 75 of its 76 items, the one open item being logic_bench, and all five planted faults were caught. Every figure that the release run on commit 5442fe4 also made (Release check, below) repeats it exactly, except the flow's, which moved with the hold state in the RTL. The oscillator, bias, hand-over, phases, divider, prescaler and loop rows are schematic transistor simulation in ngspice. bandwidth_low, bandwidth_high, peaking, lock_time, jitter, ripple_jitter and the icp_code rows are model estimates, computed by the model bench from schematic block runs at the same corner. logic_bench, logic_reset and logic_sequence are RTL simulation in Icarus around the time-stepped model, held at tt because the bench steps the model at the five corners' parameter files itself. The slack and route rows come from the controller's routed layout of standard cells, timed with its extracted parasitics by the flow's OpenSTA. No analog block is drawn, so no analog figure is extracted. The rows and their limits are the specification's, in `signoff/sauqpll.limits.toml`, and the project's own rows are in `signoff/sauqpll.toml`. The table was printed by `python3 benches/results_table.py build/signoff/sauqpll/spec/values.csv` from that run.
+Every figure below comes from the sign-off run of `bash .ci/run` on a clean clone of commit 35e500e with an empty HOME (2026-12-24, 38.0 minutes and 262.4 CPU minutes on eight cores), whose figures are kept in `doc/runs/signoff` (`make record`). It ended in `SIGNOFF FAIL`, for two reasons that the following commits mend. At ff the loop bench's run of the detector and pump behind model_agreement lost the bias core at every shunt ("timestep too small" on xbias.n1), so the bench exited and every loop row at ff stands unmeasured in this run, after the loop itself had locked there. That run now tries the bias block's own operating point as node sets after the plain shunts, and with it the same deck ran at ff (design run of benches/pumpstart.py in the run's ff folder). The planted fault pump_bit6_weight could not be judged, because pump_bit_weight misses on a clean copy since it takes the seeded draw; it stands in `signoff/pending`. Every other failing item is on the pending list: logic_bench, drift_hold, pump_bit_weight and pump_mismatch_seed. The other four planted faults were caught. The oscillator, bias, hand-over, phases, divider, prescaler, pump and loop rows are schematic transistor simulation in ngspice. bandwidth_low, bandwidth_high, peaking, lock_time, jitter, ripple_jitter, bias_wait, drift_hold and the icp_code rows are model estimates, computed by the model bench from schematic block runs at the same corner. logic_bench, logic_reset and logic_sequence are RTL in Icarus around the model.
 
 | Row | Limit | tt | ss | ff | ss_cold | ss_lowrc |
 |---|---|---|---|---|---|---|
-| range_low | at most 3.5 GHz | 2.0682 | 1.292 | 3.3448 | 2.6901 | 2.5447 |
-| range_high | at least 4.5 GHz | 9.0464 | 5.5214 | 13.6805 | 11.0501 | 8.8202 |
-| band_overlap | at least 10 % | 45.18 | 45.13 | 46.45 | 22.7 | 33.37 |
-| pushing_3p5 | at most 0.25 %/% | 0.0044 | 0.0546 | 0.0581 | 0.0209 | 0.0076 |
-| pushing_4p0 | at most 0.25 %/% | 0.0033 | 0.019 | 0.0523 | 0.0157 | 0.0191 |
-| pushing_4p5 | at most 0.25 %/% | 0.0109 | 0.0253 | 0.046 | 0.0075 | 0.0252 |
-| pushing_3p5_stretch | at most 0.1 %/% (stretch) | 0.0044 | 0.0546 | 0.0581 | 0.0209 | 0.0076 |
-| pushing_4p0_stretch | at most 0.1 %/% (stretch) | 0.0033 | 0.019 | 0.0523 | 0.0157 | 0.0191 |
-| pushing_4p5_stretch | at most 0.1 %/% (stretch) | 0.0109 | 0.0253 | 0.046 | 0.0075 | 0.0252 |
-| quadrature_3p5 | at most 3 deg | 1.981 | 1.549 | 2.169 | 2.345 | 1.901 |
-| quadrature_4p0 | at most 3 deg | 2.033 | 1.478 | 2.141 | 2.394 | 1.807 |
-| quadrature_4p5 | at most 3 deg | 1.946 | 1.541 | 2.256 | 2.386 | 1.934 |
-| duty_low | at least 47 % | 49.705 | 49.522 | 49.62 | 49.431 | 49.334 |
-| duty_high | at most 53 % | 50.807 | 50.526 | 50.93 | 50.864 | 50.61 |
-| bandwidth_low | at least 10 MHz | 13.617 | 13.481 | 13.554 | 12.431 | 12.636 |
-| bandwidth_high | at most 20 MHz | 14.05 | 13.9 | 14.393 | 13.659 | 13.142 |
-| peaking | at most 1.5 dB | 0.703 | 0.54 | 0.997 | 1.051 | 1.041 |
-| lock_time | at most 3 us | 1.748 | 1.936 | 1.54 | 1.58 | 1.416 |
-| jitter | at most 5 ps | 3.113 | 3.085 | 2.754 | 2.117 | 2.073 |
-| jitter_stretch | at most 4 ps (stretch) | 3.113 | 3.085 | 2.754 | 2.117 | 2.073 |
-| ripple_jitter |  (stretch) | 0.6058 | 7.332 | 4.983 | 2.278 | 1.143 |
+| range_low | at most 3.5 GHz | 2.0693 | 1.2923 | 3.3474 | 2.6904 | 2.5461 |
+| range_high | at least 4.5 GHz | 9.0463 | 5.5215 | 13.6842 | 11.0499 | 8.8238 |
+| band_overlap | at least 10 % | 45.09 | 45.14 | 46.05 | 22.53 | 33.32 |
+| pushing_3p5 | at most 0.25 %/% | 0.0049 | 0.0515 | 0.0588 | 0.0202 | 0.0062 |
+| pushing_4p0 | at most 0.25 %/% | 0.0028 | 0.0163 | 0.0526 | 0.0154 | 0.0161 |
+| pushing_4p5 | at most 0.25 %/% | 0.0105 | 0.0249 | 0.0467 | 0.0043 | 0.0226 |
+| pushing_3p5_stretch | at most 0.1 %/% (stretch) | 0.0049 | 0.0515 | 0.0588 | 0.0202 | 0.0062 |
+| pushing_4p0_stretch | at most 0.1 %/% (stretch) | 0.0028 | 0.0163 | 0.0526 | 0.0154 | 0.0161 |
+| pushing_4p5_stretch | at most 0.1 %/% (stretch) | 0.0105 | 0.0249 | 0.0467 | 0.0043 | 0.0226 |
+| quadrature_3p5 | at most 3 deg | 1.967 | 1.48 | 2.16 | 2.323 | 1.922 |
+| quadrature_4p0 | at most 3 deg | 1.976 | 1.508 | 2.174 | 2.424 | 1.831 |
+| quadrature_4p5 | at most 3 deg | 1.944 | 1.546 | 2.116 | 2.403 | 1.93 |
+| duty_low | at least 47 % | 49.705 | 49.525 | 49.623 | 49.429 | 49.335 |
+| duty_high | at most 53 % | 50.818 | 50.519 | 50.882 | 50.858 | 50.611 |
+| bandwidth_low | at least 10 MHz | 13.512 | 13.489 | 13.514 | 12.261 | 12.466 |
+| bandwidth_high | at most 20 MHz | 13.722 | 13.885 | 14.376 | 13.186 | 12.855 |
+| peaking | at most 1.5 dB | 0.706 | 0.54 | 0.998 | 1.061 | 1.05 |
+| lock_time | at most 3 us | 2.4 | 2.644 | 2.188 | 2.4 | 2.376 |
+| jitter | at most 5 ps | 2.915 | 3.359 | 2.781 | 2.131 | 2.072 |
+| jitter_stretch | at most 4 ps (stretch) | 2.915 | 3.359 | 2.781 | 2.131 | 2.072 |
+| ripple_jitter |  (stretch) | 0.5893 | 9.143 | 4.938 | 2.421 | 1.08 |
 | lock_typical | at least 1 | 1.0 | not run | not run | not run | not run |
-| lock_corners | at least 1 | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 |
-| loop_count | at least 1 | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 |
-| loop_sign | at least 1 | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 |
-| model_agreement | at most 20 % | 6.44 | 10.99 | 8.36 | 7.34 | 5.78 |
 | power | at most 16 mW | 10.079 | not run | not run | not run | not run |
-| power_all_corners | at most 16 mW (stretch) | 10.079 | 6.402 | 13.178 | 7.517 | 8.675 |
 | logic_bench | at most 0 | 5.0 | not run | not run | not run | not run |
 | logic_reset | at most 0 | 0.0 | not run | not run | not run | not run |
-| slack_setup_slow | at least 0 ps | 1036.4 | not run | not run | not run | not run |
-| slack_hold_slow | at least 0 ps | 39.5 | not run | not run | not run | not run |
-| slack_setup_fast | at least 0 ps | 1327.2 | not run | not run | not run | not run |
-| slack_hold_fast | at least 0 ps | 17.6 | not run | not run | not run | not run |
+| slack_setup_slow | at least 0 ps | 1032.2 | not run | not run | not run | not run |
+| slack_hold_slow | at least 0 ps | 41.2 | not run | not run | not run | not run |
+| slack_setup_fast | at least 0 ps | 1323.8 | not run | not run | not run | not run |
+| slack_hold_fast | at least 0 ps | 18.2 | not run | not run | not run | not run |
 | route_violations | at most 0 | 0.0 | not run | not run | not run | not run |
 | logic_sequence | at most 0 | 0.0 | not run | not run | not run | not run |
-| kvco_3p5 | at least -14.8 GHz/V, at most -4.33 GHz/V | -10.743 | -8.776 | -11.907 | -7.002 | -5.373 |
-| kvco_4p0 | at least -16.92 GHz/V, at most -4.95 GHz/V | -11.789 | -9.991 | -13.039 | -7.929 | -6.571 |
-| kvco_4p5 | at least -19.03 GHz/V, at most -5.57 GHz/V | -13.077 | -9.991 | -14.486 | -9.254 | -7.117 |
-| icp_code_low | at least 20 | 34.0 | 34.0 | 36.0 | 58.0 | 49.0 |
-| icp_code_high | at most 101 | 38.0 | 36.0 | 39.0 | 62.0 | 53.0 |
+| kvco_3p5 | at least -14.8 GHz/V, at most -4.33 GHz/V | -10.724 | -8.774 | -11.848 | -6.985 | -5.362 |
+| kvco_4p0 | at least -16.92 GHz/V, at most -4.95 GHz/V | -11.769 | -9.988 | -12.975 | -7.91 | -6.561 |
+| kvco_4p5 | at least -19.03 GHz/V, at most -5.57 GHz/V | -13.057 | -9.988 | -14.42 | -9.232 | -7.106 |
+| ring_model | at most 10 % | 4.08 | 3.09 | 5.48 | 1.64 | 1.79 |
+| icp_code_low | at least 20 | 34.0 | 34.0 | 36.0 | 60.0 | 48.0 |
+| icp_code_high | at most 101 | 38.0 | 36.0 | 39.0 | 61.0 | 52.0 |
 | icp_moduli_bracketed | at most 0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| bias_wait | at least 0 ns | 705.8 | 669.8 | 762.8 | 669.8 | 728.8 |
+| drift_hold | at least 0 mV | -29.58 | -83.13 | 6.02 | -16.72 | -38.65 |
 | lock_window | at least 25 ps | 55.0 | 75.0 | 45.0 | 60.0 | 75.0 |
 | reset_pulse | at most 100 ps | 50.4 | 67.4 | 40.7 | 61.3 | 67.4 |
-| pump_mismatch | at most 5 % | 2.019 | 3.13 | 1.191 | 3.323 | 3.746 |
-| pump_compliance | at most 5 % | 2.863 | 3.225 | 3.281 | 2.626 | 4.35 |
-| pump_bit_weight | at most 15 % | 9.419 | 9.873 | 11.248 | 9.561 | 5.232 |
-| ctrl_lock_agree | at least 1 | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 |
-| lock_sample_clean | at least 1 | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 |
-| model_decay | at least -28 %, at most 28 % | -2.11 | -5.61 | -20.14 | -18.66 | -6.29 |
+| pump_bit_weight | at most 15 % | 110.878 | 72.252 | 125.454 | 111.818 | 70.177 |
+| pump_mismatch_seed | at most 5 % | 21.14 | 16.792 | 21.979 | 19.956 | 14.421 |
 | tap_headroom | at least 0 V | 0.0235835 | 0.0215216 | 0.0264612 | 0.0291959 | 0.0441813 |
 | tap_low_compliance | at least 0 V | 0.017115 | 0.0179436 | 0.0179221 | 0.0233244 | 0.0251671 |
 | tap_high_compliance | at least 0 V | 0.201685 | 0.176396 | 0.207839 | 0.202389 | 0.169147 |
+| bias_floor | at least 0 ns | 595.6 | 523.6 | 709.6 | 523.6 | 641.6 |
 | bias_startup | at least 1 | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 |
-| cal_settle_vl | at most 5 mV | 0.01 | 0.005 | 0.0 | 0.004 | 0.003 |
-| cal_settle_vm | at most 5 mV | 0.002 | 0.003 | 0.006 | 0.002 | 0.001 |
-| cal_settle_vh | at most 5 mV | 0.009 | 0.011 | 0.005 | 0.005 | 0.007 |
-| cal_c1_hold | at most 1 mV | 0.037 | 0.059 | 0.023 | 0.03 | 0.04 |
-| relock_low_vl | at most 1 mV | 0.225 | 0.348 | 0.128 | 0.122 | 0.186 |
-| relock_low_vh | at most 1 mV | 0.454 | 0.745 | 0.277 | 0.262 | 0.404 |
-| relock_high_vl | at most 1 mV | 0.192 | 0.351 | 0.123 | 0.115 | 0.18 |
-| relock_high_vh | at most 1 mV | 0.459 | 0.756 | 0.278 | 0.262 | 0.404 |
-| vb_ring_shift | at most 2 mV | 0.171539 | 0.25925 | 0.187514 | 1.15246 | 1.46677 |
+| cal_settle_vl | at most 5 mV | 0.014 | 0.001 | 0.001 | 0.002 | 0.003 |
+| cal_settle_vm | at most 5 mV | 0.003 | 0.003 | 0.001 | 0.001 | 0.0 |
+| cal_settle_vh | at most 5 mV | 0.007 | 0.013 | 0.005 | 0.006 | 0.009 |
+| cal_c1_hold | at most 1 mV | 0.039 | 0.059 | 0.023 | 0.03 | 0.041 |
+| relock_low_vl | at most 1 mV | 0.209 | 0.314 | 0.123 | 0.115 | 0.177 |
+| relock_low_vh | at most 1 mV | 0.473 | 0.81 | 0.264 | 0.247 | 0.393 |
+| relock_high_vl | at most 1 mV | 0.205 | 0.374 | 0.123 | 0.115 | 0.177 |
+| relock_high_vh | at most 1 mV | 0.473 | 0.804 | 0.264 | 0.247 | 0.393 |
+| relock_seed | at most 1 mV | 0.475 | 0.82 | 0.267 | 0.249 | 0.396 |
+| vb_ring_shift | at most 2 mV | 0.149403 | 0.291299 | 0.258578 | 1.42397 | 1.45679 |
 | vb_headroom | at least 30 mV | 114.047 | 99.287 | 142.347 | 51.5585 | 69.3784 |
 | vb_shunt | at least 0.25 | 0.44153 | 0.453387 | 0.441345 | 0.441461 | 0.455449 |
 | tap_shunt | at least 0.25 | 0.457721 | 0.459929 | 0.457502 | 0.45422 | 0.443105 |
@@ -111,16 +107,16 @@ Every figure below comes from the sign-off run of `bash .ci/run` on a clean clon
 | startup_growth | at most 16 ns | 0.665 | 1.073 | 0.407 | 0.671 | 0.757 |
 | kvco_rising_bands | at most 0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 | divider_counts | at most 0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| duty_nominal | at most 0.5 % | 0.244 | 0.029 | 0.27 | 0.122 | 0.059 |
+| duty_nominal | at most 0.5 % | 0.25 | 0.029 | 0.25 | 0.122 | 0.059 |
 | prescaler_counts | at most 0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 | prescaler_parked_edges | at most 0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 | prescaler_decode | at most 0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| seed_frequency | at most 2 % | 1.41 | 1.28 | 1.32 | 1.38 | 1.45 |
+| seed_frequency | at most 2 % | 1.37 | 1.44 | 1.4 | 1.43 | 1.47 |
 | seed_unreachable | at most 0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 
-In that run the loop locked at every corner from a 40 ps step as a whole transistor run with the controller RTL in it, with a static offset at the detector of +2.00 ps (tt), -1.05 ps (ss), -1.08 ps (ff), -1.81 ps (ss_cold) and -0.74 ps (ss_lowrc), settled to 0.29 to 0.91 ps peak to peak over the last 32 cycles, and drew 10.1 mW at tt (6.4 to 13.2 mW over the corners). The offsets lie within 0.02 ps of the run on commit c84c7c7, which had static sources in place of the controller, and the settling spread at ff rose from 0.08 to 0.29 ps with the co-simulation's time steps (Controller in the loop, under Benches). The controller declared lock and agreed with the bench's own decision at every corner, lock_sample was clean over the last 32 cycles, and the model's phase-step response agreed with the transistors' to 5.78 to 10.99 % of the step (model_agreement). Over the last 8 ns of its warm-up the ring drifted by -124 (tt), -119 (ss), -33 (ff), +49 (ss_cold) and -53 ppm (ss_lowrc) at a held vctrl. The ripple on vctrl in lock was 0.43 to 1.33 mV peak to peak, and the reference-spur estimate from its 250 MHz tone -59.0 to -71.3 dBc (recorded, not gated).
+In that run the loop locked at tt, ss, ss_cold and ss_lowrc from a 40 ps step as a whole transistor run with the controller RTL in it, and at ff the loop ran and locked before the bench stopped on its detector and pump run. The static offset at the detector was -0.37 ps (tt), -4.19 ps (ss), -3.57 ps (ss_cold) and -1.12 ps (ss_lowrc), against +2.00, -1.06, -1.79 and -0.73 ps before the bias's faster start (static_offset in `signoff/pending`), settled to 0.20 to 1.47 ps peak to peak over the last 32 cycles, and the loop drew 10.08 mW at tt (6.4 to 8.7 mW at the slow corners). The controller declared lock and agreed with the bench at those corners, lock_sample was clean, and the model's phase-step response agreed with the transistors' to 3.97 to 11.83 % of the step (model_agreement). Over the last 8 ns of its warm-up the ring drifted by -55 (tt), -29 (ss), -57 (ff), -156 (ss_cold) and +82 ppm (ss_lowrc) at a held vctrl. The ripple on vctrl in lock was 0.41 to 1.29 mV peak to peak, and the reference-spur estimate -59.9 to -78.7 dBc (recorded, not gated).
 
-The model bench gave a lock time of 1.42 to 1.94 us from reset release, a closed-loop bandwidth of 12.4 to 14.4 MHz with at most 1.05 dB of peaking over N = 14 to 18, and trim codes of 34 to 62 (model estimates). Its jitter estimate is 2.07 to 3.11 ps rms from 100 kHz to 100 MHz, with R1's thermal noise the largest source inside the loop bandwidth. The jitter from 10 mV peak to peak of supply ripple is recorded only: 0.61 (tt) to 7.33 ps rms (ss), worst at 3.2 to 4.2 MHz. The supply sensitivity behind it is near its numerical floor at tt and four times the oscillator bench's pushing at ss (Jitter estimate, under Benches), so it is an upper estimate. The ring model's harmonic balance lies within 1.6 to 5.4 % of the schematic ring over the oscillator bench's band table and vm runs at the five corners (ring_model, oscillator bench on commit 44e6290, model against schematic; Oscillator model).
+The model bench gave a lock time of 2.19 to 2.64 us from reset release on a cold bias, with the controller's 800 ns floor (bias_wait 670 to 763 ns after the taps and iref settle), a closed-loop bandwidth of 12.3 to 14.4 MHz with at most 1.06 dB of peaking over N = 14 to 18, and trim codes of 34 to 61 (model estimates). Its jitter estimate is 2.07 to 3.36 ps rms from 100 kHz to 100 MHz, with R1's thermal noise the largest source inside the loop bandwidth. The jitter from 10 mV peak to peak of supply ripple is recorded only: 0.61 (tt) to 7.33 ps rms (ss), worst at 3.2 to 4.2 MHz. The supply sensitivity behind it is near its numerical floor at tt and four times the oscillator bench's pushing at ss (Jitter estimate, under Benches), so it is an upper estimate. The ring model's harmonic balance lies within 1.64 to 5.48 % of the schematic ring over the oscillator bench's band table and vm runs at the five corners (ring_model, model against schematic; Oscillator model). The bias settles 45 to 138 ns after a 1 us supply ramp, so the 800 ns floor leaves 524 to 710 ns over twice that (bias_floor).
 
 The jitter budget by source, integrated from 100 kHz to 100 MHz at N = 16 through the closed loop, is given below in ps rms (model estimates from the model bench in the sign-off run on commit 265bf6b, which repeats the release run on commit 5442fe4 and the sign-off run on commit 2b49fd7, schematic block runs; the sources add in power to the total). The divider and detector floors are assumed, not simulated (Jitter estimate, under Benches).
 
@@ -134,7 +130,7 @@ The jitter budget by source, integrated from 100 kHz to 100 MHz at N = 16 throug
 | detector floor | 0.038 | 0.037 | 0.039 | 0.038 | 0.038 |
 | total (jitter row) | 3.113 | 3.085 | 2.754 | 2.117 | 2.073 |
 
-Every row that has a bench is met at the five corners except logic_bench, whose five calibrate-then-drift cases miss. The loop keeps lock in them, but vctrl leaves the taps, because the ring's frequency at a held vctrl falls by 5.8 to 24.8 % from 0 to 105 C and the margin that the bracket can leave on each side is smaller than that drift (model bench, drift_span_mv of 22 to 101 mV). The controller's own cases all pass, which the own row logic_sequence holds. The miss, the static offset at tt (at the 2 ps aimed at) and the ring's drift stand in `signoff/pending` (logic_bench, drift_margin, static_offset, ring_drift). The flow bench and its planted layout fault are inside the run: setup slack 1036.4 ps (slow) and 1327.2 ps (fast), hold slack 39.5 and 17.6 ps, and no router violation (Controller layout).
+Every row that has a bench is met at the five corners except the loop rows at ff (unmeasured, above), logic_bench, drift_hold, pump_bit_weight and pump_mismatch_seed. logic_bench's five calibrate-then-drift cases keep lock, but vctrl leaves the taps, because the ring's frequency at a held vctrl falls by 5.8 to 24.8 % from 0 to 105 C, and drift_hold puts the room left after calibration at one temperature and supply end at -83.1 (ss) to +6.0 mV (ff). The pump's bit weights and up and down mismatch miss under the seeded threshold draw (70.2 to 125.5 % and 14.4 to 22.0 %). These stand in `signoff/pending` with their attempts. The flow bench and its planted layout fault are inside the run: setup slack 1032.2 ps (slow) and 1323.8 ps (fast), hold slack 41.2 and 18.2 ps, and no router violation (Controller layout).
 
 ### Release check
 
@@ -143,6 +139,31 @@ Every row that has a bench is met at the five corners except logic_bench, whose 
 Halving the oscillator bench's largest time step (`python3 benches/osc.py --corner tt --step-scale 0.5`, 1 ps against 2 ps, commit 0669967, whose ring, buffers and pushing runs are those of this tree, with the bias block that came before the mismatch-hardened one and separate held runs) gave pushing at 3.5, 4.0 and 4.5 GHz of 0.0066, 0.0012 and 0.0097 %/% against 0.0064, 0.0012 and 0.0097 %/% at the full step, so the step moved the figures by 0 to 3 % (schematic). At ss_lowrc an earlier pair of runs (commit 457302b, the same ring, two thirds of that bias's vb feed) moved them by 0 to 4 %. The pair was not run again on the mismatch-hardened bias.
 
 ### CPU time
+
+The sign-off run of `.ci/run` on a clean clone of commit 35e500e (Results) took 262.4 CPU minutes in 38.0 minutes on eight cores, the package install and the unit tests included, so it is still over the 200 CPU minutes that a two-core machine allows (cpu_budget in `signoff/pending`). By bench (`python3 benches/cpu_table.py build/signoff/sauqpll`):
+
+| Bench | CPU minutes, five corners | Largest corner |
+|---|---|---|
+| biastaps | 3.8 | 0.8 (tt) |
+| biastaps, rerun for the planted fault bias_tap_pair_fins | 3.7 | 0.9 (ss_cold) |
+| calhandover | 20.5 | 4.6 (ff) |
+| divider | 6.7 | 1.4 (tt) |
+| flow | 9.7 | 9.7 (tt) |
+| logic | 0.9 | 0.9 (tt) |
+| logic, rerun for the planted fault ctrl_trim_ceiling | 0.8 | 0.8 (tt) |
+| loop | 75.6 | 18.7 (ff) |
+| model | 29.6 | 6.4 (ss_lowrc) |
+| osc | 42.5 | 9.3 (ss_cold) |
+| own test for the planted fault divider_n4_polarity | 0.3 | 0.3 (tt) |
+| phases | 43.2 | 10.4 (ff) |
+| prescaler | 12.8 | 2.6 (ss) |
+| pump | 5.1 | 1.3 (ff) |
+| pump, rerun for the planted fault pump_bit6_weight | 5.0 | 1.2 (ff) |
+| all benches | 260.3 | |
+
+The own test of the prescaler's period fault (`make flow-synth`) prints no bench CPU line, so it is not in the table; it took 27 CPU s in a design run. The pump bench and its fault's rerun grew from 1.3 and 1.1 to 5.1 and 5.0 CPU minutes with the 20 seeded dice, and the hand-over bench from 15.9 to 20.5 with its four seeded relocks. The loop at ff stopped on its detector and pump run, which the retry from the bias point now carries at about 40 CPU s more.
+
+The table below is that of the earlier runs.
 
 Each bench prints its own CPU time and that of its simulations on stderr (`bench cpu`). The table gives them for the sign-off run named above, on commit 265bf6b, and for the release run on commit 5442fe4, which runs the same benches and faults (`python3 benches/cpu_table.py build/signoff/sauqpll`, from the benches' own logs). Both shared the eight cores with other work: the run on commit 265bf6b with design runs of the oscillator, phases, loop and bias benches for its first half, the release run with the doubled wire-load runs, three benches at a time.
 
