@@ -1120,3 +1120,13 @@ Seeded operating points with the ready flag
    ss_cold after 218 CPU s, so that run takes each die's settled taps from
    its own point.
 
+
+Detector and pump run at ff with the faster start
+   With the smaller mirror gate capacitors and Csk the loop bench's run of
+   the detector and pump behind model_agreement lost the bias core at ff
+   with every shunt and solver it tries ("timestep too small" on xbias.n1,
+   sign-off run of .ci/run on commit 35e500e), although the loop itself had
+   locked. Started from the bias block's own operating point as node sets
+   (the loop bench's bias run in the same folder), the same deck ran at
+   100 Mohm with KLU. The run now takes that second pass after the plain
+   shunts, so the corners where the plain pass runs keep their decks.
