@@ -192,7 +192,11 @@ def held_deck(header, netlist, band, bias=BIAS):
     settled taps, with c1 at vm and the leakage of the switches and the ring's
     gates in them."""
     circuit = relock_circuit(header, netlist, band, bias, ("dc 0", "dc {vdd}", "dc {vdd}"))
-    return f"""* cal hand-over, settled taps
+    return held_text("* cal hand-over, settled taps", circuit)
+
+
+def held_text(title, circuit):
+    return f"""{title}
 {circuit}.control
 op
 write held_vl.raw v(vl) v(vm) v(vh)
@@ -297,16 +301,7 @@ def seeded_circuit(header, library, band, seed, drivers):
 
 def seeded_held_deck(header, library, band, seed):
     circuit = seeded_circuit(header, library, band, seed, ("dc 0", "dc {vdd}", "dc {vdd}"))
-    return f"""* cal hand-over, settled taps, seed {seed}
-{circuit}.control
-op
-write held_vl.raw v(vl) v(vm) v(vh)
-alter vcal_sel1 dc=0
-op
-write held_vh.raw v(vl) v(vm) v(vh)
-.endc
-.end
-"""
+    return held_text(f"* cal hand-over, settled taps, seed {seed}", circuit)
 
 
 def seeded_relock_deck(header, library, band, seed, lock, cycles):
