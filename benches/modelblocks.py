@@ -23,6 +23,7 @@ import lockwindow  # noqa: E402
 import measure  # noqa: E402
 import pll  # noqa: E402
 import rawfile  # noqa: E402
+import seedbracket  # noqa: E402
 import spicerun  # noqa: E402
 from model import estimate, holdroom, params as model_params, sequencer  # noqa: E402
 from model.loop import from_params  # noqa: E402
@@ -447,6 +448,12 @@ def run(corner, folder, header, netlist, pump):
     params = model_params.check(params)
     model_params.dump(params, folder / "model_params.json")
     print(f"block runs: {clock.time() - started:.0f} s", file=sys.stderr)
+
+    # calibration's bracket on the phases bench's seeded dice
+    dice = seedbracket.run_dice(header, netlist, mro, folder / "bracket", corner,
+                                sorted(params["ring"]["bands"]))
+    seedbracket.report(seedbracket.judge(params, dice))
+    print(f"seeded bracket: {clock.time() - started:.0f} s", file=sys.stderr)
 
     span = drift_span(params, band, vlock)
     taps = params["taps"]

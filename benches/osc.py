@@ -15,10 +15,14 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import bandplan  # noqa: E402
 import measure  # noqa: E402
 import rawfile  # noqa: E402
 import spicerun  # noqa: E402
+from model import sequencer  # noqa: E402
+
+REFERENCE_HZ = 250e6
 
 # pushing is the slope at the corner's own supply, so at 0.665 V the low case
 # runs 1 % under the supply range
@@ -114,6 +118,22 @@ def pushing_runs(header, netlist, mro, folder, corner, points, step_ps=bandplan.
     return found
 
 
+def bracket_range(table, drift=sequencer.DRIFT):
+    """Lowest and highest frequency that the controller's bracket accepts in
+    some band, from the counts at vl and vh over its window."""
+    window = sequencer.BRACKET_WINDOW / REFERENCE_HZ
+    low, high = [], []
+    for band in table.complete:
+        count_vl, count_vh = round(table.fast[band] * window), round(table.slow[band] * window)
+        room = sequencer.margin(count_vl, count_vh, drift)
+        if count_vl > count_vh and count_vh + room <= count_vl - room:
+            low.append(count_vh + room)
+            high.append(count_vl - room)
+    if not low:
+        raise measure.MeasureError("the bracket accepts no band")
+    return min(low) / window, max(high) / window
+
+
 def slowest_start(results):
     """The case that takes longest to full swing: (name, growth time)."""
     if not results:
@@ -184,6 +204,9 @@ def main():
     measured = np.array([value[0] for value in table.results.values()])
     print(f"fmin_ghz = {measured.min() / 1e9:.4f}")
     print(f"fmax_ghz = {measured.max() / 1e9:.4f}")
+    low, high = bracket_range(table)
+    print(f"bracket_low_ghz = {low / 1e9:.4f}")
+    print(f"bracket_high_ghz = {high / 1e9:.4f}")
 
     # crossed band ends fail the overlap as well as the gain's sign
     rising = table.rising()
