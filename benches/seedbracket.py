@@ -36,6 +36,10 @@ FIRST_NS = 8.0
 SEGMENT_NS = 2.5
 MEASURE_NS = 1.2
 EDGE_NS = 0.02
+# the shift of a die's whole frequency that the sequence can take before it
+# ends in error 1, looked for in these steps
+SHIFT_STEP = 0.001
+SHIFT_REACH = 0.1
 
 
 def segments(bands):
@@ -146,9 +150,34 @@ def room(pll, divide, band, drift):
     return min(target - count_vh - margin, count_vl - margin - target)
 
 
+class Scaled:
+    """A die whose ring runs faster or slower by one factor at every band
+    and vctrl."""
+
+    def __init__(self, pll, factor):
+        self.params, self.taps = pll.params, pll.taps
+        self.ring = self
+        self.inner, self.factor = pll.ring, factor
+
+    def frequency(self, band, vctrl):
+        return self.factor * self.inner.frequency(band, vctrl)
+
+
+def shift_margin(pll, divide, drift):
+    """Smallest shift of the die's whole frequency, in steps of SHIFT_STEP up
+    to SHIFT_REACH, that ends its sequence for this modulus in error 1;
+    SHIFT_REACH where none does."""
+    for step in range(1, round(SHIFT_REACH / SHIFT_STEP) + 1):
+        for sign in (1, -1):
+            if estimate.calibrated_band(Scaled(pll, 1 + sign * step * SHIFT_STEP), divide,
+                                        drift) is None:
+                return step * SHIFT_STEP
+    return SHIFT_REACH
+
+
 def judge(params, dice, moduli=estimate.MODULI):
-    """{seed: {N: (band, room) or None}} for every die, None where the
-    sequence ends in error 1."""
+    """{seed: {N: (band, room, shift margin) or None}} for every die, None
+    where the sequence ends in error 1."""
     drift = params["controller"]["drift"]
     nominal = dice[None]
     verdicts = {}
@@ -157,8 +186,8 @@ def judge(params, dice, moduli=estimate.MODULI):
         verdicts[seed] = {}
         for divide in moduli:
             band = estimate.calibrated_band(pll, divide, drift)
-            verdicts[seed][divide] = None if band is None else (band, room(pll, divide, band,
-                                                                            drift))
+            verdicts[seed][divide] = None if band is None else (
+                band, room(pll, divide, band, drift), shift_margin(pll, divide, drift))
     return verdicts
 
 
@@ -166,14 +195,15 @@ def report(verdicts, stream=sys.stderr):
     """Print each die's verdicts on stream and the bench's figures."""
     for seed, found in verdicts.items():
         name = "nominal" if seed is None else f"seed {seed}"
-        text = ", ".join(f"N = {divide} " + ("no band" if item is None
-                                            else f"band {item[0]} room {item[1]}")
+        text = ", ".join(f"N = {divide} " + ("no band" if item is None else
+                                            f"band {item[0]} room {item[1]} shift "
+                                            f"{100 * item[2]:.1f} %")
                          for divide, item in found.items())
         print(f"bracket, {name}: {text}", file=stream)
     seeded = {seed: found for seed, found in verdicts.items() if seed is not None}
     failing = [seed for seed, found in seeded.items() if None in found.values()]
     print(f"seed_bracket_failures = {len(failing)}")
-    rooms = [item[1] for found in seeded.values() for item in found.values() if item is not None]
-    if rooms:
-        print(f"seed_bracket_room_min = {min(rooms)}")
+    shifts = [item[2] for found in seeded.values() for item in found.values() if item is not None]
+    if shifts:
+        print(f"seed_bracket_shift_pct = {100 * min(shifts):.1f}")
     return failing

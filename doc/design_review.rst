@@ -445,3 +445,10 @@ of the bias and loop filter alone at a loss of lock and at a cold start.
        (loopbench.py, modelbench.py, pumpbench.py) over the shared loop
        pieces left in pll.py, and no bench module imports an entry script
      - tests/test_bench_imports.py
+   * - ML4
+     - At ff band 15 at vh sits 3 counts inside the bracket's margin for
+       N = 14, so dice whose band 15 runs fast stop with error 1
+     - severe
+     - bank unit from 44 to 48 fF, switches alike
+     - seed_bracket (model bench); bracket_low, bracket_high (oscillator
+       bench)

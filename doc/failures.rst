@@ -45,6 +45,18 @@ Rejected band plans
    the ends of band 12 at ss. Rb of 2.7 kohm passed every corner but left
    gaps near 3.55 and 4.0 GHz at the slow and cold crossing.
 
+Slowest band at the bracket's edge at ff
+   With a 44 fF bank unit band 15 ran from 3.35 GHz at vh to 4.21 GHz at vl
+   at ff, and the bracket keeps DRIFT / 256 of that span free on each side,
+   so it accepted 3.4766 GHz and up, and N = 14 had 1 count of room on the
+   nominal die. Over the phases bench's seeded dice band 15's frequency at
+   each die's own taps moved by -2.1 to +2.0 %, and on 6 of 20 dice the
+   sequence found no band for N = 14 and would stop with error 1, since no
+   band lies below band 15. The range and trim rows judged the nominal die
+   only. A 48 fF unit, the switches scaled alike, puts band 15 at vh at
+   3.19 GHz at ff and the bracket's lowest frequency at 3.3125 GHz, and every
+   die brackets every modulus (seed_bracket).
+
 Bands that do not start at slow devices and low passives
    With the bank on the cell output, bands 12 to 15 did not start at vl at
    ss devices, 105 C, R and C at -20 % (band 12 decayed from a 0.38 V kick in

@@ -21,14 +21,16 @@ M2 out inlat vss vss nmos_lvt nfin=672 l=20n  ; 0.7 of m1, so the slowest band s
 * tuning. on the output it left the slow bands limited by gm, with little
 * tuning and no start-up at ss. the bits swing with the supply, so the
 * switches are wide enough that their resistance barely moves the frequency.
-Cb0 g s0 {44f*cscale}
-Ms0 s0 b0 vss vss nmos_lvt nfin=40 l=20n      ; one fin per 1.1 ff in every branch, the same time constant
-Cb1 g s1 {88f*cscale}
-Ms1 s1 b1 vss vss nmos_lvt nfin=80 l=20n
-Cb2 g s2 {176f*cscale}
-Ms2 s2 b2 vss vss nmos_lvt nfin=160 l=20n
-Cb3 g s3 {352f*cscale}
-Ms3 s3 b3 vss vss nmos_lvt nfin=320 l=20n
+* 48 ff a unit puts band 15 at vh near 3.2 ghz at ff, so that 3.5 ghz lies
+* above the bracket's margin there on every seeded die
+Cb0 g s0 {48f*cscale}
+Ms0 s0 b0 vss vss nmos_lvt nfin=44 l=20n      ; one fin per 1.09 ff in every branch, the same time constant
+Cb1 g s1 {96f*cscale}
+Ms1 s1 b1 vss vss nmos_lvt nfin=88 l=20n
+Cb2 g s2 {192f*cscale}
+Ms2 s2 b2 vss vss nmos_lvt nfin=176 l=20n
+Cb3 g s3 {384f*cscale}
+Ms3 s3 b3 vss vss nmos_lvt nfin=352 l=20n
 
 Cwx x vss {0.15f*wscale}
 Cwg g vss {0.15f*wscale}

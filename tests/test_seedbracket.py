@@ -103,15 +103,21 @@ def test_a_fast_slowest_band_fails_where_no_slower_band_is_left():
     verdicts = seedbracket.judge(params, dice, moduli=(divide,))
     assert verdicts[1][divide] is not None
     assert verdicts[2][divide] is None
+    # the nominal die fails once it runs fast by its room over the target
+    band, room, shift = verdicts[None][divide]
+    target = sequencer.BRACKET_WINDOW * divide
+    assert band == 15 and room > 0
+    assert shift == pytest.approx(room / (target - room), abs=0.005)
     assert seedbracket.report(verdicts, io.StringIO()) == [2]
 
 
 def test_report_prints_the_count_and_the_least_room(capsys):
-    verdicts = {None: {14: (15, 3)}, 1: {14: (15, 9)}, 2: {14: None}, 3: {14: (14, 5)}}
+    verdicts = {None: {14: (15, 3, 0.001)}, 1: {14: (15, 9, 0.02)}, 2: {14: None},
+                3: {14: (14, 5, 0.013)}}
     seedbracket.report(verdicts, io.StringIO())
     printed = capsys.readouterr().out
     assert "seed_bracket_failures = 1" in printed
-    assert "seed_bracket_room_min = 5" in printed
+    assert "seed_bracket_shift_pct = 1.3" in printed
 
 
 class Table:

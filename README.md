@@ -19,7 +19,7 @@ Every output carries one divider-equivalent and one prescaler-equivalent clock l
 | Block | File | Content |
 |---|---|---|
 | bias | spice/bias.sp | weak-inversion beta multiplier at a density ratio of 64, supplied from vb, with source-degenerated mirrors and start-up; vb from a shunt regulator at a PTAT drop plus a multiplied 512-fin PMOS Vsg, its feed set by a copy held at the feed's own drain-source voltage, 48 pF on vb; taps vl, vm, vh from a supply held at vb by a 2048-fin comparator |
-| mro_cell, mro | spice/mro_cell.sp, spice/mro.sp | follower 960 fins, latch 672 fins, Cc 1.28 pF, Cg 480 fF bootstrap, Rv = 1 kohm in parallel with a 96-fin triode PMOS, Rb 388 ohm, bank of 44 to 352 fF on the follower gate |
+| mro_cell, mro | spice/mro_cell.sp, spice/mro.sp | follower 960 fins, latch 672 fins, Cc 1.28 pF, Cg 480 fF bootstrap, Rv = 1 kohm in parallel with a 96-fin triode PMOS, Rb 388 ohm, bank of 48 to 384 fF on the follower gate |
 | clkbuf | spice/clkbuf.sp | one cell for a complementary pair: AC-coupled self-biased input inverters with weak cross-coupled inverters, a second cross-coupled stage and a taper into the lane on each side |
 | div23, divider | spice/div23.sp, spice/divider.sp | TSPC 2/3 cells, four in a chain with range extension, modulus 8 to 31, fb retimed by the first cell |
 | prescaler | spice/prescaler.sp | gated divide-by-8 that counts up after a clear, three static master-slave toggle stages and a static gate flop; the clock parks high |
