@@ -141,8 +141,9 @@ def test_acquisition_locks_at_the_model_lock_time():
     params, _ = plots.model_params(None, "tt", MODEL_TT.parent)
     found = plots.acquisition(params, after=10)
     assert found.release_s < found.lock_s
-    # the lock edge of the model bench at tt on these parameters, 629 cycles
-    assert found.lock_s == pytest.approx(629 / 250e6)
+    # the lock edge of the model's sequence at N = 16 from a settled bias on
+    # these parameters (estimate.lock with cold=False), 582 cycles
+    assert found.lock_s == pytest.approx(582 / 250e6)
     assert found.vctrl[-1] == pytest.approx(found.vctrl[-2], abs=1e-3)
 
 
