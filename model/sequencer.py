@@ -33,10 +33,10 @@ SELECT = {"vl": 0, "vm": 1, "vh": 2}
 NO_ERROR, UNREACHABLE, TRIM_RANGE, LOCK_TIMEOUT_ERROR = 0, 1, 2, 3
 
 # Reset values of the GAIN and DRIFT registers. GAIN aims the crossover at
-# 9 MHz with the taps, R1 and pump LSB of tt (285.2). DRIFT sits 6 under 46,
-# the largest value with which every modulus still brackets at ff, to leave
-# about three counts for the spread of the counts themselves (model bench,
-# make params on commit 1a5a7de).
+# 9 MHz with the taps, R1 and pump LSB of tt (285.2). With DRIFT at 40 every
+# modulus brackets on every seeded die at the five corners; the nominal die
+# brackets every modulus up to 59, at ss, the least of the corners (model
+# bench on the 48 fF bank).
 GAIN = 285
 DRIFT = 40
 

@@ -676,19 +676,19 @@ The first two cycles hold the first pump pulse and its extra charge, so the figu
 | Register | Reset value | Source |
 |---|---|---|
 | GAIN | 285 | 2 pi x 9 MHz x 32 (vh - vl) / (250 MHz x R1 x LSB) at tt, 285.2 (model bench, commit a3fba52, as on commit 1a5a7de); the same figure is 287.8 at ss, 279.2 at ff, 298.1 at ss_cold and 294.5 at ss_lowrc |
-| DRIFT | 40 | 6 under 46, the largest value with which every modulus of 14 to 18 still brackets at ff in the model, the least of the five corners, to leave about three counts for the spread of the counts themselves |
+| DRIFT | 40 | with it every modulus of 14 to 18 brackets on every die of the seeded draw at the five corners (seed_bracket); on the nominal die every modulus brackets up to 59, at ss, the least of the five corners (model bench on the sign-off run named under Results) |
 
 The drift span is the move of vctrl that the loop needs to hold its frequency while the die goes from any temperature in 0 to 105 C and any supply in 0.665 to 0.735 V to any other, so the margin must leave it on both sides of the target. It is |a| x 105 C + |b| x 0.07 V, times 4 GHz, over the band's gain at its vctrl of lock, and its DRIFT value is 256 times its share of vh - vl.
 
 | Corner | a, ppm/C | b, %/V | Drift span, mV | DRIFT it implies | Largest DRIFT that brackets every modulus | Temperature swing held at DRIFT = 40, C |
 |---|---|---|---|---|---|---|
-| tt | -1345 | +0.22 | 42.7 | 135 | 89 | 31 |
-| ss | -2358 | -2.43 | 101.3 | 246 | 63 | 17 |
-| ff | -642 | +6.74 | 22.2 | 77 | 46 | 59 |
-| ss_cold | -549 | +2.49 | 26.3 | 91 | 94 | 48 |
-| ss_lowrc | -697 | +1.88 | 45.1 | 110 | 77 | 39 |
+| tt | -1387 | +0.53 | 46.9 | 148 | 85 | 28.5 |
+| ss | -2387 | -3.64 | 104.4 | 253 | 59 | 16.8 |
+| ff | -648 | +7.11 | 22.7 | 79 | 95 | 57.6 |
+| ss_cold | -592 | +3.41 | 32.1 | 111 | 74 | 39.4 |
+| ss_lowrc | -637 | +2.10 | 39.8 | 97 | 97 | 44.5 |
 
-At a held vctrl the ring slows by 5.8 to 24.8 % from 0 to 105 C. At every corner but ss_cold the whole drift span needs more of the bracket on each side than the bands leave, so the register value holds a smaller swing: with DRIFT = 40 the taps leave room for 17 C (ss) to 59 C (ff) of drift after calibration. The drift coefficients depend on the runs' length. At tt the kicked ring at 0 C read 4.013, 4.116 and 4.177 GHz after 4, 5 and 8 ns, so they are uncertain by several percent, and b, a few %/V, lies near the resolution of two 8 ns runs.
+The table is from the model bench of the sign-off run named under Results (model estimates from schematic ring and bias runs). At a held vctrl the ring of N = 16 slows by 6.2 to 25.1 % from 0 to 105 C. At tt, ss and ss_cold the whole drift span needs more of the bracket on each side than the bands leave, so the register value holds a smaller swing: with DRIFT = 40 the taps leave room for 16.8 C (ss) to 57.6 C (ff) of drift after calibration. The drift coefficients depend on the runs' length. At tt the kicked ring at 0 C read 4.013, 4.116 and 4.177 GHz after 4, 5 and 8 ns, so they are uncertain by several percent, and b, a few %/V, lies near the resolution of two 8 ns runs.
 
 #### Drift after calibration
 
@@ -736,7 +736,7 @@ The calibration and lock controller `sauqpll_ctrl` (`rtl/`, SystemVerilog) runs 
 
 ### Sequence
 
-From reset release, or from a restart, cal_en is high with vctrl and C1 at vm, and the sequence waits for the bias (state 1). The wait lasts at least BIAS_CYCLES (200) cycles, 800 ns, and ends on the first edge after them on which the synchronised bias_rdy is high. The floor is over twice the slowest settling of the bias's taps and iref after a supply ramp (own row bias_floor), so bias_rdy serves a supply-good or power-on flag of the host and may be tied high. The bias block has no ready output of its own (Design failures, Bias ready flag). The band search then tries bits 8, 4, 2 and 1 from band 0 and keeps a bit while the count at vm over 16 cycles reaches 16 N, which leaves the slowest band that still reaches the target. The bracket counts over 32 cycles at vl and then at vh. The band is accepted when count_vh + margin <= 32 N <= count_vl - margin, with margin = (count_vl - count_vh) DRIFT / 256, so that the supply and temperature drift after lock leaves vctrl between the taps. Otherwise the band moves by one toward the target (band + 1 when 32 N < count_vh + margin) and the bracket is repeated once. If that fails too, the band search, its bracket and one move are run once more, and then the sequence stops with error 1. The trim code is icp = round(G N / (count_vl - count_vh)) from a sequential divider, and a code outside 16 to 127 stops the sequence with error 2. cal_en then falls, and lock is declared after 32 consecutive clean synchronised samples. Error 3 is set when lock is not reached within 2,000 cycles of the release. In lock, two dirty samples within 16 cycles count a loss in LOSSES and restart the sequence from the bracket, with the band kept as its start. A write to DIV_N, or a 1 written to CTRL bit 0, reruns the whole sequence from the bias wait.
+From reset release, or from a restart, cal_en is high with vctrl and C1 at vm, and the sequence waits for the bias (state 1). The wait lasts at least BIAS_CYCLES (200) cycles, 800 ns, and ends on the first edge after them on which the synchronised bias_rdy is high. The floor is over twice the slowest settling of the bias's taps and iref after a supply ramp (own row bias_floor), so bias_rdy serves a supply-good or power-on flag of the host and may be tied high. The bias block has no ready output of its own (Design failures, Bias ready flag). The band search then tries bits 8, 4, 2 and 1 from band 0 and keeps a bit while the count at vm over 16 cycles reaches 16 N, which leaves the slowest band that still reaches the target. The bracket counts over 32 cycles at vl and then at vh. The band is accepted when count_vh + margin <= 32 N <= count_vl - margin, with margin = (count_vl - count_vh) DRIFT / 256, so that the supply and temperature drift after lock leaves vctrl between the taps. With DRIFT at its reset value the bracket accepts some band from 2.05 to 8.73 GHz at tt, 1.28 to 5.34 GHz at ss, 3.31 to 13.23 GHz at ff, 2.61 to 10.76 GHz at ss_cold and 2.49 to 8.59 GHz at ss_lowrc (own rows bracket_low and bracket_high on the oscillator bench's band table, schematic, sign-off run named under Results). The ends that bind are band 15 at ff, 0.19 GHz under 3.5 GHz, and band 0 at ss, 0.84 GHz over 4.5 GHz. The seeded dice move a band's frequency at their own taps by about 2 % either way, and the own row seed_bracket counts the dice on which some modulus finds no band (Model, Seeded bracket). Otherwise the band moves by one toward the target (band + 1 when 32 N < count_vh + margin) and the bracket is repeated once. If that fails too, the band search, its bracket and one move are run once more, and then the sequence stops with error 1. The trim code is icp = round(G N / (count_vl - count_vh)) from a sequential divider, and a code outside 16 to 127 stops the sequence with error 2. cal_en then falls, and lock is declared after 32 consecutive clean synchronised samples. Error 3 is set when lock is not reached within 2,000 cycles of the release. In lock, two dirty samples within 16 cycles count a loss in LOSSES and restart the sequence from the bracket, with the band kept as its start. A write to DIV_N, or a 1 written to CTRL bit 0, reruns the whole sequence from the bias wait.
 
 When a loss or a restart ends a release, C1 still holds the lock voltage. The hold switch then ties it to vm, whose tap ladder has a source resistance of a few kohm, so C1 would drag all three taps for tens to hundreds of ns and the first count windows would read them low or high. Every such path therefore starts with a hold (state 7): cal_en is high with vm selected for HOLD_CYCLES (128) reference cycles, and no window starts before it ends. After a loss the hold's last edge starts the bracket at vl. After a restart while released (states 5 and 6), or within a hold, the hold passes to the bias wait with its floor already counted, so with bias_rdy high the search starts one edge later. A restart in any other state goes to the bias wait at once.
 
