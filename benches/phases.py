@@ -271,7 +271,7 @@ def state_lines(tag, state):
 
 
 def deck(header, library, copies, name, band, vctrl, supply, stop_ns, step_ps, state=None,
-         window_ns=None):
+         window_ns=None, klu=True):
     """One session of one or more copies at one operating point.
 
     copies are (tag, seed) pairs. Without state the copies start from the
@@ -284,7 +284,7 @@ def deck(header, library, copies, name, band, vctrl, supply, stop_ns, step_ps, s
         lines += copy_deck(library, tag, seed)
         lines += start_lines(tag) if state is None else state_lines(tag, state)
     start = 0.0 if window_ns is None else max(0.0, stop_ns - window_ns)
-    lines += [".options klu", ".control", "set noaskquit",
+    lines += [".options klu" if klu else "* sparse solver", ".control", "set noaskquit",
               f"tran {step_ps:g}p {stop_ns:.3f}n {start:.3f}n {step_ps:g}p",
               f"write {name}.raw all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -679,17 +679,29 @@ def worst_deviation(frequencies):
 
 def simulate(header, library, folder, name, copies, band, vctrl, supply, stop_ns, step_ps,
              state, window_ns):
-    """Run a session; a run that stops on the time step goes again at half the step."""
-    for step in (step_ps, step_ps / 2):
+    """Run a session. A run that stops on the time step goes again at half the
+    step. Where KLU finds no operating point at the first time point, the
+    run goes again with the sparse solver: at ss the nominal copy at 4.5 GHz
+    in band 1 failed there on the bias core with KLU at 3 and 1.5 ps and
+    solved without it (schematic, commit a10f60d)."""
+    attempts = [(step_ps, True), (step_ps / 2, True)]
+    while attempts:
+        step, klu = attempts.pop(0)
         try:
             spicerun.run(deck(header, library, copies, name, band, vctrl, supply, stop_ns, step,
-                              state, window_ns), folder, name)
+                              state, window_ns, klu), folder, name)
             return
         except spicerun.SimulationError as error:
-            if "timestep too small" not in str(error).lower() or step < step_ps:
+            text = str(error).lower()
+            if klu and "initial timepoint" in text:
+                attempts = [(step, False)]
+                print(f"{name}: no operating point with KLU, run again without it",
+                      file=sys.stderr)
+            elif "timestep too small" not in text or not attempts:
                 raise
-            print(f"{name}: time step too small at {step:g} ps, run again at {step / 2:g} ps",
-                  file=sys.stderr)
+            else:
+                print(f"{name}: time step too small at {step:g} ps, run again at {step / 2:g} ps",
+                      file=sys.stderr)
 
 
 def tag_of(target):

@@ -597,6 +597,22 @@ On commit 1a5a7de, before the tap source was measured and the sequencer followed
 
 The calibration, the loop bench's own, takes most of the bench, and it runs 15 to 18 ring cases at ff, ss_cold and ss_lowrc against 12 and 13 at ss and tt. The tap source session took 0.7 (ss) to 1.8 (ff) CPU seconds, its decks from these runs run again alone. The whole lock-window sweep took 105 s at tt, so the bench runs the short form (16 s), which gave 55 ps on both sides where the whole sweep gave 56 and 54 ps.
 
+#### Seeded bracket
+
+The model bench runs the controller's band search and bracket on the 20 dice of the phases bench, seeds 1 to 20 drawn exactly as that bench and the bias bench draw them (`benches/seedbracket.py`). One operating point of every die's bias block gives its vb and taps. Each die's ring, with its own threshold draw, then runs once with vb held by a source at its own level and vctrl stepped through its own vl, vm and vh in every band of the nominal calibration's table, and the copy without mismatch runs the same steps. The first tap runs 8 ns from the oscillator bench's kick and each later one 2.5 ns, and the frequency is read over the last 1.2 ns of each. A die's frequency at a band and tap is the calibration table (the ring with its bias, buffers and loads) times the die's ratio to the nominal copy there, so the buffers' load and what is left of the settling cancel in the ratio, and the model's band law gives the bands outside the table from the die's scaled table. Each modulus then goes through the controller's arithmetic with the reset DRIFT, and `seed_bracket_failures` counts the dice on which some modulus ends in error 1 (own row seed_bracket, at most 0). `seed_bracket_shift_pct` is the smallest shift of a die's whole frequency, in steps of 0.1 % up to 10 %, that would end its sequence for some modulus in error 1.
+
+In design runs at ff in band 15 (schematic), a first tap of 12 ns with each die's bias block running in the deck gave ratios within 0.05 % of those with vb held, on five dice. Over the draw band 15's frequency at a die's own taps moved by -2.1 to +2.0 % at ff.
+
+| Corner | Dice with a modulus in error 1 | Least room in the band accepted, counts | seed_bracket_shift_pct | Wall time of the seeded runs, s |
+|---|---|---|---|---|
+| tt | 0 | 0 (N = 17) | 10.0 | 89 |
+| ss | 0 | 0 (N = 18) | 10.0 | 95 |
+| ff | 0 | 15 (N = 14) | 3.4 | 134 |
+| ss_cold | 0 | 0 (N = 15) | 10.0 | 130 |
+| ss_lowrc | 0 | 0 (N = 16) | 10.0 | 114 |
+
+These are from the model bench of the sign-off run named under Results (controller arithmetic on schematic ring runs), whose wall time shared the machine with the other benches. A room of 0 in a band with a neighbour is no risk, because a die whose counts leave it moves to the neighbouring band, which then holds the target well inside its bracket; the shift figure takes that in. At ff N = 14 lies in band 15, the slowest, and there the dice keep 15 to 32 counts of room, a shift of 3.4 to 7.9 %. On the 44 fF bank the same bench counted 6 of 20 dice at ff on which N = 14 found no band (seeds 5, 6, 9, 12, 14 and 16), with 1 count of room on the nominal die (signoff sim of the model bench at ff on commit d2275f7, schematic ring runs).
+
 #### Bias start-up
 
 The model bench runs the bias bench's start-up deck (`benches/biastaps.py`: the bias block with the pump's diode on iref and its supply ramped from 0 V over 1 us) at its corner for 4 us after the ramp, and reset is taken as released at the ramp's end. The bias has no ready output yet, so its ready time is the first time after which vl, vm and vh stay within 1 mV of their operating point and iref within 1 % of it. READY_PROBE in the same file names the node to read in its place once the block has a rdy port. The taps and iref go into the parameter file's start-up section, and the lock runs take a cold Pll, whose bias_rdy rises at the ready time.
