@@ -31,34 +31,34 @@ Every output carries one divider-equivalent and one prescaler-equivalent clock l
 
 ## Results
 
-Every figure below comes from the sign-off run of `bash .ci/run` on a clean clone of commit 35e500e with an empty HOME (2026-12-24, 38.0 minutes and 262.4 CPU minutes on eight cores), whose figures are kept in `doc/runs/signoff` (`make record`). It ended in `SIGNOFF FAIL`, for two reasons that the following commits mend. At ff the loop bench's run of the detector and pump behind model_agreement lost the bias core at every shunt ("timestep too small" on xbias.n1), so the bench exited and every loop row at ff stands unmeasured in this run, after the loop itself had locked there. That run now tries the bias block's own operating point as node sets after the plain shunts, and with it the same deck ran at ff (design run of benches/pumpstart.py in the run's ff folder). The planted fault pump_bit6_weight could not be judged, because pump_bit_weight misses on a clean copy since it takes the seeded draw; it stands in `signoff/pending`. Every other failing item is on the pending list: logic_bench, drift_hold, pump_bit_weight and pump_mismatch_seed. The other four planted faults were caught. The oscillator, bias, hand-over, phases, divider, prescaler, pump and loop rows are schematic transistor simulation in ngspice. bandwidth_low, bandwidth_high, peaking, lock_time, jitter, ripple_jitter, bias_wait, drift_hold and the icp_code rows are model estimates, computed by the model bench from schematic block runs at the same corner. logic_bench, logic_reset and logic_sequence are RTL in Icarus around the model.
+Every figure below comes from the sign-off run of `bash .ci/run` on a clean clone of commit a10f60d with an empty HOME (2026-12-24, 42.8 minutes and 291.3 CPU minutes on eight cores), whose figures are kept in `doc/runs/signoff` (`make record`). It ended in `SIGNOFF FAIL`, because the phases bench stopped at ss: KLU found no operating point at the first time point of the nominal copy at 4.5 GHz, which now lies in band 1 with the 48 fF bank unit. The phases bench now runs such a deck again without KLU, and its figures at ss come from `signoff sim signoff/sauqpll.toml phases --corner ss` on commit e4fe3cb (9.4 CPU minutes), which replace that bench's folder at ss in the record; signoff leaves a row with a missing corner out of the run's values, so the phases rows at the other corners are taken from that bench's own logs of the same run. Every other failing item is on the pending list: logic_bench, drift_hold, pump_bit_weight and pump_mismatch_seed, and the planted fault pump_bit6_weight, which cannot be judged while pump_bit_weight misses on a clean copy. The other four planted faults were caught. The oscillator, bias, hand-over, phases, divider, prescaler, pump and loop rows are schematic transistor simulation in ngspice. bandwidth_low, bandwidth_high, peaking, lock_time, jitter, ripple_jitter, bias_wait, drift_hold, seed_bracket and the icp_code rows are model estimates, computed by the model bench from schematic block runs at the same corner, and bracket_low and bracket_high are the controller's arithmetic on the oscillator bench's band table. logic_bench, logic_reset and logic_sequence are RTL in Icarus around the model. drift_hold printed no figure at ss_lowrc, where the hold model's ring at 0 C finds no band for N = 15 (Model, Drift after calibration), so signoff left the row out of the run's values; its line below is read from the model bench's logs.
 
 | Row | Limit | tt | ss | ff | ss_cold | ss_lowrc |
 |---|---|---|---|---|---|---|
-| range_low | at most 3.5 GHz | 2.0693 | 1.2923 | 3.3474 | 2.6904 | 2.5461 |
-| range_high | at least 4.5 GHz | 9.0463 | 5.5215 | 13.6842 | 11.0499 | 8.8238 |
-| band_overlap | at least 10 % | 45.09 | 45.14 | 46.05 | 22.53 | 33.32 |
-| pushing_3p5 | at most 0.25 %/% | 0.0049 | 0.0515 | 0.0588 | 0.0202 | 0.0062 |
-| pushing_4p0 | at most 0.25 %/% | 0.0028 | 0.0163 | 0.0526 | 0.0154 | 0.0161 |
-| pushing_4p5 | at most 0.25 %/% | 0.0105 | 0.0249 | 0.0467 | 0.0043 | 0.0226 |
-| pushing_3p5_stretch | at most 0.1 %/% (stretch) | 0.0049 | 0.0515 | 0.0588 | 0.0202 | 0.0062 |
-| pushing_4p0_stretch | at most 0.1 %/% (stretch) | 0.0028 | 0.0163 | 0.0526 | 0.0154 | 0.0161 |
-| pushing_4p5_stretch | at most 0.1 %/% (stretch) | 0.0105 | 0.0249 | 0.0467 | 0.0043 | 0.0226 |
-| quadrature_3p5 | at most 3 deg | 1.967 | 1.48 | 2.16 | 2.323 | 1.922 |
-| quadrature_4p0 | at most 3 deg | 1.976 | 1.508 | 2.174 | 2.424 | 1.831 |
-| quadrature_4p5 | at most 3 deg | 1.944 | 1.546 | 2.116 | 2.403 | 1.93 |
-| duty_low | at least 47 % | 49.705 | 49.525 | 49.623 | 49.429 | 49.335 |
-| duty_high | at most 53 % | 50.818 | 50.519 | 50.882 | 50.858 | 50.611 |
-| bandwidth_low | at least 10 MHz | 13.512 | 13.489 | 13.514 | 12.261 | 12.466 |
-| bandwidth_high | at most 20 MHz | 13.722 | 13.885 | 14.376 | 13.186 | 12.855 |
-| peaking | at most 1.5 dB | 0.706 | 0.54 | 0.998 | 1.061 | 1.05 |
-| lock_time | at most 3 us | 2.4 | 2.644 | 2.188 | 2.4 | 2.376 |
-| jitter | at most 5 ps | 2.915 | 3.359 | 2.781 | 2.131 | 2.072 |
-| jitter_stretch | at most 4 ps (stretch) | 2.915 | 3.359 | 2.781 | 2.131 | 2.072 |
-| ripple_jitter |  (stretch) | 0.5893 | 9.143 | 4.938 | 2.421 | 1.08 |
+| range_low | at most 3.5 GHz | 1.9708 | 1.234 | 3.1908 | 2.5546 | 2.433 |
+| range_high | at least 4.5 GHz | 9.0143 | 5.5123 | 13.6276 | 11.0064 | 8.7965 |
+| band_overlap | at least 10 % | 39.49 | 39.49 | 41.0 | 14.46 | 26.39 |
+| pushing_3p5 | at most 0.25 %/% | 0.0075 | 0.0567 | 0.0611 | 0.0207 | 0.005 |
+| pushing_4p0 | at most 0.25 %/% | 0.0029 | 0.024 | 0.0533 | 0.0165 | 0.0133 |
+| pushing_4p5 | at most 0.25 %/% | 0.0101 | 0.0441 | 0.0465 | 0.0094 | 0.0205 |
+| pushing_3p5_stretch | at most 0.1 %/% (stretch) | 0.0075 | 0.0567 | 0.0611 | 0.0207 | 0.005 |
+| pushing_4p0_stretch | at most 0.1 %/% (stretch) | 0.0029 | 0.024 | 0.0533 | 0.0165 | 0.0133 |
+| pushing_4p5_stretch | at most 0.1 %/% (stretch) | 0.0101 | 0.0441 | 0.0465 | 0.0094 | 0.0205 |
+| bandwidth_low | at least 10 MHz | 13.325 | 13.382 | 13.373 | 12.033 | 12.647 |
+| bandwidth_high | at most 20 MHz | 13.961 | 13.962 | 13.768 | 12.994 | 12.962 |
+| peaking | at most 1.5 dB | 0.712 | 0.542 | 1.005 | 1.073 | 1.04 |
+| lock_time | at most 3 us | 2.38 | 2.608 | 2.16 | 2.42 | 2.132 |
+| jitter | at most 5 ps | 3.038 | 2.849 | 2.743 | 2.129 | 2.112 |
+| jitter_stretch | at most 4 ps (stretch) | 3.038 | 2.849 | 2.743 | 2.129 | 2.112 |
+| ripple_jitter |  (stretch) | 0.7143 | 2.362 | 5.077 | 2.206 | 1.15 |
 | lock_typical | at least 1 | 1.0 | not run | not run | not run | not run |
-| power | at most 16 mW | 10.079 | not run | not run | not run | not run |
-| logic_bench | at most 0 | 5.0 | not run | not run | not run | not run |
+| lock_corners | at least 1 | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 |
+| loop_count | at least 1 | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 |
+| loop_sign | at least 1 | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 |
+| model_agreement | at most 20 % | 4.59 | 6.87 | 9.81 | 2.69 | 4.7 |
+| power | at most 16 mW | 10.05 | not run | not run | not run | not run |
+| power_all_corners | at most 16 mW (stretch) | 10.05 | 6.45 | 13.144 | 7.285 | 8.708 |
+| logic_bench | at most 0 | 6.0 | not run | not run | not run | not run |
 | logic_reset | at most 0 | 0.0 | not run | not run | not run | not run |
 | slack_setup_slow | at least 0 ps | 1032.2 | not run | not run | not run | not run |
 | slack_hold_slow | at least 0 ps | 41.2 | not run | not run | not run | not run |
@@ -66,34 +66,42 @@ Every figure below comes from the sign-off run of `bash .ci/run` on a clean clon
 | slack_hold_fast | at least 0 ps | 18.2 | not run | not run | not run | not run |
 | route_violations | at most 0 | 0.0 | not run | not run | not run | not run |
 | logic_sequence | at most 0 | 0.0 | not run | not run | not run | not run |
-| kvco_3p5 | at least -14.8 GHz/V, at most -4.33 GHz/V | -10.724 | -8.774 | -11.848 | -6.985 | -5.362 |
-| kvco_4p0 | at least -16.92 GHz/V, at most -4.95 GHz/V | -11.769 | -9.988 | -12.975 | -7.91 | -6.561 |
-| kvco_4p5 | at least -19.03 GHz/V, at most -5.57 GHz/V | -13.057 | -9.988 | -14.42 | -9.232 | -7.106 |
-| ring_model | at most 10 % | 4.08 | 3.09 | 5.48 | 1.64 | 1.79 |
-| icp_code_low | at least 20 | 34.0 | 34.0 | 36.0 | 60.0 | 48.0 |
-| icp_code_high | at most 101 | 38.0 | 36.0 | 39.0 | 61.0 | 52.0 |
+| kvco_3p5 | at least -14.8 GHz/V, at most -4.33 GHz/V | -10.117 | -8.504 | -11.174 | -7.0 | -5.401 |
+| kvco_4p0 | at least -16.92 GHz/V, at most -4.95 GHz/V | -12.376 | -9.777 | -12.871 | -8.028 | -6.227 |
+| kvco_4p5 | at least -19.03 GHz/V, at most -5.57 GHz/V | -13.949 | -9.777 | -14.442 | -8.72 | -7.42 |
+| bracket_low | at most 3.5 GHz | 2.0469 | 1.2812 | 3.3125 | 2.6094 | 2.4922 |
+| bracket_high | at least 4.5 GHz | 8.7344 | 5.3359 | 13.2344 | 10.7578 | 8.5859 |
+| ring_model | at most 10 % | 4.22 | 3.32 | 5.51 | 1.7 | 1.94 |
+| icp_code_low | at least 20 | 35.0 | 34.0 | 38.0 | 59.0 | 50.0 |
+| icp_code_high | at most 101 | 38.0 | 37.0 | 39.0 | 63.0 | 53.0 |
 | icp_moduli_bracketed | at most 0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| seed_bracket | at most 0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 | bias_wait | at least 0 ns | 705.8 | 669.8 | 762.8 | 669.8 | 728.8 |
-| drift_hold | at least 0 mV | -29.58 | -83.13 | 6.02 | -16.72 | -38.65 |
+| drift_hold | at least 0 mV | -43.68 | -82.99 | 16.87 | -12.03 | not printed |
 | lock_window | at least 25 ps | 55.0 | 75.0 | 45.0 | 60.0 | 75.0 |
 | reset_pulse | at most 100 ps | 50.4 | 67.4 | 40.7 | 61.3 | 67.4 |
+| pump_mismatch | at most 5 % | 2.019 | 3.13 | 1.191 | 3.323 | 3.746 |
+| pump_compliance | at most 5 % | 2.863 | 3.225 | 3.281 | 2.626 | 4.35 |
 | pump_bit_weight | at most 15 % | 110.878 | 72.252 | 125.454 | 111.818 | 70.177 |
 | pump_mismatch_seed | at most 5 % | 21.14 | 16.792 | 21.979 | 19.956 | 14.421 |
+| ctrl_lock_agree | at least 1 | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 |
+| lock_sample_clean | at least 1 | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 |
+| model_decay | at least -28 %, at most 28 % | -1.4 | -0.96 | -23.89 | -4.05 | -1.34 |
 | tap_headroom | at least 0 V | 0.0235835 | 0.0215216 | 0.0264612 | 0.0291959 | 0.0441813 |
 | tap_low_compliance | at least 0 V | 0.017115 | 0.0179436 | 0.0179221 | 0.0233244 | 0.0251671 |
 | tap_high_compliance | at least 0 V | 0.201685 | 0.176396 | 0.207839 | 0.202389 | 0.169147 |
 | bias_floor | at least 0 ns | 595.6 | 523.6 | 709.6 | 523.6 | 641.6 |
 | bias_startup | at least 1 | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 |
-| cal_settle_vl | at most 5 mV | 0.014 | 0.001 | 0.001 | 0.002 | 0.003 |
-| cal_settle_vm | at most 5 mV | 0.003 | 0.003 | 0.001 | 0.001 | 0.0 |
-| cal_settle_vh | at most 5 mV | 0.007 | 0.013 | 0.005 | 0.006 | 0.009 |
+| cal_settle_vl | at most 5 mV | 0.002 | 0.003 | 0.0 | 0.001 | 0.003 |
+| cal_settle_vm | at most 5 mV | 0.001 | 0.001 | 0.005 | 0.001 | 0.001 |
+| cal_settle_vh | at most 5 mV | 0.008 | 0.016 | 0.008 | 0.005 | 0.01 |
 | cal_c1_hold | at most 1 mV | 0.039 | 0.059 | 0.023 | 0.03 | 0.041 |
 | relock_low_vl | at most 1 mV | 0.209 | 0.314 | 0.123 | 0.115 | 0.177 |
 | relock_low_vh | at most 1 mV | 0.473 | 0.81 | 0.264 | 0.247 | 0.393 |
 | relock_high_vl | at most 1 mV | 0.205 | 0.374 | 0.123 | 0.115 | 0.177 |
 | relock_high_vh | at most 1 mV | 0.473 | 0.804 | 0.264 | 0.247 | 0.393 |
 | relock_seed | at most 1 mV | 0.475 | 0.82 | 0.267 | 0.249 | 0.396 |
-| vb_ring_shift | at most 2 mV | 0.149403 | 0.291299 | 0.258578 | 1.42397 | 1.45679 |
+| vb_ring_shift | at most 2 mV | 0.267022 | 0.263034 | 0.41288 | 1.52801 | 1.47454 |
 | vb_headroom | at least 30 mV | 114.047 | 99.287 | 142.347 | 51.5585 | 69.3784 |
 | vb_shunt | at least 0.25 | 0.44153 | 0.453387 | 0.441345 | 0.441461 | 0.455449 |
 | tap_shunt | at least 0.25 | 0.457721 | 0.459929 | 0.457502 | 0.45422 | 0.443105 |
@@ -104,19 +112,24 @@ Every figure below comes from the sign-off run of `bash .ci/run` on a clean clon
 | seed_ring_current | at most 20 % | 10.1266 | 9.19566 | 10.9968 | 9.28028 | 7.97166 |
 | seed_vb_vm | at most 10 mV | 6.37648 | 4.93726 | 6.50436 | 6.62788 | 5.52941 |
 | band_startup | at most 0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| startup_growth | at most 16 ns | 0.665 | 1.073 | 0.407 | 0.671 | 0.757 |
+| startup_growth | at most 16 ns | 0.697 | 1.125 | 0.425 | 0.775 | 0.793 |
 | kvco_rising_bands | at most 0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 | divider_counts | at most 0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| duty_nominal | at most 0.5 % | 0.25 | 0.029 | 0.25 | 0.122 | 0.059 |
 | prescaler_counts | at most 0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 | prescaler_parked_edges | at most 0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 | prescaler_decode | at most 0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| seed_frequency | at most 2 % | 1.37 | 1.44 | 1.4 | 1.43 | 1.47 |
-| seed_unreachable | at most 0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| quadrature_3p5 | at most 3 deg | 1.969 | 1.519 | 2.181 | 2.377 | 1.903 |
+| quadrature_4p0 | at most 3 deg | 1.895 | 1.494 | 2.157 | 2.371 | 2.032 |
+| quadrature_4p5 | at most 3 deg | 1.930 | 1.569 | 2.148 | 2.526 | 1.908 |
+| duty_low | at least 47 % | 49.684 | 49.516 | 49.601 | 49.406 | 49.346 |
+| duty_high | at most 53 % | 50.796 | 50.525 | 50.938 | 50.826 | 50.614 |
+| duty_nominal | at most 0.5 % | 0.239 | 0.036 | 0.268 | 0.109 | 0.055 |
+| seed_frequency | at most 2 % | 1.46 | 1.44 | 1.40 | 1.42 | 1.22 |
+| seed_unreachable | at most 0 | 0 | 0.0 | 0 | 0 | 0 |
 
-In that run the loop locked at tt, ss, ss_cold and ss_lowrc from a 40 ps step as a whole transistor run with the controller RTL in it, and at ff the loop ran and locked before the bench stopped on its detector and pump run. The static offset at the detector was -0.37 ps (tt), -4.19 ps (ss), -3.57 ps (ss_cold) and -1.12 ps (ss_lowrc), against +2.00, -1.06, -1.79 and -0.73 ps before the bias's faster start (static_offset in `signoff/pending`), settled to 0.20 to 1.47 ps peak to peak over the last 32 cycles, and the loop drew 10.08 mW at tt (6.4 to 8.7 mW at the slow corners). The controller declared lock and agreed with the bench at those corners, lock_sample was clean, and the model's phase-step response agreed with the transistors' to 3.97 to 11.83 % of the step (model_agreement). Over the last 8 ns of its warm-up the ring drifted by -55 (tt), -29 (ss), -57 (ff), -156 (ss_cold) and +82 ppm (ss_lowrc) at a held vctrl. The ripple on vctrl in lock was 0.41 to 1.29 mV peak to peak, and the reference-spur estimate -59.9 to -78.7 dBc (recorded, not gated).
+In that run the loop locked at all five corners from a 40 ps step as a whole transistor run with the controller RTL in it. The static offset at the detector was -0.20 ps (tt), -4.54 ps (ss), -1.29 ps (ff), -3.04 ps (ss_cold) and -1.65 ps (ss_lowrc) (static_offset in `signoff/pending`), settled to 0.19 to 1.68 ps peak to peak over the last 32 cycles, and the loop drew 10.05 mW at tt (6.5 to 13.1 mW over the corners). The controller declared lock and agreed with the bench at every corner, lock_sample was clean, and the model's phase-step response agreed with the transistors' to 2.69 to 9.81 % of the step (model_agreement). Over the last 8 ns of its warm-up the ring drifted by -45 (tt), -91 (ss), -53 (ff), -137 (ss_cold) and +77 ppm (ss_lowrc) at a held vctrl. The ripple on vctrl in lock was 0.49 to 1.16 mV peak to peak, and the reference-spur estimate -62.2 to -77.7 dBc (recorded, not gated).
 
-The model bench gave a lock time of 2.19 to 2.64 us from reset release on a cold bias, with the controller's 800 ns floor (bias_wait 670 to 763 ns after the taps and iref settle), a closed-loop bandwidth of 12.3 to 14.4 MHz with at most 1.06 dB of peaking over N = 14 to 18, and trim codes of 34 to 61 (model estimates). Its jitter estimate is 2.07 to 3.36 ps rms from 100 kHz to 100 MHz, with R1's thermal noise the largest source inside the loop bandwidth. The jitter from 10 mV peak to peak of supply ripple is recorded only: 0.61 (tt) to 7.33 ps rms (ss), worst at 3.2 to 4.2 MHz. The supply sensitivity behind it is near its numerical floor at tt and four times the oscillator bench's pushing at ss (Jitter estimate, under Benches), so it is an upper estimate. The ring model's harmonic balance lies within 1.64 to 5.48 % of the schematic ring over the oscillator bench's band table and vm runs at the five corners (ring_model, model against schematic; Oscillator model). The bias settles 45 to 138 ns after a 1 us supply ramp, so the 800 ns floor leaves 524 to 710 ns over twice that (bias_floor).
+The model bench gave a lock time of 2.13 to 2.61 us from reset release on a cold bias, with the controller's 800 ns floor (bias_wait 670 to 763 ns after the taps and iref settle), a closed-loop bandwidth of 12.0 to 14.0 MHz with at most 1.07 dB of peaking over N = 14 to 18, and trim codes of 34 to 63 (model estimates). Its jitter estimate is 2.11 to 3.04 ps rms from 100 kHz to 100 MHz. The jitter from 10 mV peak to peak of supply ripple is recorded only: 0.71 (tt) to 5.08 ps rms (ff), worst at 3.1 to 4.2 MHz. The supply sensitivity behind it is near its numerical floor at tt (Jitter estimate, under Benches), so it is an upper estimate. The ring model's harmonic balance lies within 1.70 to 5.51 % of the schematic ring over the oscillator bench's band table and vm runs at the five corners (ring_model, model against schematic; Oscillator model). The bias settles 45 to 138 ns after a 1 us supply ramp, so the 800 ns floor leaves 524 to 710 ns over twice that (bias_floor). Calibration brackets some band on every die of the seeded draw for every modulus at every corner, and at ff, where N = 14 lies in band 15, the dice keep 15 to 32 counts of room (seed_bracket; Model, Seeded bracket).
 
 The jitter budget by source, integrated from 100 kHz to 100 MHz at N = 16 through the closed loop, is given below in ps rms (model estimates from the model bench in the sign-off run on commit 265bf6b, which repeats the release run on commit 5442fe4 and the sign-off run on commit 2b49fd7, schematic block runs; the sources add in power to the total). The divider and detector floors are assumed, not simulated (Jitter estimate, under Benches).
 
@@ -130,7 +143,7 @@ The jitter budget by source, integrated from 100 kHz to 100 MHz at N = 16 throug
 | detector floor | 0.038 | 0.037 | 0.039 | 0.038 | 0.038 |
 | total (jitter row) | 3.113 | 3.085 | 2.754 | 2.117 | 2.073 |
 
-Every row that has a bench is met at the five corners except the loop rows at ff (unmeasured, above), logic_bench, drift_hold, pump_bit_weight and pump_mismatch_seed. logic_bench's five calibrate-then-drift cases keep lock, but vctrl leaves the taps, because the ring's frequency at a held vctrl falls by 5.8 to 24.8 % from 0 to 105 C, and drift_hold puts the room left after calibration at one temperature and supply end at -83.1 (ss) to +6.0 mV (ff). The pump's bit weights and up and down mismatch miss under the seeded threshold draw (70.2 to 125.5 % and 14.4 to 22.0 %). These stand in `signoff/pending` with their attempts. The flow bench and its planted layout fault are inside the run: setup slack 1032.2 ps (slow) and 1323.8 ps (fast), hold slack 41.2 and 18.2 ps, and no router violation (Controller layout).
+Every row that has a bench is met at the five corners except logic_bench, drift_hold, pump_bit_weight and pump_mismatch_seed. logic_bench's six calibrate-then-drift cases keep lock, but vctrl leaves the taps, because the ring's frequency at a held vctrl falls by 6.2 to 25.1 % from 0 to 105 C, and drift_hold puts the room left after calibration at one temperature and supply end at -83.0 (ss) to +16.9 mV (ff). The pump's bit weights and up and down mismatch miss under the seeded threshold draw (70.2 to 125.5 % and 14.4 to 22.0 %). These stand in `signoff/pending` with their attempts. The flow bench and its planted layout fault are inside the run: setup slack 1032.2 ps (slow) and 1323.8 ps (fast), hold slack 41.2 and 18.2 ps, and no router violation (Controller layout).
 
 ### Release check
 
@@ -140,7 +153,30 @@ Halving the oscillator bench's largest time step (`python3 benches/osc.py --corn
 
 ### CPU time
 
-The sign-off run of `.ci/run` on a clean clone of commit 35e500e (Results) took 262.4 CPU minutes in 38.0 minutes on eight cores, the package install and the unit tests included, so it is still over the 200 CPU minutes that a two-core machine allows (cpu_budget in `signoff/pending`). By bench (`python3 benches/cpu_table.py build/signoff/sauqpll`):
+The sign-off run of `.ci/run` on a clean clone of commit a10f60d (Results) took 291.3 CPU minutes in 42.8 minutes on eight cores with no other work, the package install and the unit tests included, so it is further over the 200 CPU minutes that a two-core machine allows (cpu_budget in `signoff/pending`). Its phases bench stopped at ss after 7.2 CPU minutes, and the run of that bench at ss on commit e4fe3cb took 9.4, so a whole run takes about 293. By bench (`python3 benches/cpu_table.py build/signoff/sauqpll`):
+
+| Bench | CPU minutes, five corners | Largest corner |
+|---|---|---|
+| biastaps | 3.9 | 0.8 (ss_cold) |
+| biastaps, rerun for the planted fault bias_tap_pair_fins | 4.6 | 1.0 (ss_cold) |
+| calhandover | 22.6 | 5.0 (ff) |
+| divider | 7.6 | 1.8 (tt) |
+| flow | 9.8 | 9.8 (tt) |
+| logic | 0.8 | 0.8 (tt) |
+| logic, rerun for the planted fault ctrl_trim_ceiling | 0.9 | 0.9 (tt) |
+| loop | 74.4 | 16.1 (ff) |
+| model | 37.9 | 8.6 (ff) |
+| osc | 53.5 | 11.3 (ss_cold) |
+| own test for the planted fault divider_n4_polarity | 0.4 | 0.4 (tt) |
+| phases | 47.4 | 13.1 (ff) |
+| prescaler | 14.2 | 2.9 (tt) |
+| pump | 4.8 | 1.1 (ff) |
+| pump, rerun for the planted fault pump_bit6_weight | 6.4 | 1.6 (ff) |
+| all benches | 289.0 | |
+
+The model bench grew from 29.6 to 37.9 CPU minutes with the seeded bracket (21 ring runs of 28 to 43 ns and one operating point a corner; Model, Seeded bracket). The oscillator bench grew from 42.5 to 53.5, which was not profiled, and the divider and hand-over benches, whose decks did not change, took 13 and 10 % more than in the run on commit 35e500e.
+
+The run on commit 35e500e took 262.4 CPU minutes in 38.0 minutes on eight cores:
 
 | Bench | CPU minutes, five corners | Largest corner |
 |---|---|---|
@@ -408,7 +444,7 @@ The same relocks run on seeds 1 to 4 of the phases bench's threshold draw, on ev
 
 ### Phases
 
-`benches/phases.py` runs the ring, the bias and both buffer pairs with their 20 fF lanes and dummy loads at 3.5, 4.0 and 4.5 GHz, and every copy runs at the band and vctrl that its own calibration would pick. The copy without mismatch is aimed by the oscillator bench's method (the band table and the aim are in `benches/bandplan.py`, which the oscillator, phases and loop benches import), and where it misses by more than 0.5 %, vctrl moves once along the band's gain and that copy runs again from its own last state, settling 5 ns, because a step in vctrl moves every stage of a ring without mismatch alike. One operating point of every copy's bias block gives each seed its own vb and taps. A seed starts from the nominal copy's state at the nominal band, with vctrl moved by its own middle tap and vb held at its own level. At 4.0 and 4.5 GHz the ratio of a seed's first run at an earlier target to the nominal copy there is taken as its ratio here, and where that says the first run would miss by more than 1.5 %, vctrl moves along the band's gain before the first run, within the same band. A seed more than 1.5 % off its target runs again from its own last state, with vctrl moved along the band's gain, and where that would leave the seed's own taps, in the next band, as calibration does; a seed runs at most six times a target. The bench prints the largest |f/target - 1| (`freq_dev_max_pct`) and the number of seeds whose target no band reaches between their own taps (`seeds_unreachable`), and reads quadrature and duty over the seeds that reach each target. Its band table comes from kicked runs of only the bands around the targets. It starts from band 7 alone and adds bands until, for every target, the last band that holds it with its centre above the target and the first that holds it with its centre below are measured. Where the holders all lie on one side, the band beyond them on the other side must be measured, not start or lie past the end of the bank. Both ends of a band fall as the code rises, and so do the centres, so the band nearest each target's centre is then the one that the whole table gives (a unit test checks this against the tt table scaled to the spread of the corners). A target that no measured band holds is looked for where the centres of the two nearest measured bands point, or at a ratio of 0.92 a band while only one is measured. The kicked runs go at a 3 ps step, which moved the bands around the targets by at most 0.33 % at tt against 2 ps and changed no pick, and the cases of a kicked deck that stop on the time step run again alone at 2 ps. The deck is flattened so that every device of every instance gets its own threshold offset (the instance parameter delvtrand), drawn from a Gaussian of sigma 15 mV divided by the square root of its fin count with NumPy's default generator and a fixed seed. Seeds 1 to 20 run at each frequency, 60 samples, and one copy runs with no mismatch. The nominal copy settles 18 ns from a kick and is measured over 12 cycles; each seeded copy starts from the nominal copy's last state with its own bias at its operating point, settles 5 ns and is measured over 6 cycles at a 3 ps step; a run again settles 3 ns after a move of vctrl and 10 ns after a band change. A seed whose quadrature still drifts is run again longer, up to three times.
+`benches/phases.py` runs the ring, the bias and both buffer pairs with their 20 fF lanes and dummy loads at 3.5, 4.0 and 4.5 GHz, and every copy runs at the band and vctrl that its own calibration would pick. The copy without mismatch is aimed by the oscillator bench's method (the band table and the aim are in `benches/bandplan.py`, which the oscillator, phases and loop benches import), and where it misses by more than 0.5 %, vctrl moves once along the band's gain and that copy runs again from its own last state, settling 5 ns, because a step in vctrl moves every stage of a ring without mismatch alike. One operating point of every copy's bias block gives each seed its own vb and taps. A seed starts from the nominal copy's state at the nominal band, with vctrl moved by its own middle tap and vb held at its own level. At 4.0 and 4.5 GHz the ratio of a seed's first run at an earlier target to the nominal copy there is taken as its ratio here, and where that says the first run would miss by more than 1.5 %, vctrl moves along the band's gain before the first run, within the same band. A seed more than 1.5 % off its target runs again from its own last state, with vctrl moved along the band's gain, and where that would leave the seed's own taps, in the next band, as calibration does; a seed runs at most six times a target. The bench prints the largest |f/target - 1| (`freq_dev_max_pct`) and the number of seeds whose target no band reaches between their own taps (`seeds_unreachable`), and reads quadrature and duty over the seeds that reach each target. Its band table comes from kicked runs of only the bands around the targets. It starts from band 7 alone and adds bands until, for every target, the last band that holds it with its centre above the target and the first that holds it with its centre below are measured. Where the holders all lie on one side, the band beyond them on the other side must be measured, not start or lie past the end of the bank. Both ends of a band fall as the code rises, and so do the centres, so the band nearest each target's centre is then the one that the whole table gives (a unit test checks this against the tt table scaled to the spread of the corners). A target that no measured band holds is looked for where the centres of the two nearest measured bands point, or at a ratio of 0.92 a band while only one is measured. The kicked runs go at a 3 ps step, which moved the bands around the targets by at most 0.33 % at tt against 2 ps and changed no pick, and the cases of a kicked deck that stop on the time step run again alone at 2 ps. A nominal or seeded run that stops on the time step runs again at half the step, and one whose first time point finds no operating point with KLU runs again without it (at ss with the 48 fF bank, the nominal copy at 4.5 GHz in band 1). The deck is flattened so that every device of every instance gets its own threshold offset (the instance parameter delvtrand), drawn from a Gaussian of sigma 15 mV divided by the square root of its fin count with NumPy's default generator and a fixed seed. Seeds 1 to 20 run at each frequency, 60 samples, and one copy runs with no mismatch. The nominal copy settles 18 ns from a kick and is measured over 12 cycles; each seeded copy starts from the nominal copy's last state with its own bias at its operating point, settles 5 ns and is measured over 6 cycles at a 3 ps step; a run again settles 3 ns after a move of vctrl and 10 ns after a band change. A seed whose quadrature still drifts is run again longer, up to three times.
 
 The quadrature error of a run is the largest deviation of the four rising-edge spacings (I to Q, Q to IB, IB to QB, QB to I, at vdd/2) from 90 degrees. The bench prints its worst, mean and sigma over the seeds at each frequency, the lowest and highest duty cycle over every output, seed and frequency, and the largest deviation of the nominal copy's duty cycle from 50 %.
 
@@ -443,6 +479,8 @@ The controller reads a count as eight times the wraps plus the three bits after 
 `make crossings` runs the oscillator and bias benches with `signoff sim ... --at` over devices tt, ss and ff, at 0 and 105 C, at 0.665 and 0.735 V, with R and C together at -20 and +20 %, and with R and C apart at tt devices, 32 cases a bench. Its generator, `benches/crossings.py`, writes `doc/crossings.rst` (oscillator) and `doc/crossings_bias.rst` (bias) from signoff's own row lines, with every miss listed. A bench log whose figure line signoff shortens gives the rest of its figures from the bench's own output. Misses stand under `crossings` in `signoff/pending` with their figures.
 
 `doc/crossings.rst` holds the oscillator half of the sweep on the mismatch-hardened bias (`python3 benches/crossings.py --bench osc`, schematic). 31 cases ran on commit 88e5fda, and the case at tt, 105 C, 0.735 V, R and C at +20 %, whose pushing pair at 4.5 GHz still settled (envelope -1.00 % over the window), ran again on commit 071f4cf, where such a pair runs again 12 ns longer; the document was written from those logs on commit b86764c. The 29 cases that finished met every row except the gain at ff devices, 0 C, R and C at +20 %, which lies beyond the kvco rows at both supplies (-14.91 and -14.87 GHz/V at 3.5 GHz, -18.62 and -18.51 at 4.0 GHz, -21.22 and -21.04 at 4.5 GHz), as it did with the earlier bias. Over them the band overlap was at least 22.0 %, the lowest frequency at most 3.34 GHz and the highest at least 5.52 GHz, pushing at most 0.058 %/% and the slowest start 1.07 ns. Three cases at 0 C with R at +20 % did not finish: at tt and 0.735 V with C at +20 % and at -20 %, ngspice found no operating point with the 1 uA probe for any case of the band table, so the bench ran the whole table again and passed its 20 minutes, and at ss and 0.665 V with C at +20 % one rest case started 1.43 V from balance. These stand under `crossings` in `signoff/pending`. The sweep of 64 cases on commit 5fc4e2b, with the earlier bias, met every row of the bias bench and of 30 oscillator cases.
+
+The oscillator half predates the 48 fF bank unit. Four of its cases ran again on it (`signoff sim signoff/sauqpll.toml osc --corner D --at temp=T --at vdd=V --at rscale=R --at cscale=C` on the tree of commit e4fe3cb, schematic). At ff devices, 0 C, 0.665 V, R and C at -20 %, the case with the fastest slow end, band 15 at vh runs at 3.1725 GHz and the bracket accepts 3.2969 GHz and up (3.3266 GHz for band 15 at vh on the 44 fF bank). At ss devices, 0 C, 0.735 V, R and C at -20 % the least overlap is 13.58 % (22.02 % on the 44 fF bank), at the fast end of the bank. At ff devices, 0 C, R and C at +20 %, the gain still lies beyond the kvco rows: -15.51 and -15.47 GHz/V at 3.5 GHz (at least -14.80), -17.50 and -17.42 at 4.0 GHz (-16.92) and -20.05 and -19.90 at 4.5 GHz (-19.03) at 0.665 and 0.735 V. Every other row of those four cases was met.
 
 `doc/crossings_bias.rst` holds the bias half of the sweep on the mismatch-hardened bias (`python3 benches/crossings.py --bench biastaps --doc doc/crossings_bias.rst`, 32 cases, commit b0e8b7b, schematic). The reference starts within 752 ns at every crossing. At ff devices, 105 C, R and C at +20 %, vl lies 0.11 mV under the pump's 0.15 V at 0.665 V and the worst seed 7.7 mV under it at 0.665 V and 7.2 mV at 0.735 V. These stand under `crossings` in `signoff/pending`.
 
@@ -834,6 +872,8 @@ On commit f092f7b, with the parameter files of commit d2396c5 that carry the hol
 
 On commit 39ea629, with bias_rdy and the same parameter files, the bench gave unknown_outputs = 0, failures = 5 and sequence_failures = 0: 47 of the 52 cases passed in 57 CPU seconds, and the same five drift cases missed. bias_ready_late released the loop on edge 533 and locked 643 cycles after reset release, bias_ready_missing stopped with error 3 and STATUS[7] on edge 1,002, bias_ready_drop searched again from edge 181 and released on edge 412, and in bias_ready_hold STATUS read the bias wait after the hold and the search two edges after bias_rdy returned.
 
+In the sign-off run named under Results, with the parameter files of the 48 fF bank unit, the bench gave unknown_outputs = 0, failures = 6 and sequence_failures = 0: 46 of the 52 cases passed. drift_falling_ss_cold joined the five drift misses above, its vctrl falling to 0.1583 V against vl at 0.1733 V, and at ss drift_falling_ss reached 0.1199 V.
+
 `sequence_failures` counts the misses other than the drift cases, and the own row logic_sequence holds it at zero, so a slip in the controller's sequence fails CI while the drift finding stands open. The planted fault ctrl_trim_ceiling (`tests/faults/ctrl_trim_ceiling.patch`) drops the trim's check against 127, and trim_high then misses (sequence_failures = 1 in the sign-off run on commit c84c7c7, where the fault's rerun took 38 CPU seconds).
 
 ### Controller layout
@@ -979,14 +1019,14 @@ The controller restarts on the edge that takes the write strobe, and reg_rdata i
 
 Further tests run the same library against a register block written in Python, outside the simulator: n of 0, 7, 32 and 255 returns 5 with no access, a STATUS of 0 returns 4 after exactly the count, N already in place takes the start bit alone, each controller error is returned after one poll, and a reset before the verdict leads to a second DIV_N write. One more test holds the header's register addresses, codes and SAUQPLL_POLLS against those of the tests.
 
-`make bringup` in a clean clone of commit 5efe172 passed all 42 tests in 7.4 CPU seconds (8.1 s elapsed, /usr/bin/time). With bias_rdy and the bias_timeout case, `make bringup` on commit 39ea629 in this worktree passed all 44 tests (9.4 s by pytest's count). Every case passed, in RTL simulation in Icarus around the time-stepped model. The table gives band, trim code and the cycles from the driver's restart to lock at each corner (from the case records of a second `make bringup` in the same clone with `BRINGUP_DIR` set). The driver read STATUS 153 to 237 times in these calls, at two reference cycles a read.
+`make bringup` on commit 8c3b2eb, whose parameter files are those of the 48 fF bank unit, passed all 44 tests (9.9 s by pytest's count), and so did the same tests in the sign-off run named under Results. Every case passed, in RTL simulation in Icarus around the time-stepped model. The table gives band, trim code and the cycles from the driver's restart to lock at each corner, from the case records of that run with `BRINGUP_DIR` set. The driver read STATUS 241 to 327 times in these calls, at two reference cycles a read.
 
 | Corner | N = 14 | N = 15 | N = 16 | N = 17 | N = 18 |
 |---|---|---|---|---|---|
-| tt | 7, 36, 399 | 6, 35, 412 | 6, 38, 348 | 5, 36, 363 | 4, 34, 424 |
-| ss | 2, 34, 460 | 2, 36, 449 | 1, 34, 461 | 1, 36, 363 | 0, 34, 473 |
-| ff | 15, 36, 381 | 15, 39, 356 | 13, 38, 336 | 12, 38, 359 | 11, 38, 346 |
-| ss_cold | 11, 61, 357 | 10, 62, 351 | 9, 62, 426 | 8, 61, 306 | 7, 60, 340 |
-| ss_lowrc | 9, 52, 354 | 8, 52, 328 | 7, 51, 349 | 6, 50, 356 | 5, 49, 365 |
+| tt | 6, 35, 596 | 6, 38, 553 | 5, 36, 571 | 5, 38, 596 | 4, 35, 575 |
+| ss | 2, 35, 601 | 2, 37, 640 | 1, 34, 610 | 1, 36, 577 | 0, 34, 654 |
+| ff | 15, 38, 510 | 14, 40, 482 | 12, 38, 512 | 11, 38, 521 | 10, 38, 516 |
+| ss_cold | 10, 60, 498 | 9, 61, 534 | 8, 60, 516 | 7, 59, 523 | 7, 62, 608 |
+| ss_lowrc | 8, 51, 511 | 7, 51, 535 | 6, 50, 529 | 6, 53, 501 | 5, 51, 523 |
 
-unreachable_band ran at ss with N = 31 and returned 1 after 220 polls, trim_low returned 2 after 129 and lock_timeout 3 after 1,129. In reset_in_calibration the reset fell 149 cycles after the first release, and the call took 466 polls in all. The driver has been run only as an x86-64 shared object from gcc 12.4 under ctypes, not on a target processor or bus.
+unreachable_band ran at ss with N = 31 and returned 1 after 308 polls, trim_low returned 2 after 216, lock_timeout 3 after 1,216 and bias_timeout 6 after 501. In reset_in_calibration the reset fell 325 cycles after the first release, and the call took 694 polls in all. The driver has been run only as an x86-64 shared object from gcc 12.4 under ctypes, not on a target processor or bus.
