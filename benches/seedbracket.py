@@ -27,11 +27,13 @@ from model.timestep import Pll  # noqa: E402
 
 TAPS = ("vl", "vm", "vh")
 STEP_PS = 3.0
-# The ring starts from the oscillator bench's kick and reaches its rate at
-# vl within about 4.5 ns; a later step of vctrl or of the band settles to
-# 0.1 % within about 1.5 ns (ff, band 15 and 14, schematic design runs). The
-# nominal copy runs the same steps, so what is left of the settling cancels
-# in the ratio.
+# From the oscillator bench's kick the ring at vl still runs 0.2 % slow at
+# 6 ns, and a later step of vctrl or of the band settles to 0.1 % within
+# about 1.5 ns (ff, bands 15 and 14). The nominal copy runs the same steps,
+# so what is left of the settling cancels in the ratio. In band 15 at ff,
+# runs with vb held and runs with each die's bias block in the deck and a
+# 12 ns first tap gave ratios within 0.05 % on five dice (schematic design
+# runs).
 FIRST_NS = 8.0
 SEGMENT_NS = 2.5
 MEASURE_NS = 1.2

@@ -639,7 +639,7 @@ The calibration, the loop bench's own, takes most of the bench, and it runs 15 t
 
 The model bench runs the controller's band search and bracket on the 20 dice of the phases bench, seeds 1 to 20 drawn exactly as that bench and the bias bench draw them (`benches/seedbracket.py`). One operating point of every die's bias block gives its vb and taps. Each die's ring, with its own threshold draw, then runs once with vb held by a source at its own level and vctrl stepped through its own vl, vm and vh in every band of the nominal calibration's table, and the copy without mismatch runs the same steps. The first tap runs 8 ns from the oscillator bench's kick and each later one 2.5 ns, and the frequency is read over the last 1.2 ns of each. A die's frequency at a band and tap is the calibration table (the ring with its bias, buffers and loads) times the die's ratio to the nominal copy there, so the buffers' load and what is left of the settling cancel in the ratio, and the model's band law gives the bands outside the table from the die's scaled table. Each modulus then goes through the controller's arithmetic with the reset DRIFT, and `seed_bracket_failures` counts the dice on which some modulus ends in error 1 (own row seed_bracket, at most 0). `seed_bracket_shift_pct` is the smallest shift of a die's whole frequency, in steps of 0.1 % up to 10 %, that would end its sequence for some modulus in error 1.
 
-In design runs at ff in band 15 (schematic), a first tap of 12 ns with each die's bias block running in the deck gave ratios within 0.05 % of those with vb held, on five dice. Over the draw band 15's frequency at a die's own taps moved by -2.1 to +2.0 % at ff.
+In design runs at ff in band 15 (schematic), runs with vb held and runs with each die's bias block in the deck and a 12 ns first tap gave ratios within 0.05 % of each other on five dice. Over the draw band 15's frequency at a die's own taps moved by -2.1 to +2.0 % at ff.
 
 | Corner | Dice with a modulus in error 1 | Least room in the band accepted, counts | seed_bracket_shift_pct | Wall time of the seeded runs, s |
 |---|---|---|---|---|
