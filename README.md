@@ -131,6 +131,8 @@ In that run the loop locked at all five corners from a 40 ps step as a whole tra
 
 The model bench gave a lock time of 2.13 to 2.61 us from reset release on a cold bias, with the controller's 800 ns floor (bias_wait 670 to 763 ns after the taps and iref settle), a closed-loop bandwidth of 12.0 to 14.0 MHz with at most 1.07 dB of peaking over N = 14 to 18, and trim codes of 34 to 63 (model estimates). Its jitter estimate is 2.11 to 3.04 ps rms from 100 kHz to 100 MHz. The jitter from 10 mV peak to peak of supply ripple is recorded only: 0.71 (tt) to 5.08 ps rms (ff), worst at 3.1 to 4.2 MHz. The supply sensitivity behind it is near its numerical floor at tt (Jitter estimate, under Benches), so it is an upper estimate. The ring model's harmonic balance lies within 1.70 to 5.51 % of the schematic ring over the oscillator bench's band table and vm runs at the five corners (ring_model, model against schematic; Oscillator model). The bias settles 45 to 138 ns after a 1 us supply ramp, so the 800 ns floor leaves 524 to 710 ns over twice that (bias_floor). Calibration brackets some band on every die of the seeded draw for every modulus at every corner, and at ff, where N = 14 lies in band 15, the dice keep 15 to 32 counts of room (seed_bracket; Model, Seeded bracket).
 
+The doubled wire-load study (`make wireload` on a clean clone of commit e4fe3cb, every transistor bench at wscale = 2, `doc/wireload.rst`) met every row that the nominal run meets but two at ss_cold. There the loop's error still moved by 2.022 ps over the loop bench's last 32 cycles, against the 2 ps that it takes as settled, so the bench read no lock (lock_corners) while the controller declared it (ctrl_lock_agree); this stands under wire_load_study in `signoff/pending`. The smallest other margins at wscale = 2 are reset_pulse at ss and ss_lowrc (92.6 ps against 100) and quadrature_4p5 at ss_cold (2.687 deg against 3).
+
 The jitter budget by source, integrated from 100 kHz to 100 MHz at N = 16 through the closed loop, is given below in ps rms (model estimates from the model bench in the sign-off run on commit 265bf6b, which repeats the release run on commit 5442fe4 and the sign-off run on commit 2b49fd7, schematic block runs; the sources add in power to the total). The divider and detector floors are assumed, not simulated (Jitter estimate, under Benches).
 
 | Source | tt | ss | ff | ss_cold | ss_lowrc |
