@@ -155,7 +155,7 @@ Halving the oscillator bench's largest time step (`python3 benches/osc.py --corn
 
 ### CPU time
 
-The sign-off run of `.ci/run` on a clean clone of commit a10f60d (Results) took 291.3 CPU minutes in 42.8 minutes on eight cores with no other work, the package install and the unit tests included, so it is further over the 200 CPU minutes that a two-core machine allows (cpu_budget in `signoff/pending`). Its phases bench stopped at ss after 7.2 CPU minutes, and the run of that bench at ss on commit e4fe3cb took 9.4, so a whole run takes about 293. By bench (`python3 benches/cpu_table.py build/signoff/sauqpll`):
+The sign-off run of `.ci/run` on a clean clone of commit a10f60d (Results) took 291.3 CPU minutes in 42.8 minutes on eight cores with no other work, the package install and the unit tests included, so it is further over the 200 CPU minutes that a two-core machine allows (cpu_budget in `signoff/pending`). Its phases bench stopped at ss after 7.2 CPU minutes, and the run of that bench at ss on commit e4fe3cb took 9.4, so a whole run takes about 293. The final `.ci/run` on a clean clone of commit 401eb14, with every bench whole, ended in `SIGNOFF OPEN` and took 311.2 CPU minutes in 45.1 minutes on eight cores, while no other work ran. By bench (`python3 benches/cpu_table.py build/signoff/sauqpll`):
 
 | Bench | CPU minutes, five corners | Largest corner |
 |---|---|---|
