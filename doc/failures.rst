@@ -118,6 +118,13 @@ Seeded copies started at the nominal copy's vb
    the run. The ring nodes are now moved by the seed's own vb difference and
    vb is held at the seed's operating point.
 
+Nominal copy without an operating point under KLU
+   With the 48 fF bank unit the phases bench's nominal copy at 4.5 GHz at ss
+   runs in band 1, and with KLU ngspice found no operating point at its first
+   time point ("trouble with node nom.xbias.n1") at 3 and 1.5 ps, so the
+   bench stopped. The sparse solver solves the same deck. A run that fails at
+   its first time point with KLU now runs again without it.
+
 Settling after a band change
    A seed run again 3 ns after a band change read 3.28 deg (seed 6, 4.0 GHz,
    tt) and 2.00 deg 10 ns after it, with under 0.2 deg of drift over either
